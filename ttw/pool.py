@@ -1,0 +1,114 @@
+"""Job pool: joblib (loky) on this machine, or joblib's Dask backend on a dask.distributed cluster.
+
+A job is (name, deck text). The parent looks each job up in the cache first and dispatches only the
+misses; a worker runs ngspice and writes its own result into the cache at once, so an interrupted run
+resumes where it stopped. Failures are collected while the other jobs finish (their results are kept),
+then reported together as one RunError naming every failed deck.
+"""
+from __future__ import annotations
+
+import os
+import sys
+import time
+from contextlib import nullcontext
+from dataclasses import dataclass
+from pathlib import Path
+
+from joblib import Parallel, delayed, parallel_config
+
+from .cache import Cache, run_key
+from .errors import RunError, TTWError
+from .runner import SPICEINIT, run_deck
+
+
+@dataclass(frozen=True)
+class Job:
+    name: str
+    deck: str
+
+
+@dataclass
+class PoolStats:
+    hits: int = 0
+    runs: int = 0
+    discarded: int = 0
+    analysis_time: float = 0.0
+    wall: float = 0.0
+
+
+LAST_STATS = PoolStats()
+
+
+def _work(job: Job, key: str, cache_root: str, out_dir: str):
+    os.environ["TTW_OUT"] = out_dir
+    try:
+        value = run_deck(job.deck, job.name)
+    except TTWError as e:
+        return key, None, str(e)
+    Cache(Path(cache_root)).put(key, value, deck=job.name)  # never reached for a failed run
+    return key, value, None
+
+
+def default_jobs() -> int:
+    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
+
+
+def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = None,
+             dask: str | None = None, progress: bool | None = None, label: str = "ngspice") -> list[dict]:
+    """Results in the order of `jobs`. Raises RunError listing every failed deck."""
+    global LAST_STATS
+    t0 = time.time()
+    cache = cache or Cache()
+    stats = PoolStats()
+    keys = [run_key(j.deck, SPICEINIT) for j in jobs]
+    results: dict[str, dict] = {}
+    todo: dict[str, Job] = {}
+    for j, k in zip(jobs, keys):
+        if k in results or k in todo:
+            continue
+        v = cache.get(k)
+        if v is None:
+            todo[k] = j
+        else:
+            results[k] = v
+            stats.hits += 1
+    stats.discarded = cache.discarded
+    errors = []
+    if todo:
+        n = n_jobs or default_jobs()
+        show = sys.stderr.isatty() if progress is None else progress
+        out_dir = os.path.abspath(os.environ.get("TTW_OUT", "out"))
+        if dask:
+            from dask.distributed import Client
+            client = Client(dask)
+            ctx = parallel_config(backend="dask")
+        else:
+            client = None
+            ctx = parallel_config(backend="loky", n_jobs=n) if n > 1 else nullcontext()
+        total = len(todo)
+        with ctx:
+            par = Parallel(n_jobs=None if dask else n, return_as="generator_unordered")
+            gen = par(delayed(_work)(j, k, str(cache.root), out_dir) for k, j in todo.items())
+            for i, (k, v, err) in enumerate(gen, 1):
+                if err:
+                    errors.append(err)
+                else:
+                    results[k] = v
+                    stats.runs += 1
+                if show and (i == total or i % max(1, total // 50) == 0):
+                    el = time.time() - t0
+                    eta = el / i * (total - i)
+                    print(f"\r[{label}] {i}/{total} runs, {stats.hits} cached, "
+                          f"{len(errors)} failed, {el:.0f}s elapsed, ~{eta:.0f}s left",
+                          end="\n" if i == total else "", file=sys.stderr, flush=True)
+        if client is not None:
+            client.close()
+    for k in keys:
+        if k in results:
+            stats.analysis_time += results[k].get("analysis_time", 0.0)
+    stats.wall = time.time() - t0
+    LAST_STATS = stats
+    if errors:
+        more = f" (and {len(errors) - 1} more: " + "; ".join(errors[1:4]) + ")" if len(errors) > 1 else ""
+        raise RunError(errors[0] + more)
+    return [results[k] for k in keys]
