@@ -28,6 +28,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import errors as _errors
+
 K_B = 1.380649e-23
 Q_E = 1.602176634e-19
 
@@ -45,8 +47,8 @@ MAGNITUDE_NOTE = (
 )
 
 
-class FitError(RuntimeError):
-    pass
+class FitError(_errors.FitError, RuntimeError):
+    """ttw.errors.FitError (a TTWError, so `ttw` prints it as a one-line error) and a RuntimeError."""
 
 
 @dataclass
@@ -222,7 +224,9 @@ def playback_subckt(name, fp, w, temp_c, polarity="nmos"):
     """ngspice subcircuit (ports d g s) replaying the fingerprint, document form, DC only.
 
     rd/rs = rpara to internal nodes di/si; B-source with ln(1+exp(x)) written as
-    max(x,0) + ln(1+exp(-abs(x))) so large x never overflows. PMOS: same formula in
+    max(x,0) + ln(1+exp(-abs(x))) so large x never overflows; the Vds factor's exponent is clamped
+    at Vds >= -20*Vth (reverse bias only: Newton trial points there overflowed exp() and ngspice
+    reported a singular matrix; solutions with Vds >= 0 are unchanged). PMOS: same formula in
     V(si,gi), V(si,di) with the current flowing si -> di.
     """
     vt_ = vth(temp_c)
@@ -239,6 +243,6 @@ def playback_subckt(name, fp, w, temp_c, polarity="nmos"):
 rd d di {r:.9g}
 rs s si {r:.9g}
 rg g gi 1e-3
-bch {src} I={{w*i0*(max({x},0)+ln(1+exp(-abs({x}))))*(1-exp(-({vd})/vth))}}
+bch {src} I={{w*i0*(max({x},0)+ln(1+exp(-abs({x}))))*(1-exp(-max({vd},-20*vth)/vth))}}
 .ends {name}
 """

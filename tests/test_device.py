@@ -1,0 +1,118 @@
+"""Device fingerprints (issue #3): sweeps in ngspice, fit, playback in ngspice, cell-netlist swap.
+
+Runs tt for the seven devices (through the CLI entry point) and the nor3_2 nfet swap; the full
+35 (device, corner) set is run by hand with `ttw device --out DIR` (see reports/device_tt.md).
+"""
+import argparse
+import math
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from ttw import device as D
+from ttw import fitting as F
+
+ISSUE_COLUMNS = ["device", "W", "L", "corner", "temp_C", "vdd", "Vt0", "n", "Kds", "rpara", "I0",
+                 "ss_model_mV_dec", "ss_spice_mV_dec_lin", "ss_spice_mV_dec_sat", "fit_region",
+                 "rms_err_in", "worst_err_in", "rms_err_out"]
+
+
+@pytest.fixture(scope="module")
+def env(tmp_path_factory):
+    root = tmp_path_factory.mktemp("device")
+    mp = pytest.MonkeyPatch()
+    mp.setenv("TTW_OUT", str(root / "out"))
+    mp.setenv("TTW_CACHE", str(root / "cache"))
+    yield root
+    mp.undo()
+
+
+@pytest.fixture(scope="module")
+def tt_run(env):
+    """`ttw device --corners tt --out DIR` for the seven devices."""
+    p = argparse.ArgumentParser()
+    D.add_arguments(p)
+    out = env / "tt"
+    args = p.parse_args(["--corners", "tt", "-j", "2", "--out", str(out)])
+    assert D.run(args) == 0
+    return out, pd.read_csv(out / "fingerprints.csv")
+
+
+def test_spice_numbers_and_netlist_fets(kit):
+    assert D.spice_number("650000u") == pytest.approx(0.65)
+    assert D.spice_number("1e+06u") == pytest.approx(1.0)
+    assert D.spice_number("150000u") == pytest.approx(0.15)
+    fets = D.netlist_fets(kit.cell_subckt("sky130_fd_sc_hd__nor3_2"))
+    assert len(fets) == 12
+    x0 = fets[0]
+    assert (x0.inst, x0.model, x0.w, x0.l) == ("X0", "sky130_fd_pr__nfet_01v8", pytest.approx(0.65),
+                                               pytest.approx(0.15))
+    assert {f.model for f in fets} == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"}
+    s = D.spec_from_netlist(x0, "sky130_fd_pr__nfet_01v8_lvt")
+    assert (s.model, s.polarity, s.w, s.l, s.vdd) == ("nfet_01v8_lvt", "nmos", 0.65, 0.15, 1.8)
+    assert D.spec_for("pfet_g5v0d10v5").vdd == 5.0 and D.spec_for("pfet_01v8_lvt").l == 0.35
+
+
+def test_fit_failure_names_device_and_corner():
+    s = D.spec_for("nfet_01v8")
+    vg = np.linspace(0, 1.8, 10)
+    dead = D.Sweeps((vg, np.full(10, .05), np.zeros(10)), (vg, np.full(10, 1.8), np.zeros(10)), [])
+    with pytest.raises(F.FitError, match=r"sky130_fd_pr__nfet_01v8 W=1 L=0\.15 corner ss"):
+        D._fit_one(s, "ss", 25.0, dead)
+
+
+def test_tt_outputs(tt_run):
+    out, df = tt_run
+    assert list(df.columns[:len(ISSUE_COLUMNS)]) == ISSUE_COLUMNS
+    assert list(df.device) == list(D.DEVICES) and set(df.corner) == {"tt"}
+    num = df[ISSUE_COLUMNS[4:14] + ["rms_err_in", "worst_err_in", "rms_err_out"]]
+    assert np.isfinite(num.to_numpy(float)).all()
+    assert (df.n > 0.8).all() and (df.rpara >= 0).all() and (df.I0 > 0).all()
+    # every curve really came from ngspice: decks and logs of both kinds exist for each device
+    decks = {p.name for p in (out.parent / "out" / "decks").glob("*.sp")}
+    for s in D.default_specs():
+        assert f"dev_{s.tag}_tt_25C.sp" in decks and f"pb_{s.tag}_tt_25C.sp" in decks
+    text = (out / "report.md").read_text()
+    assert "What was compared with what" in text and "Ordering checks" in text
+    assert "Declared fit region" in text and "Term_V is free" in text
+    assert len(list((out / "plots").glob("*_tt.png"))) == 7
+
+
+def test_playback_is_the_fitted_formula(tt_run):
+    """The ngspice playback errors and the in-Python fit errors are the same formula on the same
+    points: they must agree closely (this would catch a playback subckt that is not the model)."""
+    _, df = tt_run
+    assert np.allclose(df.rms_err_in, df.fit_rms_err_in_python, rtol=0.02, atol=2e-3)
+
+
+def test_tt_physics(tt_run):
+    _, df = tt_run
+    d = df.set_index("device")
+    # pfet threshold flavours at tt: fitted Vt0 and the BSIM constant-current threshold
+    assert d.Vt0["pfet_01v8_lvt"] < d.Vt0["pfet_01v8"] < d.Vt0["pfet_01v8_hvt"]
+    assert d.Vt_cc_lin["pfet_01v8_lvt"] < d.Vt_cc_lin["pfet_01v8"] < d.Vt_cc_lin["pfet_01v8_hvt"]
+    assert d.Vt0["nfet_01v8_lvt"] < d.Vt0["nfet_01v8"]
+    # SS: model column is n*ln10*kT/q; spice SS is at least the 60 mV/dec room-temperature limit
+    assert np.allclose(df.ss_model_mV_dec, df.n * math.log(10) * F.vth(25.0) * 1e3)
+    assert (df.ss_spice_mV_dec_lin > 59.0).all() and (df.ss_spice_mV_dec_sat > 59.0).all()
+    # 5 V devices deliver their on-current at VDD = 5 V
+    assert (d.vdd[["nfet_g5v0d10v5", "pfet_g5v0d10v5"]] == 5.0).all()
+
+
+def test_nor3_nfet_swap_moves_vt0(env, kit):
+    """A nor3_2 nfet (as written in the netlist) swapped to nfet_01v8_lvt: Vt0 drops by roughly
+    the nfet_01v8 -> nfet_01v8_lvt difference at the default W = 1 um."""
+    cell = "sky130_fd_sc_hd__nor3_2"
+    base = D.fingerprint_cell(cell, n_jobs=2).set_index("device")
+    swapped = D.fingerprint_cell(cell, n_jobs=2, swap={"nfet_01v8": "nfet_01v8_lvt"}).set_index("device")
+    assert "nfet_01v8_lvt" in swapped.index and "nfet_01v8" not in swapped.index
+    assert base.loc["nfet_01v8", "W"] == pytest.approx(0.65)
+    d_cell = base.loc["nfet_01v8", "Vt0"] - swapped.loc["nfet_01v8_lvt", "Vt0"]
+    ref = D.fingerprint(["nfet_01v8", "nfet_01v8_lvt"], ["tt"], 25.0, 2).set_index("device")
+    d_ref = ref.loc["nfet_01v8", "Vt0"] - ref.loc["nfet_01v8_lvt", "Vt0"]
+    print(f"dVt0 at W=0.65: {d_cell * 1e3:.1f} mV, at W=1: {d_ref * 1e3:.1f} mV")
+    assert d_cell > 0.03                              # a real drop, far above fit noise
+    assert abs(d_cell / d_ref - 1) < 0.5              # "roughly" the device-level difference
+    # the pfets were not touched: identical fingerprint
+    pd.testing.assert_series_equal(base.loc["pfet_01v8_hvt"], swapped.loc["pfet_01v8_hvt"])
