@@ -1,0 +1,558 @@
+"""Cell characterisation: logic function and arcs derived by simulation, NLDM tables, pin capacitance.
+
+Stages (small pure functions between them):
+  netlist_io        -> which pins are inputs / outputs (from the transistor connections)
+  function_deck     -> DC operating point over all input vectors -> truth table (0 / 1 / Z)
+  derive_arcs       -> per input -> output pair: sensitising side vectors, timing_sense, timing_type
+  arc_decks         -> one deck per (arc vector, input slew), one instance per output load
+  assemble          -> cell_rise / cell_fall / rise_transition / fall_transition tables
+  pincap_deck       -> capacitance, rise_capacitance, fall_capacitance by charge integration
+The grids (index_1 slew, index_2 load) and thresholds are header facts of the shipped Liberty.
+"""
+from __future__ import annotations
+
+import itertools
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import libhdr
+from .decks import pwl, render
+from .errors import KitError, RunError, TTWError
+from .kit import Kit
+from .pool import Job, run_jobs
+
+POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# three_state_disable: the output is said to have left its driven level when it has moved 10 % of VDD,
+# pulled by a resistor to the opposite rail that a switch connects while TE_B is past 50 % (disabled).
+DISABLE_MOVE = 0.10
+DISABLE_PULL_OHM = 10e3
+
+
+@dataclass(frozen=True)
+class PVT:
+    name: str
+    corner: str
+    temp: float
+    vdd: float
+
+    @classmethod
+    def parse(cls, name: str) -> "PVT":
+        m = re.fullmatch(r"([a-z]{2})_(n?)(\d+)C_(\d)v(\d+)", name)
+        if not m:
+            raise TTWError(f"PVT name '{name}' not in the kit's form, e.g. tt_025C_1v80")
+        temp = float(m.group(3)) * (-1 if m.group(2) else 1)
+        return cls(name, m.group(1), temp, float(f"{m.group(4)}.{m.group(5)}"))
+
+    @classmethod
+    def make(cls, corner: str, temp: float, vdd: float) -> "PVT":
+        t = f"n{abs(int(temp)):02d}" if temp < 0 else f"{int(temp):03d}"
+        v = f"{vdd:.2f}".replace(".", "v")
+        return cls(f"{corner}_{t}C_{v}", corner, temp, vdd)
+
+
+# --------------------------------------------------------------------------------------------- netlist
+def netlist_io(subckt: str) -> tuple[list[str], list[str]]:
+    """Inputs are pins that only reach gates; outputs reach a drain or source."""
+    lines = subckt.splitlines()
+    pins = [p for p in lines[0].split()[2:] if p not in POWER]
+    gate, chan = set(), set()
+    for l in lines[1:]:
+        t = l.split()
+        if t and t[0][0] in "Xx" and len(t) >= 6:
+            chan.update((t[1], t[3]))
+            gate.add(t[2])
+    outs = [p for p in pins if p in chan]
+    ins = [p for p in pins if p not in chan and p in gate]
+    stray = [p for p in pins if p not in chan and p not in gate]
+    if stray:
+        raise KitError(f"pins {stray} of {lines[0].split()[1]} reach no transistor")
+    return ins, outs
+
+
+def instance(cell: str, pins: list[str], conn: dict[str, str], name: str) -> str:
+    return f"X{name} " + " ".join(conn.get(p, POWER.get(p, f"nc_{name}_{p}")) for p in pins) + f" {cell}"
+
+
+# --------------------------------------------------------------------------------------------- function
+def function_deck(kit: Kit, cell: str, pvt: PVT, subckt: str | None = None) -> tuple[str, list, list, list]:
+    subckt = subckt or kit.cell_subckt(cell)
+    pins = subckt.splitlines()[0].split()[2:]
+    ins, outs = netlist_io(subckt)
+    vecs = list(itertools.product((0, 1), repeat=len(ins)))
+    inst, probes = [], []
+    for k, v in enumerate(vecs):
+        conn = {p: ("vdd" if b else "0") for p, b in zip(ins, v)}
+        conn.update({o: f"o{k}_{o}" for o in outs})
+        inst.append(instance(cell, pins, conn, f"v{k}"))
+        inst += [f"R{k}_{o} o{k}_{o} mid 1meg" for o in outs]
+        probes += [f"v(o{k}_{o})" for o in outs]
+    deck = render("cell_func", cell=cell, corner=pvt.corner, vdd=pvt.vdd, temp=pvt.temp,
+                  models=kit.model_line(pvt.corner), subckt=subckt.strip(), vmid=pvt.vdd / 2,
+                  instances="\n".join(inst), probes=" ".join(probes))
+    return deck, ins, outs, vecs
+
+
+def truth_table(result: dict, ins, outs, vecs, vdd: float, cell: str) -> dict[str, dict[tuple, str]]:
+    rows = result["data"]["func.dat"]
+    vals = np.array(rows[0])[1::2]  # wrdata writes (x, y) pairs per vector
+    if len(vals) != len(vecs) * len(outs):
+        raise RunError(f"{cell}: function deck returned {len(vals)} values, expected {len(vecs) * len(outs)}")
+    table = {o: {} for o in outs}
+    for k, v in enumerate(vecs):
+        for j, o in enumerate(outs):
+            x = vals[k * len(outs) + j] / vdd
+            if x > 0.9:
+                s = "1"
+            elif x < 0.1:
+                s = "0"
+            elif 0.4 < x < 0.6:
+                s = "Z"
+            else:
+                raise RunError(f"{cell} pin {o}: output at {x:.2f}*VDD for inputs "
+                               f"{dict(zip(ins, v))}: neither a logic level nor high impedance")
+            table[o][v] = s
+    return table
+
+
+def sop(ins: list[str], minterms: list[tuple], dontcare: list[tuple] = ()) -> str:
+    """Minimal sum of products in Liberty syntax (sympy's Quine-McCluskey)."""
+    from sympy import symbols
+    from sympy.logic import SOPform
+    if not minterms:
+        return "0"
+    syms = symbols(" ".join(f"p{i}" for i in range(len(ins))))
+    syms = syms if isinstance(syms, tuple) else (syms,)
+    expr = SOPform(list(syms), [list(m) for m in minterms], [list(d) for d in dontcare])
+    s = str(expr)
+    if s == "True":
+        return "1"
+    for i in reversed(range(len(ins))):
+        s = s.replace(f"~p{i}", f"!{ins[i]}").replace(f"p{i}", ins[i])
+    terms = [t.strip().strip("()").replace(" ", "") for t in s.split("|")]
+    return " | ".join(f"({t})" for t in terms)
+
+
+def functions(table, ins) -> dict[str, dict]:
+    out = {}
+    for o, tt in table.items():
+        z = [v for v, s in tt.items() if s == "Z"]
+        out[o] = {"function": sop(ins, [v for v, s in tt.items() if s == "1"], z),
+                  "three_state": sop(ins, z) if z else None}
+    return out
+
+
+def eval_function(expr: str, assign: dict[str, int]) -> int:
+    """Evaluate a Liberty function string (! ' & * space | + ^ and parentheses)."""
+    s = expr.replace("'", "_TICK_")
+    s = re.sub(r"([A-Za-z_][\w]*)\s*_TICK_", r"(!\1)", s)
+    s = re.sub(r"\)\s*\(", ")&(", s)
+    s = re.sub(r"(?<=[\w)])\s+(?=[\w(!])", "&", s.strip())
+    s = s.replace("!", " not ").replace("&", " and ").replace("*", " and ") \
+         .replace("|", " or ").replace("+", " or ").replace("^", " != ")
+    s = re.sub(r"\b([A-Za-z_]\w*)\b", lambda m: m.group(1) if m.group(1) in ("not", "and", "or")
+               else str(assign[m.group(1)]), s)
+    return int(bool(eval(s, {"__builtins__": {}})))
+
+
+# --------------------------------------------------------------------------------------------- arcs
+@dataclass(frozen=True)
+class Stim:
+    """One sensitising situation: related_pin rises then falls with the side inputs held.
+
+    v0 / v1: the output before / after the rising edge ('0', '1' or 'Z').
+    """
+    pin: str
+    related_pin: str
+    side: tuple  # ((pin, value), ...)
+    v0: str
+    v1: str
+
+    @property
+    def tristate(self) -> bool:
+        return "Z" in (self.v0, self.v1)
+
+    @property
+    def sense(self) -> str:  # combinational arcs only
+        return "positive_unate" if self.v1 == "1" else "negative_unate"
+
+    @property
+    def when(self) -> str | None:
+        return "&".join(p if b else f"!{p}" for p, b in self.side) or None
+
+    @property
+    def sdf_cond(self) -> str | None:
+        return " & ".join(f"{p} == 1'b{b}" for p, b in self.side) or None
+
+    @property
+    def tag(self) -> str:
+        return f"{self.related_pin}_{self.pin}_" + ("".join(str(b) for _, b in self.side) or "x")
+
+
+def derive_stims(table, ins) -> list[Stim]:
+    """Every side vector under which toggling an input toggles (or tristates) an output."""
+    out = []
+    for o, tt in table.items():
+        for i, rp in enumerate(ins):
+            others = [p for p in ins if p != rp]
+            for side in itertools.product((0, 1), repeat=len(others)):
+                v0 = tt[side[:i] + (0,) + side[i:]]
+                v1 = tt[side[:i] + (1,) + side[i:]]
+                if v0 != v1:
+                    out.append(Stim(o, rp, tuple(zip(others, side)), v0, v1))
+    return out
+
+
+def edges(st: Stim) -> list[tuple[str, str, str, str]]:
+    """(edge of related pin, timing_type, timing_sense, table suffix rise|fall) per measured edge.
+
+    Liberty convention for three_state_disable: cell_rise is the 0 -> Z transition, cell_fall 1 -> Z.
+    """
+    res = []
+    for edge, before, after in (("rise", st.v0, st.v1), ("fall", st.v1, st.v0)):
+        if not st.tristate:
+            res.append((edge, "combinational", st.sense, "rise" if after == "1" else "fall"))
+        elif after == "Z":
+            sense = "positive_unate" if edge == "rise" else "negative_unate"
+            res.append((edge, "three_state_disable", sense, "rise" if before == "0" else "fall"))
+        else:
+            sense = "positive_unate" if edge == "rise" else "negative_unate"
+            res.append((edge, "three_state_enable", sense, "rise" if after == "1" else "fall"))
+    return res
+
+
+# --------------------------------------------------------------------------------------------- timing
+@dataclass(frozen=True)
+class Thresholds:
+    in_rise: float = 0.5
+    in_fall: float = 0.5
+    out_rise: float = 0.5
+    out_fall: float = 0.5
+    slew_lo: float = 0.2
+    slew_hi: float = 0.8
+    derate: float = 1.0
+
+    @classmethod
+    def from_header(cls, h: dict) -> "Thresholds":
+        return cls(h["input_threshold_pct_rise"] / 100, h["input_threshold_pct_fall"] / 100,
+                   h["output_threshold_pct_rise"] / 100, h["output_threshold_pct_fall"] / 100,
+                   h["slew_lower_threshold_pct_rise"] / 100, h["slew_upper_threshold_pct_rise"] / 100,
+                   float(h.get("slew_derate_from_library") or 1.0))
+
+    def ramp(self, slew_ns: float) -> float:
+        """Full-swing duration (ns) of a linear ramp whose lo-hi time is slew*derate."""
+        return slew_ns * self.derate / (self.slew_hi - self.slew_lo)
+
+
+def _timing_plan(slew_ns: float, loads_pf, th: Thresholds):
+    ramp = th.ramp(slew_ns)
+    hold = 3 * ramp + 4.0 + 60.0 * max(loads_pf)  # ns; settling is checked, not assumed
+    t1 = 0.1
+    t2 = t1 + ramp + hold
+    return ramp, t1, t2, t2 + ramp + hold
+
+
+def arc_deck(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT, th: Thresholds,
+             subckt: str | None = None, tstep_ps: float = 30.0) -> str:
+    subckt = subckt or kit.cell_subckt(cell)
+    pins = subckt.splitlines()[0].split()[2:]
+    vdd = pvt.vdd
+    ramp, t1, t2, tstop = _timing_plan(slew_ns, loads_pf, th)
+    src = pwl([(0, 0), (t1 * 1e-9, 0), ((t1 + ramp) * 1e-9, vdd), (t2 * 1e-9, vdd),
+               ((t2 + ramp) * 1e-9, 0)])
+    side = {p: ("vdd" if b else "0") for p, b in st.side}
+    inst, meas, extra = [], [], ""
+    if st.tristate:
+        # the switch closes while the related pin is at its disabling level
+        extra = f".model swdis sw vt={vdd / 2:.6g} vh=0 ron={DISABLE_PULL_OHM:.6g} roff=1e12\n" \
+                f".model swdisn sw vt={-vdd / 2:.6g} vh=0 ron={DISABLE_PULL_OHM:.6g} roff=1e12"
+    for k, c in enumerate(loads_pf):
+        conn = dict(side, **{st.related_pin: "in", st.pin: f"y{k}"})
+        inst.append(instance(cell, pins, conn, f"c{k}"))
+        inst.append(f"C{k} y{k} 0 {c:.6g}p")
+        if st.tristate:
+            driven = st.v0 if st.v1 == "Z" else st.v1
+            rail = "0" if driven == "1" else "vdd"
+            inst.append(f"S{k} y{k} {rail} in 0 swdis" if st.v1 == "Z" else f"S{k} y{k} {rail} 0 in swdisn")
+        for edge, ttype, _, rf in edges(st):
+            td = 0.0 if edge == "rise" else (t2 - 0.01)
+            tend = (t2 - 0.01) if edge == "rise" else (tstop - 0.01)
+            vin = (th.in_rise if edge == "rise" else th.in_fall) * vdd
+            tag = f"{edge[0]}{k}"
+            if ttype == "three_state_disable":
+                frm = "0" if rf == "rise" else "1"
+                tgt = DISABLE_MOVE * vdd if frm == "0" else (1 - DISABLE_MOVE) * vdd
+                meas.append(f".measure tran d{tag} trig v(in) val={vin:.6g} td={td:.6g}n {edge}=1 "
+                            f"targ v(y{k}) val={tgt:.6g} td={td:.6g}n {'rise' if frm == '0' else 'fall'}=1")
+                continue
+            vout = (th.out_rise if rf == "rise" else th.out_fall) * vdd
+            lo, hi = th.slew_lo * vdd, th.slew_hi * vdd
+            meas.append(f".measure tran d{tag} trig v(in) val={vin:.6g} td={td:.6g}n {edge}=1 "
+                        f"targ v(y{k}) val={vout:.6g} td={td:.6g}n {rf}=1")
+            a, b = (lo, hi) if rf == "rise" else (hi, lo)
+            meas.append(f".measure tran t{tag} trig v(y{k}) val={a:.6g} td={td:.6g}n {rf}=1 "
+                        f"targ v(y{k}) val={b:.6g} td={td:.6g}n {rf}=1")
+            meas.append(f".measure tran s{tag} find v(y{k}) at={tend:.6g}n")
+    return render("cell_arc", cell=cell, related_pin=st.related_pin, pin=st.pin,
+                  kind="/".join(sorted({e[1] for e in edges(st)})), vector=st.when or "none",
+                  slew_ns=f"{slew_ns:.6g}", slew_lo=f"{th.slew_lo * 100:g}", slew_hi=f"{th.slew_hi * 100:g}",
+                  derate=f"{th.derate:g}", ramp_ns=f"{ramp:.6g}", corner=pvt.corner, vdd=vdd, temp=pvt.temp,
+                  models=kit.model_line(pvt.corner), subckt=subckt.strip(), extra_models=extra, pwl=src,
+                  instances="\n".join(inst), tstep=f"{tstep_ps:g}p", tstop=f"{tstop:.6g}n",
+                  measures="\n".join(meas))
+
+
+def edge_values(res: dict, st: Stim, nloads: int, vdd: float, deck: str, th: Thresholds) -> dict:
+    """{(timing_type, sense, 'cell_rise'...): [value per load]} in ns, settling checked."""
+    m = res["meas"]
+    out: dict = {}
+    for edge, ttype, sense, rf in edges(st):
+        e = edge[0]
+        d = [m[f"d{e}{k}"] * 1e9 for k in range(nloads)]
+        out[(ttype, sense, f"cell_{rf}")] = d
+        if ttype == "three_state_disable":
+            continue
+        target = vdd if rf == "rise" else 0.0
+        for k in range(nloads):
+            if abs(m[f"s{e}{k}"] - target) > 0.05 * vdd:
+                raise RunError(f"{deck}: output y{k} did not settle after the {edge} edge "
+                               f"({m[f's{e}{k}']:.3f} V, wanted {target:.2f} V)")
+        out[(ttype, sense, f"{rf}_transition")] = [m[f"t{e}{k}"] * 1e9 / th.derate for k in range(nloads)]
+    return out
+
+
+# --------------------------------------------------------------------------------------------- pin cap
+def pincap_deck(kit: Kit, cell: str, pvt: PVT, th: Thresholds, sides: dict, out_loads: dict,
+                slew_ns: float, subckt: str | None = None) -> str:
+    """One instance per input pin; C = charge from the pin's source / VDD, rising and falling."""
+    subckt = subckt or kit.cell_subckt(cell)
+    pins = subckt.splitlines()[0].split()[2:]
+    ramp = th.ramp(slew_ns)
+    t1, hold = 0.1, 3.0
+    t2 = t1 + ramp + hold
+    tstop = t2 + ramp + hold
+    inst, meas = [], []
+    for p, side in sides.items():
+        conn = {q: ("vdd" if b else "0") for q, b in side}
+        conn[p] = f"in_{p}"
+        conn.update({o: f"y_{p}_{o}" for o in out_loads})
+        inst.append(instance(cell, pins, conn, f"p_{p}"))
+        inst += [f"C_{p}_{o} y_{p}_{o} 0 {c:.6g}p" for o, c in out_loads.items()]
+        inst.append(f"V_{p} in_{p} 0 " + pwl([(0, 0), (t1 * 1e-9, 0), ((t1 + ramp) * 1e-9, pvt.vdd),
+                                              (t2 * 1e-9, pvt.vdd), ((t2 + ramp) * 1e-9, 0)]))
+        meas.append(f".measure tran qr_{p} integ i(V_{p}) from={t1 - 0.01:.6g}n to={t2 - 0.01:.6g}n")
+        meas.append(f".measure tran qf_{p} integ i(V_{p}) from={t2 - 0.01:.6g}n to={tstop:.6g}n")
+    return render("cell_pincap", cell=cell, ramp_ns=f"{ramp:.6g}",
+                  load_pf="/".join(f"{c:.6g}" for c in out_loads.values()), corner=pvt.corner,
+                  vdd=pvt.vdd, temp=pvt.temp, models=kit.model_line(pvt.corner), subckt=subckt.strip(),
+                  instances="\n".join(inst), tstep="10p", tstop=f"{tstop:.6g}n", measures="\n".join(meas))
+
+
+def pin_caps(res: dict, sides: dict, vdd: float) -> dict:
+    out = {}
+    for p in sides:
+        cr = -res["meas"][f"qr_{p.lower()}"] / vdd * 1e12  # the source delivers charge: i(V) < 0
+        cf = res["meas"][f"qf_{p.lower()}"] / vdd * 1e12
+        out[p] = {"rise_capacitance": cr, "fall_capacitance": cf, "capacitance": (cr + cf) / 2}
+    return out
+
+
+# --------------------------------------------------------------------------------------------- flow
+@dataclass
+class CellPlan:
+    """Everything needed to characterise one cell at one PVT, and its results once run."""
+    cell: str
+    pvt: PVT
+    subckt: str
+    ins: list
+    outs: list
+    facts: dict
+    functions: dict = field(default_factory=dict)
+    stims: list = field(default_factory=list)
+    grids: dict = field(default_factory=dict)  # (pin, related_pin) -> (index_1, index_2, template)
+
+
+def grid_for(facts: dict, pin: str, related: str) -> tuple[list, list, str]:
+    """The kit's index grids for an arc (header facts): slews (ns) and loads (pF)."""
+    groups = facts["pins"].get(pin, {}).get("timing", [])
+    for g in [g for g in groups if g["related_pin"] == related] + groups:
+        t = g["tables"].get("cell_rise") or g["tables"].get("cell_fall")
+        if t and t.get("index_2"):
+            return t["index_1"], t["index_2"], t["template"]
+    raise KitError(f"{facts['cell']} pin {pin}: no index grid in the shipped Liberty")
+
+
+def shipped_for(kit: Kit, pvt: PVT) -> Path:
+    """The shipped Liberty whose header facts (grids, thresholds) a run uses: the same PVT if the kit
+    ships it, else tt_025C_1v80."""
+    try:
+        return kit.shipped_liberty(pvt.name)
+    except KitError:
+        return kit.shipped_liberty("tt_025C_1v80")
+
+
+def plan_cells(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache=None, dask=None,
+               netlists: dict | None = None) -> list[CellPlan]:
+    """Derive function and sensitising vectors of every (cell, PVT) by simulation."""
+    plans, jobs, meta = [], [], []
+    for pvt in pvts:
+        ship = shipped_for(kit, pvt)
+        for cell in cells:
+            sub = (netlists or {}).get(cell) or kit.cell_subckt(cell)
+            deck, ins, outs, vecs = function_deck(kit, cell, pvt, sub)
+            plans.append(CellPlan(cell, pvt, sub, ins, outs, libhdr.cell_facts(ship, cell)))
+            jobs.append(Job(f"{pvt.name}__{cell}__func", deck))
+            meta.append(vecs)
+    results = run_jobs(jobs, n_jobs=n_jobs, cache=cache, dask=dask, label="function")
+    for pl, res, vecs in zip(plans, results, meta):
+        table = truth_table(res, pl.ins, pl.outs, vecs, pl.pvt.vdd, pl.cell)
+        pl.functions = functions(table, pl.ins)
+        pl.stims = derive_stims(table, pl.ins)
+        if not pl.stims:
+            raise RunError(f"{pl.cell} at {pl.pvt.name}: no input toggles any output")
+        for st in pl.stims:
+            pl.grids[(st.pin, st.related_pin)] = grid_for(pl.facts, st.pin, st.related_pin)
+    return plans
+
+
+def timing_jobs(kit: Kit, pl: CellPlan, th: Thresholds, points=None) -> list[tuple]:
+    """(stim, slew, loads, Job) for every stimulus and input slew of the grid (or of `points`)."""
+    out = []
+    for st in pl.stims:
+        i1, i2, _ = pl.grids[(st.pin, st.related_pin)]
+        slews_loads = points.get((st.pin, st.related_pin)) if points else [(s, i2) for s in i1]
+        for s, loads in slews_loads:
+            deck = arc_deck(kit, pl.cell, st, s, loads, pl.pvt, th, pl.subckt)
+            out.append((st, s, list(loads),
+                        Job(f"{pl.pvt.name}__{pl.cell}__{st.tag}__s{s:.5g}" + ("_x" if points else ""), deck)))
+    return out
+
+
+def pincap_job(kit: Kit, pl: CellPlan, th: Thresholds) -> tuple[dict, Job]:
+    sides = {}
+    for p in pl.ins:
+        cand = [st for st in pl.stims if st.related_pin == p]
+        cand.sort(key=lambda st: st.tristate)  # prefer a combinational vector
+        sides[p] = cand[0].side if cand else tuple((q, 0) for q in pl.ins if q != p)
+    out_loads = {o: min(grid_for(pl.facts, o, pl.ins[0])[1]) for o in pl.outs}
+    slew = sorted(pl.grids.values())[0][0][2]  # third slew of the grid (~50 ps in the kit)
+    return sides, Job(f"{pl.pvt.name}__{pl.cell}__pincap",
+                      pincap_deck(kit, pl.cell, pl.pvt, th, sides, out_loads, slew, pl.subckt))
+
+
+def combine(stim_tables: list[dict]) -> dict:
+    """Pointwise worst (largest) value of each table over several sensitising vectors."""
+    out = {}
+    for t in stim_tables:
+        for name, tab in t.items():
+            out[name] = tab if name not in out else np.maximum(out[name], tab)
+    return out
+
+
+def build_arcs(pl: CellPlan, per_stim: dict) -> list[dict]:
+    """Liberty arcs: per (pin, related_pin, timing_type, timing_sense) a default arc with the worst
+    case over its sensitising vectors, plus one conditional arc (when / sdf_cond) per vector when
+    there are several (combinational arcs only; a three-state arc's vectors give its rise and fall
+    halves)."""
+    groups: dict = {}
+    for st in pl.stims:
+        for (ttype, sense, table), tab in per_stim[st].items():
+            groups.setdefault((st.pin, st.related_pin, ttype, sense), {}).setdefault(st, {})[table] = tab
+    arcs = []
+    for (pin, rp, ttype, sense), by_stim in groups.items():
+        i1, i2, tmpl = pl.grids[(pin, rp)]
+        base = {"pin": pin, "related_pin": rp, "timing_type": ttype, "timing_sense": sense,
+                "template": tmpl, "index_1": list(i1), "index_2": list(i2)}
+        worst = combine(list(by_stim.values()))
+        arcs.append(dict(base, when=None, sdf_cond=None,
+                         tables={k: np.asarray(v).tolist() for k, v in worst.items()}))
+        if ttype == "combinational" and len(by_stim) > 1:
+            for st, tabs in by_stim.items():
+                arcs.append(dict(base, when=st.when, sdf_cond=st.sdf_cond,
+                                 tables={k: np.asarray(v).tolist() for k, v in tabs.items()}))
+    return arcs
+
+
+def characterise(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache=None, dask=None,
+                 netlists: dict | None = None) -> list[dict]:
+    """Characterise cells at PVTs; returns the Liberty data model of each (cell, PVT)."""
+    plans = plan_cells(kit, cells, pvts, n_jobs, cache, dask, netlists)
+    work, pjobs = [], []
+    for pl in plans:
+        th = Thresholds.from_header(libhdr.header(shipped_for(kit, pl.pvt)))
+        work.append((pl, th, timing_jobs(kit, pl, th)))
+        pjobs.append(pincap_job(kit, pl, th))
+    jobs = [j for _, _, tj in work for *_, j in tj] + [j for _, j in pjobs]
+    results = iter(run_jobs(jobs, n_jobs=n_jobs, cache=cache, dask=dask, label="timing"))
+    out = []
+    timing_res = [[next(results) for _ in tj] for _, _, tj in work]
+    for (pl, th, tj), res_list, (sides, pj) in zip(work, timing_res, pjobs):
+        per_stim: dict = {}
+        for (st, s, loads, job), res in zip(tj, res_list):
+            vals = edge_values(res, st, len(loads), pl.pvt.vdd, job.name, th)
+            for key, row in vals.items():
+                per_stim.setdefault(st, {}).setdefault(key, []).append(row)
+        caps = pin_caps(next(results), sides, pl.pvt.vdd)
+        pins = {}
+        for p in pl.ins:
+            pins[p] = dict(direction="input", **caps[p])
+        for o in pl.outs:
+            i2max = max(max(g[1]) for (pin, _), g in pl.grids.items() if pin == o)
+            pins[o] = {"direction": "output", "function": pl.functions[o]["function"],
+                       "three_state": pl.functions[o]["three_state"], "max_capacitance": i2max}
+        out.append({"cell": pl.cell, "pvt": pl.pvt.name, "area": pl.facts["area"],
+                    "pg_pins": pl.facts["pg_pins"], "pins": pins, "arcs": build_arcs(pl, per_stim),
+                    "stims": len(pl.stims)})
+    return out
+
+
+# --------------------------------------------------------------------------------------------- CLI
+DEFAULT_CELLS = ["sky130_fd_sc_hd__a2bb2o_1", "sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__fa_2",
+                 "sky130_fd_sc_hd__ebufn_4", "sky130_fd_sc_hd__nor3_2", "sky130_fd_sc_hd__o311ai_1",
+                 "sky130_fd_sc_hd__clkinv_8"]
+
+
+def lib_path(out: Path, pvt: str, cell: str) -> Path:
+    return Path(out) / "lib" / pvt / f"{cell}.lib"
+
+
+def write_cells(kit: Kit, results: list[dict], out: Path) -> list[Path]:
+    from .liberty import write_library
+    paths = []
+    for c in results:
+        pvt = PVT.parse(c["pvt"])
+        hdr = libhdr.header(shipped_for(kit, pvt))
+        p = lib_path(out, pvt.name, c["cell"])
+        write_library(p, f"ttw_{c['cell']}_{pvt.name}", hdr, [c],
+                      {"name": pvt.name, "process": 1.0, "voltage": pvt.vdd, "temperature": pvt.temp})
+        paths.append(p)
+    return paths
+
+
+def add_arguments(p) -> None:
+    p.add_argument("--cells", nargs="+", default=DEFAULT_CELLS, metavar="CELL",
+                   help="kit cell names (default: the seven first-release cells)")
+    p.add_argument("--pvt", nargs="+", default=["tt_025C_1v80"], metavar="PVT",
+                   help="PVT points named as the kit names them, e.g. tt_025C_1v80 ss_100C_1v60")
+    p.add_argument("--out", default="out", type=Path, help="output folder (Liberty in OUT/lib/<pvt>/)")
+    p.add_argument("-j", "--jobs", type=int, default=None, help="ngspice processes (default: cores)")
+    p.add_argument("--dask", metavar="SCHEDULER", help="run through joblib's Dask backend on this "
+                   "dask.distributed scheduler (e.g. tcp://host:8786)")
+    p.add_argument("--pdk-root", default=None, help="PDK_ROOT (default $PDK_ROOT or /opt/pdk)")
+
+
+def run(args) -> int:
+    import time
+    kit = Kit.sky130(args.pdk_root)
+    t0 = time.time()
+    pvts = [PVT.parse(s) for s in args.pvt]
+    res = characterise(kit, args.cells, pvts, n_jobs=args.jobs, dask=args.dask)
+    paths = write_cells(kit, res, args.out)
+    for c, p in zip(res, paths):
+        n = len(c["arcs"])
+        print(f"{c['pvt']:14s} {c['cell']:28s} {c['stims']:3d} vectors {n:3d} arcs -> {p}")
+    print(f"{len(paths)} Liberty files in {time.time() - t0:.0f} s")
+    return 0

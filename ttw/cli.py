@@ -1,0 +1,60 @@
+"""ttw: one command line over the bench.  Run `ttw COMMAND --help` for each command."""
+from __future__ import annotations
+
+import argparse
+import importlib
+import sys
+
+from .errors import TTWError
+
+# command -> (module, one-line help). Each module has add_arguments(parser) and run(args) -> int.
+COMMANDS = {
+    "device": ("ttw.device", "Id-V sweeps of sky130 devices, fitted fingerprints (Vt0, n, Kds, rpara), playback"),
+    "cell": ("ttw.cell", "NLDM characterisation of hd cells: function, arcs, tables, pin caps -> Liberty"),
+    "compare-kit": ("ttw.compare", "compare written Liberty tables with the kit's shipped tables, per arc"),
+    "diff": ("ttw.diff", "baseline vs candidate results: per-arc deltas, flags, histograms"),
+    "fault": ("ttw.fault", "make a candidate with a planted fault (for the regression watch)"),
+}
+
+EPILOG = """pipeline: kit -> deck templates -> ngspice runner + cache + pool -> measurements ->
+fitting / tables -> Liberty writer -> checks (OpenSTA, Yosys, playback, compare).
+Environment: PDK_ROOT (default /opt/pdk), TTW_CACHE (result cache, default ~/.cache/ttw),
+TTW_OUT (generated decks and logs, default ./out). PVT names follow the kit, e.g. tt_025C_1v80."""
+
+
+def build_parser() -> argparse.ArgumentParser:
+    p = argparse.ArgumentParser(prog="ttw", description=__doc__, epilog=EPILOG,
+                                formatter_class=argparse.RawDescriptionHelpFormatter)
+    sub = p.add_subparsers(dest="command", metavar="COMMAND")
+    for name, (mod, help_) in COMMANDS.items():
+        sp = sub.add_parser(name, help=help_, description=help_)
+        try:
+            m = importlib.import_module(mod)
+        except ModuleNotFoundError as e:
+            if e.name != mod:
+                raise
+            sp.set_defaults(_missing=mod)
+            continue
+        m.add_arguments(sp)
+        sp.set_defaults(_run=m.run)
+    return p
+
+
+def main(argv: list[str] | None = None) -> int:
+    p = build_parser()
+    args = p.parse_args(argv)
+    if not args.command:
+        p.print_help()
+        return 2
+    if getattr(args, "_missing", None):
+        print(f"ttw {args.command}: not built yet ({args._missing})", file=sys.stderr)
+        return 2
+    try:
+        return int(args._run(args) or 0)
+    except TTWError as e:
+        print(f"ttw {args.command}: error: {e}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
