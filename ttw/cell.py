@@ -395,15 +395,20 @@ def shipped_for(kit: Kit, pvt: PVT) -> Path:
 
 
 def plan_cells(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache=None, dask=None,
-               netlists: dict | None = None) -> list[CellPlan]:
-    """Derive function and sensitising vectors of every (cell, PVT) by simulation."""
+               netlists: dict | None = None, facts: dict | None = None) -> list[CellPlan]:
+    """Derive function and sensitising vectors of every (cell, PVT) by simulation.
+
+    netlists: {cell: subckt text} replacing the kit's netlist (extracted, faulty, or a new cell);
+    facts: {cell: cell_facts-like dict (area, pg_pins, pins[pin]["timing"] grids)} for cells the
+    shipped Liberty does not have (e.g. the FO4 flavour inverters)."""
     plans, jobs, meta = [], [], []
     for pvt in pvts:
         ship = shipped_for(kit, pvt)
         for cell in cells:
             sub = (netlists or {}).get(cell) or kit.cell_subckt(cell)
             deck, ins, outs, vecs = function_deck(kit, cell, pvt, sub)
-            plans.append(CellPlan(cell, pvt, sub, ins, outs, libhdr.cell_facts(ship, cell)))
+            cf = (facts or {}).get(cell) or libhdr.cell_facts(ship, cell)
+            plans.append(CellPlan(cell, pvt, sub, ins, outs, cf))
             jobs.append(Job(f"{pvt.name}__{cell}__func", deck))
             meta.append(vecs)
     results = run_jobs(jobs, n_jobs=n_jobs, cache=cache, dask=dask, label="function")
@@ -477,9 +482,9 @@ def build_arcs(pl: CellPlan, per_stim: dict) -> list[dict]:
 
 
 def characterise(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache=None, dask=None,
-                 netlists: dict | None = None) -> list[dict]:
+                 netlists: dict | None = None, facts: dict | None = None) -> list[dict]:
     """Characterise cells at PVTs; returns the Liberty data model of each (cell, PVT)."""
-    plans = plan_cells(kit, cells, pvts, n_jobs, cache, dask, netlists)
+    plans = plan_cells(kit, cells, pvts, n_jobs, cache, dask, netlists, facts)
     work, pjobs = [], []
     for pl in plans:
         th = Thresholds.from_header(libhdr.header(shipped_for(kit, pl.pvt)))

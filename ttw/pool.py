@@ -76,7 +76,9 @@ def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = N
     errors = []
     if todo:
         n = n_jobs or default_jobs()
-        show = sys.stderr.isatty() if progress is None else progress
+        tty = sys.stderr.isatty()
+        show = (tty or len(todo) >= 20) if progress is None else progress
+        step = 1 if tty else max(1, len(todo) // 10)
         out_dir = os.path.abspath(os.environ.get("TTW_OUT", "out"))
         if dask:
             from dask.distributed import Client
@@ -95,12 +97,12 @@ def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = N
                 else:
                     results[k] = v
                     stats.runs += 1
-                if show and (i == total or i % max(1, total // 50) == 0):
+                if show and (i == total or i % step == 0):
                     el = time.time() - t0
                     eta = el / i * (total - i)
                     print(f"\r[{label}] {i}/{total} runs, {stats.hits} cached, "
                           f"{len(errors)} failed, {el:.0f}s elapsed, ~{eta:.0f}s left",
-                          end="\n" if i == total else "", file=sys.stderr, flush=True)
+                          end="\n" if (i == total or not tty) else "", file=sys.stderr, flush=True)
         if client is not None:
             client.close()
     for k in keys:

@@ -1,0 +1,101 @@
+"""Cell characterisation: functions and arcs derived by simulation agree with the kit's declarations;
+the written Liberty loads cleanly in OpenSTA and Yosys, alone and merged."""
+import itertools
+import subprocess
+import sys
+
+import pytest
+
+from ttw import libhdr
+from ttw.cell import DEFAULT_CELLS, PVT, characterise, eval_function, plan_cells, write_cells
+from ttw.checks import sta_read, yosys_read
+
+TT = PVT.parse("tt_025C_1v80")
+SAMPLE = ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__nor3_2", "sky130_fd_sc_hd__ebufn_4"]
+
+
+@pytest.fixture(scope="module")
+def plans(kit):
+    return {p.cell: p for p in plan_cells(kit, DEFAULT_CELLS, [TT], n_jobs=2)}
+
+
+@pytest.fixture(scope="module")
+def sample_libs(kit, tmp_path_factory):
+    out = tmp_path_factory.mktemp("cells")
+    res = characterise(kit, SAMPLE, [TT], n_jobs=2)
+    return res, write_cells(kit, res, out)
+
+
+def test_pvt_names_round_trip():
+    for name in ("tt_025C_1v80", "ff_n40C_1v95", "ss_100C_1v60"):
+        p = PVT.parse(name)
+        assert PVT.make(p.corner, p.temp, p.vdd).name == name
+    assert PVT.parse("ff_n40C_1v95").temp == -40.0
+
+
+@pytest.mark.parametrize("cell", DEFAULT_CELLS)
+def test_function_equivalent_to_kit(kit, plans, cell):
+    """Our function / three_state strings (from DC runs) equal the kit's on every input vector."""
+    pl = plans[cell]
+    facts = libhdr.cell_facts(kit.shipped_liberty("tt_025C_1v80"), cell)
+    kit_out = {p: f for p, f in facts["pins"].items() if f["direction"] == "output"}
+    assert sorted(kit_out) == sorted(pl.outs)
+    kit_in = sorted(p for p, f in facts["pins"].items() if f["direction"] == "input")
+    assert kit_in == sorted(pl.ins)
+    for o, f in kit_out.items():
+        ours = pl.functions[o]
+        for v in itertools.product((0, 1), repeat=len(pl.ins)):
+            a = dict(zip(pl.ins, v))
+            z_kit = bool(f["three_state"]) and eval_function(f["three_state"], a)
+            z_ours = bool(ours["three_state"]) and eval_function(ours["three_state"], a)
+            assert z_kit == z_ours, (cell, o, a)
+            if not z_kit:
+                assert eval_function(f["function"], a) == eval_function(ours["function"], a), (cell, o, a)
+
+
+@pytest.mark.parametrize("cell", DEFAULT_CELLS)
+def test_arc_senses_match_kit(kit, plans, cell):
+    """The (related_pin, timing_type, timing_sense) set per output equals the kit's."""
+    from ttw.cell import edges
+    facts = libhdr.cell_facts(kit.shipped_liberty("tt_025C_1v80"), cell)
+    kit_arcs = {(o, t["related_pin"], t["timing_type"], t["timing_sense"])
+                for o, f in facts["pins"].items() for t in f["timing"]}
+    ours = {(st.pin, st.related_pin, tt, sense) for st in plans[cell].stims for _, tt, sense, _ in edges(st)}
+    assert ours == kit_arcs
+
+
+def test_non_unate_pairs_found(plans):
+    """fa_2 A -> SUM and mux2i_1 S -> Y are non-unate: both senses are measured."""
+    def senses(cell, pin, rp):
+        return {st.sense for st in plans[cell].stims if st.pin == pin and st.related_pin == rp}
+    assert senses("sky130_fd_sc_hd__fa_2", "SUM", "A") == {"positive_unate", "negative_unate"}
+    assert senses("sky130_fd_sc_hd__mux2i_1", "Y", "S") == {"positive_unate", "negative_unate"}
+
+
+def test_sample_liberty_loads_clean(sample_libs, tmp_path):
+    res, paths = sample_libs
+    for c in res:  # every table is filled with measured, positive-slope delays
+        for a in c["arcs"]:
+            for name, tab in a["tables"].items():
+                if name.startswith("cell_") and a["timing_type"] != "three_state_disable":
+                    for row in tab:
+                        assert row[-1] > row[0], (c["cell"], a["related_pin"], name)
+    sta_read(paths)
+    for p in paths:
+        yosys_read(p)
+    merged = tmp_path / "tt_025C_1v80.lib"
+    subprocess.run([sys.executable, "-m", "ttw.liberty", "merge", str(merged), *map(str, paths)],
+                   check=True)
+    sta_read([merged])
+    yosys_read(merged)
+
+
+def test_ebufn_tristate_arcs(sample_libs):
+    res, _ = sample_libs
+    eb = next(c for c in res if c["cell"] == "sky130_fd_sc_hd__ebufn_4")
+    assert eb["pins"]["Z"]["three_state"] == "(TE_B)"
+    types = {(a["related_pin"], a["timing_type"], a["timing_sense"]) for a in eb["arcs"]}
+    assert ("TE_B", "three_state_enable", "negative_unate") in types
+    assert ("TE_B", "three_state_disable", "positive_unate") in types
+    en = next(a for a in eb["arcs"] if a["timing_type"] == "three_state_enable")
+    assert set(en["tables"]) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}

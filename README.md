@@ -1,0 +1,62 @@
+# thresholdtablewatch (`ttw`)
+
+A characterisation bench for sky130 standard cells and devices: SPICE deck templates rendered in
+Python, run by ngspice in batch with `.measure`, through a joblib pool, cached by content; NLDM Liberty
+that OpenSTA and Yosys read; the error against the kit's own tables measured and printed for every arc.
+
+## Set-up on a fresh machine: two commands
+
+```sh
+make demo    # installs (pip, from pyproject.toml) and characterises sky130_fd_sc_hd__clkinv_8 at
+             # tt_025C_1v80, writes out/lib/tt_025C_1v80/*.lib and prints the error against the kit
+make test    # installs and runs the test suite (this is what .ci/run calls)
+```
+
+Needs what the `chip` machine kind has on PATH: ngspice (45), OpenSTA (`sta`), Yosys, and the kit under
+`$PDK_ROOT` (default `/opt/pdk`, kit `sky130A`). Python 3.11. Every mission package is served by PyPI
+and used as named: numpy, scipy, pandas, lmfit, joblib, liberty-parser, pytest (plus matplotlib for
+plots, sympy for minimal sum-of-products, dask[distributed] for the cluster backend).
+
+## The pipeline, one module per stage
+
+| stage | module | what |
+|---|---|---|
+| kit | `ttw/kit.py` | models (`libs.tech/combined/sky130.lib.spice`, corners tt ff ss sf fs), hd netlists, shipped Liberty |
+| deck templates | `ttw/decks/*.sp` | SPICE templates (`${name}` placeholders); the rendered deck is what runs and is hashed |
+| runner | `ttw/runner.py` | `ngspice -b`, one thread per process, `.measure` parsing, every failure an error naming the deck |
+| cache | `ttw/cache.py` | one JSON file per run, key = deck + ngspice version + every included file's bytes |
+| pool | `ttw/pool.py` | joblib (loky) `-j N`, or `--dask SCHEDULER` (joblib's Dask backend), progress, resume |
+| devices | `ttw/fitting.py`, `ttw/device.py` | Id-V sweeps, the first document's model fitted (lmfit), SS, playback |
+| cells | `ttw/cell.py` | function and arcs derived by simulation, NLDM tables, pin capacitance |
+| Liberty | `ttw/libhdr.py`, `ttw/liberty.py` | shipped header facts (liberty-parser); writer, reader, merge |
+| checks | `ttw/checks/`, `ttw/compare.py`, `ttw/diff.py` | OpenSTA / Yosys reads, error against the kit, regression diff |
+
+`ttw --help` lists the commands (`device`, `cell`, `compare-kit`, `diff`, `fault`); PVT names are the
+kit's (`tt_025C_1v80`, `ss_100C_1v60`, ...). `make merge` merges each `out/lib/<pvt>/` into one library.
+
+## Fast model loading
+
+`.lib combined/sky130.lib.spice tt` makes every ngspice process parse the whole library (measured here:
+3.7-4.3 s per process). `Kit.corner_models(corner)` writes, into the cache folder (never the
+repository), a file holding only that section's lines with its `.include` paths made absolute: 0.23 s per
+process, with bit-identical `.measure` results (`tests/test_foundation.py::test_fast_models_bit_identical`).
+
+## Cache
+
+`$TTW_CACHE` (default `~/.cache/ttw`): `models/` (per-corner files), `liberty/` (header facts parsed
+once from a shipped Liberty), `results/` (one JSON per ngspice run). A folder of small files rather than
+SQLite: each entry is written once through a temporary file and an atomic rename, so any number of
+pool or Dask worker processes write without a lock and no reader ever sees half an entry; it also works
+on a shared filesystem for a Dask cluster, where SQLite locking does not. Each entry carries a checksum
+of its value: a corrupt or truncated entry is detected, discarded and re-run. Failed runs are never
+stored. Generated decks and ngspice logs go to `$TTW_OUT/decks` (default `out/`, git-ignored).
+
+## Measuring conventions
+
+- Delay 50 % in to 50 % out; transition 20-80 % (thresholds and `slew_derate_from_library` read from
+  the shipped header). The input is a linear ramp whose 20-80 % time is the table's slew, so its full
+  swing lasts slew / 0.6.
+- `three_state_disable`: time from the enable pin's 50 % crossing until the output has moved 10 % of
+  VDD, pulled by 10 kOhm to the opposite rail through a switch that closes when the enable pin passes
+  50 %; cell_rise is 0 -> Z, cell_fall is 1 -> Z, as OpenSTA reads them.
+- Pin capacitance by charge integration of the input source over a full ramp, rising and falling.
