@@ -17,3 +17,27 @@ def tmp_cache(tmp_path, monkeypatch):
     monkeypatch.setenv("TTW_OUT", str(tmp_path / "out"))
     from ttw.cache import Cache
     return Cache(tmp_path / "cache")
+
+
+# ---- the landing gate's summary: each check records (check, figure, bar, pass) ------------------
+_SUMMARY: list[tuple[str, str, str, bool]] = []
+
+
+@pytest.fixture
+def gate():
+    """gate(check, figure, bar, ok): one row of the summary table printed at the end of the run."""
+    def record(check: str, figure: str, bar: str, ok: bool) -> bool:
+        _SUMMARY.append((check, figure, bar, bool(ok)))
+        return ok
+    return record
+
+
+def pytest_terminal_summary(terminalreporter):
+    if not _SUMMARY:
+        return
+    tr = terminalreporter
+    tr.section("landing gate summary")
+    w = max(len(r[0]) for r in _SUMMARY)
+    tr.write_line(f"{'check':{w}s}  {'figure':>22s}  {'bar':>14s}  result")
+    for check, fig, bar, ok in _SUMMARY:
+        tr.write_line(f"{check:{w}s}  {fig:>22s}  {bar:>14s}  {'pass' if ok else 'FAIL'}")

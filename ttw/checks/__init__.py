@@ -85,3 +85,55 @@ def yosys_read(path: str | os.PathLike, timeout: float = 300) -> str:
         tail = log.strip().splitlines()[-1] if log.strip() else "no output"
         raise TTWError(f"yosys on {f}: exit code {rc}: {tail}")
     return log
+
+
+# ABC prints this for every purely combinational network it is given (its sequential-sweep step
+# has nothing to do); it says nothing about the mapping. The only line accepted, matched whole.
+_ABC_BENIGN = re.compile(r'^ABC: Warning: The network is combinational \(run "fraig" or "fraig_sweep"\)\.$')
+
+
+def _clean(log: str, files: list[str], what: str) -> None:
+    for line in log.splitlines():
+        if _ABC_BENIGN.match(line.strip()):
+            continue
+        if _BAD.search(_strip(line, files)):
+            raise TTWError(f"{what}: {line.strip()}")
+    if not re.search(r"^ttw_done\s*$", log, re.M):
+        tail = log.strip().splitlines()[-1] if log.strip() else "no output"
+        raise TTWError(f"{what}: did not finish: {tail}")
+
+
+def yosys_synth(liberty, verilog, top: str, mapped, timeout: float = 600) -> dict:
+    """Map `verilog` onto the Liberty's cells only (abc -liberty, tristates via tbuf_map.v).
+
+    Returns {cell type: count}; raises TTWError on any warning, or if a cell outside the library is used.
+    """
+    lib, v, m = (str(Path(p).resolve()) for p in (liberty, verilog, mapped))
+    rc, log = _run([_tool("yosys"), "-Q", "-c", str(HERE / "yosys_synth.tcl")],
+                   {"TTW_LIBERTY_FILE": lib, "TTW_VERILOG": v, "TTW_TOP": top, "TTW_MAPPED": m,
+                    "TTW_TBUF_MAP": str(HERE / "tbuf_map.v"), "TMPDIR": "/tmp"}, timeout)
+    _clean(log, [lib, v, m], f"yosys mapping {v} with {lib}")
+    lib_cells = set(re.findall(r'^\s*cell\s*\(\s*"?([\w$]+)"?\s*\)', Path(lib).read_text(), re.M))
+    used: dict[str, int] = {}
+    # write_verilog puts each instance as "  CELL NAME (" on a line of its own
+    for cell in re.findall(r"^\s*([A-Za-z_\\$][^\s(]*)\s+[^\s(]+\s*\(\s*$", Path(m).read_text(), re.M):
+        if cell != "module":
+            used[cell] = used.get(cell, 0) + 1
+    foreign = sorted(set(used) - lib_cells)
+    if foreign:
+        raise TTWError(f"yosys mapping {v}: cells outside {lib}: {', '.join(foreign)}")
+    if not used:
+        raise TTWError(f"yosys mapping {v}: no cells in the mapped netlist {m}")
+    return used
+
+
+def sta_design(liberty, verilog, top: str, slew_ns: float = 0.05, load_pf: float = 0.005,
+               timeout: float = 300) -> tuple[float, str]:
+    """Time a mapped netlist; return (worst arrival ns, endpoint). Any warning fails."""
+    lib, v = (str(Path(p).resolve()) for p in (liberty, verilog))
+    rc, log = _run([_tool("sta"), "-no_init", "-no_splash", "-exit", str(HERE / "sta_design.tcl")],
+                   {"TTW_LIBERTY_FILE": lib, "TTW_VERILOG": v, "TTW_TOP": top,
+                    "TTW_SLEW": str(slew_ns), "TTW_LOAD": str(load_pf)}, timeout)
+    _clean(log, [lib, v], f"OpenSTA timing {v} with {lib}")
+    m = re.search(r"^ttw_worst (\S+) (\S+)", log, re.M)
+    return float(m.group(1)), m.group(2)
