@@ -547,6 +547,9 @@ def add_arguments(p) -> None:
     p.add_argument("--dask", metavar="SCHEDULER", help="run through joblib's Dask backend on this "
                    "dask.distributed scheduler (e.g. tcp://host:8786)")
     p.add_argument("--pdk-root", default=None, help="PDK_ROOT (default $PDK_ROOT or /opt/pdk)")
+    p.add_argument("--netlist", choices=("kit", "extracted"), default="kit",
+                   help="kit netlists (plain), or Magic-extracted from the layout with device geometry "
+                        "and parasitic capacitance, LVS-checked against the kit netlist (ttw.extract)")
 
 
 def run(args) -> int:
@@ -554,7 +557,11 @@ def run(args) -> int:
     kit = Kit.sky130(args.pdk_root)
     t0 = time.time()
     pvts = [PVT.parse(s) for s in args.pvt]
-    res = characterise(kit, args.cells, pvts, n_jobs=args.jobs, dask=args.dask)
+    nets = None
+    if args.netlist == "extracted":
+        from .extract import extracted_netlists
+        nets = extracted_netlists(kit, args.cells)
+    res = characterise(kit, args.cells, pvts, n_jobs=args.jobs, dask=args.dask, netlists=nets)
     paths = write_cells(kit, res, args.out)
     for c, p in zip(res, paths):
         n = len(c["arcs"])
