@@ -1,0 +1,212 @@
+"""Diff and planted faults (issue #6) on a small sample: clkinv_8 + nor3_2 at tt_025C_1v80.
+
+Every fault must be caught by a flagged delta on the right arcs and cells (never by an error), and a
+clean rerun -- in a fresh, empty result cache, i.e. ngspice again -- must flag nothing.
+Cold (empty ~/.cache/ttw): ~3-4 min on 2 cores; warm: the Liberty faults and the diffs take seconds,
+the fresh-cache rerun ~20-40 s.
+"""
+import json
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from ttw import cli
+from ttw.diff import CAP_TOL, FP_TOL, TIME_TOL, Tol, compare, compare_models, load
+from ttw.fault import FAULTS, SAMPLE_CELLS, length_netlist, lvt_netlist, make_baseline, make_fault
+
+PVT = "tt_025C_1v80"
+INV, NOR = SAMPLE_CELLS
+JOBS = 2
+
+
+@pytest.fixture(scope="module")
+def baseline(tmp_path_factory):
+    return make_baseline(SAMPLE_CELLS, [PVT], tmp_path_factory.mktemp("diff") / "base", n_jobs=JOBS)
+
+
+@pytest.fixture(scope="module")
+def faulty(baseline, tmp_path_factory):
+    """make(name, **kw) -> (fault.json info, DiffResult against the baseline); memoised."""
+    done = {}
+
+    def make(name, **kw):
+        key = (name, tuple(sorted(kw.items())))
+        if key not in done:
+            out = tmp_path_factory.mktemp(name) / "cand"
+            info = make_fault(name, baseline, out, n_jobs=JOBS, **kw)
+            done[key] = (info, compare(baseline, out))
+        return done[key]
+    return make
+
+
+def all_arcs(baseline, cell=None):
+    r = load(baseline)
+    return {(c, a["related_pin"], a["pin"]) for (_, c), m in r.libs.items() for a in m["arcs"]
+            if cell in (None, c)}
+
+
+# ----------------------------------------------------------------------------------------- the rule
+def test_tolerance_rule_and_defaults():
+    t = Tol(0.005, 0.5)
+    assert t.limit(10.0) == 0.5 and t.limit(1000.0) == pytest.approx(5.0)
+    # the stated defaults (do not loosen them to make a run pass)
+    assert (TIME_TOL.rel, TIME_TOL.abs) == (0.005, 0.5)          # 0.5 %, 0.5 ps
+    assert (CAP_TOL.rel, CAP_TOL.abs) == (0.005, 0.01)           # 0.5 %, 0.01 fF
+    assert FP_TOL["Vt0"].abs == 2.0                                # mV
+
+
+def test_identical_and_categorical(baseline):
+    r = load(baseline)
+    assert compare(baseline, baseline).n_flagged == 0
+    cand = {k: json.loads(json.dumps(v)) for k, v in r.libs.items()}
+    c = cand[(PVT, NOR)]
+    c["arcs"].pop()                                   # a missing arc
+    c["pins"]["Y"]["function"] = "(!A&!B)"            # a changed function
+    res = compare_models(r.libs, cand)
+    f = res.flagged
+    assert set(f.cell) == {NOR}
+    assert set(f.table) == {"arc", "function"} and (f.kind == "categorical").all()
+
+
+def test_netlist_edits(kit):
+    sub = kit.cell_subckt(NOR)
+    lv = lvt_netlist(sub)
+    assert lv.count("nfet_01v8_lvt ") == sub.count("nfet_01v8 ") and "pfet_01v8_hvt" in lv
+    ln, inst, gate = length_netlist(sub)
+    assert (inst, gate) == ("X0", "B")
+    assert "l=300000u" in ln.splitlines()[1] and ln.splitlines()[2:] == sub.splitlines()[2:]
+
+
+# ----------------------------------------------------------------------------------------- reruns
+def test_clean_rerun_fresh_cache_is_bit_identical(baseline, tmp_path):
+    """Rerun noise: ngspice again (private empty cache) for one cell -> identical files, zero flags."""
+    sub = tmp_path / "base_inv"
+    (sub / "lib" / PVT).mkdir(parents=True)
+    shutil.copy2(baseline / "lib" / PVT / f"{INV}.lib", sub / "lib" / PVT)
+    import pandas as pd
+    fp = pd.read_csv(baseline / "fingerprints.csv")
+    fp[fp.cell == INV].to_csv(sub / "fingerprints.csv", index=False, float_format="%.6g")
+    out = tmp_path / "rerun"
+    make_fault("clean", sub, out, n_jobs=JOBS, fresh_cache=True)
+    from ttw import pool
+    assert pool.LAST_STATS.runs > 0 and pool.LAST_STATS.hits == 0     # really simulated again
+    assert (out / "lib" / PVT / f"{INV}.lib").read_bytes() == (sub / "lib" / PVT / f"{INV}.lib").read_bytes()
+    assert (out / "fingerprints.csv").read_bytes() == (sub / "fingerprints.csv").read_bytes()
+    res = compare(sub, out)
+    assert res.n_flagged == 0 and len(res.points) > 200
+    assert (res.points.abs_delta == 0).all()
+
+
+def test_clean_rerun_no_flags(faulty):
+    info, res = faulty("clean")
+    assert res.n_flagged == 0
+
+
+# ----------------------------------------------------------------------------------------- faults
+def test_fault1_ss_under_tt_label(baseline, faulty):
+    info, res = faulty("tt-is-ss")
+    assert res.flagged_cells() == {INV, NOR}
+    assert res.flagged_arcs() == all_arcs(baseline)                   # every arc of every cell
+    d = res.points[res.points.table.isin(["cell_rise", "cell_fall"])]
+    assert np.median(d.abs_delta) > 0                                   # slower
+    vt = res.flagged[res.flagged.table == "Vt0"]
+    assert len(vt) == 4 and (vt.abs_delta > 20).all()                   # every device: Vt0 up (mV)
+
+
+def test_fault2_lvt_in_one_cell(baseline, faulty):
+    info, res = faulty("lvt", cell=NOR)
+    assert res.flagged_cells() == {NOR}                                  # clkinv_8 not flagged
+    assert res.flagged_arcs() >= all_arcs(baseline, NOR)
+    f = res.flagged
+    assert set(f[f.table == "cell_fall"].related_pin) == {"A", "B", "C"}
+    vt = f[(f.table == "Vt0")]
+    assert len(vt) == 1 and vt.iloc[0].pin == "nfet_01v8" and vt.iloc[0].abs_delta < -20
+    assert "nfet_01v8 -> nfet_01v8_lvt" in set(f[f.table == "device"].change)
+
+
+def test_fault3_copied_card_cache_misses(baseline, faulty):
+    info, res = faulty("card")
+    assert info["deck_unchanged"] and info["key_changed"]             # same deck text, another key
+    assert res.flagged_cells() == {INV, NOR}
+    assert res.flagged_arcs() == all_arcs(baseline)
+    vt = res.flagged[res.flagged.table == "Vt0"]
+    assert len(vt) == 4 and (vt.abs_delta < -20).all()                  # ff card: Vt0 down
+
+
+def test_fault4_rise_fall_swapped(faulty):
+    info, res = faulty("swap-rise-fall")
+    a = info["arcs"][0]
+    f = res.flagged
+    assert res.flagged_arcs() == {(a["cell"], a["related_pin"], a["pin"])}
+    assert set(f.table) == {"cell_rise", "cell_fall"}
+    assert set(f.when.dropna()) == ({a["when"]} if a["when"] else set())
+
+
+def test_fault5_unit_off_by_1000(faulty):
+    info, res = faulty("unit", cell=NOR)
+    assert info["time_unit"] == ["1ns", "1ps"]
+    f = res.flagged
+    assert res.flagged_cells() == {NOR}
+    t = res.points[(res.points.cell == NOR) & res.points.table.isin(
+        ["cell_rise", "cell_fall", "rise_transition", "fall_transition"])]
+    big = t[t.base.abs() > 1.0]                                         # above 1 ps: all flagged
+    assert big.flagged.all() and np.allclose(big.cand / big.base, 1e-3)
+    assert not f.table.str.contains("capacitance").any()               # caps untouched
+
+
+def test_fault6_wrong_timing_sense(faulty):
+    info, res = faulty("sense", cell=NOR)
+    a = info["arcs"][0]
+    f = res.flagged
+    assert len(f) == 1 and f.iloc[0].table == "timing_sense" and f.iloc[0].kind == "categorical"
+    assert (f.iloc[0].cell, f.iloc[0].related_pin, f.iloc[0].pin) == (NOR, a["related_pin"], a["pin"])
+    assert f.iloc[0].change == f"{a['timing_sense']} -> {a['new_timing_sense']}"
+
+
+def test_fault7_length_doubled(faulty):
+    info, res = faulty("length", cell=NOR)          # X0: nfet, gate B, L 0.15 -> 0.30 um
+    assert (info["inst"], info["gate"]) == ("X0", "B")
+    f = res.flagged
+    assert res.flagged_cells() == {NOR}
+    assert (NOR, "B", "Y") in res.flagged_arcs()
+    assert f[f.table == "cell_fall"].related_pin.unique().tolist() == ["B"]
+    assert set(f[f.arc.str.startswith("pin")].pin) == {"B"}
+
+
+# ----------------------------------------------------------------------------------------- sensitivity
+def test_sensitivity_delay_one_percent(faulty):
+    info, res = faulty("sens-delay", scale=1.01)
+    a = info["arcs"][0]
+    assert res.flagged_arcs() == {(a["cell"], a["related_pin"], a["pin"])}
+    assert set(res.flagged.table) == {"cell_rise"}
+    _, res2 = faulty("sens-delay", scale=1.004)      # below the 0.5 % bound: not flagged
+    assert res2.n_flagged == 0
+
+
+def test_sensitivity_vt0_5mv(faulty):
+    info, res = faulty("sens-vt0", shift_mv=5.0)
+    f = res.flagged
+    assert len(f) == 1 and f.iloc[0].table == "Vt0" and f.iloc[0].abs_delta > 4
+    info1, res1 = faulty("sens-vt0", shift_mv=1.0)  # 1 mV: below the 2 mV bound
+    assert res1.n_flagged == 0
+
+
+# ----------------------------------------------------------------------------------------- CLI
+def test_cli(baseline, faulty, tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["fault", "--help"])
+    helptext = capsys.readouterr().out
+    assert all(name in helptext for name in FAULTS)
+    out = tmp_path / "swap"
+    assert cli.main(["fault", "4", str(baseline), str(out)]) == 0
+    assert cli.main(["diff", str(baseline), str(out), "--out", str(tmp_path / "d")]) == 1
+    for f in ("report.txt", "flagged.csv", "points.csv", "overview.png"):
+        assert (tmp_path / "d" / f).is_file()
+    assert list((tmp_path / "d").glob("hist_*.png"))
+    import pandas as pd
+    flagged = pd.read_csv(tmp_path / "d" / "flagged.csv")
+    assert len(flagged) and flagged.flagged.all()
+    assert cli.main(["diff", str(baseline), str(baseline), "--out", str(tmp_path / "d0")]) == 0
+    assert "nothing flagged" in (tmp_path / "d0" / "report.txt").read_text()
