@@ -1,0 +1,214 @@
+"""Accuracy against the kit and off-grid interpolation (issue #4), on clkinv_8 and ebufn_4 at tt.
+
+The characterisation and the off-grid runs use the default result cache (~/.cache/ttw), so a rerun
+takes seconds. Bars are the issue's: median |ours/kit - 1| <= 25 % per table; worst |table(OpenSTA
+bilinear)/direct - 1| <= 5 % off-grid. Measured misses are NOT hidden by a wider bar: they are listed in
+KNOWN_* below and checked by strict xfail tests, so a fix shows up as an XPASS (see
+reports/accuracy_tt.md for the measurements behind each).
+"""
+from __future__ import annotations
+
+import math
+import os
+
+import pytest
+
+from ttw import compare as C
+from ttw.cell import PVT, characterise, write_cells
+
+CELLS = ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__ebufn_4"]
+PVT_NAME = "tt_025C_1v80"
+
+# ebufn_4 three_state_disable: the kit's tables do not depend on the load, ours include the test
+# bench's pull-resistor R*C (cell.DISABLE_PULL_OHM / DISABLE_MOVE): a definition difference.
+KNOWN_KIT_MISSES = {("sky130_fd_sc_hd__ebufn_4", "TE_B", "three_state_disable", "cell_rise"),
+                    ("sky130_fd_sc_hd__ebufn_4", "TE_B", "three_state_disable", "cell_fall")}
+# clkinv_8: bilinear error of the kit's 7x7 grid (reproduced with a 2 ps max step: not simulation
+# noise); ebufn_4 disable cell_fall: -5.07 %, 30 ps time-step noise (+1.3 % with a 2 ps step).
+KNOWN_OFFGRID_MISSES = {("sky130_fd_sc_hd__clkinv_8", "A", "combinational", t) for t in C.TABLES} | \
+                       {("sky130_fd_sc_hd__ebufn_4", "TE_B", "three_state_disable", "cell_fall")}
+
+
+# --------------------------------------------------------------------------------------------- unit
+def test_bilinear_exact_on_bilinear_function():
+    i1 = [0.01, 0.03, 0.1, 0.5]
+    i2 = [0.001, 0.004, 0.02]
+    f = lambda x, y: 3.0 + 2.0 * x - 5.0 * y + 7.0 * x * y   # bilinear: interpolation is exact
+    vals = [[f(x, y) for y in i2] for x in i1]
+    for x, y in [(0.02, 0.002), (0.05, 0.01), (0.4, 0.015), (0.03, 0.004), (0.01, 0.02), (0.5, 0.001)]:
+        assert C.table_value(i1, i2, vals, x, y) == pytest.approx(f(x, y), rel=1e-12, abs=1e-12)
+
+
+def test_bilinear_uses_the_grid_cell_only():
+    # a non-bilinear function: the value inside a cell depends only on that cell's four corners
+    i1, i2 = [1.0, 2.0, 4.0], [10.0, 20.0, 40.0]
+    vals = [[x * x + y * y for y in i2] for x in i1]
+    x, y = 3.0, 15.0                                   # cell (2..4) x (10..20)
+    d1, d2 = (x - 2) / 2, (y - 10) / 10
+    want = ((1 - d1) * (1 - d2) * vals[1][0] + d1 * (1 - d2) * vals[2][0]
+            + d1 * d2 * vals[2][1] + (1 - d1) * d2 * vals[1][1])
+    assert C.table_value(i1, i2, vals, x, y) == pytest.approx(want, rel=1e-14)
+
+
+def test_extrapolation_from_edge_cell():
+    i1, i2 = [1.0, 2.0, 4.0], [10.0, 20.0, 40.0]
+    vals = [[x * x + y * y for y in i2] for x in i1]
+    # beyond the high end of both axes: the last cell (2..4) x (20..40), extended linearly
+    x, y = 6.0, 50.0
+    d1, d2 = (x - 2) / 2, (y - 20) / 20
+    want = ((1 - d1) * (1 - d2) * vals[1][1] + d1 * (1 - d2) * vals[2][1]
+            + d1 * d2 * vals[2][2] + (1 - d1) * d2 * vals[1][2])
+    assert C.table_value(i1, i2, vals, x, y) == pytest.approx(want, rel=1e-14)
+    # below the low end: the first cell, negative fractions
+    x, y = 0.5, 5.0
+    d1, d2 = (x - 1) / 1, (y - 10) / 10
+    want = ((1 - d1) * (1 - d2) * vals[0][0] + d1 * (1 - d2) * vals[1][0]
+            + d1 * d2 * vals[1][1] + (1 - d1) * d2 * vals[0][1])
+    assert C.table_value(i1, i2, vals, x, y) == pytest.approx(want, rel=1e-14)
+    # a linear function is continued exactly outside the grid
+    lin = [[1 + 2 * x + 3 * y for y in i2] for x in i1]
+    assert C.table_value(i1, i2, lin, 10.0, -5.0) == pytest.approx(1 + 20 - 15)
+
+
+def test_axis_index_matches_opensta():
+    ax = [1.0, 2.0, 4.0, 8.0]
+    assert [C.axis_index(ax, v) for v in (0.5, 1.0, 1.5, 2.0, 3.9, 4.0, 7.9, 8.0, 20.0)] == \
+        [0, 0, 0, 1, 1, 2, 2, 2, 2]
+    assert C.axis_index([5.0], 7.0) == 0
+
+
+def test_table_value_degenerate_axes():
+    assert C.table_value([1.0], [1.0, 3.0], [[2.0, 6.0]], 9.0, 2.0) == pytest.approx(4.0)
+    assert C.table_value([1.0, 3.0], [1.0], [[2.0], [6.0]], 2.0, 9.0) == pytest.approx(4.0)
+    assert C.table_value([], [], 0.25, 1.0, 1.0) == 0.25
+
+
+def test_offgrid_points_are_off_grid():
+    i1 = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
+    i2 = [0.0005, 0.00187299, 0.00701619, 0.0262825, 0.0984538, 0.368806, 1.38154]
+    pts = C.offgrid_points(i1, i2)
+    assert sum(len(l) for _, l in pts) >= 10
+    for s, loads in pts:
+        assert i1[0] < s < i1[-1] and all(not math.isclose(s, g) for g in i1)
+        for c in loads:
+            assert i2[0] < c < i2[-1] and all(not math.isclose(c, g) for g in i2)
+    assert pts == C.offgrid_points(i1, i2)      # deterministic
+
+
+def test_compare_table_abs_rule():
+    r = C.compare_table([[0.0030, 0.110]], [[0.0020, 0.100]], [0.1], [0.001, 0.01])
+    assert r["n_abs_points"] == 1 and r["n_rel_points"] == 1
+    assert r["worst_abs_err_ps"] == pytest.approx(1.0)
+    assert r["median_rel_err"] == pytest.approx(0.1)
+    assert r["worst_at_load"] == 0.01
+
+
+# --------------------------------------------------------------------------------------------- sample
+@pytest.fixture(scope="module")
+def sample(tmp_path_factory, kit):
+    out = tmp_path_factory.mktemp("cmp")
+    old = os.environ.get("TTW_OUT")
+    os.environ["TTW_OUT"] = str(out / "run")
+    try:
+        res = characterise(kit, CELLS, [PVT.parse(PVT_NAME)])
+        write_cells(kit, res, out)
+        kitres = C.compare_kit(kit, out, PVT_NAME)
+        og_rows, og_points = C.offgrid_check(kit, out, PVT_NAME)
+    finally:
+        if old is None:
+            os.environ.pop("TTW_OUT", None)
+        else:
+            os.environ["TTW_OUT"] = old
+    return kitres, og_rows, og_points
+
+
+def _key(r):
+    return (r["cell"], r["related_pin"], r["timing_type"], r["table"])
+
+
+def test_kit_arcs_all_matched(sample):
+    kitres, _, _ = sample
+    assert not kitres["missing"] and not kitres["unmatched"]
+    assert {r["cell"] for r in kitres["rows"]} == set(CELLS)
+
+
+def test_kit_median_per_table(sample):
+    kitres, _, _ = sample
+    judged = [r for r in kitres["rows"] if r["pass"] is not None]
+    assert len(judged) == 14
+    bad = {_key(r): round(100 * r["median_rel_err"], 1) for r in judged
+           if r["median_rel_err"] > C.KIT_BAR and _key(r) not in KNOWN_KIT_MISSES}
+    assert not bad, f"tables over the {C.KIT_BAR:.0%} median bar: {bad}"
+
+
+@pytest.mark.xfail(strict=True, reason="ebufn_4 three_state_disable: kit tables are load-independent, "
+                   "ours include the bench pull-resistor R*C (definition difference, measured 33 / 46 %)")
+def test_kit_median_known_misses(sample):
+    kitres, _, _ = sample
+    for r in kitres["rows"]:
+        if _key(r) in KNOWN_KIT_MISSES:
+            assert r["median_rel_err"] <= C.KIT_BAR, (_key(r), r["median_rel_err"])
+
+
+def test_pincaps_compared(sample):
+    kitres, _, _ = sample
+    caps = [r for r in kitres["pincaps"] if r["rel_err"] is not None]
+    assert {(r["cell"], r["pin"]) for r in caps} == {(CELLS[0], "A"), (CELLS[1], "A"), (CELLS[1], "TE_B")}
+
+
+def test_offgrid_points_per_arc(sample):
+    _, rows, points = sample
+    assert all(r["n_points"] >= 10 for r in rows)
+    assert len(rows) == 14
+
+
+def test_offgrid_worst(sample):
+    _, rows, _ = sample
+    bad = {_key(r): round(100 * r["worst_rel_err"], 2) for r in rows
+           if abs(r["worst_rel_err"]) > C.OFFGRID_BAR and _key(r) not in KNOWN_OFFGRID_MISSES}
+    assert not bad, f"off-grid tables over the {C.OFFGRID_BAR:.0%} bar: {bad}"
+
+
+@pytest.mark.xfail(strict=True, reason="clkinv_8: bilinear error of the kit grid (up to -32 % on a 5 ps "
+                   "cell_fall at slew 0.99 ns); ebufn_4 disable cell_fall -5.07 %: 30 ps step noise")
+def test_offgrid_worst_known_misses(sample):
+    _, rows, _ = sample
+    for r in rows:
+        if _key(r) in KNOWN_OFFGRID_MISSES:
+            assert abs(r["worst_rel_err"]) <= C.OFFGRID_BAR, (_key(r), r["worst_rel_err"])
+
+
+def test_points_path_reproduces_grid(sample, kit):
+    """Given a grid row as `points`, the direct path (timing_jobs(points=...) + edge_values) gives the
+    characterised default table's values exactly (same decks)."""
+    from ttw.cell import Thresholds, edge_values, plan_cells, shipped_for, timing_jobs
+    from ttw import libhdr
+    from ttw.pool import run_jobs
+    pvt = PVT.parse(PVT_NAME)
+    pl = plan_cells(kit, [CELLS[0]], [pvt])[0]
+    th = Thresholds.from_header(libhdr.header(shipped_for(kit, pvt)))
+    (pin, rp), (i1, i2, _) = next(iter(pl.grids.items()))
+    tj = timing_jobs(kit, pl, th, points={(pin, rp): [(i1[2], list(i2))]})
+    vals = edge_values(run_jobs([j for *_, j in tj])[0], tj[0][0], len(i2), pvt.vdd, tj[0][3].name, th)
+    res = characterise(kit, [CELLS[0]], [pvt])[0]
+    arc = next(a for a in res["arcs"] if a["when"] is None)
+    for t in C.TABLES:
+        assert vals[("combinational", "negative_unate", t)] == pytest.approx(arc["tables"][t][2], rel=1e-12)
+
+
+def test_grid_mismatch_is_an_error_and_conditional_arcs_are_not():
+    from ttw.errors import TTWError
+    tab = [[0.1, 0.2], [0.3, 0.4]]
+    arc = {"pin": "Y", "related_pin": "A", "timing_type": "combinational", "timing_sense": "negative_unate",
+           "when": None, "index_1": [0.01, 0.1], "index_2": [0.001, 0.01],
+           "tables": {"cell_rise": tab, "rise_transition": tab}}
+    cond = dict(arc, when="B", sdf_cond="B == 1'b1")
+    pins = {"A": {"direction": "input", "capacitance": 0.002, "rise_capacitance": 0.002,
+                  "fall_capacitance": 0.002}, "Y": {"direction": "output"}}
+    kit = {"cell": "x", "pins": pins, "arcs": [arc]}
+    r = C.compare_cell({"cell": "x", "pins": pins, "arcs": [arc, cond]}, kit)
+    assert len(r["no_kit"]) == 1 and not r["missing"] and not r["unmatched"]
+    assert all(x["median_rel_err"] == 0.0 and x["pass"] for x in r["rows"])
+    bad = dict(arc, index_2=[0.001, 0.02])
+    with pytest.raises(TTWError, match="index grid differs"):
+        C.compare_cell({"cell": "x", "pins": pins, "arcs": [bad]}, kit)
