@@ -20,14 +20,15 @@ def tmp_cache(tmp_path, monkeypatch):
 
 
 # ---- the landing gate's summary: each check records (check, figure, bar, pass) ------------------
-_SUMMARY: list[tuple[str, str, str, bool]] = []
+_SUMMARY: list[tuple[str, str, str, str]] = []
 
 
 @pytest.fixture
 def gate():
     """gate(check, figure, bar, ok): one row of the summary table printed at the end of the run."""
-    def record(check: str, figure: str, bar: str, ok: bool) -> bool:
-        _SUMMARY.append((check, figure, bar, bool(ok)))
+    def record(check: str, figure: str, bar: str, ok: bool, known: str = "") -> bool:
+        """known: a documented, measured miss (listed in the test) - shown as "FAIL (known)"."""
+        _SUMMARY.append((check, figure, bar, "pass" if ok else ("FAIL (known)" if known else "FAIL")))
         return ok
     return record
 
@@ -39,5 +40,5 @@ def pytest_terminal_summary(terminalreporter):
     tr.section("landing gate summary")
     w = max(len(r[0]) for r in _SUMMARY)
     tr.write_line(f"{'check':{w}s}  {'figure':>22s}  {'bar':>14s}  result")
-    for check, fig, bar, ok in _SUMMARY:
-        tr.write_line(f"{check:{w}s}  {fig:>22s}  {bar:>14s}  {'pass' if ok else 'FAIL'}")
+    for check, fig, bar, result in _SUMMARY:
+        tr.write_line(f"{check:{w}s}  {fig:>22s}  {bar:>14s}  {result}")

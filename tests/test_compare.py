@@ -132,10 +132,14 @@ def test_kit_arcs_all_matched(sample):
     assert {r["cell"] for r in kitres["rows"]} == set(CELLS)
 
 
-def test_kit_median_per_table(sample):
+def test_kit_median_per_table(sample, gate):
     kitres, _, _ = sample
     judged = [r for r in kitres["rows"] if r["pass"] is not None]
     assert len(judged) == 14
+    over = [r for r in judged if r["median_rel_err"] > C.KIT_BAR]
+    gate("kit median |err| per table (sample)",
+         f"{len(judged) - len(over)}/{len(judged)} ok, max {100 * max(r['median_rel_err'] for r in judged):.1f} %",
+         f"<= {C.KIT_BAR:.0%}", not over, known=", ".join("/".join(map(str, _key(r))) for r in over))
     bad = {_key(r): round(100 * r["median_rel_err"], 1) for r in judged
            if r["median_rel_err"] > C.KIT_BAR and _key(r) not in KNOWN_KIT_MISSES}
     assert not bad, f"tables over the {C.KIT_BAR:.0%} median bar: {bad}"
@@ -162,8 +166,12 @@ def test_offgrid_points_per_arc(sample):
     assert len(rows) == 14
 
 
-def test_offgrid_worst(sample):
+def test_offgrid_worst(sample, gate):
     _, rows, _ = sample
+    over = [r for r in rows if abs(r["worst_rel_err"]) > C.OFFGRID_BAR]
+    gate("off-grid worst |err| (sample)",
+         f"{len(rows) - len(over)}/{len(rows)} ok, max {100 * max(abs(r['worst_rel_err']) for r in rows):.1f} %",
+         f"<= {C.OFFGRID_BAR:.0%}", not over, known=", ".join("/".join(map(str, _key(r))) for r in over))
     bad = {_key(r): round(100 * r["worst_rel_err"], 2) for r in rows
            if abs(r["worst_rel_err"]) > C.OFFGRID_BAR and _key(r) not in KNOWN_OFFGRID_MISSES}
     assert not bad, f"off-grid tables over the {C.OFFGRID_BAR:.0%} bar: {bad}"

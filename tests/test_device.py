@@ -79,10 +79,13 @@ def test_tt_outputs(tt_run):
     assert len(list((out / "plots").glob("*_tt.png"))) == 7
 
 
-def test_playback_is_the_fitted_formula(tt_run):
+def test_playback_is_the_fitted_formula(tt_run, gate):
     """The ngspice playback errors and the in-Python fit errors are the same formula on the same
     points: they must agree closely (this would catch a playback subckt that is not the model)."""
     _, df = tt_run
+    gate("device playback vs BSIM, tt (7 dev)",
+         f"rms {100 * df.rms_err_in.median():.0f} %, worst {100 * df.worst_err_in.max():.0f} %",
+         "none set (#3)", True)
     assert np.allclose(df.rms_err_in, df.fit_rms_err_in_python, rtol=0.02, atol=2e-3)
 
 

@@ -99,14 +99,22 @@ def test_clean_rerun_fresh_cache_is_bit_identical(baseline, tmp_path):
     assert (res.points.abs_delta == 0).all()
 
 
-def test_clean_rerun_no_flags(faulty):
+def test_clean_rerun_no_flags(faulty, gate):
     info, res = faulty("clean")
+    _gate_row(gate, 'clean rerun', res, clean=True)
     assert res.n_flagged == 0
 
 
+def _gate_row(gate, label, res, clean=False):
+    """A summary row; the asserts below decide pass/fail on the right arcs, this shows the count."""
+    n = res.n_flagged
+    gate(label, f"{n} points flagged", "0" if clean else "> 0, right arcs", (n == 0) == clean)
+
+
 # ----------------------------------------------------------------------------------------- faults
-def test_fault1_ss_under_tt_label(baseline, faulty):
+def test_fault1_ss_under_tt_label(baseline, faulty, gate):
     info, res = faulty("tt-is-ss")
+    _gate_row(gate, 'fault 1 ss under tt label', res, clean=False)
     assert res.flagged_cells() == {INV, NOR}
     assert res.flagged_arcs() == all_arcs(baseline)                   # every arc of every cell
     d = res.points[res.points.table.isin(["cell_rise", "cell_fall"])]
@@ -115,8 +123,9 @@ def test_fault1_ss_under_tt_label(baseline, faulty):
     assert len(vt) == 4 and (vt.abs_delta > 20).all()                   # every device: Vt0 up (mV)
 
 
-def test_fault2_lvt_in_one_cell(baseline, faulty):
+def test_fault2_lvt_in_one_cell(baseline, faulty, gate):
     info, res = faulty("lvt", cell=NOR)
+    _gate_row(gate, 'fault 2 lvt nfet in nor3_2', res, clean=False)
     assert res.flagged_cells() == {NOR}                                  # clkinv_8 not flagged
     assert res.flagged_arcs() >= all_arcs(baseline, NOR)
     f = res.flagged
@@ -126,8 +135,9 @@ def test_fault2_lvt_in_one_cell(baseline, faulty):
     assert "nfet_01v8 -> nfet_01v8_lvt" in set(f[f.table == "device"].change)
 
 
-def test_fault3_copied_card_cache_misses(baseline, faulty):
+def test_fault3_copied_card_cache_misses(baseline, faulty, gate):
     info, res = faulty("card")
+    _gate_row(gate, 'fault 3 copied model card', res, clean=False)
     assert info["deck_unchanged"] and info["key_changed"]             # same deck text, another key
     assert res.flagged_cells() == {INV, NOR}
     assert res.flagged_arcs() == all_arcs(baseline)
@@ -135,8 +145,9 @@ def test_fault3_copied_card_cache_misses(baseline, faulty):
     assert len(vt) == 4 and (vt.abs_delta < -20).all()                  # ff card: Vt0 down
 
 
-def test_fault4_rise_fall_swapped(faulty):
+def test_fault4_rise_fall_swapped(faulty, gate):
     info, res = faulty("swap-rise-fall")
+    _gate_row(gate, 'fault 4 rise/fall swapped', res, clean=False)
     a = info["arcs"][0]
     f = res.flagged
     assert res.flagged_arcs() == {(a["cell"], a["related_pin"], a["pin"])}
@@ -144,8 +155,9 @@ def test_fault4_rise_fall_swapped(faulty):
     assert set(f.when.dropna()) == ({a["when"]} if a["when"] else set())
 
 
-def test_fault5_unit_off_by_1000(faulty):
+def test_fault5_unit_off_by_1000(faulty, gate):
     info, res = faulty("unit", cell=NOR)
+    _gate_row(gate, 'fault 5 time unit x1000', res, clean=False)
     assert info["time_unit"] == ["1ns", "1ps"]
     f = res.flagged
     assert res.flagged_cells() == {NOR}
@@ -156,8 +168,9 @@ def test_fault5_unit_off_by_1000(faulty):
     assert not f.table.str.contains("capacitance").any()               # caps untouched
 
 
-def test_fault6_wrong_timing_sense(faulty):
+def test_fault6_wrong_timing_sense(faulty, gate):
     info, res = faulty("sense", cell=NOR)
+    _gate_row(gate, 'fault 6 wrong timing_sense', res, clean=False)
     a = info["arcs"][0]
     f = res.flagged
     assert len(f) == 1 and f.iloc[0].table == "timing_sense" and f.iloc[0].kind == "categorical"
@@ -165,8 +178,9 @@ def test_fault6_wrong_timing_sense(faulty):
     assert f.iloc[0].change == f"{a['timing_sense']} -> {a['new_timing_sense']}"
 
 
-def test_fault7_length_doubled(faulty):
+def test_fault7_length_doubled(faulty, gate):
     info, res = faulty("length", cell=NOR)          # X0: nfet, gate B, L 0.15 -> 0.30 um
+    _gate_row(gate, 'fault 7 L doubled in nor3_2', res)
     assert (info["inst"], info["gate"]) == ("X0", "B")
     f = res.flagged
     assert res.flagged_cells() == {NOR}
