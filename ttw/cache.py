@@ -41,24 +41,39 @@ def _file_digest(path: str, stamp: tuple) -> str:
 
 
 def file_digest(path: Path) -> str:
-    st = path.stat()
-    return _file_digest(str(path), (st.st_mtime_ns, st.st_size, st.st_ino))
+    return _file_digest(str(path), _stamp(path))
+
+
+def _includes_in(text: str, base: Path) -> list[Path]:
+    out = []
+    for m in _INC.finditer(text):
+        p = Path(m.group(3))
+        out.append((p if p.is_absolute() else base / p).resolve())
+    return out
+
+
+@lru_cache(maxsize=4096)
+def _file_includes(path: str, stamp: tuple) -> tuple[Path, ...]:
+    """The files one file pulls in directly (memoised on the file's stat: models are scanned once)."""
+    p = Path(path)
+    return tuple(_includes_in(p.read_text(errors="replace"), p.parent))
+
+
+def _stamp(p: Path) -> tuple:
+    st = p.stat()
+    return (st.st_mtime_ns, st.st_size, st.st_ino)
 
 
 def included_files(text: str, base: Path) -> list[Path]:
     """Every file a deck pulls in, recursively (a .lib file counts whole: safe, never stale)."""
     seen: dict[Path, None] = {}
-    stack = [(text, base)]
+    stack = [p for p in _includes_in(text, base)]
     while stack:
-        t, b = stack.pop()
-        for m in _INC.finditer(t):
-            p = Path(m.group(3))
-            p = p if p.is_absolute() else (b / p)
-            p = p.resolve()
-            if p in seen or not p.is_file():
-                continue
-            seen[p] = None
-            stack.append((p.read_text(errors="replace"), p.parent))
+        p = stack.pop()
+        if p in seen or not p.is_file():
+            continue
+        seen[p] = None
+        stack.extend(_file_includes(str(p), _stamp(p)))
     return sorted(seen)
 
 
