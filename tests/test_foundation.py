@@ -136,3 +136,15 @@ def test_dask_backend_matches_local_pool(kit, tmp_cache, tmp_path):
     from ttw import pool
     assert pool.LAST_STATS.runs == 3
     assert [r["meas"] for r in remote] == [r["meas"] for r in local]
+
+
+def test_cli_help_lists_every_command():
+    import subprocess
+    import sys
+    from ttw.cli import COMMANDS
+    out = subprocess.run([sys.executable, "-m", "ttw", "--help"], capture_output=True, text=True)
+    assert out.returncode == 0
+    for name in COMMANDS:
+        assert name in out.stdout
+        sub = subprocess.run([sys.executable, "-m", "ttw", name, "--help"], capture_output=True, text=True)
+        assert sub.returncode == 0 and "usage: ttw " + name in sub.stdout, (name, sub.stderr[-300:])

@@ -11,6 +11,8 @@ from .errors import TTWError
 COMMANDS = {
     "device": ("ttw.device", "Id-V sweeps of sky130 devices, fitted fingerprints (Vt0, n, Kds, rpara), playback"),
     "cell": ("ttw.cell", "NLDM characterisation of hd cells: function, arcs, tables, pin caps -> Liberty"),
+    "fo4": ("ttw.fo4", "FO4 inverter chains per device flavour (svt lvt hvt 5v), 50 % and 90 % delays, vs STA"),
+    "matrix": ("ttw.matrix", "the corner x VDD matrix (ttw/matrix.toml): every cell and flavour, progress, resume"),
     "compare-kit": ("ttw.compare", "compare written Liberty tables with the kit's shipped tables, per arc"),
     "diff": ("ttw.diff", "baseline vs candidate results: per-arc deltas, flags, histograms"),
     "fault": ("ttw.fault", "make a candidate with a planted fault (for the regression watch)"),
@@ -27,7 +29,7 @@ def build_parser() -> argparse.ArgumentParser:
                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = p.add_subparsers(dest="command", metavar="COMMAND")
     for name, (mod, help_) in COMMANDS.items():
-        sp = sub.add_parser(name, help=help_, description=help_)
+        sp = sub.add_parser(name, help=help_.replace("%", "%%"), description=help_)
         try:
             m = importlib.import_module(mod)
         except ModuleNotFoundError as e:
