@@ -29,9 +29,11 @@ plots, sympy for minimal sum-of-products, dask[distributed] for the cluster back
 | devices | `ttw/fitting.py`, `ttw/device.py` | Id-V sweeps, the first document's model fitted (lmfit), SS, playback |
 | cells | `ttw/cell.py` | function and arcs derived by simulation, NLDM tables, pin capacitance |
 | Liberty | `ttw/libhdr.py`, `ttw/liberty.py` | shipped header facts (liberty-parser); writer, reader, merge |
-| checks | `ttw/checks/`, `ttw/compare.py`, `ttw/diff.py` | OpenSTA / Yosys reads, error against the kit, regression diff |
+| checks | `ttw/checks/`, `ttw/compare.py`, `ttw/diff.py`, `ttw/fault.py`, `ttw/paths.py` | OpenSTA / Yosys reads and mapping, error against the kit and off-grid, regression diff and planted faults, paths with SPEF vs ngspice, SDF |
+| FO4 / matrix | `ttw/fo4.py`, `ttw/matrix.py`, `ttw/matrix.toml` | FO4 chains per device flavour; the corner x VDD matrix (a config file) |
+| extraction | `ttw/extract.py`, `ttw/tcl/` | Magic extraction + netgen LVS; `ttw cell --netlist extracted` |
 
-`ttw --help` lists the commands (`device`, `cell`, `compare-kit`, `diff`, `fault`); PVT names are the
+`ttw --help` lists the commands (`device`, `cell`, `fo4`, `matrix`, `compare-kit`, `diff`, `fault`); PVT names are the
 kit's (`tt_025C_1v80`, `ss_100C_1v60`, ...). `make merge` merges each `out/lib/<pvt>/` into one library.
 
 ## Fast model loading
@@ -50,6 +52,13 @@ pool or Dask worker processes write without a lock and no reader ever sees half 
 on a shared filesystem for a Dask cluster, where SQLite locking does not. Each entry carries a checksum
 of its value: a corrupt or truncated entry is detected, discarded and re-run. Failed runs are never
 stored. Generated decks and ngspice logs go to `$TTW_OUT/decks` (default `out/`, git-ignored).
+
+## Reports and benchmark
+
+Short committed reports are in `reports/` (device fingerprints, accuracy against the kit, extracted vs
+plain, a sample diff); a small Liberty sample in `samples/`; `python3 bench/bench_char.py` prints the
+speed ratios (see `bench/README.md`). The test run ends with a "landing gate summary" table: each check,
+its figure, its bar, pass / FAIL / FAIL (known: a measured miss documented in the test).
 
 ## Measuring conventions
 
