@@ -34,10 +34,13 @@ def test_facts_are_grids_only(kit):
     assert len(t["index_1"]) == 7 and len(t["index_2"]) == 7 and "values" not in t
 
 
-def test_fo4_orderings(chains):
+def test_fo4_orderings(chains, gate):
     """At tt 1.8 V: svt faster than hvt (higher pfet Vt, same W/L) and than lvt (its pfet needs L 0.35 at
     the same W: weaker and 2.3x the gate load); svt ff < tt < ss; the 90 % crossing after the 50 % one."""
     d = {k: r["fo4_50"] for k, r in chains.items()}
+    gate("FO4 svt chain ff/tt/ss 1.8 V (50 %)", "/".join(f"{1000 * d[('svt', p)]:.1f}" for p in
+         ("ff_025C_1v80", TT.name, "ss_025C_1v80")) + " ps", "ff < tt < ss",
+         d[("svt", "ff_025C_1v80")] < d[("svt", TT.name)] < d[("svt", "ss_025C_1v80")])
     assert d[("svt", TT.name)] < d[("hvt", TT.name)]
     assert d[("svt", TT.name)] < d[("lvt", TT.name)]
     assert d[("svt", "ff_025C_1v80")] < d[("svt", TT.name)] < d[("svt", "ss_025C_1v80")]
@@ -46,7 +49,7 @@ def test_fo4_orderings(chains):
         assert r["d90r"] > r["d50r"] and r["d90f"] > r["d50f"]
 
 
-def test_sta_matches_spice_chain(kit, chains, tmp_path):
+def test_sta_matches_spice_chain(kit, chains, tmp_path, gate):
     """The svt inverter's Liberty (same NLDM grid as hd inv_1) loads clean, and OpenSTA's FO4 delay on
     the chain netlist is within 5 % of the measured chain (each edge within 10 %)."""
     res = fo4.characterise_flavours(kit, ["svt"], [TT], n_jobs=2)
@@ -57,6 +60,8 @@ def test_sta_matches_spice_chain(kit, chains, tmp_path):
     sta_read([path])
     row = chains[("svt", TT.name)]
     e = fo4.sta_vs_spice(fo4.sta_chain([path], "ttw_inv_svt"), row)
+    gate("FO4 svt: STA on our Liberty vs chain", f"{100 * e['err_fo4']:+.1f} %", "|err| < 5 %",
+         abs(e["err_fo4"]) < 0.05)
     assert abs(e["err_fo4"]) < 0.05, e
     assert abs(e["err_r"]) < 0.10 and abs(e["err_f"]) < 0.10, e
     assert e["sta_load_pf"] == pytest.approx(4 * c["pins"]["A"]["capacitance"], rel=0.1)
