@@ -247,9 +247,12 @@ class Thresholds:
         return slew_ns * self.derate / (self.slew_hi - self.slew_lo)
 
 
-def _timing_plan(slew_ns: float, loads_pf, th: Thresholds):
+def _timing_plan(slew_ns: float, loads_pf, th: Thresholds, vdd: float = 1.8):
     ramp = th.ramp(slew_ns)
-    hold = 3 * ramp + 4.0 + 60.0 * max(loads_pf)  # ns; settling is checked, not assumed
+    # ns; settling is checked, not assumed. Below 1.8 V weak stacks slow down steeply: the load term
+    # grows as (1.8/VDD)^4 (measured: o311ai_1, nor3_2, mux2i_1, a2bb2o_1 did not settle at 1.2 V with
+    # the 1.8 V hold); decks at 1.8 V and above are unchanged.
+    hold = 3 * ramp + 4.0 + 60.0 * max(loads_pf) * max(1.0, (1.8 / vdd) ** 4)
     t1 = 0.1
     t2 = t1 + ramp + hold
     return ramp, t1, t2, t2 + ramp + hold
@@ -260,7 +263,7 @@ def arc_deck(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT, 
     subckt = subckt or kit.cell_subckt(cell)
     pins = subckt.splitlines()[0].split()[2:]
     vdd = pvt.vdd
-    ramp, t1, t2, tstop = _timing_plan(slew_ns, loads_pf, th)
+    ramp, t1, t2, tstop = _timing_plan(slew_ns, loads_pf, th, pvt.vdd)
     src = pwl([(0, 0), (t1 * 1e-9, 0), ((t1 + ramp) * 1e-9, vdd), (t2 * 1e-9, vdd),
                ((t2 + ramp) * 1e-9, 0)])
     side = {p: ("vdd" if b else "0") for p, b in st.side}
