@@ -86,8 +86,11 @@ def test_sanity_catches_a_mislabelled_corner():
     i1 = np.array([0.01, 0.05])
     base = np.array([[0.05, 0.2], [0.08, 0.3]])
     key = ("Y", "A", "combinational", "negative_unate", None, "cell_rise")
-    ok = {("c", "ff_025C_1v80"): {key: (base * 0.8, i1)}, ("c", "tt_025C_1v80"): {key: (base, i1)},
-          ("c", "ss_025C_1v80"): {key: (base * 1.3, i1)}, ("c", "tt_025C_1v60"): {key: (base * 1.2, i1)}}
+    i2 = np.array([0.001, 0.01])
+    def t(scale):
+        return {key: (base * scale, i1, i2, "combinational")}
+    ok = {("c", "ff_025C_1v80"): t(0.8), ("c", "tt_025C_1v80"): t(1.0), ("c", "ss_025C_1v80"): t(1.3),
+          ("c", "tt_025C_1v60"): t(1.2)}
     viol, counts = sanity(ok, [])
     assert viol == [] and counts["corner_pairs"] == 2 and counts["vdd_pairs"] >= 1
     bad = dict(ok)

@@ -243,7 +243,8 @@ def load_tables(m: Matrix) -> dict:
                     v = a["tables"].get(t)
                     if v is not None and not isinstance(v, float):
                         key = (a["pin"], a["related_pin"], a["timing_type"], a["timing_sense"], a.get("when"), t)
-                        d[key] = (np.asarray(v, float), np.asarray(a["index_1"], float))
+                        d[key] = (np.asarray(v, float), np.asarray(a["index_1"], float),
+                                  np.asarray(a["index_2"], float), a["timing_type"])
             out[(c, p.name)] = d
     return out
 
@@ -261,9 +262,12 @@ def sanity(tables: dict, fo4_rows: list[dict], th: Thresholds | None = None) -> 
     50 % before the input has finished switching) is slew-dominated: its delay is set by where the
     switching threshold lies relative to 50 % of VDD, which corners and supplies move either way, so no
     ordering is expected there. Such violations are still listed, with severity "slew-dominated";
-    every other one is an "ERROR" (what a mislabelled corner produces)."""
+    every other one is an "ERROR" (what a mislabelled corner produces). three_state_disable tables are
+    not judged (their value is the bench's pull-resistor RC). Tables are compared at the (slew, load)
+    points their grids share (the kit's grids differ between its PVT files)."""
     th = th or Thresholds()
-    viol, checked = [], {"corner_pairs": 0, "vdd_pairs": 0, "points": 0, "slew_dominated_points": 0}
+    viol, checked = [], {"corner_pairs": 0, "vdd_pairs": 0, "points": 0, "slew_dominated_points": 0,
+                            "n/a_points": 0}
     pv = {}
     for (c, pname) in tables:
         p = PVT.parse(pname)
@@ -271,10 +275,24 @@ def sanity(tables: dict, fo4_rows: list[dict], th: Thresholds | None = None) -> 
 
     def cmp(kind, c, fast, slow, tf, ts, label):
         for key in tf.keys() & ts.keys():
-            (a, i1), (b, _) = tf[key], ts[key]
-            if a.shape != b.shape:
+            (a, i1, i2, ttype), (b, j1, j2, _) = tf[key], ts[key]
+            # the kit's grids differ between its PVT files: compare at the (slew, load) points both
+            # grids share exactly, never at equal indices
+            r1 = [(k, int(np.flatnonzero(np.isclose(j1, x, rtol=1e-6))[0])) for k, x in enumerate(i1)
+                  if np.isclose(j1, x, rtol=1e-6).any()]
+            r2 = [(k, int(np.flatnonzero(np.isclose(j2, x, rtol=1e-6))[0])) for k, x in enumerate(i2)
+                  if np.isclose(j2, x, rtol=1e-6).any()]
+            if not r1 or not r2:
                 continue
+            a = a[np.ix_([k for k, _ in r1], [k for k, _ in r2])]
+            b = b[np.ix_([k for _, k in r1], [k for _, k in r2])]
+            i1 = i1[[k for k, _ in r1]]
             checked["points"] += a.size
+            if ttype == "three_state_disable":
+                # time for the output to move 10 % of VDD through the bench's 10 kohm pull: the bench's
+                # RC, not a device delay; no ordering expected
+                checked["n/a_points"] += a.size
+                continue
             half_ramp = np.array([th.ramp(x) / 2 for x in i1])[:, None] * np.ones_like(a)
             slewdom = b < half_ramp
             checked["slew_dominated_points"] += int(slewdom.sum())
@@ -457,7 +475,9 @@ def write_report(kit: Kit, m: Matrix, fo4_rows, failures, viol, counts, comp, og
           f"outside the slew-dominated region); {sum(v['severity'] != 'ERROR' for v in viol)} arc tables with "
           f"violations only where the delay is slew-dominated (slower PVT's delay < half the input ramp; "
           f"{counts.get('slew_dominated_points', 0)} such points in all; no ordering expected there, see "
-          "ttw.matrix.sanity).", ""]
+          f"ttw.matrix.sanity). Not judged: {counts.get('n/a_points', 0)} three_state_disable points (the "
+          "bench's 10 kohm pull RC, not a device delay). Tables of different kit grids are compared at the "
+          "(slew, load) points both grids share.", ""]
     if viol:
         L += ["| severity | check | cell | arc | faster PVT | slower PVT | points | worst at slew ns | worst: faster ns vs slower ns |",
               "|---|---|---|---|---|---|---|---|---|"]
