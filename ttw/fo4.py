@@ -296,14 +296,8 @@ def run(args) -> int:
     return 0
 
 
-if __name__ == "__main__":
-    import argparse
+if __name__ == "__main__":  # same as `ttw fo4`: one entry point, one error handling
     import sys
-    ap = argparse.ArgumentParser(prog="python -m ttw.fo4", description=__doc__,
-                                 formatter_class=argparse.RawDescriptionHelpFormatter)
-    add_arguments(ap)
-    try:
-        sys.exit(run(ap.parse_args()))
-    except TTWError as e:
-        print(f"ttw fo4: error: {e}", file=sys.stderr)
-        sys.exit(1)
+
+    from .cli import main
+    sys.exit(main(["fo4", *sys.argv[1:]]))

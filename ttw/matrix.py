@@ -26,7 +26,6 @@ Stages (all by default, in this order):
 """
 from __future__ import annotations
 
-import argparse
 import csv
 import json
 import math
@@ -583,12 +582,6 @@ def run(args) -> int:
     return 1 if failures or any(v["severity"] == "ERROR" for v in viol) else 0
 
 
-if __name__ == "__main__":
-    ap = argparse.ArgumentParser(prog="python -m ttw.matrix", description=__doc__,
-                                 formatter_class=argparse.RawDescriptionHelpFormatter)
-    add_arguments(ap)
-    try:
-        sys.exit(run(ap.parse_args()))
-    except TTWError as e:
-        print(f"ttw matrix: error: {e}", file=sys.stderr)
-        sys.exit(1)
+if __name__ == "__main__":  # same as `ttw matrix`: one entry point, one error handling
+    from .cli import main
+    sys.exit(main(["matrix", *sys.argv[1:]]))

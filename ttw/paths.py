@@ -7,15 +7,12 @@ path's arrival for a rising and a falling input; ngspice runs the same paths wit
 """
 from __future__ import annotations
 
-import os
 import re
-import subprocess
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 from .cell import PVT, Thresholds, shipped_for
-from .checks import HERE as CHECKS_DIR, _BAD, _strip, _tool
+from .checks import HERE as CHECKS_DIR, _clean, _run, _tool
 from .decks import pwl, render
 from .errors import TTWError
 from .kit import Kit
@@ -62,7 +59,7 @@ def verilog(name: str, stages: list[str]) -> str:
 
 
 def spef(name: str, stages: list[str], wires: list[Wire]) -> str:
-    h = [f'*SPEF "IEEE 1481-1998"', f'*DESIGN "{name}"', '*DATE "0"', '*VENDOR "ttw"',
+    h = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{name}"', '*DATE "0"', '*VENDOR "ttw"',
          '*PROGRAM "ttw.paths"', '*VERSION "0.1"', '*DESIGN_FLOW "PIN_CAP NONE"', "*DIVIDER /",
          "*DELIMITER :", "*BUS_DELIMITER [ ]", "*T_UNIT 1 NS", "*C_UNIT 1 PF", "*R_UNIT 1 OHM",
          "*L_UNIT 1 HENRY", ""]
@@ -105,15 +102,13 @@ def spice_deck(kit: Kit, name: str, stages: list[str], wires: list[Wire], pvt: P
 
 def sta_paths(liberty: Path, vfile: Path, top: str, spef_file: Path, sdf: Path, slew_ns: float,
               load_pf: float) -> dict:
-    env = dict(os.environ, TTW_LIBERTY=str(liberty), TTW_VERILOG=str(vfile), TTW_TOP=top,
-               TTW_SPEF=str(spef_file), TTW_SDF=str(sdf), TTW_SLEW=str(slew_ns), TTW_LOAD=str(load_pf))
-    r = subprocess.run([_tool("sta"), "-no_init", "-no_splash", "-exit", str(CHECKS_DIR / "paths_sta.tcl")],
-                       env=env, capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
-    log = r.stdout + r.stderr
-    files = [str(liberty), str(vfile), str(spef_file), str(sdf)]
-    bad = [l for l in log.splitlines() if _BAD.search(_strip(l, files))]
-    if r.returncode or bad or "ttw_done" not in log:
-        raise TTWError(f"OpenSTA on {vfile} with {spef_file}: {(bad or log.splitlines()[-1:] or ['no output'])[0]}")
+    env = dict(TTW_LIBERTY=str(liberty), TTW_VERILOG=str(vfile), TTW_TOP=top, TTW_SPEF=str(spef_file),
+               TTW_SDF=str(sdf), TTW_SLEW=str(slew_ns), TTW_LOAD=str(load_pf))
+    rc, log = _run([_tool("sta"), "-no_init", "-no_splash", "-exit", str(CHECKS_DIR / "paths_sta.tcl")],
+                   env, 300)
+    _clean(log, [str(liberty), str(vfile), str(spef_file), str(sdf)], f"OpenSTA on {vfile} with {spef_file}")
+    if rc:
+        raise TTWError(f"OpenSTA on {vfile} with {spef_file}: exit code {rc}")
     out = {}
     for kind, edge, val in re.findall(r"^(ttw_path|ttw_sdf_path) (rise|fall) (\S+)", log, re.M):
         out[(kind, edge)] = float(val)
