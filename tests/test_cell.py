@@ -99,3 +99,29 @@ def test_ebufn_tristate_arcs(sample_libs):
     assert ("TE_B", "three_state_disable", "positive_unate") in types
     en = next(a for a in eb["arcs"] if a["timing_type"] == "three_state_enable")
     assert set(en["tables"]) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+
+
+@pytest.mark.parametrize("cell", ["sky130_fd_sc_hd__nor3_2", "sky130_fd_sc_hd__ebufn_4"])
+def test_multi_slew_deck_bit_identical(kit, plans, cell, tmp_cache):
+    """One ngspice process per vector (PWL altered between transients) gives exactly the numbers of one
+    process per (vector, slew): every measured delay, transition and settling value, bit for bit. ebufn_4
+    covers the three_state switch decks (the switch is driven by the altered source)."""
+    from ttw.cell import Thresholds, arc_deck, shipped_for, timing_jobs
+    from ttw.pool import Job, run_jobs
+    pl = plans[cell]
+    th = Thresholds.from_header(libhdr.header(shipped_for(kit, TT)))
+    st = next(s for s in pl.stims if s.tristate) if cell.endswith("ebufn_4") else pl.stims[0]
+    i1, i2, _ = pl.grids[(st.pin, st.related_pin)]
+    slews = [i1[0], i1[3], i1[-1]]
+    multi = [t for t in timing_jobs(kit, pl, th, points={(st.pin, st.related_pin): [(s, i2) for s in slews]})
+             if t[0] == st]
+    assert len({t[3].deck for t in multi}) == 1 and len(multi) == 3
+    single = [Job(f"single_{k}", arc_deck(kit, cell, st, s, i2, TT, th, pl.subckt)) for k, s in enumerate(slews)]
+    rm = run_jobs([t[3] for t in multi] + single, n_jobs=2, cache=tmp_cache)
+    n = 0
+    for a, b in zip(rm[:3], rm[3:]):
+        assert a["meas"].keys() == b["meas"].keys() and len(a["meas"]) >= 7
+        for k in a["meas"]:
+            assert a["meas"][k] == b["meas"][k], (cell, st.tag, k)
+            n += 1
+    assert n >= 3 * 7

@@ -258,14 +258,13 @@ def _timing_plan(slew_ns: float, loads_pf, th: Thresholds, vdd: float = 1.8):
     return ramp, t1, t2, t2 + ramp + hold
 
 
-def arc_deck(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT, th: Thresholds,
-             subckt: str | None = None, tstep_ps: float = 30.0) -> str:
-    subckt = subckt or kit.cell_subckt(cell)
+def _arc_parts(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT, th: Thresholds,
+               subckt: str, suffix: str = "") -> tuple[dict, list[tuple], float, list[str]]:
+    """Pieces of a timing deck for one input slew: (netlist fields, PWL points, tstop ns, measures)."""
     pins = subckt.splitlines()[0].split()[2:]
     vdd = pvt.vdd
     ramp, t1, t2, tstop = _timing_plan(slew_ns, loads_pf, th, pvt.vdd)
-    src = pwl([(0, 0), (t1 * 1e-9, 0), ((t1 + ramp) * 1e-9, vdd), (t2 * 1e-9, vdd),
-               ((t2 + ramp) * 1e-9, 0)])
+    pts = [(0, 0), (t1 * 1e-9, 0), ((t1 + ramp) * 1e-9, vdd), (t2 * 1e-9, vdd), ((t2 + ramp) * 1e-9, 0)]
     side = {p: ("vdd" if b else "0") for p, b in st.side}
     inst, meas, extra = [], [], ""
     if st.tristate:
@@ -284,33 +283,75 @@ def arc_deck(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT, 
             td = 0.0 if edge == "rise" else (t2 - 0.01)
             tend = (t2 - 0.01) if edge == "rise" else (tstop - 0.01)
             vin = (th.in_rise if edge == "rise" else th.in_fall) * vdd
-            tag = f"{edge[0]}{k}"
+            tag = f"{edge[0]}{k}{suffix}"
             if ttype == "three_state_disable":
                 frm = "0" if rf == "rise" else "1"
                 tgt = DISABLE_MOVE * vdd if frm == "0" else (1 - DISABLE_MOVE) * vdd
-                meas.append(f".measure tran d{tag} trig v(in) val={vin:.6g} td={td:.6g}n {edge}=1 "
+                meas.append(f"meas tran d{tag} trig v(in) val={vin:.6g} td={td:.6g}n {edge}=1 "
                             f"targ v(y{k}) val={tgt:.6g} td={td:.6g}n {'rise' if frm == '0' else 'fall'}=1")
                 continue
             vout = (th.out_rise if rf == "rise" else th.out_fall) * vdd
             lo, hi = th.slew_lo * vdd, th.slew_hi * vdd
-            meas.append(f".measure tran d{tag} trig v(in) val={vin:.6g} td={td:.6g}n {edge}=1 "
+            meas.append(f"meas tran d{tag} trig v(in) val={vin:.6g} td={td:.6g}n {edge}=1 "
                         f"targ v(y{k}) val={vout:.6g} td={td:.6g}n {rf}=1")
             a, b = (lo, hi) if rf == "rise" else (hi, lo)
-            meas.append(f".measure tran t{tag} trig v(y{k}) val={a:.6g} td={td:.6g}n {rf}=1 "
+            meas.append(f"meas tran t{tag} trig v(y{k}) val={a:.6g} td={td:.6g}n {rf}=1 "
                         f"targ v(y{k}) val={b:.6g} td={td:.6g}n {rf}=1")
-            meas.append(f".measure tran s{tag} find v(y{k}) at={tend:.6g}n")
-    return render("cell_arc", cell=cell, related_pin=st.related_pin, pin=st.pin,
+            meas.append(f"meas tran s{tag} find v(y{k}) at={tend:.6g}n")
+    fields = dict(cell=cell, related_pin=st.related_pin, pin=st.pin,
                   kind="/".join(sorted({e[1] for e in edges(st)})), vector=st.when or "none",
-                  slew_ns=f"{slew_ns:.6g}", slew_lo=f"{th.slew_lo * 100:g}", slew_hi=f"{th.slew_hi * 100:g}",
-                  derate=f"{th.derate:g}", ramp_ns=f"{ramp:.6g}", corner=pvt.corner, vdd=vdd, temp=pvt.temp,
-                  models=kit.model_line(pvt.corner), subckt=subckt.strip(), extra_models=extra, pwl=src,
-                  instances="\n".join(inst), tstep=f"{tstep_ps:g}p", tstop=f"{tstop:.6g}n",
-                  measures="\n".join(meas))
+                  slew_lo=f"{th.slew_lo * 100:g}", slew_hi=f"{th.slew_hi * 100:g}", derate=f"{th.derate:g}",
+                  corner=pvt.corner, vdd=vdd, temp=pvt.temp, models=kit.model_line(pvt.corner),
+                  subckt=subckt.strip(), extra_models=extra, instances="\n".join(inst))
+    return fields, pts, tstop, meas
+
+
+def arc_deck(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT, th: Thresholds,
+             subckt: str | None = None, tstep_ps: float = 30.0) -> str:
+    """One input slew, one `.tran` (the form of the naive benchmark and of the step studies)."""
+    subckt = subckt or kit.cell_subckt(cell)
+    f, pts, tstop, meas = _arc_parts(kit, cell, st, slew_ns, loads_pf, pvt, th, subckt)
+    ramp = th.ramp(slew_ns)
+    return render("cell_arc", slew_ns=f"{slew_ns:.6g}", ramp_ns=f"{ramp:.6g}", pwl=pwl(pts),
+                  tstep=f"{tstep_ps:g}p", tstop=f"{tstop:.6g}n", measures="\n".join(".measure" + m[4:] for m in meas),
+                  **f)
+
+
+def arc_deck_multi(kit: Kit, cell: str, st: Stim, slews_ns, loads_pf, pvt: PVT, th: Thresholds,
+                   subckt: str | None = None, tstep_ps: float = 30.0) -> str:
+    """Several input slews in one ngspice process: the circuit is built once and, between transients,
+    only the input source's PWL is altered. Measures of slew j end in `_s<j>` (split_part).
+    Measured bit-identical to one arc_deck per slew (tests/test_cell.py) and ~1.5x less wall time:
+    ngspice start-up and model load (0.23 s) are paid once per vector instead of once per slew."""
+    subckt = subckt or kit.cell_subckt(cell)
+    runs, first = [], None
+    for j, s in enumerate(slews_ns):
+        f, pts, tstop, meas = _arc_parts(kit, cell, st, s, loads_pf, pvt, th, subckt, suffix=f"_s{j}")
+        if first is None:
+            first = f
+        else:
+            runs.append("alter @vin[pwl] = [ " + pwl(pts)[4:-1] + " ]")
+        runs.append(f"* input slew {s:.6g} ns: ramp {th.ramp(s):.6g} ns over the full swing")
+        runs.append(f"tran {tstep_ps:g}p {tstop:.6g}n")
+        runs.append("rusage trantime")
+        runs.extend(meas)
+    _, pts0, _, _ = _arc_parts(kit, cell, st, slews_ns[0], loads_pf, pvt, th, subckt)
+    return render("cell_arc_multi", slews_ns=" ".join(f"{s:.6g}" for s in slews_ns), pwl=pwl(pts0),
+                  tstep=f"{tstep_ps:g}p", runs="\n".join(runs), **first)
+
+
+def split_part(res: dict, part: int) -> dict:
+    """The results of slew `part` of an arc_deck_multi run, named as a single-slew deck names them."""
+    suf = f"_s{part}"
+    meas = {k[:-len(suf)]: v for k, v in res["meas"].items() if k.endswith(suf)}
+    return {"meas": meas, "data": {}, "analysis_time": 0.0, "part": part}
 
 
 def edge_values(res: dict, st: Stim, nloads: int, vdd: float, deck: str, th: Thresholds) -> dict:
     """{(timing_type, sense, 'cell_rise'...): [value per load]} in ns, settling checked."""
     m = res["meas"]
+    if res.get("part") is not None:
+        deck = f"{deck} (slew #{res['part']})"
     out: dict = {}
     for edge, ttype, sense, rf in edges(st):
         e = edge[0]
@@ -431,11 +472,14 @@ def timing_jobs(kit: Kit, pl: CellPlan, th: Thresholds, points=None) -> list[tup
     out = []
     for st in pl.stims:
         i1, i2, _ = pl.grids[(st.pin, st.related_pin)]
-        slews_loads = points.get((st.pin, st.related_pin)) if points else [(s, i2) for s in i1]
+        slews_loads = points.get((st.pin, st.related_pin), []) if points else [(s, i2) for s in i1]
+        groups: dict[tuple, list] = {}   # slews sharing one set of loads run in one ngspice process
         for s, loads in slews_loads:
-            deck = arc_deck(kit, pl.cell, st, s, loads, pl.pvt, th, pl.subckt)
-            out.append((st, s, list(loads),
-                        Job(f"{pl.pvt.name}__{pl.cell}__{st.tag}__s{s:.5g}" + ("_x" if points else ""), deck)))
+            groups.setdefault(tuple(loads), []).append(s)
+        for loads, slews in groups.items():
+            deck = arc_deck_multi(kit, pl.cell, st, slews, loads, pl.pvt, th, pl.subckt)
+            name = f"{pl.pvt.name}__{pl.cell}__{st.tag}__s{slews[0]:.5g}-{slews[-1]:.5g}" + ("_x" if points else "")
+            out.extend((st, s, list(loads), Job(name, deck, j)) for j, s in enumerate(slews))
     return out
 
 

@@ -23,8 +23,11 @@ from .runner import SPICEINIT, run_deck
 
 @dataclass(frozen=True)
 class Job:
+    """`part` picks one slew's results out of a several-slew deck (cell.arc_deck_multi); jobs that
+    differ only in `part` share one run and one cache entry."""
     name: str
     deck: str
+    part: int | None = None
 
 
 @dataclass
@@ -105,7 +108,7 @@ def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = N
                           end="\n" if (i == total or not tty) else "", file=sys.stderr, flush=True)
         if client is not None:
             client.close()
-    for k in keys:
+    for k in set(keys):
         if k in results:
             stats.analysis_time += results[k].get("analysis_time", 0.0)
     stats.wall = time.time() - t0
@@ -113,4 +116,9 @@ def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = N
     if errors:
         more = f" (and {len(errors) - 1} more: " + "; ".join(errors[1:4]) + ")" if len(errors) > 1 else ""
         raise RunError(errors[0] + more)
-    return [results[k] for k in keys]
+    return [results[k] if j.part is None else _split(results[k], j.part) for j, k in zip(jobs, keys)]
+
+
+def _split(res: dict, part: int) -> dict:
+    from .cell import split_part
+    return split_part(res, part)

@@ -33,6 +33,8 @@ _FATAL = [
     (re.compile(r"^\s*Error\b.*$", re.I | re.M), "ngspice error"),
 ]
 _ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+# a .control deck with several transients reports `rusage trantime` after each: cumulative per process
+_TRANTIME = re.compile(r"^Transient analysis time = ([0-9.eE+-]+)", re.M)
 
 
 def deck_dir() -> Path:
@@ -103,5 +105,6 @@ def run_deck(deck_text: str, name: str, timeout: float = 900) -> dict:
         for fname, rows in data.items():
             if not rows:
                 raise RunError(f"{deck_path}: {fname} written empty")
-        at = _ANALYSIS.findall(log)
-        return {"meas": meas, "data": data, "analysis_time": sum(float(x) for x in at)}
+        at = sum(float(x) for x in _ANALYSIS.findall(log))
+        tt = [float(x) for x in _TRANTIME.findall(log)]
+        return {"meas": meas, "data": data, "analysis_time": at if at or not tt else max(tt)}
