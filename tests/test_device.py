@@ -85,7 +85,8 @@ def test_playback_is_the_fitted_formula(tt_run, gate):
     _, df = tt_run
     gate("device playback vs BSIM, tt (7 dev)",
          f"rms {100 * df.rms_err_in.median():.0f} %, worst {100 * df.worst_err_in.max():.0f} %",
-         "none set (#3)", True)
+         "playback = fitted formula, rms within 2 %", bool(np.allclose(df.rms_err_in, df.fit_rms_err_in_python,
+                                                                       rtol=0.02, atol=2e-3)))
     assert np.allclose(df.rms_err_in, df.fit_rms_err_in_python, rtol=0.02, atol=2e-3)
 
 
@@ -119,3 +120,15 @@ def test_nor3_nfet_swap_moves_vt0(env, kit):
     assert abs(d_cell / d_ref - 1) < 0.5              # "roughly" the device-level difference
     # the pfets were not touched: identical fingerprint
     pd.testing.assert_series_equal(base.loc["pfet_01v8_hvt"], swapped.loc["pfet_01v8_hvt"])
+
+
+def test_orderings_all_35(env):
+    """All seven devices at tt ff ss sf fs: the issue's ordering checks on the fitted Vt0 (pfets
+    lvt < svt < hvt at every corner; ss > tt > ff for every device), plus the stage-1 n of each fit
+    staying inside its bounds (n at a bound would mean the subthreshold window had no slope)."""
+    df = D.fingerprint(n_jobs=2)
+    assert len(df) == 35
+    checks = D.ordering_checks(df)
+    bad = [c for c in checks if not c["ok"]]
+    assert not bad, bad
+    assert ((df.n > 0.81) & (df.n < 3.99)).all()

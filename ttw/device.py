@@ -268,7 +268,7 @@ class DeviceResult:
                 "polarity": s.polarity}
 
 
-IT_CC = 1e-7   # A x W/L: constant-current threshold criterion (reference column only)
+IT_CC = 1e-7   # A x W/L: constant-current threshold criterion (Vt_cc column; level of the stage-1 n window)
 
 
 def vt_constant_current(spec: DeviceSpec, sw: Sweeps) -> float:
@@ -308,7 +308,11 @@ def playback_errors(spec: DeviceSpec, bsim: Sweeps, pb: Sweeps) -> dict:
 
 def _fit_one(spec: DeviceSpec, corner: str, temp: float, sw: Sweeps) -> F.Fingerprint:
     label = f"{spec.kit_name} W={spec.w:g} L={spec.l:g} corner {corner} {temp:g} C"
-    fp = F.fit_device(sw.curves(), spec.w, temp, spec.polarity, fit_region(spec), label=label)
+    # staged extraction (fitting.fit_n_subthreshold): n from subthreshold, then Vt0, Kds, rpara, Term_V
+    n = F.fit_n_subthreshold([sw.lin, sw.sat], spec.w, temp, spec.polarity, IT_CC * spec.w / spec.l,
+                             vt_constant_current(spec, sw), label=label)
+    fp = F.fit_device(sw.curves(), spec.w, temp, spec.polarity, fit_region(spec), label=label,
+                      init={"n": n}, fixed={"n": n})
     if not fp.converged:  # fit_device raises already; belt and braces, never drop silently
         raise F.FitError(f"{label}: fit did not converge")
     return fp
@@ -474,8 +478,11 @@ def plot_result(r: DeviceResult, path: Path) -> Path:
 COMPARED = [
     ("BSIM curves", "ngspice, kit models (`.include` per-corner section), sky130_fd_pr__* subcircuit",
      "Id-Vgs at |Vds|=50 mV and VDD, Id-Vds family; one deck per (device, corner)"),
-    ("fit", "fitting.fit_device: log-relative least squares (lmfit) on all BSIM points in the region",
-     "(Vt0, n, Kds, rpara, Term_V); rpara solved self-consistently"),
+    ("fit, stage 1", "fitting.fit_n_subthreshold: n from the BSIM Id-Vgs points (both Vds) with "
+     f"Icc*1e-{F.SUB_DECADES:g} < |Id| < Icc, Icc = {IT_CC:g} A x W/L (Vt0 held at Vt_cc, rpara 0)",
+     "the subthreshold ideality factor, where n means something"),
+    ("fit, stage 2", "fitting.fit_device: log-relative least squares (lmfit) on all BSIM points in the "
+     "region, n held", "(Vt0, Kds, rpara, Term_V); rpara solved self-consistently"),
     ("errors rms/worst", "playback subckt (B-source + rd/rs) run in ngspice through the SAME deck vs "
      "the BSIM curves", "|I_playback/I_BSIM - 1| over points in / outside the region, |Id| > 1e-13 A"),
     ("SS model", "n*ln(10)*kT/q from the fitted n", "mV/decade"),
@@ -484,7 +491,7 @@ COMPARED = [
     ("Vt_cc_lin (reference only)", f"BSIM |Vgs| at |Id| = {IT_CC:g} A x W/L, |Vds| = 50 mV",
      "a conventional threshold, to set beside the model parameter Vt0"),
     ("Vt_cc_playback", "the same criterion read off the playback curve (fitted model in ngspice)",
-     "a threshold of the fitted model that does not trade off against n the way Vt0 does"),
+     "the conventional threshold of the fitted model, beside its Vt0"),
 ]
 
 
@@ -523,15 +530,21 @@ def write_report(df, path: Path, checks, title: str, extra: str = "", plots=()) 
            f"Magnitude: {F.MAGNITUDE_NOTE}", "",
            "Declared fit region (same rule for every class, scaled by VDD): " +
            "; ".join(f"VDD={v:g} V: {r}" for v, r in regions) +
-           ". The whole subthreshold range is inside the region on purpose: n (and so SS) must be "
-           "fitted where it means something. Outside the region are only the points with "
+           ". The whole subthreshold range is inside the region. Extraction is staged: n first from "
+           f"the subthreshold window (|Id| within {F.SUB_DECADES:g} decades below the constant-current "
+           "level), then Vt0, Kds, rpara and Term_V over the whole region with n held. Fitted all at "
+           "once (session 1), n also shaped the above-threshold knee, traded against Vt0 (up to the "
+           "bound n = 4 for pfet_01v8_lvt) and 3 of 31 Vt0 orderings were violated; staged, none is. "
+           "The price, measured on the 35 pairs: median in-region rms 40 % (was 31 %), largest worst "
+           "point 10.5x (was 8.0x). Outside the region are only the points with "
            f"|Vds| < {VLIN * 1e3:g} mV (from the Id-Vds family); their error is reported, not fitted.", "",
            "Honest reading: the document's model has no separate linear/saturation regime (above a few "
            "kT/q of Vds the only Vds dependence is Kds and the rpara drop), so against BSIM it is a "
            "signature, not a physical extraction. Vt0 lands well above the conventional threshold "
-           "(Vt_cc), rpara absorbs the linear-region current drop, n trades off against Vt0 (n well "
-           "above the value the BSIM slope implies, hence the SS flags), and the worst in-region error "
-           "is large. At tt it sits on the |Vds| = 50 mV curve: near threshold for the nfets, and at "
+           "(Vt_cc), rpara absorbs the linear-region current drop, one n cannot follow the BSIM "
+           "subthreshold slope, which changes along the curve (pfet_01v8: ~92 mV/dec at |Vgs| < 0.1 V, "
+           "~160 mV/dec at 0.4-0.6 V; the SS spice column is the steepest point, hence most SS flags), "
+           "and the worst in-region error is large. At tt it sits on the |Vds| = 50 mV curve: near threshold for the nfets, and at "
            "the lowest currents (|Vgs| < 0.3 V, where BSIM leakage flattens the curve and the model "
            "has no leakage term) for most pfets; see the plots. Use the numbers to detect CHANGES of "
            "a device (regression), not as device physics.", "",

@@ -153,7 +153,7 @@ def _rel_err(r):
     return np.abs(np.expm1(r))
 
 
-def fit_device(curves, w, temp_c, polarity="nmos", region=None, label="device", init=None):
+def fit_device(curves, w, temp_c, polarity="nmos", region=None, label="device", init=None, fixed=None):
     """Fit vt0, n, kds, rpara, Term_V to measured (vgs, vds, id) arrays, log-relative residual.
 
     region: dict(vgs=(lo, hi), vds=(lo, hi)) in magnitudes; None -> all points.
@@ -190,6 +190,8 @@ def fit_device(curves, w, temp_c, polarity="nmos", region=None, label="device", 
     i_unit = float(model_current(ag[k], ad[k], p_unit, w, temp_c))
     lg0 = math.log10(max(ai[k], 1e-30) / max(i_unit, 1e-300))
     pars.add("lg_tv", value=init.get("lg_tv", lg0), min=lg0 - 8, max=lg0 + 8)
+    for k, v in (fixed or {}).items():   # held parameters (staged extraction)
+        pars[k].set(value=v, vary=False)
 
     def pdict(pp):
         d = {k: pp[k].value for k in ("vt0", "n", "kds", "rpara")}
@@ -218,6 +220,34 @@ def fit_device(curves, w, temp_c, polarity="nmos", region=None, label="device", 
         cinv=CINV_DOC, tch=TCH_DOC, converged=ok,
         rms_err_in=float(np.sqrt(np.mean(e_in ** 2))), worst_err_in=float(e_in.max()),
         rms_err_out=float(np.sqrt(np.mean(e_out ** 2))), fit_region=region_s)
+
+
+SUB_DECADES = 3.0   # stage-1 window: |Id| from Icc*10^-3 up to Icc (Icc = the constant-current level)
+
+
+def fit_n_subthreshold(curves, w, temp_c, polarity, i_cc, vt_cc, label="device"):
+    """Stage 1 of the staged extraction: the ideality factor n from the subthreshold points only.
+
+    Points of the given Id-Vgs curves with Icc*10^-SUB_DECADES < |Id| < Icc are fitted with Vt0 held
+    at vt_cc (in subthreshold only the slope is identifiable: Vt0 and Term_V are one factor there) and
+    rpara = 0 (I*rpara < 1 mV at these currents); n, Kds and Term_V vary. Returns n.
+
+    Why staged: fitted over the whole region at once, n also shapes the moderate/strong-inversion
+    knee of ln(1+exp(x)), so it traded against Vt0 (n up to the bound 4) and Vt0 stopped being an
+    ordered signature (3 of 31 ordering checks violated, measured session 1). Holding n at its
+    subthreshold value makes Vt0 the threshold again (0 violations, measured; reports/device_tt.md)."""
+    sub = []
+    for vg, vd, i in curves:
+        vg = np.atleast_1d(np.asarray(vg, float))
+        i = np.atleast_1d(np.asarray(i, float))
+        vd = np.broadcast_to(np.asarray(vd, float), i.shape)
+        m = (np.abs(i) < i_cc) & (np.abs(i) > i_cc * 10 ** -SUB_DECADES)
+        sub.append((vg[m], vd[m], i[m]))
+    if not np.isfinite(vt_cc):
+        raise FitError(f"{label}: the Id-Vgs curve never reaches {i_cc:.3g} A (no threshold to hold)")
+    fp = fit_device(sub, w, temp_c, polarity, None, label=f"{label} (subthreshold n)",
+                    init={"vt0": vt_cc}, fixed={"vt0": vt_cc, "rpara": 0.0})
+    return fp.n
 
 
 def playback_subckt(name, fp, w, temp_c, polarity="nmos"):
