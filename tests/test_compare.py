@@ -24,9 +24,9 @@ PVT_NAME = "tt_025C_1v80"
 KNOWN_KIT_MISSES = {("sky130_fd_sc_hd__ebufn_4", "TE_B", "three_state_disable", "cell_rise"),
                     ("sky130_fd_sc_hd__ebufn_4", "TE_B", "three_state_disable", "cell_fall")}
 # clkinv_8: bilinear error of the kit's 7x7 grid (reproduced with a 2 ps max step: not simulation
-# noise); ebufn_4 disable cell_fall: -5.07 %, 30 ps time-step noise (+1.3 % with a 2 ps step).
-KNOWN_OFFGRID_MISSES = {("sky130_fd_sc_hd__clkinv_8", "A", "combinational", t) for t in C.TABLES} | \
-                       {("sky130_fd_sc_hd__ebufn_4", "TE_B", "three_state_disable", "cell_fall")}
+# noise). (ebufn_4 disable cell_fall, -5.07 % with a 30 ps step, was step noise: the three-state
+# decks now run at cell.TRISTATE_TSTEP_PS = 5 ps, worst -3.3 %.)
+KNOWN_OFFGRID_MISSES = {("sky130_fd_sc_hd__clkinv_8", "A", "combinational", t) for t in C.TABLES}
 
 
 # --------------------------------------------------------------------------------------------- unit
@@ -178,7 +178,7 @@ def test_offgrid_worst(sample, gate):
 
 
 @pytest.mark.xfail(strict=True, reason="clkinv_8: bilinear error of the kit grid (up to -32 % on a 5 ps "
-                   "cell_fall at slew 0.99 ns); ebufn_4 disable cell_fall -5.07 %: 30 ps step noise")
+                   "cell_fall at slew 0.99 ns)")
 def test_offgrid_worst_known_misses(sample):
     _, rows, _ = sample
     for r in rows:

@@ -467,6 +467,12 @@ def plan_cells(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache=N
     return plans
 
 
+TSTEP_PS = 30.0           # max time step of the timing decks (accuracy note in decks/cell_arc.sp)
+TRISTATE_TSTEP_PS = 5.0   # three-state decks. Measured (ebufn_4 disable cell_fall, off-grid worst):
+#                           30 ps -5.07 %, 10 ps +4.98 %, 5 ps within 3.3 %, 2 ps +1.3 %: the 30 ps
+#                           error was step noise. Cost: ebufn_4 at tt 22 s -> 54 s (2 workers).
+
+
 def timing_jobs(kit: Kit, pl: CellPlan, th: Thresholds, points=None) -> list[tuple]:
     """(stim, slew, loads, Job) for every stimulus and input slew of the grid (or of `points`)."""
     out = []
@@ -477,7 +483,8 @@ def timing_jobs(kit: Kit, pl: CellPlan, th: Thresholds, points=None) -> list[tup
         for s, loads in slews_loads:
             groups.setdefault(tuple(loads), []).append(s)
         for loads, slews in groups.items():
-            deck = arc_deck_multi(kit, pl.cell, st, slews, loads, pl.pvt, th, pl.subckt)
+            deck = arc_deck_multi(kit, pl.cell, st, slews, loads, pl.pvt, th, pl.subckt,
+                                  tstep_ps=TRISTATE_TSTEP_PS if st.tristate else TSTEP_PS)
             name = f"{pl.pvt.name}__{pl.cell}__{st.tag}__s{slews[0]:.5g}-{slews[-1]:.5g}" + ("_x" if points else "")
             out.extend((st, s, list(loads), Job(name, deck, j)) for j, s in enumerate(slews))
     return out
