@@ -4,7 +4,8 @@ Stages (small pure functions between them):
   netlist_io        -> which pins are inputs / outputs (from the transistor connections)
   function_deck     -> DC operating point over all input vectors -> truth table (0 / 1 / Z)
   derive_arcs       -> per input -> output pair: sensitising side vectors, timing_sense, timing_type
-  arc_decks         -> one deck per (arc vector, input slew), one instance per output load
+  arc_decks         -> one deck per arc vector: one transient per input slew (PWL altered in between,
+                       one ngspice process), one instance per output load
   assemble          -> cell_rise / cell_fall / rise_transition / fall_transition tables
   pincap_deck       -> capacitance, rise_capacitance, fall_capacitance by charge integration
 The grids (index_1 slew, index_2 load) and thresholds are header facts of the shipped Liberty.

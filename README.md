@@ -68,4 +68,9 @@ its figure, its bar, pass / FAIL / FAIL (known: a measured miss documented in th
 - `three_state_disable`: time from the enable pin's 50 % crossing until the output has moved 10 % of
   VDD, pulled by 10 kOhm to the opposite rail through a switch that closes when the enable pin passes
   50 %; cell_rise is 0 -> Z, cell_fall is 1 -> Z, as OpenSTA reads them.
+- One timing deck per (cell, arc vector, PVT): the seven loads are seven instances, the seven input
+  slews are seven transients in one ngspice process (`alter` of the input PWL between them), so the
+  process start-up and model load are paid once per vector. Measured bit-identical to one process per
+  slew (tests/test_cell.py::test_multi_slew_deck_bit_identical). Max time step 30 ps; 5 ps for the
+  three-state decks (the 30 ps step put 5 % of noise on the disable tables; measured in ttw/cell.py).
 - Pin capacitance by charge integration of the input source over a full ramp, rising and falling.
