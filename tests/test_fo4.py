@@ -50,21 +50,29 @@ def test_fo4_orderings(chains, gate):
 
 
 def test_sta_matches_spice_chain(kit, chains, tmp_path, gate):
-    """The svt inverter's Liberty (same NLDM grid as hd inv_1) loads clean, and OpenSTA's FO4 delay on
-    the chain netlist is within 5 % of the measured chain (each edge within 10 %)."""
-    res = fo4.characterise_flavours(kit, ["svt"], [TT], n_jobs=2)
-    c = res[0]
-    assert c["cell"] == "ttw_inv_svt" and c["pins"]["Y"]["function"] == "(!A)"
-    assert 0.001 < c["pins"]["A"]["capacitance"] < 0.01
-    [path] = write_cells(kit, res, tmp_path)
-    sta_read([path])
-    row = chains[("svt", TT.name)]
-    e = fo4.sta_vs_spice(fo4.sta_chain([path], "ttw_inv_svt"), row)
-    gate("FO4 svt: STA on our Liberty vs chain", f"{100 * e['err_fo4']:+.1f} %", "|err| < 5 %",
-         abs(e["err_fo4"]) < 0.05)
-    assert abs(e["err_fo4"]) < 0.05, e
-    assert abs(e["err_r"]) < 0.10 and abs(e["err_f"]) < 0.10, e
-    assert e["sta_load_pf"] == pytest.approx(4 * c["pins"]["A"]["capacitance"], rel=0.1)
+    """The svt inverter's Liberty (same NLDM grid as hd inv_1), written anew at tt and at ss 1.8 V, loads
+    clean in OpenSTA and Yosys, and OpenSTA's FO4 delay on the chain netlist is within 5 % of the
+    measured chain at both corners (each edge within 10 %)."""
+    from ttw.checks import yosys_read
+    ss = PVT.parse("ss_025C_1v80")
+    res = fo4.characterise_flavours(kit, ["svt"], [TT, ss], n_jobs=2)
+    paths = write_cells(kit, res, tmp_path)
+    sta_read(paths)
+    for p in paths:
+        yosys_read(p)
+    errs = {}
+    for c, path in zip(res, paths):
+        assert c["cell"] == "ttw_inv_svt" and c["pins"]["Y"]["function"] == "(!A)"
+        assert 0.001 < c["pins"]["A"]["capacitance"] < 0.01
+        e = fo4.sta_vs_spice(fo4.sta_chain([path], "ttw_inv_svt"), chains[("svt", c["pvt"])])
+        errs[c["pvt"]] = e
+        assert e["sta_load_pf"] == pytest.approx(4 * c["pins"]["A"]["capacitance"], rel=0.1)
+    ok = all(abs(e["err_fo4"]) < 0.05 for e in errs.values())
+    gate("FO4 svt: STA on our Liberty vs chain tt/ss", "/".join(f"{100 * errs[p]['err_fo4']:+.1f}"
+                                                           for p in (TT.name, ss.name)) + " %", "|err| < 5 %", ok)
+    for pv, e in errs.items():
+        assert abs(e["err_fo4"]) < 0.05, (pv, e)
+        assert abs(e["err_r"]) < 0.10 and abs(e["err_f"]) < 0.10, (pv, e)
 
 
 def test_matrix_config(kit):
