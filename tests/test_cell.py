@@ -106,7 +106,7 @@ def test_multi_slew_deck_bit_identical(kit, plans, cell, tmp_cache):
     """One ngspice process per vector (PWL altered between transients) gives exactly the numbers of one
     process per (vector, slew): every measured delay, transition and settling value, bit for bit. ebufn_4
     covers the three_state switch decks (the switch is driven by the altered source)."""
-    from ttw.cell import Thresholds, arc_deck, shipped_for, timing_jobs
+    from ttw.cell import TRISTATE_TSTEP_PS, TSTEP_PS, Thresholds, arc_deck, shipped_for, timing_jobs
     from ttw.pool import Job, run_jobs
     pl = plans[cell]
     th = Thresholds.from_header(libhdr.header(shipped_for(kit, TT)))
@@ -116,7 +116,9 @@ def test_multi_slew_deck_bit_identical(kit, plans, cell, tmp_cache):
     multi = [t for t in timing_jobs(kit, pl, th, points={(st.pin, st.related_pin): [(s, i2) for s in slews]})
              if t[0] == st]
     assert len({t[3].deck for t in multi}) == 1 and len(multi) == 3
-    single = [Job(f"single_{k}", arc_deck(kit, cell, st, s, i2, TT, th, pl.subckt)) for k, s in enumerate(slews)]
+    step = TRISTATE_TSTEP_PS if st.tristate else TSTEP_PS
+    single = [Job(f"single_{k}", arc_deck(kit, cell, st, s, i2, TT, th, pl.subckt, tstep_ps=step))
+              for k, s in enumerate(slews)]
     rm = run_jobs([t[3] for t in multi] + single, n_jobs=2, cache=tmp_cache)
     n = 0
     for a, b in zip(rm[:3], rm[3:]):

@@ -440,22 +440,23 @@ def shipped_for(kit: Kit, pvt: PVT) -> Path:
 
 
 def plan_cells(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache=None, dask=None,
-               netlists: dict | None = None, facts: dict | None = None) -> list[CellPlan]:
+               netlists: dict | None = None, facts: dict | None = None,
+               points: list[tuple[str, PVT]] | None = None) -> list[CellPlan]:
     """Derive function and sensitising vectors of every (cell, PVT) by simulation.
 
     netlists: {cell: subckt text} replacing the kit's netlist (extracted, faulty, or a new cell);
     facts: {cell: cell_facts-like dict (area, pg_pins, pins[pin]["timing"] grids)} for cells the
-    shipped Liberty does not have (e.g. the FO4 flavour inverters)."""
+    shipped Liberty does not have (e.g. the FO4 flavour inverters).
+    points: explicit (cell, PVT) pairs instead of cells x pvts."""
     plans, jobs, meta = [], [], []
-    for pvt in pvts:
+    for cell, pvt in points if points is not None else [(c, p) for p in pvts for c in cells]:
         ship = shipped_for(kit, pvt)
-        for cell in cells:
-            sub = (netlists or {}).get(cell) or kit.cell_subckt(cell)
-            deck, ins, outs, vecs = function_deck(kit, cell, pvt, sub)
-            cf = (facts or {}).get(cell) or libhdr.cell_facts(ship, cell)
-            plans.append(CellPlan(cell, pvt, sub, ins, outs, cf))
-            jobs.append(Job(f"{pvt.name}__{cell}__func", deck))
-            meta.append(vecs)
+        sub = (netlists or {}).get(cell) or kit.cell_subckt(cell)
+        deck, ins, outs, vecs = function_deck(kit, cell, pvt, sub)
+        cf = (facts or {}).get(cell) or libhdr.cell_facts(ship, cell)
+        plans.append(CellPlan(cell, pvt, sub, ins, outs, cf))
+        jobs.append(Job(f"{pvt.name}__{cell}__func", deck))
+        meta.append(vecs)
     results = run_jobs(jobs, n_jobs=n_jobs, cache=cache, dask=dask, label="function")
     for pl, res, vecs in zip(plans, results, meta):
         table = truth_table(res, pl.ins, pl.outs, vecs, pl.pvt.vdd, pl.cell)
@@ -537,9 +538,11 @@ def build_arcs(pl: CellPlan, per_stim: dict) -> list[dict]:
 
 
 def characterise(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache=None, dask=None,
-                 netlists: dict | None = None, facts: dict | None = None) -> list[dict]:
-    """Characterise cells at PVTs; returns the Liberty data model of each (cell, PVT)."""
-    plans = plan_cells(kit, cells, pvts, n_jobs, cache, dask, netlists, facts)
+                 netlists: dict | None = None, facts: dict | None = None,
+                 points: list[tuple[str, PVT]] | None = None) -> list[dict]:
+    """Characterise cells at PVTs (or the explicit (cell, PVT) `points`); returns the Liberty data
+    model of each (cell, PVT). All timing decks go to the pool as one batch, longest first."""
+    plans = plan_cells(kit, cells, pvts, n_jobs, cache, dask, netlists, facts, points)
     work, pjobs = [], []
     for pl in plans:
         th = Thresholds.from_header(libhdr.header(shipped_for(kit, pl.pvt)))

@@ -11,7 +11,8 @@ into OUT/lib/<pvt>.lib (what `make merge OUT=...` does).
 
 Stages (all by default, in this order):
   fo4      FO4 chains of every flavour point (ttw.fo4), 50 % and 90 % delays
-  lib      Liberty of every (cell, PVT), one characterise() batch per PVT; resume: a (cell, PVT) whose
+  lib      Liberty of every (cell, PVT): one characterise() batch of all missing points (longest decks
+           first); if a deck fails, one batch per PVT (cached decks return at once); resume: a (cell, PVT) whose
            .lib exists is skipped, and every finished ngspice deck is in the result cache, so an
            interrupted batch restarts where it stopped. A failing batch (RunError naming the deck) is
            recorded and reported, the other batches go on; the exit code is then 1.
@@ -178,6 +179,27 @@ def stage_lib(kit: Kit, m: Matrix) -> list[dict]:
     nl, facts = fo4.netlists_and_facts(kit, m.flavours)
     failures = []
     from . import pool
+    if len(by_pvt) > 1:
+        # all missing points in ONE pool batch (longest decks first): per-PVT batches each waited for
+        # their slowest deck (measured: 90-300 s batches at tt with one clkinv_8 deck running alone).
+        # If any deck fails, every other finished deck is cached and the per-PVT batches below
+        # re-collect them, so the failure is isolated to its own (cell, PVT).
+        pts = [(c, pvt_of[pn]) for pn, cs in by_pvt.items() for c in cs]
+        _log(f"one batch: {len(pts)} (cell, PVT) points over {len(by_pvt)} PVTs")
+        t0 = time.time()
+        try:
+            res = characterise(kit, [], [], n_jobs=m.jobs, netlists=nl, facts=facts, points=pts)
+        except RunError as e:
+            _log(f"one batch FAILED: {str(e)[:300]}; going on PVT by PVT (finished decks are cached)")
+        else:
+            write_cells(kit, res, m.out)
+            st = pool.LAST_STATS
+            b = batches_log.setdefault("all", {"wall_s": 0.0, "runs": 0, "cells": []})
+            b["wall_s"] += time.time() - t0
+            b["runs"] += st.runs
+            _save_json(rdir / "batches.json", batches_log)
+            _log(f"one batch done in {time.time() - t0:.0f} s; {done + len(res)}/{len(m.points)} Liberty files")
+            return failures
     for k, (pname, cells) in enumerate(by_pvt.items(), 1):
         _log(f"batch {k}/{len(by_pvt)}: {pname}: {len(cells)} cells ({', '.join(c.replace('sky130_fd_sc_hd__', '') for c in cells)})")
         t0 = time.time()
@@ -443,7 +465,7 @@ def write_report(kit: Kit, m: Matrix, fo4_rows, failures, viol, counts, comp, og
          f"{' '.join(m.kit_pvts) or '(none)'}.", "",
          f"Liberty files: **{have}/{len(m.points)}** (cell, PVT) points written. "
          f"Characterisation wall time summed over all runs (resumes included): "
-         f"**{sum(b['wall_s'] for b in batches.values()) / 60:.1f} min** for {len(batches)} PVT batches, "
+         f"**{sum(b['wall_s'] for b in batches.values()) / 60:.1f} min** in {len(batches)} batches, "
          f"{sum(b['runs'] for b in batches.values())} ngspice decks run (cache hits excluded), -j {m.jobs}.", "",
          "This invocation's stage times: " + ", ".join(f"{k} {v:.0f} s" for k, v in times.items()), ""]
     if failures:

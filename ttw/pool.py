@@ -8,6 +8,7 @@ then reported together as one RunError naming every failed deck.
 from __future__ import annotations
 
 import os
+import re
 import sys
 import time
 from contextlib import nullcontext
@@ -52,6 +53,31 @@ def _work(job: Job, key: str, cache_root: str, out_dir: str):
     return key, value, None
 
 
+_TRAN = re.compile(r"^\s*\.?tran\s+(\S+)\s+(\S+)", re.I | re.M)
+_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def _num(s: str) -> float:
+    s = s.lower()
+    try:
+        return float(s)
+    except ValueError:
+        return float(s[:-1]) * _SUFFIX.get(s[-1], 1.0)
+
+
+def deck_cost(deck: str) -> float:
+    """Rough cost of a deck for scheduling only: (sum over transients of tstop / max step) x the
+    number of subcircuit instances. Never used for results."""
+    steps = 0.0
+    for a, b in _TRAN.findall(deck):
+        try:
+            steps += _num(b) / max(_num(a), 1e-15)
+        except ValueError:
+            steps += 1000.0
+    inst = sum(1 for line in deck.splitlines() if line[:1] in "Xx")
+    return (steps or 1.0) * max(inst, 1)
+
+
 def default_jobs() -> int:
     return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
 
@@ -91,6 +117,8 @@ def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = N
             client = None
             ctx = parallel_config(backend="loky", n_jobs=n) if n > 1 else nullcontext()
         total = len(todo)
+        # longest first, so that no long deck starts last and runs alone (the pool's tail)
+        todo = dict(sorted(todo.items(), key=lambda kv: -deck_cost(kv[1].deck)))
         with ctx:
             par = Parallel(n_jobs=None if dask else n, return_as="generator_unordered")
             gen = par(delayed(_work)(j, k, str(cache.root), out_dir) for k, j in todo.items())
