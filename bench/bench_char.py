@@ -6,11 +6,12 @@ Cell: sky130_fd_sc_hd__nor3_2 at tt_025C_1v80 on the kit's grid, all arcs (+ fun
 
   1. cold-cache wall time, 1 worker, vs the naive way: one ngspice process per (arc, slew, load)
      point loading the full combined library, timed on a subset and extrapolated per point.
-  2. wall / floor, floor = sum of ngspice's "Total analysis time" / workers, for 1, 2, 4 workers.
+  2. wall / floor, floor = sum of ngspice's own analysis time ("Total analysis time"; for a several-slew
+     deck the cumulative "Transient analysis time") / workers, for 1, 2, 4 workers.
   3. speedup 1 -> 4 workers (the free cores are printed).
   4. warm-cache rerun / cold time.
   5. peak resident memory of the whole run (this process and every child, sampled).
-Usage: python3 bench/bench_char.py [--cell C] [--workers 1 2 4] [--naive-points 6]
+Usage: python3 bench/bench_char.py [--cell C] [--workers 1 2 4] [--naive-points 6] [--seven]
 """
 from __future__ import annotations
 
@@ -66,15 +67,16 @@ class PeakRSS(threading.Thread):
 
 
 def cold_run(kit, cell, pvt, workers):
+    cells = cell if isinstance(cell, list) else [cell]
     with tempfile.TemporaryDirectory(prefix="ttw_bench_") as d:
         os.environ["TTW_OUT"] = str(Path(d) / "out")
         cache = Cache(Path(d) / "results")
         t0 = time.time()
-        characterise(kit, [cell], [pvt], n_jobs=workers, cache=cache)
+        characterise(kit, cells, [pvt], n_jobs=workers, cache=cache)
         cold = time.time() - t0
         # the timing stage's stats (the function stage is one run); analysis time summed over both
         t1 = time.time()
-        characterise(kit, [cell], [pvt], n_jobs=workers, cache=cache)
+        characterise(kit, cells, [pvt], n_jobs=workers, cache=cache)
         warm = time.time() - t1
         entries = [Cache(cache.root).get(p.stem) for p in cache.root.rglob("*.json")]
         analysis = sum(e["analysis_time"] for e in entries if e)
@@ -108,6 +110,8 @@ def main():
     ap.add_argument("--pvt", default="tt_025C_1v80")
     ap.add_argument("--workers", type=int, nargs="+", default=[1, 2, 4])
     ap.add_argument("--naive-points", type=int, default=6)
+    ap.add_argument("--seven", action="store_true",
+                    help="also items 2 and 3 for the seven first-release cells (more decks than workers)")
     a = ap.parse_args()
     kit, pvt = Kit.sky130(), PVT.parse(a.pvt)
     mon = PeakRSS()
@@ -118,6 +122,11 @@ def main():
     rows = {}
     for w in a.workers:
         rows[w] = cold_run(kit, a.cell, pvt, w)
+    seven = {}
+    if a.seven:
+        from ttw.cell import DEFAULT_CELLS
+        for w in a.workers:
+            seven[w] = cold_run(kit, list(DEFAULT_CELLS), pvt, w)
     naive_pp, n_points = naive_per_point(kit, a.cell, pvt, a.naive_points)
     mon.stop = True
     mon.join()
@@ -136,6 +145,10 @@ def main():
              f"{cold / (analysis / w):.2f}", "<= 1.3")
     if 1 in rows and 4 in rows:
         line("3. speedup 1 -> 4 workers", f"{rows[1][0] / rows[4][0]:.2f}x", ">= 3.5x")
+    for w, (cold, warm, analysis, n) in seven.items():
+        line(f"2'. seven cells: wall / floor, {w} worker(s) [{n} runs]", f"{cold / (analysis / w):.2f}", "<= 1.3")
+    if 1 in seven and 4 in seven:
+        line("3'. seven cells: speedup 1 -> 4 workers", f"{seven[1][0] / seven[4][0]:.2f}x", ">= 3.5x")
     w0 = min(a.workers)
     line("4. warm rerun / cold (1 worker)", f"{100 * rows[w0][1] / rows[w0][0]:.2f} %", "<= 2 %")
     line("5. peak resident memory, whole run (MB)", f"{mon.peak / 2**20:.0f}")

@@ -119,6 +119,7 @@ def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = N
         total = len(todo)
         # longest first, so that no long deck starts last and runs alone (the pool's tail)
         todo = dict(sorted(todo.items(), key=lambda kv: -deck_cost(kv[1].deck)))
+        last = time.time()   # a progress line at least every 30 s, and every 10 % of the runs
         with ctx:
             par = Parallel(n_jobs=None if dask else n, return_as="generator_unordered")
             gen = par(delayed(_work)(j, k, str(cache.root), out_dir) for k, j in todo.items())
@@ -128,7 +129,8 @@ def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = N
                 else:
                     results[k] = v
                     stats.runs += 1
-                if show and (i == total or i % step == 0):
+                if show and (i == total or i % step == 0 or time.time() - last > 30):
+                    last = time.time()
                     el = time.time() - t0
                     eta = el / i * (total - i)
                     print(f"\r[{label}] {i}/{total} runs, {stats.hits} cached, "
