@@ -5,6 +5,7 @@ import subprocess
 import sys
 
 import pytest
+import numpy as np
 
 from ttw import libhdr
 from ttw.cell import DEFAULT_CELLS, PVT, characterise, eval_function, plan_cells, write_cells
@@ -127,3 +128,32 @@ def test_multi_slew_deck_bit_identical(kit, plans, cell, tmp_cache):
             assert a["meas"][k] == b["meas"][k], (cell, st.tag, k)
             n += 1
     assert n >= 3 * 7
+
+
+def test_unsettled_vector_is_run_again_with_a_longer_hold(kit, tmp_cache, monkeypatch, capsys):
+    """A vector whose output has not settled by the end of the hold is not given a value: it is run
+    again with the hold x2 (then x4). Here the settling check is made to reject every first-hold deck;
+    the retried decks (named _hold2, their own cache entries) give the tables, close to the normal
+    ones (only the hold differs); a vector that never settles raises SettleError naming its deck."""
+    import ttw.cell as C
+    real = C.edge_values
+
+    def reject_first(res, st, nloads, vdd, deck, th):
+        if "_hold" not in deck:
+            raise C.SettleError(f"{deck}: output y6 did not settle after the fall edge (test)")
+        return real(res, st, nloads, vdd, deck, th)
+
+    monkeypatch.setattr(C, "edge_values", reject_first)
+    res = C.characterise(kit, ["sky130_fd_sc_hd__clkinv_8"], [TT], n_jobs=2, cache=tmp_cache)
+    err = capsys.readouterr().err
+    assert "did not settle" in err and "hold x2" in err
+    monkeypatch.setattr(C, "SETTLE_RETRIES", (2.0,))   # the x2 decks are cached by now
+    monkeypatch.setattr(C, "edge_values", lambda *a: (_ for _ in ()).throw(C.SettleError("deck X: never")))
+    with pytest.raises(C.SettleError, match="deck X"):
+        C.characterise(kit, ["sky130_fd_sc_hd__clkinv_8"], [TT], n_jobs=2, cache=tmp_cache)
+    monkeypatch.setattr(C, "edge_values", real)
+    ref = C.characterise(kit, ["sky130_fd_sc_hd__clkinv_8"], [TT], n_jobs=2, cache=tmp_cache)
+    for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        a = next(x for x in res[0]["arcs"] if x["when"] is None)["tables"][t]
+        b = next(x for x in ref[0]["arcs"] if x["when"] is None)["tables"][t]
+        assert np.allclose(np.asarray(a, float), np.asarray(b, float), rtol=0.03), t

@@ -248,23 +248,24 @@ class Thresholds:
         return slew_ns * self.derate / (self.slew_hi - self.slew_lo)
 
 
-def _timing_plan(slew_ns: float, loads_pf, th: Thresholds, vdd: float = 1.8):
+def _timing_plan(slew_ns: float, loads_pf, th: Thresholds, vdd: float = 1.8, hold_scale: float = 1.0):
     ramp = th.ramp(slew_ns)
     # ns; settling is checked, not assumed. Below 1.8 V weak stacks slow down steeply: the load term
     # grows as (1.8/VDD)^4 (measured: o311ai_1, nor3_2, mux2i_1, a2bb2o_1 did not settle at 1.2 V with
     # the 1.8 V hold); decks at 1.8 V and above are unchanged.
-    hold = 3 * ramp + 4.0 + 60.0 * max(loads_pf) * max(1.0, (1.8 / vdd) ** 4)
+    # hold_scale > 1 only when a vector did not settle (characterise retries it: SETTLE_RETRIES)
+    hold = (3 * ramp + 4.0 + 60.0 * max(loads_pf) * max(1.0, (1.8 / vdd) ** 4)) * hold_scale
     t1 = 0.1
     t2 = t1 + ramp + hold
     return ramp, t1, t2, t2 + ramp + hold
 
 
 def _arc_parts(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT, th: Thresholds,
-               subckt: str, suffix: str = "") -> tuple[dict, list[tuple], float, list[str]]:
+               subckt: str, suffix: str = "", hold_scale: float = 1.0) -> tuple[dict, list[tuple], float, list[str]]:
     """Pieces of a timing deck for one input slew: (netlist fields, PWL points, tstop ns, measures)."""
     pins = subckt.splitlines()[0].split()[2:]
     vdd = pvt.vdd
-    ramp, t1, t2, tstop = _timing_plan(slew_ns, loads_pf, th, pvt.vdd)
+    ramp, t1, t2, tstop = _timing_plan(slew_ns, loads_pf, th, pvt.vdd, hold_scale)
     pts = [(0, 0), (t1 * 1e-9, 0), ((t1 + ramp) * 1e-9, vdd), (t2 * 1e-9, vdd), ((t2 + ramp) * 1e-9, 0)]
     side = {p: ("vdd" if b else "0") for p, b in st.side}
     inst, meas, extra = [], [], ""
@@ -319,7 +320,7 @@ def arc_deck(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT, 
 
 
 def arc_deck_multi(kit: Kit, cell: str, st: Stim, slews_ns, loads_pf, pvt: PVT, th: Thresholds,
-                   subckt: str | None = None, tstep_ps: float = 30.0) -> str:
+                   subckt: str | None = None, tstep_ps: float = 30.0, hold_scale: float = 1.0) -> str:
     """Several input slews in one ngspice process: the circuit is built once and, between transients,
     only the input source's PWL is altered. Measures of slew j end in `_s<j>` (split_part).
     Measured bit-identical to one arc_deck per slew (tests/test_cell.py) and ~1.5x less wall time:
@@ -327,7 +328,8 @@ def arc_deck_multi(kit: Kit, cell: str, st: Stim, slews_ns, loads_pf, pvt: PVT, 
     subckt = subckt or kit.cell_subckt(cell)
     runs, first = [], None
     for j, s in enumerate(slews_ns):
-        f, pts, tstop, meas = _arc_parts(kit, cell, st, s, loads_pf, pvt, th, subckt, suffix=f"_s{j}")
+        f, pts, tstop, meas = _arc_parts(kit, cell, st, s, loads_pf, pvt, th, subckt, suffix=f"_s{j}",
+                                         hold_scale=hold_scale)
         if first is None:
             first = f
         else:
@@ -336,7 +338,7 @@ def arc_deck_multi(kit: Kit, cell: str, st: Stim, slews_ns, loads_pf, pvt: PVT, 
         runs.append(f"tran {tstep_ps:g}p {tstop:.6g}n")
         runs.append("rusage trantime")
         runs.extend(meas)
-    _, pts0, _, _ = _arc_parts(kit, cell, st, slews_ns[0], loads_pf, pvt, th, subckt)
+    _, pts0, _, _ = _arc_parts(kit, cell, st, slews_ns[0], loads_pf, pvt, th, subckt, hold_scale=hold_scale)
     return render("cell_arc_multi", slews_ns=" ".join(f"{s:.6g}" for s in slews_ns), pwl=pwl(pts0),
                   tstep=f"{tstep_ps:g}p", runs="\n".join(runs), **first)
 
@@ -363,7 +365,7 @@ def edge_values(res: dict, st: Stim, nloads: int, vdd: float, deck: str, th: Thr
         target = vdd if rf == "rise" else 0.0
         for k in range(nloads):
             if abs(m[f"s{e}{k}"] - target) > 0.05 * vdd:
-                raise RunError(f"{deck}: output y{k} did not settle after the {edge} edge "
+                raise SettleError(f"{deck}: output y{k} did not settle after the {edge} edge "
                                f"({m[f's{e}{k}']:.3f} V, wanted {target:.2f} V)")
         out[(ttype, sense, f"{rf}_transition")] = [m[f"t{e}{k}"] * 1e9 / th.derate for k in range(nloads)]
     return out
@@ -475,10 +477,19 @@ TRISTATE_TSTEP_PS = 5.0   # three-state decks. Measured (ebufn_4 disable cell_fa
 #                           error was step noise. Cost: ebufn_4 at tt 22 s -> 54 s (2 workers).
 
 
-def timing_jobs(kit: Kit, pl: CellPlan, th: Thresholds, points=None) -> list[tuple]:
-    """(stim, slew, loads, Job) for every stimulus and input slew of the grid (or of `points`)."""
+class SettleError(RunError):
+    """An output had not reached its rail at the end of a hold (the deck is named)."""
+
+
+SETTLE_RETRIES = (2.0, 4.0)   # hold scales tried, in turn, for a vector whose output did not settle
+
+
+def timing_jobs(kit: Kit, pl: CellPlan, th: Thresholds, points=None, stims=None,
+                hold_scale: float = 1.0) -> list[tuple]:
+    """(stim, slew, loads, Job) for every stimulus (or `stims`) and input slew of the grid (or of
+    `points`)."""
     out = []
-    for st in pl.stims:
+    for st in (pl.stims if stims is None else stims):
         i1, i2, _ = pl.grids[(st.pin, st.related_pin)]
         slews_loads = points.get((st.pin, st.related_pin), []) if points else [(s, i2) for s in i1]
         groups: dict[tuple, list] = {}   # slews sharing one set of loads run in one ngspice process
@@ -486,8 +497,9 @@ def timing_jobs(kit: Kit, pl: CellPlan, th: Thresholds, points=None) -> list[tup
             groups.setdefault(tuple(loads), []).append(s)
         for loads, slews in groups.items():
             deck = arc_deck_multi(kit, pl.cell, st, slews, loads, pl.pvt, th, pl.subckt,
-                                  tstep_ps=TRISTATE_TSTEP_PS if st.tristate else TSTEP_PS)
-            name = f"{pl.pvt.name}__{pl.cell}__{st.tag}__s{slews[0]:.5g}-{slews[-1]:.5g}" + ("_x" if points else "")
+                                  tstep_ps=TRISTATE_TSTEP_PS if st.tristate else TSTEP_PS, hold_scale=hold_scale)
+            name = f"{pl.pvt.name}__{pl.cell}__{st.tag}__s{slews[0]:.5g}-{slews[-1]:.5g}" + ("_x" if points else "") \
+                + (f"_hold{hold_scale:g}" if hold_scale != 1.0 else "")
             out.extend((st, s, list(loads), Job(name, deck, j)) for j, s in enumerate(slews))
     return out
 
@@ -537,6 +549,40 @@ def build_arcs(pl: CellPlan, per_stim: dict) -> list[dict]:
     return arcs
 
 
+def _settled_values(kit: Kit, pl: CellPlan, th: Thresholds, tj, res_list, n_jobs, cache, dask) -> dict:
+    """{stim: {(ttype, sense, table): [row per slew]}}. A vector whose output did not settle within
+    the hold is run again with the hold scaled by SETTLE_RETRIES in turn (its own decks, named
+    _hold<scale>); still unsettled after the last one, the SettleError naming the deck is raised."""
+    per_stim: dict = {}
+    by_stim: dict = {}
+    for (st, s, loads, job), res in zip(tj, res_list):
+        by_stim.setdefault(st, []).append(((st, s, loads, job), res))
+    for st, items in by_stim.items():
+        scales = iter(SETTLE_RETRIES)
+        while True:
+            try:
+                rows: dict = {}
+                for (_, s, loads, job), res in items:
+                    for key, row in edge_values(res, st, len(loads), pl.pvt.vdd, job.name, th).items():
+                        rows.setdefault(key, []).append(row)
+                per_stim[st] = rows
+                break
+            except SettleError as e:
+                scale = next(scales, None)
+                if scale is None:
+                    raise
+                _warn(f"{str(e)[:200]}; running this vector again with the hold x{scale:g}")
+                tj2 = timing_jobs(kit, pl, th, stims=[st], hold_scale=scale)
+                items = list(zip(tj2, run_jobs([j for *_, j in tj2], n_jobs=n_jobs, cache=cache, dask=dask,
+                                               label="settle retry")))
+    return per_stim
+
+
+def _warn(msg: str) -> None:
+    import sys
+    print(f"ttw: {msg}", file=sys.stderr, flush=True)
+
+
 def characterise(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache=None, dask=None,
                  netlists: dict | None = None, facts: dict | None = None,
                  points: list[tuple[str, PVT]] | None = None) -> list[dict]:
@@ -552,13 +598,11 @@ def characterise(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache
     results = iter(run_jobs(jobs, n_jobs=n_jobs, cache=cache, dask=dask, label="timing"))
     out = []
     timing_res = [[next(results) for _ in tj] for _, _, tj in work]
-    for (pl, th, tj), res_list, (sides, pj) in zip(work, timing_res, pjobs):
-        per_stim: dict = {}
-        for (st, s, loads, job), res in zip(tj, res_list):
-            vals = edge_values(res, st, len(loads), pl.pvt.vdd, job.name, th)
-            for key, row in vals.items():
-                per_stim.setdefault(st, {}).setdefault(key, []).append(row)
-        caps = pin_caps(next(results), sides, pl.pvt.vdd)
+    pin_res = [next(results) for _ in pjobs]
+    per_stims = [_settled_values(kit, pl, th, tj, res_list, n_jobs, cache, dask)
+                 for (pl, th, tj), res_list in zip(work, timing_res)]
+    for (pl, th, tj), per_stim, (sides, pj), pres in zip(work, per_stims, pjobs, pin_res):
+        caps = pin_caps(pres, sides, pl.pvt.vdd)
         pins = {}
         for p in pl.ins:
             pins[p] = dict(direction="input", **caps[p])
