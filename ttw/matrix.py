@@ -191,6 +191,10 @@ def stage_lib(kit: Kit, m: Matrix) -> list[dict]:
             res = characterise(kit, [], [], n_jobs=m.jobs, netlists=nl, facts=facts, points=pts)
         except RunError as e:
             _log(f"one batch FAILED: {str(e)[:300]}; going on PVT by PVT (finished decks are cached)")
+            b = batches_log.setdefault("all (failed, finished decks cached)", {"wall_s": 0.0, "runs": 0, "cells": []})
+            b["wall_s"] += time.time() - t0
+            b["runs"] += pool.LAST_STATS.runs
+            _save_json(rdir / "batches.json", batches_log)
         else:
             write_cells(kit, res, m.out)
             st = pool.LAST_STATS
