@@ -39,9 +39,13 @@ parasitic capacitance, LVS-checked; ttw.extract, issue #9). Commands:
 | ss_n40C_1v60 | all 3 | extracted | 5.9% | -5.9% | 21.5% | 32/32 |
 
 Reading: the plain netlists are 14 % fast at tt and 18-23 % fast at ss 1.60 V; with the junction
-geometry and the extracted capacitance the gap shrinks to 6 % (tt), 10 % (ss 100 C) and 6 % (ss -40 C)
-and every table meets the 25 % bar. The ss gap is therefore the same missing diffusion/wiring load as
-at tt, weighing more at 1.60 V on slow devices (the junction capacitance is larger at lower reverse
-bias, and the slow corner's weaker drive makes any extra load count more), not a mislabelled corner:
-the ordering checks of the matrix (ff < tt < ss) hold. clkinv_8 stays ~15 % fast even extracted at ss
-(it is -9 % at tt): unexplained, noted.
+geometry and the extracted capacitance the gap shrinks to 6 % (tt, now +5 % signed), 10 % (ss 100 C)
+and 6 % (ss -40 C), and every table meets the 25 % bar. So most of the ss gap is the same missing
+diffusion/wiring load as at tt, weighing more on slow devices at 1.60 V. Not all of it: the signed error
+moves with the corner in the full matrix (plain netlists, 7 cells, out/matrix report): ff points
+-1.2 to +2.0 %, tt -13.6 / -14.3 %, ss -23.2 to -27.1 %; extracted, tt +5 % and ss -6 / -10 % here.
+The kit's ff and ss tables are spread further from tt than the combined library's ff / ss model
+sections put our runs, by roughly 10 points each way: the kit's corner Liberty files were probably
+made with other corner models (e.g. with mismatch or a different model release); not established
+here. It is not a mislabelled corner: the matrix orderings ff < tt < ss hold on every arc (0 errors).
+clkinv_8 stays ~15 % fast even extracted at ss (it is -9 % at tt): unexplained, noted.
