@@ -2,14 +2,8 @@
 
 Config: `out/matrix` from the matrix config; 7 hd cells, flavours svt lvt hvt 5v, corners tt ff ss sf fs at 25 C, supplies {'1v8': [1.8, 1.6, 1.4, 1.2], '5v': [5.0, 4.0, 3.3]}, plus kit PVT points ff_100C_1v65 ff_100C_1v95 ff_n40C_1v56 ff_n40C_1v65 ff_n40C_1v76 ff_n40C_1v95 ss_100C_1v40 ss_100C_1v60 ss_n40C_1v28 ss_n40C_1v35 ss_n40C_1v40 ss_n40C_1v44 ss_n40C_1v60 ss_n40C_1v76 tt_025C_1v80 tt_100C_1v80.
 
-Liberty files: **363/365** (cell, PVT) points written. Run time of this matrix, cold (empty result cache), one command `ttw matrix -j 7` on 8 cores: **96.0 min** wall (fo4 163 s, lib 5546 s, the rest 48 s); 2220 timing decks + 365 function decks + 120 FO4 chains + 120 off-grid decks. (The batch log of this run counted only the per-PVT fallback after the one batch failed on o311ai_1; fixed in ttw/matrix.py.)
+Liberty files: **365/365** (cell, PVT) points written. Run time, cold (empty result cache), one command `ttw matrix -j 7` on 8 cores: **96.0 min** wall (fo4 163 s, lib 5546 s, the rest 48 s): 2220 timing decks, 365 function decks, 120 FO4 chains, 120 off-grid decks. 2 points (o311ai_1 at sf_025C_1v20 and ss_n40C_1v35) failed the settling check in that run (output at 94 % / 92 % of VDD at the end of the hold); with the settle retry added afterwards (hold x2 for the unsettled vector) the resume wrote them in 48 s.
 
-This invocation's stage times: fo4 163 s, lib 5546 s, sta 4 s, merge 5 s, sanity 7 s, compare 20 s, offgrid 12 s
-
-## Failed points (RunError, not hidden; re-run with the settle retry, see the closing note)
-
-- sf_025C_1v20 (1 cells): `sf_025C_1v20__sky130_fd_sc_hd__o311ai_1__A1_Y_0011__s0.01-1.5 (slew #0): output y6 did not settle after the fall edge (1.130 V, wanted 1.20 V)`
-- ss_n40C_1v35 (1 cells): `ss_n40C_1v35__sky130_fd_sc_hd__o311ai_1__A1_Y_0011__s0.01-10 (slew #0): output y6 did not settle after the fall edge (1.242 V, wanted 1.35 V)`
 
 ## FO4 chains (nominal supply rows; all 120 rows in out/matrix/report/fo4.csv)
 
@@ -44,7 +38,7 @@ STA vs SPICE over 120 chains: FO4 |err| median 2.4 %, worst 7.1 %; per edge wors
 
 ## Sanity orderings
 
-Checked 86 (ff,tt)/(tt,ss) pairs and 258 adjacent-VDD pairs, 189968 delay points (cell_rise / cell_fall of every arc, pointwise, and the FO4 chains). **0 errors** (violations outside the slew-dominated region); 48 arc tables with violations only where the delay is slew-dominated (slower PVT's delay < half the input ramp; 38967 such points in all; no ordering expected there, see ttw.matrix.sanity). Not judged: 2254 three_state_disable points (the bench's 10 kohm pull RC, not a device delay). Tables of different kit grids are compared at the (slew, load) points both grids share.
+Checked 86 (ff,tt)/(tt,ss) pairs and 260 adjacent-VDD pairs, 192096 delay points (cell_rise / cell_fall of every arc, pointwise, and the FO4 chains). **0 errors** (violations outside the slew-dominated region); 48 arc tables with violations only where the delay is slew-dominated (slower PVT's delay < half the input ramp; 39455 such points in all; no ordering expected there, see ttw.matrix.sanity). Not judged: 2254 three_state_disable points (the bench's 10 kohm pull RC, not a device delay). Tables of different kit grids are compared at the (slew, load) points both grids share.
 
 | severity | check | cell | arc | faster PVT | slower PVT | points | worst at slew ns | worst: faster ns vs slower ns |
 |---|---|---|---|---|---|---|---|---|
@@ -62,7 +56,7 @@ Checked 86 (ff,tt)/(tt,ss) pairs and 258 adjacent-VDD pairs, 189968 delay points
 | ss_100C_1v40 | 7 | 60/114 | 26.6 % | -26.4 % | 20.4 % | 34.3 % | 15.1 % | 30.9 % | compare/ss_100C_1v40/accuracy_ss_100C_1v40.md |
 | ss_100C_1v60 | 7 | 57/114 | 25.8 % | -25.6 % | 22.7 % | 33.5 % | 17.7 % | 27.6 % | compare/ss_100C_1v60/accuracy_ss_100C_1v60.md |
 | ss_n40C_1v28 | 7 | 58/114 | 28.1 % | -27.1 % | 20.1 % | 34.3 % | 13.5 % | 37.8 % | compare/ss_n40C_1v28/accuracy_ss_n40C_1v28.md |
-| ss_n40C_1v35 | 6 | 53/94 | 24.4 % | -24.2 % | 16.6 % | 32.8 % | 8.9 % | 33.3 % | compare/ss_n40C_1v35/accuracy_ss_n40C_1v35.md |
+| ss_n40C_1v35 | 7 | 60/114 | 24.7 % | -24.6 % | 17.4 % | 31.8 % | 11.4 % | 32.2 % | compare/ss_n40C_1v35/accuracy_ss_n40C_1v35.md |
 | ss_n40C_1v40 | 7 | 62/114 | 24.2 % | -23.9 % | 16.9 % | 30.6 % | 12.2 % | 30.0 % | compare/ss_n40C_1v40/accuracy_ss_n40C_1v40.md |
 | ss_n40C_1v44 | 7 | 59/114 | 25.6 % | -25.3 % | 18.7 % | 30.9 % | 14.6 % | 30.6 % | compare/ss_n40C_1v44/accuracy_ss_n40C_1v44.md |
 | ss_n40C_1v60 | 7 | 71/114 | 23.3 % | -23.2 % | 18.1 % | 28.9 % | 16.6 % | 24.5 % | compare/ss_n40C_1v60/accuracy_ss_n40C_1v60.md |
@@ -70,7 +64,7 @@ Checked 86 (ff,tt)/(tt,ss) pairs and 258 adjacent-VDD pairs, 189968 delay points
 | tt_025C_1v80 | 7 | 112/114 | 14.0 % | -13.6 % | 13.4 % | 17.0 % | 10.5 % | 13.4 % | compare/tt_025C_1v80/accuracy_tt_025C_1v80.md |
 | tt_100C_1v80 | 7 | 110/114 | 14.6 % | -14.3 % | 13.4 % | 17.7 % | 11.5 % | 14.0 % | compare/tt_100C_1v80/accuracy_tt_100C_1v80.md |
 
-## Off-grid error per flavour (table vs direct ngspice; nominal supply rows, all in the run's report)
+## Off-grid error per flavour (table vs direct ngspice; nominal supply rows)
 
 Relative error = interpolated / direct - 1 (ttw.compare.offgrid_compare, no absolute floor: the worst relative errors sit where the direct delay is near zero, see 'at direct').
 
