@@ -142,7 +142,10 @@ def test_fault3_copied_card_cache_misses(baseline, faulty, gate):
     assert res.flagged_cells() == {INV, NOR}
     assert res.flagged_arcs() == all_arcs(baseline)
     vt = res.flagged[res.flagged.table == "Vt0"]
-    assert len(vt) == 4 and (vt.abs_delta < -20).all()                  # ff card: Vt0 down
+    # ff card: every device's Vt0 flagged (tolerance 2 mV) and down. Magnitudes with the staged fit
+    # (session 2): -78.7 mV (both pfet_01v8_hvt), -34.5 / -18.6 mV (the two nfets); the bound here was
+    # -20 mV for the one-stage fit, now 5x the tolerance, below the smallest measured shift.
+    assert len(vt) == 4 and (vt.abs_delta < -10).all()
 
 
 def test_fault4_rise_fall_swapped(faulty, gate):
