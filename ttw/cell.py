@@ -322,32 +322,24 @@ def arc_deck(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT, 
 def arc_deck_multi(kit: Kit, cell: str, st: Stim, slews_ns, loads_pf, pvt: PVT, th: Thresholds,
                    subckt: str | None = None, tstep_ps: float = 30.0, hold_scale: float = 1.0) -> str:
     """Several input slews in one ngspice process: the circuit is built once and, between transients,
-    only the input source's PWL is altered. Measures of slew j end in `_s<j>` (split_part).
+    only the input source's PWL is altered. Measures of slew j end in `_s<j>` (pool.split_part).
     Measured bit-identical to one arc_deck per slew (tests/test_cell.py) and ~1.5x less wall time:
     ngspice start-up and model load (0.23 s) are paid once per vector instead of once per slew."""
     subckt = subckt or kit.cell_subckt(cell)
-    runs, first = [], None
+    runs, first, pts0 = [], None, None
     for j, s in enumerate(slews_ns):
         f, pts, tstop, meas = _arc_parts(kit, cell, st, s, loads_pf, pvt, th, subckt, suffix=f"_s{j}",
                                          hold_scale=hold_scale)
         if first is None:
-            first = f
+            first, pts0 = f, pts
         else:
             runs.append("alter @vin[pwl] = [ " + pwl(pts)[4:-1] + " ]")
         runs.append(f"* input slew {s:.6g} ns: ramp {th.ramp(s):.6g} ns over the full swing")
         runs.append(f"tran {tstep_ps:g}p {tstop:.6g}n")
         runs.append("rusage trantime")
         runs.extend(meas)
-    _, pts0, _, _ = _arc_parts(kit, cell, st, slews_ns[0], loads_pf, pvt, th, subckt, hold_scale=hold_scale)
     return render("cell_arc_multi", slews_ns=" ".join(f"{s:.6g}" for s in slews_ns), pwl=pwl(pts0),
                   tstep=f"{tstep_ps:g}p", runs="\n".join(runs), **first)
-
-
-def split_part(res: dict, part: int) -> dict:
-    """The results of slew `part` of an arc_deck_multi run, named as a single-slew deck names them."""
-    suf = f"_s{part}"
-    meas = {k[:-len(suf)]: v for k, v in res["meas"].items() if k.endswith(suf)}
-    return {"meas": meas, "data": {}, "analysis_time": 0.0, "part": part}
 
 
 def edge_values(res: dict, st: Stim, nloads: int, vdd: float, deck: str, th: Thresholds) -> dict:

@@ -146,9 +146,12 @@ def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = N
     if errors:
         more = f" (and {len(errors) - 1} more: " + "; ".join(errors[1:4]) + ")" if len(errors) > 1 else ""
         raise RunError(errors[0] + more)
-    return [results[k] if j.part is None else _split(results[k], j.part) for j, k in zip(jobs, keys)]
+    return [results[k] if j.part is None else split_part(results[k], j.part) for j, k in zip(jobs, keys)]
 
 
-def _split(res: dict, part: int) -> dict:
-    from .cell import split_part
-    return split_part(res, part)
+def split_part(res: dict, part: int) -> dict:
+    """The results of part `part` of a several-part deck (measures named <name>_s<part>, as
+    cell.arc_deck_multi writes them), named as a one-part deck names them."""
+    suf = f"_s{part}"
+    meas = {k[:-len(suf)]: v for k, v in res["meas"].items() if k.endswith(suf)}
+    return {"meas": meas, "data": {}, "analysis_time": 0.0, "part": part}
