@@ -733,7 +733,7 @@ def diffusion_netlist(subckt: str, ext_um: float = DIFFUSION_EXT_UM) -> str:
     junction capacitance. Experiment: add ad = as = w*ext, pd = ps = 2*(w+ext) to each transistor
     (w in the netlist's scaled units, um under the models' `.option scale=1u`)."""
     import re
-    from .device import spice_number
+    from .decks import spice_number
     out = []
     for line in subckt.splitlines():
         m = re.search(r"\bw=(\S+)", line)

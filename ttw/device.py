@@ -26,7 +26,7 @@ from pathlib import Path
 import numpy as np
 
 from . import fitting as F
-from .decks import render
+from .decks import render, spice_number
 from .errors import RunError, TTWError
 from .kit import CORNERS, Kit
 
@@ -98,17 +98,6 @@ def default_specs(devices=DEVICES) -> list[DeviceSpec]:
 
 
 # --- cell netlists -------------------------------------------------------------------------------
-_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-           "f": 1e-15}
-
-
-def spice_number(s: str) -> float:
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", s.strip(), re.I)
-    if not m:
-        raise ValueError(f"not a SPICE number: {s!r}")
-    return float(m.group(1)) * (_SUFFIX[m.group(2).lower()] if m.group(2) else 1.0)
-
-
 @dataclass(frozen=True)
 class NetlistFet:
     inst: str

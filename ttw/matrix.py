@@ -164,6 +164,16 @@ def stage_fo4(kit: Kit, m: Matrix) -> list[dict]:
     return rows
 
 
+def _record_batch(rdir: Path, log: dict, name: str, t0: float, res: list[dict]) -> None:
+    """Add one batch's wall time, ngspice runs (pool.LAST_STATS) and cells to batches.json."""
+    from . import pool
+    b = log.setdefault(name, {"wall_s": 0.0, "runs": 0, "cells": []})
+    b["wall_s"] += time.time() - t0
+    b["runs"] += pool.LAST_STATS.runs
+    b["cells"] = sorted(set(b["cells"]) | {r["cell"] for r in res})
+    _save_json(rdir / "batches.json", log)
+
+
 def stage_lib(kit: Kit, m: Matrix) -> list[dict]:
     """One characterise() batch per PVT for the points whose Liberty is missing. Returns failures."""
     rdir = _rdir(m)
@@ -178,7 +188,6 @@ def stage_lib(kit: Kit, m: Matrix) -> list[dict]:
     _log(f"Liberty: {done}/{len(m.points)} (cell, PVT) files present, {len(by_pvt)} PVT batches to run")
     nl, facts = fo4.netlists_and_facts(kit, m.flavours)
     failures = []
-    from . import pool
     if len(by_pvt) > 1:
         # all missing points in ONE pool batch (longest decks first): per-PVT batches each waited for
         # their slowest deck (measured: 90-300 s batches at tt with one clkinv_8 deck running alone).
@@ -191,19 +200,12 @@ def stage_lib(kit: Kit, m: Matrix) -> list[dict]:
             res = characterise(kit, [], [], n_jobs=m.jobs, netlists=nl, facts=facts, points=pts)
         except RunError as e:
             _log(f"one batch FAILED: {str(e)[:300]}; going on PVT by PVT (finished decks are cached)")
-            b = batches_log.setdefault("all (failed, finished decks cached)", {"wall_s": 0.0, "runs": 0, "cells": []})
-            b["wall_s"] += time.time() - t0
-            b["runs"] += pool.LAST_STATS.runs
-            _save_json(rdir / "batches.json", batches_log)
+            _record_batch(rdir, batches_log, "all (failed, finished decks cached)", t0, [])
         else:
             write_cells(kit, res, m.out)
-            st = pool.LAST_STATS
-            b = batches_log.setdefault("all", {"wall_s": 0.0, "runs": 0, "cells": []})
-            b["wall_s"] += time.time() - t0
-            b["runs"] += st.runs
-            _save_json(rdir / "batches.json", batches_log)
+            _record_batch(rdir, batches_log, "all", t0, res)
             _log(f"one batch done in {time.time() - t0:.0f} s; {done + len(res)}/{len(m.points)} Liberty files")
-            return failures
+            by_pvt = {}
     for k, (pname, cells) in enumerate(by_pvt.items(), 1):
         _log(f"batch {k}/{len(by_pvt)}: {pname}: {len(cells)} cells ({', '.join(c.replace('sky130_fd_sc_hd__', '') for c in cells)})")
         t0 = time.time()
@@ -219,12 +221,7 @@ def stage_lib(kit: Kit, m: Matrix) -> list[dict]:
                     failures.append({"pvt": pname, "cells": [c], "error": str(e1)})
                     _log(f"{pname} {c} FAILED: {str(e1)[:300]}")
         write_cells(kit, res, m.out)
-        st = pool.LAST_STATS
-        b = batches_log.setdefault(pname, {"wall_s": 0.0, "runs": 0, "cells": []})
-        b["wall_s"] += time.time() - t0
-        b["runs"] += st.runs
-        b["cells"] = sorted(set(b["cells"]) | {r["cell"] for r in res})
-        _save_json(rdir / "batches.json", batches_log)
+        _record_batch(rdir, batches_log, pname, t0, res)
         done += len(res)
         _log(f"batch {pname} done in {time.time() - t0:.0f} s; {done}/{len(m.points)} Liberty files")
     _save_json(rdir / "failures.json", failures)

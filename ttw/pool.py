@@ -18,6 +18,7 @@ from pathlib import Path
 from joblib import Parallel, delayed, parallel_config
 
 from .cache import Cache, run_key
+from .decks import spice_number
 from .errors import RunError, TTWError
 from .runner import SPICEINIT, run_deck
 
@@ -54,24 +55,13 @@ def _work(job: Job, key: str, cache_root: str, out_dir: str):
 
 
 _TRAN = re.compile(r"^\s*\.?tran\s+(\S+)\s+(\S+)", re.I | re.M)
-_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def _num(s: str) -> float:
-    s = s.lower()
-    try:
-        return float(s)
-    except ValueError:
-        return float(s[:-1]) * _SUFFIX.get(s[-1], 1.0)
-
-
 def deck_cost(deck: str) -> float:
     """Rough cost of a deck for scheduling only: (sum over transients of tstop / max step) x the
     number of subcircuit instances. Never used for results."""
     steps = 0.0
     for a, b in _TRAN.findall(deck):
         try:
-            steps += _num(b) / max(_num(a), 1e-15)
+            steps += spice_number(b) / max(spice_number(a), 1e-15)
         except ValueError:
             steps += 1000.0
     inst = sum(1 for line in deck.splitlines() if line[:1] in "Xx")
