@@ -8,6 +8,7 @@ Stages (small pure functions between them):
                        one ngspice process), one instance per output load
   assemble          -> cell_rise / cell_fall / rise_transition / fall_transition tables
   pincap_deck       -> capacitance, rise_capacitance, fall_capacitance by charge integration
+  leakage_deck      -> (ttw.leakage) leakage power per input state, DC operating point
 The grids (index_1 slew, index_2 load) and thresholds are header facts of the shipped Liberty.
 """
 from __future__ import annotations
@@ -586,14 +587,17 @@ def characterise(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache
         th = Thresholds.from_header(libhdr.header(shipped_for(kit, pl.pvt)))
         work.append((pl, th, timing_jobs(kit, pl, th)))
         pjobs.append(pincap_job(kit, pl, th))
-    jobs = [j for _, _, tj in work for *_, j in tj] + [j for _, j in pjobs]
+    from .leakage import leakage_job, leakage_model
+    ljobs = [leakage_job(kit, pl.cell, pl.pvt, pl.subckt) for pl in plans]   # one DC deck per point
+    jobs = [j for _, _, tj in work for *_, j in tj] + [j for _, j in pjobs] + [j for j, _ in ljobs]
     results = iter(run_jobs(jobs, n_jobs=n_jobs, cache=cache, dask=dask, label="timing"))
     out = []
     timing_res = [[next(results) for _ in tj] for _, _, tj in work]
     pin_res = [next(results) for _ in pjobs]
+    leak = [leakage_model(next(results), meta, pl.pvt.vdd, j.name) for pl, (j, meta) in zip(plans, ljobs)]
     per_stims = [_settled_values(kit, pl, th, tj, res_list, n_jobs, cache, dask)
                  for (pl, th, tj), res_list in zip(work, timing_res)]
-    for (pl, th, tj), per_stim, (sides, pj), pres in zip(work, per_stims, pjobs, pin_res):
+    for (pl, th, tj), per_stim, (sides, pj), pres, lk in zip(work, per_stims, pjobs, pin_res, leak):
         caps = pin_caps(pres, sides, pl.pvt.vdd)
         pins = {}
         for p in pl.ins:
@@ -604,7 +608,7 @@ def characterise(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache
                        "three_state": pl.functions[o]["three_state"], "max_capacitance": i2max}
         out.append({"cell": pl.cell, "pvt": pl.pvt.name, "area": pl.facts["area"],
                     "pg_pins": pl.facts["pg_pins"], "pins": pins, "arcs": build_arcs(pl, per_stim),
-                    "stims": len(pl.stims)})
+                    "stims": len(pl.stims), "leakage": lk})
     return out
 
 

@@ -15,7 +15,10 @@ Data model of one characterised cell (a plain dict, units ns and pF):
                           "fall_transition": ...},
                # optional: "table_index": {table: {"template", "index_1", "index_2"}} for a table
                # whose grid differs from the arc's (the reader sets it when a file has one)
-               }]}
+               }],
+     # optional (ttw.leakage), in nW: written as cell_leakage_power and one leakage_power group per
+     # (state, power pg pin) with when and related_pg_pin
+     "leakage": {"cell_leakage_power": nW, "states": [{"when": str, "power": {pg_pin: nW}}]}}
 
 A table is a 2D list [len(index_1)][len(index_2)], or a plain number for a Liberty "scalar" table
 (e.g. the zero transition tables of a three_state_disable arc). Only present tables are written, with
@@ -56,6 +59,7 @@ MERGE_KEYS = (libhdr.UNIT_ATTRS + ("capacitive_load_unit",) + libhdr.THRESHOLD_A
 
 _TIME_SCALE = {"s": 1e9, "ms": 1e6, "us": 1e3, "ns": 1.0, "ps": 1e-3, "fs": 1e-6}
 _CAP_SCALE = {"ff": 1e-3, "pf": 1.0, "nf": 1e3, "uf": 1e6, "mf": 1e9, "f": 1e12}
+_POWER_SCALE = {"pw": 1e-3, "nw": 1.0, "uw": 1e3, "mw": 1e6, "w": 1e9}
 
 
 def time_scale(time_unit: str) -> float:
@@ -64,6 +68,14 @@ def time_scale(time_unit: str) -> float:
     if not m or m.group(2).lower() not in _TIME_SCALE:
         raise TTWError(f"unknown time_unit '{time_unit}'")
     return float(m.group(1) or 1) * _TIME_SCALE[m.group(2).lower()]
+
+
+def power_scale(power_unit: str) -> float:
+    """nW per file leakage power unit, e.g. '1nW' -> 1, '1pW' -> 0.001."""
+    m = re.fullmatch(r"\s*([0-9.eE+-]*)\s*([a-zA-Z]+)\s*", str(power_unit))
+    if not m or m.group(2).lower() not in _POWER_SCALE:
+        raise TTWError(f"unknown leakage_power_unit '{power_unit}'")
+    return float(m.group(1) or 1) * _POWER_SCALE[m.group(2).lower()]
 
 
 def cap_scale(cap_unit) -> float:
@@ -219,6 +231,9 @@ def _write_cell(w: _W, c: dict, ts: float, cs: float, header: dict) -> None:
     if c.get("area") is not None:
         w(f"area : {num(c['area'])};")
     power = ground = None
+    if c.get("leakage"):
+        _write_leakage(w, name, c["leakage"], c.get("pg_pins") or [],
+                       1.0 / power_scale(header.get("leakage_power_unit") or "1nW"))
     for pg in c.get("pg_pins") or []:
         w.open(f"pg_pin ({q(pg['name'])})")
         for k in ("pg_type", "voltage_name", "related_bias_pin", "physical_connection"):
@@ -264,6 +279,25 @@ def _write_cell(w: _W, c: dict, ts: float, cs: float, header: dict) -> None:
                 _write_arc(w, name, a, ts, cs, tmpl_vars)
         w.close()
     w.close()
+
+
+def _write_leakage(w: _W, cell: str, lk: dict, pg_pins: list[dict], ps: float) -> None:
+    """cell_leakage_power, then per state one leakage_power group per power pg pin (ps: file units
+    per nW)."""
+    names = {pg["name"] for pg in pg_pins}
+    if lk.get("cell_leakage_power") is not None:
+        w(f"cell_leakage_power : {num(lk['cell_leakage_power'] * ps)};")
+    for s in lk.get("states") or []:
+        for pg, p in s["power"].items():
+            if names and pg not in names:
+                raise TTWError(f"cell {cell}: leakage_power when {s.get('when')} names pg pin '{pg}' "
+                               f"that is not among its pg_pins ({' '.join(sorted(names))})")
+            w.open("leakage_power ()")
+            if s.get("when"):
+                w(f"when : {q(s['when'])};")
+            w(f"related_pg_pin : {q(pg)};")
+            w(f"value : {num(p * ps)};")
+            w.close()
 
 
 def _write_arc(w: _W, cell: str, a: dict, ts: float, cs: float, tmpl_vars: dict) -> None:
@@ -405,16 +439,30 @@ def read_library(path: str | os.PathLike) -> tuple[dict, list[dict]]:
 
     Values are converted from the file's own time_unit and capacitive_load_unit; the returned header
     says time_unit "1ns", capacitive_load_unit (1.0, "pf") and keeps the file's units as
-    source_time_unit / source_capacitive_load_unit. Not cached (use ttw.libhdr for shipped files).
+    source_time_unit / source_capacitive_load_unit. A cell's "leakage" (cell_leakage_power,
+    leakage_power groups) is returned in nW; the header's leakage_power_unit stays the file's.
+    Not cached (use ttw.libhdr for shipped files).
     """
     path = Path(path)
     lib = libhdr.parse_file(path)
     h, ts, cs = _normalise_header(libhdr.header_from_group(lib))
     cells = []
+    ps = power_scale(h.get("leakage_power_unit") or "1nW")
     for g in lib.get_groups("cell"):
         f, r = libhdr.cell_from_group(g)
         cells.append(cell_to_model(f, r, h, ts, cs))
+        lk = libhdr.leakage_from_group(g)
+        if lk:
+            cells[-1]["leakage"] = scale_leakage(lk, ps)
     return h, cells
+
+
+def scale_leakage(lk: dict, ps: float) -> dict:
+    """leakage_from_group values (file units) -> nW (ps: nW per file unit)."""
+    return {"cell_leakage_power": None if lk.get("cell_leakage_power") is None
+            else lk["cell_leakage_power"] * ps,
+            "states": [{"when": s["when"], "power": {k: v * ps for k, v in s["power"].items()}}
+                       for s in lk.get("states") or []]}
 
 
 def pvt_of(header: dict) -> dict:

@@ -165,6 +165,24 @@ def cell_from_group(cell) -> tuple[dict, list[dict]]:
     return facts, ref
 
 
+def leakage_from_group(cell) -> dict | None:
+    """cell_leakage_power and the leakage_power groups of a parsed `cell` group, values as in the file
+    (its leakage_power_unit): {"cell_leakage_power": float|None, "states": [{"when": str|None,
+    "power": {related_pg_pin or "": value}}]} (groups of one `when` merged, in file order); None if
+    the cell has neither."""
+    clp = _attr(cell, "cell_leakage_power")
+    states: dict = {}
+    for g in cell.get_groups("leakage_power"):
+        v = _attr(g, "value")
+        if v is None:
+            raise TTWError(f"cell {_name(cell)}: leakage_power group without value")
+        s = states.setdefault(_attr(g, "when"), {"when": _attr(g, "when"), "power": {}})
+        s["power"][_attr(g, "related_pg_pin") or ""] = float(v)
+    if clp is None and not states:
+        return None
+    return {"cell_leakage_power": None if clp is None else float(clp), "states": list(states.values())}
+
+
 # --- the cached, parsed-once view of a file -----------------------------------------------------------
 _mem: dict[tuple, dict] = {}
 _lock = threading.Lock()
@@ -283,6 +301,36 @@ def reference_tables(path: str | os.PathLike, cell: str) -> list[dict]:
     Nothing returned here may be passed to ttw.liberty.write_library.
     """
     return _cell(path, cell, "reference")
+
+
+_leak_mem: dict[str, dict] = {}
+
+
+def reference_leakage(path: str | os.PathLike, cell: str) -> dict | None:
+    """A shipped file's leakage of one cell (leakage_from_group; values in the file's
+    leakage_power_unit). Reference for error measurement, never written out. Parsed once per file
+    content into its own JSON cache entry (<sha256>.leakage.json next to the facts entry, so that the
+    facts cache of other versions of this module stays valid)."""
+    path = Path(path).resolve()
+    sha = file_sha256(path)
+    with _lock:
+        if sha not in _leak_mem:
+            cf = cache_root() / "liberty" / f"{sha}.leakage.json"
+            data = None
+            if cf.exists():
+                try:
+                    data = json.loads(cf.read_text())
+                except (OSError, ValueError):
+                    data = None
+            if data is None:
+                lib = parse_file(path)
+                data = {_name(c): leakage_from_group(c) for c in lib.get_groups("cell")}
+                atomic_write_text(cf, json.dumps(data, separators=(",", ":")))
+            _leak_mem[sha] = data
+        data = _leak_mem[sha]
+    if cell not in data:
+        raise KitError(f"cell {cell} not found in {path}")
+    return _copy(data[cell])
 
 
 def cells(path: str | os.PathLike) -> list[str]:
