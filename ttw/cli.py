@@ -16,6 +16,7 @@ COMMANDS = {
     "compare-kit": ("ttw.compare", "compare written Liberty tables with the kit's shipped tables, per arc"),
     "diff": ("ttw.diff", "baseline vs candidate results: per-arc deltas, flags, histograms"),
     "fault": ("ttw.fault", "make a candidate with a planted fault (for the regression watch)"),
+    "leakage": ("ttw.leakage", "leakage power per input state vs the kit; stacks: Vx and stacking factor X vs VDD"),
 }
 
 EPILOG = """pipeline: kit -> deck templates -> ngspice runner + cache + pool -> measurements ->

@@ -10,6 +10,8 @@ What is compared
           table (cell_rise, cell_fall, rise_transition, fall_transition) and the index_1 / index_2 grid.
   pins    capacitance, rise_capacitance, fall_capacitance, max_capacitance; direction, function,
           three_state (categorical).
+  leakage cell_leakage_power and every leakage_power value, keyed by (when, related_pg_pin), in pW;
+          a state present on one side only is a categorical change.
   devices fingerprints.csv: Vt0 (compared in mV), n, Kds, rpara, per device row (a cell-tagged row
           is keyed by (cell, polarity, W, L, corner, temp) so that a model swap in a cell shows as a
           Vt0 delta plus a categorical device change on the same row).
@@ -19,13 +21,18 @@ pin, table, cell file or fingerprint row) are always flagged, on their arc.
 Tolerance (a point is flagged when |cand - base| > max(abs floor, rel * |base|)):
   time  0.5 % with a 0.5 ps floor        capacitance  0.5 % with a 0.01 fF floor
   Vt0   2 mV                             n, Kds 1 %;  rpara 2 % with a 1 ohm floor
+  leakage 1 % with a 0.002 pW floor (below)
 Why: two identical runs are bit-identical (measured: 0 of every point differs, fresh caches, see
 reports/diff_fault2.md), so the bound is not there to absorb rerun noise; it is the smallest bound
 that stays clear of the last digits that could move with an ngspice build or platform (the decks run
 at reltol 3e-5, Liberty is written with 8 digits: ~1e-5 relative) while catching the 1 % delay shift
 and the 5 mV Vt0 shift the issue asks for with a 2x margin. The floors keep sub-0.5 ps / 0.01 fF
 changes of near-zero values (e.g. the smallest transitions) from being flagged on relative terms
-alone. Do not loosen these to make a run pass.
+alone. Leakage has its own bound because it is exponential in the threshold: a 1 mV Vt shift moves a
+subthreshold current by exp(1 mV / (n kT/q)) - 1 = 2.6 % (n = 1.5, 25 C), so 1 % catches it; the leakage
+decks' own numerics move values by at most 0.03 % (reltol 1e-6 vs 1e-3, decks/cell_leak.sp). The floor
+is the decks' abstol (1e-15 A) times 1.8 V = 0.0018 pW: below it the digits are the solver's.
+Do not loosen these to make a run pass.
 
 Outputs (DIR = --out, default CANDIDATE/diff): report.txt (ranked by the largest delta relative to
 its tolerance), flagged.csv (every flagged point), points.csv (every compared point), overview.png
@@ -63,7 +70,8 @@ CAP_TOL = Tol(0.005, 0.01)      # fF
 FP_TOL = {"Vt0": Tol(0.0, 2.0), "n": Tol(0.01, 0.0), "Kds": Tol(0.01, 0.0), "rpara": Tol(0.02, 1.0)}
 FP_SCALE = {"Vt0": 1e3, "n": 1.0, "Kds": 1.0, "rpara": 1.0}     # CSV unit -> display unit
 FP_UNIT = {"Vt0": "mV", "n": "1", "Kds": "fit", "rpara": "ohm"}
-PS, FF = 1e3, 1e3               # ns -> ps, pF -> fF
+LEAK_TOL = Tol(0.01, 0.002)     # pW (reason in the module docstring)
+PS, FF, PW = 1e3, 1e3, 1e3      # ns -> ps, pF -> fF, nW -> pW
 TABLE_ORDER = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 PIN_CAPS = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance")
 PIN_CATS = ("direction", "function", "three_state")
@@ -220,6 +228,7 @@ def compare_cell(col: _Collector, pvt: str, cell: str, b: dict, c: dict) -> None
                 col.categorical(ctx, k, xb, xc)
                 continue
             col.numeric(ctx, k, xb * FF, xc * FF, CAP_TOL, "fF", kind="pin")
+    compare_leakage(col, pvt, cell, b.get("leakage"), c.get("leakage"))
     pairs, missing, extra = match_arcs(b["arcs"], c["arcs"])
     for ab, ac in pairs:
         ctx = _ctx(pvt, cell, ab)
@@ -233,6 +242,34 @@ def compare_cell(col: _Collector, pvt: str, cell: str, b: dict, c: dict) -> None
         col.categorical(_ctx(pvt, cell, a), "arc", "present", "missing")
     for a in extra:
         col.categorical(_ctx(pvt, cell, a), "arc", "missing", "present")
+
+
+def compare_leakage(col: _Collector, pvt: str, cell: str, lb: dict | None, lc: dict | None) -> None:
+    """cell_leakage_power and each leakage_power value ((when, related_pg_pin) key), pW, LEAK_TOL."""
+    if lb is None and lc is None:
+        return
+    ctx = _ctx(pvt, cell, arc="leakage")
+    if lb is None or lc is None:
+        col.categorical(ctx, "leakage", "present" if lb else "missing", "present" if lc else "missing")
+        return
+    xb, xc = lb.get("cell_leakage_power"), lc.get("cell_leakage_power")
+    if xb is None or xc is None:
+        if (xb is None) != (xc is None):
+            col.categorical(ctx, "cell_leakage_power", xb, xc)
+    else:
+        col.numeric(ctx, "cell_leakage_power", xb * PW, xc * PW, LEAK_TOL, "pW", kind="leakage")
+
+    def flat(lk):
+        return {(s.get("when"), pg): v for s in lk.get("states") or [] for pg, v in s["power"].items()}
+    fb, fc = flat(lb), flat(lc)
+    for key in list(fb) + [k for k in fc if k not in fb]:
+        when, pg = key
+        cx = dict(ctx, arc=f"leakage when {when or '-'} ({pg or 'no pg pin'})", when=when, pin=pg or None)
+        if key not in fb or key not in fc:
+            col.categorical(cx, "leakage_power", "present" if key in fb else "missing",
+                            "present" if key in fc else "missing")
+            continue
+        col.numeric(cx, "leakage_power", fb[key] * PW, fc[key] * PW, LEAK_TOL, "pW", kind="leakage")
 
 
 # --------------------------------------------------------------------------------------------- devices
@@ -354,7 +391,8 @@ def arc_summary(res: DiffResult):
 
 def tolerance_text() -> str:
     fp = ", ".join(f"{k} {t.text(FP_UNIT[k])}" for k, t in FP_TOL.items())
-    return (f"tolerance: time {TIME_TOL.text('ps')}, capacitance {CAP_TOL.text('fF')}; "
+    return (f"tolerance: time {TIME_TOL.text('ps')}, capacitance {CAP_TOL.text('fF')}, "
+            f"leakage {LEAK_TOL.text('pW')}; "
             f"fingerprints {fp}; a point is flagged when |delta| > max(floor, rel*|baseline|)")
 
 

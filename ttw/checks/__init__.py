@@ -137,3 +137,25 @@ def sta_design(liberty, verilog, top: str, slew_ns: float = 0.05, load_pf: float
     _clean(log, [lib, v], f"OpenSTA timing {v} with {lib}")
     m = re.search(r"^ttw_worst (\S+) (\S+)", log, re.M)
     return float(m.group(1)), m.group(2)
+
+
+def sta_power(liberty, verilog, top: str, timeout: float = 300) -> dict:
+    """report_power of a netlist (ttw/checks/sta_power.tcl): {"total": {internal, switching, leakage,
+    total} in W, "instances": {name: leakage W}}. Any warning fails."""
+    libs = [liberty] if isinstance(liberty, (str, os.PathLike)) else list(liberty)
+    files = [str(Path(p).resolve()) for p in libs]
+    v = str(Path(verilog).resolve())
+    rc, log = _run([_tool("sta"), "-no_init", "-no_splash", "-exit", str(HERE / "sta_power.tcl")],
+                   {"TTW_LIBERTY_FILES": ":".join(files), "TTW_VERILOG": v, "TTW_TOP": top}, timeout)
+    _clean(log, files + [v], f"OpenSTA report_power {v} with {', '.join(files)}")
+    m = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", log, re.M)
+    if not m:
+        raise TTWError(f"OpenSTA report_power {v}: no Total line: {log.strip()[-300:]}")
+    out = {"total": dict(zip(("internal", "switching", "leakage", "total"), map(float, m.groups()))),
+           "instances": {}}
+    for m in re.finditer(r"^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", log, re.M):
+        try:
+            out["instances"][m.group(5)] = float(m.group(3))
+        except ValueError:
+            continue
+    return out
