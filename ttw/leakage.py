@@ -296,7 +296,10 @@ FLOOR = 2e-17
 
 
 def _ratio(a: float, b: float) -> tuple[float, float]:
-    """(X, lower bound): X = a / b if b is above the floor, else (nan, a / FLOOR)."""
+    """(X, lower bound): X = a / b if b is above the floor, else (nan, a / FLOOR); (nan, nan) when a
+    itself is below the floor (nothing is measured there)."""
+    if a < FLOOR:
+        return math.nan, math.nan
     return (a / b, math.nan) if b >= FLOOR else (math.nan, a / FLOOR)
 
 
@@ -393,9 +396,6 @@ def flavour_stacks(kit: Kit, flavours, corners, temp: float = 25.0, n_jobs=None,
                 vxs = vx[k] if pol == "nmos" else vdd - vx[k]
                 im, nodes = model_stack(fp, [d["w"], d["w"]], vdd, temp)
                 i_single_m = _dev_current(0.0, vdd, fp, d["w"], vth(temp))
-                if i1[k] < FLOOR:
-                    raise RunError(f"{j.name}: single off {pol} current {i1[k]:.3g} A at VDD {vdd:g} V is "
-                                   f"below the ammeter floor {FLOOR:g} A")
                 x, x_lo = _ratio(i1[k], i2[k])
                 rows.append(dict(what=f"flavour {f}", flavour=f, cell="", corner=c, temp=temp, polarity=pol,
                                  vdd=float(vdd), i_single=float(i1[k]), i_stack=float(i2[k]),
@@ -432,10 +432,7 @@ def cell_stacks(kit: Kit, cells, corners, temp: float = 25.0, n_jobs=None, cache
         fp = fps[(model.replace("sky130_fd_pr__", "").lower(), w, l, c)]
         for k, vdd in enumerate(v):
             i_all, i_one = cols[k, 0], cols[k, 1:ns]
-            if min(i_one) < FLOOR:
-                raise RunError(f"{j.name}: a one-off stack current ({min(i_one):.3g} A at VDD {vdd:g} V) is "
-                               f"below the ammeter floor {FLOOR:g} A")
-            x, x_lo = _ratio(float(np.mean(i_one)), i_all)
+            x, x_lo = _ratio(float(np.mean(i_one)) if min(i_one) >= FLOOR else 0.0, i_all)
             vx = [cols[k, ns + q] if st.polarity == "nmos" else vdd - cols[k, ns + q] for q in range(len(st.nodes))]
             im, nodes = model_stack(fp, widths, vdd, temp)
             one_m = [_dev_current(0.0, vdd, fp, wl, vth(temp)) for wl in widths]
@@ -527,6 +524,7 @@ def plot_states(rows: list[dict], cmp: list[dict], pvt: str, path: Path) -> Path
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import matplotlib.ticker  # noqa: F401
     rs = [r for r in rows if r["pvt"] == pvt]
     kitv = {(c["cell"], c["when"]): c["kit_nw"] for c in cmp if c["pvt"] == pvt}
     ncol = 3
@@ -546,6 +544,7 @@ def plot_states(rows: list[dict], cmp: list[dict], pvt: str, path: Path) -> Path
         if has_kit:
             ax.bar(x + wdt / 2, kv, wdt, color="tab:orange", label="kit")
         ax.set_yscale("log")
+        ax.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
         ax.set_xticks(x, [s["when"].replace("&", "") for s in st], rotation=90, fontsize=5 if len(st) > 8 else 6)
         ax.set_title(f"{_short_cell(r['cell'])}: mean {r['leakage']['cell_leakage_power'] * 1e3:.3g} pW",
                      fontsize=8)
@@ -553,7 +552,11 @@ def plot_states(rows: list[dict], cmp: list[dict], pvt: str, path: Path) -> Path
         ax.tick_params(axis="y", labelsize=6)
     for ax in list(axs.flat)[len(rs):]:
         ax.axis("off")
-    axs[0][0].legend(fontsize=6)
+    handles = {}
+    for ax in axs.flat:
+        for h, lab in zip(*ax.get_legend_handles_labels()):
+            handles.setdefault(lab, h)
+    fig.legend(list(handles.values()), list(handles), fontsize=7, loc="lower right")
     fig.suptitle(f"leakage per input state at {pvt} (log scale; state = inputs that are 1, '!' = 0)", fontsize=9)
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -569,6 +572,7 @@ def plot_x(srows: list[dict], path: Path, key="flavour") -> Path:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import matplotlib.ticker  # noqa: F401
     whats = list(dict.fromkeys(r["what"] for r in srows))
     fig, axs = plt.subplots(1, len(whats), figsize=(3.0 * len(whats) + 0.4, 2.9), squeeze=False)
     colors = {"nmos": "tab:blue", "pmos": "tab:red"}
@@ -591,6 +595,7 @@ def plot_x(srows: list[dict], path: Path, key="flavour") -> Path:
                 if tt:
                     ax.plot(v, [p[3] for p in pts], "--", color=colors[pol], lw=1, label=f"{pol} fingerprint")
         ax.set_yscale("log")
+        ax.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
         ax.set_title(w, fontsize=8)
         ax.set_xlabel("VDD (V)", fontsize=7)
         ax.tick_params(labelsize=6)
@@ -611,6 +616,7 @@ def plot_vx(srows: list[dict], path: Path) -> Path:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import matplotlib.ticker  # noqa: F401
     whats = list(dict.fromkeys(r["what"] for r in srows))
     fig, axs = plt.subplots(1, len(whats), figsize=(3.0 * len(whats) + 0.4, 2.9), squeeze=False)
     colors = {"nmos": "tab:blue", "pmos": "tab:red"}
@@ -696,6 +702,12 @@ def _fmt(x, f="{:.3g}") -> str:
     return "-" if x is None or (isinstance(x, float) and not math.isfinite(x)) else f.format(x)
 
 
+def _xs(r: dict) -> str:
+    if math.isfinite(r["x"]):
+        return f"{r['x']:.3g}"
+    return f"> {r['x_lower']:.3g}" if math.isfinite(r["x_lower"]) else "below floor"
+
+
 def why_text(kit: Kit, cmp: list[dict], gidl: list[dict], rows: list[dict]) -> list[str]:
     """The measured reasons where ours and the kit differ (tt)."""
     tt = [c for c in cmp if c["pvt"] == "tt_025C_1v80"]
@@ -744,12 +756,34 @@ def why_text(kit: Kit, cmp: list[dict], gidl: list[dict], rows: list[dict]) -> l
                 f"{o0['ours_nw'] * 1e3:.3g} pW" + (f" vs {state_total(ours_inv) * 1e3:.3g} pW for the single "
                                                    "off nfet of ttw_inv_hvt" if ours_inv else "") + ".")
     L.append(txt)
+    hot = {(c["cell"], c["when"]): c for c in cmp if c["pvt"] == "tt_100C_1v80"}
+    pairs = [(c, hot[(c["cell"], c["when"])]) for c in tt if (c["cell"], c["when"]) in hot]
+    if pairs:
+        L.append("* **Temperature tells the two mechanisms apart** (tt_025C_1v80 -> tt_100C_1v80, the kit "
+                 "ships both; growth = P(100 C) / P(25 C) per state, medians):")
+        L += ["", "| our states | n | growth ours | growth kit | ours / kit at 25 C | at 100 C |", "|---|---|---|---|---|---|"]
+        for lab, sel in (("VPB share < 50 % (nfet channel)", lambda c: c["vpb_nw"] < 0.5 * c["ours_nw"]),
+                         ("VPB share >= 50 % (pfet GIDL)", lambda c: c["vpb_nw"] >= 0.5 * c["ours_nw"])):
+            g = [(a, b) for a, b in pairs if sel(a)]
+            if g:
+                L.append(f"| {lab} | {len(g)} | {np.median([b['ours_nw'] / a['ours_nw'] for a, b in g]):.3g} | "
+                         f"{np.median([b['kit_nw'] / a['kit_nw'] for a, b in g]):.3g} | "
+                         f"{np.median([a['ratio'] for a, _ in g]):.3g} | {np.median([b['ratio'] for _, b in g]):.3g} |")
+        L += ["", "  Where our leakage is an nfet's subthreshold channel, ours and the kit's grow alike with "
+              "temperature (subthreshold: exponential in Vt / (n kT/q), Vt falling with T, section 2.1.1) and "
+              "agree within ~2x at both temperatures. Where ours is the pfets' GIDL (weak in T), the kit's "
+              "value grows like a subthreshold current: the kit's hvt pfet leaks through its channel far "
+              "more than the current model cards' (ours: the channel part above), so at 100 C (and ss / ff "
+              "100 C, table below) the kit is 10-1000x above us in those states. The likely reading: the kit "
+              "was characterised with model cards whose hvt pfet leaks much more through its channel "
+              "(the kit file does not say which release; we cannot check it). Nothing in our decks (gmin, abstol, "
+              "which pins are summed) changes that (measured once by hand: the same decks with the default gmin move the nor3_2 states further from the kit, up to 91x).", ""]
     near = [c for c in tt if 0.5 <= c["ratio"] <= 2]
     ex = min((c for c in near if c["vpb_nw"] < 0.5 * c["ours_nw"]), key=lambda c: abs(math.log(c["ratio"])),
              default=None)
     L.append(f"* Within a factor 2: {len(near)} of {len(tt)} tt states"
              + (f", e.g. {_short_cell(ex['cell'])} `{ex['when']}` (ratio {ex['ratio']:.3g}, VPB share "
-                f"{ex['vpb_nw'] / ex['ours_nw'] * 100:.0f} %)" if ex else "")
+                f"{abs(ex['vpb_nw']) / ex['ours_nw'] * 100:.0f} %)" if ex else "")
              + ": mostly states whose leakage is the subthreshold current of off devices at |Vds| = VDD.")
     return L + [""]
 
@@ -840,7 +874,7 @@ def write_report(path: Path, rows, cmp, summ, frows, crows, sta, pngs, times, pv
                 g = sorted((r for r in frows if r["flavour"] == f and r["polarity"] == pol and r["corner"] == "tt"),
                            key=lambda r: r["vdd"])
                 for r in (g[0], g[-1]):
-                    xs = _fmt(r["x"]) if math.isfinite(r["x"]) else f"> {r['x_lower']:.3g}"
+                    xs = _xs(r)
                     L.append(f"| {f} | {pol} | {r['vdd']:.2f} | {xs} | {r['x_supply']:.3g} | {r['x_model']:.3g} | "
                              f"{r['vx'] * 1e3:.1f} | {r['vx_closed'] * 1e3:.1f} | {r['vx_model'] * 1e3:.1f} | "
                              f"{r['n']:.2f} | {r['kds']:.3f} |")
@@ -865,11 +899,17 @@ def write_report(path: Path, rows, cmp, summ, frows, crows, sta, pngs, times, pv
         for w in dict.fromkeys(r["what"] for r in crows):
             g = sorted((r for r in crows if r["what"] == w and r["corner"] == "tt"), key=lambda r: r["vdd"])
             for r in (g[0], g[len(g) // 2], g[-1]):
-                xs = _fmt(r["x"]) if math.isfinite(r["x"]) else f"> {r['x_lower']:.3g}"
+                xs = _xs(r)
                 L.append(f"| {w} | {r['vdd']:.2f} | {r['i_stack']:.3g} | {r['i_single']:.3g} | {xs} | "
                          f"{r['x_model']:.3g} | {r['vx'] * 1e3:.2f} / {r['vx_model'] * 1e3:.2f} | "
                          f"{_fmt(r['vx2'] * 1e3, '{:.2f}')} / {_fmt(r['vx2_model'] * 1e3, '{:.2f}')} |")
         L.append("")
+    L += ["## Reproduce", "", "    ttw leakage --matrix --sta -j 3 --out out/leakage   # this report, CSVs, PNGs",
+          "    ttw cell --cells ... --pvt ...                     # Liberty with leakage_power (any PVT)",
+          "    python3 -m pytest tests/test_leakage.py", "",
+          "CSV files next to the report (out/leakage): states.csv (every state, every pg pin's current "
+          "and power, every PVT), kit_states.csv / kit_summary.csv, stacks_flavours.csv / "
+          "stacks_cells.csv (every VDD and corner).", ""]
     L += ["## Plots", ""] + [f"![{p.stem}]({p.name})" for p in pngs] + [""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(L) + "\n")

@@ -7,13 +7,16 @@
 * failed; the transient-op fallback returned uA currents, wrong); 1e-15 converges directly, and 1e-15
 * and 1e-14 give identical digits (Newton converges far below abstol). reltol 1e-6 vs the default 1e-3
 * moved currents by at most 0.03 %; gmin 1e-16 instead of 1e-18 by up to 1.7 % (1.1 fA) on o311ai_1.
+* itl1=1000 (DC iterations, default 100): over the matrix's PVTs 8 decks (o311ai_1 at ss -40 C, ebufn_4
+* at fs and tt 1.4-1.8 V) needed gmin / source stepping, some failing; with 1000 Newton iterations
+* all converge directly, within 0.05 % of a reltol=1e-5 run (which also converged directly).
 * corner ${corner}, VDD ${vdd} V, ${temp} C
 ${models}
 .temp ${temp}
 ${subckt}
 Vhi hi 0 ${vdd}
 ${instances}
-.option gmin=1e-18 abstol=1e-15 reltol=1e-6
+.option gmin=1e-18 abstol=1e-15 reltol=1e-6 itl1=1000
 .control
 op
 wrdata leak.dat ${probes}

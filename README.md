@@ -30,10 +30,11 @@ plots, sympy for minimal sum-of-products, dask[distributed] for the cluster back
 | cells | `ttw/cell.py` | function and arcs derived by simulation, NLDM tables, pin capacitance |
 | Liberty | `ttw/libhdr.py`, `ttw/liberty.py` | shipped header facts (liberty-parser); writer, reader, merge |
 | checks | `ttw/checks/`, `ttw/compare.py`, `ttw/diff.py`, `ttw/fault.py`, `ttw/paths.py` | OpenSTA / Yosys reads and mapping, error against the kit and off-grid, regression diff and planted faults, paths with SPEF vs ngspice, SDF |
+| leakage | `ttw/leakage.py` | leakage power per input state (DC operating point, every pg pin) into Liberty `leakage_power` / `cell_leakage_power`; stacks: Vx and stacking factor X vs VDD; kit comparison |
 | FO4 / matrix | `ttw/fo4.py`, `ttw/matrix.py`, `ttw/matrix.toml` | FO4 chains per device flavour; the corner x VDD matrix (a config file) |
 | extraction | `ttw/extract.py`, `ttw/tcl/` | Magic extraction + netgen LVS; `ttw cell --netlist extracted` |
 
-`ttw --help` lists the commands (`device`, `cell`, `fo4`, `matrix`, `compare-kit`, `diff`, `fault`); PVT names are the
+`ttw --help` lists the commands (`device`, `cell`, `fo4`, `matrix`, `compare-kit`, `diff`, `fault`, `leakage`); PVT names are the
 kit's (`tt_025C_1v80`, `ss_100C_1v60`, ...). `make merge` merges each `out/lib/<pvt>/` into one library.
 
 ## Fast model loading
@@ -74,3 +75,7 @@ its figure, its bar, pass / FAIL / FAIL (known: a measured miss documented in th
   slew (tests/test_cell.py::test_multi_slew_deck_bit_identical). Max time step 30 ps; 5 ps for the
   three-state decks (the 30 ps step put 5 % of noise on the disable tables; measured in ttw/cell.py).
 - Pin capacitance by charge integration of the input source over a full ramp, rising and falling.
+- Leakage: one DC operating point per input state (outputs open), P = VDD x (I(VPWR) + I(VPB)), written
+  as one `leakage_power` per state (`when`, `related_pg_pin : "VPWR"`: VPB is VPWR's bias pin; OpenSTA
+  ignores groups related to VPB), `cell_leakage_power` = the mean over equiprobable states (the kit's
+  rule). `gmin=1e-18` (ngspice's default 1e-12 S alone exceeds a cell's leakage). reports/leakage.md.
