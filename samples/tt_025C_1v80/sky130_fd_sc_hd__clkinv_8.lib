@@ -67,6 +67,17 @@ library ("ttw_sky130_fd_sc_hd__clkinv_8_tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__clkinv_8") {
     area : 16.2656;
+    cell_leakage_power : 0.016636747;
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : "VPWR";
+      value : 0.00057876828;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : "VPWR";
+      value : 0.032694725;
+    }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
