@@ -15,6 +15,7 @@ COMMANDS = {
     "matrix": ("ttw.matrix", "the corner x VDD matrix (ttw/matrix.toml): every cell and flavour, progress, resume"),
     "compare-kit": ("ttw.compare", "compare written Liberty tables with the kit's shipped tables, per arc"),
     "diff": ("ttw.diff", "baseline vs candidate results: per-arc deltas, flags, histograms"),
+    "energy": ("ttw.energy", "energy per addition vs VDD of a ripple adder from hd cells, minimum-energy supply per corner"),
     "fault": ("ttw.fault", "make a candidate with a planted fault (for the regression watch)"),
 }
 
