@@ -53,7 +53,7 @@ HOLD_FACTOR = 2.0                    # each addition is held HOLD_FACTOR x tprop
 #: alternating patterns (the reference's 0xFF + 0xFF and 0x00 + 0x00 steps among them)
 INIT = (0, 0, 0)
 ADDS = [(15, 15, 1), (0, 0, 0), (0, 15, 1), (5, 10, 0), (10, 5, 1), (15, 0, 0), (9, 6, 1), (3, 12, 0)]
-STEP1 = [(0, 15, 0), (0, 15, 1)]     # one addition: cin 0 -> 1 ripples through every bit
+STEP1 = [(0, 15, 0), (0, 15, 1), (0, 15, 0)]   # cin 0 -> 1 -> 0: the carry rises, then falls, through every bit
 STEP1_TRIES = 3
 COARSE = [1.8, 1.5, 1.2, 1.0, 0.8, 0.7, 0.6, 0.5, 0.45, 0.4, 0.35, 0.3, 0.25, 0.2, 0.15]
 REFINE = 5
@@ -193,20 +193,32 @@ def tprop_guess(vdd: float) -> float:
     return float(math.exp(np.interp(vdd, xs, ys, left=ys[0] + (xs[0] - vdd) * 23, right=ys[-1])))
 
 
-def step1_deck(kit: Kit, ad: Adder, corner: str, temp: float, vdd: float, tguess: float) -> str:
+def step1_deck(kit: Kit, ad: Adder, corner: str, temp: float, vdd: float, tguess: float,
+               diagnose: bool = False) -> str:
+    """Step 1: the addition 0000 + 1111 + cin, cin 0 -> 1 (the carry rises through every bit) and back
+    1 -> 0 (the carry falls through every bit), each held 20 x tguess. `diagnose`: only the levels at
+    the end of each hold (measures that cannot fail), to say how a point that did not cross failed."""
     ramp = tguess / 50
     t0 = 2 * ramp
-    tstop = t0 + 20 * tguess
-    src = _pwl_sources(ad, STEP1, [t0], ramp, vdd)
+    t1 = t0 + 20 * tguess
+    tstop = t1 + 20 * tguess
+    src = _pwl_sources(ad, STEP1, [t0, t1], ramp, vdd)
     last = f"s_{ad.width - 1}"
-    v50, v90, v10 = 0.5 * vdd, 0.9 * vdd, 0.1 * vdd
-    meas = [f".measure tran tp50_cout trig v(cin) val={v50:.6g} rise=1 targ v(cout) val={v50:.6g} rise=1",
-            f".measure tran tp90_cout trig v(cin) val={v50:.6g} rise=1 targ v(cout) val={v90:.6g} rise=1",
-            f".measure tran tp50_s trig v(cin) val={v50:.6g} rise=1 targ v({last}) val={v50:.6g} fall=1",
-            f".measure tran tp90_s trig v(cin) val={v50:.6g} rise=1 targ v({last}) val={v10:.6g} fall=1"]
-    meas += [f".measure tran end_{o} find v({o}) at={0.999 * tstop:.6g}" for o in ad.outputs]
-    return render("energy_tran", what=f"step 1: one addition {STEP1[0]} -> {STEP1[1]}, window {tstop:.4g} s",
-                  accuracy="tprop only (90 % / 50 % crossings); max step = window / 2000",
+    v50, v90, v10 = (f"{x * vdd:.6g}" for x in (0.5, 0.9, 0.1))
+    meas = []
+    # (name, cin edge, output, output edge, 90 % level, after)
+    for nm, ce, o, oe, lv, td in (("cout_r", "rise", "cout", "rise", v90, 0), ("s_f", "rise", last, "fall", v10, 0),
+                                  ("cout_f", "fall", "cout", "fall", v10, t1), ("s_r", "fall", last, "rise", v90, t1)):
+        for pc, val in (("50", v50), ("90", lv)):
+            meas.append(f".measure tran tp{pc}_{nm} trig v(cin) val={v50} {ce}=1 targ v({o}) val={val} {oe}=1"
+                        + (f" td={td:.6g}" if td else ""))
+    if diagnose:
+        meas = [f".measure tran {w}_cin find v(cin) at={t:.6g}" for w, t in (("mid", t1), ("end", 0.999 * tstop))]
+    meas += [f".measure tran {w}_{o} find v({o}) at={t:.6g}" for w, t in (("mid", t1), ("end", 0.999 * tstop))
+             for o in ad.outputs]
+    return render("energy_tran", what=("diagnosis of " if diagnose else "") +
+                  f"step 1: {STEP1[0]} -> {STEP1[1]} -> {STEP1[2]}, each held {20 * tguess:.4g} s",
+                  accuracy="tprop only (90 % / 50 % crossings); max step = hold / 1000",
                   tstep=f"{tstop / 2000:.4g}", tstop=f"{tstop:.6g}", tmax=f"{tstop / 2000:.4g}",
                   measures="\n".join(meas), **_circuit(kit, ad, src), **_base(kit, corner, temp, vdd))
 
@@ -272,13 +284,19 @@ def _name(ad: Adder, corner: str, temp: float, vdd: float, what: str) -> str:
 
 
 def step1_values(res: dict, ad: Adder, vdd: float) -> dict:
+    """tprop (s) at 90 % and 50 %: the latest of the last sum bit and cout over both carry directions;
+    the outputs at the end of each hold must be the sums."""
     m = res["meas"]
-    want = ad.levels(*STEP1[1])
-    bad = [o for o in ad.outputs if (m[f"end_{o}"] > vdd / 2) != bool(want[o])]
+    bad = [f"{w}:{o}" for w, st in (("mid", STEP1[1]), ("end", STEP1[2])) for o in ad.outputs
+           if (m[f"{w}_{o}"] > vdd / 2) != bool(ad.levels(*st)[o])]
     if bad:
         raise RunError(f"step 1 ends with wrong outputs {bad}")
-    return {"tp50": max(m["tp50_s"], m["tp50_cout"]), "tp90": max(m["tp90_s"], m["tp90_cout"]),
-            "tp90_s": m["tp90_s"], "tp90_cout": m["tp90_cout"], "tp50_s": m["tp50_s"], "tp50_cout": m["tp50_cout"]}
+    out = {f"tp{pc}_{nm}": m[f"tp{pc}_{nm}"] for pc in ("50", "90") for nm in ("cout_r", "s_f", "cout_f", "s_r")}
+    out["tp90_c1"] = max(out["tp90_cout_r"], out["tp90_s_f"])     # cin 0 -> 1: the carry rises
+    out["tp90_c0"] = max(out["tp90_cout_f"], out["tp90_s_r"])     # cin 1 -> 0: the carry falls
+    out["tp90"] = max(out["tp90_c1"], out["tp90_c0"])
+    out["tp50"] = max(out[f"tp50_{nm}"] for nm in ("cout_r", "s_f", "cout_f", "s_r"))
+    return out
 
 
 def logic_check(res: dict, ad: Adder, vdd: float, adds=ADDS) -> tuple[list[str], float]:
@@ -315,6 +333,7 @@ def sweep(kit: Kit, ad: Adder, corner: str, temp: float, vdds: list[float], hold
     # the measured tprop as the guess, so every point has the same relative resolution (window 20 x tprop,
     # input ramp tprop / 50) whatever the first guess was
     todo = {v: (tprop_guess(v), False) for v in vdds}
+    failed = []
     for attempt in range(STEP1_TRIES + 1):
         if not todo:
             break
@@ -338,7 +357,19 @@ def sweep(kit: Kit, ad: Adder, corner: str, temp: float, vdds: list[float], hold
                 nxt[v] = (g * 8, False)
             else:
                 rows[v]["status"] = f"step 1 failed (window {20 * g:.3g} s): {err}"
+                failed.append((v, g))
         todo = nxt
+    if failed:  # how did they fail: the levels at the window's end, as % of VDD
+        jobs = [Job(_name(ad, corner, temp, v, "step1_diag"), step1_deck(kit, ad, corner, temp, v, g, True))
+                for v, g in failed]
+        for (v, g), (res, err) in zip(failed, run_each(jobs, n_jobs, f"{corner} step 1 diagnosis", cache)):
+            if err is None:
+                lv = "; ".join(f"{w}: " + " ".join(f"{o} {100 * res['meas'][f'{w}_{o}'] / v:.0f}%"
+                                                  for o in ["cin", *ad.outputs]) for w in ("mid", "end"))
+                exp = "; ".join(f"{w}: " + " ".join(f"{o} {100 * ad.levels(*st)[o]}%" for o in ["cin", *ad.outputs])
+                                for w, st in (("mid", STEP1[1]), ("end", STEP1[2])))
+                rows[v]["status"] = (f"step 1 failed: no 90 % crossing within {20 * g:.3g} s; levels at the end of "
+                                     f"each hold: {lv} (expected {exp}) | {rows[v]['status']}")
     # step 2 and the leakage, per hold factor
     out = []
     ok = [v for v in vdds if rows[v]["status"] == "ok"]
@@ -419,7 +450,7 @@ def refine_points(rows: list[dict], coarse: list[float], n: int = REFINE) -> lis
 
 
 # --------------------------------------------------------------------------------------------- output
-CSV_COLS = ["vdd", "status", "tp90_ns", "tp50_ns", "tp90_s_ns", "tp90_cout_ns", "hold_ns", "e_op_fJ",
+CSV_COLS = ["vdd", "status", "tp90_ns", "tp50_ns", "tp90_c1_ns", "tp90_c0_ns", "hold_ns", "e_op_fJ",
             "e_dyn_fJ", "e_leak_fJ", "i_leak_nA", "margin"]
 
 
@@ -427,7 +458,7 @@ def csv_row(r: dict) -> dict:
     def g(k, s):
         return f"{r[k] * s:.6g}" if r.get(k) is not None else ""
     return {"vdd": f"{r['vdd']:.4g}", "status": r["status"], "tp90_ns": g("tp90", 1e9), "tp50_ns": g("tp50", 1e9),
-            "tp90_s_ns": g("tp90_s", 1e9), "tp90_cout_ns": g("tp90_cout", 1e9), "hold_ns": g("hold", 1e9),
+            "tp90_c1_ns": g("tp90_c1", 1e9), "tp90_c0_ns": g("tp90_c0", 1e9), "hold_ns": g("hold", 1e9),
             "e_op_fJ": g("e_op", 1e15), "e_dyn_fJ": g("e_dyn", 1e15), "e_leak_fJ": g("e_leak", 1e15),
             "i_leak_nA": g("i_leak_mean", 1e9), "margin": g("margin", 1)}
 
@@ -462,8 +493,7 @@ def plot(curves: dict, fits: dict, path: Path, title: str) -> Path:
             ax.plot([fm["vdd_min"]], [fm["e_min"] * 1e15], "*", ms=10, color=line.get_color(), mec="k", mew=0.5)
         bad = [r["vdd"] for r in rows if r.get("e_op") is None]
         if bad:
-            ax.plot(bad, [ax.get_ylim()[0] if False else min(p[1] for p in ok)] * len(bad), "x",
-                    color=line.get_color(), ms=5)
+            ax.plot(bad, [min(p[1] for p in ok)] * len(bad), "x", color=line.get_color(), ms=6)
         t = sorted((r["vdd"], r["tp90"] * 1e9) for r in rows if r.get("tp90") is not None and r["hold_factor"] == rows[0]["hold_factor"])
         ax2.semilogy([p[0] for p in t], [p[1] for p in t], "o-", ms=2.5, lw=1, color=line.get_color(), label=lab)
     ax.set_yscale("log")
