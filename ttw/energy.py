@@ -473,43 +473,52 @@ def write_csv(rows: list[dict], path: Path) -> Path:
     return path
 
 
-def plot(curves: dict, fits: dict, path: Path, title: str) -> Path:
-    """E/op against VDD, one line per curve (corner or hold factor), the fitted minimum marked; right
-    panel tprop (90 %) against VDD, log scale."""
+def plot(curves: dict, fits: dict, path: Path, title: str, zoom=(0.14, 0.62)) -> Path:
+    """Three panels: E/op against VDD over the whole sweep (log), the region around the minimum (E_op
+    solid, E_dyn dashed, E_leak dotted, fitted minimum *, failed points x on the axis), tprop (90 %)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, (ax, ax2) = plt.subplots(1, 2, figsize=(9, 3.6))
+    fig, (ax, axz, ax2) = plt.subplots(1, 3, figsize=(12, 3.6))
+    ztop = 0.0
     for lab, rows in curves.items():
         ok = sorted((r["vdd"], r["e_op"] * 1e15, r["e_dyn"] * 1e15, r["e_leak"] * 1e15)
                     for r in rows if r.get("e_op") is not None)
         if not ok:
             continue
         x = [p[0] for p in ok]
-        line, = ax.plot(x, [p[1] for p in ok], "o-", ms=2.5, lw=1, label=lab)
-        ax.plot(x, [p[3] for p in ok], ":", lw=0.8, color=line.get_color())
+        line, = ax.semilogy(x, [p[1] for p in ok], "o-", ms=2.5, lw=1, label=lab)
+        col = line.get_color()
+        zx = [p for p in ok if zoom[0] <= p[0] <= zoom[1]]
+        axz.plot([p[0] for p in zx], [p[1] for p in zx], "o-", ms=2.5, lw=1, color=col, label=lab)
+        axz.plot([p[0] for p in zx], [p[2] for p in zx], "--", lw=0.8, color=col)
+        axz.plot([p[0] for p in zx], [p[3] for p in zx], ":", lw=0.8, color=col)
+        ztop = max([ztop] + [p[1] for p in zx])
         fm = fits.get(lab)
         if fm and "vdd_min" in fm:
-            ax.plot([fm["vdd_min"]], [fm["e_min"] * 1e15], "*", ms=10, color=line.get_color(), mec="k", mew=0.5)
-        bad = [r["vdd"] for r in rows if r.get("e_op") is None]
-        if bad:
-            ax.plot(bad, [min(p[1] for p in ok)] * len(bad), "x", color=line.get_color(), ms=6)
-        t = sorted((r["vdd"], r["tp90"] * 1e9) for r in rows if r.get("tp90") is not None and r["hold_factor"] == rows[0]["hold_factor"])
-        ax2.semilogy([p[0] for p in t], [p[1] for p in t], "o-", ms=2.5, lw=1, color=line.get_color(), label=lab)
-    ax.set_yscale("log")
-    ax.set_xlabel("VDD (V)")
-    ax.set_ylabel("energy per operation (fJ)")
-    ax.set_title("E/op (solid), leakage part (dotted), fitted minimum (*), failed (x)", fontsize=7)
-    ax2.set_xlabel("VDD (V)")
-    ax2.set_ylabel("tprop 90 % (ns)")
-    for a in (ax, ax2):
+            for a in (ax, axz):
+                a.plot([fm["vdd_min"]], [fm["e_min"] * 1e15], "*", ms=11, color=col, mec="k", mew=0.5)
+        bad = [r["vdd"] for r in rows if r.get("e_op") is None and zoom[0] <= r["vdd"] <= zoom[1]]
+        axz.plot(bad, [0.0] * len(bad), "x", color=col, ms=7, mew=1.5)
+        t = sorted((r["vdd"], r["tp90"] * 1e9) for r in rows if r.get("tp90") is not None)
+        ax2.semilogy([p[0] for p in t], [p[1] for p in t], "o-", ms=2.5, lw=1, color=col, label=lab)
+    ax.set_title("E/op, whole sweep (* fitted minimum)", fontsize=8)
+    ax.set_ylabel("energy per addition (fJ)")
+    axz.set_title("near the minimum: E_op solid, E_dyn dashed, E_leak dotted, failed x", fontsize=8)
+    axz.set_xlim(*zoom)
+    axz.set_ylim(0, min(ztop, 16) * 1.05 if ztop else 1)
+    axz.set_ylabel("fJ")
+    ax2.set_title("tprop at 90 % of the swing (step 1)", fontsize=8)
+    ax2.set_ylabel("tprop (ns)")
+    for a in (ax, axz, ax2):
+        a.set_xlabel("VDD (V)")
         a.grid(alpha=0.3, which="both")
-        a.legend(fontsize=7)
         a.tick_params(labelsize=7)
+    ax.legend(fontsize=7)
     fig.suptitle(title, fontsize=9)
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=70)
+    fig.savefig(path, dpi=80)
     plt.close(fig)
     return path
 

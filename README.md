@@ -31,9 +31,10 @@ plots, sympy for minimal sum-of-products, dask[distributed] for the cluster back
 | Liberty | `ttw/libhdr.py`, `ttw/liberty.py` | shipped header facts (liberty-parser); writer, reader, merge |
 | checks | `ttw/checks/`, `ttw/compare.py`, `ttw/diff.py`, `ttw/fault.py`, `ttw/paths.py` | OpenSTA / Yosys reads and mapping, error against the kit and off-grid, regression diff and planted faults, paths with SPEF vs ngspice, SDF |
 | FO4 / matrix | `ttw/fo4.py`, `ttw/matrix.py`, `ttw/matrix.toml` | FO4 chains per device flavour; the corner x VDD matrix (a config file) |
+| energy | `ttw/energy.py`, `ttw/decks/energy_*.sp`, `tests/cases/ripple4_*.v` | energy per addition vs VDD of a ripple adder from hd cells, minimum-energy supply per corner (`reports/energy.md`) |
 | extraction | `ttw/extract.py`, `ttw/tcl/` | Magic extraction + netgen LVS; `ttw cell --netlist extracted` |
 
-`ttw --help` lists the commands (`device`, `cell`, `fo4`, `matrix`, `compare-kit`, `diff`, `fault`); PVT names are the
+`ttw --help` lists the commands (`device`, `cell`, `fo4`, `matrix`, `energy`, `compare-kit`, `diff`, `fault`); PVT names are the
 kit's (`tt_025C_1v80`, `ss_100C_1v60`, ...). `make merge` merges each `out/lib/<pvt>/` into one library.
 
 ## Fast model loading
