@@ -9,12 +9,14 @@ the kit's hd cells instead of the model transistors:
    turned into a transistor-level deck from the kit's cell netlists (Kit.cell_subckt). Each primary
    input is driven by an hd inv_1 on a separate supply of the same VDD, each output loads an hd inv_1;
    only the adder's own supply is integrated (the reference drives the adder from ideal sources).
-1. Step 1, per VDD: one addition, 0000 + 1111 + 0 -> cin 1 (the carry ripples through every bit: cout
-   rises, the last sum bit falls). Propagation time from cin's 50 % crossing to 90 % of the swing of the
-   last sum bit and of cout (XfromY(U1.S, 0.9*VDD) of the reference; for the falling sum bit 90 % of
-   its swing, i.e. 10 % of VDD), and to 50 % beside it. tprop = the later of sum and carry at 90 %.
-   The simulated window is a guess from VDD; if an output has not crossed, the window is retried
-   8x longer (up to STEP1_TRIES times); an adder that never switches is a failed point.
+1. Step 1, per VDD: 0000 + 1111 + cin with cin 0 -> 1 (the carry rises through every bit: cout rises,
+   the last sum bit falls) and back 1 -> 0 (the carry falls through every bit). Propagation time from
+   cin's 50 % crossing to 90 % of the swing of the last sum bit and of cout (XfromY(U1.S, 0.9*VDD) of
+   the reference; 10 % of VDD for a falling output), and to 50 % beside it; tprop = the latest of the
+   four. (The reference times one direction; with real devices the carry-fall is the slower one at
+   high VDD, and a hold sized from the rise alone left additions unfinished.) The window is a guess
+   from VDD, retried 8x longer while an output has not crossed, then rerun with the measured tprop; a
+   point that never crosses is a failed point, with the levels it reached.
 2. Step 2, per VDD: N additions (ADDS) as a PWL sequence, each held HOLD_FACTOR x tprop; supply charge
    integrated over the N holds, E_total = VDD * integral(i_vdd dt), E_op = E_total / N. Every sum and
    cout are sampled at the end of each hold and checked against a + b + cin (logic threshold VDD/2):
@@ -23,10 +25,11 @@ the kit's hd cells instead of the model transistors:
    devices and drivers): E_leak = VDD * sum_k I_k * hold / N; E_dyn = E_op - E_leak.
 3. Sweep VDD (coarse grid, then REFINE points around the coarse minimum: denser near it) per corner
    at 25 C (kit naming tt_025C_...), and the minimum by a declared fit: a parabola in ln(E_op) against
-   VDD through the FIT_POINTS lowest-energy passing points around the lowest sample; its vertex is the
+   VDD through the FIT_POINTS passing points around the lowest sample (VDD order); its vertex is the
    minimum-energy supply and its value the minimum energy.
 Variants (the reference's 5.5, frequency): --hold-factors 3 2 1.2 runs step 2 at other holds.
-Output: OUT/energy/energy_<variant>_<corner>.csv, energy.png, energy.md (the report).
+Output in OUT/energy/: energy_<top>_k<k>_<corner>_<T>C.csv per curve, energy_<top>.png (corners),
+energy_<top>_<corner>_holds.png (hold variant), summary_<top>.md (tables; reports/energy.md quotes them).
 """
 from __future__ import annotations
 
