@@ -22,10 +22,12 @@ import numpy as np
 from . import libhdr
 from .decks import pwl, render
 from .errors import KitError, RunError, TTWError
-from .kit import Kit
+from .kit import KITS, SUPPLIES, Kit, kit_spec
 from .pool import Job, run_jobs
 
-POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+POWER = SUPPLIES   # every kit's supply / bulk pins -> deck nets (sky130 VPWR VPB VGND VNB; sg13g2 VDD VSS)
+#: the process word of an IHP-style PVT name (typ_1p20V_25C) -> corner label
+_PVT_WORDS = {w: c for k in KITS.values() for w, c in k.pvt_corner if w != c}
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # three_state_disable: the output is said to have left its driven level when it has moved 10 % of VDD,
 # pulled by a resistor to the opposite rail that a switch connects while TE_B is past 50 % (disabled).
@@ -42,9 +44,13 @@ class PVT:
 
     @classmethod
     def parse(cls, name: str) -> "PVT":
+        m = re.fullmatch(r"([a-z]+)_(\d)p(\d+)V_(m?)(\d+)C", name)   # sg13g2: typ_1p20V_25C, fast_1p32V_m40C
+        if m and m.group(1) in _PVT_WORDS:
+            temp = float(m.group(5)) * (-1 if m.group(4) else 1)
+            return cls(name, _PVT_WORDS[m.group(1)], temp, float(f"{m.group(2)}.{m.group(3)}"))
         m = re.fullmatch(r"([a-z]{2})_(n?)(\d+)C_(\d)v(\d+)", name)
         if not m:
-            raise TTWError(f"PVT name '{name}' not in the kit's form, e.g. tt_025C_1v80")
+            raise TTWError(f"PVT name '{name}' not in the kit's form, e.g. tt_025C_1v80 or typ_1p20V_25C")
         temp = float(m.group(3)) * (-1 if m.group(2) else 1)
         return cls(name, m.group(1), temp, float(f"{m.group(4)}.{m.group(5)}"))
 
@@ -426,11 +432,11 @@ def grid_for(facts: dict, pin: str, related: str) -> tuple[list, list, str]:
 
 def shipped_for(kit: Kit, pvt: PVT) -> Path:
     """The shipped Liberty whose header facts (grids, thresholds) a run uses: the same PVT if the kit
-    ships it, else tt_025C_1v80."""
+    ships it, else the kit's reference PVT (tt_025C_1v80, typ_1p20V_25C)."""
     try:
         return kit.shipped_liberty(pvt.name)
     except KitError:
-        return kit.shipped_liberty("tt_025C_1v80")
+        return kit.shipped_liberty(kit.ref_pvt)
 
 
 def plan_cells(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache=None, dask=None,

@@ -28,9 +28,9 @@ import numpy as np
 from . import fitting as F
 from .decks import render, spice_number
 from .errors import RunError, TTWError
-from .kit import CORNERS, Kit
+from .kit import CORNERS, KITS, SKY130, Kit, kit_spec, spec_of_device
 
-PREFIX = "sky130_fd_pr__"
+PREFIX = SKY130.device_prefix
 VLIN = 0.05          # V, the "low Vds" of the linear Id-Vgs sweep
 VGS_LO_FRAC = 0.0    # fit region lower |Vgs| bound as a fraction of VDD (see fit_region)
 SS_FLAG = 0.05       # flag |SS_model/SS_spice - 1| above this
@@ -46,10 +46,17 @@ class DeviceSpec:
     vgs_step: float      # V, Id-Vgs sweeps
     vds_step: float      # V, Id-Vds family
     fam: tuple           # (lo, hi, step) |Vgs| of the Id-Vds family
+    prefix: str = PREFIX  # the kit's prefix of transistor names (sg13g2: none)
+    unit: str = ""        # W/L suffix in a deck ("" under sky130's `.option scale=1u`; sg13g2 "u")
 
     @property
     def kit_name(self) -> str:
-        return PREFIX + self.model
+        return self.prefix + self.model
+
+    @property
+    def dims(self) -> str:
+        """`w=... l=...` as the kit's device subcircuit takes them."""
+        return f"w={_fmt(self.w)}{self.unit} l={_fmt(self.l)}{self.unit}"
 
     @property
     def fam_vgs(self) -> list[float]:
@@ -62,10 +69,15 @@ class DeviceSpec:
         return f"{self.model}_w{self.w:g}_l{self.l:g}"
 
 
-# the issue's defaults: W = 1 um, smallest legal L
-DEFAULT_L = {"nfet_01v8": 0.15, "nfet_01v8_lvt": 0.15, "pfet_01v8": 0.15, "pfet_01v8_lvt": 0.35,
-             "pfet_01v8_hvt": 0.15, "nfet_g5v0d10v5": 0.5, "pfet_g5v0d10v5": 0.5}
+# the issue's defaults: W = 1 um, smallest legal L (kit data: ttw.kit.KitSpec.devices)
+DEFAULT_L = {n: d.l_min for n, d in SKY130.devices}
 DEVICES = tuple(DEFAULT_L)
+#: every kit's device classes by short name (the names do not collide between kits)
+CLASSES = {n: (k, d) for k in KITS.values() for n, d in k.devices}
+
+
+def kit_devices(kit: Kit | None) -> tuple:
+    return tuple(n for n, _ in (kit.spec if kit else SKY130).devices)
 
 
 def _short(model: str) -> str:
@@ -73,8 +85,13 @@ def _short(model: str) -> str:
 
 
 def spec_for(model: str, w: float = 1.0, l: float | None = None) -> DeviceSpec:
-    """Sweep spec of any sky130 fet (model with or without the sky130_fd_pr__ prefix), W/L in um."""
+    """Sweep spec of any sky130 fet (model with or without the sky130_fd_pr__ prefix) or of a device
+    class another kit lists (sg13_lv_nmos ...), W/L in um."""
     m = _short(model).lower()
+    if m in CLASSES and CLASSES[m][0] is not SKY130:
+        k, d = CLASSES[m]
+        return DeviceSpec(m, d.polarity, float(w), float(d.l_min if l is None else l), d.vdd, d.vgs_step,
+                          d.vds_step, tuple(d.fam), prefix=k.device_prefix, unit=k.length_unit)
     if m.startswith("nfet"):
         pol = "nmos"
     elif m.startswith("pfet"):
@@ -91,9 +108,9 @@ def spec_for(model: str, w: float = 1.0, l: float | None = None) -> DeviceSpec:
 
 
 def default_specs(devices=DEVICES) -> list[DeviceSpec]:
-    bad = [d for d in devices if _short(d) not in DEFAULT_L]
+    bad = [d for d in devices if _short(d) not in DEFAULT_L and d not in CLASSES]
     if bad:
-        raise TTWError(f"unknown device(s) {', '.join(bad)}; known: {', '.join(DEVICES)}")
+        raise TTWError(f"unknown device(s) {', '.join(bad)}; known: {', '.join(CLASSES)}")
     return [spec_for(d) for d in devices]
 
 
@@ -107,10 +124,12 @@ class NetlistFet:
     nodes: tuple
 
 
-def netlist_fets(subckt_text: str, scale_um: float = 1.0) -> list[NetlistFet]:
-    """Transistors (X... d g s b sky130_fd_pr__*fet* w= l=) of a .subckt text.
+def netlist_fets(subckt_text: str, scale_um: float | None = None) -> list[NetlistFet]:
+    """Transistors (X... d g s b <kit fet> w= l=) of a .subckt text.
 
-    The kit writes W/L under `.option scale=1u`: `w=650000u` is 0.65 (x 1 um) -> 0.65 um.
+    sky130 writes W/L under `.option scale=1u`: `w=650000u` is 0.65 (x 1 um) -> 0.65 um; sg13g2 in
+    metres (`w=5.92u`): the kit's netlist_scale_um (1e6) makes um of it. sg13g2's ng (fingers) is not
+    a sweep parameter: W is the total width.
     """
     out = []
     for line in subckt_text.splitlines():
@@ -118,13 +137,15 @@ def netlist_fets(subckt_text: str, scale_um: float = 1.0) -> list[NetlistFet]:
         if len(tok) < 6 or not tok[0].lower().startswith("x"):
             continue
         model = tok[5]
-        if not re.match(rf"{PREFIX}[np]fet", model, re.I):
+        ks = spec_of_device(model)
+        if ks is None:
             continue
+        scale = ks[0].netlist_scale_um if scale_um is None else scale_um
         kv = dict(t.lower().split("=", 1) for t in tok[6:] if "=" in t)
         if "w" not in kv or "l" not in kv:
             raise TTWError(f"{tok[0]}: no w/l in '{line.strip()}'")
-        out.append(NetlistFet(tok[0], model, spice_number(kv["w"]) * scale_um,
-                              spice_number(kv["l"]) * scale_um, tuple(tok[1:5])))
+        out.append(NetlistFet(tok[0], model, round(spice_number(kv["w"]) * scale, 9),
+                              round(spice_number(kv["l"]) * scale, 9), tuple(tok[1:5])))
     return out
 
 
@@ -160,7 +181,7 @@ def sweep_deck(spec: DeviceSpec, corner: str, temp: float, models: str, dut: str
 
 
 def bsim_deck(spec: DeviceSpec, corner: str, temp: float, kit: Kit) -> str:
-    dut = f"X1 d g 0 0 {spec.kit_name} w={_fmt(spec.w)} l={_fmt(spec.l)}"
+    dut = f"X1 d g 0 0 {spec.kit_name} {spec.dims}"
     return sweep_deck(spec, corner, temp, kit.model_line(corner), dut,
                       f"BSIM {spec.kit_name} W={spec.w:g} L={spec.l:g} um (kit models)")
 
@@ -563,8 +584,10 @@ def write_report(df, path: Path, checks, title: str, extra: str = "", plots=()) 
 
 # --- CLI -----------------------------------------------------------------------------------------
 def add_arguments(p):
-    p.add_argument("--devices", nargs="+", default=list(DEVICES), metavar="DEV",
-                   help=f"devices (default: all seven: {' '.join(DEVICES)})")
+    p.add_argument("--kit", default="sky130A", help="kit: sky130A (default) or ihp-sg13g2 (sg13g2)")
+    p.add_argument("--devices", nargs="+", default=None, metavar="DEV",
+                   help=f"devices (default: the kit's: sky130 {' '.join(DEVICES)}; sg13g2 "
+                        f"{' '.join(kit_devices(Kit(Path('.'), 'ihp-sg13g2')))})")
     p.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS, metavar="CORNER",
                    help="corners (default: tt ff ss sf fs)")
     p.add_argument("--temp", type=float, default=25.0, help="temperature in C (default 25)")
@@ -580,8 +603,8 @@ def run(args) -> int:
     t0 = time.time()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    kit = Kit.sky130()
-    items = [(s, c) for s in default_specs(args.devices) for c in args.corners]
+    kit = Kit.open(args.kit)
+    items = [(s, c) for s in default_specs(args.devices or kit_devices(kit)) for c in args.corners]
     for cell in args.cell:
         for f in netlist_fets(kit.cell_subckt(cell)):
             s = spec_for(f.model, f.w, f.l)
@@ -596,7 +619,8 @@ def run(args) -> int:
             plots.append(plot_result(r, out / "plots" / f"{r.spec.tag}_{r.corner}.png").relative_to(out))
     extra = []
     by = {(r.spec, r.corner): r for r in results}
-    rn, rp = by.get((spec_for(INV_PAIR[0]), "tt")), by.get((spec_for(INV_PAIR[1]), "tt"))
+    pair = kit.spec.inv_pair
+    rn, rp = by.get((spec_for(pair[0]), "tt")), by.get((spec_for(pair[1]), "tt"))
     if rn and rp:
         extra.append(vtc_text(inverter_vtc(rn, rp, kit, args.jobs)))
     wall = time.time() - t0
@@ -628,8 +652,8 @@ def inverter_vtc(rn: DeviceResult, rp: DeviceResult, kit: Kit, n_jobs=None, cach
     vdd, c, t = rn.spec.vdd, rn.corner, rn.temp
     common = dict(corner=c, vdd=_fmt(vdd), temp=_fmt(t), step=_fmt(vdd / 360))
     bsim = render("device_inv_vtc", what="BSIM", models=kit.model_line(c), subckts="",
-                  xp=f"Xp out in vdd vdd {rp.spec.kit_name} w={_fmt(rp.spec.w)} l={_fmt(rp.spec.l)}",
-                  xn=f"Xn out in 0 0 {rn.spec.kit_name} w={_fmt(rn.spec.w)} l={_fmt(rn.spec.l)}", **common)
+                  xp=f"Xp out in vdd vdd {rp.spec.kit_name} {rp.spec.dims}",
+                  xn=f"Xn out in 0 0 {rn.spec.kit_name} {rn.spec.dims}", **common)
     nn, pn = playback_name(rn.spec, c), playback_name(rp.spec, c)
     subs = (F.playback_subckt(nn, rn.fp, rn.spec.w, t, "nmos")
             + F.playback_subckt(pn, rp.fp, rp.spec.w, t, "pmos"))

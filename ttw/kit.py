@@ -17,6 +17,112 @@ from .errors import KitError
 CORNERS = ("tt", "ff", "ss", "sf", "fs")
 
 
+@dataclass(frozen=True)
+class DeviceClass:
+    """Sweep description of one transistor of a kit (data, read by ttw.device)."""
+    polarity: str        # nmos | pmos
+    l_min: float         # um: the default L of a fingerprint (the smallest legal L)
+    vdd: float           # V: sweep supply
+    vgs_step: float      # V, Id-Vgs sweeps
+    vds_step: float      # V, Id-Vds family
+    fam: tuple           # (lo, hi, step) |Vgs| of the Id-Vds family
+
+
+_SKY_1V8 = dict(vdd=1.8, vgs_step=0.01, vds_step=0.02, fam=(0.6, 1.8, 0.3))
+_SKY_5V = dict(vdd=5.0, vgs_step=0.025, vds_step=0.025, fam=(1.0, 5.0, 1.0))
+_IHP_LV = dict(vdd=1.2, vgs_step=0.01, vds_step=0.02, fam=(0.4, 1.2, 0.2))
+_IHP_HV = dict(vdd=3.3, vgs_step=0.025, vds_step=0.025, fam=(1.3, 3.3, 0.5))
+
+
+@dataclass(frozen=True)
+class KitSpec:
+    """Everything the bench needs to know about one kit. Kit support is this data, not code.
+
+    model_libs: (file under the kit root, section name with {corner}) per model library; one
+      per-corner fast file holds every library's section.
+    pvt_corner: the kit's PVT-name process words -> our corner labels (the model sections).
+    supplies: supply / bulk pin name -> the net the decks tie it to.
+    device_prefix: prefix of the transistor subcircuit names as the netlists write them.
+    length_unit: suffix of W/L in the device decks ("" under the sky130 `.option scale=1u`, "u" else).
+    netlist_scale_um: factor from a netlist's W/L number (spice_number) to um.
+    spiceinit: the kit's own .spiceinit (copied beside each deck at run time), or None for the runner's.
+    """
+    name: str
+    library: str
+    model_libs: tuple
+    liberty: str                        # file name of the shipped Liberty, {library} {pvt}
+    ref_pvt: str                        # the reference PVT (typical, nominal supply)
+    supplies: tuple
+    device_prefix: str
+    devices: tuple                      # ((short name, DeviceClass), ...)
+    inv_pair: tuple                     # (nfet, pfet) of the library's inverters (DC transfer extra)
+    length_unit: str = ""
+    netlist_scale_um: float = 1.0
+    spiceinit: str | None = None
+    pvt_corner: tuple = ()
+    corners: tuple = CORNERS
+    fet_pattern: str = r"[np]fet"       # after device_prefix: what a transistor model name looks like
+    fo4: tuple = ()                     # FO4 flavour inverters (ttw.fo4): see there
+
+
+SKY130 = KitSpec(
+    name="sky130A", library="sky130_fd_sc_hd",
+    model_libs=(("libs.tech/combined/sky130.lib.spice", "{corner}"),),
+    liberty="{library}__{pvt}.lib", ref_pvt="tt_025C_1v80",
+    supplies=(("VPWR", "vdd"), ("VPB", "vdd"), ("VGND", "0"), ("VNB", "0")),
+    device_prefix="sky130_fd_pr__",
+    devices=tuple((n, DeviceClass(p, l, **v)) for n, p, l, v in (
+        ("nfet_01v8", "nmos", 0.15, _SKY_1V8), ("nfet_01v8_lvt", "nmos", 0.15, _SKY_1V8),
+        ("pfet_01v8", "pmos", 0.15, _SKY_1V8), ("pfet_01v8_lvt", "pmos", 0.35, _SKY_1V8),
+        ("pfet_01v8_hvt", "pmos", 0.15, _SKY_1V8), ("nfet_g5v0d10v5", "nmos", 0.5, _SKY_5V),
+        ("pfet_g5v0d10v5", "pmos", 0.5, _SKY_5V))),
+    inv_pair=("nfet_01v8", "pfet_01v8_hvt"),
+    pvt_corner=(("tt", "tt"), ("ff", "ff"), ("ss", "ss"), ("sf", "sf"), ("fs", "fs")),
+)
+
+SG13G2 = KitSpec(
+    name="ihp-sg13g2", library="sg13g2_stdcell",
+    # PSP 103.6 through OSDI (loaded by the kit's .spiceinit); lv and hv MOS corner files
+    model_libs=(("libs.tech/ngspice/models/cornerMOSlv.lib", "mos_{corner}"),
+                ("libs.tech/ngspice/models/cornerMOShv.lib", "mos_{corner}")),
+    liberty="{library}_{pvt}.lib", ref_pvt="typ_1p20V_25C",
+    supplies=(("VDD", "vdd"), ("VSS", "0")),
+    device_prefix="",
+    # L: the cells' 0.13 um for lv; hv: the model's minimum (nmos 0.45, pmos 0.40 um, cornerMOShv.lib)
+    devices=tuple((n, DeviceClass(p, l, **v)) for n, p, l, v in (
+        ("sg13_lv_nmos", "nmos", 0.13, _IHP_LV), ("sg13_lv_pmos", "pmos", 0.13, _IHP_LV),
+        ("sg13_hv_nmos", "nmos", 0.45, _IHP_HV), ("sg13_hv_pmos", "pmos", 0.40, _IHP_HV))),
+    inv_pair=("sg13_lv_nmos", "sg13_lv_pmos"),
+    length_unit="u", netlist_scale_um=1e6,
+    spiceinit="libs.tech/ngspice/.spiceinit",
+    pvt_corner=(("typ", "tt"), ("fast", "ff"), ("slow", "ss")),
+    fet_pattern=r"sg13_(?:lv|hv)_[np]mos",
+)
+
+KITS = {k.name: k for k in (SKY130, SG13G2)}
+ALIASES = {"sky130": "sky130A", "sg13g2": "ihp-sg13g2", "ihp": "ihp-sg13g2"}
+#: every kit's supply pins (the names do not collide between kits)
+SUPPLIES = {p: n for k in KITS.values() for p, n in k.supplies}
+#: a deck line naming the kit whose run-time set-up (.spiceinit, environment) the deck needs
+RUNTIME_TAG = "* ttw runtime:"
+
+
+def kit_spec(name: str) -> KitSpec:
+    n = ALIASES.get(name, name)
+    if n not in KITS:
+        raise KitError(f"unknown kit '{name}' (known: {' '.join(KITS)})")
+    return KITS[n]
+
+
+def spec_of_device(model: str) -> tuple[KitSpec, str] | None:
+    """(kit, short name) of a transistor model name as a netlist writes it, or None."""
+    for k in KITS.values():
+        if model.lower().startswith(k.device_prefix) and \
+                re.match(rf"{k.device_prefix}{k.fet_pattern}", model, re.I):
+            return k, model[len(k.device_prefix):]
+    return None
+
+
 def cache_root() -> Path:
     """Cache folder outside the repository: $TTW_CACHE, else $XDG_CACHE_HOME/ttw, else ~/.cache/ttw."""
     env = os.environ.get("TTW_CACHE")
@@ -49,11 +155,25 @@ class Kit:
     library: str = "sky130_fd_sc_hd"
 
     @classmethod
-    def sky130(cls, pdk_root: str | os.PathLike | None = None) -> "Kit":
+    def open(cls, name: str = "sky130A", pdk_root: str | os.PathLike | None = None) -> "Kit":
+        """The kit `name` (sky130A, ihp-sg13g2; aliases sky130, sg13g2) under PDK_ROOT."""
+        spec = kit_spec(name)
         root = Path(pdk_root or os.environ.get("PDK_ROOT") or "/opt/pdk")
-        kit = cls(root)
-        _must_exist(kit.root, "kit folder (PDK_ROOT/sky130A)")
+        kit = cls(root, spec.name, spec.library)
+        _must_exist(kit.root, f"kit folder (PDK_ROOT/{spec.name})")
         return kit
+
+    @classmethod
+    def sky130(cls, pdk_root: str | os.PathLike | None = None) -> "Kit":
+        return cls.open("sky130A", pdk_root)
+
+    @classmethod
+    def sg13g2(cls, pdk_root: str | os.PathLike | None = None) -> "Kit":
+        return cls.open("ihp-sg13g2", pdk_root)
+
+    @property
+    def spec(self) -> KitSpec:
+        return kit_spec(self.name)
 
     @property
     def root(self) -> Path:
@@ -61,52 +181,66 @@ class Kit:
 
     # --- models -------------------------------------------------------------------------------
     @property
+    def model_libs(self) -> list[tuple[Path, str]]:
+        return [(_must_exist(self.root / f, "model library"), sec) for f, sec in self.spec.model_libs]
+
+    @property
     def model_lib(self) -> Path:
-        return _must_exist(self.root / "libs.tech/combined/sky130.lib.spice", "combined model library")
+        """The first (for sky130 the only) model library."""
+        return self.model_libs[0][0]
 
     @cached_property
+    def _sections(self) -> dict[Path, dict[str, list[str]]]:
+        return {f: _lib_sections(f) for f, _ in self.model_libs}
+
+    @property
     def sections(self) -> dict[str, list[str]]:
-        """Section name -> its lines, from the combined library's `.lib NAME` ... `.endl` blocks."""
-        out: dict[str, list[str]] = {}
-        cur = None
-        for line in self.model_lib.read_text().splitlines():
-            m = re.match(r"^\s*\.lib\s+(\S+)\s*$", line, re.I)
-            if m:
-                cur = m.group(1)
-                out[cur] = []
-                continue
-            if re.match(r"^\s*\.endl\b", line, re.I):
-                cur = None
-                continue
-            if cur is not None:
-                out[cur].append(line)
+        """Section name -> its lines, of the first model library."""
+        return self._sections[self.model_lib]
+
+    def _parts(self, corner: str) -> list[tuple[Path, str, list[str]]]:
+        out = []
+        for f, fmt in self.model_libs:
+            sec = fmt.format(corner=corner)
+            secs = self._sections[f]
+            if sec not in secs:
+                raise KitError(f"section '{sec}' not found in {f} (has: {' '.join(sorted(secs))})")
+            out.append((f, sec, secs[sec]))
         return out
 
     def section_lines(self, corner: str) -> list[str]:
-        if corner not in self.sections:
-            raise KitError(f"section '{corner}' not found in {self.model_lib} "
-                           f"(has: {' '.join(sorted(self.sections))})")
-        return self.sections[corner]
+        return [l for _, _, lines in self._parts(corner) for l in lines]
+
+    @property
+    def runtime_line(self) -> str:
+        """The deck line that tells the runner to use this kit's .spiceinit and environment ('' when
+        the runner's own set-up serves, as for sky130)."""
+        return f"{RUNTIME_TAG} {self.name} {self.pdk_root}\n" if self.spec.spiceinit else ""
 
     def full_model_line(self, corner: str) -> str:
-        """The slow way: `.lib <combined> <corner>` (parses the whole library, ~4 s per process)."""
-        self.section_lines(corner)
-        return f".lib {self.model_lib} {corner}"
+        """The slow way: `.lib <library> <section>` (sky130: parses the whole library, ~4 s per process)."""
+        return "\n".join(f".lib {f} {sec}" for f, sec, _ in self._parts(corner))
 
     def fast_model_text(self, corner: str) -> str:
-        """Only the section's own lines, with `.include`/`.lib` paths made absolute."""
-        base = self.model_lib.parent
-        out = [f"* {self.name} models, section '{corner}' of {self.model_lib}",
-               "* generated by ttw.kit.fast_model_text: the section's includes, paths made absolute"]
-        for line in self.section_lines(corner):
-            m = re.match(r"^(\s*\.(?:include|inc|lib)\s+)(['\"]?)([^'\"\s]+)\2(.*)$", line, re.I)
-            if m:
-                p = Path(m.group(3))
-                if not p.is_absolute():
-                    p = base / p
-                _must_exist(p, f"file included by section '{corner}' of {self.model_lib}")
-                line = f"{m.group(1)}{p}{m.group(4)}"
-            out.append(line)
+        """Only the sections' own lines, with `.include`/`.lib` paths made absolute."""
+        parts = self._parts(corner)
+        if len(parts) == 1:
+            head = [f"* {self.name} models, section '{corner}' of {parts[0][0]}"]
+        else:
+            head = [f"* {self.name} models, corner '{corner}': " +
+                    ", ".join(f"section '{sec}' of {f}" for f, sec, _ in parts)]
+        out = head + ["* generated by ttw.kit.fast_model_text: the section's includes, paths made absolute"]
+        for f, sec, lines in parts:
+            base = f.parent
+            for line in lines:
+                m = re.match(r"^(\s*\.(?:include|inc|lib)\s+)(['\"]?)([^'\"\s]+)\2(.*)$", line, re.I)
+                if m:
+                    p = Path(m.group(3))
+                    if not p.is_absolute():
+                        p = base / p
+                    _must_exist(p, f"file included by section '{sec}' of {f}")
+                    line = f"{m.group(1)}{p}{m.group(4)}"
+                out.append(line)
         return "\n".join(out) + "\n"
 
     def corner_models(self, corner: str) -> Path:
@@ -119,7 +253,27 @@ class Kit:
         return path
 
     def model_line(self, corner: str, fast: bool = True) -> str:
-        return f".include {self.corner_models(corner)}" if fast else self.full_model_line(corner)
+        return self.runtime_line + (f".include {self.corner_models(corner)}" if fast
+                                    else self.full_model_line(corner))
+
+    # --- run-time set-up ----------------------------------------------------------------------
+    def spiceinit_text(self) -> str | None:
+        """The kit's .spiceinit as copied beside a deck, plus one thread per process and, as comments,
+        the digest of every OSDI binary it loads (so that the result cache key covers them)."""
+        if not self.spec.spiceinit:
+            return None
+        src = _must_exist(self.root / self.spec.spiceinit, "kit .spiceinit")
+        text = src.read_text()
+        lines = [text.rstrip("\n"), "", f"* ttw: one thread per ngspice process (copied from {src})",
+                 "set num_threads=1"]
+        for m in re.finditer(r"^\s*osdi\s+'?([^'\s]+)'?", text, re.M):
+            f = Path(m.group(1).replace("$PDK_ROOT", str(self.pdk_root)).replace("$PDK", self.name))
+            _must_exist(f, f"OSDI model loaded by {src}")
+            lines.append(f"* ttw: {f.name} sha256 {hashlib.sha256(f.read_bytes()).hexdigest()}")
+        return "\n".join(lines) + "\n"
+
+    def env(self) -> dict[str, str]:
+        return {"PDK_ROOT": str(self.pdk_root), "PDK": self.name} if self.spec.spiceinit else {}
 
     # --- cells --------------------------------------------------------------------------------
     @property
@@ -142,12 +296,56 @@ class Kit:
     def cell_pins(self, cell: str) -> list[str]:
         return self.cell_subckt(cell).splitlines()[0].split()[2:]
 
+    def cell_names(self) -> list[str]:
+        return re.findall(r"^\.subckt\s+(\S+)", self._netlist_text, re.M | re.I)
+
+    def _liberty_name(self, pvt: str) -> str:
+        return self.spec.liberty.format(library=self.library, pvt=pvt)
+
     def shipped_liberty(self, pvt: str) -> Path:
-        return _must_exist(self.root / f"libs.ref/{self.library}/lib/{self.library}__{pvt}.lib",
+        return _must_exist(self.root / f"libs.ref/{self.library}/lib/{self._liberty_name(pvt)}",
                            f"shipped Liberty for {pvt}")
 
     def shipped_pvts(self) -> list[str]:
         d = self.root / f"libs.ref/{self.library}/lib"
-        pre = f"{self.library}__"
-        return sorted(p.name[len(pre):-4] for p in d.glob(f"{pre}*.lib") if "ccsnoise" not in p.name
+        pre, suf = self._liberty_name("\0").split("\0")
+        return sorted(p.name[len(pre):-len(suf)] for p in d.glob(f"{pre}*{suf}") if "ccsnoise" not in p.name
                       and "pwr" not in p.name)
+
+    @property
+    def ref_pvt(self) -> str:
+        return self.spec.ref_pvt
+
+    @property
+    def supplies(self) -> dict[str, str]:
+        return dict(self.spec.supplies)
+
+    def pvt_corner(self, word: str) -> str | None:
+        return dict(self.spec.pvt_corner).get(word)
+
+
+def _lib_sections(path: Path) -> dict[str, list[str]]:
+    """Section name -> its lines, from a model library's `.lib NAME` ... `.endl` blocks."""
+    out: dict[str, list[str]] = {}
+    cur = None
+    for line in path.read_text().splitlines():
+        m = re.match(r"^\s*\.lib\s+(\S+)\s*$", line, re.I)
+        if m:
+            cur = m.group(1)
+            out[cur] = []
+            continue
+        if re.match(r"^\s*\.endl\b", line, re.I):
+            cur = None
+            continue
+        if cur is not None:
+            out[cur].append(line)
+    return out
+
+
+def runtime_of(deck: str) -> "Kit | None":
+    """The kit named by a deck's runtime line (Kit.runtime_line), or None."""
+    i = deck.find(RUNTIME_TAG)
+    if i < 0:
+        return None
+    name, root = deck[i + len(RUNTIME_TAG):].split("\n", 1)[0].split(None, 1)
+    return Kit(Path(root.strip()), name, kit_spec(name).library)

@@ -191,7 +191,9 @@ def library_text(lib_name: str, header: dict, cells: list[dict], pvt: dict, *,
     w(f"tree_type : {q(tree)};")
     w.close()
     w(f"default_operating_conditions : {q(pvt['name'])};")
-    vmap = header.get("voltage_map") or [("VPWR", V), ("VGND", 0.0), ("VPB", V), ("VNB", 0.0)]
+    vmap = header.get("voltage_map")
+    if vmap is None:  # a header that does not say; [] = the kit has none (sg13g2: no pg_pins either)
+        vmap = [("VPWR", V), ("VGND", 0.0), ("VPB", V), ("VNB", 0.0)]
     for name, v in vmap:
         w(f"voltage_map ({q(name)}, {num(V if float(v) != 0.0 else 0.0)});")
     for t in _templates(header, cells):

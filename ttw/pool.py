@@ -20,7 +20,7 @@ from joblib import Parallel, delayed, parallel_config
 from .cache import Cache, run_key
 from .decks import spice_number
 from .errors import RunError, TTWError
-from .runner import SPICEINIT, run_deck
+from .runner import run_deck, spiceinit_for
 
 
 @dataclass(frozen=True)
@@ -79,7 +79,7 @@ def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = N
     t0 = time.time()
     cache = cache or Cache()
     stats = PoolStats()
-    keys = [run_key(j.deck, SPICEINIT) for j in jobs]
+    keys = [run_key(j.deck, spiceinit_for(j.deck)) for j in jobs]
     results: dict[str, dict] = {}
     todo: dict[str, Job] = {}
     for j, k in zip(jobs, keys):

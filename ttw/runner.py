@@ -2,7 +2,8 @@
 
 A deck is the text that runs and the text that is hashed. It is written to out/decks/<name>.sp so that
 an error can name it. ngspice runs in a private temporary folder holding the runner's .spiceinit
-(kit compatibility mode, one OpenMP thread per process); files that the deck writes there with
+(kit compatibility mode, one OpenMP thread per process), or, for a deck that names a kit with its own
+set-up (IHP sg13g2: OSDI loads), a copy of the kit's .spiceinit and PDK_ROOT / PDK in the environment; files that the deck writes there with
 `wrdata NAME.dat ...` come back as number tables (small sweeps, never transient waveforms).
 
 Any failed `.measure`, "timestep too small", non-convergence, missing model or subcircuit, or non-zero
@@ -14,11 +15,34 @@ import os
 import re
 import subprocess
 import tempfile
+from functools import lru_cache
 from pathlib import Path
 
 from .errors import RunError
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+@lru_cache(maxsize=16)
+def _kit_runtime(root: str, name: str) -> tuple[str, tuple]:
+    from .kit import Kit, kit_spec
+    k = Kit(Path(root), name, kit_spec(name).library)
+    return k.spiceinit_text(), tuple(sorted(k.env().items()))
+
+
+def runtime_for(deck_text: str) -> tuple[str, dict]:
+    """(.spiceinit text, extra environment) a deck runs with: the runner's own (SPICEINIT) unless the
+    deck names a kit with its own set-up (kit.Kit.runtime_line, e.g. IHP's OSDI loads)."""
+    from .kit import runtime_of
+    k = runtime_of(deck_text)
+    if k is None or not k.spec.spiceinit:
+        return SPICEINIT, {}
+    init, env = _kit_runtime(str(k.pdk_root), k.name)
+    return init, dict(env)
+
+
+def spiceinit_for(deck_text: str) -> str:
+    return runtime_for(deck_text)[0]
 
 _MEAS_DECL = re.compile(r"^\s*\.meas(?:ure)?\s+(?:tran|dc|ac|op)\s+(\S+)", re.I | re.M)
 _CTRL_MEAS = re.compile(r"^\s*meas(?:ure)?\s+(?:tran|dc|ac|op)\s+(\S+)", re.I | re.M)
@@ -80,8 +104,9 @@ def run_deck(deck_text: str, name: str, timeout: float = 900) -> dict:
     deck_path = (dd / f"{name}.sp").resolve()
     deck_path.write_text(deck_text)
     with tempfile.TemporaryDirectory(prefix="ttw_ng_") as tmp:
-        Path(tmp, ".spiceinit").write_text(SPICEINIT)
-        env = dict(os.environ, OMP_NUM_THREADS="1")
+        init, env_add = runtime_for(deck_text)
+        Path(tmp, ".spiceinit").write_text(init)
+        env = dict(os.environ, OMP_NUM_THREADS="1", **env_add)
         try:
             p = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=tmp, capture_output=True,
                                text=True, timeout=timeout, env=env)
