@@ -615,9 +615,7 @@ def characterise(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache
 
 
 # --------------------------------------------------------------------------------------------- CLI
-DEFAULT_CELLS = ["sky130_fd_sc_hd__a2bb2o_1", "sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__fa_2",
-                 "sky130_fd_sc_hd__ebufn_4", "sky130_fd_sc_hd__nor3_2", "sky130_fd_sc_hd__o311ai_1",
-                 "sky130_fd_sc_hd__clkinv_8"]
+DEFAULT_CELLS = list(kit_spec("sky130A").sample_cells)
 
 
 def lib_path(out: Path, pvt: str, cell: str) -> Path:
@@ -638,10 +636,13 @@ def write_cells(kit: Kit, results: list[dict], out: Path) -> list[Path]:
 
 
 def add_arguments(p) -> None:
-    p.add_argument("--cells", nargs="+", default=DEFAULT_CELLS, metavar="CELL",
-                   help="kit cell names (default: the seven first-release cells)")
-    p.add_argument("--pvt", nargs="+", default=["tt_025C_1v80"], metavar="PVT",
-                   help="PVT points named as the kit names them, e.g. tt_025C_1v80 ss_100C_1v60")
+    p.add_argument("--kit", default="sky130A", help="kit: sky130A (default) or ihp-sg13g2 (alias sg13g2)")
+    p.add_argument("--cells", nargs="+", default=None, metavar="CELL",
+                   help="kit cell names (default: the kit's sample: sky130 the seven first-release cells; "
+                        "sg13g2 their nearest counterparts)")
+    p.add_argument("--pvt", nargs="+", default=None, metavar="PVT",
+                   help="PVT points named as the kit names them, e.g. tt_025C_1v80 ss_100C_1v60, "
+                        "typ_1p20V_25C slow_1p08V_125C (default: the kit's typical point)")
     p.add_argument("--out", default="out", type=Path, help="output folder (Liberty in OUT/lib/<pvt>/)")
     p.add_argument("-j", "--jobs", type=int, default=None, help="ngspice processes (default: cores)")
     p.add_argument("--dask", metavar="SCHEDULER", help="run through joblib's Dask backend on this "
@@ -654,9 +655,10 @@ def add_arguments(p) -> None:
 
 def run(args) -> int:
     import time
-    kit = Kit.sky130(args.pdk_root)
+    kit = Kit.open(args.kit, args.pdk_root)
     t0 = time.time()
-    pvts = [PVT.parse(s) for s in args.pvt]
+    args.cells = args.cells or list(kit.spec.sample_cells)
+    pvts = [PVT.parse(s) for s in (args.pvt or [kit.ref_pvt])]
     nets = None
     if args.netlist == "extracted":
         from .extract import extracted_netlists

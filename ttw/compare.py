@@ -334,7 +334,7 @@ def offgrid_check(kit: Kit, dir_: Path, pvt: str = "tt_025C_1v80", cells: list[s
 
 # --------------------------------------------------------------------------------------------- output
 def _short(cell: str) -> str:
-    return cell.replace("sky130_fd_sc_hd__", "")
+    return cell.replace("sky130_fd_sc_hd__", "").replace("sg13g2_", "")
 
 
 def _f(x, fmt="{:.4g}") -> str:
@@ -454,7 +454,13 @@ def verdict_lines(res: dict, og: tuple | None) -> list[str]:
 def report_md(kit: Kit, pvt: str, dir_: Path, res: dict, og: tuple | None, name: str,
               times: dict, out: Path, dc: dict | None = None, command: str | None = None) -> str:
     from .cache import ngspice_version
+    from .cell import PVT
     from .runner import SPICEINIT
+    init = kit.spiceinit_text()
+    init = (f"a copy of the kit's {kit.spec.spiceinit} (OSDI loads) + num_threads=1, PDK_ROOT/PDK set"
+            if init else SPICEINIT.strip().replace(chr(10), '; '))
+    corner = PVT.parse(pvt).corner
+    sections = ", ".join(f"`{sec.format(corner=corner)}` of `{Path(f).name}`" for f, sec in kit.spec.model_libs)
     h = libhdr.header(kit.shipped_liberty(pvt))
     rows = [r for r in res["rows"] if not r.get("scalar")]
     judged = [r for r in rows if r["pass"] is not None]
@@ -467,8 +473,8 @@ def report_md(kit: Kit, pvt: str, dir_: Path, res: dict, og: tuple | None, name:
          f"| tables | `{dir_}/lib/{pvt}/*.lib` written by `ttw cell` | `{kit.shipped_liberty(pvt)}` |",
          f"| netlist | the kit's plain spice netlist `{kit.cell_netlist_file}` (no parasitics) | "
          "the kit's own characterisation (extracted layout, other simulator) |",
-         f"| simulator | {ngspice_version().split(' : ')[0]} (batch, .spiceinit: {SPICEINIT.strip().replace(chr(10), '; ')}) | - |",
-         f"| corner | {pvt}: models section `{pvt[:2]}` of the kit's combined library | same PVT |",
+         f"| simulator | {ngspice_version().split(' : ')[0]} (batch, .spiceinit: {init}) | - |",
+         f"| corner | {pvt}: model section(s) {sections} | same PVT |",
          f"| thresholds | {_th_text(h)} (header facts of the shipped file) | same |", "",
          f"Arcs matched on (pin, related_pin, timing_type, timing_sense, when). Index grids verified "
          "identical for every compared table. Per point: relative error ours/kit - 1. Points where the "
@@ -582,7 +588,9 @@ def report_md(kit: Kit, pvt: str, dir_: Path, res: dict, og: tuple | None, name:
 # --------------------------------------------------------------------------------------------- CLI
 def add_arguments(p) -> None:
     p.add_argument("dir", type=Path, help="output folder of `ttw cell` (Liberty in DIR/lib/<pvt>/)")
-    p.add_argument("--pvt", default="tt_025C_1v80", help="PVT (kit naming), default tt_025C_1v80")
+    p.add_argument("--kit", default="sky130A", help="kit: sky130A (default) or ihp-sg13g2 (alias sg13g2)")
+    p.add_argument("--pvt", default=None, help="PVT (kit naming), default the kit's typical point "
+                   "(tt_025C_1v80, typ_1p20V_25C)")
     p.add_argument("--out", type=Path, default=None, help="report folder (default DIR/compare/<pvt>)")
     p.add_argument("--name", default=None, help="base name of the report files (default accuracy_<pvt>)")
     p.add_argument("--cells", nargs="+", default=None, metavar="CELL", help="only these cells")
@@ -599,7 +607,8 @@ def add_arguments(p) -> None:
 
 
 def run(args) -> int:
-    kit = Kit.sky130(args.pdk_root)
+    kit = Kit.open(args.kit, args.pdk_root)
+    args.pvt = args.pvt or kit.ref_pvt
     out = args.out or Path(args.dir) / "compare" / args.pvt
     name = args.name or f"accuracy_{args.pvt}"
     out.mkdir(parents=True, exist_ok=True)

@@ -63,6 +63,7 @@ class KitSpec:
     corners: tuple = CORNERS
     fet_pattern: str = r"[np]fet"       # after device_prefix: what a transistor model name looks like
     fo4: tuple = ()                     # FO4 flavour inverters (ttw.fo4): see there
+    sample_cells: tuple = ()            # the sample `ttw cell` characterises by default
 
 
 SKY130 = KitSpec(
@@ -78,6 +79,9 @@ SKY130 = KitSpec(
         ("pfet_g5v0d10v5", "pmos", 0.5, _SKY_5V))),
     inv_pair=("nfet_01v8", "pfet_01v8_hvt"),
     pvt_corner=(("tt", "tt"), ("ff", "ff"), ("ss", "ss"), ("sf", "sf"), ("fs", "fs")),
+    sample_cells=("sky130_fd_sc_hd__a2bb2o_1", "sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__fa_2",
+                  "sky130_fd_sc_hd__ebufn_4", "sky130_fd_sc_hd__nor3_2", "sky130_fd_sc_hd__o311ai_1",
+                  "sky130_fd_sc_hd__clkinv_8"),
 )
 
 SG13G2 = KitSpec(
@@ -97,6 +101,12 @@ SG13G2 = KitSpec(
     spiceinit="libs.tech/ngspice/.spiceinit",
     pvt_corner=(("typ", "tt"), ("fast", "ff"), ("slow", "ss")),
     fet_pattern=r"sg13_(?:lv|hv)_[np]mos",
+    # the nearest sg13g2 cell to each of the seven sky130 hd sample cells (reports/sg13g2.md says why):
+    # clkinv_8 -> inv_8, nor3_2 -> nor3_2, mux2i_1 -> mux2_1 (no mux2i), ebufn_4 -> ebufn_4,
+    # o311ai_1 -> o21ai_1 (the only OAI), a2bb2o_1 -> a21o_1 (buffered AND-OR) and a22oi_1 (4-input
+    # AND-OR), fa_2 -> xor2_1 (no adder: the non-unate XOR arcs of the sum)
+    sample_cells=("sg13g2_inv_8", "sg13g2_nor3_2", "sg13g2_mux2_1", "sg13g2_ebufn_4", "sg13g2_o21ai_1",
+                  "sg13g2_a21o_1", "sg13g2_a22oi_1", "sg13g2_xor2_1"),
 )
 
 KITS = {k.name: k for k in (SKY130, SG13G2)}
