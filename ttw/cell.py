@@ -254,13 +254,16 @@ class Thresholds:
         return slew_ns * self.derate / (self.slew_hi - self.slew_lo)
 
 
-def _timing_plan(slew_ns: float, loads_pf, th: Thresholds, vdd: float = 1.8, hold_scale: float = 1.0):
+def _timing_plan(slew_ns: float, loads_pf, th: Thresholds, vdd: float = 1.8, hold_scale: float = 1.0,
+                 vref: float = 1.8):
     ramp = th.ramp(slew_ns)
-    # ns; settling is checked, not assumed. Below 1.8 V weak stacks slow down steeply: the load term
-    # grows as (1.8/VDD)^4 (measured: o311ai_1, nor3_2, mux2i_1, a2bb2o_1 did not settle at 1.2 V with
-    # the 1.8 V hold); decks at 1.8 V and above are unchanged.
+    # ns; settling is checked, not assumed. Below the kit's nominal VDD (vref: sky130 1.8 V) weak
+    # stacks slow down steeply: the load term grows as (vref/VDD)^4 (measured on sky130: o311ai_1,
+    # nor3_2, mux2i_1, a2bb2o_1 did not settle at 1.2 V with the 1.8 V hold); decks at vref and above
+    # are unchanged. sg13g2's vref is its nominal 1.2 V (KitSpec.vdd_nominal): with sky130's 1.8 the
+    # hold at typ 1.20 V was 5x longer than needed (a 2.4 pF inv_8 deck held 730 ns per edge).
     # hold_scale > 1 only when a vector did not settle (characterise retries it: SETTLE_RETRIES)
-    hold = (3 * ramp + 4.0 + 60.0 * max(loads_pf) * max(1.0, (1.8 / vdd) ** 4)) * hold_scale
+    hold = (3 * ramp + 4.0 + 60.0 * max(loads_pf) * max(1.0, (vref / vdd) ** 4)) * hold_scale
     t1 = 0.1
     t2 = t1 + ramp + hold
     return ramp, t1, t2, t2 + ramp + hold
@@ -271,7 +274,7 @@ def _arc_parts(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT
     """Pieces of a timing deck for one input slew: (netlist fields, PWL points, tstop ns, measures)."""
     pins = subckt.splitlines()[0].split()[2:]
     vdd = pvt.vdd
-    ramp, t1, t2, tstop = _timing_plan(slew_ns, loads_pf, th, pvt.vdd, hold_scale)
+    ramp, t1, t2, tstop = _timing_plan(slew_ns, loads_pf, th, pvt.vdd, hold_scale, kit.spec.vdd_nominal)
     pts = [(0, 0), (t1 * 1e-9, 0), ((t1 + ramp) * 1e-9, vdd), (t2 * 1e-9, vdd), ((t2 + ramp) * 1e-9, 0)]
     side = {p: ("vdd" if b else "0") for p, b in st.side}
     inst, meas, extra = [], [], ""

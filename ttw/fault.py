@@ -22,7 +22,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import TTWError
-from .kit import Kit, atomic_write_text, cache_root
+from .kit import Kit, atomic_write_text, cache_root, spec_of_device
 
 FAULTS = {
     "clean": "no fault: re-run the baseline as it is (with --fresh-cache a true rerun: ngspice again)",
@@ -64,7 +64,7 @@ class FaultKit(Kit):
     def model_line(self, corner: str, fast: bool = True) -> str:
         line = f".include {self.corner_models(corner)}" if fast else \
             self.full_model_line(dict(self.section_map).get(corner, corner))
-        return line + ("\n" + self.extra_lines if self.extra_lines else "")
+        return self.runtime_line + line + ("\n" + self.extra_lines if self.extra_lines else "")
 
 
 # --------------------------------------------------------------------------------------------- results
@@ -153,9 +153,10 @@ def make_result(kit: Kit, contents: dict, out: Path, netlists: dict | None = Non
     return out
 
 
-def make_baseline(cells=SAMPLE_CELLS, pvts=("tt_025C_1v80",), out="baseline", kit: Kit | None = None,
+def make_baseline(cells=SAMPLE_CELLS, pvts=None, out="baseline", kit: Kit | None = None,
                   n_jobs=None, cache=None) -> Path:
     kit = kit or Kit.sky130()
+    pvts = pvts or (kit.ref_pvt,)
     return make_result(kit, {p: sorted(cells) for p in pvts}, Path(out), fingerprints=True,
                        n_jobs=n_jobs, cache=cache)
 
@@ -197,7 +198,8 @@ def length_netlist(subckt: str, inst: str | None = None) -> tuple[str, str, str]
     lines = subckt.splitlines(keepends=True)
     for k, line in enumerate(lines):
         t = line.split()
-        if len(t) < 6 or t[0][0] not in "Xx" or "fet" not in t[5] or (inst and t[0] != inst):
+        if len(t) < 6 or t[0][0] not in "Xx" or ("fet" not in t[5] and spec_of_device(t[5]) is None) \
+                or (inst and t[0] != inst):
             continue
         m = re.search(r"(?i)(\bl=)([-+0-9.eE]+)([a-z]*)", line)
         if not m:
@@ -208,14 +210,14 @@ def length_netlist(subckt: str, inst: str | None = None) -> tuple[str, str, str]
     raise TTWError(f"no transistor {inst or ''} with l= in {subckt.split()[1]}")
 
 
-def _pick_cell(contents: dict, cell: str | None, need: str | None = None) -> str:
+def _pick_cell(contents: dict, cell: str | None, need: str | None = None, kit: Kit | None = None) -> str:
     cells = sorted({c for cs in contents.values() for c in cs})
     if cell:
         if cell not in cells:
             raise TTWError(f"cell {cell} not in the baseline (has {' '.join(cells)})")
         return cell
     if need:
-        kit = Kit.sky130()
+        kit = kit or Kit.sky130()
         for c in cells:
             if re.search(rf"\s{need}(\s|$)", kit.cell_subckt(c), re.M):
                 return c
@@ -329,17 +331,17 @@ def plant_card(kit: Kit, contents: dict, corner: str = "tt", source: str = "ff")
     again: same deck text, another cache key."""
     from .cache import run_key
     from .cell import PVT, function_deck
-    from .runner import SPICEINIT
+    from .runner import spiceinit_for
     card = card_path(kit, corner)
     fk = FaultKit.of(kit, model_files=((corner, str(card)),))
     pvt = next(PVT.parse(p) for p in contents if PVT.parse(p).corner == corner)
     cell = contents[pvt.name][0]
     atomic_write_text(card, f"* model card: {corner}\n.include {kit.corner_models(corner)}\n")
     deck0 = function_deck(fk, cell, pvt)[0]
-    key0 = run_key(deck0, SPICEINIT)
+    key0 = run_key(deck0, spiceinit_for(deck0))
     atomic_write_text(card, f"* model card: {corner}\n.include {kit.corner_models(source)}\n")
     deck1 = function_deck(fk, cell, pvt)[0]
-    key1 = run_key(deck1, SPICEINIT)
+    key1 = run_key(deck1, spiceinit_for(deck1))
     return fk, {"card": str(card), "copied_from": source, "deck_unchanged": deck0 == deck1,
                 "key_changed": key0 != key1, "key_before": key0[:16], "key_after": key1[:16]}
 
@@ -390,6 +392,12 @@ def shift_vt0(kit: Kit, out: Path, shift_mv: float, cell: str | None = None, n_j
 
 
 # --------------------------------------------------------------------------------------------- driver
+def _tt_cells(contents: dict) -> list[str]:
+    """Cells at a PVT of the 'tt' corner label (tt_025C_1v80, typ_1p20V_25C ...)."""
+    from .cell import PVT
+    return sorted({c for p, cs in contents.items() if PVT.parse(p).corner == "tt" for c in cs})
+
+
 def make_fault(name: str, baseline, out, cell: str | None = None, inst: str | None = None,
                n_jobs=None, fresh_cache: bool = False, scale: float = 1.01, shift_mv: float = 5.0,
                kit: Kit | None = None, cache=None) -> dict:
@@ -419,9 +427,9 @@ def make_fault(name: str, baseline, out, cell: str | None = None, inst: str | No
         elif name == "tt-is-ss":
             fk = FaultKit.of(kit, section_map=(("tt", "ss"),))
             make_result(fk, contents, out, fingerprints=fb, n_jobs=n_jobs, cache=cache)
-            info["cells"] = sorted({c for p, cs in contents.items() if p.startswith("tt_") for c in cs})
+            info["cells"] = _tt_cells(contents)
         elif name == "lvt":
-            c = _pick_cell(contents, cell, NFET)
+            c = _pick_cell(contents, cell, NFET, kit)
             make_result(kit, contents, out, netlists={c: lvt_netlist(kit.cell_subckt(c))},
                         fingerprints=fb, n_jobs=n_jobs, cache=cache)
             info["cells"] = [c]
@@ -431,7 +439,7 @@ def make_fault(name: str, baseline, out, cell: str | None = None, inst: str | No
             make_result(fk, contents, out, fingerprints=fb, n_jobs=n_jobs, cache=cache)
             card["runs_last_batch"] = pool.LAST_STATS.runs
             info.update(card)
-            info["cells"] = sorted({c for p, cs in contents.items() if p.startswith("tt_") for c in cs})
+            info["cells"] = _tt_cells(contents)
         elif name == "length":
             c = _pick_cell(contents, cell)
             sub, x, gate = length_netlist(kit.cell_subckt(c), inst)
@@ -473,8 +481,9 @@ def add_arguments(p) -> None:
     p.add_argument("--shift-mv", type=float, default=5.0, help="sens-vt0: delvto shift in mV (default 5)")
     p.add_argument("--cells", nargs="+", default=None, metavar="CELL",
                    help="make BASELINE first (Liberty + cell fingerprints) if it does not exist")
-    p.add_argument("--pvt", nargs="+", default=["tt_025C_1v80"], metavar="PVT",
-                   help="PVTs of a baseline made with --cells")
+    p.add_argument("--pvt", nargs="+", default=None, metavar="PVT",
+                   help="PVTs of a baseline made with --cells (default the kit's typical point)")
+    p.add_argument("--kit", default="sky130A", help="kit: sky130A (default) or ihp-sg13g2 (alias sg13g2)")
     p.add_argument("--fresh-cache", action="store_true",
                    help="run ngspice again in a private, empty result cache (rerun noise)")
     p.add_argument("-j", "--jobs", type=int, default=None, help="ngspice processes")
@@ -483,9 +492,10 @@ def add_arguments(p) -> None:
 def run(args) -> int:
     if args.cells and not (args.baseline / "lib").is_dir():
         t0 = time.time()
-        make_baseline(args.cells, args.pvt, args.baseline, n_jobs=args.jobs)
+        make_baseline(args.cells, args.pvt, args.baseline, kit=Kit.open(args.kit), n_jobs=args.jobs)
         print(f"baseline {args.baseline} made in {time.time() - t0:.0f} s", file=sys.stderr)
     info = make_fault(args.name, args.baseline, args.out, cell=args.cell, inst=args.inst, n_jobs=args.jobs,
-                      fresh_cache=args.fresh_cache, scale=args.scale, shift_mv=args.shift_mv)
+                      fresh_cache=args.fresh_cache, scale=args.scale, shift_mv=args.shift_mv,
+                      kit=Kit.open(args.kit))
     print(json.dumps(info, indent=1, default=str))
     return 0

@@ -29,42 +29,53 @@ from . import libhdr
 from .cell import PVT, Thresholds, characterise, shipped_for, write_cells
 from .decks import pwl, render, template
 from .errors import RunError, TTWError
-from .kit import Kit
+from .kit import KITS, SKY130, SUPPLIES, Kit
 from .pool import Job, run_jobs
 
-FLAVOURS = ("svt", "lvt", "hvt", "5v")
+#: every kit's flavours (kit data, ttw.kit.KitSpec.fo4); the names do not collide between kits
+_KIT_OF = {f: k for k in KITS.values() for f, _, _ in k.fo4}
+FLAVOURS = tuple(f for f, _, _ in SKY130.fo4)          # sky130: svt lvt hvt 5v
 #: supply domain of each flavour: the 1.8 V devices or the 5 V (g5v0d10v5) ones
 DOMAIN = {"svt": "1v8", "lvt": "1v8", "hvt": "1v8", "5v": "5v"}
 #: area (um^2) written into Liberty: an ESTIMATE (no layout exists). svt / hvt: the inv_1 footprint
 #: (same devices' W and L); lvt: inv_1 plus one 0.46 um site for the 0.35 um pfet gate; 5 V: thick-oxide
 #: spacing, 0.5 um gates and the hvl-like 4.07 um row height, taken as ~3 hd inv_1 footprints.
-AREA_ESTIMATE = {"svt": 3.7536, "lvt": 5.0048, "hvt": 3.7536, "5v": 11.2608}
-GRID_CELL = "sky130_fd_sc_hd__inv_1"   # the kit cell whose index grids and pg_pins the flavours reuse
+#: sg13g2 lv / hv: see ttw/kit.py.
+AREA_ESTIMATE = {f: a for k in KITS.values() for f, _, a in k.fo4}
+SUPPLY_RANGE = {f: r for k in KITS.values() for f, r, _ in k.fo4}
+GRID_CELL = SKY130.fo4_grid_cell   # the kit cell whose index grids and pg_pins the flavours reuse
 CHAIN_SLEW_NS = 0.01                   # input ramp of the chain (20-80 %): the grid's smallest slew
 HOLD_NS = 6.0                          # time each input level is held (settling is checked)
 TSTEP_PS = 1.0
 
 
 def cell_name(flavour: str) -> str:
-    if flavour not in FLAVOURS:
-        raise TTWError(f"unknown flavour '{flavour}' (known: {' '.join(FLAVOURS)})")
+    if flavour not in _KIT_OF:
+        raise TTWError(f"unknown flavour '{flavour}' (known: {' '.join(_KIT_OF)})")
     return f"ttw_inv_{flavour}"
 
 
+def kit_flavours(kit: Kit) -> tuple:
+    return tuple(f for f, _, _ in kit.spec.fo4)
+
+
 def inv_subckt(flavour: str) -> str:
-    """The `.subckt ttw_inv_<flavour> ... .ends` text of ttw/decks/fo4_inv.sp."""
+    """The `.subckt ttw_inv_<flavour> ... .ends` text of ttw/decks/<the flavour's kit fo4_template>.sp."""
     name = cell_name(flavour)
-    text = template("fo4_inv").template
+    tname = _KIT_OF[flavour].fo4_template
+    text = template(tname).template
     m = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b.*?$", text, re.M | re.S | re.I)
     if not m:
-        raise TTWError(f"{name} not found in ttw/decks/fo4_inv.sp")
+        raise TTWError(f"{name} not found in ttw/decks/{tname}.sp")
     return m.group(0) + "\n"
 
 
 def inv_facts(kit: Kit, flavour: str) -> dict:
     """A cell_facts-like dict for ttw_inv_<flavour>: pins A / Y, the kit inv_1's pg_pins and index
     grids (header facts only, no table values), AREA_ESTIMATE."""
-    base = libhdr.cell_facts(kit.shipped_liberty("tt_025C_1v80"), GRID_CELL)
+    if _KIT_OF[flavour].name != kit.name:
+        raise TTWError(f"flavour {flavour} belongs to kit {_KIT_OF[flavour].name}, not {kit.name}")
+    base = libhdr.cell_facts(kit.shipped_liberty(kit.ref_pvt), kit.spec.fo4_grid_cell)
     y = copy.deepcopy(base["pins"]["Y"])
     for t in y["timing"]:
         for tab in t["tables"].values():
@@ -86,9 +97,10 @@ def flavour_of(cell: str) -> str | None:
 
 
 # --------------------------------------------------------------------------------------------- chain
-def _inst(cell: str, name: str, a: str, y: str) -> str:
-    # pin order A VGND VNB VPB VPWR Y
-    return f"X{name} {a} 0 0 vdd vdd {y} {cell}"
+def _inst(cell: str, name: str, a: str, y: str, pins=("A", "VGND", "VNB", "VPB", "VPWR", "Y")) -> str:
+    # pins in the subcircuit's order (sky130: A VGND VNB VPB VPWR Y; sg13g2: Y A VDD VSS)
+    conn = dict(SUPPLIES, A=a, Y=y)
+    return f"X{name} " + " ".join(conn[p] for p in pins) + f" {cell}"
 
 
 def chain_topology() -> list[tuple[str, str, str]]:
@@ -111,7 +123,8 @@ def chain_deck(kit: Kit, flavour: str, pvt: PVT, slew_ns: float = CHAIN_SLEW_NS,
     t2 = t1 + ramp + hold_ns
     tstop = t2 + ramp + hold_ns
     src = pwl([(0, 0), (t1 * 1e-9, 0), ((t1 + ramp) * 1e-9, v), (t2 * 1e-9, v), ((t2 + ramp) * 1e-9, 0)])
-    inst = "\n".join(_inst(cell, n, a, y) for n, a, y in chain_topology())
+    pins = tuple(inv_subckt(flavour).split("\n", 1)[0].split()[2:])
+    inst = "\n".join(_inst(cell, n, a, y, pins) for n, a, y in chain_topology())
     return render("fo4_chain", cell=cell, slew_ns=f"{slew_ns:g}", corner=pvt.corner, vdd=v, temp=pvt.temp,
                   models=kit.model_line(pvt.corner), subckt=inv_subckt(flavour).strip(), pwl=src,
                   instances=inst, tstep=f"{TSTEP_PS:g}p", tstop=f"{tstop:.6g}n",
@@ -256,8 +269,11 @@ def plot_fo4(rows: list[dict], path: Path, keys=("fo4_50", "fo4_90"), title: str
 
 # --------------------------------------------------------------------------------------------- CLI
 def add_arguments(p) -> None:
-    p.add_argument("--flavours", nargs="+", default=list(FLAVOURS), choices=FLAVOURS)
-    p.add_argument("--pvt", nargs="+", default=["tt_025C_1v80"], metavar="PVT",
+    p.add_argument("--kit", default="sky130A", help="kit: sky130A (default: flavours svt lvt hvt 5v) or "
+                   "ihp-sg13g2 (alias sg13g2: flavours lv hv)")
+    p.add_argument("--flavours", nargs="+", default=None, choices=list(_KIT_OF),
+                   help="default: the kit's flavours")
+    p.add_argument("--pvt", nargs="+", default=None, metavar="PVT",
                    help="PVT points (kit naming); a 5 V flavour point needs a 5 V supply, e.g. tt_025C_5v00")
     p.add_argument("--out", default="out", type=Path, help="output folder (Liberty in OUT/lib/<pvt>/)")
     p.add_argument("--no-sta", action="store_true", help="chains only: no Liberty, no STA")
@@ -266,15 +282,18 @@ def add_arguments(p) -> None:
 
 
 def _domain_ok(f: str, p: PVT) -> bool:
-    return (p.vdd > 2.5) == (DOMAIN[f] == "5v")
+    lo, hi = SUPPLY_RANGE[f]
+    return lo < p.vdd <= hi
 
 
 def run(args) -> int:
-    kit = Kit.sky130(args.pdk_root)
-    pvts = [PVT.parse(s) for s in args.pvt]
+    kit = Kit.open(args.kit, args.pdk_root)
+    args.flavours = args.flavours or list(kit_flavours(kit))
+    pvts = [PVT.parse(s) for s in (args.pvt or [kit.ref_pvt])]
     points = [(f, p) for p in pvts for f in args.flavours if _domain_ok(f, p)]
     if not points:
-        raise TTWError("no (flavour, PVT) point: 1.8 V flavours need VDD < 2.5 V, the 5 V one more")
+        raise TTWError("no (flavour, PVT) point: each flavour has its supply range (ttw.kit KitSpec.fo4: "
+                       "sky130 1.8 V flavours need VDD <= 2.5 V, the 5 V one more)")
     rows = measure_chains(kit, points, n_jobs=args.jobs)
     if not args.no_sta:
         by_pvt: dict = {}

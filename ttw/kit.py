@@ -62,8 +62,13 @@ class KitSpec:
     pvt_corner: tuple = ()
     corners: tuple = CORNERS
     fet_pattern: str = r"[np]fet"       # after device_prefix: what a transistor model name looks like
-    fo4: tuple = ()                     # FO4 flavour inverters (ttw.fo4): see there
+    # FO4 flavour inverters (ttw.fo4): ((flavour, supply domain (vmin, vmax) V, area estimate um2), ...),
+    # the deck file holding their subcircuits, and the kit cell whose grids and pg_pins they reuse
+    fo4: tuple = ()
+    fo4_template: str = ""
+    fo4_grid_cell: str = ""
     sample_cells: tuple = ()            # the sample `ttw cell` characterises by default
+    vdd_nominal: float = 1.8            # V: the core supply the settling hold is scaled from (cell.py)
 
 
 SKY130 = KitSpec(
@@ -79,6 +84,10 @@ SKY130 = KitSpec(
         ("pfet_g5v0d10v5", "pmos", 0.5, _SKY_5V))),
     inv_pair=("nfet_01v8", "pfet_01v8_hvt"),
     pvt_corner=(("tt", "tt"), ("ff", "ff"), ("ss", "ss"), ("sf", "sf"), ("fs", "fs")),
+    # area: an ESTIMATE (no layout exists); see ttw/fo4.py
+    fo4=(("svt", (0.0, 2.5), 3.7536), ("lvt", (0.0, 2.5), 5.0048), ("hvt", (0.0, 2.5), 3.7536),
+         ("5v", (2.5, 99.0), 11.2608)),
+    fo4_template="fo4_inv", fo4_grid_cell="sky130_fd_sc_hd__inv_1",
     sample_cells=("sky130_fd_sc_hd__a2bb2o_1", "sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__fa_2",
                   "sky130_fd_sc_hd__ebufn_4", "sky130_fd_sc_hd__nor3_2", "sky130_fd_sc_hd__o311ai_1",
                   "sky130_fd_sc_hd__clkinv_8"),
@@ -97,7 +106,11 @@ SG13G2 = KitSpec(
         ("sg13_lv_nmos", "nmos", 0.13, _IHP_LV), ("sg13_lv_pmos", "pmos", 0.13, _IHP_LV),
         ("sg13_hv_nmos", "nmos", 0.45, _IHP_HV), ("sg13_hv_pmos", "pmos", 0.40, _IHP_HV))),
     inv_pair=("sg13_lv_nmos", "sg13_lv_pmos"),
-    length_unit="u", netlist_scale_um=1e6,
+    length_unit="u", netlist_scale_um=1e6, vdd_nominal=1.2,
+    # lv: the sg13g2_inv_1 footprint (same devices); hv: an ESTIMATE, twice that (thick-oxide spacing and
+    # 0.40 / 0.45 um gates). Both run at the core PVTs (hv devices take up to 3.3 V, lv up to 1.65 V).
+    fo4=(("lv", (0.0, 1.7), 5.4432), ("hv", (0.0, 3.6), 10.8864)),
+    fo4_template="fo4_inv_sg13g2", fo4_grid_cell="sg13g2_inv_1",
     spiceinit="libs.tech/ngspice/.spiceinit",
     pvt_corner=(("typ", "tt"), ("fast", "ff"), ("slow", "ss")),
     fet_pattern=r"sg13_(?:lv|hv)_[np]mos",
