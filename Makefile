@@ -5,12 +5,13 @@ JOBS   ?=
 J      := $(if $(JOBS),-j $(JOBS),)
 STAMP  := $(OUT)/.installed
 
-.PHONY: install demo test merge clean help
+.PHONY: install demo test merge clean help sg13g2
 
 help:
 	@echo "make demo   - install, characterise clkinv_8 at tt_025C_1v80, compare with the kit"
 	@echo "make test   - install and run the test suite (what .ci/run calls)"
 	@echo "make merge  - merge each $(OUT)/lib/<pvt>/*.lib into $(OUT)/lib/<pvt>.lib"
+	@echo "make sg13g2 - the IHP sg13g2 sample at its six shipped PVTs (ttw sample, reports/sg13g2.md)"
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m pip install -q -e '.[test]'
@@ -21,6 +22,9 @@ install: $(STAMP)
 demo: $(STAMP)
 	$(PYTHON) -m ttw cell --cells sky130_fd_sc_hd__clkinv_8 --pvt tt_025C_1v80 --out $(OUT) $(J)
 	$(PYTHON) -m ttw compare-kit $(OUT) --pvt tt_025C_1v80 --out $(OUT)/report
+
+sg13g2: $(STAMP)
+	$(PYTHON) -m ttw sample --kit ihp-sg13g2 --out $(OUT)/sg13g2 $(J)
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q -rs

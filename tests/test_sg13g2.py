@@ -1,0 +1,95 @@
+"""IHP sg13g2 as a second kit (issue #12): kit description, OSDI run-time set-up, one device
+fingerprint, and one cell at typ against the shipped tables, read by OpenSTA and Yosys.
+
+Kept cheap (one device at tt, sg13g2_inv_1 at typ_1p20V_25C); the full sample (eight cells, FO4
+inverters, six PVTs, faults) is `make sg13g2` and reports/sg13g2.md.
+"""
+from __future__ import annotations
+
+import numpy as np
+import pytest
+
+from ttw import compare as C
+from ttw import device as D
+from ttw.cell import PVT, characterise, write_cells
+from ttw.checks import sta_read, yosys_read
+from ttw.errors import RunError
+from ttw.kit import Kit
+from ttw.runner import SPICEINIT, run_deck, runtime_for
+
+TYP = "typ_1p20V_25C"
+CELL = "sg13g2_inv_1"
+
+
+@pytest.fixture(scope="module")
+def ihp():
+    return Kit.sg13g2()
+
+
+def test_kit_description(ihp, kit):
+    """The kit data reaches the kit's files: every corner's sections, the shipped PVTs, the netlist."""
+    assert ihp.shipped_pvts() == ["fast_1p32V_m40C", "fast_1p65V_m40C", "slow_1p08V_125C",
+                                  "slow_1p35V_125C", "typ_1p20V_25C", "typ_1p50V_25C"]
+    for c in ihp.spec.corners:
+        text = ihp.fast_model_text(c)
+        assert f"section 'mos_{c}' of" in text and "sg13g2_moshv_mod.lib" in text
+    p = PVT.parse("fast_1p32V_m40C")
+    assert (p.corner, p.temp, p.vdd) == ("ff", -40.0, 1.32)
+    assert PVT.parse("slow_1p08V_125C").corner == "ss"
+    assert ihp.cell_pins(CELL) == ["Y", "A", "VDD", "VSS"]
+    # sky130 decks carry no run-time line: the runner's own .spiceinit, as before the kit data
+    assert kit.runtime_line == "" and runtime_for(kit.model_line("tt")) == (SPICEINIT, {})
+
+
+def test_osdi_spiceinit_needed(ihp, tmp_cache):
+    """A sg13g2 deck runs with a copy of the kit's .spiceinit (PSP via OSDI); without it ngspice does
+    not know the model, and the run is an error, never a value."""
+    deck = (f"* osdi check\n{ihp.model_line('tt')}\nX1 d g 0 0 sg13_lv_nmos w=1u l=0.13u\n"
+            "Vd d 0 1.2\nVg g 0 0\n.dc vg 0 1.2 0.1\n.measure dc idsat find i(vd) at=1.2\n.end\n")
+    init, env = runtime_for(deck)
+    assert "psp103.osdi sha256" in init and env["PDK"] == "ihp-sg13g2"
+    i = -run_deck(deck, "ihp_osdi")["meas"]["idsat"]
+    assert 200e-6 < i < 800e-6          # A per um at |Vgs| = |Vds| = 1.2 V (measured 400 uA)
+    with pytest.raises(RunError, match="ihp_no_osdi"):
+        run_deck(deck.replace(ihp.runtime_line, ""), "ihp_no_osdi")
+
+
+def test_device_lv_nmos(ihp, gate):
+    """sg13_lv_nmos fingerprint at tt through the same sweep, fit and ngspice playback as sky130."""
+    df = D.to_frame(D.characterise([(D.spec_for("sg13_lv_nmos"), "tt")], 25.0, n_jobs=2, kit=ihp,
+                                   progress=False))
+    r = df.iloc[0]
+    gate("sg13g2 lv_nmos playback vs PSP, tt", f"rms {100 * r.rms_err_in:.0f} %",
+         "playback = fitted formula", bool(np.isclose(r.rms_err_in, r.fit_rms_err_in_python, rtol=0.02, atol=2e-3)))
+    assert np.isclose(r.rms_err_in, r.fit_rms_err_in_python, rtol=0.02, atol=2e-3)
+    assert 0.3 < r.Vt_cc_lin < 0.6 and abs(r.Vt_cc_playback - r.Vt_cc_lin) < 0.03
+    assert 60.0 < r.ss_spice_mV_dec_lin < 100.0
+    # the same bound sky130's seven devices meet (reports/device_tt.md: rms in 18-58 %)
+    assert r.rms_err_in < 0.6
+
+
+@pytest.fixture(scope="module")
+def inv_lib(ihp, tmp_path_factory):
+    out = tmp_path_factory.mktemp("sg13g2")
+    res = characterise(ihp, [CELL], [PVT.parse(TYP)], n_jobs=2)
+    return out, write_cells(ihp, res, out)
+
+
+def test_cell_against_shipped_typ(ihp, inv_lib, gate):
+    out, _ = inv_lib
+    res = C.compare_kit(ihp, out, TYP)
+    judged = [r for r in res["rows"] if r["pass"] is not None]
+    assert len(judged) == 4 and not res["missing"] and not res["unmatched"]
+    worst = max(r["median_rel_err"] for r in judged)
+    gate("sg13g2 inv_1 kit median |err| per table", f"max {100 * worst:.1f} %", f"<= {C.KIT_BAR:.0%}",
+         worst <= C.KIT_BAR)
+    assert worst <= C.KIT_BAR
+    cap = [r for r in res["pincaps"] if r["attr"] == "capacitance"][0]
+    assert abs(cap["rel_err"]) < 0.25
+
+
+def test_cell_liberty_reads_clean(inv_lib):
+    _, paths = inv_lib
+    sta_read(paths)
+    yosys_read(paths[0])
+    assert "voltage_map" not in paths[0].read_text()   # the kit has none (and no pg_pins)
