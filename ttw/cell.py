@@ -421,16 +421,47 @@ class CellPlan:
     functions: dict = field(default_factory=dict)
     stims: list = field(default_factory=list)
     grids: dict = field(default_factory=dict)  # (pin, related_pin) -> (index_1, index_2, template)
+    fall_loads: dict = field(default_factory=dict)  # (pin, related_pin) -> fall tables' index_2 (fall_grid)
 
 
-def grid_for(facts: dict, pin: str, related: str) -> tuple[list, list, str]:
-    """The kit's index grids for an arc (header facts): slews (ns) and loads (pF)."""
+def _grid_group(facts: dict, pin: str, related: str) -> tuple[dict, dict]:
     groups = facts["pins"].get(pin, {}).get("timing", [])
     for g in [g for g in groups if g["related_pin"] == related] + groups:
         t = g["tables"].get("cell_rise") or g["tables"].get("cell_fall")
         if t and t.get("index_2"):
-            return t["index_1"], t["index_2"], t["template"]
+            return g, t
     raise KitError(f"{facts['cell']} pin {pin}: no index grid in the shipped Liberty")
+
+
+def grid_for(facts: dict, pin: str, related: str) -> tuple[list, list, str]:
+    """The kit's index grids for an arc (header facts): slews (ns) and loads (pF) of its cell_rise
+    table (of cell_fall when it has no cell_rise)."""
+    _, t = _grid_group(facts, pin, related)
+    return t["index_1"], t["index_2"], t["template"]
+
+
+def fall_grid(facts: dict, pin: str, related: str) -> list | None:
+    """The loads of the arc's fall tables (cell_fall, fall_transition) when the kit gives them another
+    grid than its rise tables, else None. sg13g2's three-state cells (ebufn, einvn) do: the fall
+    tables' loads are the rise tables' plus a few fF (the output pin's own capacitance, per edge).
+    The slews (index_1) must agree, and each transition table must share its delay table's grid."""
+    g, t = _grid_group(facts, pin, related)
+    tabs = g["tables"]
+    where = f"{facts['cell']} {g['related_pin']} -> {pin}"
+    for d, tr in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+        for name in (d, tr):
+            o = tabs.get(name)
+            if o and o.get("index_2") and list(o["index_1"]) != list(t["index_1"]):
+                raise KitError(f"{where}: the kit's {name} slews differ from the arc's (not supported)")
+        a, b = tabs.get(d), tabs.get(tr)
+        if a and b and a.get("index_2") and b.get("index_2") and list(a["index_2"]) != list(b["index_2"]):
+            raise KitError(f"{where}: the kit's {d} and {tr} loads differ (not supported)")
+    r, f = tabs.get("cell_rise"), tabs.get("cell_fall")
+    if r and f and r.get("index_2") and f.get("index_2") and list(f["index_2"]) != list(r["index_2"]):
+        if len(f["index_2"]) != len(r["index_2"]):
+            raise KitError(f"{where}: the kit's rise and fall load grids differ in size (not supported)")
+        return list(f["index_2"])
+    return None
 
 
 def shipped_for(kit: Kit, pvt: PVT) -> Path:
@@ -469,6 +500,9 @@ def plan_cells(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache=N
             raise RunError(f"{pl.cell} at {pl.pvt.name}: no input toggles any output")
         for st in pl.stims:
             pl.grids[(st.pin, st.related_pin)] = grid_for(pl.facts, st.pin, st.related_pin)
+            fl = fall_grid(pl.facts, st.pin, st.related_pin)
+            if fl is not None:
+                pl.fall_loads[(st.pin, st.related_pin)] = fl
     return plans
 
 
@@ -492,6 +526,9 @@ def timing_jobs(kit: Kit, pl: CellPlan, th: Thresholds, points=None, stims=None,
     out = []
     for st in (pl.stims if stims is None else stims):
         i1, i2, _ = pl.grids[(st.pin, st.related_pin)]
+        # rise and fall load grids that differ (fall_grid): both sets of loads in one deck, the rise
+        # tables read from the first half of the instances, the fall tables from the second (build_arcs)
+        i2 = list(i2) + pl.fall_loads.get((st.pin, st.related_pin), [])
         slews_loads = points.get((st.pin, st.related_pin), []) if points else [(s, i2) for s in i1]
         groups: dict[tuple, list] = {}   # slews sharing one set of loads run in one ngspice process
         for s, loads in slews_loads:
@@ -533,13 +570,20 @@ def build_arcs(pl: CellPlan, per_stim: dict) -> list[dict]:
     halves)."""
     groups: dict = {}
     for st in pl.stims:
+        n = len(pl.grids[(st.pin, st.related_pin)][1])
+        split = (st.pin, st.related_pin) in pl.fall_loads
         for (ttype, sense, table), tab in per_stim[st].items():
+            if split:   # loads of the rise grid, then of the fall grid (timing_jobs)
+                tab = [row[n:] if "fall" in table else row[:n] for row in tab]
             groups.setdefault((st.pin, st.related_pin, ttype, sense), {}).setdefault(st, {})[table] = tab
     arcs = []
     for (pin, rp, ttype, sense), by_stim in groups.items():
         i1, i2, tmpl = pl.grids[(pin, rp)]
         base = {"pin": pin, "related_pin": rp, "timing_type": ttype, "timing_sense": sense,
                 "template": tmpl, "index_1": list(i1), "index_2": list(i2)}
+        if (pin, rp) in pl.fall_loads:
+            base["table_index"] = {t: {"template": tmpl, "index_1": list(i1), "index_2": pl.fall_loads[(pin, rp)]}
+                                   for t in ("cell_fall", "fall_transition")}
         worst = combine(list(by_stim.values()))
         arcs.append(dict(base, when=None, sdf_cond=None,
                          tables={k: np.asarray(v).tolist() for k, v in worst.items()}))
@@ -608,7 +652,8 @@ def characterise(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache
         for p in pl.ins:
             pins[p] = dict(direction="input", **caps[p])
         for o in pl.outs:
-            i2max = max(max(g[1]) for (pin, _), g in pl.grids.items() if pin == o)
+            i2max = max(max(list(g[1]) + pl.fall_loads.get((pin, rp), [])) for (pin, rp), g in pl.grids.items()
+                        if pin == o)
             pins[o] = {"direction": "output", "function": pl.functions[o]["function"],
                        "three_state": pl.functions[o]["three_state"], "max_capacitance": i2max}
         out.append({"cell": pl.cell, "pvt": pl.pvt.name, "area": pl.facts["area"],

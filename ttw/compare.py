@@ -195,6 +195,15 @@ def compare_cell(ours: dict, kit: dict) -> dict:
             if (t in a["tables"]) != (t in k["tables"]):
                 raise TTWError(f"{cell} {key}: table {t} only in " + ("ours" if t in a["tables"] else "the kit"))
             ov, kv = a["tables"][t], k["tables"][t]
+            if isinstance(ov, float) and not isinstance(kv, float) and t.endswith("_transition") \
+                    and a["timing_type"] == "three_state_disable":
+                # ours: the scalar zero (the output goes to Z: no transition to measure); sg13g2's
+                # kit writes a table there. Listed, not judged.
+                rows.append({**base, "scalar": True, "n_abs_points": 0, "n_rel_points": 0, "rel_points": [],
+                             "median_rel_err": float("nan"), "worst_rel_err": float("nan"),
+                             "median_signed_rel_err": float("nan"), "worst_abs_err_ps": float("nan"),
+                             "pass": None, "note": "kit table, ours scalar 0 (not compared)"})
+                continue
             if isinstance(ov, float) or isinstance(kv, float):
                 if not (isinstance(ov, float) and isinstance(kv, float)):
                     raise TTWError(f"{cell} {key} {t}: scalar in one file, table in the other")

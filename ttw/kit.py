@@ -117,8 +117,10 @@ SG13G2 = KitSpec(
     # the nearest sg13g2 cell to each of the seven sky130 hd sample cells (reports/sg13g2.md says why):
     # clkinv_8 -> inv_8, nor3_2 -> nor3_2, mux2i_1 -> mux2_1 (no mux2i), ebufn_4 -> ebufn_4,
     # o311ai_1 -> o21ai_1 (the only OAI), a2bb2o_1 -> a21o_1 (buffered AND-OR) and a22oi_1 (4-input
-    # AND-OR), fa_2 -> xor2_1 (no adder: the non-unate XOR arcs of the sum)
-    sample_cells=("sg13g2_inv_8", "sg13g2_nor3_2", "sg13g2_mux2_1", "sg13g2_ebufn_4", "sg13g2_o21ai_1",
+    # AND-OR), fa_2 -> xor2_1 (no adder: the non-unate XOR arcs of the sum); ebufn_4 -> ebufn_2 (the
+    # kit has ebufn_4 too; ebufn_2's load grid ends at 0.6 pF, not 1.2 pF: half the three-state decks'
+    # hold, the longest decks of the sample, at six PVTs)
+    sample_cells=("sg13g2_inv_8", "sg13g2_nor3_2", "sg13g2_mux2_1", "sg13g2_ebufn_2", "sg13g2_o21ai_1",
                   "sg13g2_a21o_1", "sg13g2_a22oi_1", "sg13g2_xor2_1"),
 )
 
