@@ -21,7 +21,7 @@ plots, sympy for minimal sum-of-products, dask[distributed] for the cluster back
 
 | stage | module | what |
 |---|---|---|
-| kit | `ttw/kit.py` | models (`libs.tech/combined/sky130.lib.spice`, corners tt ff ss sf fs), hd netlists, shipped Liberty |
+| kit | `ttw/kit.py` | each kit as data (`KitSpec`): model sections per corner, supplies, device classes, netlist, shipped Liberty names, run-time set-up; sky130A and ihp-sg13g2 |
 | deck templates | `ttw/decks/*.sp` | SPICE templates (`${name}` placeholders); the rendered deck is what runs and is hashed |
 | runner | `ttw/runner.py` | `ngspice -b`, one thread per process, `.measure` parsing, every failure an error naming the deck |
 | cache | `ttw/cache.py` | one JSON file per run, key = deck + ngspice version + every included file's bytes |
@@ -35,6 +35,19 @@ plots, sympy for minimal sum-of-products, dask[distributed] for the cluster back
 
 `ttw --help` lists the commands (`device`, `cell`, `fo4`, `matrix`, `compare-kit`, `diff`, `fault`); PVT names are the
 kit's (`tt_025C_1v80`, `ss_100C_1v60`, ...). `make merge` merges each `out/lib/<pvt>/` into one library.
+
+## Second kit: IHP sg13g2
+
+`--kit ihp-sg13g2` (alias `sg13g2`) on `cell`, `device`, `fo4`, `compare-kit`, `fault`; `ttw sample`
+(`make sg13g2`) runs the kit's sample end to end (eight cells and the lv / hv FO4 inverters at the six
+shipped PVTs, OpenSTA / Yosys reads, kit comparison, off-grid, FO4 vs STA). The kit is described in
+`ttw/kit.py` (`SG13G2`): PSP 103.6 models through OSDI, sections `mos_<corner>` of
+`cornerMOSlv.lib` and `cornerMOShv.lib` in one per-corner fast file; supplies VDD / VSS; W/L in
+metres. A sg13g2 deck carries a `* ttw runtime: ihp-sg13g2 <PDK_ROOT>` line: the runner then copies
+the kit's `.spiceinit` (the OSDI loads, plus `set num_threads=1` and, as comments, the sha256 of each
+OSDI binary, so the cache key covers them) beside the deck and sets PDK_ROOT / PDK. sky130 decks carry
+no such line and run exactly as before. PVT names are the kit's (`typ_1p20V_25C`, `fast_1p32V_m40C`,
+`slow_1p08V_125C`, ...). Results: `reports/sg13g2.md`.
 
 ## Fast model loading
 
