@@ -78,11 +78,18 @@ Misses, measured and not tuned away:
 | **sky130** tt_025C_1v80 | 100/114 | -43.6 % (nor3_2 C->Y cell_fall, an 8.8 ps value) | - |
 | sg13g2 typ_1p20V_25C | **36/98** | -26.9 % (inv_8 A->Y cell_rise @ 1.78 ns / 0.0137 pF: table 75.5 ps, direct 103.3 ps) | 0.27 % (1764 points) |
 
-Every table's worst point lies at the first load midpoint (the kit's first load gap is huge: 0.001 ->
-0.187 pF for inv_8, 0.001 -> 0.023 pF for the x1 cells), and the table under-predicts (signed negative):
-delay against load is concave at the smallest loads and the kit's grid does not sample it. Median over all
-points 0.27 %; by slew midpoint the worst is 18.5 % (0.042 ns), 22.5 % (0.24 ns), 26.9 % (1.78 ns).
-DECOMPOSITION_PLACEHOLDER
+The worst points lie at the first load midpoint (the kit's first load gap is wide: 0.001 -> 0.187 pF
+for inv_8, 0.001 -> 0.023 pF for the x1 cells), mostly with the table below the direct value (delay against
+load is curved at the smallest loads, and the grid does not sample it); a few transitions at the smallest
+slew are above it (nor3_2 fall_transition +11 %). Median over all points 0.27 %; by slew midpoint the worst
+is 18.5 % (0.042 ns), 22.5 % (0.24 ns), 26.9 % (1.78 ns).
+
+Decomposition (`ttw compare-kit out/sg13g2 --kit sg13g2 --cells sg13g2_inv_8 sg13g2_nor3_2 --offgrid
+--decompose -j 3`, 6.4 min): the 15 failing tables of inv_8 and nor3_2, grid and off-grid points re-run with
+a 2 ps max step instead of 30 ps: **15 of 15 still fail** with the same worst error (inv_8 cell_rise -26.90 %
+-> -26.78 %; step error at most 0.89 %). The off-grid misses are the bilinear-interpolation error of the
+kit's grid for these cells, not simulation noise; the same finding as sky130's clkinv_8 (-32 %), on a
+grid that is coarser here (7 slews up to 2.5 ns; sky130's end at 1.5 ns).
 
 ![typ_1p20V_25C off-grid](sg13g2_typ_offgrid.png)
 
