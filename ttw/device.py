@@ -28,7 +28,7 @@ import numpy as np
 from . import fitting as F
 from .decks import render, spice_number
 from .errors import RunError, TTWError
-from .kit import CORNERS, KITS, SKY130, Kit, kit_spec, spec_of_device
+from .kit import CORNERS, KITS, SKY130, Kit, spec_of_device
 
 PREFIX = SKY130.device_prefix
 VLIN = 0.05          # V, the "low Vds" of the linear Id-Vgs sweep

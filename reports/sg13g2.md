@@ -154,20 +154,22 @@ and PDK. sky130 decks carry no such line: the same 86 rendered decks hash identi
 refactor, and the sky130 tests (foundation, cell, fo4, compare, diff, device, liberty, gate) pass on cached
 results.
 
-ngspice start-up, mean of 10 runs each, idle machine (a second series under load in brackets):
+ngspice start-up per process (`ngspice -b`, mean of 20 runs, load average ~2 on 8 cores; in brackets a
+series taken while the pool ran, load ~8):
 
 | deck | s per process |
 |---|---|
-| empty, no .spiceinit | 0.012 (0.034) |
-| empty, kit .spiceinit (psp103, psp103_nqs, r3_cmc, mosvar .osdi) | 0.011 (0.037) |
-| + per-corner fast file (`mos_tt` of lv and hv, paths absolute) | 0.058 (0.140) |
-| + `.lib cornerMOSlv.lib mos_tt` and `.lib cornerMOShv.lib mos_tt` instead | 0.232 (0.395) |
+| empty, no .spiceinit | 0.010 (0.034) |
+| empty, kit .spiceinit (psp103, psp103_nqs, r3_cmc, mosvar .osdi) | 0.012 (0.037) |
+| + per-corner fast file (`mos_tt` of lv and hv, paths absolute) | 0.039 (0.140) |
+| + `.lib cornerMOSlv.lib mos_tt` and `.lib cornerMOShv.lib mos_tt` instead | 0.234 (0.395) |
 
 Loading the OSDI binaries costs nothing measurable; parsing the models does. The per-corner fast file
-(Kit.corner_models, as for sky130) is 4x faster than `.lib`, and the timing decks pay it once per arc vector
+(Kit.corner_models, as for sky130) is 3-6x faster than `.lib`, and the timing decks pay it once per arc vector
 (seven slews per process, cell.arc_deck_multi), as the sky130 path does. sky130's fast file costs 0.23 s per
-process (README), so sg13g2 start-up is 4x cheaper; its transients are not: PSP timing decks take 15-21 s of
-analysis per vector at typ_1p20V_25C (seven slews, seven loads), ebufn_2's 5 ps three-state decks 90-200 s.
+process (README), so sg13g2 start-up is ~6x cheaper; its transients are not: the 43 timing decks at typ_1p20V_25C (one per
+arc vector: seven slews, seven loads) take 2.7-21 s of analysis (median 14 s), ebufn_2's 5 ps three-state
+decks 206-219 s (at slow_1p08V_125C 554-558 s: the tail of the 39 min run).
 
 ## Left undone / noticed
 
