@@ -173,8 +173,11 @@ decks 206-219 s (at slow_1p08V_125C 554-558 s: the tail of the 39 min run).
 
 ## Left undone / noticed
 
-- ebufn_4 characterises (both load grids in one deck) but is not in the sample (cost); sg13g2's three-state
-  cells give their fall tables another load grid than the rise tables (output pin cap per edge): supported
-  now for every kit (cell.fall_grid, `table_index` in the Liberty), sky130 decks unchanged.
+- sg13g2's three-state cells give their fall tables another load grid than the rise tables (the output
+  pin's capacitance per edge): supported now for every kit (cell.fall_grid: both load sets in one deck,
+  written with `table_index`), sky130 decks unchanged. ebufn_4 (not in the sample, for cost) at
+  typ_1p20V_25C with it: `ttw cell --kit sg13g2 --cells sg13g2_ebufn_4` 373 s at -j 3; 7/10 tables within
+  25 %, A->Z 1.3-2.7 % median; the same three misses as ebufn_2 (disable 151 % / 671 %, enable cell_fall
+  32.3 %).
 - The matrix (ttw/matrix.py, matrix.toml), extraction (Magic/netgen) and the paths check are sky130-only.
 - The hv FO4 inverter is run at the core PVTs only; no 3.3 V PVT exists in the shipped Liberty.
