@@ -23,10 +23,12 @@ import numpy as np
 from . import libhdr
 from .decks import pwl, render
 from .errors import KitError, RunError, TTWError
-from .kit import Kit
+from .kit import KITS, SUPPLIES, Kit, kit_spec
 from .pool import Job, run_jobs
 
-POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+POWER = SUPPLIES   # every kit's supply / bulk pins -> deck nets (sky130 VPWR VPB VGND VNB; sg13g2 VDD VSS)
+#: the process word of an IHP-style PVT name (typ_1p20V_25C) -> corner label
+_PVT_WORDS = {w: c for k in KITS.values() for w, c in k.pvt_corner if w != c}
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # three_state_disable: the output is said to have left its driven level when it has moved 10 % of VDD,
 # pulled by a resistor to the opposite rail that a switch connects while TE_B is past 50 % (disabled).
@@ -43,9 +45,13 @@ class PVT:
 
     @classmethod
     def parse(cls, name: str) -> "PVT":
+        m = re.fullmatch(r"([a-z]+)_(\d)p(\d+)V_(m?)(\d+)C", name)   # sg13g2: typ_1p20V_25C, fast_1p32V_m40C
+        if m and m.group(1) in _PVT_WORDS:
+            temp = float(m.group(5)) * (-1 if m.group(4) else 1)
+            return cls(name, _PVT_WORDS[m.group(1)], temp, float(f"{m.group(2)}.{m.group(3)}"))
         m = re.fullmatch(r"([a-z]{2})_(n?)(\d+)C_(\d)v(\d+)", name)
         if not m:
-            raise TTWError(f"PVT name '{name}' not in the kit's form, e.g. tt_025C_1v80")
+            raise TTWError(f"PVT name '{name}' not in the kit's form, e.g. tt_025C_1v80 or typ_1p20V_25C")
         temp = float(m.group(3)) * (-1 if m.group(2) else 1)
         return cls(name, m.group(1), temp, float(f"{m.group(4)}.{m.group(5)}"))
 
@@ -249,13 +255,16 @@ class Thresholds:
         return slew_ns * self.derate / (self.slew_hi - self.slew_lo)
 
 
-def _timing_plan(slew_ns: float, loads_pf, th: Thresholds, vdd: float = 1.8, hold_scale: float = 1.0):
+def _timing_plan(slew_ns: float, loads_pf, th: Thresholds, vdd: float = 1.8, hold_scale: float = 1.0,
+                 vref: float = 1.8):
     ramp = th.ramp(slew_ns)
-    # ns; settling is checked, not assumed. Below 1.8 V weak stacks slow down steeply: the load term
-    # grows as (1.8/VDD)^4 (measured: o311ai_1, nor3_2, mux2i_1, a2bb2o_1 did not settle at 1.2 V with
-    # the 1.8 V hold); decks at 1.8 V and above are unchanged.
+    # ns; settling is checked, not assumed. Below the kit's nominal VDD (vref: sky130 1.8 V) weak
+    # stacks slow down steeply: the load term grows as (vref/VDD)^4 (measured on sky130: o311ai_1,
+    # nor3_2, mux2i_1, a2bb2o_1 did not settle at 1.2 V with the 1.8 V hold); decks at vref and above
+    # are unchanged. sg13g2's vref is its nominal 1.2 V (KitSpec.vdd_nominal): with sky130's 1.8 the
+    # hold at typ 1.20 V was 5x longer than needed (a 2.4 pF inv_8 deck held 730 ns per edge).
     # hold_scale > 1 only when a vector did not settle (characterise retries it: SETTLE_RETRIES)
-    hold = (3 * ramp + 4.0 + 60.0 * max(loads_pf) * max(1.0, (1.8 / vdd) ** 4)) * hold_scale
+    hold = (3 * ramp + 4.0 + 60.0 * max(loads_pf) * max(1.0, (vref / vdd) ** 4)) * hold_scale
     t1 = 0.1
     t2 = t1 + ramp + hold
     return ramp, t1, t2, t2 + ramp + hold
@@ -266,7 +275,7 @@ def _arc_parts(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT
     """Pieces of a timing deck for one input slew: (netlist fields, PWL points, tstop ns, measures)."""
     pins = subckt.splitlines()[0].split()[2:]
     vdd = pvt.vdd
-    ramp, t1, t2, tstop = _timing_plan(slew_ns, loads_pf, th, pvt.vdd, hold_scale)
+    ramp, t1, t2, tstop = _timing_plan(slew_ns, loads_pf, th, pvt.vdd, hold_scale, kit.spec.vdd_nominal)
     pts = [(0, 0), (t1 * 1e-9, 0), ((t1 + ramp) * 1e-9, vdd), (t2 * 1e-9, vdd), ((t2 + ramp) * 1e-9, 0)]
     side = {p: ("vdd" if b else "0") for p, b in st.side}
     inst, meas, extra = [], [], ""
@@ -413,25 +422,56 @@ class CellPlan:
     functions: dict = field(default_factory=dict)
     stims: list = field(default_factory=list)
     grids: dict = field(default_factory=dict)  # (pin, related_pin) -> (index_1, index_2, template)
+    fall_loads: dict = field(default_factory=dict)  # (pin, related_pin) -> fall tables' index_2 (fall_grid)
 
 
-def grid_for(facts: dict, pin: str, related: str) -> tuple[list, list, str]:
-    """The kit's index grids for an arc (header facts): slews (ns) and loads (pF)."""
+def _grid_group(facts: dict, pin: str, related: str) -> tuple[dict, dict]:
     groups = facts["pins"].get(pin, {}).get("timing", [])
     for g in [g for g in groups if g["related_pin"] == related] + groups:
         t = g["tables"].get("cell_rise") or g["tables"].get("cell_fall")
         if t and t.get("index_2"):
-            return t["index_1"], t["index_2"], t["template"]
+            return g, t
     raise KitError(f"{facts['cell']} pin {pin}: no index grid in the shipped Liberty")
+
+
+def grid_for(facts: dict, pin: str, related: str) -> tuple[list, list, str]:
+    """The kit's index grids for an arc (header facts): slews (ns) and loads (pF) of its cell_rise
+    table (of cell_fall when it has no cell_rise)."""
+    _, t = _grid_group(facts, pin, related)
+    return t["index_1"], t["index_2"], t["template"]
+
+
+def fall_grid(facts: dict, pin: str, related: str) -> list | None:
+    """The loads of the arc's fall tables (cell_fall, fall_transition) when the kit gives them another
+    grid than its rise tables, else None. sg13g2's three-state cells (ebufn, einvn) do: the fall
+    tables' loads are the rise tables' plus a few fF (the output pin's own capacitance, per edge).
+    The slews (index_1) must agree, and each transition table must share its delay table's grid."""
+    g, t = _grid_group(facts, pin, related)
+    tabs = g["tables"]
+    where = f"{facts['cell']} {g['related_pin']} -> {pin}"
+    for d, tr in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+        for name in (d, tr):
+            o = tabs.get(name)
+            if o and o.get("index_2") and list(o["index_1"]) != list(t["index_1"]):
+                raise KitError(f"{where}: the kit's {name} slews differ from the arc's (not supported)")
+        a, b = tabs.get(d), tabs.get(tr)
+        if a and b and a.get("index_2") and b.get("index_2") and list(a["index_2"]) != list(b["index_2"]):
+            raise KitError(f"{where}: the kit's {d} and {tr} loads differ (not supported)")
+    r, f = tabs.get("cell_rise"), tabs.get("cell_fall")
+    if r and f and r.get("index_2") and f.get("index_2") and list(f["index_2"]) != list(r["index_2"]):
+        if len(f["index_2"]) != len(r["index_2"]):
+            raise KitError(f"{where}: the kit's rise and fall load grids differ in size (not supported)")
+        return list(f["index_2"])
+    return None
 
 
 def shipped_for(kit: Kit, pvt: PVT) -> Path:
     """The shipped Liberty whose header facts (grids, thresholds) a run uses: the same PVT if the kit
-    ships it, else tt_025C_1v80."""
+    ships it, else the kit's reference PVT (tt_025C_1v80, typ_1p20V_25C)."""
     try:
         return kit.shipped_liberty(pvt.name)
     except KitError:
-        return kit.shipped_liberty("tt_025C_1v80")
+        return kit.shipped_liberty(kit.ref_pvt)
 
 
 def plan_cells(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache=None, dask=None,
@@ -461,6 +501,9 @@ def plan_cells(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache=N
             raise RunError(f"{pl.cell} at {pl.pvt.name}: no input toggles any output")
         for st in pl.stims:
             pl.grids[(st.pin, st.related_pin)] = grid_for(pl.facts, st.pin, st.related_pin)
+            fl = fall_grid(pl.facts, st.pin, st.related_pin)
+            if fl is not None:
+                pl.fall_loads[(st.pin, st.related_pin)] = fl
     return plans
 
 
@@ -484,6 +527,9 @@ def timing_jobs(kit: Kit, pl: CellPlan, th: Thresholds, points=None, stims=None,
     out = []
     for st in (pl.stims if stims is None else stims):
         i1, i2, _ = pl.grids[(st.pin, st.related_pin)]
+        # rise and fall load grids that differ (fall_grid): both sets of loads in one deck, the rise
+        # tables read from the first half of the instances, the fall tables from the second (build_arcs)
+        i2 = list(i2) + pl.fall_loads.get((st.pin, st.related_pin), [])
         slews_loads = points.get((st.pin, st.related_pin), []) if points else [(s, i2) for s in i1]
         groups: dict[tuple, list] = {}   # slews sharing one set of loads run in one ngspice process
         for s, loads in slews_loads:
@@ -525,13 +571,20 @@ def build_arcs(pl: CellPlan, per_stim: dict) -> list[dict]:
     halves)."""
     groups: dict = {}
     for st in pl.stims:
+        n = len(pl.grids[(st.pin, st.related_pin)][1])
+        split = (st.pin, st.related_pin) in pl.fall_loads
         for (ttype, sense, table), tab in per_stim[st].items():
+            if split:   # loads of the rise grid, then of the fall grid (timing_jobs)
+                tab = [row[n:] if "fall" in table else row[:n] for row in tab]
             groups.setdefault((st.pin, st.related_pin, ttype, sense), {}).setdefault(st, {})[table] = tab
     arcs = []
     for (pin, rp, ttype, sense), by_stim in groups.items():
         i1, i2, tmpl = pl.grids[(pin, rp)]
         base = {"pin": pin, "related_pin": rp, "timing_type": ttype, "timing_sense": sense,
                 "template": tmpl, "index_1": list(i1), "index_2": list(i2)}
+        if (pin, rp) in pl.fall_loads:
+            base["table_index"] = {t: {"template": tmpl, "index_1": list(i1), "index_2": pl.fall_loads[(pin, rp)]}
+                                   for t in ("cell_fall", "fall_transition")}
         worst = combine(list(by_stim.values()))
         arcs.append(dict(base, when=None, sdf_cond=None,
                          tables={k: np.asarray(v).tolist() for k, v in worst.items()}))
@@ -603,7 +656,8 @@ def characterise(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache
         for p in pl.ins:
             pins[p] = dict(direction="input", **caps[p])
         for o in pl.outs:
-            i2max = max(max(g[1]) for (pin, _), g in pl.grids.items() if pin == o)
+            i2max = max(max(list(g[1]) + pl.fall_loads.get((pin, rp), [])) for (pin, rp), g in pl.grids.items()
+                        if pin == o)
             pins[o] = {"direction": "output", "function": pl.functions[o]["function"],
                        "three_state": pl.functions[o]["three_state"], "max_capacitance": i2max}
         out.append({"cell": pl.cell, "pvt": pl.pvt.name, "area": pl.facts["area"],
@@ -613,9 +667,7 @@ def characterise(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache
 
 
 # --------------------------------------------------------------------------------------------- CLI
-DEFAULT_CELLS = ["sky130_fd_sc_hd__a2bb2o_1", "sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__fa_2",
-                 "sky130_fd_sc_hd__ebufn_4", "sky130_fd_sc_hd__nor3_2", "sky130_fd_sc_hd__o311ai_1",
-                 "sky130_fd_sc_hd__clkinv_8"]
+DEFAULT_CELLS = list(kit_spec("sky130A").sample_cells)
 
 
 def lib_path(out: Path, pvt: str, cell: str) -> Path:
@@ -636,10 +688,13 @@ def write_cells(kit: Kit, results: list[dict], out: Path) -> list[Path]:
 
 
 def add_arguments(p) -> None:
-    p.add_argument("--cells", nargs="+", default=DEFAULT_CELLS, metavar="CELL",
-                   help="kit cell names (default: the seven first-release cells)")
-    p.add_argument("--pvt", nargs="+", default=["tt_025C_1v80"], metavar="PVT",
-                   help="PVT points named as the kit names them, e.g. tt_025C_1v80 ss_100C_1v60")
+    p.add_argument("--kit", default="sky130A", help="kit: sky130A (default) or ihp-sg13g2 (alias sg13g2)")
+    p.add_argument("--cells", nargs="+", default=None, metavar="CELL",
+                   help="kit cell names (default: the kit's sample: sky130 the seven first-release cells; "
+                        "sg13g2 their nearest counterparts)")
+    p.add_argument("--pvt", nargs="+", default=None, metavar="PVT",
+                   help="PVT points named as the kit names them, e.g. tt_025C_1v80 ss_100C_1v60, "
+                        "typ_1p20V_25C slow_1p08V_125C (default: the kit's typical point)")
     p.add_argument("--out", default="out", type=Path, help="output folder (Liberty in OUT/lib/<pvt>/)")
     p.add_argument("-j", "--jobs", type=int, default=None, help="ngspice processes (default: cores)")
     p.add_argument("--dask", metavar="SCHEDULER", help="run through joblib's Dask backend on this "
@@ -652,9 +707,10 @@ def add_arguments(p) -> None:
 
 def run(args) -> int:
     import time
-    kit = Kit.sky130(args.pdk_root)
+    kit = Kit.open(args.kit, args.pdk_root)
     t0 = time.time()
-    pvts = [PVT.parse(s) for s in args.pvt]
+    args.cells = args.cells or list(kit.spec.sample_cells)
+    pvts = [PVT.parse(s) for s in (args.pvt or [kit.ref_pvt])]
     nets = None
     if args.netlist == "extracted":
         from .extract import extracted_netlists
