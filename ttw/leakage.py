@@ -50,8 +50,14 @@ from .pool import Job, run_jobs
 
 RULE = "mean over the 2^n input states, each equiprobable"
 #: Rails: pg pin -> its supply (True: at VDD, False: at 0 V)
-AT_VDD = {"VPWR": True, "VPB": True, "VGND": False, "VNB": False}
-PRIMARY = "VPWR"   # the pg pin the Liberty groups are related to (see above)
+#: from the kit's data (KitSpec.supplies): sky130 VPWR VPB at VDD, VGND VNB at 0; sg13g2 VDD at VDD, VSS at 0
+AT_VDD = {p: net == "vdd" for p, net in POWER.items()}
+
+
+def primary_pin(kit: Kit) -> str:
+    """The pg pin the Liberty groups are related to: the kit's first supply at VDD (sky130 VPWR, see
+    above; sg13g2 VDD)."""
+    return next(p for p, net in kit.spec.supplies if net == "vdd")
 #: Kirchhoff check of every state: |sum of the pg currents| <= CONSERVE_REL * sum |I| + CONSERVE_ABS.
 #: Measured at tt: worst 0.37 % (o311ai_1, 30 fA currents; 2e-16 A absolute, the abstol=1e-15 floor).
 CONSERVE_REL, CONSERVE_ABS = 0.01, 1e-15
@@ -73,52 +79,64 @@ def leakage_deck(kit: Kit, cell: str, pvt: PVT, subckt: str | None = None) -> tu
     bad = [p for p in pgs if p not in AT_VDD]
     if bad:
         raise TTWError(f"{cell}: pg pin(s) {bad} have no known supply")
-    if PRIMARY not in pgs:
-        raise TTWError(f"{cell}: no {PRIMARY} pin (pins {' '.join(pins)}): leakage groups need it")
+    primary = primary_pin(kit)
+    if primary not in pgs:
+        raise TTWError(f"{cell}: no {primary} pin (pins {' '.join(pins)}): leakage groups need it")
     vecs = list(itertools.product((0, 1), repeat=len(ins)))
     inst, probes = [], []
     for k, v in enumerate(vecs):
-        conn = {p: ("hi" if b else "0") for p, b in zip(ins, v)}
+        # every pin on its own source, inputs too: a gate-tunnelling current (sg13g2's PSP cards carry
+        # one, ~0.14 nA into sg13g2_inv_8's input at typ) leaves through VSS and must be counted
+        conn = {p: f"in_{p.lower()}{k}" for p in ins}
         conn.update({g: f"{g.lower()}{k}" for g in pgs})
         inst.append(f"Xv{k} " + " ".join(conn.get(p, f"nc_v{k}_{p}") for p in pins) + f" {cell}")
         for g in pgs:
             inst.append(f"V{g.lower()}{k} {g.lower()}{k} 0 {pvt.vdd if AT_VDD[g] else 0}")
             probes.append(f"i(v{g.lower()}{k})")
+        for p, b in zip(ins, v):
+            inst.append(f"Vin_{p.lower()}{k} in_{p.lower()}{k} 0 {pvt.vdd if b else 0}")
+            probes.append(f"i(vin_{p.lower()}{k})")
     deck = render("cell_leak", cell=cell, corner=pvt.corner, vdd=pvt.vdd, temp=pvt.temp,
                   models=kit.model_line(pvt.corner), subckt=subckt.strip(),
                   instances="\n".join(inst), probes=" ".join(probes))
-    return deck, ins, vecs, pgs
+    return deck, ins, vecs, pgs, primary
 
 
 def leakage_job(kit: Kit, cell: str, pvt: PVT, subckt: str | None = None) -> tuple[Job, tuple]:
-    deck, ins, vecs, pgs = leakage_deck(kit, cell, pvt, subckt)
-    return Job(f"{pvt.name}__{cell}__leak", deck), (ins, vecs, pgs)
+    deck, ins, vecs, pgs, primary = leakage_deck(kit, cell, pvt, subckt)
+    return Job(f"{pvt.name}__{cell}__leak", deck), (ins, vecs, pgs, primary)
 
 
 def leakage_model(res: dict, meta: tuple, vdd: float, deck: str) -> dict:
     """The data model's "leakage" entry (nW) from one leakage run:
     {"rule", "cell_leakage_power", "states": [{"when", "vector", "power": {pg: nW}, "current": {pg: A}}]}.
     current: into the cell through the pin (negative = out of the cell, the ground return)."""
-    ins, vecs, pgs = meta
+    ins, vecs, pgs, primary = meta
     rows = res["data"].get("leak.dat")
     if not rows:
         raise RunError(f"{deck}: leak.dat not written")
     vals = np.array(rows[0])[1::2]
-    if len(vals) != len(vecs) * len(pgs):
-        raise RunError(f"{deck}: {len(vals)} currents, expected {len(vecs) * len(pgs)}")
+    per = len(pgs) + len(ins)
+    if len(vals) != len(vecs) * per:
+        raise RunError(f"{deck}: {len(vals)} currents, expected {len(vecs) * per}")
     states = []
     for k, v in enumerate(vecs):
-        cur = {g: -float(vals[k * len(pgs) + j]) for j, g in enumerate(pgs)}
-        if not all(math.isfinite(x) for x in cur.values()):
+        cur = {g: -float(vals[k * per + j]) for j, g in enumerate(pgs)}
+        cin = {p: -float(vals[k * per + len(pgs) + j]) for j, p in enumerate(ins)}
+        if not all(math.isfinite(x) for x in [*cur.values(), *cin.values()]):
             raise RunError(f"{deck}: non-finite current in state {when_of(ins, v)}")
-        tot, mag = sum(cur.values()), sum(abs(x) for x in cur.values())
+        allc = [*cur.values(), *cin.values()]
+        tot, mag = sum(allc), sum(abs(x) for x in allc)
         if abs(tot) > CONSERVE_REL * mag + CONSERVE_ABS:
-            raise RunError(f"{deck}: state {when_of(ins, v)}: pg currents do not sum to 0 "
+            raise RunError(f"{deck}: state {when_of(ins, v)}: pin currents do not sum to 0 "
                            f"({tot:.3g} A of {mag:.3g} A): not a valid operating point")
         pg_power = {g: vdd * cur[g] * NW for g in pgs if AT_VDD[g]}
+        # inputs held at VDD deliver power too (gate leakage into the cell, drawn from the driver's
+        # supply); counted in the state's total under "inputs" (sky130 clkinv_8 tt: 0.23 fW of 0.58 pW)
+        pg_power["inputs"] = sum(vdd * cin[p] * NW for p, b in zip(ins, v) if b)
         states.append({"when": when_of(ins, v), "vector": dict(zip(ins, v)),
-                       "power": {PRIMARY: sum(pg_power.values())}, "pg_power": pg_power,
-                       "current": cur})
+                       "power": {primary: sum(pg_power.values())}, "pg_power": pg_power,
+                       "current": cur, "input_current": cin})
     total = [state_total(s) for s in states]
     return {"rule": RULE, "cell_leakage_power": float(np.mean(total)), "states": states}
 

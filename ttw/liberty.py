@@ -297,7 +297,8 @@ def _write_leakage(w: _W, cell: str, lk: dict, pg_pins: list[dict], ps: float) -
             w.open("leakage_power ()")
             if s.get("when"):
                 w(f"when : {q(s['when'])};")
-            w(f"related_pg_pin : {q(pg)};")
+            if names:   # a kit without pg_pins (sg13g2) writes the group as its own files do
+                w(f"related_pg_pin : {q(pg)};")
             w(f"value : {num(p * ps)};")
             w.close()
 

@@ -67,16 +67,16 @@ library ("ttw_sky130_fd_sc_hd__clkinv_8_tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__clkinv_8") {
     area : 16.2656;
-    cell_leakage_power : 0.016636747;
+    cell_leakage_power : 0.016636858;
     leakage_power () {
       when : "!A";
       related_pg_pin : "VPWR";
-      value : 0.00057876828;
+      value : 0.00057900247;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : "VPWR";
-      value : 0.032694725;
+      value : 0.032694713;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
