@@ -814,9 +814,11 @@ def write_report(path: Path, rows, cmp, summ, frows, crows, sta, pngs, times, pv
           f"({', '.join(f'{k} {v:.0f} s' for k, v in times.items())} wall).", ""]
     L += ["## Method", "",
           "* **Per state**: `ttw/decks/cell_leak.sp`, one DC operating point per (cell, PVT), one instance "
-          "per input vector, each on its own VPWR / VPB / VGND / VNB sources; outputs open. "
-          "P(state) = VDD x (I(VPWR) + I(VPB)) (VGND, VNB at 0 V carry no power). Kirchhoff is checked "
-          "per state (sum of the four pg currents within 1 % + 1 fA). `gmin=1e-18` (the default 1e-12 S "
+          "per input vector, each on its own VPWR / VPB / VGND / VNB sources and its own input sources; "
+          "outputs open. P(state) = VDD x (I(VPWR) + I(VPB) + I(inputs at 1)) (VGND, VNB and inputs at "
+          "0 V carry no power; the inputs' gate current is ~0 in the sky130 cards, 0.23 fW of clkinv_8's "
+          "0.58 pW `A` state, and 0.14 nA into sg13g2_inv_8 in the PSP cards). Kirchhoff is checked per "
+          "state (sum of every pin's current within 1 % + 1 fA). `gmin=1e-18` (the default 1e-12 S "
           "alone would put 1.8 pA across every junction, more than a whole off inverter), "
           "`abstol=1e-15 reltol=1e-6` (reasons measured in the deck).",
           "* **Liberty** (`ttw cell` writes it; `ttw/liberty.py`): per state one `leakage_power` group, "
