@@ -125,3 +125,22 @@ def test_faults_corner_label_and_length(ihp, tmp_path, gate):
     # the lower threshold here (the lv nmos Vt_cc falls with L), and a slow ramp is pulled down as soon
     # as the nmos turns on. The kit's model, not an error of the fault.)
     assert (fall[fall.i == 0].abs_delta > 0).all() and len(fall[fall.i == 0]) == 7
+
+
+def test_cell_leakage_against_shipped_typ(ihp, inv_lib, gate):
+    """Issue 11 on the second kit: sg13g2_inv_1's cell_leakage_power (mean over its states, every pin's
+    power counted, the PSP cards' gate current included) against the shipped typ value. Bar 20 %: the
+    eight sample cells measured 0.947 .. 0.964 of the kit (reports/sg13g2.md), so a factor-of-2 model or
+    unit error, a lost pg pin or a lost state cannot pass, and the measured spread fits 4x over."""
+    from ttw import libhdr
+    from ttw.liberty import power_scale, read_library
+    _, paths = inv_lib
+    _, cells = read_library(paths[0])
+    ours = cells[0]["leakage"]["cell_leakage_power"]
+    ship = ihp.shipped_liberty(TYP)
+    ps = power_scale(libhdr.header(ship).get("leakage_power_unit"))
+    ref = libhdr.reference_leakage(ship, CELL)
+    ratio = ours / (ref["cell_leakage_power"] * ps)
+    assert len(cells[0]["leakage"]["states"]) == 2
+    gate("sg13g2 inv_1 cell_leakage_power ours/kit", f"{ratio:.3f}", "0.8 .. 1.25", 0.8 <= ratio <= 1.25)
+    assert 0.8 <= ratio <= 1.25

@@ -181,3 +181,27 @@ decks 206-219 s (at slow_1p08V_125C 554-558 s: the tail of the 39 min run).
   32.3 %).
 - The matrix (ttw/matrix.py, matrix.toml), extraction (Magic/netgen) and the paths check are sky130-only.
 - The hv FO4 inverter is run at the core PVTs only; no 3.3 V PVT exists in the shipped Liberty.
+
+## Leakage (issue 11 on the second kit)
+
+`ttw cell --kit sg13g2 --pvt typ_1p20V_25C` now writes `cell_leakage_power` and one `leakage_power` group
+per input state (the kit has no pg_pins, so no `related_pg_pin`, as in its own files). Every pin is on its
+own source: the PSP cards carry a gate-tunnelling current (0.14 nA into sg13g2_inv_8's input at typ), which
+failed Kirchhoff's check until the input currents were counted; inputs held at VDD add their V x I to the
+state's power. Ours (mean over equiprobable states) against the shipped `cell_leakage_power`, typ_1p20V_25C:
+
+| cell | ours pW | kit pW | ours / kit |
+|---|---|---|---|
+| a21o_1 | 150.87 | 158.30 | 0.953 |
+| a22oi_1 | 131.98 | 138.88 | 0.950 |
+| ebufn_2 | 226.43 | 236.41 | 0.958 |
+| inv_8 | 481.06 | 503.80 | 0.955 |
+| mux2_1 | 234.24 | 246.34 | 0.951 |
+| nor3_2 | 176.17 | 185.71 | 0.949 |
+| o21ai_1 | 122.07 | 126.65 | 0.964 |
+| xor2_1 | 174.99 | 184.82 | 0.947 |
+
+Median 0.952, worst 0.947 (xor2_1): a uniform ~5 % below the kit, unlike sky130 (per-state ratios 0.0086 ..
+41.6, reports/leakage.md), where the kit's hvt pfet leakage does not follow the current model cards. Test:
+tests/test_sg13g2.py::test_cell_leakage_against_shipped_typ (inv_1: 0.954, bar 0.8 .. 1.25). Not done here:
+per-state comparison (the kit's `when` names the output, `A&!Y`) and the stacks on sg13g2 devices.
