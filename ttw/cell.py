@@ -23,7 +23,7 @@ import numpy as np
 from . import libhdr
 from .decks import pwl, render
 from .errors import KitError, RunError, TTWError
-from .kit import KITS, SUPPLIES, Kit, kit_spec
+from .kit import KITS, add_kit_argument, SUPPLIES, Kit, kit_spec
 from .pool import Job, run_jobs
 
 POWER = SUPPLIES   # every kit's supply / bulk pins -> deck nets (sky130 VPWR VPB VGND VNB; sg13g2 VDD VSS)
@@ -688,7 +688,7 @@ def write_cells(kit: Kit, results: list[dict], out: Path) -> list[Path]:
 
 
 def add_arguments(p) -> None:
-    p.add_argument("--kit", default="sky130A", help="kit: sky130A (default) or ihp-sg13g2 (alias sg13g2)")
+    add_kit_argument(p)
     p.add_argument("--cells", nargs="+", default=None, metavar="CELL",
                    help="kit cell names (default: the kit's sample: sky130 the seven first-release cells; "
                         "sg13g2 their nearest counterparts)")

@@ -34,7 +34,7 @@ import numpy as np
 
 from . import libhdr
 from .errors import TTWError
-from .kit import Kit
+from .kit import Kit, add_kit_argument
 
 ABS_BELOW_NS = 0.005      # kit |value| below this (5 ps): absolute, not relative, error
 KIT_BAR = 0.25            # median |rel err| per table
@@ -597,7 +597,7 @@ def report_md(kit: Kit, pvt: str, dir_: Path, res: dict, og: tuple | None, name:
 # --------------------------------------------------------------------------------------------- CLI
 def add_arguments(p) -> None:
     p.add_argument("dir", type=Path, help="output folder of `ttw cell` (Liberty in DIR/lib/<pvt>/)")
-    p.add_argument("--kit", default="sky130A", help="kit: sky130A (default) or ihp-sg13g2 (alias sg13g2)")
+    add_kit_argument(p)
     p.add_argument("--pvt", default=None, help="PVT (kit naming), default the kit's typical point "
                    "(tt_025C_1v80, typ_1p20V_25C)")
     p.add_argument("--out", type=Path, default=None, help="report folder (default DIR/compare/<pvt>)")

@@ -28,7 +28,7 @@ import numpy as np
 from . import fitting as F
 from .decks import render, spice_number
 from .errors import RunError, TTWError
-from .kit import CORNERS, KITS, SKY130, Kit, spec_of_device
+from .kit import CORNERS, KITS, SKY130, Kit, add_kit_argument, spec_of_device
 
 PREFIX = SKY130.device_prefix
 VLIN = 0.05          # V, the "low Vds" of the linear Id-Vgs sweep
@@ -584,7 +584,7 @@ def write_report(df, path: Path, checks, title: str, extra: str = "", plots=()) 
 
 # --- CLI -----------------------------------------------------------------------------------------
 def add_arguments(p):
-    p.add_argument("--kit", default="sky130A", help="kit: sky130A (default) or ihp-sg13g2 (sg13g2)")
+    add_kit_argument(p)
     p.add_argument("--devices", nargs="+", default=None, metavar="DEV",
                    help=f"devices (default: the kit's: sky130 {' '.join(DEVICES)}; sg13g2 "
                         f"{' '.join(kit_devices(Kit(Path('.'), 'ihp-sg13g2')))})")

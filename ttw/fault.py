@@ -22,7 +22,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import TTWError
-from .kit import Kit, atomic_write_text, cache_root, spec_of_device
+from .kit import Kit, add_kit_argument, atomic_write_text, cache_root, spec_of_device
 
 FAULTS = {
     "clean": "no fault: re-run the baseline as it is (with --fresh-cache a true rerun: ngspice again)",
@@ -483,7 +483,7 @@ def add_arguments(p) -> None:
                    help="make BASELINE first (Liberty + cell fingerprints) if it does not exist")
     p.add_argument("--pvt", nargs="+", default=None, metavar="PVT",
                    help="PVTs of a baseline made with --cells (default the kit's typical point)")
-    p.add_argument("--kit", default="sky130A", help="kit: sky130A (default) or ihp-sg13g2 (alias sg13g2)")
+    add_kit_argument(p)
     p.add_argument("--fresh-cache", action="store_true",
                    help="run ngspice again in a private, empty result cache (rerun noise)")
     p.add_argument("-j", "--jobs", type=int, default=None, help="ngspice processes")

@@ -374,3 +374,9 @@ def runtime_of(deck: str) -> "Kit | None":
         return None
     name, root = deck[i + len(RUNTIME_TAG):].split("\n", 1)[0].split(None, 1)
     return Kit(Path(root.strip()), name, kit_spec(name).library)
+
+
+def add_kit_argument(p, default: str = "sky130A", help_: str | None = None) -> None:
+    """The `--kit` option every command shares (names and aliases as kit_spec takes them)."""
+    p.add_argument("--kit", default=default,
+                   help=help_ or f"kit: sky130A or ihp-sg13g2 (alias sg13g2); default {default}")
