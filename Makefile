@@ -5,13 +5,14 @@ JOBS   ?=
 J      := $(if $(JOBS),-j $(JOBS),)
 STAMP  := $(OUT)/.installed
 
-.PHONY: install demo test merge clean help sg13g2
+.PHONY: install demo test merge clean help sg13g2 release
 
 help:
 	@echo "make demo   - install, characterise clkinv_8 at tt_025C_1v80, compare with the kit"
 	@echo "make test   - install and run the test suite (what .ci/run calls)"
 	@echo "make merge  - merge each $(OUT)/lib/<pvt>/*.lib into $(OUT)/lib/<pvt>.lib"
 	@echo "make sg13g2 - the IHP sg13g2 sample at its six shipped PVTs (ttw sample, reports/sg13g2.md)"
+	@echo "make release VERSION=X.Y.Z - tag vX.Y.Z; refused while unmet.toml holds a row"
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m pip install -q -e '.[test]'
@@ -26,8 +27,14 @@ demo: $(STAMP)
 sg13g2: $(STAMP)
 	$(PYTHON) -m ttw sample --kit ihp-sg13g2 --out $(OUT)/sg13g2 $(J)
 
+# the test suite, then the one list of unmet figures, last in the log; the suite's exit status is kept
 test: $(STAMP)
-	$(PYTHON) -m pytest -q -rs
+	@$(PYTHON) -m pytest -q; rc=$$?; echo; $(PYTHON) -m ttw unmet; exit $$rc
+
+release: $(STAMP)
+	@test -n "$(VERSION)" || { echo "usage: make release VERSION=X.Y.Z"; exit 2; }
+	$(PYTHON) -m ttw unmet --release
+	git tag -a v$(VERSION) -m "ttw $(VERSION)"
 
 # one library per PVT from the single-cell files
 PVT_DIRS := $(patsubst %/,%,$(sort $(dir $(wildcard $(OUT)/lib/*/*.lib))))

@@ -22,11 +22,11 @@ import threading
 import time
 from pathlib import Path
 
-from ttw import libhdr, pool
-from ttw.cache import Cache
-from ttw.cell import PVT, Thresholds, arc_deck, characterise, plan_cells, shipped_for
-from ttw.kit import Kit
-from ttw.pool import Job, run_jobs
+from ttw.char.comb import arc_deck, characterise, plan_cells
+from ttw.kit import Kit, libhdr
+from ttw.kit.pvt import PVT, Thresholds, shipped_for
+from ttw.run.cache import Cache
+from ttw.run.pool import Job, run_jobs
 
 
 class PeakRSS(threading.Thread):
@@ -124,7 +124,7 @@ def main():
         rows[w] = cold_run(kit, a.cell, pvt, w)
     seven = {}
     if a.seven:
-        from ttw.cell import DEFAULT_CELLS
+        from ttw.char.comb import DEFAULT_CELLS
         for w in a.workers:
             seven[w] = cold_run(kit, list(DEFAULT_CELLS), pvt, w)
     naive_pp, n_points = naive_per_point(kit, a.cell, pvt, a.naive_points)

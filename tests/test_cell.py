@@ -7,9 +7,12 @@ import sys
 import pytest
 import numpy as np
 
-from ttw import libhdr
-from ttw.cell import DEFAULT_CELLS, PVT, characterise, eval_function, plan_cells, write_cells
-from ttw.checks import sta_read, yosys_read
+from ttw.kit import libhdr
+from ttw.char.comb import DEFAULT_CELLS, characterise, plan_cells
+from ttw.kit.pvt import PVT
+from ttw.kit.logic import eval_function
+from ttw.liberty import write_cells
+from ttw.check import sta_read, yosys_read
 
 TT = PVT.parse("tt_025C_1v80")
 SAMPLE = ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__nor3_2", "sky130_fd_sc_hd__ebufn_4"]
@@ -57,7 +60,7 @@ def test_function_equivalent_to_kit(kit, plans, cell):
 @pytest.mark.parametrize("cell", DEFAULT_CELLS)
 def test_arc_senses_match_kit(kit, plans, cell):
     """The (related_pin, timing_type, timing_sense) set per output equals the kit's."""
-    from ttw.cell import edges
+    from ttw.char.comb import edges
     facts = libhdr.cell_facts(kit.shipped_liberty("tt_025C_1v80"), cell)
     kit_arcs = {(o, t["related_pin"], t["timing_type"], t["timing_sense"])
                 for o, f in facts["pins"].items() for t in f["timing"]}
@@ -107,8 +110,9 @@ def test_multi_slew_deck_bit_identical(kit, plans, cell, tmp_cache):
     """One ngspice process per vector (PWL altered between transients) gives exactly the numbers of one
     process per (vector, slew): every measured delay, transition and settling value, bit for bit. ebufn_4
     covers the three_state switch decks (the switch is driven by the altered source)."""
-    from ttw.cell import TRISTATE_TSTEP_PS, TSTEP_PS, Thresholds, arc_deck, shipped_for, timing_jobs
-    from ttw.pool import Job, run_jobs
+    from ttw.char.comb import TRISTATE_TSTEP_PS, TSTEP_PS, arc_deck, timing_jobs
+    from ttw.kit.pvt import Thresholds, shipped_for
+    from ttw.run.pool import Job, run_jobs
     pl = plans[cell]
     th = Thresholds.from_header(libhdr.header(shipped_for(kit, TT)))
     st = next(s for s in pl.stims if s.tristate) if cell.endswith("ebufn_4") else pl.stims[0]
@@ -135,7 +139,7 @@ def test_unsettled_vector_is_run_again_with_a_longer_hold(kit, tmp_cache, monkey
     again with the hold x2 (then x4). Here the settling check is made to reject every first-hold deck;
     the retried decks (named _hold2, their own cache entries) give the tables, close to the normal
     ones (only the hold differs); a vector that never settles raises SettleError naming its deck."""
-    import ttw.cell as C
+    import ttw.char.comb as C
     real = C.edge_values
 
     def reject_first(res, st, nloads, vdd, deck, th):

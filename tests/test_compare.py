@@ -2,9 +2,10 @@
 
 The characterisation and the off-grid runs use the default result cache (~/.cache/ttw), so a rerun
 takes seconds. Bars are the issue's: median |ours/kit - 1| <= 25 % per table; worst |table(OpenSTA
-bilinear)/direct - 1| <= 5 % off-grid. Measured misses are NOT hidden by a wider bar: they are listed in
-KNOWN_* below and checked by strict xfail tests, so a fix shows up as an XPASS (see
-reports/accuracy_tt.md for the measurements behind each).
+bilinear)/direct - 1| <= 5 % off-grid. Measured misses are NOT hidden by a wider bar: they are rows of
+the one unmet list (unmet.toml at the root), whose `items` are the tables a row covers; each row's test
+is made a strict xfail from that list, so a fix shows up as an XPASS (see reports/accuracy_tt.md for the
+measurements behind each).
 """
 from __future__ import annotations
 
@@ -13,20 +14,18 @@ import os
 
 import pytest
 
-from ttw import compare as C
-from ttw.cell import PVT, characterise, write_cells
+from ttw.check import compare as C
+from ttw.watch import unmet
+from ttw.kit.pvt import PVT
+from ttw.char.comb import characterise
+from ttw.liberty import write_cells
 
 CELLS = ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__ebufn_4"]
 PVT_NAME = "tt_025C_1v80"
 
-# ebufn_4 three_state_disable: the kit's tables do not depend on the load, ours include the test
-# bench's pull-resistor R*C (cell.DISABLE_PULL_OHM / DISABLE_MOVE): a definition difference.
-KNOWN_KIT_MISSES = {("sky130_fd_sc_hd__ebufn_4", "TE_B", "three_state_disable", "cell_rise"),
-                    ("sky130_fd_sc_hd__ebufn_4", "TE_B", "three_state_disable", "cell_fall")}
-# clkinv_8: bilinear error of the kit's 7x7 grid (reproduced with a 2 ps max step: not simulation
-# noise). (ebufn_4 disable cell_fall, -5.07 % with a 30 ps step, was step noise: the three-state
-# decks now run at cell.TRISTATE_TSTEP_PS = 5 ps, worst -3.3 %.)
-KNOWN_OFFGRID_MISSES = {("sky130_fd_sc_hd__clkinv_8", "A", "combinational", t) for t in C.TABLES}
+# the known misses are rows of unmet.toml (kit-median-ebufn4-disable, offgrid-clkinv8): their items
+KNOWN_KIT_MISSES = {tuple(i) for i in unmet.items("kit-median-ebufn4-disable")}
+KNOWN_OFFGRID_MISSES = {tuple(i) for i in unmet.items("offgrid-clkinv8")}
 
 
 # --------------------------------------------------------------------------------------------- unit
@@ -139,15 +138,14 @@ def test_kit_median_per_table(sample, gate):
     over = [r for r in judged if r["median_rel_err"] > C.KIT_BAR]
     gate("kit median |err| per table (sample)",
          f"{len(judged) - len(over)}/{len(judged)} ok, max {100 * max(r['median_rel_err'] for r in judged):.1f} %",
-         f"<= {C.KIT_BAR:.0%}", not over, known=", ".join("/".join(map(str, _key(r))) for r in over))
+         f"<= {C.KIT_BAR:.0%}", not over, unmet="kit-median-ebufn4-disable" if over else "")
     bad = {_key(r): round(100 * r["median_rel_err"], 1) for r in judged
            if r["median_rel_err"] > C.KIT_BAR and _key(r) not in KNOWN_KIT_MISSES}
     assert not bad, f"tables over the {C.KIT_BAR:.0%} median bar: {bad}"
 
 
-@pytest.mark.xfail(strict=True, reason="ebufn_4 three_state_disable: kit tables are load-independent, "
-                   "ours include the bench pull-resistor R*C (definition difference, measured 33 / 46 %)")
 def test_kit_median_known_misses(sample):
+    """unmet.toml kit-median-ebufn4-disable: the row's tables against the 25 % bar."""
     kitres, _, _ = sample
     for r in kitres["rows"]:
         if _key(r) in KNOWN_KIT_MISSES:
@@ -171,15 +169,14 @@ def test_offgrid_worst(sample, gate):
     over = [r for r in rows if abs(r["worst_rel_err"]) > C.OFFGRID_BAR]
     gate("off-grid worst |err| (sample)",
          f"{len(rows) - len(over)}/{len(rows)} ok, max {100 * max(abs(r['worst_rel_err']) for r in rows):.1f} %",
-         f"<= {C.OFFGRID_BAR:.0%}", not over, known=", ".join("/".join(map(str, _key(r))) for r in over))
+         f"<= {C.OFFGRID_BAR:.0%}", not over, unmet="offgrid-clkinv8" if over else "")
     bad = {_key(r): round(100 * r["worst_rel_err"], 2) for r in rows
            if abs(r["worst_rel_err"]) > C.OFFGRID_BAR and _key(r) not in KNOWN_OFFGRID_MISSES}
     assert not bad, f"off-grid tables over the {C.OFFGRID_BAR:.0%} bar: {bad}"
 
 
-@pytest.mark.xfail(strict=True, reason="clkinv_8: bilinear error of the kit grid (up to -32 % on a 5 ps "
-                   "cell_fall at slew 0.99 ns)")
 def test_offgrid_worst_known_misses(sample):
+    """unmet.toml offgrid-clkinv8: the row's tables against the 5 % off-grid bar."""
     _, rows, _ = sample
     for r in rows:
         if _key(r) in KNOWN_OFFGRID_MISSES:
@@ -189,15 +186,17 @@ def test_offgrid_worst_known_misses(sample):
 def test_points_path_reproduces_grid(sample, kit):
     """Given a grid row as `points`, the direct path (timing_jobs(points=...) + edge_values) gives the
     characterised default table's values exactly (same decks)."""
-    from ttw.cell import Thresholds, edge_values, plan_cells, shipped_for, timing_jobs
-    from ttw import libhdr
-    from ttw.pool import run_jobs
+    from ttw.kit.pvt import Thresholds, shipped_for
+    from ttw.measure.timing import edge_values
+    from ttw.char.comb import edges, plan_cells, timing_jobs
+    from ttw.kit import libhdr
+    from ttw.run.pool import run_jobs
     pvt = PVT.parse(PVT_NAME)
     pl = plan_cells(kit, [CELLS[0]], [pvt])[0]
     th = Thresholds.from_header(libhdr.header(shipped_for(kit, pvt)))
     (pin, rp), (i1, i2, _) = next(iter(pl.grids.items()))
     tj = timing_jobs(kit, pl, th, points={(pin, rp): [(i1[2], list(i2))]})
-    vals = edge_values(run_jobs([j for *_, j in tj])[0], tj[0][0], len(i2), pvt.vdd, tj[0][3].name, th)
+    vals = edge_values(run_jobs([j for *_, j in tj])[0], edges(tj[0][0]), len(i2), pvt.vdd, tj[0][3].name, th)
     res = characterise(kit, [CELLS[0]], [pvt])[0]
     arc = next(a for a in res["arcs"] if a["when"] is None)
     for t in C.TABLES:
@@ -220,3 +219,19 @@ def test_grid_mismatch_is_an_error_and_conditional_arcs_are_not():
     bad = dict(arc, index_2=[0.001, 0.02])
     with pytest.raises(TTWError, match="index grid differs"):
         C.compare_cell({"cell": "x", "pins": pins, "arcs": [bad]}, kit)
+
+
+SS_PVT = "ss_100C_1v60"
+
+
+def test_kit_median_ss(tmp_path, kit, gate):
+    """The 25 % median bar is claimed at every shipped PVT, not only tt: clkinv_8 (plain kit netlist) at
+    ss_100C_1v60 against the kit's ss table of the same PVT. Unmet today (unmet.toml: kit-median-ss)."""
+    res = characterise(kit, [CELLS[0]], [PVT.parse(SS_PVT)])
+    write_cells(kit, res, tmp_path)
+    judged = [r for r in C.compare_kit(kit, tmp_path, SS_PVT)["rows"] if r["pass"] is not None]
+    assert len(judged) == 4
+    worst = max(judged, key=lambda r: r["median_rel_err"])
+    gate(f"kit median |err| per table, clkinv_8 {SS_PVT}", f"max {100 * worst['median_rel_err']:.1f} % "
+         f"({worst['table']})", f"<= {C.KIT_BAR:.0%}", worst["median_rel_err"] <= C.KIT_BAR, unmet="kit-median-ss")
+    assert worst["median_rel_err"] <= C.KIT_BAR, {r["table"]: round(100 * r["median_rel_err"], 1) for r in judged}

@@ -10,8 +10,9 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from ttw import device as D
-from ttw import fitting as F
+from ttw.char import device as D
+from ttw.char import fitting as F
+from ttw.kit.netlist import spice_number
 
 ISSUE_COLUMNS = ["device", "W", "L", "corner", "temp_C", "vdd", "Vt0", "n", "Kds", "rpara", "I0",
                  "ss_model_mV_dec", "ss_spice_mV_dec_lin", "ss_spice_mV_dec_sat", "fit_region",
@@ -40,9 +41,9 @@ def tt_run(env):
 
 
 def test_spice_numbers_and_netlist_fets(kit):
-    assert D.spice_number("650000u") == pytest.approx(0.65)
-    assert D.spice_number("1e+06u") == pytest.approx(1.0)
-    assert D.spice_number("150000u") == pytest.approx(0.15)
+    assert spice_number("650000u") == pytest.approx(0.65)
+    assert spice_number("1e+06u") == pytest.approx(1.0)
+    assert spice_number("150000u") == pytest.approx(0.15)
     fets = D.netlist_fets(kit.cell_subckt("sky130_fd_sc_hd__nor3_2"))
     assert len(fets) == 12
     x0 = fets[0]
@@ -102,6 +103,16 @@ def test_tt_physics(tt_run):
     assert (df.ss_spice_mV_dec_lin > 59.0).all() and (df.ss_spice_mV_dec_sat > 59.0).all()
     # 5 V devices deliver their on-current at VDD = 5 V
     assert (d.vdd[["nfet_g5v0d10v5", "pfet_g5v0d10v5"]] == 5.0).all()
+
+
+def test_ss_model_vs_spice(tt_run, gate):
+    """The fitted model's subthreshold swing agrees with the ngspice curve's (lin and sat) within
+    D.SS_FLAG for every device at tt. Unmet today (unmet.toml: ss-slope): see the row's reason."""
+    _, df = tt_run
+    flagged = df[df.ss_flag]
+    gate("device SS model vs ngspice, tt (7 dev)", f"{len(flagged)}/{len(df)} flagged", f"<= {D.SS_FLAG:.0%}",
+         flagged.empty, unmet="ss-slope")
+    assert flagged.empty, f"SS model vs spice over {D.SS_FLAG:.0%}: {list(flagged.device)}"
 
 
 def test_nor3_nfet_swap_moves_vt0(env, kit):

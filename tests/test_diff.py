@@ -13,8 +13,8 @@ import numpy as np
 import pytest
 
 from ttw import cli
-from ttw.diff import CAP_TOL, FP_TOL, TIME_TOL, Tol, compare, compare_models, load
-from ttw.fault import FAULTS, SAMPLE_CELLS, length_netlist, lvt_netlist, make_baseline, make_fault
+from ttw.watch.diff import CAP_TOL, FP_TOL, TIME_TOL, Tol, compare, compare_models, load
+from ttw.watch.fault import FAULTS, SAMPLE_CELLS, length_netlist, lvt_netlist, make_baseline, make_fault
 
 PVT = "tt_025C_1v80"
 INV, NOR = SAMPLE_CELLS
@@ -90,7 +90,7 @@ def test_clean_rerun_fresh_cache_is_bit_identical(baseline, tmp_path):
     fp[fp.cell == INV].to_csv(sub / "fingerprints.csv", index=False, float_format="%.6g")
     out = tmp_path / "rerun"
     make_fault("clean", sub, out, n_jobs=JOBS, fresh_cache=True)
-    from ttw import pool
+    from ttw.run import pool
     assert pool.LAST_STATS.runs > 0 and pool.LAST_STATS.hits == 0     # really simulated again
     assert (out / "lib" / PVT / f"{INV}.lib").read_bytes() == (sub / "lib" / PVT / f"{INV}.lib").read_bytes()
     assert (out / "fingerprints.csv").read_bytes() == (sub / "fingerprints.csv").read_bytes()

@@ -2,7 +2,7 @@
 (the full five-corner sweep is `ttw energy`, reported in reports/energy.md)."""
 import pytest
 
-from ttw import energy as E
+from ttw.char import energy as E
 from ttw.errors import TTWError
 
 CI_VDDS = [1.8, 0.5, 0.35, 0.3, 0.25, 0.15]

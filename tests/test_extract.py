@@ -5,10 +5,14 @@ from pathlib import Path
 
 import pytest
 
-from ttw.cell import DEFAULT_CELLS, PVT, characterise, write_cells
-from ttw.checks import sta_read
-from ttw.extract import (ExtractError, check_devices, compare_cell, device_signature, devices,
-                         extract_cell, extract_dir, extracted_netlists, lvs, lvs_status, spice_number)
+from ttw.char.comb import DEFAULT_CELLS, characterise
+from ttw.kit.pvt import PVT
+from ttw.liberty import write_cells
+from ttw.check import sta_read
+from ttw.char.extract import (ExtractError, check_devices, device_signature, devices, extract_cell, extract_dir,
+                              extracted_netlists, lvs, lvs_status)
+from ttw.flows.extract import compare_cell
+from ttw.kit.netlist import spice_number
 from ttw.kit import cache_root
 
 REPO = Path(__file__).resolve().parents[1]

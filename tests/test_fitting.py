@@ -1,11 +1,10 @@
 import math
-import shutil
 import subprocess
 
 import numpy as np
 import pytest
 
-from ttw import fitting as F
+from ttw.char import fitting as F
 
 TRUE = dict(vt0=0.45, n=1.35, kds=0.06, rpara=300.0, term_v=8e4)
 VDD, T = 1.8, 27.0
@@ -80,7 +79,6 @@ def test_ss_from_model_curve():
     assert abs(ss / F.ss_model(TRUE["n"], T) - 1) < 0.01
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 @pytest.mark.parametrize("polarity", ["nmos", "pmos"])
 def test_playback_matches_python(tmp_path, polarity):
     s = 1.0 if polarity == "nmos" else -1.0

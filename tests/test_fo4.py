@@ -3,9 +3,12 @@
 import numpy as np
 import pytest
 
-from ttw import fo4
-from ttw.cell import PVT, netlist_io, write_cells
-from ttw.checks import sta_read
+from ttw.char import fo4
+from ttw.check.fo4 import sta_chain, sta_vs_spice
+from ttw.kit.pvt import PVT
+from ttw.kit.netlist import netlist_io
+from ttw.liberty import write_cells
+from ttw.check import sta_read
 
 TT = PVT.parse("tt_025C_1v80")
 
@@ -53,7 +56,7 @@ def test_sta_matches_spice_chain(kit, chains, tmp_path, gate):
     """The svt inverter's Liberty (same NLDM grid as hd inv_1), written anew at tt and at ss 1.8 V, loads
     clean in OpenSTA and Yosys, and OpenSTA's FO4 delay on the chain netlist is within 5 % of the
     measured chain at both corners (each edge within 10 %)."""
-    from ttw.checks import yosys_read
+    from ttw.check import yosys_read
     ss = PVT.parse("ss_025C_1v80")
     res = fo4.characterise_flavours(kit, ["svt"], [TT, ss], n_jobs=2)
     paths = write_cells(kit, res, tmp_path)
@@ -64,7 +67,7 @@ def test_sta_matches_spice_chain(kit, chains, tmp_path, gate):
     for c, path in zip(res, paths):
         assert c["cell"] == "ttw_inv_svt" and c["pins"]["Y"]["function"] == "(!A)"
         assert 0.001 < c["pins"]["A"]["capacitance"] < 0.01
-        e = fo4.sta_vs_spice(fo4.sta_chain([path], "ttw_inv_svt"), chains[("svt", c["pvt"])])
+        e = sta_vs_spice(sta_chain([path], "ttw_inv_svt"), chains[("svt", c["pvt"])])
         errs[c["pvt"]] = e
         assert e["sta_load_pf"] == pytest.approx(4 * c["pins"]["A"]["capacitance"], rel=0.1)
     ok = all(abs(e["err_fo4"]) < 0.05 for e in errs.values())
@@ -76,7 +79,7 @@ def test_sta_matches_spice_chain(kit, chains, tmp_path, gate):
 
 
 def test_matrix_config(kit):
-    from ttw import matrix
+    from ttw.flows import matrix
     m = matrix.build(kit, matrix.load_config(matrix.DEFAULT_CONFIG, kit))
     names = {(c, p.name) for c, p in m.points}
     assert ("ttw_inv_5v", "ss_025C_3v30") in names and ("ttw_inv_5v", "tt_025C_1v80") not in names
@@ -90,7 +93,7 @@ def test_matrix_config(kit):
 
 def test_sanity_catches_a_mislabelled_corner():
     """Swapping the ff and ss tables of one arc is reported as an ERROR on that arc."""
-    from ttw.matrix import sanity
+    from ttw.flows.matrix import sanity
     i1 = np.array([0.01, 0.05])
     base = np.array([[0.05, 0.2], [0.08, 0.3]])
     key = ("Y", "A", "combinational", "negative_unate", None, "cell_rise")

@@ -6,12 +6,12 @@ import time
 
 import pytest
 
-from ttw.cache import Cache, included_files, run_key
+from ttw.run.cache import Cache, included_files, run_key
 from ttw.decks import pwl, render
 from ttw.errors import KitError, RunError
 from ttw.kit import Kit
-from ttw.pool import Job, run_jobs
-from ttw.runner import SPICEINIT, run_deck
+from ttw.run.pool import Job, run_jobs
+from ttw.run.runner import SPICEINIT, run_deck
 
 VDD = 1.8
 
@@ -68,7 +68,7 @@ def test_cache_hit_and_warm_speed(kit, tmp_cache):
     t0 = time.time()
     warm = run_jobs(jobs, n_jobs=2, cache=tmp_cache)
     t_warm = time.time() - t0
-    from ttw import pool
+    from ttw.run import pool
     assert pool.LAST_STATS.hits == 4 and pool.LAST_STATS.runs == 0
     assert warm == cold  # served from the cache: identical, analysis_time included
     assert [r["meas"]["tpd_hl"] for r in cold] == sorted(r["meas"]["tpd_hl"] for r in cold)
@@ -84,7 +84,7 @@ def test_copied_model_card_misses_cache(kit, tmp_cache, tmp_path):
     assert kit.corner_models("tt") in included_files(deck, tmp_path)
     before = run_jobs([Job("card", deck)], n_jobs=1, cache=tmp_cache)[0]["meas"]
     card.write_text(f".include {kit.corner_models('ss')}\n")  # another card copied over, deck unchanged
-    from ttw import pool
+    from ttw.run import pool
     after = run_jobs([Job("card", deck)], n_jobs=1, cache=tmp_cache)[0]["meas"]
     assert pool.LAST_STATS.hits == 0 and pool.LAST_STATS.runs == 1
     assert after["tpd_hl"] > before["tpd_hl"] * 1.05  # ss is slower than tt
@@ -97,7 +97,7 @@ def test_corrupt_entry_detected_and_rerun(kit, tmp_cache):
     raw = path.read_text()
     path.write_text(raw[: len(raw) // 2])  # truncated
     again = run_jobs([Job("corrupt", deck)], n_jobs=1, cache=tmp_cache)
-    from ttw import pool
+    from ttw.run import pool
     assert pool.LAST_STATS.discarded == 1 and pool.LAST_STATS.runs == 1
     assert again[0]["meas"] == first["meas"] and again[0]["data"] == first["data"]
     entry = json.loads(path.read_text())  # rewritten whole
@@ -126,14 +126,13 @@ def test_concurrent_writers_lose_nothing(kit, tmp_cache, tmp_path):
 
 
 def test_dask_backend_matches_local_pool(kit, tmp_cache, tmp_path):
-    pytest.importorskip("distributed")
     from dask.distributed import LocalCluster
     decks = [Job(f"dask{i}", inv_deck(kit.model_line("tt"), load=f"{2 + 4 * i}f")) for i in range(3)]
     local = run_jobs(decks, n_jobs=2, cache=tmp_cache)
     with LocalCluster(n_workers=2, threads_per_worker=1, host="127.0.0.1", dashboard_address=None,
                       processes=True) as cluster:
         remote = run_jobs(decks, cache=Cache(tmp_path / "cache_dask"), dask=cluster.scheduler_address)
-    from ttw import pool
+    from ttw.run import pool
     assert pool.LAST_STATS.runs == 3
     assert [r["meas"] for r in remote] == [r["meas"] for r in local]
 

@@ -6,9 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from ttw.cell import PVT, characterise, write_cells
-from ttw.checks import sta_design, sta_read, yosys_read, yosys_synth
-from ttw.paths import run_paths
+from ttw.kit.pvt import PVT
+from ttw.char.comb import characterise
+from ttw.liberty import write_cells
+from ttw.check import sta_design, sta_read, yosys_read, yosys_synth
+from ttw.check.paths import run_paths
 
 TT = PVT.parse("tt_025C_1v80")
 # clkinv_8, nor3_2, ebufn_4 are the sample; nand2_1 and buf_1 are added because ABC's mapper

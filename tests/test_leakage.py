@@ -16,23 +16,24 @@ Bounds are measured (tt_025C_1v80, 25 C; reports/leakage.md):
 from __future__ import annotations
 
 import math
-import shutil
 
 import numpy as np
 import pytest
 
-from ttw.cell import PVT, characterise, write_cells
-from ttw.checks import sta_power, sta_read
-from ttw.diff import LEAK_TOL, compare_models
-from ttw.leakage import (cell_stacks, flavour_stacks, kit_comparison, run_leakage, state_total,
-                         tiny_netlist)
+from ttw.kit.pvt import PVT
+from ttw.char.comb import characterise
+from ttw.liberty import write_cells
+from ttw.check import sta_power, sta_read
+from ttw.watch.diff import LEAK_TOL, compare_models
+from ttw.check.leakage import kit_comparison
+from ttw.char.leakage import cell_stacks, flavour_stacks, run_leakage, state_total
+from ttw.flows.leakage import tiny_netlist
 from ttw.liberty import merge, read_library
 
 TT = PVT.parse("tt_025C_1v80")
 INV = "sky130_fd_sc_hd__clkinv_8"
 NOR = "sky130_fd_sc_hd__nor3_2"
 O311 = "sky130_fd_sc_hd__o311ai_1"
-needs_sta = pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA (sta) not on PATH")
 
 
 @pytest.fixture(scope="module")
@@ -83,7 +84,6 @@ def test_stacking_factor_grows_with_vdd(kit, gate):
     gate("stacking factor X > 1, grows with VDD", f"{checked} curves", "X(1.8)>2X(0.1)", True)
 
 
-@needs_sta
 def test_liberty_leakage_sta_report_power(kit, gate, tmp_path):
     res = characterise(kit, [INV, NOR], [TT], n_jobs=2)
     paths = write_cells(kit, res, tmp_path)

@@ -4,15 +4,14 @@ Tables here come from a synthetic formula on the shipped *index grids*; no shipp
 """
 from __future__ import annotations
 
-import shutil
 import subprocess
 import sys
 
 import numpy as np
 import pytest
 
-from ttw import libhdr
-from ttw.checks import sta_read, yosys_read
+from ttw.kit import libhdr
+from ttw.check import sta_read, yosys_read
 from ttw.errors import KitError, TTWError
 from ttw.kit import Kit
 from ttw.liberty import merge, read_library, write_library
@@ -22,17 +21,12 @@ INV = "sky130_fd_sc_hd__clkinv_8"
 BUF = "sky130_fd_sc_hd__clkbuf_4"
 EBUF = "sky130_fd_sc_hd__ebufn_4"
 
-needs_sta = pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA (sta) not on PATH")
-needs_yosys = pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys not on PATH")
 
 
 @pytest.fixture(scope="module")
 def shipped():
     """The shipped tt Liberty; parsed once (then served from the JSON cache)."""
-    try:
-        path = Kit.sky130().shipped_liberty("tt_025C_1v80")
-    except KitError as e:
-        pytest.skip(str(e))
+    path = Kit.sky130().shipped_liberty("tt_025C_1v80")
     libhdr.facts(path)
     return path
 
@@ -155,8 +149,6 @@ def test_reference_tables_have_values(shipped):
 
 
 # --- writer / reader ----------------------------------------------------------------------------------
-@needs_sta
-@needs_yosys
 def test_write_inv_loads_cleanly_and_round_trips(tmp_path, hdr, inv):
     out = write_library(tmp_path / "inv.lib", "ttw_inv", hdr, [inv], PVT)
     sta_read([out])
@@ -180,7 +172,6 @@ def test_run_pvt_goes_into_header(tmp_path, hdr, inv):
     assert dict(h["voltage_map"])["VGND"] == 0.0
 
 
-@needs_sta
 def test_ps_units_read_back_in_ns(tmp_path, hdr, inv):
     ns = write_library(tmp_path / "ns.lib", "ttw_ns", hdr, [inv], PVT)
     ps = write_library(tmp_path / "ps.lib", "ttw_ps", hdr, [inv], PVT, time_unit="1ps",
@@ -195,8 +186,6 @@ def test_ps_units_read_back_in_ns(tmp_path, hdr, inv):
     assert_same_model(cells[0], cells_ns[0])
 
 
-@needs_sta
-@needs_yosys
 def test_merge_two_cells(tmp_path, shipped, hdr, inv):
     buf = model_from_facts(libhdr.cell_facts(shipped, BUF), k=1.3)
     a = write_library(tmp_path / "a.lib", "a", hdr, [inv], PVT)
@@ -237,8 +226,6 @@ def test_writer_rejects_bad_table_shape(tmp_path, hdr, inv):
         write_library(tmp_path / "bad.lib", "bad", hdr, [bad], PVT)
 
 
-@needs_sta
-@needs_yosys
 def test_tristate_ebufn_loads_cleanly(tmp_path, shipped, hdr):
     f = libhdr.cell_facts(shipped, EBUF)
     # the kit's three_state_disable arc: cell_rise/cell_fall tables + scalar zero transitions
@@ -257,7 +244,6 @@ def test_tristate_ebufn_loads_cleanly(tmp_path, shipped, hdr):
     assert_same_model(cells[0], ebuf)
 
 
-@needs_sta
 def test_checks_name_the_file_on_warning(tmp_path, hdr, inv):
     out = write_library(tmp_path / "w.lib", "w", hdr, [inv], PVT)
     text = out.read_text().replace("direction : input;", "direction : input;\n bogus_attr : 1;")
@@ -267,7 +253,6 @@ def test_checks_name_the_file_on_warning(tmp_path, hdr, inv):
         sta_read([out])
 
 
-@needs_sta
 def test_three_state_disable_without_transitions_gets_scalar_zero(tmp_path, shipped, hdr):
     ebuf = model_from_facts(libhdr.cell_facts(shipped, EBUF))
     for a in ebuf["arcs"]:

@@ -9,13 +9,15 @@ from __future__ import annotations
 import numpy as np
 import pytest
 
-from ttw import compare as C
-from ttw import device as D
-from ttw.cell import PVT, characterise, write_cells
-from ttw.checks import sta_read, yosys_read
+from ttw.check import compare as C
+from ttw.char import device as D
+from ttw.kit.pvt import PVT
+from ttw.char.comb import characterise
+from ttw.liberty import write_cells
+from ttw.check import sta_read, yosys_read
 from ttw.errors import RunError
 from ttw.kit import Kit
-from ttw.runner import SPICEINIT, run_deck, runtime_for
+from ttw.run.runner import SPICEINIT, run_deck, runtime_for
 
 TYP = "typ_1p20V_25C"
 CELL = "sg13g2_inv_1"
@@ -90,6 +92,19 @@ def test_cell_against_shipped_typ(ihp, inv_lib, gate):
     assert abs(cap["rel_err"]) < 0.5
 
 
+def test_offgrid_inv_1(ihp, inv_lib, gate):
+    """Between the kit's grid points: OpenSTA's bilinear value of our inv_1 tables against direct ngspice
+    at points inside the grid cells (ttw.check.compare.offgrid_check), bar 5 % worst per table. Unmet today
+    (unmet.toml: offgrid-sg13g2): the kit's first load gap 0.001 -> 0.187 pF is too wide."""
+    out, _ = inv_lib
+    rows, _ = C.offgrid_check(ihp, out, TYP, [CELL], n_jobs=2)
+    assert len(rows) == 4 and all(r["n_points"] >= 10 for r in rows)
+    worst = max(rows, key=lambda r: abs(r["worst_rel_err"]))
+    gate("sg13g2 inv_1 off-grid worst |err|", f"{100 * worst['worst_rel_err']:+.1f} % ({worst['table']})",
+         f"<= {C.OFFGRID_BAR:.0%}", abs(worst["worst_rel_err"]) <= C.OFFGRID_BAR, unmet="offgrid-sg13g2")
+    assert abs(worst["worst_rel_err"]) <= C.OFFGRID_BAR, {r["table"]: round(100 * r["worst_rel_err"], 2) for r in rows}
+
+
 def test_cell_liberty_reads_clean(inv_lib):
     _, paths = inv_lib
     sta_read(paths)
@@ -100,8 +115,8 @@ def test_cell_liberty_reads_clean(inv_lib):
 def test_faults_corner_label_and_length(ihp, tmp_path, gate):
     """The regression faults on this kit: the 'tt' label loading the ss sections (mos_ss) slows every
     arc and raises every Vt0; L doubled on inv_1's nmos (XN0) flags inv_1's falling output only."""
-    from ttw.diff import compare
-    from ttw.fault import make_baseline, make_fault
+    from ttw.watch.diff import compare
+    from ttw.watch.fault import make_baseline, make_fault
     base = make_baseline([CELL], [TYP], tmp_path / "base", kit=ihp, n_jobs=2)
     make_fault("tt-is-ss", base, tmp_path / "ss", kit=ihp, n_jobs=2)
     res = compare(base, tmp_path / "ss")
@@ -132,8 +147,9 @@ def test_cell_leakage_against_shipped_typ(ihp, inv_lib, gate):
     power counted, the PSP cards' gate current included) against the shipped typ value. Bar 20 %: the
     eight sample cells measured 0.947 .. 0.964 of the kit (reports/sg13g2.md), so a factor-of-2 model or
     unit error, a lost pg pin or a lost state cannot pass, and the measured spread fits 4x over."""
-    from ttw import libhdr
-    from ttw.liberty import power_scale, read_library
+    from ttw.kit import libhdr
+    from ttw.kit.units import power_scale
+    from ttw.liberty import read_library
     _, paths = inv_lib
     _, cells = read_library(paths[0])
     ours = cells[0]["leakage"]["cell_leakage_power"]

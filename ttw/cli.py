@@ -9,22 +9,23 @@ from .errors import TTWError
 
 # command -> (module, one-line help). Each module has add_arguments(parser) and run(args) -> int.
 COMMANDS = {
-    "device": ("ttw.device", "Id-V sweeps of a kit's devices (sky130, --kit sg13g2), fitted fingerprints (Vt0, n, Kds, rpara), playback"),
-    "cell": ("ttw.cell", "NLDM characterisation of hd cells: function, arcs, tables, pin caps -> Liberty"),
-    "fo4": ("ttw.fo4", "FO4 inverter chains per device flavour (svt lvt hvt 5v), 50 % and 90 % delays, vs STA"),
-    "matrix": ("ttw.matrix", "the corner x VDD matrix (ttw/matrix.toml): every cell and flavour, progress, resume"),
-    "compare-kit": ("ttw.compare", "compare written Liberty tables with the kit's shipped tables, per arc"),
-    "diff": ("ttw.diff", "baseline vs candidate results: per-arc deltas, flags, histograms"),
-    "energy": ("ttw.energy", "energy per addition vs VDD of a ripple adder from hd cells, minimum-energy supply per corner"),
-    "fault": ("ttw.fault", "make a candidate with a planted fault (for the regression watch)"),
-    "leakage": ("ttw.leakage", "leakage power per input state vs the kit; stacks: Vx and stacking factor X vs VDD"),
-    "sample": ("ttw.sample", "a kit's sample end to end (default ihp-sg13g2): cells + FO4 inverters at every "
+    "device": ("ttw.char.device", "Id-V sweeps of a kit's devices (sky130, --kit sg13g2), fitted fingerprints (Vt0, n, Kds, rpara), playback"),
+    "cell": ("ttw.flows.cell", "NLDM characterisation of hd cells: function, arcs, tables, pin caps -> Liberty"),
+    "fo4": ("ttw.flows.fo4", "FO4 inverter chains per device flavour (svt lvt hvt 5v), 50 % and 90 % delays, vs STA"),
+    "matrix": ("ttw.flows.matrix", "the corner x VDD matrix (ttw/matrix.toml): every cell and flavour, progress, resume"),
+    "compare-kit": ("ttw.check.compare", "compare written Liberty tables with the kit's shipped tables, per arc"),
+    "diff": ("ttw.watch.diff", "baseline vs candidate results: per-arc deltas, flags, histograms"),
+    "energy": ("ttw.char.energy", "energy per addition vs VDD of a ripple adder from hd cells, minimum-energy supply per corner"),
+    "fault": ("ttw.watch.fault", "make a candidate with a planted fault (for the regression watch)"),
+    "leakage": ("ttw.flows.leakage", "leakage power per input state vs the kit; stacks: Vx and stacking factor X vs VDD"),
+    "unmet": ("ttw.watch.unmet", "print the one list of unmet figures (unmet.toml); --release: exit 1 while it holds a row"),
+    "sample": ("ttw.flows.sample", "a kit's sample end to end (default ihp-sg13g2): cells + FO4 inverters at every "
                "shipped PVT, OpenSTA/Yosys reads, kit comparison, off-grid, FO4 vs STA"),
 }
 
 EPILOG = """pipeline: kit -> deck templates -> ngspice runner + cache + pool -> measurements ->
 fitting / tables -> Liberty writer -> checks (OpenSTA, Yosys, playback, compare).
-Kits: sky130A (default) and ihp-sg13g2 (--kit sg13g2), described as data in ttw/kit.py.
+Kits: sky130A (default) and ihp-sg13g2 (--kit sg13g2), described as data in ttw/kit/spec.py.
 Environment: PDK_ROOT (default /opt/pdk), TTW_CACHE (result cache, default ~/.cache/ttw),
 TTW_OUT (generated decks and logs, default ./out). PVT names follow the kit, e.g. tt_025C_1v80,
 typ_1p20V_25C."""

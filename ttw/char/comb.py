@@ -1,0 +1,430 @@
+"""Cell characterisation: logic function and arcs derived by simulation, NLDM tables, pin capacitance.
+
+Stages (small pure functions between them):
+  netlist_io        -> which pins are inputs / outputs (from the transistor connections)
+  function_deck     -> DC operating point over all input vectors -> truth table (0 / 1 / Z)
+  derive_arcs       -> per input -> output pair: sensitising side vectors, timing_sense, timing_type
+  arc_decks         -> one deck per arc vector: one transient per input slew (PWL altered in between,
+                       one ngspice process), one instance per output load
+  assemble          -> cell_rise / cell_fall / rise_transition / fall_transition tables
+  pincap_deck       -> (ttw.char.pincap) capacitance, rise_capacitance, fall_capacitance by charge integration
+  leakage_deck      -> (ttw.char.leakage) leakage power per input state, DC operating point
+The grids (index_1 slew, index_2 load) and thresholds are header facts of the shipped Liberty.
+"""
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from ..decks import pwl, render
+from ..errors import RunError
+from ..kit import Kit, kit_spec, libhdr
+from ..kit.grids import fall_grid, grid_for
+from ..kit.netlist import instance, netlist_io
+from ..kit.pvt import PVT, Thresholds, shipped_for
+from ..measure.charge import pin_caps
+from ..measure.levels import truth_table
+from ..measure.timing import SettleError, edge_values
+from ..run.pool import Job, run_jobs
+from . import tristate
+from .leakage import leakage_job, leakage_model
+from .pincap import pincap_job
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+# --------------------------------------------------------------------------------------------- function
+def function_deck(kit: Kit, cell: str, pvt: PVT, subckt: str | None = None) -> tuple[str, list, list, list]:
+    subckt = subckt or kit.cell_subckt(cell)
+    pins = subckt.splitlines()[0].split()[2:]
+    ins, outs = netlist_io(subckt)
+    vecs = list(itertools.product((0, 1), repeat=len(ins)))
+    inst, probes = [], []
+    for k, v in enumerate(vecs):
+        conn = {p: ("vdd" if b else "0") for p, b in zip(ins, v)}
+        conn.update({o: f"o{k}_{o}" for o in outs})
+        inst.append(instance(cell, pins, conn, f"v{k}"))
+        inst += [f"R{k}_{o} o{k}_{o} mid 1meg" for o in outs]
+        probes += [f"v(o{k}_{o})" for o in outs]
+    deck = render("cell_func", cell=cell, corner=pvt.corner, vdd=pvt.vdd, temp=pvt.temp,
+                  models=kit.model_line(pvt.corner), subckt=subckt.strip(), vmid=pvt.vdd / 2,
+                  instances="\n".join(inst), probes=" ".join(probes))
+    return deck, ins, outs, vecs
+
+
+def sop(ins: list[str], minterms: list[tuple], dontcare: list[tuple] = ()) -> str:
+    """Minimal sum of products in Liberty syntax (sympy's Quine-McCluskey)."""
+    from sympy import symbols
+    from sympy.logic import SOPform
+    if not minterms:
+        return "0"
+    syms = symbols(" ".join(f"p{i}" for i in range(len(ins))))
+    syms = syms if isinstance(syms, tuple) else (syms,)
+    expr = SOPform(list(syms), [list(m) for m in minterms], [list(d) for d in dontcare])
+    s = str(expr)
+    if s == "True":
+        return "1"
+    for i in reversed(range(len(ins))):
+        s = s.replace(f"~p{i}", f"!{ins[i]}").replace(f"p{i}", ins[i])
+    terms = [t.strip().strip("()").replace(" ", "") for t in s.split("|")]
+    return " | ".join(f"({t})" for t in terms)
+
+
+def functions(table, ins) -> dict[str, dict]:
+    out = {}
+    for o, tt in table.items():
+        z = [v for v, s in tt.items() if s == "Z"]
+        out[o] = {"function": sop(ins, [v for v, s in tt.items() if s == "1"], z),
+                  "three_state": sop(ins, z) if z else None}
+    return out
+
+
+# --------------------------------------------------------------------------------------------- arcs
+@dataclass(frozen=True)
+class Stim:
+    """One sensitising situation: related_pin rises then falls with the side inputs held.
+
+    v0 / v1: the output before / after the rising edge ('0', '1' or 'Z').
+    """
+    pin: str
+    related_pin: str
+    side: tuple  # ((pin, value), ...)
+    v0: str
+    v1: str
+
+    @property
+    def tristate(self) -> bool:
+        return "Z" in (self.v0, self.v1)
+
+    @property
+    def sense(self) -> str:  # combinational arcs only
+        return "positive_unate" if self.v1 == "1" else "negative_unate"
+
+    @property
+    def when(self) -> str | None:
+        return "&".join(p if b else f"!{p}" for p, b in self.side) or None
+
+    @property
+    def sdf_cond(self) -> str | None:
+        return " & ".join(f"{p} == 1'b{b}" for p, b in self.side) or None
+
+    @property
+    def tag(self) -> str:
+        return f"{self.related_pin}_{self.pin}_" + ("".join(str(b) for _, b in self.side) or "x")
+
+
+def derive_stims(table, ins) -> list[Stim]:
+    """Every side vector under which toggling an input toggles (or tristates) an output."""
+    out = []
+    for o, tt in table.items():
+        for i, rp in enumerate(ins):
+            others = [p for p in ins if p != rp]
+            for side in itertools.product((0, 1), repeat=len(others)):
+                v0 = tt[side[:i] + (0,) + side[i:]]
+                v1 = tt[side[:i] + (1,) + side[i:]]
+                if v0 != v1:
+                    out.append(Stim(o, rp, tuple(zip(others, side)), v0, v1))
+    return out
+
+
+def edges(st: Stim) -> list[tuple[str, str, str, str]]:
+    """(edge of related pin, timing_type, timing_sense, table suffix rise|fall) per measured edge.
+
+    Liberty convention for three_state_disable: cell_rise is the 0 -> Z transition, cell_fall 1 -> Z.
+    """
+    res = []
+    for edge, before, after in (("rise", st.v0, st.v1), ("fall", st.v1, st.v0)):
+        if not st.tristate:
+            res.append((edge, "combinational", st.sense, "rise" if after == "1" else "fall"))
+        elif after == "Z":
+            sense = "positive_unate" if edge == "rise" else "negative_unate"
+            res.append((edge, "three_state_disable", sense, "rise" if before == "0" else "fall"))
+        else:
+            sense = "positive_unate" if edge == "rise" else "negative_unate"
+            res.append((edge, "three_state_enable", sense, "rise" if after == "1" else "fall"))
+    return res
+
+
+# --------------------------------------------------------------------------------------------- timing
+def _timing_plan(slew_ns: float, loads_pf, th: Thresholds, vdd: float = 1.8, hold_scale: float = 1.0,
+                 vref: float = 1.8):
+    ramp = th.ramp(slew_ns)
+    # ns; settling is checked, not assumed. Below the kit's nominal VDD (vref: sky130 1.8 V) weak
+    # stacks slow down steeply: the load term grows as (vref/VDD)^4 (measured on sky130: o311ai_1,
+    # nor3_2, mux2i_1, a2bb2o_1 did not settle at 1.2 V with the 1.8 V hold); decks at vref and above
+    # are unchanged. sg13g2's vref is its nominal 1.2 V (KitSpec.vdd_nominal): with sky130's 1.8 the
+    # hold at typ 1.20 V was 5x longer than needed (a 2.4 pF inv_8 deck held 730 ns per edge).
+    # hold_scale > 1 only when a vector did not settle (characterise retries it: SETTLE_RETRIES)
+    hold = (3 * ramp + 4.0 + 60.0 * max(loads_pf) * max(1.0, (vref / vdd) ** 4)) * hold_scale
+    t1 = 0.1
+    t2 = t1 + ramp + hold
+    return ramp, t1, t2, t2 + ramp + hold
+
+
+def _arc_parts(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT, th: Thresholds,
+               subckt: str, suffix: str = "", hold_scale: float = 1.0) -> tuple[dict, list[tuple], float, list[str]]:
+    """Pieces of a timing deck for one input slew: (netlist fields, PWL points, tstop ns, measures)."""
+    pins = subckt.splitlines()[0].split()[2:]
+    vdd = pvt.vdd
+    ramp, t1, t2, tstop = _timing_plan(slew_ns, loads_pf, th, pvt.vdd, hold_scale, kit.spec.vdd_nominal)
+    pts = [(0, 0), (t1 * 1e-9, 0), ((t1 + ramp) * 1e-9, vdd), (t2 * 1e-9, vdd), ((t2 + ramp) * 1e-9, 0)]
+    side = {p: ("vdd" if b else "0") for p, b in st.side}
+    inst, meas, extra = [], [], ""
+    if st.tristate:
+        extra = tristate.switch_models(vdd)
+    for k, c in enumerate(loads_pf):
+        conn = dict(side, **{st.related_pin: "in", st.pin: f"y{k}"})
+        inst.append(instance(cell, pins, conn, f"c{k}"))
+        inst.append(f"C{k} y{k} 0 {c:.6g}p")
+        if st.tristate:
+            inst.append(tristate.pull_switch(k, st.v0, st.v1))
+        for edge, ttype, _, rf in edges(st):
+            td = 0.0 if edge == "rise" else (t2 - 0.01)
+            tend = (t2 - 0.01) if edge == "rise" else (tstop - 0.01)
+            vin = (th.in_rise if edge == "rise" else th.in_fall) * vdd
+            tag = f"{edge[0]}{k}{suffix}"
+            if ttype == "three_state_disable":
+                meas.append(tristate.disable_measure(tag, k, edge, rf, vin, td, vdd))
+                continue
+            vout = (th.out_rise if rf == "rise" else th.out_fall) * vdd
+            lo, hi = th.slew_lo * vdd, th.slew_hi * vdd
+            meas.append(f"meas tran d{tag} trig v(in) val={vin:.6g} td={td:.6g}n {edge}=1 "
+                        f"targ v(y{k}) val={vout:.6g} td={td:.6g}n {rf}=1")
+            a, b = (lo, hi) if rf == "rise" else (hi, lo)
+            meas.append(f"meas tran t{tag} trig v(y{k}) val={a:.6g} td={td:.6g}n {rf}=1 "
+                        f"targ v(y{k}) val={b:.6g} td={td:.6g}n {rf}=1")
+            meas.append(f"meas tran s{tag} find v(y{k}) at={tend:.6g}n")
+    fields = dict(cell=cell, related_pin=st.related_pin, pin=st.pin,
+                  kind="/".join(sorted({e[1] for e in edges(st)})), vector=st.when or "none",
+                  slew_lo=f"{th.slew_lo * 100:g}", slew_hi=f"{th.slew_hi * 100:g}", derate=f"{th.derate:g}",
+                  corner=pvt.corner, vdd=vdd, temp=pvt.temp, models=kit.model_line(pvt.corner),
+                  subckt=subckt.strip(), extra_models=extra, instances="\n".join(inst))
+    return fields, pts, tstop, meas
+
+
+def arc_deck(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT, th: Thresholds,
+             subckt: str | None = None, tstep_ps: float = 30.0) -> str:
+    """One input slew, one `.tran` (the form of the naive benchmark and of the step studies)."""
+    subckt = subckt or kit.cell_subckt(cell)
+    f, pts, tstop, meas = _arc_parts(kit, cell, st, slew_ns, loads_pf, pvt, th, subckt)
+    ramp = th.ramp(slew_ns)
+    return render("cell_arc", slew_ns=f"{slew_ns:.6g}", ramp_ns=f"{ramp:.6g}", pwl=pwl(pts),
+                  tstep=f"{tstep_ps:g}p", tstop=f"{tstop:.6g}n", measures="\n".join(".measure" + m[4:] for m in meas),
+                  **f)
+
+
+def arc_deck_multi(kit: Kit, cell: str, st: Stim, slews_ns, loads_pf, pvt: PVT, th: Thresholds,
+                   subckt: str | None = None, tstep_ps: float = 30.0, hold_scale: float = 1.0) -> str:
+    """Several input slews in one ngspice process: the circuit is built once and, between transients,
+    only the input source's PWL is altered. Measures of slew j end in `_s<j>` (pool.split_part).
+    Measured bit-identical to one arc_deck per slew (tests/test_cell.py) and ~1.5x less wall time:
+    ngspice start-up and model load (0.23 s) are paid once per vector instead of once per slew."""
+    subckt = subckt or kit.cell_subckt(cell)
+    runs, first, pts0 = [], None, None
+    for j, s in enumerate(slews_ns):
+        f, pts, tstop, meas = _arc_parts(kit, cell, st, s, loads_pf, pvt, th, subckt, suffix=f"_s{j}",
+                                         hold_scale=hold_scale)
+        if first is None:
+            first, pts0 = f, pts
+        else:
+            runs.append("alter @vin[pwl] = [ " + pwl(pts)[4:-1] + " ]")
+        runs.append(f"* input slew {s:.6g} ns: ramp {th.ramp(s):.6g} ns over the full swing")
+        runs.append(f"tran {tstep_ps:g}p {tstop:.6g}n")
+        runs.append("rusage trantime")
+        runs.extend(meas)
+    return render("cell_arc_multi", slews_ns=" ".join(f"{s:.6g}" for s in slews_ns), pwl=pwl(pts0),
+                  tstep=f"{tstep_ps:g}p", runs="\n".join(runs), **first)
+
+
+# --------------------------------------------------------------------------------------------- flow
+@dataclass
+class CellPlan:
+    """Everything needed to characterise one cell at one PVT, and its results once run."""
+    cell: str
+    pvt: PVT
+    subckt: str
+    ins: list
+    outs: list
+    facts: dict
+    functions: dict = field(default_factory=dict)
+    stims: list = field(default_factory=list)
+    grids: dict = field(default_factory=dict)  # (pin, related_pin) -> (index_1, index_2, template)
+    fall_loads: dict = field(default_factory=dict)  # (pin, related_pin) -> fall tables' index_2 (fall_grid)
+
+
+def plan_cells(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache=None, dask=None,
+               netlists: dict | None = None, facts: dict | None = None,
+               points: list[tuple[str, PVT]] | None = None) -> list[CellPlan]:
+    """Derive function and sensitising vectors of every (cell, PVT) by simulation.
+
+    netlists: {cell: subckt text} replacing the kit's netlist (extracted, faulty, or a new cell);
+    facts: {cell: cell_facts-like dict (area, pg_pins, pins[pin]["timing"] grids)} for cells the
+    shipped Liberty does not have (e.g. the FO4 flavour inverters).
+    points: explicit (cell, PVT) pairs instead of cells x pvts."""
+    plans, jobs, meta = [], [], []
+    for cell, pvt in points if points is not None else [(c, p) for p in pvts for c in cells]:
+        ship = shipped_for(kit, pvt)
+        sub = (netlists or {}).get(cell) or kit.cell_subckt(cell)
+        deck, ins, outs, vecs = function_deck(kit, cell, pvt, sub)
+        cf = (facts or {}).get(cell) or libhdr.cell_facts(ship, cell)
+        plans.append(CellPlan(cell, pvt, sub, ins, outs, cf))
+        jobs.append(Job(f"{pvt.name}__{cell}__func", deck))
+        meta.append(vecs)
+    results = run_jobs(jobs, n_jobs=n_jobs, cache=cache, dask=dask, label="function")
+    for pl, res, vecs in zip(plans, results, meta):
+        table = truth_table(res, pl.ins, pl.outs, vecs, pl.pvt.vdd, pl.cell)
+        pl.functions = functions(table, pl.ins)
+        pl.stims = derive_stims(table, pl.ins)
+        if not pl.stims:
+            raise RunError(f"{pl.cell} at {pl.pvt.name}: no input toggles any output")
+        for st in pl.stims:
+            pl.grids[(st.pin, st.related_pin)] = grid_for(pl.facts, st.pin, st.related_pin)
+            fl = fall_grid(pl.facts, st.pin, st.related_pin)
+            if fl is not None:
+                pl.fall_loads[(st.pin, st.related_pin)] = fl
+    return plans
+
+
+TSTEP_PS = 30.0           # max time step of the timing decks (accuracy note in decks/cell_arc.sp)
+TRISTATE_TSTEP_PS = tristate.TSTEP_PS
+
+
+SETTLE_RETRIES = (2.0, 4.0)   # hold scales tried, in turn, for a vector whose output did not settle
+
+
+def timing_jobs(kit: Kit, pl: CellPlan, th: Thresholds, points=None, stims=None,
+                hold_scale: float = 1.0) -> list[tuple]:
+    """(stim, slew, loads, Job) for every stimulus (or `stims`) and input slew of the grid (or of
+    `points`)."""
+    out = []
+    for st in (pl.stims if stims is None else stims):
+        i1, i2, _ = pl.grids[(st.pin, st.related_pin)]
+        # rise and fall load grids that differ (fall_grid): both sets of loads in one deck, the rise
+        # tables read from the first half of the instances, the fall tables from the second (build_arcs)
+        i2 = list(i2) + pl.fall_loads.get((st.pin, st.related_pin), [])
+        slews_loads = points.get((st.pin, st.related_pin), []) if points else [(s, i2) for s in i1]
+        groups: dict[tuple, list] = {}   # slews sharing one set of loads run in one ngspice process
+        for s, loads in slews_loads:
+            groups.setdefault(tuple(loads), []).append(s)
+        for loads, slews in groups.items():
+            deck = arc_deck_multi(kit, pl.cell, st, slews, loads, pl.pvt, th, pl.subckt,
+                                  tstep_ps=TRISTATE_TSTEP_PS if st.tristate else TSTEP_PS, hold_scale=hold_scale)
+            name = f"{pl.pvt.name}__{pl.cell}__{st.tag}__s{slews[0]:.5g}-{slews[-1]:.5g}" + ("_x" if points else "") \
+                + (f"_hold{hold_scale:g}" if hold_scale != 1.0 else "")
+            out.extend((st, s, list(loads), Job(name, deck, j)) for j, s in enumerate(slews))
+    return out
+
+
+def combine(stim_tables: list[dict]) -> dict:
+    """Pointwise worst (largest) value of each table over several sensitising vectors."""
+    out = {}
+    for t in stim_tables:
+        for name, tab in t.items():
+            out[name] = tab if name not in out else np.maximum(out[name], tab)
+    return out
+
+
+def build_arcs(pl: CellPlan, per_stim: dict) -> list[dict]:
+    """Liberty arcs: per (pin, related_pin, timing_type, timing_sense) a default arc with the worst
+    case over its sensitising vectors, plus one conditional arc (when / sdf_cond) per vector when
+    there are several (combinational arcs only; a three-state arc's vectors give its rise and fall
+    halves)."""
+    groups: dict = {}
+    for st in pl.stims:
+        n = len(pl.grids[(st.pin, st.related_pin)][1])
+        split = (st.pin, st.related_pin) in pl.fall_loads
+        for (ttype, sense, table), tab in per_stim[st].items():
+            if split:   # loads of the rise grid, then of the fall grid (timing_jobs)
+                tab = [row[n:] if "fall" in table else row[:n] for row in tab]
+            groups.setdefault((st.pin, st.related_pin, ttype, sense), {}).setdefault(st, {})[table] = tab
+    arcs = []
+    for (pin, rp, ttype, sense), by_stim in groups.items():
+        i1, i2, tmpl = pl.grids[(pin, rp)]
+        base = {"pin": pin, "related_pin": rp, "timing_type": ttype, "timing_sense": sense,
+                "template": tmpl, "index_1": list(i1), "index_2": list(i2)}
+        if (pin, rp) in pl.fall_loads:
+            base["table_index"] = {t: {"template": tmpl, "index_1": list(i1), "index_2": pl.fall_loads[(pin, rp)]}
+                                   for t in ("cell_fall", "fall_transition")}
+        worst = combine(list(by_stim.values()))
+        arcs.append(dict(base, when=None, sdf_cond=None,
+                         tables={k: np.asarray(v).tolist() for k, v in worst.items()}))
+        if ttype == "combinational" and len(by_stim) > 1:
+            for st, tabs in by_stim.items():
+                arcs.append(dict(base, when=st.when, sdf_cond=st.sdf_cond,
+                                 tables={k: np.asarray(v).tolist() for k, v in tabs.items()}))
+    return arcs
+
+
+def _settled_values(kit: Kit, pl: CellPlan, th: Thresholds, tj, res_list, n_jobs, cache, dask) -> dict:
+    """{stim: {(ttype, sense, table): [row per slew]}}. A vector whose output did not settle within
+    the hold is run again with the hold scaled by SETTLE_RETRIES in turn (its own decks, named
+    _hold<scale>); still unsettled after the last one, the SettleError naming the deck is raised."""
+    per_stim: dict = {}
+    by_stim: dict = {}
+    for (st, s, loads, job), res in zip(tj, res_list):
+        by_stim.setdefault(st, []).append(((st, s, loads, job), res))
+    for st, items in by_stim.items():
+        scales = iter(SETTLE_RETRIES)
+        while True:
+            try:
+                rows: dict = {}
+                for (_, s, loads, job), res in items:
+                    for key, row in edge_values(res, edges(st), len(loads), pl.pvt.vdd, job.name, th).items():
+                        rows.setdefault(key, []).append(row)
+                per_stim[st] = rows
+                break
+            except SettleError as e:
+                scale = next(scales, None)
+                if scale is None:
+                    raise
+                _warn(f"{str(e)[:200]}; running this vector again with the hold x{scale:g}")
+                tj2 = timing_jobs(kit, pl, th, stims=[st], hold_scale=scale)
+                items = list(zip(tj2, run_jobs([j for *_, j in tj2], n_jobs=n_jobs, cache=cache, dask=dask,
+                                               label="settle retry")))
+    return per_stim
+
+
+def _warn(msg: str) -> None:
+    import sys
+    print(f"ttw: {msg}", file=sys.stderr, flush=True)
+
+
+def characterise(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache=None, dask=None,
+                 netlists: dict | None = None, facts: dict | None = None,
+                 points: list[tuple[str, PVT]] | None = None) -> list[dict]:
+    """Characterise cells at PVTs (or the explicit (cell, PVT) `points`); returns the Liberty data
+    model of each (cell, PVT). All timing decks go to the pool as one batch, longest first."""
+    plans = plan_cells(kit, cells, pvts, n_jobs, cache, dask, netlists, facts, points)
+    work, pjobs = [], []
+    for pl in plans:
+        th = Thresholds.from_header(libhdr.header(shipped_for(kit, pl.pvt)))
+        work.append((pl, th, timing_jobs(kit, pl, th)))
+        pjobs.append(pincap_job(kit, pl, th))
+    ljobs = [leakage_job(kit, pl.cell, pl.pvt, pl.subckt) for pl in plans]   # one DC deck per point
+    jobs = [j for _, _, tj in work for *_, j in tj] + [j for _, j in pjobs] + [j for j, _ in ljobs]
+    results = iter(run_jobs(jobs, n_jobs=n_jobs, cache=cache, dask=dask, label="timing"))
+    out = []
+    timing_res = [[next(results) for _ in tj] for _, _, tj in work]
+    pin_res = [next(results) for _ in pjobs]
+    leak = [leakage_model(next(results), meta, pl.pvt.vdd, j.name) for pl, (j, meta) in zip(plans, ljobs)]
+    per_stims = [_settled_values(kit, pl, th, tj, res_list, n_jobs, cache, dask)
+                 for (pl, th, tj), res_list in zip(work, timing_res)]
+    for (pl, th, tj), per_stim, (sides, pj), pres, lk in zip(work, per_stims, pjobs, pin_res, leak):
+        caps = pin_caps(pres, sides, pl.pvt.vdd)
+        pins = {}
+        for p in pl.ins:
+            pins[p] = dict(direction="input", **caps[p])
+        for o in pl.outs:
+            i2max = max(max(list(g[1]) + pl.fall_loads.get((pin, rp), [])) for (pin, rp), g in pl.grids.items()
+                        if pin == o)
+            pins[o] = {"direction": "output", "function": pl.functions[o]["function"],
+                       "three_state": pl.functions[o]["three_state"], "max_capacitance": i2max}
+        out.append({"cell": pl.cell, "pvt": pl.pvt.name, "area": pl.facts["area"],
+                    "pg_pins": pl.facts["pg_pins"], "pins": pins, "arcs": build_arcs(pl, per_stim),
+                    "stims": len(pl.stims), "leakage": lk})
+    return out
+
+
+DEFAULT_CELLS = list(kit_spec("sky130A").sample_cells)

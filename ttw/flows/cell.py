@@ -1,0 +1,49 @@
+"""`ttw cell`: characterise cells at PVTs and write one Liberty file per (cell, PVT).
+
+Composes ttw.char.comb (function, arcs, tables, pin caps, leakage), optionally ttw.char.extract
+(extracted netlists), and ttw.liberty (the builder and writer)."""
+from __future__ import annotations
+
+import time
+from pathlib import Path
+
+from ..char.comb import characterise
+from ..kit import Kit, add_kit_argument
+from ..kit.pvt import PVT
+from ..liberty import write_cells
+
+
+def add_arguments(p) -> None:
+    add_kit_argument(p)
+    p.add_argument("--cells", nargs="+", default=None, metavar="CELL",
+                   help="kit cell names (default: the kit's sample: sky130 the seven first-release cells; "
+                        "sg13g2 their nearest counterparts)")
+    p.add_argument("--pvt", nargs="+", default=None, metavar="PVT",
+                   help="PVT points named as the kit names them, e.g. tt_025C_1v80 ss_100C_1v60, "
+                        "typ_1p20V_25C slow_1p08V_125C (default: the kit's typical point)")
+    p.add_argument("--out", default="out", type=Path, help="output folder (Liberty in OUT/lib/<pvt>/)")
+    p.add_argument("-j", "--jobs", type=int, default=None, help="ngspice processes (default: cores)")
+    p.add_argument("--dask", metavar="SCHEDULER", help="run through joblib's Dask backend on this "
+                   "dask.distributed scheduler (e.g. tcp://host:8786)")
+    p.add_argument("--pdk-root", default=None, help="PDK_ROOT (default $PDK_ROOT or /opt/pdk)")
+    p.add_argument("--netlist", choices=("kit", "extracted"), default="kit",
+                   help="kit netlists (plain), or Magic-extracted from the layout with device geometry "
+                        "and parasitic capacitance, LVS-checked against the kit netlist (ttw.char.extract)")
+
+
+def run(args) -> int:
+    kit = Kit.open(args.kit, args.pdk_root)
+    t0 = time.time()
+    args.cells = args.cells or list(kit.spec.sample_cells)
+    pvts = [PVT.parse(s) for s in (args.pvt or [kit.ref_pvt])]
+    nets = None
+    if args.netlist == "extracted":
+        from ..char.extract import extracted_netlists
+        nets = extracted_netlists(kit, args.cells)
+    res = characterise(kit, args.cells, pvts, n_jobs=args.jobs, dask=args.dask, netlists=nets)
+    paths = write_cells(kit, res, args.out)
+    for c, p in zip(res, paths):
+        n = len(c["arcs"])
+        print(f"{c['pvt']:14s} {c['cell']:28s} {c['stims']:3d} vectors {n:3d} arcs -> {p}")
+    print(f"{len(paths)} Liberty files in {time.time() - t0:.0f} s")
+    return 0

@@ -1,0 +1,345 @@
+"""Liberty writer, reader and merge for characterised cells.
+
+Data model of one characterised cell (a plain dict, units ns and pF):
+
+    {"cell": name, "area": float, "pg_pins": [{"name", "pg_type", "voltage_name", ...}],
+     "pins": {pin: {"direction": "input"|"output", "capacitance": pF, "rise_capacitance": pF,
+                    "fall_capacitance": pF, "function": str|None, "three_state": str|None,
+                    "max_capacitance": pF|None,
+                    # optional: "max_transition": ns, "related_power_pin", "related_ground_pin"
+                    }},
+     "arcs": [{"pin": out, "related_pin": in, "timing_sense": ..., "timing_type": ...,
+               "when": str|None, "sdf_cond": str|None, "template": "del_1_7_7",
+               "index_1": [ns], "index_2": [pF],
+               "tables": {"cell_rise": 2D ns, "cell_fall": ..., "rise_transition": ...,
+                          "fall_transition": ...},
+               # optional: "table_index": {table: {"template", "index_1", "index_2"}} for a table
+               # whose grid differs from the arc's (the reader sets it when a file has one)
+               }],
+     # optional (ttw.char.leakage), in nW: written as cell_leakage_power and one leakage_power group per
+     # (state, power pg pin) with when and related_pg_pin
+     "leakage": {"cell_leakage_power": nW, "states": [{"when": str, "power": {pg_pin: nW}}]}}
+
+A table is a 2D list [len(index_1)][len(index_2)], or a plain number for a Liberty "scalar" table
+(e.g. the zero transition tables of a three_state_disable arc). Only present tables are written, with
+one rule from OpenSTA (it warns "missing rise_transition" / "missing cell_rise" otherwise): a cell_rise
+needs a rise_transition and vice versa (same for fall). For a three_state_disable arc a missing
+transition table is written as a scalar 0, as the kit does; read_library then returns it as 0.0.
+
+The header is written by the project from header facts (ttw.kit.libhdr.header of the shipped file): units,
+thresholds, derate and template names come from the kit; nom_*, operating_conditions,
+default_operating_conditions and voltage_map come from the run's PVT. No shipped table is ever copied.
+
+"""
+from __future__ import annotations
+
+import math
+import os
+from pathlib import Path
+from typing import Any, Iterable
+
+from ..errors import TTWError
+from ..kit import Kit, atomic_write_text, libhdr
+from ..kit.pvt import PVT, shipped_for
+from ..kit.units import cap_scale, power_scale, time_scale
+from .model import _var_scale
+
+NUM = "%.8g"          # 8 significant digits: ps-level values in ns keep far more than 4 digits
+
+
+# --- formatting -----------------------------------------------------------------------------------------
+def num(x: float) -> str:
+    x = float(x)
+    if not math.isfinite(x):
+        raise ValueError(f"non-finite number {x}")
+    s = NUM % x
+    return "0" if s in ("-0", "0") else s
+
+
+def q(s: Any) -> str:
+    return '"' + str(s).replace('"', '\\"') + '"'
+
+
+def _row(xs: Iterable[float], scale: float) -> str:
+    return q(", ".join(num(x * scale) for x in xs))
+
+
+class _W:
+    def __init__(self):
+        self.lines: list[str] = []
+        self.depth = 0
+
+    def __call__(self, s: str):
+        self.lines.append("  " * self.depth + s)
+
+    def open(self, s: str):
+        self(s + " {")
+        self.depth += 1
+
+    def close(self):
+        self.depth -= 1
+        self("}")
+
+
+def _templates(header: dict, cells: list[dict]) -> list[dict]:
+    """The header's lu_table_templates, plus a delay template for any name the arcs use that it lacks."""
+    out = list(header.get("lu_table_templates") or [])
+    have = {t["name"] for t in out} | {"scalar"}
+    for c in cells:
+        for a in c.get("arcs", []):
+            names = [(a.get("template"), a.get("index_1"), a.get("index_2"))]
+            names += [(t.get("template"), t.get("index_1"), t.get("index_2"))
+                      for t in (a.get("table_index") or {}).values()]
+            for name, i1, i2 in names:
+                if name and name not in have:
+                    t = {"name": name, "variable_1": "input_net_transition",
+                         "index_1": [float(i + 1) for i in range(len(i1 or []))]}
+                    if i2:
+                        t["variable_2"] = "total_output_net_capacitance"
+                        t["index_2"] = [float(i + 1) for i in range(len(i2))]
+                    out.append(t)
+                    have.add(name)
+    return out
+
+
+# --- writer ---------------------------------------------------------------------------------------------
+def library_text(lib_name: str, header: dict, cells: list[dict], pvt: dict, *,
+                 time_unit: str | None = None, capacitive_load_unit=None) -> str:
+    """The Liberty text of `write_library` (see there)."""
+    for k in ("name", "process", "voltage", "temperature"):
+        if k not in pvt:
+            raise TTWError(f"library {lib_name}: pvt lacks '{k}' (has {sorted(pvt)})")
+    h_ts = time_scale(header.get("time_unit") or "1ns")       # ns per header time unit
+    time_unit = time_unit or header.get("time_unit") or "1ns"
+    cap_unit = tuple(capacitive_load_unit or header.get("capacitive_load_unit") or (1.0, "pf"))
+    ts = 1.0 / time_scale(time_unit)        # file units per ns
+    cs = 1.0 / cap_scale(cap_unit)          # file units per pF
+    V = float(pvt["voltage"])
+    w = _W()
+    w.open(f"library ({q(lib_name)})")
+    w(f"technology ({q(header.get('technology') or 'cmos')});")
+    w(f"delay_model : {q(header.get('delay_model') or 'table_lookup')};")
+    if header.get("bus_naming_style"):
+        w(f"bus_naming_style : {q(header['bus_naming_style'])};")
+    w(f"time_unit : {q(time_unit)};")
+    for k, d in (("voltage_unit", "1V"), ("current_unit", "1mA"), ("leakage_power_unit", "1nW"),
+                 ("pulling_resistance_unit", "1kohm")):
+        w(f"{k} : {q(header.get(k) or d)};")
+    w(f"capacitive_load_unit ({num(cap_unit[0])}, {cap_unit[1]});")
+    for k in libhdr.THRESHOLD_ATTRS:
+        if header.get(k) is None:
+            raise TTWError(f"library {lib_name}: header lacks {k}")
+        w(f"{k} : {num(header[k])};")
+    w(f"slew_derate_from_library : {num(header.get('slew_derate_from_library') or 1.0)};")
+    w(f"nom_process : {num(pvt['process'])};")
+    w(f"nom_temperature : {num(pvt['temperature'])};")
+    w(f"nom_voltage : {num(V)};")
+    if header.get("in_place_swap_mode"):
+        w(f"in_place_swap_mode : {q(header['in_place_swap_mode'])};")
+    if header.get("default_max_transition") is not None:
+        w(f"default_max_transition : {num(header['default_max_transition'] * h_ts * ts)};")
+    for k in ("default_fanout_load", "default_input_pin_cap", "default_output_pin_cap",
+              "default_inout_pin_cap", "default_cell_leakage_power",
+              "default_leakage_power_density"):
+        if header.get(k) is not None:
+            # the pin-cap defaults are 0 in the kit; scaled as capacitances all the same
+            s = cs * cap_scale(header.get("capacitive_load_unit") or (1.0, "pf")) \
+                if k.endswith("_pin_cap") else 1.0
+            w(f"{k} : {num(header[k] * s)};")
+    w.open(f"operating_conditions ({q(pvt['name'])})")
+    w(f"process : {num(pvt['process'])};")
+    w(f"voltage : {num(V)};")
+    w(f"temperature : {num(pvt['temperature'])};")
+    tree = next((o.get("tree_type") for o in header.get("operating_conditions") or []
+                 if o.get("tree_type")), "balanced_tree")
+    w(f"tree_type : {q(tree)};")
+    w.close()
+    w(f"default_operating_conditions : {q(pvt['name'])};")
+    vmap = header.get("voltage_map")
+    if vmap is None:  # a header that does not say; [] = the kit has none (sg13g2: no pg_pins either)
+        vmap = [("VPWR", V), ("VGND", 0.0), ("VPB", V), ("VNB", 0.0)]
+    for name, v in vmap:
+        w(f"voltage_map ({q(name)}, {num(V if float(v) != 0.0 else 0.0)});")
+    for t in _templates(header, cells):
+        w.open(f"lu_table_template ({q(t['name'])})")
+        for k in ("variable_1", "variable_2", "variable_3"):
+            if t.get(k):
+                w(f"{k} : {q(t[k])};")
+        for k in ("index_1", "index_2", "index_3"):
+            if t.get(k):
+                # template indices are placeholders in the kit ("1, 2, ..."); written unscaled
+                w(f"{k} ({_row(t[k], 1.0)});")
+        w.close()
+    for c in cells:
+        _write_cell(w, c, ts, cs, header)
+    w.close()
+    return "\n".join(w.lines) + "\n"
+
+
+def _write_cell(w: _W, c: dict, ts: float, cs: float, header: dict) -> None:
+    name = c.get("cell")
+    if not name:
+        raise TTWError("cell dict without 'cell' name")
+    tmpl_vars = {t["name"]: t for t in header.get("lu_table_templates") or []}
+    w.open(f"cell ({q(name)})")
+    if c.get("area") is not None:
+        w(f"area : {num(c['area'])};")
+    power = ground = None
+    if c.get("leakage"):
+        _write_leakage(w, name, c["leakage"], c.get("pg_pins") or [],
+                       1.0 / power_scale(header.get("leakage_power_unit") or "1nW"))
+    for pg in c.get("pg_pins") or []:
+        w.open(f"pg_pin ({q(pg['name'])})")
+        for k in ("pg_type", "voltage_name", "related_bias_pin", "physical_connection"):
+            if pg.get(k):
+                w(f"{k} : {q(pg[k])};")
+        w.close()
+        if pg.get("pg_type") == "primary_power" and power is None:
+            power = pg["name"]
+        if pg.get("pg_type") == "primary_ground" and ground is None:
+            ground = pg["name"]
+    pins = c.get("pins") or {}
+    arcs = c.get("arcs") or []
+    for a in arcs:
+        if a.get("pin") not in pins:
+            raise TTWError(f"cell {name}: arc {a.get('related_pin')}->{a.get('pin')} names pin "
+                           f"'{a.get('pin')}' that is not in pins ({' '.join(pins)})")
+        if a.get("related_pin") not in pins:
+            raise TTWError(f"cell {name}: arc to {a.get('pin')} has related_pin "
+                           f"'{a.get('related_pin')}' that is not in pins ({' '.join(pins)})")
+    order = sorted(pins, key=lambda p: (pins[p].get("direction") != "input", ))
+    for pin in order:
+        p = pins[pin]
+        w.open(f"pin ({q(pin)})")
+        if p.get("direction") not in ("input", "output", "inout", "internal"):
+            raise TTWError(f"cell {name} pin {pin}: direction '{p.get('direction')}'")
+        w(f"direction : {p['direction']};")
+        for k in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
+            if p.get(k) is not None:
+                w(f"{k} : {num(p[k] * cs)};")
+        if p.get("max_transition") is not None:
+            w(f"max_transition : {num(p['max_transition'] * ts)};")
+        for k in ("function", "three_state"):
+            if p.get(k):
+                w(f"{k} : {q(p[k])};")
+        rp = p.get("related_power_pin") or power
+        rg = p.get("related_ground_pin") or ground
+        if rp:
+            w(f"related_power_pin : {q(rp)};")
+        if rg:
+            w(f"related_ground_pin : {q(rg)};")
+        for a in arcs:
+            if a["pin"] == pin:
+                _write_arc(w, name, a, ts, cs, tmpl_vars)
+        w.close()
+    w.close()
+
+
+def _write_leakage(w: _W, cell: str, lk: dict, pg_pins: list[dict], ps: float) -> None:
+    """cell_leakage_power, then per state one leakage_power group per power pg pin (ps: file units
+    per nW)."""
+    names = {pg["name"] for pg in pg_pins}
+    if lk.get("cell_leakage_power") is not None:
+        w(f"cell_leakage_power : {num(lk['cell_leakage_power'] * ps)};")
+    for s in lk.get("states") or []:
+        for pg, p in s["power"].items():
+            if names and pg not in names:
+                raise TTWError(f"cell {cell}: leakage_power when {s.get('when')} names pg pin '{pg}' "
+                               f"that is not among its pg_pins ({' '.join(sorted(names))})")
+            w.open("leakage_power ()")
+            if s.get("when"):
+                w(f"when : {q(s['when'])};")
+            if names:   # a kit without pg_pins (sg13g2) writes the group as its own files do
+                w(f"related_pg_pin : {q(pg)};")
+            w(f"value : {num(p * ps)};")
+            w.close()
+
+
+def _write_arc(w: _W, cell: str, a: dict, ts: float, cs: float, tmpl_vars: dict) -> None:
+    where = f"cell {cell} arc {a.get('related_pin')}->{a.get('pin')} ({a.get('timing_type')})"
+    w.open("timing ()")
+    w(f"related_pin : {q(a['related_pin'])};")
+    for k in ("timing_sense", "timing_type", "when", "sdf_cond"):
+        if a.get(k):
+            w(f"{k} : {q(a[k])};")
+    tables = {k: v for k, v in (a.get("tables") or {}).items() if v is not None}
+    if not tables:
+        raise TTWError(f"{where}: no tables")
+    for edge in ("rise", "fall"):
+        d, t = f"cell_{edge}", f"{edge}_transition"
+        if a.get("timing_type") == "three_state_disable" and d in tables and t not in tables:
+            tables[t] = 0.0     # as the kit writes it: scalar zero transition (output goes to Z)
+        if (d in tables) != (t in tables):
+            have, lack = (d, t) if d in tables else (t, d)
+            raise TTWError(f"{where}: has {have} but no {lack} (OpenSTA warns 'missing {lack}')")
+    for tname in libhdr.TABLES:
+        if tname not in tables or tables[tname] is None:
+            continue
+        vals = tables[tname]
+        if isinstance(vals, (int, float)):
+            w.open(f"{tname} (\"scalar\")")
+            w(f"values ({q(num(vals * ts))});")
+            w.close()
+            continue
+        grid = (a.get("table_index") or {}).get(tname) or a
+        tmpl = grid.get("template") or a.get("template")
+        i1, i2 = grid.get("index_1") or [], grid.get("index_2") or []
+        t = tmpl_vars.get(tmpl, {})
+        s1 = _var_scale(t.get("variable_1", "input_net_transition"), ts, cs)
+        s2 = _var_scale(t.get("variable_2", "total_output_net_capacitance"), ts, cs)
+        shape = (len(vals), {len(r) for r in vals})
+        want_cols = len(i2) if i2 else 1
+        if len(vals) != len(i1) or shape[1] != {want_cols}:
+            raise TTWError(f"{where}: table {tname} is {len(vals)}x{sorted(shape[1])}, grid is "
+                           f"{len(i1)}x{len(i2)}")
+        w.open(f"{tname} ({q(tmpl)})")
+        w(f"index_1 ({_row(i1, s1)});")
+        if i2:
+            w(f"index_2 ({_row(i2, s2)});")
+        if i2:
+            body = ", \\\n".join(("  " * (w.depth + 1)) + _row(r, ts) for r in vals).lstrip()
+            w(f"values ({body});")
+        else:
+            w(f"values ({_row([r[0] for r in vals], ts)});")
+        w.close()
+    w.close()
+
+
+def write_library(path: str | os.PathLike, lib_name: str, header: dict, cells: list[dict],
+                  pvt: dict, *, time_unit: str | None = None, capacitive_load_unit=None) -> Path:
+    """Write a Liberty library of characterised `cells` (data model above, ns/pF) to `path`.
+
+    header: header facts (ttw.kit.libhdr.header of the shipped file, or read_library's header).
+    pvt: {"name": "tt_025C_1v80", "process": 1.0, "voltage": 1.8, "temperature": 25.0}.
+    time_unit / capacitive_load_unit: units of the file (default: the header's), e.g. "1ps",
+    (1, "ff"); values are converted from ns/pF. Written atomically.
+    """
+    text = library_text(lib_name, header, cells, pvt, time_unit=time_unit,
+                        capacitive_load_unit=capacitive_load_unit)
+    path = Path(path)
+    atomic_write_text(path, text)
+    return path
+
+
+# --- reader ---------------------------------------------------------------------------------------------
+
+
+# --- merge ----------------------------------------------------------------------------------------------
+
+
+def lib_path(out: Path, pvt: str, cell: str) -> Path:
+    return Path(out) / "lib" / pvt / f"{cell}.lib"
+
+
+def write_cells(kit: Kit, results: list[dict], out: Path) -> list[Path]:
+    paths = []
+    for c in results:
+        pvt = PVT.parse(c["pvt"])
+        hdr = libhdr.header(shipped_for(kit, pvt))
+        p = lib_path(out, pvt.name, c["cell"])
+        write_library(p, f"ttw_{c['cell']}_{pvt.name}", hdr, [c],
+                      {"name": pvt.name, "process": 1.0, "voltage": pvt.vdd, "temperature": pvt.temp})
+        paths.append(p)
+    return paths
+
+

@@ -1,0 +1,529 @@
+"""Diff of two result folders: baseline vs candidate, value by value, with flags.
+
+A result folder is what `ttw cell --out DIR` writes (DIR/lib/<pvt>/<cell>.lib) plus, if present,
+DIR/fingerprints.csv (`ttw device --out DIR`, or the cell-tagged fingerprints of `ttw fault`).
+Every Liberty file is read with ttw.liberty.read_library, which converts its values from the file's
+own time_unit / capacitive_load_unit to ns / pF; the report shows ps and fF.
+
+What is compared
+  arcs    keyed by (cell, related_pin, pin, timing_type, timing_sense, when); every point of every
+          table (cell_rise, cell_fall, rise_transition, fall_transition) and the index_1 / index_2 grid.
+  pins    capacitance, rise_capacitance, fall_capacitance, max_capacitance; direction, function,
+          three_state (categorical).
+  leakage cell_leakage_power and every leakage_power value, keyed by (when, related_pg_pin), in pW;
+          a state present on one side only is a categorical change.
+  devices fingerprints.csv: Vt0 (compared in mV), n, Kds, rpara, per device row (a cell-tagged row
+          is keyed by (cell, polarity, W, L, corner, temp) so that a model swap in a cell shows as a
+          Vt0 delta plus a categorical device change on the same row).
+Categorical changes (timing_sense, timing_type, when, function, direction, a missing or extra arc,
+pin, table, cell file or fingerprint row) are always flagged, on their arc.
+
+Tolerance (a point is flagged when |cand - base| > max(abs floor, rel * |base|)):
+  time  0.5 % with a 0.5 ps floor        capacitance  0.5 % with a 0.01 fF floor
+  Vt0   2 mV                             n, Kds 1 %;  rpara 2 % with a 1 ohm floor
+  leakage 1 % with a 0.002 pW floor (below)
+Why: two identical runs are bit-identical (measured: 0 of every point differs, fresh caches, see
+reports/diff_fault2.md), so the bound is not there to absorb rerun noise; it is the smallest bound
+that stays clear of the last digits that could move with an ngspice build or platform (the decks run
+at reltol 3e-5, Liberty is written with 8 digits: ~1e-5 relative) while catching the 1 % delay shift
+and the 5 mV Vt0 shift the issue asks for with a 2x margin. The floors keep sub-0.5 ps / 0.01 fF
+changes of near-zero values (e.g. the smallest transitions) from being flagged on relative terms
+alone. Leakage has its own bound because it is exponential in the threshold: a 1 mV Vt shift moves a
+subthreshold current by exp(1 mV / (n kT/q)) - 1 = 2.6 % (n = 1.5, 25 C), so 1 % catches it; the leakage
+decks' own numerics move values by at most 0.03 % (reltol 1e-6 vs 1e-3, decks/cell_leak.sp). The floor
+is the decks' abstol (1e-15 A) times 1.8 V = 0.0018 pW: below it the digits are the solver's.
+Do not loosen these to make a run pass.
+
+Outputs (DIR = --out, default CANDIDATE/diff): report.txt (ranked by the largest delta relative to
+its tolerance), flagged.csv (every flagged point), points.csv (every compared point), overview.png
+(per cell), hist_<cell>.png (relative deltas per arc, for every flagged cell). Exit status 1 when anything is
+flagged, else 0.
+"""
+from __future__ import annotations
+
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..errors import TTWError
+from ..liberty import read_library
+
+
+@dataclass(frozen=True)
+class Tol:
+    rel: float       # fraction of |baseline|
+    abs: float       # floor, in the display unit
+
+    def limit(self, base: float) -> float:
+        return max(self.abs, self.rel * abs(base))
+
+    def text(self, unit: str) -> str:
+        parts = ([f"{self.rel * 100:g} %"] if self.rel else []) + ([f"{self.abs:g} {unit}"] if self.abs else [])
+        return " with a floor of ".join(parts) if len(parts) == 2 else parts[0]
+
+
+TIME_TOL = Tol(0.005, 0.5)      # ps
+CAP_TOL = Tol(0.005, 0.01)      # fF
+FP_TOL = {"Vt0": Tol(0.0, 2.0), "n": Tol(0.01, 0.0), "Kds": Tol(0.01, 0.0), "rpara": Tol(0.02, 1.0)}
+FP_SCALE = {"Vt0": 1e3, "n": 1.0, "Kds": 1.0, "rpara": 1.0}     # CSV unit -> display unit
+FP_UNIT = {"Vt0": "mV", "n": "1", "Kds": "fit", "rpara": "ohm"}
+LEAK_TOL = Tol(0.01, 0.002)     # pW (reason in the module docstring)
+PS, FF, PW = 1e3, 1e3, 1e3      # ns -> ps, pF -> fF, nW -> pW
+TABLE_ORDER = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+PIN_CAPS = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance")
+PIN_CATS = ("direction", "function", "three_state")
+COLUMNS = ["pvt", "cell", "arc", "related_pin", "pin", "timing_type", "timing_sense", "when", "table",
+           "i", "j", "index_1", "index_2", "base", "cand", "abs_delta", "rel_delta", "unit", "limit",
+           "flagged", "kind", "change"]
+
+
+# --------------------------------------------------------------------------------------------- loading
+@dataclass
+class ResultFolder:
+    path: Path
+    libs: dict          # (pvt, cell) -> cell data model (ns / pF)
+    fingerprints: object  # pandas DataFrame or None
+
+
+def load(path) -> ResultFolder:
+    path = Path(path)
+    lib = path / "lib"
+    if not lib.is_dir():
+        raise TTWError(f"{path}: not a result folder (no lib/<pvt>/<cell>.lib under it)")
+    libs = {}
+    for f in sorted(lib.glob("*/*.lib")):
+        _, cells = read_library(f)
+        for c in cells:
+            libs[(f.parent.name, c["cell"])] = c
+    fp = None
+    if (path / "fingerprints.csv").is_file():
+        import pandas as pd
+        fp = pd.read_csv(path / "fingerprints.csv")
+    return ResultFolder(path, libs, fp)
+
+
+# --------------------------------------------------------------------------------------------- points
+def arc_key(a: dict) -> tuple:
+    return (a["related_pin"], a["pin"], a.get("timing_type"), a.get("timing_sense"), a.get("when"))
+
+
+def arc_label(a: dict) -> str:
+    s = f"{a['related_pin']}->{a['pin']} {a.get('timing_type') or '-'} {a.get('timing_sense') or '-'}"
+    return s + (f" when {a['when']}" if a.get("when") else "")
+
+
+class _Collector:
+    def __init__(self):
+        self.rows: list[dict] = []
+
+    def numeric(self, ctx: dict, table: str, base: float, cand: float, tol: Tol, unit: str,
+                i=None, j=None, x1=None, x2=None, kind="table"):
+        d = cand - base
+        if math.isnan(base) and math.isnan(cand):
+            d = 0.0
+        lim = tol.limit(base) if not math.isnan(base) else tol.abs
+        rel = d / abs(base) if base else (0.0 if d == 0 else math.copysign(math.inf, d))
+        self.rows.append(dict(ctx, table=table, i=i, j=j, index_1=x1, index_2=x2, base=base, cand=cand,
+                              abs_delta=d, rel_delta=rel, unit=unit, limit=lim,
+                              flagged=bool(not (abs(d) <= lim)), kind=kind, change=""))
+
+    def categorical(self, ctx: dict, table: str, base, cand, kind="categorical"):
+        self.rows.append(dict(ctx, table=table, i=None, j=None, index_1=None, index_2=None,
+                              base=math.nan, cand=math.nan, abs_delta=math.nan, rel_delta=math.nan,
+                              unit="", limit=math.nan, flagged=True, kind=kind,
+                              change=f"{base} -> {cand}"))
+
+
+def _ctx(pvt, cell, a: dict | None = None, arc: str | None = None, pin=None) -> dict:
+    a = a or {}
+    return {"pvt": pvt, "cell": cell, "arc": arc or (arc_label(a) if a else ""),
+            "related_pin": a.get("related_pin"), "pin": a.get("pin", pin),
+            "timing_type": a.get("timing_type"), "timing_sense": a.get("timing_sense"),
+            "when": a.get("when")}
+
+
+def _grid(a: dict, t: str) -> tuple[list, list]:
+    g = (a.get("table_index") or {}).get(t) or a
+    return list(g.get("index_1") or []), list(g.get("index_2") or [])
+
+
+def compare_table(col: _Collector, ctx: dict, t: str, ab: dict, ac: dict) -> None:
+    vb, vc = ab["tables"].get(t), ac["tables"].get(t)
+    if vb is None or vc is None:
+        col.categorical(ctx, t, "present" if vb is not None else "missing",
+                        "present" if vc is not None else "missing")
+        return
+    if isinstance(vb, (int, float)) or isinstance(vc, (int, float)):
+        if not (isinstance(vb, (int, float)) and isinstance(vc, (int, float))):
+            col.categorical(ctx, t, "scalar" if isinstance(vb, (int, float)) else "table",
+                            "scalar" if isinstance(vc, (int, float)) else "table")
+            return
+        col.numeric(ctx, t, vb * PS, vc * PS, TIME_TOL, "ps")
+        return
+    b, c = np.asarray(vb, float), np.asarray(vc, float)
+    ib1, ib2 = _grid(ab, t)
+    ic1, ic2 = _grid(ac, t)
+    if b.shape != c.shape or len(ib1) != len(ic1) or len(ib2) != len(ic2):
+        col.categorical(ctx, t, f"{b.shape[0]}x{b.shape[1]}", f"{c.shape[0]}x{c.shape[1]}")
+        return
+    for k, (x, y) in enumerate(zip(ib1, ic1)):      # slews (ns)
+        col.numeric(ctx, f"{t}.index_1", x * PS, y * PS, TIME_TOL, "ps", i=k, kind="index")
+    for k, (x, y) in enumerate(zip(ib2, ic2)):      # loads (pF)
+        col.numeric(ctx, f"{t}.index_2", x * FF, y * FF, CAP_TOL, "fF", j=k, kind="index")
+    for i in range(b.shape[0]):
+        for j in range(b.shape[1]):
+            col.numeric(ctx, t, b[i, j] * PS, c[i, j] * PS, TIME_TOL, "ps", i=i, j=j,
+                        x1=ib1[i] if i < len(ib1) else None, x2=ib2[j] if j < len(ib2) else None)
+
+
+def match_arcs(base: list[dict], cand: list[dict]) -> tuple[list, list, list]:
+    """(pairs, missing, extra). Exact key first, then (related_pin, pin, timing_type, when), then
+    (related_pin, pin, when), then (related_pin, pin): a changed sense / type / when pairs up with its
+    arc and is flagged there, not as one missing and one extra arc."""
+    lb, lc = list(base), list(cand)
+    pairs = []
+    keys = (arc_key,
+            lambda a: (a["related_pin"], a["pin"], a.get("timing_type"), a.get("when")),
+            lambda a: (a["related_pin"], a["pin"], a.get("when")),
+            lambda a: (a["related_pin"], a["pin"]))
+    for key in keys:
+        rest_c = []
+        pool: dict = {}
+        for a in lc:
+            pool.setdefault(key(a), []).append(a)
+        used = set()
+        rest_b = []
+        for a in lb:
+            lst = pool.get(key(a))
+            if lst:
+                m = lst.pop(0)
+                used.add(id(m))
+                pairs.append((a, m))
+            else:
+                rest_b.append(a)
+        rest_c = [a for a in lc if id(a) not in used]
+        lb, lc = rest_b, rest_c
+    return pairs, lb, lc
+
+
+def compare_cell(col: _Collector, pvt: str, cell: str, b: dict, c: dict) -> None:
+    pins = sorted(set(b["pins"]) | set(c["pins"]))
+    for p in pins:
+        ctx = _ctx(pvt, cell, arc=f"pin {p}", pin=p)
+        pb, pc = b["pins"].get(p), c["pins"].get(p)
+        if pb is None or pc is None:
+            col.categorical(ctx, "pin", "present" if pb else "missing", "present" if pc else "missing")
+            continue
+        for k in PIN_CATS:
+            if (pb.get(k) or None) != (pc.get(k) or None):
+                col.categorical(ctx, k, pb.get(k), pc.get(k))
+        for k in PIN_CAPS:
+            xb, xc = pb.get(k), pc.get(k)
+            if xb is None and xc is None:
+                continue
+            if xb is None or xc is None:
+                col.categorical(ctx, k, xb, xc)
+                continue
+            col.numeric(ctx, k, xb * FF, xc * FF, CAP_TOL, "fF", kind="pin")
+    compare_leakage(col, pvt, cell, b.get("leakage"), c.get("leakage"))
+    pairs, missing, extra = match_arcs(b["arcs"], c["arcs"])
+    for ab, ac in pairs:
+        ctx = _ctx(pvt, cell, ab)
+        for k in ("timing_type", "timing_sense", "when"):
+            if ab.get(k) != ac.get(k):
+                col.categorical(ctx, k, ab.get(k), ac.get(k))
+        for t in [t for t in TABLE_ORDER if t in ab["tables"] or t in ac["tables"]] + \
+                 sorted(t for t in set(ab["tables"]) | set(ac["tables"]) if t not in TABLE_ORDER):
+            compare_table(col, ctx, t, ab, ac)
+    for a in missing:
+        col.categorical(_ctx(pvt, cell, a), "arc", "present", "missing")
+    for a in extra:
+        col.categorical(_ctx(pvt, cell, a), "arc", "missing", "present")
+
+
+def compare_leakage(col: _Collector, pvt: str, cell: str, lb: dict | None, lc: dict | None) -> None:
+    """cell_leakage_power and each leakage_power value ((when, related_pg_pin) key), pW, LEAK_TOL."""
+    if lb is None and lc is None:
+        return
+    ctx = _ctx(pvt, cell, arc="leakage")
+    if lb is None or lc is None:
+        col.categorical(ctx, "leakage", "present" if lb else "missing", "present" if lc else "missing")
+        return
+    xb, xc = lb.get("cell_leakage_power"), lc.get("cell_leakage_power")
+    if xb is None or xc is None:
+        if (xb is None) != (xc is None):
+            col.categorical(ctx, "cell_leakage_power", xb, xc)
+    else:
+        col.numeric(ctx, "cell_leakage_power", xb * PW, xc * PW, LEAK_TOL, "pW", kind="leakage")
+
+    def flat(lk):
+        return {(s.get("when"), pg): v for s in lk.get("states") or [] for pg, v in s["power"].items()}
+    fb, fc = flat(lb), flat(lc)
+    for key in list(fb) + [k for k in fc if k not in fb]:
+        when, pg = key
+        cx = dict(ctx, arc=f"leakage when {when or '-'} ({pg or 'no pg pin'})", when=when, pin=pg or None)
+        if key not in fb or key not in fc:
+            col.categorical(cx, "leakage_power", "present" if key in fb else "missing",
+                            "present" if key in fc else "missing")
+            continue
+        col.numeric(cx, "leakage_power", fb[key] * PW, fc[key] * PW, LEAK_TOL, "pW", kind="leakage")
+
+
+# --------------------------------------------------------------------------------------------- devices
+def _fp_key(r) -> tuple:
+    cell = r.get("cell")
+    if isinstance(cell, str) and cell:
+        return (cell, r.get("polarity"), float(r["W"]), float(r["L"]), r["corner"], float(r["temp_C"]))
+    return ("", r["device"], float(r["W"]), float(r["L"]), r["corner"], float(r["temp_C"]))
+
+
+def _fp_label(key: tuple, dev: str) -> str:
+    cell, what, w, l, corner, temp = key
+    return f"fingerprint {dev if cell else what} W={w:g} L={l:g} {corner} {temp:g}C"
+
+
+def compare_fingerprints(col: _Collector, fb, fc) -> None:
+    """Fingerprint rows (DataFrames of fingerprints.csv) compared on Vt0 (mV), n, Kds, rpara."""
+    if fb is None and fc is None:
+        return
+    if fb is None or fc is None:
+        col.categorical(_ctx("", "(devices)", arc="fingerprints.csv"), "file",
+                        "present" if fb is not None else "missing", "present" if fc is not None else "missing")
+        return
+    rb = {_fp_key(r): r for r in fb.to_dict("records")}
+    rc = {_fp_key(r): r for r in fc.to_dict("records")}
+    for key in list(rb) + [k for k in rc if k not in rb]:
+        b, c = rb.get(key), rc.get(key)
+        r = b or c
+        ctx = _ctx("fingerprints", key[0] or "(devices)", arc=_fp_label(key, r["device"]))
+        ctx["pin"] = r["device"]
+        if b is None or c is None:
+            col.categorical(ctx, "fingerprint", "present" if b else "missing", "present" if c else "missing")
+            continue
+        if b["device"] != c["device"]:
+            col.categorical(ctx, "device", b["device"], c["device"])
+        for k, tol in FP_TOL.items():
+            s = FP_SCALE[k]
+            col.numeric(ctx, k, float(b[k]) * s, float(c[k]) * s, tol, FP_UNIT[k], kind="fingerprint")
+
+
+# --------------------------------------------------------------------------------------------- compare
+@dataclass
+class DiffResult:
+    points: object          # DataFrame, one row per compared point / categorical finding
+    baseline: Path | None = None
+    candidate: Path | None = None
+
+    @property
+    def flagged(self):
+        return self.points[self.points.flagged]
+
+    @property
+    def n_flagged(self) -> int:
+        return int(self.points.flagged.sum())
+
+    def flagged_cells(self) -> set:
+        return set(self.flagged.cell)
+
+    def flagged_arcs(self) -> set:
+        """(cell, related_pin, pin) of every flagged timing point / categorical arc finding."""
+        f = self.flagged
+        f = f[f.related_pin.notna()]
+        return set(zip(f.cell, f.related_pin, f.pin))
+
+
+def compare_models(base: dict, cand: dict, fb=None, fc=None) -> DiffResult:
+    """base / cand: {(pvt, cell): cell data model}; fb / fc: fingerprint DataFrames or None."""
+    import pandas as pd
+    col = _Collector()
+    for key in sorted(set(base) | set(cand)):
+        pvt, cell = key
+        if key not in base or key not in cand:
+            col.categorical(_ctx(pvt, cell, arc="(cell file)"), "cell",
+                            "present" if key in base else "missing", "present" if key in cand else "missing")
+            continue
+        compare_cell(col, pvt, cell, base[key], cand[key])
+    compare_fingerprints(col, fb, fc)
+    return DiffResult(pd.DataFrame(col.rows, columns=COLUMNS))
+
+
+def compare(baseline, candidate) -> DiffResult:
+    b, c = load(baseline), load(candidate)
+    r = compare_models(b.libs, c.libs, b.fingerprints, c.fingerprints)
+    r.baseline, r.candidate = b.path, c.path
+    return r
+
+
+# --------------------------------------------------------------------------------------------- report
+def _severity(df):
+    """|delta| / limit per row; categorical findings rank first (inf)."""
+    s = (df.abs_delta.abs() / df.limit).astype(float)
+    return s.where(df.kind != "categorical", math.inf).fillna(0.0)
+
+
+def arc_summary(res: DiffResult):
+    """One row per (pvt, cell, arc, table) with at least one flag, ranked by the largest delta."""
+    import pandas as pd
+    f = res.flagged.copy()
+    if f.empty:
+        return pd.DataFrame(columns=["pvt", "cell", "arc", "table", "n_flagged", "n_points", "severity",
+                                     "worst"])
+    f["severity"] = _severity(f)
+    pts = res.points.groupby(["pvt", "cell", "arc", "table"], dropna=False).size()
+    out = []
+    for (pvt, cell, arc, table), g in f.groupby(["pvt", "cell", "arc", "table"], dropna=False, sort=False):
+        w = g.loc[g.severity.idxmax()]
+        if w.kind == "categorical":
+            worst = f"{table}: {w.change}"
+        else:
+            at = "" if pd.isna(w.i) and pd.isna(w.j) else \
+                f" at [{'' if pd.isna(w.i) else int(w.i)},{'' if pd.isna(w.j) else int(w.j)}]"
+            worst = (f"{w.base:.4g} -> {w.cand:.4g} {w.unit}{at}: {w.abs_delta:+.4g} {w.unit} "
+                     f"({w.rel_delta * 100:+.3g} %), limit {w.limit:.3g} {w.unit}")
+        out.append({"pvt": pvt, "cell": cell, "arc": arc, "table": table, "n_flagged": len(g),
+                    "n_points": int(pts.get((pvt, cell, arc, table), len(g))),
+                    "severity": float(w.severity), "worst": worst})
+    return pd.DataFrame(out).sort_values("severity", ascending=False, kind="stable")
+
+
+def tolerance_text() -> str:
+    fp = ", ".join(f"{k} {t.text(FP_UNIT[k])}" for k, t in FP_TOL.items())
+    return (f"tolerance: time {TIME_TOL.text('ps')}, capacitance {CAP_TOL.text('fF')}, "
+            f"leakage {LEAK_TOL.text('pW')}; "
+            f"fingerprints {fp}; a point is flagged when |delta| > max(floor, rel*|baseline|)")
+
+
+def report_text(res: DiffResult, top: int = 25) -> str:
+    p = res.points
+    summ = arc_summary(res)
+    lines = [f"ttw diff: baseline {res.baseline}  candidate {res.candidate}", tolerance_text()]
+    cells = sorted(set(zip(p.pvt, p.cell)))
+    num = p[p.kind != "categorical"]
+    nfp = int((num.kind == "fingerprint").sum())
+    nlib = len({k for k in cells if k[0] != "fingerprints"})
+    worst_rel = float(num.rel_delta.abs().replace(math.inf, np.nan).max()) if len(num) else 0.0
+    lines.append(f"compared {len(num) - nfp} Liberty values of {nlib} (pvt, cell) files and {nfp} "
+                 f"fingerprint values; "
+                 f"{res.n_flagged} flagged on {len(summ)} (arc, table) pairs in "
+                 f"{len(res.flagged_cells())} cells; largest |relative delta| {worst_rel * 100:.4g} %")
+    if summ.empty:
+        lines.append("nothing flagged")
+        return "\n".join(lines) + "\n"
+    lines.append("")
+    lines.append(f"{'rank':>4}  {'cell':30s} {'arc':44s} {'table':22s} {'flagged':>9}  worst point")
+    for k, r in enumerate(summ.head(top).itertuples(), 1):
+        cell = r.cell.replace("sky130_fd_sc_hd__", "")
+        lines.append(f"{k:4d}  {cell + ' ' + (r.pvt or ''):30s} {r.arc:44s} {r.table:22s} "
+                     f"{r.n_flagged:4d}/{r.n_points:<4d}  {r.worst}")
+    if len(summ) > top:
+        lines.append(f"... and {len(summ) - top} more (arc, table) pairs in flagged.csv")
+    unflagged = sorted({c for _, c in cells} - res.flagged_cells())
+    lines.append("")
+    lines.append("not flagged: " + (" ".join(unflagged) if unflagged else "(none)"))
+    return "\n".join(lines) + "\n"
+
+
+def plot(res: DiffResult, out: Path, cells=None) -> list[Path]:
+    """overview.png (per cell: flagged count and largest |relative delta|) and, per flagged cell (or
+    the given cells), hist_<cell>.png: a histogram of the relative deltas of each arc (every PVT,
+    pins and fingerprint rows included), red when the arc has a flag."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import pandas as pd
+    p = res.points
+    num = p[p.kind != "categorical"]
+    paths = []
+    cells_all = sorted(set(p.cell))
+    fig, ax = plt.subplots(figsize=(max(5, 1.1 * len(cells_all) + 2), 3.6))
+    worst, nflag = [], []
+    for cell in cells_all:
+        g = num[num.cell == cell]
+        worst.append(float(g.rel_delta.abs().replace(math.inf, np.nan).max() * 100) if len(g) else 0.0)
+        nflag.append(int(p[p.cell == cell].flagged.sum()))
+    x = np.arange(len(cells_all))
+    bars = ax.bar(x, np.maximum(np.nan_to_num(worst), 1e-4), color=["tab:red" if n else "tab:green" for n in nflag])
+    ax.set_yscale("log")
+    ax.axhline(TIME_TOL.rel * 100, ls="--", c="k", lw=0.8, label=f"rel. tolerance {TIME_TOL.rel * 100:g} %")
+    for b, n in zip(bars, nflag):
+        ax.annotate(f"{n} flagged", (b.get_x() + b.get_width() / 2, b.get_height()), ha="center",
+                    va="bottom", fontsize=7)
+    ax.set_xticks(x, [c.replace("sky130_fd_sc_hd__", "") for c in cells_all], fontsize=7)
+    ax.set_ylabel("largest |relative delta| (%)")
+    ax.set_title("ttw diff overview per cell (0 shown at 1e-4)", fontsize=9)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    paths.append(out / "overview.png")
+    fig.savefig(paths[-1], dpi=90)
+    plt.close(fig)
+    for cell in (cells if cells is not None else sorted(res.flagged_cells())):
+        g = p[p.cell == cell]
+        arcs = list(dict.fromkeys(zip(g.pvt.fillna(""), g.arc)))
+        if not arcs:
+            continue
+        n = len(arcs)
+        ncol = min(3, n)
+        nrow = math.ceil(n / ncol)
+        fig, axs = plt.subplots(nrow, ncol, figsize=(3.4 * ncol, 2.3 * nrow), squeeze=False)
+        for ax, (pvt, arc) in zip(axs.flat, arcs):
+            a = g[(g.pvt.fillna("") == pvt) & (g.arc == arc)]
+            an = a[~a.kind.isin(["categorical", "index"])]       # grid points shown only if flagged
+            an = pd.concat([an, a[(a.kind == "index") & a.flagged]])
+            rel = an.rel_delta.replace([math.inf, -math.inf], np.nan).dropna() * 100
+            nf = int(a.flagged.sum())
+            if len(rel):
+                m = max(float(rel.abs().max()), 1.0) * 1.05
+                pos = np.logspace(-1, np.log10(m), 16)
+                ax.hist(rel.clip(-m, m), bins=np.unique(np.concatenate([-pos[::-1], [0.0], pos])),
+                        color="tab:red" if nf else "tab:blue")
+                ax.set_xscale("symlog", linthresh=0.1)
+            cat = a[a.kind == "categorical"]
+            if len(cat):
+                ax.text(0.5, 0.5, "\n".join(f"{t}: {c}" for t, c in zip(cat.table, cat.change))[:120],
+                        transform=ax.transAxes, ha="center", va="center", fontsize=6, color="tab:red")
+            for s in (-1, 1):
+                ax.axvline(s * TIME_TOL.rel * 100, ls="--", c="k", lw=0.7)
+            ax.set_title(f"{arc[:48]} {pvt}\n{nf}/{len(a)} flagged", fontsize=6.5)
+            ax.tick_params(labelsize=6)
+            ax.set_xlabel("relative delta (%)", fontsize=6)
+        for ax in list(axs.flat)[n:]:
+            ax.axis("off")
+        fig.suptitle(f"{cell}: relative deltas per arc (dashed: +-{TIME_TOL.rel * 100:g} %)", fontsize=8)
+        fig.tight_layout()
+        paths.append(out / f"hist_{cell}.png".replace("(", "").replace(")", ""))
+        fig.savefig(paths[-1], dpi=75)
+        plt.close(fig)
+    return paths
+
+
+def write_outputs(res: DiffResult, out: Path, plots: bool = True) -> dict:
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    text = report_text(res)
+    (out / "report.txt").write_text(text)
+    res.flagged.to_csv(out / "flagged.csv", index=False, float_format="%.8g")
+    res.points.to_csv(out / "points.csv", index=False, float_format="%.8g")
+    pngs = plot(res, out) if plots else []
+    return {"report": out / "report.txt", "flagged": out / "flagged.csv", "pngs": pngs, "text": text}
+
+
+# --------------------------------------------------------------------------------------------- CLI
+def add_arguments(p) -> None:
+    p.add_argument("baseline", type=Path, help="baseline result folder (DIR/lib/<pvt>/<cell>.lib, "
+                   "DIR/fingerprints.csv)")
+    p.add_argument("candidate", type=Path, help="candidate result folder")
+    p.add_argument("--out", type=Path, default=None,
+                   help="where report.txt, flagged.csv, points.csv and the PNGs go (default CANDIDATE/diff)")
+    p.add_argument("--no-plots", action="store_true", help="skip the PNG histograms")
+    p.epilog = tolerance_text() + ". Exit status 1 when anything is flagged, 0 otherwise."
+
+
+def run(args) -> int:
+    res = compare(args.baseline, args.candidate)
+    o = write_outputs(res, args.out or (args.candidate / "diff"), plots=not args.no_plots)
+    sys.stdout.write(o["text"])
+    print(f"-> {o['report']}, {o['flagged']}" + (f", {len(o['pngs'])} PNG" if o["pngs"] else ""))
+    return 1 if res.n_flagged else 0

@@ -17,33 +17,55 @@ Needs what the `chip` machine kind has on PATH: ngspice (45), OpenSTA (`sta`), Y
 and used as named: numpy, scipy, pandas, lmfit, joblib, liberty-parser, pytest (plus matplotlib for
 plots, sympy for minimal sum-of-products, dask[distributed] for the cluster backend).
 
-## The pipeline, one module per stage
+## Layout: one package per pipeline stage
 
-| stage | module | what |
-|---|---|---|
-| kit | `ttw/kit.py` | each kit as data (`KitSpec`): model sections per corner, supplies, device classes, netlist, shipped Liberty names, run-time set-up; sky130A and ihp-sg13g2 |
-| deck templates | `ttw/decks/*.sp` | SPICE templates (`${name}` placeholders); the rendered deck is what runs and is hashed |
-| runner | `ttw/runner.py` | `ngspice -b`, one thread per process, `.measure` parsing, every failure an error naming the deck |
-| cache | `ttw/cache.py` | one JSON file per run, key = deck + ngspice version + every included file's bytes |
-| pool | `ttw/pool.py` | joblib (loky) `-j N`, or `--dask SCHEDULER` (joblib's Dask backend), progress, resume |
-| devices | `ttw/fitting.py`, `ttw/device.py` | Id-V sweeps, the first document's model fitted (lmfit), SS, playback |
-| cells | `ttw/cell.py` | function and arcs derived by simulation, NLDM tables, pin capacitance |
-| Liberty | `ttw/libhdr.py`, `ttw/liberty.py` | shipped header facts (liberty-parser); writer, reader, merge |
-| checks | `ttw/checks/`, `ttw/compare.py`, `ttw/diff.py`, `ttw/fault.py`, `ttw/paths.py` | OpenSTA / Yosys reads and mapping, error against the kit and off-grid, regression diff and planted faults, paths with SPEF vs ngspice, SDF |
-| leakage | `ttw/leakage.py` | leakage power per input state (DC operating point, every pg pin) into Liberty `leakage_power` / `cell_leakage_power`; stacks: Vx and stacking factor X vs VDD; kit comparison |
-| FO4 / matrix | `ttw/fo4.py`, `ttw/matrix.py`, `ttw/matrix.toml` | FO4 chains per device flavour; the corner x VDD matrix (a config file) |
-| energy | `ttw/energy.py`, `ttw/decks/energy_*.sp`, `tests/cases/ripple4_*.v` | energy per addition vs VDD of a ripple adder from hd cells, minimum-energy supply per corner (`reports/energy.md`) |
-| extraction | `ttw/extract.py`, `ttw/tcl/` | Magic extraction + netgen LVS; `ttw cell --netlist extracted` |
+Each package imports only the packages above it in this table (`tests/test_layout.py` fails on any import
+against this order and on any import circle, imports inside functions included).
 
-`ttw --help` lists the commands (`device`, `cell`, `fo4`, `matrix`, `energy`, `leakage`, `compare-kit`, `diff`, `fault`); PVT names are the
-kit's (`tt_025C_1v80`, `ss_100C_1v60`, ...). `make merge` merges each `out/lib/<pvt>/` into one library.
+| package | what lives there |
+|---|---|
+| `ttw/errors.py` | the exception types every stage raises (one-line messages naming file, cell, pin or deck) |
+| `ttw/kit/` | each kit as data (`spec.py`: `KitSpec`, `Kit`, sky130A and ihp-sg13g2), cell netlists (`netlist.py`: pins, transistors, SPICE numbers, instance lines), PVT names and thresholds (`pvt.py`), the shipped Liberty's header facts and reference tables (`libhdr.py`), its index grids per arc (`grids.py`), units (`units.py`), function strings (`logic.py`) |
+| `ttw/decks/` | SPICE templates (`*.sp`, `${name}` placeholders) and `render` / `pwl`: nothing here runs or parses; the rendered deck is what runs and what is hashed |
+| `ttw/run/` | `runner.py` (`ngspice -b`, one thread per process, every failure an error naming the deck), `cache.py` (one JSON file per run, key = deck + ngspice version + every included file's bytes), `pool.py` (joblib `-j N`, or `--dask SCHEDULER`, progress, resume); knows decks as text, nothing of cells |
+| `ttw/measure/` | ngspice `.measure` results -> values: delays, transitions and the settle check (`timing.py`), logic levels (`levels.py`), capacitance from charge (`charge.py`) |
+| `ttw/char/` | what is characterised: `comb.py` (function derived by simulation, sensitising vectors, arcs, timing decks, NLDM tables, the batch), `tristate.py` (the disable measurement), `pincap.py`, `leakage.py` (per state, stacks), `device.py` + `fitting.py` (Id-V sweeps, the first document's model), `flavours.py` + `fo4.py` (FO4 inverters and chains), `energy.py` (energy per addition), `extract.py` (Magic + netgen LVS; Tcl in `char/tcl/`) |
+| `ttw/liberty/` | `model.py`, `reader.py` (liberty-parser), `writer.py` (also `write_cells`: one file per cell and PVT), `merge.py`; `python -m ttw.liberty merge` |
+| `ttw/check/` | OpenSTA and Yosys runs (`__init__.py`, Tcl beside it), the kit comparison and off-grid check (`compare.py`), leakage vs the kit (`leakage.py`), FO4 by STA (`fo4.py`), timed paths with SPEF and SDF (`paths.py`) |
+| `ttw/watch/` | the regression diff (`diff.py`), planted faults (`fault.py`), the one list of unmet figures (`unmet.py`, reads `unmet.toml`) |
+| `ttw/flows/` | the end-to-end commands: `ttw cell` (`cell.py`), the corner x VDD matrix (`matrix.py`, `matrix.toml`), a kit's sample (`sample.py`), `ttw fo4`, `ttw leakage`, plain vs extracted (`python -m ttw.flows.extract`) |
+| `ttw/cli.py` | `ttw COMMAND`: each command is a module with `add_arguments(parser)` and `run(args)` |
+
+### Where does X go
+
+- **A new cell kind** (flip-flops, latches, clock gates): its stimuli, decks and result assembly in a new
+  `ttw/char/<kind>.py` (e.g. `seq.py`) with its templates in `ttw/decks/`; new measure parsing in
+  `ttw/measure/`; its Liberty groups (`ff`, `latch`, constraint tables) in `ttw/liberty/`; the kit
+  comparison of its tables in `ttw/check/compare.py`. `ttw/flows/cell.py` composes it with the rest.
+- **A new arc or table type** (setup_rising, internal_power): the measurement in `ttw/char/`, its
+  parsing in `ttw/measure/`, its Liberty names in `ttw/liberty/`; the diff learns it in `ttw/watch/diff.py`.
+- **A new check** (against the kit, OpenSTA, Yosys, SPICE on a path): `ttw/check/`, Tcl or Yosys scripts
+  as files beside the code that runs them; its bar in a test, and a miss as a row of `unmet.toml`.
+- **A new kit**: a `KitSpec` in `ttw/kit/spec.py` (model sections per corner, supplies, devices, the
+  Liberty names, PVT words, run-time set-up) and, if its decks need a flavour inverter, a template in
+  `ttw/decks/`. No other code should need to change.
+
+## The one list of unmet figures
+
+`unmet.toml` at the root holds one row per figure the project does not meet yet: id, what is measured,
+the bar, the measured value, the test that measures it, the reason as measured. `tests/conftest.py` makes
+each row's test a strict xfail and nothing else may skip or xfail (`tests/test_environment.py` checks);
+a row whose test starts to pass fails the run until the row is removed. `make test` ends with the
+landing-gate table, then the list ("unmet figures: N rows"); `ttw unmet` prints it; `make release
+VERSION=X.Y.Z` tags only while the list is empty. A missing ngspice, sta, yosys, magic, netgen or kit is a
+failure of `tests/test_environment.py` that says what is missing.
 
 ## Second kit: IHP sg13g2
 
 `--kit ihp-sg13g2` (alias `sg13g2`) on `cell`, `device`, `fo4`, `compare-kit`, `fault`; `ttw sample`
 (`make sg13g2`) runs the kit's sample end to end (eight cells and the lv / hv FO4 inverters at the six
 shipped PVTs, OpenSTA / Yosys reads, kit comparison, off-grid, FO4 vs STA). The kit is described in
-`ttw/kit.py` (`SG13G2`): PSP 103.6 models through OSDI, sections `mos_<corner>` of
+`ttw/kit/spec.py` (`SG13G2`): PSP 103.6 models through OSDI, sections `mos_<corner>` of
 `cornerMOSlv.lib` and `cornerMOShv.lib` in one per-corner fast file; supplies VDD / VSS; W/L in
 metres. A sg13g2 deck carries a `* ttw runtime: ihp-sg13g2 <PDK_ROOT>` line: the runner then copies
 the kit's `.spiceinit` (the OSDI loads, plus `set num_threads=1` and, as comments, the sha256 of each
@@ -87,7 +109,7 @@ its figure, its bar, pass / FAIL / FAIL (known: a measured miss documented in th
   slews are seven transients in one ngspice process (`alter` of the input PWL between them), so the
   process start-up and model load are paid once per vector. Measured bit-identical to one process per
   slew (tests/test_cell.py::test_multi_slew_deck_bit_identical). Max time step 30 ps; 5 ps for the
-  three-state decks (the 30 ps step put 5 % of noise on the disable tables; measured in ttw/cell.py).
+  three-state decks (the 30 ps step put 5 % of noise on the disable tables; measured in ttw/char/tristate.py).
 - Pin capacitance by charge integration of the input source over a full ramp, rising and falling.
 - Leakage: one DC operating point per input state (outputs open), P = VDD x (I(VPWR) + I(VPB)), written
   as one `leakage_power` per state (`when`, `related_pg_pin : "VPWR"`: VPB is VPWR's bias pin; OpenSTA
