@@ -11,7 +11,7 @@ from ttw.kit import libhdr
 from ttw.char.comb import DEFAULT_CELLS, characterise, plan_cells
 from ttw.kit.pvt import PVT
 from ttw.kit.logic import eval_function
-from ttw.liberty import write_cells
+from ttw.liberty import build_cell, write_cells
 from ttw.check import sta_read, yosys_read
 
 TT = PVT.parse("tt_025C_1v80")
@@ -78,12 +78,11 @@ def test_non_unate_pairs_found(plans):
 
 def test_sample_liberty_loads_clean(sample_libs, tmp_path):
     res, paths = sample_libs
-    for c in res:  # every table is filled with measured, positive-slope delays
-        for a in c["arcs"]:
-            for name, tab in a["tables"].items():
-                if name.startswith("cell_") and a["timing_type"] != "three_state_disable":
-                    for row in tab:
-                        assert row[-1] > row[0], (c["cell"], a["related_pin"], name)
+    for c in map(build_cell, res):  # every table is filled with measured, positive-slope delays
+        for a, name, tab in c.tables():
+            if name.startswith("cell_") and a.timing_type != "three_state_disable":
+                for row in tab.values:
+                    assert row[-1] > row[0], (c.name, a.related_pin, name)
     sta_read(paths)
     for p in paths:
         yosys_read(p)
@@ -96,13 +95,13 @@ def test_sample_liberty_loads_clean(sample_libs, tmp_path):
 
 def test_ebufn_tristate_arcs(sample_libs):
     res, _ = sample_libs
-    eb = next(c for c in res if c["cell"] == "sky130_fd_sc_hd__ebufn_4")
-    assert eb["pins"]["Z"]["three_state"] == "(TE_B)"
-    types = {(a["related_pin"], a["timing_type"], a["timing_sense"]) for a in eb["arcs"]}
+    eb = build_cell(next(r for r in res if r.cell == "sky130_fd_sc_hd__ebufn_4"))
+    assert eb.pins["Z"].three_state == "(TE_B)"
+    types = {(a.related_pin, a.timing_type, a.timing_sense) for a in eb.arcs}
     assert ("TE_B", "three_state_enable", "negative_unate") in types
     assert ("TE_B", "three_state_disable", "positive_unate") in types
-    en = next(a for a in eb["arcs"] if a["timing_type"] == "three_state_enable")
-    assert set(en["tables"]) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+    en = next(a for a in eb.arcs if a.timing_type == "three_state_enable")
+    assert set(en.tables) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
 
 
 @pytest.mark.parametrize("cell", ["sky130_fd_sc_hd__nor3_2", "sky130_fd_sc_hd__ebufn_4"])
@@ -158,6 +157,6 @@ def test_unsettled_vector_is_run_again_with_a_longer_hold(kit, tmp_cache, monkey
     monkeypatch.setattr(C, "edge_values", real)
     ref = C.characterise(kit, ["sky130_fd_sc_hd__clkinv_8"], [TT], n_jobs=2, cache=tmp_cache)
     for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        a = next(x for x in res[0]["arcs"] if x["when"] is None)["tables"][t]
-        b = next(x for x in ref[0]["arcs"] if x["when"] is None)["tables"][t]
+        a = next(x for x in build_cell(res[0]).arcs if x.when is None).tables[t].values
+        b = next(x for x in build_cell(ref[0]).arcs if x.when is None).tables[t].values
         assert np.allclose(np.asarray(a, float), np.asarray(b, float), rtol=0.03), t

@@ -18,7 +18,7 @@ from ttw.check import compare as C
 from ttw.watch import unmet
 from ttw.kit.pvt import PVT
 from ttw.char.comb import characterise
-from ttw.liberty import write_cells
+from ttw.liberty import build_cell, write_cells
 
 CELLS = ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__ebufn_4"]
 PVT_NAME = "tt_025C_1v80"
@@ -197,10 +197,10 @@ def test_points_path_reproduces_grid(sample, kit):
     (pin, rp), (i1, i2, _) = next(iter(pl.grids.items()))
     tj = timing_jobs(kit, pl, th, points={(pin, rp): [(i1[2], list(i2))]})
     vals = edge_values(run_jobs([j for *_, j in tj])[0], edges(tj[0][0]), len(i2), pvt.vdd, tj[0][3].name, th)
-    res = characterise(kit, [CELLS[0]], [pvt])[0]
-    arc = next(a for a in res["arcs"] if a["when"] is None)
+    res = build_cell(characterise(kit, [CELLS[0]], [pvt])[0])
+    arc = next(a for a in res.arcs if a.when is None)
     for t in C.TABLES:
-        assert vals[("combinational", "negative_unate", t)] == pytest.approx(arc["tables"][t][2], rel=1e-12)
+        assert vals[("combinational", "negative_unate", t)] == pytest.approx(arc.tables[t].values[2], rel=1e-12)
 
 
 def test_grid_mismatch_is_an_error_and_conditional_arcs_are_not():

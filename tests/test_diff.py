@@ -5,7 +5,7 @@ clean rerun -- in a fresh, empty result cache, i.e. ngspice again -- must flag n
 Cold (empty ~/.cache/ttw): ~3-4 min on 2 cores; warm: the Liberty faults and the diffs take seconds,
 the fresh-cache rerun ~20-40 s.
 """
-import json
+import copy
 import math
 import shutil
 
@@ -43,7 +43,7 @@ def faulty(baseline, tmp_path_factory):
 
 def all_arcs(baseline, cell=None):
     r = load(baseline)
-    return {(c, a["related_pin"], a["pin"]) for (_, c), m in r.libs.items() for a in m["arcs"]
+    return {(c, a.related_pin, a.pin) for (_, c), m in r.libs.items() for a in m.arcs
             if cell in (None, c)}
 
 
@@ -60,10 +60,10 @@ def test_tolerance_rule_and_defaults():
 def test_identical_and_categorical(baseline):
     r = load(baseline)
     assert compare(baseline, baseline).n_flagged == 0
-    cand = {k: json.loads(json.dumps(v)) for k, v in r.libs.items()}
+    cand = {k: copy.deepcopy(v) for k, v in r.libs.items()}
     c = cand[(PVT, NOR)]
-    c["arcs"].pop()                                   # a missing arc
-    c["pins"]["Y"]["function"] = "(!A&!B)"            # a changed function
+    c.arcs.pop()                                      # a missing arc
+    c.pins["Y"].function = "(!A&!B)"                  # a changed function
     res = compare_models(r.libs, cand)
     f = res.flagged
     assert set(f.cell) == {NOR}

@@ -7,7 +7,7 @@ import pytest
 
 from ttw.char.comb import DEFAULT_CELLS, characterise
 from ttw.kit.pvt import PVT
-from ttw.liberty import write_cells
+from ttw.liberty import build_cell, write_cells
 from ttw.check import sta_read
 from ttw.char.extract import (ExtractError, check_devices, device_signature, devices, extract_cell, extract_dir,
                               extracted_netlists, lvs, lvs_status)
@@ -84,7 +84,7 @@ def test_extracted_clkinv8_within_10_percent(kit, tmp_path):
     cell = "sky130_fd_sc_hd__clkinv_8"
     res = characterise(kit, [cell], [PVT.parse("tt_025C_1v80")], n_jobs=2,
                        netlists=extracted_netlists(kit, [cell]))
-    rows = compare_cell(kit, res[0])
+    rows = compare_cell(kit, build_cell(res[0]))
     assert {r["table"] for r in rows} == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
     for r in rows:
         assert r["median"] <= 0.10, r

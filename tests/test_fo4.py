@@ -7,7 +7,7 @@ from ttw.char import fo4
 from ttw.check.fo4 import sta_chain, sta_vs_spice
 from ttw.kit.pvt import PVT
 from ttw.kit.netlist import netlist_io
-from ttw.liberty import write_cells
+from ttw.liberty import build_cell, write_cells
 from ttw.check import sta_read
 
 TT = PVT.parse("tt_025C_1v80")
@@ -64,12 +64,12 @@ def test_sta_matches_spice_chain(kit, chains, tmp_path, gate):
     for p in paths:
         yosys_read(p)
     errs = {}
-    for c, path in zip(res, paths):
-        assert c["cell"] == "ttw_inv_svt" and c["pins"]["Y"]["function"] == "(!A)"
-        assert 0.001 < c["pins"]["A"]["capacitance"] < 0.01
-        e = sta_vs_spice(sta_chain([path], "ttw_inv_svt"), chains[("svt", c["pvt"])])
-        errs[c["pvt"]] = e
-        assert e["sta_load_pf"] == pytest.approx(4 * c["pins"]["A"]["capacitance"], rel=0.1)
+    for c, path in zip(map(build_cell, res), paths):
+        assert c.name == "ttw_inv_svt" and c.pins["Y"].function == "(!A)"
+        assert 0.001 < c.pins["A"].capacitance < 0.01
+        e = sta_vs_spice(sta_chain([path], "ttw_inv_svt"), chains[("svt", c.pvt)])
+        errs[c.pvt] = e
+        assert e["sta_load_pf"] == pytest.approx(4 * c.pins["A"].capacitance, rel=0.1)
     ok = all(abs(e["err_fo4"]) < 0.05 for e in errs.values())
     gate("FO4 svt: STA on our Liberty vs chain tt/ss", "/".join(f"{100 * errs[p]['err_fo4']:+.1f}"
                                                            for p in (TT.name, ss.name)) + " %", "|err| < 5 %", ok)

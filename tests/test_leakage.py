@@ -28,7 +28,7 @@ from ttw.watch.diff import LEAK_TOL, compare_models
 from ttw.check.leakage import kit_comparison
 from ttw.char.leakage import cell_stacks, flavour_stacks, run_leakage, state_total
 from ttw.flows.leakage import tiny_netlist
-from ttw.liberty import merge, read_library
+from ttw.liberty import Cell, LeakageState, merge, read_library
 
 TT = PVT.parse("tt_025C_1v80")
 INV = "sky130_fd_sc_hd__clkinv_8"
@@ -88,37 +88,35 @@ def test_liberty_leakage_sta_report_power(kit, gate, tmp_path):
     res = characterise(kit, [INV, NOR], [TT], n_jobs=2)
     paths = write_cells(kit, res, tmp_path)
     lib = merge(paths, tmp_path / "lib" / "tt.lib")
-    _, back = read_library(lib)
+    back = read_library(lib).cells
     for c, b in zip(res, back):      # written and read back: the same values (8 digits)
-        assert len(b["leakage"]["states"]) == len(c["leakage"]["states"])
-        assert math.isclose(b["leakage"]["cell_leakage_power"], c["leakage"]["cell_leakage_power"], rel_tol=1e-7)
-        for s, t in zip(c["leakage"]["states"], b["leakage"]["states"]):
-            assert s["when"] == t["when"] and set(t["power"]) == {"VPWR"}
-            assert math.isclose(t["power"]["VPWR"], state_total(s), rel_tol=1e-7, abs_tol=1e-12)
+        assert len(b.leakage) == len(c.leakage["states"])
+        assert math.isclose(b.cell_leakage_power, c.leakage["cell_leakage_power"], rel_tol=1e-7)
+        for s, t in zip(c.leakage["states"], b.leakage):
+            assert s["when"] == t.when and set(t.power) == {"VPWR"}
+            assert math.isclose(t.power["VPWR"], state_total(s), rel_tol=1e-7, abs_tol=1e-12)
     sta_read([lib, *paths])                         # raises on any warning
-    io = {c["cell"]: ([p for p, d in c["pins"].items() if d["direction"] == "input"],
-                      [p for p, d in c["pins"].items() if d["direction"] == "output"]) for c in res}
+    io = {c.name: (c.inputs(), c.outputs()) for c in back}
     v = tmp_path / "tiny.v"
     v.write_text(tiny_netlist(io))
     rep = sta_power(lib, v, "ttw_leak")
     got = rep["total"]["leakage"]
-    want = sum(c["leakage"]["cell_leakage_power"] for c in res) * 1e-9
+    want = sum(c.leakage["cell_leakage_power"] for c in res) * 1e-9
     ok = gate("OpenSTA report_power leakage", f"{got:.4g} W", "= sum of means", got > 0
               and abs(got / want - 1) < 1e-3)
     assert ok, (got, want)
 
 
 def test_diff_flags_leakage_with_its_own_tolerance(leak):
-    base = {(TT.name, r["cell"]): {"pins": {}, "arcs": [], "leakage": r["leakage"]} for r in leak}
+    def cell(r, rel):
+        lk = r["leakage"]
+        return Cell(r["cell"], cell_leakage_power=lk["cell_leakage_power"],
+                    leakage=[LeakageState(s["when"], {g: v * (1 + rel) for g, v in s["power"].items()})
+                             for s in lk["states"]])
+    base = {(TT.name, r["cell"]): cell(r, 0.0) for r in leak}
 
     def shifted(rel):
-        out = {}
-        for k, c in base.items():
-            lk = {"cell_leakage_power": c["leakage"]["cell_leakage_power"],
-                  "states": [{"when": s["when"], "power": {g: v * (1 + rel) for g, v in s["power"].items()}}
-                             for s in c["leakage"]["states"]]}
-            out[k] = dict(c, leakage=lk)
-        return out
+        return {(TT.name, r["cell"]): cell(r, rel) for r in leak}
 
     same = compare_models(base, shifted(0.0))
     assert same.n_flagged == 0 and len(same.points) == 2 + 10

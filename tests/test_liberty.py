@@ -5,6 +5,7 @@ Tables here come from a synthetic formula on the shipped *index grids*; no shipp
 from __future__ import annotations
 
 import subprocess
+from dataclasses import replace
 import sys
 
 import numpy as np
@@ -14,9 +15,10 @@ from ttw.kit import libhdr
 from ttw.check import sta_read, yosys_read
 from ttw.errors import KitError, TTWError
 from ttw.kit import Kit
-from ttw.liberty import merge, read_library, write_library
+from ttw.liberty import (Cell, Library, OperatingPoint, PgPin, Pin, Table, TimingArc, merge, read_library,
+                         write_library)
 
-PVT = {"name": "tt_025C_1v80", "process": 1.0, "voltage": 1.8, "temperature": 25.0}
+PVT = OperatingPoint("tt_025C_1v80", 1.0, 1.8, 25.0)
 INV = "sky130_fd_sc_hd__clkinv_8"
 BUF = "sky130_fd_sc_hd__clkbuf_4"
 EBUF = "sky130_fd_sc_hd__ebufn_4"
@@ -49,30 +51,28 @@ def synth(kind: str, slew, load, k: float = 1.0):
     return (k * t).tolist()
 
 
-def model_from_facts(facts: dict, k: float = 1.0) -> dict:
-    """A characterised-cell dict: interface facts of the kit + synthetic tables on its grids."""
-    pins = {}
-    for name, p in facts["pins"].items():
-        pins[name] = {kk: p.get(kk) for kk in ("direction", "capacitance", "rise_capacitance",
-                                                "fall_capacitance", "function", "three_state",
-                                                "max_capacitance")}
+def model_from_facts(facts: dict, k: float = 1.0) -> Cell:
+    """A characterised Cell: interface facts of the kit + synthetic tables on its grids."""
+    pins = {name: Pin(name, p.get("direction"), **{kk: p.get(kk) for kk in (
+        "capacitance", "rise_capacitance", "fall_capacitance", "function", "three_state", "max_capacitance")})
+        for name, p in facts["pins"].items()}
     arcs = []
     for name, p in facts["pins"].items():
         for t in p["timing"]:
-            grids = [g for g in t["tables"].values() if g["template"] != "scalar"]
-            g = grids[0]
             tables = {}
             for tname, tg in t["tables"].items():
                 if tg["template"] == "scalar":
-                    tables[tname] = 0.0
+                    tables[tname] = Table("scalar", values=0.0)
                 else:
-                    tables[tname] = synth(tname, tg["index_1"], tg["index_2"], k)
-            arcs.append({"pin": name, "related_pin": t["related_pin"],
-                         "timing_sense": t["timing_sense"], "timing_type": t["timing_type"],
-                         "when": t["when"], "sdf_cond": t["sdf_cond"], "template": g["template"],
-                         "index_1": g["index_1"], "index_2": g["index_2"], "tables": tables})
-    return {"cell": facts["cell"], "area": facts["area"], "pg_pins": facts["pg_pins"],
-            "pins": pins, "arcs": arcs}
+                    tables[tname] = Table(tg["template"], tg["index_1"], tg["index_2"],
+                                          synth(tname, tg["index_1"], tg["index_2"], k))
+            arcs.append(TimingArc(name, t["related_pin"], t["timing_type"], t["timing_sense"], t["when"],
+                                  t["sdf_cond"], tables))
+    return Cell(facts["cell"], facts["area"], [PgPin(**pg) for pg in facts["pg_pins"]], pins, arcs)
+
+
+def library(name: str, hdr: dict, cells: list[Cell], pvt: OperatingPoint = PVT) -> Library:
+    return Library(name, hdr, pvt, cells)
 
 
 @pytest.fixture(scope="module")
@@ -86,30 +86,31 @@ def assert_close(a, b, rel=1e-6):
     assert np.allclose(a, b, rtol=rel, atol=1e-12), (a, b)
 
 
-def assert_same_model(got: dict, want: dict):
-    assert got["cell"] == want["cell"]
-    assert got["area"] == pytest.approx(want["area"], rel=1e-6)
-    assert set(got["pins"]) == set(want["pins"])
-    for pin, p in want["pins"].items():
-        g = got["pins"][pin]
-        assert g["direction"] == p["direction"]
+def assert_same_model(got: Cell, want: Cell):
+    assert got.name == want.name
+    assert got.area == pytest.approx(want.area, rel=1e-6)
+    assert set(got.pins) == set(want.pins)
+    for pin, p in want.pins.items():
+        g = got.pins[pin]
+        assert g.direction == p.direction
         for k in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
-            if p.get(k) is None:
-                assert g.get(k) is None
+            if getattr(p, k) is None:
+                assert getattr(g, k) is None
             else:
-                assert g[k] == pytest.approx(p[k], rel=1e-6)
-        assert g["function"] == p["function"]
-        assert g["three_state"] == p["three_state"]
-    assert len(got["arcs"]) == len(want["arcs"])
-    for ga, wa in zip(got["arcs"], want["arcs"]):
-        for k in ("pin", "related_pin", "timing_sense", "timing_type", "when", "sdf_cond",
-                  "template"):
-            assert ga[k] == wa[k], k
-        assert_close(ga["index_1"], wa["index_1"])
-        assert_close(ga["index_2"], wa["index_2"])
-        assert set(ga["tables"]) == set(wa["tables"])
-        for t in wa["tables"]:
-            assert_close(ga["tables"][t], wa["tables"][t])
+                assert getattr(g, k) == pytest.approx(getattr(p, k), rel=1e-6)
+        assert g.function == p.function
+        assert g.three_state == p.three_state
+    assert len(got.arcs) == len(want.arcs)
+    for ga, wa in zip(got.arcs, want.arcs):
+        for k in ("pin", "related_pin", "timing_sense", "timing_type", "when", "sdf_cond"):
+            assert getattr(ga, k) == getattr(wa, k), k
+        assert set(ga.tables) == set(wa.tables)
+        for name, wt in wa.tables.items():
+            gt = ga.tables[name]
+            assert gt.template == wt.template
+            assert_close(gt.index_1, wt.index_1)
+            assert_close(gt.index_2, wt.index_2)
+            assert_close(gt.values, wt.values)
 
 
 # --- shipped header -----------------------------------------------------------------------------------
@@ -150,10 +151,12 @@ def test_reference_tables_have_values(shipped):
 
 # --- writer / reader ----------------------------------------------------------------------------------
 def test_write_inv_loads_cleanly_and_round_trips(tmp_path, hdr, inv):
-    out = write_library(tmp_path / "inv.lib", "ttw_inv", hdr, [inv], PVT)
+    out = write_library(tmp_path / "inv.lib", library("ttw_inv", hdr, [inv]))
     sta_read([out])
     yosys_read(out)
-    h, cells = read_library(out)
+    lib = read_library(out)
+    h, cells = lib.header, lib.cells
+    assert lib.name == "ttw_inv" and lib.pvt == PVT
     assert h["time_unit"] == "1ns"
     assert h["default_operating_conditions"] == "tt_025C_1v80"
     assert h["nom_voltage"] == 1.8
@@ -162,9 +165,9 @@ def test_write_inv_loads_cleanly_and_round_trips(tmp_path, hdr, inv):
 
 
 def test_run_pvt_goes_into_header(tmp_path, hdr, inv):
-    pvt = {"name": "tt_100C_1v60", "process": 1.0, "voltage": 1.6, "temperature": 100.0}
-    out = write_library(tmp_path / "hot.lib", "ttw_hot", hdr, [inv], pvt)
-    h, _ = read_library(out)
+    pvt = OperatingPoint("tt_100C_1v60", 1.0, 1.6, 100.0)
+    out = write_library(tmp_path / "hot.lib", library("ttw_hot", hdr, [inv], pvt))
+    h = read_library(out).header
     assert h["default_operating_conditions"] == "tt_100C_1v60"
     assert h["operating_conditions"][0]["voltage"] == 1.6
     assert (h["nom_voltage"], h["nom_temperature"]) == (1.6, 100.0)
@@ -173,28 +176,29 @@ def test_run_pvt_goes_into_header(tmp_path, hdr, inv):
 
 
 def test_ps_units_read_back_in_ns(tmp_path, hdr, inv):
-    ns = write_library(tmp_path / "ns.lib", "ttw_ns", hdr, [inv], PVT)
-    ps = write_library(tmp_path / "ps.lib", "ttw_ps", hdr, [inv], PVT, time_unit="1ps",
+    ns = write_library(tmp_path / "ns.lib", library("ttw_ns", hdr, [inv]))
+    ps = write_library(tmp_path / "ps.lib", library("ttw_ps", hdr, [inv]), time_unit="1ps",
                        capacitive_load_unit=(1, "ff"))
     text = ps.read_text()
     assert 'time_unit : "1ps"' in text and "capacitive_load_unit (1, ff)" in text
     sta_read([ps])
-    h, cells = read_library(ps)
+    lib = read_library(ps)
+    h, cells = lib.header, lib.cells
     assert h["time_unit"] == "1ns" and h["source_time_unit"] == "1ps"
     assert_same_model(cells[0], inv)
-    _, cells_ns = read_library(ns)
+    cells_ns = read_library(ns).cells
     assert_same_model(cells[0], cells_ns[0])
 
 
 def test_merge_two_cells(tmp_path, shipped, hdr, inv):
     buf = model_from_facts(libhdr.cell_facts(shipped, BUF), k=1.3)
-    a = write_library(tmp_path / "a.lib", "a", hdr, [inv], PVT)
-    b = write_library(tmp_path / "b.lib", "b", hdr, [buf], PVT)
+    a = write_library(tmp_path / "a.lib", library("a", hdr, [inv]))
+    b = write_library(tmp_path / "b.lib", library("b", hdr, [buf]))
     out = merge([a, b], tmp_path / "merged.lib", "ttw_tt")
     sta_read([out])
     yosys_read(out)
-    h, cells = read_library(out)
-    assert [c["cell"] for c in cells] == [INV, BUF]
+    cells = read_library(out).cells
+    assert [c.name for c in cells] == [INV, BUF]
     assert_same_model(cells[0], inv)
     assert_same_model(cells[1], buf)
     assert 'library ("ttw_tt")' in out.read_text()
@@ -207,13 +211,13 @@ def test_merge_two_cells(tmp_path, shipped, hdr, inv):
 
 
 def test_merge_refuses_disagreeing_headers(tmp_path, hdr, inv):
-    a = write_library(tmp_path / "a.lib", "a", hdr, [inv], PVT)
-    b = write_library(tmp_path / "b.lib", "b", hdr, [dict(inv, cell="other")],
-                      dict(PVT, name="tt_100C_1v80", temperature=100.0))
+    a = write_library(tmp_path / "a.lib", library("a", hdr, [inv]))
+    other = replace(inv, name="other")
+    b = write_library(tmp_path / "b.lib", library("b", hdr, [other], replace(PVT, name="tt_100C_1v80",
+                                                                            temperature=100.0)))
     with pytest.raises(TTWError, match=r"b\.lib.*disagrees"):
         merge([a, b], tmp_path / "m.lib")
-    c = write_library(tmp_path / "c.lib", "c", hdr, [dict(inv, cell="other")], PVT,
-                      time_unit="1ps")
+    c = write_library(tmp_path / "c.lib", library("c", hdr, [other]), time_unit="1ps")
     with pytest.raises(TTWError, match=r"c\.lib.*time_unit"):
         merge([a, c], tmp_path / "m.lib")
     with pytest.raises(TTWError, match="both"):
@@ -221,9 +225,24 @@ def test_merge_refuses_disagreeing_headers(tmp_path, hdr, inv):
 
 
 def test_writer_rejects_bad_table_shape(tmp_path, hdr, inv):
-    bad = dict(inv, arcs=[dict(inv["arcs"][0], tables={"cell_rise": [[1.0, 2.0]]})])
-    with pytest.raises(TTWError, match="clkinv_8.*cell_rise"):
-        write_library(tmp_path / "bad.lib", "bad", hdr, [bad], PVT)
+    t0 = inv.arcs[0].tables["cell_rise"]
+    bad = replace(inv, arcs=[replace(inv.arcs[0], tables={"cell_rise": replace(t0, values=[[1.0, 2.0]])})])
+    with pytest.raises(TTWError, match=r"bad\.lib: cell .*clkinv_8.*cell_rise"):
+        write_library(tmp_path / "bad.lib", library("bad", hdr, [bad]))
+    assert not list(tmp_path.glob("*.tmp")) and not list(tmp_path.glob(".*.tmp"))
+
+
+def test_writer_rejects_non_finite(tmp_path, hdr, inv):
+    """A NaN or inf in a table is an error naming the file, cell, arc and table; nothing is written."""
+    for x in (float("nan"), float("inf")):
+        arc = inv.arcs[0]
+        vals = [list(r) for r in arc.tables["fall_transition"].values]
+        vals[3][2] = x
+        bad = replace(inv, arcs=[replace(arc, tables=dict(arc.tables, fall_transition=replace(
+            arc.tables["fall_transition"], values=vals)))])
+        with pytest.raises(TTWError, match=r"nan\.lib: cell .*clkinv_8 arc A->Y.*fall_transition: non-finite"):
+            write_library(tmp_path / "nan.lib", library("bad", hdr, [bad]))
+        assert not (tmp_path / "nan.lib").exists()
 
 
 def test_tristate_ebufn_loads_cleanly(tmp_path, shipped, hdr):
@@ -232,20 +251,19 @@ def test_tristate_ebufn_loads_cleanly(tmp_path, shipped, hdr):
     dis = [t for t in f["pins"]["Z"]["timing"] if t["timing_type"] == "three_state_disable"][0]
     assert dis["tables"]["rise_transition"]["template"] == "scalar"
     ebuf = model_from_facts(f)
-    assert {a["timing_type"] for a in ebuf["arcs"]} == {
+    assert {a.timing_type for a in ebuf.arcs} == {
         "combinational", "three_state_enable", "three_state_disable"}
-    out = write_library(tmp_path / "ebuf.lib", "ttw_ebuf", hdr, [ebuf], PVT)
+    out = write_library(tmp_path / "ebuf.lib", library("ttw_ebuf", hdr, [ebuf]))
     text = out.read_text()
     assert 'three_state : "(TE_B)";' in text
     assert 'rise_transition ("scalar")' in text
     sta_read([out])
     yosys_read(out)
-    _, cells = read_library(out)
-    assert_same_model(cells[0], ebuf)
+    assert_same_model(read_library(out).cells[0], ebuf)
 
 
 def test_checks_name_the_file_on_warning(tmp_path, hdr, inv):
-    out = write_library(tmp_path / "w.lib", "w", hdr, [inv], PVT)
+    out = write_library(tmp_path / "w.lib", library("w", hdr, [inv]))
     text = out.read_text().replace("direction : input;", "direction : input;\n bogus_attr : 1;")
     out.write_text(text.replace('timing_sense : "negative_unate";',
                                 'timing_sense : "sideways_unate";'))
@@ -255,16 +273,17 @@ def test_checks_name_the_file_on_warning(tmp_path, hdr, inv):
 
 def test_three_state_disable_without_transitions_gets_scalar_zero(tmp_path, shipped, hdr):
     ebuf = model_from_facts(libhdr.cell_facts(shipped, EBUF))
-    for a in ebuf["arcs"]:
-        if a["timing_type"] == "three_state_disable":
-            a["tables"] = {k: v for k, v in a["tables"].items() if k.startswith("cell_")}
-    out = write_library(tmp_path / "ebuf.lib", "ttw_ebuf", hdr, [ebuf], PVT)
+    for a in ebuf.arcs:
+        if a.timing_type == "three_state_disable":
+            a.tables = {k: v for k, v in a.tables.items() if k.startswith("cell_")}
+    out = write_library(tmp_path / "ebuf.lib", library("ttw_ebuf", hdr, [ebuf]))
     sta_read([out])
-    _, cells = read_library(out)
-    dis = [a for a in cells[0]["arcs"] if a["timing_type"] == "three_state_disable"][0]
-    assert dis["tables"]["rise_transition"] == 0.0 and dis["tables"]["fall_transition"] == 0.0
+    cells = read_library(out).cells
+    dis = [a for a in cells[0].arcs if a.timing_type == "three_state_disable"][0]
+    assert dis.tables["rise_transition"].scalar and dis.tables["rise_transition"].values == 0.0
+    assert dis.tables["fall_transition"].values == 0.0
     # a combinational arc with a delay but no transition table is refused (OpenSTA would warn)
-    comb = [a for a in ebuf["arcs"] if a["timing_type"] == "combinational"][0]
-    del comb["tables"]["rise_transition"]
+    comb = [a for a in ebuf.arcs if a.timing_type == "combinational"][0]
+    del comb.tables["rise_transition"]
     with pytest.raises(TTWError, match="missing rise_transition"):
-        write_library(tmp_path / "bad.lib", "bad", hdr, [ebuf], PVT)
+        write_library(tmp_path / "bad.lib", library("bad", hdr, [ebuf]))

@@ -151,12 +151,12 @@ def test_cell_leakage_against_shipped_typ(ihp, inv_lib, gate):
     from ttw.kit.units import power_scale
     from ttw.liberty import read_library
     _, paths = inv_lib
-    _, cells = read_library(paths[0])
-    ours = cells[0]["leakage"]["cell_leakage_power"]
+    cells = read_library(paths[0]).cells
+    ours = cells[0].cell_leakage_power
     ship = ihp.shipped_liberty(TYP)
     ps = power_scale(libhdr.header(ship).get("leakage_power_unit"))
     ref = libhdr.reference_leakage(ship, CELL)
     ratio = ours / (ref["cell_leakage_power"] * ps)
-    assert len(cells[0]["leakage"]["states"]) == 2
+    assert len(cells[0].leakage) == 2
     gate("sg13g2 inv_1 cell_leakage_power ours/kit", f"{ratio:.3f}", "0.8 .. 1.25", 0.8 <= ratio <= 1.25)
     assert 0.8 <= ratio <= 1.25

@@ -16,8 +16,6 @@ from __future__ import annotations
 import itertools
 from dataclasses import dataclass, field
 
-import numpy as np
-
 from ..decks import pwl, render
 from ..errors import RunError
 from ..kit import Kit, kit_spec, libhdr
@@ -254,6 +252,31 @@ class CellPlan:
     fall_loads: dict = field(default_factory=dict)  # (pin, related_pin) -> fall tables' index_2 (fall_grid)
 
 
+@dataclass
+class CellResult:
+    """What `characterise` measured for one (cell, PVT), in ns, pF and nW.
+
+    plan: function, inputs / outputs, sensitising vectors and the kit's grids (CellPlan);
+    tables: {Stim: {(timing_type, timing_sense, table): [row per slew of values per load]}}; where the
+      kit's fall tables have other loads (plan.fall_loads), each row holds the rise grid's loads then
+      the fall grid's (one deck for both);
+    caps: {input pin: {"capacitance", "rise_capacitance", "fall_capacitance"}};
+    leakage: ttw.char.leakage.leakage_model ({"cell_leakage_power", "states": [{when, power, ...}]}).
+    """
+    plan: CellPlan
+    tables: dict
+    caps: dict
+    leakage: dict
+
+    @property
+    def cell(self) -> str:
+        return self.plan.cell
+
+    @property
+    def pvt(self) -> PVT:
+        return self.plan.pvt
+
+
 def plan_cells(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache=None, dask=None,
                netlists: dict | None = None, facts: dict | None = None,
                points: list[tuple[str, PVT]] | None = None) -> list[CellPlan]:
@@ -317,46 +340,6 @@ def timing_jobs(kit: Kit, pl: CellPlan, th: Thresholds, points=None, stims=None,
     return out
 
 
-def combine(stim_tables: list[dict]) -> dict:
-    """Pointwise worst (largest) value of each table over several sensitising vectors."""
-    out = {}
-    for t in stim_tables:
-        for name, tab in t.items():
-            out[name] = tab if name not in out else np.maximum(out[name], tab)
-    return out
-
-
-def build_arcs(pl: CellPlan, per_stim: dict) -> list[dict]:
-    """Liberty arcs: per (pin, related_pin, timing_type, timing_sense) a default arc with the worst
-    case over its sensitising vectors, plus one conditional arc (when / sdf_cond) per vector when
-    there are several (combinational arcs only; a three-state arc's vectors give its rise and fall
-    halves)."""
-    groups: dict = {}
-    for st in pl.stims:
-        n = len(pl.grids[(st.pin, st.related_pin)][1])
-        split = (st.pin, st.related_pin) in pl.fall_loads
-        for (ttype, sense, table), tab in per_stim[st].items():
-            if split:   # loads of the rise grid, then of the fall grid (timing_jobs)
-                tab = [row[n:] if "fall" in table else row[:n] for row in tab]
-            groups.setdefault((st.pin, st.related_pin, ttype, sense), {}).setdefault(st, {})[table] = tab
-    arcs = []
-    for (pin, rp, ttype, sense), by_stim in groups.items():
-        i1, i2, tmpl = pl.grids[(pin, rp)]
-        base = {"pin": pin, "related_pin": rp, "timing_type": ttype, "timing_sense": sense,
-                "template": tmpl, "index_1": list(i1), "index_2": list(i2)}
-        if (pin, rp) in pl.fall_loads:
-            base["table_index"] = {t: {"template": tmpl, "index_1": list(i1), "index_2": pl.fall_loads[(pin, rp)]}
-                                   for t in ("cell_fall", "fall_transition")}
-        worst = combine(list(by_stim.values()))
-        arcs.append(dict(base, when=None, sdf_cond=None,
-                         tables={k: np.asarray(v).tolist() for k, v in worst.items()}))
-        if ttype == "combinational" and len(by_stim) > 1:
-            for st, tabs in by_stim.items():
-                arcs.append(dict(base, when=st.when, sdf_cond=st.sdf_cond,
-                                 tables={k: np.asarray(v).tolist() for k, v in tabs.items()}))
-    return arcs
-
-
 def _settled_values(kit: Kit, pl: CellPlan, th: Thresholds, tj, res_list, n_jobs, cache, dask) -> dict:
     """{stim: {(ttype, sense, table): [row per slew]}}. A vector whose output did not settle within
     the hold is run again with the hold scaled by SETTLE_RETRIES in turn (its own decks, named
@@ -393,9 +376,10 @@ def _warn(msg: str) -> None:
 
 def characterise(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache=None, dask=None,
                  netlists: dict | None = None, facts: dict | None = None,
-                 points: list[tuple[str, PVT]] | None = None) -> list[dict]:
-    """Characterise cells at PVTs (or the explicit (cell, PVT) `points`); returns the Liberty data
-    model of each (cell, PVT). All timing decks go to the pool as one batch, longest first."""
+                 points: list[tuple[str, PVT]] | None = None) -> list[CellResult]:
+    """Characterise cells at PVTs (or the explicit (cell, PVT) `points`); returns what was measured per
+    (cell, PVT) (ttw.liberty.builder makes Liberty of it). All timing decks go to the pool as one batch,
+    longest first."""
     plans = plan_cells(kit, cells, pvts, n_jobs, cache, dask, netlists, facts, points)
     work, pjobs = [], []
     for pl in plans:
@@ -405,26 +389,13 @@ def characterise(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache
     ljobs = [leakage_job(kit, pl.cell, pl.pvt, pl.subckt) for pl in plans]   # one DC deck per point
     jobs = [j for _, _, tj in work for *_, j in tj] + [j for _, j in pjobs] + [j for j, _ in ljobs]
     results = iter(run_jobs(jobs, n_jobs=n_jobs, cache=cache, dask=dask, label="timing"))
-    out = []
     timing_res = [[next(results) for _ in tj] for _, _, tj in work]
     pin_res = [next(results) for _ in pjobs]
     leak = [leakage_model(next(results), meta, pl.pvt.vdd, j.name) for pl, (j, meta) in zip(plans, ljobs)]
     per_stims = [_settled_values(kit, pl, th, tj, res_list, n_jobs, cache, dask)
                  for (pl, th, tj), res_list in zip(work, timing_res)]
-    for (pl, th, tj), per_stim, (sides, pj), pres, lk in zip(work, per_stims, pjobs, pin_res, leak):
-        caps = pin_caps(pres, sides, pl.pvt.vdd)
-        pins = {}
-        for p in pl.ins:
-            pins[p] = dict(direction="input", **caps[p])
-        for o in pl.outs:
-            i2max = max(max(list(g[1]) + pl.fall_loads.get((pin, rp), [])) for (pin, rp), g in pl.grids.items()
-                        if pin == o)
-            pins[o] = {"direction": "output", "function": pl.functions[o]["function"],
-                       "three_state": pl.functions[o]["three_state"], "max_capacitance": i2max}
-        out.append({"cell": pl.cell, "pvt": pl.pvt.name, "area": pl.facts["area"],
-                    "pg_pins": pl.facts["pg_pins"], "pins": pins, "arcs": build_arcs(pl, per_stim),
-                    "stims": len(pl.stims), "leakage": lk})
-    return out
+    return [CellResult(pl, per_stim, pin_caps(pres, sides, pl.pvt.vdd), lk)
+            for (pl, th, tj), per_stim, (sides, pj), pres, lk in zip(work, per_stims, pjobs, pin_res, leak)]
 
 
 DEFAULT_CELLS = list(kit_spec("sky130A").sample_cells)

@@ -38,7 +38,7 @@ from ..errors import TTWError
 from ..kit import Kit, add_kit_argument, libhdr
 from ..kit.netlist import spice_number
 from ..kit.pvt import PVT, Thresholds, shipped_for
-from ..liberty import read_library, write_cells
+from ..liberty import Cell, Pin, read_library, write_cells
 from ..liberty.reader import _normalise_header, cell_to_model
 from ..measure.timing import edge_values
 from ..run.cache import ngspice_version
@@ -98,38 +98,28 @@ def table_value(index_1, index_2, values, x1: float, x2: float) -> float:
 
 
 # --------------------------------------------------------------------------------------------- loading
-def our_cells(dir_: Path, pvt: str, cells: list[str] | None = None) -> list[dict]:
+def our_cells(dir_: Path, pvt: str, cells: list[str] | None = None) -> list[Cell]:
     folder = Path(dir_) / "lib" / pvt
     files = sorted(folder.glob("*.lib"))
     if not files:
         raise TTWError(f"no Liberty files in {folder}")
     out = []
     for f in files:
-        for c in read_library(f)[1]:
-            if cells is None or c["cell"] in cells:
-                c["_file"] = str(f)
+        for c in read_library(f).cells:
+            if cells is None or c.name in cells:
                 out.append(c)
     if cells:
-        missing = sorted(set(cells) - {c["cell"] for c in out})
+        missing = sorted(set(cells) - {c.name for c in out})
         if missing:
             raise TTWError(f"cells {missing} not found in {folder}")
     return out
 
 
-def kit_cell(kit: Kit, pvt: str, cell: str) -> dict:
-    """The shipped cell as a data model in ns / pF (reference tables: for measurement only)."""
+def kit_cell(kit: Kit, pvt: str, cell: str) -> Cell:
+    """The shipped cell as a Cell in ns / pF (reference tables: for measurement only)."""
     path = kit.shipped_liberty(pvt)
     h, ts, cs = _normalise_header(libhdr.header(path))
     return cell_to_model(libhdr.cell_facts(path, cell), libhdr.reference_tables(path, cell), h, ts, cs)
-
-
-def arc_key(a: dict) -> tuple:
-    return tuple(a.get(k) for k in KEY)
-
-
-def _grid(a: dict, table: str) -> tuple[list, list]:
-    g = (a.get("table_index") or {}).get(table) or a
-    return list(g.get("index_1") or []), list(g.get("index_2") or [])
 
 
 def _same(x, y) -> bool:
@@ -176,33 +166,34 @@ def disable_facts(ours, kit, loads) -> dict:
             "median_signed_rel_err_without_rc": float(np.median(rel_wo[ok])) if ok.any() else float("nan")}
 
 
-def compare_cell(ours: dict, kit: dict) -> dict:
+def compare_cell(ours: Cell, kit: Cell) -> dict:
     """{"rows": per table, "no_kit": conditional arcs without kit counterpart, "missing": kit arcs we
     lack, "unmatched": our default arcs without kit counterpart, "pincaps": rows}."""
-    cell = ours["cell"]
+    cell = ours.name
     kit_by = {}
-    for a in kit["arcs"]:
-        kit_by.setdefault(arc_key(a), []).append(a)
+    for a in kit.arcs:
+        kit_by.setdefault(a.key(), []).append(a)
     rows, no_kit, unmatched, seen = [], [], [], set()
-    for a in ours["arcs"]:
-        key = arc_key(a)
+    for a in ours.arcs:
+        key = a.key()
         cand = kit_by.get(key)
         if not cand:
-            (no_kit if a.get("when") else unmatched).append(dict(zip(KEY, key)))
+            (no_kit if a.when else unmatched).append(dict(zip(KEY, key)))
             continue
         if len(cand) > 1:
             raise TTWError(f"{cell}: kit has {len(cand)} timing groups for {key}")
         k = cand[0]
         seen.add(key)
         for t in TABLES:
-            if t not in a["tables"] and t not in k["tables"]:
+            if t not in a.tables and t not in k.tables:
                 continue
             base = {"cell": cell, **dict(zip(KEY, key)), "table": t}
-            if (t in a["tables"]) != (t in k["tables"]):
-                raise TTWError(f"{cell} {key}: table {t} only in " + ("ours" if t in a["tables"] else "the kit"))
-            ov, kv = a["tables"][t], k["tables"][t]
-            if isinstance(ov, float) and not isinstance(kv, float) and t.endswith("_transition") \
-                    and a["timing_type"] == "three_state_disable":
+            if (t in a.tables) != (t in k.tables):
+                raise TTWError(f"{cell} {key}: table {t} only in " + ("ours" if t in a.tables else "the kit"))
+            ot, kt = a.tables[t], k.tables[t]
+            ov, kv = ot.values, kt.values
+            if ot.scalar and not kt.scalar and t.endswith("_transition") \
+                    and a.timing_type == "three_state_disable":
                 # ours: the scalar zero (the output goes to Z: no transition to measure); sg13g2's
                 # kit writes a table there. Listed, not judged.
                 rows.append({**base, "scalar": True, "n_abs_points": 0, "n_rel_points": 0, "rel_points": [],
@@ -210,8 +201,8 @@ def compare_cell(ours: dict, kit: dict) -> dict:
                              "median_signed_rel_err": float("nan"), "worst_abs_err_ps": float("nan"),
                              "pass": None, "note": "kit table, ours scalar 0 (not compared)"})
                 continue
-            if isinstance(ov, float) or isinstance(kv, float):
-                if not (isinstance(ov, float) and isinstance(kv, float)):
+            if ot.scalar or kt.scalar:
+                if not (ot.scalar and kt.scalar):
                     raise TTWError(f"{cell} {key} {t}: scalar in one file, table in the other")
                 r = compare_table([[ov]], [[kv]], [], [])
                 r["scalar"] = True
@@ -221,27 +212,27 @@ def compare_cell(ours: dict, kit: dict) -> dict:
                 r["rel_points"] = []
                 rows.append({**base, **r, "pass": None})
                 continue
-            (o1, o2), (k1, k2) = _grid(a, t), _grid(k, t)
+            (o1, o2), (k1, k2) = ot.grid(), kt.grid()
             if not (_same(o1, k1) and _same(o2, k2)):
                 raise TTWError(f"{cell} {key} {t}: index grid differs from the kit's "
                                f"(ours {o1} x {o2}, kit {k1} x {k2})")
             r = compare_table(ov, kv, o1, o2)
-            if a["timing_type"] == "three_state_disable":
+            if a.timing_type == "three_state_disable":
                 r["disable"] = disable_facts(ov, kv, o2)
             ok = None if not r["n_rel_points"] else bool(r["median_rel_err"] <= KIT_BAR)
             rows.append({**base, **r, "pass": ok})
     missing = [dict(zip(KEY, k)) for k in kit_by if k not in seen]
     pincaps = []
-    for p, d in ours["pins"].items():
-        kp = kit["pins"].get(p, {})
-        if d.get("direction") != "input" and kp.get("direction") != "input":
-            if kp.get("capacitance") is not None:
-                pincaps.append({"cell": cell, "pin": p, "attr": "capacitance", "ours": d.get("capacitance"),
-                                "kit": kp.get("capacitance"), "rel_err": None,
+    for p, d in ours.pins.items():
+        kp = kit.pins.get(p) or Pin(p, "")
+        if d.direction != "input" and kp.direction != "input":
+            if kp.capacitance is not None:
+                pincaps.append({"cell": cell, "pin": p, "attr": "capacitance", "ours": d.capacitance,
+                                "kit": kp.capacitance, "rel_err": None,
                                 "note": "output pin: not characterised by ttw"})
             continue
         for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
-            o, k = d.get(attr), kp.get(attr)
+            o, k = getattr(d, attr), getattr(kp, attr)
             pincaps.append({"cell": cell, "pin": p, "attr": attr, "ours": o, "kit": k,
                             "rel_err": (o / k - 1) if (o is not None and k) else None, "note": ""})
     return {"rows": rows, "no_kit": [dict(cell=cell, **x) for x in no_kit],
@@ -252,10 +243,10 @@ def compare_cell(ours: dict, kit: dict) -> dict:
 def compare_kit(kit: Kit, dir_: Path, pvt: str = "tt_025C_1v80", cells: list[str] | None = None) -> dict:
     res = {"rows": [], "no_kit": [], "unmatched": [], "missing": [], "pincaps": [], "files": []}
     for c in our_cells(dir_, pvt, cells):
-        r = compare_cell(c, kit_cell(kit, pvt, c["cell"]))
+        r = compare_cell(c, kit_cell(kit, pvt, c.name))
         for k in ("rows", "no_kit", "unmatched", "missing", "pincaps"):
             res[k] += r[k]
-        res["files"].append(c["_file"])
+        res["files"].append(c.source)
     return res
 
 
@@ -302,27 +293,28 @@ def offgrid_direct(kit: Kit, cells: list[str], pvt: str = "tt_025C_1v80", n_jobs
     return out
 
 
-def offgrid_compare(ours: list[dict], direct: dict) -> tuple[list[dict], list[dict]]:
+def offgrid_compare(ours: list[Cell], direct: dict) -> tuple[list[dict], list[dict]]:
     """(per-table rows with the worst point, all points) of interpolated-table vs direct values."""
     rows, points = [], []
     for c in ours:
-        dcell = direct.get(c["cell"])
+        dcell = direct.get(c.name)
         if dcell is None:
             continue
-        for a in c["arcs"]:
-            if a.get("when"):
+        for a in c.arcs:
+            if a.when:
                 continue
-            for t, vals in a["tables"].items():
-                if isinstance(vals, float):
+            for t, tab in a.tables.items():
+                if tab.scalar:
                     continue
-                key = (a["pin"], a["related_pin"], a["timing_type"], a["timing_sense"], t)
+                vals = tab.values
+                key = (a.pin, a.related_pin, a.timing_type, a.timing_sense, t)
                 if key not in dcell:
-                    raise TTWError(f"{c['cell']}: no off-grid simulation for {key}")
-                i1, i2 = _grid(a, t)
+                    raise TTWError(f"{c.name}: no off-grid simulation for {key}")
+                i1, i2 = tab.grid()
                 pts = []
                 for (s, load), v in sorted(dcell[key].items()):
                     ip = table_value(i1, i2, vals, s, load)
-                    p = {"cell": c["cell"], "pin": key[0], "related_pin": key[1], "timing_type": key[2],
+                    p = {"cell": c.name, "pin": key[0], "related_pin": key[1], "timing_type": key[2],
                          "timing_sense": key[3], "table": t, "slew": s, "load": load,
                          "direct_ns": v, "table_ns": ip, "rel_err": ip / v - 1, "abs_err_ps": (ip - v) * 1e3}
                     pts.append(p)
@@ -341,7 +333,7 @@ def offgrid_compare(ours: list[dict], direct: dict) -> tuple[list[dict], list[di
 def offgrid_check(kit: Kit, dir_: Path, pvt: str = "tt_025C_1v80", cells: list[str] | None = None,
                   n_jobs=None, cache=None, n_slews: int = OFFGRID_SLEWS) -> tuple[list[dict], list[dict]]:
     ours = our_cells(dir_, pvt, cells)
-    direct = offgrid_direct(kit, [c["cell"] for c in ours], pvt, n_jobs, cache, n_slews)
+    direct = offgrid_direct(kit, [c.name for c in ours], pvt, n_jobs, cache, n_slews)
     return offgrid_compare(ours, direct)
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 from ..char.comb import characterise
 from ..kit import Kit, add_kit_argument
 from ..kit.pvt import PVT
-from ..liberty import write_cells
+from ..liberty import build_cell, write_cells
 
 
 def add_arguments(p) -> None:
@@ -42,8 +42,8 @@ def run(args) -> int:
         nets = extracted_netlists(kit, args.cells)
     res = characterise(kit, args.cells, pvts, n_jobs=args.jobs, dask=args.dask, netlists=nets)
     paths = write_cells(kit, res, args.out)
-    for c, p in zip(res, paths):
-        n = len(c["arcs"])
-        print(f"{c['pvt']:14s} {c['cell']:28s} {c['stims']:3d} vectors {n:3d} arcs -> {p}")
+    for r, p in zip(res, paths):
+        n = len(build_cell(r).arcs)
+        print(f"{r.pvt.name:14s} {r.cell:28s} {len(r.plan.stims):3d} vectors {n:3d} arcs -> {p}")
     print(f"{len(paths)} Liberty files in {time.time() - t0:.0f} s")
     return 0

@@ -14,7 +14,7 @@ from ..check import sta_read
 from ..errors import TTWError
 from ..kit import Kit, atomic_write_text, libhdr
 from ..kit.pvt import PVT
-from ..liberty import write_cells
+from ..liberty import Cell, build_cell, write_cells
 
 
 #: points whose kit value is below this (ns) are compared in absolute, not relative, error
@@ -38,39 +38,37 @@ def table_errors(ours: dict, kit_tab: dict, abs_below: float = ABS_BELOW_NS) -> 
             "n_small": int((~big).sum())}
 
 
-def compare_cell(kit: Kit, result: dict, pvt: str = REF_PVT) -> list[dict]:
+def compare_cell(kit: Kit, cell: Cell, pvt: str = REF_PVT) -> list[dict]:
     """Our default arcs (when None) against the shipped tables of the same arc key."""
     ref = {(g["pin"], g["related_pin"], g["timing_type"], g["timing_sense"]): g
-           for g in libhdr.reference_tables(kit.shipped_liberty(pvt), result["cell"]) if not g.get("when")}
+           for g in libhdr.reference_tables(kit.shipped_liberty(pvt), cell.name) if not g.get("when")}
     rows = []
-    for a in result["arcs"]:
-        if a.get("when"):
+    for a in cell.arcs:
+        if a.when:
             continue
-        key = (a["pin"], a["related_pin"], a["timing_type"], a["timing_sense"])
+        key = (a.pin, a.related_pin, a.timing_type, a.timing_sense)
         g = ref.get(key)
         if g is None:
-            raise TTWError(f"{result['cell']}: arc {key} not in the shipped Liberty")
-        for name, vals in sorted(a["tables"].items()):
+            raise TTWError(f"{cell.name}: arc {key} not in the shipped Liberty")
+        for name, tab in sorted(a.tables.items()):
             kt = g["tables"].get(name)
             if kt is None:
                 continue
-            if not (np.allclose(kt["index_1"], a["index_1"]) and np.allclose(kt["index_2"], a["index_2"])):
-                raise TTWError(f"{result['cell']} {key} {name}: index grids differ from the kit's")
-            rows.append({"cell": result["cell"], "pin": a["pin"], "related_pin": a["related_pin"],
-                         "timing_type": a["timing_type"], "timing_sense": a["timing_sense"], "table": name,
-                         **table_errors(vals, kt)})
+            if not (np.allclose(kt["index_1"], tab.index_1) and np.allclose(kt["index_2"], tab.index_2)):
+                raise TTWError(f"{cell.name} {key} {name}: index grids differ from the kit's")
+            rows.append({"cell": cell.name, "pin": a.pin, "related_pin": a.related_pin,
+                         "timing_type": a.timing_type, "timing_sense": a.timing_sense, "table": name,
+                         **table_errors(tab.values, kt)})
     return rows
 
 
-def pin_caps(kit: Kit, result: dict, pvt: str = REF_PVT) -> list[dict]:
-    facts = libhdr.cell_facts(kit.shipped_liberty(pvt), result["cell"])["pins"]
+def pin_caps(kit: Kit, cell: Cell, pvt: str = REF_PVT) -> list[dict]:
+    facts = libhdr.cell_facts(kit.shipped_liberty(pvt), cell.name)["pins"]
     out = []
-    for p, d in result["pins"].items():
-        if d["direction"] != "input":
-            continue
-        out.append({"cell": result["cell"], "pin": p, "ours": d["capacitance"],
-                    "kit": float(facts[p]["capacitance"]),
-                    "rel": d["capacitance"] / float(facts[p]["capacitance"]) - 1})
+    for p in cell.inputs():
+        d = cell.pins[p]
+        out.append({"cell": cell.name, "pin": p, "ours": d.capacitance, "kit": float(facts[p]["capacitance"]),
+                    "rel": d.capacitance / float(facts[p]["capacitance"]) - 1})
     return out
 
 
@@ -215,6 +213,7 @@ def main(argv: list[str] | None = None) -> int:
         sta_read(paths)
         times["OpenSTA read of the extracted Liberty"] = f"{time.time() - t0:.1f} s, no warnings"
         print(f"OpenSTA: {len(paths)} extracted Liberty files load with no warnings ({a.out}/lib/{REF_PVT}/)")
+        plain, ext = [build_cell(r) for r in plain], [build_cell(r) for r in ext]
         prow = [r for c in plain for r in compare_cell(kit, c)]
         erow = [r for c in ext for r in compare_cell(kit, c)]
         text = report_text(prow, erow, [r for c in plain for r in pin_caps(kit, c)],

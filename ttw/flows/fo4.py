@@ -73,8 +73,8 @@ def run(args) -> int:
         for pname, fls in by_pvt.items():
             res = characterise_flavours(kit, fls, [PVT.parse(pname)], n_jobs=args.jobs)
             for c, path in zip(res, write_cells(kit, res, args.out)):
-                row = next(r for r in rows if r["pvt"] == pname and cell_name(r["flavour"]) == c["cell"])
-                row.update(sta_vs_spice(sta_chain([path], c["cell"]), row))
+                row = next(r for r in rows if r["pvt"] == pname and cell_name(r["flavour"]) == c.cell)
+                row.update(sta_vs_spice(sta_chain([path], c.cell), row))
                 row["lib"] = str(path)
     print(f"{'pvt':14s} {'cell':12s} {'FO4 50%':>9s} {'FO4 90%':>9s}  (ps)" +
           ("" if args.no_sta else f" {'STA 50%':>9s} {'err':>7s}"))

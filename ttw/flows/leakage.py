@@ -183,15 +183,14 @@ def sta_check(kit: Kit, cells: list[str], flavours, out: Path, n_jobs=None) -> d
     lib = Path(out) / "lib" / f"{tt.name}.lib"
     merge(paths, lib, f"ttw_leakage_{tt.name}")
     sta_read([lib])
-    io = {c["cell"]: ([p for p, d in c["pins"].items() if d["direction"] == "input"],
-                      [p for p, d in c["pins"].items() if d["direction"] == "output"]) for c in res}
+    io = {r.cell: (r.plan.ins, r.plan.outs) for r in res}
     v = Path(out) / "ttw_leak.v"
     v.write_text(tiny_netlist(io))
     rep = sta_power(lib, v, "ttw_leak")
-    expected = sum(c["leakage"]["cell_leakage_power"] for c in res) * 1e-9
+    expected = sum(r.leakage["cell_leakage_power"] for r in res) * 1e-9
     return {"lib": lib, "verilog": v, "sta_leakage_w": rep["total"]["leakage"], "expected_w": expected,
-            "per_instance": rep["instances"], "cells": [c["cell"] for c in res],
-            "mean_nw": {c["cell"]: c["leakage"]["cell_leakage_power"] for c in res}}
+            "per_instance": rep["instances"], "cells": [r.cell for r in res],
+            "mean_nw": {r.cell: r.leakage["cell_leakage_power"] for r in res}}
 
 
 # --------------------------------------------------------------------------------------------- report

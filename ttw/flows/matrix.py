@@ -169,12 +169,12 @@ def stage_fo4(kit: Kit, m: Matrix) -> list[dict]:
     return rows
 
 
-def _record_batch(rdir: Path, log: dict, name: str, t0: float, res: list[dict]) -> None:
+def _record_batch(rdir: Path, log: dict, name: str, t0: float, res: list) -> None:
     """Add one batch's wall time, ngspice runs (pool.LAST_STATS) and cells to batches.json."""
     b = log.setdefault(name, {"wall_s": 0.0, "runs": 0, "cells": []})
     b["wall_s"] += time.time() - t0
     b["runs"] += pool.LAST_STATS.runs
-    b["cells"] = sorted(set(b["cells"]) | {r["cell"] for r in res})
+    b["cells"] = sorted(set(b["cells"]) | {r.cell for r in res})
     _save_json(rdir / "batches.json", log)
 
 
@@ -260,15 +260,14 @@ def load_tables(m: Matrix) -> dict:
         f = lib_path(m.out, p.name, c)
         if not f.exists():
             continue
-        for cell in read_library(f)[1]:
+        for cell in read_library(f).cells:
             d = {}
-            for a in cell["arcs"]:
+            for a in cell.arcs:
                 for t in DELAYS:
-                    v = a["tables"].get(t)
-                    if v is not None and not isinstance(v, float):
-                        key = (a["pin"], a["related_pin"], a["timing_type"], a["timing_sense"], a.get("when"), t)
-                        d[key] = (np.asarray(v, float), np.asarray(a["index_1"], float),
-                                  np.asarray(a["index_2"], float), a["timing_type"])
+                    v = a.tables.get(t)
+                    if v is not None and not v.scalar:
+                        d[a.key() + (t,)] = (np.asarray(v.values, float), np.asarray(v.index_1, float),
+                                             np.asarray(v.index_2, float), a.timing_type)
             out[(c, p.name)] = d
     return out
 
@@ -428,7 +427,7 @@ def stage_offgrid(kit: Kit, m: Matrix) -> dict:
                 tab = direct.setdefault((st.pin, st.related_pin, ttype, sense, table), {})
                 for cl, v in zip(loads, row):
                     tab[(s, cl)] = max(v, tab.get((s, cl), -math.inf))
-        ours = read_library(lib_path(m.out, p.name, pl.cell))[1]
+        ours = read_library(lib_path(m.out, p.name, pl.cell)).cells
         rows, points = compare.offgrid_compare(ours, {pl.cell: direct})
         for q in points:
             q["pvt"] = p.name

@@ -48,12 +48,12 @@ def run_sample(kit: Kit, out: Path, pvts: list[str], offgrid_pvts: list[str], n_
     t0 = time.time()
     nl, facts = fo4.netlists_and_facts(kit, flavours)
     points = [(c, p) for p in P for c in cells] + \
-             [(fo4.cell_name(f), p) for p in P for f in flavours if fo4._domain_ok(f, p)]
+             [(fo4.cell_name(f), p) for p in P for f in flavours if fo4.domain_ok(f, p)]
     _log(f"characterising {len(points)} (cell, PVT) points")
     res = characterise(kit, cells + list(nl), P, n_jobs=n_jobs, netlists=nl, facts=facts, points=points)
     flv = {fo4.cell_name(f) for f in flavours}
-    write_cells(kit, [r for r in res if r["cell"] not in flv], out)
-    fpaths = write_cells(kit, [r for r in res if r["cell"] in flv], out / "fo4")
+    write_cells(kit, [r for r in res if r.cell not in flv], out)
+    fpaths = write_cells(kit, [r for r in res if r.cell in flv], out / "fo4")
     times["characterisation"] = time.time() - t0
     # 2. merged per PVT, read by OpenSTA and Yosys
     t0 = time.time()
@@ -96,7 +96,7 @@ def run_sample(kit: Kit, out: Path, pvts: list[str], offgrid_pvts: list[str], n_
     summary["compare"] = comp
     # 4. FO4 chains and STA
     t0 = time.time()
-    fpts = [(f, p) for p in P for f in flavours if fo4._domain_ok(f, p)]
+    fpts = [(f, p) for p in P for f in flavours if fo4.domain_ok(f, p)]
     rows = fo4.measure_chains(kit, fpts, n_jobs=n_jobs) if fpts else []
     for r in rows:
         path = next(x for x in fpaths if x.stem == fo4.cell_name(r["flavour"]) and x.parent.name == r["pvt"])

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from ..errors import TTWError
 from ..kit import libhdr
+from .model import Cell, Library
 from .reader import pvt_of, read_library
 from .writer import write_library
 
@@ -35,10 +36,11 @@ def merge(paths: list[str | os.PathLike], out_path: str | os.PathLike,
         raise TTWError(f"merge into {out_path}: no input files")
     first_h = None
     first_view = None
-    cells: list[dict] = []
+    cells: list[Cell] = []
     seen: dict[str, Path] = {}
     for p in map(Path, paths):
-        h, cs = read_library(p)
+        lib = read_library(p)
+        h = lib.header
         view = _merge_view(h)
         if first_h is None:
             first_h, first_view = h, view
@@ -47,12 +49,12 @@ def merge(paths: list[str | os.PathLike], out_path: str | os.PathLike,
                 if view[k] != first_view[k]:
                     raise TTWError(f"merge: {p} disagrees with {paths[0]} in {k}: "
                                    f"{view[k]!r} vs {first_view[k]!r}")
-        for c in cs:
-            if c["cell"] in seen:
-                raise TTWError(f"merge: cell {c['cell']} is in both {seen[c['cell']]} and {p}")
-            seen[c["cell"]] = p
+        for c in lib.cells:
+            if c.name in seen:
+                raise TTWError(f"merge: cell {c.name} is in both {seen[c.name]} and {p}")
+            seen[c.name] = p
             cells.append(c)
     out_path = Path(out_path)
-    return write_library(out_path, lib_name or out_path.stem, first_h, cells, pvt_of(first_h),
+    return write_library(out_path, Library(lib_name or out_path.stem, first_h, pvt_of(first_h), cells),
                          time_unit=first_h["source_time_unit"],
                          capacitive_load_unit=first_h["source_capacitive_load_unit"])

@@ -1,35 +1,15 @@
-"""Liberty writer, reader and merge for characterised cells.
+"""Writing the typed model (ttw.liberty.model) as a Liberty file.
 
-Data model of one characterised cell (a plain dict, units ns and pF):
-
-    {"cell": name, "area": float, "pg_pins": [{"name", "pg_type", "voltage_name", ...}],
-     "pins": {pin: {"direction": "input"|"output", "capacitance": pF, "rise_capacitance": pF,
-                    "fall_capacitance": pF, "function": str|None, "three_state": str|None,
-                    "max_capacitance": pF|None,
-                    # optional: "max_transition": ns, "related_power_pin", "related_ground_pin"
-                    }},
-     "arcs": [{"pin": out, "related_pin": in, "timing_sense": ..., "timing_type": ...,
-               "when": str|None, "sdf_cond": str|None, "template": "del_1_7_7",
-               "index_1": [ns], "index_2": [pF],
-               "tables": {"cell_rise": 2D ns, "cell_fall": ..., "rise_transition": ...,
-                          "fall_transition": ...},
-               # optional: "table_index": {table: {"template", "index_1", "index_2"}} for a table
-               # whose grid differs from the arc's (the reader sets it when a file has one)
-               }],
-     # optional (ttw.char.leakage), in nW: written as cell_leakage_power and one leakage_power group per
-     # (state, power pg pin) with when and related_pg_pin
-     "leakage": {"cell_leakage_power": nW, "states": [{"when": str, "power": {pg_pin: nW}}]}}
-
-A table is a 2D list [len(index_1)][len(index_2)], or a plain number for a Liberty "scalar" table
-(e.g. the zero transition tables of a three_state_disable arc). Only present tables are written, with
-one rule from OpenSTA (it warns "missing rise_transition" / "missing cell_rise" otherwise): a cell_rise
-needs a rise_transition and vice versa (same for fall). For a three_state_disable arc a missing
-transition table is written as a scalar 0, as the kit does; read_library then returns it as 0.0.
+Only present tables are written, with one rule from OpenSTA (it warns "missing rise_transition" /
+"missing cell_rise" otherwise): a cell_rise needs a rise_transition and vice versa (same for fall). For
+a three_state_disable arc a missing transition table is written as a scalar 0, as the kit does;
+read_library then returns it as Table("scalar", values=0.0). Every table carries its own template and
+index_1 / index_2. A NaN or inf anywhere is an error naming the file, cell, arc and table.
 
 The header is written by the project from header facts (ttw.kit.libhdr.header of the shipped file): units,
 thresholds, derate and template names come from the kit; nom_*, operating_conditions,
-default_operating_conditions and voltage_map come from the run's PVT. No shipped table is ever copied.
-
+default_operating_conditions and voltage_map come from the library's operating point. No shipped table
+is ever copied.
 """
 from __future__ import annotations
 
@@ -42,7 +22,9 @@ from ..errors import TTWError
 from ..kit import Kit, atomic_write_text, libhdr
 from ..kit.pvt import PVT, shipped_for
 from ..kit.units import cap_scale, power_scale, time_scale
-from .model import _var_scale
+from ..char.comb import CellResult
+from .builder import build_cell
+from .model import Cell, Library, OperatingPoint, Table, TimingArc, _var_scale
 
 NUM = "%.8g"          # 8 significant digits: ps-level values in ns keep far more than 4 digits
 
@@ -81,40 +63,37 @@ class _W:
         self("}")
 
 
-def _templates(header: dict, cells: list[dict]) -> list[dict]:
-    """The header's lu_table_templates, plus a delay template for any name the arcs use that it lacks."""
+def _templates(header: dict, cells: list[Cell]) -> list[dict]:
+    """The header's lu_table_templates, plus a delay template for any name the tables use that it lacks."""
     out = list(header.get("lu_table_templates") or [])
     have = {t["name"] for t in out} | {"scalar"}
     for c in cells:
-        for a in c.get("arcs", []):
-            names = [(a.get("template"), a.get("index_1"), a.get("index_2"))]
-            names += [(t.get("template"), t.get("index_1"), t.get("index_2"))
-                      for t in (a.get("table_index") or {}).values()]
-            for name, i1, i2 in names:
-                if name and name not in have:
-                    t = {"name": name, "variable_1": "input_net_transition",
-                         "index_1": [float(i + 1) for i in range(len(i1 or []))]}
-                    if i2:
-                        t["variable_2"] = "total_output_net_capacitance"
-                        t["index_2"] = [float(i + 1) for i in range(len(i2))]
-                    out.append(t)
-                    have.add(name)
+        for _, _, tab in c.tables():
+            name, i1, i2 = tab.template, tab.index_1, tab.index_2
+            if name and name not in have:
+                t = {"name": name, "variable_1": "input_net_transition",
+                     "index_1": [float(i + 1) for i in range(len(i1 or []))]}
+                if i2:
+                    t["variable_2"] = "total_output_net_capacitance"
+                    t["index_2"] = [float(i + 1) for i in range(len(i2))]
+                out.append(t)
+                have.add(name)
     return out
 
 
 # --- writer ---------------------------------------------------------------------------------------------
-def library_text(lib_name: str, header: dict, cells: list[dict], pvt: dict, *,
-                 time_unit: str | None = None, capacitive_load_unit=None) -> str:
+def library_text(lib: Library, *, time_unit: str | None = None, capacitive_load_unit=None) -> str:
     """The Liberty text of `write_library` (see there)."""
+    lib_name, header, cells, pvt = lib.name, lib.header, lib.cells, lib.pvt
     for k in ("name", "process", "voltage", "temperature"):
-        if k not in pvt:
-            raise TTWError(f"library {lib_name}: pvt lacks '{k}' (has {sorted(pvt)})")
+        if getattr(pvt, k) is None:
+            raise TTWError(f"library {lib_name}: operating point lacks '{k}'")
     h_ts = time_scale(header.get("time_unit") or "1ns")       # ns per header time unit
     time_unit = time_unit or header.get("time_unit") or "1ns"
     cap_unit = tuple(capacitive_load_unit or header.get("capacitive_load_unit") or (1.0, "pf"))
     ts = 1.0 / time_scale(time_unit)        # file units per ns
     cs = 1.0 / cap_scale(cap_unit)          # file units per pF
-    V = float(pvt["voltage"])
+    V = float(pvt.voltage)
     w = _W()
     w.open(f"library ({q(lib_name)})")
     w(f"technology ({q(header.get('technology') or 'cmos')});")
@@ -131,8 +110,8 @@ def library_text(lib_name: str, header: dict, cells: list[dict], pvt: dict, *,
             raise TTWError(f"library {lib_name}: header lacks {k}")
         w(f"{k} : {num(header[k])};")
     w(f"slew_derate_from_library : {num(header.get('slew_derate_from_library') or 1.0)};")
-    w(f"nom_process : {num(pvt['process'])};")
-    w(f"nom_temperature : {num(pvt['temperature'])};")
+    w(f"nom_process : {num(pvt.process)};")
+    w(f"nom_temperature : {num(pvt.temperature)};")
     w(f"nom_voltage : {num(V)};")
     if header.get("in_place_swap_mode"):
         w(f"in_place_swap_mode : {q(header['in_place_swap_mode'])};")
@@ -146,15 +125,15 @@ def library_text(lib_name: str, header: dict, cells: list[dict], pvt: dict, *,
             s = cs * cap_scale(header.get("capacitive_load_unit") or (1.0, "pf")) \
                 if k.endswith("_pin_cap") else 1.0
             w(f"{k} : {num(header[k] * s)};")
-    w.open(f"operating_conditions ({q(pvt['name'])})")
-    w(f"process : {num(pvt['process'])};")
+    w.open(f"operating_conditions ({q(pvt.name)})")
+    w(f"process : {num(pvt.process)};")
     w(f"voltage : {num(V)};")
-    w(f"temperature : {num(pvt['temperature'])};")
+    w(f"temperature : {num(pvt.temperature)};")
     tree = next((o.get("tree_type") for o in header.get("operating_conditions") or []
                  if o.get("tree_type")), "balanced_tree")
     w(f"tree_type : {q(tree)};")
     w.close()
-    w(f"default_operating_conditions : {q(pvt['name'])};")
+    w(f"default_operating_conditions : {q(pvt.name)};")
     vmap = header.get("voltage_map")
     if vmap is None:  # a header that does not say; [] = the kit has none (sg13g2: no pg_pins either)
         vmap = [("VPWR", V), ("VGND", 0.0), ("VPB", V), ("VNB", 0.0)]
@@ -176,114 +155,113 @@ def library_text(lib_name: str, header: dict, cells: list[dict], pvt: dict, *,
     return "\n".join(w.lines) + "\n"
 
 
-def _write_cell(w: _W, c: dict, ts: float, cs: float, header: dict) -> None:
-    name = c.get("cell")
+def _write_cell(w: _W, c: Cell, ts: float, cs: float, header: dict) -> None:
+    name = c.name
     if not name:
-        raise TTWError("cell dict without 'cell' name")
-    tmpl_vars = {t["name"]: t for t in header.get("lu_table_templates") or []}
+        raise TTWError("cell without a name")
     w.open(f"cell ({q(name)})")
-    if c.get("area") is not None:
-        w(f"area : {num(c['area'])};")
+    if c.area is not None:
+        w(f"area : {num(c.area)};")
     power = ground = None
-    if c.get("leakage"):
-        _write_leakage(w, name, c["leakage"], c.get("pg_pins") or [],
-                       1.0 / power_scale(header.get("leakage_power_unit") or "1nW"))
-    for pg in c.get("pg_pins") or []:
-        w.open(f"pg_pin ({q(pg['name'])})")
+    if c.cell_leakage_power is not None or c.leakage:
+        _write_leakage(w, c, 1.0 / power_scale(header.get("leakage_power_unit") or "1nW"))
+    for pg in c.pg_pins:
+        w.open(f"pg_pin ({q(pg.name)})")
         for k in ("pg_type", "voltage_name", "related_bias_pin", "physical_connection"):
-            if pg.get(k):
-                w(f"{k} : {q(pg[k])};")
+            if getattr(pg, k):
+                w(f"{k} : {q(getattr(pg, k))};")
         w.close()
-        if pg.get("pg_type") == "primary_power" and power is None:
-            power = pg["name"]
-        if pg.get("pg_type") == "primary_ground" and ground is None:
-            ground = pg["name"]
-    pins = c.get("pins") or {}
-    arcs = c.get("arcs") or []
-    for a in arcs:
-        if a.get("pin") not in pins:
-            raise TTWError(f"cell {name}: arc {a.get('related_pin')}->{a.get('pin')} names pin "
-                           f"'{a.get('pin')}' that is not in pins ({' '.join(pins)})")
-        if a.get("related_pin") not in pins:
-            raise TTWError(f"cell {name}: arc to {a.get('pin')} has related_pin "
-                           f"'{a.get('related_pin')}' that is not in pins ({' '.join(pins)})")
-    order = sorted(pins, key=lambda p: (pins[p].get("direction") != "input", ))
+        if pg.pg_type == "primary_power" and power is None:
+            power = pg.name
+        if pg.pg_type == "primary_ground" and ground is None:
+            ground = pg.name
+    pins = c.pins
+    for a in c.arcs:
+        if a.pin not in pins:
+            raise TTWError(f"cell {name}: arc {a.related_pin}->{a.pin} names pin "
+                           f"'{a.pin}' that is not in pins ({' '.join(pins)})")
+        if a.related_pin not in pins:
+            raise TTWError(f"cell {name}: arc to {a.pin} has related_pin "
+                           f"'{a.related_pin}' that is not in pins ({' '.join(pins)})")
+    order = sorted(pins, key=lambda p: (pins[p].direction != "input", ))
     for pin in order:
         p = pins[pin]
         w.open(f"pin ({q(pin)})")
-        if p.get("direction") not in ("input", "output", "inout", "internal"):
-            raise TTWError(f"cell {name} pin {pin}: direction '{p.get('direction')}'")
-        w(f"direction : {p['direction']};")
+        if p.direction not in ("input", "output", "inout", "internal"):
+            raise TTWError(f"cell {name} pin {pin}: direction '{p.direction}'")
+        w(f"direction : {p.direction};")
         for k in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
-            if p.get(k) is not None:
-                w(f"{k} : {num(p[k] * cs)};")
-        if p.get("max_transition") is not None:
-            w(f"max_transition : {num(p['max_transition'] * ts)};")
+            if getattr(p, k) is not None:
+                w(f"{k} : {num(getattr(p, k) * cs)};")
+        if p.max_transition is not None:
+            w(f"max_transition : {num(p.max_transition * ts)};")
         for k in ("function", "three_state"):
-            if p.get(k):
-                w(f"{k} : {q(p[k])};")
-        rp = p.get("related_power_pin") or power
-        rg = p.get("related_ground_pin") or ground
+            if getattr(p, k):
+                w(f"{k} : {q(getattr(p, k))};")
+        rp = p.related_power_pin or power
+        rg = p.related_ground_pin or ground
         if rp:
             w(f"related_power_pin : {q(rp)};")
         if rg:
             w(f"related_ground_pin : {q(rg)};")
-        for a in arcs:
-            if a["pin"] == pin:
-                _write_arc(w, name, a, ts, cs, tmpl_vars)
+        for a in c.arcs:
+            if a.pin == pin:
+                _write_arc(w, name, a, ts, cs, header)
         w.close()
     w.close()
 
 
-def _write_leakage(w: _W, cell: str, lk: dict, pg_pins: list[dict], ps: float) -> None:
+def _write_leakage(w: _W, c: Cell, ps: float) -> None:
     """cell_leakage_power, then per state one leakage_power group per power pg pin (ps: file units
     per nW)."""
-    names = {pg["name"] for pg in pg_pins}
-    if lk.get("cell_leakage_power") is not None:
-        w(f"cell_leakage_power : {num(lk['cell_leakage_power'] * ps)};")
-    for s in lk.get("states") or []:
-        for pg, p in s["power"].items():
+    names = {pg.name for pg in c.pg_pins}
+    if c.cell_leakage_power is not None:
+        w(f"cell_leakage_power : {num(c.cell_leakage_power * ps)};")
+    for s in c.leakage:
+        for pg, p in s.power.items():
             if names and pg not in names:
-                raise TTWError(f"cell {cell}: leakage_power when {s.get('when')} names pg pin '{pg}' "
+                raise TTWError(f"cell {c.name}: leakage_power when {s.when} names pg pin '{pg}' "
                                f"that is not among its pg_pins ({' '.join(sorted(names))})")
+            if not math.isfinite(p):
+                raise TTWError(f"cell {c.name}: leakage_power when {s.when} on {pg} is {p}")
             w.open("leakage_power ()")
-            if s.get("when"):
-                w(f"when : {q(s['when'])};")
+            if s.when:
+                w(f"when : {q(s.when)};")
             if names:   # a kit without pg_pins (sg13g2) writes the group as its own files do
                 w(f"related_pg_pin : {q(pg)};")
             w(f"value : {num(p * ps)};")
             w.close()
 
 
-def _write_arc(w: _W, cell: str, a: dict, ts: float, cs: float, tmpl_vars: dict) -> None:
-    where = f"cell {cell} arc {a.get('related_pin')}->{a.get('pin')} ({a.get('timing_type')})"
+def _write_arc(w: _W, cell: str, a: TimingArc, ts: float, cs: float, header: dict) -> None:
+    where = f"cell {cell} arc {a.related_pin}->{a.pin} ({a.timing_type})"
+    tmpl_vars = {t["name"]: t for t in header.get("lu_table_templates") or []}
     w.open("timing ()")
-    w(f"related_pin : {q(a['related_pin'])};")
+    w(f"related_pin : {q(a.related_pin)};")
     for k in ("timing_sense", "timing_type", "when", "sdf_cond"):
-        if a.get(k):
-            w(f"{k} : {q(a[k])};")
-    tables = {k: v for k, v in (a.get("tables") or {}).items() if v is not None}
+        if getattr(a, k):
+            w(f"{k} : {q(getattr(a, k))};")
+    tables = {k: v for k, v in a.tables.items() if v is not None}
     if not tables:
         raise TTWError(f"{where}: no tables")
     for edge in ("rise", "fall"):
         d, t = f"cell_{edge}", f"{edge}_transition"
-        if a.get("timing_type") == "three_state_disable" and d in tables and t not in tables:
-            tables[t] = 0.0     # as the kit writes it: scalar zero transition (output goes to Z)
+        if a.timing_type == "three_state_disable" and d in tables and t not in tables:
+            tables[t] = Table("scalar", values=0.0)   # as the kit writes it: the output goes to Z
         if (d in tables) != (t in tables):
             have, lack = (d, t) if d in tables else (t, d)
             raise TTWError(f"{where}: has {have} but no {lack} (OpenSTA warns 'missing {lack}')")
     for tname in libhdr.TABLES:
-        if tname not in tables or tables[tname] is None:
+        if tname not in tables:
             continue
-        vals = tables[tname]
-        if isinstance(vals, (int, float)):
+        tab = tables[tname]
+        tab.check_finite(f"{where} table {tname}")
+        if tab.scalar:
             w.open(f"{tname} (\"scalar\")")
-            w(f"values ({q(num(vals * ts))});")
+            w(f"values ({q(num(tab.values * ts))});")
             w.close()
             continue
-        grid = (a.get("table_index") or {}).get(tname) or a
-        tmpl = grid.get("template") or a.get("template")
-        i1, i2 = grid.get("index_1") or [], grid.get("index_2") or []
+        vals, tmpl, i1, i2 = tab.values, tab.template, tab.index_1, tab.index_2
         t = tmpl_vars.get(tmpl, {})
         s1 = _var_scale(t.get("variable_1", "input_net_transition"), ts, cs)
         s2 = _var_scale(t.get("variable_2", "total_output_net_capacitance"), ts, cs)
@@ -305,41 +283,36 @@ def _write_arc(w: _W, cell: str, a: dict, ts: float, cs: float, tmpl_vars: dict)
     w.close()
 
 
-def write_library(path: str | os.PathLike, lib_name: str, header: dict, cells: list[dict],
-                  pvt: dict, *, time_unit: str | None = None, capacitive_load_unit=None) -> Path:
-    """Write a Liberty library of characterised `cells` (data model above, ns/pF) to `path`.
+def write_library(path: str | os.PathLike, lib: Library, *, time_unit: str | None = None,
+                  capacitive_load_unit=None) -> Path:
+    """Write `lib` (ns / pF / nW in the model) to `path`, atomically.
 
-    header: header facts (ttw.kit.libhdr.header of the shipped file, or read_library's header).
-    pvt: {"name": "tt_025C_1v80", "process": 1.0, "voltage": 1.8, "temperature": 25.0}.
-    time_unit / capacitive_load_unit: units of the file (default: the header's), e.g. "1ps",
-    (1, "ff"); values are converted from ns/pF. Written atomically.
+    time_unit / capacitive_load_unit: units of the file (default: the header's), e.g. "1ps", (1, "ff");
+    values are converted from ns / pF. A non-finite value is an error naming the file, cell, arc, table.
     """
-    text = library_text(lib_name, header, cells, pvt, time_unit=time_unit,
-                        capacitive_load_unit=capacitive_load_unit)
     path = Path(path)
+    try:
+        text = library_text(lib, time_unit=time_unit, capacitive_load_unit=capacitive_load_unit)
+    except TTWError as e:
+        raise TTWError(f"{path}: {e}") from None
     atomic_write_text(path, text)
     return path
-
-
-# --- reader ---------------------------------------------------------------------------------------------
-
-
-# --- merge ----------------------------------------------------------------------------------------------
 
 
 def lib_path(out: Path, pvt: str, cell: str) -> Path:
     return Path(out) / "lib" / pvt / f"{cell}.lib"
 
 
-def write_cells(kit: Kit, results: list[dict], out: Path) -> list[Path]:
+def write_cells(kit: Kit, results: list[CellResult], out: Path) -> list[Path]:
+    """One Liberty file per characterised (cell, PVT) at OUT/lib/<pvt>/<cell>.lib, built from the
+    characterisation results (ttw.liberty.builder), the header facts from the kit's shipped file of that
+    PVT (ttw.kit.pvt.shipped_for)."""
     paths = []
-    for c in results:
-        pvt = PVT.parse(c["pvt"])
+    for c in map(build_cell, results):
+        pvt = PVT.parse(c.pvt)
         hdr = libhdr.header(shipped_for(kit, pvt))
-        p = lib_path(out, pvt.name, c["cell"])
-        write_library(p, f"ttw_{c['cell']}_{pvt.name}", hdr, [c],
-                      {"name": pvt.name, "process": 1.0, "voltage": pvt.vdd, "temperature": pvt.temp})
+        p = lib_path(out, pvt.name, c.name)
+        write_library(p, Library(f"ttw_{c.name}_{pvt.name}", hdr,
+                                 OperatingPoint(pvt.name, 1.0, pvt.vdd, pvt.temp), [c]))
         paths.append(p)
     return paths
-
-

@@ -49,7 +49,7 @@ from pathlib import Path
 import numpy as np
 
 from ..errors import TTWError
-from ..liberty import read_library
+from ..liberty import Cell, TimingArc, read_library
 
 
 @dataclass(frozen=True)
@@ -84,7 +84,7 @@ COLUMNS = ["pvt", "cell", "arc", "related_pin", "pin", "timing_type", "timing_se
 @dataclass
 class ResultFolder:
     path: Path
-    libs: dict          # (pvt, cell) -> cell data model (ns / pF)
+    libs: dict          # (pvt, cell) -> ttw.liberty.Cell (ns / pF)
     fingerprints: object  # pandas DataFrame or None
 
 
@@ -95,9 +95,8 @@ def load(path) -> ResultFolder:
         raise TTWError(f"{path}: not a result folder (no lib/<pvt>/<cell>.lib under it)")
     libs = {}
     for f in sorted(lib.glob("*/*.lib")):
-        _, cells = read_library(f)
-        for c in cells:
-            libs[(f.parent.name, c["cell"])] = c
+        for c in read_library(f).cells:
+            libs[(f.parent.name, c.name)] = c
     fp = None
     if (path / "fingerprints.csv").is_file():
         import pandas as pd
@@ -106,13 +105,13 @@ def load(path) -> ResultFolder:
 
 
 # --------------------------------------------------------------------------------------------- points
-def arc_key(a: dict) -> tuple:
-    return (a["related_pin"], a["pin"], a.get("timing_type"), a.get("timing_sense"), a.get("when"))
+def arc_key(a: TimingArc) -> tuple:
+    return (a.related_pin, a.pin, a.timing_type, a.timing_sense, a.when)
 
 
-def arc_label(a: dict) -> str:
-    s = f"{a['related_pin']}->{a['pin']} {a.get('timing_type') or '-'} {a.get('timing_sense') or '-'}"
-    return s + (f" when {a['when']}" if a.get("when") else "")
+def arc_label(a: TimingArc) -> str:
+    s = f"{a.related_pin}->{a.pin} {a.timing_type or '-'} {a.timing_sense or '-'}"
+    return s + (f" when {a.when}" if a.when else "")
 
 
 class _Collector:
@@ -137,35 +136,29 @@ class _Collector:
                               change=f"{base} -> {cand}"))
 
 
-def _ctx(pvt, cell, a: dict | None = None, arc: str | None = None, pin=None) -> dict:
-    a = a or {}
-    return {"pvt": pvt, "cell": cell, "arc": arc or (arc_label(a) if a else ""),
-            "related_pin": a.get("related_pin"), "pin": a.get("pin", pin),
-            "timing_type": a.get("timing_type"), "timing_sense": a.get("timing_sense"),
-            "when": a.get("when")}
+def _ctx(pvt, cell, a: TimingArc | None = None, arc: str | None = None, pin=None) -> dict:
+    if a is None:
+        return {"pvt": pvt, "cell": cell, "arc": arc or "", "related_pin": None, "pin": pin,
+                "timing_type": None, "timing_sense": None, "when": None}
+    return {"pvt": pvt, "cell": cell, "arc": arc or arc_label(a), "related_pin": a.related_pin, "pin": a.pin,
+            "timing_type": a.timing_type, "timing_sense": a.timing_sense, "when": a.when}
 
 
-def _grid(a: dict, t: str) -> tuple[list, list]:
-    g = (a.get("table_index") or {}).get(t) or a
-    return list(g.get("index_1") or []), list(g.get("index_2") or [])
-
-
-def compare_table(col: _Collector, ctx: dict, t: str, ab: dict, ac: dict) -> None:
-    vb, vc = ab["tables"].get(t), ac["tables"].get(t)
-    if vb is None or vc is None:
-        col.categorical(ctx, t, "present" if vb is not None else "missing",
-                        "present" if vc is not None else "missing")
+def compare_table(col: _Collector, ctx: dict, t: str, ab: TimingArc, ac: TimingArc) -> None:
+    tb, tc = ab.tables.get(t), ac.tables.get(t)
+    if tb is None or tc is None:
+        col.categorical(ctx, t, "present" if tb is not None else "missing",
+                        "present" if tc is not None else "missing")
         return
-    if isinstance(vb, (int, float)) or isinstance(vc, (int, float)):
-        if not (isinstance(vb, (int, float)) and isinstance(vc, (int, float))):
-            col.categorical(ctx, t, "scalar" if isinstance(vb, (int, float)) else "table",
-                            "scalar" if isinstance(vc, (int, float)) else "table")
+    if tb.scalar or tc.scalar:
+        if not (tb.scalar and tc.scalar):
+            col.categorical(ctx, t, "scalar" if tb.scalar else "table", "scalar" if tc.scalar else "table")
             return
-        col.numeric(ctx, t, vb * PS, vc * PS, TIME_TOL, "ps")
+        col.numeric(ctx, t, tb.values * PS, tc.values * PS, TIME_TOL, "ps")
         return
-    b, c = np.asarray(vb, float), np.asarray(vc, float)
-    ib1, ib2 = _grid(ab, t)
-    ic1, ic2 = _grid(ac, t)
+    b, c = np.asarray(tb.values, float), np.asarray(tc.values, float)
+    ib1, ib2 = tb.grid()
+    ic1, ic2 = tc.grid()
     if b.shape != c.shape or len(ib1) != len(ic1) or len(ib2) != len(ic2):
         col.categorical(ctx, t, f"{b.shape[0]}x{b.shape[1]}", f"{c.shape[0]}x{c.shape[1]}")
         return
@@ -179,16 +172,16 @@ def compare_table(col: _Collector, ctx: dict, t: str, ab: dict, ac: dict) -> Non
                         x1=ib1[i] if i < len(ib1) else None, x2=ib2[j] if j < len(ib2) else None)
 
 
-def match_arcs(base: list[dict], cand: list[dict]) -> tuple[list, list, list]:
+def match_arcs(base: list[TimingArc], cand: list[TimingArc]) -> tuple[list, list, list]:
     """(pairs, missing, extra). Exact key first, then (related_pin, pin, timing_type, when), then
     (related_pin, pin, when), then (related_pin, pin): a changed sense / type / when pairs up with its
     arc and is flagged there, not as one missing and one extra arc."""
     lb, lc = list(base), list(cand)
     pairs = []
     keys = (arc_key,
-            lambda a: (a["related_pin"], a["pin"], a.get("timing_type"), a.get("when")),
-            lambda a: (a["related_pin"], a["pin"], a.get("when")),
-            lambda a: (a["related_pin"], a["pin"]))
+            lambda a: (a.related_pin, a.pin, a.timing_type, a.when),
+            lambda a: (a.related_pin, a.pin, a.when),
+            lambda a: (a.related_pin, a.pin))
     for key in keys:
         rest_c = []
         pool: dict = {}
@@ -209,34 +202,34 @@ def match_arcs(base: list[dict], cand: list[dict]) -> tuple[list, list, list]:
     return pairs, lb, lc
 
 
-def compare_cell(col: _Collector, pvt: str, cell: str, b: dict, c: dict) -> None:
-    pins = sorted(set(b["pins"]) | set(c["pins"]))
+def compare_cell(col: _Collector, pvt: str, cell: str, b: Cell, c: Cell) -> None:
+    pins = sorted(set(b.pins) | set(c.pins))
     for p in pins:
         ctx = _ctx(pvt, cell, arc=f"pin {p}", pin=p)
-        pb, pc = b["pins"].get(p), c["pins"].get(p)
+        pb, pc = b.pins.get(p), c.pins.get(p)
         if pb is None or pc is None:
             col.categorical(ctx, "pin", "present" if pb else "missing", "present" if pc else "missing")
             continue
         for k in PIN_CATS:
-            if (pb.get(k) or None) != (pc.get(k) or None):
-                col.categorical(ctx, k, pb.get(k), pc.get(k))
+            if (getattr(pb, k) or None) != (getattr(pc, k) or None):
+                col.categorical(ctx, k, getattr(pb, k), getattr(pc, k))
         for k in PIN_CAPS:
-            xb, xc = pb.get(k), pc.get(k)
+            xb, xc = getattr(pb, k), getattr(pc, k)
             if xb is None and xc is None:
                 continue
             if xb is None or xc is None:
                 col.categorical(ctx, k, xb, xc)
                 continue
             col.numeric(ctx, k, xb * FF, xc * FF, CAP_TOL, "fF", kind="pin")
-    compare_leakage(col, pvt, cell, b.get("leakage"), c.get("leakage"))
-    pairs, missing, extra = match_arcs(b["arcs"], c["arcs"])
+    compare_leakage(col, pvt, cell, b, c)
+    pairs, missing, extra = match_arcs(b.arcs, c.arcs)
     for ab, ac in pairs:
         ctx = _ctx(pvt, cell, ab)
         for k in ("timing_type", "timing_sense", "when"):
-            if ab.get(k) != ac.get(k):
-                col.categorical(ctx, k, ab.get(k), ac.get(k))
-        for t in [t for t in TABLE_ORDER if t in ab["tables"] or t in ac["tables"]] + \
-                 sorted(t for t in set(ab["tables"]) | set(ac["tables"]) if t not in TABLE_ORDER):
+            if getattr(ab, k) != getattr(ac, k):
+                col.categorical(ctx, k, getattr(ab, k), getattr(ac, k))
+        for t in [t for t in TABLE_ORDER if t in ab.tables or t in ac.tables] + \
+                 sorted(t for t in set(ab.tables) | set(ac.tables) if t not in TABLE_ORDER):
             compare_table(col, ctx, t, ab, ac)
     for a in missing:
         col.categorical(_ctx(pvt, cell, a), "arc", "present", "missing")
@@ -244,24 +237,29 @@ def compare_cell(col: _Collector, pvt: str, cell: str, b: dict, c: dict) -> None
         col.categorical(_ctx(pvt, cell, a), "arc", "missing", "present")
 
 
-def compare_leakage(col: _Collector, pvt: str, cell: str, lb: dict | None, lc: dict | None) -> None:
+def _has_leakage(c: Cell) -> bool:
+    return c.cell_leakage_power is not None or bool(c.leakage)
+
+
+def compare_leakage(col: _Collector, pvt: str, cell: str, b: Cell, c: Cell) -> None:
     """cell_leakage_power and each leakage_power value ((when, related_pg_pin) key), pW, LEAK_TOL."""
-    if lb is None and lc is None:
+    hb, hc = _has_leakage(b), _has_leakage(c)
+    if not hb and not hc:
         return
     ctx = _ctx(pvt, cell, arc="leakage")
-    if lb is None or lc is None:
-        col.categorical(ctx, "leakage", "present" if lb else "missing", "present" if lc else "missing")
+    if not hb or not hc:
+        col.categorical(ctx, "leakage", "present" if hb else "missing", "present" if hc else "missing")
         return
-    xb, xc = lb.get("cell_leakage_power"), lc.get("cell_leakage_power")
+    xb, xc = b.cell_leakage_power, c.cell_leakage_power
     if xb is None or xc is None:
         if (xb is None) != (xc is None):
             col.categorical(ctx, "cell_leakage_power", xb, xc)
     else:
         col.numeric(ctx, "cell_leakage_power", xb * PW, xc * PW, LEAK_TOL, "pW", kind="leakage")
 
-    def flat(lk):
-        return {(s.get("when"), pg): v for s in lk.get("states") or [] for pg, v in s["power"].items()}
-    fb, fc = flat(lb), flat(lc)
+    def flat(cell: Cell):
+        return {(s.when, pg): v for s in cell.leakage for pg, v in s.power.items()}
+    fb, fc = flat(b), flat(c)
     for key in list(fb) + [k for k in fc if k not in fb]:
         when, pg = key
         cx = dict(ctx, arc=f"leakage when {when or '-'} ({pg or 'no pg pin'})", when=when, pin=pg or None)

@@ -26,7 +26,7 @@ from ..char.comb import characterise, function_deck
 from ..errors import TTWError
 from ..kit import Kit, add_kit_argument, atomic_write_text, cache_root, spec_of_device
 from ..kit.pvt import PVT
-from ..liberty import pvt_of, read_library, write_cells, write_library
+from ..liberty import read_library, write_cells, write_library
 from ..run import pool
 from ..run.cache import Cache, run_key
 from ..run.runner import spiceinit_for
@@ -237,19 +237,20 @@ def _lib_files(out: Path, cell: str | None = None) -> list[Path]:
 
 
 def _rewrite(path: Path, edit) -> dict:
-    """Read a Liberty file, let edit(cells) change the data model, write it back in the file's units."""
-    h, cells = read_library(path)
-    info = edit(cells)
+    """Read a Liberty file, let edit(cells) change the model, write it back in the file's units."""
+    lib = read_library(path)
+    info = edit(lib.cells)
     if info is None:
         return None
-    write_library(path, h.get("library") or path.stem, h, cells, pvt_of(h),
-                  time_unit=h.get("source_time_unit"), capacitive_load_unit=h.get("source_capacitive_load_unit"))
+    h = lib.header
+    write_library(path, lib, time_unit=h.get("source_time_unit"),
+                  capacitive_load_unit=h.get("source_capacitive_load_unit"))
     return info
 
 
 def _arc_id(pvt, cell, a) -> dict:
-    return {"pvt": pvt, "cell": cell, "related_pin": a["related_pin"], "pin": a["pin"],
-            "timing_type": a.get("timing_type"), "timing_sense": a.get("timing_sense"), "when": a.get("when")}
+    return {"pvt": pvt, "cell": cell, "related_pin": a.related_pin, "pin": a.pin,
+            "timing_type": a.timing_type, "timing_sense": a.timing_sense, "when": a.when}
 
 
 def _differs(r, f) -> bool:
@@ -262,12 +263,12 @@ def swap_rise_fall(out: Path, cell: str | None = None) -> dict:
     for f in _lib_files(out, cell):
         def edit(cells):
             for c in cells:
-                for a in sorted(c["arcs"], key=lambda a: a.get("when") is not None):
-                    t = a["tables"]
-                    if isinstance(t.get("cell_rise"), list) and isinstance(t.get("cell_fall"), list) \
-                            and _differs(t["cell_rise"], t["cell_fall"]) and not a.get("table_index"):
-                        t["cell_rise"], t["cell_fall"] = t["cell_fall"], t["cell_rise"]
-                        return _arc_id(f.parent.name, c["cell"], a)
+                for a in sorted(c.arcs, key=lambda a: a.when is not None):
+                    r, fl = a.tables.get("cell_rise"), a.tables.get("cell_fall")
+                    if r and fl and not r.scalar and not fl.scalar and r.grid() == fl.grid() \
+                            and _differs(r.values, fl.values):
+                        a.tables["cell_rise"], a.tables["cell_fall"] = fl, r
+                        return _arc_id(f.parent.name, c.name, a)
             return None
         info = _rewrite(f, edit)
         if info:
@@ -280,11 +281,11 @@ def flip_sense(out: Path, cell: str | None = None) -> dict:
     for f in _lib_files(out, cell):
         def edit(cells):
             for c in cells:
-                for a in c["arcs"]:
-                    if a.get("timing_sense") in flip:
-                        info = _arc_id(f.parent.name, c["cell"], a)
-                        a["timing_sense"] = flip[a["timing_sense"]]
-                        info["new_timing_sense"] = a["timing_sense"]
+                for a in c.arcs:
+                    if a.timing_sense in flip:
+                        info = _arc_id(f.parent.name, c.name, a)
+                        a.timing_sense = flip[a.timing_sense]
+                        info["new_timing_sense"] = a.timing_sense
                         return info
             return None
         info = _rewrite(f, edit)
@@ -297,10 +298,11 @@ def scale_arc(out: Path, scale: float, cell: str | None = None, table: str = "ce
     for f in _lib_files(out, cell):
         def edit(cells):
             for c in cells:
-                for a in c["arcs"]:
-                    if isinstance(a["tables"].get(table), list):
-                        a["tables"][table] = [[x * scale for x in r] for r in a["tables"][table]]
-                        return dict(_arc_id(f.parent.name, c["cell"], a), table=table, scale=scale)
+                for a in c.arcs:
+                    t = a.tables.get(table)
+                    if t is not None and not t.scalar:
+                        t.values = [[x * scale for x in r] for r in t.values]
+                        return dict(_arc_id(f.parent.name, c.name, a), table=table, scale=scale)
             return None
         info = _rewrite(f, edit)
         if info:

@@ -1,0 +1,65 @@
+"""Characterisation results (ttw.char.comb.CellResult) -> the Liberty model (ttw.liberty.model).
+
+What Liberty makes of the measured vectors: per (pin, related_pin, timing_type, timing_sense) one
+default arc holding the worst case (pointwise largest) over its sensitising vectors, plus one
+conditional arc (when / sdf_cond) per vector when there are several (combinational arcs only; a
+three-state arc's vectors give its rise and fall halves). Pins: inputs with the measured capacitances;
+outputs with the derived function / three_state and max_capacitance = the largest load of their grids.
+Leakage: cell_leakage_power and one LeakageState per input state.
+"""
+from __future__ import annotations
+
+import numpy as np
+
+from ..char.comb import CellResult
+from .model import Cell, LeakageState, PgPin, Pin, Table, TimingArc
+
+
+def combine(stim_tables: list[dict]) -> dict:
+    """Pointwise worst (largest) value of each table over several sensitising vectors."""
+    out = {}
+    for t in stim_tables:
+        for name, tab in t.items():
+            out[name] = tab if name not in out else np.maximum(out[name], tab)
+    return out
+
+
+def build_arcs(r: CellResult) -> list[TimingArc]:
+    pl = r.plan
+    groups: dict = {}
+    for st in pl.stims:
+        n = len(pl.grids[(st.pin, st.related_pin)][1])
+        split = (st.pin, st.related_pin) in pl.fall_loads
+        for (ttype, sense, table), tab in r.tables[st].items():
+            if split:   # loads of the rise grid, then of the fall grid (ttw.char.comb.timing_jobs)
+                tab = [row[n:] if "fall" in table else row[:n] for row in tab]
+            groups.setdefault((st.pin, st.related_pin, ttype, sense), {}).setdefault(st, {})[table] = tab
+    arcs = []
+    for (pin, rp, ttype, sense), by_stim in groups.items():
+        i1, i2, tmpl = pl.grids[(pin, rp)]
+        fall_i2 = pl.fall_loads.get((pin, rp))
+
+        def tables(tabs: dict) -> dict[str, Table]:
+            return {k: Table(tmpl, list(i1), list(fall_i2 if fall_i2 is not None and "fall" in k else i2),
+                             np.asarray(v).tolist()) for k, v in tabs.items()}
+
+        arcs.append(TimingArc(pin, rp, ttype, sense, None, None, tables(combine(list(by_stim.values())))))
+        if ttype == "combinational" and len(by_stim) > 1:
+            for st, tabs in by_stim.items():
+                arcs.append(TimingArc(pin, rp, ttype, sense, st.when, st.sdf_cond, tables(tabs)))
+    return arcs
+
+
+def build_cell(r: CellResult) -> Cell:
+    pl = r.plan
+    pins = {p: Pin(p, "input", **r.caps[p]) for p in pl.ins}
+    for o in pl.outs:
+        i2max = max(max(list(g[1]) + pl.fall_loads.get((pin, rp), [])) for (pin, rp), g in pl.grids.items()
+                    if pin == o)
+        pins[o] = Pin(o, "output", function=pl.functions[o]["function"],
+                      three_state=pl.functions[o]["three_state"], max_capacitance=i2max)
+    lk = r.leakage or {}
+    return Cell(pl.cell, area=pl.facts["area"], pg_pins=[PgPin(**pg) for pg in pl.facts["pg_pins"]], pins=pins,
+                arcs=build_arcs(r), cell_leakage_power=lk.get("cell_leakage_power"),
+                leakage=[LeakageState(s["when"], dict(s["power"])) for s in lk.get("states") or []],
+                pvt=pl.pvt.name)

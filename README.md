@@ -30,7 +30,7 @@ against this order and on any import circle, imports inside functions included).
 | `ttw/run/` | `runner.py` (`ngspice -b`, one thread per process, every failure an error naming the deck), `cache.py` (one JSON file per run, key = deck + ngspice version + every included file's bytes), `pool.py` (joblib `-j N`, or `--dask SCHEDULER`, progress, resume); knows decks as text, nothing of cells |
 | `ttw/measure/` | ngspice `.measure` results -> values: delays, transitions and the settle check (`timing.py`), logic levels (`levels.py`), capacitance from charge (`charge.py`) |
 | `ttw/char/` | what is characterised: `comb.py` (function derived by simulation, sensitising vectors, arcs, timing decks, NLDM tables, the batch), `tristate.py` (the disable measurement), `pincap.py`, `leakage.py` (per state, stacks), `device.py` + `fitting.py` (Id-V sweeps, the first document's model), `flavours.py` + `fo4.py` (FO4 inverters and chains), `energy.py` (energy per addition), `extract.py` (Magic + netgen LVS; Tcl in `char/tcl/`) |
-| `ttw/liberty/` | `model.py`, `reader.py` (liberty-parser), `writer.py` (also `write_cells`: one file per cell and PVT), `merge.py`; `python -m ttw.liberty merge` |
+| `ttw/liberty/` | the typed model (`model.py`: `Library`, `Cell`, `Pin`, `PgPin`, `TimingArc`, `Table` with its own grid, `LeakageState`), the builder from characterisation results (`builder.py`: worst case over vectors, conditional arcs, pins, leakage), `reader.py` (liberty-parser), `writer.py` (also `write_cells`: one file per cell and PVT; NaN / inf refused naming file, cell, arc, table), `merge.py`; `python -m ttw.liberty merge` |
 | `ttw/check/` | OpenSTA and Yosys runs (`__init__.py`, Tcl beside it), the kit comparison and off-grid check (`compare.py`), leakage vs the kit (`leakage.py`), FO4 by STA (`fo4.py`), timed paths with SPEF and SDF (`paths.py`) |
 | `ttw/watch/` | the regression diff (`diff.py`), planted faults (`fault.py`), the one list of unmet figures (`unmet.py`, reads `unmet.toml`) |
 | `ttw/flows/` | the end-to-end commands: `ttw cell` (`cell.py`), the corner x VDD matrix (`matrix.py`, `matrix.toml`), a kit's sample (`sample.py`), `ttw fo4`, `ttw leakage`, plain vs extracted (`python -m ttw.flows.extract`) |
