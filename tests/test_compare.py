@@ -204,21 +204,21 @@ def test_points_path_reproduces_grid(sample, kit):
 
 
 def test_grid_mismatch_is_an_error_and_conditional_arcs_are_not():
+    from dataclasses import replace
     from ttw.errors import TTWError
-    tab = [[0.1, 0.2], [0.3, 0.4]]
-    arc = {"pin": "Y", "related_pin": "A", "timing_type": "combinational", "timing_sense": "negative_unate",
-           "when": None, "index_1": [0.01, 0.1], "index_2": [0.001, 0.01],
-           "tables": {"cell_rise": tab, "rise_transition": tab}}
-    cond = dict(arc, when="B", sdf_cond="B == 1'b1")
-    pins = {"A": {"direction": "input", "capacitance": 0.002, "rise_capacitance": 0.002,
-                  "fall_capacitance": 0.002}, "Y": {"direction": "output"}}
-    kit = {"cell": "x", "pins": pins, "arcs": [arc]}
-    r = C.compare_cell({"cell": "x", "pins": pins, "arcs": [arc, cond]}, kit)
+    from ttw.liberty import Cell, Pin, Table, TimingArc
+    tab = Table("t", [0.01, 0.1], [0.001, 0.01], [[0.1, 0.2], [0.3, 0.4]])
+    arc = TimingArc("Y", "A", "combinational", "negative_unate", None, None,
+                    {"cell_rise": tab, "rise_transition": tab})
+    cond = replace(arc, when="B", sdf_cond="B == 1'b1")
+    pins = {"A": Pin("A", "input", 0.002, 0.002, 0.002), "Y": Pin("Y", "output")}
+    kit = Cell("x", pins=pins, arcs=[arc])
+    r = C.compare_cell(Cell("x", pins=pins, arcs=[arc, cond]), kit)
     assert len(r["no_kit"]) == 1 and not r["missing"] and not r["unmatched"]
     assert all(x["median_rel_err"] == 0.0 and x["pass"] for x in r["rows"])
-    bad = dict(arc, index_2=[0.001, 0.02])
+    bad = replace(arc, tables={k: replace(v, index_2=[0.001, 0.02]) for k, v in arc.tables.items()})
     with pytest.raises(TTWError, match="index grid differs"):
-        C.compare_cell({"cell": "x", "pins": pins, "arcs": [bad]}, kit)
+        C.compare_cell(Cell("x", pins=pins, arcs=[bad]), kit)
 
 
 SS_PVT = "ss_100C_1v60"
