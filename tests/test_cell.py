@@ -9,6 +9,7 @@ import numpy as np
 
 from ttw.kit import libhdr
 from ttw.char.comb import DEFAULT_CELLS, characterise, plan_cells
+import ttw.char.comb as C
 from ttw.kit.pvt import PVT
 from ttw.kit.logic import eval_function
 from ttw.liberty import write_cells
@@ -139,7 +140,7 @@ def test_unsettled_vector_is_run_again_with_a_longer_hold(kit, tmp_cache, monkey
     again with the hold x2 (then x4). Here the settling check is made to reject every first-hold deck;
     the retried decks (named _hold2, their own cache entries) give the tables, close to the normal
     ones (only the hold differs); a vector that never settles raises SettleError naming its deck."""
-    import ttw.char.comb as C
+
     real = C.edge_values
 
     def reject_first(res, st, nloads, vdd, deck, th):
@@ -161,3 +162,17 @@ def test_unsettled_vector_is_run_again_with_a_longer_hold(kit, tmp_cache, monkey
         a = next(x for x in res[0]["arcs"] if x["when"] is None)["tables"][t]
         b = next(x for x in ref[0]["arcs"] if x["when"] is None)["tables"][t]
         assert np.allclose(np.asarray(a, float), np.asarray(b, float), rtol=0.03), t
+
+
+def test_function_not_the_kits_is_an_error(kit, tmp_cache):
+    """Issue 18: a clkinv_8 netlist with its pfets removed simulates as a three-state cell (function 0,
+    three_state !A); that is not the kit's declared function, so characterisation stops with an error
+    naming the cell, the pin and both functions instead of writing a plausible wrong Liberty."""
+    from ttw.errors import RunError
+    cell = "sky130_fd_sc_hd__clkinv_8"
+    broken = "\n".join(l for l in kit.cell_subckt(cell).splitlines() if "pfet" not in l) + "\n"
+    with pytest.raises(RunError, match=r"clkinv_8 pin Y: .*ours function '0' three_state '\(!A\)', "
+                                       r"the kit's function '\(!A\)' three_state 'None'"):
+        C.plan_cells(kit, [cell], [TT], n_jobs=1, cache=tmp_cache, netlists={cell: broken})
+    # the kit's own netlist passes the same check
+    assert C.plan_cells(kit, [cell], [TT], n_jobs=1, cache=tmp_cache)[0].functions["Y"]["function"] == "(!A)"

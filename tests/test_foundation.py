@@ -147,3 +147,157 @@ def test_cli_help_lists_every_command():
         assert name in out.stdout
         sub = subprocess.run([sys.executable, "-m", "ttw", name, "--help"], capture_output=True, text=True)
         assert sub.returncode == 0 and "usage: ttw " + name in sub.stdout, (name, sub.stderr[-300:])
+
+
+def _kit_copy(kit: Kit, root) -> Kit:
+    """The files a tt function deck of the kit's inv_1 pulls in, copied (not linked) under another
+    PDK_ROOT, as a user would copy a kit: model libraries and everything they include, the cell netlist,
+    the kit's .spiceinit and the OSDI binaries it loads."""
+    import shutil
+    from pathlib import Path
+    need = {kit.root / f for f, _ in kit.spec.model_libs} | {kit.cell_netlist_file}
+    need |= {f for f in included_files(kit.model_line("tt"), Path("."))
+             if f.is_relative_to(kit.pdk_root.resolve())}     # not the per-corner file in the cache
+    if kit.spec.spiceinit:
+        need.add(kit.root / kit.spec.spiceinit)
+        need |= set((kit.root / "libs.tech/ngspice/osdi").glob("*.osdi"))
+    for f in need:
+        dst = root / Path(f).resolve().relative_to(kit.pdk_root.resolve())
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(f, dst)
+    return Kit.open(kit.name, root)
+
+
+@pytest.mark.parametrize("name", ["sky130A", "ihp-sg13g2"])
+def test_cache_key_is_path_free(name, tmp_path, monkeypatch):
+    """Issue 18: the key holds file contents, not paths. The same kit bytes at another PDK_ROOT and the
+    cache moved to another folder give the same key (0 decks run); one changed byte in an included model
+    file gives another key."""
+    from ttw.char.comb import function_deck
+    from ttw.kit.pvt import PVT
+    from ttw.run import pool
+    from ttw.run.runner import spiceinit_for
+    kit = Kit.open(name)
+    cell = f"{kit.library}__inv_1" if name == "sky130A" else "sg13g2_inv_1"
+    pvt = PVT.parse(kit.ref_pvt)
+    monkeypatch.setenv("TTW_CACHE", str(tmp_path / "cache_a"))
+    deck_a = function_deck(kit, cell, pvt)[0]
+    key_a = run_key(deck_a, spiceinit_for(deck_a))
+    first = run_jobs([Job("pathfree_a", deck_a)], n_jobs=1, cache=Cache(tmp_path / "cache_a" / "results"))
+    assert pool.LAST_STATS.runs == 1
+    # the kit copied to another PDK_ROOT, the cache folder moved: another deck text, the same key, a hit
+    copy = _kit_copy(kit, tmp_path / "pdk2")
+    (tmp_path / "cache_a").rename(tmp_path / "cache_b")
+    monkeypatch.setenv("TTW_CACHE", str(tmp_path / "cache_b"))
+    deck_b = function_deck(copy, cell, pvt)[0]
+    assert deck_b != deck_a and str(tmp_path / "cache_b") in deck_b
+    assert run_key(deck_b, spiceinit_for(deck_b)) == key_a
+    again = run_jobs([Job("pathfree_b", deck_b)], n_jobs=1, cache=Cache(tmp_path / "cache_b" / "results"))
+    assert pool.LAST_STATS.runs == 0 and pool.LAST_STATS.hits == 1 and again == first
+    # one byte of one included model file changed in the copy: another key
+    from pathlib import Path
+    inc = sorted(f for f in included_files(deck_b, Path(".")) if str(tmp_path / "pdk2") in str(f))
+    victim = next(f for f in inc if f.stat().st_size > 1000)
+    text = victim.read_text()
+    victim.write_text(text[:-2] + ("x" if text[-2] != "x" else "y") + text[-1])
+    assert run_key(deck_b, spiceinit_for(deck_b)) != key_a
+
+
+def test_unreadable_cache_entry_is_discarded_with_a_warning(kit, tmp_cache, capsys):
+    """Random bytes in an entry (not even text): one warning line naming it, the deck runs again."""
+    deck = inv_deck(kit.model_line("tt"), load="7f")
+    first = run_jobs([Job("garbage", deck)], n_jobs=1, cache=tmp_cache)[0]
+    path = tmp_cache.path(run_key(deck, SPICEINIT))
+    path.write_bytes(os.urandom(512) + b"\xff\xfe")
+    again = run_jobs([Job("garbage", deck)], n_jobs=1, cache=tmp_cache)[0]
+    err = capsys.readouterr().err
+    assert f"cache entry {path} is unreadable or corrupt" in err
+    from ttw.run import pool
+    assert pool.LAST_STATS.runs == 1 and again["meas"] == first["meas"]
+
+
+def test_ctrl_c_one_line_and_progress(tmp_path):
+    """Issue 18: a run says at once how many decks it will run and how many are cached, and Ctrl-C gives
+    one line ("interrupted: N of M decks ... cached; rerun to resume"), exit 130, no traceback."""
+    import shutil
+    import signal
+    import subprocess
+    import sys
+    from pathlib import Path
+    from ttw.kit import cache_root
+    cache = tmp_path / "cache"
+    shutil.copytree(cache_root() / "liberty", cache / "liberty")     # parsed header facts: no 10 s parse
+    env = dict(os.environ, TTW_CACHE=str(cache), TTW_OUT=str(tmp_path / "out"),
+               PYTHONPATH=str(Path(__file__).resolve().parents[1]))
+    p = subprocess.Popen([sys.executable, "-m", "ttw", "cell", "--cells", "sky130_fd_sc_hd__nor3_2", "--out",
+                          str(tmp_path / "o"), "-j", "2"], env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                         text=True)
+    lines, t0 = [], time.time()
+    while time.time() - t0 < 120:
+        line = p.stderr.readline()
+        lines.append(line)
+        if line.startswith("[timing]"):
+            break
+    assert any(l.startswith("[timing]") and "cached" in l and "to run" in l for l in lines), lines
+    p.send_signal(signal.SIGINT)
+    out, err = p.communicate(timeout=60)
+    err = "".join(lines) + err
+    assert p.returncode == 130, err
+    assert "Traceback" not in err
+    assert [l for l in err.splitlines() if "interrupted:" in l and "rerun to resume" in l], err
+
+
+def test_bad_output_folder_and_disk_full(tmp_path, monkeypatch, capsys):
+    """Issue 18: an output folder that cannot be written is one line naming it, before any simulation;
+    a full disk while writing is one line naming the file and leaves no temporary file behind."""
+    import errno
+    import subprocess
+    import sys
+    from pathlib import Path
+    from ttw.kit import atomic_write_text
+    blocker = tmp_path / "a_file"
+    blocker.write_text("not a folder")
+    t0 = time.time()
+    r = subprocess.run([sys.executable, "-m", "ttw", "cell", "--cells", "sky130_fd_sc_hd__clkinv_8", "--out",
+                        str(blocker / "out")], capture_output=True, text=True,
+                       env=dict(os.environ, PYTHONPATH=str(Path(__file__).resolve().parents[1])))
+    assert r.returncode == 1 and "Traceback" not in r.stderr
+    assert f"output folder {blocker / 'out' / 'lib'} is not writable" in r.stderr
+    assert "[function]" not in r.stderr and time.time() - t0 < 30      # nothing was simulated
+
+    real_open = open
+
+    def full(path, mode="r", *a, **k):
+        f = real_open(path, mode, *a, **k)
+        if "w" in mode:
+            def write(_):
+                raise OSError(errno.ENOSPC, "No space left on device")
+            f.write = write
+        return f
+    monkeypatch.setattr("builtins.open", full)
+    target = tmp_path / "lib" / "x.lib"
+    with pytest.raises(KitError, match=f"cannot write {target}: No space left on device"):
+        atomic_write_text(target, "library (x) {}\n")
+    monkeypatch.undo()
+    assert not list((tmp_path / "lib").iterdir())                     # no .tmp left behind
+
+
+def test_pvt_not_shipped_says_which_header(kit, capsys):
+    from ttw.kit.pvt import PVT, shipped_for
+    p = shipped_for(kit, PVT.make("tt", 25, 1.25))
+    assert p.name == "sky130_fd_sc_hd__tt_025C_1v80.lib"
+    err = capsys.readouterr().err
+    assert "tt_025C_1v25 is not a shipped PVT of sky130A: thresholds, units and index grids from " \
+           "sky130_fd_sc_hd__tt_025C_1v80.lib" in err
+    shipped_for(kit, PVT.make("tt", 25, 1.25))
+    assert capsys.readouterr().err == ""                               # said once per process
+
+
+def test_jobs_below_one_is_an_error():
+    import subprocess
+    import sys
+    from pathlib import Path
+    env = dict(os.environ, PYTHONPATH=str(Path(__file__).resolve().parents[1]))
+    for j in ("0", "-1"):
+        r = subprocess.run([sys.executable, "-m", "ttw", "cell", "-j", j], capture_output=True, text=True, env=env)
+        assert r.returncode == 2 and f"-j {j}: needs at least 1 ngspice process" in r.stderr

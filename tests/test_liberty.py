@@ -268,3 +268,23 @@ def test_three_state_disable_without_transitions_gets_scalar_zero(tmp_path, ship
     del comb["tables"]["rise_transition"]
     with pytest.raises(TTWError, match="missing rise_transition"):
         write_library(tmp_path / "bad.lib", "bad", hdr, [ebuf], PVT)
+
+
+def test_facts_cache_checksummed(tmp_path, monkeypatch, capsys):
+    """Issue 18: an edited facts-cache entry (an area changed by hand) is detected by its checksum,
+    discarded with one warning line naming it, and the shipped file is parsed again: the edit never
+    reaches a written Liberty. (A small shipped-format file stands in for the 12 MB one.)"""
+    monkeypatch.setenv("TTW_CACHE", str(tmp_path / "cache"))
+    src = Kit.sky130().shipped_liberty("tt_025C_1v80")
+    lines = src.read_text().splitlines()
+    end = next(i for i, l in enumerate(lines) if l.startswith('    cell ("sky130_fd_sc_hd__a2111o_2")'))
+    small = tmp_path / "small.lib"
+    small.write_text("\n".join(lines[:end]) + "\n}\n")
+    area = libhdr.cell_facts(small, "sky130_fd_sc_hd__a2111o_1")["area"]
+    libhdr._mem.clear()
+    cf = libhdr.cache_file(small)
+    edited = cf.read_text().replace(f'"area":{area}', '"area":999.0', 1)
+    assert edited != cf.read_text()
+    cf.write_text(edited)
+    assert libhdr.cell_facts(small, "sky130_fd_sc_hd__a2111o_1")["area"] == area
+    assert f"Liberty facts cache {cf} is unreadable or corrupt" in capsys.readouterr().err

@@ -18,6 +18,7 @@ COMMANDS = {
     "energy": ("ttw.char.energy", "energy per addition vs VDD of a ripple adder from hd cells, minimum-energy supply per corner"),
     "fault": ("ttw.watch.fault", "make a candidate with a planted fault (for the regression watch)"),
     "leakage": ("ttw.flows.leakage", "leakage power per input state vs the kit; stacks: Vx and stacking factor X vs VDD"),
+    "list": ("ttw.flows.listing", "what a kit offers: its cells, shipped PVTs or devices (--kit)"),
     "unmet": ("ttw.watch.unmet", "print the one list of unmet figures (unmet.toml); --release: exit 1 while it holds a row"),
     "sample": ("ttw.flows.sample", "a kit's sample end to end (default ihp-sg13g2): cells + FO4 inverters at every "
                "shipped PVT, OpenSTA/Yosys reads, kit comparison, off-grid, FO4 vs STA"),
@@ -31,9 +32,33 @@ TTW_OUT (generated decks and logs, default ./out). PVT names follow the kit, e.g
 typ_1p20V_25C."""
 
 
+def version_text() -> str:
+    """ttw's version, the git commit of the checkout it runs from (when it is one) and ngspice's."""
+    from importlib.metadata import PackageNotFoundError, version
+    import subprocess
+    from pathlib import Path
+    try:
+        v = version("ttw")
+    except PackageNotFoundError:
+        v = "(not installed)"
+    here = Path(__file__).resolve().parent
+    try:
+        commit = subprocess.run(["git", "-C", str(here), "describe", "--always", "--dirty"], capture_output=True,
+                                text=True, timeout=10).stdout.strip()
+    except (OSError, subprocess.TimeoutExpired):
+        commit = ""
+    try:
+        ng = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, timeout=10).stdout
+        ng = next((l.strip("* ").strip() for l in ng.splitlines() if "ngspice-" in l), "ngspice ?")
+    except (OSError, subprocess.TimeoutExpired):
+        ng = "ngspice not found"
+    return f"ttw {v}" + (f" ({commit})" if commit else "") + f"; {ng}"
+
+
 def build_parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="ttw", description=__doc__, epilog=EPILOG,
                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    p.add_argument("--version", action="version", version=version_text())
     sub = p.add_subparsers(dest="command", metavar="COMMAND")
     for name, (mod, help_) in COMMANDS.items():
         sp = sub.add_parser(name, help=help_.replace("%", "%%"), description=help_)
@@ -63,6 +88,11 @@ def main(argv: list[str] | None = None) -> int:
     except TTWError as e:
         print(f"ttw {args.command}: error: {e}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        from .run.pool import PROGRESS
+        print(f"\nttw {args.command}: interrupted: {PROGRESS['cached']} of {PROGRESS['total']} decks of the "
+              f"running batch cached; rerun to resume", file=sys.stderr)
+        return 130
 
 
 if __name__ == "__main__":

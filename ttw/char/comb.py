@@ -19,9 +19,10 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from ..decks import pwl, render
-from ..errors import RunError
+from ..errors import KitError, RunError
 from ..kit import Kit, kit_spec, libhdr
 from ..kit.grids import fall_grid, grid_for
+from ..kit.logic import eval_function
 from ..kit.netlist import instance, netlist_io
 from ..kit.pvt import PVT, Thresholds, shipped_for
 from ..measure.charge import pin_caps
@@ -79,6 +80,28 @@ def functions(table, ins) -> dict[str, dict]:
         out[o] = {"function": sop(ins, [v for v, s in tt.items() if s == "1"], z),
                   "three_state": sop(ins, z) if z else None}
     return out
+
+
+def check_declared(cell: str, pin: str, ins: list[str], ours: dict, declared: dict) -> None:
+    """Our function / three_state of an output, derived by simulation, must be equivalent to what the
+    kit declares for it (equivalence over every input vector, never a copy; where the output is high
+    impedance the function is not compared). A kit that declares nothing (a new cell) is not checked."""
+    kf, kz = declared.get("function"), declared.get("three_state")
+    if kf is None and kz is None:
+        return
+    of, oz = ours["function"], ours["three_state"]
+    for v in itertools.product((0, 1), repeat=len(ins)):
+        a = dict(zip(ins, v))
+        try:
+            z_ours, z_kit = (eval_function(oz, a) if oz else 0), (eval_function(kz, a) if kz else 0)
+            same = z_ours == z_kit and (z_ours or eval_function(of, a) == eval_function(kf or "0", a))
+        except KeyError as e:
+            raise KitError(f"{cell} pin {pin}: the kit's function '{kf}' / three_state '{kz}' names pin {e}, "
+                           f"which is not an input of the netlist ({' '.join(ins)})") from None
+        if not same:
+            raise RunError(f"{cell} pin {pin}: the function derived by simulation is not the kit's: ours "
+                           f"function '{of}' three_state '{oz}', the kit's function '{kf}' three_state '{kz}' "
+                           f"(they differ at {' '.join(f'{p}={b}' for p, b in a.items()) or 'no input'})")
 
 
 # --------------------------------------------------------------------------------------------- arcs
@@ -276,6 +299,8 @@ def plan_cells(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache=N
     for pl, res, vecs in zip(plans, results, meta):
         table = truth_table(res, pl.ins, pl.outs, vecs, pl.pvt.vdd, pl.cell)
         pl.functions = functions(table, pl.ins)
+        for o in pl.outs:
+            check_declared(pl.cell, o, pl.ins, pl.functions[o], pl.facts["pins"].get(o, {}))
         pl.stims = derive_stims(table, pl.ins)
         if not pl.stims:
             raise RunError(f"{pl.cell} at {pl.pvt.name}: no input toggles any output")

@@ -29,6 +29,7 @@ from ..decks import render
 from ..errors import RunError, TTWError
 from ..kit import CORNERS, KITS, SKY130, Kit, add_kit_argument
 from ..kit.netlist import NetlistFet, netlist_fets
+from ..run.pool import jobs_arg
 from . import fitting as F
 
 PREFIX = SKY130.device_prefix
@@ -560,7 +561,7 @@ def add_arguments(p):
     p.add_argument("--temp", type=float, default=25.0, help="temperature in C (default 25)")
     p.add_argument("--cell", action="append", default=[], metavar="CELL",
                    help="also fingerprint the distinct (model, W, L) of this kit cell (repeatable)")
-    p.add_argument("-j", "--jobs", type=int, default=None, help="parallel ngspice processes")
+    p.add_argument("-j", "--jobs", type=jobs_arg, default=None, help="parallel ngspice processes")
     p.add_argument("--dask", default=None, metavar="ADDR", help="dask.distributed scheduler address")
     p.add_argument("--no-plots", action="store_true", help="skip the PNG plots")
     p.add_argument("--out", required=True, help="output folder")

@@ -47,7 +47,7 @@ from ..decks import pwl, render
 from ..errors import RunError, TTWError
 from ..kit import CORNERS, Kit
 from ..kit.netlist import instance
-from ..run.pool import Job, run_jobs
+from ..run.pool import Job, jobs_arg, run_jobs
 
 NETLIST = Path(__file__).resolve().parents[2] / "tests" / "cases" / "ripple4_fa.v"
 DRIVER = "sky130_fd_sc_hd__inv_1"   # input driver and output load cell
@@ -541,7 +541,7 @@ def add_arguments(p) -> None:
     p.add_argument("--variant-corners", nargs="+", default=["tt"], choices=CORNERS,
                    help="corners at which hold factors other than the first are run (default tt)")
     p.add_argument("--out", type=Path, default=Path("out"), help="CSV / PNG / report under OUT/energy/")
-    p.add_argument("-j", "--jobs", type=int, default=3, help="ngspice processes (default 3)")
+    p.add_argument("-j", "--jobs", type=jobs_arg, default=3, help="ngspice processes (default 3)")
     p.add_argument("--pdk-root", default=None)
 
 

@@ -245,7 +245,7 @@ def extract_cell(kit: Kit, cell: str, check: bool = True) -> Path:
     try:
         raw = run_magic(kit, cell, tmp)
         kit_sub = kit.cell_subckt(cell)
-        text = (f"* {cell} extracted by ttw.extract from {layout_file(kit, cell)}\n"
+        text = (f"* {cell} extracted by ttw.char.extract from {kit.rel(layout_file(kit, cell))}\n"
                 f"* Magic {magic_version()}, {EXTRACT_TCL.name}: ad/as/pd/ps + parasitic C (fF), no R;\n"
                 f"* W/L/PD/PS in um, AD/AS in um^2 (the models' .option scale=1.0u); kit port order\n"
                 + to_kit_ports(raw, kit_sub, cell))

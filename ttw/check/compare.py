@@ -42,7 +42,7 @@ from ..liberty import read_library, write_cells
 from ..liberty.reader import _normalise_header, cell_to_model
 from ..measure.timing import edge_values
 from ..run.cache import ngspice_version
-from ..run.pool import Job, run_jobs
+from ..run.pool import Job, jobs_arg, run_jobs
 from ..run.runner import SPICEINIT
 
 ABS_BELOW_NS = 0.005      # kit |value| below this (5 ps): absolute, not relative, error
@@ -612,7 +612,7 @@ def add_arguments(p) -> None:
                    help="experiment: characterise these cells with junction areas added to the netlist "
                    "(compare.diffusion_netlist) into REPORTDIR/diffusion and report the medians beside "
                    "the plain netlist's")
-    p.add_argument("-j", "--jobs", type=int, default=None, help="ngspice processes for --offgrid")
+    p.add_argument("-j", "--jobs", type=jobs_arg, default=None, help="ngspice processes for --offgrid")
     p.add_argument("--pdk-root", default=None, help="PDK_ROOT (default $PDK_ROOT or /opt/pdk)")
 
 

@@ -11,6 +11,7 @@ from ..char.comb import characterise
 from ..kit import Kit, add_kit_argument
 from ..kit.pvt import PVT
 from ..liberty import write_cells
+from ..run.pool import check_writable, jobs_arg
 
 
 def add_arguments(p) -> None:
@@ -22,7 +23,7 @@ def add_arguments(p) -> None:
                    help="PVT points named as the kit names them, e.g. tt_025C_1v80 ss_100C_1v60, "
                         "typ_1p20V_25C slow_1p08V_125C (default: the kit's typical point)")
     p.add_argument("--out", default="out", type=Path, help="output folder (Liberty in OUT/lib/<pvt>/)")
-    p.add_argument("-j", "--jobs", type=int, default=None, help="ngspice processes (default: cores)")
+    p.add_argument("-j", "--jobs", type=jobs_arg, default=None, help="ngspice processes (default: cores)")
     p.add_argument("--dask", metavar="SCHEDULER", help="run through joblib's Dask backend on this "
                    "dask.distributed scheduler (e.g. tcp://host:8786)")
     p.add_argument("--pdk-root", default=None, help="PDK_ROOT (default $PDK_ROOT or /opt/pdk)")
@@ -33,6 +34,7 @@ def add_arguments(p) -> None:
 
 def run(args) -> int:
     kit = Kit.open(args.kit, args.pdk_root)
+    check_writable(Path(args.out) / "lib", "output folder")     # before any simulation
     t0 = time.time()
     args.cells = args.cells or list(kit.spec.sample_cells)
     pvts = [PVT.parse(s) for s in (args.pvt or [kit.ref_pvt])]

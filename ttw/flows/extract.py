@@ -15,6 +15,7 @@ from ..errors import TTWError
 from ..kit import Kit, atomic_write_text, libhdr
 from ..kit.pvt import PVT
 from ..liberty import write_cells
+from ..run.pool import jobs_arg
 
 
 #: points whose kit value is below this (ns) are compared in absolute, not relative, error
@@ -188,7 +189,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--cells", nargs="+", default=DEFAULT_CELLS)
     ap.add_argument("--out", default="out/extracted", type=Path, help="Liberty of the extracted netlists")
     ap.add_argument("--report", default=None, type=Path, help="markdown report (e.g. reports/extracted_tt.md)")
-    ap.add_argument("-j", "--jobs", type=int, default=4)
+    ap.add_argument("-j", "--jobs", type=jobs_arg, default=4)
     ap.add_argument("--lvs-only", action="store_true")
     ap.add_argument("--pdk-root", default=None)
     a = ap.parse_args(argv)

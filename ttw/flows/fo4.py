@@ -11,6 +11,7 @@ from ..errors import TTWError
 from ..kit import Kit
 from ..kit.pvt import PVT
 from ..liberty import write_cells
+from ..run.pool import jobs_arg
 
 
 def plot_fo4(rows: list[dict], path: Path, keys=("fo4_50", "fo4_90"), title: str | None = None) -> Path:
@@ -53,7 +54,7 @@ def add_arguments(p) -> None:
                    help="PVT points (kit naming); a 5 V flavour point needs a 5 V supply, e.g. tt_025C_5v00")
     p.add_argument("--out", default="out", type=Path, help="output folder (Liberty in OUT/lib/<pvt>/)")
     p.add_argument("--no-sta", action="store_true", help="chains only: no Liberty, no STA")
-    p.add_argument("-j", "--jobs", type=int, default=None, help="ngspice processes (default: cores)")
+    p.add_argument("-j", "--jobs", type=jobs_arg, default=None, help="ngspice processes (default: cores)")
     p.add_argument("--pdk-root", default=None)
 
 

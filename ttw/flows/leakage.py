@@ -18,6 +18,7 @@ from ..errors import TTWError
 from ..kit import CORNERS, Kit, libhdr
 from ..kit.pvt import PVT
 from ..liberty import merge, write_cells
+from ..run.pool import jobs_arg
 
 
 # --------------------------------------------------------------------------------------------- plots
@@ -440,7 +441,7 @@ def add_arguments(p) -> None:
                    "cached), read the merged Liberty in OpenSTA and report_power a one-instance-per-cell netlist")
     p.add_argument("--out", default=Path("out/leakage"), type=Path,
                    help="CSV, PNG and report.md go here (Liberty of --sta in OUT/lib/)")
-    p.add_argument("-j", "--jobs", type=int, default=None, help="ngspice processes (default: cores)")
+    p.add_argument("-j", "--jobs", type=jobs_arg, default=None, help="ngspice processes (default: cores)")
     p.add_argument("--pdk-root", default=None)
 
 

@@ -48,7 +48,7 @@ from ..kit.pvt import PVT, Thresholds, shipped_for
 from ..liberty import lib_path, merge, read_library, write_cells
 from ..measure.timing import edge_values
 from ..run import pool
-from ..run.pool import run_jobs
+from ..run.pool import jobs_arg, run_jobs
 
 DEFAULT_CONFIG = Path(__file__).resolve().parent / "matrix.toml"
 STAGES = ("fo4", "lib", "sta", "merge", "sanity", "compare", "offgrid", "report")
@@ -533,7 +533,7 @@ def write_report(kit: Kit, m: Matrix, fo4_rows, failures, viol, counts, comp, og
 def add_arguments(p) -> None:
     p.add_argument("--config", type=Path, default=DEFAULT_CONFIG, help="matrix config (TOML)")
     p.add_argument("--out", type=Path, default=None, help="output folder (default: the config's run.out)")
-    p.add_argument("-j", "--jobs", type=int, default=None, help="ngspice processes (default: the config's)")
+    p.add_argument("-j", "--jobs", type=jobs_arg, default=None, help="ngspice processes (default: the config's)")
     p.add_argument("--cells", nargs="*", default=None, help="only these hd cells (none: `--cells`)")
     p.add_argument("--flavours", nargs="*", default=None, help="only these flavours")
     p.add_argument("--corners", nargs="+", default=None)

@@ -31,6 +31,7 @@ from ..check.fo4 import sta_chain, sta_vs_spice
 from ..kit import Kit
 from ..kit.pvt import PVT
 from ..liberty import merge, write_cells
+from ..run.pool import jobs_arg
 
 
 def _log(msg: str) -> None:
@@ -172,7 +173,7 @@ def add_arguments(p) -> None:
                    help="PVTs of the off-grid check (default the kit's typical point; none: no check)")
     p.add_argument("--cells", nargs="+", default=None, metavar="CELL", help="default: the kit's sample")
     p.add_argument("--flavours", nargs="*", default=None, help="FO4 flavours (default: the kit's)")
-    p.add_argument("-j", "--jobs", type=int, default=None, help="ngspice processes (default: cores)")
+    p.add_argument("-j", "--jobs", type=jobs_arg, default=None, help="ngspice processes (default: cores)")
     p.add_argument("--pdk-root", default=None)
 
 

@@ -17,6 +17,7 @@ import hashlib
 import json
 import os
 import re
+import sys
 import threading
 from pathlib import Path
 from typing import Any
@@ -24,7 +25,7 @@ from typing import Any
 from ..errors import KitError, TTWError
 from .spec import atomic_write_text, cache_root
 
-CACHE_VERSION = 1
+CACHE_VERSION = 2          # 2: entries carry the sha256 of their data
 
 #: Table groups of a timing group that we describe (grids) and measure against (values).
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -230,23 +231,31 @@ def facts(path: str | os.PathLike) -> dict:
         data = None
         if cf.exists():
             try:
-                data = json.loads(cf.read_text())
-                if data.get("version") != CACHE_VERSION:
-                    data = None
-            except (OSError, ValueError):
+                entry = json.loads(cf.read_bytes().decode())
+                if entry.get("version") == CACHE_VERSION:     # an older layout is simply parsed again
+                    data = entry["data"]
+                    if entry.get("sha256") != _checksum(data):
+                        raise ValueError("checksum")
+            except (OSError, ValueError, KeyError, TypeError, AttributeError):
+                print(f"ttw: Liberty facts cache {cf} is unreadable or corrupt: discarded, {path.name} "
+                      f"is parsed again", file=sys.stderr, flush=True)
                 data = None
         if data is None:
             lib = parse_file(path)
-            data = {"version": CACHE_VERSION, "file": str(path),
-                    "header": header_from_group(lib), "cells": {}, "reference": {}}
+            data = {"file": str(path), "header": header_from_group(lib), "cells": {}, "reference": {}}
             for c in lib.get_groups("cell"):
                 f, r = cell_from_group(c)
                 data["cells"][f["cell"]] = f
                 data["reference"][f["cell"]] = r
-            atomic_write_text(cf, json.dumps(data, separators=(",", ":")))
+            atomic_write_text(cf, json.dumps({"version": CACHE_VERSION, "sha256": _checksum(data), "data": data},
+                                             separators=(",", ":")))
         _fix_tuples(data["header"])
         _mem[key] = data
         return data
+
+
+def _checksum(data) -> str:
+    return hashlib.sha256(json.dumps(data, sort_keys=True, separators=(",", ":")).encode()).hexdigest()
 
 
 def _fix_tuples(h: dict) -> None:

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -66,4 +67,12 @@ def shipped_for(kit: Kit, pvt: PVT) -> Path:
     try:
         return kit.shipped_liberty(pvt.name)
     except KitError:
-        return kit.shipped_liberty(kit.ref_pvt)
+        ref = kit.shipped_liberty(kit.ref_pvt)
+        if (kit.name, pvt.name) not in _SAID:
+            _SAID.add((kit.name, pvt.name))
+            print(f"ttw: {pvt.name} is not a shipped PVT of {kit.name}: thresholds, units and index grids "
+                  f"from {ref.name}", file=sys.stderr, flush=True)
+        return ref
+
+
+_SAID: set = set()   # (kit, PVT) already told once per process

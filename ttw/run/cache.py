@@ -5,8 +5,12 @@ an atomic rename, so any number of processes (a joblib pool, Dask workers on a s
 write at once without a lock and a reader never sees half an entry. SQLite would need its own locking
 and does not behave on network filesystems.
 
-Key = sha256 over (rendered deck text, `ngspice --version`, the .spiceinit the runner writes, and the
-bytes of every file the deck pulls in, resolved recursively through .include and .lib).
+Key = sha256 over (rendered deck text, `ngspice --version`, the .spiceinit the runner writes), with every
+path made content: each `.include` / `.lib` path in the deck (and, recursively, in the files it pulls in)
+is replaced by the sha256 of that file's own path-free text, and the runtime line's PDK_ROOT is dropped.
+So the key holds file contents and no path: the same kit bytes at another PDK_ROOT, or the cache moved to
+another folder (the per-corner model files live in it), give the same keys; one changed byte in any
+included file gives another key.
 Each entry stores a checksum of its own value; a corrupt or truncated entry is detected, discarded and
 the run happens again. Values are measured numbers only, never waveforms.
 """
@@ -14,9 +18,9 @@ from __future__ import annotations
 
 import hashlib
 import json
-import os
 import re
 import subprocess
+import sys
 from functools import lru_cache
 from pathlib import Path
 
@@ -31,19 +35,6 @@ def ngspice_version() -> str:
     return " ".join(l.strip("* ").strip() for l in out.splitlines() if l.strip("* ").strip())
 
 
-@lru_cache(maxsize=4096)
-def _file_digest(path: str, stamp: tuple) -> str:
-    h = hashlib.sha256()
-    with open(path, "rb") as f:
-        for chunk in iter(lambda: f.read(1 << 20), b""):
-            h.update(chunk)
-    return h.hexdigest()
-
-
-def file_digest(path: Path) -> str:
-    return _file_digest(str(path), _stamp(path))
-
-
 def _includes_in(text: str, base: Path) -> list[Path]:
     out = []
     for m in _INC.finditer(text):
@@ -52,38 +43,64 @@ def _includes_in(text: str, base: Path) -> list[Path]:
     return out
 
 
-@lru_cache(maxsize=4096)
-def _file_includes(path: str, stamp: tuple) -> tuple[Path, ...]:
-    """The files one file pulls in directly (memoised on the file's stat: models are scanned once)."""
-    p = Path(path)
-    return tuple(_includes_in(p.read_text(errors="replace"), p.parent))
-
-
 def _stamp(p: Path) -> tuple:
     st = p.stat()
     return (st.st_mtime_ns, st.st_size, st.st_ino)
 
 
+_RUNTIME = re.compile(r"^(\* ttw runtime: \S+)[ \t]+\S.*$", re.M)
+
+
+def path_free(text: str) -> str:
+    """`text` with every `.include` / `.lib` path replaced by `<file>` and the runtime line's PDK_ROOT
+    dropped: what is left of a deck (or model file) once its paths are taken out."""
+    text = _INC.sub(lambda m: m.group(0).replace(m.group(2) + m.group(3) + m.group(2), "<file>"), text)
+    return _RUNTIME.sub(r"\1", text)
+
+
+@lru_cache(maxsize=4096)
+def _file_info(path: str, stamp: tuple) -> tuple[str, tuple[Path, ...]]:
+    """(sha256 of the file's own path-free content, the files it includes directly); memoised on the
+    file's stat, so each model file is read once. A binary file (OSDI) digests as its bytes."""
+    raw = Path(path).read_bytes()
+    try:
+        text = raw.decode()
+    except UnicodeDecodeError:
+        return hashlib.sha256(raw).hexdigest(), ()
+    return (hashlib.sha256(path_free(text).encode()).hexdigest(),
+            tuple(_includes_in(text, Path(path).parent)))
+
+
+def _walk(text: str, base: Path) -> list[tuple[Path, str]]:
+    """(file, own digest) of every file a text pulls in, recursively, in include order (depth first,
+    each file once). A missing file is left out: ngspice fails on it and the run is never cached."""
+    seen: dict[Path, str] = {}
+
+    def visit(paths):
+        for p in paths:
+            if p in seen or not p.is_file():
+                continue
+            digest, inner = _file_info(str(p), _stamp(p))
+            seen[p] = digest
+            visit(inner)
+    visit(_includes_in(text, base))
+    return list(seen.items())
+
+
 def included_files(text: str, base: Path) -> list[Path]:
     """Every file a deck pulls in, recursively (a .lib file counts whole: safe, never stale)."""
-    seen: dict[Path, None] = {}
-    stack = [p for p in _includes_in(text, base)]
-    while stack:
-        p = stack.pop()
-        if p in seen or not p.is_file():
-            continue
-        seen[p] = None
-        stack.extend(_file_includes(str(p), _stamp(p)))
-    return sorted(seen)
+    return sorted(p for p, _ in _walk(text, base))
 
 
 def run_key(deck_text: str, spiceinit: str, base: Path = Path(".")) -> str:
+    """The run's key: path-free deck and .spiceinit text, ngspice's version, and the path-free content
+    of every file the deck pulls in, in include order (so: the structure and the bytes, no path)."""
     h = hashlib.sha256()
-    for part in (deck_text, ngspice_version(), spiceinit):
+    for part in (path_free(deck_text), ngspice_version(), path_free(spiceinit)):
         h.update(part.encode())
         h.update(b"\0")
-    for p in included_files(deck_text, base):
-        h.update(f"{p}\0{file_digest(p)}\0".encode())
+    for _, digest in _walk(deck_text, base):
+        h.update(f"{digest}\0".encode())
     return h.hexdigest()
 
 
@@ -102,15 +119,17 @@ class Cache:
     def get(self, key: str):
         p = self.path(key)
         try:
-            raw = p.read_text()
+            raw = p.read_bytes()
         except FileNotFoundError:
             return None
         try:
-            entry = json.loads(raw)
+            entry = json.loads(raw.decode())
             ok = entry["key"] == key and entry["sha256"] == _checksum(entry["value"])
-        except (ValueError, KeyError, TypeError):
+        except (ValueError, KeyError, TypeError):   # UnicodeDecodeError is a ValueError
             ok = False
-        if not ok:  # corrupt or truncated: discard, the caller re-runs
+        if not ok:  # corrupt, truncated or not even text: discard, the caller re-runs
+            print(f"ttw: cache entry {p} is unreadable or corrupt: discarded, the deck runs again",
+                  file=sys.stderr, flush=True)
             self.discarded += 1
             try:
                 p.unlink()

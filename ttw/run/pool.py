@@ -10,6 +10,7 @@ from __future__ import annotations
 import os
 import re
 import sys
+import threading
 import time
 from contextlib import nullcontext
 from dataclasses import dataclass
@@ -48,9 +49,9 @@ def _work(job: Job, key: str, cache_root: str, out_dir: str):
     os.environ["TTW_OUT"] = out_dir
     try:
         value = run_deck(job.deck, job.name)
+        Cache(Path(cache_root)).put(key, value, deck=job.name)  # never reached for a failed run
     except TTWError as e:
         return key, None, str(e)
-    Cache(Path(cache_root)).put(key, value, deck=job.name)  # never reached for a failed run
     return key, value, None
 
 
@@ -68,13 +69,52 @@ def deck_cost(deck: str) -> float:
     return (steps or 1.0) * max(inst, 1)
 
 
+def jobs_arg(s: str) -> int:
+    """argparse type of `-j N`: a whole number of ngspice processes, at least 1 (0 or -1 do not mean
+    "all cores" here: leave -j out for that)."""
+    import argparse
+    try:
+        n = int(s)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"-j {s}: not a whole number") from None
+    if n < 1:
+        raise argparse.ArgumentTypeError(f"-j {n}: needs at least 1 ngspice process (leave -j out for one "
+                                         f"per core)")
+    return n
+
+
 def default_jobs() -> int:
     return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
 
 
+#: the batch running now (for the one-line Ctrl-C message of ttw.cli): decks cached / in the batch
+PROGRESS = {"cached": 0, "total": 0}
+
+
+def check_writable(folder: Path, what: str) -> None:
+    """An error naming the folder before any simulation when it cannot be written (read-only, full,
+    not a folder)."""
+    folder = Path(folder)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        probe = folder / f".ttw_probe_{os.getpid()}"
+        probe.write_bytes(b"ok")
+        probe.unlink()
+    except OSError as e:
+        raise TTWError(f"{what} {folder} is not writable: {e.strerror or e}") from None
+
+
+def _say(msg: str) -> None:
+    print(msg, file=sys.stderr, flush=True)
+
+
 def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = None,
              dask: str | None = None, progress: bool | None = None, label: str = "ngspice") -> list[dict]:
-    """Results in the order of `jobs`. Raises RunError listing every failed deck."""
+    """Results in the order of `jobs`. Raises RunError listing every failed deck.
+
+    Progress (stderr; progress=False silences it): at once a line with the decks to run and those
+    served from the cache, then a line at least every 10 s (terminal or not) and at every 10 % of the
+    runs, then a closing line: decks run / cached / failed, wall time and summed ngspice time."""
     global LAST_STATS
     t0 = time.time()
     cache = cache or Cache()
@@ -93,12 +133,16 @@ def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = N
             stats.hits += 1
     stats.discarded = cache.discarded
     errors = []
+    show = progress is not False
+    n = n_jobs or default_jobs()
+    PROGRESS.update(cached=stats.hits, total=stats.hits + len(todo))
+    if show and (todo or len(jobs) >= 20):
+        _say(f"[{label}] {stats.hits + len(todo)} decks: {stats.hits} cached, {len(todo)} to run"
+             + (f" on {'the Dask cluster ' + dask if dask else f'{n} worker(s)'}" if todo else ""))
     if todo:
-        n = n_jobs or default_jobs()
-        tty = sys.stderr.isatty()
-        show = (tty or len(todo) >= 20) if progress is None else progress
-        step = 1 if tty else max(1, len(todo) // 10)
         out_dir = os.path.abspath(os.environ.get("TTW_OUT", "out"))
+        check_writable(cache.root, "result cache folder")
+        check_writable(Path(out_dir) / "decks", "deck folder")
         if dask:
             from dask.distributed import Client
             client = Client(dask)
@@ -107,32 +151,51 @@ def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = N
             client = None
             ctx = parallel_config(backend="loky", n_jobs=n) if n > 1 else nullcontext()
         total = len(todo)
+        step = max(1, total // 10)
         # longest first, so that no long deck starts last and runs alone (the pool's tail)
         todo = dict(sorted(todo.items(), key=lambda kv: -deck_cost(kv[1].deck)))
-        last = time.time()   # a progress line at least every 30 s, and every 10 % of the runs
-        with ctx:
-            par = Parallel(n_jobs=None if dask else n, return_as="generator_unordered")
-            gen = par(delayed(_work)(j, k, str(cache.root), out_dir) for k, j in todo.items())
-            for i, (k, v, err) in enumerate(gen, 1):
-                if err:
-                    errors.append(err)
-                else:
-                    results[k] = v
-                    stats.runs += 1
-                if show and (i == total or i % step == 0 or time.time() - last > 30):
-                    last = time.time()
-                    el = time.time() - t0
-                    eta = el / i * (total - i)
-                    print(f"\r[{label}] {i}/{total} runs, {stats.hits} cached, "
-                          f"{len(errors)} failed, {el:.0f}s elapsed, ~{eta:.0f}s left",
-                          end="\n" if (i == total or not tty) else "", file=sys.stderr, flush=True)
-        if client is not None:
-            client.close()
+        done = [0]
+
+        def line() -> str:
+            el = time.time() - t0
+            eta = f", ~{el / done[0] * (total - done[0]):.0f} s left" if done[0] else ""
+            return (f"[{label}] {done[0]}/{total} runs, {stats.hits} cached, {len(errors)} failed, "
+                    f"{el:.0f} s elapsed{eta}")
+
+        stop = threading.Event()
+
+        def heartbeat():                     # a line at least every 10 s, even while one deck runs long
+            while not stop.wait(10.0):
+                _say(line())
+        beat = threading.Thread(target=heartbeat, daemon=True) if show else None
+        if beat:
+            beat.start()
+        try:
+            with ctx:
+                par = Parallel(n_jobs=None if dask else n, return_as="generator_unordered")
+                gen = par(delayed(_work)(j, k, str(cache.root), out_dir) for k, j in todo.items())
+                for i, (k, v, err) in enumerate(gen, 1):
+                    done[0] = i
+                    if err:
+                        errors.append(err)
+                    else:
+                        results[k] = v
+                        stats.runs += 1
+                        PROGRESS["cached"] += 1
+                    if show and i % step == 0 and i < total:
+                        _say(line())
+        finally:
+            stop.set()
+            if client is not None:
+                client.close()
     for k in set(keys):
         if k in results:
             stats.analysis_time += results[k].get("analysis_time", 0.0)
     stats.wall = time.time() - t0
     LAST_STATS = stats
+    if show and (todo or len(jobs) >= 20):
+        _say(f"[{label}] done: {stats.runs} run, {stats.hits} cached, {len(errors)} failed; wall "
+             f"{stats.wall:.1f} s, ngspice {stats.analysis_time:.1f} s")
     if errors:
         more = f" (and {len(errors) - 1} more: " + "; ".join(errors[1:4]) + ")" if len(errors) > 1 else ""
         raise RunError(errors[0] + more)

@@ -11,6 +11,7 @@ exit raises RunError naming the deck file and ngspice's message. Nothing is ever
 """
 from __future__ import annotations
 
+import math
 import os
 import re
 import subprocess
@@ -100,9 +101,12 @@ def _read_dat(path: Path) -> list[list[float]]:
 def run_deck(deck_text: str, name: str, timeout: float = 900) -> dict:
     """Run one deck; return {"meas": {...}, "data": {file: rows}, "analysis_time": s}."""
     dd = deck_dir()
-    dd.mkdir(parents=True, exist_ok=True)
     deck_path = (dd / f"{name}.sp").resolve()
-    deck_path.write_text(deck_text)
+    try:
+        dd.mkdir(parents=True, exist_ok=True)
+        deck_path.write_text(deck_text)
+    except OSError as e:
+        raise RunError(f"{deck_path}: cannot write the deck: {e.strerror or e}") from None
     with tempfile.TemporaryDirectory(prefix="ttw_ng_") as tmp:
         init, env_add = runtime_for(deck_text)
         Path(tmp, ".spiceinit").write_text(init)
@@ -126,6 +130,9 @@ def run_deck(deck_text: str, name: str, timeout: float = 900) -> dict:
         missing = [m for m in wanted if m not in got]
         if missing:
             raise RunError(f"{deck_path}: failed .measure: {', '.join(missing)} not reported")
+        bad = [f"{m} = {v}" for m, v in meas.items() if not math.isfinite(v)]
+        if bad:
+            raise RunError(f"{deck_path}: non-finite .measure: {', '.join(bad[:3])}")
         data = {f.name: _read_dat(f) for f in sorted(Path(tmp).glob("*.dat"))}
         for fname, rows in data.items():
             if not rows:

@@ -31,6 +31,7 @@ from ..run import pool
 from ..run.cache import Cache, run_key
 from ..run.runner import spiceinit_for
 from .diff import PS, TIME_TOL
+from ..run.pool import jobs_arg
 
 FAULTS = {
     "clean": "no fault: re-run the baseline as it is (with --fresh-cache a true rerun: ngspice again)",
@@ -482,7 +483,7 @@ def add_arguments(p) -> None:
     add_kit_argument(p)
     p.add_argument("--fresh-cache", action="store_true",
                    help="run ngspice again in a private, empty result cache (rerun noise)")
-    p.add_argument("-j", "--jobs", type=int, default=None, help="ngspice processes")
+    p.add_argument("-j", "--jobs", type=jobs_arg, default=None, help="ngspice processes")
 
 
 def run(args) -> int:
