@@ -301,3 +301,22 @@ def test_jobs_below_one_is_an_error():
     for j in ("0", "-1"):
         r = subprocess.run([sys.executable, "-m", "ttw", "cell", "-j", j], capture_output=True, text=True, env=env)
         assert r.returncode == 2 and f"-j {j}: needs at least 1 ngspice process" in r.stderr
+
+
+def test_spice_options_are_an_input(kit, tmp_cache):
+    """Issue 18: --spice-option / --max-step enter the deck text (so the cache key): a run with
+    reltol=1e-6 and a 1 ps cap is another key and another (measured) value than the default deck, and
+    with no option the rendered deck is exactly the template's."""
+    from ttw.decks import SpiceOptions, apply_options, set_options
+    base = inv_deck(kit.model_line("tt"), load="11f")
+    assert apply_options(base) == base
+    try:
+        set_options(SpiceOptions((("reltol", "1e-6"), ("method", "gear")), "0.5p"))
+        tuned = inv_deck(kit.model_line("tt"), load="11f")
+    finally:
+        set_options(SpiceOptions())
+    assert ".option reltol=1e-6\n.option method=gear\n.end" in tuned and ".tran 0.5p 2n" in tuned
+    assert run_key(tuned, SPICEINIT) != run_key(base, SPICEINIT)
+    a, b = run_jobs([Job("opt_base", base), Job("opt_tuned", tuned)], n_jobs=2, cache=tmp_cache)
+    assert a["meas"]["tpd_hl"] != b["meas"]["tpd_hl"]
+    assert abs(a["meas"]["tpd_hl"] / b["meas"]["tpd_hl"] - 1) < 0.05     # the same circuit, finer numerics

@@ -32,6 +32,20 @@ TTW_OUT (generated decks and logs, default ./out). PVT names follow the kit, e.g
 typ_1p20V_25C."""
 
 
+#: the commands that run ngspice decks: they take --spice-option and --max-step
+RUNS_DECKS = {"device", "cell", "fo4", "matrix", "compare-kit", "energy", "fault", "leakage", "sample"}
+
+
+def add_spice_arguments(p) -> None:
+    from .decks import DEFAULTS, option_arg, step_arg
+    g = p.add_argument_group("ngspice options (they enter every deck's text, so the cache key and the manifest)")
+    g.add_argument("--spice-option", action="append", type=option_arg, default=[], metavar="NAME=VALUE",
+                   help="an ngspice .option for every deck of this run, e.g. reltol=1e-4 or method=gear "
+                        f"(repeatable; overrides the templates' own). Defaults: {DEFAULTS}")
+    g.add_argument("--max-step", type=step_arg, default=None, metavar="T",
+                   help="cap the step argument of every transient at T (e.g. 10p); default: the decks' own")
+
+
 def version_text() -> str:
     """ttw's version, the git commit of the checkout it runs from (when it is one) and ngspice's."""
     from importlib.metadata import PackageNotFoundError, version
@@ -70,6 +84,8 @@ def build_parser() -> argparse.ArgumentParser:
             sp.set_defaults(_missing=mod)
             continue
         m.add_arguments(sp)
+        if name in RUNS_DECKS:
+            add_spice_arguments(sp)
         sp.set_defaults(_run=m.run)
     return p
 
@@ -83,6 +99,9 @@ def main(argv: list[str] | None = None) -> int:
     if getattr(args, "_missing", None):
         print(f"ttw {args.command}: not built yet ({args._missing})", file=sys.stderr)
         return 2
+    if args.command in RUNS_DECKS:
+        from .decks import SpiceOptions, set_options
+        set_options(SpiceOptions(tuple(args.spice_option), args.max_step))
     try:
         return int(args._run(args) or 0)
     except TTWError as e:
