@@ -10,12 +10,8 @@ from pathlib import Path
 from ..char.comb import characterise
 from ..kit import Kit, add_kit_argument
 from ..kit.pvt import PVT
-<<<<<<< HEAD
 from ..liberty import build_cell, write_cells
-=======
-from ..liberty import write_cells
 from ..run.pool import check_writable, jobs_arg
->>>>>>> trust
 
 
 def add_arguments(p) -> None:

@@ -14,12 +14,8 @@ from ..check import sta_read
 from ..errors import TTWError
 from ..kit import Kit, atomic_write_text, libhdr
 from ..kit.pvt import PVT
-<<<<<<< HEAD
 from ..liberty import Cell, build_cell, write_cells
-=======
-from ..liberty import write_cells
 from ..run.pool import jobs_arg
->>>>>>> trust
 
 
 #: points whose kit value is below this (ns) are compared in absolute, not relative, error
