@@ -52,7 +52,7 @@ def test_tolerance_rule_and_defaults():
     t = Tol(0.005, 0.5)
     assert t.limit(10.0) == 0.5 and t.limit(1000.0) == pytest.approx(5.0)
     # the stated defaults (do not loosen them to make a run pass)
-    assert (TIME_TOL.rel, TIME_TOL.abs) == (0.005, 0.5)          # 0.5 %, 0.5 ps
+    assert (TIME_TOL.rel, TIME_TOL.abs) == (0.001, 0.1)          # 0.1 %, 0.1 ps (reason: diff.py docstring)
     assert (CAP_TOL.rel, CAP_TOL.abs) == (0.005, 0.01)           # 0.5 %, 0.01 fF
     assert FP_TOL["Vt0"].abs == 2.0                                # mV
 
@@ -227,3 +227,34 @@ def test_cli(baseline, faulty, tmp_path, capsys):
     assert len(flagged) and flagged.flagged.all()
     assert cli.main(["diff", str(baseline), str(baseline), "--out", str(tmp_path / "d0")]) == 0
     assert "nothing flagged" in (tmp_path / "d0" / "report.txt").read_text()
+
+
+@pytest.fixture(scope="module")
+def nor_baseline(tmp_path_factory):
+    return make_baseline([NOR], [PVT], tmp_path_factory.mktemp("vth") / "base", n_jobs=JOBS)
+
+
+@pytest.mark.parametrize("mv", [1.0, 2.0])
+def test_vth_card_shift_flagged(nor_baseline, tmp_path, mv, gate):
+    """Issue 18: a kit copy at another PDK_ROOT with the nfet_01v8 card's delvto moved by +1 / +2 mV is
+    flagged on the nfet_01v8 fingerprint rows (the curve thresholds Vt_cc lin and sat, read off BSIM) and
+    on nor3_2's fall tables (its nfets pull down); the pfet rows are not flagged. The manifest names
+    the one model file that changed."""
+    out = tmp_path / "cand"
+    make_fault("kit-vth", nor_baseline, out, n_jobs=JOBS, shift_mv=mv)
+    res = compare(nor_baseline, out)
+    f = res.flagged
+    fp = f[f.kind == "fingerprint"]
+    assert set(fp.pin) == {"nfet_01v8"}, set(fp.pin)
+    assert {"Vt_cc_lin", "Vt_cc_sat"} <= set(fp.table)
+    vt = fp[fp.table == "Vt_cc_lin"]
+    assert ((vt.abs_delta > 0.8 * mv) & (vt.abs_delta < 1.2 * mv)).all(), vt.abs_delta.tolist()
+    tim = f[f.kind == "table"]
+    assert set(tim.cell) == {NOR}
+    assert {"cell_fall", "fall_transition"} & set(tim.table)
+    fall = tim[tim.table.str.contains("fall")]
+    assert len(fall) > len(tim) / 2 and (fall.abs_delta > 0).mean() > 0.9    # slower pull-down
+    changed = [c for c in res.changes if c.startswith("file changed")]
+    assert len(changed) == 1 and "models_fet.spice" in changed[0], res.changes
+    gate(f"kit copy, nfet_01v8 delvto +{mv:g} mV", f"{len(vt)} Vt_cc rows, {len(tim)} table points",
+         "fingerprint + nor3_2 fall", True)

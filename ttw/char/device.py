@@ -29,6 +29,7 @@ from ..decks import render
 from ..errors import RunError, TTWError
 from ..kit import CORNERS, KITS, SKY130, Kit, add_kit_argument
 from ..kit.netlist import NetlistFet, netlist_fets
+from ..run import manifest
 from ..run.pool import jobs_arg
 from . import fitting as F
 
@@ -243,18 +244,23 @@ class DeviceResult:
                 "Id_on_A": float(abs(self.bsim.sat[2][-1])),
                 "Vt_cc_lin": vt_constant_current(s, self.bsim),
                 "Vt_cc_playback": vt_constant_current(s, self.playback),
-                "polarity": s.polarity}
+                "polarity": s.polarity,
+                # issue 18: read straight off the BSIM curves, compared by ttw diff (fit-free)
+                "Vt_cc_sat": vt_constant_current(s, self.bsim, "sat"),
+                "Id_off_A": float(abs(self.bsim.sat[2][np.argmin(np.abs(self.bsim.sat[0]))]))}
 
 
 IT_CC = 1e-7   # A x W/L: constant-current threshold criterion (Vt_cc column; level of the stage-1 n window)
 
 
-def vt_constant_current(spec: DeviceSpec, sw: Sweeps) -> float:
-    """|Vgs| where |Id| = IT_CC*W/L on the BSIM Id-Vgs curve at |Vds| = 50 mV (log interpolation).
+def vt_constant_current(spec: DeviceSpec, sw: Sweeps, curve: str = "lin") -> float:
+    """|Vgs| where |Id| = IT_CC*W/L on the Id-Vgs curve at |Vds| = 50 mV ("lin") or VDD ("sat"), log
+    interpolation.
 
     A conventional threshold read straight off the BSIM curve, reported next to the fitted Vt0
     (which is a parameter of the document's model, not this number)."""
-    v, i = np.abs(sw.lin[0]), np.abs(sw.lin[2])
+    c = sw.lin if curve == "lin" else sw.sat
+    v, i = np.abs(c[0]), np.abs(c[2])
     target = IT_CC * spec.w / spec.l
     k = np.flatnonzero((i[:-1] < target) & (i[1:] >= target))
     if not len(k):
@@ -580,6 +586,8 @@ def run(args) -> int:
     results = characterise(items, args.temp, args.jobs, kit=kit, dask=args.dask)
     df = to_frame(results)
     df.to_csv(out / "fingerprints.csv", index=False, float_format="%.6g")
+    manifest.write_manifest(out, kit, [], [], {"command": "ttw device", "devices": sorted(set(df.device)),
+                                               "corners": sorted(set(df.corner))})
     checks = ordering_checks(df)
     plots = []
     if not args.no_plots:

@@ -11,6 +11,7 @@ from ..char.comb import characterise
 from ..kit import Kit, add_kit_argument
 from ..kit.pvt import PVT
 from ..liberty import build_cell, write_cells
+from ..run import manifest
 from ..run.pool import check_writable, jobs_arg
 
 
@@ -42,10 +43,13 @@ def run(args) -> int:
     if args.netlist == "extracted":
         from ..char.extract import extracted_netlists
         nets = extracted_netlists(kit, args.cells)
+    manifest.reset()
     res = characterise(kit, args.cells, pvts, n_jobs=args.jobs, dask=args.dask, netlists=nets)
-    paths = write_cells(kit, res, args.out)
+    paths = write_cells(kit, res, args.out, comment=manifest.liberty_comment(kit))
+    man = manifest.write_manifest(args.out, kit, [p.name for p in pvts], args.cells,
+                                  {"netlist": args.netlist, "command": "ttw cell"})
     for r, p in zip(res, paths):
         n = len(build_cell(r).arcs)
         print(f"{r.pvt.name:14s} {r.cell:28s} {len(r.plan.stims):3d} vectors {n:3d} arcs -> {p}")
-    print(f"{len(paths)} Liberty files in {time.time() - t0:.0f} s")
+    print(f"{len(paths)} Liberty files in {time.time() - t0:.0f} s; provenance in {man}")
     return 0

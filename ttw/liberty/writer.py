@@ -82,7 +82,8 @@ def _templates(header: dict, cells: list[Cell]) -> list[dict]:
 
 
 # --- writer ---------------------------------------------------------------------------------------------
-def library_text(lib: Library, *, time_unit: str | None = None, capacitive_load_unit=None) -> str:
+def library_text(lib: Library, *, time_unit: str | None = None, capacitive_load_unit=None,
+                 comment: str | None = None) -> str:
     """The Liberty text of `write_library` (see there)."""
     lib_name, header, cells, pvt = lib.name, lib.header, lib.cells, lib.pvt
     for k in ("name", "process", "voltage", "temperature"):
@@ -95,6 +96,8 @@ def library_text(lib: Library, *, time_unit: str | None = None, capacitive_load_
     cs = 1.0 / cap_scale(cap_unit)          # file units per pF
     V = float(pvt.voltage)
     w = _W()
+    if comment:
+        w("/* " + comment.replace("*/", "* /") + " */")
     w.open(f"library ({q(lib_name)})")
     w(f"technology ({q(header.get('technology') or 'cmos')});")
     w(f"delay_model : {q(header.get('delay_model') or 'table_lookup')};")
@@ -284,7 +287,7 @@ def _write_arc(w: _W, cell: str, a: TimingArc, ts: float, cs: float, header: dic
 
 
 def write_library(path: str | os.PathLike, lib: Library, *, time_unit: str | None = None,
-                  capacitive_load_unit=None) -> Path:
+                  capacitive_load_unit=None, comment: str | None = None) -> Path:
     """Write `lib` (ns / pF / nW in the model) to `path`, atomically.
 
     time_unit / capacitive_load_unit: units of the file (default: the header's), e.g. "1ps", (1, "ff");
@@ -292,7 +295,8 @@ def write_library(path: str | os.PathLike, lib: Library, *, time_unit: str | Non
     """
     path = Path(path)
     try:
-        text = library_text(lib, time_unit=time_unit, capacitive_load_unit=capacitive_load_unit)
+        text = library_text(lib, time_unit=time_unit, capacitive_load_unit=capacitive_load_unit,
+                            comment=comment)
     except TTWError as e:
         raise TTWError(f"{path}: {e}") from None
     atomic_write_text(path, text)
@@ -303,7 +307,7 @@ def lib_path(out: Path, pvt: str, cell: str) -> Path:
     return Path(out) / "lib" / pvt / f"{cell}.lib"
 
 
-def write_cells(kit: Kit, results: list[CellResult], out: Path) -> list[Path]:
+def write_cells(kit: Kit, results: list[CellResult], out: Path, comment: str | None = None) -> list[Path]:
     """One Liberty file per characterised (cell, PVT) at OUT/lib/<pvt>/<cell>.lib, built from the
     characterisation results (ttw.liberty.builder), the header facts from the kit's shipped file of that
     PVT (ttw.kit.pvt.shipped_for)."""
@@ -313,6 +317,6 @@ def write_cells(kit: Kit, results: list[CellResult], out: Path) -> list[Path]:
         hdr = libhdr.header(shipped_for(kit, pvt))
         p = lib_path(out, pvt.name, c.name)
         write_library(p, Library(f"ttw_{c.name}_{pvt.name}", hdr,
-                                 OperatingPoint(pvt.name, 1.0, pvt.vdd, pvt.temp), [c]))
+                                 OperatingPoint(pvt.name, 1.0, pvt.vdd, pvt.temp), [c]), comment=comment)
         paths.append(p)
     return paths

@@ -87,6 +87,11 @@ def _walk(text: str, base: Path) -> list[tuple[Path, str]]:
     return list(seen.items())
 
 
+def deck_files(text: str, base: Path = Path(".")) -> dict:
+    """{file: digest of its path-free content} of every file a deck pulls in (for the manifest)."""
+    return dict(_walk(text, base))
+
+
 def included_files(text: str, base: Path) -> list[Path]:
     """Every file a deck pulls in, recursively (a .lib file counts whole: safe, never stale)."""
     return sorted(p for p, _ in _walk(text, base))

@@ -18,7 +18,8 @@ from pathlib import Path
 
 from joblib import Parallel, delayed, parallel_config
 
-from .cache import Cache, run_key
+from . import manifest
+from .cache import Cache, deck_files, run_key
 from ..kit.netlist import spice_number
 from ..errors import RunError, TTWError
 from .runner import run_deck, spiceinit_for
@@ -116,10 +117,13 @@ def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = N
     served from the cache, then a line at least every 10 s (terminal or not) and at every 10 % of the
     runs, then a closing line: decks run / cached / failed, wall time and summed ngspice time."""
     global LAST_STATS
+    RECORD = manifest.RECORD
     t0 = time.time()
     cache = cache or Cache()
     stats = PoolStats()
     keys = [run_key(j.deck, spiceinit_for(j.deck)) for j in jobs]
+    for j in {j.deck: j for j in jobs}.values():           # provenance: every file the decks pull in
+        RECORD.files.update(deck_files(j.deck))
     results: dict[str, dict] = {}
     todo: dict[str, Job] = {}
     for j, k in zip(jobs, keys):
@@ -193,6 +197,10 @@ def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = N
             stats.analysis_time += results[k].get("analysis_time", 0.0)
     stats.wall = time.time() - t0
     LAST_STATS = stats
+    RECORD.run += stats.runs
+    RECORD.cached += stats.hits
+    RECORD.failed += len(errors)
+    RECORD.ngspice_s += sum(results[k].get("analysis_time", 0.0) for k in todo if k in results)
     if show and (todo or len(jobs) >= 20):
         _say(f"[{label}] done: {stats.runs} run, {stats.hits} cached, {len(errors)} failed; wall "
              f"{stats.wall:.1f} s, ngspice {stats.analysis_time:.1f} s")

@@ -19,16 +19,22 @@ Categorical changes (timing_sense, timing_type, when, function, direction, a mis
 pin, table, cell file or fingerprint row) are always flagged, on their arc.
 
 Tolerance (a point is flagged when |cand - base| > max(abs floor, rel * |base|)):
-  time  0.5 % with a 0.5 ps floor        capacitance  0.5 % with a 0.01 fF floor
+  time  0.1 % with a 0.1 ps floor        capacitance  0.5 % with a 0.01 fF floor
   Vt0   2 mV                             n, Kds 1 %;  rpara 2 % with a 1 ohm floor
+  Vt_cc (lin, sat) 0.3 mV                Id_on 0.1 %;  Id_off 1 % with a 1e-6 nA floor
   leakage 1 % with a 0.002 pW floor (below)
 Why: two identical runs are bit-identical (measured: 0 of every point differs, fresh caches, see
-reports/diff_fault2.md), so the bound is not there to absorb rerun noise; it is the smallest bound
-that stays clear of the last digits that could move with an ngspice build or platform (the decks run
-at reltol 3e-5, Liberty is written with 8 digits: ~1e-5 relative) while catching the 1 % delay shift
-and the 5 mV Vt0 shift the issue asks for with a 2x margin. The floors keep sub-0.5 ps / 0.01 fF
-changes of near-zero values (e.g. the smallest transitions) from being flagged on relative terms
-alone. Leakage has its own bound because it is exponential in the threshold: a 1 mV Vt shift moves a
+reports/diff_fault2.md; the cache key holds every input, so a rerun on one machine cannot move a
+digit), so the bound is not there to absorb rerun noise; it sits above the last digits that could move
+with an ngspice build or platform (the decks run at reltol 3e-5, Liberty is written with 8 digits:
+~1e-5 relative, 30x below 0.1 %) and below the smallest model change the watch must see: a +1 mV
+nfet_01v8 threshold (a kit copy with the card edited) moves nor3_2 / clkinv_8 cell_fall by a median
++0.17 % (up to 1.5 ps) and the curve thresholds Vt_cc by +1.005 mV, Id_on by -0.13 % (measured
+2026-12-16, tests/test_diff.py::test_vth_card_shift_flagged). Until then the time bound was 0.5 % /
+0.5 ps, which let the 1 mV change through. The fitted Vt0 moves only +0.49 mV per +1 mV (the fit
+spreads the shift over Kds and rpara), so it keeps its 2 mV bound and the curve thresholds, read off the
+BSIM curves with no fit in between, carry the 1 mV goal. The floors keep sub-0.1 ps / 0.01 fF changes
+of near-zero values from being flagged on relative terms alone. Leakage has its own bound because it is exponential in the threshold: a 1 mV Vt shift moves a
 subthreshold current by exp(1 mV / (n kT/q)) - 1 = 2.6 % (n = 1.5, 25 C), so 1 % catches it; the leakage
 decks' own numerics move values by at most 0.03 % (reltol 1e-6 vs 1e-3, decks/cell_leak.sp). The floor
 is the decks' abstol (1e-15 A) times 1.8 V = 0.0018 pW: below it the digits are the solver's.
@@ -49,6 +55,7 @@ from pathlib import Path
 import numpy as np
 
 from ..errors import TTWError
+from ..check.compare import table_value
 from ..liberty import Cell, TimingArc, read_library
 
 
@@ -65,11 +72,16 @@ class Tol:
         return " with a floor of ".join(parts) if len(parts) == 2 else parts[0]
 
 
-TIME_TOL = Tol(0.005, 0.5)      # ps
+TIME_TOL = Tol(0.001, 0.1)      # ps (reason in the module docstring)
 CAP_TOL = Tol(0.005, 0.01)      # fF
-FP_TOL = {"Vt0": Tol(0.0, 2.0), "n": Tol(0.01, 0.0), "Kds": Tol(0.01, 0.0), "rpara": Tol(0.02, 1.0)}
-FP_SCALE = {"Vt0": 1e3, "n": 1.0, "Kds": 1.0, "rpara": 1.0}     # CSV unit -> display unit
-FP_UNIT = {"Vt0": "mV", "n": "1", "Kds": "fit", "rpara": "ohm"}
+FP_TOL = {"Vt0": Tol(0.0, 2.0), "n": Tol(0.01, 0.0), "Kds": Tol(0.01, 0.0), "rpara": Tol(0.02, 1.0),
+          # read off the BSIM curves, no fit in between (issue 18): reason in the module docstring
+          "Vt_cc_lin": Tol(0.0, 0.3), "Vt_cc_sat": Tol(0.0, 0.3), "Id_on_A": Tol(0.001, 0.0),
+          "Id_off_A": Tol(0.01, 1e-6)}
+FP_SCALE = {"Vt0": 1e3, "n": 1.0, "Kds": 1.0, "rpara": 1.0, "Vt_cc_lin": 1e3, "Vt_cc_sat": 1e3,
+            "Id_on_A": 1e6, "Id_off_A": 1e9}     # CSV unit -> display unit
+FP_UNIT = {"Vt0": "mV", "n": "1", "Kds": "fit", "rpara": "ohm", "Vt_cc_lin": "mV", "Vt_cc_sat": "mV",
+           "Id_on_A": "uA", "Id_off_A": "nA"}
 LEAK_TOL = Tol(0.01, 0.002)     # pW (reason in the module docstring)
 PS, FF, PW = 1e3, 1e3, 1e3      # ns -> ps, pF -> fF, nW -> pW
 TABLE_ORDER = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -86,6 +98,8 @@ class ResultFolder:
     path: Path
     libs: dict          # (pvt, cell) -> ttw.liberty.Cell (ns / pF)
     fingerprints: object  # pandas DataFrame or None
+    headers: dict = None  # (pvt, cell) -> (library name, header facts) of the file holding the cell
+    manifest: dict = None  # manifest.json (ttw.run.manifest), or None
 
 
 def load(path) -> ResultFolder:
@@ -93,15 +107,69 @@ def load(path) -> ResultFolder:
     lib = path / "lib"
     if not lib.is_dir():
         raise TTWError(f"{path}: not a result folder (no lib/<pvt>/<cell>.lib under it)")
-    libs = {}
+    libs, headers = {}, {}
     for f in sorted(lib.glob("*/*.lib")):
-        for c in read_library(f).cells:
+        L = read_library(f)
+        for c in L.cells:
             libs[(f.parent.name, c.name)] = c
+            headers[(f.parent.name, c.name)] = (L.name, L.header)
     fp = None
     if (path / "fingerprints.csv").is_file():
         import pandas as pd
         fp = pd.read_csv(path / "fingerprints.csv")
-    return ResultFolder(path, libs, fp)
+    man = None
+    if (path / "manifest.json").is_file():
+        import json
+        try:
+            man = json.loads((path / "manifest.json").read_text())
+        except ValueError as e:
+            raise TTWError(f"{path / 'manifest.json'}: not JSON: {e}") from None
+    return ResultFolder(path, libs, fp, headers, man)
+
+
+# --------------------------------------------------------------------------------------------- what changed
+#: header facts compared between the two files of a cell (units first: a unit change is no value change)
+HEADER_FACTS = ("time_unit", "source_time_unit", "source_capacitive_load_unit", "voltage_unit",
+                "current_unit", "leakage_power_unit", "input_threshold_pct_rise", "input_threshold_pct_fall",
+                "output_threshold_pct_rise", "output_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+                "slew_upper_threshold_pct_rise", "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall",
+                "slew_derate_from_library", "nom_process", "nom_temperature", "nom_voltage",
+                "default_operating_conditions", "operating_conditions")
+
+
+def header_changes(b: ResultFolder, c: ResultFolder) -> list[tuple]:
+    """(pvt, cell, fact, base, cand) of every header fact (and the library name) that differs."""
+    out = []
+    for key in sorted(set(b.headers or {}) & set(c.headers or {})):
+        (nb, hb), (nc, hc) = b.headers[key], c.headers[key]
+        if nb != nc:
+            out.append((*key, "library", nb, nc))
+        for k in HEADER_FACTS:
+            vb, vc = hb.get(k), hc.get(k)
+            if k == "operating_conditions":
+                vb = [{kk: o.get(kk) for kk in ("name", "process", "voltage", "temperature")} for o in vb or []]
+                vc = [{kk: o.get(kk) for kk in ("name", "process", "voltage", "temperature")} for o in vc or []]
+            if vb != vc:
+                out.append((*key, k, vb, vc))
+    return out
+
+
+def manifest_changes(mb: dict | None, mc: dict | None) -> list[str]:
+    """What differs in the provenance of the two runs: ngspice, ttw, kit, options, PVTs, model files."""
+    if mb is None and mc is None:
+        return ["no manifest.json on either side: provenance unknown"]
+    if mb is None or mc is None:
+        return [f"manifest.json only in the {'candidate' if mb is None else 'baseline'}"]
+    out = []
+    for k in ("ngspice", "ttw", "commit", "kit", "spice_options", "pvts"):
+        if mb.get(k) != mc.get(k):
+            out.append(f"{k}: {mb.get(k)} -> {mc.get(k)}")
+    fb, fc = mb.get("files") or {}, mc.get("files") or {}
+    for f in sorted(set(fb) | set(fc)):
+        if fb.get(f) != fc.get(f):
+            what = "added" if f not in fb else "removed" if f not in fc else "changed"
+            out.append(f"file {what}: {f}" + (f" ({fb[f][:12]} -> {fc[f][:12]})" if what == "changed" else ""))
+    return out or ["provenance identical (ttw, ngspice, kit files, options, PVTs)"]
 
 
 # --------------------------------------------------------------------------------------------- points
@@ -144,6 +212,10 @@ def _ctx(pvt, cell, a: TimingArc | None = None, arc: str | None = None, pin=None
             "timing_type": a.timing_type, "timing_sense": a.timing_sense, "when": a.when}
 
 
+def _axis(xs, scale) -> str:
+    return "[" + " ".join(f"{x * scale:.4g}" for x in xs) + "]"
+
+
 def compare_table(col: _Collector, ctx: dict, t: str, ab: TimingArc, ac: TimingArc) -> None:
     tb, tc = ab.tables.get(t), ac.tables.get(t)
     if tb is None or tc is None:
@@ -159,8 +231,20 @@ def compare_table(col: _Collector, ctx: dict, t: str, ab: TimingArc, ac: TimingA
     b, c = np.asarray(tb.values, float), np.asarray(tc.values, float)
     ib1, ib2 = tb.grid()
     ic1, ic2 = tc.grid()
-    if b.shape != c.shape or len(ib1) != len(ic1) or len(ib2) != len(ic2):
-        col.categorical(ctx, t, f"{b.shape[0]}x{b.shape[1]}", f"{c.shape[0]}x{c.shape[1]}")
+    same = len(ib1) == len(ic1) and len(ib2) == len(ic2) and \
+        all(abs(x - y) * PS <= TIME_TOL.limit(x * PS) for x, y in zip(ib1, ic1)) and \
+        all(abs(x - y) * FF <= CAP_TOL.limit(x * FF) for x, y in zip(ib2, ic2))
+    if not same:
+        # another grid: said as such, and the candidate interpolated (bilinear, as OpenSTA reads a
+        # table) onto the baseline's points, so that values at the same slew and load are compared
+        col.categorical(ctx, f"{t}.grid", f"{len(ib1)}x{len(ib2)} {_axis(ib1, PS)} x {_axis(ib2, FF)}",
+                        f"{len(ic1)}x{len(ic2)} {_axis(ic1, PS)} x {_axis(ic2, FF)}", kind="grid")
+        c = np.array([[table_value(ic1, ic2, tc.values, x, y) for y in (ib2 or [0.0])] for x in ib1])
+        for i in range(b.shape[0]):
+            for j in range(b.shape[1]):
+                col.numeric(ctx, t, b[i, j] * PS, c[i, j] * PS, TIME_TOL, "ps", i=i, j=j,
+                            x1=ib1[i] if i < len(ib1) else None, x2=ib2[j] if j < len(ib2) else None,
+                            kind="table (candidate interpolated)")
         return
     for k, (x, y) in enumerate(zip(ib1, ic1)):      # slews (ns)
         col.numeric(ctx, f"{t}.index_1", x * PS, y * PS, TIME_TOL, "ps", i=k, kind="index")
@@ -304,6 +388,8 @@ def compare_fingerprints(col: _Collector, fb, fc) -> None:
         if b["device"] != c["device"]:
             col.categorical(ctx, "device", b["device"], c["device"])
         for k, tol in FP_TOL.items():
+            if k not in b or k not in c:        # an older fingerprints.csv without the curve columns
+                continue
             s = FP_SCALE[k]
             col.numeric(ctx, k, float(b[k]) * s, float(c[k]) * s, tol, FP_UNIT[k], kind="fingerprint")
 
@@ -314,6 +400,7 @@ class DiffResult:
     points: object          # DataFrame, one row per compared point / categorical finding
     baseline: Path | None = None
     candidate: Path | None = None
+    changes: list = None    # what changed in the provenance (manifest_changes), said first
 
     @property
     def flagged(self):
@@ -349,9 +436,18 @@ def compare_models(base: dict, cand: dict, fb=None, fc=None) -> DiffResult:
 
 
 def compare(baseline, candidate) -> DiffResult:
+    """Both folders: provenance first (manifest.json), then the header facts of every file, then every
+    value. A changed header fact is a flagged categorical finding on the cell ("header" kind)."""
+    import pandas as pd
     b, c = load(baseline), load(candidate)
     r = compare_models(b.libs, c.libs, b.fingerprints, c.fingerprints)
+    col = _Collector()
+    for pvt, cell, k, vb, vc in header_changes(b, c):
+        col.categorical(_ctx(pvt, cell, arc="(library header)"), k, vb, vc, kind="header")
+    if col.rows:
+        r.points = pd.concat([pd.DataFrame(col.rows, columns=COLUMNS), r.points], ignore_index=True)
     r.baseline, r.candidate = b.path, c.path
+    r.changes = manifest_changes(b.manifest, c.manifest)
     return r
 
 
@@ -359,7 +455,7 @@ def compare(baseline, candidate) -> DiffResult:
 def _severity(df):
     """|delta| / limit per row; categorical findings rank first (inf)."""
     s = (df.abs_delta.abs() / df.limit).astype(float)
-    return s.where(df.kind != "categorical", math.inf).fillna(0.0)
+    return s.where(~df.kind.isin(["categorical", "header", "grid"]), math.inf).fillna(0.0)
 
 
 def arc_summary(res: DiffResult):
@@ -374,7 +470,7 @@ def arc_summary(res: DiffResult):
     out = []
     for (pvt, cell, arc, table), g in f.groupby(["pvt", "cell", "arc", "table"], dropna=False, sort=False):
         w = g.loc[g.severity.idxmax()]
-        if w.kind == "categorical":
+        if w.kind in ("categorical", "header", "grid"):
             worst = f"{table}: {w.change}"
         else:
             at = "" if pd.isna(w.i) and pd.isna(w.j) else \
@@ -387,6 +483,28 @@ def arc_summary(res: DiffResult):
     return pd.DataFrame(out).sort_values("severity", ascending=False, kind="stable")
 
 
+def table_shifts(res: DiffResult, summ) -> list[str]:
+    """Per flagged timing table: the median signed shift and the worst point, then one line per input
+    slew (median signed shift of that row, and its flagged count)."""
+    p = res.points
+    out = []
+    for r in summ.itertuples():
+        g = p[(p.pvt == r.pvt) & (p.cell == r.cell) & (p.arc == r.arc) & (p.table == r.table)
+              & p.kind.isin(["table", "table (candidate interpolated)"])]
+        if g.empty:
+            continue
+        rel = g.rel_delta.replace([math.inf, -math.inf], np.nan)
+        w = g.loc[g.abs_delta.abs().idxmax()]
+        out.append(f"{r.cell.replace('sky130_fd_sc_hd__', '')} {r.pvt} {r.arc} {r.table}: median shift "
+                   f"{np.nanmedian(rel) * 100:+.3f} % ({np.median(g.abs_delta):+.3f} ps), worst "
+                   f"{w.abs_delta:+.3f} ps at slew {w.index_1:.4g} ns, load {w.index_2:.4g} pF")
+        for x1, s in g.groupby("index_1", sort=True):
+            sr = s.rel_delta.replace([math.inf, -math.inf], np.nan)
+            out.append(f"    slew {x1:<8.4g} ns: median {np.nanmedian(sr) * 100:+.3f} %, "
+                       f"{int(s.flagged.sum())}/{len(s)} flagged")
+    return ([""] + ["per flagged table (median signed shift, worst point, per input slew):"] + out) if out else []
+
+
 def tolerance_text() -> str:
     fp = ", ".join(f"{k} {t.text(FP_UNIT[k])}" for k, t in FP_TOL.items())
     return (f"tolerance: time {TIME_TOL.text('ps')}, capacitance {CAP_TOL.text('fF')}, "
@@ -397,7 +515,17 @@ def tolerance_text() -> str:
 def report_text(res: DiffResult, top: int = 25) -> str:
     p = res.points
     summ = arc_summary(res)
-    lines = [f"ttw diff: baseline {res.baseline}  candidate {res.candidate}", tolerance_text()]
+    lines = [f"ttw diff: baseline {res.baseline}  candidate {res.candidate}", "what changed (manifest):"]
+    lines += [f"  {x}" for x in (res.changes or ["(not compared)"])]
+    hdr = p[p.kind == "header"]
+    if len(hdr):
+        lines.append("header facts that differ (flagged):")
+        lines += [f"  {r.pvt} {r.cell}: {r.table}: {r.change}" for r in hdr.itertuples()]
+    grids = p[p.kind == "grid"]
+    if len(grids):
+        lines.append("index grids that differ (the candidate is interpolated onto the baseline's points):")
+        lines += [f"  {r.pvt} {r.cell} {r.arc} {r.table}: {r.change}" for r in grids.itertuples()]
+    lines.append(tolerance_text())
     cells = sorted(set(zip(p.pvt, p.cell)))
     num = p[p.kind != "categorical"]
     nfp = int((num.kind == "fingerprint").sum())
@@ -418,6 +546,7 @@ def report_text(res: DiffResult, top: int = 25) -> str:
                      f"{r.n_flagged:4d}/{r.n_points:<4d}  {r.worst}")
     if len(summ) > top:
         lines.append(f"... and {len(summ) - top} more (arc, table) pairs in flagged.csv")
+    lines += table_shifts(res, summ.head(top))
     unflagged = sorted({c for _, c in cells} - res.flagged_cells())
     lines.append("")
     lines.append("not flagged: " + (" ".join(unflagged) if unflagged else "(none)"))
@@ -516,11 +645,16 @@ def add_arguments(p) -> None:
     p.add_argument("--out", type=Path, default=None,
                    help="where report.txt, flagged.csv, points.csv and the PNGs go (default CANDIDATE/diff)")
     p.add_argument("--no-plots", action="store_true", help="skip the PNG histograms")
-    p.epilog = tolerance_text() + ". Exit status 1 when anything is flagged, 0 otherwise."
+    p.epilog = tolerance_text() + ". Exit status 0 clean, 1 flagged, 2 error."
 
 
 def run(args) -> int:
-    res = compare(args.baseline, args.candidate)
+    """Exit 0 when nothing is flagged, 1 when something is, 2 on an error (unreadable folder or file)."""
+    try:
+        res = compare(args.baseline, args.candidate)
+    except TTWError as e:
+        print(f"ttw diff: error: {e}", file=sys.stderr)
+        return 2
     o = write_outputs(res, args.out or (args.candidate / "diff"), plots=not args.no_plots)
     sys.stdout.write(o["text"])
     print(f"-> {o['report']}, {o['flagged']}" + (f", {len(o['pngs'])} PNG" if o["pngs"] else ""))

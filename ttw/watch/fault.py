@@ -27,8 +27,8 @@ from ..errors import TTWError
 from ..kit import Kit, add_kit_argument, atomic_write_text, cache_root, spec_of_device
 from ..kit.pvt import PVT
 from ..liberty import read_library, write_cells, write_library
-from ..run import pool
-from ..run.cache import Cache, run_key
+from ..run import manifest, pool
+from ..run.cache import Cache, included_files, run_key
 from ..run.runner import spiceinit_for
 from .diff import PS, TIME_TOL
 from ..run.pool import jobs_arg
@@ -47,6 +47,8 @@ FAULTS = {
     "sens-delay": "sensitivity: one arc's cell_rise scaled by --scale (default 1.01) (Liberty edit)",
     "sens-vt0": "sensitivity: Vt0 of one nfet_01v8 fingerprint row shifted by --shift-mv (default 5) "
                 "through the kit's Monte-Carlo offset parameter sw_vth0_..._mc (delvto); re-fit",
+    "kit-vth": "a model drop: a copy of the kit at another PDK_ROOT whose nfet_01v8 card has delvto moved by "
+               "--shift-mv (the card edited as a user would); every cell and fingerprint re-run on it",
 }
 ALIASES = {"1": "tt-is-ss", "2": "lvt", "3": "card", "4": "swap-rise-fall", "5": "unit", "6": "sense",
            "7": "length"}
@@ -74,6 +76,54 @@ class FaultKit(Kit):
         line = f".include {self.corner_models(corner)}" if fast else \
             self.full_model_line(dict(self.section_map).get(corner, corner))
         return self.runtime_line + line + ("\n" + self.extra_lines if self.extra_lines else "")
+
+
+def copy_kit(kit: Kit, root: Path, cells: tuple = (), edit=None) -> Kit:
+    """A copy of the kit under another PDK_ROOT, as a user would make one: the model libraries of every
+    corner and everything they include, the cell netlist, the shipped Liberty of the reference PVT and,
+    for a kit with its own .spiceinit, that file and its OSDI binaries. edit(relative path, text) -> text
+    may change a copied text file (e.g. a model card). Kit files are copied, never linked, never moved."""
+    root = Path(root)
+    src = kit.pdk_root.resolve()
+    need = {kit.root / f for f, _ in kit.spec.model_libs} | {kit.cell_netlist_file,
+                                                             kit.shipped_liberty(kit.ref_pvt)}
+    for corner in kit.spec.corners:
+        try:
+            text = kit.fast_model_text(corner)
+        except TTWError:
+            continue
+        need |= {f for f in included_files(text, Path(".")) if f.is_relative_to(src)}
+    if kit.spec.spiceinit:
+        need.add(kit.root / kit.spec.spiceinit)
+        need |= set((kit.root / "libs.tech/ngspice/osdi").glob("*.osdi"))
+    for f in sorted(need):
+        rel = Path(f).resolve().relative_to(src)
+        dst = root / rel
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        if edit is not None and f.suffix in (".spice", ".lib", ".sp"):
+            text = Path(f).read_text()
+            new = edit(str(rel), text)
+            if new != text:
+                dst.write_text(new)
+                continue
+        shutil.copy2(f, dst)
+    return Kit.open(kit.name, root)
+
+
+def delvto_edit(model: str, shift_v: float):
+    """An edit for copy_kit: the sky130 fet subckt `model`'s delvto expression gets `shift_v +` in front
+    (its threshold moves by shift_v at every geometry), as a user editing the card would do it."""
+    def edit(rel: str, text: str) -> str:
+        if not rel.endswith("continuous/models_fet.spice"):
+            return text
+        m = re.search(rf"^\.subckt\s+sky130_fd_pr__{re.escape(model)}\s.*?^\.ends", text, re.M | re.S | re.I)
+        if not m:
+            raise TTWError(f"subckt sky130_fd_pr__{model} not found in {rel}")
+        body, n = re.subn(r"^(\+\s*delvto\s*=\s*\{)", rf"\g<1>{shift_v:+.6g}+", m.group(0), count=1, flags=re.M)
+        if not n:
+            raise TTWError(f"sky130_fd_pr__{model}: no delvto = {{...}} line in {rel}")
+        return text[:m.start()] + body + text[m.end():]
+    return edit
 
 
 # --------------------------------------------------------------------------------------------- results
@@ -111,11 +161,13 @@ def refingerprint(kit: Kit, fb, netlists: dict | None = None, n_jobs=None, cache
     import pandas as pd
     netlists = netlists or {}
     parts = []
-    tagged = fb[fb["cell"].notna()] if "cell" in fb else fb.iloc[0:0]
-    plain = fb[fb["cell"].isna()] if "cell" in fb else fb
-    for (cell, temp), g in tagged.groupby(["cell", "temp_C"], sort=False):
-        parts.append(cell_fingerprints(kit, cell, netlists.get(cell) or kit.cell_subckt(cell),
-                                       list(dict.fromkeys(g.corner)), float(temp), n_jobs, cache))
+    if "cell" in fb:     # cell-tagged rows (ttw fault's own); `ttw device` writes none (no column)
+        tagged, plain = fb[fb["cell"].notna()], fb[fb["cell"].isna()]
+        for (cell, temp), g in tagged.groupby(["cell", "temp_C"], sort=False):
+            parts.append(cell_fingerprints(kit, cell, netlists.get(cell) or kit.cell_subckt(cell),
+                                           list(dict.fromkeys(g.corner)), float(temp), n_jobs, cache))
+    else:
+        plain = fb
     for temp, g in plain.groupby("temp_C", sort=False):
         items = [(D.spec_for(r.device, r.W, r.L), r.corner) for r in g.itertuples()]
         parts.append(D.to_frame(D.characterise(items, float(temp), n_jobs, cache, kit, progress=False)))
@@ -133,6 +185,7 @@ def make_result(kit: Kit, contents: dict, out: Path, netlists: dict | None = Non
     """Characterise {pvt: [cells]} into out/lib/<pvt>/<cell>.lib; fingerprints: a DataFrame of rows to
     redo (see refingerprint), True for the cell-tagged fingerprints of every cell, None for none."""
     out = Path(out)
+    manifest.reset()
     if (out / "lib").exists():
         shutil.rmtree(out / "lib")
     (out / "fingerprints.csv").unlink(missing_ok=True)
@@ -142,7 +195,7 @@ def make_result(kit: Kit, contents: dict, out: Path, netlists: dict | None = Non
         by_cells.setdefault(tuple(cells), []).append(PVT.parse(pvt))
     for cells, pvts in by_cells.items():
         res = characterise(kit, list(cells), pvts, n_jobs=n_jobs, cache=cache, netlists=netlists)
-        write_cells(kit, res, out)
+        write_cells(kit, res, out, comment=manifest.liberty_comment(kit))
     if fingerprints is True:
         import pandas as pd
         parts = []
@@ -156,6 +209,8 @@ def make_result(kit: Kit, contents: dict, out: Path, netlists: dict | None = Non
         write_fingerprints(pd.concat(parts, ignore_index=True), out)
     elif fingerprints is not None:
         write_fingerprints(refingerprint(kit, fingerprints, netlists, n_jobs, cache), out)
+    manifest.write_manifest(out, kit, list(contents), sorted({c for cs in contents.values() for c in cs}),
+                            {"command": "ttw fault (make_result)"})
     return out
 
 
@@ -408,9 +463,25 @@ def make_fault(name: str, baseline, out, cell: str | None = None, inst: str | No
     if name not in FAULTS:
         raise TTWError(f"unknown fault {name}; known: {' '.join(FAULTS)}")
     t0 = time.time()
-    base, out = Path(baseline), Path(out)
-    if base.resolve() == out.resolve():
+    base, final = Path(baseline), Path(out)
+    if base.resolve() == final.resolve():
         raise TTWError("OUT must differ from BASELINE")
+    # built in a temporary folder beside OUT and renamed at the end: an error leaves OUT as it was
+    out = final.with_name(f".{final.name}.partial")
+    shutil.rmtree(out, ignore_errors=True)
+    try:
+        info = _make_fault(name, base, out, cell, inst, n_jobs, fresh_cache, scale, shift_mv, kit, cache, t0)
+    except BaseException:
+        shutil.rmtree(out, ignore_errors=True)
+        raise
+    if final.exists():
+        shutil.rmtree(final)
+    out.rename(final)
+    return info
+
+
+def _make_fault(name, base: Path, out: Path, cell, inst, n_jobs, fresh_cache, scale, shift_mv, kit, cache,
+                t0) -> dict:
     kit = kit or Kit.sky130()
     contents = baseline_contents(base)
     fb = _base_fp(base)
@@ -447,6 +518,12 @@ def make_fault(name: str, baseline, out, cell: str | None = None, inst: str | No
         elif name == "sens-vt0":
             copy_result(base, out)
             info.update(shift_vt0(kit, out, shift_mv, cell, n_jobs, cache))
+        elif name == "kit-vth":
+            with tempfile.TemporaryDirectory(prefix="ttw_kit_copy_") as root:
+                ck = copy_kit(kit, Path(root), edit=delvto_edit("nfet_01v8", shift_mv * 1e-3))
+                make_result(ck, contents, out, fingerprints=True if fb is not None else None, n_jobs=n_jobs,
+                            cache=cache)
+            info.update(cells=all_cells, device="nfet_01v8", shift_mV=shift_mv)
         else:
             copy_result(base, out)
             if name == "swap-rise-fall":
@@ -477,7 +554,7 @@ def add_arguments(p) -> None:
                    "baseline cell that fits)")
     p.add_argument("--inst", default=None, help="fault 'length': transistor instance (default the first)")
     p.add_argument("--scale", type=float, default=1.01, help="sens-delay: factor (default 1.01)")
-    p.add_argument("--shift-mv", type=float, default=5.0, help="sens-vt0: delvto shift in mV (default 5)")
+    p.add_argument("--shift-mv", type=float, default=5.0, help="sens-vt0, kit-vth: delvto shift in mV (default 5)")
     p.add_argument("--cells", nargs="+", default=None, metavar="CELL",
                    help="make BASELINE first (Liberty + cell fingerprints) if it does not exist")
     p.add_argument("--pvt", nargs="+", default=None, metavar="PVT",
