@@ -587,40 +587,91 @@ def plot(res: DiffResult, out: Path, cells=None) -> list[Path]:
     fig.savefig(paths[-1], dpi=90)
     plt.close(fig)
     for cell in (cells if cells is not None else sorted(res.flagged_cells())):
-        g = p[p.cell == cell]
-        arcs = list(dict.fromkeys(zip(g.pvt.fillna(""), g.arc)))
-        if not arcs:
-            continue
+        paths += _cell_plots(p[p.cell == cell], cell, out)
+    return paths
+
+
+def _quantity(table: str, kind: str) -> tuple[str, float]:
+    """(panel name, relative tolerance of that quantity) of a compared row."""
+    if kind == "fingerprint":
+        return "fingerprint " + table, FP_TOL[table].rel if table in FP_TOL else 0.0
+    if kind == "leakage":
+        return "leakage", LEAK_TOL.rel
+    if kind == "pin":
+        return "pin capacitance", CAP_TOL.rel
+    return table.split(".")[0], TIME_TOL.rel
+
+
+def _cell_plots(g, cell: str, out: Path) -> list[Path]:
+    """hist_<cell>.png: one panel per table type (cell_rise, cell_fall, ..., pin capacitance, leakage,
+    fingerprint quantities) of the relative deltas, the quantity's own relative tolerance dashed and the
+    exactly-zero deltas as their own bar at 0; map_<cell>.png: per arc with flags, the (slew, load)
+    points of its tables, flagged ones red."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    num = g[~g.kind.isin(["categorical", "header", "grid", "index"])].copy()
+    if num.empty:
+        return []
+    num["panel"], num["tol"] = zip(*[_quantity(tb, k) for tb, k in zip(num.table, num.kind)])
+    panels = list(dict.fromkeys(num.panel))
+    ncol = min(3, len(panels))
+    nrow = math.ceil(len(panels) / ncol)
+    fig, axs = plt.subplots(nrow, ncol, figsize=(3.4 * ncol, 2.4 * nrow), squeeze=False)
+    for ax, name in zip(axs.flat, panels):
+        a = num[num.panel == name]
+        rel = a.rel_delta.replace([math.inf, -math.inf], np.nan).dropna() * 100
+        zero = int((a.abs_delta == 0).sum())
+        nz = rel[a.abs_delta.loc[rel.index] != 0]
+        if len(nz):
+            m = max(float(nz.abs().max()), 1e-3) * 1.05
+            edges = np.unique(np.concatenate([-np.logspace(-4, np.log10(m), 12)[::-1], np.logspace(-4, np.log10(m), 12)]))
+            ax.hist(nz.clip(-m, m), bins=edges, color="tab:red" if a.flagged.any() else "tab:blue")
+            ax.set_xscale("symlog", linthresh=1e-3)
+        tol = float(a.tol.iloc[0]) * 100
+        if zero:
+            ax.bar([0.0], [zero], width=max(tol, 1e-3) * 0.08, color="tab:green", label=f"{zero} exactly 0")
+            ax.legend(fontsize=6)
+        for s in (-1, 1):
+            if tol:
+                ax.axvline(s * tol, ls="--", c="k", lw=0.7)
+        ax.set_title(f"{name}: {int(a.flagged.sum())}/{len(a)} flagged (tol {tol:g} %)", fontsize=7)
+        ax.tick_params(labelsize=6)
+        ax.set_xlabel("relative delta (%)", fontsize=6)
+    for ax in list(axs.flat)[len(panels):]:
+        ax.axis("off")
+    fig.suptitle(f"{cell}: relative deltas per table type", fontsize=8)
+    fig.tight_layout()
+    name = cell.replace("(", "").replace(")", "")
+    paths = [out / f"hist_{name}.png"]
+    fig.savefig(paths[-1], dpi=75)
+    plt.close(fig)
+    tab = num[num.kind.str.startswith("table") & num.index_1.notna() & num.index_2.notna()]
+    arcs = [a for a in dict.fromkeys(zip(tab.pvt.fillna(""), tab.arc))
+            if tab[(tab.pvt.fillna("") == a[0]) & (tab.arc == a[1])].flagged.any()]
+    if arcs:
         n = len(arcs)
         ncol = min(3, n)
-        nrow = math.ceil(n / ncol)
-        fig, axs = plt.subplots(nrow, ncol, figsize=(3.4 * ncol, 2.3 * nrow), squeeze=False)
+        fig, axs = plt.subplots(math.ceil(n / ncol), ncol, figsize=(3.4 * ncol, 2.6 * math.ceil(n / ncol)),
+                                squeeze=False)
         for ax, (pvt, arc) in zip(axs.flat, arcs):
-            a = g[(g.pvt.fillna("") == pvt) & (g.arc == arc)]
-            an = a[~a.kind.isin(["categorical", "index"])]       # grid points shown only if flagged
-            an = pd.concat([an, a[(a.kind == "index") & a.flagged]])
-            rel = an.rel_delta.replace([math.inf, -math.inf], np.nan).dropna() * 100
-            nf = int(a.flagged.sum())
-            if len(rel):
-                m = max(float(rel.abs().max()), 1.0) * 1.05
-                pos = np.logspace(-1, np.log10(m), 16)
-                ax.hist(rel.clip(-m, m), bins=np.unique(np.concatenate([-pos[::-1], [0.0], pos])),
-                        color="tab:red" if nf else "tab:blue")
-                ax.set_xscale("symlog", linthresh=0.1)
-            cat = a[a.kind == "categorical"]
-            if len(cat):
-                ax.text(0.5, 0.5, "\n".join(f"{t}: {c}" for t, c in zip(cat.table, cat.change))[:120],
-                        transform=ax.transAxes, ha="center", va="center", fontsize=6, color="tab:red")
-            for s in (-1, 1):
-                ax.axvline(s * TIME_TOL.rel * 100, ls="--", c="k", lw=0.7)
-            ax.set_title(f"{arc[:48]} {pvt}\n{nf}/{len(a)} flagged", fontsize=6.5)
+            a = tab[(tab.pvt.fillna("") == pvt) & (tab.arc == arc)]
+            for tb, mk in zip(TABLE_ORDER, "o^sv"):
+                s = a[a.table == tb]
+                ax.scatter(s.index_1, s.index_2 * 1e3, c=np.where(s.flagged, "tab:red", "lightgray"), marker=mk,
+                           s=14, label=tb)
+            ax.set_xscale("log")
+            ax.set_yscale("log")
+            ax.set_xlabel("input slew (ns)", fontsize=6)
+            ax.set_ylabel("load (fF)", fontsize=6)
+            ax.set_title(f"{arc[:44]} {pvt}\n{int(a.flagged.sum())}/{len(a)} flagged (red)", fontsize=6.5)
             ax.tick_params(labelsize=6)
-            ax.set_xlabel("relative delta (%)", fontsize=6)
+            ax.legend(fontsize=5)
         for ax in list(axs.flat)[n:]:
             ax.axis("off")
-        fig.suptitle(f"{cell}: relative deltas per arc (dashed: +-{TIME_TOL.rel * 100:g} %)", fontsize=8)
+        fig.suptitle(f"{cell}: flagged (slew, load) points per arc", fontsize=8)
         fig.tight_layout()
-        paths.append(out / f"hist_{cell}.png".replace("(", "").replace(")", ""))
+        paths.append(out / f"map_{name}.png")
         fig.savefig(paths[-1], dpi=75)
         plt.close(fig)
     return paths

@@ -236,10 +236,11 @@ def copy_result(base: Path, out: Path) -> None:
         shutil.rmtree(out / "lib")
     out.mkdir(parents=True, exist_ok=True)
     shutil.copytree(base / "lib", out / "lib")
-    if (base / "fingerprints.csv").is_file():
-        shutil.copy2(base / "fingerprints.csv", out / "fingerprints.csv")
-    else:
-        (out / "fingerprints.csv").unlink(missing_ok=True)
+    for name in ("fingerprints.csv", "manifest.json"):   # a Liberty-edit fault keeps the provenance
+        if (base / name).is_file():
+            shutil.copy2(base / name, out / name)
+        else:
+            (out / name).unlink(missing_ok=True)
 
 
 # --------------------------------------------------------------------------------------------- netlists
