@@ -258,3 +258,29 @@ def test_vth_card_shift_flagged(nor_baseline, tmp_path, mv, gate):
     assert len(changed) == 1 and "models_fet.spice" in changed[0], res.changes
     gate(f"kit copy, nfet_01v8 delvto +{mv:g} mV", f"{len(vt)} Vt_cc rows, {len(tim)} table points",
          "fingerprint + nor3_2 fall", True)
+
+
+def test_header_only_temperature_change_flagged(baseline, tmp_path):
+    """Issue 18: a Liberty whose only change is the temperature of its header (nom_temperature and the
+    operating_conditions) is flagged on that header fact; the values compare equal; exit status 1."""
+    import subprocess
+    import sys
+    from ttw.watch.fault import copy_result
+    out = tmp_path / "cand"
+    copy_result(baseline, out)
+    f = sorted((out / "lib").glob("*/*.lib"))[0]
+    text = f.read_text()
+    new = text.replace("nom_temperature : 25;", "nom_temperature : 85;").replace("temperature : 25;",
+                                                                                "temperature : 85;")
+    assert new != text
+    f.write_text(new)
+    res = compare(baseline, out)
+    h = res.flagged[res.flagged.kind == "header"]
+    assert {"nom_temperature", "operating_conditions"} <= set(h.table), set(h.table)
+    assert set(res.flagged.kind) == {"header"}
+    r = subprocess.run([sys.executable, "-m", "ttw", "diff", str(baseline), str(out), "--no-plots"],
+                       capture_output=True, text=True)
+    assert r.returncode == 1 and "header facts that differ" in r.stdout and "nom_temperature: 25.0 -> 85.0" in r.stdout
+    r = subprocess.run([sys.executable, "-m", "ttw", "diff", str(baseline), str(tmp_path / "nothing")],
+                       capture_output=True, text=True)
+    assert r.returncode == 2 and "not a result folder" in r.stderr

@@ -307,3 +307,17 @@ def test_facts_cache_checksummed(tmp_path, monkeypatch, capsys):
     cf.write_text(edited)
     assert libhdr.cell_facts(small, "sky130_fd_sc_hd__a2111o_1")["area"] == area
     assert f"Liberty facts cache {cf} is unreadable or corrupt" in capsys.readouterr().err
+
+
+def test_reader_refuses_non_finite(tmp_path, hdr, inv):
+    """Issue 18: a NaN in a table of a file read back is an error naming the file, cell, arc and table
+    (not a value that passes a comparison)."""
+    out = write_library(tmp_path / "ok.lib", library("ok", hdr, [inv]))
+    text = out.read_text()
+    i = text.index("cell_fall (")
+    j = text.index("values (", i) + len('values ("')
+    bad = tmp_path / "nan.lib"
+    bad.write_text(text[:j] + "nan, " + text[j:].split(",", 1)[1])
+    with pytest.raises(TTWError, match=r"nan\.lib: cell sky130_fd_sc_hd__clkinv_8 arc A->Y .*table cell_fall: "
+                                       r"non-finite"):
+        read_library(bad)

@@ -4,6 +4,7 @@ from __future__ import annotations
 import os
 from pathlib import Path
 
+from ..errors import TTWError
 from ..kit import libhdr
 from ..kit.units import cap_scale, power_scale, time_scale
 from .model import Cell, LeakageState, Library, OperatingPoint, PgPin, Pin, Table, TimingArc, _var_scale
@@ -85,6 +86,11 @@ def read_library(path: str | os.PathLike) -> Library:
         f, r = libhdr.cell_from_group(g)
         c = cell_to_model(f, r, h, ts, cs)
         c.source = str(path)
+        for arc, name, tab in c.tables():
+            try:
+                tab.check_finite(f"cell {c.name} arc {arc.label()} table {name}")
+            except TTWError as e:
+                raise TTWError(f"{path}: {e}") from None
         lk = libhdr.leakage_from_group(g)
         if lk:
             c.cell_leakage_power, c.leakage = scale_leakage(lk, ps)
