@@ -83,12 +83,48 @@ process, with bit-identical `.measure` results (`tests/test_foundation.py::test_
 ## Cache
 
 `$TTW_CACHE` (default `~/.cache/ttw`): `models/` (per-corner files), `liberty/` (header facts parsed
-once from a shipped Liberty), `results/` (one JSON per ngspice run). A folder of small files rather than
-SQLite: each entry is written once through a temporary file and an atomic rename, so any number of
-pool or Dask worker processes write without a lock and no reader ever sees half an entry; it also works
-on a shared filesystem for a Dask cluster, where SQLite locking does not. Each entry carries a checksum
-of its value: a corrupt or truncated entry is detected, discarded and re-run. Failed runs are never
-stored. Generated decks and ngspice logs go to `$TTW_OUT/decks` (default `out/`, git-ignored).
+once from a shipped Liberty, checksummed), `results/` (one JSON per ngspice run). A folder of small files
+rather than SQLite: each entry is written once through a temporary file and an atomic rename, so any
+number of pool or Dask worker processes write without a lock and no reader ever sees half an entry; it
+also works on a shared filesystem for a Dask cluster, where SQLite locking does not. Each entry carries a
+checksum of its value: a corrupt, truncated or unreadable entry is discarded with one warning line naming
+it and re-run. Failed runs are never stored. Generated decks and ngspice logs go to `$TTW_OUT/decks`
+(default `out/`, git-ignored).
+
+**The key holds contents, not paths**: the rendered deck and the `.spiceinit` with every `.include` /
+`.lib` path taken out, ngspice's version, and the path-free content of every file the deck pulls in, in
+include order. The same kit bytes at another `PDK_ROOT`, or the cache moved to another folder, hit
+(`tests/test_foundation.py::test_cache_key_is_path_free` runs 0 decks on a copied kit and a moved cache);
+one changed byte in any included file misses. Dask workers that mount the kit elsewhere share results.
+
+## Trust: provenance, options, bad input
+
+- **Provenance.** `ttw cell`, `ttw device` and `ttw fault` write `manifest.json` beside their results:
+  ttw version and git commit, ngspice version, kit, every model / netlist file the decks pulled in with the
+  sha256 of its content (named `$PDK_ROOT/...` or `$TTW_CACHE/...`), the ngspice options, PVTs, cells,
+  decks run / cached / failed, wall and summed ngspice time. Each Liberty's first line is a comment with
+  the provenance digest. `ttw --version`; `ttw list cells|pvts|devices [--kit]`.
+- **ngspice options are an input**: `--spice-option NAME=VALUE` (repeatable) and `--max-step T` on every
+  command that runs decks; they go into every deck's text (so the cache key) and the manifest. Defaults
+  (the templates'): timing reltol 3e-5 trtol 1, max step 30 ps (three-state 5 ps, FO4 1 ps); leakage
+  gmin 1e-18 abstol 1e-15 reltol 1e-6 itl1 1000; energy gmin 1e-15 reltol 1e-4.
+- **`ttw diff BASE CAND`** says what changed before how much: the manifests (models, options, ngspice,
+  kit, PVTs), then header facts (units, thresholds, derate, nom_*, operating_conditions, library name:
+  flagged), a changed index grid (reported, the candidate interpolated onto the baseline's points), then
+  per table the median signed shift, the worst point and a line per input slew; fingerprints compare
+  Vt0, n, Kds, rpara and, read straight off the BSIM curves, Vt_cc lin / sat (0.3 mV), Id_on, Id_off.
+  Tolerances and their measured reasons are in `ttw/watch/diff.py` (time 0.1 % / 0.1 ps: a +1 mV
+  nfet_01v8 card moves nor3_2 cell_fall by +0.17 %, identical reruns are bit-identical). Exit 0 clean,
+  1 flagged, 2 error. `ttw fault kit-vth --shift-mv 1` makes the candidate from a kit copy whose card
+  was edited.
+- **Bad input** is one line naming what is at fault: a function derived by simulation that is not the
+  kit's declared one (cell, pin, both functions); NaN / inf in a table read or written (file, cell, arc,
+  table) or in a `.measure` (deck); an output folder that cannot be written (checked before any
+  simulation); a full disk (the path; no `.tmp` left; a rerun resumes); `-j` below 1; a PVT the kit does
+  not ship (which shipped header supplied thresholds and grids); Ctrl-C ("interrupted: N of M decks of the
+  running batch cached; rerun to resume", exit 130). Long runs print at once how many decks will run and
+  how many are cached, then a line at least every 10 s, then decks run / cached / failed, wall and
+  ngspice time.
 
 ## Reports and benchmark
 
