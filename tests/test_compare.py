@@ -23,8 +23,8 @@ from ttw.liberty import build_cell, write_cells
 CELLS = ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__ebufn_4"]
 PVT_NAME = "tt_025C_1v80"
 
-# the known misses are rows of unmet.toml (kit-median-ebufn4-disable, offgrid-clkinv8): their items
-KNOWN_KIT_MISSES = {tuple(i) for i in unmet.items("kit-median-ebufn4-disable")}
+# the known misses are rows of unmet.toml (offgrid-clkinv8): its items. ebufn_4's disable tables meet the
+# kit bar since the current-based disable rule (ttw.char.tristate; every three-state cell: test_tristate.py)
 KNOWN_OFFGRID_MISSES = {tuple(i) for i in unmet.items("offgrid-clkinv8")}
 
 
@@ -109,7 +109,7 @@ def sample(tmp_path_factory, kit):
     old = os.environ.get("TTW_OUT")
     os.environ["TTW_OUT"] = str(out / "run")
     try:
-        res = characterise(kit, CELLS, [PVT.parse(PVT_NAME)])
+        res = characterise(kit, CELLS, [PVT.parse(PVT_NAME)], superset=True)
         write_cells(kit, res, out)
         kitres = C.compare_kit(kit, out, PVT_NAME)
         og_rows, og_points = C.offgrid_check(kit, out, PVT_NAME)
@@ -138,18 +138,10 @@ def test_kit_median_per_table(sample, gate):
     over = [r for r in judged if r["median_rel_err"] > C.KIT_BAR]
     gate("kit median |err| per table (sample)",
          f"{len(judged) - len(over)}/{len(judged)} ok, max {100 * max(r['median_rel_err'] for r in judged):.1f} %",
-         f"<= {C.KIT_BAR:.0%}", not over, unmet="kit-median-ebufn4-disable" if over else "")
+         f"<= {C.KIT_BAR:.0%}", not over)
     bad = {_key(r): round(100 * r["median_rel_err"], 1) for r in judged
-           if r["median_rel_err"] > C.KIT_BAR and _key(r) not in KNOWN_KIT_MISSES}
+           if r["median_rel_err"] > C.KIT_BAR}
     assert not bad, f"tables over the {C.KIT_BAR:.0%} median bar: {bad}"
-
-
-def test_kit_median_known_misses(sample):
-    """unmet.toml kit-median-ebufn4-disable: the row's tables against the 25 % bar."""
-    kitres, _, _ = sample
-    for r in kitres["rows"]:
-        if _key(r) in KNOWN_KIT_MISSES:
-            assert r["median_rel_err"] <= C.KIT_BAR, (_key(r), r["median_rel_err"])
 
 
 def test_pincaps_compared(sample):
@@ -187,8 +179,7 @@ def test_points_path_reproduces_grid(sample, kit):
     """Given a grid row as `points`, the direct path (timing_jobs(points=...) + edge_values) gives the
     characterised default table's values exactly (same decks)."""
     from ttw.kit.pvt import Thresholds, shipped_for
-    from ttw.measure.timing import edge_values
-    from ttw.char.comb import edges, plan_cells, timing_jobs
+    from ttw.char.comb import plan_cells, timing_jobs, values_of
     from ttw.kit import libhdr
     from ttw.run.pool import run_jobs
     pvt = PVT.parse(PVT_NAME)
@@ -196,7 +187,7 @@ def test_points_path_reproduces_grid(sample, kit):
     th = Thresholds.from_header(libhdr.header(shipped_for(kit, pvt)))
     (pin, rp), (i1, i2, _) = next(iter(pl.grids.items()))
     tj = timing_jobs(kit, pl, th, points={(pin, rp): [(i1[2], list(i2))]})
-    vals = edge_values(run_jobs([j for *_, j in tj])[0], edges(tj[0][0]), len(i2), pvt.vdd, tj[0][3].name, th)
+    vals = values_of(tj[0][0], i2, tj[0][3], run_jobs([j for *_, j in tj])[0], pvt.vdd, th)
     res = build_cell(characterise(kit, [CELLS[0]], [pvt])[0])
     arc = next(a for a in res.arcs if a.when is None)
     for t in C.TABLES:

@@ -14,6 +14,7 @@ The grids (index_1 slew, index_2 load) and thresholds are header facts of the sh
 from __future__ import annotations
 
 import itertools
+import math
 from dataclasses import dataclass, field
 
 from ..decks import pwl, render
@@ -27,7 +28,7 @@ from ..measure.charge import pin_caps
 from ..measure.levels import truth_table
 from ..measure.timing import SettleError, edge_values
 from ..run.pool import Job, run_jobs
-from . import tristate
+from . import supergrid, tristate
 from .leakage import leakage_job, leakage_model
 from .pincap import pincap_job
 
@@ -206,8 +207,7 @@ def _arc_parts(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT
             tend = (t2 - 0.01) if edge == "rise" else (tstop - 0.01)
             vin = (th.in_rise if edge == "rise" else th.in_fall) * vdd
             tag = f"{edge[0]}{k}{suffix}"
-            if ttype == "three_state_disable":
-                meas.append(tristate.disable_measure(tag, k, edge, rf, vin, td, vdd))
+            if ttype == "three_state_disable":     # measured in its own deck (disable_jobs)
                 continue
             vout = (th.out_rise if rf == "rise" else th.out_fall) * vdd
             lo, hi = th.slew_lo * vdd, th.slew_hi * vdd
@@ -271,8 +271,11 @@ class CellPlan:
     facts: dict
     functions: dict = field(default_factory=dict)
     stims: list = field(default_factory=list)
-    grids: dict = field(default_factory=dict)  # (pin, related_pin) -> (index_1, index_2, template)
+    grids: dict = field(default_factory=dict)  # (pin, related_pin) -> (index_1, index_2, template) simulated
     fall_loads: dict = field(default_factory=dict)  # (pin, related_pin) -> fall tables' index_2 (fall_grid)
+    # superset grids (ttw.char.supergrid): the kit's own grids, when `grids` holds the fine ones
+    kit_grids: dict = field(default_factory=dict)
+    kit_fall_loads: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -302,8 +305,12 @@ class CellResult:
 
 def plan_cells(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache=None, dask=None,
                netlists: dict | None = None, facts: dict | None = None,
-               points: list[tuple[str, PVT]] | None = None) -> list[CellPlan]:
+               points: list[tuple[str, PVT]] | None = None, superset: bool = False) -> list[CellPlan]:
     """Derive function and sensitising vectors of every (cell, PVT) by simulation.
+
+    superset: simulate each arc on the fine grid of ttw.char.supergrid (the kit's points and every
+    interval's midpoint); the builder then keeps per table the kit's points plus the midpoints a bilinear
+    table needs. False: the kit's grid only (the decks of the kit grid, as before).
 
     netlists: {cell: subckt text} replacing the kit's netlist (extracted, faulty, or a new cell);
     facts: {cell: cell_facts-like dict (area, pg_pins, pins[pin]["timing"] grids)} for cells the
@@ -332,6 +339,10 @@ def plan_cells(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache=N
             fl = fall_grid(pl.facts, st.pin, st.related_pin)
             if fl is not None:
                 pl.fall_loads[(st.pin, st.related_pin)] = fl
+        if superset:
+            pl.kit_grids, pl.kit_fall_loads = dict(pl.grids), dict(pl.fall_loads)
+            pl.grids = {k: (supergrid.fine_axis(i1), supergrid.fine_axis(i2), tm) for k, (i1, i2, tm) in pl.grids.items()}
+            pl.fall_loads = {k: supergrid.fine_axis(v) for k, v in pl.fall_loads.items()}
     return plans
 
 
@@ -356,13 +367,54 @@ def timing_jobs(kit: Kit, pl: CellPlan, th: Thresholds, points=None, stims=None,
         groups: dict[tuple, list] = {}   # slews sharing one set of loads run in one ngspice process
         for s, loads in slews_loads:
             groups.setdefault(tuple(loads), []).append(s)
-        for loads, slews in groups.items():
+        runs = [(loads, slews) for loads, slews in groups.items()]
+        if pl.kit_grids and not points:
+            # superset grids: 13 slews x 13 loads in one process per vector would be the run's tail;
+            # three shorter processes run side by side (the kit-grid decks stay as they were)
+            runs = [(loads, slews[k:k + math.ceil(len(slews) / 3)]) for loads, slews in runs
+                    for k in range(0, len(slews), math.ceil(len(slews) / 3))]
+        for loads, slews in runs:
             deck = arc_deck_multi(kit, pl.cell, st, slews, loads, pl.pvt, th, pl.subckt,
                                   tstep_ps=TRISTATE_TSTEP_PS if st.tristate else TSTEP_PS, hold_scale=hold_scale)
             name = f"{pl.pvt.name}__{pl.cell}__{st.tag}__s{slews[0]:.5g}-{slews[-1]:.5g}" + ("_x" if points else "") \
                 + (f"_hold{hold_scale:g}" if hold_scale != 1.0 else "")
             out.extend((st, s, list(loads), Job(name, deck, j)) for j, s in enumerate(slews))
+        if st.tristate and hold_scale == 1.0:
+            out.extend(disable_jobs(kit, pl, th, st, slews_loads, points is not None))
     return out
+
+
+class DisableJob(Job):
+    """A three-state disable deck (ttw.char.tristate): one value per slew, the same at every load."""
+
+
+def disable_jobs(kit: Kit, pl: CellPlan, th: Thresholds, st: Stim, slews_loads, offgrid: bool) -> list[tuple]:
+    """(stim, slew, loads, DisableJob) per slew of the stimulus's disable edge (none when it has none)."""
+    dis = [e for e in edges(st) if e[1] == "three_state_disable"]
+    if not dis:
+        return []
+    (edge, _, _, rf), = dis
+    pins = pl.subckt.splitlines()[0].split()[2:]
+    slews = sorted({s for s, _ in slews_loads})
+    loads = {s: list(ls) for s, ls in slews_loads}
+    deck = tristate.disable_deck(pl.cell, pins, pl.subckt, kit.model_line(pl.pvt.corner), pl.pvt.corner,
+                                 pl.pvt.vdd, pl.pvt.temp, st.related_pin, st.pin, st.side, edge,
+                                 "0" if rf == "rise" else "1", slews, th)
+    name = f"{pl.pvt.name}__{pl.cell}__{st.tag}__disable" + ("_x" if offgrid else "")
+    return [(st, s, loads[s], DisableJob(name, deck, j)) for j, s in enumerate(slews)]
+
+
+def timing_edges(st: Stim) -> list[tuple]:
+    """The edges the timing decks measure (a disable edge has its own deck)."""
+    return [e for e in edges(st) if e[1] != "three_state_disable"]
+
+
+def values_of(st: Stim, loads: list, job: Job, res: dict, vdd: float, th: Thresholds) -> dict:
+    """{(timing_type, sense, table): [value per load]} (ns) of one slew of a timing or disable deck."""
+    if isinstance(job, DisableJob):
+        (_, ttype, sense, rf), = [e for e in edges(st) if e[1] == "three_state_disable"]
+        return {(ttype, sense, f"cell_{rf}"): [tristate.disable_values(res, job.name)] * len(loads)}
+    return edge_values(res, timing_edges(st), len(loads), vdd, job.name, th)
 
 
 def _settled_values(kit: Kit, pl: CellPlan, th: Thresholds, tj, res_list, n_jobs, cache, dask) -> dict:
@@ -379,7 +431,7 @@ def _settled_values(kit: Kit, pl: CellPlan, th: Thresholds, tj, res_list, n_jobs
             try:
                 rows: dict = {}
                 for (_, s, loads, job), res in items:
-                    for key, row in edge_values(res, edges(st), len(loads), pl.pvt.vdd, job.name, th).items():
+                    for key, row in values_of(st, loads, job, res, pl.pvt.vdd, th).items():
                         rows.setdefault(key, []).append(row)
                 per_stim[st] = rows
                 break
@@ -391,6 +443,7 @@ def _settled_values(kit: Kit, pl: CellPlan, th: Thresholds, tj, res_list, n_jobs
                 tj2 = timing_jobs(kit, pl, th, stims=[st], hold_scale=scale)
                 items = list(zip(tj2, run_jobs([j for *_, j in tj2], n_jobs=n_jobs, cache=cache, dask=dask,
                                                label="settle retry")))
+                items += [it for it in by_stim[st] if isinstance(it[0][3], DisableJob)]   # no hold there
     return per_stim
 
 
@@ -401,11 +454,11 @@ def _warn(msg: str) -> None:
 
 def characterise(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache=None, dask=None,
                  netlists: dict | None = None, facts: dict | None = None,
-                 points: list[tuple[str, PVT]] | None = None) -> list[CellResult]:
+                 points: list[tuple[str, PVT]] | None = None, superset: bool = False) -> list[CellResult]:
     """Characterise cells at PVTs (or the explicit (cell, PVT) `points`); returns what was measured per
     (cell, PVT) (ttw.liberty.builder makes Liberty of it). All timing decks go to the pool as one batch,
     longest first."""
-    plans = plan_cells(kit, cells, pvts, n_jobs, cache, dask, netlists, facts, points)
+    plans = plan_cells(kit, cells, pvts, n_jobs, cache, dask, netlists, facts, points, superset)
     work, pjobs = [], []
     for pl in plans:
         th = Thresholds.from_header(libhdr.header(shipped_for(kit, pl.pvt)))

@@ -42,6 +42,6 @@ def pincap_job(kit: Kit, pl, th: Thresholds) -> tuple[dict, Job]:
         cand.sort(key=lambda st: st.tristate)  # prefer a combinational vector
         sides[p] = cand[0].side if cand else tuple((q, 0) for q in pl.ins if q != p)
     out_loads = {o: min(grid_for(pl.facts, o, pl.ins[0])[1]) for o in pl.outs}
-    slew = sorted(pl.grids.values())[0][0][2]  # third slew of the grid (~50 ps in the kit)
+    slew = sorted((pl.kit_grids or pl.grids).values())[0][0][2]  # third slew of the kit grid (~50 ps)
     return sides, Job(f"{pl.pvt.name}__{pl.cell}__pincap",
                       pincap_deck(kit, pl.cell, pl.pvt, th, sides, out_loads, slew, pl.subckt))

@@ -1,12 +1,33 @@
-"""Three-state arcs: the disable measurement (the pull to the opposite rail and its end point).
+"""Three-state arcs: the disable measurement and the enable deck's starting state.
 
-three_state_disable: the output is said to have left its driven level when it has moved 10 % of VDD,
-pulled by a resistor to the opposite rail that a switch connects while the enable pin is past 50 %
-(disabled). cell_rise is 0 -> Z, cell_fall 1 -> Z. Enable arcs are timed as combinational ones.
+three_state_disable (one rule for every three-state cell of both kits, issue 19): the output is held by
+an ideal DC source at the rail opposite the level it drove, through a 0 V sense source, with no load
+capacitor and no resistor; the delay runs from the enable pin's input threshold (50 %) until |I(out)|
+falls for the last time through FRACTION (5 %) of its enabled DC value. The drive current going away does
+not depend on the load: measured once per input slew, the value goes to every load column (rows are
+constant, hence non-decreasing in load as the kit's are). cell_rise is 0 -> Z, cell_fall is 1 -> Z.
+Measured against the kits (reports/tristate_disable.md): 27 of 35 disable tables (13 sky130 cells, sg13g2
+ebufn / einvn) within the 25 % median bar; ebufn_4 18.3 % / 14.3 % (the former 10 %-move rule: 33 / 44 %).
+Tried and measured worse: clamps at 0.05 .. 1.0 VDD x fractions 0.01 .. 0.5, a 1 .. 10 kOhm pull with a
+load, the output stage's enable-gate node at 50 / 70 / 90 %, half current.
+
+Enable arcs are timed in the timing decks like combinational ones; a switch pulls the output to the
+opposite rail while the enable pin disables it (DISABLE_PULL_OHM), which sets the level an enable edge
+starts from.
 """
 from __future__ import annotations
 
-DISABLE_MOVE = 0.10
+from ..decks import pwl, render
+from ..errors import RunError
+
+FRACTION = 0.05          # |I(out)| falls through this fraction of its enabled value
+RULE_NOTE = ("three_state_disable (ttw): output held at the rail opposite its driven level through a 0 V "
+             "sense source, no load; delay from the enable pin's input threshold until |I(out)| last falls "
+             f"through {100 * FRACTION:g} % of its enabled value; once per input slew, the same at every load")
+DISABLE_TSTEP_PS = 1.0   # the disable decks' max step
+TAIL_NS = 1.5            # simulated after the end of the enable ramp
+T_START_NS = 0.2         # the enable ramp starts here; the enabled current is read at 0.9 x this
+MIN_ON_A = 1e-7          # an enabled output current below this: the vector does not drive (an error)
 DISABLE_PULL_OHM = 10e3
 TSTEP_PS = 5.0            # three-state decks. Measured (ebufn_4 disable cell_fall, off-grid worst):
 #                           30 ps -5.07 %, 10 ps +4.98 %, 5 ps within 3.3 %, 2 ps +1.3 %: the 30 ps
@@ -27,9 +48,48 @@ def pull_switch(k: int, v0: str, v1: str) -> str:
     return f"S{k} y{k} {rail} in 0 swdis" if v1 == "Z" else f"S{k} y{k} {rail} 0 in swdisn"
 
 
-def disable_measure(tag: str, k: int, edge: str, rf: str, vin: float, td: float, vdd: float) -> str:
-    """The disable delay of instance k: related pin at vin -> output moved DISABLE_MOVE x VDD."""
-    frm = "0" if rf == "rise" else "1"
-    tgt = DISABLE_MOVE * vdd if frm == "0" else (1 - DISABLE_MOVE) * vdd
-    return (f"meas tran d{tag} trig v(in) val={vin:.6g} td={td:.6g}n {edge}=1 "
-            f"targ v(y{k}) val={tgt:.6g} td={td:.6g}n {'rise' if frm == '0' else 'fall'}=1")
+def disable_deck(cell: str, pins: list, subckt: str, models: str, corner: str, vdd: float, temp: float,
+                 related_pin: str, pin: str, side: tuple, edge: str, before: str, slews_ns, th) -> str:
+    """One process, every slew of `slews_ns` (the enable PWL altered between transients): the disable
+    edge of the enable pin `related_pin` (`edge`: its disabling edge) with the side inputs held and the
+    output driving `before` ('0' / '1'). Measures ion_s<j> (A) and d_s<j> (s)."""
+    conn = {p: ("vdd" if b else "0") for p, b in side}
+    conn.update({related_pin: "in", pin: "y"})
+    from ..kit.netlist import instance
+    inst = instance(cell, pins, conn, "dut")
+    vin = (th.in_rise if edge == "rise" else th.in_fall) * vdd
+    runs = []
+    for j, s in enumerate(slews_ns):
+        pts = _enable_points(edge, th.ramp(s), vdd)
+        if j:
+            runs.append("alter @ven[pwl] = [ " + pwl(pts)[4:-1] + " ]")
+        runs.append(f"* input slew {s:.6g} ns: ramp {th.ramp(s):.6g} ns over the full swing")
+        runs.append(f"tran {DISABLE_TSTEP_PS:g}p {T_START_NS + th.ramp(s) + TAIL_NS:.6g}n")
+        runs.append(f"meas tran ion_s{j} find i(vs) at={0.9 * T_START_NS:.6g}n")
+        runs.append("let iabs = abs(i(vs))")
+        runs.append(f"let ithr = {FRACTION:g} * abs(ion_s{j})")
+        runs.append(f"meas tran d_s{j} trig v(in) val={vin:.6g} td={0.5 * T_START_NS:.6g}n {edge}=1 "
+                    f"targ iabs val=$&ithr td={0.5 * T_START_NS:.6g}n fall=last")
+    return render("cell_disable", cell=cell, related_pin=related_pin, edge=edge, pin=pin, before=before,
+                  table="rise" if before == "0" else "fall", vector=" ".join(f"{p}={b}" for p, b in side) or "none",
+                  clamp=f"{vdd if before == '0' else 0.0:.6g}", vin_pct=f"{100 * vin / vdd:g}",
+                  fraction_pct=f"{100 * FRACTION:g}", slews_ns=" ".join(f"{s:.6g}" for s in slews_ns),
+                  slew_lo=f"{th.slew_lo * 100:g}", slew_hi=f"{th.slew_hi * 100:g}", derate=f"{th.derate:g}",
+                  corner=corner, vdd=vdd, temp=temp, models=models, subckt=subckt.strip(),
+                  pwl=pwl(_enable_points(edge, th.ramp(slews_ns[0]), vdd)), instances=inst, runs="\n".join(runs))
+
+
+def _enable_points(edge: str, ramp_ns: float, vdd: float) -> list:
+    v0, v1 = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    return [(0.0, v0), (T_START_NS * 1e-9, v0), ((T_START_NS + ramp_ns) * 1e-9, v1)]
+
+
+def disable_values(res: dict, deck: str) -> float:
+    """The disable delay (ns) of one slew's results (pool.split_part names them ion / d). An enabled
+    current below MIN_ON_A means the vector does not drive the output: an error naming the deck."""
+    m = res["meas"]
+    if res.get("part") is not None:
+        deck = f"{deck} (slew #{res['part']})"
+    if abs(m["ion"]) < MIN_ON_A:
+        raise RunError(f"{deck}: enabled output current {m['ion']:.3g} A: the output is not driving")
+    return m["d"] * 1e9

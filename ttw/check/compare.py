@@ -33,14 +33,14 @@ from pathlib import Path
 import numpy as np
 
 from ..char import tristate
-from ..char.comb import arc_deck, characterise, edges, plan_cells, timing_jobs
+from ..char.comb import arc_deck, characterise, plan_cells, timing_jobs, values_of
+from ..char.supergrid import midpoints
 from ..errors import TTWError
 from ..kit import Kit, add_kit_argument, libhdr
 from ..kit.netlist import spice_number
 from ..kit.pvt import PVT, Thresholds, shipped_for
 from ..liberty import Cell, Pin, read_library, write_cells
 from ..liberty.reader import _normalise_header, cell_to_model
-from ..measure.timing import edge_values
 from ..run.cache import ngspice_version
 from ..run.pool import Job, jobs_arg, run_jobs
 from ..run.runner import SPICEINIT
@@ -122,6 +122,17 @@ def kit_cell(kit: Kit, pvt: str, cell: str) -> Cell:
     return cell_to_model(libhdr.cell_facts(path, cell), libhdr.reference_tables(path, cell), h, ts, cs)
 
 
+def _subset(ours, kit) -> list[int] | None:
+    """Positions in `ours` of every point of `kit` (both sorted), or None if one is missing."""
+    out = []
+    for k in kit:
+        i = next((i for i, o in enumerate(ours) if math.isclose(o, k, rel_tol=1e-6, abs_tol=1e-12)), None)
+        if i is None:
+            return None
+        out.append(i)
+    return out
+
+
 def _same(x, y) -> bool:
     return len(x) == len(y) and all(math.isclose(a, b, rel_tol=1e-6, abs_tol=1e-12) for a, b in zip(x, y))
 
@@ -152,18 +163,15 @@ def compare_table(ours, kit, i1, i2) -> dict:
 
 
 def disable_facts(ours, kit, loads) -> dict:
-    """Load dependence of a three_state_disable table, ours vs the kit, and ours without the test
-    bench's pull-resistor term (ttw.char.tristate: the output is pulled by DISABLE_PULL_OHM to the opposite rail
-    and the delay ends when it has moved DISABLE_MOVE * VDD, which adds ~R*C*ln(1/(1-move)))."""
-    o, k, c = np.asarray(ours, float), np.asarray(kit, float), np.asarray(loads, float)
-    rc = tristate.DISABLE_PULL_OHM * c * 1e-12 * math.log(1 / (1 - tristate.DISABLE_MOVE)) * 1e9  # ns
-    ok = np.abs(k) >= ABS_BELOW_NS
-    rel_wo = (o - rc) / np.where(ok, k, 1.0) - 1
+    """Load dependence of a three_state_disable table, ours vs the kit (median over slews of the value at
+    the largest load minus that at the smallest), and the absolute error (ps): the medians and the worst."""
+    o, k = np.asarray(ours, float), np.asarray(kit, float)
+    d = (o - k) * 1e3
+    w = np.unravel_index(np.argmax(np.abs(d)), d.shape)
     return {"ours_load_span_ps": float(np.median(o[:, -1] - o[:, 0]) * 1e3),
             "kit_load_span_ps": float(np.median(k[:, -1] - k[:, 0]) * 1e3),
-            "rc_span_ps": float((rc[-1] - rc[0]) * 1e3),
-            "median_rel_err_without_rc": float(np.median(np.abs(rel_wo[ok]))) if ok.any() else float("nan"),
-            "median_signed_rel_err_without_rc": float(np.median(rel_wo[ok])) if ok.any() else float("nan")}
+            "median_abs_err_ps": float(np.median(np.abs(d))), "worst_abs_err_ps": float(d[w]),
+            "worst_at_slew": float(w[0])}
 
 
 def compare_cell(ours: Cell, kit: Cell) -> dict:
@@ -214,8 +222,13 @@ def compare_cell(ours: Cell, kit: Cell) -> dict:
                 continue
             (o1, o2), (k1, k2) = ot.grid(), kt.grid()
             if not (_same(o1, k1) and _same(o2, k2)):
-                raise TTWError(f"{cell} {key} {t}: index grid differs from the kit's "
-                               f"(ours {o1} x {o2}, kit {k1} x {k2})")
+                # a superset grid (ttw.char.supergrid): compared point for point on the kit's points
+                r1, r2 = _subset(o1, k1), _subset(o2, k2)
+                if r1 is None or r2 is None:
+                    raise TTWError(f"{cell} {key} {t}: index grid differs from the kit's and is no superset "
+                                   f"of it (ours {o1} x {o2}, kit {k1} x {k2})")
+                ov = [[ov[i][j] for j in r2] for i in r1] if r2 else [[ov[i][0]] for i in r1]
+                o1, o2 = k1, k2
             r = compare_table(ov, kv, o1, o2)
             if a.timing_type == "three_state_disable":
                 r["disable"] = disable_facts(ov, kv, o2)
@@ -256,10 +269,6 @@ def kit_passes(res: dict) -> bool:
 
 
 # --------------------------------------------------------------------------------------------- off-grid
-def midpoints(values) -> list[float]:
-    return [math.sqrt(a * b) if a > 0 and b > 0 else (a + b) / 2 for a, b in zip(values[:-1], values[1:])]
-
-
 def offgrid_points(i1, i2, n_slews: int = OFFGRID_SLEWS) -> list[tuple[float, list[float]]]:
     """Deterministic points the grid never saw: n_slews slew midpoints spread over the grid (first,
     ..., last) x every load midpoint."""
@@ -268,16 +277,34 @@ def offgrid_points(i1, i2, n_slews: int = OFFGRID_SLEWS) -> list[tuple[float, li
     return [(sm[i], lm) for i in idx]
 
 
+def table_points(cell: Cell, n_slews: int = OFFGRID_SLEWS) -> dict:
+    """{(pin, related_pin): [(slew, [loads])]}: the off-grid points of every table of the cell's default
+    arcs, on each table's own grid (superset grids differ per table), merged per input slew."""
+    out: dict = {}
+    for a in cell.arcs:
+        if a.when:
+            continue
+        per_slew = out.setdefault((a.pin, a.related_pin), {})
+        for tab in a.tables.values():
+            if tab.scalar or len(tab.index_1) < 2 or len(tab.index_2) < 2:
+                continue
+            for s, loads in offgrid_points(tab.index_1, tab.index_2, n_slews):
+                per_slew.setdefault(s, set()).update(loads)
+    return {pr: [(s, sorted(ls)) for s, ls in sorted(d.items())] for pr, d in out.items()}
+
+
 def offgrid_direct(kit: Kit, cells: list[str], pvt: str = "tt_025C_1v80", n_jobs=None, cache=None,
-                   n_slews: int = OFFGRID_SLEWS, plans=None) -> dict:
+                   n_slews: int = OFFGRID_SLEWS, plans=None, points: dict | None = None) -> dict:
     """{cell: {(pin, rp, ttype, sense, table): {(slew, load): ns}}}: default-arc values simulated at the
-    off-grid points (worst over the arc's vectors, as cell.combine)."""
+    off-grid points (worst over the arc's vectors, as the builder combines them). points: {cell:
+    table_points(...)} (the written tables' own grids); default: the kit grid's midpoints."""
     p = PVT.parse(pvt)
     plans = plans or plan_cells(kit, cells, [p], n_jobs=n_jobs, cache=cache)
     th = Thresholds.from_header(libhdr.header(shipped_for(kit, p)))
     work = []
     for pl in plans:
-        pts = {pr: offgrid_points(g[0], g[1], n_slews) for pr, g in pl.grids.items()}
+        pts = (points or {}).get(pl.cell) or \
+            {pr: offgrid_points(g[0], g[1], n_slews) for pr, g in (pl.kit_grids or pl.grids).items()}
         work.append((pl, timing_jobs(kit, pl, th, points=pts)))
     jobs = [j for _, tj in work for *_, j in tj]
     results = iter(run_jobs(jobs, n_jobs=n_jobs, cache=cache, label="off-grid"))
@@ -285,7 +312,7 @@ def offgrid_direct(kit: Kit, cells: list[str], pvt: str = "tt_025C_1v80", n_jobs
     for pl, tj in work:
         d = out.setdefault(pl.cell, {})
         for (st, s, loads, job), res in zip(tj, [next(results) for _ in tj]):
-            vals = edge_values(res, edges(st), len(loads), pl.pvt.vdd, job.name, th)
+            vals = values_of(st, loads, job, res, pl.pvt.vdd, th)
             for (ttype, sense, table), row in vals.items():
                 tab = d.setdefault((st.pin, st.related_pin, ttype, sense, table), {})
                 for c, v in zip(loads, row):
@@ -333,7 +360,8 @@ def offgrid_compare(ours: list[Cell], direct: dict) -> tuple[list[dict], list[di
 def offgrid_check(kit: Kit, dir_: Path, pvt: str = "tt_025C_1v80", cells: list[str] | None = None,
                   n_jobs=None, cache=None, n_slews: int = OFFGRID_SLEWS) -> tuple[list[dict], list[dict]]:
     ours = our_cells(dir_, pvt, cells)
-    direct = offgrid_direct(kit, [c.name for c in ours], pvt, n_jobs, cache, n_slews)
+    direct = offgrid_direct(kit, [c.name for c in ours], pvt, n_jobs, cache, n_slews,
+                            points={c.name: table_points(c, n_slews) for c in ours})
     return offgrid_compare(ours, direct)
 
 
@@ -511,22 +539,18 @@ def report_md(kit: Kit, pvt: str, dir_: Path, res: dict, og: tuple | None, name:
                      f"{sum(r['pass'] for r in rr)}/{len(rr)} |")
     dis = [r for r in res["rows"] if r.get("disable")]
     if dis:
-        L += ["", "### three_state_disable: a definition difference (measured)", "",
-              "The kit's disable tables hardly depend on the load; ours grow with it. Our delay ends when "
-              "the output, pulled by a resistor to the opposite rail (tristate.DISABLE_PULL_OHM), has moved "
-              "tristate.DISABLE_MOVE of VDD, which adds R*C*ln(1/(1-move)) of the test bench itself. Median over "
-              "slews of (value at the largest load - value at the smallest):", "",
-              "| cell | arc | table | ours span ps | kit span ps | bench R*C term span ps | median \\|err\\| with the R*C term removed | signed |",
-              "|---|---|---|---|---|---|---|---|"]
+        L += ["", "### three_state_disable (ttw.char.tristate: output clamped at the opposite rail, "
+              f"|I(out)| falls through {100 * tristate.FRACTION:g} % of its enabled value)", "",
+              "The kit's disable tables hardly depend on the load, and ours do not at all (measured once per "
+              "slew). Median over slews of (value at the largest load - value at the smallest), and the "
+              "absolute error:", "",
+              "| cell | arc | table | ours span ps | kit span ps | median \\|err\\| ps | worst err ps |",
+              "|---|---|---|---|---|---|---|"]
         for r in dis:
             d = r["disable"]
             L.append(f"| {_short(r['cell'])} | {r['related_pin']}->{r['pin']} | {r['table']} | "
-                     f"{d['ours_load_span_ps']:.1f} | {d['kit_load_span_ps']:.1f} | {d['rc_span_ps']:.1f} | "
-                     f"{100 * d['median_rel_err_without_rc']:.1f} % | {100 * d['median_signed_rel_err_without_rc']:+.1f} % |")
-        L += ["", "Removing the bench term leaves ours load-independent to first order, as the kit's, but "
-              "the remaining disable delay still differs from the kit's (whose end-of-disable criterion "
-              "is not stated in the shipped file): the tables measure different events, so this bar "
-              "cannot be met by tuning, only by adopting the kit's definition."]
+                     f"{d['ours_load_span_ps']:.1f} | {d['kit_load_span_ps']:.1f} | {d['median_abs_err_ps']:.1f} | "
+                     f"{d['worst_abs_err_ps']:+.1f} |")
     if res["missing"] or res["unmatched"]:
         L += ["", "## Arcs without a counterpart (errors)", ""]
         L += [f"- kit arc not in ours: {_short(m['cell'])} {m}" for m in res["missing"]]
@@ -708,7 +732,7 @@ def decompose_offgrid(kit: Kit, cells: list[str], pvt: str = "tt_025C_1v80",
         d: dict = {}
         for pl, tj in work:
             for (st, s, loads, job), r in zip(tj, [next(res) for _ in tj]):
-                for (tt, sense, table), row in edge_values(r, edges(st), len(loads), pl.pvt.vdd, job.name, th).items():
+                for (tt, sense, table), row in values_of(st, loads, job, r, pl.pvt.vdd, th).items():
                     tab = d.setdefault((pl.cell, st.pin, st.related_pin, tt, sense, table), {})
                     for c, v in zip(loads, row):
                         tab[(s, c)] = max(v, tab.get((s, c), -math.inf))

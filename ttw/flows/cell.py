@@ -28,6 +28,10 @@ def add_arguments(p) -> None:
     p.add_argument("--dask", metavar="SCHEDULER", help="run through joblib's Dask backend on this "
                    "dask.distributed scheduler (e.g. tcp://host:8786)")
     p.add_argument("--pdk-root", default=None, help="PDK_ROOT (default $PDK_ROOT or /opt/pdk)")
+    p.add_argument("--grid", choices=("superset", "kit"), default="superset",
+                   help="superset (default): every table keeps the kit's index points plus the interval "
+                        "midpoints a bilinear table needs to be within 1 %% of ngspice between its points "
+                        "(ttw.char.supergrid; ~3.4x the decks); kit: the kit's grid only")
     p.add_argument("--netlist", choices=("kit", "extracted"), default="kit",
                    help="kit netlists (plain), or Magic-extracted from the layout with device geometry "
                         "and parasitic capacitance, LVS-checked against the kit netlist (ttw.char.extract)")
@@ -44,10 +48,11 @@ def run(args) -> int:
         from ..char.extract import extracted_netlists
         nets = extracted_netlists(kit, args.cells)
     manifest.reset()
-    res = characterise(kit, args.cells, pvts, n_jobs=args.jobs, dask=args.dask, netlists=nets)
+    res = characterise(kit, args.cells, pvts, n_jobs=args.jobs, dask=args.dask, netlists=nets,
+                       superset=args.grid == "superset")
     paths = write_cells(kit, res, args.out, comment=manifest.liberty_comment(kit))
     man = manifest.write_manifest(args.out, kit, [p.name for p in pvts], args.cells,
-                                  {"netlist": args.netlist, "command": "ttw cell"})
+                                  {"netlist": args.netlist, "grid": args.grid, "command": "ttw cell"})
     for r, p in zip(res, paths):
         n = len(build_cell(r).arcs)
         print(f"{r.pvt.name:14s} {r.cell:28s} {len(r.plan.stims):3d} vectors {n:3d} arcs -> {p}")

@@ -39,14 +39,13 @@ from pathlib import Path
 import numpy as np
 
 from ..char import fo4
-from ..char.comb import characterise, edges, plan_cells, timing_jobs
+from ..char.comb import characterise, plan_cells, timing_jobs, values_of
 from ..check import compare
 from ..check.fo4 import sta_chain, sta_vs_spice
 from ..errors import RunError, TTWError
 from ..kit import CORNERS, Kit, atomic_write_text, libhdr
 from ..kit.pvt import PVT, Thresholds, shipped_for
 from ..liberty import lib_path, merge, read_library, write_cells
-from ..measure.timing import edge_values
 from ..run import pool
 from ..run.pool import jobs_arg, run_jobs
 
@@ -422,7 +421,7 @@ def stage_offgrid(kit: Kit, m: Matrix) -> dict:
     for f, p, pl, th, tj in work:
         direct: dict = {}
         for (st, s, loads, job) in tj:
-            vals = edge_values(next(results), edges(st), len(loads), p.vdd, job.name, th)
+            vals = values_of(st, loads, job, next(results), p.vdd, th)
             for (ttype, sense, table), row in vals.items():
                 tab = direct.setdefault((st.pin, st.related_pin, ttype, sense, table), {})
                 for cl, v in zip(loads, row):

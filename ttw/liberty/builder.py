@@ -5,12 +5,14 @@ default arc holding the worst case (pointwise largest) over its sensitising vect
 conditional arc (when / sdf_cond) per vector when there are several (combinational arcs only; a
 three-state arc's vectors give its rise and fall halves). Pins: inputs with the measured capacitances;
 outputs with the derived function / three_state and max_capacitance = the largest load of their grids.
-Leakage: cell_leakage_power and one LeakageState per input state.
+Leakage: cell_leakage_power and one LeakageState per input state. Superset grids (the plan's
+kit_grids set): each table keeps the kit's points plus the midpoints ttw.char.supergrid selects.
 """
 from __future__ import annotations
 
 import numpy as np
 
+from ..char import supergrid, tristate
 from ..char.comb import CellResult
 from .model import Cell, LeakageState, PgPin, Pin, Table, TimingArc
 
@@ -40,14 +42,30 @@ def build_arcs(r: CellResult) -> list[TimingArc]:
         fall_i2 = pl.fall_loads.get((pin, rp))
 
         def tables(tabs: dict) -> dict[str, Table]:
-            return {k: Table(tmpl, list(i1), list(fall_i2 if fall_i2 is not None and "fall" in k else i2),
-                             np.asarray(v).tolist()) for k, v in tabs.items()}
+            out = {}
+            for k, v in tabs.items():
+                x2 = list(fall_i2 if fall_i2 is not None and "fall" in k else i2)
+                out[k] = superset_table(tmpl, list(i1), x2, np.asarray(v, float)) if pl.kit_grids else \
+                    Table(tmpl, list(i1), x2, np.asarray(v).tolist())
+            return out
 
         arcs.append(TimingArc(pin, rp, ttype, sense, None, None, tables(combine(list(by_stim.values())))))
         if ttype == "combinational" and len(by_stim) > 1:
             for st, tabs in by_stim.items():
                 arcs.append(TimingArc(pin, rp, ttype, sense, st.when, st.sdf_cond, tables(tabs)))
     return arcs
+
+
+def superset_table(kit_template: str, x1: list, x2: list, v) -> Table:
+    """One table simulated on the fine grid, kept on the kit's points plus the midpoints its bilinear
+    reading needs (ttw.char.supergrid.select). The template is named for what it is: the kit's template
+    when the kit's grid sufficed, else ttw_delay_<rows>x<cols> (a delay template of that size)."""
+    rows, cols = supergrid.select(x1, x2, v)
+    if len(rows) == (len(x1) + 1) // 2 and len(cols) == (len(x2) + 1) // 2:
+        name = kit_template
+    else:
+        name = f"ttw_delay_{len(rows)}x{len(cols)}"
+    return Table(name, [x1[i] for i in rows], [x2[j] for j in cols], v[np.ix_(rows, cols)].tolist())
 
 
 def build_cell(r: CellResult) -> Cell:
@@ -59,7 +77,9 @@ def build_cell(r: CellResult) -> Cell:
         pins[o] = Pin(o, "output", function=pl.functions[o]["function"],
                       three_state=pl.functions[o]["three_state"], max_capacitance=i2max)
     lk = r.leakage or {}
+    arcs = build_arcs(r)
+    notes = [tristate.RULE_NOTE] if any(a.timing_type == "three_state_disable" for a in arcs) else []
     return Cell(pl.cell, area=pl.facts["area"], pg_pins=[PgPin(**pg) for pg in pl.facts["pg_pins"]], pins=pins,
-                arcs=build_arcs(r), cell_leakage_power=lk.get("cell_leakage_power"),
+                arcs=arcs, notes=notes, cell_leakage_power=lk.get("cell_leakage_power"),
                 leakage=[LeakageState(s["when"], dict(s["power"])) for s in lk.get("states") or []],
                 pvt=pl.pvt.name)

@@ -118,6 +118,7 @@ class Cell:
     arcs: list[TimingArc] = field(default_factory=list)
     cell_leakage_power: float | None = None   # nW
     leakage: list[LeakageState] = field(default_factory=list)
+    notes: list[str] = field(default_factory=list)   # written as comments inside the cell group
     pvt: str | None = None                    # the PVT it was characterised at (not written)
     source: str | None = None                 # the file it was read from (not written)
 

@@ -163,6 +163,8 @@ def _write_cell(w: _W, c: Cell, ts: float, cs: float, header: dict) -> None:
     if not name:
         raise TTWError("cell without a name")
     w.open(f"cell ({q(name)})")
+    for note in c.notes:
+        w("/* " + note.replace("*/", "* /") + " */")
     if c.area is not None:
         w(f"area : {num(c.area)};")
     power = ground = None

@@ -138,9 +138,23 @@ its figure, its bar, pass / FAIL / FAIL (known: a measured miss documented in th
 - Delay 50 % in to 50 % out; transition 20-80 % (thresholds and `slew_derate_from_library` read from
   the shipped header). The input is a linear ramp whose 20-80 % time is the table's slew, so its full
   swing lasts slew / 0.6.
-- `three_state_disable`: time from the enable pin's 50 % crossing until the output has moved 10 % of
-  VDD, pulled by 10 kOhm to the opposite rail through a switch that closes when the enable pin passes
-  50 %; cell_rise is 0 -> Z, cell_fall is 1 -> Z, as OpenSTA reads them.
+- `three_state_disable` (one rule for every three-state cell of both kits, `ttw/char/tristate.py`): the
+  output is held by an ideal DC source at the rail opposite the level it drove, through a 0 V sense
+  source (no load, no resistor); the delay runs from the enable pin's 50 % crossing until |I(out)| falls
+  for the last time through 5 % of its enabled value: the drive current going away, which does not
+  depend on the load, so it is measured once per input slew (its own deck, 1 ps step) and written to every
+  load column. cell_rise is 0 -> Z, cell_fall is 1 -> Z, as OpenSTA reads them. Against the kits: 27 of
+  35 disable tables within the 25 % median (ebufn_4 18.3 / 14.3 %; the former 10 %-move rule 33 / 44 %);
+  the misses are the unmet row `disable-rule`. The Liberty files say so in a comment.
+- Enable arcs start from the output pulled to the opposite rail (a 10 kOhm switch while disabled). The
+  sg13g2 kit's ebufn enable-fall tables match an output that starts at 1.65 V (the kit's highest VDD)
+  whatever the PVT's VDD (measured: 1.2-5.2 % median from a 1.65 V start, 25-37 % from VDD at the 1.2 V
+  PVTs); the bench keeps the physical start at VDD.
+- Index grids (`ttw cell --grid superset`, the default): every table keeps the kit's points plus the
+  interval midpoints a bilinear table needs to be within 1 % of ngspice at every midpoint
+  (`ttw/char/supergrid.py`; one level of midpoints at most: ~3.4x the decks). Written as per-table
+  index_1 / index_2 with templates `ttw_delay_<rows>x<cols>`; the kit comparison stays point for point on
+  the kit's own points. `--grid kit` writes the kit's grid only (the corner x VDD matrix uses it).
 - One timing deck per (cell, arc vector, PVT): the seven loads are seven instances, the seven input
   slews are seven transients in one ngspice process (`alter` of the input PWL between them), so the
   process start-up and model load are paid once per vector. Measured bit-identical to one process per
