@@ -92,6 +92,30 @@ def default_jobs() -> int:
 PROGRESS = {"cached": 0, "total": 0}
 
 
+def _kill_descendants() -> None:
+    """SIGKILL every process below this one (the pool's workers and their ngspice runs)."""
+    import signal
+
+    def children(pid: int) -> list[int]:
+        out = []
+        for task in Path(f"/proc/{pid}/task").glob("*"):
+            try:
+                out += [int(x) for x in (task / "children").read_text().split()]
+            except OSError:
+                pass
+        return out
+    todo, seen = children(os.getpid()), []
+    while todo:
+        pid = todo.pop()
+        seen.append(pid)
+        todo += children(pid)
+    for pid in reversed(seen):
+        try:
+            os.kill(pid, signal.SIGKILL)
+        except OSError:
+            pass
+
+
 def check_writable(folder: Path, what: str) -> None:
     """An error naming the folder before any simulation when it cannot be written (read-only, full,
     not a folder)."""
@@ -188,6 +212,10 @@ def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = N
                         PROGRESS["cached"] += 1
                     if show and i % step == 0 and i < total:
                         _say(line())
+        except KeyboardInterrupt:
+            # Ctrl-C: the workers' ngspice processes go at once (what finished is cached already)
+            _kill_descendants()
+            raise
         finally:
             stop.set()
             if client is not None:
