@@ -119,7 +119,7 @@ def test_multi_slew_deck_bit_identical(kit, plans, cell, tmp_cache):
     i1, i2, _ = pl.grids[(st.pin, st.related_pin)]
     slews = [i1[0], i1[3], i1[-1]]
     multi = [t for t in timing_jobs(kit, pl, th, points={(st.pin, st.related_pin): [(s, i2) for s in slews]})
-             if t[0] == st]
+             if t[0] == st and not isinstance(t[3], C.DisableJob)]
     assert len({t[3].deck for t in multi}) == 1 and len(multi) == 3
     step = TRISTATE_TSTEP_PS if st.tristate else TSTEP_PS
     single = [Job(f"single_{k}", arc_deck(kit, cell, st, s, i2, TT, th, pl.subckt, tstep_ps=step))

@@ -347,7 +347,7 @@ def plan_cells(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache=N
 
 
 TSTEP_PS = 30.0           # max time step of the timing decks (accuracy note in decks/cell_arc.sp)
-TRISTATE_TSTEP_PS = tristate.TSTEP_PS
+TRISTATE_TSTEP_PS = TSTEP_PS   # three-state timing decks too: see ttw.char.tristate
 
 
 SETTLE_RETRIES = (2.0, 4.0)   # hold scales tried, in turn, for a vector whose output did not settle

@@ -29,9 +29,11 @@ TAIL_NS = 1.5            # simulated after the end of the enable ramp
 T_START_NS = 0.2         # the enable ramp starts here; the enabled current is read at 0.9 x this
 MIN_ON_A = 1e-7          # an enabled output current below this: the vector does not drive (an error)
 DISABLE_PULL_OHM = 10e3
-TSTEP_PS = 5.0            # three-state decks. Measured (ebufn_4 disable cell_fall, off-grid worst):
-#                           30 ps -5.07 %, 10 ps +4.98 %, 5 ps within 3.3 %, 2 ps +1.3 %: the 30 ps
-#                           error was step noise. Cost: ebufn_4 at tt 22 s -> 54 s (2 workers).
+# The three-state timing decks (data and enable arcs) run at the timing decks' 30 ps max step like every
+# other cell: the 5 ps they used was for the former disable end point (a 10 % move, step noise of 5 % at
+# 30 ps), which now has its own 1 ps deck. Measured on ebufn_4 at tt (kit grid): the enable tables at
+# 30 ps vs 5 ps differ by a median 0.02-0.10 % per table and at most 0.75 % (1.3 ps, rise_transition);
+# the data (A->Z) and disable tables are identical; the cell runs in 17 s instead of 86 s (4 workers).
 
 
 def switch_models(vdd: float) -> str:

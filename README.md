@@ -158,8 +158,9 @@ its figure, its bar, pass / FAIL / FAIL (known: a measured miss documented in th
 - One timing deck per (cell, arc vector, PVT): the seven loads are seven instances, the seven input
   slews are seven transients in one ngspice process (`alter` of the input PWL between them), so the
   process start-up and model load are paid once per vector. Measured bit-identical to one process per
-  slew (tests/test_cell.py::test_multi_slew_deck_bit_identical). Max time step 30 ps; 5 ps for the
-  three-state decks (the 30 ps step put 5 % of noise on the disable tables; measured in ttw/char/tristate.py).
+  slew (tests/test_cell.py::test_multi_slew_deck_bit_identical). Max time step 30 ps for every timing
+  deck (three-state cells too since the disable end point has its own 1 ps deck: measured in
+  ttw/char/tristate.py).
 - Pin capacitance by charge integration of the input source over a full ramp, rising and falling.
 - Leakage: one DC operating point per input state (outputs open), P = VDD x (I(VPWR) + I(VPB)), written
   as one `leakage_power` per state (`when`, `related_pg_pin : "VPWR"`: VPB is VPWR's bias pin; OpenSTA
