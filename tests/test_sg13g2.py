@@ -73,7 +73,7 @@ def test_device_lv_nmos(ihp, gate):
 @pytest.fixture(scope="module")
 def inv_lib(ihp, tmp_path_factory):
     out = tmp_path_factory.mktemp("sg13g2")
-    res = characterise(ihp, [CELL], [PVT.parse(TYP)], n_jobs=2)
+    res = characterise(ihp, [CELL], [PVT.parse(TYP)], n_jobs=2, superset=True)
     return out, write_cells(ihp, res, out)
 
 
