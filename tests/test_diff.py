@@ -6,7 +6,6 @@ Cold (empty ~/.cache/ttw): ~3-4 min on 2 cores; warm: the Liberty faults and the
 the fresh-cache rerun ~20-40 s.
 """
 import copy
-import math
 import shutil
 
 import numpy as np
@@ -167,7 +166,10 @@ def test_fault5_unit_off_by_1000(faulty, gate):
     t = res.points[(res.points.cell == NOR) & res.points.table.isin(
         ["cell_rise", "cell_fall", "rise_transition", "fall_transition"])]
     big = t[t.base.abs() > 1.0]                                         # above 1 ps: all flagged
-    assert big.flagged.all() and np.allclose(big.cand / big.base, 1e-3)
+    assert big.flagged.all()
+    # the unit is said first: the header fact, and the slew axis read 1000x smaller is a changed grid
+    assert {"source_time_unit"} <= set(f[f.kind == "header"].table)
+    assert (f.kind == "grid").any() and f[f.kind == "grid"].table.str.endswith(".grid").all()
     assert not f.table.str.contains("capacitance").any()               # caps untouched
 
 
@@ -198,16 +200,20 @@ def test_sensitivity_delay_one_percent(faulty):
     a = info["arcs"][0]
     assert res.flagged_arcs() == {(a["cell"], a["related_pin"], a["pin"])}
     assert set(res.flagged.table) == {"cell_rise"}
-    _, res2 = faulty("sens-delay", scale=1.004)      # below the 0.5 % bound: not flagged
+    _, res2 = faulty("sens-delay", scale=1.0005)     # 0.05 %: below the 0.1 % bound, not flagged
     assert res2.n_flagged == 0
 
 
 def test_sensitivity_vt0_5mv(faulty):
     info, res = faulty("sens-vt0", shift_mv=5.0)
     f = res.flagged
-    assert len(f) == 1 and f.iloc[0].table == "Vt0" and f.iloc[0].abs_delta > 4
-    info1, res1 = faulty("sens-vt0", shift_mv=1.0)  # 1 mV: below the 2 mV bound
-    assert res1.n_flagged == 0
+    curve = {"Vt_cc_lin", "Vt_cc_sat", "Id_on_A", "Id_off_A"}    # read off the BSIM curves (issue 18)
+    assert set(f.table) <= {"Vt0"} | curve and len(set(f.arc)) == 1          # one fingerprint row
+    assert f[f.table == "Vt0"].abs_delta.iloc[0] > 4
+    assert f[f.table == "Vt_cc_lin"].abs_delta.iloc[0] == pytest.approx(5.0, abs=0.5)
+    info1, res1 = faulty("sens-vt0", shift_mv=1.0)  # 1 mV: below Vt0's 2 mV bound, on the curve thresholds
+    f1 = res1.flagged
+    assert "Vt0" not in set(f1.table) and {"Vt_cc_lin", "Vt_cc_sat"} <= set(f1.table) <= curve
 
 
 # ----------------------------------------------------------------------------------------- CLI

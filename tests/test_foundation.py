@@ -245,6 +245,9 @@ def test_ctrl_c_one_line_and_progress(tmp_path):
     assert p.returncode == 130, err
     assert "Traceback" not in err
     assert [l for l in err.splitlines() if "interrupted:" in l and "rerun to resume" in l], err
+    time.sleep(0.5)
+    left = subprocess.run(["pgrep", "-f", str(tmp_path / "out" / "decks")], capture_output=True, text=True).stdout
+    assert not left.strip(), f"ngspice still running after Ctrl-C: {left}"
 
 
 def test_bad_output_folder_and_disk_full(tmp_path, monkeypatch, capsys):

@@ -90,6 +90,29 @@ def build_parser() -> argparse.ArgumentParser:
     return p
 
 
+def _on_ctrl_c(command: str):
+    """Ctrl-C: the pool's workers and their ngspice runs go at once (what finished is cached already),
+    one line, exit 130. A handler rather than KeyboardInterrupt: joblib may catch the interrupt while it
+    waits for its workers and go on for minutes."""
+    import os
+    import signal
+
+    def handler(signum, frame):
+        from .run.pool import PROGRESS, kill_descendants
+        kill_descendants()
+        print(f"\nttw {command}: interrupted: {PROGRESS['cached']} of {PROGRESS['total']} decks of the running "
+              f"batch cached; rerun to resume", file=sys.stderr, flush=True)
+        os._exit(130)
+    if threading_main():
+        return signal.signal(signal.SIGINT, handler)
+    return None
+
+
+def threading_main() -> bool:
+    import threading
+    return threading.current_thread() is threading.main_thread()
+
+
 def main(argv: list[str] | None = None) -> int:
     p = build_parser()
     args = p.parse_args(argv)
@@ -102,6 +125,7 @@ def main(argv: list[str] | None = None) -> int:
     if args.command in RUNS_DECKS:
         from .decks import SpiceOptions, set_options
         set_options(SpiceOptions(tuple(args.spice_option), args.max_step))
+    old = _on_ctrl_c(args.command)
     try:
         return int(args._run(args) or 0)
     except TTWError as e:
@@ -112,6 +136,10 @@ def main(argv: list[str] | None = None) -> int:
         print(f"\nttw {args.command}: interrupted: {PROGRESS['cached']} of {PROGRESS['total']} decks of the "
               f"running batch cached; rerun to resume", file=sys.stderr)
         return 130
+    finally:
+        if old is not None:
+            import signal
+            signal.signal(signal.SIGINT, old)
 
 
 if __name__ == "__main__":

@@ -92,7 +92,7 @@ def default_jobs() -> int:
 PROGRESS = {"cached": 0, "total": 0}
 
 
-def _kill_descendants() -> None:
+def kill_descendants() -> None:
     """SIGKILL every process below this one (the pool's workers and their ngspice runs)."""
     import signal
 
@@ -214,7 +214,7 @@ def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = N
                         _say(line())
         except KeyboardInterrupt:
             # Ctrl-C: the workers' ngspice processes go at once (what finished is cached already)
-            _kill_descendants()
+            kill_descendants()
             raise
         finally:
             stop.set()
