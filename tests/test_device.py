@@ -60,7 +60,7 @@ def test_fit_failure_names_device_and_corner():
     vg = np.linspace(0, 1.8, 10)
     dead = D.Sweeps((vg, np.full(10, .05), np.zeros(10)), (vg, np.full(10, 1.8), np.zeros(10)), [])
     with pytest.raises(F.FitError, match=r"sky130_fd_pr__nfet_01v8 W=1 L=0\.15 corner ss"):
-        D._fit_one(s, "ss", 25.0, dead)
+        D._fit_one(s, "ss", 25.0, dead, 0.0078)
 
 
 def test_tt_outputs(tt_run):
@@ -76,8 +76,9 @@ def test_tt_outputs(tt_run):
         assert f"dev_{s.tag}_tt_25C.sp" in decks and f"pb_{s.tag}_tt_25C.sp" in decks
     text = (out / "report.md").read_text()
     assert "What was compared with what" in text and "Ordering checks" in text
-    assert "Declared fit region" in text and "Term_V is free" in text
+    assert "Fit region" in text and "Term_V is fitted" in text and "Gate capacitance" in text
     assert len(list((out / "plots").glob("*_tt.png"))) == 7
+    assert len(list((out / "plots").glob("gatecap_*.png"))) == 7
 
 
 def test_playback_is_the_fitted_formula(tt_run, gate):
@@ -106,13 +107,43 @@ def test_tt_physics(tt_run):
 
 
 def test_ss_model_vs_spice(tt_run, gate):
-    """The fitted model's subthreshold swing agrees with the ngspice curve's (lin and sat) within
-    D.SS_FLAG for every device at tt. Unmet today (unmet.toml: ss-slope): see the row's reason."""
+    """The fitted model's subthreshold swing agrees with the ngspice curve's within D.SS_FLAG for every
+    device at tt, both read in the same window where n is fitted (same points, 50 mV and VDD): a
+    least-squares slope of log10|Id| through the BSIM points and through the playback at the same Vgs.
+    Unmet today (unmet.toml: ss-slope): see the row's reason."""
     _, df = tt_run
+    # the window slopes are the model's n where the model is exponential: within 8 % of n ln10 kT/q
+    assert np.allclose(df.ss_win_model_lin, df.ss_model_mV_dec, rtol=0.08)
+    assert np.allclose(df.ss_diff_lin, df.ss_win_model_lin / df.ss_win_spice_lin - 1, atol=1e-5)  # CSV: 6 digits
+    assert list(df.ss_flag) == list((df.ss_diff_lin.abs() > D.SS_FLAG) | (df.ss_diff_sat.abs() > D.SS_FLAG))
     flagged = df[df.ss_flag]
     gate("device SS model vs ngspice, tt (7 dev)", f"{len(flagged)}/{len(df)} flagged", f"<= {D.SS_FLAG:.0%}",
          flagged.empty, unmet="ss-slope")
     assert flagged.empty, f"SS model vs spice over {D.SS_FLAG:.0%}: {list(flagged.device)}"
+
+
+def test_in_region_rms_tt(tt_run, gate):
+    """Issue 24's goal: the ngspice playback of the fitted model within D.GOAL_RMS (10 %) rms of the BSIM
+    curves over the declared fit region, every device at tt. Unmet today (unmet.toml: device-rms-tt)."""
+    _, df = tt_run
+    miss = df[df.rms_err_in > D.GOAL_RMS]
+    gate("device in-region rms, tt (7 dev)", f"{len(df) - len(miss)}/{len(df)} <= 10 %, max "
+         f"{100 * df.rms_err_in.max():.1f} %", f"<= {D.GOAL_RMS:.0%}", miss.empty, unmet="device-rms-tt")
+    assert miss.empty, dict(zip(miss.device, miss.rms_err_in.round(3)))
+
+
+def test_fit_uses_measured_cinv(tt_run):
+    """I0 is built as the document builds it from the MEASURED Cinv (gatecap.csv of the same run), n,
+    Vth, Term_V and tch = 0.7; Cinv is the gate capacitance per area, not the document's 0.02 F/m^2."""
+    out, df = tt_run
+    gc = pd.read_csv(out / "gatecap.csv").set_index("device")
+    for r in df.itertuples():
+        assert r.Cinv == pytest.approx(gc.loc[r.device, "Cinv_F_m2"], rel=1e-5)
+        assert r.tch == F.TCH_DOC
+        assert r.I0 == pytest.approx(F.i0_factor(r.Cinv, r.n, F.vth(25.0), r.Term_V_m_s, r.tch), rel=1e-4)
+    assert (df.Cinv < 0.5 * F.CINV_DOC).all()
+    # every fitted row lands in the region; the region leaves points out (triode, floors)
+    assert (df.n_in > 100).all() and (df.n_out > 0).all()
 
 
 def test_nor3_nfet_swap_moves_vt0(env, kit):

@@ -284,3 +284,17 @@ def test_header_only_temperature_change_flagged(baseline, tmp_path):
     r = subprocess.run([sys.executable, "-m", "ttw", "diff", str(baseline), str(tmp_path / "nothing")],
                        capture_output=True, text=True)
     assert r.returncode == 2 and "not a result folder" in r.stderr
+
+
+def test_cinv_tolerance():
+    """Issue 24: the fingerprint's measured Cinv is compared at 0.1 % (reason in ttw/watch/diff.py: the
+    decks' numerics move it < 3e-7, a 1 % toxe change -0.98 %): +0.2 % is flagged, +0.05 % is not."""
+    import pandas as pd
+    base = pd.DataFrame([{"device": "nfet_01v8", "W": 1.0, "L": 0.15, "corner": "tt", "temp_C": 25.0,
+                          "polarity": "nmos", "Cinv": 0.0077654}])
+    assert FP_TOL["Cinv"] == Tol(0.001, 0.0)
+    for rel, flagged in ((0.002, True), (0.0005, False), (-0.002, True)):
+        cand = base.copy()
+        cand["Cinv"] *= 1 + rel
+        f = compare_models({}, {}, base, cand).flagged
+        assert (len(f[f.table == "Cinv"]) == 1) is flagged, (rel, f)

@@ -111,3 +111,14 @@ wrdata {tmp_path}/out.txt -i(vd)
     m = np.abs(i_py) > 1e-13
     assert m.sum() > 50
     assert np.max(np.abs(i_sp[m] / i_py[m] - 1)) < 1e-3
+
+
+def test_fit_with_measured_cinv_recovers_term_v():
+    """I0 = Cinv*n*Vth*Term_V*tch/(2-tch) with a given (measured) Cinv: Term_V comes back in m/s."""
+    p = dict(TRUE, cinv=0.0078, tch=F.TCH_DOC)
+    curves = synth_curves(p)
+    fp = F.fit_device(curves, 1.0, T, "nmos", dict(vgs=(0, VDD), vds=(0.05, VDD)), label="cinv",
+                      cinv=0.0078, residual="rel")
+    assert fp.cinv == 0.0078 and fp.tch == F.TCH_DOC
+    assert abs(fp.term_v / TRUE["term_v"] - 1) < 0.01
+    assert abs(fp.i0 / F.i0_factor(0.0078, fp.n, F.vth(T), fp.term_v, F.TCH_DOC) - 1) < 1e-12

@@ -41,8 +41,10 @@ TERM_V_DOC = 1.23e5  # m/s
 I_FLOOR = 1e-13      # A: below this a simulated current is treated as numerical noise
 
 MAGNITUDE_NOTE = (
-    "Cinv and tch are held at the document values (Cinv=0.02 F/m^2, tch=0.7); "
-    "Term_V is free and absorbs the current magnitude (fitted as log10(Term_V)). "
+    "Cinv is the device's own, measured (ttw.char.gatecap: the document's constant-current gate "
+    "ramp, strong-inversion plateau at two lengths); tch is held at the document's 0.7 (the DC "
+    "current depends on Term_V and tch only through Term_V*tch/(2-tch): the data cannot tell them "
+    "apart); Term_V is fitted (as log10(Term_V)) and reported in m/s. "
     "i0 = Cinv*n*Vth*Term_V*tch/(2-tch) is reported in A/m of width."
 )
 
@@ -153,8 +155,15 @@ def _rel_err(r):
     return np.abs(np.expm1(r))
 
 
-def fit_device(curves, w, temp_c, polarity="nmos", region=None, label="device", init=None, fixed=None):
+def fit_device(curves, w, temp_c, polarity="nmos", region=None, label="device", init=None, fixed=None,
+               cinv=CINV_DOC, tch=TCH_DOC, mask=None, residual="log"):
     """Fit vt0, n, kds, rpara, Term_V to measured (vgs, vds, id) arrays, log-relative residual.
+
+    I0 = Cinv*n*Vth*Term_V*tch/(2-tch) with the given Cinv (F/m^2, the measured one) and tch.
+    mask: optional boolean array over the concatenated points: the fit region as a per-point rule
+    (ttw.char.device.region_mask); it replaces `region`.
+    residual: "log" (ln(I_model/I), every decade weighted alike) or "rel" (I_model/I - 1, the figure
+    the in-region rms reports).
 
     region: dict(vgs=(lo, hi), vds=(lo, hi)) in magnitudes; None -> all points.
     Raises FitError (naming `label`) if the fit does not converge.
@@ -171,8 +180,11 @@ def fit_device(curves, w, temp_c, polarity="nmos", region=None, label="device", 
     dlo, dhi = region.get("vds", (-np.inf, np.inf))
     valid = (ai > I_FLOOR) & (ad > 0)
     inr = valid & (ag >= glo) & (ag <= ghi) & (ad >= dlo) & (ad <= dhi)
-    out = valid & ~inr
     region_s = f"|vgs| {glo:g}..{ghi:g} V, |vds| {dlo:g}..{dhi:g} V"
+    if mask is not None:
+        inr = valid & np.asarray(mask, bool)
+        region_s = "per-point region rule"
+    out = valid & ~inr
     if inr.sum() < 6:
         raise FitError(f"{label}: only {inr.sum()} usable points in region {region_s}")
 
@@ -186,7 +198,7 @@ def fit_device(curves, w, temp_c, polarity="nmos", region=None, label="device", 
     # magnitude guess: match the largest in-region current with the other guesses
     k = np.argmax(np.where(inr, ai, -1))
     p_unit = {"vt0": pars["vt0"].value, "n": pars["n"].value, "kds": pars["kds"].value,
-              "rpara": 0.0, "term_v": 1.0}
+              "rpara": 0.0, "term_v": 1.0, "cinv": cinv, "tch": tch}
     i_unit = float(model_current(ag[k], ad[k], p_unit, w, temp_c))
     lg0 = math.log10(max(ai[k], 1e-30) / max(i_unit, 1e-300))
     pars.add("lg_tv", value=init.get("lg_tv", lg0), min=lg0 - 8, max=lg0 + 8)
@@ -196,14 +208,19 @@ def fit_device(curves, w, temp_c, polarity="nmos", region=None, label="device", 
     def pdict(pp):
         d = {k: pp[k].value for k in ("vt0", "n", "kds", "rpara")}
         d["term_v"] = 10 ** pp["lg_tv"].value
+        d["cinv"], d["tch"] = cinv, tch
         return d
 
     def resid(pp, m):
         im = model_current(ag[m], ad[m], pdict(pp), w, temp_c)
         return np.log(np.maximum(im, 1e-300) / ai[m])
 
+    def objective(pp, m):
+        r = resid(pp, m)
+        return r if residual == "log" else np.expm1(r)
+
     try:
-        res = lmfit.minimize(resid, pars, args=(inr,), method="leastsq",
+        res = lmfit.minimize(objective, pars, args=(inr,), method="leastsq",
                              max_nfev=4000)
     except Exception as e:  # noqa: BLE001
         raise FitError(f"{label}: fit failed ({e})") from e
@@ -216,8 +233,8 @@ def fit_device(curves, w, temp_c, polarity="nmos", region=None, label="device", 
     e_out = _rel_err(resid(res.params, out)) if out.any() else np.array([np.nan])
     return Fingerprint(
         vt0=d["vt0"], n=d["n"], kds=d["kds"], rpara=d["rpara"],
-        i0=i0_factor(CINV_DOC, d["n"], vt_, d["term_v"], TCH_DOC), term_v=d["term_v"],
-        cinv=CINV_DOC, tch=TCH_DOC, converged=ok,
+        i0=i0_factor(cinv, d["n"], vt_, d["term_v"], tch), term_v=d["term_v"],
+        cinv=cinv, tch=tch, converged=ok,
         rms_err_in=float(np.sqrt(np.mean(e_in ** 2))), worst_err_in=float(e_in.max()),
         rms_err_out=float(np.sqrt(np.mean(e_out ** 2))), fit_region=region_s)
 

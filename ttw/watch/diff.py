@@ -12,7 +12,7 @@ What is compared
           three_state (categorical).
   leakage cell_leakage_power and every leakage_power value, keyed by (when, related_pg_pin), in pW;
           a state present on one side only is a categorical change.
-  devices fingerprints.csv: Vt0 (compared in mV), n, Kds, rpara, per device row (a cell-tagged row
+  devices fingerprints.csv: Vt0 (compared in mV), n, Kds, rpara, the BSIM curve figures and Cinv, per device row (a cell-tagged row
           is keyed by (cell, polarity, W, L, corner, temp) so that a model swap in a cell shows as a
           Vt0 delta plus a categorical device change on the same row).
 Categorical changes (timing_sense, timing_type, when, function, direction, a missing or extra arc,
@@ -22,6 +22,7 @@ Tolerance (a point is flagged when |cand - base| > max(abs floor, rel * |base|))
   time  0.1 % with a 0.1 ps floor        capacitance  0.5 % with a 0.01 fF floor
   Vt0   2 mV                             n, Kds 1 %;  rpara 2 % with a 1 ohm floor
   Vt_cc (lin, sat) 0.3 mV                Id_on 0.1 %;  Id_off 1 % with a 1e-6 nA floor
+  Cinv  0.1 % (below)
   leakage 1 % with a 0.002 pW floor (below)
 Why: two identical runs are bit-identical (measured: 0 of every point differs, fresh caches, see
 reports/diff_fault2.md; the cache key holds every input, so a rerun on one machine cannot move a
@@ -38,6 +39,11 @@ of near-zero values from being flagged on relative terms alone. Leakage has its 
 subthreshold current by exp(1 mV / (n kT/q)) - 1 = 2.6 % (n = 1.5, 25 C), so 1 % catches it; the leakage
 decks' own numerics move values by at most 0.03 % (reltol 1e-6 vs 1e-3, decks/cell_leak.sp). The floor
 is the decks' abstol (1e-15 A) times 1.8 V = 0.0018 pW: below it the digits are the solver's.
+Cinv (the gate capacitance per area of ttw.char.gatecap, F/m^2) is flagged above 0.1 %: the gate-ramp
+decks' numerics move it by at most 2.7e-7 relative (reltol 1e-5 and 1e-7 against the template's 1e-6, and
+the time step halved; 7 devices at tt and ss, measured 2026-12-17), a kit copy with nfet_01v8's toxe
+raised by 1 % moves it by -0.98 % (flagged ten times over), a +1 mV delvto by -0.004 % (not flagged:
+Cinv watches the oxide, the curve thresholds watch Vth).
 Do not loosen these to make a run pass.
 
 Outputs (DIR = --out, default CANDIDATE/diff): report.txt (ranked by the largest delta relative to
@@ -77,11 +83,13 @@ CAP_TOL = Tol(0.005, 0.01)      # fF
 FP_TOL = {"Vt0": Tol(0.0, 2.0), "n": Tol(0.01, 0.0), "Kds": Tol(0.01, 0.0), "rpara": Tol(0.02, 1.0),
           # read off the BSIM curves, no fit in between (issue 18): reason in the module docstring
           "Vt_cc_lin": Tol(0.0, 0.3), "Vt_cc_sat": Tol(0.0, 0.3), "Id_on_A": Tol(0.001, 0.0),
-          "Id_off_A": Tol(0.01, 1e-6)}
+          "Id_off_A": Tol(0.01, 1e-6),
+          # measured gate capacitance per area (issue 24): reason in the module docstring
+          "Cinv": Tol(0.001, 0.0)}
 FP_SCALE = {"Vt0": 1e3, "n": 1.0, "Kds": 1.0, "rpara": 1.0, "Vt_cc_lin": 1e3, "Vt_cc_sat": 1e3,
-            "Id_on_A": 1e6, "Id_off_A": 1e9}     # CSV unit -> display unit
+            "Id_on_A": 1e6, "Id_off_A": 1e9, "Cinv": 1e3}     # CSV unit -> display unit
 FP_UNIT = {"Vt0": "mV", "n": "1", "Kds": "fit", "rpara": "ohm", "Vt_cc_lin": "mV", "Vt_cc_sat": "mV",
-           "Id_on_A": "uA", "Id_off_A": "nA"}
+           "Id_on_A": "uA", "Id_off_A": "nA", "Cinv": "mF/m^2"}
 LEAK_TOL = Tol(0.01, 0.002)     # pW (reason in the module docstring)
 PS, FF, PW = 1e3, 1e3, 1e3      # ns -> ps, pF -> fF, nW -> pW
 TABLE_ORDER = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -368,7 +376,7 @@ def _fp_label(key: tuple, dev: str) -> str:
 
 
 def compare_fingerprints(col: _Collector, fb, fc) -> None:
-    """Fingerprint rows (DataFrames of fingerprints.csv) compared on Vt0 (mV), n, Kds, rpara."""
+    """Fingerprint rows (DataFrames of fingerprints.csv) compared on every FP_TOL column present."""
     if fb is None and fc is None:
         return
     if fb is None or fc is None:
