@@ -442,6 +442,8 @@ def shift_vt0(kit: Kit, out: Path, shift_mv: float, cell: str | None = None, n_j
                                     n_jobs, cache, fk, progress=False)).iloc[0]
     for c in new.index:
         if c in fp.columns:
+            if pd.api.types.is_integer_dtype(fp[c]) and isinstance(new[c], float):
+                fp[c] = fp[c].astype(float)   # a column the CSV wrote as whole numbers (Term_V_m_s)
             fp.at[k, c] = new[c]
     write_fingerprints(fp, out)
     return {"cells": [r.get("cell")] if "cell" in fp else [], "row": int(k), "device": r.device,
