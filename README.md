@@ -28,8 +28,8 @@ against this order and on any import circle, imports inside functions included).
 | `ttw/kit/` | each kit as data (`spec.py`: `KitSpec`, `Kit`, sky130A and ihp-sg13g2), cell netlists (`netlist.py`: pins, transistors, SPICE numbers, instance lines), PVT names and thresholds (`pvt.py`), the shipped Liberty's header facts and reference tables (`libhdr.py`), its index grids per arc (`grids.py`), units (`units.py`), function strings (`logic.py`) |
 | `ttw/decks/` | SPICE templates (`*.sp`, `${name}` placeholders) and `render` / `pwl`: nothing here runs or parses; the rendered deck is what runs and what is hashed |
 | `ttw/run/` | `runner.py` (`ngspice -b`, one thread per process, every failure an error naming the deck), `cache.py` (one JSON file per run, key = deck + ngspice version + every included file's bytes), `pool.py` (joblib `-j N`, or `--dask SCHEDULER`, progress, resume); knows decks as text, nothing of cells |
-| `ttw/measure/` | ngspice `.measure` results -> values: delays, transitions and the settle check (`timing.py`), logic levels (`levels.py`), capacitance from charge (`charge.py`) |
-| `ttw/char/` | what is characterised: `comb.py` (function derived by simulation, sensitising vectors, arcs, timing decks, NLDM tables, the batch), `tristate.py` (the disable measurement), `pincap.py`, `leakage.py` (per state, stacks), `device.py` + `fitting.py` (Id-V sweeps, the first document's model), `flavours.py` + `fo4.py` (FO4 inverters and chains), `energy.py` (energy per addition), `extract.py` (Magic + netgen LVS; Tcl in `char/tcl/`) |
+| `ttw/measure/` | ngspice `.measure` results -> values: delays, transitions and the settle check (`timing.py`), logic levels (`levels.py`), capacitance from charge (`charge.py`), gate C(Vgs) from a constant-current or a voltage ramp (`gatecap.py`) |
+| `ttw/char/` | what is characterised: `comb.py` (function derived by simulation, sensitising vectors, arcs, timing decks, NLDM tables, the batch), `tristate.py` (the disable measurement), `pincap.py`, `leakage.py` (per state, stacks), `device.py` + `fitting.py` (Id-V sweeps, the first document's model, its fit region), `gatecap.py` (gate C(Vgs) by the document's constant-current method, Cinv), `flavours.py` + `fo4.py` (FO4 inverters and chains), `energy.py` (energy per addition), `extract.py` (Magic + netgen LVS; Tcl in `char/tcl/`) |
 | `ttw/liberty/` | the typed model (`model.py`: `Library`, `Cell`, `Pin`, `PgPin`, `TimingArc`, `Table` with its own grid, `LeakageState`), the builder from characterisation results (`builder.py`: worst case over vectors, conditional arcs, pins, leakage), `reader.py` (liberty-parser), `writer.py` (also `write_cells`: one file per cell and PVT; NaN / inf refused naming file, cell, arc, table), `merge.py`; `python -m ttw.liberty merge` |
 | `ttw/check/` | OpenSTA and Yosys runs (`__init__.py`, Tcl beside it), the kit comparison and off-grid check (`compare.py`), leakage vs the kit (`leakage.py`), FO4 by STA (`fo4.py`), timed paths with SPEF and SDF (`paths.py`) |
 | `ttw/watch/` | the regression diff (`diff.py`), planted faults (`fault.py`), the one list of unmet figures (`unmet.py`, reads `unmet.toml`) |
@@ -112,7 +112,8 @@ one changed byte in any included file misses. Dask workers that mount the kit el
   kit, PVTs), then header facts (units, thresholds, derate, nom_*, operating_conditions, library name:
   flagged), a changed index grid (reported, the candidate interpolated onto the baseline's points), then
   per table the median signed shift, the worst point and a line per input slew; fingerprints compare
-  Vt0, n, Kds, rpara and, read straight off the BSIM curves, Vt_cc lin / sat (0.3 mV), Id_on, Id_off.
+  Vt0, n, Kds, rpara and, read straight off the BSIM curves, Vt_cc lin / sat (0.3 mV), Id_on, Id_off,
+  and the measured Cinv (0.1 %: numerics move it < 3e-7, a +1 % toxe card -0.98 %).
   Tolerances and their measured reasons are in `ttw/watch/diff.py` (time 0.1 % / 0.1 ps: a +1 mV
   nfet_01v8 card moves nor3_2 cell_fall by +0.17 %, identical reruns are bit-identical). Exit 0 clean,
   1 flagged, 2 error. `ttw fault kit-vth --shift-mv 1` makes the candidate from a kit copy whose card
@@ -147,6 +148,13 @@ its figure, its bar, pass / FAIL / FAIL (known: a measured miss documented in th
   slew (tests/test_cell.py::test_multi_slew_deck_bit_identical). Max time step 30 ps; 5 ps for the
   three-state decks (the 30 ps step put 5 % of noise on the disable tables; measured in ttw/char/tristate.py).
 - Pin capacitance by charge integration of the input source over a full ramp, rising and falling.
+- Device gate capacitance (`ttw device`, `ttw/char/gatecap.py`): the first document's method, a constant
+  current into the gate of one device (drain, source, bulk at 0) released by a switch at -VDD, C(Vgs) =
+  I / (dVgs/dt) read back up to +VDD (mirrored for a PMOS); cross-checked by dQ/dVgs of a voltage ramp
+  (within 0.05 % rms). Cinv (F/m^2) = the strong-inversion plateau (|Vgs| in [0.8 VDD, VDD]) at L and 5L,
+  differenced, over W (L2 - L): the overlap drops out. The device fit builds I0 = Cinv n Vth Term_V
+  tch/(2-tch) from it (tch held at 0.7: not separable from Term_V in DC); its fit region, the same-window
+  SS check and the figures: reports/device_tt.md.
 - Leakage: one DC operating point per input state (outputs open), P = VDD x (I(VPWR) + I(VPB)), written
   as one `leakage_power` per state (`when`, `related_pg_pin : "VPWR"`: VPB is VPWR's bias pin; OpenSTA
   ignores groups related to VPB), `cell_leakage_power` = the mean over equiprobable states (the kit's
