@@ -149,25 +149,6 @@ def test_cli_help_lists_every_command():
         assert sub.returncode == 0 and "usage: ttw " + name in sub.stdout, (name, sub.stderr[-300:])
 
 
-def _kit_copy(kit: Kit, root) -> Kit:
-    """The files a tt function deck of the kit's inv_1 pulls in, copied (not linked) under another
-    PDK_ROOT, as a user would copy a kit: model libraries and everything they include, the cell netlist,
-    the kit's .spiceinit and the OSDI binaries it loads."""
-    import shutil
-    from pathlib import Path
-    need = {kit.root / f for f, _ in kit.spec.model_libs} | {kit.cell_netlist_file}
-    need |= {f for f in included_files(kit.model_line("tt"), Path("."))
-             if f.is_relative_to(kit.pdk_root.resolve())}     # not the per-corner file in the cache
-    if kit.spec.spiceinit:
-        need.add(kit.root / kit.spec.spiceinit)
-        need |= set((kit.root / "libs.tech/ngspice/osdi").glob("*.osdi"))
-    for f in need:
-        dst = root / Path(f).resolve().relative_to(kit.pdk_root.resolve())
-        dst.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(f, dst)
-    return Kit.open(kit.name, root)
-
-
 @pytest.mark.parametrize("name", ["sky130A", "ihp-sg13g2"])
 def test_cache_key_is_path_free(name, tmp_path, monkeypatch):
     """Issue 18: the key holds file contents, not paths. The same kit bytes at another PDK_ROOT and the
@@ -177,6 +158,7 @@ def test_cache_key_is_path_free(name, tmp_path, monkeypatch):
     from ttw.kit.pvt import PVT
     from ttw.run import pool
     from ttw.run.runner import spiceinit_for
+    from ttw.watch.fault import copy_kit
     kit = Kit.open(name)
     cell = f"{kit.library}__inv_1" if name == "sky130A" else "sg13g2_inv_1"
     pvt = PVT.parse(kit.ref_pvt)
@@ -186,7 +168,7 @@ def test_cache_key_is_path_free(name, tmp_path, monkeypatch):
     first = run_jobs([Job("pathfree_a", deck_a)], n_jobs=1, cache=Cache(tmp_path / "cache_a" / "results"))
     assert pool.LAST_STATS.runs == 1
     # the kit copied to another PDK_ROOT, the cache folder moved: another deck text, the same key, a hit
-    copy = _kit_copy(kit, tmp_path / "pdk2")
+    copy = copy_kit(kit, tmp_path / "pdk2")   # as a user copies a kit (ttw.watch.fault)
     (tmp_path / "cache_a").rename(tmp_path / "cache_b")
     monkeypatch.setenv("TTW_CACHE", str(tmp_path / "cache_b"))
     deck_b = function_deck(copy, cell, pvt)[0]
