@@ -506,8 +506,9 @@ def report_md(kit: Kit, pvt: str, dir_: Path, res: dict, og: tuple | None, name:
          f"| simulator | {ngspice_version().split(' : ')[0]} (batch, .spiceinit: {init}) | - |",
          f"| corner | {pvt}: model section(s) {sections} | same PVT |",
          f"| thresholds | {_th_text(h)} (header facts of the shipped file) | same |", "",
-         f"Arcs matched on (pin, related_pin, timing_type, timing_sense, when). Index grids verified "
-         "identical for every compared table. Per point: relative error ours/kit - 1. Points where the "
+         f"Arcs matched on (pin, related_pin, timing_type, timing_sense, when). Index grids: every "
+         "compared table holds the kit's own points (identical, or a superset of them: ttw.char.supergrid), "
+         "compared on the kit's points. Per point: relative error ours/kit - 1. Points where the "
          f"kit's |value| < {ABS_BELOW_NS * 1e3:g} ps are compared in ABSOLUTE error (ps) instead and are "
          "excluded from the relative median and worst (n_abs, worst abs). Scalar tables (the zero "
          "transitions of three_state_disable arcs) are compared in absolute error only and not judged. "
@@ -576,10 +577,11 @@ def report_md(kit: Kit, pvt: str, dir_: Path, res: dict, og: tuple | None, name:
         worst = max(opts, key=lambda p: abs(p["rel_err"])) if opts else None
         nfail = sum(not r["pass"] for r in orows)
         L += ["", "## Off-grid check (interpolated table vs direct ngspice)", "",
-              f"Per default arc: {OFFGRID_SLEWS} input slews (geometric midpoints between adjacent grid "
-              "slews: the first, a middle and the last gap) x every geometric load midpoint = "
-              f"{len(opts) // max(1, len(orows))} points per table, simulated directly with the same decks "
-              "(cell.timing_jobs with points; worst over the arc's vectors as cell.combine) and compared "
+              f"Per default arc, on each written table's own grid (superset grids differ per table): "
+              f"{OFFGRID_SLEWS} input slews (geometric midpoints between adjacent grid slews: the first, a "
+              "middle and the last gap) x every geometric load midpoint, "
+              f"{len(opts) // max(1, len(orows))} points per table on average, simulated directly with the same "
+              "decks (ttw.char.comb.timing_jobs with points; worst over the arc's vectors) and compared "
               "with the written table interpolated as OpenSTA does (Table::findValue: bilinear in the grid "
               "cell; linear extrapolation from the edge cell outside). Error = table/direct - 1. "
               f"Bar: worst |error| <= {OFFGRID_BAR:.0%} over all points, relative, no absolute floor.", "",
