@@ -27,6 +27,7 @@ from ..measure.charge import pin_caps
 from ..measure.levels import truth_table
 from ..measure.timing import SettleError, edge_values
 from ..run.pool import Job, run_jobs
+from . import power as _power
 from . import tristate
 from .leakage import leakage_job, leakage_model
 from .pincap import pincap_job
@@ -284,12 +285,14 @@ class CellResult:
       kit's fall tables have other loads (plan.fall_loads), each row holds the rise grid's loads then
       the fall grid's (one deck for both);
     caps: {input pin: {"capacitance", "rise_capacitance", "fall_capacitance"}};
-    leakage: ttw.char.leakage.leakage_model ({"cell_leakage_power", "states": [{when, power, ...}]}).
+    leakage: ttw.char.leakage.leakage_model ({"cell_leakage_power", "states": [{when, power, ...}]});
+    power: ttw.char.power.PowerResult (internal power, pJ) when characterise ran with power=True, else None.
     """
     plan: CellPlan
     tables: dict
     caps: dict
     leakage: dict
+    power: object = None
 
     @property
     def cell(self) -> str:
@@ -401,26 +404,33 @@ def _warn(msg: str) -> None:
 
 def characterise(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache=None, dask=None,
                  netlists: dict | None = None, facts: dict | None = None,
-                 points: list[tuple[str, PVT]] | None = None) -> list[CellResult]:
+                 points: list[tuple[str, PVT]] | None = None, power: bool = False) -> list[CellResult]:
     """Characterise cells at PVTs (or the explicit (cell, PVT) `points`); returns what was measured per
-    (cell, PVT) (ttw.liberty.builder makes Liberty of it). All timing decks go to the pool as one batch,
+    (cell, PVT) (ttw.liberty.builder makes Liberty of it). All decks (timing, pin capacitance, leakage
+    and, with power=True, the internal-power decks of ttw.char.power) go to the pool as one batch,
     longest first."""
     plans = plan_cells(kit, cells, pvts, n_jobs, cache, dask, netlists, facts, points)
-    work, pjobs = [], []
+    work, pjobs, pw = [], [], []
     for pl in plans:
-        th = Thresholds.from_header(libhdr.header(shipped_for(kit, pl.pvt)))
+        ship = shipped_for(kit, pl.pvt)
+        hdr = libhdr.header(ship)
+        th = Thresholds.from_header(hdr)
         work.append((pl, th, timing_jobs(kit, pl, th)))
         pjobs.append(pincap_job(kit, pl, th))
+        pw.append(_power.power_jobs(kit, pl, th, hdr, ship) if power else None)
     ljobs = [leakage_job(kit, pl.cell, pl.pvt, pl.subckt) for pl in plans]   # one DC deck per point
-    jobs = [j for _, _, tj in work for *_, j in tj] + [j for _, j in pjobs] + [j for j, _ in ljobs]
-    results = iter(run_jobs(jobs, n_jobs=n_jobs, cache=cache, dask=dask, label="timing"))
+    jobs = [j for _, _, tj in work for *_, j in tj] + [j for _, j in pjobs] + [j for j, _ in ljobs] \
+        + [j for pp in pw if pp for j in _power.jobs_of(pp)]
+    results = iter(run_jobs(jobs, n_jobs=n_jobs, cache=cache, dask=dask, label="timing" + (" + power" if power else "")))
     timing_res = [[next(results) for _ in tj] for _, _, tj in work]
     pin_res = [next(results) for _ in pjobs]
     leak = [leakage_model(next(results), meta, pl.pvt.vdd, j.name) for pl, (j, meta) in zip(plans, ljobs)]
+    pwr = [_power.assemble(pl, pp, [next(results) for _ in _power.jobs_of(pp)]) if pp else None
+           for pl, pp in zip(plans, pw)]
     per_stims = [_settled_values(kit, pl, th, tj, res_list, n_jobs, cache, dask)
                  for (pl, th, tj), res_list in zip(work, timing_res)]
-    return [CellResult(pl, per_stim, pin_caps(pres, sides, pl.pvt.vdd), lk)
-            for (pl, th, tj), per_stim, (sides, pj), pres, lk in zip(work, per_stims, pjobs, pin_res, leak)]
+    return [CellResult(pl, per_stim, pin_caps(pres, sides, pl.pvt.vdd), lk, pr)
+            for (pl, th, tj), per_stim, (sides, pj), pres, lk, pr in zip(work, per_stims, pjobs, pin_res, leak, pwr)]
 
 
 DEFAULT_CELLS = list(kit_spec("sky130A").sample_cells)

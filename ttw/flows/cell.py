@@ -1,6 +1,6 @@
 """`ttw cell`: characterise cells at PVTs and write one Liberty file per (cell, PVT).
 
-Composes ttw.char.comb (function, arcs, tables, pin caps, leakage), optionally ttw.char.extract
+Composes ttw.char.comb (function, arcs, tables, pin caps, leakage, internal power of ttw.char.power), optionally ttw.char.extract
 (extracted netlists), and ttw.liberty (the builder and writer)."""
 from __future__ import annotations
 
@@ -30,6 +30,9 @@ def add_arguments(p) -> None:
     p.add_argument("--netlist", choices=("kit", "extracted"), default="kit",
                    help="kit netlists (plain), or Magic-extracted from the layout with device geometry "
                         "and parasitic capacitance, LVS-checked against the kit netlist (ttw.char.extract)")
+    p.add_argument("--no-power", action="store_true",
+                   help="leave out internal_power (its decks, ttw.char.power, run in the same batch as the "
+                        "timing decks; the kit's own power grids, the kit's switching-power convention)")
 
 
 def run(args) -> int:
@@ -42,10 +45,12 @@ def run(args) -> int:
     if args.netlist == "extracted":
         from ..char.extract import extracted_netlists
         nets = extracted_netlists(kit, args.cells)
-    res = characterise(kit, args.cells, pvts, n_jobs=args.jobs, dask=args.dask, netlists=nets)
+    res = characterise(kit, args.cells, pvts, n_jobs=args.jobs, dask=args.dask, netlists=nets,
+                       power=not args.no_power)
     paths = write_cells(kit, res, args.out)
     for r, p in zip(res, paths):
-        n = len(build_cell(r).arcs)
-        print(f"{r.pvt.name:14s} {r.cell:28s} {len(r.plan.stims):3d} vectors {n:3d} arcs -> {p}")
+        c = build_cell(r)
+        print(f"{r.pvt.name:14s} {r.cell:28s} {len(r.plan.stims):3d} vectors {len(c.arcs):3d} arcs "
+              f"{len(c.internal_power):3d} internal_power -> {p}")
     print(f"{len(paths)} Liberty files in {time.time() - t0:.0f} s")
     return 0

@@ -45,6 +45,8 @@ LIB_ATTRS = ("delay_model", "bus_naming_style", "in_place_swap_mode", "default_m
              "default_fanout_load", "default_input_pin_cap", "default_output_pin_cap",
              "default_inout_pin_cap", "default_cell_leakage_power", "default_leakage_power_density",
              "revision")
+#: Table groups of an internal_power group (energy per event, voltage_unit^2 x capacitive_load_unit).
+POWER_TABLES = ("rise_power", "fall_power")
 PIN_ATTRS = ("direction", "capacitance", "rise_capacitance", "fall_capacitance", "max_transition",
              "max_capacitance", "function", "three_state", "related_power_pin", "related_ground_pin")
 PG_ATTRS = ("pg_type", "voltage_name", "related_bias_pin", "physical_connection")
@@ -119,7 +121,23 @@ def header_from_group(lib) -> dict:
             if g.get_attributes(k):
                 t[k] = floats(g.get_attributes(k)[0])
         h["lu_table_templates"].append(t)
+    h["power_lut_templates"] = _power_templates(lib)
+    h["switching_power_split_model"] = _attr(lib, "switching_power_split_model")
     return h
+
+
+def _power_templates(lib) -> list[dict]:
+    out = []
+    for g in lib.get_groups("power_lut_template"):
+        t = {"name": _name(g)}
+        for k in ("variable_1", "variable_2", "variable_3"):
+            if _attr(g, k) is not None:
+                t[k] = _attr(g, k)
+        for k in ("index_1", "index_2", "index_3"):
+            if g.get_attributes(k):
+                t[k] = floats(g.get_attributes(k)[0])
+        out.append(t)
+    return out
 
 
 def _table_groups(timing):
@@ -182,6 +200,29 @@ def leakage_from_group(cell) -> dict | None:
     if clp is None and not states:
         return None
     return {"cell_leakage_power": None if clp is None else float(clp), "states": list(states.values())}
+
+
+def power_from_group(cell) -> list[dict]:
+    """Every internal_power group of a parsed `cell` group, values as in the file (energy in
+    voltage_unit^2 x capacitive_load_unit): [{pin, direction, related_pin, when, related_pg_pin,
+    tables: {rise_power|fall_power: {template, index_1, index_2?, values}}}], in file order. An output
+    pin's group names its related_pin; an input pin's group (the pin's own internal energy) has none."""
+    out = []
+    pins = list(cell.get_groups("pin"))
+    for bus in cell.get_groups("bus"):
+        pins += bus.get_groups("pin")
+    for p in pins:
+        for g in p.get_groups("internal_power"):
+            d = {"pin": _name(p), "direction": _attr(p, "direction"), "related_pin": _attr(g, "related_pin"),
+                 "when": _attr(g, "when"), "related_pg_pin": _attr(g, "related_pg_pin"), "tables": {}}
+            for tg in g.groups:
+                if tg.group_name in POWER_TABLES:
+                    tab = _table_grid(tg)
+                    vals = tg.get_attributes("values")
+                    tab["values"] = rows(vals[0]) if vals else None
+                    d["tables"][tg.group_name] = tab
+            out.append(d)
+    return out
 
 
 # --- the cached, parsed-once view of a file -----------------------------------------------------------
@@ -282,6 +323,7 @@ def header(path: str | os.PathLike) -> dict:
     """
     h = _copy(facts(path)["header"])
     _fix_tuples(h)
+    h.update(power_header(path))     # its own cache entry (facts entries of older versions lack it)
     return h
 
 
@@ -340,6 +382,66 @@ def reference_leakage(path: str | os.PathLike, cell: str) -> dict | None:
     if cell not in data:
         raise KitError(f"cell {cell} not found in {path}")
     return _copy(data[cell])
+
+
+_power_mem: dict[str, dict] = {}
+
+
+def _power_data(path: str | os.PathLike) -> dict:
+    """{"templates": [power_lut_template], "split": switching_power_split_model, "cells": {cell:
+    power_from_group}} of a file, parsed once per file content into its own JSON cache entry
+    (<sha256>.power.json beside the facts entry, so that the facts cache of other versions of this module
+    stays valid)."""
+    path = Path(path).resolve()
+    if not path.exists():
+        raise KitError(f"Liberty file not found: {path}")
+    sha = file_sha256(path)
+    with _lock:
+        if sha not in _power_mem:
+            cf = cache_root() / "liberty" / f"{sha}.power.json"
+            data = None
+            if cf.exists():
+                try:
+                    entry = json.loads(cf.read_text())
+                    data = entry["data"]
+                    if entry.get("sha256") != _checksum(data):
+                        raise ValueError("checksum")
+                except (OSError, ValueError, KeyError, TypeError):
+                    print(f"ttw: Liberty power cache {cf} is unreadable or corrupt: discarded, {path.name} "
+                          f"is parsed again", file=sys.stderr, flush=True)
+                    data = None
+            if data is None:
+                lib = parse_file(path)
+                data = {"templates": _power_templates(lib), "split": _attr(lib, "switching_power_split_model"),
+                        "cells": {_name(c): power_from_group(c) for c in lib.get_groups("cell")}}
+                atomic_write_text(cf, json.dumps({"sha256": _checksum(data), "data": data}, separators=(",", ":")))
+            _power_mem[sha] = data
+        return _power_mem[sha]
+
+
+def power_header(path: str | os.PathLike) -> dict:
+    """Power header facts of a file: {"power_lut_templates": [...], "switching_power_split_model": str|None}."""
+    d = _power_data(path)
+    return {"power_lut_templates": _copy(d["templates"]), "switching_power_split_model": d["split"]}
+
+
+def power_grids(path: str | os.PathLike, cell: str) -> list[dict]:
+    """The kit's internal_power groups of a cell WITHOUT values: keys (pin, direction, related_pin, when,
+    related_pg_pin) and each table's template and index grids (header facts: where to simulate)."""
+    groups = reference_power(path, cell)
+    for g in groups:
+        for t in g["tables"].values():
+            t.pop("values", None)
+    return groups
+
+
+def reference_power(path: str | os.PathLike, cell: str) -> list[dict]:
+    """A shipped file's internal_power groups of one cell (power_from_group; values in the file's
+    units). Reference for error measurement, never written out."""
+    d = _power_data(path)
+    if cell not in d["cells"]:
+        raise KitError(f"cell {cell} not found in {Path(path)}")
+    return _copy(d["cells"][cell])
 
 
 def cells(path: str | os.PathLike) -> list[str]:

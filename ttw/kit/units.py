@@ -1,5 +1,5 @@
-"""Liberty units of a header (time_unit, capacitive_load_unit, leakage_power_unit) as scale factors to the
-bench's ns, pF and nW."""
+"""Liberty units of a header (time_unit, capacitive_load_unit, leakage_power_unit, voltage_unit and the
+internal-power energy unit derived from them) as scale factors to the bench's ns, pF, nW, V and pJ."""
 from __future__ import annotations
 
 import re
@@ -25,6 +25,23 @@ def power_scale(power_unit: str) -> float:
     if not m or m.group(2).lower() not in _POWER_SCALE:
         raise TTWError(f"unknown leakage_power_unit '{power_unit}'")
     return float(m.group(1) or 1) * _POWER_SCALE[m.group(2).lower()]
+
+
+_VOLT_SCALE = {"v": 1.0, "mv": 1e-3, "kv": 1e3}
+
+
+def voltage_scale(voltage_unit: str) -> float:
+    """V per file voltage unit, e.g. '1V' -> 1, '1mV' -> 0.001."""
+    m = re.fullmatch(r"\s*([0-9.eE+-]*)\s*([a-zA-Z]+)\s*", str(voltage_unit))
+    if not m or m.group(2).lower() not in _VOLT_SCALE:
+        raise TTWError(f"unknown voltage_unit '{voltage_unit}'")
+    return float(m.group(1) or 1) * _VOLT_SCALE[m.group(2).lower()]
+
+
+def energy_scale(voltage_unit: str, cap_unit) -> float:
+    """pJ per file internal-power unit: Liberty has no energy unit attribute; internal_power tables are in
+    voltage_unit^2 x capacitive_load_unit (sky130 and sg13g2: V^2 x pF = pJ)."""
+    return voltage_scale(voltage_unit) ** 2 * cap_scale(cap_unit)
 
 
 def cap_scale(cap_unit) -> float:

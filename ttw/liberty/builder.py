@@ -6,13 +6,22 @@ conditional arc (when / sdf_cond) per vector when there are several (combination
 three-state arc's vectors give its rise and fall halves). Pins: inputs with the measured capacitances;
 outputs with the derived function / three_state and max_capacitance = the largest load of their grids.
 Leakage: cell_leakage_power and one LeakageState per input state.
+Internal power (when characterised, ttw.char.power): per (pin, related_pin) one when-less group holding
+the MEAN over its sensitising vectors (OpenSTA weighs every group of a pin pair by its duty and averages
+them; the kit's when-less group fits the mean: a2bb2o_1 2.1-20.8 %), plus one conditional group per
+vector when there are several, as the timing arcs; a three-state vector (enable / disable) is its own
+group with its `when`, as the kit writes them. Input pins: one when-less group (the held vector of the
+largest energy: the kit's rule), or, where the kit's own input groups carry `when`, one group per held
+vector with its `when` (OpenSTA sums input groups weighted by their when's duty: a when-less group
+beside them would count twice).
 """
 from __future__ import annotations
 
 import numpy as np
 
 from ..char.comb import CellResult
-from .model import Cell, LeakageState, PgPin, Pin, Table, TimingArc
+from ..errors import TTWError
+from .model import Cell, InternalPower, LeakageState, PgPin, Pin, Table, TimingArc
 
 
 def combine(stim_tables: list[dict]) -> dict:
@@ -50,6 +59,51 @@ def build_arcs(r: CellResult) -> list[TimingArc]:
     return arcs
 
 
+def build_power(r: CellResult) -> list[InternalPower]:
+    """InternalPower groups of a characterised cell (empty when characterise ran without power)."""
+    pr = r.power
+    if pr is None:
+        return []
+    out: list[InternalPower] = []
+    pairs: dict = {}
+    for o in pr.outputs:
+        pairs.setdefault((o["stim"].pin, o["stim"].related_pin), []).append(o)
+
+    def tables(o: dict, vals: dict) -> dict[str, Table]:
+        return {t: Table(o["template"], list(o["slews"]), list(o["loads"]), np.asarray(v).tolist())
+                for t, v in vals.items()}
+
+    for (pin, rp), os_ in pairs.items():
+        comb = [o for o in os_ if not o["stim"].tristate]
+        if comb:
+            grids = {(tuple(o["slews"]), tuple(o["loads"])) for o in comb}
+            if len(grids) > 1:
+                raise TTWError(f"{r.cell} {rp}->{pin}: internal power vectors on different grids")
+            names = [t for t in ("rise_power", "fall_power") if all(t in o for o in comb)]
+            mean = {t: np.mean([np.asarray(o[t]) for o in comb], axis=0) for t in names}
+            out.append(InternalPower(pin, rp, None, pr.related_pg_pin, tables(comb[0], mean)))
+            if len(comb) > 1:
+                out += [InternalPower(pin, rp, o["stim"].when, pr.related_pg_pin,
+                                      tables(o, {t: o[t] for t in names})) for o in comb]
+        for o in os_:
+            if o["stim"].tristate:
+                out.append(InternalPower(pin, rp, o["stim"].when, pr.related_pg_pin,
+                                         tables(o, {t: o[t] for t in ("rise_power", "fall_power") if t in o})))
+
+    def in_tables(d: dict) -> dict[str, Table]:
+        return {t: Table(d["template"], list(d["slews"]), [], [[v] for v in d[t]])
+                for t in ("rise_power", "fall_power")}
+
+    for pin, (_, _, _, vec) in pr.pin_energy.items():
+        if pin in pr.in_when_pins:
+            out += [InternalPower(pin, None, d["vec"].when, pr.related_pg_pin, in_tables(d))
+                    for d in pr.inputs if d["vec"].related_pin == pin]
+        else:
+            d = next(d for d in pr.inputs if d["vec"] == vec)
+            out.append(InternalPower(pin, None, None, pr.related_pg_pin, in_tables(d)))
+    return out
+
+
 def build_cell(r: CellResult) -> Cell:
     pl = r.plan
     pins = {p: Pin(p, "input", **r.caps[p]) for p in pl.ins}
@@ -62,4 +116,4 @@ def build_cell(r: CellResult) -> Cell:
     return Cell(pl.cell, area=pl.facts["area"], pg_pins=[PgPin(**pg) for pg in pl.facts["pg_pins"]], pins=pins,
                 arcs=build_arcs(r), cell_leakage_power=lk.get("cell_leakage_power"),
                 leakage=[LeakageState(s["when"], dict(s["power"])) for s in lk.get("states") or []],
-                pvt=pl.pvt.name)
+                internal_power=build_power(r), pvt=pl.pvt.name)

@@ -2,16 +2,20 @@
 
     Library(name, header, pvt, cells)
       Cell(name, area, pg_pins [PgPin], pins {name: Pin}, arcs [TimingArc],
-           cell_leakage_power, leakage [LeakageState])
+           cell_leakage_power, leakage [LeakageState], internal_power [InternalPower])
         TimingArc(pin, related_pin, timing_type, timing_sense, when, sdf_cond, tables {name: Table})
           Table(template, index_1, index_2, values)   values: 2-D [len(index_1)][len(index_2) or 1],
                                                        or a float for a Liberty "scalar" table
+        InternalPower(pin, related_pin, when, related_pg_pin, tables {rise_power, fall_power: Table})
+          an output pin's group names its related_pin (slew x load tables); an input pin's own group
+          (the pin's internal energy, outputs held) has related_pin None (slew tables, index_2 empty)
 
 Each table carries its own index grid (Liberty allows index_1 / index_2 inside every table group), so
 tables of one arc may sit on different grids (sg13g2's three-state fall tables do). The reader
 (ttw.liberty.reader) fills this from any file; the builder (ttw.liberty.builder) from characterisation
 results; the writer (ttw.liberty.writer) writes it. Header facts stay the dict of ttw.kit.libhdr.header.
-Ready for the groups still to come: InternalPower beside TimingArc, a Sequential (ff / latch) group.
+Internal power tables hold energy per event in pJ (V x pF: Liberty's unit is voltage_unit^2 x
+capacitive_load_unit). Ready for the group still to come: a Sequential (ff / latch) group.
 """
 from __future__ import annotations
 
@@ -78,6 +82,27 @@ class TimingArc:
                + (f" when {self.when}" if self.when else "")
 
 
+POWER_TABLES = libhdr.POWER_TABLES
+
+
+@dataclass
+class InternalPower:
+    """One internal_power group: energy tables in pJ (rise_power, fall_power) on their own grids."""
+    pin: str
+    related_pin: str | None = None
+    when: str | None = None
+    related_pg_pin: str | None = None
+    tables: dict[str, Table] = field(default_factory=dict)
+
+    def key(self) -> tuple:
+        """What matches a group between two libraries."""
+        return (self.pin, self.related_pin, self.when)
+
+    def label(self) -> str:
+        s = f"{self.related_pin}->{self.pin} internal_power" if self.related_pin else f"{self.pin} input internal_power"
+        return s + (f" when {self.when}" if self.when else "")
+
+
 @dataclass
 class Pin:
     name: str
@@ -118,6 +143,7 @@ class Cell:
     arcs: list[TimingArc] = field(default_factory=list)
     cell_leakage_power: float | None = None   # nW
     leakage: list[LeakageState] = field(default_factory=list)
+    internal_power: list[InternalPower] = field(default_factory=list)
     pvt: str | None = None                    # the PVT it was characterised at (not written)
     source: str | None = None                 # the file it was read from (not written)
 

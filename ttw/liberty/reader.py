@@ -5,8 +5,9 @@ import os
 from pathlib import Path
 
 from ..kit import libhdr
-from ..kit.units import cap_scale, power_scale, time_scale
-from .model import Cell, LeakageState, Library, OperatingPoint, PgPin, Pin, Table, TimingArc, _var_scale
+from ..kit.units import cap_scale, energy_scale, power_scale, time_scale
+from .model import (Cell, InternalPower, LeakageState, Library, OperatingPoint, PgPin, Pin, Table, TimingArc,
+                    _var_scale)
 
 
 def _normalise_header(h: dict) -> tuple[dict, float, float]:
@@ -73,7 +74,7 @@ def read_library(path: str | os.PathLike) -> Library:
     Values are converted from the file's own time_unit and capacitive_load_unit; the returned header
     says time_unit "1ns", capacitive_load_unit (1.0, "pf") and keeps the file's units as
     source_time_unit / source_capacitive_load_unit. Leakage (cell_leakage_power, leakage_power groups)
-    is returned in nW; the header's leakage_power_unit stays the file's. Every cell's `source` is the
+    is returned in nW, internal power (Cell.internal_power) in pJ; the header's leakage_power_unit stays the file's. Every cell's `source` is the
     path. Not cached (use ttw.kit.libhdr for shipped files).
     """
     path = Path(path)
@@ -88,8 +89,36 @@ def read_library(path: str | os.PathLike) -> Library:
         lk = libhdr.leakage_from_group(g)
         if lk:
             c.cell_leakage_power, c.leakage = scale_leakage(lk, ps)
+        c.internal_power = power_to_model(libhdr.power_from_group(g), h, ts, cs)
         cells.append(c)
     return Library(libhdr._name(lib) or path.stem, h, pvt_of(h), cells)
+
+
+def power_to_model(groups: list[dict], header: dict, ts: float, cs: float) -> list[InternalPower]:
+    """libhdr.power_from_group dicts (file units) -> InternalPower groups in pJ, indices in ns / pF.
+    header: the normalised header (its power_lut_templates say which variable each index holds;
+    source_capacitive_load_unit and voltage_unit give the energy unit)."""
+    es = energy_scale(header.get("voltage_unit") or "1V",
+                      header.get("source_capacitive_load_unit") or header.get("capacitive_load_unit") or (1.0, "pf"))
+    tmpl = {t["name"]: t for t in header.get("power_lut_templates") or []}
+    out = []
+    for g in groups:
+        ip = InternalPower(g["pin"], g.get("related_pin"), g.get("when"), g.get("related_pg_pin"))
+        for tname, tab in g["tables"].items():
+            vals = tab.get("values") or [[0.0]]
+            if tab["template"] == "scalar" or (not tab.get("index_1") and len(vals) == 1 and len(vals[0]) == 1):
+                ip.tables[tname] = Table("scalar", [], [], vals[0][0] * es)
+                continue
+            tv = tmpl.get(tab["template"], {})
+            s1 = _var_scale(tv.get("variable_1", "input_transition_time"), ts, cs)
+            s2 = _var_scale(tv.get("variable_2", "total_output_net_capacitance"), ts, cs)
+            i1 = [x * s1 for x in tab.get("index_1") or []]
+            i2 = [x * s2 for x in tab.get("index_2") or []]
+            if not i2 and len(vals) == 1 and len(i1) > 1:    # 1-D table: one row of values
+                vals = [[x] for x in vals[0]]
+            ip.tables[tname] = Table(tab["template"], i1, i2, _scale2(vals, es))
+        out.append(ip)
+    return out
 
 
 def scale_leakage(lk: dict, ps: float) -> tuple[float | None, list[LeakageState]]:

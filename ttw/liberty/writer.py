@@ -21,10 +21,10 @@ from typing import Any, Iterable
 from ..errors import TTWError
 from ..kit import Kit, atomic_write_text, libhdr
 from ..kit.pvt import PVT, shipped_for
-from ..kit.units import cap_scale, power_scale, time_scale
+from ..kit.units import cap_scale, energy_scale, power_scale, time_scale
 from ..char.comb import CellResult
 from .builder import build_cell
-from .model import Cell, Library, OperatingPoint, Table, TimingArc, _var_scale
+from .model import POWER_TABLES, Cell, InternalPower, Library, OperatingPoint, Table, TimingArc, _var_scale
 
 NUM = "%.8g"          # 8 significant digits: ps-level values in ns keep far more than 4 digits
 
@@ -81,6 +81,33 @@ def _templates(header: dict, cells: list[Cell]) -> list[dict]:
     return out
 
 
+def power_template_name(tab: Table) -> str:
+    """The template of a power table: its own, or (a cell the kit does not ship) one named by its shape."""
+    return tab.template or (f"ttw_power_{len(tab.index_1)}x{len(tab.index_2)}" if tab.index_2
+                            else f"ttw_power_{len(tab.index_1)}")
+
+
+def _power_templates(header: dict, cells: list[Cell]) -> list[dict]:
+    """The header's power_lut_templates, plus one for any name the power tables use that it lacks
+    (variables: input_transition_time, and total_output_net_capacitance for an output group)."""
+    out = list(header.get("power_lut_templates") or [])
+    have = {t["name"] for t in out} | {"scalar"}
+    for c in cells:
+        for ip in c.internal_power:
+            for tab in ip.tables.values():
+                name = power_template_name(tab)
+                if tab.scalar or name in have:
+                    continue
+                t = {"name": name, "variable_1": "input_transition_time",
+                     "index_1": [float(i + 1) for i in range(len(tab.index_1))]}
+                if tab.index_2:
+                    t["variable_2"] = "total_output_net_capacitance"
+                    t["index_2"] = [float(i + 1) for i in range(len(tab.index_2))]
+                out.append(t)
+                have.add(name)
+    return out
+
+
 # --- writer ---------------------------------------------------------------------------------------------
 def library_text(lib: Library, *, time_unit: str | None = None, capacitive_load_unit=None) -> str:
     """The Liberty text of `write_library` (see there)."""
@@ -94,8 +121,14 @@ def library_text(lib: Library, *, time_unit: str | None = None, capacitive_load_
     ts = 1.0 / time_scale(time_unit)        # file units per ns
     cs = 1.0 / cap_scale(cap_unit)          # file units per pF
     V = float(pvt.voltage)
+    es = 1.0 / energy_scale(header.get("voltage_unit") or "1V", cap_unit)   # file units per pJ
+    split = header.get("switching_power_split_model")
+    has_power = any(c.internal_power for c in cells)
     w = _W()
     w.open(f"library ({q(lib_name)})")
+    if split is not None and has_power:
+        # the kit's user attribute: our tables follow its convention (ttw.char.power.RULE_SPLIT)
+        w("define (switching_power_split_model, library, string);")
     w(f"technology ({q(header.get('technology') or 'cmos')});")
     w(f"delay_model : {q(header.get('delay_model') or 'table_lookup')};")
     if header.get("bus_naming_style"):
@@ -110,6 +143,8 @@ def library_text(lib: Library, *, time_unit: str | None = None, capacitive_load_
             raise TTWError(f"library {lib_name}: header lacks {k}")
         w(f"{k} : {num(header[k])};")
     w(f"slew_derate_from_library : {num(header.get('slew_derate_from_library') or 1.0)};")
+    if split is not None and has_power:
+        w(f"switching_power_split_model : {q(split)};")
     w(f"nom_process : {num(pvt.process)};")
     w(f"nom_temperature : {num(pvt.temperature)};")
     w(f"nom_voltage : {num(V)};")
@@ -149,13 +184,23 @@ def library_text(lib: Library, *, time_unit: str | None = None, capacitive_load_
                 # template indices are placeholders in the kit ("1, 2, ..."); written unscaled
                 w(f"{k} ({_row(t[k], 1.0)});")
         w.close()
+    if has_power:
+        for t in _power_templates(header, cells):
+            w.open(f"power_lut_template ({q(t['name'])})")
+            for k in ("variable_1", "variable_2", "variable_3"):
+                if t.get(k):
+                    w(f"{k} : {q(t[k])};")
+            for k in ("index_1", "index_2", "index_3"):
+                if t.get(k):
+                    w(f"{k} ({_row(t[k], 1.0)});")
+            w.close()
     for c in cells:
-        _write_cell(w, c, ts, cs, header)
+        _write_cell(w, c, ts, cs, header, es)
     w.close()
     return "\n".join(w.lines) + "\n"
 
 
-def _write_cell(w: _W, c: Cell, ts: float, cs: float, header: dict) -> None:
+def _write_cell(w: _W, c: Cell, ts: float, cs: float, header: dict, es: float = 1.0) -> None:
     name = c.name
     if not name:
         raise TTWError("cell without a name")
@@ -183,6 +228,13 @@ def _write_cell(w: _W, c: Cell, ts: float, cs: float, header: dict) -> None:
         if a.related_pin not in pins:
             raise TTWError(f"cell {name}: arc to {a.pin} has related_pin "
                            f"'{a.related_pin}' that is not in pins ({' '.join(pins)})")
+    pg_names = {pg.name for pg in c.pg_pins}
+    for ip in c.internal_power:
+        if ip.pin not in pins or (ip.related_pin is not None and ip.related_pin not in pins):
+            raise TTWError(f"cell {name}: {ip.label()} names a pin not in pins ({' '.join(pins)})")
+        if ip.related_pg_pin and pg_names and ip.related_pg_pin not in pg_names:
+            raise TTWError(f"cell {name}: {ip.label()} names pg pin '{ip.related_pg_pin}' that is not among "
+                           f"its pg_pins ({' '.join(sorted(pg_names))})")
     order = sorted(pins, key=lambda p: (pins[p].direction != "input", ))
     for pin in order:
         p = pins[pin]
@@ -207,6 +259,9 @@ def _write_cell(w: _W, c: Cell, ts: float, cs: float, header: dict) -> None:
         for a in c.arcs:
             if a.pin == pin:
                 _write_arc(w, name, a, ts, cs, header)
+        for ip in c.internal_power:
+            if ip.pin == pin:
+                _write_power(w, name, ip, ts, cs, es, header, bool(pg_names))
         w.close()
     w.close()
 
@@ -279,6 +334,52 @@ def _write_arc(w: _W, cell: str, a: TimingArc, ts: float, cs: float, header: dic
             w(f"values ({body});")
         else:
             w(f"values ({_row([r[0] for r in vals], ts)});")
+        w.close()
+    w.close()
+
+
+def _write_power(w: _W, cell: str, ip: InternalPower, ts: float, cs: float, es: float, header: dict,
+                 has_pg: bool) -> None:
+    """One internal_power group; es: file energy units per pJ."""
+    where = f"cell {cell} {ip.label()}"
+    tmpl_vars = {t["name"]: t for t in header.get("power_lut_templates") or []}
+    tables = {k: v for k, v in ip.tables.items() if v is not None}
+    if not tables:
+        raise TTWError(f"{where}: no tables")
+    w.open("internal_power ()")
+    if ip.related_pin:
+        w(f"related_pin : {q(ip.related_pin)};")
+    if ip.when:
+        w(f"when : {q(ip.when)};")
+    if ip.related_pg_pin and has_pg:
+        w(f"related_pg_pin : {q(ip.related_pg_pin)};")
+    for tname in POWER_TABLES:
+        if tname not in tables:
+            continue
+        tab = tables[tname]
+        tab.check_finite(f"{where} table {tname}")
+        if tab.scalar:
+            w.open(f"{tname} (\"scalar\")")
+            w(f"values ({q(num(tab.values * es))});")
+            w.close()
+            continue
+        vals, i1, i2 = tab.values, tab.index_1, tab.index_2
+        tmpl = power_template_name(tab)
+        t = tmpl_vars.get(tmpl, {})
+        s1 = _var_scale(t.get("variable_1", "input_transition_time"), ts, cs)
+        s2 = _var_scale(t.get("variable_2", "total_output_net_capacitance"), ts, cs)
+        want_cols = len(i2) if i2 else 1
+        if len(vals) != len(i1) or {len(r) for r in vals} != {want_cols}:
+            raise TTWError(f"{where}: table {tname} is {len(vals)}x{sorted({len(r) for r in vals})}, grid is "
+                           f"{len(i1)}x{len(i2)}")
+        w.open(f"{tname} ({q(tmpl)})")
+        w(f"index_1 ({_row(i1, s1)});")
+        if i2:
+            w(f"index_2 ({_row(i2, s2)});")
+            body = ", \\\n".join(("  " * (w.depth + 1)) + _row(r, es) for r in vals).lstrip()
+            w(f"values ({body});")
+        else:
+            w(f"values ({_row([r[0] for r in vals], es)});")
         w.close()
     w.close()
 

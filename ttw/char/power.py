@@ -1,0 +1,446 @@
+"""Internal power (issue 21): per timing-arc vector rise_power / fall_power on the kit's power grid, and
+the input pins' own internal energy, from ngspice energies.
+
+Decks (ttw/decks/cell_power_multi.sp), one ngspice process per vector, one transient per input slew (the
+input PWL `alter`ed in between), one instance per output load, as the timing decks; but every instance
+has its OWN supply sources (sky130 VPWR and VPB, sg13g2 VDD), its own 0 V ground sources and a 0 V sense
+source in series with its related input, so each instance's charge is integrated on its own. A separate
+deck shape rather than an extension of the timing decks: the timing decks' text (so every cached timing
+result) stays as it was; the power decks need windows, pulls and loads the timing decks do not have (the
+three-state power pull between windows, the power table's own load axis, e.g. sky130 ebufn_4's Z, whose
+power loads are the delay loads minus its pin capacitance); and measured on inv_1 + nand2_1 at tt the
+power decks cost about what the timing decks cost (reports/power_tt.md), the price of the separation.
+
+Windows, per edge of the related pin (times in ns):
+  [t_edge - WIN_LEAD_NS, t_edge + ramp + hold]    hold = 3 ramp + 4 + 60 / pF x Cmax x (Vnom / VDD)^4
+(the timing decks' settling hold); the leakage baseline (the mean current over the window's last BASE_NS,
+the settled state) times the window length is subtracted, so that a table holds the event only.
+Three-state vectors: after an edge that releases the output (-> Z) a phase outside both windows pulls the
+floating output through a time-controlled switch (RPULL_KOHM from the shared rail) to the rail opposite
+its driven level, so that the enabling edge starts, as the kit's benches do, from the other level.
+
+Table rule (from the shipped header):
+  switching_power_split_model "true" (sky130), RULE_SPLIT: per output edge
+      table = V x (Q_VPWR + Q_VPB) over the event - C_L V^2 / 2 - E_pin
+  where E_pin is the related pin's own input-pin energy for the same pin edge (its input-pin table, below);
+  no output switching (a disable edge): no load term. rise_power holds output rise, Z->1 and 0->Z (cell_rise
+  is 0->Z), fall_power fall, Z->0, 1->Z. Measured on the kit's own tables (REPORT of the prototype,
+  reports/power_tt.md): rise_power grows and fall_power falls by 0.98-1.00 x dC V^2/2 over the load axis, and
+  with this rule the extracted netlists meet the 25 % median bar on 28/28 sky130 output tables (2.3 / 4.7 %
+  medians); without E_pin 17.8 / 26.9 %; VPWR alone 27.9 / 33.3 %; adding the input source's energy
+  worsens every set. OpenSTA adds the input pin's energy on each toggle of the pin and the arc's
+  (rise+fall)/2 on each output toggle, so the arc table must not hold the pin's share twice.
+  no split model (sg13g2), RULE_MEAN: table = (E_supply + E_ground) / 2 - C_L V^2 / 2 (the mean of the
+      energies drawn from VDD and returned into VSS): load-flat per edge as the kit's tables are. The kit's
+      own per-edge split is not recovered (nand2_1 B rise 78 %, nor3_2 A fall 93 % median, unmet.toml);
+      (rise+fall)/2, all that OpenSTA uses per output toggle, matches within 5.5-12.6 %.
+Input pins: the pin toggles with the side inputs held where NO output changes (held vectors from the truth
+table; an output at Z tied by 1 MOhm to ground on the shared rail), the outputs on the grid's smallest
+load; table = the same supply energy (no load term). The kit's when-less input table is the held vector of
+the largest mean |rise| + |fall| (a2bb2o_1 A1_N: 3.2 / 3.8 % for that state, 77-182 % for the others).
+Every energy in pJ (V x pF; Liberty's internal power unit is voltage_unit^2 x capacitive_load_unit).
+"""
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from ..decks import pwl, render
+from ..errors import KitError
+from ..kit import Kit, libhdr
+from ..kit.logic import eval_function
+from ..kit.pvt import PVT, Thresholds
+from ..measure.power import settle_check, window_energies
+from ..run.pool import Job
+
+BASE_NS = 0.3          # ns: leakage baseline = the mean supply current over a window's last BASE_NS
+RPULL_KOHM = 1.0       # kOhm: three-state pull between windows (a time-controlled switch)
+WIN_LEAD_NS = 0.01     # ns: a window opens this long before its input edge starts
+TSTEP_PS = 30.0        # max step, as the timing decks (5 ps: <= 0.6 % per table median, reports/power_tt.md)
+RULE_SPLIT = "split"   # V x Q(supplies) - C V^2/2 - E_pin          (switching_power_split_model "true")
+RULE_MEAN = "mean"     # (E_supply + E_ground)/2 - C V^2/2          (no split model)
+RULE_TEXT = {RULE_SPLIT: "V x Q(every supply pin) - C_L V^2/2 - the related pin's own input-pin energy",
+             RULE_MEAN: "(E_supply + E_ground)/2 - C_L V^2/2"}
+
+
+def rule_for(header: dict) -> str:
+    return RULE_SPLIT if str(header.get("switching_power_split_model") or "").lower() == "true" else RULE_MEAN
+
+
+# --------------------------------------------------------------------------------------------- edges
+def output_edge(before: str, after: str) -> str:
+    """'rise' | 'fall' (the output switches), 'disable_rise' (0->Z) / 'disable_fall' (1->Z),
+    'enable_rise' (Z->1) / 'enable_fall' (Z->0), 'none'."""
+    if before == after:
+        return "none"
+    if after == "Z":
+        return "disable_rise" if before == "0" else "disable_fall"
+    if before == "Z":
+        return "enable_" + ("rise" if after == "1" else "fall")
+    return "rise" if after == "1" else "fall"
+
+
+def table_name(kind: str) -> str | None:
+    """rise_power for an output rise, Z->1 and 0->Z; fall_power for fall, Z->0 and 1->Z."""
+    if kind == "none":
+        return None
+    return "rise_power" if kind.endswith("rise") else "fall_power"
+
+
+def load_term(kind: str) -> bool:
+    """Whether the edge moves the load between the rails (then C_L V^2/2 is taken off)."""
+    return kind in ("rise", "fall", "enable_rise", "enable_fall")
+
+
+@dataclass(frozen=True)
+class HeldVec:
+    """An input-pin situation: related_pin rises then falls, side inputs held, no output changes
+    (held: ((output, level '0'|'1'|'Z'), ...))."""
+    related_pin: str
+    side: tuple
+    held: tuple
+
+    @property
+    def when(self) -> str | None:
+        return "&".join(p if b else f"!{p}" for p, b in self.side) or None
+
+    @property
+    def tag(self) -> str:
+        return f"{self.related_pin}_" + ("".join(str(b) for _, b in self.side) or "x")
+
+
+def held_vectors(ins: list[str], functions: dict) -> list[HeldVec]:
+    """Every (input pin, side vector) whose toggling changes no output (functions: CellPlan.functions)."""
+    def level(f, a):
+        if f["three_state"] and eval_function(f["three_state"], a):
+            return "Z"
+        return str(eval_function(f["function"], a))
+    out = []
+    for i, p in enumerate(ins):
+        others = [q for q in ins if q != p]
+        for side in itertools.product((0, 1), repeat=len(others)):
+            a0 = dict(zip(others, side), **{p: 0})
+            a1 = dict(a0, **{p: 1})
+            v0 = [(o, level(f, a0)) for o, f in functions.items()]
+            if v0 == [(o, level(f, a1)) for o, f in functions.items()]:
+                out.append(HeldVec(p, tuple(zip(others, side)), tuple(v0)))
+    return out
+
+
+# --------------------------------------------------------------------------------------------- plan
+def plan_times(slew_ns: float, cmax_pf: float, th: Thresholds, vdd: float, vnom: float, pre_pull: bool,
+               mid_pull: bool) -> dict:
+    """Times (ns) of one transient: edges t1 (related pin rises) and t2 (falls), the two windows w, the
+    pull phases pre / mid and tstop. The hold is the timing decks' (ttw.char.comb._timing_plan)."""
+    ramp = th.ramp(slew_ns)
+    hold = 3 * ramp + 4.0 + 60.0 * cmax_pf * max(1.0, (vnom / vdd) ** 4)
+    pull = 1.0 + 10.0 * RPULL_KOHM * cmax_pf           # 10 RC of the largest load
+    t1 = 0.1 + (pull + 0.1 if pre_pull else 0.0)
+    w1 = (t1 - WIN_LEAD_NS, t1 + ramp + hold)
+    p1 = (w1[1] + 0.02, w1[1] + 0.02 + pull) if mid_pull else None
+    t2 = (p1[1] + 0.1) if mid_pull else w1[1] + WIN_LEAD_NS
+    w2 = (t2 - WIN_LEAD_NS, t2 + ramp + hold)
+    return dict(ramp=ramp, t1=t1, t2=t2, w=(w1, w2), pre=(0.0, t1 - 0.1) if pre_pull else None, mid=p1,
+                tstop=w2[1] + 0.01)
+
+
+@dataclass(frozen=True)
+class Inst:
+    """One instance: conn pin -> net (the related pin on 'in'), its output loads ((pin, pF), ...), the
+    output pulled in three-state phases (pin, pre rail or None, mid rail or None) and outputs tied by
+    1 MOhm to ground (floating all along, input-pin decks)."""
+    name: str
+    conn: tuple
+    loads: tuple
+    pull: tuple | None = None
+    float_tie: tuple = ()
+
+
+def _inst_lines(cell: str, pins: list[str], inst: Inst, pwr: tuple, gnd: tuple, vdd: float) -> list[str]:
+    k, conn, lines = inst.name, dict(inst.conn), []
+    for i, p in enumerate(pwr):
+        lines.append(f"Vp{i}_{k} p{i}_{k} 0 {vdd:.6g}")
+        conn[p] = f"p{i}_{k}"
+    for i, p in enumerate(gnd):
+        lines.append(f"Vg{i}_{k} g{i}_{k} 0 0")
+        conn[p] = f"g{i}_{k}"
+    for p, n in list(conn.items()):
+        if n == "in":
+            conn[p] = f"in_{k}"
+            lines.append(f"Vs_{k} in in_{k} 0")
+    for o, _ in inst.loads:
+        conn.setdefault(o, f"y{k}_{o}")
+    missing = [p for p in pins if p not in conn]
+    if missing:
+        raise KitError(f"{cell} power instance {k}: pins {missing} unconnected")
+    lines.append(f"X{k} " + " ".join(conn[p] for p in pins) + f" {cell}")
+    lines += [f"C{k}_{o} {conn[o]} 0 {c:.6g}p" for o, c in inst.loads]
+    lines += [f"R{k}_{o} {conn[o]} 0 1meg" for o in inst.float_tie]
+    if inst.pull:
+        o, pre_rail, mid_rail = inst.pull
+        if pre_rail:
+            lines.append(f"Spre_{k} {conn[o]} {pre_rail} ctlpre 0 swpull")
+        if mid_rail:
+            lines.append(f"Smid_{k} {conn[o]} {mid_rail} ctlmid 0 swpull")
+    return lines
+
+
+def _measures(inst: Inst, npwr: int, ngnd: int, windows, suffix: str, settle: dict) -> list[str]:
+    k, out = inst.name, []
+    for e, (a, b) in zip("rf", windows):
+        for i in range(npwr):
+            out.append(f"meas tran q{i}{e}_{k}{suffix} integ i(vp{i}_{k}) from={a:.6g}n to={b:.6g}n")
+            out.append(f"meas tran b{i}{e}_{k}{suffix} avg i(vp{i}_{k}) from={b - BASE_NS:.6g}n to={b:.6g}n")
+        for i in range(ngnd):
+            out.append(f"meas tran qg{i}{e}_{k}{suffix} integ i(vg{i}_{k}) from={a:.6g}n to={b:.6g}n")
+            out.append(f"meas tran bg{i}{e}_{k}{suffix} avg i(vg{i}_{k}) from={b - BASE_NS:.6g}n to={b:.6g}n")
+        out.append(f"meas tran qi{e}_{k}{suffix} integ i(vs_{k}) from={a:.6g}n to={b:.6g}n")
+        for o in settle.get(e, ()):
+            out.append(f"meas tran v{e}_{k}_{o}{suffix} find v(y{k}_{o}) at={b - 0.001:.6g}n")
+    return out
+
+
+def _ctl_pwl(phase) -> str:
+    a, b = phase
+    if a > 0:
+        return pwl([(0, 0), (a * 1e-9, 0), (a * 1e-9 + 1e-12, 1), (b * 1e-9, 1), (b * 1e-9 + 1e-12, 0)])
+    return pwl([(0, 1), (b * 1e-9, 1), (b * 1e-9 + 1e-12, 0)])
+
+
+def render_deck(kit: Kit, cell: str, subckt: str, pvt: PVT, th: Thresholds, title: str, insts: list[Inst],
+                slews_ns, cmax_pf: float, pre_pull: bool = False, mid_pull: bool = False,
+                settle: dict | None = None, tstep_ps: float = TSTEP_PS) -> tuple[str, list[dict]]:
+    """(deck text, per slew its plan_times). Measures of slew j end in `_s<j>` (ttw.run.pool.split_part);
+    settle: {'r'|'f': [output pins]} checked at each window's end."""
+    pwr = tuple(p for p, net in kit.spec.supplies if net == "vdd")
+    gnd = tuple(p for p, net in kit.spec.supplies if net != "vdd")
+    pins = subckt.strip().splitlines()[0].split()[2:]
+    lines = [x for inst in insts for x in _inst_lines(cell, pins, inst, pwr, gnd, pvt.vdd)]
+    runs, plans, first = [], [], None
+    for j, s in enumerate(slews_ns):
+        p = plan_times(s, cmax_pf, th, pvt.vdd, kit.spec.vdd_nominal, pre_pull, mid_pull)
+        plans.append(p)
+        r = p["ramp"]
+        pts = [(0, 0), (p["t1"] * 1e-9, 0), ((p["t1"] + r) * 1e-9, pvt.vdd), (p["t2"] * 1e-9, pvt.vdd),
+               ((p["t2"] + r) * 1e-9, 0)]
+        ctl = {}
+        if pre_pull:
+            ctl["vctlpre"] = _ctl_pwl(p["pre"])
+        if mid_pull:
+            ctl["vctlmid"] = _ctl_pwl(p["mid"])
+        if first is None:
+            first = (pts, ctl)
+        else:
+            runs.append("alter @vin[pwl] = [ " + pwl(pts)[4:-1] + " ]")
+            runs += [f"alter @{n}[pwl] = [ " + w[4:-1] + " ]" for n, w in ctl.items()]
+        runs.append(f"* input slew {s:.6g} ns: ramp {r:.6g} ns; windows "
+                    + ", ".join(f"{a:.6g}-{b:.6g} ns" for a, b in p["w"]))
+        runs.append(f"tran {tstep_ps:g}p {p['tstop']:.6g}n")
+        for inst in insts:
+            runs += _measures(inst, len(pwr), len(gnd), p["w"], f"_s{j}", settle or {})
+    ctl_src = "\n".join(f"V{n[1:]} {n[1:]} 0 {w}" for n, w in first[1].items())
+    extra = f".model swpull sw vt=0.5 vh=0 ron={RPULL_KOHM * 1e3:.6g} roff=1e13" if (pre_pull or mid_pull) else ""
+    deck = render("cell_power_multi", cell=cell, title=title, slews_ns=" ".join(f"{s:.6g}" for s in slews_ns),
+                  slew_lo=f"{th.slew_lo * 100:g}", slew_hi=f"{th.slew_hi * 100:g}", derate=f"{th.derate:g}",
+                  supply_note=", ".join(pwr) + " per instance", corner=pvt.corner, vdd=pvt.vdd, temp=pvt.temp,
+                  models=kit.model_line(pvt.corner), subckt=subckt.strip(), extra_models=extra,
+                  pwl=pwl(first[0]), control_sources=ctl_src, instances="\n".join(lines),
+                  runs="\n".join(runs), tstep=f"{tstep_ps:g}p")
+    return deck, plans
+
+
+def output_deck(kit: Kit, pl, st, slews_ns, loads_pf, th: Thresholds,
+                tstep_ps: float = TSTEP_PS) -> tuple[str, list[dict]]:
+    """Output-switching energy of one timing vector (ttw.char.comb.Stim): one instance per load, L0..Ln."""
+    side = {p: ("vdd" if b else "0") for p, b in st.side}
+    k_r, k_f = output_edge(st.v0, st.v1), output_edge(st.v1, st.v0)
+    pre_pull, mid_pull = st.v0 == "Z", st.v1 == "Z"
+    insts = []
+    for k, c in enumerate(loads_pf):
+        pull = None
+        if pre_pull or mid_pull:
+            pull = (st.pin, ("0" if st.v1 == "1" else "vdd") if pre_pull else None,
+                    ("0" if st.v0 == "1" else "vdd") if mid_pull else None)
+        insts.append(Inst(f"L{k}", tuple(dict(side, **{st.related_pin: "in"}).items()), ((st.pin, c),), pull))
+    settle = {e: [st.pin] for e, kind in (("r", k_r), ("f", k_f)) if load_term(kind)}
+    return render_deck(kit, pl.cell, pl.subckt, pl.pvt, th, f"{st.related_pin} -> {st.pin} when {st.when} "
+                       f"({k_r} / {k_f})", insts, slews_ns, max(loads_pf), pre_pull, mid_pull, settle, tstep_ps)
+
+
+def input_deck(kit: Kit, pl, vecs: list[HeldVec], outputs: dict, slews_ns, th: Thresholds,
+               tstep_ps: float = TSTEP_PS) -> tuple[str, list[dict]]:
+    """Input-pin energy: one instance per held vector (I0, I1, ...); outputs: {output: load pF}."""
+    insts = []
+    for k, v in enumerate(vecs):
+        conn = {p: ("vdd" if b else "0") for p, b in v.side}
+        conn[v.related_pin] = "in"
+        zs = tuple(o for o, lvl in v.held if lvl == "Z")
+        insts.append(Inst(f"I{k}", tuple(conn.items()), tuple(outputs.items()), None, zs))
+    return render_deck(kit, pl.cell, pl.subckt, pl.pvt, th, "input-pin energy (outputs held)", insts,
+                       slews_ns, max(outputs.values()), tstep_ps=tstep_ps)
+
+
+# --------------------------------------------------------------------------------------------- grids
+def _grid(group: dict) -> tuple[list, list, str]:
+    """(index_1, index_2, template) of a kit internal_power group: its non-scalar table(s) must agree."""
+    tabs = [t for t in group["tables"].values() if t.get("index_1")]
+    if not tabs:
+        raise KitError(f"internal_power group {group['pin']} <- {group['related_pin']}: no indexed table")
+    t = tabs[0]
+    for o in tabs[1:]:
+        if o["index_1"] != t["index_1"] or o.get("index_2") != t.get("index_2"):
+            raise KitError(f"internal_power group {group['pin']} <- {group['related_pin']}: rise_power and "
+                           f"fall_power grids differ (not supported)")
+    return list(t["index_1"]), list(t.get("index_2") or []), t["template"]
+
+
+def kit_output_group(groups: list[dict], pin: str, related: str, when: str | None) -> dict | None:
+    """The kit's internal_power group for an arc vector: same `when` (as a logic function), else the
+    when-less group, else any group of the pin pair."""
+    cand = [g for g in groups if g["pin"] == pin and g["related_pin"] == related]
+    same = [g for g in cand if same_when(g["when"], when)]
+    plain = [g for g in cand if g["when"] is None]
+    return (same or plain or cand or [None])[0]
+
+
+def same_when(a: str | None, b: str | None) -> bool:
+    """Two `when` strings (any Liberty syntax the logic evaluator reads) equal as functions."""
+    if a is None or b is None:
+        return a is None and b is None
+    import re
+    names = sorted(set(re.findall(r"[A-Za-z_]\w*", a + " " + b)))
+    for v in itertools.product((0, 1), repeat=len(names)):
+        env = dict(zip(names, v))
+        if bool(eval_function(a, env)) != bool(eval_function(b, env)):
+            return False
+    return True
+
+
+@dataclass
+class PowerPlan:
+    """The power decks of one CellPlan: per timing vector the grid, per input pin its held vectors."""
+    rule: str
+    related_pg_pin: str | None
+    out: list = field(default_factory=list)        # [(stim, slews, loads, template, jobs, plans)]
+    held: list = field(default_factory=list)       # [HeldVec]
+    in_slews: list = field(default_factory=list)
+    in_template: str | None = None
+    in_when_pins: set = field(default_factory=set)  # input pins whose kit groups carry `when`
+    in_jobs: list = field(default_factory=list)
+    in_plans: list = field(default_factory=list)
+    npwr: int = 0                                   # supply sources per instance (sky130 VPWR VPB: 2)
+    ngnd: int = 0                                   # ground sources per instance
+
+
+def power_jobs(kit: Kit, pl, th: Thresholds, header: dict, ship, tstep_ps: float = TSTEP_PS) -> PowerPlan:
+    """Decks of one (cell, PVT) plan (ttw.char.comb.CellPlan): one per timing vector on the kit's power grid
+    of that arc (the delay grid for a cell the kit does not ship), one for the input pins' held vectors."""
+    try:
+        groups = libhdr.power_grids(ship, pl.cell)
+    except KitError:
+        groups = []                       # a cell the shipped Liberty lacks (e.g. FO4 flavour inverters)
+    pg = next((p["name"] for p in pl.facts.get("pg_pins") or [] if p.get("pg_type") == "primary_power"), None)
+    pp = PowerPlan(rule_for(header), pg, npwr=sum(1 for _, n in kit.spec.supplies if n == "vdd"),
+                   ngnd=sum(1 for _, n in kit.spec.supplies if n != "vdd"))
+    for st in pl.stims:
+        g = kit_output_group(groups, st.pin, st.related_pin, st.when)
+        if g is not None:
+            slews, loads, tmpl = _grid(g)
+        else:
+            i1, i2, _ = pl.grids[(st.pin, st.related_pin)]
+            slews, loads, tmpl = list(i1), list(i2), None
+        deck, plans = output_deck(kit, pl, st, slews, loads, th, tstep_ps)
+        name = f"{pl.pvt.name}__{pl.cell}__{st.tag}__power"
+        pp.out.append((st, slews, loads, tmpl, [Job(name, deck, j) for j in range(len(slews))], plans))
+    pp.held = held_vectors(pl.ins, pl.functions)
+    if pp.held:
+        ing = [g for g in groups if g["related_pin"] is None and g["direction"] == "input"]
+        pp.in_when_pins = {g["pin"] for g in ing if g["when"]}
+        if ing:
+            pp.in_slews, _, pp.in_template = _grid(ing[0])
+        else:
+            pp.in_slews = list(pp.out[0][1]) if pp.out else list(next(iter(pl.grids.values()))[0])
+        outs = {o: min(ld for st, _, lds, *_ in pp.out if st.pin == o for ld in lds) for o in pl.outs}
+        deck, pp.in_plans = input_deck(kit, pl, pp.held, outs, pp.in_slews, th, tstep_ps)
+        name = f"{pl.pvt.name}__{pl.cell}__inputs__power"
+        pp.in_jobs = [Job(name, deck, j) for j in range(len(pp.in_slews))]
+    return pp
+
+
+def jobs_of(pp: PowerPlan) -> list[Job]:
+    return [j for *_, js, _ in pp.out for j in js] + list(pp.in_jobs)
+
+
+# --------------------------------------------------------------------------------------------- tables
+def _energy(en: dict, rule: str) -> float:
+    """J of one window: the supply energy (RULE_SPLIT) or the mean of supply and ground (RULE_MEAN)."""
+    e_v = sum(en["supply"])
+    return e_v if rule == RULE_SPLIT else (e_v + sum(en["gnd"])) / 2
+
+
+@dataclass
+class PowerResult:
+    """What one cell's power decks measured, in pJ.
+
+    outputs: [{stim, slews, loads, template, rise_power, fall_power ([row per slew] of [value per load])}]
+    inputs: [{vec (HeldVec), slews, template, rise_power, fall_power ([value per slew]), qin_rise_fC, ...}]
+    pin_energy: {input pin: (rise [pJ per slew], fall, slews, HeldVec)}: the vector of the largest mean
+      |rise| + |fall| (the one subtracted under RULE_SPLIT and written as the when-less input group)."""
+    rule: str
+    related_pg_pin: str | None
+    outputs: list
+    inputs: list
+    pin_energy: dict
+    in_when_pins: set
+
+
+def assemble(pl, pp: PowerPlan, results: list[dict]) -> PowerResult:
+    """results: the pool's results of jobs_of(pp), in order. Settling is checked (a SettleError names
+    the deck)."""
+    vdd = pl.pvt.vdd
+    it = iter(results)
+    out_meas = [[next(it)["meas"] for _ in js] for *_, js, _ in pp.out]
+    in_meas = [next(it)["meas"] for _ in pp.in_jobs]
+    npwr, ngnd = pp.npwr, pp.ngnd
+    # input pins first (their energies are subtracted from the arcs under RULE_SPLIT)
+    inputs, pin_energy = [], {}
+    for k, v in enumerate(pp.held):
+        d = {"vec": v, "slews": list(pp.in_slews), "template": pp.in_template, "rise_power": [],
+             "fall_power": [], "qin_rise_fC": [], "qin_fall_fC": []}
+        for m, p in zip(in_meas, pp.in_plans):
+            en = window_energies(m, f"I{k}", npwr, ngnd, p["w"], vdd)
+            for e, t in (("r", "rise"), ("f", "fall")):
+                d[f"{t}_power"].append(_energy(en[e], pp.rule) * 1e12)
+                d[f"qin_{t}_fC"].append((en[e]["qin"] or 0.0) * 1e15)
+        inputs.append(d)
+    for pin in dict.fromkeys(v.related_pin for v in pp.held):
+        best = max((d for d in inputs if d["vec"].related_pin == pin),
+                   key=lambda d: float(np.mean(np.abs(d["rise_power"]) + np.abs(d["fall_power"]))))
+        pin_energy[pin] = (best["rise_power"], best["fall_power"], best["slews"], best["vec"])
+    outputs = []
+    for (st, slews, loads, tmpl, js, plans), metas in zip(pp.out, out_meas):
+        kinds = {"r": output_edge(st.v0, st.v1), "f": output_edge(st.v1, st.v0)}
+        checks = [(e, f"L{k}", st.pin, 1 if kind.endswith("rise") else 0)
+                  for e, kind in kinds.items() if load_term(kind) for k in range(len(loads))]
+        pe = pin_energy.get(st.related_pin) if pp.rule == RULE_SPLIT else None
+        rows: dict = {"rise_power": [], "fall_power": []}
+        for j, (m, p) in enumerate(zip(metas, plans)):
+            settle_check(m, checks, vdd, f"{js[j].name} (slew #{j})")
+            r: dict = {}
+            for k, c in enumerate(loads):
+                en = window_energies(m, f"L{k}", npwr, ngnd, p["w"], vdd)
+                for e, kind in kinds.items():
+                    E = _energy(en[e], pp.rule) * 1e12                      # pJ
+                    if load_term(kind):
+                        E -= c * vdd ** 2 / 2                               # pF x V^2 = pJ
+                    if pe is not None:
+                        E -= float(np.interp(slews[j], pe[2], pe[0 if e == "r" else 1]))
+                    r.setdefault(table_name(kind), []).append(E)
+            for t, vals in r.items():
+                rows[t].append(vals)
+        outputs.append({"stim": st, "slews": list(slews), "loads": list(loads), "template": tmpl,
+                        "kinds": (kinds["r"], kinds["f"]), **{t: v for t, v in rows.items() if v}})
+    return PowerResult(pp.rule, pp.related_pg_pin, outputs, inputs, pin_energy, set(pp.in_when_pins))
+
