@@ -38,14 +38,17 @@ from ..errors import TTWError
 from ..kit import Kit, add_kit_argument, libhdr
 from ..kit.netlist import spice_number
 from ..kit.pvt import PVT, Thresholds, shipped_for
-from ..liberty import Cell, Pin, read_library, write_cells
-from ..liberty.reader import _normalise_header, cell_to_model
+from ..char.power import same_when
+from ..liberty import Cell, InternalPower, Pin, read_library, write_cells
+from ..liberty.reader import _normalise_header, cell_to_model, power_to_model
 from ..measure.timing import edge_values
 from ..run.cache import ngspice_version
 from ..run.pool import Job, jobs_arg, run_jobs
 from ..run.runner import SPICEINIT
 
 ABS_BELOW_NS = 0.005      # kit |value| below this (5 ps): absolute, not relative, error
+POWER_ABS_BELOW_PJ = 1e-3  # kit |energy| below 1 fJ: absolute error (fJ). Internal energy crosses zero
+#                            (fall_power at small loads, input rise_power), where a relative error explodes
 KIT_BAR = 0.25            # median |rel err| per table
 OFFGRID_BAR = 0.05        # worst |rel err| per point, off-grid vs interpolated table
 OFFGRID_SLEWS = 3         # slew midpoints per arc (spread: first, middle, last); all load midpoints
@@ -116,10 +119,12 @@ def our_cells(dir_: Path, pvt: str, cells: list[str] | None = None) -> list[Cell
 
 
 def kit_cell(kit: Kit, pvt: str, cell: str) -> Cell:
-    """The shipped cell as a Cell in ns / pF (reference tables: for measurement only)."""
+    """The shipped cell as a Cell in ns / pF / pJ (reference tables: for measurement only)."""
     path = kit.shipped_liberty(pvt)
     h, ts, cs = _normalise_header(libhdr.header(path))
-    return cell_to_model(libhdr.cell_facts(path, cell), libhdr.reference_tables(path, cell), h, ts, cs)
+    c = cell_to_model(libhdr.cell_facts(path, cell), libhdr.reference_tables(path, cell), h, ts, cs)
+    c.internal_power = power_to_model(libhdr.reference_power(path, cell), h, ts, cs)
+    return c
 
 
 def _same(x, y) -> bool:
@@ -240,19 +245,146 @@ def compare_cell(ours: Cell, kit: Cell) -> dict:
             "missing": [dict(cell=cell, **x) for x in missing], "pincaps": pincaps}
 
 
+def compare_power_table(ours, kit, i1, i2) -> dict:
+    """Point errors of one energy table (pJ): rel (ours - kit) / |kit| where |kit| >= 1 fJ, abs in fJ below."""
+    o = np.atleast_2d(np.asarray(ours, float))
+    k = np.atleast_2d(np.asarray(kit, float))
+    small = np.abs(k) < POWER_ABS_BELOW_PJ
+    rel = np.where(small, np.nan, (o - k) / np.where(small, 1.0, np.abs(k)))
+    ab = np.where(small, (o - k) * 1e3, np.nan)
+    r = {"n_rel_points": int((~small).sum()), "n_abs_points": int(small.sum()),
+         "median_rel_err": float("nan"), "median_signed_rel_err": float("nan"), "worst_rel_err": float("nan"),
+         "worst_at_slew": None, "worst_at_load": None, "worst_abs_err_fj": float("nan"),
+         "median_abs_err_fj": float(np.median(np.abs(o - k)) * 1e3), "rel_points": rel[~small].tolist()}
+    if r["n_rel_points"]:
+        r["median_rel_err"] = float(np.nanmedian(np.abs(rel)))
+        r["median_signed_rel_err"] = float(np.nanmedian(rel))
+        i, j = np.unravel_index(np.nanargmax(np.abs(rel)), rel.shape)
+        r["worst_rel_err"] = float(rel[i, j])
+        r["worst_at_slew"] = i1[i] if i1 else None
+        r["worst_at_load"] = i2[j] if i2 else None
+    if r["n_abs_points"]:
+        i, j = np.unravel_index(np.nanargmax(np.abs(ab)), ab.shape)
+        r["worst_abs_err_fj"] = float(ab[i, j])
+    return r
+
+
+def _match_power(ours: InternalPower, kit: list[InternalPower]) -> InternalPower | None:
+    cand = [g for g in kit if g.pin == ours.pin and g.related_pin == ours.related_pin
+            and same_when(g.when, ours.when)]
+    return cand[0] if cand else None
+
+
+def compare_power(ours: Cell, kit: Cell) -> dict:
+    """Internal power against the kit, group by group (pin, related_pin, `when` equal as a function).
+
+    rows: per table; kind "output" (an output pin's group: judged against KIT_BAR on rise_power and
+      fall_power; "(rise+fall)/2" is reported beside them, not judged here: it is what OpenSTA uses per
+      output toggle) or "input" (the input pin's own energy: reported separately, not judged);
+    no_kit: our groups without a kit counterpart (conditional groups the kit lacks); missing: kit groups
+      we lack. The index grids must be the kit's (an error otherwise: they came from the kit)."""
+    rows, no_kit, seen = [], [], set()
+    for g in ours.internal_power:
+        k = _match_power(g, kit.internal_power)
+        base = {"cell": ours.name, "pin": g.pin, "related_pin": g.related_pin, "when": g.when,
+                "kind": "output" if g.related_pin else "input"}
+        if k is None:
+            no_kit.append(base)
+            continue
+        seen.add(id(k))
+        pair = {}
+        for t in ("rise_power", "fall_power"):
+            ot, kt = g.tables.get(t), k.tables.get(t)
+            if ot is None or kt is None or kt.scalar or ot.scalar:
+                if ot is not None or kt is not None:
+                    rows.append({**base, "table": t, "pass": None, "n_rel_points": 0, "n_abs_points": 0,
+                                 "median_rel_err": float("nan"), "rel_points": [],
+                                 "note": f"ours {'scalar' if ot is not None and ot.scalar else ot is not None}, "
+                                         f"kit {'scalar' if kt is not None and kt.scalar else kt is not None}"})
+                continue
+            (o1, o2), (k1, k2) = ot.grid(), kt.grid()
+            if not (_same(o1, k1) and _same(o2, k2)):
+                raise TTWError(f"{ours.name} {g.label()} {t}: index grid differs from the kit's "
+                               f"(ours {o1} x {o2}, kit {k1} x {k2})")
+            r = compare_power_table(ot.values, kt.values, o1, o2)
+            ok = None
+            if base["kind"] == "output" and r["n_rel_points"]:
+                ok = bool(r["median_rel_err"] <= KIT_BAR)
+            rows.append({**base, "table": t, **r, "pass": ok})
+            pair[t] = (np.asarray(ot.values, float), np.asarray(kt.values, float), o1, o2)
+        if len(pair) == 2:
+            (orr, krr, o1, o2), (off, kff, _, _) = pair["rise_power"], pair["fall_power"]
+            r = compare_power_table((orr + off) / 2, (krr + kff) / 2, o1, o2)
+            rows.append({**base, "table": "(rise+fall)/2", **r, "pass": None})
+    missing = [{"cell": ours.name, "pin": k.pin, "related_pin": k.related_pin, "when": k.when}
+               for k in kit.internal_power if id(k) not in seen]
+    return {"rows": rows, "no_kit": no_kit, "missing": missing}
+
+
 def compare_kit(kit: Kit, dir_: Path, pvt: str = "tt_025C_1v80", cells: list[str] | None = None) -> dict:
-    res = {"rows": [], "no_kit": [], "unmatched": [], "missing": [], "pincaps": [], "files": []}
+    res = {"rows": [], "no_kit": [], "unmatched": [], "missing": [], "pincaps": [], "files": [],
+           "power": [], "power_no_kit": [], "power_missing": []}
     for c in our_cells(dir_, pvt, cells):
-        r = compare_cell(c, kit_cell(kit, pvt, c.name))
+        kc = kit_cell(kit, pvt, c.name)
+        r = compare_cell(c, kc)
         for k in ("rows", "no_kit", "unmatched", "missing", "pincaps"):
             res[k] += r[k]
+        if c.internal_power:
+            p = compare_power(c, kc)
+            res["power"] += p["rows"]
+            res["power_no_kit"] += p["no_kit"]
+            res["power_missing"] += p["missing"]
         res["files"].append(c.source)
     return res
 
 
 def kit_passes(res: dict) -> bool:
-    return (all(r["pass"] is not False for r in res["rows"]) and not res["missing"]
+    return (all(r["pass"] is not False for r in res["rows"] + res.get("power", [])) and not res["missing"]
             and not res["unmatched"])
+
+
+def power_md(res: dict, pvt: str) -> list[str]:
+    """The internal-power section of a report (per table: median / worst / where; input pins apart)."""
+    rows = res.get("power") or []
+    if not rows:
+        return []
+    L = ["", f"## Internal power against the kit ({pvt})", "",
+         "Per point (ours - kit) / |kit| where the kit's |energy| >= 1 fJ; below 1 fJ (tables cross zero) the "
+         "absolute error in fJ, left out of the relative median. Bar on the output-switching tables "
+         f"(rise_power, fall_power): median |err| <= {KIT_BAR:.0%}. (rise+fall)/2 (what OpenSTA uses per output "
+         "toggle) and the input pins' own tables are reported, not judged.", "",
+         "| cell | group | when | table | median \|err\| | signed | worst | at slew ns / load pF | n abs | worst abs fJ | bar |",
+         "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for kind in ("output", "input"):
+        for r in [r for r in rows if r["kind"] == kind]:
+            grp = f"{r['related_pin']}->{r['pin']}" if r["related_pin"] else f"{r['pin']} (input)"
+            at = "" if r.get("worst_at_slew") is None else (
+                f"{r['worst_at_slew']:.4g}" + (f" / {r['worst_at_load']:.4g}" if r.get("worst_at_load") is not None else ""))
+            verdict = "n/a" if r["pass"] is None else ("pass" if r["pass"] else "**FAIL**")
+            L.append(f"| {_short(r['cell'])} | {grp} | {r['when'] or '-'} | {r['table']} | "
+                     f"{_f(r['median_rel_err'] * 100 if r['n_rel_points'] else None, '{:.1f} %')} | "
+                     f"{_f(r.get('median_signed_rel_err', float('nan')) * 100 if r['n_rel_points'] else None, '{:+.1f} %')} | "
+                     f"{_f(r.get('worst_rel_err', float('nan')) * 100 if r['n_rel_points'] else None, '{:+.0f} %')} | {at} | "
+                     f"{r['n_abs_points']} | {_f(r.get('worst_abs_err_fj'), '{:+.2f}')} | {verdict}{(' ' + r['note']) if r.get('note') else ''} |")
+    judged = [r for r in rows if r["pass"] is not None]
+    for what, sel in (("output-switching tables", judged),
+                      ("(rise+fall)/2", [r for r in rows if r["table"] == "(rise+fall)/2" and r["n_rel_points"]]),
+                      ("input-pin tables", [r for r in rows if r["kind"] == "input" and r["n_rel_points"]])):
+        if sel:
+            m = [r["median_rel_err"] for r in sel]
+            L.append("")
+            L.append(f"{what}: {len(sel)} tables, median of medians {100 * np.median(m):.1f} %, largest "
+                     f"{100 * max(m):.1f} %" + (f"; {sum(r['pass'] for r in sel)}/{len(sel)} within the bar"
+                                                 if sel is judged else "") + ".")
+    if res.get("power_no_kit"):
+        L += ["", "Our groups without a kit counterpart (conditional groups the kit does not write): "
+              + ", ".join(f"{_short(m['cell'])} {m['related_pin'] or ''}->{m['pin']} when {m['when']}"
+                          for m in res["power_no_kit"]) + "."]
+    if res.get("power_missing"):
+        L += ["", "Kit groups we do not write: " + ", ".join(
+            f"{_short(m['cell'])} {(m['related_pin'] or '') + '->' if m['related_pin'] else ''}{m['pin']}"
+            f"{' when ' + m['when'] if m['when'] else ''}" for m in res["power_missing"]) + "."]
+    return L
 
 
 # --------------------------------------------------------------------------------------------- off-grid
@@ -579,6 +711,7 @@ def report_md(kit: Kit, pvt: str, dir_: Path, res: dict, og: tuple | None, name:
                      f"{w['timing_type']} {w['table']} @ {w['worst_at_slew']:.4g} ns / {w['worst_at_load']:.4g} pF |")
         if len(og) > 2:
             L += decomposition_md(orows, og[2])
+    L += power_md(res, pvt)
     if dc:
         L += diffusion_md(dc)
     L += ["", "## Files and run time", "",
@@ -656,6 +789,15 @@ def run(args) -> int:
               f"  {'pass' if r['pass'] else 'FAIL'}")
     print(f"kit: {npass}/{len(judged)} tables within median {KIT_BAR:.0%}; "
           f"{len(res['no_kit'])} conditional arcs without kit counterpart")
+    pj = [r for r in res.get("power", []) if r["pass"] is not None]
+    for r in res.get("power", []):
+        if r["n_rel_points"]:
+            grp = f"{r['related_pin']}->{r['pin']}" if r["related_pin"] else f"{r['pin']} input"
+            print(f"{_short(r['cell']):12s} {grp:>11s} {r['when'] or '-':10s} {r['table']:14s} median "
+                  f"{100 * r['median_rel_err']:6.1f} %  worst {100 * r['worst_rel_err']:+7.1f} %"
+                  f"  {'' if r['pass'] is None else ('pass' if r['pass'] else 'FAIL')}")
+    if pj:
+        print(f"internal power: {sum(r['pass'] for r in pj)}/{len(pj)} output tables within median {KIT_BAR:.0%}")
     ok = kit_passes(res)
     if og:
         bad = [r for r in og[0] if not r["pass"]]

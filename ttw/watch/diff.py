@@ -12,6 +12,8 @@ What is compared
           three_state (categorical).
   leakage cell_leakage_power and every leakage_power value, keyed by (when, related_pg_pin), in pW;
           a state present on one side only is a categorical change.
+  power   every internal_power group, keyed by (cell, pin, related_pin, when): each point of rise_power
+          and fall_power in fJ, and the grids; a group present on one side only is categorical.
   devices fingerprints.csv: Vt0 (compared in mV), n, Kds, rpara, per device row (a cell-tagged row
           is keyed by (cell, polarity, W, L, corner, temp) so that a model swap in a cell shows as a
           Vt0 delta plus a categorical device change on the same row).
@@ -22,6 +24,7 @@ Tolerance (a point is flagged when |cand - base| > max(abs floor, rel * |base|))
   time  0.5 % with a 0.5 ps floor        capacitance  0.5 % with a 0.01 fF floor
   Vt0   2 mV                             n, Kds 1 %;  rpara 2 % with a 1 ohm floor
   leakage 1 % with a 0.002 pW floor (below)
+  internal power 0.5 % with a POWER_TOL.abs fJ floor (below)
 Why: two identical runs are bit-identical (measured: 0 of every point differs, fresh caches, see
 reports/diff_fault2.md), so the bound is not there to absorb rerun noise; it is the smallest bound
 that stays clear of the last digits that could move with an ngspice build or platform (the decks run
@@ -32,6 +35,14 @@ alone. Leakage has its own bound because it is exponential in the threshold: a 1
 subthreshold current by exp(1 mV / (n kT/q)) - 1 = 2.6 % (n = 1.5, 25 C), so 1 % catches it; the leakage
 decks' own numerics move values by at most 0.03 % (reltol 1e-6 vs 1e-3, decks/cell_leak.sp). The floor
 is the decks' abstol (1e-15 A) times 1.8 V = 0.0018 pW: below it the digits are the solver's.
+Internal power: two runs are bit-identical here too (measured: inv_1 + nand2_1 at tt, a fresh cache, 0 of
+322 power points differ), and the relative bound is the timing tables' 0.5 %. The tables cross zero
+(fall_power at small loads, input rise_power), so they need an absolute floor, and it is the measured
+accuracy of the energies themselves: each is a supply energy of up to C V^2 minus C V^2/2, so the solver's
+error on the supply energy lands whole on a small difference. Measured on the same 322 points
+(reports/power_tt.md): reltol 1e-5 instead of 3e-5 moved them by at most 0.43 fJ (median 0.014 fJ), a
+5 ps max step instead of 30 ps by at most 0.49 fJ; the floor is 0.5 fJ. A power table scaled by 2 moves
+each point by its own value: flagged wherever |value| > 0.5 fJ (every point but the zero crossings).
 Do not loosen these to make a run pass.
 
 Outputs (DIR = --out, default CANDIDATE/diff): report.txt (ranked by the largest delta relative to
@@ -71,6 +82,8 @@ FP_TOL = {"Vt0": Tol(0.0, 2.0), "n": Tol(0.01, 0.0), "Kds": Tol(0.01, 0.0), "rpa
 FP_SCALE = {"Vt0": 1e3, "n": 1.0, "Kds": 1.0, "rpara": 1.0}     # CSV unit -> display unit
 FP_UNIT = {"Vt0": "mV", "n": "1", "Kds": "fit", "rpara": "ohm"}
 LEAK_TOL = Tol(0.01, 0.002)     # pW (reason in the module docstring)
+POWER_TOL = Tol(0.005, 0.5)     # fJ (reason in the module docstring: measured solver / step accuracy)
+FJ = 1e3                        # pJ -> fJ
 PS, FF, PW = 1e3, 1e3, 1e3      # ns -> ps, pF -> fF, nW -> pW
 TABLE_ORDER = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 PIN_CAPS = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance")
@@ -222,6 +235,7 @@ def compare_cell(col: _Collector, pvt: str, cell: str, b: Cell, c: Cell) -> None
                 continue
             col.numeric(ctx, k, xb * FF, xc * FF, CAP_TOL, "fF", kind="pin")
     compare_leakage(col, pvt, cell, b, c)
+    compare_power(col, pvt, cell, b, c)
     pairs, missing, extra = match_arcs(b.arcs, c.arcs)
     for ab, ac in pairs:
         ctx = _ctx(pvt, cell, ab)
@@ -268,6 +282,49 @@ def compare_leakage(col: _Collector, pvt: str, cell: str, b: Cell, c: Cell) -> N
                             "present" if key in fc else "missing")
             continue
         col.numeric(cx, "leakage_power", fb[key] * PW, fc[key] * PW, LEAK_TOL, "pW", kind="leakage")
+
+
+def compare_power(col: _Collector, pvt: str, cell: str, b: Cell, c: Cell) -> None:
+    """internal_power groups keyed by (pin, related_pin, when): every rise_power / fall_power point in fJ
+    (POWER_TOL) and the grids (slews TIME_TOL, loads CAP_TOL)."""
+    kb = {ip.key(): ip for ip in b.internal_power}
+    kc = {ip.key(): ip for ip in c.internal_power}
+    for key in list(kb) + [k for k in kc if k not in kb]:
+        pin, rp, when = key
+        ip = kb.get(key) or kc[key]
+        ctx = {"pvt": pvt, "cell": cell, "arc": ip.label(), "related_pin": rp, "pin": pin,
+               "timing_type": "internal_power", "timing_sense": None, "when": when}
+        if key not in kb or key not in kc:
+            col.categorical(ctx, "internal_power", "present" if key in kb else "missing",
+                            "present" if key in kc else "missing")
+            continue
+        gb, gc = kb[key], kc[key]
+        for t in sorted(set(gb.tables) | set(gc.tables)):
+            tb, tc = gb.tables.get(t), gc.tables.get(t)
+            if tb is None or tc is None:
+                col.categorical(ctx, t, "present" if tb is not None else "missing",
+                                "present" if tc is not None else "missing")
+                continue
+            if tb.scalar or tc.scalar:
+                if not (tb.scalar and tc.scalar):
+                    col.categorical(ctx, t, "scalar" if tb.scalar else "table", "scalar" if tc.scalar else "table")
+                else:
+                    col.numeric(ctx, t, tb.values * FJ, tc.values * FJ, POWER_TOL, "fJ", kind="power")
+                continue
+            vb, vc = np.asarray(tb.values, float), np.asarray(tc.values, float)
+            (b1, b2), (c1, c2) = tb.grid(), tc.grid()
+            if vb.shape != vc.shape or len(b1) != len(c1) or len(b2) != len(c2):
+                col.categorical(ctx, t, "x".join(map(str, vb.shape)), "x".join(map(str, vc.shape)))
+                continue
+            for k, (x, y) in enumerate(zip(b1, c1)):
+                col.numeric(ctx, f"{t}.index_1", x * PS, y * PS, TIME_TOL, "ps", i=k, kind="index")
+            for k, (x, y) in enumerate(zip(b2, c2)):
+                col.numeric(ctx, f"{t}.index_2", x * FF, y * FF, CAP_TOL, "fF", j=k, kind="index")
+            for i in range(vb.shape[0]):
+                for j in range(vb.shape[1]):
+                    col.numeric(ctx, t, vb[i, j] * FJ, vc[i, j] * FJ, POWER_TOL, "fJ", i=i, j=j,
+                                x1=b1[i] if i < len(b1) else None, x2=b2[j] if j < len(b2) else None,
+                                kind="power")
 
 
 # --------------------------------------------------------------------------------------------- devices
@@ -390,7 +447,7 @@ def arc_summary(res: DiffResult):
 def tolerance_text() -> str:
     fp = ", ".join(f"{k} {t.text(FP_UNIT[k])}" for k, t in FP_TOL.items())
     return (f"tolerance: time {TIME_TOL.text('ps')}, capacitance {CAP_TOL.text('fF')}, "
-            f"leakage {LEAK_TOL.text('pW')}; "
+            f"leakage {LEAK_TOL.text('pW')}; internal power {POWER_TOL.text('fJ')}; "
             f"fingerprints {fp}; a point is flagged when |delta| > max(floor, rel*|baseline|)")
 
 

@@ -45,6 +45,8 @@ FAULTS = {
     "sense": "fault 6: timing_sense flipped (positive <-> negative_unate) on one arc (Liberty edit)",
     "length": "fault 7: one transistor's L doubled in one cell's netlist (--cell, --inst); re-run",
     "sens-delay": "sensitivity: one arc's cell_rise scaled by --scale (default 1.01) (Liberty edit)",
+    "power-x2": "one output internal_power group's rise_power table x2 (Liberty edit; --scale sets the "
+                "factor, default 2)",
     "sens-vt0": "sensitivity: Vt0 of one nfet_01v8 fingerprint row shifted by --shift-mv (default 5) "
                 "through the kit's Monte-Carlo offset parameter sw_vth0_..._mc (delvto); re-fit",
 }
@@ -128,10 +130,16 @@ def write_fingerprints(df, out: Path) -> Path:
     return p
 
 
+def has_power(base: Path) -> bool:
+    """Whether a result folder's Liberty carries internal_power (a re-run fault then characterises it too)."""
+    return any("internal_power" in f.read_text() for f in _lib_files(base))
+
+
 def make_result(kit: Kit, contents: dict, out: Path, netlists: dict | None = None, fingerprints=None,
-                n_jobs=None, cache=None) -> Path:
+                n_jobs=None, cache=None, power: bool = False) -> Path:
     """Characterise {pvt: [cells]} into out/lib/<pvt>/<cell>.lib; fingerprints: a DataFrame of rows to
-    redo (see refingerprint), True for the cell-tagged fingerprints of every cell, None for none."""
+    redo (see refingerprint), True for the cell-tagged fingerprints of every cell, None for none;
+    power: internal power too (ttw.char.power)."""
     out = Path(out)
     if (out / "lib").exists():
         shutil.rmtree(out / "lib")
@@ -141,7 +149,7 @@ def make_result(kit: Kit, contents: dict, out: Path, netlists: dict | None = Non
     for pvt, cells in contents.items():
         by_cells.setdefault(tuple(cells), []).append(PVT.parse(pvt))
     for cells, pvts in by_cells.items():
-        res = characterise(kit, list(cells), pvts, n_jobs=n_jobs, cache=cache, netlists=netlists)
+        res = characterise(kit, list(cells), pvts, n_jobs=n_jobs, cache=cache, netlists=netlists, power=power)
         write_cells(kit, res, out)
     if fingerprints is True:
         import pandas as pd
@@ -160,11 +168,11 @@ def make_result(kit: Kit, contents: dict, out: Path, netlists: dict | None = Non
 
 
 def make_baseline(cells=SAMPLE_CELLS, pvts=None, out="baseline", kit: Kit | None = None,
-                  n_jobs=None, cache=None) -> Path:
+                  n_jobs=None, cache=None, power: bool = False) -> Path:
     kit = kit or Kit.sky130()
     pvts = pvts or (kit.ref_pvt,)
     return make_result(kit, {p: sorted(cells) for p in pvts}, Path(out), fingerprints=True,
-                       n_jobs=n_jobs, cache=cache)
+                       n_jobs=n_jobs, cache=cache, power=power)
 
 
 def _base_fp(base: Path):
@@ -295,6 +303,24 @@ def flip_sense(out: Path, cell: str | None = None) -> dict:
     raise TTWError("no unate arc to flip")
 
 
+def scale_power(out: Path, scale: float = 2.0, cell: str | None = None, table: str = "rise_power") -> dict:
+    """One output internal_power group's `table` scaled (the first group of the first file that has one)."""
+    for f in _lib_files(out, cell):
+        def edit(cells):
+            for c in cells:
+                for ip in c.internal_power:
+                    t = ip.tables.get(table)
+                    if ip.related_pin and t is not None and not t.scalar:
+                        t.values = [[x * scale for x in r] for r in t.values]
+                        return {"pvt": f.parent.name, "cell": c.name, "related_pin": ip.related_pin, "pin": ip.pin,
+                                "timing_type": "internal_power", "when": ip.when, "table": table, "scale": scale}
+            return None
+        info = _rewrite(f, edit)
+        if info:
+            return {"arcs": [info], "cells": [info["cell"]]}
+    raise TTWError(f"no output internal_power group with a {table} table")
+
+
 def scale_arc(out: Path, scale: float, cell: str | None = None, table: str = "cell_rise") -> dict:
     for f in _lib_files(out, cell):
         def edit(cells):
@@ -400,7 +426,7 @@ def _tt_cells(contents: dict) -> list[str]:
 
 
 def make_fault(name: str, baseline, out, cell: str | None = None, inst: str | None = None,
-               n_jobs=None, fresh_cache: bool = False, scale: float = 1.01, shift_mv: float = 5.0,
+               n_jobs=None, fresh_cache: bool = False, scale: float | None = None, shift_mv: float = 5.0,
                kit: Kit | None = None, cache=None) -> dict:
     """Make the candidate OUT from BASELINE with fault `name`; returns (and writes OUT/fault.json)
     what was planted and where."""
@@ -420,29 +446,30 @@ def make_fault(name: str, baseline, out, cell: str | None = None, inst: str | No
         cache = Cache(Path(tmp.name))
     info: dict = {"fault": name, "description": FAULTS[name], "baseline": str(base)}
     all_cells = sorted({c for cs in contents.values() for c in cs})
+    pw = has_power(base)
     try:
         if name == "clean":
-            make_result(kit, contents, out, fingerprints=fb, n_jobs=n_jobs, cache=cache)
+            make_result(kit, contents, out, fingerprints=fb, n_jobs=n_jobs, cache=cache, power=pw)
             info["cells"] = []
         elif name == "tt-is-ss":
             fk = FaultKit.of(kit, section_map=(("tt", "ss"),))
-            make_result(fk, contents, out, fingerprints=fb, n_jobs=n_jobs, cache=cache)
+            make_result(fk, contents, out, fingerprints=fb, n_jobs=n_jobs, cache=cache, power=pw)
             info["cells"] = _tt_cells(contents)
         elif name == "lvt":
             c = _pick_cell(contents, cell, NFET, kit)
             make_result(kit, contents, out, netlists={c: lvt_netlist(kit.cell_subckt(c))},
-                        fingerprints=fb, n_jobs=n_jobs, cache=cache)
+                        fingerprints=fb, n_jobs=n_jobs, cache=cache, power=pw)
             info["cells"] = [c]
         elif name == "card":
             fk, card = plant_card(kit, contents)
-            make_result(fk, contents, out, fingerprints=fb, n_jobs=n_jobs, cache=cache)
+            make_result(fk, contents, out, fingerprints=fb, n_jobs=n_jobs, cache=cache, power=pw)
             card["runs_last_batch"] = pool.LAST_STATS.runs
             info.update(card)
             info["cells"] = _tt_cells(contents)
         elif name == "length":
             c = _pick_cell(contents, cell)
             sub, x, gate = length_netlist(kit.cell_subckt(c), inst)
-            make_result(kit, contents, out, netlists={c: sub}, fingerprints=fb, n_jobs=n_jobs, cache=cache)
+            make_result(kit, contents, out, netlists={c: sub}, fingerprints=fb, n_jobs=n_jobs, cache=cache, power=pw)
             info.update(cells=[c], inst=x, gate=gate)
         elif name == "sens-vt0":
             copy_result(base, out)
@@ -456,7 +483,9 @@ def make_fault(name: str, baseline, out, cell: str | None = None, inst: str | No
             elif name == "unit":
                 info.update(unit_off(out, cell or all_cells[0]))
             elif name == "sens-delay":
-                info.update(scale_arc(out, scale, cell))
+                info.update(scale_arc(out, 1.01 if scale is None else scale, cell))
+            elif name == "power-x2":
+                info.update(scale_power(out, 2.0 if scale is None else scale, cell))
     finally:
         if tmp is not None:
             tmp.cleanup()
@@ -476,7 +505,8 @@ def add_arguments(p) -> None:
     p.add_argument("--cell", default=None, help="cell to plant a one-cell fault in (default: the first "
                    "baseline cell that fits)")
     p.add_argument("--inst", default=None, help="fault 'length': transistor instance (default the first)")
-    p.add_argument("--scale", type=float, default=1.01, help="sens-delay: factor (default 1.01)")
+    p.add_argument("--scale", type=float, default=None, help="sens-delay: factor (default 1.01); power-x2: "
+                   "factor (default 2)")
     p.add_argument("--shift-mv", type=float, default=5.0, help="sens-vt0: delvto shift in mV (default 5)")
     p.add_argument("--cells", nargs="+", default=None, metavar="CELL",
                    help="make BASELINE first (Liberty + cell fingerprints) if it does not exist")
