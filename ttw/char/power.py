@@ -150,12 +150,14 @@ def plan_times(slew_ns: float, cmax_pf: float, th: Thresholds, vdd: float, vnom:
 class Inst:
     """One instance: conn pin -> net (the related pin on 'in'), its output loads ((pin, pF), ...), the
     output pulled in three-state phases (pin, pre rail or None, mid rail or None) and outputs tied by
-    1 MOhm to ground (floating all along, input-pin decks)."""
+    1 MOhm to ground (floating all along, input-pin decks), other outputs left open (multi-output cells:
+    the arc's table holds what the cell draws for the event with those outputs unloaded)."""
     name: str
     conn: tuple
     loads: tuple
     pull: tuple | None = None
     float_tie: tuple = ()
+    open: tuple = ()           # other outputs, left open as in the timing decks (ttw.kit.netlist.instance)
 
 
 def _inst_lines(cell: str, pins: list[str], inst: Inst, pwr: tuple, gnd: tuple, vdd: float) -> list[str]:
@@ -172,6 +174,8 @@ def _inst_lines(cell: str, pins: list[str], inst: Inst, pwr: tuple, gnd: tuple, 
             lines.append(f"Vs_{k} in in_{k} 0")
     for o, _ in inst.loads:
         conn.setdefault(o, f"y{k}_{o}")
+    for o in inst.open:
+        conn.setdefault(o, f"nc{k}_{o}")
     missing = [p for p in pins if p not in conn]
     if missing:
         raise KitError(f"{cell} power instance {k}: pins {missing} unconnected")
@@ -263,7 +267,8 @@ def output_deck(kit: Kit, pl, st, slews_ns, loads_pf, th: Thresholds,
         if pre_pull or mid_pull:
             pull = (st.pin, ("0" if st.v1 == "1" else "vdd") if pre_pull else None,
                     ("0" if st.v0 == "1" else "vdd") if mid_pull else None)
-        insts.append(Inst(f"L{k}", tuple(dict(side, **{st.related_pin: "in"}).items()), ((st.pin, c),), pull))
+        insts.append(Inst(f"L{k}", tuple(dict(side, **{st.related_pin: "in"}).items()), ((st.pin, c),), pull,
+                          open=tuple(o for o in pl.outs if o != st.pin)))
     settle = {e: [st.pin] for e, kind in (("r", k_r), ("f", k_f)) if load_term(kind)}
     return render_deck(kit, pl.cell, pl.subckt, pl.pvt, th, f"{st.related_pin} -> {st.pin} when {st.when} "
                        f"({k_r} / {k_f})", insts, slews_ns, max(loads_pf), pre_pull, mid_pull, settle, tstep_ps)

@@ -312,7 +312,7 @@ def compare_power(ours: Cell, kit: Cell) -> dict:
                 ok = bool(r["median_rel_err"] <= KIT_BAR)
             rows.append({**base, "table": t, **r, "pass": ok})
             pair[t] = (np.asarray(ot.values, float), np.asarray(kt.values, float), o1, o2)
-        if len(pair) == 2:
+        if len(pair) == 2 and base["kind"] == "output":
             (orr, krr, o1, o2), (off, kff, _, _) = pair["rise_power"], pair["fall_power"]
             r = compare_power_table((orr + off) / 2, (krr + kff) / 2, o1, o2)
             rows.append({**base, "table": "(rise+fall)/2", **r, "pass": None})
@@ -353,7 +353,7 @@ def power_md(res: dict, pvt: str) -> list[str]:
          "absolute error in fJ, left out of the relative median. Bar on the output-switching tables "
          f"(rise_power, fall_power): median |err| <= {KIT_BAR:.0%}. (rise+fall)/2 (what OpenSTA uses per output "
          "toggle) and the input pins' own tables are reported, not judged.", "",
-         "| cell | group | when | table | median \|err\| | signed | worst | at slew ns / load pF | n abs | worst abs fJ | bar |",
+         "| cell | group | when | table | median \\|err\\| | signed | worst | at slew ns / load pF | n abs | worst abs fJ | bar |",
          "|---|---|---|---|---|---|---|---|---|---|---|"]
     for kind in ("output", "input"):
         for r in [r for r in rows if r["kind"] == kind]:
