@@ -28,11 +28,11 @@ against this order and on any import circle, imports inside functions included).
 | `ttw/kit/` | each kit as data (`spec.py`: `KitSpec`, `Kit`, sky130A and ihp-sg13g2), cell netlists (`netlist.py`: pins, transistors, SPICE numbers, instance lines), PVT names and thresholds (`pvt.py`), the shipped Liberty's header facts and reference tables (`libhdr.py`), its index grids per arc (`grids.py`), units (`units.py`), function strings (`logic.py`) |
 | `ttw/decks/` | SPICE templates (`*.sp`, `${name}` placeholders) and `render` / `pwl`: nothing here runs or parses; the rendered deck is what runs and what is hashed |
 | `ttw/run/` | `runner.py` (`ngspice -b`, one thread per process, every failure an error naming the deck), `cache.py` (one JSON file per run, key = deck + ngspice version + every included file's bytes), `pool.py` (joblib `-j N`, or `--dask SCHEDULER`, progress, resume); knows decks as text, nothing of cells |
-| `ttw/measure/` | ngspice `.measure` results -> values: delays, transitions and the settle check (`timing.py`), logic levels (`levels.py`), capacitance from charge (`charge.py`) |
-| `ttw/char/` | what is characterised: `comb.py` (function derived by simulation, sensitising vectors, arcs, timing decks, NLDM tables, the batch), `tristate.py` (the disable measurement), `pincap.py`, `leakage.py` (per state, stacks), `device.py` + `fitting.py` (Id-V sweeps, the first document's model), `flavours.py` + `fo4.py` (FO4 inverters and chains), `energy.py` (energy per addition), `extract.py` (Magic + netgen LVS; Tcl in `char/tcl/`) |
-| `ttw/liberty/` | the typed model (`model.py`: `Library`, `Cell`, `Pin`, `PgPin`, `TimingArc`, `Table` with its own grid, `LeakageState`), the builder from characterisation results (`builder.py`: worst case over vectors, conditional arcs, pins, leakage), `reader.py` (liberty-parser), `writer.py` (also `write_cells`: one file per cell and PVT; NaN / inf refused naming file, cell, arc, table), `merge.py`; `python -m ttw.liberty merge` |
-| `ttw/check/` | OpenSTA and Yosys runs (`__init__.py`, Tcl beside it), the kit comparison and off-grid check (`compare.py`), leakage vs the kit (`leakage.py`), FO4 by STA (`fo4.py`), timed paths with SPEF and SDF (`paths.py`) |
-| `ttw/watch/` | the regression diff (`diff.py`), planted faults (`fault.py`), the one list of unmet figures (`unmet.py`, reads `unmet.toml`) |
+| `ttw/measure/` | ngspice `.measure` results -> values: delays, transitions and the settle check (`timing.py`), logic levels (`levels.py`), capacitance from charge (`charge.py`), supply / ground energies of the power decks (`power.py`) |
+| `ttw/char/` | what is characterised: `comb.py` (function derived by simulation, sensitising vectors, arcs, timing decks, NLDM tables, the batch), `tristate.py` (the disable measurement), `pincap.py`, `leakage.py` (per state, stacks), `power.py` (internal power: per-arc rise_power / fall_power and input-pin energy, the kit's convention), `device.py` + `fitting.py` (Id-V sweeps, the first document's model), `flavours.py` + `fo4.py` (FO4 inverters and chains), `energy.py` (energy per addition), `extract.py` (Magic + netgen LVS; Tcl in `char/tcl/`) |
+| `ttw/liberty/` | the typed model (`model.py`: `Library`, `Cell`, `Pin`, `PgPin`, `TimingArc`, `Table` with its own grid, `LeakageState`, `InternalPower`), the builder from characterisation results (`builder.py`: worst case over vectors, conditional arcs, pins, leakage, internal power), `reader.py` (liberty-parser), `writer.py` (also `write_cells`: one file per cell and PVT; NaN / inf refused naming file, cell, arc, table), `merge.py`; `python -m ttw.liberty merge` |
+| `ttw/check/` | OpenSTA and Yosys runs (`__init__.py`, Tcl beside it), the kit comparison (delay, transition and internal-power tables) and off-grid check (`compare.py`), leakage vs the kit (`leakage.py`), report_power against our tables (`power.py`), FO4 by STA (`fo4.py`), timed paths with SPEF and SDF (`paths.py`) |
+| `ttw/watch/` | the regression diff (`diff.py`: timing, pins, leakage, internal power), planted faults (`fault.py`), the one list of unmet figures (`unmet.py`, reads `unmet.toml`) |
 | `ttw/flows/` | the end-to-end commands: `ttw cell` (`cell.py`), the corner x VDD matrix (`matrix.py`, `matrix.toml`), a kit's sample (`sample.py`), `ttw fo4`, `ttw leakage`, plain vs extracted (`python -m ttw.flows.extract`) |
 | `ttw/cli.py` | `ttw COMMAND`: each command is a module with `add_arguments(parser)` and `run(args)` |
 
@@ -115,3 +115,18 @@ its figure, its bar, pass / FAIL / FAIL (known: a measured miss documented in th
   as one `leakage_power` per state (`when`, `related_pg_pin : "VPWR"`: VPB is VPWR's bias pin; OpenSTA
   ignores groups related to VPB), `cell_leakage_power` = the mean over equiprobable states (the kit's
   rule). `gmin=1e-18` (ngspice's default 1e-12 S alone exceeds a cell's leakage). reports/leakage.md.
+- Internal power (`ttw cell` writes it; `--no-power` leaves it out; its decks run in the same pool batch as
+  the timing decks): one power deck per arc vector (`decks/cell_power_multi.sp`: the timing decks' shape,
+  but every instance on its own supply and ground sources and a 0 V sense source on its input; the
+  timing decks are unchanged, so their cache keys too), on the kit's power grid (its own index_2 where it
+  differs from the delay grid: sky130 ebufn_4's Z). Energy per related-pin edge over [edge - 10 ps, edge +
+  ramp + the timing hold], the settled leakage current x window taken off. The convention follows the
+  shipped header, verified on the kit's own tables (tests/test_power.py: rise_power grows and fall_power
+  falls by 0.98-1.00 x dC V^2/2 across the load axis): with `switching_power_split_model : "true"`
+  (sky130) each table = V x (Q_VPWR + Q_VPB) over the event - C_L V^2/2 - the related pin's own
+  input-pin energy for that edge (the input source's charge is not included); without it (sg13g2) the
+  mean of the supply and ground energies - C_L V^2/2 (load-flat, as the kit's; its per-edge split is an
+  unmet row, (rise+fall)/2 passes). Input pins: the pin toggles with no output changing, one when-less
+  group (the held state of the largest energy), or one group per held state where the kit's input groups
+  carry `when`. Units: energy in voltage_unit^2 x capacitive_load_unit (pJ). `related_pg_pin` as the
+  leakage groups. Figures: reports/power_tt.md.
