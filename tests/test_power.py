@@ -239,3 +239,23 @@ def test_sg13g2_per_edge_against_kit(ihp_power, gate):
     gate("sg13g2 nand2_1 internal power per edge vs kit", f"worst median {100 * m:.1f} %", "<= 25 %",
          m <= C.KIT_BAR, unmet="sg13g2-power-split")
     assert m <= C.KIT_BAR
+
+
+def test_energy_unit_follows_the_header(out, tmp_path):
+    """Energy is voltage_unit^2 x capacitive_load_unit: a file written in fF holds 1000x the pJ numbers,
+    and reads back to the same pJ."""
+    from ttw.liberty import write_library
+    src = out / "lib" / TT.name / f"{NAND}.lib"
+    lib = read_library(src)
+    p = write_library(tmp_path / "ff.lib", lib, capacitive_load_unit=(1.0, "ff"))
+    a = {ip.key(): ip for ip in lib.cells[0].internal_power}
+    back = read_library(p).cells[0]
+    for ip in back.internal_power:
+        for t, tab in ip.tables.items():
+            np.testing.assert_allclose(tab.values, a[ip.key()].tables[t].values, rtol=1e-7, atol=1e-12)
+    g = next(ip for ip in lib.cells[0].internal_power if ip.related_pin == "A")
+    first = g.tables["rise_power"].values[0][0]
+    import re
+    m = re.search(r'related_pin : "A";.*?rise_power \("power_outputs_1"\) \{.*?values \("([-0-9.e]+)', p.read_text(), re.S)
+    assert float(m.group(1)) == pytest.approx(first * 1e3, rel=1e-7)
+    sta_read([p])
