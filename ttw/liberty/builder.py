@@ -7,8 +7,10 @@ three-state arc's vectors give its rise and fall halves). Pins: inputs with the 
 outputs with the derived function / three_state and max_capacitance = the largest load of their grids.
 Leakage: cell_leakage_power and one LeakageState per input state.
 Internal power (when characterised, ttw.char.power): per (pin, related_pin) one when-less group holding
-the MEAN over its sensitising vectors (OpenSTA weighs every group of a pin pair by its duty and averages
-them; the kit's when-less group fits the mean: a2bb2o_1 2.1-20.8 %), plus one conditional group per
+the pointwise LARGEST value over its sensitising vectors (the timing arcs' worst-case rule; measured on
+the sky130 extracted sample against the kit's when-less groups: 40/40 tables within the bar, largest
+median 20.9 %, where the mean over the vectors gave 37/40, largest 30.1 %: mux2i_1 A1 and o311ai_1
+B1 / C1 fall_power, whose kit tables are their highest-energy vector's), plus one conditional group per
 vector when there are several, as the timing arcs; a three-state vector (enable / disable) is its own
 group with its `when`, as the kit writes them. Input pins: one when-less group (the held vector of the
 largest energy: the kit's rule), or, where the kit's own input groups carry `when`, one group per held
@@ -80,8 +82,8 @@ def build_power(r: CellResult) -> list[InternalPower]:
             if len(grids) > 1:
                 raise TTWError(f"{r.cell} {rp}->{pin}: internal power vectors on different grids")
             names = [t for t in ("rise_power", "fall_power") if all(t in o for o in comb)]
-            mean = {t: np.mean([np.asarray(o[t]) for o in comb], axis=0) for t in names}
-            out.append(InternalPower(pin, rp, None, pr.related_pg_pin, tables(comb[0], mean)))
+            worst = {t: np.max([np.asarray(o[t]) for o in comb], axis=0) for t in names}
+            out.append(InternalPower(pin, rp, None, pr.related_pg_pin, tables(comb[0], worst)))
             if len(comb) > 1:
                 out += [InternalPower(pin, rp, o["stim"].when, pr.related_pg_pin,
                                       tables(o, {t: o[t] for t in names})) for o in comb]
