@@ -288,17 +288,20 @@ def input_deck(kit: Kit, pl, vecs: list[HeldVec], outputs: dict, slews_ns, th: T
 
 
 # --------------------------------------------------------------------------------------------- grids
-def _grid(group: dict) -> tuple[list, list, str]:
-    """(index_1, index_2, template) of a kit internal_power group: its non-scalar table(s) must agree."""
-    tabs = [t for t in group["tables"].values() if t.get("index_1")]
+def _grid(group: dict) -> tuple[list, list, list | None, str]:
+    """(index_1, index_2, fall index_2 or None, template) of a kit internal_power group. The tables must
+    share index_1; fall_power may have its own loads (sg13g2's three-state cells: the rise loads plus the
+    output's own capacitance per edge, as their delay tables), returned apart."""
+    tabs = {n: t for n, t in group["tables"].items() if t.get("index_1")}
     if not tabs:
         raise KitError(f"internal_power group {group['pin']} <- {group['related_pin']}: no indexed table")
-    t = tabs[0]
-    for o in tabs[1:]:
-        if o["index_1"] != t["index_1"] or o.get("index_2") != t.get("index_2"):
-            raise KitError(f"internal_power group {group['pin']} <- {group['related_pin']}: rise_power and "
-                           f"fall_power grids differ (not supported)")
-    return list(t["index_1"]), list(t.get("index_2") or []), t["template"]
+    t = tabs.get("rise_power") or next(iter(tabs.values()))
+    f = tabs.get("fall_power")
+    if f is not None and f["index_1"] != t["index_1"]:
+        raise KitError(f"internal_power group {group['pin']} <- {group['related_pin']}: rise_power and "
+                       f"fall_power slews differ (not supported)")
+    fall = list(f["index_2"]) if f is not None and f.get("index_2") != t.get("index_2") else None
+    return list(t["index_1"]), list(t.get("index_2") or []), fall, t["template"]
 
 
 def kit_output_group(groups: list[dict], pin: str, related: str, when: str | None) -> dict | None:
@@ -328,7 +331,7 @@ class PowerPlan:
     """The power decks of one CellPlan: per timing vector the grid, per input pin its held vectors."""
     rule: str
     related_pg_pin: str | None
-    out: list = field(default_factory=list)        # [(stim, slews, loads, template, jobs, plans)]
+    out: list = field(default_factory=list)        # [(stim, slews, loads, template, jobs, plans, fall loads)]
     held: list = field(default_factory=list)       # [HeldVec]
     in_slews: list = field(default_factory=list)
     in_template: str | None = None
@@ -352,19 +355,21 @@ def power_jobs(kit: Kit, pl, th: Thresholds, header: dict, ship, tstep_ps: float
     for st in pl.stims:
         g = kit_output_group(groups, st.pin, st.related_pin, st.when)
         if g is not None:
-            slews, loads, tmpl = _grid(g)
+            slews, loads, fall, tmpl = _grid(g)
         else:
             i1, i2, _ = pl.grids[(st.pin, st.related_pin)]
             slews, loads, tmpl = list(i1), list(i2), None
-        deck, plans = output_deck(kit, pl, st, slews, loads, th, tstep_ps)
+            fall = pl.fall_loads.get((st.pin, st.related_pin))
+        # fall_power on other loads: both sets in one deck, rise tables from the first instances
+        deck, plans = output_deck(kit, pl, st, slews, loads + (fall or []), th, tstep_ps)
         name = f"{pl.pvt.name}__{pl.cell}__{st.tag}__power"
-        pp.out.append((st, slews, loads, tmpl, [Job(name, deck, j) for j in range(len(slews))], plans))
+        pp.out.append((st, slews, loads, tmpl, [Job(name, deck, j) for j in range(len(slews))], plans, fall))
     pp.held = held_vectors(pl.ins, pl.functions)
     if pp.held:
         ing = [g for g in groups if g["related_pin"] is None and g["direction"] == "input"]
         pp.in_when_pins = {g["pin"] for g in ing if g["when"]}
         if ing:
-            pp.in_slews, _, pp.in_template = _grid(ing[0])
+            pp.in_slews, _, _, pp.in_template = _grid(ing[0])
         else:
             pp.in_slews = list(pp.out[0][1]) if pp.out else list(next(iter(pl.grids.values()))[0])
         outs = {o: min(ld for st, _, lds, *_ in pp.out if st.pin == o for ld in lds) for o in pl.outs}
@@ -375,7 +380,7 @@ def power_jobs(kit: Kit, pl, th: Thresholds, header: dict, ship, tstep_ps: float
 
 
 def jobs_of(pp: PowerPlan) -> list[Job]:
-    return [j for *_, js, _ in pp.out for j in js] + list(pp.in_jobs)
+    return [j for *_, js, _, _ in pp.out for j in js] + list(pp.in_jobs)
 
 
 # --------------------------------------------------------------------------------------------- tables
@@ -389,7 +394,8 @@ def _energy(en: dict, rule: str) -> float:
 class PowerResult:
     """What one cell's power decks measured, in pJ.
 
-    outputs: [{stim, slews, loads, template, rise_power, fall_power ([row per slew] of [value per load])}]
+    outputs: [{stim, slews, loads, fall_loads, template, rise_power, fall_power ([row per slew] of [value
+      per load]; fall_power on fall_loads)}]
     inputs: [{vec (HeldVec), slews, template, rise_power, fall_power ([value per slew]), qin_rise_fC, ...}]
     pin_energy: {input pin: (rise [pJ per slew], fall, slews, HeldVec)}: the vector of the largest mean
       |rise| + |fall| (the one subtracted under RULE_SPLIT and written as the when-less input group)."""
@@ -406,7 +412,7 @@ def assemble(pl, pp: PowerPlan, results: list[dict]) -> PowerResult:
     the deck)."""
     vdd = pl.pvt.vdd
     it = iter(results)
-    out_meas = [[next(it)["meas"] for _ in js] for *_, js, _ in pp.out]
+    out_meas = [[next(it)["meas"] for _ in js] for *_, js, _, _ in pp.out]
     in_meas = [next(it)["meas"] for _ in pp.in_jobs]
     npwr, ngnd = pp.npwr, pp.ngnd
     # input pins first (their energies are subtracted from the arcs under RULE_SPLIT)
@@ -425,7 +431,9 @@ def assemble(pl, pp: PowerPlan, results: list[dict]) -> PowerResult:
                    key=lambda d: float(np.mean(np.abs(d["rise_power"]) + np.abs(d["fall_power"]))))
         pin_energy[pin] = (best["rise_power"], best["fall_power"], best["slews"], best["vec"])
     outputs = []
-    for (st, slews, loads, tmpl, js, plans), metas in zip(pp.out, out_meas):
+    for (st, slews, rloads, tmpl, js, plans, floads), metas in zip(pp.out, out_meas):
+        loads = rloads + (floads or [])
+        n = len(rloads)
         kinds = {"r": output_edge(st.v0, st.v1), "f": output_edge(st.v1, st.v0)}
         checks = [(e, f"L{k}", st.pin, 1 if kind.endswith("rise") else 0)
                   for e, kind in kinds.items() if load_term(kind) for k in range(len(loads))]
@@ -444,8 +452,9 @@ def assemble(pl, pp: PowerPlan, results: list[dict]) -> PowerResult:
                         E -= float(np.interp(slews[j], pe[2], pe[0 if e == "r" else 1]))
                     r.setdefault(table_name(kind), []).append(E)
             for t, vals in r.items():
-                rows[t].append(vals)
-        outputs.append({"stim": st, "slews": list(slews), "loads": list(loads), "template": tmpl,
+                rows[t].append(vals[n:] if floads and t == "fall_power" else vals[:n])
+        outputs.append({"stim": st, "slews": list(slews), "loads": list(rloads),
+                        "fall_loads": list(floads) if floads else list(rloads), "template": tmpl,
                         "kinds": (kinds["r"], kinds["f"]), **{t: v for t, v in rows.items() if v}})
     return PowerResult(pp.rule, pp.related_pg_pin, outputs, inputs, pin_energy, set(pp.in_when_pins))
 

@@ -72,13 +72,13 @@ def build_power(r: CellResult) -> list[InternalPower]:
         pairs.setdefault((o["stim"].pin, o["stim"].related_pin), []).append(o)
 
     def tables(o: dict, vals: dict) -> dict[str, Table]:
-        return {t: Table(o["template"], list(o["slews"]), list(o["loads"]), np.asarray(v).tolist())
-                for t, v in vals.items()}
+        return {t: Table(o["template"], list(o["slews"]), list(o["fall_loads"] if t == "fall_power" else o["loads"]),
+                         np.asarray(v).tolist()) for t, v in vals.items()}
 
     for (pin, rp), os_ in pairs.items():
         comb = [o for o in os_ if not o["stim"].tristate]
         if comb:
-            grids = {(tuple(o["slews"]), tuple(o["loads"])) for o in comb}
+            grids = {(tuple(o["slews"]), tuple(o["loads"]), tuple(o["fall_loads"])) for o in comb}
             if len(grids) > 1:
                 raise TTWError(f"{r.cell} {rp}->{pin}: internal power vectors on different grids")
             names = [t for t in ("rise_power", "fall_power") if all(t in o for o in comb)]
