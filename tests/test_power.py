@@ -259,3 +259,26 @@ def test_energy_unit_follows_the_header(out, tmp_path):
     m = re.search(r'related_pin : "A";.*?rise_power \("power_outputs_1"\) \{.*?values \("([-0-9.e]+)', p.read_text(), re.S)
     assert float(m.group(1)) == pytest.approx(first * 1e3, rel=1e-7)
     sta_read([p])
+
+
+def test_multi_output_cell_fa_2(kit, gate):
+    """fa_2 (two outputs switching on one input event), the A -> COUT vectors only (2 decks, ~40 s on 2
+    cores): per-edge tables against the bar. Missed (unmet.toml power-multi-output)."""
+    cell = "sky130_fd_sc_hd__fa_2"
+    pl = plan_cells(kit, [cell], [TT], n_jobs=JOBS)[0]
+    pl.stims = [st for st in pl.stims if st.related_pin == "A" and st.pin == "COUT"]
+    ship = shipped_for(kit, TT)
+    h = libhdr.header(ship)
+    pp = P.power_jobs(kit, pl, Thresholds.from_header(h), h, ship)
+    pr = P.assemble(pl, pp, run_jobs(P.jobs_of(pp), n_jobs=JOBS))
+    ours = Cell(cell, internal_power=build_power(CellResult(pl, {}, {}, {}, pr)))
+    rows = [r for r in C.compare_power(ours, C.kit_cell(kit, TT.name, cell))["rows"] if r["when"] is None]
+    for r in rows:
+        print(f"A->COUT {r['table']}: median {100 * r['median_rel_err']:.1f} %, signed "
+              f"{100 * r['median_signed_rel_err']:+.1f} %")
+    edge = [r for r in rows if r["pass"] is not None]
+    assert len(edge) == 2
+    m = max(r["median_rel_err"] for r in edge)
+    gate("fa_2 A->COUT internal power per edge vs kit", f"worst median {100 * m:.1f} %", "<= 25 %",
+         m <= C.KIT_BAR, unmet="power-multi-output")
+    assert m <= C.KIT_BAR
