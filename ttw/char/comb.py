@@ -421,7 +421,7 @@ def characterise(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache
     ljobs = [leakage_job(kit, pl.cell, pl.pvt, pl.subckt) for pl in plans]   # one DC deck per point
     jobs = [j for _, _, tj in work for *_, j in tj] + [j for _, j in pjobs] + [j for j, _ in ljobs] \
         + [j for pp in pw if pp for j in _power.jobs_of(pp)]
-    results = iter(run_jobs(jobs, n_jobs=n_jobs, cache=cache, dask=dask, label="timing" + (" + power" if power else "")))
+    results = iter(run_jobs(jobs, n_jobs=n_jobs, cache=cache, dask=dask, label="timing"))
     timing_res = [[next(results) for _ in tj] for _, _, tj in work]
     pin_res = [next(results) for _ in pjobs]
     leak = [leakage_model(next(results), meta, pl.pvt.vdd, j.name) for pl, (j, meta) in zip(plans, ljobs)]
