@@ -126,7 +126,8 @@ its figure, its bar, pass / FAIL / FAIL (known: a measured miss documented in th
   (sky130) each table = V x (Q_VPWR + Q_VPB) over the event - C_L V^2/2 - the related pin's own
   input-pin energy for that edge (the input source's charge is not included); without it (sg13g2) the
   mean of the supply and ground energies - C_L V^2/2 (load-flat, as the kit's; its per-edge split is an
-  unmet row, (rise+fall)/2 passes). Input pins: the pin toggles with no output changing, one when-less
+  unmet row, (rise+fall)/2 passes). Groups as the timing arcs: a when-less group per pin pair holding the
+  pointwise largest value over its vectors, plus one `when` group per vector where there are several. Input pins: the pin toggles with no output changing, one when-less
   group (the held state of the largest energy), or one group per held state where the kit's input groups
   carry `when`. Units: energy in voltage_unit^2 x capacitive_load_unit (pJ). `related_pg_pin` as the
   leakage groups. Figures: reports/power_tt.md.
