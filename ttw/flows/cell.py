@@ -1,6 +1,6 @@
 """`ttw cell`: characterise cells at PVTs and write one Liberty file per (cell, PVT).
 
-Composes ttw.char.comb (function, arcs, tables, pin caps, leakage), optionally ttw.char.extract
+Composes ttw.char.comb (function, arcs, tables, pin caps, leakage, internal power of ttw.char.power), optionally ttw.char.extract
 (extracted netlists), and ttw.liberty (the builder and writer)."""
 from __future__ import annotations
 
@@ -35,6 +35,9 @@ def add_arguments(p) -> None:
     p.add_argument("--netlist", choices=("kit", "extracted"), default="kit",
                    help="kit netlists (plain), or Magic-extracted from the layout with device geometry "
                         "and parasitic capacitance, LVS-checked against the kit netlist (ttw.char.extract)")
+    p.add_argument("--no-power", action="store_true",
+                   help="leave out internal_power (its decks, ttw.char.power, run in the same batch as the "
+                        "timing decks; the kit's own power grids, the kit's switching-power convention)")
 
 
 def run(args) -> int:
@@ -49,12 +52,14 @@ def run(args) -> int:
         nets = extracted_netlists(kit, args.cells)
     manifest.reset()
     res = characterise(kit, args.cells, pvts, n_jobs=args.jobs, dask=args.dask, netlists=nets,
-                       superset=args.grid == "superset")
+                       superset=args.grid == "superset", power=not args.no_power)
     paths = write_cells(kit, res, args.out, comment=manifest.liberty_comment(kit))
     man = manifest.write_manifest(args.out, kit, [p.name for p in pvts], args.cells,
-                                  {"netlist": args.netlist, "grid": args.grid, "command": "ttw cell"})
+                                  {"netlist": args.netlist, "grid": args.grid, "power": not args.no_power,
+                                   "command": "ttw cell"})
     for r, p in zip(res, paths):
-        n = len(build_cell(r).arcs)
-        print(f"{r.pvt.name:14s} {r.cell:28s} {len(r.plan.stims):3d} vectors {n:3d} arcs -> {p}")
+        c = build_cell(r)
+        print(f"{r.pvt.name:14s} {r.cell:28s} {len(r.plan.stims):3d} vectors {len(c.arcs):3d} arcs "
+              f"{len(c.internal_power):3d} internal_power -> {p}")
     print(f"{len(paths)} Liberty files in {time.time() - t0:.0f} s; provenance in {man}")
     return 0

@@ -12,6 +12,8 @@ What is compared
           three_state (categorical).
   leakage cell_leakage_power and every leakage_power value, keyed by (when, related_pg_pin), in pW;
           a state present on one side only is a categorical change.
+  power   every internal_power group, keyed by (cell, pin, related_pin, when): each point of rise_power
+          and fall_power in fJ, and the grids; a group present on one side only is categorical.
   devices fingerprints.csv: Vt0 (compared in mV), n, Kds, rpara, the BSIM curve figures and Cinv, per device row (a cell-tagged row
           is keyed by (cell, polarity, W, L, corner, temp) so that a model swap in a cell shows as a
           Vt0 delta plus a categorical device change on the same row).
@@ -24,6 +26,7 @@ Tolerance (a point is flagged when |cand - base| > max(abs floor, rel * |base|))
   Vt_cc (lin, sat) 0.3 mV                Id_on 0.1 %;  Id_off 1 % with a 1e-6 nA floor
   Cinv  0.1 % (below)
   leakage 1 % with a 0.002 pW floor (below)
+  internal power 0.5 % with a POWER_TOL.abs fJ floor (below)
 Why: two identical runs are bit-identical (measured: 0 of every point differs, fresh caches, see
 reports/diff_fault2.md; the cache key holds every input, so a rerun on one machine cannot move a
 digit), so the bound is not there to absorb rerun noise; it sits above the last digits that could move
@@ -44,6 +47,14 @@ decks' numerics move it by at most 2.7e-7 relative (reltol 1e-5 and 1e-7 against
 the time step halved; 7 devices at tt and ss, measured 2026-12-17), a kit copy with nfet_01v8's toxe
 raised by 1 % moves it by -0.98 % (flagged ten times over), a +1 mV delvto by -0.004 % (not flagged:
 Cinv watches the oxide, the curve thresholds watch Vth).
+Internal power: two runs are bit-identical here too (measured: inv_1 + nand2_1 at tt, a fresh cache, 0 of
+322 power points differ), and the relative bound is the timing tables' 0.5 %. The tables cross zero
+(fall_power at small loads, input rise_power), so they need an absolute floor, and it is the measured
+accuracy of the energies themselves: each is a supply energy of up to C V^2 minus C V^2/2, so the solver's
+error on the supply energy lands whole on a small difference. Measured on the same 322 points
+(reports/power_tt.md): reltol 1e-5 instead of 3e-5 moved them by at most 0.43 fJ (median 0.014 fJ), a
+5 ps max step instead of 30 ps by at most 0.49 fJ; the floor is 0.5 fJ. A power table scaled by 2 moves
+each point by its own value: flagged wherever |value| > 0.5 fJ (every point but the zero crossings).
 Do not loosen these to make a run pass.
 
 Outputs (DIR = --out, default CANDIDATE/diff): report.txt (ranked by the largest delta relative to
@@ -91,6 +102,8 @@ FP_SCALE = {"Vt0": 1e3, "n": 1.0, "Kds": 1.0, "rpara": 1.0, "Vt_cc_lin": 1e3, "V
 FP_UNIT = {"Vt0": "mV", "n": "1", "Kds": "fit", "rpara": "ohm", "Vt_cc_lin": "mV", "Vt_cc_sat": "mV",
            "Id_on_A": "uA", "Id_off_A": "nA", "Cinv": "mF/m^2"}
 LEAK_TOL = Tol(0.01, 0.002)     # pW (reason in the module docstring)
+POWER_TOL = Tol(0.005, 0.5)     # fJ (reason in the module docstring: measured solver / step accuracy)
+FJ = 1e3                        # pJ -> fJ
 PS, FF, PW = 1e3, 1e3, 1e3      # ns -> ps, pF -> fF, nW -> pW
 TABLE_ORDER = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 PIN_CAPS = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance")
@@ -314,6 +327,7 @@ def compare_cell(col: _Collector, pvt: str, cell: str, b: Cell, c: Cell) -> None
                 continue
             col.numeric(ctx, k, xb * FF, xc * FF, CAP_TOL, "fF", kind="pin")
     compare_leakage(col, pvt, cell, b, c)
+    compare_power(col, pvt, cell, b, c)
     pairs, missing, extra = match_arcs(b.arcs, c.arcs)
     for ab, ac in pairs:
         ctx = _ctx(pvt, cell, ab)
@@ -360,6 +374,49 @@ def compare_leakage(col: _Collector, pvt: str, cell: str, b: Cell, c: Cell) -> N
                             "present" if key in fc else "missing")
             continue
         col.numeric(cx, "leakage_power", fb[key] * PW, fc[key] * PW, LEAK_TOL, "pW", kind="leakage")
+
+
+def compare_power(col: _Collector, pvt: str, cell: str, b: Cell, c: Cell) -> None:
+    """internal_power groups keyed by (pin, related_pin, when): every rise_power / fall_power point in fJ
+    (POWER_TOL) and the grids (slews TIME_TOL, loads CAP_TOL)."""
+    kb = {ip.key(): ip for ip in b.internal_power}
+    kc = {ip.key(): ip for ip in c.internal_power}
+    for key in list(kb) + [k for k in kc if k not in kb]:
+        pin, rp, when = key
+        ip = kb.get(key) or kc[key]
+        ctx = {"pvt": pvt, "cell": cell, "arc": ip.label(), "related_pin": rp, "pin": pin,
+               "timing_type": "internal_power", "timing_sense": None, "when": when}
+        if key not in kb or key not in kc:
+            col.categorical(ctx, "internal_power", "present" if key in kb else "missing",
+                            "present" if key in kc else "missing")
+            continue
+        gb, gc = kb[key], kc[key]
+        for t in sorted(set(gb.tables) | set(gc.tables)):
+            tb, tc = gb.tables.get(t), gc.tables.get(t)
+            if tb is None or tc is None:
+                col.categorical(ctx, t, "present" if tb is not None else "missing",
+                                "present" if tc is not None else "missing")
+                continue
+            if tb.scalar or tc.scalar:
+                if not (tb.scalar and tc.scalar):
+                    col.categorical(ctx, t, "scalar" if tb.scalar else "table", "scalar" if tc.scalar else "table")
+                else:
+                    col.numeric(ctx, t, tb.values * FJ, tc.values * FJ, POWER_TOL, "fJ", kind="power")
+                continue
+            vb, vc = np.asarray(tb.values, float), np.asarray(tc.values, float)
+            (b1, b2), (c1, c2) = tb.grid(), tc.grid()
+            if vb.shape != vc.shape or len(b1) != len(c1) or len(b2) != len(c2):
+                col.categorical(ctx, t, "x".join(map(str, vb.shape)), "x".join(map(str, vc.shape)))
+                continue
+            for k, (x, y) in enumerate(zip(b1, c1)):
+                col.numeric(ctx, f"{t}.index_1", x * PS, y * PS, TIME_TOL, "ps", i=k, kind="index")
+            for k, (x, y) in enumerate(zip(b2, c2)):
+                col.numeric(ctx, f"{t}.index_2", x * FF, y * FF, CAP_TOL, "fF", j=k, kind="index")
+            for i in range(vb.shape[0]):
+                for j in range(vb.shape[1]):
+                    col.numeric(ctx, t, vb[i, j] * FJ, vc[i, j] * FJ, POWER_TOL, "fJ", i=i, j=j,
+                                x1=b1[i] if i < len(b1) else None, x2=b2[j] if j < len(b2) else None,
+                                kind="power")
 
 
 # --------------------------------------------------------------------------------------------- devices
@@ -516,7 +573,7 @@ def table_shifts(res: DiffResult, summ) -> list[str]:
 def tolerance_text() -> str:
     fp = ", ".join(f"{k} {t.text(FP_UNIT[k])}" for k, t in FP_TOL.items())
     return (f"tolerance: time {TIME_TOL.text('ps')}, capacitance {CAP_TOL.text('fF')}, "
-            f"leakage {LEAK_TOL.text('pW')}; "
+            f"leakage {LEAK_TOL.text('pW')}; internal power {POWER_TOL.text('fJ')}; "
             f"fingerprints {fp}; a point is flagged when |delta| > max(floor, rel*|baseline|)")
 
 
