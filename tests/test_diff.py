@@ -304,3 +304,16 @@ def test_cinv_tolerance():
         cand["Cinv"] *= 1 + rel
         f = compare_models({}, {}, base, cand).flagged
         assert (len(f[f.table == "Cinv"]) == 1) is flagged, (rel, f)
+
+
+def test_refingerprint_device_rows(tmp_path):
+    """Issue 18: fingerprints written by `ttw device` (no cell column) re-run under a fault kit without
+    the KeyError 'cell' the fault command used to crash on."""
+    import pandas as pd
+    from ttw.char import device as D
+    from ttw.kit import Kit
+    from ttw.watch.fault import refingerprint
+    fb = D.to_frame(D.characterise([(D.spec_for("nfet_01v8"), "tt")], 25.0, 1, None, Kit.sky130(), progress=False))
+    assert "cell" not in fb
+    again = refingerprint(Kit.sky130(), fb, n_jobs=1)
+    pd.testing.assert_series_equal(again.Vt_cc_lin, fb.Vt_cc_lin)

@@ -305,3 +305,20 @@ def test_spice_options_are_an_input(kit, tmp_cache):
     a, b = run_jobs([Job("opt_base", base), Job("opt_tuned", tuned)], n_jobs=2, cache=tmp_cache)
     assert a["meas"]["tpd_hl"] != b["meas"]["tpd_hl"]
     assert abs(a["meas"]["tpd_hl"] / b["meas"]["tpd_hl"] - 1) < 0.05     # the same circuit, finer numerics
+
+
+def test_version_and_list():
+    """Issue 18: `ttw --version` names ttw, its commit and ngspice; `ttw list` names what a kit offers."""
+    import subprocess
+    import sys
+    from pathlib import Path
+    env = dict(os.environ, PYTHONPATH=str(Path(__file__).resolve().parents[1]))
+    v = subprocess.run([sys.executable, "-m", "ttw", "--version"], capture_output=True, text=True, env=env)
+    assert v.returncode == 0 and v.stdout.startswith("ttw ") and "ngspice-45" in v.stdout
+    p = subprocess.run([sys.executable, "-m", "ttw", "list", "pvts", "--kit", "sg13g2"], capture_output=True,
+                       text=True, env=env)
+    assert "typ_1p20V_25C   (reference)" in p.stdout and len(p.stdout.splitlines()) == 6
+    d = subprocess.run([sys.executable, "-m", "ttw", "list", "devices"], capture_output=True, text=True, env=env)
+    assert d.stdout.splitlines()[0].split()[0] == "nfet_01v8" and len(d.stdout.splitlines()) == 7
+    c = subprocess.run([sys.executable, "-m", "ttw", "list", "cells"], capture_output=True, text=True, env=env)
+    assert "sky130_fd_sc_hd__dfxtp_1" in c.stdout.split() and len(c.stdout.split()) > 400
