@@ -156,6 +156,13 @@ its figure, its bar, pass / FAIL / FAIL (known: a measured miss documented in th
   (`ttw/char/supergrid.py`; one level of midpoints at most: ~3.4x the decks). Written as per-table
   index_1 / index_2 with templates `ttw_delay_<rows>x<cols>`; the kit comparison stays point for point on
   the kit's own points. `--grid kit` writes the kit's grid only (the corner x VDD matrix uses it).
+- Starting state of the timing decks: the related pin rises first, from the DC operating point (input
+  low, side inputs held, outputs settled: `.tran` starts from DC), at 0.1 ns; it falls after a hold of
+  3 x ramp + 4 ns + 60 ns/pF x the largest load (x (VDD_nominal / VDD)^4 below the nominal supply), with
+  the output's settling checked at the end of each hold (an unsettled output is re-run with the hold x2,
+  x4, else an error naming the deck). So every rise-edge table starts from DC and every fall-edge table
+  from a settled prior opposite edge; the nor3_2 3 % difference between the two starts found by a held-out
+  check is not re-measured here (noted as open).
 - One timing deck per (cell, arc vector, PVT): the seven loads are seven instances, the seven input
   slews are seven transients in one ngspice process (`alter` of the input PWL between them), so the
   process start-up and model load are paid once per vector. Measured bit-identical to one process per
