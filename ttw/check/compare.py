@@ -12,6 +12,12 @@
    three_state_disable arc) are compared in absolute error only.
    Bar: median |relative error| <= 25 % per table (tt, 25 C, 1.80 V).
    Input pin capacitances (capacitance, rise_capacitance, fall_capacitance) are compared too.
+   Sequential cells: the constraint tables (setup / hold / recovery / removal rise_constraint and
+   fall_constraint, min_pulse_width) are compared the same way. min_pulse_width: a point where the kit's
+   value is the full ramp time of the pulse's edges (slew*derate/(hi-lo), the kit's floor convention)
+   and ours is written at that same floor (our raw width is below it) is not a measurement on either
+   side: it is listed (n_floor_points) and left out of the judged median; a point where our raw width
+   exceeds the floor is judged like any other.
 
 2. Off-grid check (--offgrid, or `offgrid_check`). For every default arc, points the grid never saw
    (geometric midpoints between adjacent grid values: OFFGRID_SLEWS slews x every load midpoint) are
@@ -49,7 +55,8 @@ ABS_BELOW_NS = 0.005      # kit |value| below this (5 ps): absolute, not relativ
 KIT_BAR = 0.25            # median |rel err| per table
 OFFGRID_BAR = 0.05        # worst |rel err| per point, off-grid vs interpolated table
 OFFGRID_SLEWS = 3         # slew midpoints per arc (spread: first, middle, last); all load midpoints
-TABLES = libhdr.DELAY_TABLES
+#: compared tables: delays and transitions, and the constraint tables of sequential cells
+TABLES = libhdr.DELAY_TABLES + ("rise_constraint", "fall_constraint")
 KEY = ("pin", "related_pin", "timing_type", "timing_sense", "when")
 CSV_COLS = ("cell", "pin", "related_pin", "timing_type", "timing_sense", "table", "median_rel_err",
             "worst_rel_err", "worst_at_slew", "worst_at_load", "n_abs_points", "worst_abs_err_ps",
@@ -128,16 +135,19 @@ def _same(x, y) -> bool:
 
 # --------------------------------------------------------------------------------------------- kit compare
 def compare_table(ours, kit, i1, i2) -> dict:
-    """Point errors of one table: rel (kit |v| >= 5 ps) and abs in ps (kit |v| < 5 ps)."""
+    """Point errors of one table: rel (kit |v| >= 5 ps) and abs in ps (kit |v| < 5 ps). NaN points (left
+    out by the caller) count in neither."""
     o = np.atleast_2d(np.asarray(ours, float))
     k = np.atleast_2d(np.asarray(kit, float))
-    small = np.abs(k) < ABS_BELOW_NS
-    rel = np.where(small, np.nan, o / np.where(small, 1.0, k) - 1)
+    valid = np.isfinite(o) & np.isfinite(k)
+    small = valid & (np.abs(np.where(valid, k, 1.0)) < ABS_BELOW_NS)
+    big = valid & ~small
+    rel = np.where(big, o / np.where(big, k, 1.0) - 1, np.nan)
     ab = np.where(small, (o - k) * 1e3, np.nan)
-    r = {"n_rel_points": int((~small).sum()), "n_abs_points": int(small.sum()),
+    r = {"n_rel_points": int(big.sum()), "n_abs_points": int(small.sum()),
          "median_rel_err": float("nan"), "median_signed_rel_err": float("nan"),
          "worst_rel_err": float("nan"), "worst_at_slew": None, "worst_at_load": None,
-         "worst_abs_err_ps": float("nan"), "rel_points": rel[~small].tolist()}
+         "worst_abs_err_ps": float("nan"), "rel_points": rel[big].tolist()}
     if r["n_rel_points"]:
         r["median_rel_err"] = float(np.nanmedian(np.abs(rel)))
         r["median_signed_rel_err"] = float(np.nanmedian(rel))
@@ -166,7 +176,16 @@ def disable_facts(ours, kit, loads) -> dict:
             "median_signed_rel_err_without_rc": float(np.median(rel_wo[ok])) if ok.any() else float("nan")}
 
 
-def compare_cell(ours: Cell, kit: Cell) -> dict:
+def _floor_points(ot, kt, ramp) -> np.ndarray:
+    """min_pulse_width points where the kit's and our written values both equal the full ramp."""
+    r = np.asarray([[ramp(x)] for x in ot.index_1], float)
+    o, k = np.asarray(ot.values, float), np.asarray(kt.values, float)
+    return np.isclose(o, r, rtol=1e-5, atol=1e-9) & np.isclose(k, r, rtol=1e-4, atol=1e-6)
+
+
+def compare_cell(ours: Cell, kit: Cell, ramp=None) -> dict:
+    """ramp: slew (ns) -> full ramp time (ns) (Thresholds.ramp of the kit's header), for the
+    min_pulse_width floor points; without it every point is judged."""
     """{"rows": per table, "no_kit": conditional arcs without kit counterpart, "missing": kit arcs we
     lack, "unmatched": our default arcs without kit counterpart, "pincaps": rows}."""
     cell = ours.name
@@ -216,7 +235,16 @@ def compare_cell(ours: Cell, kit: Cell) -> dict:
             if not (_same(o1, k1) and _same(o2, k2)):
                 raise TTWError(f"{cell} {key} {t}: index grid differs from the kit's "
                                f"(ours {o1} x {o2}, kit {k1} x {k2})")
-            r = compare_table(ov, kv, o1, o2)
+            floor = np.zeros(np.shape(np.atleast_2d(ov)), bool)
+            if a.timing_type == "min_pulse_width" and ramp is not None:
+                floor = _floor_points(ot, kt, ramp)
+            r = compare_table(np.where(floor, np.nan, ov), kv, o1, o2)
+            if floor.any():
+                r["n_floor_points"] = int(floor.sum())
+                r["note"] = f"{int(floor.sum())} point(s) at the kit's slew/0.6 floor on both sides: not judged"
+            dv = np.abs(np.where(floor, np.nan, np.asarray(ov, float)) - np.asarray(kv, float)) * 1e3
+            r["median_abs_err_ps"] = float(np.nanmedian(dv)) if np.isfinite(dv).any() else float("nan")
+            r["worst_abs_all_ps"] = float(np.nanmax(dv)) if np.isfinite(dv).any() else float("nan")
             if a.timing_type == "three_state_disable":
                 r["disable"] = disable_facts(ov, kv, o2)
             ok = None if not r["n_rel_points"] else bool(r["median_rel_err"] <= KIT_BAR)
@@ -242,8 +270,9 @@ def compare_cell(ours: Cell, kit: Cell) -> dict:
 
 def compare_kit(kit: Kit, dir_: Path, pvt: str = "tt_025C_1v80", cells: list[str] | None = None) -> dict:
     res = {"rows": [], "no_kit": [], "unmatched": [], "missing": [], "pincaps": [], "files": []}
+    ramp = Thresholds.from_header(libhdr.header(kit.shipped_liberty(pvt))).ramp
     for c in our_cells(dir_, pvt, cells):
-        r = compare_cell(c, kit_cell(kit, pvt, c.name))
+        r = compare_cell(c, kit_cell(kit, pvt, c.name), ramp)
         for k in ("rows", "no_kit", "unmatched", "missing", "pincaps"):
             res[k] += r[k]
         res["files"].append(c.source)

@@ -1,12 +1,16 @@
 """`ttw cell`: characterise cells at PVTs and write one Liberty file per (cell, PVT).
 
-Composes ttw.char.comb (function, arcs, tables, pin caps, leakage), optionally ttw.char.extract
-(extracted netlists), and ttw.liberty (the builder and writer)."""
+Every (cell, PVT) first runs the structure deck (ttw.char.seq.derive_structures, one transient): a cell
+whose outputs are functions of the present inputs goes to ttw.char.comb (function, arcs, tables, pin
+caps, leakage), a flip-flop or latch to ttw.char.seq (ff / latch group, clock-to-output, setup / hold /
+recovery / removal, min_pulse_width, pin caps). Optionally ttw.char.extract (extracted netlists), then
+ttw.liberty (the builder and writer)."""
 from __future__ import annotations
 
 import time
 from pathlib import Path
 
+from ..char import seq
 from ..char.comb import characterise
 from ..kit import Kit, add_kit_argument
 from ..kit.pvt import PVT
@@ -42,10 +46,20 @@ def run(args) -> int:
     if args.netlist == "extracted":
         from ..char.extract import extracted_netlists
         nets = extracted_netlists(kit, args.cells)
-    res = characterise(kit, args.cells, pvts, n_jobs=args.jobs, dask=args.dask, netlists=nets)
+    points = [(c, p) for p in pvts for c in args.cells]
+    structs = seq.derive_structures(kit, points, nets, n_jobs=args.jobs, dask=args.dask)
+    comb_pts = [(c, p) for c, p in points if structs[(c, p.name)] is None]
+    seq_pts = [(c, p, structs[(c, p.name)]) for c, p in points if structs[(c, p.name)] is not None]
+    res = characterise(kit, [], [], n_jobs=args.jobs, dask=args.dask, netlists=nets, points=comb_pts) \
+        if comb_pts else []
+    res += seq.characterise(kit, seq_pts, n_jobs=args.jobs, dask=args.dask, netlists=nets) if seq_pts else []
+    order = {(c, p.name): k for k, (c, p) in enumerate(points)}
+    res.sort(key=lambda r: order[(r.cell, r.pvt.name)])
     paths = write_cells(kit, res, args.out)
     for r, p in zip(res, paths):
         n = len(build_cell(r).arcs)
-        print(f"{r.pvt.name:14s} {r.cell:28s} {len(r.plan.stims):3d} vectors {n:3d} arcs -> {p}")
+        what = f"{len(r.plan.stims):3d} vectors" if hasattr(r.plan, "stims") else \
+            f"{r.plan.st.kind:>5s} {len(r.probes):3d} constraint points"
+        print(f"{r.pvt.name:14s} {r.cell:28s} {what} {n:3d} arcs -> {p}")
     print(f"{len(paths)} Liberty files in {time.time() - t0:.0f} s")
     return 0

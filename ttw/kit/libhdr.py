@@ -25,7 +25,9 @@ from typing import Any
 from ..errors import KitError, TTWError
 from .spec import atomic_write_text, cache_root
 
-CACHE_VERSION = 2          # 2: entries carry the sha256 of their data
+CACHE_VERSION = 3          # 2: entries carry the sha256 of their data; 3: ff / latch groups, pin clock,
+                           # violation_delay_degrade_pct (its own file name, so a version-2 reader
+                           # sharing the cache keeps its entries)
 
 #: Table groups of a timing group that we describe (grids) and measure against (values).
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -46,7 +48,10 @@ LIB_ATTRS = ("delay_model", "bus_naming_style", "in_place_swap_mode", "default_m
              "default_inout_pin_cap", "default_cell_leakage_power", "default_leakage_power_density",
              "revision")
 PIN_ATTRS = ("direction", "capacitance", "rise_capacitance", "fall_capacitance", "max_transition",
-             "max_capacitance", "function", "three_state", "related_power_pin", "related_ground_pin")
+             "max_capacitance", "function", "three_state", "related_power_pin", "related_ground_pin", "clock")
+#: attributes of a cell's ff / latch group (its two arguments are the internal state variables)
+SEQ_ATTRS = ("clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2",
+             "enable", "data_in")
 PG_ATTRS = ("pg_type", "voltage_name", "related_bias_pin", "physical_connection")
 TIMING_ATTRS = ("related_pin", "timing_sense", "timing_type", "when", "sdf_cond")
 
@@ -143,6 +148,12 @@ def cell_from_group(cell) -> tuple[dict, list[dict]]:
         pg = {"name": _name(g)}
         pg.update({k: _attr(g, k) for k in PG_ATTRS if _attr(g, k) is not None})
         facts["pg_pins"].append(pg)
+    facts["sequential"] = []
+    for kind in ("ff", "latch"):
+        for g in cell.get_groups(kind):
+            names = [str(plain(a)) for a in g.args]
+            facts["sequential"].append({"kind": kind, "names": names,
+                                        **{k: _attr(g, k) for k in SEQ_ATTRS if _attr(g, k) is not None}})
     pins = list(cell.get_groups("pin"))
     for bus in cell.get_groups("bus"):
         pins += bus.get_groups("pin")
@@ -152,7 +163,8 @@ def cell_from_group(cell) -> tuple[dict, list[dict]]:
         d["timing"] = []
         for t in p.get_groups("timing"):
             key = {k: _attr(t, k) for k in TIMING_ATTRS}
-            d["timing"].append({**key, "tables": {g.group_name: _table_grid(g)
+            deg = _attr(t, "violation_delay_degrade_pct")
+            d["timing"].append({**key, "degrade_pct": None if deg is None else float(deg), "tables": {g.group_name: _table_grid(g)
                                                   for g in _table_groups(t)}})
             r = {"pin": pin, **{k: key[k] for k in ("related_pin", "timing_type", "timing_sense",
                                                     "when")}, "tables": {}}
@@ -198,7 +210,7 @@ def file_sha256(path: Path) -> str:
 
 
 def cache_file(path: str | os.PathLike) -> Path:
-    return cache_root() / "liberty" / f"{file_sha256(Path(path))}.json"
+    return cache_root() / "liberty" / f"{file_sha256(Path(path))}.v{CACHE_VERSION}.json"
 
 
 def parse_file(path: str | os.PathLike):

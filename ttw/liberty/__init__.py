@@ -4,6 +4,6 @@ read out."""
 from .builder import build_cell  # noqa: F401
 from .merge import MERGE_KEYS, merge  # noqa: F401
 from .model import (CAP_VARS, DELAY_TABLES, TIME_VARS, Cell, LeakageState, Library, OperatingPoint,  # noqa: F401
-                    PgPin, Pin, Table, TimingArc)
+                    PgPin, Pin, Sequential, Table, TimingArc)
 from .reader import cell_to_model, pvt_of, read_library, scale_leakage  # noqa: F401
 from .writer import lib_path, library_text, num, write_cells, write_library  # noqa: F401

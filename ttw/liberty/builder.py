@@ -6,13 +6,25 @@ conditional arc (when / sdf_cond) per vector when there are several (combination
 three-state arc's vectors give its rise and fall halves). Pins: inputs with the measured capacitances;
 outputs with the derived function / three_state and max_capacitance = the largest load of their grids.
 Leakage: cell_leakage_power and one LeakageState per input state.
+
+Sequential cells (ttw.char.seq.SeqResult): the ff / latch group from the structure found by simulation
+(state variables IQ / IQN, the output's function "IQ"), `clock : true` on the clock / enable pin, the
+clock-to-output, clear / preset and latch D -> Q arcs, and the constraint groups (setup / hold /
+recovery / removal with rise_constraint / fall_constraint on the kit's related x constrained grids,
+min_pulse_width on its related-pin grid). min_pulse_width is written as max(raw, full ramp of the
+pulse's edges), the kit's convention, with the raw values in a comment of the group (MPW_NOTE).
 """
 from __future__ import annotations
 
 import numpy as np
 
 from ..char.comb import CellResult
-from .model import Cell, LeakageState, PgPin, Pin, Table, TimingArc
+from ..char.seq import SeqResult
+from .model import Cell, LeakageState, PgPin, Pin, Sequential, Table, TimingArc
+
+MPW_NOTE = ("min_pulse_width: written max(raw, ramp) with ramp = slew*derate/(hi-lo), the full ramp time of "
+            "the pulse's edges; this is the kit's convention (its 0.5 and 1.5 ns columns equal the ramp). "
+            "Raw width found by bisection (50 % to 50 %, Q must switch with <= {pct:g} % push-out), ns: {raw}")
 
 
 def combine(stim_tables: list[dict]) -> dict:
@@ -50,7 +62,31 @@ def build_arcs(r: CellResult) -> list[TimingArc]:
     return arcs
 
 
-def build_cell(r: CellResult) -> Cell:
+def build_seq_cell(r: SeqResult) -> Cell:
+    pl = r.plan
+    st = pl.st
+    pins = {p: Pin(p, "input", **r.caps[p], clock=True if p == st.clock else None) for p in pl.ins}
+    arcs, maxload = [], 0.0
+    for a in pl.arcs:
+        vals = r.tables[(a.pin, a.related_pin, a.timing_type)]
+        tabs = {}
+        for t, (i1, i2, tmpl) in a.tables.items():
+            tabs[t] = Table(tmpl, list(i1), list(i2), np.asarray(vals[t], float).tolist())
+            if a.pin == st.out:
+                maxload = max(maxload, max(i2))
+        note = None
+        if a.timing_type == "min_pulse_width":
+            note = MPW_NOTE.format(pct=100 * pl.degrade, raw="; ".join(
+                f"{t} " + " ".join(f"{x:.4f}" for x in r.raw_mpw[(a.pin, t)]) for t in a.tables))
+        arcs.append(TimingArc(a.pin, a.related_pin, a.timing_type, a.timing_sense, None, None, tabs, note))
+    pins[st.out] = Pin(st.out, "output", function="IQ", max_capacitance=maxload)
+    return Cell(pl.cell, area=pl.facts["area"], pg_pins=[PgPin(**pg) for pg in pl.facts["pg_pins"]], pins=pins,
+                arcs=arcs, sequential=[Sequential(st.kind, "IQ", "IQN", **st.expressions())], pvt=pl.pvt.name)
+
+
+def build_cell(r: CellResult | SeqResult) -> Cell:
+    if isinstance(r, SeqResult):
+        return build_seq_cell(r)
     pl = r.plan
     pins = {p: Pin(p, "input", **r.caps[p]) for p in pl.ins}
     for o in pl.outs:

@@ -2,8 +2,13 @@
 
     Library(name, header, pvt, cells)
       Cell(name, area, pg_pins [PgPin], pins {name: Pin}, arcs [TimingArc],
-           cell_leakage_power, leakage [LeakageState])
-        TimingArc(pin, related_pin, timing_type, timing_sense, when, sdf_cond, tables {name: Table})
+           cell_leakage_power, leakage [LeakageState], sequential [Sequential])
+        Sequential(kind ff | latch, var1 IQ, var2 IQN, clocked_on, next_state, clear, preset,
+                   clear_preset_var1/2, enable, data_in)
+        TimingArc(pin, related_pin, timing_type, timing_sense, when, sdf_cond, tables {name: Table},
+                  comment)     timing_type of sequential cells: rising_edge / falling_edge (cell_*,
+                  *_transition), setup_/hold_/recovery_/removal_rising|falling and min_pulse_width
+                  (rise_constraint / fall_constraint), clear / preset
           Table(template, index_1, index_2, values)   values: 2-D [len(index_1)][len(index_2) or 1],
                                                        or a float for a Liberty "scalar" table
 
@@ -11,7 +16,7 @@ Each table carries its own index grid (Liberty allows index_1 / index_2 inside e
 tables of one arc may sit on different grids (sg13g2's three-state fall tables do). The reader
 (ttw.liberty.reader) fills this from any file; the builder (ttw.liberty.builder) from characterisation
 results; the writer (ttw.liberty.writer) writes it. Header facts stay the dict of ttw.kit.libhdr.header.
-Ready for the groups still to come: InternalPower beside TimingArc, a Sequential (ff / latch) group.
+Ready for the group still to come: InternalPower beside TimingArc.
 """
 from __future__ import annotations
 
@@ -68,6 +73,7 @@ class TimingArc:
     when: str | None = None
     sdf_cond: str | None = None
     tables: dict[str, Table] = field(default_factory=dict)   # cell_rise, cell_fall, rise_transition, ...
+    comment: str | None = None        # written as a /* */ comment in the timing group (not read back)
 
     def key(self) -> tuple:
         """What matches an arc between two libraries."""
@@ -91,6 +97,33 @@ class Pin:
     three_state: str | None = None
     related_power_pin: str | None = None
     related_ground_pin: str | None = None
+    clock: bool | None = None                 # `clock : true` on the clock / enable pin of a ff / latch
+
+
+#: the attributes of a ff / latch group, in the order written
+SEQ_ATTRS = libhdr.SEQ_ATTRS
+
+
+@dataclass
+class Sequential:
+    """A Liberty `ff (var1, var2)` or `latch (var1, var2)` group. Expressions are Liberty function
+    strings over the cell's input pins: ff clocked_on / next_state, latch enable / data_in, both
+    clear / preset (asynchronous, true when active) and clear_preset_var1/2 (L, H, N, T, X) when both
+    are active. The output pins' `function` names var1 (IQ) or var2 (IQN)."""
+    kind: str                                 # "ff" | "latch"
+    var1: str = "IQ"
+    var2: str = "IQN"
+    clocked_on: str | None = None
+    next_state: str | None = None
+    clear: str | None = None
+    preset: str | None = None
+    clear_preset_var1: str | None = None
+    clear_preset_var2: str | None = None
+    enable: str | None = None
+    data_in: str | None = None
+
+    def attrs(self) -> dict[str, str]:
+        return {k: getattr(self, k) for k in SEQ_ATTRS if getattr(self, k) is not None}
 
 
 @dataclass
@@ -118,6 +151,7 @@ class Cell:
     arcs: list[TimingArc] = field(default_factory=list)
     cell_leakage_power: float | None = None   # nW
     leakage: list[LeakageState] = field(default_factory=list)
+    sequential: list[Sequential] = field(default_factory=list)   # ff / latch groups
     pvt: str | None = None                    # the PVT it was characterised at (not written)
     source: str | None = None                 # the file it was read from (not written)
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from ..kit import libhdr
 from ..kit.units import cap_scale, power_scale, time_scale
-from .model import Cell, LeakageState, Library, OperatingPoint, PgPin, Pin, Table, TimingArc, _var_scale
+from .model import Cell, LeakageState, Library, OperatingPoint, PgPin, Pin, Sequential, Table, TimingArc, _var_scale
 
 
 def _normalise_header(h: dict) -> tuple[dict, float, float]:
@@ -41,7 +41,12 @@ def cell_to_model(facts: dict, ref: list[dict], header: dict, ts: float, cs: flo
                              three_state=p.get("three_state"),
                              max_transition=None if p.get("max_transition") is None else p["max_transition"] * ts,
                              related_power_pin=p.get("related_power_pin") or None,
-                             related_ground_pin=p.get("related_ground_pin") or None)
+                             related_ground_pin=p.get("related_ground_pin") or None,
+                             clock=_bool(p.get("clock")))
+    for g in facts.get("sequential") or []:
+        names = list(g.get("names") or []) + ["IQ", "IQN"]
+        cell.sequential.append(Sequential(g["kind"], names[0], names[1],
+                                          **{k: v for k, v in g.items() if k not in ("kind", "names")}))
     i = 0
     for pin, p in facts["pins"].items():
         for t in p["timing"]:
@@ -65,6 +70,14 @@ def cell_to_model(facts: dict, ref: list[dict], header: dict, ts: float, cs: flo
                 arc.tables[tname] = Table(tab["template"], i1, i2, _scale2(vals, ts))
             cell.arcs.append(arc)
     return cell
+
+
+def _bool(v) -> bool | None:
+    if v is None:
+        return None
+    if isinstance(v, bool):
+        return v
+    return str(v).strip().strip('"').lower() == "true"
 
 
 def read_library(path: str | os.PathLike) -> Library:

@@ -175,6 +175,8 @@ def _write_cell(w: _W, c: Cell, ts: float, cs: float, header: dict) -> None:
             power = pg.name
         if pg.pg_type == "primary_ground" and ground is None:
             ground = pg.name
+    for sq in c.sequential:
+        _write_sequential(w, name, sq, c)
     pins = c.pins
     for a in c.arcs:
         if a.pin not in pins:
@@ -190,6 +192,8 @@ def _write_cell(w: _W, c: Cell, ts: float, cs: float, header: dict) -> None:
         if p.direction not in ("input", "output", "inout", "internal"):
             raise TTWError(f"cell {name} pin {pin}: direction '{p.direction}'")
         w(f"direction : {p.direction};")
+        if p.clock is not None:
+            w(f"clock : {'true' if p.clock else 'false'};")
         for k in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
             if getattr(p, k) is not None:
                 w(f"{k} : {num(getattr(p, k) * cs)};")
@@ -208,6 +212,20 @@ def _write_cell(w: _W, c: Cell, ts: float, cs: float, header: dict) -> None:
             if a.pin == pin:
                 _write_arc(w, name, a, ts, cs, header)
         w.close()
+    w.close()
+
+
+def _write_sequential(w: _W, cell: str, sq, c: Cell) -> None:
+    """An ff / latch group: its two state variables and its attributes (function strings)."""
+    if sq.kind not in ("ff", "latch"):
+        raise TTWError(f"cell {cell}: sequential group kind '{sq.kind}' (ff or latch)")
+    need = ("clocked_on", "next_state") if sq.kind == "ff" else ("enable", "data_in")
+    lack = [k for k in need if not getattr(sq, k)]
+    if lack:
+        raise TTWError(f"cell {cell}: {sq.kind} group lacks {', '.join(lack)}")
+    w.open(f"{sq.kind} ({q(sq.var1)}, {q(sq.var2)})")
+    for k, v in sq.attrs().items():
+        w(f"{k} : {q(v)};")
     w.close()
 
 
@@ -237,6 +255,8 @@ def _write_arc(w: _W, cell: str, a: TimingArc, ts: float, cs: float, header: dic
     where = f"cell {cell} arc {a.related_pin}->{a.pin} ({a.timing_type})"
     tmpl_vars = {t["name"]: t for t in header.get("lu_table_templates") or []}
     w.open("timing ()")
+    if a.comment:
+        w("/* " + a.comment.replace("*/", "* /").replace("\n", "\n" + "  " * w.depth + "   ") + " */")
     w(f"related_pin : {q(a.related_pin)};")
     for k in ("timing_sense", "timing_type", "when", "sdf_cond"):
         if getattr(a, k):

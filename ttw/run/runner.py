@@ -47,6 +47,9 @@ def spiceinit_for(deck_text: str) -> str:
 
 _MEAS_DECL = re.compile(r"^\s*\.meas(?:ure)?\s+(?:tran|dc|ac|op)\s+(\S+)", re.I | re.M)
 _CTRL_MEAS = re.compile(r"^\s*meas(?:ure)?\s+(?:tran|dc|ac|op)\s+(\S+)", re.I | re.M)
+# a result a .control script computes itself (the sequential constraint searches) and prints as
+# `echo "NAME = $&vec"`: expected like a measure, and missing it is the same error
+_ECHO_RES = re.compile(r'^\s*echo\s+"([A-Za-z_]\w*) = ', re.M)
 _MEAS_OUT = re.compile(r"^\s*([A-Za-z_][\w.]*)\s+=\s+([-+0-9.eEnaiNAIf]+)", re.M)
 _FATAL = [
     (re.compile(r"timestep too small", re.I), "timestep too small"),
@@ -67,7 +70,8 @@ def deck_dir() -> Path:
 
 
 def expected_measures(deck_text: str) -> list[str]:
-    return [n.lower() for n in _MEAS_DECL.findall(deck_text) + _CTRL_MEAS.findall(deck_text)]
+    return [n.lower() for n in _MEAS_DECL.findall(deck_text) + _CTRL_MEAS.findall(deck_text)
+            + _ECHO_RES.findall(deck_text)]
 
 
 def parse_output(log: str) -> dict[str, float]:

@@ -1,0 +1,959 @@
+"""Sequential cells (flip-flops, latches): structure by simulation, clock-to-output and constraint arcs.
+
+Stages (issue 20, first landing step; method and measured figures in reports/seq_tt.md):
+
+  structure_job     one transient (ttw/decks/seq_func.sp) over an Eulerian walk of every single-input
+                    change from every input state (twice) plus a seeded random walk; every output
+                    sampled before each change. `classify` then says: combinational (each output a
+                    function of the present inputs: the cell goes to ttw.char.comb), or a flip-flop /
+                    latch: clock pin and active edge (enable pin and transparent level), next_state
+                    (data_in), asynchronous clear / preset pins and their active level. No kit fact
+                    is used; `check_declared` then requires equivalence with the kit's ff / latch
+                    group (each expression over every input vector; never copied).
+  c2q decks         (ttw/decks/seq_c2q.sp) rising_edge / falling_edge clock -> Q, clear / preset -> Q,
+                    a latch's D -> Q: one instance per load, one transient per related-pin slew (the
+                    related pin's PWL altered between them), on the kit's own del grid of the arc.
+  search decks      (ttw/decks/seq_search.sp) setup / hold / recovery / removal / min_pulse_width: every
+                    table point ("probe") bisects its own variable x (a data or asynchronous edge time,
+                    or a pulse width) inside one ngspice .control loop: a transient at the generous end
+                    (reference delay d_ref), one at the violating end (must fail), ceil(log2(bracket /
+                    1 ps)) rounds (12 for the 3.0-3.5 ns brackets: final bracket <= 0.86 ps), a final
+                    transient at the answer (delay re-measured): 15 transients per point. The probes of a
+                    deck run one after the other in one process and one instance (`alter` of the PWLs
+                    and the load between them); PROBES_PER_DECK per deck.
+                    Criterion: the kit's `violation_delay_degrade_pct` (10 on every sky130 hd group): pass
+                    <=> Q has crossed 50 % at t_ref + (1 + 0.10) d_ref and still holds the new value at
+                    the final check (12.5 ns); "stay" probes (removal, a latch's hold): Q never goes
+                    past 50 % towards the other rail. The answer is the passing end of the final bracket
+                    (conservative, within 1 ps of the boundary).
+
+min_pulse_width: measured like the other constraints, on the pulse width between the 50 % crossings
+(a pulse narrower than its own edges' full ramp is a clipped triangle). The raw value is kept in the
+result (`SeqResult.raw_mpw`); what the Liberty carries is max(raw, slew*derate/(hi-lo)), the full ramp
+time of the pulse's edges, which is the kit's convention (its 0.5 and 1.5 ns columns are exactly
+0.8333 and 2.5 ns on every sky130 hd flop and latch): ttw.liberty.builder writes it so and says so in
+a comment of the timing group.
+
+Not yet (errors naming the cell, never a guess): more than one output (Q_N), both clear and preset,
+next_state functions of several pins (scan, enable flops), clock gates, low-transparent latches.
+Leakage of sequential cells is not written yet (the DC operating point of a storage loop is not
+defined by the inputs alone).
+"""
+from __future__ import annotations
+
+import itertools
+import math
+import random
+from dataclasses import dataclass, field
+
+from ..decks import pwl as _pwl_s, render
+from ..errors import KitError, RunError, TTWError
+from ..kit import Kit, libhdr
+from ..kit.logic import eval_function
+from ..kit.netlist import POWER, instance, netlist_io
+from ..kit.pvt import PVT, Thresholds, shipped_for
+from ..measure.charge import pin_caps
+from ..measure.seq import c2q_tables, samples, search_values
+from ..run.pool import Job, run_jobs
+from .pincap import pincap_deck
+
+# ------------------------------------------------------------------------------------------ constants
+TSTEP_PS = 30.0        # max step of the c2q and search decks: the six 0.01 ns dfxtp_1 probes are
+                       # bit-identical at 30, 10 and 2 ps; over 186 probes 30 vs 10 ps: 183 within
+                       # 1 ps, worst 1.66 ps (prototype measurement, reports/seq_tt.md)
+FUNC_TSTEP_PS = 20.0
+TOL_PS = 1.0           # bisection: final bracket <= 1 ps
+LOAD_PF = 0.0017       # Q load of the constraint probes (about one hd input); dfxtp_1 setup rise:
+                       # 0.0005 pF moves answers by +0.0..+0.9 ps, 0.01 pF by -2.5..-6.8 ps
+PROBES_PER_DECK = 7    # probes run one after the other in one ngspice process
+PERIOD = 8.0           # ns, clock period of the c2q decks
+T_INIT = 1.5           # ns: first clock edge (captures the initial state); inactive again at T_INIT + 3
+T_CLK2 = 9.0           # ns: the measured clock edge of a probe
+T_END = 12.5           # ns: final-value check of a probe
+WALK_STEP = 3.0        # ns between input changes of the structure deck
+WALK_SLEW = 0.05       # ns
+RANDOM_CHANGES = 16    # per input, after the Euler walks
+
+
+def fnum(x: float) -> str:
+    return f"{x:.10g}"
+
+
+def pwl(points) -> str:
+    """(ns, V) points -> pwl(...) in seconds."""
+    return _pwl_s([(t * 1e-9, v) for t, v in points])
+
+
+def _vec(points) -> str:
+    return " ".join(f"{fnum(t * 1e-9)} {fnum(v)}" for t, v in points)
+
+
+def edge(t50: float, ramp: float, v0: float, v1: float):
+    return [(t50 - ramp / 2, v0), (t50 + ramp / 2, v1)]
+
+
+def wave(level0: float, edges, t0: float = 0.0):
+    """A PWL from a start level and (t50, ramp, v_to) edges (ns, V); overlapping edges are an error."""
+    pts = [(t0, level0)]
+    v = level0
+    for t50, r, v1 in edges:
+        if t50 - r / 2 <= pts[-1][0]:
+            raise TTWError(f"stimulus edges overlap at {t50} ns")
+        pts += edge(t50, r, v, v1)
+        v = v1
+    return pts
+
+
+def _node(pin: str) -> str:
+    return f"n_{pin.lower()}"
+
+
+# ------------------------------------------------------------------------------------------ structure
+@dataclass(frozen=True)
+class Structure:
+    """What the structure deck found. kind 'ff' (clock: active edge 'rising' | 'falling') or 'latch'
+    (clock = enable pin, active: transparent level 'rising' = high | 'falling' = low); data: the
+    next_state / data_in pin; clear / preset: (pin, active level 0 | 1) or None; out: the output pin
+    (function IQ)."""
+    kind: str
+    clock: str
+    active: str
+    data: str
+    out: str
+    clear: tuple | None = None
+    preset: tuple | None = None
+
+    @property
+    def rising(self) -> bool:
+        return self.active == "rising"
+
+    def expressions(self) -> dict[str, str]:
+        """Liberty ff / latch attributes (function strings over the input pins)."""
+        clk = self.clock if self.rising else f"!{self.clock}"
+        d = {"clocked_on": clk, "next_state": self.data} if self.kind == "ff" else \
+            {"enable": clk, "data_in": self.data}
+        for k in ("clear", "preset"):
+            v = getattr(self, k)
+            if v:
+                d[k] = v[0] if v[1] else f"!{v[0]}"
+        return d
+
+    def held(self, vdd: float) -> dict:
+        """The asynchronous pins held inactive (PWL points) for the synchronous stimuli."""
+        out = {}
+        for v in (self.clear, self.preset):
+            if v:
+                out[v[0]] = [(0.0, 0.0 if v[1] else vdd)]
+        return out
+
+
+def euler_walk(n: int) -> list[tuple[int, int]]:
+    """Directed Eulerian circuit over the n-cube from state 0: every single-bit change from every state
+    exactly once. [(bit changed, new state)]."""
+    used = set()
+    nxt_of = {s: [s ^ (1 << b) for b in range(n)] for s in range(1 << n)}
+    stack, path = [0], []
+    while stack:
+        s = stack[-1]
+        nxt = [t for t in nxt_of[s] if (s, t) not in used]
+        if nxt:
+            used.add((s, nxt[0]))
+            stack.append(nxt[0])
+        else:
+            path.append(stack.pop())
+    path.reverse()
+    return [((a ^ b).bit_length() - 1, b) for a, b in zip(path, path[1:])]
+
+
+def walk_events(ins: list[str], vdd: float, th: Thresholds, repeat: int = 2, seed: int = 1):
+    """(events [(t50 ns, pin, new value, state)], {pin: PWL points}, tstop ns) of the structure deck."""
+    rnd = random.Random(seed)
+    walk = euler_walk(len(ins)) * repeat
+    st = walk[-1][1] if walk else 0
+    for _ in range(RANDOM_CHANGES * len(ins)):   # histories the walk misses (a stored 1 with D = 0, ...)
+        b = rnd.randrange(len(ins))
+        st ^= 1 << b
+        walk.append((b, st))
+    r = th.ramp(WALK_SLEW)
+    t = 1.0
+    waves = {p: [(0.0, 0.0)] for p in ins}
+    events = []
+    for b, s in walk:
+        p = ins[b]
+        v1 = vdd if (s >> b) & 1 else 0.0
+        waves[p] += edge(t, r, vdd - v1, v1)
+        events.append((t, p, int(v1 > 0), s))
+        t += WALK_STEP
+    return events, waves, t
+
+
+def structure_job(kit: Kit, cell: str, pvt: PVT, th: Thresholds, subckt: str) -> tuple[Job, dict]:
+    """The structure deck of one (cell, PVT) and what `classify` needs besides its result."""
+    ins, outs = netlist_io(subckt)
+    if not ins or not outs:
+        raise KitError(f"{cell}: no inputs or no outputs in its netlist")
+    events, waves, tstop = walk_events(ins, pvt.vdd, th)
+    pins = subckt.splitlines()[0].split()[2:]
+    conn = {p: _node(p) for p in ins}
+    conn.update({o: f"y_{o.lower()}" for o in outs})
+    inst = [instance(cell, pins, conn, "f")]
+    for o in outs:
+        inst += [f"R_{o} y_{o.lower()} mid 100k", f"C_{o} y_{o.lower()} 0 0.002p"]
+    src = [f"V_{p} {_node(p)} 0 {pwl(w)}" for p, w in waves.items()]
+    r = th.ramp(WALK_SLEW)
+    meas = []
+    for k, e in enumerate(events + [(tstop + r / 2 - 0.03, None, None, None)]):
+        for o in outs:
+            meas.append(f"meas tran q{k}_{o.lower()} find v(y_{o.lower()}) at={fnum((e[0] - r / 2 - 0.02) * 1e-9)}")
+    deck = render("seq_func", cell=cell, inputs=" ".join(ins), corner=pvt.corner, vdd=fnum(pvt.vdd),
+                  vmid=fnum(pvt.vdd / 2), temp=fnum(pvt.temp), models=kit.model_line(pvt.corner),
+                  subckt=subckt.strip(), sources="\n".join(src), instances="\n".join(inst),
+                  tstep=f"{FUNC_TSTEP_PS:g}p", tstop=f"{fnum(tstop)}n", measures="\n".join(meas))
+    return Job(f"{pvt.name}__{cell}__structure", deck), {"ins": ins, "outs": outs, "events": events}
+
+
+def _rows(levels: list, events, ins) -> list[dict]:
+    rows = []
+    for k, (t, pin, val, s) in enumerate(events):
+        if levels[k] is None:
+            continue
+        prev = s ^ (1 << ins.index(pin))
+        rows.append(dict(pin=pin, to=val, before={p: (prev >> i) & 1 for i, p in enumerate(ins)},
+                         after={p: (s >> i) & 1 for i, p in enumerate(ins)}, q0=levels[k], q1=levels[k + 1]))
+    return rows
+
+
+def is_combinational(levels: list, events, ins) -> bool:
+    """Each sample after a change is a function of the present inputs (no state)."""
+    seen: dict = {}
+    for r in _rows(levels, events, ins):
+        key = tuple(r["after"][p] for p in ins)
+        if seen.setdefault(key, r["q1"]) != r["q1"]:
+            return False
+    return True
+
+
+def infer(levels: list, events, ins: list[str]) -> dict:
+    """Hypotheses tested on the samples of one output (levels '0' / '1'):
+    forcing: (pin, level) such that Q == c whenever pin == level, and some change of the pin to that
+      level moved Q to c (not a coincidence of the walk);
+    flip-flop (clock c, data d, edge e): outside forcing, Q changes only at c -> e and then equals d;
+    latch (enable c, data d, level L): Q == d whenever c == L, Q holds otherwise.
+    Returns {"forcing": [(pin, level, q)], "candidates": [dict]}."""
+    if "Z" in levels:
+        raise RunError("output goes to high impedance in a cell with state: not supported")
+    q = [None if x is None else int(x) for x in levels]
+    rows = _rows(q, events, ins)
+    forcing = {}
+    for p in ins:
+        for L in (0, 1):
+            qs = {r["q1"] for r in rows if r["after"][p] == L}
+            if len(qs) != 1:
+                continue
+            c = qs.pop()
+            if any(r["pin"] == p and r["to"] == L and r["q0"] != c for r in rows):
+                forcing[(p, L)] = c
+    free = [r for r in rows if not any(r["after"][p] == L for (p, L) in forcing)]
+    cands = []
+    fp = {p for p, _ in forcing}
+    for c in ins:
+        for d in ins:
+            if c == d or c in fp or d in fp:
+                continue
+            for e in (1, 0):
+                ok, moved = True, False
+                for r in free:
+                    if r["pin"] == c and r["to"] == e:
+                        ok &= r["q1"] == r["after"][d]
+                    elif r["q1"] != r["q0"]:
+                        ok = False
+                    moved |= r["q1"] != r["q0"]
+                if ok and moved:
+                    cands.append(dict(kind="ff", clock=c, active="rising" if e else "falling", data=d))
+            for L in (1, 0):
+                ok, seen = True, False
+                for r in free:
+                    if r["after"][c] == L:
+                        seen = True
+                        ok &= r["q1"] == r["after"][d]
+                    else:
+                        ok &= r["q1"] == r["q0"]
+                if ok and seen:
+                    cands.append(dict(kind="latch", clock=c, active="rising" if L else "falling", data=d))
+    return {"forcing": [(p, L, c) for (p, L), c in forcing.items()], "candidates": cands}
+
+
+def classify(cell: str, res: dict, meta: dict, vdd: float, deck: str) -> Structure | None:
+    """None for a combinational cell, else its Structure; an error naming the cell for a state-holding
+    cell whose structure is not (yet) one of the supported kinds."""
+    ins, outs, events = meta["ins"], meta["outs"], meta["events"]
+    lv = samples(res["meas"], len(events) + 1, outs, vdd, deck)
+    state = [o for o in outs if not is_combinational(lv[o], events, ins)]
+    if not state:
+        return None
+    if len(outs) != 1:
+        raise TTWError(f"{cell}: a sequential cell with outputs {' '.join(outs)}: only one output (Q) is "
+                       f"supported yet (issue 20)")
+    o = outs[0]
+    inf = infer(lv[o], events, ins)
+    cands = inf["candidates"]
+    if len(cands) != 1:
+        raise TTWError(f"{cell}: the structure deck {deck} gives {len(cands)} flip-flop / latch explanations "
+                       f"({cands}); supported: one clock, one data pin, clear / preset pins")
+    clear = [(p, L) for p, L, c in inf["forcing"] if c == 0]
+    preset = [(p, L) for p, L, c in inf["forcing"] if c == 1]
+    if len(clear) > 1 or len(preset) > 1 or (clear and preset):
+        raise TTWError(f"{cell}: asynchronous pins {inf['forcing']}: one clear or one preset pin is supported "
+                       f"yet (issue 20)")
+    c = cands[0]
+    return Structure(c["kind"], c["clock"], c["active"], c["data"], o,
+                     clear[0] if clear else None, preset[0] if preset else None)
+
+
+def derive_structures(kit: Kit, points: list[tuple[str, PVT]], netlists: dict | None = None, n_jobs=None,
+                      cache=None, dask=None) -> dict:
+    """{(cell, PVT name): Structure or None (combinational)} by one structure deck per point."""
+    jobs, metas = [], []
+    for cell, pvt in points:
+        th = Thresholds.from_header(libhdr.header(shipped_for(kit, pvt)))
+        sub = (netlists or {}).get(cell) or kit.cell_subckt(cell)
+        j, m = structure_job(kit, cell, pvt, th, sub)
+        jobs.append(j)
+        metas.append(m)
+    res = run_jobs(jobs, n_jobs=n_jobs, cache=cache, dask=dask, label="structure")
+    from ..run.runner import deck_dir
+    return {(cell, pvt.name): classify(cell, r, m, pvt.vdd, str(deck_dir() / f"{j.name}.sp"))
+            for (cell, pvt), r, m, j in zip(points, res, metas, jobs)}
+
+
+def check_declared(cell: str, st: Structure, facts: dict, ins: list[str]) -> None:
+    """Our ff / latch group must be equivalent to the kit's: same kind, and every attribute either side
+    declares (clocked_on, next_state, clear, preset, enable, data_in) the same function of the inputs
+    over every input vector; the output's function must name the same state variable. Never copied.
+    A kit that declares no group for the cell (a new cell) is not checked."""
+    decl = facts.get("sequential") or []
+    if not decl:
+        return
+    if len(decl) != 1:
+        raise KitError(f"{cell}: the kit declares {len(decl)} ff / latch groups")
+    k = decl[0]
+    ours = st.expressions()
+    if k["kind"] != st.kind:
+        raise RunError(f"{cell}: the structure derived by simulation is a {st.kind}, the kit declares a {k['kind']}")
+    for attr in libhdr.SEQ_ATTRS:
+        a, b = ours.get(attr), k.get(attr)
+        if a is None and b is None:
+            continue
+        for v in itertools.product((0, 1), repeat=len(ins)):
+            asg = dict(zip(ins, v))
+            try:
+                same = (a is not None and b is not None) and eval_function(a, asg) == eval_function(b, asg)
+            except KeyError as e:
+                raise KitError(f"{cell}: the kit's {attr} '{b}' names {e}, not an input of the netlist") from None
+            if not same:
+                raise RunError(f"{cell}: {st.kind} {attr} derived by simulation is not the kit's: ours "
+                               f"'{a}', the kit's '{b}' (they differ at "
+                               f"{' '.join(f'{p}={x}' for p, x in asg.items())})")
+    f = (facts["pins"].get(st.out) or {}).get("function")
+    names = k.get("names") or []
+    if f is not None and names and f.strip() != names[0]:
+        raise RunError(f"{cell} pin {st.out}: the kit's function '{f}' is not its state variable {names[0]}")
+
+
+# ------------------------------------------------------------------------------------------ c2q decks
+@dataclass
+class C2QStim:
+    """A clock -> Q (clear / preset -> Q, latch D -> Q) stimulus: `related` is the pin whose slew is the
+    table's index_1 (its PWL, related_wave(ramp), altered per slew); `fixed`: the other inputs' PWLs;
+    `edges`: the measured events (t50 ns, related-pin direction, Q direction)."""
+    related: str
+    edges: list
+    fixed: dict
+    tstop: float
+    related_wave: object
+
+
+def clock_stim(st: Structure, vdd: float, th: Thresholds, d_slew: float = 0.1) -> C2QStim:
+    """Flop (or latch, enable = clock): the active edge at T_INIT captures 0, the next (T_INIT + P)
+    captures 1 (Q rises), the third captures 0 (Q falls). D changes a quarter period before each
+    active edge, in the inactive half."""
+    t = [T_INIT + k * PERIOD for k in range(3)]
+    on, off = (vdd, 0.0) if st.rising else (0.0, vdd)
+
+    def cw(r):
+        e = []
+        for tk in t:
+            e += [(tk, r, on), (tk + PERIOD / 2, r, off)]
+        return wave(off, e[:-1])
+    rd = th.ramp(d_slew)
+    fixed = {st.data: wave(0.0, [(t[1] - PERIOD / 4, rd, vdd), (t[2] - PERIOD / 4, rd, 0.0)])}
+    fixed.update(st.held(vdd))
+    trig = "rise" if st.rising else "fall"
+    return C2QStim(st.clock, [(t[1], trig, "rise"), (t[2], trig, "fall")], fixed, t[2] + 6.0, cw)
+
+
+def data_stim(st: Structure, vdd: float) -> C2QStim:
+    """A transparent latch's D -> Q: the enable held active, D rises at T_INIT + P, falls at + 2P."""
+    t = [T_INIT + PERIOD, T_INIT + 2 * PERIOD]
+    fixed = {st.clock: [(0.0, vdd if st.rising else 0.0)]}
+    fixed.update(st.held(vdd))
+    return C2QStim(st.data, [(t[0], "rise", "rise"), (t[1], "fall", "fall")], fixed, t[1] + 6.0,
+                   lambda r: wave(0.0, [(t[0], r, vdd), (t[1], r, 0.0)]))
+
+
+def async_stim(st: Structure, which: str, vdd: float, th: Thresholds) -> C2QStim:
+    """clear (preset) -> Q: Q = 1 (0) captured at T_INIT, the pin goes active at T_INIT + P (its slew
+    the related one), inactive again half a period later."""
+    pin, level = getattr(st, which)
+    qv = 1 if which == "clear" else 0
+    rc = th.ramp(0.05)
+    t1 = T_INIT + PERIOD
+    on, off = (vdd, 0.0) if st.rising else (0.0, vdd)
+    act, inact = (vdd, 0.0) if level else (0.0, vdd)
+    fixed = {st.clock: wave(off, [(T_INIT, rc, on), (T_INIT + PERIOD / 2, rc, off)]), st.data: [(0.0, vdd * qv)]}
+    trig = "rise" if level else "fall"
+    return C2QStim(pin, [(t1, trig, "fall" if qv else "rise")], fixed, t1 + PERIOD / 2 - 0.5,
+                   lambda r: wave(inact, [(t1, r, act), (t1 + PERIOD / 2, r, inact)]))
+
+
+def c2q_deck(kit: Kit, cell: str, pvt: PVT, th: Thresholds, subckt: str, out: str, stim: C2QStim,
+             slews, loads, kind: str) -> str:
+    """One process: len(loads) instances, len(slews) transients (the related pin's PWL altered between
+    them). Measures of slew j, load k, Q edge r|f: d{r|f}{k}_s{j} delay, t.. transition, v.. the level
+    before the next event."""
+    pins = subckt.splitlines()[0].split()[2:]
+    ins, _ = netlist_io(subckt)
+    driven = set(stim.fixed) | {stim.related}
+    if set(ins) - driven:
+        raise TTWError(f"{cell}: c2q stimulus leaves {sorted(set(ins) - driven)} undriven")
+    vdd = pvt.vdd
+    src = [f"V_{p} {_node(p)} 0 {pwl(pts)}" for p, pts in stim.fixed.items()]
+    inst = []
+    for k, c in enumerate(loads):
+        conn = {p: _node(p) for p in stim.fixed}
+        conn.update({stim.related: "rel", out: f"y{k}"})
+        inst += [instance(cell, pins, conn, f"c{k}"), f"C{k} y{k} 0 {fnum(c)}p"]
+    runs = []
+    lo, hi = th.slew_lo * vdd, th.slew_hi * vdd
+    for j, s in enumerate(slews):
+        r = th.ramp(s)
+        if j:
+            runs.append(f"alter @vrel[pwl] = [ {_vec(stim.related_wave(r))} ]")
+        runs.append(f"* related-pin slew {s:.6g} ns: full ramp {r:.6g} ns")
+        runs.append(f"tran {TSTEP_PS:g}p {fnum(stim.tstop)}n")
+        for k in range(len(loads)):
+            for n, (te, trig, qd) in enumerate(stim.edges):
+                tag = f"{qd[0]}{k}_s{j}"
+                td = te - r / 2 - 0.05
+                tend = (stim.edges[n + 1][0] - r / 2 - 0.1) if n + 1 < len(stim.edges) else stim.tstop - 0.01
+                vin = (th.in_rise if trig == "rise" else th.in_fall) * vdd
+                vout = (th.out_rise if qd == "rise" else th.out_fall) * vdd
+                a, b = (lo, hi) if qd == "rise" else (hi, lo)
+                runs.append(f"meas tran d{tag} trig v(rel) val={fnum(vin)} td={fnum(td)}n {trig}=1 "
+                            f"targ v(y{k}) val={fnum(vout)} td={fnum(td)}n {qd}=1")
+                runs.append(f"meas tran t{tag} trig v(y{k}) val={fnum(a)} td={fnum(td)}n {qd}=1 "
+                            f"targ v(y{k}) val={fnum(b)} td={fnum(td)}n {qd}=1")
+                runs.append(f"meas tran v{tag} find v(y{k}) at={fnum(tend)}n")
+    return render("seq_c2q", cell=cell, related_pin=stim.related, trig="/".join(e[1] for e in stim.edges),
+                  pin=out, kind=kind, fixed=" ".join(sorted(stim.fixed)) or "none",
+                  slews_ns=" ".join(f"{s:g}" for s in slews), loads_pf=" ".join(f"{c:g}" for c in loads),
+                  vin_pct=f"{th.in_rise * 100:g}", vout_pct=f"{th.out_rise * 100:g}",
+                  slew_lo=f"{th.slew_lo * 100:g}", slew_hi=f"{th.slew_hi * 100:g}", corner=pvt.corner,
+                  vdd=fnum(vdd), temp=fnum(pvt.temp), models=kit.model_line(pvt.corner), subckt=subckt.strip(),
+                  pwl=pwl(stim.related_wave(th.ramp(slews[0]))), sources="\n".join(src),
+                  instances="\n".join(inst), runs="\n".join(runs))
+
+
+# ------------------------------------------------------------------------------------------ probes
+@dataclass
+class Probe:
+    """One constraint table point. fixed: {pin: (ns, V) points}; var_pin: the pin whose PWL depends on x
+    (ns); var_pts: (t0, kx, ku, v0, kvu) per point: t = t0 + kx*x + ku*u, v = v0 + kvu*u, u = min(x, clip)
+    (pulses narrower than their ramp). x_pass / x_fail: the generous / violating ends. tref: the
+    reference edge (t50, ns; moves with x by tref_kx), qdir: Q's expected direction, tend: final check.
+    mode 'delay' (push-out) or 'stay' (Q must not cross 50 % towards the other rail after stay_from).
+    key: (pin, related_pin, timing_type, table, i1, i2) of the table point it measures."""
+    name: str
+    fixed: dict
+    var_pin: str
+    var_pts: list
+    x_pass: float
+    x_fail: float
+    tref: float
+    qdir: str
+    key: tuple
+    tend: float = T_END
+    clip: float = 1e9
+    load_pf: float = LOAD_PF
+    mode: str = "delay"
+    tref_kx: float = 0.0
+    stay_from: float = 0.0
+
+
+def var_points(p: Probe, x: float):
+    u = min(x, p.clip)
+    return [(t0 + kx * x + ku * u, v0 + kvu * u) for t0, kx, ku, v0, kvu in p.var_pts]
+
+
+def n_rounds(p: Probe, tol_ps: float = TOL_PS) -> int:
+    return max(1, math.ceil(math.log2(abs(p.x_pass - p.x_fail) * 1e3 / tol_ps)))
+
+
+def _edge_pts(tc: float, r: float, v0: float, v1: float, sign: float):
+    """A variable edge centred at tc + sign*x."""
+    return [(tc - r / 2, sign, 0.0, v0, 0.0), (tc + r / 2, sign, 0.0, v1, 0.0)]
+
+
+def _fixed_pts(points):
+    return [(t, 0.0, 0.0, v, 0.0) for t, v in points]
+
+
+def pulse_pts(r: float, ta: float, base: float, peak: float, fixed_first: bool, eps: float = 0.0002):
+    """Variable-width pulse (x = width between the 50 % crossings) from base to peak and back; the first
+    edge at ta and the second at ta + x (fixed_first), or the first at ta - x and the second at ta.
+    Narrower than its ramp r the pulse is a clipped triangle of peak base + (peak-base)(1/2 + x/2r)."""
+    mid, slope = base + (peak - base) * 0.5, (peak - base) / (2 * r)
+    if fixed_first:
+        return [(ta - r / 2, 0.0, 0.0, base, 0.0), (ta, 0.0, 0.5, mid, slope),
+                (ta + eps, 1.0, -0.5, mid, slope), (ta + r / 2, 1.0, 0.0, base, 0.0)]
+    return [(ta - r / 2, -1.0, 0.0, base, 0.0), (ta - eps, -1.0, 0.5, mid, slope),
+            (ta, 0.0, -0.5, mid, slope), (ta + r / 2, 0.0, 0.0, base, 0.0)]
+
+
+def ff_clock(vdd: float, rc: float, rising: bool = True):
+    """A flop probe's clock: active edge at T_INIT (captures the initial state), back at T_INIT + 3,
+    active again at T_CLK2 and held."""
+    on, off = (vdd, 0.0) if rising else (0.0, vdd)
+    return wave(off, [(T_INIT, rc, on), (T_INIT + 3.0, rc, off), (T_CLK2, rc, on)])
+
+
+def setup_hold_probe(st: Structure, vdd: float, th: Thresholds, cs: float, ds: float, d_rise: bool,
+                     kind: str, ttype: str) -> Probe:
+    """Flop setup (x = t_clk - t_D: D moves to the value captured at T_CLK2) or hold (x = t_D - t_clk: D
+    leaves the captured value after the edge). rise_constraint <=> D rising."""
+    rc, rd = th.ramp(cs), th.ramp(ds)
+    v_to = vdd if d_rise else 0.0
+    v_from = vdd - v_to
+    table = "rise_constraint" if d_rise else "fall_constraint"
+    fixed = {st.clock: ff_clock(vdd, rc, st.rising), **st.held(vdd)}
+    if kind == "setup":
+        pts = [(0.0, 0.0, 0.0, v_from, 0.0)] + _edge_pts(T_CLK2, rd, v_from, v_to, -1.0)
+        qdir, xr = ("rise" if d_rise else "fall"), (2.5, -1.0)
+    else:
+        pts = [(0.0, 0.0, 0.0, v_to, 0.0)] + _fixed_pts(edge(T_CLK2 - 3.5, rd, v_to, v_from)) + \
+            _edge_pts(T_CLK2, rd, v_from, v_to, +1.0)
+        qdir, xr = ("fall" if d_rise else "rise"), (2.5, -0.9)
+    return Probe(f"{kind}_{table[:4]}_c{cs:g}_d{ds:g}", fixed, st.data, pts, xr[0], xr[1], T_CLK2, qdir,
+                 (st.data, st.clock, ttype, table, cs, ds))
+
+
+def mpw_probe(st: Structure, vdd: float, th: Thresholds, cs: float, high: bool) -> Probe:
+    """min_pulse_width on the clock (flop) or the enable (latch): high pulse (rise_constraint) from
+    ta = T_CLK2 - 1.5 to ta + x, or low pulse (fall_constraint) from T_CLK2 - x to T_CLK2. Q = 0 from
+    the first active edge, D = 1 afterwards; Q must rise after the fixed active edge with at most the
+    push-out and keep the value. x: width between the 50 % crossings."""
+    r = th.ramp(cs)
+    on, off = (vdd, 0.0) if st.rising else (0.0, vdd)
+    active_pulse = high == st.rising
+    if active_pulse:
+        ta = T_CLK2 - 1.5
+        pts = _fixed_pts([(0.0, off)] + edge(T_INIT, r, off, on) + edge(T_INIT + 3.0, r, on, off)) + \
+            pulse_pts(r, ta, off, on, True)
+    else:
+        if st.kind == "latch":
+            raise TTWError(f"{st.clock}: an inactive-level pulse width of a latch is not a constraint measured here")
+        ta = T_CLK2
+        pts = _fixed_pts([(0.0, off)] + edge(T_INIT, r, off, on)) + pulse_pts(r, ta, on, off, False)
+    t_data = (T_CLK2 - 3.0) if st.kind == "latch" else (T_INIT + 2.0)
+    fixed = {st.data: wave(0.0, [(t_data, th.ramp(0.01), vdd)]), **st.held(vdd)}
+    table = "rise_constraint" if high else "fall_constraint"
+    return Probe(f"mpw_{st.clock}_{'high' if high else 'low'}_c{cs:g}", fixed, st.clock, pts, 3.0, 0.0, ta,
+                 "rise", (st.clock, st.clock, "min_pulse_width", table, cs, None), clip=r)
+
+
+def async_mpw_probe(st: Structure, which: str, vdd: float, th: Thresholds, rs: float) -> Probe:
+    """min_pulse_width of a clear (preset): Q = 1 (0) captured at T_INIT, the clock inactive after; the
+    pin active from ta = T_CLK2 - 1.5 to ta + x; Q must move with at most the push-out after ta and
+    stay. Active-low pin: a low pulse (fall_constraint)."""
+    pin, level = getattr(st, which)
+    qv = 1 if which == "clear" else 0
+    r = th.ramp(rs)
+    ta = T_CLK2 - 1.5
+    act, inact = (vdd, 0.0) if level else (0.0, vdd)
+    pts = _fixed_pts([(0.0, inact)]) + pulse_pts(r, ta, inact, act, True)
+    rc = th.ramp(0.01)
+    on, off = (vdd, 0.0) if st.rising else (0.0, vdd)
+    fixed = {st.clock: wave(off, [(T_INIT, rc, on), (T_INIT + 3.0, rc, off)]), st.data: [(0.0, vdd * qv)]}
+    table = "rise_constraint" if level else "fall_constraint"
+    return Probe(f"mpw_{pin}_c{rs:g}", fixed, pin, pts, 3.0, 0.0, ta, "fall" if qv else "rise",
+                 (pin, pin, "min_pulse_width", table, rs, None), clip=r)
+
+
+def recovery_probe(st: Structure, which: str, vdd: float, th: Thresholds, cs: float, rs: float, kind: str,
+                   ttype: str) -> Probe:
+    """An asynchronous pin released around the active clock edge T_CLK2, D = the opposite of the forced
+    value. recovery (x = t_clk - t_release): the edge must still capture D (push-out criterion);
+    removal (x = t_release - t_clk): the edge must be ignored, Q stays at the forced value ("stay").
+    The release edge of an active-low pin rises: rise_constraint."""
+    pin, level = getattr(st, which)
+    qv = 0 if which == "clear" else 1
+    rc, rr = th.ramp(cs), th.ramp(rs)
+    act, inact = (vdd, 0.0) if level else (0.0, vdd)
+    sign = -1.0 if kind == "recovery" else 1.0
+    pts = _fixed_pts([(0.0, act)]) + _edge_pts(T_CLK2, rr, act, inact, sign)
+    fixed = {st.clock: ff_clock(vdd, rc, st.rising), st.data: [(0.0, vdd * (1 - qv))]}
+    table = "fall_constraint" if level else "rise_constraint"
+    key = (pin, st.clock, ttype, table, cs, rs)
+    if kind == "recovery":
+        return Probe(f"recovery_c{cs:g}_r{rs:g}", fixed, pin, pts, 2.5, -1.0, T_CLK2, "fall" if qv else "rise", key)
+    return Probe(f"removal_c{cs:g}_r{rs:g}", fixed, pin, pts, 2.5, -0.9, T_CLK2, "rise" if qv else "fall", key,
+                 mode="stay", stay_from=T_CLK2 - rc / 2)
+
+
+def latch_probe(st: Structure, vdd: float, th: Thresholds, gs: float, ds: float, d_rise: bool, kind: str,
+                ttype: str) -> Probe:
+    """Transparent-high latch closing at T_CLK2. setup (x = t_close - t_D): D changes while transparent,
+    Q must follow with at most the push-out of its D -> Q delay (the reference edge is D's, moving with
+    x) and keep it. hold (x = t_D - t_close): D changes after the close, Q must keep the latched value."""
+    rg, rd = th.ramp(gs), th.ramp(ds)
+    g = wave(0.0, [(T_INIT, rg, vdd), (T_CLK2, rg, 0.0)])
+    v_to = vdd if d_rise else 0.0
+    v_from = vdd - v_to
+    table = "rise_constraint" if d_rise else "fall_constraint"
+    key = (st.data, st.clock, ttype, table, gs, ds)
+    fixed = {st.clock: g, **st.held(vdd)}
+    if kind == "setup":
+        pts = _fixed_pts([(0.0, v_from)]) + _edge_pts(T_CLK2, rd, v_from, v_to, -1.0)
+        return Probe(f"setup_{table[:4]}_g{gs:g}_d{ds:g}", fixed, st.data, pts, 2.5, -1.0, T_CLK2,
+                     "rise" if d_rise else "fall", key, tref_kx=-1.0)
+    pts = _fixed_pts([(0.0, v_from)]) + _edge_pts(T_CLK2, rd, v_from, v_to, +1.0)
+    return Probe(f"hold_{table[:4]}_g{gs:g}_d{ds:g}", fixed, st.data, pts, 2.5, -1.0, T_CLK2,
+                 "fall" if d_rise else "rise", key, mode="stay", stay_from=T_INIT + rg / 2 + 1.5)
+
+
+def search_deck(kit: Kit, cell: str, pvt: PVT, th: Thresholds, subckt: str, out: str, probes: list[Probe],
+                degrade: float, title: str) -> str:
+    """All probes in ONE process and ONE instance, one after the other (measured: one instance per probe
+    side by side costs ~8x more, every edge of every probe shortens the common time step)."""
+    pins = subckt.splitlines()[0].split()[2:]
+    ins, _ = netlist_io(subckt)
+    vdd = pvt.vdd
+    for p in probes:
+        missing = [q for q in ins if q not in p.fixed and q != p.var_pin]
+        if missing:
+            raise TTWError(f"{cell}: probe {p.name} leaves {missing} undriven")
+    p0 = probes[0]
+    src = []
+    for pin in ins:
+        pts = var_points(p0, p0.x_pass) if pin == p0.var_pin else p0.fixed[pin]
+        src.append(f"V_{pin} {_node(pin)} 0 {pwl(pts)}")
+    conn = {pin: _node(pin) for pin in ins}
+    conn[out] = "q"
+    inst = [instance(cell, pins, conn, "0"), f"Cq q 0 {fnum(p0.load_pf)}p"]
+    tstop = max(p.tend for p in probes) + 0.05
+    half = fnum(th.out_rise * vdd)
+    tran = f"tran {TSTEP_PS:g}p {fnum(tstop * 1e-9)}"
+
+    def set_x(i, p, xv):
+        L = [f"let u{i} = {xv} + ({fnum(p.clip)} - {xv}) * ({xv} gt {fnum(p.clip)})"]
+        items = []
+        for n, (t0, kx, ku, v0, kvu) in enumerate(p.var_pts):
+            L.append(f"let pt{i}_{n} = ({fnum(t0)} + {fnum(kx)} * {xv} + {fnum(ku)} * u{i}) * 1e-9")
+            L.append(f"let pv{i}_{n} = {fnum(v0)} + {fnum(kvu)} * u{i}")
+            items.append(f"$&pt{i}_{n} $&pv{i}_{n}")
+        L.append(f"alter @v_{p.var_pin.lower()}[pwl] = [ " + " ".join(items) + " ]")
+        return L
+
+    # Vectors live in plots: every value that must survive a transient is computed while the current
+    # plot is `const` (before the transient) or carried over in a shell variable (`set`), and the
+    # transient's plot is destroyed after its measures (so memory does not grow with the rounds).
+    def tt_line(i, p):
+        return [f"let tt{i} = ({fnum(p.tref)} + {fnum(p.tref_kx)} * x{i}) * 1e-9 + {fnum(1 + degrade)} * dr{i}"]
+
+    def ok_lines(i, p):
+        if p.mode == "stay":
+            ext, op2 = ("min", "gt") if p.qdir == "rise" else ("max", "lt")
+            return [f"meas tran qa{i} {ext} v(q) from={fnum(p.stay_from * 1e-9)} to={fnum(p.tend * 1e-9)}",
+                    f"let ok{i} = (qa{i} {op2} {half})", f"set ok{i} = \"$&ok{i}\""]
+        op = "gt" if p.qdir == "rise" else "lt"
+        return [f"meas tran qa{i} find v(q) at=$&tt{i}",
+                f"meas tran qe{i} find v(q) at={fnum(p.tend * 1e-9)}",
+                f"let ok{i} = (qa{i} {op} {half}) * (qe{i} {op} {half})", f"set ok{i} = \"$&ok{i}\""]
+
+    def delay_lines(i, p, var):
+        if p.mode == "stay":      # no delay: the level check, 1e-9 (1.0 ns) = held
+            return ok_lines(i, p)[:-1] + [f"let dq{i} = ok{i} * 1e-9", f"set {var}{i} = \"$&dq{i}\""]
+        return [f"meas tran tq{i} when v(q)={half} {p.qdir}=1 td=$&td{i}",
+                f"let dq{i} = tq{i} - tr{i}", f"set {var}{i} = \"$&dq{i}\""]
+
+    def ref_lines(i, p):     # before the transient, in const
+        return [f"let tr{i} = ({fnum(p.tref)} + {fnum(p.tref_kx)} * x{i}) * 1e-9", f"let td{i} = tr{i} - 0.2e-9"]
+
+    drop = ["setplot const", "destroy all"]
+    C = ["save v(q)"]
+    for i, p in enumerate(probes):
+        C.append(f"* ======== probe {i}: {p.name}")
+        C += [f"alter @v_{pin.lower()}[pwl] = [ {_vec(pts)} ]" for pin, pts in sorted(p.fixed.items())]
+        C += [f"alter cq = {fnum(p.load_pf * 1e-12)}", f"let xp{i} = {fnum(p.x_pass)}", f"let xf{i} = {fnum(p.x_fail)}"]
+        C.append("* reference at the generous end: d_ref")
+        C += [f"let x{i} = xp{i}"] + set_x(i, p, f"x{i}") + ref_lines(i, p) + [tran] + delay_lines(i, p, "dr")
+        C += drop + [f"let dr{i} = $dr{i}", f"echo \"sref_{i} = $&dr{i}\""]
+        C.append("* the violating end must fail")
+        C += [f"let x{i} = xf{i}"] + set_x(i, p, f"x{i}") + tt_line(i, p) + [tran] + ok_lines(i, p)
+        C += drop + [f"echo \"sfail_{i} = $ok{i}\""]
+        nr = n_rounds(p)
+        C += [f"* bisection: {nr} rounds", "let k = 0", f"while k lt {nr}"]
+        B = [f"let x{i} = (xp{i} + xf{i}) / 2"] + set_x(i, p, f"x{i}") + tt_line(i, p) + [tran] + ok_lines(i, p)
+        B += drop + [f"echo \"ttw round $&k probe {i} x $&x{i} ok $ok{i}\"",
+                     f"if $ok{i} gt 0", f"  let xp{i} = x{i}", "else", f"  let xf{i} = x{i}", "end", "let k = k + 1"]
+        C += ["  " + b for b in B] + ["end"]
+        C.append("* final check at the passing end, delay re-measured")
+        C += [f"let x{i} = xp{i}"] + set_x(i, p, f"x{i}") + ref_lines(i, p) + tt_line(i, p) + [tran] \
+            + delay_lines(i, p, "dfin")
+        C += drop + [f"echo \"sx_{i} = $&xp{i}\"", f"echo \"sxf_{i} = $&xf{i}\"", f"echo \"sdf_{i} = $dfin{i}\""]
+    names = "\n".join(f"*   {i}: {p.name}  x in [{p.x_fail:g}, {p.x_pass:g}] ns, {n_rounds(p)} rounds, "
+                      f"load {p.load_pf:g} pF" for i, p in enumerate(probes))
+    nr = {n_rounds(p) for p in probes}
+    return render("seq_search", cell=cell, title=title, corner=pvt.corner, vdd=fnum(vdd), temp=fnum(pvt.temp),
+                  degrade=f"{degrade:g}", tol=f"{TOL_PS:g}", vout_pct=f"{th.out_rise * 100:g}",
+                  rounds_text=f"{'/'.join(str(n) for n in sorted(nr))} rounds", tstep=f"{TSTEP_PS:g}p",
+                  probes=names, models=kit.model_line(pvt.corner), subckt=subckt.strip(),
+                  sources="\n".join(src), instances="\n".join(inst), control="\n".join(C))
+
+
+# ------------------------------------------------------------------------------------------ the plan
+def kit_grid(facts: dict, pin: str, related: str, ttype: str, table: str) -> tuple[list, list, str]:
+    """(index_1, index_2, template) of the kit's table for (pin, related_pin, timing_type, table)."""
+    for g in (facts["pins"].get(pin) or {}).get("timing", []):
+        if g["related_pin"] == related and g["timing_type"] == ttype and table in g["tables"]:
+            t = g["tables"][table]
+            return list(t.get("index_1") or []), list(t.get("index_2") or []), t["template"]
+    raise KitError(f"{facts['cell']}: the kit has no {table} grid for {related} -> {pin} {ttype}")
+
+
+def degrade_of(facts: dict) -> float:
+    """violation_delay_degrade_pct of the kit's constraint groups (one value for the cell) / 100."""
+    vals = {g["degrade_pct"] for p in facts["pins"].values() for g in p.get("timing", [])
+            if g.get("degrade_pct") is not None}
+    if len(vals) != 1:
+        raise KitError(f"{facts['cell']}: violation_delay_degrade_pct values {sorted(vals)} in the kit "
+                       f"(one value needed: the constraint criterion)")
+    return vals.pop() / 100
+
+
+@dataclass
+class ArcSpec:
+    """One Liberty timing group we measure: its key and tables, each on the kit's grid."""
+    pin: str
+    related_pin: str
+    timing_type: str
+    timing_sense: str | None
+    tables: dict          # name -> (index_1, index_2, template)
+
+
+@dataclass
+class SeqPlan:
+    cell: str
+    pvt: PVT
+    subckt: str
+    ins: list
+    st: Structure
+    facts: dict
+    degrade: float
+    arcs: list = field(default_factory=list)       # [ArcSpec]
+
+
+def arc_specs(st: Structure, facts: dict) -> list[ArcSpec]:
+    """The arcs of a structure (never the kit's list: the kit gives only their grids)."""
+    e = "rising" if st.rising else "falling"
+    A = []
+
+    def add(pin, rp, ttype, sense, tables):
+        A.append(ArcSpec(pin, rp, ttype, sense, {t: kit_grid(facts, pin, rp, ttype, t) for t in tables}))
+    delay4 = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    both = ("rise_constraint", "fall_constraint")
+    if st.kind == "ff":
+        add(st.out, st.clock, f"{e}_edge", "non_unate", delay4)
+        add(st.data, st.clock, f"setup_{e}", None, both)
+        add(st.data, st.clock, f"hold_{e}", None, both)
+        add(st.clock, st.clock, "min_pulse_width", None, both)
+        for which in ("clear", "preset"):
+            v = getattr(st, which)
+            if not v:
+                continue
+            pin, level = v
+            qd = "fall" if which == "clear" else "rise"
+            sense = ("positive_unate" if which == "clear" else "negative_unate") if not level else \
+                ("negative_unate" if which == "clear" else "positive_unate")
+            add(st.out, pin, which, sense, (f"cell_{qd}", f"{qd}_transition"))
+            rel = "fall_constraint" if level else "rise_constraint"
+            add(pin, st.clock, f"recovery_{e}", None, (rel,))
+            add(pin, st.clock, f"removal_{e}", None, (rel,))
+            add(pin, pin, "min_pulse_width", None, ("rise_constraint" if level else "fall_constraint",))
+    else:
+        if not st.rising:
+            raise TTWError(f"{facts['cell']}: a transparent-low latch is not supported yet (issue 20)")
+        if st.clear or st.preset:
+            raise TTWError(f"{facts['cell']}: a latch with clear / preset is not supported yet (issue 20)")
+        add(st.out, st.clock, "rising_edge", "non_unate", delay4)
+        add(st.out, st.data, "combinational", "positive_unate", delay4)
+        add(st.data, st.clock, "setup_falling", None, both)
+        add(st.data, st.clock, "hold_falling", None, both)
+        add(st.clock, st.clock, "min_pulse_width", None, ("rise_constraint",))
+    return A
+
+
+def probes_of(pl: SeqPlan, th: Thresholds) -> list[Probe]:
+    st, vdd, P = pl.st, pl.pvt.vdd, []
+    for a in pl.arcs:
+        tt = a.timing_type
+        for tname, (i1, i2, _) in a.tables.items():
+            if tt.startswith(("setup_", "hold_")):
+                kind = tt.split("_")[0]
+                for c, d in itertools.product(i1, i2):
+                    P.append(setup_hold_probe(st, vdd, th, c, d, tname == "rise_constraint", kind, tt)
+                             if st.kind == "ff" else
+                             latch_probe(st, vdd, th, c, d, tname == "rise_constraint", kind, tt))
+            elif tt.startswith(("recovery_", "removal_")):
+                which = "clear" if st.clear and a.pin == st.clear[0] else "preset"
+                P += [recovery_probe(st, which, vdd, th, c, r, tt.split("_")[0], tt) for c, r in itertools.product(i1, i2)]
+            elif tt == "min_pulse_width" and a.pin == st.clock:
+                P += [mpw_probe(st, vdd, th, c, tname == "rise_constraint") for c in i1]
+            elif tt == "min_pulse_width":
+                which = "clear" if st.clear and a.pin == st.clear[0] else "preset"
+                P += [async_mpw_probe(st, which, vdd, th, c) for c in i1]
+    return P
+
+
+def c2q_specs(pl: SeqPlan, th: Thresholds) -> list[tuple[ArcSpec, C2QStim]]:
+    st, vdd, out = pl.st, pl.pvt.vdd, []
+    for a in pl.arcs:
+        if a.timing_type.endswith("_edge"):
+            out.append((a, clock_stim(st, vdd, th)))
+        elif a.timing_type == "combinational":
+            out.append((a, data_stim(st, vdd)))
+        elif a.timing_type in ("clear", "preset"):
+            out.append((a, async_stim(st, a.timing_type, vdd, th)))
+    return out
+
+
+@dataclass
+class SeqResult:
+    """What was measured for one sequential (cell, PVT), in ns and pF.
+
+    tables: {(pin, related_pin, timing_type): {table: values on the kit's grid}} - min_pulse_width as
+      written (max(raw, full ramp)); raw_mpw: {(pin, table): [raw values per index_1]};
+    caps: {input pin: capacitance, rise_capacitance, fall_capacitance};
+    probes: per constraint point the search's record (bracket, push-out, ...);
+    decks: {"c2q": n, "search": n, "structure": 1, "pincap": 1}, probes_per_deck, wall_s."""
+    plan: SeqPlan
+    tables: dict
+    raw_mpw: dict
+    caps: dict
+    probes: list
+    decks: dict
+    leakage: dict | None = None
+
+    @property
+    def cell(self) -> str:
+        return self.plan.cell
+
+    @property
+    def pvt(self) -> PVT:
+        return self.plan.pvt
+
+
+def pincap_job(kit: Kit, pl: SeqPlan, th: Thresholds) -> tuple[dict, Job]:
+    """Input capacitances, each pin switching with the others held: clock inactive, asynchronous pins
+    inactive, data 0."""
+    st = pl.st
+    hold = {st.clock: 0 if st.rising else 1, st.data: 0}
+    for v in (st.clear, st.preset):
+        if v:
+            hold[v[0]] = 1 - v[1]
+    sides = {p: tuple((q, hold.get(q, 0)) for q in pl.ins if q != p) for p in pl.ins}
+    a = pl.arcs[0]
+    i1, i2, _ = a.tables["cell_rise"] if "cell_rise" in a.tables else next(iter(a.tables.values()))
+    deck = pincap_deck(kit, pl.cell, pl.pvt, th, sides, {st.out: min(i2)}, i1[min(2, len(i1) - 1)], pl.subckt)
+    return sides, Job(f"{pl.pvt.name}__{pl.cell}__pincap", deck)
+
+
+def plan(kit: Kit, cell: str, pvt: PVT, st: Structure, subckt: str, facts: dict | None = None) -> SeqPlan:
+    cf = facts or libhdr.cell_facts(shipped_for(kit, pvt), cell)
+    ins, _ = netlist_io(subckt)
+    check_declared(cell, st, cf, ins)
+    pl = SeqPlan(cell, pvt, subckt, ins, st, cf, degrade_of(cf))
+    pl.arcs = arc_specs(st, cf)
+    return pl
+
+
+def characterise(kit: Kit, items: list[tuple[str, PVT, Structure]], n_jobs=None, cache=None, dask=None,
+                 netlists: dict | None = None) -> list[SeqResult]:
+    """Characterise sequential (cell, PVT, structure) points: all decks to the pool as one batch."""
+    import time
+    t0 = time.time()
+    work, jobs = [], []
+    for cell, pvt, st in items:
+        sub = (netlists or {}).get(cell) or kit.cell_subckt(cell)
+        pl = plan(kit, cell, pvt, st, sub)
+        th = Thresholds.from_header(libhdr.header(shipped_for(kit, pvt)))
+        c2q = []
+        for a, stim in c2q_specs(pl, th):
+            i1, i2, _ = a.tables[next(iter(a.tables))]
+            for t in a.tables.values():
+                if list(t[0]) != list(i1) or list(t[1]) != list(i2):
+                    raise KitError(f"{cell}: the kit's tables of {a.related_pin} -> {a.pin} {a.timing_type} are on "
+                                   f"different grids (not supported)")
+            deck = c2q_deck(kit, cell, pvt, th, sub, st.out, stim, i1, i2, a.timing_type)
+            c2q.append((a, stim, Job(f"{pvt.name}__{cell}__c2q_{a.related_pin}_{a.timing_type}", deck)))
+        probes = probes_of(pl, th)
+        chunks = [probes[k:k + PROBES_PER_DECK] for k in range(0, len(probes), PROBES_PER_DECK)]
+        search = []
+        for n, ch in enumerate(chunks):
+            deck = search_deck(kit, cell, pvt, th, sub, st.out, ch, pl.degrade,
+                               f"part {n + 1}/{len(chunks)}: {ch[0].name} .. {ch[-1].name}")
+            search.append((ch, Job(f"{pvt.name}__{cell}__search{n + 1}", deck)))
+        sides, pj = pincap_job(kit, pl, th)
+        work.append((pl, th, c2q, search, sides, pj))
+        jobs += [j for *_, j in c2q] + [j for _, j in search] + [pj]
+    res = iter(run_jobs(jobs, n_jobs=n_jobs, cache=cache, dask=dask, label="sequential"))
+    from ..run.runner import deck_dir
+    out = []
+    for pl, th, c2q, search, sides, pj in work:
+        vdd = pl.pvt.vdd
+        tables: dict = {}
+        for a, stim, job in c2q:
+            r = next(res)
+            i1, i2, _ = a.tables[next(iter(a.tables))]
+            got = c2q_tables(r["meas"], len(i1), len(i2), [e[2] for e in stim.edges], vdd, th,
+                             str(deck_dir() / f"{job.name}.sp"))
+            tables[(a.pin, a.related_pin, a.timing_type)] = {t: got[t] for t in a.tables}
+        records = []
+        for ch, job in search:
+            r = next(res)
+            vals = search_values(r["meas"], [(p.name, p.mode, p.x_fail) for p in ch], pl.degrade,
+                                 str(deck_dir() / f"{job.name}.sp"))
+            for p, v in zip(ch, vals):
+                records.append({**v, "key": p.key, "mode": p.mode, "deck": job.name})
+        caps = pin_caps(next(res), sides, vdd)
+        raw_mpw: dict = {}
+        by_key = {rec["key"]: rec["x"] for rec in records}
+        for a in pl.arcs:
+            if a.timing_type in ("min_pulse_width",) or a.timing_type.startswith(("setup_", "hold_", "recovery_",
+                                                                                     "removal_")):
+                tabs = {}
+                for tname, (i1, i2, _) in a.tables.items():
+                    if a.timing_type == "min_pulse_width":
+                        raw = [by_key[(a.pin, a.related_pin, a.timing_type, tname, c, None)] for c in i1]
+                        raw_mpw[(a.pin, tname)] = raw
+                        tabs[tname] = [[max(x, th.ramp(c))] for x, c in zip(raw, i1)]
+                    else:
+                        tabs[tname] = [[by_key[(a.pin, a.related_pin, a.timing_type, tname, c, d)] for d in i2]
+                                       for c in i1]
+                tables[(a.pin, a.related_pin, a.timing_type)] = tabs
+        out.append(SeqResult(pl, tables, raw_mpw, caps, records,
+                             {"structure": 1, "c2q": len(c2q), "search": len(search), "pincap": 1}))
+    wall = time.time() - t0
+    for r in out:
+        r.decks["wall_s_batch"] = wall
+    return out
