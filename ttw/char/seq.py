@@ -872,8 +872,8 @@ def pincap_job(kit: Kit, pl: SeqPlan, th: Thresholds) -> tuple[dict, Job]:
         if v:
             hold[v[0]] = 1 - v[1]
     sides = {p: tuple((q, hold.get(q, 0)) for q in pl.ins if q != p) for p in pl.ins}
-    a = pl.arcs[0]
-    i1, i2, _ = a.tables["cell_rise"] if "cell_rise" in a.tables else next(iter(a.tables.values()))
+    e = ("rising" if st.rising else "falling") + "_edge" if st.kind == "ff" else "rising_edge"
+    i1, i2, _ = kit_grid(pl.facts, st.out, st.clock, e, "cell_rise")
     deck = pincap_deck(kit, pl.cell, pl.pvt, th, sides, {st.out: min(i2)}, i1[min(2, len(i1) - 1)], pl.subckt)
     return sides, Job(f"{pl.pvt.name}__{pl.cell}__pincap", deck)
 
@@ -888,14 +888,22 @@ def plan(kit: Kit, cell: str, pvt: PVT, st: Structure, subckt: str, facts: dict 
 
 
 def characterise(kit: Kit, items: list[tuple[str, PVT, Structure]], n_jobs=None, cache=None, dask=None,
-                 netlists: dict | None = None) -> list[SeqResult]:
-    """Characterise sequential (cell, PVT, structure) points: all decks to the pool as one batch."""
+                 netlists: dict | None = None, only: set | None = None) -> list[SeqResult]:
+    """Characterise sequential (cell, PVT, structure) points: all decks to the pool as one batch.
+    only: {(pin, related_pin, timing_type, table)} to measure just those tables (a partial result for a
+    focused check; ttw cell never passes it)."""
     import time
     t0 = time.time()
     work, jobs = [], []
     for cell, pvt, st in items:
         sub = (netlists or {}).get(cell) or kit.cell_subckt(cell)
         pl = plan(kit, cell, pvt, st, sub)
+        if only is not None:
+            for a in pl.arcs:
+                a.tables = {t: g for t, g in a.tables.items() if (a.pin, a.related_pin, a.timing_type, t) in only}
+            pl.arcs = [a for a in pl.arcs if a.tables]
+            if not pl.arcs:
+                raise TTWError(f"{cell}: none of the tables {sorted(only)} is an arc of its structure")
         th = Thresholds.from_header(libhdr.header(shipped_for(kit, pvt)))
         c2q = []
         for a, stim in c2q_specs(pl, th):
@@ -907,7 +915,8 @@ def characterise(kit: Kit, items: list[tuple[str, PVT, Structure]], n_jobs=None,
             deck = c2q_deck(kit, cell, pvt, th, sub, st.out, stim, i1, i2, a.timing_type)
             c2q.append((a, stim, Job(f"{pvt.name}__{cell}__c2q_{a.related_pin}_{a.timing_type}", deck)))
         probes = probes_of(pl, th)
-        chunks = [probes[k:k + PROBES_PER_DECK] for k in range(0, len(probes), PROBES_PER_DECK)]
+        nd = math.ceil(len(probes) / PROBES_PER_DECK)
+        chunks = [probes[k::nd] for k in range(nd)] if probes else []     # nd decks of near-equal size
         search = []
         for n, ch in enumerate(chunks):
             deck = search_deck(kit, cell, pvt, th, sub, st.out, ch, pl.degrade,

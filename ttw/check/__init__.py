@@ -127,6 +127,61 @@ def yosys_synth(liberty, verilog, top: str, mapped, timeout: float = 600) -> dic
     return used
 
 
+def yosys_synth_seq(liberty, verilog, top: str, mapped, timeout: float = 600) -> dict:
+    """Map a sequential `verilog` onto the Liberty's cells only (dfflibmap -liberty for the flip-flops,
+    abc -liberty for the logic; ttw/check/yosys_synth_seq.tcl). Returns {cell type: count}; raises
+    TTWError on any warning (ABC's "network is combinational" note aside) or a cell outside the library."""
+    lib, v, m = (str(Path(p).resolve()) for p in (liberty, verilog, mapped))
+    rc, log = _run([_tool("yosys"), "-Q", "-c", str(HERE / "yosys_synth_seq.tcl")],
+                   {"TTW_LIBERTY_FILE": lib, "TTW_VERILOG": v, "TTW_TOP": top, "TTW_MAPPED": m, "TMPDIR": "/tmp"},
+                   timeout)
+    _clean(log, [lib, v, m], f"yosys mapping {v} with {lib}")
+    return _used_cells(lib, v, m)
+
+
+def _used_cells(lib: str, v: str, m: str) -> dict:
+    lib_cells = set(re.findall(r'^\s*cell\s*\(\s*"?([\w$]+)"?\s*\)', Path(lib).read_text(), re.M))
+    used: dict[str, int] = {}
+    for cell in re.findall(r"^\s*([A-Za-z_\\$][^\s(]*)\s+[^\s(]+\s*\(\s*$", Path(m).read_text(), re.M):
+        if cell != "module":
+            used[cell] = used.get(cell, 0) + 1
+    foreign = sorted(set(used) - lib_cells)
+    if foreign:
+        raise TTWError(f"yosys mapping {v}: cells outside {lib}: {', '.join(foreign)}")
+    if not used:
+        raise TTWError(f"yosys mapping {v}: no cells in the mapped netlist {m}")
+    return used
+
+
+def sta_clocked(liberty, verilog, top: str, clock: str, period_ns: float, slew_ns: float = 0.05,
+                load_pf: float = 0.005, timeout: float = 300) -> dict:
+    """Time a mapped sequential netlist (ttw/check/sta_seq.tcl): {"setup": (slack ns, start, end),
+    "hold": (...), "library_setup_ns": the setup check's library setup time (positive = before the
+    clock edge), "endpoint_slew_ns" / "endpoint_edge" (rise | fall) of the data at the setup endpoint,
+    "report": text}. Any warning fails."""
+    lib, v = (str(Path(p).resolve()) for p in (liberty, verilog))
+    rc, log = _run([_tool("sta"), "-no_init", "-no_splash", "-exit", str(HERE / "sta_seq.tcl")],
+                   {"TTW_LIBERTY_FILE": lib, "TTW_VERILOG": v, "TTW_TOP": top, "TTW_CLOCK": clock,
+                    "TTW_PERIOD": str(period_ns), "TTW_SLEW": str(slew_ns), "TTW_LOAD": str(load_pf)}, timeout)
+    _clean(log, [lib, v], f"OpenSTA timing {v} with {lib}")
+    out: dict = {"report": log}
+    for kind in ("setup", "hold"):
+        m = re.search(rf"^ttw_{kind} (\S+) (\S+) (\S+)", log, re.M)
+        if not m:
+            raise TTWError(f"OpenSTA timing {v}: no {kind} path line")
+        out[kind] = (float(m.group(1)), m.group(2), m.group(3))
+    m = re.search(r"^\s*(-?[0-9.]+)\s+[-0-9.]*\s*library setup time", log, re.M)
+    if not m:
+        raise TTWError(f"OpenSTA timing {v}: no 'library setup time' in the setup report")
+    out["library_setup_ns"] = -float(m.group(1))        # the report subtracts it from the required time
+    end = re.escape(out["setup"][2])
+    m = re.search(rf"^\s*([0-9.]+)\s+\S+\s+\S+\s+([v^])\s+{end}\s", log, re.M)
+    if not m:
+        raise TTWError(f"OpenSTA timing {v}: no slew of the setup endpoint {out['setup'][2]}")
+    out["endpoint_slew_ns"], out["endpoint_edge"] = float(m.group(1)), "rise" if m.group(2) == "^" else "fall"
+    return out
+
+
 def sta_design(liberty, verilog, top: str, slew_ns: float = 0.05, load_pf: float = 0.005,
                timeout: float = 300) -> tuple[float, str]:
     """Time a mapped netlist; return (worst arrival ns, endpoint). Any warning fails."""

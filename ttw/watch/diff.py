@@ -9,7 +9,11 @@ What is compared
   arcs    keyed by (cell, related_pin, pin, timing_type, timing_sense, when); every point of every
           table (cell_rise, cell_fall, rise_transition, fall_transition) and the index_1 / index_2 grid.
   pins    capacitance, rise_capacitance, fall_capacitance, max_capacitance; direction, function,
-          three_state (categorical).
+          three_state, clock (categorical).
+  ff / latch  each group's kind, state variables and attributes (clocked_on, next_state, clear,
+          preset, enable, data_in, ...) as strings (categorical); the constraint tables of sequential
+          arcs (rise_constraint, fall_constraint of setup / hold / recovery / removal /
+          min_pulse_width) point by point like the delay tables.
   leakage cell_leakage_power and every leakage_power value, keyed by (when, related_pg_pin), in pW;
           a state present on one side only is a categorical change.
   devices fingerprints.csv: Vt0 (compared in mV), n, Kds, rpara, per device row (a cell-tagged row
@@ -74,7 +78,7 @@ LEAK_TOL = Tol(0.01, 0.002)     # pW (reason in the module docstring)
 PS, FF, PW = 1e3, 1e3, 1e3      # ns -> ps, pF -> fF, nW -> pW
 TABLE_ORDER = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 PIN_CAPS = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance")
-PIN_CATS = ("direction", "function", "three_state")
+PIN_CATS = ("direction", "function", "three_state", "clock")
 COLUMNS = ["pvt", "cell", "arc", "related_pin", "pin", "timing_type", "timing_sense", "when", "table",
            "i", "j", "index_1", "index_2", "base", "cand", "abs_delta", "rel_delta", "unit", "limit",
            "flagged", "kind", "change"]
@@ -222,6 +226,11 @@ def compare_cell(col: _Collector, pvt: str, cell: str, b: Cell, c: Cell) -> None
                 continue
             col.numeric(ctx, k, xb * FF, xc * FF, CAP_TOL, "fF", kind="pin")
     compare_leakage(col, pvt, cell, b, c)
+    sb, sc = [_seq_view(x) for x in b.sequential], [_seq_view(x) for x in c.sequential]
+    for k in range(max(len(sb), len(sc))):
+        xb, xc = (sb[k] if k < len(sb) else None), (sc[k] if k < len(sc) else None)
+        if xb != xc:
+            col.categorical(_ctx(pvt, cell, arc=f"{(xb or xc)[0]} group"), "sequential", xb, xc)
     pairs, missing, extra = match_arcs(b.arcs, c.arcs)
     for ab, ac in pairs:
         ctx = _ctx(pvt, cell, ab)
@@ -235,6 +244,10 @@ def compare_cell(col: _Collector, pvt: str, cell: str, b: Cell, c: Cell) -> None
         col.categorical(_ctx(pvt, cell, a), "arc", "present", "missing")
     for a in extra:
         col.categorical(_ctx(pvt, cell, a), "arc", "missing", "present")
+
+
+def _seq_view(s) -> tuple:
+    return (s.kind, s.var1, s.var2, tuple(sorted(s.attrs().items())))
 
 
 def _has_leakage(c: Cell) -> bool:

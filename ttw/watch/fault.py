@@ -45,6 +45,10 @@ FAULTS = {
     "sense": "fault 6: timing_sense flipped (positive <-> negative_unate) on one arc (Liberty edit)",
     "length": "fault 7: one transistor's L doubled in one cell's netlist (--cell, --inst); re-run",
     "sens-delay": "sensitivity: one arc's cell_rise scaled by --scale (default 1.01) (Liberty edit)",
+    "shift-setup": "a sequential cell's setup rise_constraint table scaled by --scale (default 1.01; e.g. "
+                   "1.03 for 3 %) (Liberty edit)",
+    "swap-edge": "a flip-flop's active clock edge swapped: rising_edge <-> falling_edge and every "
+                 "*_rising <-> *_falling constraint, clocked_on negated (Liberty edit)",
     "sens-vt0": "sensitivity: Vt0 of one nfet_01v8 fingerprint row shifted by --shift-mv (default 5) "
                 "through the kit's Monte-Carlo offset parameter sw_vth0_..._mc (delvto); re-fit",
 }
@@ -295,11 +299,15 @@ def flip_sense(out: Path, cell: str | None = None) -> dict:
     raise TTWError("no unate arc to flip")
 
 
-def scale_arc(out: Path, scale: float, cell: str | None = None, table: str = "cell_rise") -> dict:
+def scale_arc(out: Path, scale: float, cell: str | None = None, table: str = "cell_rise",
+              timing_prefix: str | None = None) -> dict:
+    """The first arc with `table` (and a timing_type starting with timing_prefix) scaled by `scale`."""
     for f in _lib_files(out, cell):
         def edit(cells):
             for c in cells:
                 for a in c.arcs:
+                    if timing_prefix and not (a.timing_type or "").startswith(timing_prefix):
+                        continue
                     t = a.tables.get(table)
                     if t is not None and not t.scalar:
                         t.values = [[x * scale for x in r] for r in t.values]
@@ -308,7 +316,38 @@ def scale_arc(out: Path, scale: float, cell: str | None = None, table: str = "ce
         info = _rewrite(f, edit)
         if info:
             return {"arcs": [info], "cells": [info["cell"]]}
-    raise TTWError(f"no arc with a {table} table")
+    raise TTWError(f"no arc with a {table} table" + (f" and a {timing_prefix}* timing_type" if timing_prefix else ""))
+
+
+_EDGE = {"rising": "falling", "falling": "rising"}
+
+
+def swap_edge(out: Path, cell: str | None = None) -> dict:
+    """A flip-flop's clock edge swapped in its Liberty: timing types *_rising <-> *_falling (rising_edge
+    <-> falling_edge) and clocked_on negated."""
+    for f in _lib_files(out, cell):
+        def edit(cells):
+            for c in cells:
+                ffs = [s for s in c.sequential if s.kind == "ff"]
+                if not ffs:
+                    continue
+                arcs = []
+                for a in c.arcs:
+                    tt = a.timing_type or ""
+                    head, _, tail = tt.rpartition("_")
+                    if tail in _EDGE or tt in ("rising_edge", "falling_edge"):
+                        new = {"rising_edge": "falling_edge", "falling_edge": "rising_edge"}.get(tt) \
+                            or f"{head}_{_EDGE[tail]}"
+                        arcs.append(dict(_arc_id(f.parent.name, c.name, a), new_timing_type=new))
+                        a.timing_type = new
+                for s in ffs:
+                    s.clocked_on = s.clocked_on[1:] if s.clocked_on.startswith("!") else f"!{s.clocked_on}"
+                return {"arcs": arcs, "cells": [c.name], "clocked_on": ffs[0].clocked_on}
+            return None
+        info = _rewrite(f, edit)
+        if info:
+            return info
+    raise TTWError("no flip-flop in the result folder")
 
 
 SMALLER = {"s": "ms", "ms": "us", "us": "ns", "ns": "ps", "ps": "fs"}
@@ -457,6 +496,10 @@ def make_fault(name: str, baseline, out, cell: str | None = None, inst: str | No
                 info.update(unit_off(out, cell or all_cells[0]))
             elif name == "sens-delay":
                 info.update(scale_arc(out, scale, cell))
+            elif name == "shift-setup":
+                info.update(scale_arc(out, scale, cell, "rise_constraint", "setup_"))
+            elif name == "swap-edge":
+                info.update(swap_edge(out, cell))
     finally:
         if tmp is not None:
             tmp.cleanup()
@@ -476,7 +519,7 @@ def add_arguments(p) -> None:
     p.add_argument("--cell", default=None, help="cell to plant a one-cell fault in (default: the first "
                    "baseline cell that fits)")
     p.add_argument("--inst", default=None, help="fault 'length': transistor instance (default the first)")
-    p.add_argument("--scale", type=float, default=1.01, help="sens-delay: factor (default 1.01)")
+    p.add_argument("--scale", type=float, default=1.01, help="sens-delay, shift-setup: factor (default 1.01)")
     p.add_argument("--shift-mv", type=float, default=5.0, help="sens-vt0: delvto shift in mV (default 5)")
     p.add_argument("--cells", nargs="+", default=None, metavar="CELL",
                    help="make BASELINE first (Liberty + cell fingerprints) if it does not exist")
