@@ -10,8 +10,6 @@ setup_rising rise_constraint, is measured on its own (9 points) and is a row of 
 Added CI time (2 cores, empty result cache): about 3 min (reports/seq_tt.md).
 """
 import itertools
-import subprocess
-import sys
 import time
 from pathlib import Path
 
@@ -26,7 +24,7 @@ from ttw.errors import RunError
 from ttw.kit import libhdr
 from ttw.kit.logic import eval_function
 from ttw.kit.pvt import PVT, Thresholds
-from ttw.liberty import build_cell, read_library, write_cells
+from ttw.liberty import build_cell, merge, read_library, write_cells
 from ttw.watch.diff import compare
 from ttw.watch.fault import copy_result, make_fault
 
@@ -35,9 +33,9 @@ DFF = "sky130_fd_sc_hd__dfxtp_1"
 DFR = "sky130_fd_sc_hd__dfrtp_1"
 DLX = "sky130_fd_sc_hd__dlxtp_1"
 CASES = Path(__file__).parent / "cases"
-# the combinational cells of tests/test_gate.py (ABC needs a NAND2 and a buffer; same decks, cache hits)
-GATE_CELLS = ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__nor3_2", "sky130_fd_sc_hd__ebufn_4",
-              "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1"]
+# combinational cells for the counter: ABC needs a NAND2 and a buffer (tests/test_gate.py); all three are
+# cells of tests/test_gate.py too (same decks: cache hits in a full run)
+LOGIC_CELLS = ["sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__clkinv_8"]
 
 
 @pytest.fixture(scope="module")
@@ -167,11 +165,9 @@ def test_counter_mapped_and_timed(kit, dff, tmp_path, gate):
     """tests/cases/counter4.v (4-bit counter, synchronous reset, enable) mapped by Yosys onto our library
     only (dfflibmap -liberty, abc -liberty), timed by OpenSTA; the setup check uses our setup table."""
     r, dpath, _ = dff
-    res = comb_characterise(kit, GATE_CELLS, [TT], n_jobs=2)
+    res = comb_characterise(kit, LOGIC_CELLS, [TT], n_jobs=2)
     paths = write_cells(kit, res, tmp_path) + [dpath]
-    merged = tmp_path / "merged.lib"
-    subprocess.run([sys.executable, "-m", "ttw.liberty", "merge", str(merged), *map(str, paths),
-                    "--name", "ttw_seq_tt"], check=True)
+    merged = merge(paths, tmp_path / "merged.lib", "ttw_seq_tt")
     sta_read(merged)
     mapped = tmp_path / "counter4_mapped.v"
     used = yosys_synth_seq(merged, CASES / "counter4.v", "counter4", mapped)

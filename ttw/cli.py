@@ -10,7 +10,7 @@ from .errors import TTWError
 # command -> (module, one-line help). Each module has add_arguments(parser) and run(args) -> int.
 COMMANDS = {
     "device": ("ttw.char.device", "Id-V sweeps of a kit's devices (sky130, --kit sg13g2), fitted fingerprints (Vt0, n, Kds, rpara), playback"),
-    "cell": ("ttw.flows.cell", "NLDM characterisation of hd cells: function, arcs, tables, pin caps -> Liberty"),
+    "cell": ("ttw.flows.cell", "NLDM characterisation of cells (combinational, flip-flops, latches): function or ff/latch structure, arcs, tables, constraints, pin caps -> Liberty"),
     "fo4": ("ttw.flows.fo4", "FO4 inverter chains per device flavour (svt lvt hvt 5v), 50 % and 90 % delays, vs STA"),
     "matrix": ("ttw.flows.matrix", "the corner x VDD matrix (ttw/matrix.toml): every cell and flavour, progress, resume"),
     "compare-kit": ("ttw.check.compare", "compare written Liberty tables with the kit's shipped tables, per arc"),

@@ -50,7 +50,7 @@ from ..decks import pwl as _pwl_s, render
 from ..errors import KitError, RunError, TTWError
 from ..kit import Kit, libhdr
 from ..kit.logic import eval_function
-from ..kit.netlist import POWER, instance, netlist_io
+from ..kit.netlist import instance, netlist_io
 from ..kit.pvt import PVT, Thresholds, shipped_for
 from ..measure.charge import pin_caps
 from ..measure.seq import c2q_tables, samples, search_values

@@ -26,14 +26,14 @@ against this order and on any import circle, imports inside functions included).
 |---|---|
 | `ttw/errors.py` | the exception types every stage raises (one-line messages naming file, cell, pin or deck) |
 | `ttw/kit/` | each kit as data (`spec.py`: `KitSpec`, `Kit`, sky130A and ihp-sg13g2), cell netlists (`netlist.py`: pins, transistors, SPICE numbers, instance lines), PVT names and thresholds (`pvt.py`), the shipped Liberty's header facts and reference tables (`libhdr.py`), its index grids per arc (`grids.py`), units (`units.py`), function strings (`logic.py`) |
-| `ttw/decks/` | SPICE templates (`*.sp`, `${name}` placeholders) and `render` / `pwl`: nothing here runs or parses; the rendered deck is what runs and what is hashed |
+| `ttw/decks/` | SPICE templates (`*.sp`, `${name}` placeholders; `seq_func` / `seq_c2q` / `seq_search` for sequential cells) and `render` / `pwl`: nothing here runs or parses; the rendered deck is what runs and what is hashed |
 | `ttw/run/` | `runner.py` (`ngspice -b`, one thread per process, every failure an error naming the deck), `cache.py` (one JSON file per run, key = deck + ngspice version + every included file's bytes), `pool.py` (joblib `-j N`, or `--dask SCHEDULER`, progress, resume); knows decks as text, nothing of cells |
-| `ttw/measure/` | ngspice `.measure` results -> values: delays, transitions and the settle check (`timing.py`), logic levels (`levels.py`), capacitance from charge (`charge.py`) |
-| `ttw/char/` | what is characterised: `comb.py` (function derived by simulation, sensitising vectors, arcs, timing decks, NLDM tables, the batch), `tristate.py` (the disable measurement), `pincap.py`, `leakage.py` (per state, stacks), `device.py` + `fitting.py` (Id-V sweeps, the first document's model), `flavours.py` + `fo4.py` (FO4 inverters and chains), `energy.py` (energy per addition), `extract.py` (Magic + netgen LVS; Tcl in `char/tcl/`) |
-| `ttw/liberty/` | the typed model (`model.py`: `Library`, `Cell`, `Pin`, `PgPin`, `TimingArc`, `Table` with its own grid, `LeakageState`), the builder from characterisation results (`builder.py`: worst case over vectors, conditional arcs, pins, leakage), `reader.py` (liberty-parser), `writer.py` (also `write_cells`: one file per cell and PVT; NaN / inf refused naming file, cell, arc, table), `merge.py`; `python -m ttw.liberty merge` |
-| `ttw/check/` | OpenSTA and Yosys runs (`__init__.py`, Tcl beside it), the kit comparison and off-grid check (`compare.py`), leakage vs the kit (`leakage.py`), FO4 by STA (`fo4.py`), timed paths with SPEF and SDF (`paths.py`) |
-| `ttw/watch/` | the regression diff (`diff.py`), planted faults (`fault.py`), the one list of unmet figures (`unmet.py`, reads `unmet.toml`) |
-| `ttw/flows/` | the end-to-end commands: `ttw cell` (`cell.py`), the corner x VDD matrix (`matrix.py`, `matrix.toml`), a kit's sample (`sample.py`), `ttw fo4`, `ttw leakage`, plain vs extracted (`python -m ttw.flows.extract`) |
+| `ttw/measure/` | ngspice `.measure` results -> values: delays, transitions and the settle check (`timing.py`), logic levels (`levels.py`), capacitance from charge (`charge.py`), sequential decks: output samples, clock-to-output tables, constraint-search results (`seq.py`) |
+| `ttw/char/` | what is characterised: `comb.py` (function derived by simulation, sensitising vectors, arcs, timing decks, NLDM tables, the batch), `seq.py` (flip-flops and latches: structure by simulation checked against the kit's ff / latch group, clock-to-output, setup / hold / recovery / removal by bisection in one .control loop per deck, min_pulse_width), `tristate.py` (the disable measurement), `pincap.py`, `leakage.py` (per state, stacks), `device.py` + `fitting.py` (Id-V sweeps, the first document's model), `flavours.py` + `fo4.py` (FO4 inverters and chains), `energy.py` (energy per addition), `extract.py` (Magic + netgen LVS; Tcl in `char/tcl/`) |
+| `ttw/liberty/` | the typed model (`model.py`: `Library`, `Cell`, `Pin` (with `clock`), `PgPin`, `TimingArc` (any timing_type, constraint tables, a comment), `Table` with its own grid, `LeakageState`, `Sequential` (ff / latch group)), the builder from characterisation results (`builder.py`: worst case over vectors, conditional arcs, pins, leakage), `reader.py` (liberty-parser), `writer.py` (also `write_cells`: one file per cell and PVT; NaN / inf refused naming file, cell, arc, table), `merge.py`; `python -m ttw.liberty merge` |
+| `ttw/check/` | OpenSTA and Yosys runs (`__init__.py`, Tcl beside it; `yosys_synth_seq` maps with `dfflibmap -liberty` + `abc -liberty`, `sta_clocked` times a clocked netlist), the kit comparison and off-grid check (`compare.py`), leakage vs the kit (`leakage.py`), FO4 by STA (`fo4.py`), timed paths with SPEF and SDF (`paths.py`) |
+| `ttw/watch/` | the regression diff (`diff.py`, ff / latch groups included), planted faults (`fault.py`, `shift-setup` and `swap-edge` among them), the one list of unmet figures (`unmet.py`, reads `unmet.toml`) |
+| `ttw/flows/` | the end-to-end commands: `ttw cell` (`cell.py`: a structure deck per cell decides combinational -> `char/comb.py` or flip-flop / latch -> `char/seq.py`), the corner x VDD matrix (`matrix.py`, `matrix.toml`), a kit's sample (`sample.py`), `ttw fo4`, `ttw leakage`, plain vs extracted (`python -m ttw.flows.extract`) |
 | `ttw/cli.py` | `ttw COMMAND`: each command is a module with `add_arguments(parser)` and `run(args)` |
 
 ### Where does X go
@@ -98,6 +98,27 @@ speed ratios (see `bench/README.md`). The test run ends with a "landing gate sum
 its figure, its bar, pass / FAIL / FAIL (known: a measured miss documented in the test).
 
 ## Measuring conventions
+
+Sequential cells (`ttw/char/seq.py`, issue 20; figures in reports/seq_tt.md):
+- Structure by simulation (one transient: every single-input change from every state, twice, plus a
+  seeded random walk): clock pin and edge, data pin, asynchronous clear / preset and their level; written
+  as `ff ("IQ", "IQN")` / `latch ("IQ", "IQN")`, `clock : true`, `function : "IQ"`, and required to be
+  equivalent (every input vector) to the kit's declared group, never copied.
+- Clock-to-Q (and clear -> Q, a latch's D -> Q) on the kit's del grid: one instance per load, one
+  transient per clock slew (`alter`), as the combinational decks.
+- Setup / hold / recovery / removal / min_pulse_width on the kit's grids by bisection to <= 1 ps inside
+  one ngspice `.control` loop (15 transients per point, 7 points per process); criterion the kit's
+  `violation_delay_degrade_pct` (10): the clock-to-Q delay pushed out by at most 10 % against its value
+  with a generous margin, and Q still holding the value at the end; removal and a latch's hold: Q must
+  not move. Probe load 0.0017 pF.
+- min_pulse_width: the raw width between the 50 % crossings is measured; the Liberty carries
+  max(raw, slew/0.6), the full ramp of the pulse's edges, because that is the kit's convention (its 0.5
+  and 1.5 ns columns are exactly 0.8333 and 2.5 ns); the raw values are in a comment of the timing group,
+  and the kit comparison does not judge points at that floor on both sides.
+- Use `--netlist extracted` for sequential cells: with the kit's plain netlists CLK->Q is 28-38 % fast.
+- Not yet: Q_N outputs, both clear and preset, scan / enable flops, clock gates, low-transparent
+  latches (each an error naming the cell); leakage of sequential cells; the register-to-register path
+  against SPICE.
 
 - Delay 50 % in to 50 % out; transition 20-80 % (thresholds and `slew_derate_from_library` read from
   the shipped header). The input is a linear ramp whose 20-80 % time is the table's slew, so its full
