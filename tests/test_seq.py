@@ -10,6 +10,9 @@ setup_rising rise_constraint, is measured on its own (9 points) and is a row of 
 Added CI time (2 cores, empty result cache): about 3 min (reports/seq_tt.md).
 """
 import itertools
+import os
+import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -185,3 +188,20 @@ def test_counter_mapped_and_timed(kit, dff, tmp_path, gate):
     assert 0.3 < tmin < 5.0
     gate("seq Yosys map counter4 + OpenSTA", f"{sum(used.values())} cells Tmin {tmin:.3f} ns",
          "lib cells only", True)
+
+
+def test_ttw_cell_dispatches_by_structure(dff, tmp_path):
+    """`ttw cell` runs the structure deck first: dfxtp_1 goes to the sequential characterisation,
+    clkinv_8 to the combinational one; one Liberty per (cell, PVT). Same decks as the fixtures and
+    tests/test_extract.py (cache hits); the written dfxtp_1 tables equal the fixture's."""
+    env = dict(os.environ, PYTHONPATH=str(Path(__file__).resolve().parents[1]))
+    r = subprocess.run([sys.executable, "-m", "ttw", "cell", "--cells", DFF, "sky130_fd_sc_hd__clkinv_8",
+                        "--netlist", "extracted", "-j", "2", "--out", str(tmp_path)],
+                       capture_output=True, text=True, env=env)
+    assert r.returncode == 0, r.stderr[-2000:]
+    d = read_library(tmp_path / "lib" / TT.name / f"{DFF}.lib").cells[0]
+    inv = read_library(tmp_path / "lib" / TT.name / "sky130_fd_sc_hd__clkinv_8.lib").cells[0]
+    assert d.sequential and not inv.sequential and inv.pins["Y"].function == "(!A)"
+    ref = read_library(dff[1]).cells[0]
+    assert [(a.key(), a.tables["rise_constraint"].values) for a in d.arcs if a.timing_type == "setup_rising"] == \
+        [(a.key(), a.tables["rise_constraint"].values) for a in ref.arcs if a.timing_type == "setup_rising"]
