@@ -55,8 +55,9 @@ ABS_BELOW_NS = 0.005      # kit |value| below this (5 ps): absolute, not relativ
 KIT_BAR = 0.25            # median |rel err| per table
 OFFGRID_BAR = 0.05        # worst |rel err| per point, off-grid vs interpolated table
 OFFGRID_SLEWS = 3         # slew midpoints per arc (spread: first, middle, last); all load midpoints
-#: compared tables: delays and transitions, and the constraint tables of sequential cells
-TABLES = libhdr.DELAY_TABLES + ("rise_constraint", "fall_constraint")
+TABLES = libhdr.DELAY_TABLES
+#: the constraint tables of sequential cells, compared by compare_cell as well
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 KEY = ("pin", "related_pin", "timing_type", "timing_sense", "when")
 CSV_COLS = ("cell", "pin", "related_pin", "timing_type", "timing_sense", "table", "median_rel_err",
             "worst_rel_err", "worst_at_slew", "worst_at_load", "n_abs_points", "worst_abs_err_ps",
@@ -203,7 +204,7 @@ def compare_cell(ours: Cell, kit: Cell, ramp=None) -> dict:
             raise TTWError(f"{cell}: kit has {len(cand)} timing groups for {key}")
         k = cand[0]
         seen.add(key)
-        for t in TABLES:
+        for t in TABLES + CONSTRAINT_TABLES:
             if t not in a.tables and t not in k.tables:
                 continue
             base = {"cell": cell, **dict(zip(KEY, key)), "table": t}

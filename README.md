@@ -93,11 +93,28 @@ stored. Generated decks and ngspice logs go to `$TTW_OUT/decks` (default `out/`,
 ## Reports and benchmark
 
 Short committed reports are in `reports/` (device fingerprints, accuracy against the kit, extracted vs
-plain, a sample diff); a small Liberty sample in `samples/`; `python3 bench/bench_char.py` prints the
+plain, a sample diff, sequential cells `seq_tt.md`); a small Liberty sample in `samples/`; `python3 bench/bench_char.py` prints the
 speed ratios (see `bench/README.md`). The test run ends with a "landing gate summary" table: each check,
 its figure, its bar, pass / FAIL / FAIL (known: a measured miss documented in the test).
 
 ## Measuring conventions
+
+- Delay 50 % in to 50 % out; transition 20-80 % (thresholds and `slew_derate_from_library` read from
+  the shipped header). The input is a linear ramp whose 20-80 % time is the table's slew, so its full
+  swing lasts slew / 0.6.
+- `three_state_disable`: time from the enable pin's 50 % crossing until the output has moved 10 % of
+  VDD, pulled by 10 kOhm to the opposite rail through a switch that closes when the enable pin passes
+  50 %; cell_rise is 0 -> Z, cell_fall is 1 -> Z, as OpenSTA reads them.
+- One timing deck per (cell, arc vector, PVT): the seven loads are seven instances, the seven input
+  slews are seven transients in one ngspice process (`alter` of the input PWL between them), so the
+  process start-up and model load are paid once per vector. Measured bit-identical to one process per
+  slew (tests/test_cell.py::test_multi_slew_deck_bit_identical). Max time step 30 ps; 5 ps for the
+  three-state decks (the 30 ps step put 5 % of noise on the disable tables; measured in ttw/char/tristate.py).
+- Pin capacitance by charge integration of the input source over a full ramp, rising and falling.
+- Leakage: one DC operating point per input state (outputs open), P = VDD x (I(VPWR) + I(VPB)), written
+  as one `leakage_power` per state (`when`, `related_pg_pin : "VPWR"`: VPB is VPWR's bias pin; OpenSTA
+  ignores groups related to VPB), `cell_leakage_power` = the mean over equiprobable states (the kit's
+  rule). `gmin=1e-18` (ngspice's default 1e-12 S alone exceeds a cell's leakage). reports/leakage.md.
 
 Sequential cells (`ttw/char/seq.py`, issue 20; figures in reports/seq_tt.md):
 - Structure by simulation (one transient: every single-input change from every state, twice, plus a
@@ -119,20 +136,3 @@ Sequential cells (`ttw/char/seq.py`, issue 20; figures in reports/seq_tt.md):
 - Not yet: Q_N outputs, both clear and preset, scan / enable flops, clock gates, low-transparent
   latches (each an error naming the cell); leakage of sequential cells; the register-to-register path
   against SPICE.
-
-- Delay 50 % in to 50 % out; transition 20-80 % (thresholds and `slew_derate_from_library` read from
-  the shipped header). The input is a linear ramp whose 20-80 % time is the table's slew, so its full
-  swing lasts slew / 0.6.
-- `three_state_disable`: time from the enable pin's 50 % crossing until the output has moved 10 % of
-  VDD, pulled by 10 kOhm to the opposite rail through a switch that closes when the enable pin passes
-  50 %; cell_rise is 0 -> Z, cell_fall is 1 -> Z, as OpenSTA reads them.
-- One timing deck per (cell, arc vector, PVT): the seven loads are seven instances, the seven input
-  slews are seven transients in one ngspice process (`alter` of the input PWL between them), so the
-  process start-up and model load are paid once per vector. Measured bit-identical to one process per
-  slew (tests/test_cell.py::test_multi_slew_deck_bit_identical). Max time step 30 ps; 5 ps for the
-  three-state decks (the 30 ps step put 5 % of noise on the disable tables; measured in ttw/char/tristate.py).
-- Pin capacitance by charge integration of the input source over a full ramp, rising and falling.
-- Leakage: one DC operating point per input state (outputs open), P = VDD x (I(VPWR) + I(VPB)), written
-  as one `leakage_power` per state (`when`, `related_pg_pin : "VPWR"`: VPB is VPWR's bias pin; OpenSTA
-  ignores groups related to VPB), `cell_leakage_power` = the mean over equiprobable states (the kit's
-  rule). `gmin=1e-18` (ngspice's default 1e-12 S alone exceeds a cell's leakage). reports/leakage.md.
