@@ -162,7 +162,12 @@ dfrtp_1, dlxtp_1, nand2_1 (plain netlists); the 9 points of dfrtp_1's failing ta
 | counter4 (tests/cases/counter4.v: 4 bits, synchronous reset, enable) mapped by `dfflibmap -liberty` + `abc -liberty` onto nand2_1, buf_1, clkinv_8, dfxtp_1 only, timed by OpenSTA | 36 cells (4 dfxtp_1), register-to-register min period 1.526 ns; the setup check's library setup time equals our table's bilinear value within 1 ps | library cells only, 0 warnings |
 | `ttw cell --cells dfxtp_1 clkinv_8 --netlist extracted` | dfxtp_1 sequential, clkinv_8 combinational | dispatch by structure |
 
-Added CI time: CI_TIME_PLACEHOLDER
+Added CI time, measured with an empty result cache and `-j 2` decks (this shared 8-core machine):
+tests/test_gate.py + tests/test_extract.py + tests/test_seq.py in one run (the suite's order: the
+counter's logic cells and the extracted clkinv_8 are then cache hits) - test_seq.py took 87 s (dfxtp_1
+fixture with its extraction 65 s, dfrtp_1's table 12 s, structures 5 s, `ttw cell` 4 s, the rest < 1 s
+each). test_seq.py alone on an empty cache: 4.6 min (it then characterises the three logic cells and the
+extracted clkinv_8 itself). With a warm cache: 3 s.
 
 ## Not done in this step
 
