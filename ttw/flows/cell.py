@@ -1,12 +1,16 @@
 """`ttw cell`: characterise cells at PVTs and write one Liberty file per (cell, PVT).
 
-Composes ttw.char.comb (function, arcs, tables, pin caps, leakage, internal power of ttw.char.power), optionally ttw.char.extract
-(extracted netlists), and ttw.liberty (the builder and writer)."""
+Every (cell, PVT) first runs the structure deck (ttw.char.seq.derive_structures, one transient): a cell
+whose outputs are functions of the present inputs goes to ttw.char.comb (function, arcs, tables on
+superset grids, pin caps, leakage, internal power of ttw.char.power), a flip-flop or latch to ttw.char.seq (ff / latch group, clock-to-output, setup / hold /
+recovery / removal, min_pulse_width, pin caps). Optionally ttw.char.extract (extracted netlists), then
+ttw.liberty (the builder and writer)."""
 from __future__ import annotations
 
 import time
 from pathlib import Path
 
+from ..char import seq
 from ..char.comb import characterise
 from ..kit import Kit, add_kit_argument
 from ..kit.pvt import PVT
@@ -51,15 +55,24 @@ def run(args) -> int:
         from ..char.extract import extracted_netlists
         nets = extracted_netlists(kit, args.cells)
     manifest.reset()
-    res = characterise(kit, args.cells, pvts, n_jobs=args.jobs, dask=args.dask, netlists=nets,
-                       superset=args.grid == "superset", power=not args.no_power)
+    points = [(c, p) for p in pvts for c in args.cells]
+    structs = seq.derive_structures(kit, points, nets, n_jobs=args.jobs, dask=args.dask)
+    comb_pts = [(c, p) for c, p in points if structs[(c, p.name)] is None]
+    seq_pts = [(c, p, structs[(c, p.name)]) for c, p in points if structs[(c, p.name)] is not None]
+    res = characterise(kit, [], [], n_jobs=args.jobs, dask=args.dask, netlists=nets, points=comb_pts,
+                       superset=args.grid == "superset", power=not args.no_power) if comb_pts else []
+    res += seq.characterise(kit, seq_pts, n_jobs=args.jobs, dask=args.dask, netlists=nets) if seq_pts else []
+    order = {(c, p.name): k for k, (c, p) in enumerate(points)}
+    res.sort(key=lambda r: order[(r.cell, r.pvt.name)])
     paths = write_cells(kit, res, args.out, comment=manifest.liberty_comment(kit))
     man = manifest.write_manifest(args.out, kit, [p.name for p in pvts], args.cells,
                                   {"netlist": args.netlist, "grid": args.grid, "power": not args.no_power,
                                    "command": "ttw cell"})
     for r, p in zip(res, paths):
         c = build_cell(r)
-        print(f"{r.pvt.name:14s} {r.cell:28s} {len(r.plan.stims):3d} vectors {len(c.arcs):3d} arcs "
-              f"{len(c.internal_power):3d} internal_power -> {p}")
+        what = f"{len(r.plan.stims):3d} vectors" if hasattr(r.plan, "stims") else \
+            f"{r.plan.st.kind:>5s} {len(r.probes):3d} constraint points"
+        print(f"{r.pvt.name:14s} {r.cell:28s} {what} {len(c.arcs):3d} arcs {len(c.internal_power):3d} "
+              f"internal_power -> {p}")
     print(f"{len(paths)} Liberty files in {time.time() - t0:.0f} s; provenance in {man}")
     return 0

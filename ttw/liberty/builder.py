@@ -17,6 +17,13 @@ group with its `when`, as the kit writes them. Input pins: one when-less group (
 largest energy: the kit's rule), or, where the kit's own input groups carry `when`, one group per held
 vector with its `when` (OpenSTA sums input groups weighted by their when's duty: a when-less group
 beside them would count twice).
+
+Sequential cells (ttw.char.seq.SeqResult): the ff / latch group from the structure found by simulation
+(state variables IQ / IQN, the output's function "IQ"), `clock : true` on the clock / enable pin, the
+clock-to-output, clear / preset and latch D -> Q arcs, and the constraint groups (setup / hold /
+recovery / removal with rise_constraint / fall_constraint on the kit's related x constrained grids,
+min_pulse_width on its related-pin grid). min_pulse_width is written as max(raw, full ramp of the
+pulse's edges), the kit's convention, with the raw values in a comment of the group (MPW_NOTE).
 """
 from __future__ import annotations
 
@@ -24,8 +31,13 @@ import numpy as np
 
 from ..char import supergrid, tristate
 from ..char.comb import CellResult
+from ..char.seq import SeqResult
 from ..errors import TTWError
-from .model import Cell, InternalPower, LeakageState, PgPin, Pin, Table, TimingArc
+from .model import Cell, InternalPower, LeakageState, PgPin, Pin, Sequential, Table, TimingArc
+
+MPW_NOTE = ("min_pulse_width: written max(raw, ramp) with ramp = slew*derate/(hi-lo), the full ramp time of "
+            "the pulse's edges; this is the kit's convention (its 0.5 and 1.5 ns columns equal the ramp). "
+            "Raw width found by bisection (50 % to 50 %, Q must switch with <= {pct:g} % push-out), ns: {raw}")
 
 
 def combine(stim_tables: list[dict]) -> dict:
@@ -124,7 +136,31 @@ def build_power(r: CellResult) -> list[InternalPower]:
     return out
 
 
-def build_cell(r: CellResult) -> Cell:
+def build_seq_cell(r: SeqResult) -> Cell:
+    pl = r.plan
+    st = pl.st
+    pins = {p: Pin(p, "input", **r.caps[p], clock=True if p == st.clock else None) for p in pl.ins}
+    arcs, maxload = [], 0.0
+    for a in pl.arcs:
+        vals = r.tables[(a.pin, a.related_pin, a.timing_type)]
+        tabs = {}
+        for t, (i1, i2, tmpl) in a.tables.items():
+            tabs[t] = Table(tmpl, list(i1), list(i2), np.asarray(vals[t], float).tolist())
+            if a.pin == st.out:
+                maxload = max(maxload, max(i2))
+        note = None
+        if a.timing_type == "min_pulse_width":
+            note = MPW_NOTE.format(pct=100 * pl.degrade, raw="; ".join(
+                f"{t} " + " ".join(f"{x:.4f}" for x in r.raw_mpw[(a.pin, t)]) for t in a.tables))
+        arcs.append(TimingArc(a.pin, a.related_pin, a.timing_type, a.timing_sense, None, None, tabs, note))
+    pins[st.out] = Pin(st.out, "output", function="IQ", max_capacitance=maxload)
+    return Cell(pl.cell, area=pl.facts["area"], pg_pins=[PgPin(**pg) for pg in pl.facts["pg_pins"]], pins=pins,
+                arcs=arcs, sequential=[Sequential(st.kind, "IQ", "IQN", **st.expressions())], pvt=pl.pvt.name)
+
+
+def build_cell(r: CellResult | SeqResult) -> Cell:
+    if isinstance(r, SeqResult):
+        return build_seq_cell(r)
     pl = r.plan
     pins = {p: Pin(p, "input", **r.caps[p]) for p in pl.ins}
     for o in pl.outs:
