@@ -605,9 +605,8 @@ def _make_fault(name, base: Path, out: Path, cell, inst, n_jobs, fresh_cache, sc
                 info.update(scale_arc(out, 1.01 if scale is None else scale, cell))
             elif name == "power-x2":
                 info.update(scale_power(out, 2.0 if scale is None else scale, cell))
-                info.update(scale_arc(out, scale, cell))
             elif name == "shift-setup":
-                info.update(scale_arc(out, scale, cell, "rise_constraint", "setup_"))
+                info.update(scale_arc(out, 1.01 if scale is None else scale, cell, "rise_constraint", "setup_"))
             elif name == "swap-edge":
                 info.update(swap_edge(out, cell))
     finally:
