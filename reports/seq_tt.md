@@ -178,3 +178,12 @@ extracted clkinv_8 itself). With a warm cache: 3 s.
 - Other PVTs: the stimulus timelines (8 ns period, 9 ns measured edge) are sized for tt at 1.8 V; a
   slower corner that does not settle or does not bracket is an error naming the deck, not a value.
 - Leakage and internal power of sequential cells (none is written).
+
+## Observed, not resolved
+
+tests/test_foundation.py::test_ctrl_c_one_line_and_progress (`ttw cell --cells nor3_2`, SIGINT at the
+first `[timing]` line) failed in 2 of 5 full-suite runs on this branch: the child finished with exit 0,
+the interrupt was not seen; the child's SIGINT handler was installed (checked from /proc in a passing
+run). It passed in 25 runs of the test alone (some with the CPU loaded), in its own file, in the same
+file sequence up to it, and in the last 3 full runs. `ttw cell` now runs one more pool batch
+(`[structure]`) before `[timing]`; the base commit passed the one full run tried. Not established why.
