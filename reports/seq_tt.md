@@ -187,3 +187,6 @@ the interrupt was not seen; the child's SIGINT handler was installed (checked fr
 run). It passed in 25 runs of the test alone (some with the CPU loaded), in its own file, in the same
 file sequence up to it, and in the last 3 full runs. `ttw cell` now runs one more pool batch
 (`[structure]`) before `[timing]`; the base commit passed the one full run tried. Not established why.
+On main after the merge, Ctrl-C is handled by a SIGINT handler in `ttw.cli` (descendants killed, one line,
+`os._exit(130)`) instead of a KeyboardInterrupt that joblib could swallow while waiting for its workers;
+the test also checks that no ngspice is left running.
