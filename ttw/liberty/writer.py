@@ -178,29 +178,26 @@ def library_text(lib: Library, *, time_unit: str | None = None, capacitive_load_
     for name, v in vmap:
         w(f"voltage_map ({q(name)}, {num(V if float(v) != 0.0 else 0.0)});")
     for t in _templates(header, cells):
-        w.open(f"lu_table_template ({q(t['name'])})")
-        for k in ("variable_1", "variable_2", "variable_3"):
-            if t.get(k):
-                w(f"{k} : {q(t[k])};")
-        for k in ("index_1", "index_2", "index_3"):
-            if t.get(k):
-                # template indices are placeholders in the kit ("1, 2, ..."); written unscaled
-                w(f"{k} ({_row(t[k], 1.0)});")
-        w.close()
+        _write_template(w, "lu_table_template", t)
     if has_power:
         for t in _power_templates(header, cells):
-            w.open(f"power_lut_template ({q(t['name'])})")
-            for k in ("variable_1", "variable_2", "variable_3"):
-                if t.get(k):
-                    w(f"{k} : {q(t[k])};")
-            for k in ("index_1", "index_2", "index_3"):
-                if t.get(k):
-                    w(f"{k} ({_row(t[k], 1.0)});")
-            w.close()
+            _write_template(w, "power_lut_template", t)
     for c in cells:
         _write_cell(w, c, ts, cs, header, es)
     w.close()
     return "\n".join(w.lines) + "\n"
+
+
+def _write_template(w: _W, group: str, t: dict) -> None:
+    w.open(f"{group} ({q(t['name'])})")
+    for k in ("variable_1", "variable_2", "variable_3"):
+        if t.get(k):
+            w(f"{k} : {q(t[k])};")
+    for k in ("index_1", "index_2", "index_3"):
+        if t.get(k):
+            # template indices are placeholders in the kit ("1, 2, ..."); written unscaled
+            w(f"{k} ({_row(t[k], 1.0)});")
+    w.close()
 
 
 def _write_cell(w: _W, c: Cell, ts: float, cs: float, header: dict, es: float = 1.0) -> None:
