@@ -1,5 +1,7 @@
 # FO4 chains and the corner x VDD matrix (issue #5)
 
+> Measured in the previous release (2026-12-15 sessions): the kit's 7x7 grids, the former three_state_disable rule (10 % VDD move through a 10 kOhm pull, 5 ps step) and module paths before the package layout (`ttw/matrix.py` is now `ttw/flows/matrix.py`, `ttw/fo4.py` `ttw/char/fo4.py`). Not re-run this session; current figures for the seven cells at tt: reports/accuracy_tt.md, the disable rule: reports/tristate_disable.md.
+
 Produced by `python3 -m ttw.matrix -j 4` (config `ttw/matrix.toml`; code `ttw/fo4.py`, `ttw/matrix.py`;
 decks `ttw/decks/fo4_inv.sp`, `ttw/decks/fo4_chain.sp`; STA script `ttw/checks/fo4_sta.tcl`). The full
 generated report with every point is `out/matrix/report/matrix.md` (not in git); this file summarises it.

@@ -1,5 +1,7 @@
 # Corner x VDD matrix (issue #5)
 
+> Measured in the previous release (2026-12-15 sessions): the kit's 7x7 grids, the former three_state_disable rule (10 % VDD move through a 10 kOhm pull, 5 ps step) and module paths before the package layout (`ttw/matrix.py` is now `ttw/flows/matrix.py`, `ttw/fo4.py` `ttw/char/fo4.py`). Not re-run this session; current figures for the seven cells at tt: reports/accuracy_tt.md, the disable rule: reports/tristate_disable.md.
+
 Config: `out/matrix` from the matrix config; 7 hd cells, flavours svt lvt hvt 5v, corners tt ff ss sf fs at 25 C, supplies {'1v8': [1.8, 1.6, 1.4, 1.2], '5v': [5.0, 4.0, 3.3]}, plus kit PVT points ff_100C_1v65 ff_100C_1v95 ff_n40C_1v56 ff_n40C_1v65 ff_n40C_1v76 ff_n40C_1v95 ss_100C_1v40 ss_100C_1v60 ss_n40C_1v28 ss_n40C_1v35 ss_n40C_1v40 ss_n40C_1v44 ss_n40C_1v60 ss_n40C_1v76 tt_025C_1v80 tt_100C_1v80.
 
 Liberty files: **365/365** (cell, PVT) points written. Run time, cold (empty result cache), one command `ttw matrix -j 7` on 8 cores: **96.0 min** wall (fo4 163 s, lib 5546 s, the rest 48 s): 2220 timing decks, 365 function decks, 120 FO4 chains, 120 off-grid decks. 2 points (o311ai_1 at sf_025C_1v20 and ss_n40C_1v35) failed the settling check in that run (output at 94 % / 92 % of VDD at the end of the hold); with the settle retry added afterwards (hold x2 for the unsettled vector) the resume wrote them in 48 s.

@@ -1,5 +1,7 @@
 # IHP sg13g2 as a second kit (issue #12)
 
+> Measured in the previous release (2026-12-15 sessions): the kit's 7x7 grids, the former three_state_disable rule (10 % VDD move through a 10 kOhm pull, 5 ps step) and module paths before the package layout (`ttw/matrix.py` is now `ttw/flows/matrix.py`, `ttw/fo4.py` `ttw/char/fo4.py`). Not re-run this session; current figures for the seven cells at tt: reports/accuracy_tt.md, the disable rule: reports/tristate_disable.md.
+
 One command characterises the sample: `make sg13g2` (= `ttw sample --kit ihp-sg13g2 --out out/sg13g2 -j 3`,
 39 min wall on this machine at -j 3, shared with two other helpers). It runs eight cells plus the lv and hv
 FO4 inverters at the six PVTs the kit ships Liberty for, merges each PVT, reads the merged files with
