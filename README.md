@@ -129,10 +129,14 @@ one changed byte in any included file misses. Dask workers that mount the kit el
 
 ## Reports and benchmark
 
-Short committed reports are in `reports/` (device fingerprints, accuracy against the kit, extracted vs
-plain, a sample diff, sequential cells `seq_tt.md`); a small Liberty sample in `samples/`; `python3 bench/bench_char.py` prints the
-speed ratios (see `bench/README.md`). The test run ends with a "landing gate summary" table: each check,
-its figure, its bar, pass / FAIL / FAIL (known: a measured miss documented in the test).
+Short committed reports are in `reports/`: accuracy of the seven sky130 cells against the kit on superset
+grids (`accuracy_tt.md`), three-state disable rule on both kits (`tristate_disable.md`), pin capacitance by
+netlist and window (`pincap_tt.md`), sequential cells (`seq_tt.md`), internal power (`power_tt.md`), device
+fingerprints with measured gate capacitance (`device_tt.md`), leakage, energy, extracted vs plain, a sample
+diff, and the previous release's matrix / sg13g2 / FO4 reports. A small Liberty sample is in `samples/`.
+`python3 bench/bench_char.py` prints the speed ratios (see `bench/README.md`). The test run ends with a
+"landing gate summary" table (each check, its figure, its bar, pass / FAIL / FAIL (unmet: id)), then the
+one list of unmet figures.
 
 ## Measuring conventions
 
