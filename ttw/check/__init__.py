@@ -113,18 +113,7 @@ def yosys_synth(liberty, verilog, top: str, mapped, timeout: float = 600) -> dic
                    {"TTW_LIBERTY_FILE": lib, "TTW_VERILOG": v, "TTW_TOP": top, "TTW_MAPPED": m,
                     "TTW_TBUF_MAP": str(HERE / "tbuf_map.v"), "TMPDIR": "/tmp"}, timeout)
     _clean(log, [lib, v, m], f"yosys mapping {v} with {lib}")
-    lib_cells = set(re.findall(r'^\s*cell\s*\(\s*"?([\w$]+)"?\s*\)', Path(lib).read_text(), re.M))
-    used: dict[str, int] = {}
-    # write_verilog puts each instance as "  CELL NAME (" on a line of its own
-    for cell in re.findall(r"^\s*([A-Za-z_\\$][^\s(]*)\s+[^\s(]+\s*\(\s*$", Path(m).read_text(), re.M):
-        if cell != "module":
-            used[cell] = used.get(cell, 0) + 1
-    foreign = sorted(set(used) - lib_cells)
-    if foreign:
-        raise TTWError(f"yosys mapping {v}: cells outside {lib}: {', '.join(foreign)}")
-    if not used:
-        raise TTWError(f"yosys mapping {v}: no cells in the mapped netlist {m}")
-    return used
+    return _used_cells(lib, v, m)
 
 
 def yosys_synth_seq(liberty, verilog, top: str, mapped, timeout: float = 600) -> dict:
@@ -140,8 +129,10 @@ def yosys_synth_seq(liberty, verilog, top: str, mapped, timeout: float = 600) ->
 
 
 def _used_cells(lib: str, v: str, m: str) -> dict:
+    """{cell type: count} of the mapped netlist m, every one a cell of the Liberty lib (else an error)."""
     lib_cells = set(re.findall(r'^\s*cell\s*\(\s*"?([\w$]+)"?\s*\)', Path(lib).read_text(), re.M))
     used: dict[str, int] = {}
+    # write_verilog puts each instance as "  CELL NAME (" on a line of its own
     for cell in re.findall(r"^\s*([A-Za-z_\\$][^\s(]*)\s+[^\s(]+\s*\(\s*$", Path(m).read_text(), re.M):
         if cell != "module":
             used[cell] = used.get(cell, 0) + 1
