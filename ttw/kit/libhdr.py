@@ -116,24 +116,16 @@ def header_from_group(lib) -> dict:
                                                           "tree_type")}}
         for g in lib.get_groups("operating_conditions")]
     h["voltage_map"] = [(str(v[0]), float(v[1])) for v in map(plain, lib.get_attributes("voltage_map"))]
-    h["lu_table_templates"] = []
-    for g in lib.get_groups("lu_table_template"):
-        t = {"name": _name(g)}
-        for k in ("variable_1", "variable_2", "variable_3"):
-            if _attr(g, k) is not None:
-                t[k] = _attr(g, k)
-        for k in ("index_1", "index_2", "index_3"):
-            if g.get_attributes(k):
-                t[k] = floats(g.get_attributes(k)[0])
-        h["lu_table_templates"].append(t)
-    h["power_lut_templates"] = _power_templates(lib)
+    h["lu_table_templates"] = _templates(lib, "lu_table_template")
+    h["power_lut_templates"] = _templates(lib, "power_lut_template")
     h["switching_power_split_model"] = _attr(lib, "switching_power_split_model")
     return h
 
 
-def _power_templates(lib) -> list[dict]:
+def _templates(lib, group: str) -> list[dict]:
+    """The library's template groups of one kind (lu_table_template, power_lut_template)."""
     out = []
-    for g in lib.get_groups("power_lut_template"):
+    for g in lib.get_groups(group):
         t = {"name": _name(g)}
         for k in ("variable_1", "variable_2", "variable_3"):
             if _attr(g, k) is not None:
@@ -424,7 +416,7 @@ def _power_data(path: str | os.PathLike) -> dict:
                     data = None
             if data is None:
                 lib = parse_file(path)
-                data = {"templates": _power_templates(lib), "split": _attr(lib, "switching_power_split_model"),
+                data = {"templates": _templates(lib, "power_lut_template"), "split": _attr(lib, "switching_power_split_model"),
                         "cells": {_name(c): power_from_group(c) for c in lib.get_groups("cell")}}
                 atomic_write_text(cf, json.dumps({"sha256": _checksum(data), "data": data}, separators=(",", ":")))
             _power_mem[sha] = data
