@@ -322,3 +322,15 @@ def test_version_and_list():
     assert d.stdout.splitlines()[0].split()[0] == "nfet_01v8" and len(d.stdout.splitlines()) == 7
     c = subprocess.run([sys.executable, "-m", "ttw", "list", "cells"], capture_output=True, text=True, env=env)
     assert "sky130_fd_sc_hd__dfxtp_1" in c.stdout.split() and len(c.stdout.split()) > 400
+
+
+def test_list_into_closed_pipe():
+    """`ttw list cells | head -1`: the reader goes away early; ttw says nothing on stderr (no traceback)."""
+    import subprocess
+    import sys
+    from pathlib import Path
+    env = dict(os.environ, PYTHONPATH=str(Path(__file__).resolve().parents[1]))
+    p = subprocess.run(f"'{sys.executable}' -m ttw list cells | head -1", shell=True, capture_output=True,
+                       text=True, env=env)
+    assert p.stdout.strip().startswith("sky130_fd_sc_hd__")
+    assert "Traceback" not in p.stderr and "BrokenPipe" not in p.stderr, p.stderr

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import argparse
 import importlib
+import os
 import sys
 
 from .errors import TTWError
@@ -131,6 +132,11 @@ def main(argv: list[str] | None = None) -> int:
     except TTWError as e:
         print(f"ttw {args.command}: error: {e}", file=sys.stderr)
         return 1
+    except BrokenPipeError:
+        # the reader went away (`ttw list cells | head`): no traceback; stdout is pointed at /dev/null so
+        # the interpreter's own flush at exit does not raise again
+        os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
+        return 141
     except KeyboardInterrupt:
         from .run.pool import PROGRESS
         print(f"\nttw {args.command}: interrupted: {PROGRESS['cached']} of {PROGRESS['total']} decks of the "
