@@ -330,7 +330,12 @@ def test_list_into_closed_pipe():
     import sys
     from pathlib import Path
     env = dict(os.environ, PYTHONPATH=str(Path(__file__).resolve().parents[1]))
-    p = subprocess.run(f"'{sys.executable}' -m ttw list cells | head -1", shell=True, capture_output=True,
-                       text=True, env=env)
-    assert p.stdout.strip().startswith("sky130_fd_sc_hd__")
-    assert "Traceback" not in p.stderr and "BrokenPipe" not in p.stderr, p.stderr
+    # the read end is closed before ttw has started (it takes ~1 s to import), so its first write meets a
+    # pipe without a reader, the case `| head` produces whenever head exits first
+    p = subprocess.Popen([sys.executable, "-m", "ttw", "list", "cells"], stdout=subprocess.PIPE,
+                         stderr=subprocess.PIPE, env=env)
+    p.stdout.close()
+    err = p.stderr.read().decode()
+    rc = p.wait()
+    assert "Traceback" not in err and "BrokenPipe" not in err, err
+    assert rc == 141, rc
