@@ -123,6 +123,15 @@ def sta(liberty: Path, verilog: Path = CASE, period: float = STA_PERIOD, slew: f
         out[(kind, edge)] = {"slack": float(s), "arrival": float(a)}
     for kind, edge, pin, a in re.findall(r"^ttw_pt (setup|hold) (rise|fall) (\S+) (\S+)", log, re.M):
         out.setdefault(("points", kind, edge), {})[pin] = float(a)
+    # slew (and net cap at driver pins) of every pin of each reported path: the report_checks text that
+    # follows each ttw_setup / ttw_hold line
+    for blk in re.split(r"^(?=ttw_(?:setup|hold) (?:rise|fall) )", log, flags=re.M)[1:]:
+        kind, edge = blk.split()[0][4:], blk.split()[1]
+        pins = {}
+        for m in re.finditer(r"^\s*(?:([0-9.]+)\s+)?([0-9.]+)\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s+([v^])\s+(\S+)\s+\(", blk, re.M):
+            pins[m.group(6)] = {"cap": float(m.group(1)) if m.group(1) else None, "slew": float(m.group(2)),
+                                "edge": "rise" if m.group(5) == "^" else "fall"}
+        out[("pins", kind, edge)] = pins
     for k in (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")):
         if k not in out:
             raise TTWError(f"OpenSTA register-to-register {v}: no {k[0]} path with data {k[1]}")
@@ -354,7 +363,8 @@ def spice(kit: Kit, pvt: PVT, insts, outs, netlists: dict, functions: dict, netl
         rows.append({"search": s.name, "kind": s.kind, "a": s.a, "criterion": s.criterion, "qdir": s.qdir,
                      "x": m["rsx"], "bracket_ps": abs(m["rsx"] - m["rsxf"]) * 1e3, "d_ref": d_ref,
                      "d_final": d_fin, "pushout": d_fin / d_ref - 1,
-                     "arrivals": {k[4:]: v * 1e9 for k, v in m.items() if k.startswith("rsn_")}})
+                     "arrivals": ({n: m[f"rsn_{n}".lower()] * 1e9 for n in path_nets(insts)}
+                                  if s.kind == "setup" else {})})
     return rows
 
 
@@ -364,3 +374,77 @@ def functions_of(liberty: Path) -> dict:
     for c in read_library(liberty).cells:
         out[c.name] = {p.name: p.function for p in c.pins.values() if p.direction == "output" and p.function}
     return out
+
+
+# ------------------------------------------------------------------------------------------ stage study
+def stage_deck(kit: Kit, pvt: PVT, th: Thresholds, insts: list[Inst], netlists: dict, pins: dict, inst: Inst,
+               in_pin: str) -> str:
+    """One path stage alone, in two copies side by side, driven by a linear ramp of the slew OpenSTA gives
+    its input pin: copy 'c' loads its output with OpenSTA's net capacitance (what the Liberty table
+    assumes), copy 'g' with the real fanout instances, each of those loaded in turn with OpenSTA's
+    capacitance of its own output net (flops: clock held low). d_c / d_g: 50 % in to 50 % out."""
+    vdd = pvt.vdd
+    half = th.out_rise * vdd
+    ip = pins[f"{inst.name}/{in_pin}"]
+    out_pin = next(p for p in inst.conns if p in ("Y", "X", "Q"))
+    op = pins[f"{inst.name}/{out_pin}"]
+    net = inst.conns[out_pin]
+    r = th.ramp(ip["slew"])
+    v0, v1 = (0.0, vdd) if ip["edge"] == "rise" else (vdd, 0.0)
+    cells = {inst.cell}
+    lines = [f"Vin a 0 pwl(0 {_f(v0)} 0.5n {_f(v0)} {_f(0.5 + r)}n {_f(v1)} 5n {_f(v1)})"]
+
+    def place(i: Inst, tag: str, conn_over: dict):
+        pins_ = (netlists.get(i.cell) or kit.cell_subckt(i.cell)).strip().splitlines()[0].split()[2:]
+        conn = {p: ("vdd" if n == TIE1 else f"{tag}_{n}") for p, n in i.conns.items()}
+        conn.update(conn_over)
+        return instance(i.cell, pins_, conn, f"{i.name}_{tag}")
+    for tag in ("c", "g"):
+        lines.append(place(inst, tag, {in_pin: "a", out_pin: f"{tag}_out"}))
+    lines.append(f"Cc c_out 0 {_f(op['cap'])}p")
+    for f in insts:
+        for p, n in f.conns.items():
+            if n == net and f is not inst and p not in ("Y", "X", "Q"):
+                cells.add(f.cell)
+                over = {p: "g_out"}
+                if f.cell.endswith("dfxtp_1"):
+                    over.update({"CLK": "0", "D": "g_out"})
+                fo = next(q for q in f.conns if q in ("Y", "X", "Q"))
+                cap = pins.get(f"{f.name}/{fo}", {}).get("cap") or LOAD_PF
+                lines.append(place(f, "g", over))
+                lines.append(f"C{f.name}_g g_{f.conns[fo]} 0 {_f(cap)}p")
+    oe = op["edge"]
+    subs = "\n".join((netlists.get(c) or kit.cell_subckt(c)).strip() for c in sorted(cells))
+    ie = ip["edge"]
+    return "\n".join([f"* ttw: stage study {inst.name} ({inst.cell} {in_pin} {ie} -> {out_pin} {oe}), "
+                      f"input slew {ip['slew']:g} ns, net cap {op['cap']:g} pF vs the real fanout",
+                      kit.model_line(pvt.corner), f".temp {_f(pvt.temp)}", subs, f"Vvdd vdd 0 {_f(vdd)}",
+                      *lines, ".option reltol=3e-5 trtol=1", f".tran {TSTEP_PS:g}p 4n",
+                      f".measure tran d_c trig v(a) val={_f(half)} {ie}=1 targ v(c_out) val={_f(half)} {oe}=1",
+                      f".measure tran d_g trig v(a) val={_f(half)} {ie}=1 targ v(g_out) val={_f(half)} {oe}=1",
+                      ".end", ""])
+
+
+def stage_study(kit: Kit, pvt: PVT, insts: list[Inst], netlists: dict, sta_res: dict, edge: str,
+                n_jobs=None) -> list[dict]:
+    """Per combinational stage of the setup path with data `edge` at the capture D: OpenSTA's stage delay,
+    the stage alone in ngspice with the ramp OpenSTA assumed into OpenSTA's net cap (d_c: the table
+    check) and into the real fanout gates (d_g: the pin-capacitance model)."""
+    th = Thresholds.from_header(libhdr.header(shipped_for(kit, pvt)))
+    pins, pts = sta_res[("pins", "setup", edge)], sta_res[("points", "setup", edge)]
+    jobs, meta = [], []
+    for i in insts:
+        if i.name in (LAUNCH, CAPTURE, HOLD):
+            continue
+        ip = next((p for p in i.conns if f"{i.name}/{p}" in pins and p not in ("Y", "X", "Q")), None)
+        if ip is None:
+            continue
+        op = next(p for p in i.conns if p in ("Y", "X", "Q"))
+        jobs.append(Job(f"{pvt.name}__reg2reg_stage_{i.name}_{edge}",
+                        stage_deck(kit, pvt, th, insts, netlists, pins, i, ip)))
+        meta.append((i, ip, pts[f"{i.name}/{op}"] - pts[f"{i.name}/{ip}"]))
+    rows = []
+    for (i, ip, d_sta), r in zip(meta, run_jobs(jobs, n_jobs=n_jobs, label="reg2reg stages")):
+        rows.append({"inst": i.name, "cell": i.cell, "pin": ip, "sta_ns": d_sta,
+                     "c_ns": r["meas"]["d_c"] * 1e9, "gate_ns": r["meas"]["d_g"] * 1e9})
+    return rows

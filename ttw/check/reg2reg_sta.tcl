@@ -27,7 +27,7 @@ foreach {kind dly to} [list setup max $env(TTW_CAPTURE)/D hold min $env(TTW_HOLD
       puts "ttw_pt $kind $edge [get_full_name [get_property $pt pin]] [get_property $pt arrival]"
     }
     report_checks -from $from -${edge}_to [get_pins $to] -path_delay $dly -format full_clock_expanded \
-      -fields {slew cap input_pins} -digits 4
+      -fields {slew cap input_pins} -digits 6
   }
 }
 puts "ttw_done"

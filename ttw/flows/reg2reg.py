@@ -124,6 +124,9 @@ def main(argv=None) -> int:
     t0 = time.time()
     a.out.mkdir(parents=True, exist_ok=True)
     lib, nets = build_liberty(kit, pvt, a.out, a.netlist, n_jobs=a.jobs)
+    ins, outs, insts = r2r.read_case()
+    t = r2r.sta(lib)
+    stages = {e: r2r.stage_study(kit, pvt, insts, nets, t, e, n_jobs=a.jobs) for e in ("rise", "fall")}
     if a.max_step:
         set_options(SpiceOptions(max_step=a.max_step))
     res = compare(kit, pvt, lib, nets, a.netlist, n_jobs=a.jobs)
@@ -132,6 +135,19 @@ def main(argv=None) -> int:
     (a.out / f"reg2reg_{tag}.json").write_text(json.dumps(
         {k: v for k, v in res.items() if k not in ("report", "sta")}, indent=1))
     print_result(res, a.netlist, a.max_step)
+    spice_stage = {}
+    for r in res["rows"]:
+        if r["kind"] == "setup" and r["criterion"] == "pushout":
+            st = r["stages"]
+            spice_stage[r["data_edge"]] = {st[k][1].split("/")[0]: st[k][3] - st[k - 1][3] for k in range(1, len(st))}
+    print("stage delays (ps), data edge at the capture D: STA table | ngspice, the stage alone, STA's ramp into "
+          "STA's net cap | the same into the real fanout | in the path (reference run)")
+    for e, rows in stages.items():
+        for x in rows:
+            print(f"  D {e}: {x['inst']} {x['cell'].replace('sky130_fd_sc_hd__', '')} {x['pin']}: "
+                  f"{1e3 * x['sta_ns']:6.1f} | {1e3 * x['c_ns']:6.1f} | {1e3 * x['gate_ns']:6.1f} | "
+                  f"{1e3 * spice_stage[e][x['inst']]:6.1f}")
+    (a.out / f"reg2reg_{tag}_stages.json").write_text(json.dumps(stages, indent=1))
     print(f"wall {time.time() - t0:.0f} s; Liberty {lib}")
     return 0
 
