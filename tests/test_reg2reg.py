@@ -9,12 +9,10 @@ Liberty (kit index grids) and in the ngspice run alike, tt_025C_1v80.
   bar |STA / SPICE - 1| <= 10 %.
 - hold: OpenSTA hold slack (worst data edge) vs the skew of the hold flop's clock found by bisection at
   which it stops capturing the old value within the 10 % push-out; bar |STA / SPICE - 1| <= 10 %.
-Cold cost (2 cores, empty cache, this test alone): see reports/reg2reg_tt.md (extraction of nand2_1, buf_1,
-inv_1, clkinv_8, dfxtp_1; dfxtp_1's characterisation, shared with tests/test_seq.py's fixture; four comb
-cells on the kit grids; 4 reg2reg decks of 13-14 transients each).
+Cold cost (2 ngspice, empty cache): 67 s added in the suite's order (dfxtp_1's decks are tests/test_seq.py's
+fixture's and the extracted clkinv_8's tests/test_extract.py's: shared; then the extraction of nand2_1, buf_1,
+inv_1, three gates 5 s, the 4 reg2reg decks of 14-15 transients 53 s); 256 s for this file alone.
 """
-from pathlib import Path
-
 import pytest
 
 from ttw.check import reg2reg as r2r
