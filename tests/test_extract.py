@@ -89,3 +89,19 @@ def test_extracted_clkinv8_within_10_percent(kit, tmp_path):
     for r in rows:
         assert r["median"] <= 0.10, r
     sta_read(write_cells(kit, res, tmp_path))
+
+
+def test_extracted_nor3_2_leakage_converges(kit):
+    """The extracted nor3_2 at tt: its eight input states solved jointly (one instance each) failed every
+    stepping method; one operating point per state converges, and every state's leakage lies within a
+    factor 2 of the plain netlist's (same devices; only diffusion geometry and capacitors differ, and a
+    DC point sees no capacitor)."""
+    from ttw.char.leakage import run_leakage
+    cell = "sky130_fd_sc_hd__nor3_2"
+    pvt = PVT.parse("tt_025C_1v80")
+    ext, plain = (run_leakage(kit, [(cell, pvt)], netlists=n, n_jobs=1)[0]["leakage"]
+                  for n in (extracted_netlists(kit, [cell]), None))
+    assert len(ext["states"]) == 8
+    for e, p in zip(ext["states"], plain["states"]):
+        assert e["when"] == p["when"]
+        assert 0.5 < e["power"]["VPWR"] / p["power"]["VPWR"] < 2.0, (e["when"], e["power"], p["power"])

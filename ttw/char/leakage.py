@@ -1,7 +1,7 @@
 """Leakage power per input state, and transistor stacks in standby (issue 11).
 
-Per cell and PVT (ttw/decks/cell_leak.sp): one DC operating point, one instance per input vector, each
-instance on its own four supply sources. The leakage power of a state is, for every pg pin, the pin's
+Per cell and PVT (ttw/decks/cell_leak.sp): one instance on its own four supply sources, one DC
+operating point per input vector (the input sources altered between them, in one ngspice process). The leakage power of a state is, for every pg pin, the pin's
 voltage times the current the cell draws through it (P = V * I): VPWR and VPB at VDD carry power, VGND
 and VNB at 0 V carry the return current and no power. Written in Liberty as one `leakage_power` group
 per state with `when` and `related_pg_pin : "VPWR"`, whose value is P(VPWR) + P(VPB): the n-well bias
@@ -81,22 +81,25 @@ def leakage_deck(kit: Kit, cell: str, pvt: PVT, subckt: str | None = None) -> tu
     if primary not in pgs:
         raise TTWError(f"{cell}: no {primary} pin (pins {' '.join(pins)}): leakage groups need it")
     vecs = list(itertools.product((0, 1), repeat=len(ins)))
-    inst, probes = [], []
-    for k, v in enumerate(vecs):
-        # every pin on its own source, inputs too: a gate-tunnelling current (sg13g2's PSP cards carry
-        # one, ~0.14 nA into sg13g2_inv_8's input at typ) leaves through VSS and must be counted
-        conn = {p: f"in_{p.lower()}{k}" for p in ins}
-        conn.update({g: f"{g.lower()}{k}" for g in pgs})
-        inst.append(f"Xv{k} " + " ".join(conn.get(p, f"nc_v{k}_{p}") for p in pins) + f" {cell}")
-        for g in pgs:
-            inst.append(f"V{g.lower()}{k} {g.lower()}{k} 0 {pvt.vdd if AT_VDD[g] else 0}")
-            probes.append(f"i(v{g.lower()}{k})")
-        for p, b in zip(ins, v):
-            inst.append(f"Vin_{p.lower()}{k} in_{p.lower()}{k} 0 {pvt.vdd if b else 0}")
-            probes.append(f"i(vin_{p.lower()}{k})")
+    # one instance, every pin on its own source, inputs too: a gate-tunnelling current (sg13g2's PSP cards
+    # carry one, ~0.14 nA into sg13g2_inv_8's input at typ) leaves through VSS and must be counted.
+    # One operating point per input state (the inputs `alter`ed between them), not one instance per state
+    # solved together: the joint system of eight extracted nor3_2 instances failed every stepping method
+    # at tt while each state alone converges directly (gmin 1e-18, reltol 1e-6); the per-state currents of
+    # the plain sample agree with the joint solve to the digits printed (tests/test_leakage.py).
+    conn = {p: f"in_{p.lower()}" for p in ins}
+    conn.update({g: g.lower() for g in pgs})
+    inst = ["X0 " + " ".join(conn.get(p, f"nc_{p}") for p in pins) + f" {cell}"]
+    inst += [f"V{g.lower()} {g.lower()} 0 {pvt.vdd if AT_VDD[g] else 0}" for g in pgs]
+    inst += [f"Vin_{p.lower()} in_{p.lower()} 0 0" for p in ins]
+    probes = " ".join([f"i(v{g.lower()})" for g in pgs] + [f"i(vin_{p.lower()})" for p in ins])
+    steps = []
+    for v in vecs:
+        steps += [f"alter vin_{p.lower()} dc = {pvt.vdd if b else 0}" for p, b in zip(ins, v)]
+        steps += ["op", f"wrdata leak.dat {probes}"]
     deck = render("cell_leak", cell=cell, corner=pvt.corner, vdd=pvt.vdd, temp=pvt.temp,
                   models=kit.model_line(pvt.corner), subckt=subckt.strip(),
-                  instances="\n".join(inst), probes=" ".join(probes))
+                  instances="\n".join(inst), steps="\n".join(steps))
     return deck, ins, vecs, pgs, primary
 
 
@@ -113,7 +116,8 @@ def leakage_model(res: dict, meta: tuple, vdd: float, deck: str) -> dict:
     rows = res["data"].get("leak.dat")
     if not rows:
         raise RunError(f"{deck}: leak.dat not written")
-    vals = np.array(rows[0])[1::2]
+    # one row per state (wrdata appends): value columns are the odd ones (wrdata pairs each with x)
+    vals = np.concatenate([np.array(r)[1::2] for r in rows])
     per = len(pgs) + len(ins)
     if len(vals) != len(vecs) * per:
         raise RunError(f"{deck}: {len(vals)} currents, expected {len(vecs) * per}")

@@ -1,5 +1,5 @@
 * ttw: leakage of ${cell} in every input state (issue 11), one DC operating point
-* one instance per input vector, each with its own four supply sources (VPWR VPB at VDD, VGND VNB
+* one instance, one operating point per input vector (inputs altered between them), every pg pin on its own source (VPWR VPB at VDD, VGND VNB
 * at 0), so that every pg pin's current is read per state; outputs are left open (no load).
 * gmin=1e-18: ngspice's default gmin (1e-12 S) sits across every junction and alone draws
 * VDD*1e-12 = 1.8 pA into the wells, more than a whole off inverter (measured 0.12 pA at tt, 1.8 V).
@@ -18,7 +18,7 @@ Vhi hi 0 ${vdd}
 ${instances}
 .option gmin=1e-18 abstol=1e-15 reltol=1e-6 itl1=1000
 .control
-op
-wrdata leak.dat ${probes}
+set appendwrite
+${steps}
 .endc
 .end
