@@ -53,6 +53,7 @@ from ..kit import Kit, libhdr
 from ..kit.logic import eval_function
 from ..kit.pvt import PVT, Thresholds
 from ..measure.power import settle_check, window_energies
+from ..measure.timing import SettleError
 from ..run.pool import Job
 
 BASE_NS = 0.3          # ns: leakage baseline = the mean supply current over a window's last BASE_NS
@@ -459,3 +460,183 @@ def assemble(pl, pp: PowerPlan, results: list[dict]) -> PowerResult:
                         "kinds": (kinds["r"], kinds["f"]), **{t: v for t, v in rows.items() if v}})
     return PowerResult(pp.rule, pp.related_pg_pin, outputs, inputs, pin_energy, set(pp.in_when_pins))
 
+
+
+# --------------------------------------------------------------------------------------------- flip-flops
+#: the four event windows of a flip-flop power deck, in time order: the clock's active edge with Q rising
+#: (A), the clock's return (B), the active edge with Q falling (C), the return (D)
+SEQ_WINDOWS = "abcd"
+SEQ_GAP_NS = 2.0       # between a window's end and the next clock edge (D moves in it, outside every window)
+
+
+@dataclass
+class SeqPowerPlan:
+    """A positive-edge flip-flop's power decks (one per clock slew set): clock pin `clk`, data `data`,
+    output `q`; other inputs held (`held`: pin -> 0 | 1). c2q: per slew (table rows) the Q rise / fall
+    energy on `loads`; pin: per slew the clock pin's energy with data steady (0 and 1)."""
+    cell: str
+    pvt: PVT
+    clk: str
+    data: str
+    q: str
+    held: dict
+    slews: list
+    loads: list
+    pin_slews: list
+    jobs: list = field(default_factory=list)
+    plans: list = field(default_factory=list)
+    rule: str = RULE_SPLIT
+    npwr: int = 0
+    ngnd: int = 0
+
+
+def _slew_at(slews, x: float) -> int | None:
+    """The index of the slew equal to x within 1e-5 relative (the kit writes 0.0230506 and 0.02305058)."""
+    return next((j for j, s in enumerate(slews) if abs(s - x) <= 1e-5 * max(abs(x), 1e-12)), None)
+
+
+def seq_times(slew_ns: float, cmax_pf: float, th: Thresholds, vdd: float, vnom: float) -> dict:
+    """Clock edges e0..e5 (ns): e0 / e1 a first pulse (Q = D in every instance: 0 in the c2q ones), then
+    A (e2, rise), B (e3), C (e4), D (e5). The c2q instances' data rises in the gap before A and falls in
+    the gap before C, outside every window. Windows [edge - WIN_LEAD_NS, edge + ramp + hold] with the
+    timing decks' hold (plan_times)."""
+    ramp = th.ramp(slew_ns)
+    hold = 3 * ramp + 4.0 + 60.0 * cmax_pf * max(1.0, (vnom / vdd) ** 4)
+    step = ramp + hold + SEQ_GAP_NS
+    e = [0.1 + k * step for k in range(6)]
+    w = [(t - WIN_LEAD_NS, t + ramp + hold) for t in e[2:]]
+    d_rise = e[1] + ramp + hold + 0.3                  # in the gap before A
+    d_fall = e[3] + ramp + hold + 0.3                  # in the gap before C
+    return dict(ramp=ramp, hold=hold, edges=e, w=w, d_rise=d_rise, d_fall=d_fall, tstop=w[-1][1] + 0.01)
+
+
+def seq_power_deck(kit: Kit, sp: SeqPowerPlan, subckt: str, th: Thresholds, d_slew_ns: float = 0.1,
+                   tstep_ps: float = TSTEP_PS) -> tuple[str, list[dict]]:
+    """One process, one transient per clock slew (sp.slews + the pin-only slews). Instances: Lk (the data
+    source `dq`: Q rises at A, falls at C) per load, H0 / H1 (data tied 0 / 1, Q on the smallest load:
+    the clock pin's energy with Q steady). Each on its own supplies and a sense source on its clock pin
+    (ttw/decks/cell_power_multi.sp, render_deck's instances)."""
+    vdd, vnom = sp.pvt.vdd, kit.spec.vdd_nominal
+    pwr = tuple(p for p, net in kit.spec.supplies if net == "vdd")
+    gnd = tuple(p for p, net in kit.spec.supplies if net != "vdd")
+    pins = subckt.strip().splitlines()[0].split()[2:]
+    side = {p: ("vdd" if b else "0") for p, b in sp.held.items()}
+    insts = [Inst(f"L{k}", tuple(dict(side, **{sp.clk: "in", sp.data: "dq"}).items()), ((sp.q, c),))
+             for k, c in enumerate(sp.loads)]
+    insts += [Inst(f"H{b}", tuple(dict(side, **{sp.clk: "in", sp.data: "vdd" if b else "0"}).items()),
+                   ((sp.q, min(sp.loads)),)) for b in (0, 1)]
+    lines = [x for inst in insts for x in _inst_lines(sp.cell, pins, inst, pwr, gnd, vdd)]
+    slews = sorted(list(sp.slews) + [x for x in sp.pin_slews if _slew_at(sp.slews, x) is None])
+    rd = th.ramp(d_slew_ns)
+    runs, plans, first = [], [], None
+    for j, s in enumerate(slews):
+        p = seq_times(s, max(sp.loads), th, vdd, vnom)
+        plans.append(p)
+        r, e = p["ramp"], p["edges"]
+        clk = [(0, 0)]
+        for k, t in enumerate(e):
+            lv = (0, vdd) if k % 2 == 0 else (vdd, 0)
+            clk += [(t * 1e-9, lv[0]), ((t + r) * 1e-9, lv[1])]
+        dq = [(0, 0), (p["d_rise"] * 1e-9, 0), ((p["d_rise"] + rd) * 1e-9, vdd), (p["d_fall"] * 1e-9, vdd),
+              ((p["d_fall"] + rd) * 1e-9, 0)]
+        if first is None:
+            first = (clk, dq)
+        else:
+            runs.append("alter @vin[pwl] = [ " + pwl(clk)[4:-1] + " ]")
+            runs.append("alter @vdq[pwl] = [ " + pwl(dq)[4:-1] + " ]")
+        runs.append(f"* clock slew {s:.6g} ns: ramp {r:.6g} ns; windows "
+                    + ", ".join(f"{w}: {a:.6g}-{b:.6g} ns" for w, (a, b) in zip(SEQ_WINDOWS, p["w"])))
+        runs.append(f"tran {tstep_ps:g}p {p['tstop']:.6g}n")
+        for inst in insts:
+            k = inst.name
+            for w, (a, b) in zip(SEQ_WINDOWS, p["w"]):
+                sfx = f"{w}_{k}_s{j}"
+                for i in range(len(pwr)):
+                    runs.append(f"meas tran q{i}{sfx} integ i(vp{i}_{k}) from={a:.6g}n to={b:.6g}n")
+                    runs.append(f"meas tran b{i}{sfx} avg i(vp{i}_{k}) from={b - BASE_NS:.6g}n to={b:.6g}n")
+                for i in range(len(gnd)):
+                    runs.append(f"meas tran qg{i}{sfx} integ i(vg{i}_{k}) from={a:.6g}n to={b:.6g}n")
+                    runs.append(f"meas tran bg{i}{sfx} avg i(vg{i}_{k}) from={b - BASE_NS:.6g}n to={b:.6g}n")
+                runs.append(f"meas tran v{sfx} find v(y{k}_{sp.q}) at={b - 0.001:.6g}n")
+    deck = render("cell_power_multi", cell=sp.cell, title=f"flip-flop {sp.clk} -> {sp.q} and {sp.clk} pin "
+                  f"(windows A: {sp.clk} rise, Q rise; B: {sp.clk} fall; C: {sp.clk} rise, Q fall; D: fall)",
+                  slews_ns=" ".join(f"{s:.6g}" for s in slews), slew_lo=f"{th.slew_lo * 100:g}",
+                  slew_hi=f"{th.slew_hi * 100:g}", derate=f"{th.derate:g}", supply_note=", ".join(pwr) +
+                  " per instance", corner=sp.pvt.corner, vdd=vdd, temp=sp.pvt.temp,
+                  models=kit.model_line(sp.pvt.corner), subckt=subckt.strip(), extra_models="",
+                  pwl=pwl(first[0]), control_sources=f"Vdq dq 0 {pwl(first[1])}", instances="\n".join(lines),
+                  runs="\n".join(runs), tstep=f"{tstep_ps:g}p")
+    sp.npwr, sp.ngnd = len(pwr), len(gnd)
+    return deck, plans, slews
+
+
+def seq_power_plan(kit: Kit, cell: str, pvt: PVT, subckt: str, th: Thresholds, header: dict, ship,
+                   clk: str, data: str, q: str, held: dict | None = None, tstep_ps: float = TSTEP_PS) -> SeqPowerPlan:
+    """The kit's grids of the cell's Q <- clk group and of the clock pin's own group; one deck."""
+    groups = libhdr.power_grids(ship, cell)
+    g = next((g for g in groups if g["pin"] == q and g["related_pin"] == clk), None)
+    gp = next((g for g in groups if g["pin"] == clk and g["related_pin"] is None), None)
+    if g is None or gp is None:
+        raise KitError(f"{cell}: the kit has no {q} <- {clk} or {clk} pin internal_power group (the grids)")
+    slews, loads, _, _ = _grid(g)
+    pin_slews, _, _, _ = _grid(gp)
+    sp = SeqPowerPlan(cell, pvt, clk, data, q, dict(held or {}), slews, loads, pin_slews, rule=rule_for(header))
+    deck, sp.plans, all_slews = seq_power_deck(kit, sp, subckt, th, tstep_ps=tstep_ps)
+    sp.all_slews = all_slews
+    sp.jobs = [Job(f"{pvt.name}__{cell}__seq__power", deck, j) for j in range(len(all_slews))]
+    return sp
+
+
+def seq_assemble(sp: SeqPowerPlan, results: list[dict]) -> dict:
+    """pJ tables: {"c2q": {"rise_power": [[per load] per slew], "fall_power": ...}, "pin": {0|1: {"rise_power":
+    [per pin slew], "fall_power": ...}}, "pin_when_less": the data level of the larger mean |rise| + |fall|
+    (the kit's rule for input groups), "repeat": the clock pin's energy in windows C / D (a second clock rise /
+    fall with Q steady) beside A / B, "rule"}. Q must settle at the end of A (1) and C (0); H0 / H1 hold Q."""
+    vdd = sp.pvt.vdd
+    idx = {s: _slew_at(sp.all_slews, s) for s in list(sp.slews) + list(sp.pin_slews)}
+
+    def energy(m, k, w, a, b):
+        T = (b - a) * 1e-9
+        sup = sum(-vdd * (m[f"q{i}{w}_{k}"] - m[f"b{i}{w}_{k}"] * T) for i in range(sp.npwr))
+        gndE = sum(vdd * (m[f"qg{i}{w}_{k}"] - m[f"bg{i}{w}_{k}"] * T) for i in range(sp.ngnd))
+        return (sup if sp.rule == RULE_SPLIT else (sup + gndE) / 2) * 1e12
+
+    def meas(j):
+        return results[j]["meas"]          # ttw.run.pool.split_part has taken the _s<j> suffix off
+
+    pin = {0: {"rise_power": [], "fall_power": [], "rise_c": [], "fall_c": []},
+           1: {"rise_power": [], "fall_power": [], "rise_c": [], "fall_c": []}}
+    for s in sp.pin_slews:
+        j = idx[s]
+        m, p = meas(j), sp.plans[j]
+        for b in (0, 1):
+            k = f"h{b}"
+            for w, (a, bb) in zip(SEQ_WINDOWS, p["w"]):
+                v = m[f"v{w}_{k}"]
+                if abs(v - b * vdd) > 0.05 * vdd:
+                    raise SettleError(f"{sp.jobs[j].name}: {sp.q} of H{b} moved to {v:.3f} V in window {w.upper()}")
+            E = [energy(m, k, w, a, bb) for w, (a, bb) in zip(SEQ_WINDOWS, p["w"])]
+            pin[b]["rise_power"].append(E[0])
+            pin[b]["fall_power"].append(E[1])
+            pin[b]["rise_c"].append(E[2])
+            pin[b]["fall_c"].append(E[3])
+    wl = max((0, 1), key=lambda b: float(np.mean(np.abs(pin[b]["rise_power"]) + np.abs(pin[b]["fall_power"]))))
+    c2q = {"rise_power": [], "fall_power": []}
+    for s in sp.slews:
+        j = idx[s]
+        m, p = meas(j), sp.plans[j]
+        e_pin = {"rise": float(np.interp(s, sp.pin_slews, pin[wl]["rise_power"]))} if sp.rule == RULE_SPLIT \
+            else {"rise": 0.0}
+        rr, ff = [], []
+        for k, c in enumerate(sp.loads):
+            for w, lvl in (("a", 1), ("c", 0)):
+                v = m[f"v{w}_l{k}"]
+                if abs(v - lvl * vdd) > 0.05 * vdd:
+                    raise SettleError(f"{sp.jobs[j].name}: {sp.q} of L{k} at {v:.3f} V at the end of window "
+                                      f"{w.upper()} (wanted {lvl * vdd:.2f} V)")
+            (a, b), (c_a, c_b) = p["w"][0], p["w"][2]
+            rr.append(energy(m, f"l{k}", "a", a, b) - c * vdd ** 2 / 2 - e_pin["rise"])
+            ff.append(energy(m, f"l{k}", "c", c_a, c_b) - c * vdd ** 2 / 2 - e_pin["rise"])
+        c2q["rise_power"].append(rr)
+        c2q["fall_power"].append(ff)
+    return {"c2q": c2q, "pin": pin, "pin_when_less": wl, "rule": sp.rule}

@@ -403,7 +403,7 @@ def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="python -m ttw.check.adder_power", description=__doc__.split("\n\n")[0])
     p.add_argument("--liberty-dir", type=Path, default=None,
                    help="our single-cell Liberty files of the PVT (default: characterise CELLS, and the --cells, "
-                        "into OUT/char/lib/<pvt>/ where missing)")
+                        "into OUT/char_<grid>/lib/<pvt>/ where missing)")
     p.add_argument("--cells", nargs="*", default=[], help="more cells to characterise (e.g. and2_1 or2_1 for "
                    "ripple4_gates.v)")
     p.add_argument("--pvt", required=True)
@@ -412,12 +412,16 @@ def main(argv=None) -> int:
                    help="energy per addition (STA beside ttw energy) of these structural netlists; with no "
                         "name, the end-to-end check's mapped netlist")
     p.add_argument("--out", type=Path, default=Path("out/e2e"))
+    p.add_argument("--grid", choices=("kit", "superset"), default="kit",
+                   help="index grids of the cells characterised here (default kit: as the corner x VDD matrix "
+                        "and the CI test; the power tables are on the kit's power grids either way)")
     p.add_argument("-j", "--jobs", type=jobs_arg, default=2)
     a = p.parse_args(argv)
     kit, pvt, out = Kit.sky130(), PVT.parse(a.pvt), (a.out / a.pvt).resolve()
     if a.liberty_dir is None:
         a.liberty_dir = characterise_cells(kit, CELLS + [c if c.startswith("sky130") else f"sky130_fd_sc_hd__{c}"
-                                                         for c in a.cells], pvt, a.out / "char", a.jobs)
+                                                         for c in a.cells], pvt, a.out / f"char_{a.grid}", a.jobs,
+                                          superset=a.grid == "superset")
     if a.period is not None:
         print(summary(run_e2e(kit, a.liberty_dir, pvt, a.period, out, n_jobs=a.jobs)), flush=True)
     if a.energy is not None:
