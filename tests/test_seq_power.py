@@ -1,0 +1,36 @@
+"""Flip-flop internal power (issue 21, part 3): sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 with its
+Magic-extracted, LVS-checked netlist (as tests/test_seq.py; the extraction is cached there), measured by
+ttw.char.power.seq_power_plan on the kit's power grids and compared with the kit's tables
+(python -m ttw.flows.seq_power; reports/power_tt.md).
+
+Rule (the sky130 header's, as the combinational tables): Q <- CLK = V x Q(VPWR + VPB) over the clock's
+event - C_L V^2/2 - the CLK pin's own rise energy; CLK pin = the clock's event with D steady and Q held,
+the when-less group the D level of the larger mean |rise| + |fall| (the kit's input-group rule).
+Bar: median |err| <= 25 % per table (the issue's, output tables; the CLK pin's tables held to it too).
+Measured 2026-12-16: Q rise_power 6.2 %, fall_power 16.0 %; CLK pin (D=1) rise 1.5 %, fall 6.7 %.
+Cold cost: one ngspice process (7 transients of ~95-130 ns, 9 instances): ~55 s; the extraction is
+shared with tests/test_seq.py.
+"""
+from __future__ import annotations
+
+from ttw.flows.seq_power import CELL, compare, measure
+from ttw.kit.pvt import PVT
+
+TT = PVT.parse("tt_025C_1v80")
+
+
+def test_dfxtp_1_power_vs_kit(kit, gate):
+    out, sp = measure(kit, CELL, TT, "extracted", n_jobs=1)
+    rows = {r["table"]: r for r in compare(kit, CELL, TT, out, sp)}
+    for name, r in rows.items():
+        print(f"{name:60s} median {100 * r['median_rel_err']:.1f} % worst {100 * r['worst_rel_err']:+.1f} %")
+    wl = out["pin_when_less"]
+    judged = ["Q <- CLK rise_power", "Q <- CLK fall_power"] + \
+             [n for n in rows if n.startswith("CLK pin") and n.endswith("(written: when-less)")]
+    assert len(judged) == 4 and all(rows[n]["n_rel_points"] >= 7 for n in judged)
+    worst = max(rows[n]["median_rel_err"] for n in judged)
+    # the rule's subtraction matters: without the CLK pin's energy the clock-to-Q tables miss
+    assert rows["Q <- CLK fall_power, pin energy not subtracted"]["median_rel_err"] > 0.25
+    ok = gate("dfxtp_1 CLK pin + CLK->Q power vs kit", f"worst med {100 * worst:.1f} % (D={wl})", "<= 25 %",
+              worst <= 0.25)
+    assert ok
