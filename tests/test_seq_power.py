@@ -34,3 +34,31 @@ def test_dfxtp_1_power_vs_kit(kit, gate):
     ok = gate("dfxtp_1 CLK pin + CLK->Q power vs kit", f"worst med {100 * worst:.1f} % (D={wl})", "<= 25 %",
               worst <= 0.25)
     assert ok
+
+
+def test_ttw_cell_writes_flip_flop_power(kit, gate, tmp_path):
+    """`ttw cell` writes the groups (ttw.char.power.seq_power_for -> ttw.liberty.builder.build_seq_power):
+    read back, OpenSTA and Yosys read the file clean, and the kit comparison of the written Q <- CLK tables
+    passes the bar (the same decks as the test above: cache hits, as the seq decks of tests/test_seq.py)."""
+    import os
+    import subprocess
+    import sys
+    from pathlib import Path
+
+    from ttw.check import sta_read, yosys_read
+    from ttw.check.compare import compare_power, kit_cell
+    from ttw.liberty import read_library
+    env = dict(os.environ, PYTHONPATH=str(Path(__file__).resolve().parents[1]))
+    r = subprocess.run([sys.executable, "-m", "ttw", "cell", "--cells", CELL, "--netlist", "extracted", "-j", "2",
+                        "--out", str(tmp_path)], capture_output=True, text=True, env=env)
+    assert r.returncode == 0, r.stderr[-2000:]
+    path = tmp_path / "lib" / TT.name / f"{CELL}.lib"
+    sta_read(path)
+    yosys_read(path)
+    c = read_library(path).cells[0]
+    assert sorted((g.pin, g.related_pin, g.when) for g in c.internal_power) == \
+        [("CLK", None, None), ("Q", "CLK", None)]
+    res = compare_power(c, kit_cell(kit, TT.name, CELL))
+    judged = [x for x in res["rows"] if x["pass"] is not None]
+    assert len(judged) == 2 and all(x["pass"] for x in judged)
+    gate("dfxtp_1 written power groups vs kit", f"{len(judged)}/2 pass", "<= 25 %", True)

@@ -488,6 +488,8 @@ class SeqPowerPlan:
     rule: str = RULE_SPLIT
     npwr: int = 0
     ngnd: int = 0
+    templates: tuple = (None, None)                # the kit's (Q <- clock, clock pin) power templates
+    related_pg_pin: str | None = None
 
 
 def _slew_at(slews, x: float) -> int | None:
@@ -578,13 +580,41 @@ def seq_power_plan(kit: Kit, cell: str, pvt: PVT, subckt: str, th: Thresholds, h
     gp = next((g for g in groups if g["pin"] == clk and g["related_pin"] is None), None)
     if g is None or gp is None:
         raise KitError(f"{cell}: the kit has no {q} <- {clk} or {clk} pin internal_power group (the grids)")
-    slews, loads, _, _ = _grid(g)
-    pin_slews, _, _, _ = _grid(gp)
-    sp = SeqPowerPlan(cell, pvt, clk, data, q, dict(held or {}), slews, loads, pin_slews, rule=rule_for(header))
+    slews, loads, _, qt = _grid(g)
+    pin_slews, _, _, pt = _grid(gp)
+    sp = SeqPowerPlan(cell, pvt, clk, data, q, dict(held or {}), slews, loads, pin_slews, rule=rule_for(header),
+                      templates=(qt, pt), related_pg_pin=g.get("related_pg_pin"))
     deck, sp.plans, all_slews = seq_power_deck(kit, sp, subckt, th, tstep_ps=tstep_ps)
     sp.all_slews = all_slews
     sp.jobs = [Job(f"{pvt.name}__{cell}__seq__power", deck, j) for j in range(len(all_slews))]
     return sp
+
+
+def seq_power_for(kit: Kit, results: list, n_jobs=None, dask=None, tstep_ps: float = TSTEP_PS) -> list:
+    """The hook `ttw cell` calls after ttw.char.seq.characterise: for every result whose structure is a
+    rising-edge flip-flop without clear / preset, the power decks (one per cell) in one pool batch; each
+    such result gets `.power = (seq_assemble(...), plan)` (ttw.liberty.builder writes the groups). Other
+    structures are left without internal power. Returns the results that got it."""
+    from ..kit.pvt import shipped_for
+    from ..run.pool import run_jobs
+    todo = []
+    for r in results:
+        st = r.plan.st
+        if st.kind != "ff" or not st.rising or st.clear or st.preset:
+            continue
+        ship = shipped_for(kit, r.plan.pvt)
+        hdr = libhdr.header(ship)
+        sp = seq_power_plan(kit, r.plan.cell, r.plan.pvt, r.plan.subckt, Thresholds.from_header(hdr), hdr, ship,
+                            st.clock, st.data, st.out, tstep_ps=tstep_ps)
+        todo.append((r, sp))
+    if not todo:
+        return []
+    res = run_jobs([j for _, sp in todo for j in sp.jobs], n_jobs=n_jobs, dask=dask, label="seq power")
+    k = 0
+    for r, sp in todo:
+        r.power = (seq_assemble(sp, res[k:k + len(sp.jobs)]), sp)
+        k += len(sp.jobs)
+    return [r for r, _ in todo]
 
 
 def seq_assemble(sp: SeqPowerPlan, results: list[dict]) -> dict:

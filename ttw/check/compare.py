@@ -685,7 +685,8 @@ def report_md(kit: Kit, pvt: str, dir_: Path, res: dict, og: tuple | None, name:
          "|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in res["rows"]:
         verdict = "n/a" if r["pass"] is None else ("pass" if r["pass"] else "**FAIL**")
-        at = "" if r.get("worst_at_slew") is None else f"{r['worst_at_slew']:.4g} / {r['worst_at_load']:.4g}"
+        at = "" if r.get("worst_at_slew") is None else (   # 1-D tables (min_pulse_width) have no load
+            f"{r['worst_at_slew']:.4g}" + (f" / {r['worst_at_load']:.4g}" if r.get("worst_at_load") is not None else ""))
         L.append(f"| {_short(r['cell'])} | {r['related_pin']}->{r['pin']} | {r['timing_type']} / "
                  f"{r['timing_sense']} | {r['table']}{' (scalar)' if r.get('scalar') else ''} | "
                  f"{_f(r['median_rel_err'] * 100 if r['n_rel_points'] else None, '{:.1f} %')} | "
@@ -840,7 +841,7 @@ def run(args) -> int:
     npass = sum(r["pass"] for r in judged)
     for r in judged:
         print(f"{_short(r['cell']):12s} {r['related_pin']:>5s}->{r['pin']:4s} {r['timing_type']:20s} "
-              f"{r['timing_sense'][:3]} "
+              f"{(r['timing_sense'] or '-')[:3]:3s} "
               f"{r['table']:16s} median {100 * r['median_rel_err']:6.1f} %  worst {100 * r['worst_rel_err']:+7.1f} %"
               f"  {'pass' if r['pass'] else 'FAIL'}")
     print(f"kit: {npass}/{len(judged)} tables within median {KIT_BAR:.0%}; "

@@ -12,6 +12,7 @@ from pathlib import Path
 
 from ..char import seq
 from ..char.comb import characterise
+from ..char.power import seq_power_for
 from ..kit import Kit, add_kit_argument
 from ..kit.pvt import PVT
 from ..liberty import build_cell, write_cells
@@ -61,7 +62,10 @@ def run(args) -> int:
     seq_pts = [(c, p, structs[(c, p.name)]) for c, p in points if structs[(c, p.name)] is not None]
     res = characterise(kit, [], [], n_jobs=args.jobs, dask=args.dask, netlists=nets, points=comb_pts,
                        superset=args.grid == "superset", power=not args.no_power) if comb_pts else []
-    res += seq.characterise(kit, seq_pts, n_jobs=args.jobs, dask=args.dask, netlists=nets) if seq_pts else []
+    sres = seq.characterise(kit, seq_pts, n_jobs=args.jobs, dask=args.dask, netlists=nets) if seq_pts else []
+    if sres and not args.no_power:     # flip-flops' internal power (ttw.char.power.seq_power_for)
+        seq_power_for(kit, sres, n_jobs=args.jobs, dask=args.dask)
+    res += sres
     order = {(c, p.name): k for k, (c, p) in enumerate(points)}
     res.sort(key=lambda r: order[(r.cell, r.pvt.name)])
     paths = write_cells(kit, res, args.out, comment=manifest.liberty_comment(kit))

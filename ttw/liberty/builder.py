@@ -155,7 +155,25 @@ def build_seq_cell(r: SeqResult) -> Cell:
         arcs.append(TimingArc(a.pin, a.related_pin, a.timing_type, a.timing_sense, None, None, tabs, note))
     pins[st.out] = Pin(st.out, "output", function="IQ", max_capacitance=maxload)
     return Cell(pl.cell, area=pl.facts["area"], pg_pins=[PgPin(**pg) for pg in pl.facts["pg_pins"]], pins=pins,
-                arcs=arcs, sequential=[Sequential(st.kind, "IQ", "IQN", **st.expressions())], pvt=pl.pvt.name)
+                arcs=arcs, sequential=[Sequential(st.kind, "IQ", "IQN", **st.expressions())], pvt=pl.pvt.name,
+                internal_power=build_seq_power(getattr(r, "power", None)))
+
+
+def build_seq_power(pw) -> list[InternalPower]:
+    """A flip-flop's internal_power groups from ttw.char.power.seq_power_for's (tables, plan): Q <- clock
+    (rise_power / fall_power by clock transition x Q load) and the clock pin's own group (the data level
+    of the larger mean |rise| + |fall|, when-less, as the kit's input groups). None: no groups."""
+    if not pw:
+        return []
+    out, sp = pw
+    qt, pt = sp.templates
+    c2q = InternalPower(sp.q, sp.clk, None, sp.related_pg_pin,
+                        {t: Table(qt, list(sp.slews), list(sp.loads), np.asarray(out["c2q"][t]).tolist())
+                         for t in ("rise_power", "fall_power")})
+    pin = out["pin"][out["pin_when_less"]]
+    clk = InternalPower(sp.clk, None, None, sp.related_pg_pin,
+                        {t: Table(pt, list(sp.pin_slews), [], [[v] for v in pin[t]]) for t in ("rise_power", "fall_power")})
+    return [c2q, clk]
 
 
 def build_cell(r: CellResult | SeqResult) -> Cell:
