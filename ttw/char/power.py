@@ -490,6 +490,11 @@ class SeqPowerPlan:
     ngnd: int = 0
     templates: tuple = (None, None)                # the kit's (Q <- clock, clock pin) power templates
     related_pg_pin: str | None = None
+    d_slews: list = field(default_factory=list)    # the data pin's own group (the kit's grid)
+    d_template: str | None = None
+    d_vecs: list = field(default_factory=list)     # HeldVec: data toggles, clock held 0 / 1, Q held
+    d_jobs: list = field(default_factory=list)
+    d_plans: list = field(default_factory=list)
 
 
 def _slew_at(slews, x: float) -> int | None:
@@ -587,6 +592,17 @@ def seq_power_plan(kit: Kit, cell: str, pvt: PVT, subckt: str, th: Thresholds, h
     deck, sp.plans, all_slews = seq_power_deck(kit, sp, subckt, th, tstep_ps=tstep_ps)
     sp.all_slews = all_slews
     sp.jobs = [Job(f"{pvt.name}__{cell}__seq__power", deck, j) for j in range(len(all_slews))]
+    gd = next((g for g in groups if g["pin"] == data and g["related_pin"] is None), None)
+    if gd is not None:
+        # the data pin's own energy: it toggles with the clock held low, then high (Q holds: an edge-
+        # triggered flop), through input_deck (the combinational input-pin decks); Q on the smallest load
+        from types import SimpleNamespace
+        sp.d_slews, _, _, sp.d_template = _grid(gd)
+        q0 = "0"                        # Q's level does not matter while it holds; the deck does not check it
+        sp.d_vecs = [HeldVec(data, tuple(sorted(dict(sp.held, **{clk: b}).items())), ((q, q0),)) for b in (0, 1)]
+        pl = SimpleNamespace(cell=cell, subckt=subckt, pvt=pvt)
+        ddeck, sp.d_plans = input_deck(kit, pl, sp.d_vecs, {q: min(loads)}, sp.d_slews, th, tstep_ps)
+        sp.d_jobs = [Job(f"{pvt.name}__{cell}__seq_data__power", ddeck, j) for j in range(len(sp.d_slews))]
     return sp
 
 
@@ -609,16 +625,18 @@ def seq_power_for(kit: Kit, results: list, n_jobs=None, dask=None, tstep_ps: flo
         todo.append((r, sp))
     if not todo:
         return []
-    res = run_jobs([j for _, sp in todo for j in sp.jobs], n_jobs=n_jobs, dask=dask, label="seq power")
+    res = run_jobs([j for _, sp in todo for j in sp.jobs + sp.d_jobs], n_jobs=n_jobs, dask=dask, label="seq power")
     k = 0
     for r, sp in todo:
-        r.power = (seq_assemble(sp, res[k:k + len(sp.jobs)]), sp)
-        k += len(sp.jobs)
+        n = len(sp.jobs) + len(sp.d_jobs)
+        r.power = (seq_assemble(sp, res[k:k + n]), sp)
+        k += n
     return [r for r, _ in todo]
 
 
 def seq_assemble(sp: SeqPowerPlan, results: list[dict]) -> dict:
-    """pJ tables: {"c2q": {"rise_power": [[per load] per slew], "fall_power": ...}, "pin": {0|1: {"rise_power":
+    """results: of sp.jobs then sp.d_jobs. pJ tables: "data": {clock level 0|1: {"rise_power": [per d_slew],
+    "fall_power"}} (the data pin toggling, Q held), "data_when_less": the clock level written (1: see below); {"c2q": {"rise_power": [[per load] per slew], "fall_power": ...}, "pin": {0|1: {"rise_power":
     [per pin slew], "fall_power": ...}}, "pin_when_less": the data level of the larger mean |rise| + |fall|
     (the kit's rule for input groups), "repeat": the clock pin's energy in windows C / D (a second clock rise /
     fall with Q steady) beside A / B, "rule"}. Q must settle at the end of A (1) and C (0); H0 / H1 hold Q."""
@@ -669,4 +687,19 @@ def seq_assemble(sp: SeqPowerPlan, results: list[dict]) -> dict:
             ff.append(energy(m, f"l{k}", "c", c_a, c_b) - c * vdd ** 2 / 2 - e_pin["rise"])
         c2q["rise_power"].append(rr)
         c2q["fall_power"].append(ff)
-    return {"c2q": c2q, "pin": pin, "pin_when_less": wl, "rule": sp.rule}
+    data = {}
+    dres = results[len(sp.jobs):]
+    if sp.d_jobs:
+        for b, v in enumerate(sp.d_vecs):
+            d = {"rise_power": [], "fall_power": []}
+            for m, p in zip((x["meas"] for x in dres), sp.d_plans):
+                en = window_energies(m, f"I{b}", sp.npwr, sp.ngnd, p["w"], vdd)
+                for e, t in (("r", "rise"), ("f", "fall")):
+                    d[f"{t}_power"].append(_energy(en[e], sp.rule) * 1e12)
+            data[b] = d
+    # the data pin's written group: the clock held HIGH (after a rising edge: the master latch closed). Measured
+    # on dfxtp_1 (extracted, tt): the kit's D table is that one (fall_power 1.9 % median, rise_power within
+    # 0.25 fJ), while the larger one (clock low: the master transparent, the input groups' usual rule) is
+    # 219 % off the kit's fall_power
+    dwl = 1 if data else None
+    return {"c2q": c2q, "pin": pin, "pin_when_less": wl, "rule": sp.rule, "data": data, "data_when_less": dwl}

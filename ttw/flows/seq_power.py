@@ -37,7 +37,7 @@ def measure(kit: Kit, cell: str, pvt: PVT, netlist: str = "kit", n_jobs: int = 2
     else:
         subckt = kit.cell_subckt(cell)
     sp = P.seq_power_plan(kit, cell, pvt, subckt, th, hdr, ship, clk, data, q)
-    res = run_jobs(sp.jobs, n_jobs=n_jobs, label="seq power")
+    res = run_jobs(sp.jobs + sp.d_jobs, n_jobs=n_jobs, label="seq power")
     return P.seq_assemble(sp, res), sp
 
 
@@ -60,6 +60,14 @@ def compare(kit: Kit, cell: str, pvt: PVT, out: dict, sp: P.SeqPowerPlan) -> lis
         for b in (0, 1):
             rows.append({"table": f"{sp.clk} pin {t}, {sp.data}={b}" + (" (written: when-less)" if b == wl else ""),
                          **compare_power_table(out["pin"][b][t], k["values"], k["index_1"], None)})
+    kd = next((g for g in ref if g["pin"] == sp.data and g["related_pin"] is None), None)
+    if kd is not None and out.get("data"):
+        for t in ("rise_power", "fall_power"):
+            k = kd["tables"][t]
+            for b, d in out["data"].items():
+                rows.append({"table": f"{sp.data} pin {t}, {sp.clk}={b}" + (" (written: when-less)"
+                                                                           if b == out["data_when_less"] else ""),
+                             **compare_power_table(d[t], k["values"], k["index_1"], None)})
     return rows
 
 

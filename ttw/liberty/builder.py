@@ -161,8 +161,9 @@ def build_seq_cell(r: SeqResult) -> Cell:
 
 def build_seq_power(pw) -> list[InternalPower]:
     """A flip-flop's internal_power groups from ttw.char.power.seq_power_for's (tables, plan): Q <- clock
-    (rise_power / fall_power by clock transition x Q load) and the clock pin's own group (the data level
-    of the larger mean |rise| + |fall|, when-less, as the kit's input groups). None: no groups."""
+    (rise_power / fall_power by clock transition x Q load), the clock pin's own group (the data level
+    of the larger mean |rise| + |fall|, when-less, as the kit's input groups) and the data pin's (the clock
+    held high: the kit's, measured; ttw.char.power.seq_assemble). None: no groups."""
     if not pw:
         return []
     out, sp = pw
@@ -173,7 +174,13 @@ def build_seq_power(pw) -> list[InternalPower]:
     pin = out["pin"][out["pin_when_less"]]
     clk = InternalPower(sp.clk, None, None, sp.related_pg_pin,
                         {t: Table(pt, list(sp.pin_slews), [], [[v] for v in pin[t]]) for t in ("rise_power", "fall_power")})
-    return [c2q, clk]
+    groups = [c2q, clk]
+    if out.get("data"):
+        d = out["data"][out["data_when_less"]]
+        groups.append(InternalPower(sp.data, None, None, sp.related_pg_pin,
+                                    {t: Table(sp.d_template, list(sp.d_slews), [], [[v] for v in d[t]])
+                                     for t in ("rise_power", "fall_power")}))
+    return groups
 
 
 def build_cell(r: CellResult | SeqResult) -> Cell:

@@ -24,7 +24,7 @@ power, dfxtp_1) `python -m ttw.flows.seq_power`.
 | diff: planted power table x2 (inv_1 A->Y rise_power) | 49/49 points flagged, nothing else; a fresh-cache rerun 0 flagged | caught | pass |
 | end to end (D): OpenSTA report_power of add4 mapped onto our maj3_1 + xnor2_1 (activities: iverilog + our SDF) vs the ngspice supply power, 48 vectors, tt 1.8 V | +5.61 % | <= 10 % (goal 5 %) | pass (CI: `tests/test_power_e2e.py`) |
 | same at tt 1.2 V (Liberty at a non-shipped VDD, as the matrix makes it) | +3.07 % | <= 10 % (goal 5 %) | pass (documented command) |
-| flip-flop (E): dfxtp_1 extracted, Q <- CLK rise_power / fall_power, CLK pin rise / fall (D steady) vs the kit | 6.2 / 16.0 %, 1.5 / 6.7 % median | <= 25 % | pass (CI: `tests/test_seq_power.py`); measured, not yet written into `ttw cell`'s Liberty |
+| flip-flop (E): dfxtp_1 extracted, Q <- CLK rise_power / fall_power, CLK pin rise / fall (D steady), D fall (CLK high) vs the kit | 6.2 / 16.0 %, 1.5 / 6.7 %, 1.9 % median | <= 25 % | pass (CI: `tests/test_seq_power.py`); written by `ttw cell` |
 
 ## What was compared with what
 
@@ -115,6 +115,10 @@ load; they pass the bar without Magic: 3.4-8.5 % medians), ebufn_4's grid (funct
 sg13g2_nand2_1 power decks (the smallest cell with the per-edge miss; its (rise+fall)/2 passes), fa_2
 A->COUT (the multi-output miss, 2 decks). Cold (empty cache): 90 s on 2 workers, of which ~25 s is the
 one-time parse of the shipped sky130 Liberty that the rest of the suite pays anyway; warm: 3 s.
+`tests/test_power_e2e.py` (section D, 1.8 V): 140 s cold on 2 workers at machine load ~20 (the six cells'
+kit-grid timing and power decks, inv_1 / nand2_1 shared with test_power.py; one 98 ns transient of the
+adder; Yosys, iverilog, OpenSTA ~3 s); warm 5 s. `tests/test_seq_power.py` (section E): ~60 s cold (two
+decks; the Magic extraction and the sequential decks are tests/test_seq.py's, cache hits).
 
 ## What remains
 
@@ -125,8 +129,8 @@ one-time parse of the shipped sky130 Liberty that the rest of the suite pays any
   same runs read -5.6 % / -7.4 % (timed VCD) and -3.9 % / -5.4 % (ngspice activity). The builder's rule
   was left as it is (the kit comparison of A-B rests on it); a group weighted by the vectors' occurrence
   is not something OpenSTA can read.
-- Flip-flop power (E) is measured against the kit but not written by `ttw cell` (ttw/char/seq.py, another
-  line of work, would call ttw.char.power.seq_power_plan); D's own input-pin table is not measured.
+- Flip-flop power (E): only rising-edge flops without clear / preset get groups; latches, clear / preset
+  flops and the plain-netlist case (CLK pin 52-65 % low: use `--netlist extracted`, as for the timing) are open.
 - Multi-output cells (fa_2): the kit's sharing of one event between outputs (unmet `power-multi-output`).
 - sg13g2's per-edge split and its when-less-group rule (unmet `sg13g2-power-split`).
 - Power at the other PVTs (the matrix, `ttw sample`) is not switched on (`characterise(power=False)` there):
@@ -214,8 +218,8 @@ Reading:
 ## E. Flip-flop internal power: sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 (part 3)
 
 `python -m ttw.flows.seq_power [--netlist extracted]` (decks: `ttw.char.power.seq_power_plan`, the
-combinational power decks' instances and measures; CI: `tests/test_seq_power.py`, extracted, one ngspice
-process ~55 s cold, the extraction shared with tests/test_seq.py).
+combinational power decks' instances and measures; CI: `tests/test_seq_power.py`, extracted, two ngspice
+processes ~60 s cold, the extraction shared with tests/test_seq.py).
 
 - **Deck.** One process, one transient per clock slew (the kit's 7 slews of the Q <- CLK and CLK groups,
   the same values): clock edges e0..e5, a first pulse (Q = D everywhere), then windows A (CLK rises, Q
@@ -240,12 +244,26 @@ process ~55 s cold, the extraction shared with tests/test_seq.py).
 | CLK fall_power, D = 0 | 3.4 % | +0.7 % | -5.3 % (0.01) | 53.2 % | -53.2 % |
 | Q <- CLK rise_power, CLK pin energy not subtracted | 60.5 % | +60.5 % | +119.7 % | 2.8 % | +2.8 % |
 | Q <- CLK fall_power, CLK pin energy not subtracted | 114.2 % | +114.2 % | +333.4 % | 1.5 % | -0.1 % |
+| D fall_power, CLK = 1 (written) | **1.9 %** | -0.6 % | +12.5 % (0.01) | 48.3 % | -48.3 % |
+| D rise_power, CLK = 1 (written; the kit's values all below 1 fJ: absolute) | worst **-0.25 fJ** | | | worst 0.34 fJ | |
+| D fall_power, CLK = 0 | 218.8 % | +218.8 % | +228.5 % | 87.9 % | +87.9 % |
+| D rise_power, CLK = 0 (absolute) | worst 13.66 fJ | | | worst 8.13 fJ | |
+
+D's own group: D toggles with the clock held low (the master latch transparent) or high (closed), Q
+held (a third deck through `input_deck`, the combinational input-pin decks). The kit's D table is the
+clock-high one; the input groups' usual rule (the larger state) would write the clock-low one, 219 % off:
+the clock-high state is written (measured, stated in ttw.char.power.seq_assemble).
 
 Reading: with the extracted netlist every table meets the 25 % bar with the same rule as the
 combinational tables. The plain netlist lacks the clock tree's wiring and diffusion (its CLK pin energy is
 52-65 % low); there the clock-to-Q tables happen to match without the pin subtraction, because the missing
 wiring energy is about the pin energy: a coincidence the extracted run shows (+60 / +114 % without it).
-Not yet: D's own input-pin table, and writing these groups into `ttw cell`'s Liberty of a flip-flop.
+**Written by `ttw cell`** (unless `--no-power`): after the sequential characterisation,
+`ttw.char.power.seq_power_for` runs these decks for every rising-edge flip-flop without clear / preset and
+`ttw.liberty.builder.build_seq_power` writes Q <- CLK, CLK and D groups (when-less, `related_pg_pin` VPWR,
+the kit's templates); OpenSTA and Yosys read the file clean and `ttw compare-kit` judges the written Q
+tables 2/2 (`tests/test_seq_power.py`). Not yet: flops with clear / preset, latches, falling-edge flops
+(no groups written for them).
 
 ## A. sky130A, Magic-extracted netlists, tt_025C_1v80 (69 power decks: 64 run in 914 s wall on 2 workers, a machine shared at load 6-12; rule split)
 
