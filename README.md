@@ -31,9 +31,9 @@ against this order and on any import circle, imports inside functions included).
 | `ttw/measure/` | ngspice `.measure` results -> values: delays, transitions and the settle check (`timing.py`), logic levels (`levels.py`), capacitance from charge (`charge.py`), gate C(Vgs) from a constant-current or a voltage ramp (`gatecap.py`), supply / ground energies of the power decks (`power.py`), sequential decks: output samples, clock-to-output tables, constraint-search results (`seq.py`) |
 | `ttw/char/` | what is characterised: `comb.py` (function derived by simulation, sensitising vectors, arcs, timing decks, NLDM tables, the batch), `seq.py` (flip-flops and latches: structure by simulation checked against the kit's ff / latch group, clock-to-output, setup / hold / recovery / removal by bisection in one .control loop per deck, min_pulse_width), `tristate.py` (the disable measurement), `supergrid.py` (superset index grids), `pincap.py`, `leakage.py` (per state, stacks), `power.py` (internal power: per-arc rise_power / fall_power and input-pin energy, the kit's convention), `device.py` + `fitting.py` (Id-V sweeps, the first document's model, its fit region), `gatecap.py` (gate C(Vgs) by the document's constant-current method, Cinv), `flavours.py` + `fo4.py` (FO4 inverters and chains), `energy.py` (energy per addition), `extract.py` (Magic + netgen LVS; Tcl in `char/tcl/`) |
 | `ttw/liberty/` | the typed model (`model.py`: `Library`, `Cell`, `Pin` (with `clock`), `PgPin`, `TimingArc` (any timing_type, constraint tables, a comment), `Table` with its own grid, `LeakageState`, `InternalPower`, `Sequential` (ff / latch group)), the builder from characterisation results (`builder.py`: superset tables, internal power, worst case over vectors, conditional arcs, pins, leakage), `reader.py` (liberty-parser), `writer.py` (also `write_cells`: one file per cell and PVT; NaN / inf refused naming file, cell, arc, table), `merge.py`; `python -m ttw.liberty merge` |
-| `ttw/check/` | OpenSTA and Yosys runs (`__init__.py`, Tcl beside it; `yosys_synth_seq` maps with `dfflibmap -liberty` + `abc -liberty`, `sta_clocked` times a clocked netlist), the kit comparison (delay, transition, constraint and internal-power tables) and off-grid check (`compare.py`), leakage vs the kit (`leakage.py`), report_power against our tables (`power.py`), FO4 by STA (`fo4.py`), timed paths with SPEF and SDF (`paths.py`) |
+| `ttw/check/` | OpenSTA and Yosys runs (`__init__.py`, Tcl beside it; `yosys_synth_seq` maps with `dfflibmap -liberty` + `abc -liberty`, `sta_clocked` times a clocked netlist), the kit comparison (delay, transition, constraint and internal-power tables) and off-grid check (`compare.py`), leakage vs the kit (`leakage.py`), report_power against our tables (`power.py`), end-to-end power of a mapped adder against ngspice (`adder_power.py`: VCD from iverilog + our SDF, or the ngspice run's SAIF), FO4 by STA (`fo4.py`), timed paths with SPEF and SDF (`paths.py`) |
 | `ttw/watch/` | the regression diff (`diff.py`: timing, constraints, ff / latch groups, pins, leakage, internal power, fingerprints), planted faults (`fault.py`: `kit-vth`, `power-x2`, `shift-setup`, `swap-edge` among them), the one list of unmet figures (`unmet.py`, reads `unmet.toml`) |
-| `ttw/flows/` | the end-to-end commands: `ttw cell` (`cell.py`: a structure deck per cell decides combinational -> `char/comb.py` or flip-flop / latch -> `char/seq.py`), the corner x VDD matrix (`matrix.py`, `matrix.toml`), a kit's sample (`sample.py`), `ttw fo4`, `ttw leakage`, plain vs extracted (`python -m ttw.flows.extract`) |
+| `ttw/flows/` | the end-to-end commands: `ttw cell` (`cell.py`: a structure deck per cell decides combinational -> `char/comb.py` or flip-flop / latch -> `char/seq.py`), the corner x VDD matrix (`matrix.py`, `matrix.toml`), a kit's sample (`sample.py`), `ttw fo4`, `ttw leakage`, plain vs extracted (`python -m ttw.flows.extract`), flip-flop power against the kit (`python -m ttw.flows.seq_power`) |
 | `ttw/cli.py` | `ttw COMMAND`: each command is a module with `add_arguments(parser)` and `run(args)` |
 
 ### Where does X go
@@ -201,6 +201,17 @@ one list of unmet figures.
   group (the held state of the largest energy), or one group per held state where the kit's input groups
   carry `when`. Units: energy in voltage_unit^2 x capacitive_load_unit (pJ). `related_pg_pin` as the
   leakage groups. Figures: reports/power_tt.md.
+- Flip-flop internal power (rising-edge flops without clear / preset; `ttw.char.power.seq_power_for`, run
+  by `ttw cell` after the sequential characterisation): Q <- CLK by clock slew x Q load (the sky130 rule:
+  the clock event's supply energy - C_L V^2/2 - the CLK pin's own rise energy), the CLK pin with D steady
+  and Q held (the D level of the larger energy), the D pin with the clock held high (the kit's, measured).
+  dfxtp_1 extracted: 1.5-16.0 % medians against the kit (reports/power_tt.md, section E).
+- End to end (`python -m ttw.check.adder_power`): `tests/cases/add4.v` mapped onto our cells, OpenSTA
+  `report_power` with a VCD of `tests/cases/add4_vectors.txt` (iverilog of the mapped netlist, models
+  written from our Liberty's functions, delays from the SDF OpenSTA writes) against the adder's supply
+  power in ngspice (inputs driven by hd inv_1 on their own supply, outputs loaded by hd inv_1, only the
+  adder's supply counted): +5.6 % at 1.8 V, +3.1 % at 1.2 V (section D). OpenSTA weighs every
+  internal_power group of a related pin alike whatever its `when`.
 
 Sequential cells (`ttw/char/seq.py`, issue 20; figures in reports/seq_tt.md):
 - Structure by simulation (one transient: every single-input change from every state, twice, plus a
