@@ -460,9 +460,7 @@ def main(argv=None) -> int:
                   f"{d['total']['internal'] * 1e6:.4f} uW, total {d['total']['total'] * 1e6:.4f} uW: "
                   f"{100 * d['err']:+.2f} %", flush=True)
     if a.energy is not None:
-        lib = out / f"ttw_e2e_{pvt.name}.lib"
-        if not lib.exists():
-            lib = merged_liberty(a.liberty_dir, lib, f"ttw_e2e_{pvt.name}")
+        lib = merged_liberty(a.liberty_dir, out / f"ttw_e2e_{pvt.name}.lib", f"ttw_e2e_{pvt.name}")
         for nl in a.energy or [out / "add4_mapped.v"]:
             print(energy_summary(energy_per_addition(kit, lib, nl, pvt, out, n_jobs=a.jobs)), flush=True)
     return 0
