@@ -114,6 +114,46 @@ settled states the transient did not reach: read the split there as uncertain, E
 - **Scope.** The input drivers' and loads' supply is not counted; the leakage split assumes the static
   states' currents hold during the transient's holds (true once settled: margins >= 0.44 except ss 0.25 V).
 
+## Energy per addition from STA (our Liberty) beside the transistor-level figure (issue 21)
+
+`python -m ttw.check.adder_power --pvt PVT --energy [NETLIST ...]` (`ttw.check.adder_power.energy_per_addition`;
+commands below). For each netlist and supply: `ttw energy`'s procedure at that one VDD (tt, 25 C) gives
+tprop, the hold (2 x tprop) and E_op over the eight additions (this section's ngspice figure, the same
+decks as above); OpenSTA `report_power` with our Liberty (cells characterised with internal power on the
+kit's grids at that PVT; at 1.2 V the matrix's way: the 1.8 V header's thresholds and grids) under the
+same sequence (the initial state, then the eight additions, each held `hold`) gives the average power,
+and x hold the energy per addition. Inputs as `ttw energy` drives them: `set_driving_cell` our inv_1 with
+an input transition of 0.6 x hold / 100 (the PWL ramp of the deck's sources), outputs loaded by our inv_1's
+A capacitance; OpenSTA counts the adder's instances only (not the drivers), as the deck integrates only the
+adder's supply. Activities: a VCD from iverilog of the netlist with models written from our Liberty's
+functions and the SDF OpenSTA writes (**timed**), and without delays (zero-delay).
+
+| netlist (cells) | VDD | hold (ns) | ttw energy E_op (fJ) | STA timed (fJ) | error | STA zero-delay (fJ) | error |
+|---|---|---|---|---|---|---|---|
+| add4.v mapped by Yosys onto our cells (4 maj3_1 + 8 xnor2_1) | 1.8 | 2.285 | 117.08 | **124.97** | **+6.7 %** | 104.25 | -11.0 % |
+| same | 1.2 | 8.046 | 46.66 | **49.16** | **+5.4 %** | 40.97 | -12.2 % |
+| ripple4_gates.v (xor2_1, and2_1, or2_1; 20 cells) | 1.8 | 2.203 | 135.14 | **143.51** | **+6.2 %** | 115.79 | -14.3 % |
+| ripple4_fa.v (4 fa_2) | 1.8 | 2.190 | 145.95 | 215.97 | **+48.0 %** | 187.42 | +28.4 % |
+| ripple4_gates.v | 1.2 | 7.746 | 55.10 | **57.54** | **+4.4 %** | 46.48 | -15.7 % |
+
+Reading:
+- The single-output-cell adders come out 4-7 % high with the timed activity; without delays 11-16 % low:
+  the carry ripple's glitches are ~17 % of the energy. The 1.8 V ngspice figures of ripple4_fa / ripple4_gates
+  are the table above's (146.0 / 135.1 fJ, `reports/energy_csv/`), recomputed here with the same decks.
+- The excess of the single-output adders is the tables' use, not the activity (reports/power_tt.md,
+  section D: OpenSTA weighs every internal_power group of a pin alike whatever its `when`; our when-less
+  group, the largest over the vectors, beside the conditional ones counts the worst vector once more).
+- **fa_2 (+48 %)** is the known multi-output miss (unmet `power-multi-output`): each of fa_2's arc tables
+  holds the whole event's energy (both outputs' stages), and OpenSTA adds the tables of every output that
+  switches: internal 186.5 fJ of STA's 216.0 against the 146.0 fJ total of ngspice.
+
+```sh
+python3 -m ttw.check.adder_power --pvt tt_025C_1v80 --period 2 --energy -j 2
+python3 -m ttw.check.adder_power --pvt tt_025C_1v20 --period 8 --energy -j 2
+python3 -m ttw.check.adder_power --pvt tt_025C_1v80 --cells fa_2 and2_1 or2_1 --energy tests/cases/ripple4_fa.v tests/cases/ripple4_gates.v -j 2
+python3 -m ttw.check.adder_power --pvt tt_025C_1v20 --cells and2_1 or2_1 --energy tests/cases/ripple4_gates.v -j 2
+```
+
 ## Test
 
 `tests/test_energy.py` (48 s on this machine with a cold cache, 2 ngspice processes): tt at 1.8, 0.5,
