@@ -1,30 +1,39 @@
 """End-to-end power (issue 21): OpenSTA report_power of a mapped adder against the transistor-level
-ngspice run of the same netlist and the same input vector sequence.
+ngspice run of the same netlist and the same input vector sequence; and energy per addition from STA
+beside `ttw energy`'s transistor-level figure.
 
-    python -m ttw.check.adder_power --liberty-dir out/e2e/char/lib/tt_025C_1v80 --pvt tt_025C_1v80 \
-        --period 2 [--out out/e2e] [-j 2]
+    python -m ttw.check.adder_power --pvt tt_025C_1v80 --period 2 [--energy [NETLIST ...]]
+                                    [--cells and2_1 ...] [--liberty-dir DIR] [--grid kit|superset]
+                                    [--out out/e2e] [-j 2]
 
+0. Liberty. Our cells (CELLS, plus --cells) characterised with internal power at the PVT into
+   OUT/char_<grid>/lib/<pvt>/ where missing (or --liberty-dir), merged into one library.
 1. Mapping. `tests/cases/add4.v` (a + b + cin -> {cout, s}, 4 bits; the function of ttw energy's
-   ripple4_fa) is mapped by Yosys (ttw.check.yosys_synth: abc -liberty) onto the cells of one merged
-   Liberty of ours only.
+   ripple4_fa) is mapped by Yosys (ttw.check.yosys_synth: abc -liberty) onto that library's cells only.
 2. Sequence. The vectors of `tests/cases/add4_vectors.txt` (one "a b cin" per line, the first the initial
    state), each held `period` ns. Window: from the first change to period x (vectors - 1) after it.
-3. ngspice (the reference). The mapped netlist from the kit's cell netlists, as `ttw energy` builds its
-   decks (ttw.char.energy): every primary input driven by an hd inv_1 on a separate supply (same VDD) from
-   an ideal PWL ramp (20-80 % = RAMP_SLEW_NS), every output loaded by an hd inv_1 on that supply. Counted:
-   the adder's own supply (all its cells' VPWR and VPB) over the window, so its cells' internal energy,
-   the charge of its internal nets and outputs (the load inverters' gates among them) and its leakage;
-   not counted: the drivers' and loads' supply (the charge of the adder's input pins comes from the
-   drivers). Average power = VDD x charge / window. Every output is checked at the end of every vector.
-4. Activities. Two VCDs of the same sequence (same window), each read by OpenSTA's read_vcd:
-   - "timed": iverilog of the mapped netlist with Verilog models written from our Liberty's `function`s
-     (a specify path per input pin) and the SDF that OpenSTA writes from our Liberty for this netlist
-     (same driver and loads as below), so glitches appear where the delays make them;
-   - "zero-delay": the same models with no SDF (no glitch: one transition per logic change).
-5. OpenSTA. set_driving_cell inv_1 (our Liberty; input transition RAMP_SLEW_NS) on every input, set_load =
-   our inv_1's A capacitance on every output, a virtual clock (read_vcd wants one), read_vcd, then
-   report_power: internal + switching + leakage of the adder's instances (OpenSTA has no instance for
-   the driver, so the input nets' switching power is not in its total, as it is not in ngspice's).
+3. ngspice (the reference; ttw/decks/power_e2e.sp). The mapped netlist from the kit's cell netlists, as
+   `ttw energy` builds its decks (ttw.char.energy): every primary input driven by an hd inv_1 on a separate
+   supply (same VDD) from an ideal PWL ramp (20-80 % = RAMP_SLEW_NS), every output loaded by an hd inv_1
+   on that supply. Counted: the adder's own supply (all its cells' VPWR and VPB) over the window, so its
+   cells' internal energy, the charge of its internal nets and outputs (the load inverters' gates among
+   them) and its leakage; not counted: the drivers' and loads' supply (the charge of the adder's input
+   pins comes from the drivers). Average power = VDD x charge / window. Every output is checked at the
+   end of every vector. The deck's .control block also counts each net's crossings of VDD/2 and its time
+   above it (a SAIF of the ngspice run's own activity).
+4. Activities, each read by OpenSTA for the same sequence and window:
+   - "timed" (the judged one): a VCD from iverilog of the mapped netlist with Verilog models written from
+     our Liberty's `function`s (a specify path per input pin) and the SDF that OpenSTA writes from our
+     Liberty for this netlist (simple_sdf: what iverilog reads), so glitches appear where delays make them;
+   - "zero-delay": the same models with no SDF (no glitch: one transition per logic change);
+   - "spice-activity": the SAIF of the ngspice run (separates the tables from the activity).
+5. OpenSTA (sta_power_vcd.tcl). set_driving_cell inv_1 (our Liberty; input transition RAMP_SLEW_NS) on
+   every input, set_load = our inv_1's A capacitance on every output, a virtual clock (read_vcd wants one),
+   read_vcd / read_saif, then report_power: internal + switching + leakage of the adder's instances
+   (OpenSTA has no instance for the driver, so the input nets' switching power is not in its total, as it
+   is not in ngspice's). diagnose(): the same with conditional_only(Liberty).
+6. --energy: energy_per_addition() per structural netlist (ttw energy's eight additions at this VDD).
+Figures: reports/power_tt.md (section D), reports/energy.md.
 """
 from __future__ import annotations
 
