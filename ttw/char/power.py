@@ -620,8 +620,13 @@ def seq_power_for(kit: Kit, results: list, n_jobs=None, dask=None, tstep_ps: flo
             continue
         ship = shipped_for(kit, r.plan.pvt)
         hdr = libhdr.header(ship)
-        sp = seq_power_plan(kit, r.plan.cell, r.plan.pvt, r.plan.subckt, Thresholds.from_header(hdr), hdr, ship,
-                            st.clock, st.data, st.out, tstep_ps=tstep_ps)
+        try:
+            sp = seq_power_plan(kit, r.plan.cell, r.plan.pvt, r.plan.subckt, Thresholds.from_header(hdr), hdr,
+                                ship, st.clock, st.data, st.out, tstep_ps=tstep_ps)
+        except KitError as e:      # no kit power grid to measure on: the cell is written without power
+            import sys
+            print(f"ttw: {r.plan.cell} at {r.plan.pvt.name}: no internal power written ({e})", file=sys.stderr)
+            continue
         todo.append((r, sp))
     if not todo:
         return []
