@@ -129,6 +129,9 @@ decks; the Magic extraction and the sequential decks are tests/test_seq.py's, ca
   same runs read -5.6 % / -7.4 % (timed VCD) and -3.9 % / -5.4 % (ngspice activity). The builder's rule
   was left as it is (the kit comparison of A-B rests on it); a group weighted by the vectors' occurrence
   is not something OpenSTA can read.
+- A lower supply: `--pvt tt_025C_0v90` was tried; maj3_1's power decks fail there with "timestep too
+  small" at the largest-load instance's input sense source (vs_l6, t = 310.7 ns; decks
+  tt_025C_0v90__sky130_fd_sc_hd__maj3_1__{B,C}_X_{01,10}__power.sp), so no 0.9 V figure; not pursued.
 - Flip-flop power (E): only rising-edge flops without clear / preset get groups; latches, clear / preset
   flops and the plain-netlist case (CLK pin 52-65 % low: use `--netlist extracted`, as for the timing) are open.
 - Multi-output cells (fa_2): the kit's sharing of one event between outputs (unmet `power-multi-output`).
