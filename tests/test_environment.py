@@ -13,7 +13,7 @@ from ttw.kit import KITS
 HOW = ("README.md 'Set-up on a fresh machine': the `chip` machine kind has it on PATH "
        "(Debian: apt-get install {apt})")
 TOOLS = {"ngspice": "ngspice", "sta": "(OpenSTA, built from source)", "yosys": "yosys", "magic": "magic",
-         "netgen": "netgen-lvs"}
+         "netgen": "netgen-lvs", "iverilog": "iverilog", "vvp": "iverilog"}   # iverilog: tests/test_power_e2e.py
 
 
 @pytest.mark.parametrize("tool", sorted(TOOLS))

@@ -12,7 +12,8 @@ make demo    # installs (pip, from pyproject.toml) and characterises sky130_fd_s
 make test    # installs and runs the test suite (this is what .ci/run calls)
 ```
 
-Needs what the `chip` machine kind has on PATH: ngspice (45), OpenSTA (`sta`), Yosys, and the kit under
+Needs what the `chip` machine kind has on PATH: ngspice (45), OpenSTA (`sta`), Yosys, Icarus Verilog
+(`iverilog`, `vvp`: the end-to-end power check), and the kit under
 `$PDK_ROOT` (default `/opt/pdk`, kit `sky130A`). Python 3.11. Every mission package is served by PyPI
 and used as named: numpy, scipy, pandas, lmfit, joblib, liberty-parser, pytest (plus matplotlib for
 plots, sympy for minimal sum-of-products, dask[distributed] for the cluster backend).
@@ -57,7 +58,7 @@ the bar, the measured value, the test that measures it, the reason as measured. 
 each row's test a strict xfail and nothing else may skip or xfail (`tests/test_environment.py` checks);
 a row whose test starts to pass fails the run until the row is removed. `make test` ends with the
 landing-gate table, then the list ("unmet figures: N rows"); `ttw unmet` prints it; `make release
-VERSION=X.Y.Z` tags only while the list is empty. A missing ngspice, sta, yosys, magic, netgen or kit is a
+VERSION=X.Y.Z` tags only while the list is empty. A missing ngspice, sta, yosys, magic, netgen, iverilog or kit is a
 failure of `tests/test_environment.py` that says what is missing.
 
 ## Second kit: IHP sg13g2
