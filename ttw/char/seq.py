@@ -44,6 +44,7 @@ from __future__ import annotations
 import itertools
 import math
 import random
+import re
 from dataclasses import dataclass, field
 
 from ..decks import pwl as _pwl_s, render
@@ -113,8 +114,11 @@ def _node(pin: str) -> str:
 class Structure:
     """What the structure deck found. kind 'ff' (clock: active edge 'rising' | 'falling') or 'latch'
     (clock = enable pin, active: transparent level 'rising' = high | 'falling' = low); data: the
-    next_state / data_in pin; clear / preset: (pin, active level 0 | 1) or None; out: the output pin
-    (function IQ)."""
+    next_state / data_in pin (the first data pin when next_state is a function of several);
+    next_state: that function (Liberty syntax over the data pins and IQ) or None (= data);
+    clear / preset: (pin, active level 0 | 1) or None; clear_preset: (IQ, IQN) when both are active
+    ('L' / 'H'), else None; out: the output pin (function IQ), out_n: the complementary output
+    (function IQN) or None."""
     kind: str
     clock: str
     active: str
@@ -122,20 +126,77 @@ class Structure:
     out: str
     clear: tuple | None = None
     preset: tuple | None = None
+    out_n: str | None = None
+    next_state: str | None = None
+    clear_preset: tuple | None = None
 
     @property
     def rising(self) -> bool:
         return self.active == "rising"
 
+    @property
+    def data_pins(self) -> list[str]:
+        """The input pins next_state depends on, in order of appearance."""
+        if not self.next_state:
+            return [self.data]
+        out = []
+        for n in re.findall(r"[A-Za-z_]\w*", self.next_state):
+            if n not in ("IQ", "IQN") and n not in out:
+                out.append(n)
+        return out
+
+    def next_value(self, assign: dict, iq: int) -> int:
+        """next_state on an assignment of the data pins and the present state."""
+        return eval_function(self.next_state or self.data, {**assign, "IQ": iq, "IQN": 1 - iq})
+
+    def init_levels(self, q: int, near: dict | None = None) -> dict:
+        """An assignment of the data pins whose next_state is q whatever the present state, the
+        closest to `near` (fewest differing pins; ties: the first in binary order)."""
+        dp = self.data_pins
+        near = near or {p: 0 for p in dp}
+        best = None
+        for v in itertools.product((0, 1), repeat=len(dp)):
+            a = dict(zip(dp, v))
+            if self.next_value(a, 0) == q and self.next_value(a, 1) == q:
+                d = sum(a[p] != near.get(p, 0) for p in dp)
+                if best is None or d < best[0]:
+                    best = (d, a)
+        if best is None:
+            raise TTWError(f"no data-pin assignment of next_state '{self.next_state}' gives {q} whatever the state")
+        return best[1]
+
+    def init_pair(self) -> tuple[dict, dict]:
+        """(levels that capture 0, levels that capture 1), the second nearest the first."""
+        a0 = self.init_levels(0)
+        return a0, self.init_levels(1, a0)
+
+    def sens_vectors(self, pin: str, kind: str, rise: bool) -> list[tuple[dict, int]]:
+        """The (other data pins' levels, present state q0) under which `pin` moving 0 -> 1 (rise) or
+        1 -> 0 matters at the active edge: setup: the old value keeps q0, the new one gives !q0;
+        hold: the old value (at the edge) gives !q0, the new one keeps q0."""
+        a, b = (0, 1) if rise else (1, 0)
+        others = [p for p in self.data_pins if p != pin]
+        out = []
+        for v in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, v))
+            for q0 in (0, 1):
+                fa = self.next_value({**side, pin: a}, q0)
+                fb = self.next_value({**side, pin: b}, q0)
+                if (kind == "setup" and fa == q0 and fb != q0) or (kind == "hold" and fa != q0 and fb == q0):
+                    out.append((side, q0))
+        return out
+
     def expressions(self) -> dict[str, str]:
         """Liberty ff / latch attributes (function strings over the input pins)."""
         clk = self.clock if self.rising else f"!{self.clock}"
-        d = {"clocked_on": clk, "next_state": self.data} if self.kind == "ff" else \
+        d = {"clocked_on": clk, "next_state": self.next_state or self.data} if self.kind == "ff" else \
             {"enable": clk, "data_in": self.data}
         for k in ("clear", "preset"):
             v = getattr(self, k)
             if v:
                 d[k] = v[0] if v[1] else f"!{v[0]}"
+        if self.clear_preset:
+            d["clear_preset_var1"], d["clear_preset_var2"] = self.clear_preset
         return d
 
     def held(self, vdd: float) -> dict:
@@ -145,6 +206,11 @@ class Structure:
             if v:
                 out[v[0]] = [(0.0, 0.0 if v[1] else vdd)]
         return out
+
+    def data_held(self, vdd: float, q: int) -> dict:
+        """The data pins held at levels that capture q (PWL points)."""
+        a = self.init_pair()[q]
+        return {p: [(0.0, vdd * x)] for p, x in a.items()}
 
 
 def euler_walk(n: int) -> list[tuple[int, int]]:
@@ -170,7 +236,9 @@ def walk_events(ins: list[str], vdd: float, th: Thresholds, repeat: int = 2, see
     rnd = random.Random(seed)
     walk = euler_walk(len(ins)) * repeat
     st = walk[-1][1] if walk else 0
-    for _ in range(RANDOM_CHANGES * len(ins)):   # histories the walk misses (a stored 1 with D = 0, ...)
+    # histories the walk misses (a stored 1 with D = 0, ...); 16 times as many beyond three inputs, so
+    # that a next state of several pins is seen at every (pins, present state) combination
+    for _ in range(RANDOM_CHANGES * len(ins) * (1 if len(ins) <= 3 else 16)):
         b = rnd.randrange(len(ins))
         st ^= 1 << b
         walk.append((b, st))
@@ -240,6 +308,8 @@ def infer(levels: list, events, ins: list[str]) -> dict:
     flip-flop (clock c, data d, edge e): outside forcing, Q changes only at c -> e and then equals d;
     latch (enable c, data d, level L): Q == d whenever c == L, Q holds otherwise.
     Returns {"forcing": [(pin, level, q)], "candidates": [dict]}."""
+    if levels and levels[0] == "Z":     # the DC state of a storage loop may sit at mid-supply
+        levels = [None] + list(levels[1:])
     if "Z" in levels:
         raise RunError("output goes to high impedance in a cell with state: not supported")
     q = [None if x is None else int(x) for x in levels]
@@ -280,7 +350,41 @@ def infer(levels: list, events, ins: list[str]) -> dict:
                         ok &= r["q1"] == r["q0"]
                 if ok and seen:
                     cands.append(dict(kind="latch", clock=c, active="rising" if L else "falling", data=d))
+    if not any(c["kind"] == "ff" for c in cands):
+        cands += ff_functions(free, ins, fp)
     return {"forcing": [(p, L, c) for (p, L), c in forcing.items()], "candidates": cands}
+
+
+def ff_functions(free: list[dict], ins: list[str], fp: set) -> list[dict]:
+    """Flip-flops whose next state is a function of several pins (and the present state IQ): outside
+    forcing, Q changes only at c -> e, and the value after it is one function of the other pins and
+    the value before it (every combination of them seen, else no explanation is claimed)."""
+    from .comb import sop
+    out = []
+    for c in ins:
+        if c in fp:
+            continue
+        others = [p for p in ins if p != c and p not in fp]
+        for e in (1, 0):
+            tab, ok, moved = {}, True, False
+            for r in free:
+                if r["pin"] == c and r["to"] == e:
+                    key = tuple(r["after"][p] for p in others) + (r["q0"],)
+                    ok &= tab.setdefault(key, r["q1"]) == r["q1"]
+                elif r["q1"] != r["q0"]:
+                    ok = False
+                moved |= r["q1"] != r["q0"]
+            if not (ok and moved) or len(tab) < 2 ** (len(others) + 1):
+                continue
+            names = others + ["IQ"]
+            dep = [n for i, n in enumerate(names)
+                   if any(tab[k] != tab[k[:i] + (1 - k[i],) + k[i + 1:]] for k in tab)]
+            if not [n for n in dep if n != "IQ"]:
+                continue
+            ns = sop(names, [k for k, v in tab.items() if v])
+            first = next(n for n in names if n in dep and n != "IQ")
+            out.append(dict(kind="ff", clock=c, active="rising" if e else "falling", data=first, next_state=ns))
+    return out
 
 
 def classify(cell: str, res: dict, meta: dict, vdd: float, deck: str) -> Structure | None:
@@ -291,15 +395,27 @@ def classify(cell: str, res: dict, meta: dict, vdd: float, deck: str) -> Structu
     state = [o for o in outs if not is_combinational(lv[o], events, ins)]
     if not state:
         return None
-    if len(outs) != 1:
-        raise TTWError(f"{cell}: a sequential cell with outputs {' '.join(outs)}: only one output (Q) is "
-                       f"supported yet (issue 20)")
-    o = outs[0]
-    inf = infer(lv[o], events, ins)
+    if len(outs) > 2 or len(state) != len(outs):
+        raise TTWError(f"{cell}: a sequential cell with outputs {' '.join(outs)} ({' '.join(state)} holding state): "
+                       f"supported: Q, or Q and its complement Q_N (issue 20)")
+    infs = {o: infer(lv[o], events, ins) for o in outs}
+    expl = [o for o in outs if len(infs[o]["candidates"]) == 1]
+    if len(outs) == 2:
+        a, b = outs
+        if any(x is not None and y is not None and x == y for x, y in zip(lv[a], lv[b])):
+            raise TTWError(f"{cell}: outputs {a} and {b} are not complements in the structure deck {deck}")
+        # both describe the state; the output whose next state has fewer negated pins is IQ
+        expl.sort(key=lambda x: _negations(infs[x]["candidates"][0]))
+        expl = expl[:1]
+    if len(expl) != 1:
+        o = outs[0]
+        raise TTWError(f"{cell}: the structure deck {deck} gives {len(infs[o]['candidates'])} flip-flop / latch "
+                       f"explanations of {o} ({infs[o]['candidates']}); supported: one clock, next_state of the "
+                       f"other pins, clear / preset pins")
+    o = expl[0]
+    out_n = next((x for x in outs if x != o), None)
+    inf = infs[o]
     cands = inf["candidates"]
-    if len(cands) != 1:
-        raise TTWError(f"{cell}: the structure deck {deck} gives {len(cands)} flip-flop / latch explanations "
-                       f"({cands}); supported: one clock, one data pin, clear / preset pins")
     clear = [(p, L) for p, L, c in inf["forcing"] if c == 0]
     preset = [(p, L) for p, L, c in inf["forcing"] if c == 1]
     if len(clear) > 1 or len(preset) > 1 or (clear and preset):
@@ -307,7 +423,12 @@ def classify(cell: str, res: dict, meta: dict, vdd: float, deck: str) -> Structu
                        f"yet (issue 20)")
     c = cands[0]
     return Structure(c["kind"], c["clock"], c["active"], c["data"], o,
-                     clear[0] if clear else None, preset[0] if preset else None)
+                     clear[0] if clear else None, preset[0] if preset else None, out_n, c.get("next_state"))
+
+
+def _negations(cand: dict) -> int:
+    ns = cand.get("next_state")
+    return ns.count("!") if ns else 0
 
 
 def derive_structures(kit: Kit, points: list[tuple[str, PVT]], netlists: dict | None = None, n_jobs=None,
@@ -340,24 +461,37 @@ def check_declared(cell: str, st: Structure, facts: dict, ins: list[str]) -> Non
     ours = st.expressions()
     if k["kind"] != st.kind:
         raise RunError(f"{cell}: the structure derived by simulation is a {st.kind}, the kit declares a {k['kind']}")
+    names = k.get("names") or ["IQ", "IQN"]
     for attr in libhdr.SEQ_ATTRS:
         a, b = ours.get(attr), k.get(attr)
         if a is None and b is None:
             continue
-        for v in itertools.product((0, 1), repeat=len(ins)):
+        if attr.startswith("clear_preset_var"):          # a letter (L, H, N, T, X), not a function
+            if a != b:
+                raise RunError(f"{cell}: {attr} derived by simulation is {a!r}, the kit's {b!r}")
+            continue
+        for v in itertools.product((0, 1), repeat=len(ins) + 1):
             asg = dict(zip(ins, v))
+            iq = v[-1]
             try:
-                same = (a is not None and b is not None) and eval_function(a, asg) == eval_function(b, asg)
+                same = (a is not None and b is not None) and \
+                    eval_function(a, {**asg, "IQ": iq, "IQN": 1 - iq}) == \
+                    eval_function(b, {**asg, names[0]: iq, names[1]: 1 - iq})
             except KeyError as e:
                 raise KitError(f"{cell}: the kit's {attr} '{b}' names {e}, not an input of the netlist") from None
             if not same:
                 raise RunError(f"{cell}: {st.kind} {attr} derived by simulation is not the kit's: ours "
                                f"'{a}', the kit's '{b}' (they differ at "
-                               f"{' '.join(f'{p}={x}' for p, x in asg.items())})")
-    f = (facts["pins"].get(st.out) or {}).get("function")
-    names = k.get("names") or []
-    if f is not None and names and f.strip() != names[0]:
-        raise RunError(f"{cell} pin {st.out}: the kit's function '{f}' is not its state variable {names[0]}")
+                               f"{' '.join(f'{p}={x}' for p, x in asg.items())} IQ={iq})")
+    for pin, var in ((st.out, names[0]), (st.out_n, names[1])):
+        if pin is None:
+            continue
+        f = (facts["pins"].get(pin) or {}).get("function")
+        if f is not None and f.strip() != var:
+            raise RunError(f"{cell} pin {pin}: the kit's function '{f}' is not the state variable {var}")
+    kit_outs = sorted(p for p, d in facts["pins"].items() if d.get("direction") == "output")
+    if kit_outs != sorted(x for x in (st.out, st.out_n) if x):
+        raise RunError(f"{cell}: outputs found by simulation {st.out} {st.out_n or ''}, the kit's {' '.join(kit_outs)}")
 
 
 # ------------------------------------------------------------------------------------------ c2q decks
@@ -386,7 +520,11 @@ def clock_stim(st: Structure, vdd: float, th: Thresholds, d_slew: float = 0.1) -
             e += [(tk, r, on), (tk + PERIOD / 2, r, off)]
         return wave(off, e[:-1])
     rd = th.ramp(d_slew)
-    fixed = {st.data: wave(0.0, [(t[1] - PERIOD / 4, rd, vdd), (t[2] - PERIOD / 4, rd, 0.0)])}
+    a0, a1 = st.init_pair()       # data-pin levels that capture 0 / 1 (D alone: D = 0 / 1)
+    fixed = {}
+    for p in st.data_pins:
+        ev = [(t[1] - PERIOD / 4, rd, vdd * a1[p]), (t[2] - PERIOD / 4, rd, vdd * a0[p])] if a0[p] != a1[p] else []
+        fixed[p] = wave(vdd * a0[p], ev)
     fixed.update(st.held(vdd))
     trig = "rise" if st.rising else "fall"
     return C2QStim(st.clock, [(t[1], trig, "rise"), (t[2], trig, "fall")], fixed, t[2] + 6.0, cw)
@@ -403,17 +541,17 @@ def data_stim(st: Structure, vdd: float) -> C2QStim:
 
 def async_stim(st: Structure, which: str, vdd: float, th: Thresholds) -> C2QStim:
     """clear (preset) -> Q: Q = 1 (0) captured at T_INIT, the pin goes active at T_INIT + P (its slew
-    the related one), inactive again half a period later."""
+    the related one), inactive again a period later (7.5 ns to settle: dfstp_2 at 0.31 pF needs more than 3.5 ns)."""
     pin, level = getattr(st, which)
     qv = 1 if which == "clear" else 0
     rc = th.ramp(0.05)
     t1 = T_INIT + PERIOD
     on, off = (vdd, 0.0) if st.rising else (0.0, vdd)
     act, inact = (vdd, 0.0) if level else (0.0, vdd)
-    fixed = {st.clock: wave(off, [(T_INIT, rc, on), (T_INIT + PERIOD / 2, rc, off)]), st.data: [(0.0, vdd * qv)]}
+    fixed = {st.clock: wave(off, [(T_INIT, rc, on), (T_INIT + PERIOD / 2, rc, off)]), **st.data_held(vdd, qv)}
     trig = "rise" if level else "fall"
-    return C2QStim(pin, [(t1, trig, "fall" if qv else "rise")], fixed, t1 + PERIOD / 2 - 0.5,
-                   lambda r: wave(inact, [(t1, r, act), (t1 + PERIOD / 2, r, inact)]))
+    return C2QStim(pin, [(t1, trig, "fall" if qv else "rise")], fixed, t1 + PERIOD - 0.5,
+                   lambda r: wave(inact, [(t1, r, act), (t1 + PERIOD, r, inact)]))
 
 
 def c2q_deck(kit: Kit, cell: str, pvt: PVT, th: Thresholds, subckt: str, out: str, stim: C2QStim,
@@ -528,23 +666,35 @@ def ff_clock(vdd: float, rc: float, rising: bool = True):
 
 
 def setup_hold_probe(st: Structure, vdd: float, th: Thresholds, cs: float, ds: float, d_rise: bool,
-                     kind: str, ttype: str) -> Probe:
-    """Flop setup (x = t_clk - t_D: D moves to the value captured at T_CLK2) or hold (x = t_D - t_clk: D
-    leaves the captured value after the edge). rise_constraint <=> D rising."""
+                     kind: str, ttype: str, pin: str | None = None, vec: tuple | None = None, iv: int = 0) -> Probe:
+    """Flop setup (x = t_clk - t_pin: the pin moves to the value that changes the state captured at
+    T_CLK2) or hold (x = t_pin - t_clk: the pin leaves, after the edge, the value that changes the
+    state). rise_constraint <=> the pin rising. pin: a data pin (default st.data); vec: (the other data
+    pins' levels, present state q0) from Structure.sens_vectors (default: the first); the state q0 is
+    captured at T_INIT with the data-pin levels nearest the vector, the other pins move to the
+    vector's levels at T_INIT + 1.5 (fast edges; the clock is then at its active level)."""
+    pin = pin or st.data
     rc, rd = th.ramp(cs), th.ramp(ds)
-    v_to = vdd if d_rise else 0.0
-    v_from = vdd - v_to
+    a, b = (0, 1) if d_rise else (1, 0)
+    side, q0 = vec or st.sens_vectors(pin, kind, d_rise)[0]
+    init = st.init_levels(q0, {**side, pin: a})
     table = "rise_constraint" if d_rise else "fall_constraint"
     fixed = {st.clock: ff_clock(vdd, rc, st.rising), **st.held(vdd)}
+    rs = th.ramp(0.01)
+    for p, v in side.items():
+        fixed[p] = wave(vdd * init[p], [(T_INIT + 1.5, rs, vdd * v)] if init[p] != v else [])
+    qdir = "rise" if q0 == 0 else "fall"
     if kind == "setup":
-        pts = [(0.0, 0.0, 0.0, v_from, 0.0)] + _edge_pts(T_CLK2, rd, v_from, v_to, -1.0)
-        qdir, xr = ("rise" if d_rise else "fall"), (2.5, -1.0)
+        pre = [] if init[pin] == a else _fixed_pts(edge(T_INIT + 1.5, rs, vdd * init[pin], vdd * a))
+        pts = [(0.0, 0.0, 0.0, vdd * init[pin], 0.0)] + pre + _edge_pts(T_CLK2, rd, vdd * a, vdd * b, -1.0)
+        xr = (2.5, -1.0)
     else:
-        pts = [(0.0, 0.0, 0.0, v_to, 0.0)] + _fixed_pts(edge(T_CLK2 - 3.5, rd, v_to, v_from)) + \
-            _edge_pts(T_CLK2, rd, v_from, v_to, +1.0)
-        qdir, xr = ("fall" if d_rise else "rise"), (2.5, -0.9)
-    return Probe(f"{kind}_{table[:4]}_c{cs:g}_d{ds:g}", fixed, st.data, pts, xr[0], xr[1], T_CLK2, qdir,
-                 (st.data, st.clock, ttype, table, cs, ds))
+        pre = [] if init[pin] == a else _fixed_pts(edge(T_CLK2 - 3.5, rd, vdd * init[pin], vdd * a))
+        pts = [(0.0, 0.0, 0.0, vdd * init[pin], 0.0)] + pre + _edge_pts(T_CLK2, rd, vdd * a, vdd * b, +1.0)
+        xr = (2.5, -0.9)
+    tag = "" if pin == st.data and iv == 0 else f"_{pin}_v{iv}"
+    return Probe(f"{kind}_{table[:4]}_c{cs:g}_d{ds:g}{tag}", fixed, pin, pts, xr[0], xr[1], T_CLK2, qdir,
+                 (pin, st.clock, ttype, table, cs, ds, iv))
 
 
 def mpw_probe(st: Structure, vdd: float, th: Thresholds, cs: float, high: bool) -> Probe:
@@ -565,10 +715,13 @@ def mpw_probe(st: Structure, vdd: float, th: Thresholds, cs: float, high: bool) 
         ta = T_CLK2
         pts = _fixed_pts([(0.0, off)] + edge(T_INIT, r, off, on)) + pulse_pts(r, ta, on, off, False)
     t_data = (T_CLK2 - 3.0) if st.kind == "latch" else (T_INIT + 2.0)
-    fixed = {st.data: wave(0.0, [(t_data, th.ramp(0.01), vdd)]), **st.held(vdd)}
+    a0, a1 = st.init_pair()
+    fixed = {p: wave(vdd * a0[p], [(t_data, th.ramp(0.01), vdd * a1[p])] if a0[p] != a1[p] else [])
+             for p in st.data_pins}
+    fixed.update(st.held(vdd))
     table = "rise_constraint" if high else "fall_constraint"
     return Probe(f"mpw_{st.clock}_{'high' if high else 'low'}_c{cs:g}", fixed, st.clock, pts, 3.0, 0.0, ta,
-                 "rise", (st.clock, st.clock, "min_pulse_width", table, cs, None), clip=r)
+                 "rise", (st.clock, st.clock, "min_pulse_width", table, cs, None, 0), clip=r)
 
 
 def async_mpw_probe(st: Structure, which: str, vdd: float, th: Thresholds, rs: float) -> Probe:
@@ -583,10 +736,10 @@ def async_mpw_probe(st: Structure, which: str, vdd: float, th: Thresholds, rs: f
     pts = _fixed_pts([(0.0, inact)]) + pulse_pts(r, ta, inact, act, True)
     rc = th.ramp(0.01)
     on, off = (vdd, 0.0) if st.rising else (0.0, vdd)
-    fixed = {st.clock: wave(off, [(T_INIT, rc, on), (T_INIT + 3.0, rc, off)]), st.data: [(0.0, vdd * qv)]}
+    fixed = {st.clock: wave(off, [(T_INIT, rc, on), (T_INIT + 3.0, rc, off)]), **st.data_held(vdd, qv)}
     table = "rise_constraint" if level else "fall_constraint"
     return Probe(f"mpw_{pin}_c{rs:g}", fixed, pin, pts, 3.0, 0.0, ta, "fall" if qv else "rise",
-                 (pin, pin, "min_pulse_width", table, rs, None), clip=r)
+                 (pin, pin, "min_pulse_width", table, rs, None, 0), clip=r)
 
 
 def recovery_probe(st: Structure, which: str, vdd: float, th: Thresholds, cs: float, rs: float, kind: str,
@@ -601,9 +754,9 @@ def recovery_probe(st: Structure, which: str, vdd: float, th: Thresholds, cs: fl
     act, inact = (vdd, 0.0) if level else (0.0, vdd)
     sign = -1.0 if kind == "recovery" else 1.0
     pts = _fixed_pts([(0.0, act)]) + _edge_pts(T_CLK2, rr, act, inact, sign)
-    fixed = {st.clock: ff_clock(vdd, rc, st.rising), st.data: [(0.0, vdd * (1 - qv))]}
+    fixed = {st.clock: ff_clock(vdd, rc, st.rising), **st.data_held(vdd, 1 - qv)}
     table = "fall_constraint" if level else "rise_constraint"
-    key = (pin, st.clock, ttype, table, cs, rs)
+    key = (pin, st.clock, ttype, table, cs, rs, 0)
     if kind == "recovery":
         return Probe(f"recovery_c{cs:g}_r{rs:g}", fixed, pin, pts, 2.5, -1.0, T_CLK2, "fall" if qv else "rise", key)
     return Probe(f"removal_c{cs:g}_r{rs:g}", fixed, pin, pts, 2.5, -0.9, T_CLK2, "rise" if qv else "fall", key,
@@ -616,11 +769,12 @@ def latch_probe(st: Structure, vdd: float, th: Thresholds, gs: float, ds: float,
     Q must follow with at most the push-out of its D -> Q delay (the reference edge is D's, moving with
     x) and keep it. hold (x = t_D - t_close): D changes after the close, Q must keep the latched value."""
     rg, rd = th.ramp(gs), th.ramp(ds)
-    g = wave(0.0, [(T_INIT, rg, vdd), (T_CLK2, rg, 0.0)])
+    on, off = (vdd, 0.0) if st.rising else (0.0, vdd)
+    g = wave(off, [(T_INIT, rg, on), (T_CLK2, rg, off)])
     v_to = vdd if d_rise else 0.0
     v_from = vdd - v_to
     table = "rise_constraint" if d_rise else "fall_constraint"
-    key = (st.data, st.clock, ttype, table, gs, ds)
+    key = (st.data, st.clock, ttype, table, gs, ds, 0)
     fixed = {st.clock: g, **st.held(vdd)}
     if kind == "setup":
         pts = _fixed_pts([(0.0, v_from)]) + _edge_pts(T_CLK2, rd, v_from, v_to, -1.0)
@@ -774,8 +928,9 @@ def arc_specs(st: Structure, facts: dict) -> list[ArcSpec]:
     both = ("rise_constraint", "fall_constraint")
     if st.kind == "ff":
         add(st.out, st.clock, f"{e}_edge", "non_unate", delay4)
-        add(st.data, st.clock, f"setup_{e}", None, both)
-        add(st.data, st.clock, f"hold_{e}", None, both)
+        for dp in st.data_pins:
+            add(dp, st.clock, f"setup_{e}", None, both)
+            add(dp, st.clock, f"hold_{e}", None, both)
         add(st.clock, st.clock, "min_pulse_width", None, both)
         for which in ("clear", "preset"):
             v = getattr(st, which)
@@ -791,15 +946,22 @@ def arc_specs(st: Structure, facts: dict) -> list[ArcSpec]:
             add(pin, st.clock, f"removal_{e}", None, (rel,))
             add(pin, pin, "min_pulse_width", None, ("rise_constraint" if level else "fall_constraint",))
     else:
-        if not st.rising:
-            raise TTWError(f"{facts['cell']}: a transparent-low latch is not supported yet (issue 20)")
         if st.clear or st.preset:
             raise TTWError(f"{facts['cell']}: a latch with clear / preset is not supported yet (issue 20)")
-        add(st.out, st.clock, "rising_edge", "non_unate", delay4)
+        shut = "falling" if st.rising else "rising"          # the closing edge of the enable
+        add(st.out, st.clock, f"{e}_edge", "non_unate", delay4)
         add(st.out, st.data, "combinational", "positive_unate", delay4)
-        add(st.data, st.clock, "setup_falling", None, both)
-        add(st.data, st.clock, "hold_falling", None, both)
-        add(st.clock, st.clock, "min_pulse_width", None, ("rise_constraint",))
+        add(st.data, st.clock, f"setup_{shut}", None, both)
+        add(st.data, st.clock, f"hold_{shut}", None, both)
+        add(st.clock, st.clock, "min_pulse_width", None, ("rise_constraint" if st.rising else "fall_constraint",))
+    if st.out_n:       # the complementary output: the same arcs, each output direction swapped
+        swap = {"clear": "preset", "preset": "clear"}
+        flip = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "non_unate"}
+        for a in [a for a in A if a.pin == st.out]:
+            tt = swap.get(a.timing_type, a.timing_type)
+            names = [t.replace("rise", "@").replace("fall", "rise").replace("@", "fall") for t in a.tables] \
+                if a.timing_type in swap else list(a.tables)
+            add(st.out_n, a.related_pin, tt, flip[a.timing_sense], tuple(names))
     return A
 
 
@@ -810,10 +972,16 @@ def probes_of(pl: SeqPlan, th: Thresholds) -> list[Probe]:
         for tname, (i1, i2, _) in a.tables.items():
             if tt.startswith(("setup_", "hold_")):
                 kind = tt.split("_")[0]
-                for c, d in itertools.product(i1, i2):
-                    P.append(setup_hold_probe(st, vdd, th, c, d, tname == "rise_constraint", kind, tt)
-                             if st.kind == "ff" else
-                             latch_probe(st, vdd, th, c, d, tname == "rise_constraint", kind, tt))
+                rise = tname == "rise_constraint"
+                if st.kind == "ff":
+                    vecs = st.sens_vectors(a.pin, kind, rise)
+                    if not vecs:
+                        raise TTWError(f"{pl.cell}: no sensitising vector for {a.pin} {tt} {tname}")
+                    for iv, v in enumerate(vecs):
+                        P += [setup_hold_probe(st, vdd, th, c, d, rise, kind, tt, a.pin, v, iv)
+                              for c, d in itertools.product(i1, i2)]
+                else:
+                    P += [latch_probe(st, vdd, th, c, d, rise, kind, tt) for c, d in itertools.product(i1, i2)]
             elif tt.startswith(("recovery_", "removal_")):
                 which = "clear" if st.clear and a.pin == st.clear[0] else "preset"
                 P += [recovery_probe(st, which, vdd, th, c, r, tt.split("_")[0], tt) for c, r in itertools.product(i1, i2)]
@@ -827,13 +995,22 @@ def probes_of(pl: SeqPlan, th: Thresholds) -> list[Probe]:
 
 def c2q_specs(pl: SeqPlan, th: Thresholds) -> list[tuple[ArcSpec, C2QStim]]:
     st, vdd, out = pl.st, pl.pvt.vdd, []
+    swap = {"clear": "preset", "preset": "clear"}
     for a in pl.arcs:
+        neg = a.pin == st.out_n
         if a.timing_type.endswith("_edge"):
-            out.append((a, clock_stim(st, vdd, th)))
+            stim = clock_stim(st, vdd, th)
         elif a.timing_type == "combinational":
-            out.append((a, data_stim(st, vdd)))
+            stim = data_stim(st, vdd)
         elif a.timing_type in ("clear", "preset"):
-            out.append((a, async_stim(st, a.timing_type, vdd, th)))
+            stim = async_stim(st, swap[a.timing_type] if neg else a.timing_type, vdd, th)
+        else:
+            continue
+        if neg:         # Q_N: the same events, the output moving the other way
+            other = {"rise": "fall", "fall": "rise"}
+            stim = C2QStim(stim.related, [(t, trig, other[q]) for t, trig, q in stim.edges], stim.fixed,
+                           stim.tstop, stim.related_wave)
+        out.append((a, stim))
     return out
 
 
@@ -912,8 +1089,9 @@ def characterise(kit: Kit, items: list[tuple[str, PVT, Structure]], n_jobs=None,
                 if list(t[0]) != list(i1) or list(t[1]) != list(i2):
                     raise KitError(f"{cell}: the kit's tables of {a.related_pin} -> {a.pin} {a.timing_type} are on "
                                    f"different grids (not supported)")
-            deck = c2q_deck(kit, cell, pvt, th, sub, st.out, stim, i1, i2, a.timing_type)
-            c2q.append((a, stim, Job(f"{pvt.name}__{cell}__c2q_{a.related_pin}_{a.timing_type}", deck)))
+            deck = c2q_deck(kit, cell, pvt, th, sub, a.pin, stim, i1, i2, a.timing_type)
+            tag = "" if a.pin == st.out else f"_{a.pin}"
+            c2q.append((a, stim, Job(f"{pvt.name}__{cell}__c2q_{a.related_pin}_{a.timing_type}{tag}", deck)))
         probes = probes_of(pl, th)
         nd = math.ceil(len(probes) / PROBES_PER_DECK)
         chunks = [probes[k::nd] for k in range(nd)] if probes else []     # nd decks of near-equal size
@@ -946,7 +1124,10 @@ def characterise(kit: Kit, items: list[tuple[str, PVT, Structure]], n_jobs=None,
                 records.append({**v, "key": p.key, "mode": p.mode, "deck": job.name})
         caps = pin_caps(next(res), sides, vdd)
         raw_mpw: dict = {}
-        by_key = {rec["key"]: rec["x"] for rec in records}
+        by_key: dict = {}     # the largest over the sensitising vectors (the most restrictive)
+        for rec in records:
+            k = rec["key"][:6]
+            by_key[k] = max(by_key.get(k, -math.inf), rec["x"])
         for a in pl.arcs:
             if a.timing_type in ("min_pulse_width",) or a.timing_type.startswith(("setup_", "hold_", "recovery_",
                                                                                      "removal_")):

@@ -685,7 +685,8 @@ def report_md(kit: Kit, pvt: str, dir_: Path, res: dict, og: tuple | None, name:
          "|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in res["rows"]:
         verdict = "n/a" if r["pass"] is None else ("pass" if r["pass"] else "**FAIL**")
-        at = "" if r.get("worst_at_slew") is None else f"{r['worst_at_slew']:.4g} / {r['worst_at_load']:.4g}"
+        at = "" if r.get("worst_at_slew") is None else f"{r['worst_at_slew']:.4g}" + \
+            ("" if r.get("worst_at_load") is None else f" / {r['worst_at_load']:.4g}")   # 1-D: min_pulse_width
         L.append(f"| {_short(r['cell'])} | {r['related_pin']}->{r['pin']} | {r['timing_type']} / "
                  f"{r['timing_sense']} | {r['table']}{' (scalar)' if r.get('scalar') else ''} | "
                  f"{_f(r['median_rel_err'] * 100 if r['n_rel_points'] else None, '{:.1f} %')} | "

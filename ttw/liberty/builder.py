@@ -140,20 +140,22 @@ def build_seq_cell(r: SeqResult) -> Cell:
     pl = r.plan
     st = pl.st
     pins = {p: Pin(p, "input", **r.caps[p], clock=True if p == st.clock else None) for p in pl.ins}
-    arcs, maxload = [], 0.0
+    arcs, maxload = [], {st.out: 0.0, st.out_n: 0.0}
     for a in pl.arcs:
         vals = r.tables[(a.pin, a.related_pin, a.timing_type)]
         tabs = {}
         for t, (i1, i2, tmpl) in a.tables.items():
             tabs[t] = Table(tmpl, list(i1), list(i2), np.asarray(vals[t], float).tolist())
-            if a.pin == st.out:
-                maxload = max(maxload, max(i2))
+            if a.pin in (st.out, st.out_n):
+                maxload[a.pin] = max(maxload[a.pin], max(i2))
         note = None
         if a.timing_type == "min_pulse_width":
             note = MPW_NOTE.format(pct=100 * pl.degrade, raw="; ".join(
                 f"{t} " + " ".join(f"{x:.4f}" for x in r.raw_mpw[(a.pin, t)]) for t in a.tables))
         arcs.append(TimingArc(a.pin, a.related_pin, a.timing_type, a.timing_sense, None, None, tabs, note))
-    pins[st.out] = Pin(st.out, "output", function="IQ", max_capacitance=maxload)
+    pins[st.out] = Pin(st.out, "output", function="IQ", max_capacitance=maxload[st.out])
+    if st.out_n:
+        pins[st.out_n] = Pin(st.out_n, "output", function="IQN", max_capacitance=maxload[st.out_n])
     return Cell(pl.cell, area=pl.facts["area"], pg_pins=[PgPin(**pg) for pg in pl.facts["pg_pins"]], pins=pins,
                 arcs=arcs, sequential=[Sequential(st.kind, "IQ", "IQN", **st.expressions())], pvt=pl.pvt.name)
 
