@@ -170,24 +170,43 @@ class Structure:
         a0 = self.init_levels(0)
         return a0, self.init_levels(1, a0)
 
-    def sens_vectors(self, pin: str, kind: str, rise: bool) -> list[tuple[dict, int]]:
-        """The (other data pins' levels, present state q0) under which `pin` moving 0 -> 1 (rise) or
-        1 -> 0 matters at the active edge: setup: the old value keeps q0, the new one gives !q0;
-        hold: the old value (at the edge) gives !q0, the new one keeps q0."""
+    def sens_vectors(self, pin: str, kind: str, rise: bool) -> list[tuple[dict, int, str]]:
+        """The (other data pins' levels, present state q0, mode) under which `pin` moving 0 -> 1 (rise)
+        or 1 -> 0 matters at the active edge. 'delay' vectors: Q must move: setup: the old value keeps
+        q0, the new one gives !q0; hold: the old value (at the edge) gives !q0, the new one keeps q0.
+        Only where a pin has none (an enable falling: the new value holds the state) the 'stay' vectors:
+        Q must not move: setup: the new value keeps q0, the old one would change it; hold: the old
+        value keeps q0, the new one would change it."""
         a, b = (0, 1) if rise else (1, 0)
         others = [p for p in self.data_pins if p != pin]
-        out = []
+        delay, stay = [], []
         for v in itertools.product((0, 1), repeat=len(others)):
             side = dict(zip(others, v))
             for q0 in (0, 1):
                 fa = self.next_value({**side, pin: a}, q0)
                 fb = self.next_value({**side, pin: b}, q0)
-                if (kind == "setup" and fa == q0 and fb != q0) or (kind == "hold" and fa != q0 and fb == q0):
-                    out.append((side, q0))
-        return out
+                moves = (fa == q0 and fb != q0) if kind == "setup" else (fa != q0 and fb == q0)
+                holds = (fa != q0 and fb == q0) if kind == "setup" else (fa == q0 and fb != q0)
+                if moves:
+                    delay.append((side, q0, "delay"))
+                elif holds:
+                    stay.append((side, q0, "stay"))
+        return delay or stay
+
+    def gating(self) -> dict:
+        """A clock gate (kind 'icg', latch_posedge: a latch on the enable pin, transparent while the
+        clock is low, ANDed with the clock): clock_gating_integrated_cell, the statetable (inputs,
+        internal node, table) and the output's state_function, written as the kit declares gates."""
+        if self.kind != "icg":
+            raise TTWError(f"{self.out}: not a clock gate")
+        c, g = self.clock, self.data
+        return {"type": "latch_posedge", "statetable": (f"{c} {g}", "IQ", "L L : - : L, L H : - : H, H - : - : N"),
+                "state_function": f"{c} & IQ"}
 
     def expressions(self) -> dict[str, str]:
         """Liberty ff / latch attributes (function strings over the input pins)."""
+        if self.kind == "icg":
+            return {}
         clk = self.clock if self.rising else f"!{self.clock}"
         d = {"clocked_on": clk, "next_state": self.next_state or self.data} if self.kind == "ff" else \
             {"enable": clk, "data_in": self.data}
@@ -196,7 +215,9 @@ class Structure:
             if v:
                 d[k] = v[0] if v[1] else f"!{v[0]}"
         if self.clear_preset:
-            d["clear_preset_var1"], d["clear_preset_var2"] = self.clear_preset
+            d["clear_preset_var1"] = self.clear_preset[0]
+            if self.clear_preset[1]:
+                d["clear_preset_var2"] = self.clear_preset[1]
         return d
 
     def held(self, vdd: float) -> dict:
@@ -206,6 +227,17 @@ class Structure:
             if v:
                 out[v[0]] = [(0.0, 0.0 if v[1] else vdd)]
         return out
+
+    def others_held(self, pin: str, vdd: float) -> dict:
+        """The asynchronous pins other than `pin` held inactive."""
+        return {k: v for k, v in self.held(vdd).items() if k != pin}
+
+    @property
+    def dominant(self) -> str | None:
+        """With both clear and preset: the one whose value Q takes while both are active."""
+        if not (self.clear and self.preset and self.clear_preset):
+            return None
+        return "preset" if self.clear_preset[0] == "H" else "clear"
 
     def data_held(self, vdd: float, q: int) -> dict:
         """The data pins held at levels that capture q (PWL points)."""
@@ -314,15 +346,27 @@ def infer(levels: list, events, ins: list[str]) -> dict:
         raise RunError("output goes to high impedance in a cell with state: not supported")
     q = [None if x is None else int(x) for x in levels]
     rows = _rows(q, events, ins)
-    forcing = {}
-    for p in ins:
-        for L in (0, 1):
-            qs = {r["q1"] for r in rows if r["after"][p] == L}
-            if len(qs) != 1:
+    forcing: dict = {}
+    rank: dict = {}
+    # round 1: pins that force Q whatever the others; round 2: pins that force it while no round-1 pin
+    # is active (a clear under a dominant preset: both active, the round-1 pin wins)
+    for rnd in (1, 2):
+        pool = [r for r in rows if not any(r["after"][p] == L for (p, L) in forcing)]
+        new = {}
+        for p in ins:
+            if any(p == fp_ for fp_, _ in forcing):
                 continue
-            c = qs.pop()
-            if any(r["pin"] == p and r["to"] == L and r["q0"] != c for r in rows):
-                forcing[(p, L)] = c
+            for L in (0, 1):
+                qs = {r["q1"] for r in pool if r["after"][p] == L}
+                if len(qs) != 1:
+                    continue
+                c = qs.pop()
+                if any(r["pin"] == p and r["to"] == L and r["q0"] != c for r in pool):
+                    new[(p, L)] = c
+        if rnd == 2 and not forcing:
+            break
+        forcing.update(new)
+        rank.update({k: rnd for k in new})
     free = [r for r in rows if not any(r["after"][p] == L for (p, L) in forcing)]
     cands = []
     fp = {p for p, _ in forcing}
@@ -352,7 +396,12 @@ def infer(levels: list, events, ins: list[str]) -> dict:
                     cands.append(dict(kind="latch", clock=c, active="rising" if L else "falling", data=d))
     if not any(c["kind"] == "ff" for c in cands):
         cands += ff_functions(free, ins, fp)
-    return {"forcing": [(p, L, c) for (p, L), c in forcing.items()], "candidates": cands}
+    both = None        # Q while every forcing pin is active (None: not seen or fewer than two pins)
+    if len(forcing) == 2:
+        qs = {r["q1"] for r in rows if all(r["after"][p] == L for (p, L) in forcing)}
+        both = qs.pop() if len(qs) == 1 else None
+    return {"forcing": [(p, L, c) for (p, L), c in forcing.items()], "candidates": cands, "rank": rank,
+            "both": both}
 
 
 def ff_functions(free: list[dict], ins: list[str], fp: set) -> list[dict]:
@@ -407,6 +456,11 @@ def classify(cell: str, res: dict, meta: dict, vdd: float, deck: str) -> Structu
         # both describe the state; the output whose next state has fewer negated pins is IQ
         expl.sort(key=lambda x: _negations(infs[x]["candidates"][0]))
         expl = expl[:1]
+    if not expl and len(outs) == 1:
+        gates = infer_gate(lv[outs[0]], events, ins)
+        if len(gates) == 1:
+            c = gates[0]
+            return Structure("icg", c["clock"], c["active"], c["data"], outs[0])
     if len(expl) != 1:
         o = outs[0]
         raise TTWError(f"{cell}: the structure deck {deck} gives {len(infs[o]['candidates'])} flip-flop / latch "
@@ -418,12 +472,46 @@ def classify(cell: str, res: dict, meta: dict, vdd: float, deck: str) -> Structu
     cands = inf["candidates"]
     clear = [(p, L) for p, L, c in inf["forcing"] if c == 0]
     preset = [(p, L) for p, L, c in inf["forcing"] if c == 1]
-    if len(clear) > 1 or len(preset) > 1 or (clear and preset):
-        raise TTWError(f"{cell}: asynchronous pins {inf['forcing']}: one clear or one preset pin is supported "
-                       f"yet (issue 20)")
+    if len(clear) > 1 or len(preset) > 1:
+        raise TTWError(f"{cell}: asynchronous pins {inf['forcing']}: one clear and one preset pin at most are "
+                       f"supported (issue 20)")
+    cp = None
+    if clear and preset:       # both active: what Q (and Q_N) read, as clear_preset_var1 / 2
+        hl = {0: "L", 1: "H"}
+        qn = infs[out_n]["both"] if out_n else None
+        if inf["both"] is None or (out_n and qn is None):
+            raise TTWError(f"{cell}: clear and preset were never seen active together in {deck}")
+        cp = (hl[inf["both"]], hl[qn] if out_n else None)
     c = cands[0]
     return Structure(c["kind"], c["clock"], c["active"], c["data"], o,
-                     clear[0] if clear else None, preset[0] if preset else None, out_n, c.get("next_state"))
+                     clear[0] if clear else None, preset[0] if preset else None, out_n, c.get("next_state"), cp)
+
+
+def infer_gate(levels: list, events, ins: list[str]) -> list[dict]:
+    """Clock-gate hypotheses (clock c, enable g): a latch of g transparent while c is low, and the
+    output = c AND the latch, on every sample; both a gated and a passed clock-high phase seen."""
+    q = [None if x in (None, "Z") else int(x) for x in levels]
+    rows = _rows(q, events, ins)
+    out = []
+    for c in ins:
+        for g in ins:
+            if c == g:
+                continue
+            m, ok, gated, passed = None, True, False, False
+            for r in rows:
+                a = r["after"]
+                if a[c] == 0:
+                    m = a[g]
+                if m is None or r["q1"] is None:
+                    continue
+                if (a[c] & m) != r["q1"]:
+                    ok = False
+                    break
+                gated |= a[c] == 1 and m == 0
+                passed |= a[c] == 1 and m == 1
+            if ok and gated and passed and len(ins) == 2:
+                out.append(dict(kind="icg", clock=c, active="rising", data=g))
+    return out
 
 
 def _negations(cand: dict) -> int:
@@ -452,6 +540,8 @@ def check_declared(cell: str, st: Structure, facts: dict, ins: list[str]) -> Non
     declares (clocked_on, next_state, clear, preset, enable, data_in) the same function of the inputs
     over every input vector; the output's function must name the same state variable. Never copied.
     A kit that declares no group for the cell (a new cell) is not checked."""
+    if st.kind == "icg":
+        return check_declared_gate(cell, st, facts)
     decl = facts.get("sequential") or []
     if not decl:
         return
@@ -492,6 +582,55 @@ def check_declared(cell: str, st: Structure, facts: dict, ins: list[str]) -> Non
     kit_outs = sorted(p for p, d in facts["pins"].items() if d.get("direction") == "output")
     if kit_outs != sorted(x for x in (st.out, st.out_n) if x):
         raise RunError(f"{cell}: outputs found by simulation {st.out} {st.out_n or ''}, the kit's {' '.join(kit_outs)}")
+
+
+def statetable_next(table: str, ins: dict, state: int) -> int | None:
+    """The next internal state of a one-node Liberty statetable ("in.. : state : next" rows, L H - N)
+    for the inputs `ins` (in the table's input order) and the present state; None: no row matches."""
+    for row in table.replace("\\", " ").split(","):
+        parts = [p.split() for p in row.split(":")]
+        if len(parts) != 3:
+            raise KitError(f"statetable row '{row.strip()}' is not 'inputs : state : next'")
+        vals, cur, nxt = parts
+        if len(vals) != len(ins) or len(cur) != 1 or len(nxt) != 1:
+            raise KitError(f"statetable row '{row.strip()}': {len(ins)} inputs and one node expected")
+        if all(t == "-" or t == "LH"[v] for t, v in zip(vals, ins.values())) and cur[0] in ("-", "LH"[state]):
+            return {"L": 0, "H": 1, "N": state}.get(nxt[0])
+    return None
+
+
+def check_declared_gate(cell: str, st: Structure, facts: dict) -> None:
+    """Our clock gate must be the kit's: the same clock_gating_integrated_cell type, clock / enable /
+    out pins, and the kit's statetable and state_function give the same internal state and output as
+    ours for every (clock, enable, present state)."""
+    ours = st.gating()
+    kt = facts.get("clock_gating_integrated_cell")
+    if kt is not None and kt != ours["type"]:
+        raise RunError(f"{cell}: clock gate derived by simulation is {ours['type']}, the kit declares {kt}")
+    pins = facts["pins"]
+    for pin, role in ((st.clock, "clock"), (st.data, "enable"), (st.out, "out")):
+        if str((pins.get(pin) or {}).get(f"clock_gate_{role}_pin")).lower() != "true":
+            raise RunError(f"{cell}: pin {pin} is our clock gate's {role} pin, the kit's is not")
+    tabs = facts.get("statetable") or []
+    if len(tabs) != 1:
+        raise KitError(f"{cell}: the kit declares {len(tabs)} statetables (one expected)")
+    kin, knode = tabs[0]["args"][0].split(), tabs[0]["args"][1]
+    if sorted(kin) != sorted([st.clock, st.data]):
+        raise RunError(f"{cell}: the kit's statetable inputs {kin} are not our clock and enable")
+    f = (pins.get(st.out) or {}).get("state_function")
+    if not f:
+        raise KitError(f"{cell}: the kit's {st.out} has no state_function")
+    _, _, our_tab = ours["statetable"]
+    for c, g, m in itertools.product((0, 1), repeat=3):
+        a = {st.clock: c, st.data: g}
+        k_next = statetable_next(tabs[0]["table"], {p: a[p] for p in kin}, m)
+        o_next = statetable_next(our_tab, {st.clock: c, st.data: g}, m)
+        if k_next != o_next:
+            raise RunError(f"{cell}: the kit's statetable gives {k_next}, ours {o_next} at {st.clock}={c} "
+                           f"{st.data}={g} state={m}")
+        if eval_function(f, {**a, knode: m}) != eval_function(ours["state_function"], {**a, "IQ": m}):
+            raise RunError(f"{cell}: the kit's state_function '{f}' is not ours '{ours['state_function']}' at "
+                           f"{st.clock}={c} {st.data}={g} state={m}")
 
 
 # ------------------------------------------------------------------------------------------ c2q decks
@@ -539,6 +678,14 @@ def data_stim(st: Structure, vdd: float) -> C2QStim:
                    lambda r: wave(0.0, [(t[0], r, vdd), (t[1], r, 0.0)]))
 
 
+def gate_stim(st: Structure, vdd: float) -> C2QStim:
+    """A clock gate's clock -> gated clock, the enable held on: the clock rises at T_INIT + P, falls a
+    period later."""
+    t = [T_INIT + PERIOD, T_INIT + 2 * PERIOD]
+    return C2QStim(st.clock, [(t[0], "rise", "rise"), (t[1], "fall", "fall")], {st.data: [(0.0, vdd)]},
+                   t[1] + 6.0, lambda r: wave(0.0, [(t[0], r, vdd), (t[1], r, 0.0)]))
+
+
 def async_stim(st: Structure, which: str, vdd: float, th: Thresholds) -> C2QStim:
     """clear (preset) -> Q: Q = 1 (0) captured at T_INIT, the pin goes active at T_INIT + P (its slew
     the related one), inactive again a period later (7.5 ns to settle: dfstp_2 at 0.31 pF needs more than 3.5 ns)."""
@@ -548,10 +695,28 @@ def async_stim(st: Structure, which: str, vdd: float, th: Thresholds) -> C2QStim
     t1 = T_INIT + PERIOD
     on, off = (vdd, 0.0) if st.rising else (0.0, vdd)
     act, inact = (vdd, 0.0) if level else (0.0, vdd)
-    fixed = {st.clock: wave(off, [(T_INIT, rc, on), (T_INIT + PERIOD / 2, rc, off)]), **st.data_held(vdd, qv)}
+    fixed = {st.clock: wave(off, [(T_INIT, rc, on), (T_INIT + PERIOD / 2, rc, off)]), **st.data_held(vdd, qv),
+             **st.others_held(pin, vdd)}
     trig = "rise" if level else "fall"
     return C2QStim(pin, [(t1, trig, "fall" if qv else "rise")], fixed, t1 + PERIOD - 0.5,
                    lambda r: wave(inact, [(t1, r, act), (t1 + PERIOD, r, inact)]))
+
+
+def release_stim(st: Structure, vdd: float, th: Thresholds) -> C2QStim:
+    """Clear and preset: the subordinate pin held active throughout; the dominant one goes active at
+    T_INIT + P / 2 (its slew the related one) and is released at T_INIT + P: Q moves from the dominant
+    value to the subordinate one (the kit's extra tables of the dominant pin's arc)."""
+    dom = st.dominant
+    sub = "clear" if dom == "preset" else "preset"
+    pin, level = getattr(st, dom)
+    spin, slevel = getattr(st, sub)
+    act, inact = (vdd, 0.0) if level else (0.0, vdd)
+    t0, t1 = T_INIT + PERIOD / 2, T_INIT + PERIOD
+    off = 0.0 if st.rising else vdd
+    fixed = {st.clock: [(0.0, off)], spin: [(0.0, vdd if slevel else 0.0)], **st.data_held(vdd, 0)}
+    q_to = {"clear": "fall", "preset": "rise"}[sub]
+    return C2QStim(pin, [(t1, "fall" if level else "rise", q_to)], fixed, t1 + PERIOD - 0.5,
+                   lambda r: wave(inact, [(t0, r, act), (t1, r, inact)]))
 
 
 def c2q_deck(kit: Kit, cell: str, pvt: PVT, th: Thresholds, subckt: str, out: str, stim: C2QStim,
@@ -676,14 +841,14 @@ def setup_hold_probe(st: Structure, vdd: float, th: Thresholds, cs: float, ds: f
     pin = pin or st.data
     rc, rd = th.ramp(cs), th.ramp(ds)
     a, b = (0, 1) if d_rise else (1, 0)
-    side, q0 = vec or st.sens_vectors(pin, kind, d_rise)[0]
+    side, q0, mode = vec or st.sens_vectors(pin, kind, d_rise)[0]
     init = st.init_levels(q0, {**side, pin: a})
     table = "rise_constraint" if d_rise else "fall_constraint"
     fixed = {st.clock: ff_clock(vdd, rc, st.rising), **st.held(vdd)}
     rs = th.ramp(0.01)
     for p, v in side.items():
         fixed[p] = wave(vdd * init[p], [(T_INIT + 1.5, rs, vdd * v)] if init[p] != v else [])
-    qdir = "rise" if q0 == 0 else "fall"
+    qdir = ("rise" if q0 == 0 else "fall") if mode == "delay" else ("rise" if q0 == 1 else "fall")
     if kind == "setup":
         pre = [] if init[pin] == a else _fixed_pts(edge(T_INIT + 1.5, rs, vdd * init[pin], vdd * a))
         pts = [(0.0, 0.0, 0.0, vdd * init[pin], 0.0)] + pre + _edge_pts(T_CLK2, rd, vdd * a, vdd * b, -1.0)
@@ -693,8 +858,9 @@ def setup_hold_probe(st: Structure, vdd: float, th: Thresholds, cs: float, ds: f
         pts = [(0.0, 0.0, 0.0, vdd * init[pin], 0.0)] + pre + _edge_pts(T_CLK2, rd, vdd * a, vdd * b, +1.0)
         xr = (2.5, -0.9)
     tag = "" if pin == st.data and iv == 0 else f"_{pin}_v{iv}"
+    extra = {} if mode == "delay" else {"mode": "stay", "stay_from": T_CLK2 - rc / 2}
     return Probe(f"{kind}_{table[:4]}_c{cs:g}_d{ds:g}{tag}", fixed, pin, pts, xr[0], xr[1], T_CLK2, qdir,
-                 (pin, st.clock, ttype, table, cs, ds, iv))
+                 (pin, st.clock, ttype, table, cs, ds, iv), **extra)
 
 
 def mpw_probe(st: Structure, vdd: float, th: Thresholds, cs: float, high: bool) -> Probe:
@@ -720,8 +886,11 @@ def mpw_probe(st: Structure, vdd: float, th: Thresholds, cs: float, high: bool) 
              for p in st.data_pins}
     fixed.update(st.held(vdd))
     table = "rise_constraint" if high else "fall_constraint"
+    # a clock gate's high pulse is passed, not stored: the gated clock must rise with at most the
+    # push-out (it falls again with the pulse, so no final-value check)
+    mode = "pass" if st.kind == "icg" and active_pulse else "delay"
     return Probe(f"mpw_{st.clock}_{'high' if high else 'low'}_c{cs:g}", fixed, st.clock, pts, 3.0, 0.0, ta,
-                 "rise", (st.clock, st.clock, "min_pulse_width", table, cs, None, 0), clip=r)
+                 "rise", (st.clock, st.clock, "min_pulse_width", table, cs, None, 0), clip=r, mode=mode)
 
 
 def async_mpw_probe(st: Structure, which: str, vdd: float, th: Thresholds, rs: float) -> Probe:
@@ -736,7 +905,8 @@ def async_mpw_probe(st: Structure, which: str, vdd: float, th: Thresholds, rs: f
     pts = _fixed_pts([(0.0, inact)]) + pulse_pts(r, ta, inact, act, True)
     rc = th.ramp(0.01)
     on, off = (vdd, 0.0) if st.rising else (0.0, vdd)
-    fixed = {st.clock: wave(off, [(T_INIT, rc, on), (T_INIT + 3.0, rc, off)]), **st.data_held(vdd, qv)}
+    fixed = {st.clock: wave(off, [(T_INIT, rc, on), (T_INIT + 3.0, rc, off)]), **st.data_held(vdd, qv),
+             **st.others_held(pin, vdd)}
     table = "rise_constraint" if level else "fall_constraint"
     return Probe(f"mpw_{pin}_c{rs:g}", fixed, pin, pts, 3.0, 0.0, ta, "fall" if qv else "rise",
                  (pin, pin, "min_pulse_width", table, rs, None, 0), clip=r)
@@ -754,13 +924,68 @@ def recovery_probe(st: Structure, which: str, vdd: float, th: Thresholds, cs: fl
     act, inact = (vdd, 0.0) if level else (0.0, vdd)
     sign = -1.0 if kind == "recovery" else 1.0
     pts = _fixed_pts([(0.0, act)]) + _edge_pts(T_CLK2, rr, act, inact, sign)
-    fixed = {st.clock: ff_clock(vdd, rc, st.rising), **st.data_held(vdd, 1 - qv)}
+    fixed = {st.clock: ff_clock(vdd, rc, st.rising), **st.data_held(vdd, 1 - qv), **st.others_held(pin, vdd)}
     table = "fall_constraint" if level else "rise_constraint"
     key = (pin, st.clock, ttype, table, cs, rs, 0)
+    tag = f"_{pin}" if st.clear and st.preset else ""
     if kind == "recovery":
-        return Probe(f"recovery_c{cs:g}_r{rs:g}", fixed, pin, pts, 2.5, -1.0, T_CLK2, "fall" if qv else "rise", key)
-    return Probe(f"removal_c{cs:g}_r{rs:g}", fixed, pin, pts, 2.5, -0.9, T_CLK2, "rise" if qv else "fall", key,
+        return Probe(f"recovery_c{cs:g}_r{rs:g}{tag}", fixed, pin, pts, 2.5, -1.0, T_CLK2, "fall" if qv else "rise", key)
+    return Probe(f"removal_c{cs:g}_r{rs:g}{tag}", fixed, pin, pts, 2.5, -0.9, T_CLK2, "rise" if qv else "fall", key,
                  mode="stay", stay_from=T_CLK2 - rc / 2)
+
+
+def nonseq_probe(st: Structure, vdd: float, th: Thresholds, rel_s: float, pin_s: float, which: str, kind: str,
+                 ttype: str) -> Probe:
+    """Clear and preset both active from the start (Q = the dominant one's value), the clock idle; the
+    related (other) pin released at T_CLK2, the constrained pin `which` released around it.
+    non_seq_setup (x = t_related - t_pin): the pin's release must come first, so Q ends at the related
+    pin's forced value; non_seq_hold (x = t_pin - t_related): the pin's release must come last, Q ends at
+    the pin's forced value. Where that end value is Q's starting value the probe is 'stay' (Q must not
+    move), else 'delay' (Q moves, push-out measured from the release that moves it)."""
+    other = "preset" if which == "clear" else "clear"
+    (pin, level), (rel, rlevel) = getattr(st, which), getattr(st, other)
+    forced = {"clear": 0, "preset": 1}
+    qb = 1 if st.clear_preset[0] == "H" else 0
+    q_end = forced[other] if kind == "setup" else forced[which]
+    rp, rr = th.ramp(pin_s), th.ramp(rel_s)
+    act, inact = (vdd, 0.0) if level else (0.0, vdd)
+    ract, rinact = (vdd, 0.0) if rlevel else (0.0, vdd)
+    sign = -1.0 if kind == "setup" else 1.0
+    pts = _fixed_pts([(0.0, act)]) + _edge_pts(T_CLK2, rp, act, inact, sign)
+    off = 0.0 if st.rising else vdd
+    fixed = {st.clock: [(0.0, off)], rel: wave(ract, [(T_CLK2, rr, rinact)]), **st.data_held(vdd, 0)}
+    table = "fall_constraint" if level else "rise_constraint"
+    key = (pin, rel, ttype, table, rel_s, pin_s, 0)
+    name = f"nonseq_{kind}_{pin}_r{rel_s:g}_p{pin_s:g}"
+    xr = (2.5, -1.0) if kind == "setup" else (2.5, -0.9)
+    if q_end == qb:
+        return Probe(name, fixed, pin, pts, xr[0], xr[1], T_CLK2, "rise" if qb else "fall", key, mode="stay",
+                     stay_from=1.0)
+    # the move happens at the pin's own release (setup: it comes first) or at the related pin's (hold)
+    return Probe(name, fixed, pin, pts, xr[0], xr[1], T_CLK2, "rise" if q_end else "fall", key,
+                 tref_kx=-1.0 if kind == "setup" else 0.0)
+
+
+def gate_probe(st: Structure, vdd: float, th: Thresholds, cs: float, gs: float, rise: bool, kind: str,
+               ttype: str) -> Probe:
+    """Clock gate, enable pin moving around the clock's rising edge T_CLK2 (clock as a flop probe's).
+    setup (x = t_clk - t_en): the new enable must take effect: rising -> the gated clock rises with at
+    most the push-out; falling -> it stays low (no pulse past 50 %). hold (x = t_en - t_clk): the old
+    enable must hold: rising after a low enable -> the gated clock stays low; falling after a high
+    enable -> the gated clock rises (push-out) and stays high while the clock is."""
+    rc, rg = th.ramp(cs), th.ramp(gs)
+    a, b = (0, 1) if rise else (1, 0)
+    table = "rise_constraint" if rise else "fall_constraint"
+    fixed = {st.clock: ff_clock(vdd, rc, True)}
+    key = (st.data, st.clock, ttype, table, cs, gs, 0)
+    sign, xr = (-1.0, (2.5, -1.0)) if kind == "setup" else (1.0, (2.5, -0.9))
+    pts = _fixed_pts([(0.0, vdd * a)]) + _edge_pts(T_CLK2, rg, vdd * a, vdd * b, sign)
+    on = b if kind == "setup" else a          # the enable level the edge must see
+    name = f"gate_{kind}_{table[:4]}_c{cs:g}_g{gs:g}"
+    if on:
+        return Probe(name, fixed, st.data, pts, xr[0], xr[1], T_CLK2, "rise", key)
+    return Probe(name, fixed, st.data, pts, xr[0], xr[1], T_CLK2, "fall", key, mode="stay",
+                 stay_from=T_CLK2 - rc / 2)
 
 
 def latch_probe(st: Structure, vdd: float, th: Thresholds, gs: float, ds: float, d_rise: bool, kind: str,
@@ -830,6 +1055,9 @@ def search_deck(kit: Kit, cell: str, pvt: PVT, th: Thresholds, subckt: str, out:
             return [f"meas tran qa{i} {ext} v(q) from={fnum(p.stay_from * 1e-9)} to={fnum(p.tend * 1e-9)}",
                     f"let ok{i} = (qa{i} {op2} {half})", f"set ok{i} = \"$&ok{i}\""]
         op = "gt" if p.qdir == "rise" else "lt"
+        if p.mode == "pass":
+            return [f"meas tran qa{i} find v(q) at=$&tt{i}", f"let ok{i} = (qa{i} {op} {half})",
+                    f"set ok{i} = \"$&ok{i}\""]
         return [f"meas tran qa{i} find v(q) at=$&tt{i}",
                 f"meas tran qe{i} find v(q) at={fnum(p.tend * 1e-9)}",
                 f"let ok{i} = (qa{i} {op} {half}) * (qe{i} {op} {half})", f"set ok{i} = \"$&ok{i}\""]
@@ -879,16 +1107,31 @@ def search_deck(kit: Kit, cell: str, pvt: PVT, th: Thresholds, subckt: str, out:
 def kit_grid(facts: dict, pin: str, related: str, ttype: str, table: str) -> tuple[list, list, str]:
     """(index_1, index_2, template) of the kit's table for (pin, related_pin, timing_type, table)."""
     for g in (facts["pins"].get(pin) or {}).get("timing", []):
-        if g["related_pin"] == related and g["timing_type"] == ttype and table in g["tables"]:
+        if g["related_pin"] == related and (g["timing_type"] or "combinational") == ttype and table in g["tables"]:
             t = g["tables"][table]
             return list(t.get("index_1") or []), list(t.get("index_2") or []), t["template"]
     raise KitError(f"{facts['cell']}: the kit has no {table} grid for {related} -> {pin} {ttype}")
 
 
+def _has_grid(facts, pin, related, ttype, table) -> bool:
+    try:
+        kit_grid(facts, pin, related, ttype, table)
+        return True
+    except KitError:
+        return False
+
+
+DEFAULT_DEGRADE_PCT = 10.0   # a kit that names no criterion (sg13g2: no violation_delay_degrade_pct in its
+#                              Liberty): sky130's, stated in the report; never mixed with a declared one
+
+
 def degrade_of(facts: dict) -> float:
-    """violation_delay_degrade_pct of the kit's constraint groups (one value for the cell) / 100."""
+    """violation_delay_degrade_pct of the kit's constraint groups (one value for the cell) / 100;
+    DEFAULT_DEGRADE_PCT when the kit declares none at all."""
     vals = {g["degrade_pct"] for p in facts["pins"].values() for g in p.get("timing", [])
             if g.get("degrade_pct") is not None}
+    if not vals:
+        return DEFAULT_DEGRADE_PCT / 100
     if len(vals) != 1:
         raise KitError(f"{facts['cell']}: violation_delay_degrade_pct values {sorted(vals)} in the kit "
                        f"(one value needed: the constraint criterion)")
@@ -926,7 +1169,16 @@ def arc_specs(st: Structure, facts: dict) -> list[ArcSpec]:
         A.append(ArcSpec(pin, rp, ttype, sense, {t: kit_grid(facts, pin, rp, ttype, t) for t in tables}))
     delay4 = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
     both = ("rise_constraint", "fall_constraint")
-    if st.kind == "ff":
+    if st.kind == "icg":
+        add(st.out, st.clock, "combinational", "positive_unate", delay4)
+        add(st.data, st.clock, "setup_rising", None, both)
+        add(st.data, st.clock, "hold_rising", None, both)
+        # the low pulse (the latch's transparent phase) always; the high pulse (the AND passing it) where
+        # the kit has a grid for it (sg13g2; sky130 dlclkp declares none)
+        mpw = ("fall_constraint",) + (("rise_constraint",) if _has_grid(facts, st.clock, st.clock, "min_pulse_width",
+                                                                        "rise_constraint") else ())
+        add(st.clock, st.clock, "min_pulse_width", None, mpw)
+    elif st.kind == "ff":
         add(st.out, st.clock, f"{e}_edge", "non_unate", delay4)
         for dp in st.data_pins:
             add(dp, st.clock, f"setup_{e}", None, both)
@@ -940,11 +1192,21 @@ def arc_specs(st: Structure, facts: dict) -> list[ArcSpec]:
             qd = "fall" if which == "clear" else "rise"
             sense = ("positive_unate" if which == "clear" else "negative_unate") if not level else \
                 ("negative_unate" if which == "clear" else "positive_unate")
-            add(st.out, pin, which, sense, (f"cell_{qd}", f"{qd}_transition"))
+            tabs = (f"cell_{qd}", f"{qd}_transition")
+            if which == st.dominant:     # its release while the other is active moves Q the other way
+                od = "rise" if qd == "fall" else "fall"
+                tabs += (f"cell_{od}", f"{od}_transition")
+            add(st.out, pin, which, sense, tabs)
             rel = "fall_constraint" if level else "rise_constraint"
             add(pin, st.clock, f"recovery_{e}", None, (rel,))
             add(pin, st.clock, f"removal_{e}", None, (rel,))
             add(pin, pin, "min_pulse_width", None, ("rise_constraint" if level else "fall_constraint",))
+        if st.dominant:
+            for which, other in (("clear", "preset"), ("preset", "clear")):
+                (pin, level), (rel, rlevel) = getattr(st, which), getattr(st, other)
+                rel_edge = "falling" if rlevel else "rising"           # the related pin's release
+                for k in ("setup", "hold"):
+                    add(pin, rel, f"non_seq_{k}_{rel_edge}", None, ("fall_constraint" if level else "rise_constraint",))
     else:
         if st.clear or st.preset:
             raise TTWError(f"{facts['cell']}: a latch with clear / preset is not supported yet (issue 20)")
@@ -980,8 +1242,14 @@ def probes_of(pl: SeqPlan, th: Thresholds) -> list[Probe]:
                     for iv, v in enumerate(vecs):
                         P += [setup_hold_probe(st, vdd, th, c, d, rise, kind, tt, a.pin, v, iv)
                               for c, d in itertools.product(i1, i2)]
+                elif st.kind == "icg":
+                    P += [gate_probe(st, vdd, th, c, d, rise, kind, tt) for c, d in itertools.product(i1, i2)]
                 else:
                     P += [latch_probe(st, vdd, th, c, d, rise, kind, tt) for c, d in itertools.product(i1, i2)]
+            elif tt.startswith("non_seq_"):
+                which = "clear" if st.clear and a.pin == st.clear[0] else "preset"
+                kind = tt.split("_")[2]
+                P += [nonseq_probe(st, vdd, th, c, r, which, kind, tt) for c, r in itertools.product(i1, i2)]
             elif tt.startswith(("recovery_", "removal_")):
                 which = "clear" if st.clear and a.pin == st.clear[0] else "preset"
                 P += [recovery_probe(st, which, vdd, th, c, r, tt.split("_")[0], tt) for c, r in itertools.product(i1, i2)]
@@ -993,24 +1261,29 @@ def probes_of(pl: SeqPlan, th: Thresholds) -> list[Probe]:
     return P
 
 
-def c2q_specs(pl: SeqPlan, th: Thresholds) -> list[tuple[ArcSpec, C2QStim]]:
+def c2q_specs(pl: SeqPlan, th: Thresholds) -> list[tuple[ArcSpec, C2QStim, str]]:
+    """(arc, stimulus, deck tag): one deck per arc, and a second ("_release") for the dominant pin's
+    arc of a cell with both clear and preset."""
     st, vdd, out = pl.st, pl.pvt.vdd, []
     swap = {"clear": "preset", "preset": "clear"}
     for a in pl.arcs:
         neg = a.pin == st.out_n
+        stims = []
         if a.timing_type.endswith("_edge"):
-            stim = clock_stim(st, vdd, th)
+            stims.append((clock_stim(st, vdd, th), ""))
         elif a.timing_type == "combinational":
-            stim = data_stim(st, vdd)
+            stims.append((gate_stim(st, vdd) if st.kind == "icg" else data_stim(st, vdd), ""))
         elif a.timing_type in ("clear", "preset"):
-            stim = async_stim(st, swap[a.timing_type] if neg else a.timing_type, vdd, th)
-        else:
-            continue
-        if neg:         # Q_N: the same events, the output moving the other way
-            other = {"rise": "fall", "fall": "rise"}
-            stim = C2QStim(stim.related, [(t, trig, other[q]) for t, trig, q in stim.edges], stim.fixed,
-                           stim.tstop, stim.related_wave)
-        out.append((a, stim))
+            which = swap[a.timing_type] if neg else a.timing_type
+            stims.append((async_stim(st, which, vdd, th), ""))
+            if which == st.dominant:
+                stims.append((release_stim(st, vdd, th), "_release"))
+        for stim, tag in stims:
+            if neg:         # Q_N: the same events, the output moving the other way
+                other = {"rise": "fall", "fall": "rise"}
+                stim = C2QStim(stim.related, [(t, trig, other[q]) for t, trig, q in stim.edges], stim.fixed,
+                               stim.tstop, stim.related_wave)
+            out.append((a, stim, tag))
     return out
 
 
@@ -1044,12 +1317,12 @@ def pincap_job(kit: Kit, pl: SeqPlan, th: Thresholds) -> tuple[dict, Job]:
     """Input capacitances, each pin switching with the others held: clock inactive, asynchronous pins
     inactive, data 0."""
     st = pl.st
-    hold = {st.clock: 0 if st.rising else 1, st.data: 0}
+    hold = {st.clock: 0 if st.rising else 1, **st.init_pair()[0]}
     for v in (st.clear, st.preset):
         if v:
             hold[v[0]] = 1 - v[1]
     sides = {p: tuple((q, hold.get(q, 0)) for q in pl.ins if q != p) for p in pl.ins}
-    e = ("rising" if st.rising else "falling") + "_edge" if st.kind == "ff" else "rising_edge"
+    e = "combinational" if st.kind == "icg" else ("rising" if st.rising else "falling") + "_edge"
     i1, i2, _ = kit_grid(pl.facts, st.out, st.clock, e, "cell_rise")
     deck = pincap_deck(kit, pl.cell, pl.pvt, th, sides, {st.out: min(i2)}, i1[min(2, len(i1) - 1)], pl.subckt)
     return sides, Job(f"{pl.pvt.name}__{pl.cell}__pincap", deck)
@@ -1083,14 +1356,14 @@ def characterise(kit: Kit, items: list[tuple[str, PVT, Structure]], n_jobs=None,
                 raise TTWError(f"{cell}: none of the tables {sorted(only)} is an arc of its structure")
         th = Thresholds.from_header(libhdr.header(shipped_for(kit, pvt)))
         c2q = []
-        for a, stim in c2q_specs(pl, th):
+        for a, stim, rtag in c2q_specs(pl, th):
             i1, i2, _ = a.tables[next(iter(a.tables))]
             for t in a.tables.values():
                 if list(t[0]) != list(i1) or list(t[1]) != list(i2):
                     raise KitError(f"{cell}: the kit's tables of {a.related_pin} -> {a.pin} {a.timing_type} are on "
                                    f"different grids (not supported)")
             deck = c2q_deck(kit, cell, pvt, th, sub, a.pin, stim, i1, i2, a.timing_type)
-            tag = "" if a.pin == st.out else f"_{a.pin}"
+            tag = ("" if a.pin == st.out else f"_{a.pin}") + rtag
             c2q.append((a, stim, Job(f"{pvt.name}__{cell}__c2q_{a.related_pin}_{a.timing_type}{tag}", deck)))
         probes = probes_of(pl, th)
         nd = math.ceil(len(probes) / PROBES_PER_DECK)
@@ -1109,20 +1382,32 @@ def characterise(kit: Kit, items: list[tuple[str, PVT, Structure]], n_jobs=None,
     for pl, th, c2q, search, sides, pj in work:
         vdd = pl.pvt.vdd
         tables: dict = {}
+        ng = 0.0          # ngspice seconds summed over this cell's decks (as measured when each ran)
         for a, stim, job in c2q:
             r = next(res)
+            ng += r.get("analysis_time", 0.0)
             i1, i2, _ = a.tables[next(iter(a.tables))]
             got = c2q_tables(r["meas"], len(i1), len(i2), [e[2] for e in stim.edges], vdd, th,
                              str(deck_dir() / f"{job.name}.sp"))
-            tables[(a.pin, a.related_pin, a.timing_type)] = {t: got[t] for t in a.tables}
+            tables.setdefault((a.pin, a.related_pin, a.timing_type), {}).update(
+                {t: got[t] for t in a.tables if t in got})
+        for a in pl.arcs:
+            lack = [t for t in a.tables if a.timing_type in ("clear", "preset", "combinational") or
+                    a.timing_type.endswith("_edge")
+                    if t not in tables.get((a.pin, a.related_pin, a.timing_type), {})]
+            if lack:
+                raise TTWError(f"{pl.cell}: {a.related_pin} -> {a.pin} {a.timing_type}: no deck measures {lack}")
         records = []
         for ch, job in search:
             r = next(res)
+            ng += r.get("analysis_time", 0.0)
             vals = search_values(r["meas"], [(p.name, p.mode, p.x_fail) for p in ch], pl.degrade,
                                  str(deck_dir() / f"{job.name}.sp"))
             for p, v in zip(ch, vals):
                 records.append({**v, "key": p.key, "mode": p.mode, "deck": job.name})
-        caps = pin_caps(next(res), sides, vdd)
+        rp = next(res)
+        ng += rp.get("analysis_time", 0.0)
+        caps = pin_caps(rp, sides, vdd)
         raw_mpw: dict = {}
         by_key: dict = {}     # the largest over the sensitising vectors (the most restrictive)
         for rec in records:
@@ -1130,7 +1415,7 @@ def characterise(kit: Kit, items: list[tuple[str, PVT, Structure]], n_jobs=None,
             by_key[k] = max(by_key.get(k, -math.inf), rec["x"])
         for a in pl.arcs:
             if a.timing_type in ("min_pulse_width",) or a.timing_type.startswith(("setup_", "hold_", "recovery_",
-                                                                                     "removal_")):
+                                                                                     "removal_", "non_seq_")):
                 tabs = {}
                 for tname, (i1, i2, _) in a.tables.items():
                     if a.timing_type == "min_pulse_width":
@@ -1142,7 +1427,7 @@ def characterise(kit: Kit, items: list[tuple[str, PVT, Structure]], n_jobs=None,
                                        for c in i1]
                 tables[(a.pin, a.related_pin, a.timing_type)] = tabs
         out.append(SeqResult(pl, tables, raw_mpw, caps, records,
-                             {"structure": 1, "c2q": len(c2q), "search": len(search), "pincap": 1}))
+                             {"structure": 1, "c2q": len(c2q), "search": len(search), "pincap": 1, "ngspice_s": ng}))
     wall = time.time() - t0
     for r in out:
         r.decks["wall_s_batch"] = wall

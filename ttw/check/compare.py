@@ -203,12 +203,15 @@ def compare_cell(ours: Cell, kit: Cell, ramp=None) -> dict:
     """{"rows": per table, "no_kit": conditional arcs without kit counterpart, "missing": kit arcs we
     lack, "unmatched": our default arcs without kit counterpart, "pincaps": rows}."""
     cell = ours.name
+    def _key(a):            # a timing group without timing_type is combinational (Liberty's default; sg13g2 lgcp)
+        k = a.key()
+        return k[:2] + (k[2] or "combinational",) + k[3:]
     kit_by = {}
     for a in kit.arcs:
-        kit_by.setdefault(a.key(), []).append(a)
+        kit_by.setdefault(_key(a), []).append(a)
     rows, no_kit, unmatched, seen = [], [], [], set()
     for a in ours.arcs:
-        key = a.key()
+        key = _key(a)
         cand = kit_by.get(key)
         if not cand:
             (no_kit if a.when else unmatched).append(dict(zip(KEY, key)))

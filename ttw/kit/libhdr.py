@@ -25,9 +25,10 @@ from typing import Any
 from ..errors import KitError, TTWError
 from .spec import atomic_write_text, cache_root
 
-CACHE_VERSION = 3          # 2: entries carry the sha256 of their data; 3: ff / latch groups, pin clock,
+CACHE_VERSION = 4          # 2: entries carry the sha256 of their data; 3: ff / latch groups, pin clock,
                            # violation_delay_degrade_pct (its own file name, so a version-2 reader
-                           # sharing the cache keeps its entries)
+                           # sharing the cache keeps its entries); 4: clock-gating facts (statetable,
+                           # state_function, clock_gate_* pins)
 
 #: Table groups of a timing group that we describe (grids) and measure against (values).
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -54,6 +55,9 @@ PIN_ATTRS = ("direction", "capacitance", "rise_capacitance", "fall_capacitance",
 #: attributes of a cell's ff / latch group (its two arguments are the internal state variables)
 SEQ_ATTRS = ("clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2",
              "enable", "data_in")
+#: clock-gating attributes of a pin (an integrated clock gate: the kit declares its state by a statetable)
+GATING_PIN_ATTRS = ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin", "state_function",
+                    "internal_node")
 PG_ATTRS = ("pg_type", "voltage_name", "related_bias_pin", "physical_connection")
 TIMING_ATTRS = ("related_pin", "timing_sense", "timing_type", "when", "sdf_cond")
 
@@ -164,12 +168,15 @@ def cell_from_group(cell) -> tuple[dict, list[dict]]:
             names = [str(plain(a)) for a in g.args]
             facts["sequential"].append({"kind": kind, "names": names,
                                         **{k: _attr(g, k) for k in SEQ_ATTRS if _attr(g, k) is not None}})
+    facts["statetable"] = [{"args": [str(plain(a)) for a in g.args], "table": _attr(g, "table")}
+                           for g in cell.get_groups("statetable")]
+    facts["clock_gating_integrated_cell"] = _attr(cell, "clock_gating_integrated_cell")
     pins = list(cell.get_groups("pin"))
     for bus in cell.get_groups("bus"):
         pins += bus.get_groups("pin")
     for p in pins:
         pin = _name(p)
-        d: dict[str, Any] = {k: _attr(p, k) for k in PIN_ATTRS}
+        d: dict[str, Any] = {k: _attr(p, k) for k in PIN_ATTRS + GATING_PIN_ATTRS}
         d["timing"] = []
         for t in p.get_groups("timing"):
             key = {k: _attr(t, k) for k in TIMING_ATTRS}

@@ -153,6 +153,16 @@ def build_seq_cell(r: SeqResult) -> Cell:
             note = MPW_NOTE.format(pct=100 * pl.degrade, raw="; ".join(
                 f"{t} " + " ".join(f"{x:.4f}" for x in r.raw_mpw[(a.pin, t)]) for t in a.tables))
         arcs.append(TimingArc(a.pin, a.related_pin, a.timing_type, a.timing_sense, None, None, tabs, note))
+    if st.kind == "icg":      # a clock gate: a statetable, as the kits declare theirs (no ff / latch group)
+        g = st.gating()
+        pins[st.clock].clock_gate = "clock"
+        pins[st.data].clock_gate = "enable"
+        pins[st.out] = Pin(st.out, "output", max_capacitance=maxload[st.out], clock_gate="out",
+                           state_function=g["state_function"])
+        node = g["statetable"][1]
+        pins[node] = Pin(node, "internal", internal_node=node)
+        return Cell(pl.cell, area=pl.facts["area"], pg_pins=[PgPin(**pg) for pg in pl.facts["pg_pins"]], pins=pins,
+                    arcs=arcs, clock_gating_integrated_cell=g["type"], statetable=[g["statetable"]], pvt=pl.pvt.name)
     pins[st.out] = Pin(st.out, "output", function="IQ", max_capacitance=maxload[st.out])
     if st.out_n:
         pins[st.out_n] = Pin(st.out_n, "output", function="IQN", max_capacitance=maxload[st.out_n])

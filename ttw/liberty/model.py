@@ -124,6 +124,9 @@ class Pin:
     related_power_pin: str | None = None
     related_ground_pin: str | None = None
     clock: bool | None = None                 # `clock : true` on the clock / enable pin of a ff / latch
+    clock_gate: str | None = None             # clock gate: "clock" | "enable" | "out" (clock_gate_<x>_pin)
+    state_function: str | None = None         # an output of a statetable cell (clock gate): over pins and
+    internal_node: str | None = None          # the internal pin's node name
 
 
 #: the attributes of a ff / latch group, in the order written
@@ -180,6 +183,8 @@ class Cell:
     notes: list[str] = field(default_factory=list)   # written as comments inside the cell group
     internal_power: list[InternalPower] = field(default_factory=list)
     sequential: list[Sequential] = field(default_factory=list)   # ff / latch groups
+    clock_gating_integrated_cell: str | None = None   # e.g. "latch_posedge"
+    statetable: list[tuple] = field(default_factory=list)        # (input names, internal names, table)
     pvt: str | None = None                    # the PVT it was characterised at (not written)
     source: str | None = None                 # the file it was read from (not written)
 

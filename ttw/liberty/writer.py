@@ -209,6 +209,8 @@ def _write_cell(w: _W, c: Cell, ts: float, cs: float, header: dict, es: float = 
         w("/* " + note.replace("*/", "* /") + " */")
     if c.area is not None:
         w(f"area : {num(c.area)};")
+    if c.clock_gating_integrated_cell:
+        w(f"clock_gating_integrated_cell : {q(c.clock_gating_integrated_cell)};")
     power = ground = None
     if c.cell_leakage_power is not None or c.leakage:
         _write_leakage(w, c, 1.0 / power_scale(header.get("leakage_power_unit") or "1nW"))
@@ -224,6 +226,10 @@ def _write_cell(w: _W, c: Cell, ts: float, cs: float, header: dict, es: float = 
             ground = pg.name
     for sq in c.sequential:
         _write_sequential(w, name, sq, c)
+    for ins, internal, table in c.statetable:
+        w.open(f"statetable ({q(ins)}, {q(internal)})")
+        w(f"table : {q(table)};")
+        w.close()
     pins = c.pins
     for a in c.arcs:
         if a.pin not in pins:
@@ -248,6 +254,14 @@ def _write_cell(w: _W, c: Cell, ts: float, cs: float, header: dict, es: float = 
         w(f"direction : {p.direction};")
         if p.clock is not None:
             w(f"clock : {'true' if p.clock else 'false'};")
+        if p.clock_gate:
+            if p.clock_gate not in ("clock", "enable", "out"):
+                raise TTWError(f"cell {name} pin {pin}: clock_gate '{p.clock_gate}' (clock, enable or out)")
+            w(f"clock_gate_{p.clock_gate}_pin : true;")
+        if p.internal_node:
+            w(f"internal_node : {q(p.internal_node)};")
+        if p.state_function:
+            w(f"state_function : {q(p.state_function)};")
         for k in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
             if getattr(p, k) is not None:
                 w(f"{k} : {num(getattr(p, k) * cs)};")

@@ -62,7 +62,8 @@ def c2q_tables(meas: dict, nslews: int, nloads: int, qdirs: list[str], vdd: floa
 
 
 def search_values(meas: dict, probes: list[tuple[str, str, float]], degrade: float, deck: str) -> list[dict]:
-    """probes: (name, mode 'delay' | 'stay', x_fail ns) per probe in deck order. Per probe: x (the
+    """probes: (name, mode 'delay' | 'pass' | 'stay', x_fail ns) per probe in deck order ('pass': a
+    delay probe without the final-value check). Per probe: x (the
     passing end of the final bracket, ns), x_fail, bracket_ps, d_ref / d_final (ns; 1.0 = "held" for a
     stay probe) and pushout (d_final / d_ref - 1, delay probes)."""
     out = []

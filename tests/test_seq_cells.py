@@ -1,0 +1,167 @@
+"""Sequential cells beyond the first three (issue 20, second step): Q_N outputs, preset, scan and enable
+flops (next_state of several pins), a transparent-low latch, clock gates (statetable), and sg13g2's flop,
+latch and gate. Bulk figures (every cell, extracted and plain): python -m ttw.flows.seqcells,
+reports/seq_tt.md.
+
+CI sample and cold cost (2 cores, empty result cache; reports/seq_tt.md):
+  - structure decks of 9 cells, plain netlists (one transient each; sdfxtp_1's four inputs need the
+    longer random walk, ~60 s of it; the rest ~3 s each): ~90 s;
+  - sky130 dlclkp_1 (clock gate) in full on its Magic-extracted netlist: 8 decks (1 c2q, 6 search, 1 pincap
+    + its structure), ~2 min;
+  - no-simulation checks (sensitising vectors, statetable semantics, arcs of Q_N): < 1 s.
+"""
+import itertools
+
+import pytest
+
+from ttw.char import seq
+from ttw.char.extract import extracted_netlists
+from ttw.check import sta_read, yosys_read
+from ttw.check.compare import KIT_BAR, compare_cell, kit_cell
+from ttw.errors import RunError
+from ttw.kit import Kit, libhdr
+from ttw.kit.logic import eval_function
+from ttw.kit.pvt import PVT, Thresholds
+from ttw.liberty import build_cell, read_library, write_cells
+
+TT = PVT.parse("tt_025C_1v80")
+TYP = PVT.parse("typ_1p20V_25C")
+H = "sky130_fd_sc_hd__"
+S = seq.Structure
+EXPECTED = {
+    H + "dfxbp_1": S("ff", "CLK", "rising", "D", "Q", out_n="Q_N"),
+    H + "dfstp_2": S("ff", "CLK", "rising", "D", "Q", preset=("SET_B", 0)),
+    H + "sdfxtp_1": S("ff", "CLK", "rising", "D", "Q", next_state="(SCD&SCE) | (D&!SCE)"),
+    H + "edfxtp_1": S("ff", "CLK", "rising", "D", "Q", next_state="(D&DE) | (IQ&!DE)"),
+    H + "dlxtn_1": S("latch", "GATE_N", "falling", "D", "Q"),
+    H + "dlclkp_1": S("icg", "CLK", "rising", "GATE", "GCLK"),
+}
+EXPECTED_SG = {
+    "sg13g2_dfrbp_1": S("ff", "CLK", "rising", "D", "Q", clear=("RESET_B", 0), out_n="Q_N"),
+    "sg13g2_dlhq_1": S("latch", "GATE", "rising", "D", "Q"),
+    "sg13g2_lgcp_1": S("icg", "CLK", "rising", "GATE", "GCLK"),
+}
+
+
+def _check_against_kit(kit, pvt, cell, st):
+    facts = libhdr.cell_facts(kit.shipped_liberty(pvt.name), cell)
+    ins = sorted(p for p, f in facts["pins"].items() if f["direction"] == "input")
+    seq.check_declared(cell, st, facts, ins)                      # raises on any difference
+    if st.kind == "icg":
+        return
+    k = facts["sequential"][0]
+    n0, n1 = k["names"]
+    for attr, ours in st.expressions().items():                   # independent re-check, every vector
+        if attr.startswith("clear_preset_var"):
+            assert ours == k[attr]
+            continue
+        for v in itertools.product((0, 1), repeat=len(ins) + 1):
+            a = dict(zip(ins, v))
+            assert eval_function(ours, {**a, "IQ": v[-1], "IQN": 1 - v[-1]}) == \
+                eval_function(k[attr], {**a, n0: v[-1], n1: 1 - v[-1]}), (cell, attr, a)
+    assert set(st.expressions()) == {x for x in libhdr.SEQ_ATTRS if x in k}
+
+
+def test_structure_new_kinds(kit, gate):
+    """Q_N, preset, scan mux, enable (next_state holding IQ), transparent-low latch and clock gate found
+    by simulation alone (plain netlists), each equivalent to the kit's declared group / statetable."""
+    got = seq.derive_structures(kit, [(c, TT) for c in EXPECTED], n_jobs=2)
+    for c, want in EXPECTED.items():
+        assert got[(c, TT.name)] == want, c
+        _check_against_kit(kit, TT, c, want)
+    gate("seq structure: Q_N/preset/scan/enable/latch-low/gate", f"{len(EXPECTED)} sky130 cells", "equivalent", True)
+
+
+def test_structure_sg13g2(gate):
+    sg = Kit.open("sg13g2")
+    got = seq.derive_structures(sg, [(c, TYP) for c in EXPECTED_SG], n_jobs=2)
+    for c, want in EXPECTED_SG.items():
+        assert got[(c, TYP.name)] == want, c
+        _check_against_kit(sg, TYP, c, want)
+    gate("seq structure sg13g2 (dfrbp, dlhq, lgcp)", "3 cells", "equivalent", True)
+
+
+def test_sensitising_vectors_enable_flop():
+    """edfxtp_1: D matters only with DE = 1; DE rising matters where D differs from the state (two
+    vectors, both kept: the table is the larger); DE falling only holds the state ('stay': Q must not
+    move)."""
+    st = EXPECTED[H + "edfxtp_1"]
+    assert st.sens_vectors("D", "setup", True) == [({"DE": 1}, 0, "delay")]
+    assert st.sens_vectors("DE", "setup", True) == [({"D": 0}, 1, "delay"), ({"D": 1}, 0, "delay")]
+    assert st.sens_vectors("DE", "setup", False) == [({"D": 0}, 1, "stay"), ({"D": 1}, 0, "stay")]
+    assert st.sens_vectors("DE", "hold", False) == [({"D": 0}, 1, "delay"), ({"D": 1}, 0, "delay")]
+    assert st.init_pair() == ({"D": 0, "DE": 1}, {"D": 1, "DE": 1})
+    d = seq.Structure("ff", "CLK", "rising", "D", "Q")
+    assert d.sens_vectors("D", "setup", True) == [({}, 0, "delay")]     # dfxtp: one vector, as before
+    sc = EXPECTED[H + "sdfxtp_1"]
+    assert [v[1:] for v in sc.sens_vectors("SCE", "setup", True)] == [(1, "delay"), (0, "delay")]
+
+
+def test_statetable_semantics_and_wrong_gate(kit):
+    """The kit's statetable read as a latch transparent while CLK is low; a gate with swapped pins or a
+    different type is refused."""
+    facts = libhdr.cell_facts(kit.shipped_liberty(TT.name), H + "dlclkp_1")
+    tab = facts["statetable"][0]["table"]
+    for clk, g, m in itertools.product((0, 1), repeat=3):
+        assert seq.statetable_next(tab, {"CLK": clk, "GATE": g}, m) == (g if clk == 0 else m)
+    with pytest.raises(RunError, match="clock gate's clock pin|enable pin|not our clock"):
+        seq.check_declared(H + "dlclkp_1", S("icg", "GATE", "rising", "CLK", "GCLK"), facts, ["CLK", "GATE"])
+    bad = dict(facts, clock_gating_integrated_cell="latch_negedge")
+    with pytest.raises(RunError, match="latch_negedge"):
+        seq.check_declared(H + "dlclkp_1", EXPECTED[H + "dlclkp_1"], bad, ["CLK", "GATE"])
+
+
+def test_q_n_arcs_mirror_the_kit(kit):
+    """dfrbp_1: the Q_N arcs are Q's with the output direction swapped (RESET_B -> Q_N is a preset,
+    cell_rise), and our arc set equals the kit's (no arc read from the kit: only its grids)."""
+    st = S("ff", "CLK", "rising", "D", "Q", clear=("RESET_B", 0), out_n="Q_N")
+    facts = libhdr.cell_facts(kit.shipped_liberty(TT.name), H + "dfrbp_1")
+    arcs = {(a.pin, a.related_pin, a.timing_type, a.timing_sense, tuple(sorted(a.tables)))
+            for a in seq.arc_specs(st, facts)}
+    kit_arcs = {(p, g["related_pin"], g["timing_type"], g["timing_sense"], tuple(sorted(g["tables"])))
+                for p, d in facts["pins"].items() for g in d["timing"]}
+    assert arcs == kit_arcs
+    assert ("Q_N", "RESET_B", "preset", "negative_unate", ("cell_rise", "rise_transition")) in arcs
+
+
+@pytest.fixture(scope="module")
+def icg(kit, tmp_path_factory):
+    cell = H + "dlclkp_1"
+    nets = extracted_netlists(kit, [cell])
+    st = seq.derive_structures(kit, [(cell, TT)], nets, n_jobs=2)[(cell, TT.name)]
+    r = seq.characterise(kit, [(cell, TT, st)], n_jobs=2, netlists=nets)[0]
+    out = tmp_path_factory.mktemp("icg")
+    return r, write_cells(kit, [r], out)[0]
+
+
+def test_clock_gate_liberty_reads_and_declares(icg, gate):
+    """dlclkp_1's Liberty: clock_gating_integrated_cell, clock_gate_*_pin, a statetable and the gated
+    clock's state_function; OpenSTA and Yosys read it with zero warnings."""
+    r, path = icg
+    sta_read(path)
+    yosys_read(path)
+    text = path.read_text()
+    for s in ('clock_gating_integrated_cell : "latch_posedge"', "clock_gate_clock_pin : true",
+              "clock_gate_enable_pin : true", "clock_gate_out_pin : true", 'statetable ("CLK GATE", "IQ")',
+              'state_function : "CLK & IQ"'):
+        assert s in text, s
+    c = read_library(path).cells[0]
+    assert {a.timing_type for a in c.arcs} == {"combinational", "setup_rising", "hold_rising", "min_pulse_width"}
+    gate("seq clock gate Liberty OpenSTA+Yosys", "dlclkp_1", "0 warnings", True)
+
+
+def test_clock_gate_vs_kit(kit, icg, gate):
+    """Every table of dlclkp_1 (extracted) against the kit: median |ours/kit - 1| <= 25 % per table."""
+    r, _ = icg
+    ramp = Thresholds.from_header(libhdr.header(kit.shipped_liberty(TT.name))).ramp
+    res = compare_cell(build_cell(r), kit_cell(kit, TT.name, H + "dlclkp_1"), ramp)
+    assert not res["missing"] and not res["unmatched"]
+    rows = [x for x in res["rows"] if x["n_rel_points"]]
+    for x in res["rows"]:
+        print(f"{x['related_pin']}->{x['pin']} {x['timing_type']} {x['table']}: median "
+              f"{100 * x['median_rel_err']:.1f} %, worst {100 * (x['worst_rel_err'] or 0):+.1f} %")
+    assert len(rows) == 9
+    worst = max(rows, key=lambda x: x["median_rel_err"])
+    ok = worst["median_rel_err"] <= KIT_BAR
+    gate("seq dlclkp_1 vs kit (9 tables)", f"worst med {100 * worst['median_rel_err']:.1f} %", "<= 25 %", ok)
+    assert ok, f"{worst['timing_type']} {worst['table']}: {100 * worst['median_rel_err']:.1f} %"
