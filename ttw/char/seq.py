@@ -1382,10 +1382,8 @@ def characterise(kit: Kit, items: list[tuple[str, PVT, Structure]], n_jobs=None,
     for pl, th, c2q, search, sides, pj in work:
         vdd = pl.pvt.vdd
         tables: dict = {}
-        ng = 0.0          # ngspice seconds summed over this cell's decks (as measured when each ran)
         for a, stim, job in c2q:
             r = next(res)
-            ng += r.get("analysis_time", 0.0)
             i1, i2, _ = a.tables[next(iter(a.tables))]
             got = c2q_tables(r["meas"], len(i1), len(i2), [e[2] for e in stim.edges], vdd, th,
                              str(deck_dir() / f"{job.name}.sp"))
@@ -1400,14 +1398,11 @@ def characterise(kit: Kit, items: list[tuple[str, PVT, Structure]], n_jobs=None,
         records = []
         for ch, job in search:
             r = next(res)
-            ng += r.get("analysis_time", 0.0)
             vals = search_values(r["meas"], [(p.name, p.mode, p.x_fail) for p in ch], pl.degrade,
                                  str(deck_dir() / f"{job.name}.sp"))
             for p, v in zip(ch, vals):
                 records.append({**v, "key": p.key, "mode": p.mode, "deck": job.name})
-        rp = next(res)
-        ng += rp.get("analysis_time", 0.0)
-        caps = pin_caps(rp, sides, vdd)
+        caps = pin_caps(next(res), sides, vdd)
         raw_mpw: dict = {}
         by_key: dict = {}     # the largest over the sensitising vectors (the most restrictive)
         for rec in records:
@@ -1427,7 +1422,7 @@ def characterise(kit: Kit, items: list[tuple[str, PVT, Structure]], n_jobs=None,
                                        for c in i1]
                 tables[(a.pin, a.related_pin, a.timing_type)] = tabs
         out.append(SeqResult(pl, tables, raw_mpw, caps, records,
-                             {"structure": 1, "c2q": len(c2q), "search": len(search), "pincap": 1, "ngspice_s": ng}))
+                             {"structure": 1, "c2q": len(c2q), "search": len(search), "pincap": 1}))
     wall = time.time() - t0
     for r in out:
         r.decks["wall_s_batch"] = wall

@@ -76,17 +76,17 @@ def _at(r) -> str:
 def markdown(kit: Kit, pvt: PVT, netlist: str, res: list[dict]) -> str:
     L = [f"# Sequential cells, {kit.name} {pvt.name}, {netlist} netlists (python -m ttw.flows.seqcells)", "",
          "| cell | tables within 25 % | worst table median | decks (c2q + search + structure + pincap) | "
-         "ngspice s (summed) | wall s (this run) |", "|---|---|---|---|---|---|"]
+         "wall s (this run) |", "|---|---|---|---|---|"]
     for c in res:
         if "error" in c:
-            L.append(f"| {c['cell']} | error: {c['error']} | | | | |")
+            L.append(f"| {c['cell']} | error: {c['error']} | | | |")
             continue
         rows = [r for r in c["rows"] if r["n_rel_points"]]
         ok = sum(r["median_rel_err"] <= KIT_BAR for r in rows)
         w = max(rows, key=lambda r: r["median_rel_err"])
         d = c["decks"]
         L.append(f"| {c['cell']} | {ok} / {len(rows)} | {w['related_pin']}->{w['pin']} {w['timing_type']} {w['table']} "
-                 f"{_pct(w['median_rel_err'])} | {d['c2q']} + {d['search']} + 1 + 1 | {d.get('ngspice_s', 0):.0f} | "
+                 f"{_pct(w['median_rel_err'])} | {d['c2q']} + {d['search']} + 1 + 1 | "
                  f"{c['wall_s']:.0f} |")
     for c in res:
         if "error" in c:
