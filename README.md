@@ -33,7 +33,7 @@ against this order and on any import circle, imports inside functions included).
 | `ttw/liberty/` | the typed model (`model.py`: `Library`, `Cell`, `Pin` (with `clock`), `PgPin`, `TimingArc` (any timing_type, constraint tables, a comment), `Table` with its own grid, `LeakageState`, `InternalPower`, `Sequential` (ff / latch group)), the builder from characterisation results (`builder.py`: superset tables, internal power, worst case over vectors, conditional arcs, pins, leakage), `reader.py` (liberty-parser), `writer.py` (also `write_cells`: one file per cell and PVT; NaN / inf refused naming file, cell, arc, table), `merge.py`; `python -m ttw.liberty merge` |
 | `ttw/check/` | OpenSTA and Yosys runs (`__init__.py`, Tcl beside it; `yosys_synth_seq` maps with `dfflibmap -liberty` + `abc -liberty`, `sta_clocked` times a clocked netlist), the kit comparison (delay, transition, constraint and internal-power tables) and off-grid check (`compare.py`), leakage vs the kit (`leakage.py`), report_power against our tables (`power.py`), FO4 by STA (`fo4.py`), timed paths with SPEF and SDF (`paths.py`) |
 | `ttw/watch/` | the regression diff (`diff.py`: timing, constraints, ff / latch groups, pins, leakage, internal power, fingerprints), planted faults (`fault.py`: `kit-vth`, `power-x2`, `shift-setup`, `swap-edge` among them), the one list of unmet figures (`unmet.py`, reads `unmet.toml`) |
-| `ttw/flows/` | the end-to-end commands: `ttw cell` (`cell.py`: a structure deck per cell decides combinational -> `char/comb.py` or flip-flop / latch -> `char/seq.py`), the corner x VDD matrix (`matrix.py`, `matrix.toml`), a kit's sample (`sample.py`), `ttw fo4`, `ttw leakage`, plain vs extracted (`python -m ttw.flows.extract`) |
+| `ttw/flows/` | the end-to-end commands: `ttw cell` (`cell.py`: a structure deck per cell decides combinational -> `char/comb.py` or flip-flop / latch -> `char/seq.py`), the corner x VDD matrix (`matrix.py`, `matrix.toml`), a kit's sample (`sample.py`), `ttw fo4`, `ttw leakage`, plain vs extracted (`python -m ttw.flows.extract`), sequential cells in bulk (`python -m ttw.flows.seqcells`) |
 | `ttw/cli.py` | `ttw COMMAND`: each command is a module with `add_arguments(parser)` and `run(args)` |
 
 ### Where does X go
@@ -219,6 +219,17 @@ Sequential cells (`ttw/char/seq.py`, issue 20; figures in reports/seq_tt.md):
   and 1.5 ns columns are exactly 0.8333 and 2.5 ns); the raw values are in a comment of the timing group,
   and the kit comparison does not judge points at that floor on both sides.
 - Use `--netlist extracted` for sequential cells: with the kit's plain netlists CLK->Q is 28-38 % fast.
-- Not yet: Q_N outputs, both clear and preset, scan / enable flops, clock gates, low-transparent
-  latches (each an error naming the cell); leakage of sequential cells; the register-to-register path
-  against SPICE.
+- Beyond D flops and high-transparent latches (second step; `python -m ttw.flows.seqcells` runs cells
+  one by one, reads each with OpenSTA and Yosys and compares every table with the kit): Q_N (the second
+  output must be the complement on every sample; its arcs are Q's with the output direction swapped, a
+  clear on Q being a preset on Q_N, as the kits write them); preset; clear and preset together (the
+  dominant one found by simulation, written as clear_preset_var1 / 2; the dominant pin's arc also
+  carries the tables of its release while the other is active; non_seq_setup / non_seq_hold between the
+  two); next_state of several pins (scan mux, enable: a function of the other pins and IQ seen at every
+  combination, minimal sum of products); transparent-low latches; clock gates (latch_posedge: a latch
+  of the enable transparent while the clock is low, ANDed with it; written as the kits declare gates:
+  `clock_gating_integrated_cell`, `clock_gate_*_pin`, a `statetable` and the gated clock's
+  `state_function`). Constraints of a pin of a several-pin next_state are measured under every
+  sensitising vector of the other pins and the state, the largest kept (`Structure.sens_vectors`).
+  sg13g2 names no `violation_delay_degrade_pct`: the sky130 value (10 %) is used and said so.
+- Not yet: leakage of sequential cells; clock gates other than latch_posedge with two inputs.
