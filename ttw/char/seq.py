@@ -71,6 +71,32 @@ PERIOD = 8.0           # ns, clock period of the c2q decks
 T_INIT = 1.5           # ns: first clock edge (captures the initial state); inactive again at T_INIT + 3
 T_CLK2 = 9.0           # ns: the measured clock edge of a probe
 T_END = 12.5           # ns: final-value check of a probe
+RAMP_FIT = 2.5         # ns: the longest full ramp the timeline above holds (sky130's 1.5 ns slew / 0.6);
+_S = 1.0               # a kit with longer ramps (sg13g2: 2.5074 ns slews, 4.18 ns ramps) stretches every
+#                        time and bracket of the stimuli by _S = ramp / RAMP_FIT (timeline(), ramps kept)
+_BASE = (PERIOD, T_INIT, T_CLK2, T_END)
+
+
+def _t(x: float) -> float:
+    """A time or bracket of the stimulus timeline, stretched by the current scale (1.0 for sky130)."""
+    return x * _S
+
+
+class timeline:
+    """Context: the stimulus timeline stretched to hold ramps up to `ramp` ns (never shrunk)."""
+    def __init__(self, ramp: float):
+        self.s = max(1.0, ramp / RAMP_FIT)
+
+    def __enter__(self):
+        global _S, PERIOD, T_INIT, T_CLK2, T_END
+        _S = self.s
+        PERIOD, T_INIT, T_CLK2, T_END = (x * self.s for x in _BASE)
+        return self
+
+    def __exit__(self, *exc):
+        global _S, PERIOD, T_INIT, T_CLK2, T_END
+        _S = 1.0
+        PERIOD, T_INIT, T_CLK2, T_END = _BASE
 WALK_STEP = 3.0        # ns between input changes of the structure deck
 WALK_SLEW = 0.05       # ns
 RANDOM_CHANGES = 16    # per input, after the Euler walks
@@ -666,7 +692,7 @@ def clock_stim(st: Structure, vdd: float, th: Thresholds, d_slew: float = 0.1) -
         fixed[p] = wave(vdd * a0[p], ev)
     fixed.update(st.held(vdd))
     trig = "rise" if st.rising else "fall"
-    return C2QStim(st.clock, [(t[1], trig, "rise"), (t[2], trig, "fall")], fixed, t[2] + 6.0, cw)
+    return C2QStim(st.clock, [(t[1], trig, "rise"), (t[2], trig, "fall")], fixed, t[2] + _t(6.0), cw)
 
 
 def data_stim(st: Structure, vdd: float) -> C2QStim:
@@ -674,7 +700,7 @@ def data_stim(st: Structure, vdd: float) -> C2QStim:
     t = [T_INIT + PERIOD, T_INIT + 2 * PERIOD]
     fixed = {st.clock: [(0.0, vdd if st.rising else 0.0)]}
     fixed.update(st.held(vdd))
-    return C2QStim(st.data, [(t[0], "rise", "rise"), (t[1], "fall", "fall")], fixed, t[1] + 6.0,
+    return C2QStim(st.data, [(t[0], "rise", "rise"), (t[1], "fall", "fall")], fixed, t[1] + _t(6.0),
                    lambda r: wave(0.0, [(t[0], r, vdd), (t[1], r, 0.0)]))
 
 
@@ -683,7 +709,7 @@ def gate_stim(st: Structure, vdd: float) -> C2QStim:
     period later."""
     t = [T_INIT + PERIOD, T_INIT + 2 * PERIOD]
     return C2QStim(st.clock, [(t[0], "rise", "rise"), (t[1], "fall", "fall")], {st.data: [(0.0, vdd)]},
-                   t[1] + 6.0, lambda r: wave(0.0, [(t[0], r, vdd), (t[1], r, 0.0)]))
+                   t[1] + _t(6.0), lambda r: wave(0.0, [(t[0], r, vdd), (t[1], r, 0.0)]))
 
 
 def async_stim(st: Structure, which: str, vdd: float, th: Thresholds) -> C2QStim:
@@ -698,7 +724,7 @@ def async_stim(st: Structure, which: str, vdd: float, th: Thresholds) -> C2QStim
     fixed = {st.clock: wave(off, [(T_INIT, rc, on), (T_INIT + PERIOD / 2, rc, off)]), **st.data_held(vdd, qv),
              **st.others_held(pin, vdd)}
     trig = "rise" if level else "fall"
-    return C2QStim(pin, [(t1, trig, "fall" if qv else "rise")], fixed, t1 + PERIOD - 0.5,
+    return C2QStim(pin, [(t1, trig, "fall" if qv else "rise")], fixed, t1 + PERIOD - _t(0.5),
                    lambda r: wave(inact, [(t1, r, act), (t1 + PERIOD, r, inact)]))
 
 
@@ -715,7 +741,7 @@ def release_stim(st: Structure, vdd: float, th: Thresholds) -> C2QStim:
     off = 0.0 if st.rising else vdd
     fixed = {st.clock: [(0.0, off)], spin: [(0.0, vdd if slevel else 0.0)], **st.data_held(vdd, 0)}
     q_to = {"clear": "fall", "preset": "rise"}[sub]
-    return C2QStim(pin, [(t1, "fall" if level else "rise", q_to)], fixed, t1 + PERIOD - 0.5,
+    return C2QStim(pin, [(t1, "fall" if level else "rise", q_to)], fixed, t1 + PERIOD - _t(0.5),
                    lambda r: wave(inact, [(t0, r, act), (t1, r, inact)]))
 
 
@@ -785,12 +811,16 @@ class Probe:
     tref: float
     qdir: str
     key: tuple
-    tend: float = T_END
+    tend: float | None = None   # default T_END of the timeline in force
     clip: float = 1e9
     load_pf: float = LOAD_PF
     mode: str = "delay"
     tref_kx: float = 0.0
     stay_from: float = 0.0
+
+    def __post_init__(self):
+        if self.tend is None:
+            self.tend = T_END
 
 
 def var_points(p: Probe, x: float):
@@ -827,7 +857,7 @@ def ff_clock(vdd: float, rc: float, rising: bool = True):
     """A flop probe's clock: active edge at T_INIT (captures the initial state), back at T_INIT + 3,
     active again at T_CLK2 and held."""
     on, off = (vdd, 0.0) if rising else (0.0, vdd)
-    return wave(off, [(T_INIT, rc, on), (T_INIT + 3.0, rc, off), (T_CLK2, rc, on)])
+    return wave(off, [(T_INIT, rc, on), (T_INIT + _t(3.0), rc, off), (T_CLK2, rc, on)])
 
 
 def setup_hold_probe(st: Structure, vdd: float, th: Thresholds, cs: float, ds: float, d_rise: bool,
@@ -847,16 +877,16 @@ def setup_hold_probe(st: Structure, vdd: float, th: Thresholds, cs: float, ds: f
     fixed = {st.clock: ff_clock(vdd, rc, st.rising), **st.held(vdd)}
     rs = th.ramp(0.01)
     for p, v in side.items():
-        fixed[p] = wave(vdd * init[p], [(T_INIT + 1.5, rs, vdd * v)] if init[p] != v else [])
+        fixed[p] = wave(vdd * init[p], [(T_INIT + _t(1.5), rs, vdd * v)] if init[p] != v else [])
     qdir = ("rise" if q0 == 0 else "fall") if mode == "delay" else ("rise" if q0 == 1 else "fall")
     if kind == "setup":
-        pre = [] if init[pin] == a else _fixed_pts(edge(T_INIT + 1.5, rs, vdd * init[pin], vdd * a))
+        pre = [] if init[pin] == a else _fixed_pts(edge(T_INIT + _t(1.5), rs, vdd * init[pin], vdd * a))
         pts = [(0.0, 0.0, 0.0, vdd * init[pin], 0.0)] + pre + _edge_pts(T_CLK2, rd, vdd * a, vdd * b, -1.0)
-        xr = (2.5, -1.0)
+        xr = (_t(2.5), _t(-1.0))
     else:
-        pre = [] if init[pin] == a else _fixed_pts(edge(T_CLK2 - 3.5, rd, vdd * init[pin], vdd * a))
+        pre = [] if init[pin] == a else _fixed_pts(edge(T_CLK2 - _t(3.5), rd, vdd * init[pin], vdd * a))
         pts = [(0.0, 0.0, 0.0, vdd * init[pin], 0.0)] + pre + _edge_pts(T_CLK2, rd, vdd * a, vdd * b, +1.0)
-        xr = (2.5, -0.9)
+        xr = (_t(2.5), _t(-0.9))
     tag = "" if pin == st.data and iv == 0 else f"_{pin}_v{iv}"
     extra = {} if mode == "delay" else {"mode": "stay", "stay_from": T_CLK2 - rc / 2}
     return Probe(f"{kind}_{table[:4]}_c{cs:g}_d{ds:g}{tag}", fixed, pin, pts, xr[0], xr[1], T_CLK2, qdir,
@@ -872,15 +902,15 @@ def mpw_probe(st: Structure, vdd: float, th: Thresholds, cs: float, high: bool) 
     on, off = (vdd, 0.0) if st.rising else (0.0, vdd)
     active_pulse = high == st.rising
     if active_pulse:
-        ta = T_CLK2 - 1.5
-        pts = _fixed_pts([(0.0, off)] + edge(T_INIT, r, off, on) + edge(T_INIT + 3.0, r, on, off)) + \
+        ta = T_CLK2 - _t(1.5)
+        pts = _fixed_pts([(0.0, off)] + edge(T_INIT, r, off, on) + edge(T_INIT + _t(3.0), r, on, off)) + \
             pulse_pts(r, ta, off, on, True)
     else:
         if st.kind == "latch":
             raise TTWError(f"{st.clock}: an inactive-level pulse width of a latch is not a constraint measured here")
         ta = T_CLK2
         pts = _fixed_pts([(0.0, off)] + edge(T_INIT, r, off, on)) + pulse_pts(r, ta, on, off, False)
-    t_data = (T_CLK2 - 3.0) if st.kind == "latch" else (T_INIT + 2.0)
+    t_data = (T_CLK2 - _t(3.0)) if st.kind == "latch" else (T_INIT + _t(2.0))
     a0, a1 = st.init_pair()
     fixed = {p: wave(vdd * a0[p], [(t_data, th.ramp(0.01), vdd * a1[p])] if a0[p] != a1[p] else [])
              for p in st.data_pins}
@@ -889,7 +919,7 @@ def mpw_probe(st: Structure, vdd: float, th: Thresholds, cs: float, high: bool) 
     # a clock gate's high pulse is passed, not stored: the gated clock must rise with at most the
     # push-out (it falls again with the pulse, so no final-value check)
     mode = "pass" if st.kind == "icg" and active_pulse else "delay"
-    return Probe(f"mpw_{st.clock}_{'high' if high else 'low'}_c{cs:g}", fixed, st.clock, pts, 3.0, 0.0, ta,
+    return Probe(f"mpw_{st.clock}_{'high' if high else 'low'}_c{cs:g}", fixed, st.clock, pts, _t(3.0), 0.0, ta,
                  "rise", (st.clock, st.clock, "min_pulse_width", table, cs, None, 0), clip=r, mode=mode)
 
 
@@ -900,15 +930,15 @@ def async_mpw_probe(st: Structure, which: str, vdd: float, th: Thresholds, rs: f
     pin, level = getattr(st, which)
     qv = 1 if which == "clear" else 0
     r = th.ramp(rs)
-    ta = T_CLK2 - 1.5
+    ta = T_CLK2 - _t(1.5)
     act, inact = (vdd, 0.0) if level else (0.0, vdd)
     pts = _fixed_pts([(0.0, inact)]) + pulse_pts(r, ta, inact, act, True)
     rc = th.ramp(0.01)
     on, off = (vdd, 0.0) if st.rising else (0.0, vdd)
-    fixed = {st.clock: wave(off, [(T_INIT, rc, on), (T_INIT + 3.0, rc, off)]), **st.data_held(vdd, qv),
+    fixed = {st.clock: wave(off, [(T_INIT, rc, on), (T_INIT + _t(3.0), rc, off)]), **st.data_held(vdd, qv),
              **st.others_held(pin, vdd)}
     table = "rise_constraint" if level else "fall_constraint"
-    return Probe(f"mpw_{pin}_c{rs:g}", fixed, pin, pts, 3.0, 0.0, ta, "fall" if qv else "rise",
+    return Probe(f"mpw_{pin}_c{rs:g}", fixed, pin, pts, _t(3.0), 0.0, ta, "fall" if qv else "rise",
                  (pin, pin, "min_pulse_width", table, rs, None, 0), clip=r)
 
 
@@ -929,8 +959,8 @@ def recovery_probe(st: Structure, which: str, vdd: float, th: Thresholds, cs: fl
     key = (pin, st.clock, ttype, table, cs, rs, 0)
     tag = f"_{pin}" if st.clear and st.preset else ""
     if kind == "recovery":
-        return Probe(f"recovery_c{cs:g}_r{rs:g}{tag}", fixed, pin, pts, 2.5, -1.0, T_CLK2, "fall" if qv else "rise", key)
-    return Probe(f"removal_c{cs:g}_r{rs:g}{tag}", fixed, pin, pts, 2.5, -0.9, T_CLK2, "rise" if qv else "fall", key,
+        return Probe(f"recovery_c{cs:g}_r{rs:g}{tag}", fixed, pin, pts, _t(2.5), _t(-1.0), T_CLK2, "fall" if qv else "rise", key)
+    return Probe(f"removal_c{cs:g}_r{rs:g}{tag}", fixed, pin, pts, _t(2.5), _t(-0.9), T_CLK2, "rise" if qv else "fall", key,
                  mode="stay", stay_from=T_CLK2 - rc / 2)
 
 
@@ -957,10 +987,10 @@ def nonseq_probe(st: Structure, vdd: float, th: Thresholds, rel_s: float, pin_s:
     table = "fall_constraint" if level else "rise_constraint"
     key = (pin, rel, ttype, table, rel_s, pin_s, 0)
     name = f"nonseq_{kind}_{pin}_r{rel_s:g}_p{pin_s:g}"
-    xr = (2.5, -1.0) if kind == "setup" else (2.5, -0.9)
+    xr = (_t(2.5), _t(-1.0)) if kind == "setup" else (_t(2.5), _t(-0.9))
     if q_end == qb:
         return Probe(name, fixed, pin, pts, xr[0], xr[1], T_CLK2, "rise" if qb else "fall", key, mode="stay",
-                     stay_from=1.0)
+                     stay_from=_t(1.0))
     # the move happens at the pin's own release (setup: it comes first) or at the related pin's (hold)
     return Probe(name, fixed, pin, pts, xr[0], xr[1], T_CLK2, "rise" if q_end else "fall", key,
                  tref_kx=-1.0 if kind == "setup" else 0.0)
@@ -978,7 +1008,7 @@ def gate_probe(st: Structure, vdd: float, th: Thresholds, cs: float, gs: float, 
     table = "rise_constraint" if rise else "fall_constraint"
     fixed = {st.clock: ff_clock(vdd, rc, True)}
     key = (st.data, st.clock, ttype, table, cs, gs, 0)
-    sign, xr = (-1.0, (2.5, -1.0)) if kind == "setup" else (1.0, (2.5, -0.9))
+    sign, xr = (-1.0, (_t(2.5), _t(-1.0))) if kind == "setup" else (1.0, (_t(2.5), _t(-0.9)))
     pts = _fixed_pts([(0.0, vdd * a)]) + _edge_pts(T_CLK2, rg, vdd * a, vdd * b, sign)
     on = b if kind == "setup" else a          # the enable level the edge must see
     name = f"gate_{kind}_{table[:4]}_c{cs:g}_g{gs:g}"
@@ -1003,11 +1033,11 @@ def latch_probe(st: Structure, vdd: float, th: Thresholds, gs: float, ds: float,
     fixed = {st.clock: g, **st.held(vdd)}
     if kind == "setup":
         pts = _fixed_pts([(0.0, v_from)]) + _edge_pts(T_CLK2, rd, v_from, v_to, -1.0)
-        return Probe(f"setup_{table[:4]}_g{gs:g}_d{ds:g}", fixed, st.data, pts, 2.5, -1.0, T_CLK2,
+        return Probe(f"setup_{table[:4]}_g{gs:g}_d{ds:g}", fixed, st.data, pts, _t(2.5), _t(-1.0), T_CLK2,
                      "rise" if d_rise else "fall", key, tref_kx=-1.0)
     pts = _fixed_pts([(0.0, v_from)]) + _edge_pts(T_CLK2, rd, v_from, v_to, +1.0)
-    return Probe(f"hold_{table[:4]}_g{gs:g}_d{ds:g}", fixed, st.data, pts, 2.5, -1.0, T_CLK2,
-                 "fall" if d_rise else "rise", key, mode="stay", stay_from=T_INIT + rg / 2 + 1.5)
+    return Probe(f"hold_{table[:4]}_g{gs:g}_d{ds:g}", fixed, st.data, pts, _t(2.5), _t(-1.0), T_CLK2,
+                 "fall" if d_rise else "rise", key, mode="stay", stay_from=T_INIT + rg / 2 + _t(1.5))
 
 
 def search_deck(kit: Kit, cell: str, pvt: PVT, th: Thresholds, subckt: str, out: str, probes: list[Probe],
@@ -1337,6 +1367,31 @@ def plan(kit: Kit, cell: str, pvt: PVT, st: Structure, subckt: str, facts: dict 
     return pl
 
 
+def _decks(kit: Kit, cell: str, pvt: PVT, pl: SeqPlan, st: Structure, th: Thresholds, sub: str) -> tuple:
+    """(plan, thresholds, c2q [(arc, stim, job)], search [(probes, job)], pincap sides, pincap job) of one
+    (cell, PVT), rendered under the timeline in force."""
+    c2q = []
+    for a, stim, rtag in c2q_specs(pl, th):
+        i1, i2, _ = a.tables[next(iter(a.tables))]
+        for t in a.tables.values():
+            if list(t[0]) != list(i1) or list(t[1]) != list(i2):
+                raise KitError(f"{cell}: the kit's tables of {a.related_pin} -> {a.pin} {a.timing_type} are on "
+                               f"different grids (not supported)")
+        deck = c2q_deck(kit, cell, pvt, th, sub, a.pin, stim, i1, i2, a.timing_type)
+        tag = ("" if a.pin == st.out else f"_{a.pin}") + rtag
+        c2q.append((a, stim, Job(f"{pvt.name}__{cell}__c2q_{a.related_pin}_{a.timing_type}{tag}", deck)))
+    probes = probes_of(pl, th)
+    nd = math.ceil(len(probes) / PROBES_PER_DECK)
+    chunks = [probes[k::nd] for k in range(nd)] if probes else []     # nd decks of near-equal size
+    search = []
+    for n, ch in enumerate(chunks):
+        deck = search_deck(kit, cell, pvt, th, sub, st.out, ch, pl.degrade,
+                           f"part {n + 1}/{len(chunks)}: {ch[0].name} .. {ch[-1].name}")
+        search.append((ch, Job(f"{pvt.name}__{cell}__search{n + 1}", deck)))
+    sides, pj = pincap_job(kit, pl, th)
+    return pl, th, c2q, search, sides, pj
+
+
 def characterise(kit: Kit, items: list[tuple[str, PVT, Structure]], n_jobs=None, cache=None, dask=None,
                  netlists: dict | None = None, only: set | None = None) -> list[SeqResult]:
     """Characterise sequential (cell, PVT, structure) points: all decks to the pool as one batch.
@@ -1355,27 +1410,11 @@ def characterise(kit: Kit, items: list[tuple[str, PVT, Structure]], n_jobs=None,
             if not pl.arcs:
                 raise TTWError(f"{cell}: none of the tables {sorted(only)} is an arc of its structure")
         th = Thresholds.from_header(libhdr.header(shipped_for(kit, pvt)))
-        c2q = []
-        for a, stim, rtag in c2q_specs(pl, th):
-            i1, i2, _ = a.tables[next(iter(a.tables))]
-            for t in a.tables.values():
-                if list(t[0]) != list(i1) or list(t[1]) != list(i2):
-                    raise KitError(f"{cell}: the kit's tables of {a.related_pin} -> {a.pin} {a.timing_type} are on "
-                                   f"different grids (not supported)")
-            deck = c2q_deck(kit, cell, pvt, th, sub, a.pin, stim, i1, i2, a.timing_type)
-            tag = ("" if a.pin == st.out else f"_{a.pin}") + rtag
-            c2q.append((a, stim, Job(f"{pvt.name}__{cell}__c2q_{a.related_pin}_{a.timing_type}{tag}", deck)))
-        probes = probes_of(pl, th)
-        nd = math.ceil(len(probes) / PROBES_PER_DECK)
-        chunks = [probes[k::nd] for k in range(nd)] if probes else []     # nd decks of near-equal size
-        search = []
-        for n, ch in enumerate(chunks):
-            deck = search_deck(kit, cell, pvt, th, sub, st.out, ch, pl.degrade,
-                               f"part {n + 1}/{len(chunks)}: {ch[0].name} .. {ch[-1].name}")
-            search.append((ch, Job(f"{pvt.name}__{cell}__search{n + 1}", deck)))
-        sides, pj = pincap_job(kit, pl, th)
-        work.append((pl, th, c2q, search, sides, pj))
-        jobs += [j for *_, j in c2q] + [j for _, j in search] + [pj]
+        slews = [x for a in pl.arcs for t, (i1, i2, _) in a.tables.items()
+                 for x in list(i1) + (list(i2) if t.endswith("_constraint") else [])]
+        with timeline(th.ramp(max(slews))):
+            work.append(_decks(kit, cell, pvt, pl, st, th, sub))
+        jobs += [j for *_, j in work[-1][2]] + [j for _, j in work[-1][3]] + [work[-1][5]]
     res = iter(run_jobs(jobs, n_jobs=n_jobs, cache=cache, dask=dask, label="sequential"))
     from ..run.runner import deck_dir
     out = []
