@@ -23,6 +23,7 @@ from ttw.kit import Kit, libhdr
 from ttw.kit.logic import eval_function
 from ttw.kit.pvt import PVT, Thresholds
 from ttw.liberty import build_cell, read_library, write_cells
+from ttw.watch import unmet
 
 TT = PVT.parse("tt_025C_1v80")
 TYP = PVT.parse("typ_1p20V_25C")
@@ -150,18 +151,88 @@ def test_clock_gate_liberty_reads_and_declares(icg, gate):
     gate("seq clock gate Liberty OpenSTA+Yosys", "dlclkp_1", "0 warnings", True)
 
 
-def test_clock_gate_vs_kit(kit, icg, gate):
-    """Every table of dlclkp_1 (extracted) against the kit: median |ours/kit - 1| <= 25 % per table."""
-    r, _ = icg
+def _rows_of(kit, r, cell):
     ramp = Thresholds.from_header(libhdr.header(kit.shipped_liberty(TT.name))).ramp
-    res = compare_cell(build_cell(r), kit_cell(kit, TT.name, H + "dlclkp_1"), ramp)
+    res = compare_cell(build_cell(r), kit_cell(kit, TT.name, cell), ramp)
+    for x in res["rows"]:
+        print(f"{cell[17:]} {x['related_pin']}->{x['pin']} {x['timing_type']} {x['table']}: median "
+              f"{100 * x['median_rel_err']:.1f} %, worst {100 * (x['worst_rel_err'] or 0):+.1f} %")
+    return res
+
+
+def _key(x):
+    return (x["cell"], x["pin"], x["related_pin"], x["timing_type"], x["table"])
+
+
+KNOWN_ICG = {tuple(i) for i in unmet.items("kit-median-dlclkp1")}
+
+
+def test_clock_gate_every_other_table(kit, icg, gate):
+    """Every table of dlclkp_1 (extracted) outside the unmet row: median |ours/kit - 1| <= 25 %; our arc
+    set is the kit's."""
+    r, _ = icg
+    res = _rows_of(kit, r, H + "dlclkp_1")
     assert not res["missing"] and not res["unmatched"]
     rows = [x for x in res["rows"] if x["n_rel_points"]]
-    for x in res["rows"]:
-        print(f"{x['related_pin']}->{x['pin']} {x['timing_type']} {x['table']}: median "
-              f"{100 * x['median_rel_err']:.1f} %, worst {100 * (x['worst_rel_err'] or 0):+.1f} %")
     assert len(rows) == 9
-    worst = max(rows, key=lambda x: x["median_rel_err"])
+    other = [x for x in rows if _key(x) not in KNOWN_ICG]
+    worst = max(other, key=lambda x: x["median_rel_err"])
     ok = worst["median_rel_err"] <= KIT_BAR
-    gate("seq dlclkp_1 vs kit (9 tables)", f"worst med {100 * worst['median_rel_err']:.1f} %", "<= 25 %", ok)
+    gate("seq dlclkp_1 vs kit (5 tables)", f"worst med {100 * worst['median_rel_err']:.1f} %", "<= 25 %", ok)
     assert ok, f"{worst['timing_type']} {worst['table']}: {100 * worst['median_rel_err']:.1f} %"
+
+
+def test_clock_gate_known_misses(kit, icg, gate):
+    """unmet.toml kit-median-dlclkp1: its four tables against the 25 % bar."""
+    r, _ = icg
+    rows = {_key(x): x["median_rel_err"] for x in _rows_of(kit, r, H + "dlclkp_1")["rows"] if _key(x) in KNOWN_ICG}
+    assert len(rows) == len(KNOWN_ICG)
+    ok = all(m <= KIT_BAR for m in rows.values())
+    gate("seq dlclkp_1 vs kit (4 tables)", f"largest {100 * max(rows.values()):.1f} %", "<= 25 %", ok,
+         unmet="kit-median-dlclkp1")
+    assert ok, rows
+
+
+def _only(kit, cell, st, tables):
+    nets = extracted_netlists(kit, [cell])
+    return seq.characterise(kit, [(cell, TT, st)], n_jobs=2, netlists=nets, only=set(tables))[0]
+
+
+def _judged(kit, r, cell, keys):
+    ours, ref = build_cell(r), kit_cell(kit, TT.name, cell)
+    want = {a.key() for a in ours.arcs}
+    ref.arcs = [a for a in ref.arcs if a.key() in want]
+    for a in ref.arcs:
+        a.tables = {t: v for t, v in a.tables.items() if t in next(o for o in ours.arcs if o.key() == a.key()).tables}
+    ramp = Thresholds.from_header(libhdr.header(kit.shipped_liberty(TT.name))).ramp
+    rows = compare_cell(ours, ref, ramp)["rows"]
+    got = {_key(x): x["median_rel_err"] for x in rows}
+    assert set(got) == set(keys), (sorted(got), sorted(keys))
+    return got
+
+
+def test_mpw_known_misses(kit, gate):
+    """unmet.toml kit-median-seq-mpw: edfxtp_1's CLK and dlxtn_1's GATE_N min_pulse_width at 0.01 ns
+    (extracted; 3 points, 2 decks), against the 25 % bar."""
+    keys = {tuple(i) for i in unmet.items("kit-median-seq-mpw")}
+    got = {}
+    for cell, st in ((H + "edfxtp_1", EXPECTED[H + "edfxtp_1"]), (H + "dlxtn_1", EXPECTED[H + "dlxtn_1"])):
+        ks = [k for k in keys if k[0] == cell]
+        r = _only(kit, cell, st, {(k[1], k[2], k[3], k[4]) for k in ks})
+        got.update(_judged(kit, r, cell, ks))
+    ok = all(m <= KIT_BAR for m in got.values())
+    gate("seq min_pulse_width edfxtp_1 / dlxtn_1", f"largest {100 * max(got.values()):.1f} %", "<= 25 %", ok,
+         unmet="kit-median-seq-mpw")
+    assert ok, got
+
+
+def test_setup_known_miss_dfstp2(kit, gate):
+    """unmet.toml kit-median-seq-setup, measured in CI on dfstp_2's D setup_rising fall_constraint (9
+    points, 2 decks, extracted); the row lists the other cells' setup misses of the bulk run."""
+    cell = H + "dfstp_2"
+    key = (cell, "D", "CLK", "setup_rising", "fall_constraint")
+    r = _only(kit, cell, EXPECTED[cell], {key[1:]})
+    m = _judged(kit, r, cell, [key])[key]
+    ok = m <= KIT_BAR
+    gate("seq dfstp_2 setup fall vs kit", f"median {100 * m:.1f} %", "<= 25 %", ok, unmet="kit-median-seq-setup")
+    assert ok
