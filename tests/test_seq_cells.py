@@ -36,6 +36,8 @@ EXPECTED = {
     H + "edfxtp_1": S("ff", "CLK", "rising", "D", "Q", next_state="(D&DE) | (IQ&!DE)"),
     H + "dlxtn_1": S("latch", "GATE_N", "falling", "D", "Q"),
     H + "dlclkp_1": S("icg", "CLK", "rising", "GATE", "GCLK"),
+    H + "dfbbp_1": S("ff", "CLK", "rising", "D", "Q", clear=("RESET_B", 0), preset=("SET_B", 0), out_n="Q_N",
+                     clear_preset=("H", "L")),
 }
 EXPECTED_SG = {
     "sg13g2_dfrbp_1": S("ff", "CLK", "rising", "D", "Q", clear=("RESET_B", 0), out_n="Q_N"),
@@ -70,7 +72,8 @@ def test_structure_new_kinds(kit, gate):
     for c, want in EXPECTED.items():
         assert got[(c, TT.name)] == want, c
         _check_against_kit(kit, TT, c, want)
-    gate("seq structure: Q_N/preset/scan/enable/latch-low/gate", f"{len(EXPECTED)} sky130 cells", "equivalent", True)
+    gate("seq structure: Q_N/preset/both/scan/enable/latch-low/gate", f"{len(EXPECTED)} sky130 cells", "equivalent",
+         True)
 
 
 def test_structure_sg13g2(gate):
@@ -212,11 +215,12 @@ def _judged(kit, r, cell, keys):
 
 
 def test_mpw_known_misses(kit, gate):
-    """unmet.toml kit-median-seq-mpw: edfxtp_1's CLK and dlxtn_1's GATE_N min_pulse_width at 0.01 ns
-    (extracted; 3 points, 2 decks), against the 25 % bar."""
+    """unmet.toml kit-median-seq-mpw: edfxtp_1's and dfbbp_1's CLK and dlxtn_1's GATE_N min_pulse_width
+    at 0.01 ns (extracted; 5 points, 3 search decks), against the 25 % bar."""
     keys = {tuple(i) for i in unmet.items("kit-median-seq-mpw")}
     got = {}
-    for cell, st in ((H + "edfxtp_1", EXPECTED[H + "edfxtp_1"]), (H + "dlxtn_1", EXPECTED[H + "dlxtn_1"])):
+    for cell in (H + "edfxtp_1", H + "dlxtn_1", H + "dfbbp_1"):
+        st = EXPECTED[cell]
         ks = [k for k in keys if k[0] == cell]
         r = _only(kit, cell, st, {(k[1], k[2], k[3], k[4]) for k in ks})
         got.update(_judged(kit, r, cell, ks))
@@ -236,3 +240,31 @@ def test_setup_known_miss_dfstp2(kit, gate):
     ok = m <= KIT_BAR
     gate("seq dfstp_2 setup fall vs kit", f"median {100 * m:.1f} %", "<= 25 %", ok, unmet="kit-median-seq-setup")
     assert ok
+
+
+def test_plain_netlist_known_miss(kit, gate):
+    """unmet.toml kit-median-seq-plain, measured in CI on dfxbp_1's CLK->Q cell_rise / cell_fall with the
+    kit's plain netlist (one c2q deck + pincap): 100-150 ps fast, as dfxtp_1 (reports/seq_tt.md)."""
+    cell = H + "dfxbp_1"
+    keys = [tuple(i) for i in unmet.items("kit-median-seq-plain")]
+    r = seq.characterise(kit, [(cell, TT, EXPECTED[cell])], n_jobs=2, only={k[1:] for k in keys})[0]
+    got = _judged(kit, r, cell, keys)
+    ok = all(m <= KIT_BAR for m in got.values())
+    gate("seq dfxbp_1 plain CLK->Q vs kit", f"largest {100 * max(got.values()):.1f} %", "<= 25 %", ok,
+         unmet="kit-median-seq-plain")
+    assert ok, got
+
+
+def test_clear_and_preset_arcs_mirror_the_kit(kit):
+    """dfbbp_1: with clear and preset (preset dominant, clear_preset_var1 H), the preset arc also has the
+    tables of its release under an active clear, and non_seq_setup / non_seq_hold_rising relate the two;
+    our arc set (from the structure only) equals the kit's."""
+    st = EXPECTED[H + "dfbbp_1"]
+    assert st.dominant == "preset"
+    facts = libhdr.cell_facts(kit.shipped_liberty(TT.name), H + "dfbbp_1")
+    arcs = {(a.pin, a.related_pin, a.timing_type, a.timing_sense, tuple(sorted(a.tables)))
+            for a in seq.arc_specs(st, facts)}
+    kit_arcs = {(p, g["related_pin"], g["timing_type"], g["timing_sense"], tuple(sorted(g["tables"])))
+                for p, d in facts["pins"].items() for g in d["timing"]}
+    assert arcs == kit_arcs
+    assert ("RESET_B", "SET_B", "non_seq_setup_rising", None, ("rise_constraint",)) in arcs
