@@ -138,7 +138,7 @@ def icg(kit, tmp_path_factory):
     return r, write_cells(kit, [r], out)[0]
 
 
-def test_clock_gate_liberty_reads_and_declares(icg, gate):
+def test_clock_gate_liberty_reads_and_declares(kit, icg, gate):
     """dlclkp_1's Liberty: clock_gating_integrated_cell, clock_gate_*_pin, a statetable and the gated
     clock's state_function; OpenSTA and Yosys read it with zero warnings."""
     r, path = icg
@@ -151,6 +151,13 @@ def test_clock_gate_liberty_reads_and_declares(icg, gate):
         assert s in text, s
     c = read_library(path).cells[0]
     assert {a.timing_type for a in c.arcs} == {"combinational", "setup_rising", "hold_rising", "min_pulse_width"}
+    assert c.clock_gating_integrated_cell == "latch_posedge" and c.statetable == [r.plan.st.gating()["statetable"]]
+    # the written file, read back as facts, passes the same equivalence check against the kit's gate
+    written = libhdr.cell_facts(path, H + "dlclkp_1")
+    kit_facts = libhdr.cell_facts(kit.shipped_liberty(TT.name), H + "dlclkp_1")
+    ours_as_kit = seq.Structure("icg", "CLK", "rising", "GATE", "GCLK")
+    seq.check_declared(H + "dlclkp_1", ours_as_kit, written, ["CLK", "GATE"])
+    seq.check_declared(H + "dlclkp_1", ours_as_kit, kit_facts, ["CLK", "GATE"])
     gate("seq clock gate Liberty OpenSTA+Yosys", "dlclkp_1", "0 warnings", True)
 
 

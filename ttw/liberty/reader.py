@@ -44,7 +44,12 @@ def cell_to_model(facts: dict, ref: list[dict], header: dict, ts: float, cs: flo
                              max_transition=None if p.get("max_transition") is None else p["max_transition"] * ts,
                              related_power_pin=p.get("related_power_pin") or None,
                              related_ground_pin=p.get("related_ground_pin") or None,
-                             clock=_bool(p.get("clock")))
+                             clock=_bool(p.get("clock")),
+                             clock_gate=next((r for r in ("clock", "enable", "out")
+                                              if _bool(p.get(f"clock_gate_{r}_pin"))), None),
+                             state_function=p.get("state_function"), internal_node=p.get("internal_node"))
+    cell.clock_gating_integrated_cell = facts.get("clock_gating_integrated_cell")
+    cell.statetable = [(t["args"][0], t["args"][1], t["table"]) for t in facts.get("statetable") or []]
     for g in facts.get("sequential") or []:
         names = list(g.get("names") or []) + ["IQ", "IQN"]
         cell.sequential.append(Sequential(g["kind"], names[0], names[1],
