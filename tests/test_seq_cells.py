@@ -275,3 +275,21 @@ def test_clear_and_preset_arcs_mirror_the_kit(kit):
                 for p, d in facts["pins"].items() for g in d["timing"]}
     assert arcs == kit_arcs
     assert ("RESET_B", "SET_B", "non_seq_setup_rising", None, ("rise_constraint",)) in arcs
+
+
+def test_sg13g2_gate_hold_known_miss(gate):
+    """unmet.toml kit-median-sg13g2-lgcp1-hold: sg13g2 lgcp_1's GATE hold_rising tables (plain netlist;
+    32 points, 5 search decks; the kit's templates put the constrained pin's slew on index_1)."""
+    sg = Kit.open("sg13g2")
+    cell = "sg13g2_lgcp_1"
+    keys = [tuple(i) for i in unmet.items("kit-median-sg13g2-lgcp1-hold")]
+    r = seq.characterise(sg, [(cell, TYP, EXPECTED_SG[cell])], n_jobs=2, only={k[1:] for k in keys})[0]
+    ours, ref = build_cell(r), kit_cell(sg, TYP.name, cell)
+    ref.arcs = [a for a in ref.arcs if a.timing_type == "hold_rising"]
+    assert "CONSTRAINT_4x4" in r.plan.swapped
+    got = {_key(x): x["median_rel_err"] for x in compare_cell(ours, ref)["rows"]}
+    assert set(got) == set(keys)
+    ok = all(m <= KIT_BAR for m in got.values())
+    gate("seq sg13g2 lgcp_1 hold vs kit", f"largest {100 * max(got.values()):.1f} %", "<= 25 %", ok,
+         unmet="kit-median-sg13g2-lgcp1-hold")
+    assert ok, got

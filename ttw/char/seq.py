@@ -1188,6 +1188,13 @@ class SeqPlan:
     facts: dict
     degrade: float
     arcs: list = field(default_factory=list)       # [ArcSpec]
+    swapped: set = field(default_factory=set)      # 2-D constraint templates whose index_1 is the
+    #                                                constrained pin's slew (sg13g2), not the related pin's
+
+
+def constraint_axes(pl: SeqPlan, i1, i2, tmpl) -> tuple:
+    """(related-pin slews, constrained-pin slews) of a 2-D constraint table, as its template declares."""
+    return (i2, i1) if tmpl in pl.swapped else (i1, i2)
 
 
 def arc_specs(st: Structure, facts: dict) -> list[ArcSpec]:
@@ -1261,7 +1268,8 @@ def probes_of(pl: SeqPlan, th: Thresholds) -> list[Probe]:
     st, vdd, P = pl.st, pl.pvt.vdd, []
     for a in pl.arcs:
         tt = a.timing_type
-        for tname, (i1, i2, _) in a.tables.items():
+        for tname, (i1, i2, tmpl) in a.tables.items():
+            ax = constraint_axes(pl, i1, i2, tmpl)
             if tt.startswith(("setup_", "hold_")):
                 kind = tt.split("_")[0]
                 rise = tname == "rise_constraint"
@@ -1271,18 +1279,18 @@ def probes_of(pl: SeqPlan, th: Thresholds) -> list[Probe]:
                         raise TTWError(f"{pl.cell}: no sensitising vector for {a.pin} {tt} {tname}")
                     for iv, v in enumerate(vecs):
                         P += [setup_hold_probe(st, vdd, th, c, d, rise, kind, tt, a.pin, v, iv)
-                              for c, d in itertools.product(i1, i2)]
+                              for c, d in itertools.product(*ax)]
                 elif st.kind == "icg":
-                    P += [gate_probe(st, vdd, th, c, d, rise, kind, tt) for c, d in itertools.product(i1, i2)]
+                    P += [gate_probe(st, vdd, th, c, d, rise, kind, tt) for c, d in itertools.product(*ax)]
                 else:
-                    P += [latch_probe(st, vdd, th, c, d, rise, kind, tt) for c, d in itertools.product(i1, i2)]
+                    P += [latch_probe(st, vdd, th, c, d, rise, kind, tt) for c, d in itertools.product(*ax)]
             elif tt.startswith("non_seq_"):
                 which = "clear" if st.clear and a.pin == st.clear[0] else "preset"
                 kind = tt.split("_")[2]
-                P += [nonseq_probe(st, vdd, th, c, r, which, kind, tt) for c, r in itertools.product(i1, i2)]
+                P += [nonseq_probe(st, vdd, th, c, r, which, kind, tt) for c, r in itertools.product(*ax)]
             elif tt.startswith(("recovery_", "removal_")):
                 which = "clear" if st.clear and a.pin == st.clear[0] else "preset"
-                P += [recovery_probe(st, which, vdd, th, c, r, tt.split("_")[0], tt) for c, r in itertools.product(i1, i2)]
+                P += [recovery_probe(st, which, vdd, th, c, r, tt.split("_")[0], tt) for c, r in itertools.product(*ax)]
             elif tt == "min_pulse_width" and a.pin == st.clock:
                 P += [mpw_probe(st, vdd, th, c, tname == "rise_constraint") for c in i1]
             elif tt == "min_pulse_width":
@@ -1364,6 +1372,16 @@ def plan(kit: Kit, cell: str, pvt: PVT, st: Structure, subckt: str, facts: dict 
     check_declared(cell, st, cf, ins)
     pl = SeqPlan(cell, pvt, subckt, ins, st, cf, degrade_of(cf))
     pl.arcs = arc_specs(st, cf)
+    tv = {t["name"]: t for t in libhdr.header(shipped_for(kit, pvt)).get("lu_table_templates") or []}
+    for a in pl.arcs:
+        for tname, (i1, i2, tmpl) in a.tables.items():
+            if not tname.endswith("_constraint") or not i2:
+                continue
+            v = (tv.get(tmpl, {}).get("variable_1"), tv.get(tmpl, {}).get("variable_2"))
+            if v == ("constrained_pin_transition", "related_pin_transition"):
+                pl.swapped.add(tmpl)
+            elif v != ("related_pin_transition", "constrained_pin_transition"):
+                raise KitError(f"{cell}: constraint template {tmpl} has variables {v} (not the two pin transitions)")
     return pl
 
 
@@ -1451,14 +1469,15 @@ def characterise(kit: Kit, items: list[tuple[str, PVT, Structure]], n_jobs=None,
             if a.timing_type in ("min_pulse_width",) or a.timing_type.startswith(("setup_", "hold_", "recovery_",
                                                                                      "removal_", "non_seq_")):
                 tabs = {}
-                for tname, (i1, i2, _) in a.tables.items():
+                for tname, (i1, i2, tmpl) in a.tables.items():
                     if a.timing_type == "min_pulse_width":
                         raw = [by_key[(a.pin, a.related_pin, a.timing_type, tname, c, None)] for c in i1]
                         raw_mpw[(a.pin, tname)] = raw
                         tabs[tname] = [[max(x, th.ramp(c))] for x, c in zip(raw, i1)]
                     else:
-                        tabs[tname] = [[by_key[(a.pin, a.related_pin, a.timing_type, tname, c, d)] for d in i2]
-                                       for c in i1]
+                        sw = tmpl in pl.swapped      # the probe keys are (related slew, constrained slew)
+                        tabs[tname] = [[by_key[(a.pin, a.related_pin, a.timing_type, tname) + ((d, c) if sw else (c, d))]
+                                        for d in i2] for c in i1]
                 tables[(a.pin, a.related_pin, a.timing_type)] = tabs
         out.append(SeqResult(pl, tables, raw_mpw, caps, records,
                              {"structure": 1, "c2q": len(c2q), "search": len(search), "pincap": 1}))
