@@ -34,9 +34,12 @@ time of the pulse's edges, which is the kit's convention (its 0.5 and 1.5 ns col
 0.8333 and 2.5 ns on every sky130 hd flop and latch): ttw.liberty.builder writes it so and says so in
 a comment of the timing group.
 
-Not yet (errors naming the cell, never a guess): more than one output (Q_N), both clear and preset,
-next_state functions of several pins (scan, enable flops), clock gates, low-transparent latches.
-Leakage of sequential cells is not written yet (the DC operating point of a storage loop is not
+Second step (reports/seq_tt.md): Q_N (the complement output; its arcs are Q's mirrored), preset, clear
+and preset together (clear_preset_var, the dominant pin's release tables, non_seq_setup / _hold),
+next_state functions of several pins and IQ (scan, enable; constraints under every sensitising vector,
+the largest kept), transparent-low latches, two-input latch_posedge clock gates (statetable), constraint
+templates with the constrained pin's slew first (sg13g2), a timeline stretched for ramps over 2.5 ns.
+Anything else is an error naming the cell, never a guess. Leakage of sequential cells is not written yet (the DC operating point of a storage loop is not
 defined by the inputs alone).
 """
 from __future__ import annotations
