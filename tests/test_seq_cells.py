@@ -3,12 +3,13 @@ flops (next_state of several pins), a transparent-low latch, clock gates (statet
 latch and gate. Bulk figures (every cell, extracted and plain): python -m ttw.flows.seqcells,
 reports/seq_tt.md.
 
-CI sample and cold cost (2 cores, empty result cache; reports/seq_tt.md):
-  - structure decks of 9 cells, plain netlists (one transient each; sdfxtp_1's four inputs need the
-    longer random walk, ~60 s of it; the rest ~3 s each): ~90 s;
-  - sky130 dlclkp_1 (clock gate) in full on its Magic-extracted netlist: 8 decks (1 c2q, 6 search, 1 pincap
-    + its structure), ~2 min;
-  - no-simulation checks (sensitising vectors, statetable semantics, arcs of Q_N): < 1 s.
+CI sample and cold cost, measured (empty TTW_CACHE, the tests' -j 2, this shared machine): 4 min 52 s:
+  - structure decks of 7 sky130 cells and 3 sg13g2 cells, plain netlists: 85 + 11 s (sdfxtp_1 and
+    dfbbp_1, four inputs, get the 16x random walk: ~60 s each on one core; the rest 2-13 s);
+  - sky130 dlclkp_1 (clock gate) in full on its Magic-extracted netlist: 35 s with its extraction;
+  - known misses (unmet.toml rows): edfxtp_1 / dlxtn_1 / dfbbp_1 min_pulse_width 35 s (three
+    extractions), dfstp_2 setup 13 s, dfxbp_1 plain c2q 17 s, sg13g2 lgcp_1 hold 95 s;
+  - no-simulation checks (vectors, statetable semantics, arc sets of Q_N and clear + preset): < 1 s.
 """
 import itertools
 

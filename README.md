@@ -231,5 +231,9 @@ Sequential cells (`ttw/char/seq.py`, issue 20; figures in reports/seq_tt.md):
   `clock_gating_integrated_cell`, `clock_gate_*_pin`, a `statetable` and the gated clock's
   `state_function`). Constraints of a pin of a several-pin next_state are measured under every
   sensitising vector of the other pins and the state, the largest kept (`Structure.sens_vectors`).
-  sg13g2 names no `violation_delay_degrade_pct`: the sky130 value (10 %) is used and said so.
+  sg13g2 names no `violation_delay_degrade_pct`: the sky130 value (10 %) is used and said so; its
+  constraint templates put the constrained pin's slew on index_1 (sky130's the related pin's): read from
+  the template's variables (`SeqPlan.swapped`); its 2.5 ns slews stretch the stimulus timeline (ramps
+  kept). Figures: reports/seq_tt.md (second step); known misses: the `kit-median-seq-*`,
+  `kit-median-dlclkp1`, `kit-median-sg13g2-lgcp1-hold` rows.
 - Not yet: leakage of sequential cells; clock gates other than latch_posedge with two inputs.
