@@ -34,9 +34,12 @@ time of the pulse's edges, which is the kit's convention (its 0.5 and 1.5 ns col
 0.8333 and 2.5 ns on every sky130 hd flop and latch): ttw.liberty.builder writes it so and says so in
 a comment of the timing group.
 
-Not yet (errors naming the cell, never a guess): more than one output (Q_N), both clear and preset,
-next_state functions of several pins (scan, enable flops), clock gates, low-transparent latches.
-Leakage of sequential cells is not written yet (the DC operating point of a storage loop is not
+Second step (reports/seq_tt.md): Q_N (the complement output; its arcs are Q's mirrored), preset, clear
+and preset together (clear_preset_var, the dominant pin's release tables, non_seq_setup / _hold),
+next_state functions of several pins and IQ (scan, enable; constraints under every sensitising vector,
+the largest kept), transparent-low latches, two-input latch_posedge clock gates (statetable), constraint
+templates with the constrained pin's slew first (sg13g2), a timeline stretched for ramps over 2.5 ns.
+Anything else is an error naming the cell, never a guess. Leakage of sequential cells is not written yet (the DC operating point of a storage loop is not
 defined by the inputs alone).
 """
 from __future__ import annotations
@@ -44,6 +47,7 @@ from __future__ import annotations
 import itertools
 import math
 import random
+import re
 from dataclasses import dataclass, field
 
 from ..decks import pwl as _pwl_s, render
@@ -70,6 +74,32 @@ PERIOD = 8.0           # ns, clock period of the c2q decks
 T_INIT = 1.5           # ns: first clock edge (captures the initial state); inactive again at T_INIT + 3
 T_CLK2 = 9.0           # ns: the measured clock edge of a probe
 T_END = 12.5           # ns: final-value check of a probe
+RAMP_FIT = 2.5         # ns: the longest full ramp the timeline above holds (sky130's 1.5 ns slew / 0.6);
+_S = 1.0               # a kit with longer ramps (sg13g2: 2.5074 ns slews, 4.18 ns ramps) stretches every
+#                        time and bracket of the stimuli by _S = ramp / RAMP_FIT (timeline(), ramps kept)
+_BASE = (PERIOD, T_INIT, T_CLK2, T_END)
+
+
+def _t(x: float) -> float:
+    """A time or bracket of the stimulus timeline, stretched by the current scale (1.0 for sky130)."""
+    return x * _S
+
+
+class timeline:
+    """Context: the stimulus timeline stretched to hold ramps up to `ramp` ns (never shrunk)."""
+    def __init__(self, ramp: float):
+        self.s = max(1.0, ramp / RAMP_FIT)
+
+    def __enter__(self):
+        global _S, PERIOD, T_INIT, T_CLK2, T_END
+        _S = self.s
+        PERIOD, T_INIT, T_CLK2, T_END = (x * self.s for x in _BASE)
+        return self
+
+    def __exit__(self, *exc):
+        global _S, PERIOD, T_INIT, T_CLK2, T_END
+        _S = 1.0
+        PERIOD, T_INIT, T_CLK2, T_END = _BASE
 WALK_STEP = 3.0        # ns between input changes of the structure deck
 WALK_SLEW = 0.05       # ns
 RANDOM_CHANGES = 16    # per input, after the Euler walks
@@ -113,8 +143,11 @@ def _node(pin: str) -> str:
 class Structure:
     """What the structure deck found. kind 'ff' (clock: active edge 'rising' | 'falling') or 'latch'
     (clock = enable pin, active: transparent level 'rising' = high | 'falling' = low); data: the
-    next_state / data_in pin; clear / preset: (pin, active level 0 | 1) or None; out: the output pin
-    (function IQ)."""
+    next_state / data_in pin (the first data pin when next_state is a function of several);
+    next_state: that function (Liberty syntax over the data pins and IQ) or None (= data);
+    clear / preset: (pin, active level 0 | 1) or None; clear_preset: (IQ, IQN) when both are active
+    ('L' / 'H'), else None; out: the output pin (function IQ), out_n: the complementary output
+    (function IQN) or None."""
     kind: str
     clock: str
     active: str
@@ -122,20 +155,98 @@ class Structure:
     out: str
     clear: tuple | None = None
     preset: tuple | None = None
+    out_n: str | None = None
+    next_state: str | None = None
+    clear_preset: tuple | None = None
 
     @property
     def rising(self) -> bool:
         return self.active == "rising"
 
+    @property
+    def data_pins(self) -> list[str]:
+        """The input pins next_state depends on, in order of appearance."""
+        if not self.next_state:
+            return [self.data]
+        out = []
+        for n in re.findall(r"[A-Za-z_]\w*", self.next_state):
+            if n not in ("IQ", "IQN") and n not in out:
+                out.append(n)
+        return out
+
+    def next_value(self, assign: dict, iq: int) -> int:
+        """next_state on an assignment of the data pins and the present state."""
+        return eval_function(self.next_state or self.data, {**assign, "IQ": iq, "IQN": 1 - iq})
+
+    def init_levels(self, q: int, near: dict | None = None) -> dict:
+        """An assignment of the data pins whose next_state is q whatever the present state, the
+        closest to `near` (fewest differing pins; ties: the first in binary order)."""
+        dp = self.data_pins
+        near = near or {p: 0 for p in dp}
+        best = None
+        for v in itertools.product((0, 1), repeat=len(dp)):
+            a = dict(zip(dp, v))
+            if self.next_value(a, 0) == q and self.next_value(a, 1) == q:
+                d = sum(a[p] != near.get(p, 0) for p in dp)
+                if best is None or d < best[0]:
+                    best = (d, a)
+        if best is None:
+            raise TTWError(f"no data-pin assignment of next_state '{self.next_state}' gives {q} whatever the state")
+        return best[1]
+
+    def init_pair(self) -> tuple[dict, dict]:
+        """(levels that capture 0, levels that capture 1), the second nearest the first."""
+        a0 = self.init_levels(0)
+        return a0, self.init_levels(1, a0)
+
+    def sens_vectors(self, pin: str, kind: str, rise: bool) -> list[tuple[dict, int, str]]:
+        """The (other data pins' levels, present state q0, mode) under which `pin` moving 0 -> 1 (rise)
+        or 1 -> 0 matters at the active edge. 'delay' vectors: Q must move: setup: the old value keeps
+        q0, the new one gives !q0; hold: the old value (at the edge) gives !q0, the new one keeps q0.
+        Only where a pin has none (an enable falling: the new value holds the state) the 'stay' vectors:
+        Q must not move: setup: the new value keeps q0, the old one would change it; hold: the old
+        value keeps q0, the new one would change it."""
+        a, b = (0, 1) if rise else (1, 0)
+        others = [p for p in self.data_pins if p != pin]
+        delay, stay = [], []
+        for v in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, v))
+            for q0 in (0, 1):
+                fa = self.next_value({**side, pin: a}, q0)
+                fb = self.next_value({**side, pin: b}, q0)
+                moves = (fa == q0 and fb != q0) if kind == "setup" else (fa != q0 and fb == q0)
+                holds = (fa != q0 and fb == q0) if kind == "setup" else (fa == q0 and fb != q0)
+                if moves:
+                    delay.append((side, q0, "delay"))
+                elif holds:
+                    stay.append((side, q0, "stay"))
+        return delay or stay
+
+    def gating(self) -> dict:
+        """A clock gate (kind 'icg', latch_posedge: a latch on the enable pin, transparent while the
+        clock is low, ANDed with the clock): clock_gating_integrated_cell, the statetable (inputs,
+        internal node, table) and the output's state_function, written as the kit declares gates."""
+        if self.kind != "icg":
+            raise TTWError(f"{self.out}: not a clock gate")
+        c, g = self.clock, self.data
+        return {"type": "latch_posedge", "statetable": (f"{c} {g}", "IQ", "L L : - : L, L H : - : H, H - : - : N"),
+                "state_function": f"{c} & IQ"}
+
     def expressions(self) -> dict[str, str]:
         """Liberty ff / latch attributes (function strings over the input pins)."""
+        if self.kind == "icg":
+            return {}
         clk = self.clock if self.rising else f"!{self.clock}"
-        d = {"clocked_on": clk, "next_state": self.data} if self.kind == "ff" else \
+        d = {"clocked_on": clk, "next_state": self.next_state or self.data} if self.kind == "ff" else \
             {"enable": clk, "data_in": self.data}
         for k in ("clear", "preset"):
             v = getattr(self, k)
             if v:
                 d[k] = v[0] if v[1] else f"!{v[0]}"
+        if self.clear_preset:
+            d["clear_preset_var1"] = self.clear_preset[0]
+            if self.clear_preset[1]:
+                d["clear_preset_var2"] = self.clear_preset[1]
         return d
 
     def held(self, vdd: float) -> dict:
@@ -145,6 +256,22 @@ class Structure:
             if v:
                 out[v[0]] = [(0.0, 0.0 if v[1] else vdd)]
         return out
+
+    def others_held(self, pin: str, vdd: float) -> dict:
+        """The asynchronous pins other than `pin` held inactive."""
+        return {k: v for k, v in self.held(vdd).items() if k != pin}
+
+    @property
+    def dominant(self) -> str | None:
+        """With both clear and preset: the one whose value Q takes while both are active."""
+        if not (self.clear and self.preset and self.clear_preset):
+            return None
+        return "preset" if self.clear_preset[0] == "H" else "clear"
+
+    def data_held(self, vdd: float, q: int) -> dict:
+        """The data pins held at levels that capture q (PWL points)."""
+        a = self.init_pair()[q]
+        return {p: [(0.0, vdd * x)] for p, x in a.items()}
 
 
 def euler_walk(n: int) -> list[tuple[int, int]]:
@@ -170,7 +297,9 @@ def walk_events(ins: list[str], vdd: float, th: Thresholds, repeat: int = 2, see
     rnd = random.Random(seed)
     walk = euler_walk(len(ins)) * repeat
     st = walk[-1][1] if walk else 0
-    for _ in range(RANDOM_CHANGES * len(ins)):   # histories the walk misses (a stored 1 with D = 0, ...)
+    # histories the walk misses (a stored 1 with D = 0, ...); 16 times as many beyond three inputs, so
+    # that a next state of several pins is seen at every (pins, present state) combination
+    for _ in range(RANDOM_CHANGES * len(ins) * (1 if len(ins) <= 3 else 16)):
         b = rnd.randrange(len(ins))
         st ^= 1 << b
         walk.append((b, st))
@@ -240,19 +369,33 @@ def infer(levels: list, events, ins: list[str]) -> dict:
     flip-flop (clock c, data d, edge e): outside forcing, Q changes only at c -> e and then equals d;
     latch (enable c, data d, level L): Q == d whenever c == L, Q holds otherwise.
     Returns {"forcing": [(pin, level, q)], "candidates": [dict]}."""
+    if levels and levels[0] == "Z":     # the DC state of a storage loop may sit at mid-supply
+        levels = [None] + list(levels[1:])
     if "Z" in levels:
         raise RunError("output goes to high impedance in a cell with state: not supported")
     q = [None if x is None else int(x) for x in levels]
     rows = _rows(q, events, ins)
-    forcing = {}
-    for p in ins:
-        for L in (0, 1):
-            qs = {r["q1"] for r in rows if r["after"][p] == L}
-            if len(qs) != 1:
+    forcing: dict = {}
+    rank: dict = {}
+    # round 1: pins that force Q whatever the others; round 2: pins that force it while no round-1 pin
+    # is active (a clear under a dominant preset: both active, the round-1 pin wins)
+    for rnd in (1, 2):
+        pool = [r for r in rows if not any(r["after"][p] == L for (p, L) in forcing)]
+        new = {}
+        for p in ins:
+            if any(p == fp_ for fp_, _ in forcing):
                 continue
-            c = qs.pop()
-            if any(r["pin"] == p and r["to"] == L and r["q0"] != c for r in rows):
-                forcing[(p, L)] = c
+            for L in (0, 1):
+                qs = {r["q1"] for r in pool if r["after"][p] == L}
+                if len(qs) != 1:
+                    continue
+                c = qs.pop()
+                if any(r["pin"] == p and r["to"] == L and r["q0"] != c for r in pool):
+                    new[(p, L)] = c
+        if rnd == 2 and not forcing:
+            break
+        forcing.update(new)
+        rank.update({k: rnd for k in new})
     free = [r for r in rows if not any(r["after"][p] == L for (p, L) in forcing)]
     cands = []
     fp = {p for p, _ in forcing}
@@ -280,7 +423,46 @@ def infer(levels: list, events, ins: list[str]) -> dict:
                         ok &= r["q1"] == r["q0"]
                 if ok and seen:
                     cands.append(dict(kind="latch", clock=c, active="rising" if L else "falling", data=d))
-    return {"forcing": [(p, L, c) for (p, L), c in forcing.items()], "candidates": cands}
+    if not any(c["kind"] == "ff" for c in cands):
+        cands += ff_functions(free, ins, fp)
+    both = None        # Q while every forcing pin is active (None: not seen or fewer than two pins)
+    if len(forcing) == 2:
+        qs = {r["q1"] for r in rows if all(r["after"][p] == L for (p, L) in forcing)}
+        both = qs.pop() if len(qs) == 1 else None
+    return {"forcing": [(p, L, c) for (p, L), c in forcing.items()], "candidates": cands, "rank": rank,
+            "both": both}
+
+
+def ff_functions(free: list[dict], ins: list[str], fp: set) -> list[dict]:
+    """Flip-flops whose next state is a function of several pins (and the present state IQ): outside
+    forcing, Q changes only at c -> e, and the value after it is one function of the other pins and
+    the value before it (every combination of them seen, else no explanation is claimed)."""
+    from .comb import sop
+    out = []
+    for c in ins:
+        if c in fp:
+            continue
+        others = [p for p in ins if p != c and p not in fp]
+        for e in (1, 0):
+            tab, ok, moved = {}, True, False
+            for r in free:
+                if r["pin"] == c and r["to"] == e:
+                    key = tuple(r["after"][p] for p in others) + (r["q0"],)
+                    ok &= tab.setdefault(key, r["q1"]) == r["q1"]
+                elif r["q1"] != r["q0"]:
+                    ok = False
+                moved |= r["q1"] != r["q0"]
+            if not (ok and moved) or len(tab) < 2 ** (len(others) + 1):
+                continue
+            names = others + ["IQ"]
+            dep = [n for i, n in enumerate(names)
+                   if any(tab[k] != tab[k[:i] + (1 - k[i],) + k[i + 1:]] for k in tab)]
+            if not [n for n in dep if n != "IQ"]:
+                continue
+            ns = sop(names, [k for k, v in tab.items() if v])
+            first = next(n for n in names if n in dep and n != "IQ")
+            out.append(dict(kind="ff", clock=c, active="rising" if e else "falling", data=first, next_state=ns))
+    return out
 
 
 def classify(cell: str, res: dict, meta: dict, vdd: float, deck: str) -> Structure | None:
@@ -291,23 +473,79 @@ def classify(cell: str, res: dict, meta: dict, vdd: float, deck: str) -> Structu
     state = [o for o in outs if not is_combinational(lv[o], events, ins)]
     if not state:
         return None
-    if len(outs) != 1:
-        raise TTWError(f"{cell}: a sequential cell with outputs {' '.join(outs)}: only one output (Q) is "
-                       f"supported yet (issue 20)")
-    o = outs[0]
-    inf = infer(lv[o], events, ins)
+    if len(outs) > 2 or len(state) != len(outs):
+        raise TTWError(f"{cell}: a sequential cell with outputs {' '.join(outs)} ({' '.join(state)} holding state): "
+                       f"supported: Q, or Q and its complement Q_N (issue 20)")
+    infs = {o: infer(lv[o], events, ins) for o in outs}
+    expl = [o for o in outs if len(infs[o]["candidates"]) == 1]
+    if len(outs) == 2:
+        a, b = outs
+        if any(x is not None and y is not None and x == y for x, y in zip(lv[a], lv[b])):
+            raise TTWError(f"{cell}: outputs {a} and {b} are not complements in the structure deck {deck}")
+        # both describe the state; the output whose next state has fewer negated pins is IQ
+        expl.sort(key=lambda x: _negations(infs[x]["candidates"][0]))
+        expl = expl[:1]
+    if not expl and len(outs) == 1:
+        gates = infer_gate(lv[outs[0]], events, ins)
+        if len(gates) == 1:
+            c = gates[0]
+            return Structure("icg", c["clock"], c["active"], c["data"], outs[0])
+    if len(expl) != 1:
+        o = outs[0]
+        raise TTWError(f"{cell}: the structure deck {deck} gives {len(infs[o]['candidates'])} flip-flop / latch "
+                       f"explanations of {o} ({infs[o]['candidates']}); supported: one clock, next_state of the "
+                       f"other pins, clear / preset pins")
+    o = expl[0]
+    out_n = next((x for x in outs if x != o), None)
+    inf = infs[o]
     cands = inf["candidates"]
-    if len(cands) != 1:
-        raise TTWError(f"{cell}: the structure deck {deck} gives {len(cands)} flip-flop / latch explanations "
-                       f"({cands}); supported: one clock, one data pin, clear / preset pins")
     clear = [(p, L) for p, L, c in inf["forcing"] if c == 0]
     preset = [(p, L) for p, L, c in inf["forcing"] if c == 1]
-    if len(clear) > 1 or len(preset) > 1 or (clear and preset):
-        raise TTWError(f"{cell}: asynchronous pins {inf['forcing']}: one clear or one preset pin is supported "
-                       f"yet (issue 20)")
+    if len(clear) > 1 or len(preset) > 1:
+        raise TTWError(f"{cell}: asynchronous pins {inf['forcing']}: one clear and one preset pin at most are "
+                       f"supported (issue 20)")
+    cp = None
+    if clear and preset:       # both active: what Q (and Q_N) read, as clear_preset_var1 / 2
+        hl = {0: "L", 1: "H"}
+        qn = infs[out_n]["both"] if out_n else None
+        if inf["both"] is None or (out_n and qn is None):
+            raise TTWError(f"{cell}: clear and preset were never seen active together in {deck}")
+        cp = (hl[inf["both"]], hl[qn] if out_n else None)
     c = cands[0]
     return Structure(c["kind"], c["clock"], c["active"], c["data"], o,
-                     clear[0] if clear else None, preset[0] if preset else None)
+                     clear[0] if clear else None, preset[0] if preset else None, out_n, c.get("next_state"), cp)
+
+
+def infer_gate(levels: list, events, ins: list[str]) -> list[dict]:
+    """Clock-gate hypotheses (clock c, enable g): a latch of g transparent while c is low, and the
+    output = c AND the latch, on every sample; both a gated and a passed clock-high phase seen."""
+    q = [None if x in (None, "Z") else int(x) for x in levels]
+    rows = _rows(q, events, ins)
+    out = []
+    for c in ins:
+        for g in ins:
+            if c == g:
+                continue
+            m, ok, gated, passed = None, True, False, False
+            for r in rows:
+                a = r["after"]
+                if a[c] == 0:
+                    m = a[g]
+                if m is None or r["q1"] is None:
+                    continue
+                if (a[c] & m) != r["q1"]:
+                    ok = False
+                    break
+                gated |= a[c] == 1 and m == 0
+                passed |= a[c] == 1 and m == 1
+            if ok and gated and passed and len(ins) == 2:
+                out.append(dict(kind="icg", clock=c, active="rising", data=g))
+    return out
+
+
+def _negations(cand: dict) -> int:
+    ns = cand.get("next_state")
+    return ns.count("!") if ns else 0
 
 
 def derive_structures(kit: Kit, points: list[tuple[str, PVT]], netlists: dict | None = None, n_jobs=None,
@@ -331,6 +569,8 @@ def check_declared(cell: str, st: Structure, facts: dict, ins: list[str]) -> Non
     declares (clocked_on, next_state, clear, preset, enable, data_in) the same function of the inputs
     over every input vector; the output's function must name the same state variable. Never copied.
     A kit that declares no group for the cell (a new cell) is not checked."""
+    if st.kind == "icg":
+        return check_declared_gate(cell, st, facts)
     decl = facts.get("sequential") or []
     if not decl:
         return
@@ -340,24 +580,86 @@ def check_declared(cell: str, st: Structure, facts: dict, ins: list[str]) -> Non
     ours = st.expressions()
     if k["kind"] != st.kind:
         raise RunError(f"{cell}: the structure derived by simulation is a {st.kind}, the kit declares a {k['kind']}")
+    names = k.get("names") or ["IQ", "IQN"]
     for attr in libhdr.SEQ_ATTRS:
         a, b = ours.get(attr), k.get(attr)
         if a is None and b is None:
             continue
-        for v in itertools.product((0, 1), repeat=len(ins)):
+        if attr.startswith("clear_preset_var"):          # a letter (L, H, N, T, X), not a function
+            if a != b:
+                raise RunError(f"{cell}: {attr} derived by simulation is {a!r}, the kit's {b!r}")
+            continue
+        for v in itertools.product((0, 1), repeat=len(ins) + 1):
             asg = dict(zip(ins, v))
+            iq = v[-1]
             try:
-                same = (a is not None and b is not None) and eval_function(a, asg) == eval_function(b, asg)
+                same = (a is not None and b is not None) and \
+                    eval_function(a, {**asg, "IQ": iq, "IQN": 1 - iq}) == \
+                    eval_function(b, {**asg, names[0]: iq, names[1]: 1 - iq})
             except KeyError as e:
                 raise KitError(f"{cell}: the kit's {attr} '{b}' names {e}, not an input of the netlist") from None
             if not same:
                 raise RunError(f"{cell}: {st.kind} {attr} derived by simulation is not the kit's: ours "
                                f"'{a}', the kit's '{b}' (they differ at "
-                               f"{' '.join(f'{p}={x}' for p, x in asg.items())})")
-    f = (facts["pins"].get(st.out) or {}).get("function")
-    names = k.get("names") or []
-    if f is not None and names and f.strip() != names[0]:
-        raise RunError(f"{cell} pin {st.out}: the kit's function '{f}' is not its state variable {names[0]}")
+                               f"{' '.join(f'{p}={x}' for p, x in asg.items())} IQ={iq})")
+    for pin, var in ((st.out, names[0]), (st.out_n, names[1])):
+        if pin is None:
+            continue
+        f = (facts["pins"].get(pin) or {}).get("function")
+        if f is not None and f.strip() != var:
+            raise RunError(f"{cell} pin {pin}: the kit's function '{f}' is not the state variable {var}")
+    kit_outs = sorted(p for p, d in facts["pins"].items() if d.get("direction") == "output")
+    if kit_outs != sorted(x for x in (st.out, st.out_n) if x):
+        raise RunError(f"{cell}: outputs found by simulation {st.out} {st.out_n or ''}, the kit's {' '.join(kit_outs)}")
+
+
+def statetable_next(table: str, ins: dict, state: int) -> int | None:
+    """The next internal state of a one-node Liberty statetable ("in.. : state : next" rows, L H - N)
+    for the inputs `ins` (in the table's input order) and the present state; None: no row matches."""
+    for row in table.replace("\\", " ").split(","):
+        parts = [p.split() for p in row.split(":")]
+        if len(parts) != 3:
+            raise KitError(f"statetable row '{row.strip()}' is not 'inputs : state : next'")
+        vals, cur, nxt = parts
+        if len(vals) != len(ins) or len(cur) != 1 or len(nxt) != 1:
+            raise KitError(f"statetable row '{row.strip()}': {len(ins)} inputs and one node expected")
+        if all(t == "-" or t == "LH"[v] for t, v in zip(vals, ins.values())) and cur[0] in ("-", "LH"[state]):
+            return {"L": 0, "H": 1, "N": state}.get(nxt[0])
+    return None
+
+
+def check_declared_gate(cell: str, st: Structure, facts: dict) -> None:
+    """Our clock gate must be the kit's: the same clock_gating_integrated_cell type, clock / enable /
+    out pins, and the kit's statetable and state_function give the same internal state and output as
+    ours for every (clock, enable, present state)."""
+    ours = st.gating()
+    kt = facts.get("clock_gating_integrated_cell")
+    if kt is not None and kt != ours["type"]:
+        raise RunError(f"{cell}: clock gate derived by simulation is {ours['type']}, the kit declares {kt}")
+    pins = facts["pins"]
+    for pin, role in ((st.clock, "clock"), (st.data, "enable"), (st.out, "out")):
+        if str((pins.get(pin) or {}).get(f"clock_gate_{role}_pin")).lower() != "true":
+            raise RunError(f"{cell}: pin {pin} is our clock gate's {role} pin, the kit's is not")
+    tabs = facts.get("statetable") or []
+    if len(tabs) != 1:
+        raise KitError(f"{cell}: the kit declares {len(tabs)} statetables (one expected)")
+    kin, knode = tabs[0]["args"][0].split(), tabs[0]["args"][1]
+    if sorted(kin) != sorted([st.clock, st.data]):
+        raise RunError(f"{cell}: the kit's statetable inputs {kin} are not our clock and enable")
+    f = (pins.get(st.out) or {}).get("state_function")
+    if not f:
+        raise KitError(f"{cell}: the kit's {st.out} has no state_function")
+    _, _, our_tab = ours["statetable"]
+    for c, g, m in itertools.product((0, 1), repeat=3):
+        a = {st.clock: c, st.data: g}
+        k_next = statetable_next(tabs[0]["table"], {p: a[p] for p in kin}, m)
+        o_next = statetable_next(our_tab, {st.clock: c, st.data: g}, m)
+        if k_next != o_next:
+            raise RunError(f"{cell}: the kit's statetable gives {k_next}, ours {o_next} at {st.clock}={c} "
+                           f"{st.data}={g} state={m}")
+        if eval_function(f, {**a, knode: m}) != eval_function(ours["state_function"], {**a, "IQ": m}):
+            raise RunError(f"{cell}: the kit's state_function '{f}' is not ours '{ours['state_function']}' at "
+                           f"{st.clock}={c} {st.data}={g} state={m}")
 
 
 # ------------------------------------------------------------------------------------------ c2q decks
@@ -386,10 +688,14 @@ def clock_stim(st: Structure, vdd: float, th: Thresholds, d_slew: float = 0.1) -
             e += [(tk, r, on), (tk + PERIOD / 2, r, off)]
         return wave(off, e[:-1])
     rd = th.ramp(d_slew)
-    fixed = {st.data: wave(0.0, [(t[1] - PERIOD / 4, rd, vdd), (t[2] - PERIOD / 4, rd, 0.0)])}
+    a0, a1 = st.init_pair()       # data-pin levels that capture 0 / 1 (D alone: D = 0 / 1)
+    fixed = {}
+    for p in st.data_pins:
+        ev = [(t[1] - PERIOD / 4, rd, vdd * a1[p]), (t[2] - PERIOD / 4, rd, vdd * a0[p])] if a0[p] != a1[p] else []
+        fixed[p] = wave(vdd * a0[p], ev)
     fixed.update(st.held(vdd))
     trig = "rise" if st.rising else "fall"
-    return C2QStim(st.clock, [(t[1], trig, "rise"), (t[2], trig, "fall")], fixed, t[2] + 6.0, cw)
+    return C2QStim(st.clock, [(t[1], trig, "rise"), (t[2], trig, "fall")], fixed, t[2] + _t(6.0), cw)
 
 
 def data_stim(st: Structure, vdd: float) -> C2QStim:
@@ -397,23 +703,49 @@ def data_stim(st: Structure, vdd: float) -> C2QStim:
     t = [T_INIT + PERIOD, T_INIT + 2 * PERIOD]
     fixed = {st.clock: [(0.0, vdd if st.rising else 0.0)]}
     fixed.update(st.held(vdd))
-    return C2QStim(st.data, [(t[0], "rise", "rise"), (t[1], "fall", "fall")], fixed, t[1] + 6.0,
+    return C2QStim(st.data, [(t[0], "rise", "rise"), (t[1], "fall", "fall")], fixed, t[1] + _t(6.0),
                    lambda r: wave(0.0, [(t[0], r, vdd), (t[1], r, 0.0)]))
+
+
+def gate_stim(st: Structure, vdd: float) -> C2QStim:
+    """A clock gate's clock -> gated clock, the enable held on: the clock rises at T_INIT + P, falls a
+    period later."""
+    t = [T_INIT + PERIOD, T_INIT + 2 * PERIOD]
+    return C2QStim(st.clock, [(t[0], "rise", "rise"), (t[1], "fall", "fall")], {st.data: [(0.0, vdd)]},
+                   t[1] + _t(6.0), lambda r: wave(0.0, [(t[0], r, vdd), (t[1], r, 0.0)]))
 
 
 def async_stim(st: Structure, which: str, vdd: float, th: Thresholds) -> C2QStim:
     """clear (preset) -> Q: Q = 1 (0) captured at T_INIT, the pin goes active at T_INIT + P (its slew
-    the related one), inactive again half a period later."""
+    the related one), inactive again a period later (7.5 ns to settle: dfstp_2 at 0.31 pF needs more than 3.5 ns)."""
     pin, level = getattr(st, which)
     qv = 1 if which == "clear" else 0
     rc = th.ramp(0.05)
     t1 = T_INIT + PERIOD
     on, off = (vdd, 0.0) if st.rising else (0.0, vdd)
     act, inact = (vdd, 0.0) if level else (0.0, vdd)
-    fixed = {st.clock: wave(off, [(T_INIT, rc, on), (T_INIT + PERIOD / 2, rc, off)]), st.data: [(0.0, vdd * qv)]}
+    fixed = {st.clock: wave(off, [(T_INIT, rc, on), (T_INIT + PERIOD / 2, rc, off)]), **st.data_held(vdd, qv),
+             **st.others_held(pin, vdd)}
     trig = "rise" if level else "fall"
-    return C2QStim(pin, [(t1, trig, "fall" if qv else "rise")], fixed, t1 + PERIOD / 2 - 0.5,
-                   lambda r: wave(inact, [(t1, r, act), (t1 + PERIOD / 2, r, inact)]))
+    return C2QStim(pin, [(t1, trig, "fall" if qv else "rise")], fixed, t1 + PERIOD - _t(0.5),
+                   lambda r: wave(inact, [(t1, r, act), (t1 + PERIOD, r, inact)]))
+
+
+def release_stim(st: Structure, vdd: float, th: Thresholds) -> C2QStim:
+    """Clear and preset: the subordinate pin held active throughout; the dominant one goes active at
+    T_INIT + P / 2 (its slew the related one) and is released at T_INIT + P: Q moves from the dominant
+    value to the subordinate one (the kit's extra tables of the dominant pin's arc)."""
+    dom = st.dominant
+    sub = "clear" if dom == "preset" else "preset"
+    pin, level = getattr(st, dom)
+    spin, slevel = getattr(st, sub)
+    act, inact = (vdd, 0.0) if level else (0.0, vdd)
+    t0, t1 = T_INIT + PERIOD / 2, T_INIT + PERIOD
+    off = 0.0 if st.rising else vdd
+    fixed = {st.clock: [(0.0, off)], spin: [(0.0, vdd if slevel else 0.0)], **st.data_held(vdd, 0)}
+    q_to = {"clear": "fall", "preset": "rise"}[sub]
+    return C2QStim(pin, [(t1, "fall" if level else "rise", q_to)], fixed, t1 + PERIOD - _t(0.5),
+                   lambda r: wave(inact, [(t0, r, act), (t1, r, inact)]))
 
 
 def c2q_deck(kit: Kit, cell: str, pvt: PVT, th: Thresholds, subckt: str, out: str, stim: C2QStim,
@@ -482,12 +814,16 @@ class Probe:
     tref: float
     qdir: str
     key: tuple
-    tend: float = T_END
+    tend: float | None = None   # default T_END of the timeline in force
     clip: float = 1e9
     load_pf: float = LOAD_PF
     mode: str = "delay"
     tref_kx: float = 0.0
     stay_from: float = 0.0
+
+    def __post_init__(self):
+        if self.tend is None:
+            self.tend = T_END
 
 
 def var_points(p: Probe, x: float):
@@ -524,27 +860,40 @@ def ff_clock(vdd: float, rc: float, rising: bool = True):
     """A flop probe's clock: active edge at T_INIT (captures the initial state), back at T_INIT + 3,
     active again at T_CLK2 and held."""
     on, off = (vdd, 0.0) if rising else (0.0, vdd)
-    return wave(off, [(T_INIT, rc, on), (T_INIT + 3.0, rc, off), (T_CLK2, rc, on)])
+    return wave(off, [(T_INIT, rc, on), (T_INIT + _t(3.0), rc, off), (T_CLK2, rc, on)])
 
 
 def setup_hold_probe(st: Structure, vdd: float, th: Thresholds, cs: float, ds: float, d_rise: bool,
-                     kind: str, ttype: str) -> Probe:
-    """Flop setup (x = t_clk - t_D: D moves to the value captured at T_CLK2) or hold (x = t_D - t_clk: D
-    leaves the captured value after the edge). rise_constraint <=> D rising."""
+                     kind: str, ttype: str, pin: str | None = None, vec: tuple | None = None, iv: int = 0) -> Probe:
+    """Flop setup (x = t_clk - t_pin: the pin moves to the value that changes the state captured at
+    T_CLK2) or hold (x = t_pin - t_clk: the pin leaves, after the edge, the value that changes the
+    state). rise_constraint <=> the pin rising. pin: a data pin (default st.data); vec: (the other data
+    pins' levels, present state q0) from Structure.sens_vectors (default: the first); the state q0 is
+    captured at T_INIT with the data-pin levels nearest the vector, the other pins move to the
+    vector's levels at T_INIT + 1.5 (fast edges; the clock is then at its active level)."""
+    pin = pin or st.data
     rc, rd = th.ramp(cs), th.ramp(ds)
-    v_to = vdd if d_rise else 0.0
-    v_from = vdd - v_to
+    a, b = (0, 1) if d_rise else (1, 0)
+    side, q0, mode = vec or st.sens_vectors(pin, kind, d_rise)[0]
+    init = st.init_levels(q0, {**side, pin: a})
     table = "rise_constraint" if d_rise else "fall_constraint"
     fixed = {st.clock: ff_clock(vdd, rc, st.rising), **st.held(vdd)}
+    rs = th.ramp(0.01)
+    for p, v in side.items():
+        fixed[p] = wave(vdd * init[p], [(T_INIT + _t(1.5), rs, vdd * v)] if init[p] != v else [])
+    qdir = ("rise" if q0 == 0 else "fall") if mode == "delay" else ("rise" if q0 == 1 else "fall")
     if kind == "setup":
-        pts = [(0.0, 0.0, 0.0, v_from, 0.0)] + _edge_pts(T_CLK2, rd, v_from, v_to, -1.0)
-        qdir, xr = ("rise" if d_rise else "fall"), (2.5, -1.0)
+        pre = [] if init[pin] == a else _fixed_pts(edge(T_INIT + _t(1.5), rs, vdd * init[pin], vdd * a))
+        pts = [(0.0, 0.0, 0.0, vdd * init[pin], 0.0)] + pre + _edge_pts(T_CLK2, rd, vdd * a, vdd * b, -1.0)
+        xr = (_t(2.5), _t(-1.0))
     else:
-        pts = [(0.0, 0.0, 0.0, v_to, 0.0)] + _fixed_pts(edge(T_CLK2 - 3.5, rd, v_to, v_from)) + \
-            _edge_pts(T_CLK2, rd, v_from, v_to, +1.0)
-        qdir, xr = ("fall" if d_rise else "rise"), (2.5, -0.9)
-    return Probe(f"{kind}_{table[:4]}_c{cs:g}_d{ds:g}", fixed, st.data, pts, xr[0], xr[1], T_CLK2, qdir,
-                 (st.data, st.clock, ttype, table, cs, ds))
+        pre = [] if init[pin] == a else _fixed_pts(edge(T_CLK2 - _t(3.5), rd, vdd * init[pin], vdd * a))
+        pts = [(0.0, 0.0, 0.0, vdd * init[pin], 0.0)] + pre + _edge_pts(T_CLK2, rd, vdd * a, vdd * b, +1.0)
+        xr = (_t(2.5), _t(-0.9))
+    tag = "" if pin == st.data and iv == 0 else f"_{pin}_v{iv}"
+    extra = {} if mode == "delay" else {"mode": "stay", "stay_from": T_CLK2 - rc / 2}
+    return Probe(f"{kind}_{table[:4]}_c{cs:g}_d{ds:g}{tag}", fixed, pin, pts, xr[0], xr[1], T_CLK2, qdir,
+                 (pin, st.clock, ttype, table, cs, ds, iv), **extra)
 
 
 def mpw_probe(st: Structure, vdd: float, th: Thresholds, cs: float, high: bool) -> Probe:
@@ -556,19 +905,25 @@ def mpw_probe(st: Structure, vdd: float, th: Thresholds, cs: float, high: bool) 
     on, off = (vdd, 0.0) if st.rising else (0.0, vdd)
     active_pulse = high == st.rising
     if active_pulse:
-        ta = T_CLK2 - 1.5
-        pts = _fixed_pts([(0.0, off)] + edge(T_INIT, r, off, on) + edge(T_INIT + 3.0, r, on, off)) + \
+        ta = T_CLK2 - _t(1.5)
+        pts = _fixed_pts([(0.0, off)] + edge(T_INIT, r, off, on) + edge(T_INIT + _t(3.0), r, on, off)) + \
             pulse_pts(r, ta, off, on, True)
     else:
         if st.kind == "latch":
             raise TTWError(f"{st.clock}: an inactive-level pulse width of a latch is not a constraint measured here")
         ta = T_CLK2
         pts = _fixed_pts([(0.0, off)] + edge(T_INIT, r, off, on)) + pulse_pts(r, ta, on, off, False)
-    t_data = (T_CLK2 - 3.0) if st.kind == "latch" else (T_INIT + 2.0)
-    fixed = {st.data: wave(0.0, [(t_data, th.ramp(0.01), vdd)]), **st.held(vdd)}
+    t_data = (T_CLK2 - _t(3.0)) if st.kind == "latch" else (T_INIT + _t(2.0))
+    a0, a1 = st.init_pair()
+    fixed = {p: wave(vdd * a0[p], [(t_data, th.ramp(0.01), vdd * a1[p])] if a0[p] != a1[p] else [])
+             for p in st.data_pins}
+    fixed.update(st.held(vdd))
     table = "rise_constraint" if high else "fall_constraint"
-    return Probe(f"mpw_{st.clock}_{'high' if high else 'low'}_c{cs:g}", fixed, st.clock, pts, 3.0, 0.0, ta,
-                 "rise", (st.clock, st.clock, "min_pulse_width", table, cs, None), clip=r)
+    # a clock gate's high pulse is passed, not stored: the gated clock must rise with at most the
+    # push-out (it falls again with the pulse, so no final-value check)
+    mode = "pass" if st.kind == "icg" and active_pulse else "delay"
+    return Probe(f"mpw_{st.clock}_{'high' if high else 'low'}_c{cs:g}", fixed, st.clock, pts, _t(3.0), 0.0, ta,
+                 "rise", (st.clock, st.clock, "min_pulse_width", table, cs, None, 0), clip=r, mode=mode)
 
 
 def async_mpw_probe(st: Structure, which: str, vdd: float, th: Thresholds, rs: float) -> Probe:
@@ -578,15 +933,16 @@ def async_mpw_probe(st: Structure, which: str, vdd: float, th: Thresholds, rs: f
     pin, level = getattr(st, which)
     qv = 1 if which == "clear" else 0
     r = th.ramp(rs)
-    ta = T_CLK2 - 1.5
+    ta = T_CLK2 - _t(1.5)
     act, inact = (vdd, 0.0) if level else (0.0, vdd)
     pts = _fixed_pts([(0.0, inact)]) + pulse_pts(r, ta, inact, act, True)
     rc = th.ramp(0.01)
     on, off = (vdd, 0.0) if st.rising else (0.0, vdd)
-    fixed = {st.clock: wave(off, [(T_INIT, rc, on), (T_INIT + 3.0, rc, off)]), st.data: [(0.0, vdd * qv)]}
+    fixed = {st.clock: wave(off, [(T_INIT, rc, on), (T_INIT + _t(3.0), rc, off)]), **st.data_held(vdd, qv),
+             **st.others_held(pin, vdd)}
     table = "rise_constraint" if level else "fall_constraint"
-    return Probe(f"mpw_{pin}_c{rs:g}", fixed, pin, pts, 3.0, 0.0, ta, "fall" if qv else "rise",
-                 (pin, pin, "min_pulse_width", table, rs, None), clip=r)
+    return Probe(f"mpw_{pin}_c{rs:g}", fixed, pin, pts, _t(3.0), 0.0, ta, "fall" if qv else "rise",
+                 (pin, pin, "min_pulse_width", table, rs, None, 0), clip=r)
 
 
 def recovery_probe(st: Structure, which: str, vdd: float, th: Thresholds, cs: float, rs: float, kind: str,
@@ -601,13 +957,68 @@ def recovery_probe(st: Structure, which: str, vdd: float, th: Thresholds, cs: fl
     act, inact = (vdd, 0.0) if level else (0.0, vdd)
     sign = -1.0 if kind == "recovery" else 1.0
     pts = _fixed_pts([(0.0, act)]) + _edge_pts(T_CLK2, rr, act, inact, sign)
-    fixed = {st.clock: ff_clock(vdd, rc, st.rising), st.data: [(0.0, vdd * (1 - qv))]}
+    fixed = {st.clock: ff_clock(vdd, rc, st.rising), **st.data_held(vdd, 1 - qv), **st.others_held(pin, vdd)}
     table = "fall_constraint" if level else "rise_constraint"
-    key = (pin, st.clock, ttype, table, cs, rs)
+    key = (pin, st.clock, ttype, table, cs, rs, 0)
+    tag = f"_{pin}" if st.clear and st.preset else ""
     if kind == "recovery":
-        return Probe(f"recovery_c{cs:g}_r{rs:g}", fixed, pin, pts, 2.5, -1.0, T_CLK2, "fall" if qv else "rise", key)
-    return Probe(f"removal_c{cs:g}_r{rs:g}", fixed, pin, pts, 2.5, -0.9, T_CLK2, "rise" if qv else "fall", key,
+        return Probe(f"recovery_c{cs:g}_r{rs:g}{tag}", fixed, pin, pts, _t(2.5), _t(-1.0), T_CLK2, "fall" if qv else "rise", key)
+    return Probe(f"removal_c{cs:g}_r{rs:g}{tag}", fixed, pin, pts, _t(2.5), _t(-0.9), T_CLK2, "rise" if qv else "fall", key,
                  mode="stay", stay_from=T_CLK2 - rc / 2)
+
+
+def nonseq_probe(st: Structure, vdd: float, th: Thresholds, rel_s: float, pin_s: float, which: str, kind: str,
+                 ttype: str) -> Probe:
+    """Clear and preset both active from the start (Q = the dominant one's value), the clock idle; the
+    related (other) pin released at T_CLK2, the constrained pin `which` released around it.
+    non_seq_setup (x = t_related - t_pin): the pin's release must come first, so Q ends at the related
+    pin's forced value; non_seq_hold (x = t_pin - t_related): the pin's release must come last, Q ends at
+    the pin's forced value. Where that end value is Q's starting value the probe is 'stay' (Q must not
+    move), else 'delay' (Q moves, push-out measured from the release that moves it)."""
+    other = "preset" if which == "clear" else "clear"
+    (pin, level), (rel, rlevel) = getattr(st, which), getattr(st, other)
+    forced = {"clear": 0, "preset": 1}
+    qb = 1 if st.clear_preset[0] == "H" else 0
+    q_end = forced[other] if kind == "setup" else forced[which]
+    rp, rr = th.ramp(pin_s), th.ramp(rel_s)
+    act, inact = (vdd, 0.0) if level else (0.0, vdd)
+    ract, rinact = (vdd, 0.0) if rlevel else (0.0, vdd)
+    sign = -1.0 if kind == "setup" else 1.0
+    pts = _fixed_pts([(0.0, act)]) + _edge_pts(T_CLK2, rp, act, inact, sign)
+    off = 0.0 if st.rising else vdd
+    fixed = {st.clock: [(0.0, off)], rel: wave(ract, [(T_CLK2, rr, rinact)]), **st.data_held(vdd, 0)}
+    table = "fall_constraint" if level else "rise_constraint"
+    key = (pin, rel, ttype, table, rel_s, pin_s, 0)
+    name = f"nonseq_{kind}_{pin}_r{rel_s:g}_p{pin_s:g}"
+    xr = (_t(2.5), _t(-1.0)) if kind == "setup" else (_t(2.5), _t(-0.9))
+    if q_end == qb:
+        return Probe(name, fixed, pin, pts, xr[0], xr[1], T_CLK2, "rise" if qb else "fall", key, mode="stay",
+                     stay_from=_t(1.0))
+    # the move happens at the pin's own release (setup: it comes first) or at the related pin's (hold)
+    return Probe(name, fixed, pin, pts, xr[0], xr[1], T_CLK2, "rise" if q_end else "fall", key,
+                 tref_kx=-1.0 if kind == "setup" else 0.0)
+
+
+def gate_probe(st: Structure, vdd: float, th: Thresholds, cs: float, gs: float, rise: bool, kind: str,
+               ttype: str) -> Probe:
+    """Clock gate, enable pin moving around the clock's rising edge T_CLK2 (clock as a flop probe's).
+    setup (x = t_clk - t_en): the new enable must take effect: rising -> the gated clock rises with at
+    most the push-out; falling -> it stays low (no pulse past 50 %). hold (x = t_en - t_clk): the old
+    enable must hold: rising after a low enable -> the gated clock stays low; falling after a high
+    enable -> the gated clock rises (push-out) and stays high while the clock is."""
+    rc, rg = th.ramp(cs), th.ramp(gs)
+    a, b = (0, 1) if rise else (1, 0)
+    table = "rise_constraint" if rise else "fall_constraint"
+    fixed = {st.clock: ff_clock(vdd, rc, True)}
+    key = (st.data, st.clock, ttype, table, cs, gs, 0)
+    sign, xr = (-1.0, (_t(2.5), _t(-1.0))) if kind == "setup" else (1.0, (_t(2.5), _t(-0.9)))
+    pts = _fixed_pts([(0.0, vdd * a)]) + _edge_pts(T_CLK2, rg, vdd * a, vdd * b, sign)
+    on = b if kind == "setup" else a          # the enable level the edge must see
+    name = f"gate_{kind}_{table[:4]}_c{cs:g}_g{gs:g}"
+    if on:
+        return Probe(name, fixed, st.data, pts, xr[0], xr[1], T_CLK2, "rise", key)
+    return Probe(name, fixed, st.data, pts, xr[0], xr[1], T_CLK2, "fall", key, mode="stay",
+                 stay_from=T_CLK2 - rc / 2)
 
 
 def latch_probe(st: Structure, vdd: float, th: Thresholds, gs: float, ds: float, d_rise: bool, kind: str,
@@ -616,19 +1027,20 @@ def latch_probe(st: Structure, vdd: float, th: Thresholds, gs: float, ds: float,
     Q must follow with at most the push-out of its D -> Q delay (the reference edge is D's, moving with
     x) and keep it. hold (x = t_D - t_close): D changes after the close, Q must keep the latched value."""
     rg, rd = th.ramp(gs), th.ramp(ds)
-    g = wave(0.0, [(T_INIT, rg, vdd), (T_CLK2, rg, 0.0)])
+    on, off = (vdd, 0.0) if st.rising else (0.0, vdd)
+    g = wave(off, [(T_INIT, rg, on), (T_CLK2, rg, off)])
     v_to = vdd if d_rise else 0.0
     v_from = vdd - v_to
     table = "rise_constraint" if d_rise else "fall_constraint"
-    key = (st.data, st.clock, ttype, table, gs, ds)
+    key = (st.data, st.clock, ttype, table, gs, ds, 0)
     fixed = {st.clock: g, **st.held(vdd)}
     if kind == "setup":
         pts = _fixed_pts([(0.0, v_from)]) + _edge_pts(T_CLK2, rd, v_from, v_to, -1.0)
-        return Probe(f"setup_{table[:4]}_g{gs:g}_d{ds:g}", fixed, st.data, pts, 2.5, -1.0, T_CLK2,
+        return Probe(f"setup_{table[:4]}_g{gs:g}_d{ds:g}", fixed, st.data, pts, _t(2.5), _t(-1.0), T_CLK2,
                      "rise" if d_rise else "fall", key, tref_kx=-1.0)
     pts = _fixed_pts([(0.0, v_from)]) + _edge_pts(T_CLK2, rd, v_from, v_to, +1.0)
-    return Probe(f"hold_{table[:4]}_g{gs:g}_d{ds:g}", fixed, st.data, pts, 2.5, -1.0, T_CLK2,
-                 "fall" if d_rise else "rise", key, mode="stay", stay_from=T_INIT + rg / 2 + 1.5)
+    return Probe(f"hold_{table[:4]}_g{gs:g}_d{ds:g}", fixed, st.data, pts, _t(2.5), _t(-1.0), T_CLK2,
+                 "fall" if d_rise else "rise", key, mode="stay", stay_from=T_INIT + rg / 2 + _t(1.5))
 
 
 def search_deck(kit: Kit, cell: str, pvt: PVT, th: Thresholds, subckt: str, out: str, probes: list[Probe],
@@ -676,6 +1088,9 @@ def search_deck(kit: Kit, cell: str, pvt: PVT, th: Thresholds, subckt: str, out:
             return [f"meas tran qa{i} {ext} v(q) from={fnum(p.stay_from * 1e-9)} to={fnum(p.tend * 1e-9)}",
                     f"let ok{i} = (qa{i} {op2} {half})", f"set ok{i} = \"$&ok{i}\""]
         op = "gt" if p.qdir == "rise" else "lt"
+        if p.mode == "pass":
+            return [f"meas tran qa{i} find v(q) at=$&tt{i}", f"let ok{i} = (qa{i} {op} {half})",
+                    f"set ok{i} = \"$&ok{i}\""]
         return [f"meas tran qa{i} find v(q) at=$&tt{i}",
                 f"meas tran qe{i} find v(q) at={fnum(p.tend * 1e-9)}",
                 f"let ok{i} = (qa{i} {op} {half}) * (qe{i} {op} {half})", f"set ok{i} = \"$&ok{i}\""]
@@ -725,16 +1140,31 @@ def search_deck(kit: Kit, cell: str, pvt: PVT, th: Thresholds, subckt: str, out:
 def kit_grid(facts: dict, pin: str, related: str, ttype: str, table: str) -> tuple[list, list, str]:
     """(index_1, index_2, template) of the kit's table for (pin, related_pin, timing_type, table)."""
     for g in (facts["pins"].get(pin) or {}).get("timing", []):
-        if g["related_pin"] == related and g["timing_type"] == ttype and table in g["tables"]:
+        if g["related_pin"] == related and (g["timing_type"] or "combinational") == ttype and table in g["tables"]:
             t = g["tables"][table]
             return list(t.get("index_1") or []), list(t.get("index_2") or []), t["template"]
     raise KitError(f"{facts['cell']}: the kit has no {table} grid for {related} -> {pin} {ttype}")
 
 
+def _has_grid(facts, pin, related, ttype, table) -> bool:
+    try:
+        kit_grid(facts, pin, related, ttype, table)
+        return True
+    except KitError:
+        return False
+
+
+DEFAULT_DEGRADE_PCT = 10.0   # a kit that names no criterion (sg13g2: no violation_delay_degrade_pct in its
+#                              Liberty): sky130's, stated in the report; never mixed with a declared one
+
+
 def degrade_of(facts: dict) -> float:
-    """violation_delay_degrade_pct of the kit's constraint groups (one value for the cell) / 100."""
+    """violation_delay_degrade_pct of the kit's constraint groups (one value for the cell) / 100;
+    DEFAULT_DEGRADE_PCT when the kit declares none at all."""
     vals = {g["degrade_pct"] for p in facts["pins"].values() for g in p.get("timing", [])
             if g.get("degrade_pct") is not None}
+    if not vals:
+        return DEFAULT_DEGRADE_PCT / 100
     if len(vals) != 1:
         raise KitError(f"{facts['cell']}: violation_delay_degrade_pct values {sorted(vals)} in the kit "
                        f"(one value needed: the constraint criterion)")
@@ -761,6 +1191,13 @@ class SeqPlan:
     facts: dict
     degrade: float
     arcs: list = field(default_factory=list)       # [ArcSpec]
+    swapped: set = field(default_factory=set)      # 2-D constraint templates whose index_1 is the
+    #                                                constrained pin's slew (sg13g2), not the related pin's
+
+
+def constraint_axes(pl: SeqPlan, i1, i2, tmpl) -> tuple:
+    """(related-pin slews, constrained-pin slews) of a 2-D constraint table, as its template declares."""
+    return (i2, i1) if tmpl in pl.swapped else (i1, i2)
 
 
 def arc_specs(st: Structure, facts: dict) -> list[ArcSpec]:
@@ -772,10 +1209,20 @@ def arc_specs(st: Structure, facts: dict) -> list[ArcSpec]:
         A.append(ArcSpec(pin, rp, ttype, sense, {t: kit_grid(facts, pin, rp, ttype, t) for t in tables}))
     delay4 = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
     both = ("rise_constraint", "fall_constraint")
-    if st.kind == "ff":
+    if st.kind == "icg":
+        add(st.out, st.clock, "combinational", "positive_unate", delay4)
+        add(st.data, st.clock, "setup_rising", None, both)
+        add(st.data, st.clock, "hold_rising", None, both)
+        # the low pulse (the latch's transparent phase) always; the high pulse (the AND passing it) where
+        # the kit has a grid for it (sg13g2; sky130 dlclkp declares none)
+        mpw = ("fall_constraint",) + (("rise_constraint",) if _has_grid(facts, st.clock, st.clock, "min_pulse_width",
+                                                                        "rise_constraint") else ())
+        add(st.clock, st.clock, "min_pulse_width", None, mpw)
+    elif st.kind == "ff":
         add(st.out, st.clock, f"{e}_edge", "non_unate", delay4)
-        add(st.data, st.clock, f"setup_{e}", None, both)
-        add(st.data, st.clock, f"hold_{e}", None, both)
+        for dp in st.data_pins:
+            add(dp, st.clock, f"setup_{e}", None, both)
+            add(dp, st.clock, f"hold_{e}", None, both)
         add(st.clock, st.clock, "min_pulse_width", None, both)
         for which in ("clear", "preset"):
             v = getattr(st, which)
@@ -785,21 +1232,38 @@ def arc_specs(st: Structure, facts: dict) -> list[ArcSpec]:
             qd = "fall" if which == "clear" else "rise"
             sense = ("positive_unate" if which == "clear" else "negative_unate") if not level else \
                 ("negative_unate" if which == "clear" else "positive_unate")
-            add(st.out, pin, which, sense, (f"cell_{qd}", f"{qd}_transition"))
+            tabs = (f"cell_{qd}", f"{qd}_transition")
+            if which == st.dominant:     # its release while the other is active moves Q the other way
+                od = "rise" if qd == "fall" else "fall"
+                tabs += (f"cell_{od}", f"{od}_transition")
+            add(st.out, pin, which, sense, tabs)
             rel = "fall_constraint" if level else "rise_constraint"
             add(pin, st.clock, f"recovery_{e}", None, (rel,))
             add(pin, st.clock, f"removal_{e}", None, (rel,))
             add(pin, pin, "min_pulse_width", None, ("rise_constraint" if level else "fall_constraint",))
+        if st.dominant:
+            for which, other in (("clear", "preset"), ("preset", "clear")):
+                (pin, level), (rel, rlevel) = getattr(st, which), getattr(st, other)
+                rel_edge = "falling" if rlevel else "rising"           # the related pin's release
+                for k in ("setup", "hold"):
+                    add(pin, rel, f"non_seq_{k}_{rel_edge}", None, ("fall_constraint" if level else "rise_constraint",))
     else:
-        if not st.rising:
-            raise TTWError(f"{facts['cell']}: a transparent-low latch is not supported yet (issue 20)")
         if st.clear or st.preset:
             raise TTWError(f"{facts['cell']}: a latch with clear / preset is not supported yet (issue 20)")
-        add(st.out, st.clock, "rising_edge", "non_unate", delay4)
+        shut = "falling" if st.rising else "rising"          # the closing edge of the enable
+        add(st.out, st.clock, f"{e}_edge", "non_unate", delay4)
         add(st.out, st.data, "combinational", "positive_unate", delay4)
-        add(st.data, st.clock, "setup_falling", None, both)
-        add(st.data, st.clock, "hold_falling", None, both)
-        add(st.clock, st.clock, "min_pulse_width", None, ("rise_constraint",))
+        add(st.data, st.clock, f"setup_{shut}", None, both)
+        add(st.data, st.clock, f"hold_{shut}", None, both)
+        add(st.clock, st.clock, "min_pulse_width", None, ("rise_constraint" if st.rising else "fall_constraint",))
+    if st.out_n:       # the complementary output: the same arcs, each output direction swapped
+        swap = {"clear": "preset", "preset": "clear"}
+        flip = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "non_unate"}
+        for a in [a for a in A if a.pin == st.out]:
+            tt = swap.get(a.timing_type, a.timing_type)
+            names = [t.replace("rise", "@").replace("fall", "rise").replace("@", "fall") for t in a.tables] \
+                if a.timing_type in swap else list(a.tables)
+            add(st.out_n, a.related_pin, tt, flip[a.timing_sense], tuple(names))
     return A
 
 
@@ -807,16 +1271,29 @@ def probes_of(pl: SeqPlan, th: Thresholds) -> list[Probe]:
     st, vdd, P = pl.st, pl.pvt.vdd, []
     for a in pl.arcs:
         tt = a.timing_type
-        for tname, (i1, i2, _) in a.tables.items():
+        for tname, (i1, i2, tmpl) in a.tables.items():
+            ax = constraint_axes(pl, i1, i2, tmpl)
             if tt.startswith(("setup_", "hold_")):
                 kind = tt.split("_")[0]
-                for c, d in itertools.product(i1, i2):
-                    P.append(setup_hold_probe(st, vdd, th, c, d, tname == "rise_constraint", kind, tt)
-                             if st.kind == "ff" else
-                             latch_probe(st, vdd, th, c, d, tname == "rise_constraint", kind, tt))
+                rise = tname == "rise_constraint"
+                if st.kind == "ff":
+                    vecs = st.sens_vectors(a.pin, kind, rise)
+                    if not vecs:
+                        raise TTWError(f"{pl.cell}: no sensitising vector for {a.pin} {tt} {tname}")
+                    for iv, v in enumerate(vecs):
+                        P += [setup_hold_probe(st, vdd, th, c, d, rise, kind, tt, a.pin, v, iv)
+                              for c, d in itertools.product(*ax)]
+                elif st.kind == "icg":
+                    P += [gate_probe(st, vdd, th, c, d, rise, kind, tt) for c, d in itertools.product(*ax)]
+                else:
+                    P += [latch_probe(st, vdd, th, c, d, rise, kind, tt) for c, d in itertools.product(*ax)]
+            elif tt.startswith("non_seq_"):
+                which = "clear" if st.clear and a.pin == st.clear[0] else "preset"
+                kind = tt.split("_")[2]
+                P += [nonseq_probe(st, vdd, th, c, r, which, kind, tt) for c, r in itertools.product(*ax)]
             elif tt.startswith(("recovery_", "removal_")):
                 which = "clear" if st.clear and a.pin == st.clear[0] else "preset"
-                P += [recovery_probe(st, which, vdd, th, c, r, tt.split("_")[0], tt) for c, r in itertools.product(i1, i2)]
+                P += [recovery_probe(st, which, vdd, th, c, r, tt.split("_")[0], tt) for c, r in itertools.product(*ax)]
             elif tt == "min_pulse_width" and a.pin == st.clock:
                 P += [mpw_probe(st, vdd, th, c, tname == "rise_constraint") for c in i1]
             elif tt == "min_pulse_width":
@@ -825,15 +1302,29 @@ def probes_of(pl: SeqPlan, th: Thresholds) -> list[Probe]:
     return P
 
 
-def c2q_specs(pl: SeqPlan, th: Thresholds) -> list[tuple[ArcSpec, C2QStim]]:
+def c2q_specs(pl: SeqPlan, th: Thresholds) -> list[tuple[ArcSpec, C2QStim, str]]:
+    """(arc, stimulus, deck tag): one deck per arc, and a second ("_release") for the dominant pin's
+    arc of a cell with both clear and preset."""
     st, vdd, out = pl.st, pl.pvt.vdd, []
+    swap = {"clear": "preset", "preset": "clear"}
     for a in pl.arcs:
+        neg = a.pin == st.out_n
+        stims = []
         if a.timing_type.endswith("_edge"):
-            out.append((a, clock_stim(st, vdd, th)))
+            stims.append((clock_stim(st, vdd, th), ""))
         elif a.timing_type == "combinational":
-            out.append((a, data_stim(st, vdd)))
+            stims.append((gate_stim(st, vdd) if st.kind == "icg" else data_stim(st, vdd), ""))
         elif a.timing_type in ("clear", "preset"):
-            out.append((a, async_stim(st, a.timing_type, vdd, th)))
+            which = swap[a.timing_type] if neg else a.timing_type
+            stims.append((async_stim(st, which, vdd, th), ""))
+            if which == st.dominant:
+                stims.append((release_stim(st, vdd, th), "_release"))
+        for stim, tag in stims:
+            if neg:         # Q_N: the same events, the output moving the other way
+                other = {"rise": "fall", "fall": "rise"}
+                stim = C2QStim(stim.related, [(t, trig, other[q]) for t, trig, q in stim.edges], stim.fixed,
+                               stim.tstop, stim.related_wave)
+            out.append((a, stim, tag))
     return out
 
 
@@ -867,12 +1358,12 @@ def pincap_job(kit: Kit, pl: SeqPlan, th: Thresholds) -> tuple[dict, Job]:
     """Input capacitances, each pin switching with the others held: clock inactive, asynchronous pins
     inactive, data 0."""
     st = pl.st
-    hold = {st.clock: 0 if st.rising else 1, st.data: 0}
+    hold = {st.clock: 0 if st.rising else 1, **st.init_pair()[0]}
     for v in (st.clear, st.preset):
         if v:
             hold[v[0]] = 1 - v[1]
     sides = {p: tuple((q, hold.get(q, 0)) for q in pl.ins if q != p) for p in pl.ins}
-    e = ("rising" if st.rising else "falling") + "_edge" if st.kind == "ff" else "rising_edge"
+    e = "combinational" if st.kind == "icg" else ("rising" if st.rising else "falling") + "_edge"
     i1, i2, _ = kit_grid(pl.facts, st.out, st.clock, e, "cell_rise")
     deck = pincap_deck(kit, pl.cell, pl.pvt, th, sides, {st.out: min(i2)}, i1[min(2, len(i1) - 1)], pl.subckt)
     return sides, Job(f"{pl.pvt.name}__{pl.cell}__pincap", deck)
@@ -884,7 +1375,42 @@ def plan(kit: Kit, cell: str, pvt: PVT, st: Structure, subckt: str, facts: dict 
     check_declared(cell, st, cf, ins)
     pl = SeqPlan(cell, pvt, subckt, ins, st, cf, degrade_of(cf))
     pl.arcs = arc_specs(st, cf)
+    tv = {t["name"]: t for t in libhdr.header(shipped_for(kit, pvt)).get("lu_table_templates") or []}
+    for a in pl.arcs:
+        for tname, (i1, i2, tmpl) in a.tables.items():
+            if not tname.endswith("_constraint") or not i2:
+                continue
+            v = (tv.get(tmpl, {}).get("variable_1"), tv.get(tmpl, {}).get("variable_2"))
+            if v == ("constrained_pin_transition", "related_pin_transition"):
+                pl.swapped.add(tmpl)
+            elif v != ("related_pin_transition", "constrained_pin_transition"):
+                raise KitError(f"{cell}: constraint template {tmpl} has variables {v} (not the two pin transitions)")
     return pl
+
+
+def _decks(kit: Kit, cell: str, pvt: PVT, pl: SeqPlan, st: Structure, th: Thresholds, sub: str) -> tuple:
+    """(plan, thresholds, c2q [(arc, stim, job)], search [(probes, job)], pincap sides, pincap job) of one
+    (cell, PVT), rendered under the timeline in force."""
+    c2q = []
+    for a, stim, rtag in c2q_specs(pl, th):
+        i1, i2, _ = a.tables[next(iter(a.tables))]
+        for t in a.tables.values():
+            if list(t[0]) != list(i1) or list(t[1]) != list(i2):
+                raise KitError(f"{cell}: the kit's tables of {a.related_pin} -> {a.pin} {a.timing_type} are on "
+                               f"different grids (not supported)")
+        deck = c2q_deck(kit, cell, pvt, th, sub, a.pin, stim, i1, i2, a.timing_type)
+        tag = ("" if a.pin == st.out else f"_{a.pin}") + rtag
+        c2q.append((a, stim, Job(f"{pvt.name}__{cell}__c2q_{a.related_pin}_{a.timing_type}{tag}", deck)))
+    probes = probes_of(pl, th)
+    nd = math.ceil(len(probes) / PROBES_PER_DECK)
+    chunks = [probes[k::nd] for k in range(nd)] if probes else []     # nd decks of near-equal size
+    search = []
+    for n, ch in enumerate(chunks):
+        deck = search_deck(kit, cell, pvt, th, sub, st.out, ch, pl.degrade,
+                           f"part {n + 1}/{len(chunks)}: {ch[0].name} .. {ch[-1].name}")
+        search.append((ch, Job(f"{pvt.name}__{cell}__search{n + 1}", deck)))
+    sides, pj = pincap_job(kit, pl, th)
+    return pl, th, c2q, search, sides, pj
 
 
 def characterise(kit: Kit, items: list[tuple[str, PVT, Structure]], n_jobs=None, cache=None, dask=None,
@@ -905,26 +1431,11 @@ def characterise(kit: Kit, items: list[tuple[str, PVT, Structure]], n_jobs=None,
             if not pl.arcs:
                 raise TTWError(f"{cell}: none of the tables {sorted(only)} is an arc of its structure")
         th = Thresholds.from_header(libhdr.header(shipped_for(kit, pvt)))
-        c2q = []
-        for a, stim in c2q_specs(pl, th):
-            i1, i2, _ = a.tables[next(iter(a.tables))]
-            for t in a.tables.values():
-                if list(t[0]) != list(i1) or list(t[1]) != list(i2):
-                    raise KitError(f"{cell}: the kit's tables of {a.related_pin} -> {a.pin} {a.timing_type} are on "
-                                   f"different grids (not supported)")
-            deck = c2q_deck(kit, cell, pvt, th, sub, st.out, stim, i1, i2, a.timing_type)
-            c2q.append((a, stim, Job(f"{pvt.name}__{cell}__c2q_{a.related_pin}_{a.timing_type}", deck)))
-        probes = probes_of(pl, th)
-        nd = math.ceil(len(probes) / PROBES_PER_DECK)
-        chunks = [probes[k::nd] for k in range(nd)] if probes else []     # nd decks of near-equal size
-        search = []
-        for n, ch in enumerate(chunks):
-            deck = search_deck(kit, cell, pvt, th, sub, st.out, ch, pl.degrade,
-                               f"part {n + 1}/{len(chunks)}: {ch[0].name} .. {ch[-1].name}")
-            search.append((ch, Job(f"{pvt.name}__{cell}__search{n + 1}", deck)))
-        sides, pj = pincap_job(kit, pl, th)
-        work.append((pl, th, c2q, search, sides, pj))
-        jobs += [j for *_, j in c2q] + [j for _, j in search] + [pj]
+        slews = [x for a in pl.arcs for t, (i1, i2, _) in a.tables.items()
+                 for x in list(i1) + (list(i2) if t.endswith("_constraint") else [])]
+        with timeline(th.ramp(max(slews))):
+            work.append(_decks(kit, cell, pvt, pl, st, th, sub))
+        jobs += [j for *_, j in work[-1][2]] + [j for _, j in work[-1][3]] + [work[-1][5]]
     res = iter(run_jobs(jobs, n_jobs=n_jobs, cache=cache, dask=dask, label="sequential"))
     from ..run.runner import deck_dir
     out = []
@@ -936,7 +1447,14 @@ def characterise(kit: Kit, items: list[tuple[str, PVT, Structure]], n_jobs=None,
             i1, i2, _ = a.tables[next(iter(a.tables))]
             got = c2q_tables(r["meas"], len(i1), len(i2), [e[2] for e in stim.edges], vdd, th,
                              str(deck_dir() / f"{job.name}.sp"))
-            tables[(a.pin, a.related_pin, a.timing_type)] = {t: got[t] for t in a.tables}
+            tables.setdefault((a.pin, a.related_pin, a.timing_type), {}).update(
+                {t: got[t] for t in a.tables if t in got})
+        for a in pl.arcs:
+            lack = [t for t in a.tables if a.timing_type in ("clear", "preset", "combinational") or
+                    a.timing_type.endswith("_edge")
+                    if t not in tables.get((a.pin, a.related_pin, a.timing_type), {})]
+            if lack:
+                raise TTWError(f"{pl.cell}: {a.related_pin} -> {a.pin} {a.timing_type}: no deck measures {lack}")
         records = []
         for ch, job in search:
             r = next(res)
@@ -946,19 +1464,23 @@ def characterise(kit: Kit, items: list[tuple[str, PVT, Structure]], n_jobs=None,
                 records.append({**v, "key": p.key, "mode": p.mode, "deck": job.name})
         caps = pin_caps(next(res), sides, vdd)
         raw_mpw: dict = {}
-        by_key = {rec["key"]: rec["x"] for rec in records}
+        by_key: dict = {}     # the largest over the sensitising vectors (the most restrictive)
+        for rec in records:
+            k = rec["key"][:6]
+            by_key[k] = max(by_key.get(k, -math.inf), rec["x"])
         for a in pl.arcs:
             if a.timing_type in ("min_pulse_width",) or a.timing_type.startswith(("setup_", "hold_", "recovery_",
-                                                                                     "removal_")):
+                                                                                     "removal_", "non_seq_")):
                 tabs = {}
-                for tname, (i1, i2, _) in a.tables.items():
+                for tname, (i1, i2, tmpl) in a.tables.items():
                     if a.timing_type == "min_pulse_width":
                         raw = [by_key[(a.pin, a.related_pin, a.timing_type, tname, c, None)] for c in i1]
                         raw_mpw[(a.pin, tname)] = raw
                         tabs[tname] = [[max(x, th.ramp(c))] for x, c in zip(raw, i1)]
                     else:
-                        tabs[tname] = [[by_key[(a.pin, a.related_pin, a.timing_type, tname, c, d)] for d in i2]
-                                       for c in i1]
+                        sw = tmpl in pl.swapped      # the probe keys are (related slew, constrained slew)
+                        tabs[tname] = [[by_key[(a.pin, a.related_pin, a.timing_type, tname) + ((d, c) if sw else (c, d))]
+                                        for d in i2] for c in i1]
                 tables[(a.pin, a.related_pin, a.timing_type)] = tabs
         out.append(SeqResult(pl, tables, raw_mpw, caps, records,
                              {"structure": 1, "c2q": len(c2q), "search": len(search), "pincap": 1}))

@@ -203,12 +203,15 @@ def compare_cell(ours: Cell, kit: Cell, ramp=None) -> dict:
     """{"rows": per table, "no_kit": conditional arcs without kit counterpart, "missing": kit arcs we
     lack, "unmatched": our default arcs without kit counterpart, "pincaps": rows}."""
     cell = ours.name
+    def _key(a):            # a timing group without timing_type is combinational (Liberty's default; sg13g2 lgcp)
+        k = a.key()
+        return k[:2] + (k[2] or "combinational",) + k[3:]
     kit_by = {}
     for a in kit.arcs:
-        kit_by.setdefault(a.key(), []).append(a)
+        kit_by.setdefault(_key(a), []).append(a)
     rows, no_kit, unmatched, seen = [], [], [], set()
     for a in ours.arcs:
-        key = a.key()
+        key = _key(a)
         cand = kit_by.get(key)
         if not cand:
             (no_kit if a.when else unmatched).append(dict(zip(KEY, key)))
@@ -685,8 +688,8 @@ def report_md(kit: Kit, pvt: str, dir_: Path, res: dict, og: tuple | None, name:
          "|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in res["rows"]:
         verdict = "n/a" if r["pass"] is None else ("pass" if r["pass"] else "**FAIL**")
-        at = "" if r.get("worst_at_slew") is None else (   # 1-D tables (min_pulse_width) have no load
-            f"{r['worst_at_slew']:.4g}" + (f" / {r['worst_at_load']:.4g}" if r.get("worst_at_load") is not None else ""))
+        at = "" if r.get("worst_at_slew") is None else f"{r['worst_at_slew']:.4g}" + \
+            ("" if r.get("worst_at_load") is None else f" / {r['worst_at_load']:.4g}")   # 1-D: min_pulse_width
         L.append(f"| {_short(r['cell'])} | {r['related_pin']}->{r['pin']} | {r['timing_type']} / "
                  f"{r['timing_sense']} | {r['table']}{' (scalar)' if r.get('scalar') else ''} | "
                  f"{_f(r['median_rel_err'] * 100 if r['n_rel_points'] else None, '{:.1f} %')} | "
