@@ -279,18 +279,26 @@ def test_clear_and_preset_arcs_mirror_the_kit(kit):
 
 
 def test_sg13g2_gate_hold_known_miss(gate):
-    """unmet.toml kit-median-sg13g2-lgcp1-hold: sg13g2 lgcp_1's GATE hold_rising tables (plain netlist;
-    32 points, 5 search decks; the kit's templates put the constrained pin's slew on index_1)."""
+    """unmet.toml kit-median-sg13g2-lgcp1: sg13g2 lgcp_1's GATE hold_rising tables (plain netlist;
+    32 points, 5 search decks; the kit's templates put the constrained pin's slew on index_1) and its CLK
+    high min_pulse_width (judged only where a width was measured: the kit's floor points, 1.65 x slew,
+    and ours, the full ramp, are not judged)."""
     sg = Kit.open("sg13g2")
     cell = "sg13g2_lgcp_1"
-    keys = [tuple(i) for i in unmet.items("kit-median-sg13g2-lgcp1-hold")]
+    keys = [tuple(i) for i in unmet.items("kit-median-sg13g2-lgcp1")]
     r = seq.characterise(sg, [(cell, TYP, EXPECTED_SG[cell])], n_jobs=2, only={k[1:] for k in keys})[0]
     ours, ref = build_cell(r), kit_cell(sg, TYP.name, cell)
-    ref.arcs = [a for a in ref.arcs if a.timing_type == "hold_rising"]
+    ref.arcs = [a for a in ref.arcs if a.timing_type in {k[3] for k in keys}]
+    for a in ref.arcs:
+        a.tables = {t: g for t, g in a.tables.items() if (cell, a.pin, a.related_pin, a.timing_type, t) in keys}
     assert "CONSTRAINT_4x4" in r.plan.swapped
-    got = {_key(x): x["median_rel_err"] for x in compare_cell(ours, ref)["rows"]}
+    ramp = Thresholds.from_header(libhdr.header(sg.shipped_liberty(TYP.name))).ramp
+    rows = compare_cell(ours, ref, ramp)["rows"]
+    got = {_key(x): x["median_rel_err"] for x in rows}
     assert set(got) == set(keys)
+    mpw = next(x for x in rows if x["timing_type"] == "min_pulse_width")
+    assert mpw["n_floor_points"] == 3       # only the 0.0186 ns point is a measured width on both sides
     ok = all(m <= KIT_BAR for m in got.values())
-    gate("seq sg13g2 lgcp_1 hold vs kit", f"largest {100 * max(got.values()):.1f} %", "<= 25 %", ok,
-         unmet="kit-median-sg13g2-lgcp1-hold")
+    gate("seq sg13g2 lgcp_1 hold, CLK high pulse vs kit", f"largest {100 * max(got.values()):.1f} %",
+         "<= 25 %", ok, unmet="kit-median-sg13g2-lgcp1")
     assert ok, got

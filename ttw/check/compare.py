@@ -194,7 +194,10 @@ def _floor_points(ot, kt, ramp) -> np.ndarray:
     """min_pulse_width points where the kit's and our written values both equal the full ramp."""
     r = np.asarray([[ramp(x)] for x in ot.index_1], float)
     o, k = np.asarray(ot.values, float), np.asarray(kt.values, float)
-    return np.isclose(o, r, rtol=1e-5, atol=1e-9) & np.isclose(k, r, rtol=1e-4, atol=1e-6)
+    # the kit side at 2 %: sg13g2's kit writes its floor as 1.65 x slew where the full ramp of its header
+    # (slew / 0.6) is 1.667 x slew (measured on lgcp_1 / dfrbp_1 / dlhq_1: 1.0 % below at every floor point);
+    # at rtol 1e-4 those points were judged as a 1.0 % "agreement" of two floors, hiding the one measured point
+    return np.isclose(o, r, rtol=1e-5, atol=1e-9) & np.isclose(k, r, rtol=0.02, atol=1e-6)
 
 
 def compare_cell(ours: Cell, kit: Cell, ramp=None) -> dict:

@@ -247,7 +247,7 @@ Sequential cells (`ttw/char/seq.py`, issue 20; figures in reports/seq_tt.md):
   constraint templates put the constrained pin's slew on index_1 (sky130's the related pin's): read from
   the template's variables (`SeqPlan.swapped`); its 2.5 ns slews stretch the stimulus timeline (ramps
   kept). Figures: reports/seq_tt.md (second step); known misses: the `kit-median-seq-*`,
-  `kit-median-dlclkp1`, `kit-median-sg13g2-lgcp1-hold` rows.
+  `kit-median-dlclkp1`, `kit-median-sg13g2-lgcp1` rows.
 - Not yet: leakage of sequential cells; clock gates other than latch_posedge with two inputs.
 - Register-to-register (`python -m ttw.flows.reg2reg`, `tests/cases/reg2reg.v`): OpenSTA's min period and
   hold slack against ngspice bisection (to 1 ps, the tables' 10 % push-out criterion) on the same extracted

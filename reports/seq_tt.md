@@ -518,7 +518,7 @@ extracted` is an error naming the missing .mag)
 |---|---|---|---|---|---|
 | sg13g2_dfrbp_1 | ff, clear, Q + Q_N | **21 / 21** | D hold_rising fall 9.8 % | 4 + 16 | 483 s |
 | sg13g2_dlhq_1 | latch | **13 / 13** | D setup_falling fall 5.9 % | 2 + 10 | 153 s |
-| sg13g2_lgcp_1 | clock gate | 8 / 10 | GATE hold_rising fall 45.2 %, rise 31.8 % (`kit-median-sg13g2-lgcp1-hold`) | 1 + 11 | 209 s |
+| sg13g2_lgcp_1 | clock gate | 7 / 10 | CLK high min_pulse_width -74.2 % (one measured point); GATE hold_rising fall 45.2 %, rise 31.8 % (`kit-median-sg13g2-lgcp1`) | 1 + 11 | 209 s |
 
 Structures equivalent to the kit's (dfrbp_1 `ff (IQ, IQN)` with `clear : !RESET_B`; dlhq_1 `latch`; lgcp_1
 its statetable `("CLK GATE", "int_GATE")`, `clock_gating_integrated_cell : "latch_posedge"`); arc sets
@@ -535,11 +535,11 @@ recognised.
 
 **min_pulse_width, read with care**: the kit's values at 0.516, 1.263, 2.507 ns are 1.65 x slew, ours
 there the full ramp slew/0.6 = 1.667 x slew (our raw widths are below it): three of the four points are
-two floors 1 % apart, not measurements, and the comparison (whose floor rule knows only slew/0.6) judges
-them, so every sg13g2 min_pulse_width median reads 1.0 %. The one measured point, 0.0186 ns: dfrbp_1 CLK
+two floors 1 % apart, not measurements. The comparison's floor rule now takes the kit side within 2 %
+(its 1.65 x slew against the 1.667 x slew ramp), so those points are listed, not judged. The one measured point, 0.0186 ns: dfrbp_1 CLK
 high +0.2 %, low +1.8 %, RESET_B -13.0 %; dlhq_1 GATE -4.1 %; lgcp_1 CLK low +12.6 %, **CLK high -74.2 %**
 (ours 0.059 ns: the width the AND passes; the kit's 0.230 ns measures something else, not established).
-By the per-table rule these tables pass; the lgcp_1 high pulse does not agree with the kit.
+The lgcp_1 high pulse is judged on that point and misses (row `kit-median-sg13g2-lgcp1`); the others pass.
 
 ### sg13g2_dfrbp_1
 
@@ -619,7 +619,7 @@ Structure found: `kind='icg', clock='CLK', active='rising', data='GATE', out='GC
 | test_mpw_known_misses | edfxtp_1, dfbbp_1 CLK and dlxtn_1 GATE_N min_pulse_width (5 points) | 84.4 % | `kit-median-seq-mpw` |
 | test_setup_known_miss_dfstp2 | dfstp_2 D setup_rising fall (9 points) | 28.2 % | `kit-median-seq-setup` |
 | test_plain_netlist_known_miss | dfxbp_1 plain CLK->Q cell_rise / fall | 37.0 % | `kit-median-seq-plain` |
-| test_sg13g2_gate_hold_known_miss | sg13g2 lgcp_1 GATE hold_rising (32 points; asserts the transposed template is recognised) | 45.2 % | `kit-median-sg13g2-lgcp1-hold` |
+| test_sg13g2_gate_hold_known_miss | sg13g2 lgcp_1 GATE hold_rising (32 points; asserts the transposed template is recognised) | 45.2 % | `kit-median-sg13g2-lgcp1` |
 
 Cold cost, measured: `TTW_CACHE=<empty> python -m pytest tests/test_seq_cells.py` with the tests' `-j 2`,
 on this shared machine: **4 min 52 s** (sg13g2 lgcp_1 hold 95 s, structures 85 s of which sdfxtp_1 and
