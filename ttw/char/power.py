@@ -337,6 +337,7 @@ class PowerPlan:
     in_slews: list = field(default_factory=list)
     in_template: str | None = None
     in_when_pins: set = field(default_factory=set)  # input pins whose kit groups carry `when`
+    out_when_pairs: set = field(default_factory=set)  # (pin, related_pin) whose kit output groups carry `when`
     in_jobs: list = field(default_factory=list)
     in_plans: list = field(default_factory=list)
     npwr: int = 0                                   # supply sources per instance (sky130 VPWR VPB: 2)
@@ -353,6 +354,9 @@ def power_jobs(kit: Kit, pl, th: Thresholds, header: dict, ship, tstep_ps: float
     pg = next((p["name"] for p in pl.facts.get("pg_pins") or [] if p.get("pg_type") == "primary_power"), None)
     pp = PowerPlan(rule_for(header), pg, npwr=sum(1 for _, n in kit.spec.supplies if n == "vdd"),
                    ngnd=sum(1 for _, n in kit.spec.supplies if n != "vdd"))
+    # the kit's group structure (a header-level fact, like its grids): sky130 writes one when-less group
+    # per (pin, related pin) (three-state enables aside), sg13g2 `when` groups beside a when-less one
+    pp.out_when_pairs = {(g["pin"], g["related_pin"]) for g in groups if g["related_pin"] and g["when"]}
     for st in pl.stims:
         g = kit_output_group(groups, st.pin, st.related_pin, st.when)
         if g is not None:
@@ -407,6 +411,7 @@ class PowerResult:
     inputs: list
     pin_energy: dict
     in_when_pins: set
+    out_when_pairs: set = field(default_factory=set)
 
 
 def assemble(pl, pp: PowerPlan, results: list[dict]) -> PowerResult:
@@ -458,7 +463,8 @@ def assemble(pl, pp: PowerPlan, results: list[dict]) -> PowerResult:
         outputs.append({"stim": st, "slews": list(slews), "loads": list(rloads),
                         "fall_loads": list(floads) if floads else list(rloads), "template": tmpl,
                         "kinds": (kinds["r"], kinds["f"]), **{t: v for t, v in rows.items() if v}})
-    return PowerResult(pp.rule, pp.related_pg_pin, outputs, inputs, pin_energy, set(pp.in_when_pins))
+    return PowerResult(pp.rule, pp.related_pg_pin, outputs, inputs, pin_energy, set(pp.in_when_pins),
+                       set(pp.out_when_pairs))
 
 
 

@@ -31,7 +31,7 @@ beside `ttw energy`'s transistor-level figure.
    every input, set_load = our inv_1's A capacitance on every output, a virtual clock (read_vcd wants one),
    read_vcd / read_saif, then report_power: internal + switching + leakage of the adder's instances
    (OpenSTA has no instance for the driver, so the input nets' switching power is not in its total, as it
-   is not in ngspice's). diagnose(): the same with conditional_only(Liberty).
+   is not in ngspice's).
 6. --energy: energy_per_addition() per structural netlist (ttw energy's eight additions at this VDD).
 Figures: reports/power_tt.md (section D), reports/energy.md.
 """
@@ -356,36 +356,6 @@ def run_e2e(kit: Kit, lib_dir: Path, pvt: PVT, period_ns: float, out: Path, desi
     return res
 
 
-def conditional_only(lib: Path, out: Path) -> Path:
-    """A copy of the Liberty without the when-less output internal_power group of every (pin, related pin)
-    that also has `when` groups. Diagnostic: OpenSTA (power/Power.cc findOutputInternalPower) weighs every
-    group of a related pin by that pin's Boolean-difference duty whatever its `when`, so a when-less group
-    holding the pointwise largest value over the vectors (ttw.liberty.builder, the timing arcs' rule) beside
-    the conditional ones counts the worst vector once more in the average."""
-    from ..liberty.writer import write_library
-    L = read_library(lib)
-    for c in L.cells:
-        groups: dict = {}
-        for ip in c.internal_power:
-            groups.setdefault((ip.pin, ip.related_pin), []).append(ip)
-        c.internal_power = [ip for (pin, rel), g in groups.items() for ip in g
-                            if not (rel and len(g) > 1 and ip.when is None)]
-    return write_library(out, L)
-
-
-def diagnose(r: dict, out: Path) -> dict:
-    """report_power of the same runs with conditional_only(Liberty): {activity kind: err vs ngspice}."""
-    lib = conditional_only(Path(r["liberty"]), Path(out) / "conditional_only.lib")
-    top = Path(r["mapped"]).stem.replace("_mapped", "")
-    srcs = {"timed": f"{top}_{r['pvt']}_timed.vcd", "zero-delay": f"{top}_{r['pvt']}_zero-delay.vcd",
-            "spice-activity": f"{top}_{r['pvt']}_spice.saif"}
-    res = {}
-    for kind, f in srcs.items():
-        t = sta_run(lib, Path(r["mapped"]), top, r["load_pf"], r["period_ns"], Path(out) / f)["total"]
-        res[kind] = {"total": t, "err": t["total"] / r["spice"]["power"] - 1}
-    return res
-
-
 def energy_per_addition(kit: Kit, lib: Path, netlist: Path, pvt: PVT, out: Path, n_jobs: int = 2) -> dict:
     """Energy per addition from STA (our Liberty) beside `ttw energy`'s transistor-level figure for the same
     netlist at the same supply: ttw.char.energy.sweep at pvt.vdd gives tprop, the hold (2 x tprop) and E_op
@@ -464,10 +434,6 @@ def main(argv=None) -> int:
     if a.period is not None:
         r = run_e2e(kit, a.liberty_dir, pvt, a.period, out, n_jobs=a.jobs)
         print(summary(r), flush=True)
-        for kind, d in diagnose(r, out).items():
-            print(f"  without the when-less groups beside `when` ones ({kind}): internal "
-                  f"{d['total']['internal'] * 1e6:.4f} uW, total {d['total']['total'] * 1e6:.4f} uW: "
-                  f"{100 * d['err']:+.2f} %", flush=True)
     if a.energy is not None:
         lib = merged_liberty(a.liberty_dir, out / f"ttw_e2e_{pvt.name}.lib", f"ttw_e2e_{pvt.name}")
         for nl in a.energy or [out / "add4_mapped.v"]:

@@ -8,12 +8,17 @@ outputs with the derived function / three_state and max_capacitance = the larges
 Leakage: cell_leakage_power and one LeakageState per input state. Superset grids (the plan's
 kit_grids set): each table keeps the kit's points plus the midpoints ttw.char.supergrid selects.
 Internal power (when characterised, ttw.char.power): per (pin, related_pin) one when-less group holding
-the pointwise LARGEST value over its sensitising vectors (the timing arcs' worst-case rule; measured on
-the sky130 extracted sample against the kit's when-less groups: 40/40 tables within the bar, largest
-median 20.9 %, where the mean over the vectors gave 37/40, largest 30.1 %: mux2i_1 A1 and o311ai_1
-B1 / C1 fall_power, whose kit tables are their highest-energy vector's), plus one conditional group per
-vector when there are several, as the timing arcs; a three-state vector (enable / disable) is its own
-group with its `when`, as the kit writes them. Input pins: one when-less group (the held vector of the
+the MEAN over its sensitising vectors (each vector's energy per output toggle, equally likely): OpenSTA
+(power/Power.cc findOutputInternalPower) applies a when-less group to every toggle of the output through
+that pin, so the mean is the expected energy per toggle. Conditional groups (one per vector) only where
+the kit's own groups of that pin pair carry `when` (sg13g2); the sky130 kit writes one when-less group per
+pin pair (three-state enables aside), and OpenSTA weighs a when-less group beside `when` groups as one
+more group of the same pin (installed 3.1: equal weights; newer: Boolean-difference duty, the when-less
+one the full duty), so that structure would count it twice. Measured (reports/power_tt.md, section F): the
+add4 end-to-end check reads -5.6 % with the mean, +28.1 % with the pointwise largest alone (the timing
+arcs' rule, which matched the kit's when-less sky130 tables best: its tables are the highest-energy
+vector's; the kit's own tables on the same adder read +37.7 %). A three-state vector (enable / disable) is
+its own group with its `when`, as the kit writes them. Input pins: one when-less group (the held vector of the
 largest energy: the kit's rule), or, where the kit's own input groups carry `when`, one group per held
 vector with its `when` (OpenSTA sums input groups weighted by their when's duty: a when-less group
 beside them would count twice).
@@ -112,9 +117,9 @@ def build_power(r: CellResult) -> list[InternalPower]:
             if len(grids) > 1:
                 raise TTWError(f"{r.cell} {rp}->{pin}: internal power vectors on different grids")
             names = [t for t in ("rise_power", "fall_power") if all(t in o for o in comb)]
-            worst = {t: np.max([np.asarray(o[t]) for o in comb], axis=0) for t in names}
-            out.append(InternalPower(pin, rp, None, pr.related_pg_pin, tables(comb[0], worst)))
-            if len(comb) > 1:
+            mean = {t: np.mean([np.asarray(o[t]) for o in comb], axis=0) for t in names}
+            out.append(InternalPower(pin, rp, None, pr.related_pg_pin, tables(comb[0], mean)))
+            if len(comb) > 1 and (pin, rp) in pr.out_when_pairs:
                 out += [InternalPower(pin, rp, o["stim"].when, pr.related_pg_pin,
                                       tables(o, {t: o[t] for t in names})) for o in comb]
         for o in os_:
