@@ -282,3 +282,29 @@ def test_multi_output_cell_fa_2(kit, gate):
     gate("fa_2 A->COUT internal power per edge vs kit", f"worst median {100 * m:.1f} %", "<= 25 %",
          m <= C.KIT_BAR, unmet="power-multi-output")
     assert m <= C.KIT_BAR
+
+
+def test_groups_follow_the_kit_structure(kit):
+    """The sky130 kit writes one when-less internal_power group per (pin, related pin) (three-state enables
+    aside), never `when` groups beside it; OpenSTA weighs a when-less group beside `when` ones as one more
+    group, so that structure would count it twice. Ours for fa_2 A -> COUT (two sensitising vectors; the
+    decks of test_multi_output_cell_fa_2, no extra run): one when-less group holding the mean of the
+    vectors' tables (reports/power_tt.md, section F)."""
+    cell = "sky130_fd_sc_hd__fa_2"
+    pl = plan_cells(kit, [cell], [TT], n_jobs=JOBS)[0]
+    pl.stims = [st for st in pl.stims if st.related_pin == "A" and st.pin == "COUT"]
+    ship = shipped_for(kit, TT)
+    h = libhdr.header(ship)
+    pp = P.power_jobs(kit, pl, Thresholds.from_header(h), h, ship)
+    pr = P.assemble(pl, pp, run_jobs(P.jobs_of(pp), n_jobs=JOBS))
+    assert len(pr.outputs) == 2 and not pp.out_when_pairs
+    kit_groups = [(g["pin"], g["related_pin"], g["when"]) for g in libhdr.power_grids(ship, cell)
+                  if g["pin"] == "COUT" and g["related_pin"] == "A"]
+    groups = build_power(CellResult(pl, {}, {}, {}, pr))
+    ours = [(g.pin, g.related_pin, g.when) for g in groups if g.related_pin == "A"]
+    assert ours == kit_groups == [("COUT", "A", None)]
+    g = next(g for g in groups if g.related_pin == "A")
+    for t in ("rise_power", "fall_power"):
+        mean = np.mean([np.asarray(o[t]) for o in pr.outputs], axis=0)
+        np.testing.assert_allclose(g.tables[t].values, mean, rtol=1e-12)
+        assert np.max(np.abs(np.asarray(pr.outputs[0][t]) - pr.outputs[1][t])) > 1e-4   # the vectors differ

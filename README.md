@@ -197,8 +197,10 @@ one list of unmet figures.
   (sky130) each table = V x (Q_VPWR + Q_VPB) over the event - C_L V^2/2 - the related pin's own
   input-pin energy for that edge (the input source's charge is not included); without it (sg13g2) the
   mean of the supply and ground energies - C_L V^2/2 (load-flat, as the kit's; its per-edge split is an
-  unmet row, (rise+fall)/2 passes). Groups as the timing arcs: a when-less group per pin pair holding the
-  pointwise largest value over its vectors, plus one `when` group per vector where there are several. Input pins: the pin toggles with no output changing, one when-less
+  unmet row, (rise+fall)/2 passes). Groups as the kit structures them: one when-less group per pin pair holding
+  the mean over its sensitising vectors (the expected energy per toggle: OpenSTA applies a when-less group
+  to every toggle and weighs it as one more group beside `when` ones), `when` groups per vector only where
+  the kit's own groups of that pin pair carry `when` (sg13g2; sky130 has none beside a when-less one). Input pins: the pin toggles with no output changing, one when-less
   group (the held state of the largest energy), or one group per held state where the kit's input groups
   carry `when`. Units: energy in voltage_unit^2 x capacitive_load_unit (pJ). `related_pg_pin` as the
   leakage groups. Figures: reports/power_tt.md.
@@ -211,8 +213,7 @@ one list of unmet figures.
   `report_power` with a VCD of `tests/cases/add4_vectors.txt` (iverilog of the mapped netlist, models
   written from our Liberty's functions, delays from the SDF OpenSTA writes) against the adder's supply
   power in ngspice (inputs driven by hd inv_1 on their own supply, outputs loaded by hd inv_1, only the
-  adder's supply counted): +5.6 % at 1.8 V, +3.1 % at 1.2 V (section D). OpenSTA weighs every
-  internal_power group of a related pin alike whatever its `when`.
+  adder's supply counted): -5.6 % at 1.8 V, -7.4 % at 1.2 V (sections D, F).
 
 Sequential cells (`ttw/char/seq.py`, issue 20; figures in reports/seq_tt.md):
 - Structure by simulation (one transient: every single-input change from every state, twice, plus a

@@ -130,22 +130,23 @@ functions and the SDF OpenSTA writes (**timed**), and without delays (zero-delay
 
 | netlist (cells) | VDD | hold (ns) | ttw energy E_op (fJ) | STA timed (fJ) | error | STA zero-delay (fJ) | error |
 |---|---|---|---|---|---|---|---|
-| add4.v mapped by Yosys onto our cells (4 maj3_1 + 8 xnor2_1) | 1.8 | 2.285 | 117.08 | **124.97** | **+6.7 %** | 104.25 | -11.0 % |
-| same | 1.2 | 8.046 | 46.66 | **49.16** | **+5.4 %** | 40.97 | -12.2 % |
-| ripple4_gates.v (xor2_1, and2_1, or2_1; 20 cells) | 1.8 | 2.203 | 135.14 | **143.51** | **+6.2 %** | 115.79 | -14.3 % |
-| ripple4_fa.v (4 fa_2) | 1.8 | 2.190 | 145.95 | 215.97 | **+48.0 %** | 187.42 | +28.4 % |
-| ripple4_gates.v | 1.2 | 7.746 | 55.10 | **57.54** | **+4.4 %** | 46.48 | -15.7 % |
+| add4.v mapped by Yosys onto our cells (4 maj3_1 + 8 xnor2_1) | 1.8 | 2.285 | 117.08 | **114.03** | **-2.6 %** | 95.71 | -18.3 % |
+| same | 1.2 | 8.046 | 46.66 | **45.10** | **-3.4 %** | 37.79 | -19.0 % |
+| ripple4_gates.v (xor2_1, and2_1, or2_1; 20 cells) | 1.8 | 2.203 | 135.14 | **133.59** | **-1.2 %** | 108.79 | -19.5 % |
+| ripple4_fa.v (4 fa_2) | 1.8 | 2.190 | 145.95 | 209.72 | **+43.7 %** | 182.02 | +24.7 % |
+| ripple4_gates.v | 1.2 | 7.746 | 55.10 | **53.74** | **-2.5 %** | 43.80 | -20.5 % |
 
 Reading:
-- The single-output-cell adders come out 4-7 % high with the timed activity; without delays 11-16 % low:
+- The single-output-cell adders come out 1-4 % low with the timed activity; without delays 18-21 % low:
   the carry ripple's glitches are ~17 % of the energy. The 1.8 V ngspice figures of ripple4_fa / ripple4_gates
   are the table above's (146.0 / 135.1 fJ, `reports/energy_csv/`), recomputed here with the same decks.
-- The excess of the single-output adders is the tables' use, not the activity (reports/power_tt.md,
-  section D: OpenSTA weighs every internal_power group of a pin alike whatever its `when`; our when-less
-  group, the largest over the vectors, beside the conditional ones counts the worst vector once more).
-- **fa_2 (+48 %)** is the known multi-output miss (unmet `power-multi-output`): each of fa_2's arc tables
+- Internal-power groups as the kit structures them (reports/power_tt.md, section F): one when-less group
+  per pin pair, the mean over the sensitising vectors. Before that (a when-less group of the pointwise
+  largest beside one `when` group per vector, which OpenSTA weighs as one more group) the same runs read
+  +4.4..+6.7 %.
+- **fa_2 (+43.7 %)** is the known multi-output miss (unmet `power-multi-output`): each of fa_2's arc tables
   holds the whole event's energy (both outputs' stages), and OpenSTA adds the tables of every output that
-  switches: internal 186.5 fJ of STA's 216.0 against the 146.0 fJ total of ngspice.
+  switches: internal 180.3 fJ of STA's 209.7 against the 146.0 fJ total of ngspice.
 
 ```sh
 python3 -m ttw.check.adder_power --pvt tt_025C_1v80 --period 2 --energy -j 2
