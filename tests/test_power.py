@@ -308,3 +308,31 @@ def test_groups_follow_the_kit_structure(kit):
         mean = np.mean([np.asarray(o[t]) for o in pr.outputs], axis=0)
         np.testing.assert_allclose(g.tables[t].values, mean, rtol=1e-12)
         assert np.max(np.abs(np.asarray(pr.outputs[0][t]) - pr.outputs[1][t])) > 1e-4   # the vectors differ
+
+
+def test_when_less_mean_rule_o311ai_1(kit, gate):
+    """unmet.toml power-when-less-mean: sky130 o311ai_1 (Magic-extracted, as reports/power_tt.md's section A)
+    B1->Y and C1->Y fall_power vs the kit, median |ours - kit| / |kit| per table. Our when-less group is the
+    mean over the sensitising vectors (the expected energy per toggle, which keeps the end-to-end power
+    within its bar); the kit's is its highest-energy vector. Every other o311ai_1 output table is held to
+    the same bar here (they pass: 2.5-16.5 %)."""
+    from ttw.char.extract import extracted_netlists
+    from ttw.watch import unmet
+    cell = "sky130_fd_sc_hd__o311ai_1"
+    res = characterise(kit, [cell], [TT], n_jobs=JOBS, power=True, netlists=extracted_netlists(kit, [cell]))
+    import tempfile
+    from pathlib import Path
+    d = Path(tempfile.mkdtemp(prefix="ttw_o311_")) / "o"
+    write_cells(kit, res, d)
+    rows = [r for r in C.compare_kit(kit, d, TT.name)["power"]
+            if r["kind"] == "output" and r["table"] in ("rise_power", "fall_power")]
+    assert len(rows) == 10
+    known = {(i[1], i[2]) for i in unmet.items("power-when-less-mean") if i[0] == cell}
+    others = [r for r in rows if (r["related_pin"], r["table"]) not in known]
+    assert all(r["pass"] for r in others), [(r["related_pin"], r["table"], r["median_rel_err"]) for r in others]
+    misses = [r for r in rows if (r["related_pin"], r["table"]) in known]
+    ok = all(r["pass"] for r in misses)
+    gate("o311ai_1 B1/C1 fall_power vs kit (mean rule)",
+         f"worst median {100 * max(r['median_rel_err'] for r in misses):.1f} %", "<= 25 %", ok,
+         unmet="power-when-less-mean")
+    assert ok

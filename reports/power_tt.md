@@ -14,7 +14,7 @@ follow-up: its rule changed the groups, and A-E show figures under it.
 | what | figure | bar | |
 |---|---|---|---|
 | sky130, extracted netlists, output-switching tables, 9 cells (the 7-cell sample + inv_1, nand2_1) | 41/56 within; median of medians 4.9 %; misses: all 12 fa_2 tables (78-175 %) and 3 below | median <= 25 % per table | fa_2: unmet `power-multi-output` |
-| same, the 8 single-output cells | 41/44, median of medians 3.4 %; misses mux2i_1 A1 fall 28.5 %, o311ai_1 B1 / C1 fall 26.9 / 30.1 % (the when-less group is the mean over the vectors since section F; with the largest: 44/44) | <= 25 % | 3 misses, reported (not in CI; see F) |
+| same, the 8 single-output cells | 41/44, median of medians 3.4 %; misses mux2i_1 A1 fall 28.5 %, o311ai_1 B1 / C1 fall 26.9 / 30.1 % (the when-less group is the mean over the vectors since section F; with the largest: 44/44) | <= 25 % | 3 misses: unmet row `power-when-less-mean` (CI measures o311ai_1, ~125 s cold alone, less in the suite) |
 | same, the prototype's six cells (inv_1, nand2_1, clkinv_8, nor3_2, a2bb2o_1, ebufn_4) | 28/28 | <= 25 % | pass |
 | sky130, plain kit netlists, 9 cells | 31/56 (8 single-output cells 31/44, median of medians 15.3 %, largest 75.8 % o311ai_1 B1 fall_power; the prototype's six 23/28) | <= 25 % | reported (CI runs inv_1 + nand2_1 plain: 6/6, largest 8.5 %) |
 | sky130 input-pin tables, extracted | 36 tables, median of medians 8.3 %, largest 52.7 % (mux2i_1 S rise_power) | reported apart | - |
