@@ -109,10 +109,14 @@ def test_ebufn_tristate_arcs(sample_libs):
 def test_multi_slew_deck_bit_identical(kit, plans, cell, tmp_cache):
     """One ngspice process per vector (PWL altered between transients) gives exactly the numbers of one
     process per (vector, slew): every measured delay, transition and settling value, bit for bit. ebufn_4
-    covers the three_state switch decks (the switch is driven by the altered source)."""
+    covers the three_state switch decks (the switch is driven by the altered source).
+    And the settle-stop form (C.HOLD "settle": the run stops once the outputs have settled after the
+    last edge) gives every delay and transition of the fixed-hold form bit for bit; its last settle
+    check reads the output at the stop, within SETTLE_EPS of the rail."""
     from ttw.char.comb import TRISTATE_TSTEP_PS, TSTEP_PS, arc_deck, timing_jobs
     from ttw.kit.pvt import Thresholds, shipped_for
     from ttw.run.pool import Job, run_jobs
+    assert C.HOLD == "settle"
     pl = plans[cell]
     th = Thresholds.from_header(libhdr.header(shipped_for(kit, TT)))
     st = next(s for s in pl.stims if s.tristate) if cell.endswith("ebufn_4") else pl.stims[0]
@@ -122,16 +126,24 @@ def test_multi_slew_deck_bit_identical(kit, plans, cell, tmp_cache):
              if t[0] == st and not isinstance(t[3], C.DisableJob)]
     assert len({t[3].deck for t in multi}) == 1 and len(multi) == 3
     step = TRISTATE_TSTEP_PS if st.tristate else TSTEP_PS
-    single = [Job(f"single_{k}", arc_deck(kit, cell, st, s, i2, TT, th, pl.subckt, tstep_ps=step))
+    single = [Job(f"single_{k}", arc_deck(kit, cell, st, s, i2, TT, th, pl.subckt, tstep_ps=step), 0)
               for k, s in enumerate(slews)]
-    rm = run_jobs([t[3] for t in multi] + single, n_jobs=2, cache=tmp_cache)
-    n = 0
-    for a, b in zip(rm[:3], rm[3:]):
-        assert a["meas"].keys() == b["meas"].keys() and len(a["meas"]) >= 7
+    fixed = [Job(f"fixed_{k}", arc_deck(kit, cell, st, s, i2, TT, th, pl.subckt, tstep_ps=step, hold="fixed"))
+             for k, s in enumerate(slews)]
+    rm = run_jobs([t[3] for t in multi] + single + fixed, n_jobs=2, cache=tmp_cache)
+    n = nf = 0
+    for a, b, c in zip(rm[:3], rm[3:6], rm[6:]):
+        assert a["meas"].keys() == b["meas"].keys() == c["meas"].keys() and len(a["meas"]) >= 7
         for k in a["meas"]:
             assert a["meas"][k] == b["meas"][k], (cell, st.tag, k)
             n += 1
-    assert n >= 3 * 7
+            if k.startswith("sf"):     # the settle check after the fall edge: at the stop, settled
+                rail = TT.vdd if c["meas"][k] > TT.vdd / 2 else 0.0
+                assert abs(a["meas"][k] - rail) <= 2 * C.SETTLE_EPS * TT.vdd, (cell, st.tag, k)
+            else:
+                assert a["meas"][k] == c["meas"][k], (cell, st.tag, k, "settle vs fixed hold")
+                nf += 1
+    assert n >= 3 * 7 and nf >= 3 * 7
 
 
 def test_unsettled_vector_is_run_again_with_a_longer_hold(kit, tmp_cache, monkeypatch, capsys):

@@ -186,9 +186,33 @@ def _timing_plan(slew_ns: float, loads_pf, th: Thresholds, vdd: float = 1.8, hol
     return ramp, t1, t2, t2 + ramp + hold
 
 
+#: ends each hold of the timing decks (HOLD = "settle"): every output within this fraction of VDD of the
+#: level it is heading for. Measured on the seven sky130 cells at tt (bench/bench_char.py --hold):
+#: see bench/README.md for the tables' difference against the fixed hold at this value.
+SETTLE_EPS = 1e-3
+#: "settle": each hold ends once the outputs have settled (ngspice `stop when` in the .control loop),
+#: capped at the fixed hold of _timing_plan; "fixed": the fixed hold (the form before issue 22)
+HOLD = "settle"
+
+
+def _edge_targets(st: Stim, vdd: float) -> list[float]:
+    """The level every output heads for after each edge of the related pin (rise, fall): the rail of
+    the driven value, or, after a disable edge, the rail the pull switch holds it at."""
+    out = []
+    for before, after in ((st.v0, st.v1), (st.v1, st.v0)):
+        if after == "Z":
+            out.append(0.0 if before == "1" else vdd)
+        else:
+            out.append(vdd if after == "1" else 0.0)
+    return out
+
+
 def _arc_parts(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT, th: Thresholds,
-               subckt: str, suffix: str = "", hold_scale: float = 1.0) -> tuple[dict, list[tuple], float, list[str]]:
-    """Pieces of a timing deck for one input slew: (netlist fields, PWL points, tstop ns, measures)."""
+               subckt: str, suffix: str = "", hold_scale: float = 1.0,
+               tend_at: str | None = None) -> tuple[dict, list[tuple], float, list[str]]:
+    """Pieces of a timing deck for one input slew: (netlist fields, PWL points, tstop ns, measures).
+    tend_at: where the fall edge's settle check reads the output, as a control-language value (the
+    settle-stop form: `$tend`, the stop time), instead of the fixed plan's tstop - 10 ps."""
     pins = subckt.splitlines()[0].split()[2:]
     vdd = pvt.vdd
     ramp, t1, t2, tstop = _timing_plan(slew_ns, loads_pf, th, pvt.vdd, hold_scale, kit.spec.vdd_nominal)
@@ -204,20 +228,22 @@ def _arc_parts(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT
         if st.tristate:
             inst.append(tristate.pull_switch(k, st.v0, st.v1))
         for edge, ttype, _, rf in edges(st):
-            td = 0.0 if edge == "rise" else (t2 - 0.01)
-            tend = (t2 - 0.01) if edge == "rise" else (tstop - 0.01)
+            td = f"{0.0 if edge == 'rise' else (t2 - 0.01):.6g}n"
+            tend = f"{(t2 - 0.01) if edge == 'rise' else (tstop - 0.01):.6g}n"
+            if tend_at is not None and edge == "fall":
+                tend = tend_at
             vin = (th.in_rise if edge == "rise" else th.in_fall) * vdd
             tag = f"{edge[0]}{k}{suffix}"
             if ttype == "three_state_disable":     # measured in its own deck (disable_jobs)
                 continue
             vout = (th.out_rise if rf == "rise" else th.out_fall) * vdd
             lo, hi = th.slew_lo * vdd, th.slew_hi * vdd
-            meas.append(f"meas tran d{tag} trig v(in) val={vin:.6g} td={td:.6g}n {edge}=1 "
-                        f"targ v(y{k}) val={vout:.6g} td={td:.6g}n {rf}=1")
+            meas.append(f"meas tran d{tag} trig v(in) val={vin:.6g} td={td} {edge}=1 "
+                        f"targ v(y{k}) val={vout:.6g} td={td} {rf}=1")
             a, b = (lo, hi) if rf == "rise" else (hi, lo)
-            meas.append(f"meas tran t{tag} trig v(y{k}) val={a:.6g} td={td:.6g}n {rf}=1 "
-                        f"targ v(y{k}) val={b:.6g} td={td:.6g}n {rf}=1")
-            meas.append(f"meas tran s{tag} find v(y{k}) at={tend:.6g}n")
+            meas.append(f"meas tran t{tag} trig v(y{k}) val={a:.6g} td={td} {rf}=1 "
+                        f"targ v(y{k}) val={b:.6g} td={td} {rf}=1")
+            meas.append(f"meas tran s{tag} find v(y{k}) at={tend}")
     fields = dict(cell=cell, related_pin=st.related_pin, pin=st.pin,
                   kind="/".join(sorted({e[1] for e in edges(st)})), vector=st.when or "none",
                   slew_lo=f"{th.slew_lo * 100:g}", slew_hi=f"{th.slew_hi * 100:g}", derate=f"{th.derate:g}",
@@ -226,10 +252,45 @@ def _arc_parts(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT
     return fields, pts, tstop, meas
 
 
+def _settle_runs(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT, th: Thresholds,
+                 subckt: str, suffix: str, hold_scale: float, tstep_ps: float) -> tuple[dict, list[str], list[tuple]]:
+    """The .control lines of one input slew whose last hold ends when the outputs have settled.
+
+    The transient is the fixed plan's (same PWL, same tstop, so the same breakpoints and first step):
+    the related pin rises, is held for the fixed hold, falls; ngspice then stops (`stop when`) as soon as
+    the fall edge's ramp is over and every output is within SETTLE_EPS x VDD of the level it heads for,
+    at the latest at the fixed plan's tstop. Every point before the stop is the fixed form's, so every
+    delay and transition is too (bit for bit, tests/test_cell.py); the settle check stays (the s
+    measures, 5 % of VDD: at t2 - 10 ps as before, and 1 ps before the stop).
+    The first hold is not shortened: the fall-edge values depend on it beyond the outputs' settling
+    (stopping it once the outputs had settled to 1e-4 VDD moved nor3_2 cell_rise by up to 3.2 %: the
+    stack's internal nodes still drift; measured, bench/README.md)."""
+    vdd = pvt.vdd
+    f, pts, tstop, meas = _arc_parts(kit, cell, st, slew_ns, loads_pf, pvt, th, subckt, suffix=suffix,
+                                     hold_scale=hold_scale, tend_at="$tend")
+    ramp, t1, t2, _ = _timing_plan(slew_ns, loads_pf, th, pvt.vdd, hold_scale, kit.spec.vdd_nominal)
+    eps = SETTLE_EPS * vdd
+    target = _edge_targets(st, vdd)[1]
+    when = " ".join(f"when v(y{k}) {'gt' if target > vdd / 2 else 'lt'} "
+                    f"{(target - eps) if target > vdd / 2 else (target + eps):.6g}" for k in range(len(loads_pf)))
+    runs = [f"* input slew {slew_ns:.6g} ns: ramp {ramp:.6g} ns over the full swing; the run stops once every "
+            f"output is within {SETTLE_EPS:g} x VDD of its level after the fall edge (at most the fixed hold)",
+            "delete all",
+            f"stop when time gt {pts[4][0]:.6g} {when}",
+            f"tran {tstep_ps:g}p {tstop:.6g}n",
+            "rusage trantime",
+            "let tend = time[length(time) - 1] - 1e-12",     # printed to 6 digits: not past the end
+            'set tend = "$&tend"']
+    return f, runs + meas, pts
+
+
 def arc_deck(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT, th: Thresholds,
-             subckt: str | None = None, tstep_ps: float = 30.0) -> str:
-    """One input slew, one `.tran` (the form of the naive benchmark and of the step studies)."""
+             subckt: str | None = None, tstep_ps: float = 30.0, hold: str | None = None) -> str:
+    """One input slew in one ngspice process (the form of the naive benchmark and of the step studies;
+    hold "fixed": one `.tran`, "settle": arc_deck_multi's control loop for this one slew)."""
     subckt = subckt or kit.cell_subckt(cell)
+    if (hold or HOLD) == "settle":
+        return arc_deck_multi(kit, cell, st, [slew_ns], loads_pf, pvt, th, subckt, tstep_ps, hold="settle")
     f, pts, tstop, meas = _arc_parts(kit, cell, st, slew_ns, loads_pf, pvt, th, subckt)
     ramp = th.ramp(slew_ns)
     return render("cell_arc", slew_ns=f"{slew_ns:.6g}", ramp_ns=f"{ramp:.6g}", pwl=pwl(pts),
@@ -238,14 +299,26 @@ def arc_deck(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT, 
 
 
 def arc_deck_multi(kit: Kit, cell: str, st: Stim, slews_ns, loads_pf, pvt: PVT, th: Thresholds,
-                   subckt: str | None = None, tstep_ps: float = 30.0, hold_scale: float = 1.0) -> str:
+                   subckt: str | None = None, tstep_ps: float = 30.0, hold_scale: float = 1.0,
+                   hold: str | None = None) -> str:
     """Several input slews in one ngspice process: the circuit is built once and, between transients,
     only the input source's PWL is altered. Measures of slew j end in `_s<j>` (pool.split_part).
     Measured bit-identical to one arc_deck per slew (tests/test_cell.py) and ~1.5x less wall time:
-    ngspice start-up and model load (0.23 s) are paid once per vector instead of once per slew."""
+    ngspice start-up and model load (0.23 s) are paid once per vector instead of once per slew.
+    hold: "settle" (default HOLD) ends each hold when the outputs have settled (_settle_runs); "fixed"
+    holds for the whole _timing_plan hold."""
     subckt = subckt or kit.cell_subckt(cell)
     runs, first, pts0 = [], None, None
     for j, s in enumerate(slews_ns):
+        if (hold or HOLD) == "settle":
+            f, lines, pts = _settle_runs(kit, cell, st, s, loads_pf, pvt, th, subckt, f"_s{j}", hold_scale,
+                                         tstep_ps)
+            if first is None:
+                first, pts0 = f, pts
+            else:
+                runs.append("alter @vin[pwl] = [ " + pwl(pts)[4:-1] + " ]")
+            runs.extend(lines)
+            continue
         f, pts, tstop, meas = _arc_parts(kit, cell, st, s, loads_pf, pvt, th, subckt, suffix=f"_s{j}",
                                          hold_scale=hold_scale)
         if first is None:
