@@ -299,6 +299,7 @@ def test_facts_cache_checksummed(tmp_path, monkeypatch, capsys):
     end = next(i for i, l in enumerate(lines) if l.startswith('    cell ("sky130_fd_sc_hd__a2111o_2")'))
     small = tmp_path / "small.lib"
     small.write_text("\n".join(lines[:end]) + "\n}\n")
+    libhdr.facts(small)        # the whole-file entry (cell_facts alone reads only the cell's group)
     area = libhdr.cell_facts(small, "sky130_fd_sc_hd__a2111o_1")["area"]
     libhdr._mem.clear()
     cf = libhdr.cache_file(small)
@@ -321,3 +322,34 @@ def test_reader_refuses_non_finite(tmp_path, hdr, inv):
     with pytest.raises(TTWError, match=r"nan\.lib: cell sky130_fd_sc_hd__clkinv_8 arc A->Y .*table cell_fall: "
                                        r"non-finite"):
         read_library(bad)
+
+
+@pytest.mark.parametrize("kit_name,pvt", [("sky130A", "tt_025C_1v80"), ("ihp-sg13g2", "typ_1p20V_25C")])
+def test_pieces_equal_whole_file(kit_name, pvt):
+    """Issue 22 (cold start): before the whole-file cache exists, header / cell facts / reference
+    tables / power / leakage come from the header text or one cell's group cut out of the file and
+    parsed alone. Every value equals the whole file's, for the header and for every cell of the file
+    (sky130 hd: 428 cells, sg13g2: 89). Cold cost: one whole-file parse per kit when the facts cache is
+    empty (~10 s), plus ~1 s of pieces; warm ~2 s."""
+    path = Kit.open(kit_name).shipped_liberty(pvt).resolve()
+    whole = libhdr.facts(path)
+    power = libhdr._power_data(path)
+    leak = {c: libhdr.reference_leakage(path, c) for c in whole["cells"]}
+    h = libhdr._copy(libhdr.header_from_group(libhdr._chunk_group(path, None)))
+    libhdr._fix_tuples(h)
+    ref_h = libhdr._copy(whole["header"])
+    libhdr._fix_tuples(ref_h)
+    assert h == ref_h
+    lib = libhdr._chunk_group(path, None)
+    assert libhdr._templates(lib, "power_lut_template") == power["templates"]
+    assert libhdr._attr(lib, "switching_power_split_model") == power["split"]
+    _, _, pieces = libhdr._chunks(path)
+    assert list(pieces) == list(whole["cells"])
+    for cell in whole["cells"]:
+        g = libhdr._chunk_group(path, cell)
+        f, r = libhdr.cell_from_group(g)
+        assert libhdr._copy(f) == whole["cells"][cell], cell
+        assert libhdr._copy(r) == whole["reference"][cell], cell
+        assert libhdr._copy(libhdr.power_from_group(g)) == power["cells"][cell], cell
+        assert libhdr._copy(libhdr.leakage_from_group(g)) == leak[cell], cell
+    libhdr._group_mem.clear()

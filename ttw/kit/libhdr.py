@@ -8,7 +8,12 @@ and, for the comparison against our own characterisation only,
   * reference tables (`reference_tables`) - reference for error measurement, never written out.
 
 The shipped tt file is 12 MB and liberty-parser needs ~7 s for it, so a file is parsed once and everything
-extracted from it is cached as JSON in `cache_root()/liberty/<sha256-of-file>.json` (written atomically).
+extracted from it is cached as JSON in `cache_root()/liberty/<sha256-of-file>.json` (written atomically;
+the one parse also fills the power and leakage entries). Before that cache exists, `header`,
+`cell_facts`, `reference_tables`, `reference_power` / `power_grids` and `reference_leakage` read only
+what they need: the text before the first cell group (the header) or one cell's group, cut out of the
+file by `_chunks` and parsed alone by the same parser with the same extraction (a cold `ttw cell` of one
+cell parses ~30 kB instead of 12 MB; tests/test_liberty.py checks the pieces equal the whole-file facts).
 Values are as in the file (sky130: ns, pF); `header()["time_unit"]` etc. say which.
 """
 from __future__ import annotations
@@ -19,6 +24,7 @@ import os
 import re
 import sys
 import threading
+from functools import lru_cache
 from pathlib import Path
 from typing import Any
 
@@ -235,6 +241,14 @@ _lock = threading.Lock()
 
 
 def file_sha256(path: Path) -> str:
+    """sha256 of a file's bytes, memoised on its stat (a 12 MB Liberty takes ~30 ms to hash)."""
+    path = Path(path)
+    st = path.stat()
+    return _sha256_of(str(path.resolve()), st.st_size, st.st_mtime_ns)
+
+
+@lru_cache(maxsize=256)
+def _sha256_of(path: str, size: int, mtime_ns: int) -> str:
     h = hashlib.sha256()
     with open(path, "rb") as f:
         for block in iter(lambda: f.read(1 << 20), b""):
@@ -294,6 +308,7 @@ def facts(path: str | os.PathLike) -> dict:
                 data["reference"][f["cell"]] = r
             atomic_write_text(cf, json.dumps({"version": CACHE_VERSION, "sha256": _checksum(data), "data": data},
                                              separators=(",", ":")))
+            _fill_side_entries(path, lib)        # the same parse: no second read of the file later
         _fix_tuples(data["header"])
         _mem[key] = data
         return data
@@ -313,6 +328,75 @@ def _copy(x):
     return json.loads(json.dumps(x))
 
 
+# --- reading only what is needed: the header or one cell's group, cut out of the file -------------------
+_CELL_START = re.compile(rb'^[ \t]*cell[ \t]*\([ \t]*"?([^")\s]+)"?[ \t]*\)[ \t]*\{', re.M)
+_chunk_mem: dict[tuple, tuple] = {}
+_group_mem: dict[tuple, Any] = {}
+
+
+def _stat_key(path: Path) -> tuple:
+    st = path.stat()
+    return (str(path), st.st_size, st.st_mtime_ns)
+
+
+def _chunks(path: Path) -> tuple[bytes, int, dict]:
+    """(file bytes, end of the header = start of the first cell group, {cell: (start, end)}): every
+    `cell (NAME) {` at the start of a line opens a cell group that runs to the next one (the last to the
+    end of the file, the library's closing brace with it)."""
+    key = _stat_key(path)
+    with _lock:
+        if key not in _chunk_mem:
+            raw = path.read_bytes()
+            starts = [(m.group(1).decode(), m.start()) for m in _CELL_START.finditer(raw)]
+            cells = {name: (a, starts[i + 1][1] if i + 1 < len(starts) else len(raw))
+                     for i, (name, a) in enumerate(starts)}
+            _chunk_mem[key] = (raw, starts[0][1] if starts else len(raw), cells)
+        return _chunk_mem[key]
+
+
+def _chunk_group(path: Path, cell: str | None):
+    """The parsed `library` group of the header alone (cell None) or the parsed `cell` group of one cell,
+    parsed by liberty-parser from that piece of the file only; None if the piece cannot be cut out or
+    does not parse to exactly that group (the caller then reads the whole file)."""
+    from liberty.parser import parse_liberty
+    key = (_stat_key(path), cell)
+    if key in _group_mem:
+        return _group_mem[key]
+    raw, hdr_end, cells = _chunks(path)
+    if cell is None:
+        text = raw[:hdr_end] + b"\n}\n"
+    elif cell in cells:
+        a, b = cells[cell]
+        piece = raw[a:b]
+        text = b"library (ttw_piece) {\n" + piece + (b"" if b == len(raw) else b"\n}\n")
+    else:
+        return None
+    try:
+        lib = parse_liberty(text.decode())
+    except Exception:                      # lark errors of many kinds: read the whole file instead
+        return None
+    if cell is not None:
+        groups = lib.get_groups("cell")
+        if len(groups) != 1 or _name(groups[0]) != cell:
+            return None
+        lib = groups[0]
+    _group_mem[key] = lib
+    return lib
+
+
+def _cached_facts(path: Path) -> dict | None:
+    """The whole-file facts when they are in memory or in the cache folder (no parse), else None."""
+    try:
+        key = _stat_key(path)
+    except OSError:
+        return None
+    if key in _mem:
+        return _mem[key]
+    if not cache_file(path).exists():
+        return None
+    return facts(path)
+
+
 # --- public API ---------------------------------------------------------------------------------------
 def header(path: str | os.PathLike) -> dict:
     """Header facts of a Liberty file (values as in the file).
@@ -325,13 +409,24 @@ def header(path: str | os.PathLike) -> dict:
     variable_1, variable_2, index_1, index_2}], technology, delay_model, bus_naming_style,
     in_place_swap_mode, default_max_transition, default_fanout_load, default_*_pin_cap, ...
     """
-    h = _copy(facts(path)["header"])
+    p = Path(path).resolve()
+    data = _cached_facts(p)
+    lib = None if data is not None else _chunk_group(p, None)
+    if lib is not None:
+        h = _copy(header_from_group(lib))
+    else:
+        h = _copy(facts(p)["header"])
     _fix_tuples(h)
-    h.update(power_header(path))     # its own cache entry (facts entries of older versions lack it)
+    h.update(power_header(p))     # its own cache entry (facts entries of older versions lack it)
     return h
 
 
 def _cell(path, cell: str, part: str):
+    p = Path(path).resolve()
+    if p.exists() and _cached_facts(p) is None:
+        g = _chunk_group(p, cell)
+        if g is not None:
+            return _copy(cell_from_group(g)[0 if part == "cells" else 1])
     data = facts(path)
     if cell not in data["cells"]:
         raise KitError(f"cell {cell} not found in {Path(path)}")
@@ -361,6 +456,28 @@ def reference_tables(path: str | os.PathLike, cell: str) -> list[dict]:
 _leak_mem: dict[str, dict] = {}
 
 
+def _leak_entry(cf: Path, lib) -> dict:
+    data = {_name(c): leakage_from_group(c) for c in lib.get_groups("cell")}
+    atomic_write_text(cf, json.dumps(data, separators=(",", ":")))
+    return data
+
+
+def _power_entry(cf: Path, lib) -> dict:
+    data = {"templates": _templates(lib, "power_lut_template"), "split": _attr(lib, "switching_power_split_model"),
+            "cells": {_name(c): power_from_group(c) for c in lib.get_groups("cell")}}
+    atomic_write_text(cf, json.dumps({"sha256": _checksum(data), "data": data}, separators=(",", ":")))
+    return data
+
+
+def _fill_side_entries(path: Path, lib) -> None:
+    """Write the power and leakage entries of a file from a parse made for the facts entry."""
+    sha = file_sha256(path)
+    for suffix, make in (("power", _power_entry), ("leakage", _leak_entry)):
+        cf = cache_root() / "liberty" / f"{sha}.{suffix}.json"
+        if not cf.exists():
+            make(cf, lib)
+
+
 def reference_leakage(path: str | os.PathLike, cell: str) -> dict | None:
     """A shipped file's leakage of one cell (leakage_from_group; values in the file's
     leakage_power_unit). Reference for error measurement, never written out. Parsed once per file
@@ -368,6 +485,10 @@ def reference_leakage(path: str | os.PathLike, cell: str) -> dict | None:
     facts cache of other versions of this module stays valid)."""
     path = Path(path).resolve()
     sha = file_sha256(path)
+    if sha not in _leak_mem and not (cache_root() / "liberty" / f"{sha}.leakage.json").exists():
+        g = _chunk_group(path, cell)
+        if g is not None:
+            return _copy(leakage_from_group(g))
     with _lock:
         if sha not in _leak_mem:
             cf = cache_root() / "liberty" / f"{sha}.leakage.json"
@@ -378,9 +499,7 @@ def reference_leakage(path: str | os.PathLike, cell: str) -> dict | None:
                 except (OSError, ValueError):
                     data = None
             if data is None:
-                lib = parse_file(path)
-                data = {_name(c): leakage_from_group(c) for c in lib.get_groups("cell")}
-                atomic_write_text(cf, json.dumps(data, separators=(",", ":")))
+                data = _leak_entry(cf, parse_file(path))
             _leak_mem[sha] = data
         data = _leak_mem[sha]
     if cell not in data:
@@ -415,16 +534,27 @@ def _power_data(path: str | os.PathLike) -> dict:
                           f"is parsed again", file=sys.stderr, flush=True)
                     data = None
             if data is None:
-                lib = parse_file(path)
-                data = {"templates": _templates(lib, "power_lut_template"), "split": _attr(lib, "switching_power_split_model"),
-                        "cells": {_name(c): power_from_group(c) for c in lib.get_groups("cell")}}
-                atomic_write_text(cf, json.dumps({"sha256": _checksum(data), "data": data}, separators=(",", ":")))
+                data = _power_entry(cf, parse_file(path))
             _power_mem[sha] = data
         return _power_mem[sha]
 
 
+def _power_cached(path: Path) -> bool:
+    """The power entry of a file is in memory or in the cache folder (no parse needed)."""
+    if not path.exists():
+        return False
+    sha = file_sha256(path)
+    return sha in _power_mem or (cache_root() / "liberty" / f"{sha}.power.json").exists()
+
+
 def power_header(path: str | os.PathLike) -> dict:
     """Power header facts of a file: {"power_lut_templates": [...], "switching_power_split_model": str|None}."""
+    p = Path(path).resolve()
+    if not _power_cached(p):
+        lib = _chunk_group(p, None)
+        if lib is not None:
+            return _copy({"power_lut_templates": _templates(lib, "power_lut_template"),
+                          "switching_power_split_model": _attr(lib, "switching_power_split_model")})
     d = _power_data(path)
     return {"power_lut_templates": _copy(d["templates"]), "switching_power_split_model": d["split"]}
 
@@ -442,6 +572,11 @@ def power_grids(path: str | os.PathLike, cell: str) -> list[dict]:
 def reference_power(path: str | os.PathLike, cell: str) -> list[dict]:
     """A shipped file's internal_power groups of one cell (power_from_group; values in the file's
     units). Reference for error measurement, never written out."""
+    p = Path(path).resolve()
+    if p.exists() and not _power_cached(p):
+        g = _chunk_group(p, cell)
+        if g is not None:
+            return _copy(power_from_group(g))
     d = _power_data(path)
     if cell not in d["cells"]:
         raise KitError(f"cell {cell} not found in {Path(path)}")
