@@ -322,3 +322,49 @@ def test_version_and_list():
     assert d.stdout.splitlines()[0].split()[0] == "nfet_01v8" and len(d.stdout.splitlines()) == 7
     c = subprocess.run([sys.executable, "-m", "ttw", "list", "cells"], capture_output=True, text=True, env=env)
     assert "sky130_fd_sc_hd__dfxtp_1" in c.stdout.split() and len(c.stdout.split()) > 400
+
+
+def test_dask_cluster_liberty_byte_identical(tmp_path):
+    """Issue 22: `ttw cell --dask` on a dask.distributed cluster started as the README says (`dask
+    scheduler` + `dask worker`, loopback here) writes the same Liberty bytes as the local pool, each run
+    from its own empty cache (every deck simulated twice). Cold cost: 2 x 5 decks of clkinv_1 on the kit
+    grid (~5 s each side on 2 cores) plus the cluster's start (~5 s)."""
+    import os
+    import subprocess
+    import sys
+    import time
+    from pathlib import Path
+    root = Path(__file__).resolve().parents[1]
+    env = dict(os.environ, PYTHONPATH=str(root))       # the workers import this tree's ttw
+    sched_file = tmp_path / "scheduler.json"
+    procs = [subprocess.Popen(["dask", "scheduler", "--host", "127.0.0.1", "--port", "0", "--no-dashboard",
+                               "--scheduler-file", str(sched_file)], env=env, cwd=root,
+                              stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)]
+    try:
+        for _ in range(300):
+            if sched_file.exists() and sched_file.stat().st_size:
+                break
+            time.sleep(0.1)
+        address = json.loads(sched_file.read_text())["address"]
+        procs.append(subprocess.Popen(["dask", "worker", address, "--nworkers", "2", "--nthreads", "1",
+                                       "--host", "127.0.0.1", "--no-dashboard"], env=env, cwd=root,
+                                      stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL))
+        libs = {}
+        for how, extra in (("local", ["-j", "2"]), ("dask", ["--dask", address])):
+            run_env = dict(env, TTW_CACHE=str(tmp_path / f"cache_{how}"), TTW_OUT=str(tmp_path / f"out_{how}"))
+            out = subprocess.run([sys.executable, "-m", "ttw", "cell", "--cells", "sky130_fd_sc_hd__clkinv_1",
+                                  "--grid", "kit", "--no-power", "--out", str(tmp_path / f"out_{how}"), *extra],
+                                 env=run_env, cwd=root, capture_output=True, text=True, timeout=600)
+            assert out.returncode == 0, out.stderr[-2000:]
+            assert "0 cached" in out.stderr                 # cold: every deck ran on this side
+            libs[how] = sorted((tmp_path / f"out_{how}" / "lib").rglob("*.lib"))
+        assert [p.name for p in libs["local"]] == [p.name for p in libs["dask"]] and libs["local"]
+        for a, b in zip(libs["local"], libs["dask"]):
+            assert a.read_bytes() == b.read_bytes(), a.name
+    finally:
+        for p in reversed(procs):
+            p.terminate()
+            try:
+                p.wait(timeout=20)
+            except subprocess.TimeoutExpired:
+                p.kill()
