@@ -36,6 +36,7 @@ class Job:
 
 @dataclass
 class PoolStats:
+    label: str = ""
     hits: int = 0
     runs: int = 0
     discarded: int = 0
@@ -44,6 +45,8 @@ class PoolStats:
 
 
 LAST_STATS = PoolStats()
+#: the stats of every run_jobs call of this process, in order (the benchmark reads the stages from it)
+HISTORY: list[PoolStats] = []
 
 
 def _work(job: Job, key: str, cache_root: str, out_dir: str):
@@ -144,7 +147,7 @@ def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = N
     RECORD = manifest.RECORD
     t0 = time.time()
     cache = cache or Cache()
-    stats = PoolStats()
+    stats = PoolStats(label)
     keys = [run_key(j.deck, spiceinit_for(j.deck)) for j in jobs]
     for j in {j.deck: j for j in jobs}.values():           # provenance: every file the decks pull in
         RECORD.files.update(deck_files(j.deck))
@@ -225,6 +228,7 @@ def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = N
             stats.analysis_time += results[k].get("analysis_time", 0.0)
     stats.wall = time.time() - t0
     LAST_STATS = stats
+    HISTORY.append(stats)
     RECORD.run += stats.runs
     RECORD.cached += stats.hits
     RECORD.failed += len(errors)
