@@ -90,12 +90,14 @@ def cold_run(kit, cell, pvt, workers):
         characterise(kit, cells, [pvt], n_jobs=workers, cache=cache)
         cold = time.time() - t0
         stages = {st.label: st.wall for st in pool.HISTORY[n0:]}
+        stages["cpu"] = sum(st.cpu_time for st in pool.HISTORY[n0:])
         # the timing stage's stats (the function stage is one run); analysis time summed over both
         t1 = time.time()
         characterise(kit, cells, [pvt], n_jobs=workers, cache=cache)
         warm = time.time() - t1
         entries = [Cache(cache.root).get(p.stem) for p in cache.root.rglob("*.json")]
         analysis = sum(e["analysis_time"] for e in entries if e)
+        stages["deck_cpu"] = [e.get("cpu_time", 0.0) for e in entries if e]
         return cold, warm, analysis, len(entries), stages
 
 
@@ -175,6 +177,16 @@ def cold_start(cell, pvt):
         return wall, man["ngspice_s"]
 
 
+def lpt_bound(times, n):
+    """Sum of the deck times over the makespan of the longest-first schedule on n workers: the speedup
+    the deck mix allows with no overhead at all."""
+    import heapq
+    free = [0.0] * n
+    for t in sorted(times, reverse=True):
+        heapq.heappush(free, heapq.heappop(free) + t)
+    return sum(times) / max(free) if times else 0.0
+
+
 def machine_line(when: str) -> str:
     return (f"{when}: {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}, {os.cpu_count()} cores, load average "
             f"{' / '.join(f'{x:.1f}' for x in os.getloadavg())} (1 / 5 / 15 min)")
@@ -231,10 +243,16 @@ def main():
         line(f"    of the wall, function stage / timing batch, {w} worker(s) (s)",
              f"{stages.get('function', 0):.1f} / {stages.get('timing', 0):.1f}")
     if 1 in seven and 4 in seven:
-        (w1, _, a1, _, _), (w4, _, a4, _, _) = seven[1], seven[4]
+        (w1, _, a1, _, s1), (w4, _, a4, _, s4) = seven[1], seven[4]
+        c1, c4 = s1["cpu"], s4["cpu"]
         line("3'. seven cells: speedup 1 -> 4 workers", f"{w1 / w4:.2f}x", ">= 3.8x")
         line("    = 4 x (ngspice s, 1 / 4 workers) x (wall/floor 1 / wall/floor 4)",
              f"4 x {a1 / a4:.3f} x {(w1 / a1) / (w4 / (a4 / 4)):.3f}")
+        line("    ngspice CPU s (user+sys), 1 / 4 workers", f"{c1:.0f} / {c4:.0f}")
+        line("    cores the 4 workers got: ngspice CPU s / wall, 4 workers", f"{c4 / w4:.2f}")
+        line("    wall / CPU floor (CPU s / workers), 1 / 4 workers", f"{w1 / c1:.2f} / {w4 / (c4 / 4):.2f}")
+        line("    schedule bound: CPU s / longest-first makespan on 4 (1-worker decks)",
+             f"{lpt_bound(s1['deck_cpu'], 4):.2f}x")
     if hold:
         fixed, settle, trows = hold
         line(f"6. timing decks, ngspice s fixed hold / settle stop [{fixed:.0f} / {settle:.0f} s]",

@@ -41,6 +41,7 @@ class PoolStats:
     runs: int = 0
     discarded: int = 0
     analysis_time: float = 0.0
+    cpu_time: float = 0.0          # ngspice user + system time of the decks this call ran (not cached ones)
     wall: float = 0.0
 
 
@@ -212,6 +213,7 @@ def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = N
                     else:
                         results[k] = v
                         stats.runs += 1
+                        stats.cpu_time += v.get("cpu_time", 0.0)
                         PROGRESS["cached"] += 1
                     if show and i % step == 0 and i < total:
                         _say(line())

@@ -14,6 +14,7 @@ from __future__ import annotations
 import math
 import os
 import re
+import resource
 import subprocess
 import tempfile
 from functools import lru_cache
@@ -115,6 +116,7 @@ def run_deck(deck_text: str, name: str, timeout: float = 900) -> dict:
         init, env_add = runtime_for(deck_text)
         Path(tmp, ".spiceinit").write_text(init)
         env = dict(os.environ, OMP_NUM_THREADS="1", **env_add)
+        ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
             p = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=tmp, capture_output=True,
                                text=True, timeout=timeout, env=env)
@@ -143,4 +145,9 @@ def run_deck(deck_text: str, name: str, timeout: float = 900) -> dict:
                 raise RunError(f"{deck_path}: {fname} written empty")
         at = sum(float(x) for x in _ANALYSIS.findall(log))
         tt = [float(x) for x in _TRANTIME.findall(log)]
-        return {"meas": meas, "data": data, "analysis_time": at if at or not tt else max(tt)}
+        ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        # analysis_time is ngspice's own clock (wall time: it grows when the process waits for a core);
+        # cpu_time the process's user + system time (what the benchmark's scaling figures divide by)
+        cpu = (ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime)
+        return {"meas": meas, "data": data, "analysis_time": at if at or not tt else max(tt),
+                "cpu_time": round(cpu, 4)}

@@ -80,6 +80,18 @@ no such line and run exactly as before. PVT names are the kit's (`typ_1p20V_25C`
 repository), a file holding only that section's lines with its `.include` paths made absolute: 0.23 s per
 process, with bit-identical `.measure` results (`tests/test_foundation.py::test_fast_models_bit_identical`).
 
+## Cold start: reading only what is needed from the shipped Liberty
+
+A shipped sky130 Liberty is 12 MB (liberty-parser: 7-10 s). `ttw/kit/libhdr.py` caches everything it
+extracts as JSON per file content (`$TTW_CACHE/liberty/`); one whole-file parse now fills the facts,
+power and leakage entries together (a cold `ttw cell` parsed the file twice before). Until that entry
+exists, the header and each cell's facts, reference tables, power groups and leakage are read from the
+text before the first `cell (` group or from that one cell's group, cut out of the file and parsed alone
+by the same parser: equal to the whole file's for every cell of both kits' typical files
+(tests/test_liberty.py::test_pieces_equal_whole_file). A cold `ttw cell` of nor3_2 (`-j 1`, empty
+`TTW_CACHE`) went from 26.3 s to 11.2 s wall (median of 3 paired runs, 0.44x) for 7 s of ngspice; bench
+item 7 prints its wall / floor.
+
 ## Cache
 
 `$TTW_CACHE` (default `~/.cache/ttw`): `models/` (per-corner files), `liberty/` (header facts parsed
@@ -96,6 +108,40 @@ it and re-run. Failed runs are never stored. Generated decks and ngspice logs go
 include order. The same kit bytes at another `PDK_ROOT`, or the cache moved to another folder, hit
 (`tests/test_foundation.py::test_cache_key_is_path_free` runs 0 decks on a copied kit and a moved cache);
 one changed byte in any included file misses. Dask workers that mount the kit elsewhere share results.
+A change of a deck's text is a new key: the settle-stop timing decks (issue 22) do not hit the entries of
+the fixed-hold decks, so the first run after it simulates every timing deck again.
+
+## Several machines: dask.distributed
+
+`--dask SCHEDULER` sends every deck of a run through joblib's Dask backend instead of the local pool; the
+parent still looks each deck up in the cache first and each worker writes its result into the cache
+itself. On one machine (what tests/test_foundation.py::test_dask_cluster_liberty_byte_identical does,
+loopback only; the Liberty it writes is byte-identical to the local pool's):
+
+```sh
+dask scheduler --host 127.0.0.1 --port 8786 --no-dashboard &
+dask worker tcp://127.0.0.1:8786 --nworkers 4 --nthreads 1 --host 127.0.0.1 --no-dashboard &
+python3 -m ttw cell --cells sky130_fd_sc_hd__nor3_2 --dask tcp://127.0.0.1:8786
+```
+
+On several hosts:
+- every host has the same ngspice (45: its version is in the key, a worker with another version would
+  store results under keys no one asks for) and the same ttw installed (the workers import
+  `ttw.run.pool`);
+- the kit at the same path on every host (`PDK_ROOT`), and `$TTW_CACHE` on a filesystem they all mount
+  at the same path (NFS or similar): a deck names the per-corner model file in `$TTW_CACHE/models/`
+  and the kit's files by absolute path, and the workers write `$TTW_CACHE/results/` there. Entries
+  are written through a temporary file and a rename in the same folder, so no lock is needed; the
+  keys hold contents, not paths, so a cache copied elsewhere still hits;
+- `TTW_OUT` (decks and ngspice logs of failed runs) is the parent's folder and must be writable from the
+  workers too (put it on the shared filesystem as well);
+- start `dask scheduler --host <its address>` on one host, `dask worker tcp://<scheduler>:8786
+  --nworkers <cores> --nthreads 1` on each host (one thread per worker: each deck is one ngspice
+  process), and run `ttw ... --dask tcp://<scheduler>:8786` from any host that mounts the cache.
+  One thread per worker matters: ngspice runs with `num_threads=1`, and the pool's longest-first order
+  only holds when a worker runs one deck at a time.
+The scheduler has no authentication: keep it on a private network or tunnel its port.
+
 
 ## Trust: provenance, options, bad input
 
@@ -167,6 +213,16 @@ one list of unmet figures.
   x4, else an error naming the deck). So every rise-edge table starts from DC and every fall-edge table
   from a settled prior opposite edge; the nor3_2 3 % difference between the two starts found by a held-out
   check is not re-measured here (noted as open).
+  The last hold ends when the outputs have settled (issue 22; `ttw/char/comb.py` `_settle_runs`): an
+  ngspice `stop when` in the `.control` loop stops the transient as soon as the fall edge's ramp is over
+  and every output is within `SETTLE_EPS` = 1e-3 x VDD of its level, at the latest at the fixed hold's
+  end; the settle check reads the output 1 ps before the stop. Nothing before the stop changes (same PWL,
+  tstop, breakpoints), so every delay and transition is bit-identical to the fixed-hold form (measured on
+  the seven sky130 cells at tt, every value of every table; tests/test_cell.py checks nor3_2 and
+  ebufn_4), for ~1.4x less ngspice time at tt (bench item 6). The first hold stays fixed: ending it once
+  the outputs had settled to 1e-4 VDD moved nor3_2 cell_rise by up to 3.2 % (the stack's internal nodes
+  are still moving), which is the same open question as the 3 % above. `comb.HOLD = "fixed"` gives the
+  former decks. The power decks (`cell_power_multi.sp`) keep their fixed windows.
 - One timing deck per (cell, arc vector, PVT): the seven loads are seven instances, the seven input
   slews are seven transients in one ngspice process (`alter` of the input PWL between them), so the
   process start-up and model load are paid once per vector. Measured bit-identical to one process per
