@@ -89,7 +89,7 @@ exists, the header and each cell's facts, reference tables, power groups and lea
 text before the first `cell (` group or from that one cell's group, cut out of the file and parsed alone
 by the same parser: equal to the whole file's for every cell of both kits' typical files
 (tests/test_liberty.py::test_pieces_equal_whole_file). A cold `ttw cell` of nor3_2 (`-j 1`, empty
-`TTW_CACHE`) went from 26.3 s to 11.2 s wall (median of 3 paired runs, 0.44x) for 7 s of ngspice; bench
+`TTW_CACHE`) went from 26.8 s to 11.5 s wall (medians of 3 paired runs, paired ratio 0.44x; wall / floor 3.6 -> 1.6) for 7-8 s of ngspice; bench
 item 7 prints its wall / floor.
 
 ## Cache
