@@ -218,8 +218,9 @@ one list of unmet figures.
   and every output is within `SETTLE_EPS` = 1e-3 x VDD of its level, at the latest at the fixed hold's
   end; the settle check reads the output 1 ps before the stop. Nothing before the stop changes (same PWL,
   tstop, breakpoints), so every delay and transition is bit-identical to the fixed-hold form (measured on
-  the seven sky130 cells at tt, every value of every table; tests/test_cell.py checks nor3_2 and
-  ebufn_4), for ~1.4x less ngspice time at tt (bench item 6). The first hold stays fixed: ending it once
+  the seven sky130 cells at tt, nor3_2 + clkinv_8 at ss_n40C_1v28, sg13g2 nor2_1 + ebufn_2 at
+  typ_1p20V_25C, every value of every table; tests/test_cell.py checks nor3_2 and ebufn_4), for 1.5x less
+  ngspice time at tt, 2.3x at ss_n40C_1v28 (bench item 6, bench/README.md). The first hold stays fixed: ending it once
   the outputs had settled to 1e-4 VDD moved nor3_2 cell_rise by up to 3.2 % (the stack's internal nodes
   are still moving), which is the same open question as the 3 % above. `comb.HOLD = "fixed"` gives the
   former decks. The power decks (`cell_power_multi.sp`) keep their fixed windows.

@@ -48,9 +48,10 @@ and rise_transition by up to 4.2 % (4.9 %): the output has settled but the serie
 are still moving, and the fall edge starts from them. That is the same effect as the 3 % between a DC
 start and a settled-edge start noted in the README; a shorter first hold is a change of the measured
 quantity, not a speed-up, until that question is settled. So the gain is the second hold only: 1.5x less
-ngspice time at tt. At the low-VDD matrix points the fixed hold grows as (1.8/VDD)^4 while the outputs
-settle much earlier, so the second-hold cut saves more there (not measured here: the matrix run did not
-fit in this session's time with the machine shared).
+ngspice time at tt. Beyond the bench (the same comparison as item 6, the two forms in consecutive 4-worker
+batches, so noisier): sky130 nor3_2 + clkinv_8 at ss_n40C_1v28 2.28x (the fixed hold grows as
+(1.8/VDD)^4 there, the settling does not), sg13g2 nor2_1 + ebufn_2 at typ_1p20V_25C 1.78x; every delay
+and transition bit-identical in both. The whole matrix was not rerun (the machine was shared).
 
 The timing decks' text changed, so their cache keys: the first run after this simulates every timing deck
 again (the function, pin-capacitance, leakage and power decks are unchanged and still hit).
