@@ -329,8 +329,9 @@ def test_pieces_equal_whole_file(kit_name, pvt):
     """Issue 22 (cold start): before the whole-file cache exists, header / cell facts / reference
     tables / power / leakage come from the header text or one cell's group cut out of the file and
     parsed alone. Every value equals the whole file's, for the header and for every cell of the file
-    (sky130 hd: 428 cells, sg13g2: 89). Cold cost: one whole-file parse per kit when the facts cache is
-    empty (~10 s), plus ~1 s of pieces; warm ~2 s."""
+    (sky130 hd: 428 cells, sg13g2: 89). Cost: 12 s + 2 s with the facts cached (every piece parsed: the
+    whole file once more, in pieces), plus one whole-file parse per kit when the facts cache is empty
+    (~10 s sky130, ~2 s sg13g2); no ngspice."""
     path = Kit.open(kit_name).shipped_liberty(pvt).resolve()
     whole = libhdr.facts(path)
     power = libhdr._power_data(path)
