@@ -39,6 +39,7 @@ from pathlib import Path
 import numpy as np
 
 from ..char import tristate
+from ..char import comb as _comb
 from ..char.comb import arc_deck, characterise, plan_cells, timing_jobs, values_of
 from ..char.supergrid import midpoints
 from ..errors import TTWError
@@ -872,7 +873,9 @@ def _jobs_with_step(kit: Kit, pl, th, points: dict, tstep_ps: float, tag: str) -
     for st in pl.stims:
         for s, loads in points[(st.pin, st.related_pin)]:
             deck = arc_deck(kit, pl.cell, st, s, loads, pl.pvt, th, pl.subckt, tstep_ps=tstep_ps)
-            out.append((st, s, list(loads), Job(f"{pl.pvt.name}__{pl.cell}__{st.tag}__s{s:.5g}_{tag}", deck)))
+            # part 0: the settle-stop deck names its measures as slew 0 of a several-slew deck
+            out.append((st, s, list(loads), Job(f"{pl.pvt.name}__{pl.cell}__{st.tag}__s{s:.5g}_{tag}", deck,
+                                                0 if _comb.HOLD == "settle" else None)))
     return out
 
 
