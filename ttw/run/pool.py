@@ -36,14 +36,18 @@ class Job:
 
 @dataclass
 class PoolStats:
+    label: str = ""
     hits: int = 0
     runs: int = 0
     discarded: int = 0
     analysis_time: float = 0.0
+    cpu_time: float = 0.0          # ngspice user + system time of the decks this call ran (not cached ones)
     wall: float = 0.0
 
 
 LAST_STATS = PoolStats()
+#: the stats of every run_jobs call of this process, in order (the benchmark reads the stages from it)
+HISTORY: list[PoolStats] = []
 
 
 def _work(job: Job, key: str, cache_root: str, out_dir: str):
@@ -144,7 +148,7 @@ def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = N
     RECORD = manifest.RECORD
     t0 = time.time()
     cache = cache or Cache()
-    stats = PoolStats()
+    stats = PoolStats(label)
     keys = [run_key(j.deck, spiceinit_for(j.deck)) for j in jobs]
     for j in {j.deck: j for j in jobs}.values():           # provenance: every file the decks pull in
         RECORD.files.update(deck_files(j.deck))
@@ -209,6 +213,7 @@ def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = N
                     else:
                         results[k] = v
                         stats.runs += 1
+                        stats.cpu_time += v.get("cpu_time", 0.0)
                         PROGRESS["cached"] += 1
                     if show and i % step == 0 and i < total:
                         _say(line())
@@ -225,6 +230,7 @@ def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = N
             stats.analysis_time += results[k].get("analysis_time", 0.0)
     stats.wall = time.time() - t0
     LAST_STATS = stats
+    HISTORY.append(stats)
     RECORD.run += stats.runs
     RECORD.cached += stats.hits
     RECORD.failed += len(errors)
