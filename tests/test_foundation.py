@@ -208,7 +208,9 @@ def test_ctrl_c_one_line_and_progress(tmp_path):
     from pathlib import Path
     from ttw.kit import cache_root
     cache = tmp_path / "cache"
-    shutil.copytree(cache_root() / "liberty", cache / "liberty")     # parsed header facts: no 10 s parse
+    if (cache_root() / "liberty").is_dir():      # parsed header facts, where an earlier test left them:
+        shutil.copytree(cache_root() / "liberty", cache / "liberty")   # no whole-file parse here
+    # (a clean CI clone may run this first: the cold start reads the header and the cell from pieces)
     env = dict(os.environ, TTW_CACHE=str(cache), TTW_OUT=str(tmp_path / "out"),
                PYTHONPATH=str(Path(__file__).resolve().parents[1]))
     p = subprocess.Popen([sys.executable, "-m", "ttw", "cell", "--cells", "sky130_fd_sc_hd__nor3_2", "--out",
