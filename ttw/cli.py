@@ -13,6 +13,8 @@ COMMANDS = {
     "device": ("ttw.char.device", "Id-V sweeps and gate capacitance (Cinv) of a kit's devices (sky130, --kit sg13g2), fitted fingerprints (Vt0, n, Kds, rpara, Term_V), playback"),
     "cell": ("ttw.flows.cell", "NLDM characterisation of cells (combinational, flip-flops, latches): function or ff/latch structure, arcs, tables, constraints, pin caps -> Liberty"),
     "fo4": ("ttw.flows.fo4", "FO4 inverter chains per device flavour (svt lvt hvt 5v), 50 % and 90 % delays, vs STA"),
+    "library": ("ttw.flows.library", "every cell of a kit at one or more PVTs: one merged Liberty per PVT, the cells "
+                "it could not do with their reasons, the library-wide error against the kit"),
     "matrix": ("ttw.flows.matrix", "the corner x VDD matrix (ttw/matrix.toml): every cell and flavour, progress, resume"),
     "compare-kit": ("ttw.check.compare", "compare written Liberty tables with the kit's shipped tables, per arc"),
     "diff": ("ttw.watch.diff", "baseline vs candidate results: per-arc deltas, flags, histograms"),
@@ -34,7 +36,7 @@ typ_1p20V_25C."""
 
 
 #: the commands that run ngspice decks: they take --spice-option and --max-step
-RUNS_DECKS = {"device", "cell", "fo4", "matrix", "compare-kit", "energy", "fault", "leakage", "sample"}
+RUNS_DECKS = {"device", "cell", "library", "fo4", "matrix", "compare-kit", "energy", "fault", "leakage", "sample"}
 
 
 def add_spice_arguments(p) -> None:

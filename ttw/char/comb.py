@@ -37,10 +37,13 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 # --------------------------------------------------------------------------------------------- function
-def function_deck(kit: Kit, cell: str, pvt: PVT, subckt: str | None = None) -> tuple[str, list, list, list]:
+def function_deck(kit: Kit, cell: str, pvt: PVT, subckt: str | None = None,
+                  io: tuple[list, list] | None = None) -> tuple[str, list, list, list]:
+    """io: (inputs, outputs) where the transistor connections cannot tell them (ttw.char.static: a tie
+    cell's outputs reach resistors only); default netlist_io."""
     subckt = subckt or kit.cell_subckt(cell)
     pins = subckt.splitlines()[0].split()[2:]
-    ins, outs = netlist_io(subckt)
+    ins, outs = io if io is not None else netlist_io(subckt)
     vecs = list(itertools.product((0, 1), repeat=len(ins)))
     inst, probes = [], []
     for k, v in enumerate(vecs):
@@ -61,6 +64,8 @@ def sop(ins: list[str], minterms: list[tuple], dontcare: list[tuple] = ()) -> st
     from sympy.logic import SOPform
     if not minterms:
         return "0"
+    if not ins:                      # a constant (tie) output: the one empty vector is a minterm
+        return "1"
     syms = symbols(" ".join(f"p{i}" for i in range(len(ins))))
     syms = syms if isinstance(syms, tuple) else (syms,)
     expr = SOPform(list(syms), [list(m) for m in minterms], [list(d) for d in dontcare])

@@ -68,11 +68,15 @@ def when_of(ins: list[str], vec) -> str:
     return "&".join(p if b else f"!{p}" for p, b in zip(ins, vec))
 
 
-def leakage_deck(kit: Kit, cell: str, pvt: PVT, subckt: str | None = None) -> tuple[str, list, list, list]:
-    """(deck, inputs, input vectors, pg pins) of the per-state leakage deck of one cell."""
+def leakage_deck(kit: Kit, cell: str, pvt: PVT, subckt: str | None = None,
+                 ins: list | None = None) -> tuple[str, list, list, list]:
+    """(deck, inputs, input vectors, pg pins) of the per-state leakage deck of one cell. ins: the pins
+    driven per state where the transistor connections cannot tell them (ttw.char.static); default the
+    inputs of netlist_io."""
     subckt = subckt or kit.cell_subckt(cell)
     pins = subckt.splitlines()[0].split()[2:]
-    ins, _ = netlist_io(subckt)
+    if ins is None:
+        ins, _ = netlist_io(subckt)
     pgs = [p for p in pins if p in POWER]
     bad = [p for p in pgs if p not in AT_VDD]
     if bad:
@@ -103,8 +107,9 @@ def leakage_deck(kit: Kit, cell: str, pvt: PVT, subckt: str | None = None) -> tu
     return deck, ins, vecs, pgs, primary
 
 
-def leakage_job(kit: Kit, cell: str, pvt: PVT, subckt: str | None = None) -> tuple[Job, tuple]:
-    deck, ins, vecs, pgs, primary = leakage_deck(kit, cell, pvt, subckt)
+def leakage_job(kit: Kit, cell: str, pvt: PVT, subckt: str | None = None,
+                ins: list | None = None) -> tuple[Job, tuple]:
+    deck, ins, vecs, pgs, primary = leakage_deck(kit, cell, pvt, subckt, ins)
     return Job(f"{pvt.name}__{cell}__leak", deck), (ins, vecs, pgs, primary)
 
 

@@ -219,9 +219,8 @@ def render_deck(kit: Kit, cell: str, subckt: str, pvt: PVT, th: Thresholds, titl
                 settle: dict | None = None, tstep_ps: float = TSTEP_PS) -> tuple[str, list[dict]]:
     """(deck text, per slew its plan_times). Measures of slew j end in `_s<j>` (ttw.run.pool.split_part);
     settle: {'r'|'f': [output pins]} checked at each window's end."""
-    pwr = tuple(p for p, net in kit.spec.supplies if net == "vdd")
-    gnd = tuple(p for p, net in kit.spec.supplies if net != "vdd")
     pins = subckt.strip().splitlines()[0].split()[2:]
+    pwr, gnd = kit.spec.supply_pins(pins)
     lines = [x for inst in insts for x in _inst_lines(cell, pins, inst, pwr, gnd, pvt.vdd)]
     runs, plans, first = [], [], None
     for j, s in enumerate(slews_ns):
@@ -352,8 +351,8 @@ def power_jobs(kit: Kit, pl, th: Thresholds, header: dict, ship, tstep_ps: float
     except KitError:
         groups = []                       # a cell the shipped Liberty lacks (e.g. FO4 flavour inverters)
     pg = next((p["name"] for p in pl.facts.get("pg_pins") or [] if p.get("pg_type") == "primary_power"), None)
-    pp = PowerPlan(rule_for(header), pg, npwr=sum(1 for _, n in kit.spec.supplies if n == "vdd"),
-                   ngnd=sum(1 for _, n in kit.spec.supplies if n != "vdd"))
+    pwr, gnd = kit.spec.supply_pins(pl.subckt.strip().splitlines()[0].split()[2:])
+    pp = PowerPlan(rule_for(header), pg, npwr=len(pwr), ngnd=len(gnd))
     # the kit's group structure (a header-level fact, like its grids): sky130 writes one when-less group
     # per (pin, related pin) (three-state enables aside), sg13g2 `when` groups beside a when-less one
     pp.out_when_pairs = {(g["pin"], g["related_pin"]) for g in groups if g["related_pin"] and g["when"]}
@@ -530,9 +529,8 @@ def seq_power_deck(kit: Kit, sp: SeqPowerPlan, subckt: str, th: Thresholds, d_sl
     the clock pin's energy with Q steady). Each on its own supplies and a sense source on its clock pin
     (ttw/decks/cell_power_multi.sp, render_deck's instances)."""
     vdd, vnom = sp.pvt.vdd, kit.spec.vdd_nominal
-    pwr = tuple(p for p, net in kit.spec.supplies if net == "vdd")
-    gnd = tuple(p for p, net in kit.spec.supplies if net != "vdd")
     pins = subckt.strip().splitlines()[0].split()[2:]
+    pwr, gnd = kit.spec.supply_pins(pins)
     side = {p: ("vdd" if b else "0") for p, b in sp.held.items()}
     insts = [Inst(f"L{k}", tuple(dict(side, **{sp.clk: "in", sp.data: "dq"}).items()), ((sp.q, c),))
              for k, c in enumerate(sp.loads)]

@@ -42,6 +42,8 @@ class KitSpec:
       per-corner fast file holds every library's section.
     pvt_corner: the kit's PVT-name process words -> our corner labels (the model sections).
     supplies: supply / bulk pin name -> the net the decks tie it to.
+    aux_supplies: further supply pins only some cells have (sky130's KAPWR, LOWLVPWR, VPWRIN), same form;
+      a deck ties a cell's pin to it only where the cell has that pin, so other cells' decks are unchanged.
     device_prefix: prefix of the transistor subcircuit names as the netlists write them.
     length_unit: suffix of W/L in the device decks ("" under the sky130 `.option scale=1u`, "u" else).
     netlist_scale_um: factor from a netlist's W/L number (spice_number) to um.
@@ -69,6 +71,24 @@ class KitSpec:
     fo4_grid_cell: str = ""
     sample_cells: tuple = ()            # the sample `ttw cell` characterises by default
     vdd_nominal: float = 1.8            # V: the core supply the settling hold is scaled from (cell.py)
+    aux_supplies: tuple = ()
+    # the suffixes a cell netlist leaves off a diode's perimeter and area (sky130 hd: `perim=2.64e+06
+    # area=4.347e+11` beside `w=480000u`, i.e. um and pm^2 in the file's own convention; read bare, diode_2's
+    # pin came out at 4.3e8 pF; with u / p, 0.52 fF), or () where the netlists give units
+    diode_units: tuple = ()
+    # ((model name a netlist instantiates, model file under the kit root), ...): files a deck includes only
+    # when its cell uses that model (sg13g2 antennanp's dantenna / dpantenna: libs.tech/ngspice/models/
+    # diodes.lib, which the MOS sections do not load)
+    extra_models: tuple = ()
+
+    def supply_pins(self, pins) -> tuple[tuple[str, ...], tuple[str, ...]]:
+        """(pins at VDD, pins at 0 V) of one cell's pin list, in this spec's order (supplies, then
+        aux_supplies): sky130 (VPWR, VPB) / (VGND, VNB) for a core cell, plus KAPWR for the keep-alive
+        buffers; a cell without VNB (lsbuf_lh_isowell_tap) gets (VGND,)."""
+        have = set(pins)
+        both = tuple(self.supplies) + tuple(self.aux_supplies)
+        return (tuple(p for p, n in both if n == "vdd" and p in have),
+                tuple(p for p, n in both if n != "vdd" and p in have))
 
 
 SKY130 = KitSpec(
@@ -76,6 +96,10 @@ SKY130 = KitSpec(
     model_libs=(("libs.tech/combined/sky130.lib.spice", "{corner}"),),
     liberty="{library}__{pvt}.lib", ref_pvt="tt_025C_1v80",
     supplies=(("VPWR", "vdd"), ("VPB", "vdd"), ("VGND", "0"), ("VNB", "0")),
+    # the lpflow cells' other supplies: the kit's voltage_map puts KAPWR, LOWLVPWR and VPWRIN at the PVT's
+    # VDD in every one of the 16 shipped hd files (checked 2026-12-16), so the decks tie them to vdd
+    aux_supplies=(("KAPWR", "vdd"), ("LOWLVPWR", "vdd"), ("VPWRIN", "vdd")),
+    diode_units=("u", "p"),
     device_prefix="sky130_fd_pr__",
     devices=tuple((n, DeviceClass(p, l, **v)) for n, p, l, v in (
         ("nfet_01v8", "nmos", 0.15, _SKY_1V8), ("nfet_01v8_lvt", "nmos", 0.15, _SKY_1V8),
@@ -114,6 +138,8 @@ SG13G2 = KitSpec(
     spiceinit="libs.tech/ngspice/.spiceinit",
     pvt_corner=(("typ", "tt"), ("fast", "ff"), ("slow", "ss")),
     fet_pattern=r"sg13_(?:lv|hv)_[np]mos",
+    extra_models=(("dantenna", "libs.tech/ngspice/models/diodes.lib"),
+                  ("dpantenna", "libs.tech/ngspice/models/diodes.lib")),
     # the nearest sg13g2 cell to each of the seven sky130 hd sample cells (reports/sg13g2.md says why):
     # clkinv_8 -> inv_8, nor3_2 -> nor3_2, mux2i_1 -> mux2_1 (no mux2i), ebufn_4 -> ebufn_4,
     # o311ai_1 -> o21ai_1 (the only OAI), a2bb2o_1 -> a21o_1 (buffered AND-OR) and a22oi_1 (4-input
@@ -127,7 +153,7 @@ SG13G2 = KitSpec(
 KITS = {k.name: k for k in (SKY130, SG13G2)}
 ALIASES = {"sky130": "sky130A", "sg13g2": "ihp-sg13g2", "ihp": "ihp-sg13g2"}
 #: every kit's supply pins (the names do not collide between kits)
-SUPPLIES = {p: n for k in KITS.values() for p, n in k.supplies}
+SUPPLIES = {p: n for k in KITS.values() for p, n in tuple(k.supplies) + tuple(k.aux_supplies)}
 #: a deck line naming the kit whose run-time set-up (.spiceinit, environment) the deck needs
 RUNTIME_TAG = "* ttw runtime:"
 
@@ -334,7 +360,19 @@ class Kit:
                       re.M | re.S | re.I)
         if not m:
             raise KitError(f"cell {cell} not found in {self.cell_netlist_file}")
-        return m.group(0) + "\n"
+        text = m.group(0) + "\n"
+        # a cell built of other kit cells (sky130 macro_sparecell: nand2_2, nor2_2, inv_2, conb_1): their
+        # subcircuits follow its own, so the first line stays the cell's and the deck is complete
+        subs = {ln.split()[-1] for ln in text.replace("\n+", " ").splitlines()[1:] if ln[:1] in "Xx"}
+        for dep in sorted(subs & set(self.cell_names()) - {cell}):
+            text += self.cell_subckt(dep)
+        if self.spec.diode_units:
+            text = diode_units(text, *self.spec.diode_units)
+        models = {ln.split()[-1] for ln in text.replace("\n+", " ").splitlines() if ln[:1] in "Xx"} | \
+            {t for ln in text.splitlines() if ln[:1] in "Xx" for t in ln.split()}
+        for f in dict.fromkeys(f for m, f in self.spec.extra_models if m in models):
+            text += f".include {_must_exist(self.root / f, 'model file')}\n"
+        return text
 
     def cell_pins(self, cell: str) -> list[str]:
         return self.cell_subckt(cell).splitlines()[0].split()[2:]
@@ -365,6 +403,17 @@ class Kit:
 
     def pvt_corner(self, word: str) -> str | None:
         return dict(self.spec.pvt_corner).get(word)
+
+
+def diode_units(subckt: str, perim_unit: str, area_unit: str) -> str:
+    """A diode instance's bare `perim=` / `area=` numbers given the unit suffixes the netlist's convention
+    leaves off (KitSpec.diode_units); lines that carry a suffix, and every other line, unchanged."""
+    def fix(line: str) -> str:
+        if line[:1] not in "Xx" or "diode" not in line.lower():
+            return line
+        line = re.sub(r"\b(perim)=([-+0-9.eE]+)(?=\s|$)", rf"\1=\2{perim_unit}", line)
+        return re.sub(r"\b(area)=([-+0-9.eE]+)(?=\s|$)", rf"\1=\2{area_unit}", line)
+    return "\n".join(fix(ln) for ln in subckt.split("\n"))
 
 
 def _lib_sections(path: Path) -> dict[str, list[str]]:

@@ -37,6 +37,7 @@ import numpy as np
 from ..char import supergrid, tristate
 from ..char.comb import CellResult
 from ..char.seq import SeqResult
+from ..char.static import StaticResult
 from ..errors import TTWError
 from .model import Cell, InternalPower, LeakageState, PgPin, Pin, Sequential, Table, TimingArc
 
@@ -200,9 +201,30 @@ def build_seq_power(pw) -> list[InternalPower]:
     return groups
 
 
-def build_cell(r: CellResult | SeqResult) -> Cell:
+def build_static_cell(r: StaticResult) -> Cell:
+    """A physical-only or constant cell (ttw.char.static): the kit's area and pg_pins, its pins with their
+    directions, the measured input / inout capacitances, a constant output's function, leakage; no arcs."""
+    pins = {}
+    for p, d in r.pins.items():
+        if d == "output":
+            pins[p] = Pin(p, "output", function=r.functions[p]["function"])
+        else:
+            pins[p] = Pin(p, d, **r.caps.get(p, {}))
+    lk = r.leakage or {}
+    note = ("ttw: a physical-only cell (no output): area and pg_pins as the kit's interface, pin capacitance "
+            "and leakage measured" if r.kind == "physical" else
+            "ttw: a constant cell: each output's level at the DC operating point (function), leakage measured")
+    return Cell(r.cell, area=r.facts["area"], pg_pins=[PgPin(**pg) for pg in r.facts["pg_pins"]], pins=pins,
+                notes=[note], cell_leakage_power=lk.get("cell_leakage_power"),
+                leakage=[LeakageState(s["when"] or None, dict(s["power"])) for s in lk.get("states") or []],
+                pvt=r.pvt.name)
+
+
+def build_cell(r: CellResult | SeqResult | StaticResult) -> Cell:
     if isinstance(r, SeqResult):
         return build_seq_cell(r)
+    if isinstance(r, StaticResult):
+        return build_static_cell(r)
     pl = r.plan
     pins = {p: Pin(p, "input", **r.caps[p]) for p in pl.ins}
     for o in pl.outs:

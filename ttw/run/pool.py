@@ -32,6 +32,7 @@ class Job:
     name: str
     deck: str
     part: int | None = None
+    timeout: float = 900.0       # s of ngspice wall time before the deck is an error naming it
 
 
 @dataclass
@@ -53,7 +54,7 @@ HISTORY: list[PoolStats] = []
 def _work(job: Job, key: str, cache_root: str, out_dir: str):
     os.environ["TTW_OUT"] = out_dir
     try:
-        value = run_deck(job.deck, job.name)
+        value = run_deck(job.deck, job.name, timeout=job.timeout)
         Cache(Path(cache_root)).put(key, value, deck=job.name)  # never reached for a failed run
     except TTWError as e:
         return key, None, str(e)

@@ -1,0 +1,101 @@
+"""The whole-library run (issue 22, ttw.flows.library) on a small sample, and the cells without arcs
+(ttw.char.static): physical-only cells and tie cells, measured, written, read by OpenSTA and Yosys."""
+import csv
+import json
+
+import pytest
+
+from ttw.char.static import characterise_static, static_kind
+from ttw.check import sta_read, yosys_read
+from ttw.cli import main
+from ttw.flows import library as L
+from ttw.kit import Kit, libhdr
+from ttw.kit.pvt import PVT
+from ttw.liberty import merge, write_cells
+
+TT = PVT.parse("tt_025C_1v80")
+HD = "sky130_fd_sc_hd__"
+
+
+def test_routes_of_the_whole_kit(kit):
+    """Every cell of both kits' typical Liberty gets a route; the counts are the kits' (measured
+    2026-12-16): sky130 hd 428 cells = 345 with arcs and no state + 69 with a state + 14 without arcs;
+    sg13g2 84 = 58 + 16 + 10."""
+    for k, n in ((kit, (345, 69, 14)), (Kit.open("ihp-sg13g2"), (58, 16, 10))):
+        cells = L.library_cells(k, k.ref_pvt)
+        p = PVT.parse(k.ref_pvt)
+        routes = [L.route(k, p, c) for c in cells]
+        got = tuple(routes.count(r) for r in ("combinational", "sequential", "static"))
+        assert got == n, (k.name, got)
+    assert L.family(kit, HD + "a21oi_2") == "a21oi" and L.family(kit, "sg13g2_tiehi") == "tiehi"
+
+
+def test_static_cells_measured_and_read_clean(kit, tmp_path):
+    """Tie outputs' levels by simulation (checked against the kit's function), pin capacitance and leakage
+    of physical-only cells; the merged file is read by OpenSTA and Yosys with zero warnings."""
+    cells = [HD + c for c in ("conb_1", "macro_sparecell", "diode_2", "decap_3", "lpflow_bleeder_1")]
+    res = {r.cell: r for r in characterise_static(kit, [(c, TT) for c in cells], n_jobs=2)}
+    assert {o: f["function"] for o, f in res[HD + "conb_1"].functions.items()} == {"HI": "1", "LO": "0"}
+    assert res[HD + "macro_sparecell"].functions["LO"]["function"] == "0"
+    assert res[HD + "decap_3"].kind == "physical" and not res[HD + "decap_3"].caps
+    # diode_2: the netlist's bare perim / area read with the file's u / p convention (KitSpec.diode_units);
+    # read bare, the pin was 4.3e8 pF. Measured 0.52 fF against the kit's 0.88 fF: plain netlists carry no
+    # wiring (the sample's pins read 16 % low, reports/pincap_tt.md); the bound catches a unit error
+    kcap = libhdr.cell_facts(kit.shipped_liberty(TT.name), HD + "diode_2")["pins"]["DIODE"]["capacitance"]
+    ours = res[HD + "diode_2"].caps["DIODE"]["capacitance"]
+    assert 0.4 < ours / kcap < 1.5, (ours, kcap)
+    bl = res[HD + "lpflow_bleeder_1"].caps["SHORT"]["capacitance"]
+    kbl = libhdr.cell_facts(kit.shipped_liberty(TT.name), HD + "lpflow_bleeder_1")["pins"]["SHORT"]["capacitance"]
+    assert abs(bl / kbl - 1) < 0.25, (bl, kbl)
+    # leakage: nothing below the solver's floor (abstol 1e-15 A x VDD = 1.8e-6 nW: decap_3 reads -6e-8 nW,
+    # zero within it); the bleeder's SHORT=1 state conducts (ours 94.6 uW, the kit's 101.9 uW)
+    assert all(r.leakage["cell_leakage_power"] >= -1.8e-6 for r in res.values())
+    kl = libhdr.reference_leakage(kit.shipped_liberty(TT.name), HD + "lpflow_bleeder_1")["cell_leakage_power"]
+    assert abs(res[HD + "lpflow_bleeder_1"].leakage["cell_leakage_power"] / kl - 1) < 0.25
+    paths = write_cells(kit, list(res.values()), tmp_path)
+    m = merge(paths, tmp_path / "static.lib")
+    sta_read(m)
+    yosys_read(m)
+
+
+def test_static_kind_from_interface():
+    assert static_kind({"pins": {}}) == "physical"
+    assert static_kind({"pins": {"A": {"direction": "input", "timing": []}}}) == "physical"
+    assert static_kind({"pins": {"HI": {"direction": "output", "timing": []}}}) == "constant"
+    assert static_kind({"pins": {"A": {"direction": "input", "timing": []},
+                                 "Y": {"direction": "output", "timing": [{}]}}}) is None
+
+
+def test_library_run_isolates_a_failing_cell(kit, tmp_path, monkeypatch, capsys):
+    """A cell whose netlist ngspice cannot run (planted: buf_1 names a device model that does not exist)
+    is a line of the report naming its deck; the other cells are written, merged, read clean and compared
+    with the kit; the exit status says something failed."""
+    real = Kit.cell_subckt
+
+    def planted(self, cell):
+        text = real(self, cell)
+        return text.replace("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nfet_01v8_nosuch ") \
+            if cell == HD + "buf_1" else text
+    monkeypatch.setattr(Kit, "cell_subckt", planted)
+    out = tmp_path / "lib"
+    rc = main(["library", "--cells", HD + "inv_1", HD + "buf_1", HD + "conb_1", HD + "decap_3",
+               "-j", "2", "--out", str(out)])
+    assert rc == 1
+    folder = out / "library" / TT.name
+    status = {r["cell"]: r for r in csv.DictReader(open(folder / "cells.csv"))}
+    assert status[HD + "buf_1"]["status"] == "failed"
+    assert "buf_1__func.sp" in status[HD + "buf_1"]["reason"], status[HD + "buf_1"]["reason"]
+    assert {c for c, r in status.items() if r["status"] == "written"} == {HD + "inv_1", HD + "conb_1",
+                                                                          HD + "decap_3"}
+    s = json.loads((folder / "summary.json").read_text())
+    assert s["reads"] == {"sta": "read with zero warnings", "yosys": "read with zero warnings"}
+    rows = [r for r in csv.DictReader(open(folder / "tables.csv")) if r["cell"] == HD + "inv_1"]
+    # inv_1 A->Y: four delay / transition tables and rise_power / fall_power, each within the 25 % bar
+    assert {r["table"] for r in rows} >= {"cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                          "rise_power", "fall_power"}
+    worst = max(float(r["median_rel_err"]) for r in rows)
+    print(f"inv_1 worst table median vs the kit: {100 * worst:.1f} %")
+    assert worst <= 0.25
+    text = (folder / "report.md").read_text()
+    assert "buf_1" in text and "failed: **1**" in text
+    assert (folder / "hist.png").stat().st_size > 1000
