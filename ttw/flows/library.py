@@ -100,8 +100,10 @@ def _reason(e: BaseException) -> str:
 
 
 def isolated(fn, items: list, name, label: str) -> tuple[dict, dict]:
-    """fn(items) -> one result per item, in order. ({name(item): result}, {name(item): reason}); a batch
-    that raises is run again one item at a time (the decks that ran are cached)."""
+    """fn(items) -> one result per item, in order. Returns ({name(item): result}, {name(item): reason}).
+    A batch that raises is split in two and each half tried as a batch, down to single items: a cell
+    whose decks cannot even be built (nothing of its batch ran) costs log2(n) smaller batches, not n
+    one-deck runs, and the decks that did run are cached, so a half run again is mostly cache hits."""
     try:
         out = fn(items)
         return {name(i): r for i, r in zip(items, out)}, {}
@@ -109,18 +111,16 @@ def isolated(fn, items: list, name, label: str) -> tuple[dict, dict]:
         raise
     except Exception as e:              # noqa: BLE001 - every failure is reported per cell below
         if len(items) == 1:
+            _log(f"{label}: {name(items[0])} failed: {_reason(e)[:200]}")
             return {}, {name(items[0]): _reason(e)}
-        _log(f"{label}: the batch of {len(items)} failed ({_reason(e)[:160]}); each cell alone now "
+        _log(f"{label}: a batch of {len(items)} failed ({_reason(e)[:160]}); each half again "
              f"(cached decks are not run again)")
     ok, bad = {}, {}
-    for it in items:
-        try:
-            ok[name(it)] = fn([it])[0]
-        except KeyboardInterrupt:
-            raise
-        except Exception as e:          # noqa: BLE001
-            bad[name(it)] = _reason(e)
-            _log(f"{label}: {name(it)} failed: {bad[name(it)][:200]}")
+    h = len(items) // 2
+    for part in (items[:h], items[h:]):
+        o, b = isolated(fn, part, name, label)
+        ok.update(o)
+        bad.update(b)
     return ok, bad
 
 

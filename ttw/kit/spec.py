@@ -361,6 +361,12 @@ class Kit:
         if not m:
             raise KitError(f"cell {cell} not found in {self.cell_netlist_file}")
         text = m.group(0) + "\n"
+        # a header continued on `+` lines (sky130 sdfbbn / sdfbbp, lpflow_isobufsrckapwr_16: Q Q_N or the
+        # last pins there) is joined into one line: every deck reads the pins from the first line
+        head = re.match(r"[^\n]*(?:\n\+[^\n]*)+", text)
+        if head:
+            text = " ".join(x.lstrip("+ ").strip() if k else x for k, x in
+                            enumerate(head.group(0).split("\n"))) + text[head.end():]
         # a cell built of other kit cells (sky130 macro_sparecell: nand2_2, nor2_2, inv_2, conb_1): their
         # subcircuits follow its own, so the first line stays the cell's and the deck is complete
         subs = {ln.split()[-1] for ln in text.replace("\n+", " ").splitlines()[1:] if ln[:1] in "Xx"}
