@@ -78,7 +78,8 @@ def build_parser() -> argparse.ArgumentParser:
     p.add_argument("--version", action="version", version=version_text())
     sub = p.add_subparsers(dest="command", metavar="COMMAND")
     for name, (mod, help_) in COMMANDS.items():
-        sp = sub.add_parser(name, help=help_.replace("%", "%%"), description=help_)
+        sp = sub.add_parser(name, help=help_.replace("%", "%%"), description=help_,
+                            formatter_class=argparse.RawDescriptionHelpFormatter)
         try:
             m = importlib.import_module(mod)
         except ModuleNotFoundError as e:
@@ -87,6 +88,7 @@ def build_parser() -> argparse.ArgumentParser:
             sp.set_defaults(_missing=mod)
             continue
         m.add_arguments(sp)
+        sp.epilog = getattr(m, "EPILOG", None)       # a command's longer explanation, after its options
         if name in RUNS_DECKS:
             add_spice_arguments(sp)
         sp.set_defaults(_run=m.run)

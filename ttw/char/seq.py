@@ -396,6 +396,29 @@ def infer(levels: list, events, ins: list[str]) -> dict:
             break
         forcing.update(new)
         rank.update({k: rnd for k in new})
+    free, cands = _candidates(rows, ins, forcing)
+    if not cands and forcing:
+        # a data pin can look forcing when the walk never held the other state against it (dlrtp_1: D = 0
+        # was always seen with Q = 0, because Q = 1 was never held while D fell with GATE closed): drop
+        # one "forcing" pin at a time and keep the reading in which that very pin is the one explanation's
+        # data (the structure is then checked against the kit's declaration, ttw.char.seq.check_declared)
+        for k in list(forcing):
+            rest = {x: v for x, v in forcing.items() if x != k}
+            f2, c2 = _candidates(rows, ins, rest)
+            if len(c2) == 1 and c2[0]["data"] == k[0]:
+                forcing, free, cands = rest, f2, c2
+                rank.pop(k, None)
+                break
+    both = None        # Q while every forcing pin is active (None: not seen or fewer than two pins)
+    if len(forcing) == 2:
+        qs = {r["q1"] for r in rows if all(r["after"][p] == L for (p, L) in forcing)}
+        both = qs.pop() if len(qs) == 1 else None
+    return {"forcing": [(p, L, c) for (p, L), c in forcing.items()], "candidates": cands, "rank": rank,
+            "both": both}
+
+
+def _candidates(rows: list, ins: list[str], forcing: dict) -> tuple[list, list]:
+    """(rows outside forcing, flip-flop / latch hypotheses that explain them): see infer."""
     free = [r for r in rows if not any(r["after"][p] == L for (p, L) in forcing)]
     cands = []
     fp = {p for p, _ in forcing}
@@ -425,12 +448,7 @@ def infer(levels: list, events, ins: list[str]) -> dict:
                     cands.append(dict(kind="latch", clock=c, active="rising" if L else "falling", data=d))
     if not any(c["kind"] == "ff" for c in cands):
         cands += ff_functions(free, ins, fp)
-    both = None        # Q while every forcing pin is active (None: not seen or fewer than two pins)
-    if len(forcing) == 2:
-        qs = {r["q1"] for r in rows if all(r["after"][p] == L for (p, L) in forcing)}
-        both = qs.pop() if len(qs) == 1 else None
-    return {"forcing": [(p, L, c) for (p, L), c in forcing.items()], "candidates": cands, "rank": rank,
-            "both": both}
+    return free, cands
 
 
 def ff_functions(free: list[dict], ins: list[str], fp: set) -> list[dict]:

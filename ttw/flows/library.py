@@ -2,6 +2,7 @@
 not do listed with their reasons, and a library-wide report against the kit (issue 22).
 
     ttw library --kit sky130A --pvt tt_025C_1v80 --out out/library [-j N] [--cells 'sky130_fd_sc_hd__a2*']
+    ttw library --kit sg13g2 --pvt all        # every PVT the kit ships Liberty for
 
 Per PVT:
 1. The cells: every cell of the kit's shipped Liberty for that PVT that its netlist has (sky130 hd: 428;
@@ -16,10 +17,11 @@ Per PVT:
      (ttw.char.seq.derive_structures) and ttw.char.seq, then flip-flop power (ttw.char.power.seq_power_for);
    - every other cell (combinational and three-state): ttw.char.comb (function by simulation, arcs,
      tables, pin caps, leakage, internal power), in chunks of --chunk cells, each chunk one pool batch.
-   A batch that fails is re-run one cell at a time (every deck that ran is cached, so only the failing
-   cells' decks run again): a cell the bench cannot do is a line of the report with its reason, never
-   silently dropped; the other cells are written.
-3. One Liberty per cell (OUT/lib/<pvt>/<cell>.lib), merged into OUT/lib/<pvt>.lib (library ttw_<pvt>),
+   A batch that fails is split in halves down to single cells (every deck that ran is cached, so only
+   the failing cells' decks run again): a cell the bench cannot do is a line of the report with its stage
+   and reason, never silently dropped; the other cells are written; the exit status is then 1.
+3. One Liberty per cell (OUT/lib/<pvt>/<cell>.lib), merged into OUT/lib/<pvt>.lib (library
+   ttw_<kit library>_<pvt>),
    which OpenSTA and Yosys read (any warning is reported).
 4. Every written cell against the kit's tables (ttw.check.compare: delay, transition, constraint and
    internal-power tables, median |ours/kit - 1| per table, bar 25 %), summarised per table type and per
@@ -55,6 +57,7 @@ from ..run import manifest
 from ..run.pool import check_writable, jobs_arg
 
 STAGES = ("static", "sequential", "combinational")
+EPILOG = __doc__.split("\n", 2)[2]          # `ttw library --help` explains the run after the options
 
 
 def _log(msg: str) -> None:
@@ -147,6 +150,16 @@ def characterise_pvt(kit: Kit, pvt: PVT, cells: list[str], args) -> tuple[list, 
                            by["static"], lambda c: c, "static")
         results += list(ok.values())
         failed.update({c: f"static: {r}" for c, r in bad.items()})
+    comb = by["combinational"]
+    chunks = [comb[k:k + args.chunk] for k in range(0, len(comb), args.chunk)]
+    for n, ch in enumerate(chunks, 1):
+        _log(f"{pvt.name}: combinational chunk {n}/{len(chunks)}: {len(ch)} cells ({_short(ch[0])} .. "
+             f"{_short(ch[-1])})")
+        ok, bad = isolated(lambda cs: characterise(kit, [], [], netlists=nets, points=[(c, pvt) for c in cs],
+                                                   superset=args.grid == "superset", power=not args.no_power,
+                                                   **kw), ch, lambda c: c, "combinational")
+        results += list(ok.values())
+        failed.update({c: f"combinational: {r}" for c, r in bad.items()})
     if by["sequential"]:
         sts, bad = isolated(lambda cs: _structures(kit, pvt, cs, nets, kw), by["sequential"], lambda c: c,
                             "structure")
@@ -168,16 +181,6 @@ def characterise_pvt(kit: Kit, pvt: PVT, cells: list[str], args) -> tuple[list, 
                 failed[c] = f"flip-flop power: {r}"
                 ok.pop(c, None)
         results += list(ok.values())
-    comb = by["combinational"]
-    chunks = [comb[k:k + args.chunk] for k in range(0, len(comb), args.chunk)]
-    for n, ch in enumerate(chunks, 1):
-        _log(f"{pvt.name}: combinational chunk {n}/{len(chunks)}: {len(ch)} cells ({_short(ch[0])} .. "
-             f"{_short(ch[-1])})")
-        ok, bad = isolated(lambda cs: characterise(kit, [], [], netlists=nets, points=[(c, pvt) for c in cs],
-                                                   superset=args.grid == "superset", power=not args.no_power,
-                                                   **kw), ch, lambda c: c, "combinational")
-        results += list(ok.values())
-        failed.update({c: f"combinational: {r}" for c, r in bad.items()})
     order = {c: k for k, c in enumerate(cells)}
     results.sort(key=lambda r: order[r.cell])
     return results, routes, failed

@@ -30,11 +30,11 @@ against this order and on any import circle, imports inside functions included).
 | `ttw/decks/` | SPICE templates (`*.sp`, `${name}` placeholders; `seq_func` / `seq_c2q` / `seq_search` for sequential cells) and `render` / `pwl`: nothing here runs or parses; the rendered deck is what runs and what is hashed |
 | `ttw/run/` | `runner.py` (`ngspice -b`, one thread per process, every failure an error naming the deck), `cache.py` (one JSON file per run, key = deck + ngspice version + every included file's bytes), `pool.py` (joblib `-j N`, or `--dask SCHEDULER`, progress, resume); knows decks as text, nothing of cells |
 | `ttw/measure/` | ngspice `.measure` results -> values: delays, transitions and the settle check (`timing.py`), logic levels (`levels.py`), capacitance from charge (`charge.py`), gate C(Vgs) from a constant-current or a voltage ramp (`gatecap.py`), supply / ground energies of the power decks (`power.py`), sequential decks: output samples, clock-to-output tables, constraint-search results (`seq.py`) |
-| `ttw/char/` | what is characterised: `comb.py` (function derived by simulation, sensitising vectors, arcs, timing decks, NLDM tables, the batch), `seq.py` (flip-flops and latches: structure by simulation checked against the kit's ff / latch group, clock-to-output, setup / hold / recovery / removal by bisection in one .control loop per deck, min_pulse_width), `tristate.py` (the disable measurement), `supergrid.py` (superset index grids), `pincap.py`, `leakage.py` (per state, stacks), `power.py` (internal power: per-arc rise_power / fall_power and input-pin energy, the kit's convention), `device.py` + `fitting.py` (Id-V sweeps, the first document's model, its fit region), `gatecap.py` (gate C(Vgs) by the document's constant-current method, Cinv), `flavours.py` + `fo4.py` (FO4 inverters and chains), `energy.py` (energy per addition), `extract.py` (Magic + netgen LVS; Tcl in `char/tcl/`) |
+| `ttw/char/` | what is characterised: `comb.py` (function derived by simulation, sensitising vectors, arcs, timing decks, NLDM tables, the batch), `seq.py` (flip-flops and latches: structure by simulation checked against the kit's ff / latch group, clock-to-output, setup / hold / recovery / removal by bisection in one .control loop per deck, min_pulse_width), `tristate.py` (the disable measurement), `static.py` (cells without arcs: physical-only and tie cells), `supergrid.py` (superset index grids), `pincap.py`, `leakage.py` (per state, stacks), `power.py` (internal power: per-arc rise_power / fall_power and input-pin energy, the kit's convention), `device.py` + `fitting.py` (Id-V sweeps, the first document's model, its fit region), `gatecap.py` (gate C(Vgs) by the document's constant-current method, Cinv), `flavours.py` + `fo4.py` (FO4 inverters and chains), `energy.py` (energy per addition), `extract.py` (Magic + netgen LVS; Tcl in `char/tcl/`) |
 | `ttw/liberty/` | the typed model (`model.py`: `Library`, `Cell`, `Pin` (with `clock`), `PgPin`, `TimingArc` (any timing_type, constraint tables, a comment), `Table` with its own grid, `LeakageState`, `InternalPower`, `Sequential` (ff / latch group)), the builder from characterisation results (`builder.py`: superset tables, internal power, worst case over vectors, conditional arcs, pins, leakage), `reader.py` (liberty-parser), `writer.py` (also `write_cells`: one file per cell and PVT; NaN / inf refused naming file, cell, arc, table), `merge.py`; `python -m ttw.liberty merge` |
 | `ttw/check/` | OpenSTA and Yosys runs (`__init__.py`, Tcl beside it; `yosys_synth_seq` maps with `dfflibmap -liberty` + `abc -liberty`, `sta_clocked` times a clocked netlist), the kit comparison (delay, transition, constraint and internal-power tables) and off-grid check (`compare.py`), leakage vs the kit (`leakage.py`), report_power against our tables (`power.py`), end-to-end power of a mapped adder against ngspice (`adder_power.py`: VCD from iverilog + our SDF, or the ngspice run's SAIF), FO4 by STA (`fo4.py`), timed paths with SPEF and SDF (`paths.py`), register-to-register min period and hold against ngspice bisection on the same netlist (`reg2reg.py`, `reg2reg_sta.tcl`) |
 | `ttw/watch/` | the regression diff (`diff.py`: timing, constraints, ff / latch groups, pins, leakage, internal power, fingerprints), planted faults (`fault.py`: `kit-vth`, `power-x2`, `shift-setup`, `swap-edge` among them), the one list of unmet figures (`unmet.py`, reads `unmet.toml`) |
-| `ttw/flows/` | the end-to-end commands: `ttw cell` (`cell.py`: a structure deck per cell decides combinational -> `char/comb.py` or flip-flop / latch -> `char/seq.py`), the corner x VDD matrix (`matrix.py`, `matrix.toml`), a kit's sample (`sample.py`), `ttw fo4`, `ttw leakage`, plain vs extracted (`python -m ttw.flows.extract`), register-to-register vs SPICE (`python -m ttw.flows.reg2reg`), flip-flop power against the kit (`python -m ttw.flows.seq_power`), sequential cells in bulk (`python -m ttw.flows.seqcells`) |
+| `ttw/flows/` | the end-to-end commands: `ttw library` (`library.py`: every cell of a kit per PVT, failures isolated and reported, the library-wide report), `ttw cell` (`cell.py`: a structure deck per cell decides combinational -> `char/comb.py` or flip-flop / latch -> `char/seq.py`), the corner x VDD matrix (`matrix.py`, `matrix.toml`), a kit's sample (`sample.py`), `ttw fo4`, `ttw leakage`, plain vs extracted (`python -m ttw.flows.extract`), register-to-register vs SPICE (`python -m ttw.flows.reg2reg`), flip-flop power against the kit (`python -m ttw.flows.seq_power`), sequential cells in bulk (`python -m ttw.flows.seqcells`) |
 | `ttw/cli.py` | `ttw COMMAND`: each command is a module with `add_arguments(parser)` and `run(args)` |
 
 ### Where does X go
@@ -73,6 +73,35 @@ the kit's `.spiceinit` (the OSDI loads, plus `set num_threads=1` and, as comment
 OSDI binary, so the cache key covers them) beside the deck and sets PDK_ROOT / PDK. sky130 decks carry
 no such line and run exactly as before. PVT names are the kit's (`typ_1p20V_25C`, `fast_1p32V_m40C`,
 `slow_1p08V_125C`, ...). Results: `reports/sg13g2.md`.
+
+## The whole library: `ttw library`
+
+```sh
+python3 -m ttw library --kit sky130A --pvt tt_025C_1v80 --out out/library       # every hd cell at tt
+python3 -m ttw library --kit sg13g2 --pvt all --out out/library_sg13g2         # every sg13g2 cell, 6 PVTs
+python3 -m ttw library --cells 'sky130_fd_sc_hd__a2*' --no-power -j 8           # a family sample
+```
+
+Every cell of the kit's shipped Liberty for the PVT that its netlist has (sky130 hd 428, sg13g2 84; the
+kit ships no Liberty for sky130's fill / tap cells, nor do we), routed by the kit's interface facts and then
+derived by simulation and checked against the kit's declaration: cells with arcs and no state go to
+`ttw/char/comb.py` (three-state included), cells with an ff / latch / statetable group to the structure
+deck and `ttw/char/seq.py`, cells without arcs to `ttw/char/static.py` (physical-only: decap, diode,
+bleeder, antenna, fill, bus holder: the kit's area, pg_pins and pins, with pin capacitance and leakage
+measured; tie cells: each output's level at the DC operating point, written as its function). A batch that
+fails is split in halves down to single cells (the decks that ran are cached, so only the failing cell's
+decks run again): **a cell the bench cannot do is a line of the report with its stage and reason, never
+silently dropped**, and the exit status is 1. Output: `OUT/lib/<pvt>/<cell>.lib`, the merged
+`OUT/lib/<pvt>.lib` (read by OpenSTA and Yosys), `OUT/library/<pvt>/report.md` (cells written / failed,
+per table type and per family the median and worst |err| against the kit, the run's decks and wall time),
+`tables.csv`, `families.csv`, `cells.csv`, `summary.json`, `hist.png`, and `OUT/manifest.json`.
+Defaults: the kit's grids (`--grid superset` for tables right between their points) and plain netlists
+(`--netlist extracted`, sky130 only, for Magic-extracted ones). Kit facts the run relies on, measured:
+sky130's lpflow supplies KAPWR, LOWLVPWR and VPWRIN are at the PVT's VDD in every shipped voltage_map, so
+the decks tie them to VDD; diode_2's netlist leaves the u / p suffixes off its perimeter and area (read bare,
+its pin came out at 4.3e8 pF); macro_sparecell is built of other hd cells (their subcircuits go with it);
+sg13g2's antenna diodes need the kit's diodes.lib (included only in that cell's decks). Figures:
+reports/library.md.
 
 ## Fast model loading
 
