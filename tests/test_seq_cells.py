@@ -37,6 +37,8 @@ EXPECTED = {
     H + "edfxtp_1": S("ff", "CLK", "rising", "D", "Q", next_state="(D&DE) | (IQ&!DE)"),
     H + "dlxtn_1": S("latch", "GATE_N", "falling", "D", "Q"),
     H + "dlclkp_1": S("icg", "CLK", "rising", "GATE", "GCLK"),
+    # a latch with clear: its D = 0 looked forcing until the one-explanation fallback (ttw.char.seq.infer)
+    H + "dlrtp_1": S("latch", "GATE", "rising", "D", "Q", clear=("RESET_B", 0)),
     H + "dfbbp_1": S("ff", "CLK", "rising", "D", "Q", clear=("RESET_B", 0), preset=("SET_B", 0), out_n="Q_N",
                      clear_preset=("H", "L")),
 }
