@@ -39,6 +39,8 @@ EXPECTED = {
     H + "dlclkp_1": S("icg", "CLK", "rising", "GATE", "GCLK"),
     # a latch with clear: its D = 0 looked forcing until the one-explanation fallback (ttw.char.seq.infer)
     H + "dlrtp_1": S("latch", "GATE", "rising", "D", "Q", clear=("RESET_B", 0)),
+    # a precontrol clock gate: the latch captures GATE | SCE (latch_posedge_precontrol, the kit's statetable)
+    H + "sdlclkp_1": S("icg", "CLK", "rising", "GATE", "GCLK", next_state="GATE | SCE"),
     H + "dfbbp_1": S("ff", "CLK", "rising", "D", "Q", clear=("RESET_B", 0), preset=("SET_B", 0), out_n="Q_N",
                      clear_preset=("H", "L")),
 }

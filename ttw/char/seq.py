@@ -223,13 +223,23 @@ class Structure:
         return delay or stay
 
     def gating(self) -> dict:
-        """A clock gate (kind 'icg', latch_posedge: a latch on the enable pin, transparent while the
-        clock is low, ANDed with the clock): clock_gating_integrated_cell, the statetable (inputs,
-        internal node, table) and the output's state_function, written as the kit declares gates."""
+        """A clock gate (kind 'icg': a latch of the enable (or of enable | test enable) transparent while
+        the clock is low, ANDed with the clock): clock_gating_integrated_cell (latch_posedge, or
+        latch_posedge_precontrol with a test pin before the latch), the statetable (inputs, internal node,
+        table) and the output's state_function, written as the kits declare gates."""
         if self.kind != "icg":
             raise TTWError(f"{self.out}: not a clock gate")
-        c, g = self.clock, self.data
-        return {"type": "latch_posedge", "statetable": (f"{c} {g}", "IQ", "L L : - : L, L H : - : H, H - : - : N"),
+        c, G = self.clock, self.data_pins
+        if len(G) == 1:
+            return {"type": "latch_posedge", "statetable": (f"{c} {G[0]}", "IQ",
+                                                            "L L : - : L, L H : - : H, H - : - : N"),
+                    "state_function": f"{c} & IQ"}
+        rows = []
+        for v in itertools.product((0, 1), repeat=len(G)):
+            e = self.next_value(dict(zip(G, v)), 0)
+            rows.append("L " + " ".join("LH"[b] for b in v) + f" : - : {'LH'[e]}")
+        rows.append("H " + " ".join("-" for _ in G) + " : - : N")
+        return {"type": "latch_posedge_precontrol", "statetable": (" ".join([c] + G), "IQ", ", ".join(rows)),
                 "state_function": f"{c} & IQ"}
 
     def expressions(self) -> dict[str, str]:
@@ -507,7 +517,7 @@ def classify(cell: str, res: dict, meta: dict, vdd: float, deck: str) -> Structu
         gates = infer_gate(lv[outs[0]], events, ins)
         if len(gates) == 1:
             c = gates[0]
-            return Structure("icg", c["clock"], c["active"], c["data"], outs[0])
+            return Structure("icg", c["clock"], c["active"], c["data"], outs[0], next_state=c["next_state"])
     if len(expl) != 1:
         o = outs[0]
         raise TTWError(f"{cell}: the structure deck {deck} gives {len(infs[o]['candidates'])} flip-flop / latch "
@@ -535,29 +545,34 @@ def classify(cell: str, res: dict, meta: dict, vdd: float, deck: str) -> Structu
 
 
 def infer_gate(levels: list, events, ins: list[str]) -> list[dict]:
-    """Clock-gate hypotheses (clock c, enable g): a latch of g transparent while c is low, and the
-    output = c AND the latch, on every sample; both a gated and a passed clock-high phase seen."""
+    """Clock-gate hypotheses (clock c, enables G): a latch of E = OR of the pins G, transparent while c is
+    low, and the output = c AND the latch, on every sample; both a gated and a passed clock-high phase
+    seen. G is every input but the clock: one pin (latch_posedge) or, with a scan / test enable beside it,
+    two (latch_posedge_precontrol: E = GATE | SCE, the kits' statetables). Each hypothesis gives the OR;
+    which pin is the enable and which the test pin is not electrical (the OR is symmetric): the kit's
+    clock_gate_enable_pin names it (Structure.data), the function is measured."""
     q = [None if x in (None, "Z") else int(x) for x in levels]
     rows = _rows(q, events, ins)
     out = []
     for c in ins:
-        for g in ins:
-            if c == g:
+        G = [g for g in ins if g != c]
+        if not G or len(G) > 2:
+            continue
+        m, ok, gated, passed = None, True, False, False
+        for r in rows:
+            a = r["after"]
+            if a[c] == 0:
+                m = int(any(a[g] for g in G))
+            if m is None or r["q1"] is None:
                 continue
-            m, ok, gated, passed = None, True, False, False
-            for r in rows:
-                a = r["after"]
-                if a[c] == 0:
-                    m = a[g]
-                if m is None or r["q1"] is None:
-                    continue
-                if (a[c] & m) != r["q1"]:
-                    ok = False
-                    break
-                gated |= a[c] == 1 and m == 0
-                passed |= a[c] == 1 and m == 1
-            if ok and gated and passed and len(ins) == 2:
-                out.append(dict(kind="icg", clock=c, active="rising", data=g))
+            if (a[c] & m) != r["q1"]:
+                ok = False
+                break
+            gated |= a[c] == 1 and m == 0
+            passed |= a[c] == 1 and m == 1
+        if ok and gated and passed:
+            out.append(dict(kind="icg", clock=c, active="rising", data=G[0],
+                            next_state=None if len(G) == 1 else " | ".join(G)))
     return out
 
 
@@ -649,7 +664,7 @@ def statetable_next(table: str, ins: dict, state: int) -> int | None:
 def check_declared_gate(cell: str, st: Structure, facts: dict) -> None:
     """Our clock gate must be the kit's: the same clock_gating_integrated_cell type, clock / enable /
     out pins, and the kit's statetable and state_function give the same internal state and output as
-    ours for every (clock, enable, present state)."""
+    ours for every (clock, enables, present state)."""
     ours = st.gating()
     kt = facts.get("clock_gating_integrated_cell")
     if kt is not None and kt != ours["type"]:
@@ -662,22 +677,24 @@ def check_declared_gate(cell: str, st: Structure, facts: dict) -> None:
     if len(tabs) != 1:
         raise KitError(f"{cell}: the kit declares {len(tabs)} statetables (one expected)")
     kin, knode = tabs[0]["args"][0].split(), tabs[0]["args"][1]
-    if sorted(kin) != sorted([st.clock, st.data]):
-        raise RunError(f"{cell}: the kit's statetable inputs {kin} are not our clock and enable")
+    G = st.data_pins
+    if sorted(kin) != sorted([st.clock] + G):
+        raise RunError(f"{cell}: the kit's statetable inputs {kin} are not our clock and enable(s) {[st.clock] + G}")
     f = (pins.get(st.out) or {}).get("state_function")
     if not f:
         raise KitError(f"{cell}: the kit's {st.out} has no state_function")
-    _, _, our_tab = ours["statetable"]
-    for c, g, m in itertools.product((0, 1), repeat=3):
-        a = {st.clock: c, st.data: g}
+    our_in, _, our_tab = ours["statetable"]
+    for v in itertools.product((0, 1), repeat=len(G) + 2):
+        a = dict(zip([st.clock] + G, v[:-1]))
+        m = v[-1]
         k_next = statetable_next(tabs[0]["table"], {p: a[p] for p in kin}, m)
-        o_next = statetable_next(our_tab, {st.clock: c, st.data: g}, m)
+        o_next = statetable_next(our_tab, {p: a[p] for p in our_in.split()}, m)
+        at = " ".join(f"{p}={x}" for p, x in a.items())
         if k_next != o_next:
-            raise RunError(f"{cell}: the kit's statetable gives {k_next}, ours {o_next} at {st.clock}={c} "
-                           f"{st.data}={g} state={m}")
+            raise RunError(f"{cell}: the kit's statetable gives {k_next}, ours {o_next} at {at} state={m}")
         if eval_function(f, {**a, knode: m}) != eval_function(ours["state_function"], {**a, "IQ": m}):
             raise RunError(f"{cell}: the kit's state_function '{f}' is not ours '{ours['state_function']}' at "
-                           f"{st.clock}={c} {st.data}={g} state={m}")
+                           f"{at} state={m}")
 
 
 # ------------------------------------------------------------------------------------------ c2q decks
@@ -729,7 +746,8 @@ def gate_stim(st: Structure, vdd: float) -> C2QStim:
     """A clock gate's clock -> gated clock, the enable held on: the clock rises at T_INIT + P, falls a
     period later."""
     t = [T_INIT + PERIOD, T_INIT + 2 * PERIOD]
-    return C2QStim(st.clock, [(t[0], "rise", "rise"), (t[1], "fall", "fall")], {st.data: [(0.0, vdd)]},
+    fixed = {g: [(0.0, vdd if g == st.data else 0.0)] for g in st.data_pins}    # a test enable held off
+    return C2QStim(st.clock, [(t[0], "rise", "rise"), (t[1], "fall", "fall")], fixed,
                    t[1] + _t(6.0), lambda r: wave(0.0, [(t[0], r, vdd), (t[1], r, 0.0)]))
 
 
@@ -1018,24 +1036,25 @@ def nonseq_probe(st: Structure, vdd: float, th: Thresholds, rel_s: float, pin_s:
 
 
 def gate_probe(st: Structure, vdd: float, th: Thresholds, cs: float, gs: float, rise: bool, kind: str,
-               ttype: str) -> Probe:
+               ttype: str, pin: str | None = None) -> Probe:
     """Clock gate, enable pin moving around the clock's rising edge T_CLK2 (clock as a flop probe's).
     setup (x = t_clk - t_en): the new enable must take effect: rising -> the gated clock rises with at
     most the push-out; falling -> it stays low (no pulse past 50 %). hold (x = t_en - t_clk): the old
     enable must hold: rising after a low enable -> the gated clock stays low; falling after a high
     enable -> the gated clock rises (push-out) and stays high while the clock is."""
+    pin = pin or st.data          # a precontrol gate's test enable: the same probe, the other enable held off
     rc, rg = th.ramp(cs), th.ramp(gs)
     a, b = (0, 1) if rise else (1, 0)
     table = "rise_constraint" if rise else "fall_constraint"
-    fixed = {st.clock: ff_clock(vdd, rc, True)}
-    key = (st.data, st.clock, ttype, table, cs, gs, 0)
+    fixed = {st.clock: ff_clock(vdd, rc, True), **{g: [(0.0, 0.0)] for g in st.data_pins if g != pin}}
+    key = (pin, st.clock, ttype, table, cs, gs, 0)
     sign, xr = (-1.0, (_t(2.5), _t(-1.0))) if kind == "setup" else (1.0, (_t(2.5), _t(-0.9)))
     pts = _fixed_pts([(0.0, vdd * a)]) + _edge_pts(T_CLK2, rg, vdd * a, vdd * b, sign)
     on = b if kind == "setup" else a          # the enable level the edge must see
-    name = f"gate_{kind}_{table[:4]}_c{cs:g}_g{gs:g}"
+    name = f"gate_{kind}_{table[:4]}_c{cs:g}_g{gs:g}" + ("" if pin == st.data else f"_{pin}")
     if on:
-        return Probe(name, fixed, st.data, pts, xr[0], xr[1], T_CLK2, "rise", key)
-    return Probe(name, fixed, st.data, pts, xr[0], xr[1], T_CLK2, "fall", key, mode="stay",
+        return Probe(name, fixed, pin, pts, xr[0], xr[1], T_CLK2, "rise", key)
+    return Probe(name, fixed, pin, pts, xr[0], xr[1], T_CLK2, "fall", key, mode="stay",
                  stay_from=T_CLK2 - rc / 2)
 
 
@@ -1229,8 +1248,9 @@ def arc_specs(st: Structure, facts: dict) -> list[ArcSpec]:
     both = ("rise_constraint", "fall_constraint")
     if st.kind == "icg":
         add(st.out, st.clock, "combinational", "positive_unate", delay4)
-        add(st.data, st.clock, "setup_rising", None, both)
-        add(st.data, st.clock, "hold_rising", None, both)
+        for g in st.data_pins:          # the enable, and a precontrol gate's test enable
+            add(g, st.clock, "setup_rising", None, both)
+            add(g, st.clock, "hold_rising", None, both)
         # the low pulse (the latch's transparent phase) always; the high pulse (the AND passing it) where
         # the kit has a grid for it (sg13g2; sky130 dlclkp declares none)
         mpw = ("fall_constraint",) + (("rise_constraint",) if _has_grid(facts, st.clock, st.clock, "min_pulse_width",
@@ -1302,7 +1322,7 @@ def probes_of(pl: SeqPlan, th: Thresholds) -> list[Probe]:
                         P += [setup_hold_probe(st, vdd, th, c, d, rise, kind, tt, a.pin, v, iv)
                               for c, d in itertools.product(*ax)]
                 elif st.kind == "icg":
-                    P += [gate_probe(st, vdd, th, c, d, rise, kind, tt) for c, d in itertools.product(*ax)]
+                    P += [gate_probe(st, vdd, th, c, d, rise, kind, tt, a.pin) for c, d in itertools.product(*ax)]
                 else:
                     P += [latch_probe(st, vdd, th, c, d, rise, kind, tt) for c, d in itertools.product(*ax)]
             elif tt.startswith("non_seq_"):
