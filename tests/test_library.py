@@ -28,6 +28,8 @@ def test_routes_of_the_whole_kit(kit):
         got = tuple(routes.count(r) for r in ("combinational", "sequential", "static"))
         assert got == n, (k.name, got)
     assert L.family(kit, HD + "a21oi_2") == "a21oi" and L.family(kit, "sg13g2_tiehi") == "tiehi"
+    fs = L.family_sample(kit, L.library_cells(kit, TT.name))
+    assert len(fs) == 158 and HD + "a2111oi_1" in fs and HD + "a2111oi_0" not in fs and HD + "conb_1" in fs
 
 
 def test_static_cells_measured_and_read_clean(kit, tmp_path):

@@ -85,6 +85,21 @@ def library_cells(kit: Kit, pvt: str, patterns=None, exclude=None) -> list[str]:
     return sorted(cells)
 
 
+def family_sample(kit: Kit, cells: list[str]) -> list[str]:
+    """One cell per family: the lowest drive strength of 1 or more (a family with only a _0 or no drive
+    suffix: that cell). sky130 hd: 158 of 428 cells; every cell kind and arc type of the kit, the cheapest
+    decks of each (the fewest transistor fingers)."""
+    fam: dict = {}
+    for c in cells:
+        fam.setdefault(family(kit, c), []).append(c)
+
+    def drive(c: str) -> tuple:
+        m = re.search(r"_(\d+)$", c)
+        d = int(m.group(1)) if m else 0
+        return (d == 0, d)
+    return sorted(min(v, key=drive) for v in fam.values())
+
+
 def route(kit: Kit, pvt: PVT, cell: str) -> str:
     """static | sequential | combinational, from the kit's interface facts of the cell."""
     f = libhdr.cell_facts(shipped_for(kit, pvt), cell)
@@ -334,7 +349,8 @@ def report(kit: Kit, pvt: PVT, args, cells, routes, results, failed, cmp_bad, re
          f"are judged in ps / fJ as there). Every number from this project's ngspice runs.", "",
          "## Cells", "",
          f"- in the kit's Liberty: {len(kit_all)}; in its netlist too: {len(library_cells(kit, pvt.name))}; "
-         f"asked for: {len(cells)}",
+         f"asked for: {len(cells)}" + (" (`--families`: one cell per family, its lowest drive strength >= 1)"
+                                       if getattr(args, "families", False) else ""),
          f"- written: **{len(done)}** ({sum(routes[c] == 'combinational' for c in done)} combinational / "
          f"three-state, {sum(routes[c] == 'sequential' for c in done)} sequential, "
          f"{sum(routes[c] == 'static' for c in done)} physical-only or constant)",
@@ -391,6 +407,9 @@ def add_arguments(p) -> None:
                    help="only the kit cells matching these shell patterns, e.g. 'sky130_fd_sc_hd__a2*' "
                         "(default: every cell of the kit's Liberty)")
     p.add_argument("--exclude", nargs="+", default=None, metavar="PATTERN", help="leave out these cells")
+    p.add_argument("--families", action="store_true",
+                   help="one cell per family (the lowest drive strength >= 1): sky130 hd 158 of 428 cells, "
+                        "every cell kind and arc type at the least cost")
     p.add_argument("--out", default="out/library", type=Path,
                    help="output folder: lib/<pvt>/<cell>.lib, lib/<pvt>.lib (merged), library/<pvt>/ "
                         "(report.md, tables.csv, families.csv, cells.csv, summary.json, hist.png), manifest.json")
@@ -425,6 +444,8 @@ def run(args) -> int:
         rec0 = (manifest.RECORD.run, manifest.RECORD.cached, manifest.RECORD.failed, manifest.RECORD.ngspice_s)
         pvt = PVT.parse(pname)
         cells = library_cells(kit, pname, args.cells, args.exclude)
+        if args.families:
+            cells = family_sample(kit, cells)
         all_cells.update(cells)
         results, routes, failed = characterise_pvt(kit, pvt, cells, args)
         t1 = time.time()
