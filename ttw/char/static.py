@@ -30,9 +30,12 @@ from .pincap import pincap_deck
 
 KINDS = ("physical", "constant")
 #: s of ngspice per deck before it is an error naming it: every static deck of both kits finishes in under
-#: 2 s (measured 2026-12-16) except sg13g2 antennanp's, whose kit diode model (dantenna) collapses the time
-#: step at the end of the input ramp and never finishes (30 s, method=gear and reltol=1e-4 alike): it fails
-#: here after 120 s instead of the runner's 900 s, and the library report lists it
+#: 2 s (measured 2026-12-16) except sg13g2 antennanp's, whose kit diode model (dantenna's darea) collapses the
+#: time step at the end of the input ramp and never finishes (tried: method=gear, reltol 1e-4 / 1e-2, trtol 7,
+#: rshunt, chgtol, xmu: none finish in 15-30 s). Measured on darea alone: it runs (0.58 fF) as soon as any one
+#: of tt=7.0e-7, the soft breakdown (bv=11.64 / nbv=48.9) or rs is taken out, so it is the combination of the
+#: kit's card with ngspice 45's diode charge, not the deck; the kit's models are not edited here. It fails
+#: after 120 s instead of the runner's 900 s, and the library report lists it
 TIMEOUT_S = 120.0
 
 
