@@ -44,7 +44,7 @@ from pathlib import Path
 import numpy as np
 
 from ..char import seq
-from ..char.comb import characterise
+from ..char.comb import characterise, plan_cells
 from ..char.power import seq_power_for
 from ..char.static import characterise_static, static_kind
 from ..check import compare as C
@@ -170,6 +170,14 @@ def characterise_pvt(kit: Kit, pvt: PVT, cells: list[str], args) -> tuple[list, 
     for n, ch in enumerate(chunks, 1):
         _log(f"{pvt.name}: combinational chunk {n}/{len(chunks)}: {len(ch)} cells ({_short(ch[0])} .. "
              f"{_short(ch[-1])})")
+        # the function stage first (one cheap deck per cell, cached): a cell whose function is not the kit's
+        # leaves the chunk before its timing decks, so the timing batch stays whole
+        planned, bad = isolated(lambda cs: plan_cells(kit, [], [], netlists=nets, points=[(c, pvt) for c in cs],
+                                                      **kw), ch, lambda c: c, "function")
+        failed.update({c: f"combinational: {r}" for c, r in bad.items()})
+        ch = [c for c in ch if c in planned]
+        if not ch:
+            continue
         ok, bad = isolated(lambda cs: characterise(kit, [], [], netlists=nets, points=[(c, pvt) for c in cs],
                                                    superset=args.grid == "superset", power=not args.no_power,
                                                    **kw), ch, lambda c: c, "combinational")
