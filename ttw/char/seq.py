@@ -1273,7 +1273,9 @@ def arc_specs(st: Structure, facts: dict) -> list[ArcSpec]:
             tabs = (f"cell_{qd}", f"{qd}_transition")
             if which == st.dominant:     # its release while the other is active moves Q the other way
                 od = "rise" if qd == "fall" else "fall"
-                tabs += (f"cell_{od}", f"{od}_transition")
+                # where the kit has a grid for it (sky130 dfbbp; sg13g2 sdfbbp writes none for its preset)
+                tabs += tuple(t for t in (f"cell_{od}", f"{od}_transition")
+                              if _has_grid(facts, st.out, pin, which, t))
             add(st.out, pin, which, sense, tabs)
             rel = "fall_constraint" if level else "rise_constraint"
             add(pin, st.clock, f"recovery_{e}", None, (rel,))
