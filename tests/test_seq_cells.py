@@ -41,6 +41,9 @@ EXPECTED = {
     H + "dlrtp_1": S("latch", "GATE", "rising", "D", "Q", clear=("RESET_B", 0)),
     # a precontrol clock gate: the latch captures GATE | SCE (latch_posedge_precontrol, the kit's statetable)
     H + "sdlclkp_1": S("icg", "CLK", "rising", "GATE", "GCLK", next_state="GATE | SCE"),
+    # scan flop with clear: the first walk leaves 2 of the 16 (D, SCD, SCE, state) combinations at the clock
+    # edge unseen; the second walk (derive_structures) completes them
+    H + "sdfrtp_1": S("ff", "CLK", "rising", "D", "Q", clear=("RESET_B", 0), next_state="(SCD&SCE) | (D&!SCE)"),
     H + "dfbbp_1": S("ff", "CLK", "rising", "D", "Q", clear=("RESET_B", 0), preset=("SET_B", 0), out_n="Q_N",
                      clear_preset=("H", "L")),
 }
@@ -131,6 +134,26 @@ def test_q_n_arcs_mirror_the_kit(kit):
                 for p, d in facts["pins"].items() for g in d["timing"]}
     assert arcs == kit_arcs
     assert ("Q_N", "RESET_B", "preset", "negative_unate", ("cell_rise", "rise_transition")) in arcs
+
+
+@pytest.mark.parametrize("kname,cell,st", [
+    ("sky130A", H + "dlrtp_1", S("latch", "GATE", "rising", "D", "Q", clear=("RESET_B", 0))),
+    ("sky130A", H + "dlrbn_1", S("latch", "GATE_N", "falling", "D", "Q", clear=("RESET_B", 0), out_n="Q_N")),
+    ("ihp-sg13g2", "sg13g2_dlhr_1", S("latch", "GATE", "rising", "D", "Q", clear=("RESET_B", 0), out_n="Q_N")),
+    ("sky130A", H + "sdlclkp_1", S("icg", "CLK", "rising", "GATE", "GCLK", next_state="GATE | SCE")),
+])
+def test_latch_clear_and_scan_gate_arcs_are_the_kits(kname, cell, st):
+    """A latch with clear (clear -> Q, its release while transparent where the kit has that grid,
+    recovery / removal against the closing edge, the clear's pulse width) and a precontrol clock gate
+    (setup / hold on GATE and on SCE): our arc set, derived from the structure, equals the kit's."""
+    k = Kit.open(kname)
+    facts = libhdr.cell_facts(k.shipped_liberty(k.ref_pvt), cell)
+    arcs = {(a.pin, a.related_pin, a.timing_type or "combinational", a.timing_sense, tuple(sorted(a.tables)))
+            for a in seq.arc_specs(st, facts)}
+    kit_arcs = {(p, g["related_pin"], g["timing_type"] or "combinational", g["timing_sense"],
+                 tuple(sorted(g["tables"]))) for p, d in facts["pins"].items() for g in d["timing"]}
+    senses = lambda A: {(a[0], a[1], a[2], a[4]) for a in A}     # sg13g2 writes no sense on a gate's arc
+    assert senses(arcs) == senses(kit_arcs), (arcs ^ kit_arcs)
 
 
 @pytest.fixture(scope="module")

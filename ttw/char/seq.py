@@ -302,14 +302,16 @@ def euler_walk(n: int) -> list[tuple[int, int]]:
     return [((a ^ b).bit_length() - 1, b) for a, b in zip(path, path[1:])]
 
 
-def walk_events(ins: list[str], vdd: float, th: Thresholds, repeat: int = 2, seed: int = 1):
-    """(events [(t50 ns, pin, new value, state)], {pin: PWL points}, tstop ns) of the structure deck."""
+def walk_events(ins: list[str], vdd: float, th: Thresholds, repeat: int = 2, seed: int = 1, more: int = 1):
+    """(events [(t50 ns, pin, new value, state)], {pin: PWL points}, tstop ns) of the structure deck.
+    seed / more: the random part's seed and length factor (a second deck where the first left a
+    combination unseen: derive_structures)."""
     rnd = random.Random(seed)
     walk = euler_walk(len(ins)) * repeat
     st = walk[-1][1] if walk else 0
     # histories the walk misses (a stored 1 with D = 0, ...); 16 times as many beyond three inputs, so
     # that a next state of several pins is seen at every (pins, present state) combination
-    for _ in range(RANDOM_CHANGES * len(ins) * (1 if len(ins) <= 3 else 16)):
+    for _ in range(RANDOM_CHANGES * len(ins) * (1 if len(ins) <= 3 else 16) * more):
         b = rnd.randrange(len(ins))
         st ^= 1 << b
         walk.append((b, st))
@@ -326,12 +328,13 @@ def walk_events(ins: list[str], vdd: float, th: Thresholds, repeat: int = 2, see
     return events, waves, t
 
 
-def structure_job(kit: Kit, cell: str, pvt: PVT, th: Thresholds, subckt: str) -> tuple[Job, dict]:
-    """The structure deck of one (cell, PVT) and what `classify` needs besides its result."""
+def structure_job(kit: Kit, cell: str, pvt: PVT, th: Thresholds, subckt: str, seed: int = 1) -> tuple[Job, dict]:
+    """The structure deck of one (cell, PVT) and what `classify` needs besides its result. seed > 1: a
+    second walk (another seed, twice the random changes)."""
     ins, outs = netlist_io(subckt)
     if not ins or not outs:
         raise KitError(f"{cell}: no inputs or no outputs in its netlist")
-    events, waves, tstop = walk_events(ins, pvt.vdd, th)
+    events, waves, tstop = walk_events(ins, pvt.vdd, th, seed=seed, more=1 if seed == 1 else 2)
     pins = subckt.splitlines()[0].split()[2:]
     conn = {p: _node(p) for p in ins}
     conn.update({o: f"y_{o.lower()}" for o in outs})
@@ -348,14 +351,18 @@ def structure_job(kit: Kit, cell: str, pvt: PVT, th: Thresholds, subckt: str) ->
                   vmid=fnum(pvt.vdd / 2), temp=fnum(pvt.temp), models=kit.model_line(pvt.corner),
                   subckt=subckt.strip(), sources="\n".join(src), instances="\n".join(inst),
                   tstep=f"{FUNC_TSTEP_PS:g}p", tstop=f"{fnum(tstop)}n", measures="\n".join(meas))
-    return Job(f"{pvt.name}__{cell}__structure", deck), {"ins": ins, "outs": outs, "events": events}
+    return Job(f"{pvt.name}__{cell}__structure" + ("" if seed == 1 else f"{seed}"), deck), \
+        {"ins": ins, "outs": outs, "events": events}
 
 
 def _rows(levels: list, events, ins) -> list[dict]:
+    """One row per input change: the state before / after, Q before (q0) and after (q1). A None event
+    joins two structure decks' samples (classify: a second walk) and gives no row."""
     rows = []
-    for k, (t, pin, val, s) in enumerate(events):
-        if levels[k] is None:
+    for k, ev in enumerate(events):
+        if ev is None or levels[k] is None:
             continue
+        t, pin, val, s = ev
         prev = s ^ (1 << ins.index(pin))
         rows.append(dict(pin=pin, to=val, before={p: (prev >> i) & 1 for i, p in enumerate(ins)},
                          after={p: (s >> i) & 1 for i, p in enumerate(ins)}, q0=levels[k], q1=levels[k + 1]))
@@ -493,11 +500,17 @@ def ff_functions(free: list[dict], ins: list[str], fp: set) -> list[dict]:
     return out
 
 
-def classify(cell: str, res: dict, meta: dict, vdd: float, deck: str) -> Structure | None:
+def classify(cell: str, res: dict, meta: dict, vdd: float, deck: str, more: tuple = ()) -> Structure | None:
     """None for a combinational cell, else its Structure; an error naming the cell for a state-holding
-    cell whose structure is not (yet) one of the supported kinds."""
-    ins, outs, events = meta["ins"], meta["outs"], meta["events"]
+    cell whose structure is not (yet) one of the supported kinds. more: (result, meta) of further
+    structure decks of the same cell, whose samples are read as a continuation (a None event between)."""
+    ins, outs, events = meta["ins"], meta["outs"], list(meta["events"])
     lv = samples(res["meas"], len(events) + 1, outs, vdd, deck)
+    for r2, m2 in more:
+        l2 = samples(r2["meas"], len(m2["events"]) + 1, outs, vdd, deck)
+        l2 = {o: [None if v[0] == "Z" else v[0]] + v[1:] for o, v in l2.items()}   # its DC start, as infer's
+        events += [None] + list(m2["events"])
+        lv = {o: lv[o] + l2[o] for o in outs}
     state = [o for o in outs if not is_combinational(lv[o], events, ins)]
     if not state:
         return None
@@ -593,8 +606,27 @@ def derive_structures(kit: Kit, points: list[tuple[str, PVT]], netlists: dict | 
         metas.append(m)
     res = run_jobs(jobs, n_jobs=n_jobs, cache=cache, dask=dask, label="structure")
     from ..run.runner import deck_dir
-    return {(cell, pvt.name): classify(cell, r, m, pvt.vdd, str(deck_dir() / f"{j.name}.sp"))
-            for (cell, pvt), r, m, j in zip(points, res, metas, jobs)}
+    out, again = {}, []
+    for (cell, pvt), r, m, j in zip(points, res, metas, jobs):
+        try:
+            out[(cell, pvt.name)] = classify(cell, r, m, pvt.vdd, str(deck_dir() / f"{j.name}.sp"))
+        except TTWError as e:
+            if "explanations" not in str(e):
+                raise
+            again.append((cell, pvt, r, m, j))
+    if again:
+        # the walk left a (pins, state) combination unseen (sky130 sdfrtp_1: 14 of the 16 of D, SCD, SCE and
+        # the state at the clock edge): a second walk (seed 2, twice the random changes), read together
+        jobs2 = []
+        for cell, pvt, _, _, _ in again:
+            th = Thresholds.from_header(libhdr.header(shipped_for(kit, pvt)))
+            sub = (netlists or {}).get(cell) or kit.cell_subckt(cell)
+            jobs2.append(structure_job(kit, cell, pvt, th, sub, seed=2))
+        res2 = run_jobs([j for j, _ in jobs2], n_jobs=n_jobs, cache=cache, dask=dask, label="structure (2nd walk)")
+        for (cell, pvt, r, m, j), (j2, m2), r2 in zip(again, jobs2, res2):
+            out[(cell, pvt.name)] = classify(cell, r, m, pvt.vdd, f"{deck_dir() / j.name}.sp + {j2.name}.sp",
+                                             more=((r2, m2),))
+    return out
 
 
 def check_declared(cell: str, st: Structure, facts: dict, ins: list[str]) -> None:
@@ -782,6 +814,20 @@ def release_stim(st: Structure, vdd: float, th: Thresholds) -> C2QStim:
     q_to = {"clear": "fall", "preset": "rise"}[sub]
     return C2QStim(pin, [(t1, "fall" if level else "rise", q_to)], fixed, t1 + PERIOD - _t(0.5),
                    lambda r: wave(inact, [(t0, r, act), (t1, r, inact)]))
+
+
+def latch_release_stim(st: Structure, which: str, vdd: float) -> C2QStim:
+    """A latch's clear (preset) released while it is transparent: the enable held on, D at the value the
+    pin does not force; the pin goes active at T_INIT + P / 2 (Q forced) and is released at T_INIT + P
+    (its slew the related one): Q moves back to D (the kit's cell_rise of a clear arc)."""
+    pin, level = getattr(st, which)
+    qv = 0 if which == "clear" else 1
+    act, inact = (vdd, 0.0) if level else (0.0, vdd)
+    t0, t1 = T_INIT + PERIOD / 2, T_INIT + PERIOD
+    on = vdd if st.rising else 0.0
+    fixed = {st.clock: [(0.0, on)], **st.data_held(vdd, 1 - qv), **st.others_held(pin, vdd)}
+    return C2QStim(pin, [(t1, "fall" if level else "rise", "rise" if qv == 0 else "fall")], fixed,
+                   t1 + PERIOD - _t(0.5), lambda r: wave(inact, [(t0, r, act), (t1, r, inact)]))
 
 
 def c2q_deck(kit: Kit, cell: str, pvt: PVT, th: Thresholds, subckt: str, out: str, stim: C2QStim,
@@ -1001,6 +1047,32 @@ def recovery_probe(st: Structure, which: str, vdd: float, th: Thresholds, cs: fl
         return Probe(f"recovery_c{cs:g}_r{rs:g}{tag}", fixed, pin, pts, _t(2.5), _t(-1.0), T_CLK2, "fall" if qv else "rise", key)
     return Probe(f"removal_c{cs:g}_r{rs:g}{tag}", fixed, pin, pts, _t(2.5), _t(-0.9), T_CLK2, "rise" if qv else "fall", key,
                  mode="stay", stay_from=T_CLK2 - rc / 2)
+
+
+def latch_recovery_probe(st: Structure, which: str, vdd: float, th: Thresholds, gs: float, rs: float, kind: str,
+                         ttype: str) -> Probe:
+    """A latch's clear (preset) released around the enable's closing edge T_CLK2 (the enable on from
+    T_INIT), D the value the pin does not force. recovery (x = t_close - t_release): released while
+    transparent, Q must follow D with at most the push-out of its release -> Q delay (the reference is the
+    release edge, moving with x, as a latch's setup) and keep it after the close; removal (x = t_release -
+    t_close): released after the close, Q must keep the forced value ("stay")."""
+    pin, level = getattr(st, which)
+    qv = 0 if which == "clear" else 1
+    rg, rr = th.ramp(gs), th.ramp(rs)
+    act, inact = (vdd, 0.0) if level else (0.0, vdd)
+    on, off = (vdd, 0.0) if st.rising else (0.0, vdd)
+    fixed = {st.clock: wave(off, [(T_INIT, rg, on), (T_CLK2, rg, off)]), **st.data_held(vdd, 1 - qv),
+             **st.others_held(pin, vdd)}
+    table = "fall_constraint" if level else "rise_constraint"
+    key = (pin, st.clock, ttype, table, gs, rs, 0)
+    moves, keeps = ("rise", "fall") if qv == 0 else ("fall", "rise")
+    if kind == "recovery":
+        pts = _fixed_pts([(0.0, act)]) + _edge_pts(T_CLK2, rr, act, inact, -1.0)
+        return Probe(f"recovery_g{gs:g}_r{rs:g}", fixed, pin, pts, _t(2.5), _t(-1.0), T_CLK2, moves, key,
+                     tref_kx=-1.0)
+    pts = _fixed_pts([(0.0, act)]) + _edge_pts(T_CLK2, rr, act, inact, +1.0)
+    return Probe(f"removal_g{gs:g}_r{rs:g}", fixed, pin, pts, _t(2.5), _t(-0.9), T_CLK2, keeps, key,
+                 mode="stay", stay_from=T_CLK2 - rg / 2)
 
 
 def nonseq_probe(st: Structure, vdd: float, th: Thresholds, rel_s: float, pin_s: float, which: str, kind: str,
@@ -1288,14 +1360,31 @@ def arc_specs(st: Structure, facts: dict) -> list[ArcSpec]:
                 for k in ("setup", "hold"):
                     add(pin, rel, f"non_seq_{k}_{rel_edge}", None, ("fall_constraint" if level else "rise_constraint",))
     else:
-        if st.clear or st.preset:
-            raise TTWError(f"{facts['cell']}: a latch with clear / preset is not supported yet (issue 20)")
+        if st.clear and st.preset:
+            raise TTWError(f"{facts['cell']}: a latch with both clear and preset is not supported yet (issue 20)")
         shut = "falling" if st.rising else "rising"          # the closing edge of the enable
         add(st.out, st.clock, f"{e}_edge", "non_unate", delay4)
         add(st.out, st.data, "combinational", "positive_unate", delay4)
         add(st.data, st.clock, f"setup_{shut}", None, both)
         add(st.data, st.clock, f"hold_{shut}", None, both)
         add(st.clock, st.clock, "min_pulse_width", None, ("rise_constraint" if st.rising else "fall_constraint",))
+        for which in ("clear", "preset"):       # a latch's clear / preset (sky130 dlrtp / dlrbn, sg13g2 dlhr)
+            v = getattr(st, which)
+            if not v:
+                continue
+            pin, level = v
+            qd, od = ("fall", "rise") if which == "clear" else ("rise", "fall")
+            sense = ("positive_unate" if which == "clear" else "negative_unate") if not level else \
+                ("negative_unate" if which == "clear" else "positive_unate")
+            # its release while the latch is transparent moves Q back to D: the kit's cell_<od> tables of
+            # the same arc, where it has their grid (sky130 yes, sg13g2 no)
+            tabs = (f"cell_{qd}", f"{qd}_transition") + tuple(
+                t for t in (f"cell_{od}", f"{od}_transition") if _has_grid(facts, st.out, pin, which, t))
+            add(st.out, pin, which, sense, tabs)
+            rel = "fall_constraint" if level else "rise_constraint"
+            add(pin, st.clock, f"recovery_{shut}", None, (rel,))
+            add(pin, st.clock, f"removal_{shut}", None, (rel,))
+            add(pin, pin, "min_pulse_width", None, ("rise_constraint" if level else "fall_constraint",))
     if st.out_n:       # the complementary output: the same arcs, each output direction swapped
         swap = {"clear": "preset", "preset": "clear"}
         flip = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "non_unate"}
@@ -1333,7 +1422,8 @@ def probes_of(pl: SeqPlan, th: Thresholds) -> list[Probe]:
                 P += [nonseq_probe(st, vdd, th, c, r, which, kind, tt) for c, r in itertools.product(*ax)]
             elif tt.startswith(("recovery_", "removal_")):
                 which = "clear" if st.clear and a.pin == st.clear[0] else "preset"
-                P += [recovery_probe(st, which, vdd, th, c, r, tt.split("_")[0], tt) for c, r in itertools.product(*ax)]
+                probe = latch_recovery_probe if st.kind == "latch" else recovery_probe
+                P += [probe(st, which, vdd, th, c, r, tt.split("_")[0], tt) for c, r in itertools.product(*ax)]
             elif tt == "min_pulse_width" and a.pin == st.clock:
                 P += [mpw_probe(st, vdd, th, c, tname == "rise_constraint") for c in i1]
             elif tt == "min_pulse_width":
@@ -1359,6 +1449,8 @@ def c2q_specs(pl: SeqPlan, th: Thresholds) -> list[tuple[ArcSpec, C2QStim, str]]
             stims.append((async_stim(st, which, vdd, th), ""))
             if which == st.dominant:
                 stims.append((release_stim(st, vdd, th), "_release"))
+            elif st.kind == "latch" and len(a.tables) > 2:     # the release while transparent
+                stims.append((latch_release_stim(st, which, vdd), "_release"))
         for stim, tag in stims:
             if neg:         # Q_N: the same events, the output moving the other way
                 other = {"rise": "fall", "fall": "rise"}
