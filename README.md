@@ -335,7 +335,15 @@ Sequential cells (`ttw/char/seq.py`, issue 20; figures in reports/seq_tt.md):
   the template's variables (`SeqPlan.swapped`); its 2.5 ns slews stretch the stimulus timeline (ramps
   kept). Figures: reports/seq_tt.md (second step); known misses: the `kit-median-seq-*`,
   `kit-median-dlclkp1`, `kit-median-sg13g2-lgcp1` rows.
-- Not yet: leakage of sequential cells; clock gates other than latch_posedge with two inputs.
+- Since issue 22's library run: latches with a clear or a preset (clear -> Q; its release while the latch
+  is transparent, the kit's cell_rise of that arc, where the kit has the grid; recovery / removal against
+  the enable's closing edge, a release while transparent must let Q follow D within the push-out and keep
+  it, a release after the close must leave Q forced; the pin's pulse width), precontrol clock gates (a
+  test enable beside the enable: the latch captures GATE | SCE, `latch_posedge_precontrol`, setup / hold
+  on both pins with the other held off), and a second structure walk (another seed, twice the random
+  changes) read together with the first where the first left a (pins, state) combination unseen at the
+  clock edge (scan flops with clear: sdfrtp_1 saw 14 of 16).
+- Not yet: leakage of sequential cells; latches with both clear and preset.
 - Register-to-register (`python -m ttw.flows.reg2reg`, `tests/cases/reg2reg.v`): OpenSTA's min period and
   hold slack against ngspice bisection (to 1 ps, the tables' 10 % push-out criterion) on the same extracted
   netlists: -0.2 % and +1.3 % at tt (bar 10 %; reports/reg2reg_tt.md).
