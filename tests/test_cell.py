@@ -187,3 +187,19 @@ def test_function_not_the_kits_is_an_error(kit, tmp_cache):
         C.plan_cells(kit, [cell], [TT], n_jobs=1, cache=tmp_cache, netlists={cell: broken})
     # the kit's own netlist passes the same check
     assert C.plan_cells(kit, [cell], [TT], n_jobs=1, cache=tmp_cache)[0].functions["Y"]["function"] == "(!A)"
+
+
+def test_settle_stop_failure_falls_back_to_the_fixed_hold(kit, capsys):
+    """ngspice drops the time part of a `stop when time gt T` issued while the previous transient's time
+    is past T, and the level part alone can stop the next transient at once (a2111oi_0's D1 vector 0100:
+    every measure of its later slews 'out of interval'). That vector's deck is run again in the fixed-hold
+    form (bit-identical values where both run) and the cell is characterised; every table of the cell is
+    then within the kit bar (measured 2026-12-16: largest table median 19.6 %, D1->Y cell_fall)."""
+    from ttw.check.compare import KIT_BAR, compare_cell, kit_cell
+    cell = "sky130_fd_sc_hd__a2111oi_0"
+    r = characterise(kit, [cell], [TT], n_jobs=2)[0]
+    err = capsys.readouterr().err
+    assert "run again with the fixed hold" in err and "D1_Y_0100" in err, err[-2000:]
+    rows = compare_cell(build_cell(r), kit_cell(kit, TT.name, cell))["rows"]
+    assert len(rows) == 20 and all(x["median_rel_err"] <= KIT_BAR for x in rows), \
+        [(x["related_pin"], x["table"], x["median_rel_err"]) for x in rows]

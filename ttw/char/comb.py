@@ -528,6 +528,47 @@ def _settled_values(kit: Kit, pl: CellPlan, th: Thresholds, tj, res_list, n_jobs
     return per_stim
 
 
+def _fixed_hold_fallback(kit: Kit, work: list, got: list, failed: dict, n_jobs, cache, dask) -> list:
+    """Timing decks of the settle form that failed are run again in the fixed-hold form (HOLD "fixed",
+    every transient to its whole hold; measured bit-identical in every delay and transition where both
+    run, bench/README.md), vector by vector; `work`'s entries are replaced in place. Why: ngspice ignores
+    the time part of a `stop when time gt T ...` issued while the previous transient's time is past T
+    ("would set breakpoint in the past, ignored!"), and the level part alone can then stop the next
+    transient at its start, when the outputs already sit at the level the stop waits for (sky130
+    a2111oi_0 D1 vector 0100: every measure of slews 3..7 'out of interval'). A fixed-form failure is an
+    error naming its deck."""
+    global HOLD
+    k, redo = 0, []
+    for w, (pl, th, tj) in enumerate(work):
+        bad = {tj[i][0] for i in range(len(tj)) if k + i in failed}
+        if bad:
+            redo.append((w, pl, th, bad))
+        k += len(tj)
+    old, HOLD = HOLD, "fixed"
+    try:
+        new = {w: timing_jobs(kit, pl, th, stims=sorted(bad, key=lambda st: st.tag)) for w, pl, th, bad in redo}
+    finally:
+        HOLD = old
+    for w, pl, th, bad in redo:
+        _warn(f"{pl.cell} at {pl.pvt.name}: {len(bad)} vector(s) whose settle-stop deck failed "
+              f"({next(failed[i] for i in failed)[:160]}); run again with the fixed hold")
+    flat = [j for w in new for *_, j in new[w]]
+    res = iter(run_jobs(flat, n_jobs=n_jobs, cache=cache, dask=dask, label="timing (fixed hold)"))
+    fixed = {w: [next(res) for _ in new[w]] for w in new}
+    # rebuild the flat result list: the failed vectors' entries leave, their fixed-hold entries come in
+    out, k = [], 0
+    for w, (pl, th, tj) in enumerate(work):
+        part = got[k:k + len(tj)]
+        k += len(tj)
+        if w in new:
+            bad = {e[0] for e in new[w]}
+            keep = [(e, r) for e, r in zip(tj, part) if e[0] not in bad]
+            tj[:] = [e for e, _ in keep] + list(new[w])
+            part = [r for _, r in keep] + fixed[w]
+        out += part
+    return out + got[k:]
+
+
 def _warn(msg: str) -> None:
     import sys
     print(f"ttw: {msg}", file=sys.stderr, flush=True)
@@ -553,7 +594,14 @@ def characterise(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache
     ljobs = [leakage_job(kit, pl.cell, pl.pvt, pl.subckt) for pl in plans]   # one DC deck per point
     jobs = [j for _, _, tj in work for *_, j in tj] + [j for _, j in pjobs] + [j for j, _ in ljobs] \
         + [j for pp in pw if pp for j in _power.jobs_of(pp)]
-    results = iter(run_jobs(jobs, n_jobs=n_jobs, cache=cache, dask=dask, label="timing"))
+    got, failed = run_jobs(jobs, n_jobs=n_jobs, cache=cache, dask=dask, label="timing", partial=True)
+    n_timing = sum(len(tj) for _, _, tj in work)
+    if failed and HOLD == "settle" and all(i < n_timing for i in failed):
+        got = _fixed_hold_fallback(kit, work, got, failed, n_jobs, cache, dask)
+    elif failed:
+        errs = list(dict.fromkeys(failed.values()))
+        raise RunError(errs[0] + (f" (and {len(errs) - 1} more: " + "; ".join(errs[1:4]) + ")" if len(errs) > 1 else ""))
+    results = iter(got)
     timing_res = [[next(results) for _ in tj] for _, _, tj in work]
     pin_res = [next(results) for _ in pjobs]
     leak = [leakage_model(next(results), meta, pl.pvt.vdd, j.name) for pl, (j, meta) in zip(plans, ljobs)]

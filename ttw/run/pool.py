@@ -139,8 +139,11 @@ def _say(msg: str) -> None:
 
 
 def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = None,
-             dask: str | None = None, progress: bool | None = None, label: str = "ngspice") -> list[dict]:
-    """Results in the order of `jobs`. Raises RunError listing every failed deck.
+             dask: str | None = None, progress: bool | None = None, label: str = "ngspice",
+             partial: bool = False):
+    """Results in the order of `jobs`. Raises RunError listing every failed deck; partial=True returns
+    (results with None where a deck failed, {index in jobs: error line}) instead (a caller that has
+    another form of those decks to try: ttw.char.comb's fixed-hold fallback).
 
     Progress (stderr; progress=False silences it): at once a line with the decks to run and those
     served from the cache, then a line at least every 10 s (terminal or not) and at every 10 % of the
@@ -166,6 +169,7 @@ def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = N
             stats.hits += 1
     stats.discarded = cache.discarded
     errors = []
+    err_by_key: dict[str, str] = {}
     show = progress is not False
     n = n_jobs or default_jobs()
     PROGRESS.update(cached=stats.hits, total=stats.hits + len(todo))
@@ -211,6 +215,7 @@ def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = N
                     done[0] = i
                     if err:
                         errors.append(err)
+                        err_by_key[k] = err
                     else:
                         results[k] = v
                         stats.runs += 1
@@ -239,10 +244,14 @@ def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = N
     if show and (todo or len(jobs) >= 20):
         _say(f"[{label}] done: {stats.runs} run, {stats.hits} cached, {len(errors)} failed; wall "
              f"{stats.wall:.1f} s, ngspice {stats.analysis_time:.1f} s")
-    if errors:
+    if errors and not partial:
         more = f" (and {len(errors) - 1} more: " + "; ".join(errors[1:4]) + ")" if len(errors) > 1 else ""
         raise RunError(errors[0] + more)
-    return [results[k] if j.part is None else split_part(results[k], j.part) for j, k in zip(jobs, keys)]
+    out = [None if k not in results else results[k] if j.part is None else split_part(results[k], j.part)
+           for j, k in zip(jobs, keys)]
+    if partial:
+        return out, {i: err_by_key[k] for i, k in enumerate(keys) if k in err_by_key}
+    return out
 
 
 def split_part(res: dict, part: int) -> dict:
