@@ -521,7 +521,8 @@ def classify(cell: str, res: dict, meta: dict, vdd: float, deck: str, more: tupl
     expl = [o for o in outs if len(infs[o]["candidates"]) == 1]
     if len(outs) == 2:
         a, b = outs
-        if any(x is not None and y is not None and x == y for x, y in zip(lv[a], lv[b])):
+        # (a DC start with the storage loop at mid-supply reads "Z" on both: not a logic level, not compared)
+        if any(x in ("0", "1") and x == y for x, y in zip(lv[a], lv[b])):
             raise TTWError(f"{cell}: outputs {a} and {b} are not complements in the structure deck {deck}")
         # both describe the state; the output whose next state has fewer negated pins is IQ
         expl.sort(key=lambda x: _negations(infs[x]["candidates"][0]))
