@@ -39,6 +39,8 @@ EXPECTED = {
     H + "dlclkp_1": S("icg", "CLK", "rising", "GATE", "GCLK"),
     # a latch with clear: its D = 0 looked forcing until the one-explanation fallback (ttw.char.seq.infer)
     H + "dlrtp_1": S("latch", "GATE", "rising", "D", "Q", clear=("RESET_B", 0)),
+    # transparent-low with clear: GATE_N = 0 looked forcing under D = 0 until the barred-pin rounds
+    H + "dlrtn_1": S("latch", "GATE_N", "falling", "D", "Q", clear=("RESET_B", 0)),
     # a precontrol clock gate: the latch captures GATE | SCE (latch_posedge_precontrol, the kit's statetable)
     H + "sdlclkp_1": S("icg", "CLK", "rising", "GATE", "GCLK", next_state="GATE | SCE"),
     # scan flop with clear: the first walk leaves 2 of the 16 (D, SCD, SCE, state) combinations at the clock

@@ -392,6 +392,31 @@ def infer(levels: list, events, ins: list[str]) -> dict:
         raise RunError("output goes to high impedance in a cell with state: not supported")
     q = [None if x is None else int(x) for x in levels]
     rows = _rows(q, events, ins)
+    forcing, rank = _forcing(rows, ins)
+    free, cands = _candidates(rows, ins, forcing)
+    if not cands and forcing:
+        # a data pin can look forcing when the walk never held the other state against it (dlrtp_1: D = 0
+        # was always seen with Q = 0, because Q = 1 was never held while D fell with GATE closed), and a
+        # second-round pin can look forcing only under it (dlrtn_1: GATE_N = 0 with D = 1): the forcing
+        # rounds again with one pin barred at a time, keeping the reading in which that very pin is the one
+        # explanation's data (the structure is then checked against the kit's declaration, check_declared)
+        for p in dict.fromkeys(x for x, _ in forcing):
+            f2, r2 = _forcing(rows, ins, barred={p})
+            fr2, c2 = _candidates(rows, ins, f2)
+            if len(c2) == 1 and c2[0]["data"] == p:
+                forcing, rank, free, cands = f2, r2, fr2, c2
+                break
+    both = None        # Q while every forcing pin is active (None: not seen or fewer than two pins)
+    if len(forcing) == 2:
+        qs = {r["q1"] for r in rows if all(r["after"][p] == L for (p, L) in forcing)}
+        both = qs.pop() if len(qs) == 1 else None
+    return {"forcing": [(p, L, c) for (p, L), c in forcing.items()], "candidates": cands, "rank": rank,
+            "both": both}
+
+
+def _forcing(rows: list, ins: list[str], barred: set = frozenset()) -> tuple[dict, dict]:
+    """({(pin, level): q}, {(pin, level): round}) of the pins that force Q (see infer); `barred` pins are
+    never taken as forcing."""
     forcing: dict = {}
     rank: dict = {}
     # round 1: pins that force Q whatever the others; round 2: pins that force it while no round-1 pin
@@ -400,7 +425,7 @@ def infer(levels: list, events, ins: list[str]) -> dict:
         pool = [r for r in rows if not any(r["after"][p] == L for (p, L) in forcing)]
         new = {}
         for p in ins:
-            if any(p == fp_ for fp_, _ in forcing):
+            if p in barred or any(p == fp_ for fp_, _ in forcing):
                 continue
             for L in (0, 1):
                 qs = {r["q1"] for r in pool if r["after"][p] == L}
@@ -413,25 +438,7 @@ def infer(levels: list, events, ins: list[str]) -> dict:
             break
         forcing.update(new)
         rank.update({k: rnd for k in new})
-    free, cands = _candidates(rows, ins, forcing)
-    if not cands and forcing:
-        # a data pin can look forcing when the walk never held the other state against it (dlrtp_1: D = 0
-        # was always seen with Q = 0, because Q = 1 was never held while D fell with GATE closed): drop
-        # one "forcing" pin at a time and keep the reading in which that very pin is the one explanation's
-        # data (the structure is then checked against the kit's declaration, ttw.char.seq.check_declared)
-        for k in list(forcing):
-            rest = {x: v for x, v in forcing.items() if x != k}
-            f2, c2 = _candidates(rows, ins, rest)
-            if len(c2) == 1 and c2[0]["data"] == k[0]:
-                forcing, free, cands = rest, f2, c2
-                rank.pop(k, None)
-                break
-    both = None        # Q while every forcing pin is active (None: not seen or fewer than two pins)
-    if len(forcing) == 2:
-        qs = {r["q1"] for r in rows if all(r["after"][p] == L for (p, L) in forcing)}
-        both = qs.pop() if len(qs) == 1 else None
-    return {"forcing": [(p, L, c) for (p, L), c in forcing.items()], "candidates": cands, "rank": rank,
-            "both": both}
+    return forcing, rank
 
 
 def _candidates(rows: list, ins: list[str], forcing: dict) -> tuple[list, list]:
