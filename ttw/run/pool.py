@@ -47,6 +47,9 @@ class PoolStats:
 
 
 LAST_STATS = PoolStats()
+#: decks that failed in this process, by key: a deck asked for again in the same process (ttw library's
+#: halving of a failed batch) gives its error at once instead of running again; never written to the cache
+FAILED: dict[str, str] = {}
 #: the stats of every run_jobs call of this process, in order (the benchmark reads the stages from it)
 HISTORY: list[PoolStats] = []
 
@@ -170,6 +173,10 @@ def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = N
     stats.discarded = cache.discarded
     errors = []
     err_by_key: dict[str, str] = {}
+    for k in [k for k in todo if k in FAILED]:       # failed before in this process: the same error
+        del todo[k]
+        errors.append(FAILED[k])
+        err_by_key[k] = FAILED[k]
     show = progress is not False
     n = n_jobs or default_jobs()
     PROGRESS.update(cached=stats.hits, total=stats.hits + len(todo))
@@ -215,7 +222,7 @@ def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = N
                     done[0] = i
                     if err:
                         errors.append(err)
-                        err_by_key[k] = err
+                        err_by_key[k] = FAILED[k] = err
                     else:
                         results[k] = v
                         stats.runs += 1
