@@ -362,13 +362,17 @@ class CellResult:
       the fall grid's (one deck for both);
     caps: {input pin: {"capacitance", "rise_capacitance", "fall_capacitance"}};
     leakage: ttw.char.leakage.leakage_model ({"cell_leakage_power", "states": [{when, power, ...}]});
-    power: ttw.char.power.PowerResult (internal power, pJ) when characterise ran with power=True, else None.
+    power: ttw.char.power.PowerResult (internal power, pJ) when characterise ran with power=True, else None;
+    superset: with superset grids, every written table on its own grid (refine_grids): {(pin, related_pin,
+      (timing_type, timing_sense, table), stim or None): (index_1, index_2, values)}; `tables` then holds the
+      level-1 fine grid (plan.grids) only.
     """
     plan: CellPlan
     tables: dict
     caps: dict
     leakage: dict
     power: object = None
+    superset: dict | None = None
 
     @property
     def cell(self) -> str:
@@ -430,9 +434,12 @@ SETTLE_RETRIES = (2.0, 4.0)   # hold scales tried, in turn, for a vector whose o
 
 
 def timing_jobs(kit: Kit, pl: CellPlan, th: Thresholds, points=None, stims=None,
-                hold_scale: float = 1.0) -> list[tuple]:
+                hold_scale: float = 1.0, tag: str = "_x", disable_slews=None,
+                chunk: int | None = None) -> list[tuple]:
     """(stim, slew, loads, Job) for every stimulus (or `stims`) and input slew of the grid (or of
-    `points`)."""
+    `points`: {(pin, related_pin): [(slew, [loads])]}, decks named with `tag`). disable_slews: with
+    points, the slews whose disable deck is run (default every slew of the points); chunk: with points,
+    at most this many slews per ngspice process."""
     out = []
     for st in (pl.stims if stims is None else stims):
         i1, i2, _ = pl.grids[(st.pin, st.related_pin)]
@@ -449,14 +456,20 @@ def timing_jobs(kit: Kit, pl: CellPlan, th: Thresholds, points=None, stims=None,
             # three shorter processes run side by side (the kit-grid decks stay as they were)
             runs = [(loads, slews[k:k + math.ceil(len(slews) / 3)]) for loads, slews in runs
                     for k in range(0, len(slews), math.ceil(len(slews) / 3))]
+        elif points and chunk:
+            runs = [(loads, slews[k:k + chunk]) for loads, slews in runs for k in range(0, len(slews), chunk)]
         for loads, slews in runs:
             deck = arc_deck_multi(kit, pl.cell, st, slews, loads, pl.pvt, th, pl.subckt,
                                   tstep_ps=TRISTATE_TSTEP_PS if st.tristate else TSTEP_PS, hold_scale=hold_scale)
-            name = f"{pl.pvt.name}__{pl.cell}__{st.tag}__s{slews[0]:.5g}-{slews[-1]:.5g}" + ("_x" if points else "") \
+            name = f"{pl.pvt.name}__{pl.cell}__{st.tag}__s{slews[0]:.5g}-{slews[-1]:.5g}" + (tag if points else "") \
+                + (f"_n{len(loads)}" if points and chunk else "") \
                 + (f"_hold{hold_scale:g}" if hold_scale != 1.0 else "")
             out.extend((st, s, list(loads), Job(name, deck, j)) for j, s in enumerate(slews))
         if st.tristate and hold_scale == 1.0:
-            out.extend(disable_jobs(kit, pl, th, st, slews_loads, points is not None))
+            dl = slews_loads if disable_slews is None else \
+                [(s, ls) for s, ls in slews_loads if any(math.isclose(s, d, rel_tol=1e-12) for d in disable_slews)]
+            if dl:
+                out.extend(disable_jobs(kit, pl, th, st, dl, points is not None, tag))
     return out
 
 
@@ -464,7 +477,8 @@ class DisableJob(Job):
     """A three-state disable deck (ttw.char.tristate): one value per slew, the same at every load."""
 
 
-def disable_jobs(kit: Kit, pl: CellPlan, th: Thresholds, st: Stim, slews_loads, offgrid: bool) -> list[tuple]:
+def disable_jobs(kit: Kit, pl: CellPlan, th: Thresholds, st: Stim, slews_loads, offgrid: bool,
+                 tag: str = "_x") -> list[tuple]:
     """(stim, slew, loads, DisableJob) per slew of the stimulus's disable edge (none when it has none)."""
     dis = [e for e in edges(st) if e[1] == "three_state_disable"]
     if not dis:
@@ -476,7 +490,7 @@ def disable_jobs(kit: Kit, pl: CellPlan, th: Thresholds, st: Stim, slews_loads, 
     deck = tristate.disable_deck(pl.cell, pins, pl.subckt, kit.model_line(pl.pvt.corner), pl.pvt.corner,
                                  pl.pvt.vdd, pl.pvt.temp, st.related_pin, st.pin, st.side, edge,
                                  "0" if rf == "rise" else "1", slews, th)
-    name = f"{pl.pvt.name}__{pl.cell}__{st.tag}__disable" + ("_x" if offgrid else "")
+    name = f"{pl.pvt.name}__{pl.cell}__{st.tag}__disable" + (tag if offgrid else "")
     return [(st, s, loads[s], DisableJob(name, deck, j)) for j, s in enumerate(slews)]
 
 
@@ -493,11 +507,13 @@ def values_of(st: Stim, loads: list, job: Job, res: dict, vdd: float, th: Thresh
     return edge_values(res, timing_edges(st), len(loads), vdd, job.name, th)
 
 
-def _settled_values(kit: Kit, pl: CellPlan, th: Thresholds, tj, res_list, n_jobs, cache, dask) -> dict:
-    """{stim: {(ttype, sense, table): [row per slew]}}. A vector whose output did not settle within
-    the hold is run again with the hold scaled by SETTLE_RETRIES in turn (its own decks, named
-    _hold<scale>); still unsettled after the last one, the SettleError naming the deck is raised."""
-    per_stim: dict = {}
+def _settled(kit: Kit, pl: CellPlan, th: Thresholds, tj, res_list, n_jobs, cache, dask,
+             **retry) -> dict:
+    """{stim: [(slew, loads, {(ttype, sense, table): [value per load]})]} in the order of `tj`. A vector
+    whose output did not settle within the hold is run again with the hold scaled by SETTLE_RETRIES in
+    turn (its own decks, named _hold<scale>; `retry`: the points / tag of timing_jobs that made `tj`);
+    still unsettled after the last one, the SettleError naming the deck is raised."""
+    out: dict = {}
     by_stim: dict = {}
     for (st, s, loads, job), res in zip(tj, res_list):
         by_stim.setdefault(st, []).append(((st, s, loads, job), res))
@@ -505,22 +521,169 @@ def _settled_values(kit: Kit, pl: CellPlan, th: Thresholds, tj, res_list, n_jobs
         scales = iter(SETTLE_RETRIES)
         while True:
             try:
-                rows: dict = {}
-                for (_, s, loads, job), res in items:
-                    for key, row in values_of(st, loads, job, res, pl.pvt.vdd, th).items():
-                        rows.setdefault(key, []).append(row)
-                per_stim[st] = rows
+                out[st] = [(s, loads, values_of(st, loads, job, res, pl.pvt.vdd, th))
+                           for (_, s, loads, job), res in items]
                 break
             except SettleError as e:
                 scale = next(scales, None)
                 if scale is None:
                     raise
                 _warn(f"{str(e)[:200]}; running this vector again with the hold x{scale:g}")
-                tj2 = timing_jobs(kit, pl, th, stims=[st], hold_scale=scale)
+                tj2 = timing_jobs(kit, pl, th, stims=[st], hold_scale=scale, **retry)
                 items = list(zip(tj2, run_jobs([j for *_, j in tj2], n_jobs=n_jobs, cache=cache, dask=dask,
                                                label="settle retry")))
                 items += [it for it in by_stim[st] if isinstance(it[0][3], DisableJob)]   # no hold there
+    return out
+
+
+def _settled_values(kit: Kit, pl: CellPlan, th: Thresholds, tj, res_list, n_jobs, cache, dask) -> dict:
+    """{stim: {(ttype, sense, table): [row per slew]}} of the grid's decks (see _settled)."""
+    per_stim: dict = {}
+    for st, items in _settled(kit, pl, th, tj, res_list, n_jobs, cache, dask).items():
+        rows: dict = {}
+        for _, _, vals in items:
+            for key, row in vals.items():
+                rows.setdefault(key, []).append(row)
+        per_stim[st] = rows
     return per_stim
+
+
+# --------------------------------------------------------------------------------------------- superset
+#: slews per ngspice process of the refinement decks (slews that share one set of loads)
+REFINE_CHUNK = 5
+
+
+def _written_tables(pl: CellPlan, pr: tuple, per_stim: dict) -> list[tuple]:
+    """(key, stim or None, [stims]) of every table written for the pin pair `pr`: the default arcs' (the
+    pointwise worst over their vectors, as the builder combines them: stim None) and, for combinational
+    arcs of several vectors, each vector's own (the conditional arcs)."""
+    groups: dict = {}
+    for st in pl.stims:
+        if (st.pin, st.related_pin) == pr:
+            for key in per_stim[st]:
+                groups.setdefault(key, []).append(st)
+    out = []
+    for key, sts in groups.items():
+        out.append((key, None, sts))
+        if key[0] == "combinational" and len(sts) > 1:
+            out += [(key, st, [st]) for st in sts]
+    return out
+
+
+def refine_grids(kit: Kit, plans_th: list, per_stims: list, n_jobs=None, cache=None, dask=None) -> list[dict]:
+    """Superset grids beyond the first level of midpoints (ttw.char.supergrid.Refiner), for every table
+    of every plan: rounds of decks (the points the tables' refiners ask for, every vector of the arc),
+    until no table has a cell left to check. Returns per plan {(pin, related_pin, key, stim or None):
+    (index_1, index_2, values)} (key: (timing_type, timing_sense, table); stim None: the default arc's
+    table, the worst over its vectors)."""
+    stores, refs = [], []
+    for (pl, th), per_stim in zip(plans_th, per_stims):
+        store: dict = {}        # pr -> {(slew, side, load): {stim: {key: value}}}
+        ref: dict = {}
+        for pr, (i1, i2, _) in pl.grids.items():
+            fl = pl.fall_loads.get(pr) or []
+            sides = [("r", c) for c in i2] + [("f", c) for c in fl]
+            d = store.setdefault(pr, {})
+            for st in [x for x in pl.stims if (x.pin, x.related_pin) == pr]:
+                for key, rows in per_stim[st].items():
+                    for s, row in zip(i1, rows):
+                        for (sd, c), v in zip(sides, row):
+                            d.setdefault((s, sd, c), {}).setdefault(st, {})[key] = v
+            k1, k2, _ = pl.kit_grids[pr]
+            kf = pl.kit_fall_loads.get(pr)
+            for key, st, sts in _written_tables(pl, pr, per_stim):
+                fall = pr in pl.fall_loads and "fall" in key[2]
+                side, x2, kx2 = ("f", fl, kf) if fall else ("r", list(i2), k2)
+                get = _getter(d, key, sts, side)
+                ref[(pr, key, st)] = (supergrid.Refiner(list(i1), x2, [[get(s, c) for c in x2] for s in i1],
+                                                        k1, kx2), side, sts)
+        stores.append(store)
+        refs.append(ref)
+    for rnd in range(2, 2 * supergrid.MAX_LEVEL + 2):
+        work = []
+        for (pl, th), store, ref in zip(plans_th, stores, refs):
+            want: dict = {}
+            for (pr, key, st), (r, side, _) in ref.items():
+                have = store[pr]
+                want.setdefault(pr, set()).update((s, side, c) for s, c in r.requests() if (s, side, c) not in have)
+            want = {pr: w for pr, w in want.items() if w}
+            if not want:
+                continue
+            points, sides_of, new_slews = {}, {}, {}
+            for pr, w in want.items():
+                per_slew: dict = {}
+                for s, sd, c in w:
+                    per_slew.setdefault(s, []).append((sd, c))
+                known = {s for s, _, _ in store[pr]}
+                new_slews[pr] = sorted(s for s in per_slew if s not in known)
+                points[pr] = []
+                for s, lst in sorted(per_slew.items()):
+                    lst.sort(key=lambda x: (x[0] == "f", x[1]))
+                    points[pr].append((s, [c for _, c in lst]))
+                    sides_of[(pr, s)] = [sd for sd, _ in lst]
+            dis = sorted({s for v in new_slews.values() for s in v})
+            tj = timing_jobs(kit, pl, th, points=points, tag=f"_r{rnd}", chunk=REFINE_CHUNK, disable_slews=dis)
+            work.append((pl, th, store, points, sides_of, new_slews, dis, tj))
+        if work:
+            n_pts = sum(len(ls) for w in work for p in w[3].values() for _, ls in p)
+            _warn(f"superset grids, round {rnd}: {n_pts} (slew, load) points of {sum(len(w[3]) for w in work)} "
+                  f"arcs in {len({w[0].cell for w in work})} cells")
+            res = iter(run_jobs([j for w in work for *_, j in w[7]], n_jobs=n_jobs, cache=cache, dask=dask,
+                                label=f"superset round {rnd}"))
+            for pl, th, store, points, sides_of, new_slews, dis, tj in work:
+                got = _settled(kit, pl, th, tj, [next(res) for _ in tj], n_jobs, cache, dask, points=points,
+                               tag=f"_r{rnd}", chunk=REFINE_CHUNK, disable_slews=dis)
+                for st, items in got.items():
+                    pr = (st.pin, st.related_pin)
+                    for s, loads, vals in items:
+                        for key, row in vals.items():
+                            for sd, c, v in zip(sides_of[(pr, s)], loads, row):
+                                store[pr].setdefault((s, sd, c), {}).setdefault(st, {})[key] = v
+                # a disable value is measured once per slew and written to every load column (its rule,
+                # ttw.char.tristate): the new points of a slew measured before take that slew's value
+                for pr, pts in points.items():
+                    d = store[pr]
+                    for st in [x for x in pl.stims if (x.pin, x.related_pin) == pr and x.tristate]:
+                        keys = {k for p in d.values() for k in p.get(st, {}) if k[0] == "three_state_disable"}
+                        for key in keys:
+                            for s, loads in pts:
+                                if s in new_slews[pr]:
+                                    continue
+                                have = {p[st][key] for (s2, _, _), p in d.items() if s2 == s and key in p.get(st, {})}
+                                if len(have) != 1:
+                                    raise RunError(f"{pl.cell} {st.tag}: disable values at slew {s:.6g} ns differ by "
+                                                   f"load or are missing: {sorted(have)}")
+                                for sd, c in zip(sides_of[(pr, s)], loads):
+                                    d.setdefault((s, sd, c), {}).setdefault(st, {})[key] = next(iter(have))
+        busy = False
+        for ref, store in zip(refs, stores):
+            for (pr, key, st), (r, side, sts) in ref.items():
+                if r.regions:
+                    r.step(_getter(store[pr], key, sts, side))
+                busy = busy or bool(r.regions)
+        if not work and not busy:
+            break
+    else:
+        raise RunError("superset grids: the refinement did not end within its level cap (a bug)")
+    out = []
+    for (pl, _), store, ref in zip(plans_th, stores, refs):
+        tabs = {}
+        for (pr, key, st), (r, side, sts) in ref.items():
+            tabs[(*pr, key, st)] = r.table(_getter(store[pr], key, sts, side))
+        capped = sum(r.capped for r, _, _ in ref.values())
+        if capped:
+            _warn(f"{pl.cell} at {pl.pvt.name}: {capped} grid cells reached the level cap "
+                  f"({supergrid.MAX_LEVEL}) while still missing {100 * supergrid.TOL:g} %")
+        out.append(tabs)
+    return out
+
+
+def _getter(d: dict, key: tuple, sts: list, side: str):
+    """get(slew, load): the table `key` at a simulated point (the worst over the vectors `sts`)."""
+    def get(s, c):
+        p = d[(s, side, c)]
+        return max(p[st][key] for st in sts)
+    return get
 
 
 def _warn(msg: str) -> None:
@@ -556,8 +719,11 @@ def characterise(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache
            for pl, pp in zip(plans, pw)]
     per_stims = [_settled_values(kit, pl, th, tj, res_list, n_jobs, cache, dask)
                  for (pl, th, tj), res_list in zip(work, timing_res)]
-    return [CellResult(pl, per_stim, pin_caps(pres, sides, pl.pvt.vdd), lk, pr)
-            for (pl, th, tj), per_stim, (sides, pj), pres, lk, pr in zip(work, per_stims, pjobs, pin_res, leak, pwr)]
+    grids = refine_grids(kit, [(pl, th) for pl, th, _ in work], per_stims, n_jobs, cache, dask) if superset \
+        else [None] * len(work)
+    return [CellResult(pl, per_stim, pin_caps(pres, sides, pl.pvt.vdd), lk, pr, g)
+            for (pl, th, tj), per_stim, (sides, pj), pres, lk, pr, g in zip(work, per_stims, pjobs, pin_res, leak, pwr,
+                                                                            grids)]
 
 
 DEFAULT_CELLS = list(kit_spec("sky130A").sample_cells)

@@ -68,28 +68,47 @@ def build_arcs(r: CellResult) -> list[TimingArc]:
     for (pin, rp, ttype, sense), by_stim in groups.items():
         i1, i2, tmpl = pl.grids[(pin, rp)]
         fall_i2 = pl.fall_loads.get((pin, rp))
+        k1, k2, _ = (pl.kit_grids or pl.grids)[(pin, rp)]
+        kf = (pl.kit_fall_loads if pl.kit_grids else pl.fall_loads).get((pin, rp))
 
-        def tables(tabs: dict) -> dict[str, Table]:
+        def tables(tabs: dict, st=None) -> dict[str, Table]:
             out = {}
             for k, v in tabs.items():
-                x2 = list(fall_i2 if fall_i2 is not None and "fall" in k else i2)
-                out[k] = superset_table(tmpl, list(i1), x2, np.asarray(v, float)) if pl.kit_grids else \
-                    Table(tmpl, list(i1), x2, np.asarray(v).tolist())
+                fall = fall_i2 is not None and "fall" in k
+                x2 = list(fall_i2 if fall else i2)
+                if r.superset is not None:      # refined beyond level 1 (ttw.char.comb.refine_grids)
+                    out[k] = grid_table(tmpl, *r.superset[(pin, rp, (ttype, sense, k), st)], k1, kf if fall else k2)
+                elif pl.kit_grids:
+                    out[k] = superset_table(tmpl, list(i1), x2, np.asarray(v, float), k1, kf if fall else k2)
+                else:
+                    out[k] = Table(tmpl, list(i1), x2, np.asarray(v).tolist())
             return out
 
         arcs.append(TimingArc(pin, rp, ttype, sense, None, None, tables(combine(list(by_stim.values())))))
         if ttype == "combinational" and len(by_stim) > 1:
             for st, tabs in by_stim.items():
-                arcs.append(TimingArc(pin, rp, ttype, sense, st.when, st.sdf_cond, tables(tabs)))
+                arcs.append(TimingArc(pin, rp, ttype, sense, st.when, st.sdf_cond, tables(tabs, st)))
     return arcs
 
 
-def superset_table(kit_template: str, x1: list, x2: list, v) -> Table:
-    """One table simulated on the fine grid, kept on the kit's points plus the midpoints its bilinear
-    reading needs (ttw.char.supergrid.select). The template is named for what it is: the kit's template
-    when the kit's grid sufficed, else ttw_delay_<rows>x<cols> (a delay template of that size)."""
-    rows, cols = supergrid.select(x1, x2, v)
-    if len(rows) == (len(x1) + 1) // 2 and len(cols) == (len(x2) + 1) // 2:
+def grid_table(kit_template: str, x1: list, x2: list, values, kit1, kit2) -> Table:
+    """A table on its own superset grid (every point simulated): the kit's template when the grid is the
+    kit's, else ttw_delay_<rows>x<cols> (a delay template of that size)."""
+    same = len(x1) == len(kit1) and len(x2) == len(kit2)
+    name = kit_template if same else f"ttw_delay_{len(x1)}x{len(x2)}"
+    return Table(name, list(x1), list(x2), np.asarray(values, float).tolist())
+
+
+def superset_table(kit_template: str, x1: list, x2: list, v, kit1=None, kit2=None) -> Table:
+    """One table simulated on the superset grid x1 x x2 (the kit's axes kit1 / kit2 and the midpoints
+    ttw.char.supergrid simulated; default: the level-1 fine grid, kit points at even positions), kept on
+    the kit's points plus the midpoints its bilinear reading needs (ttw.char.supergrid.select). The
+    template is named for what it is: the kit's template when the kit's grid sufficed, else
+    ttw_delay_<rows>x<cols> (a delay template of that size)."""
+    rows, cols = supergrid.select(x1, x2, v, kit1=kit1, kit2=kit2)
+    n1 = len(kit1) if kit1 is not None else (len(x1) + 1) // 2
+    n2 = len(kit2) if kit2 is not None else (len(x2) + 1) // 2
+    if len(rows) == n1 and len(cols) == n2:
         name = kit_template
     else:
         name = f"ttw_delay_{len(rows)}x{len(cols)}"
