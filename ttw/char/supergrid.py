@@ -22,13 +22,16 @@ mean: the kit's axes are geometric) of two neighbours of level <= k is level k +
    table (a new slew at every load, a new load at every slew of it): no value is ever interpolated into
    a table.
 
-Cap: MAX_LEVEL = 4 levels of midpoints (a kit interval is split at most into 16). The tables that need
-more than two levels are near-zero delays (the output moves before the input's 50 % crossing, so 1 % of
-a picosecond is what the bar asks for) and the first sg13g2 load interval (x187); each level is one
-more batch of decks for the arcs that still miss (cost measured in reports/accuracy_tt.md). A cell that
-would need a midpoint beyond the cap is counted (`Refiner.capped`, a warning naming the cell); the
-off-grid check (ttw.check.compare, at a third into each interval: never a point simulated here)
-measures every table between its points.
+Cap: MAX_LEVEL = 2 levels of midpoints (a kit interval is split at most into 4). Why, measured on
+sky130 clkinv_8 at tt (reports/accuracy_tt.md): with 2 levels every table of clkinv_8 and nor3_2 is within
+1.7 % off-grid except the near-zero delays (clkinv_8 A->Y and nor3_2 C->Y cell_fall at the largest slews,
+where the output starts to fall before the input's 50 % crossing); 4 levels grew clkinv_8's cell_fall to
+28 x 43 points, its six rounds of decks cost 4.6x the arc's level-1 ngspice time (460 s vs 100 s) and
+left it at +46 % on a -0.35 ps value: there the 30 ps max step of the timing decks reproduces a delay to ~0.16 ps (the same
+points at a 2 ps step), which is 40 % of the value, so no grid makes the relative error small. A cell
+that would need a midpoint beyond the cap is counted (`Refiner.capped`, one warning line per cell); the
+off-grid check (ttw.check.compare, at a third into each interval: never a point simulated here) measures
+every table between its points.
 """
 from __future__ import annotations
 

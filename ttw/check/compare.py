@@ -20,7 +20,8 @@
    exceeds the floor is judged like any other.
 
 2. Off-grid check (--offgrid, or `offgrid_check`). For every default arc, points the grid never saw
-   (geometric midpoints between adjacent grid values: OFFGRID_SLEWS slews x every load midpoint) are
+   (inside the written table's intervals at OFFGRID_AT of each on a log scale: OFFGRID_SLEWS slews x one
+   load per load interval; never a point of the superset grids' midpoint hierarchy) are
    simulated directly (cell.timing_jobs with `points`, the same decks as the characterisation, the
    default arc being the worst over its vectors as in cell.combine) and compared with OpenSTA's
    bilinear interpolation (`table_value`, a port of Table::findValue / findValueIndex) of the table as
@@ -58,7 +59,10 @@ POWER_ABS_BELOW_PJ = 1e-3  # kit |energy| below 1 fJ: absolute error (fJ). Inter
 #                            (fall_power at small loads, input rise_power), where a relative error explodes
 KIT_BAR = 0.25            # median |rel err| per table
 OFFGRID_BAR = 0.05        # worst |rel err| per point, off-grid vs interpolated table
-OFFGRID_SLEWS = 3         # slew midpoints per arc (spread: first, middle, last); all load midpoints
+OFFGRID_SLEWS = 3         # slew intervals per arc (spread: first, middle, last); every load interval
+#: where inside each interval the off-grid check of written tables samples (log scale): a third, never on
+#: the superset grids' midpoint hierarchy (1/2, 1/4, 3/4, ...), whose points the refinement itself checked
+OFFGRID_AT = 1 / 3
 TABLES = libhdr.DELAY_TABLES
 #: the constraint tables of sequential cells, compared by compare_cell as well
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
@@ -438,17 +442,28 @@ def power_md(res: dict, pvt: str) -> list[str]:
 
 
 # --------------------------------------------------------------------------------------------- off-grid
-def offgrid_points(i1, i2, n_slews: int = OFFGRID_SLEWS) -> list[tuple[float, list[float]]]:
-    """Deterministic points the grid never saw: n_slews slew midpoints spread over the grid (first,
-    ..., last) x every load midpoint."""
-    sm, lm = midpoints(i1), midpoints(i2)
+def inner_points(values, at: float = 0.5) -> list[float]:
+    """One point inside each interval of an axis, at the fraction `at` of it on a log scale (the axes are
+    geometric; linear where an end is 0): 0.5 is the geometric midpoint."""
+    if at == 0.5:
+        return midpoints(values)
+    return [a * (b / a) ** at if a > 0 and b > 0 else a + at * (b - a) for a, b in zip(values[:-1], values[1:])]
+
+
+def offgrid_points(i1, i2, n_slews: int = OFFGRID_SLEWS, at: float = 0.5) -> list[tuple[float, list[float]]]:
+    """Deterministic points the grid never saw: n_slews slews inside the grid's slew intervals, spread
+    over the grid (first, ..., last interval) x one load inside every load interval, each at the
+    fraction `at` of its interval (inner_points; 0.5: the midpoints)."""
+    sm, lm = inner_points(i1, at), inner_points(i2, at)
     idx = sorted({int(round(x)) for x in np.linspace(0, len(sm) - 1, min(n_slews, len(sm)))})
     return [(sm[i], lm) for i in idx]
 
 
-def table_points(cell: Cell, n_slews: int = OFFGRID_SLEWS) -> dict:
+def table_points(cell: Cell, n_slews: int = OFFGRID_SLEWS, at: float = OFFGRID_AT) -> dict:
     """{(pin, related_pin): [(slew, [loads])]}: the off-grid points of every table of the cell's default
-    arcs, on each table's own grid (superset grids differ per table), merged per input slew."""
+    arcs, on each table's own grid (superset grids differ per table), merged per input slew. At
+    OFFGRID_AT of each interval: never a point the superset grids simulated (those are the midpoints of
+    the midpoint hierarchy, ttw.char.supergrid), so the check is not the refinement's own test again."""
     out: dict = {}
     for a in cell.arcs:
         if a.when:
@@ -457,7 +472,7 @@ def table_points(cell: Cell, n_slews: int = OFFGRID_SLEWS) -> dict:
         for tab in a.tables.values():
             if tab.scalar or len(tab.index_1) < 2 or len(tab.index_2) < 2:
                 continue
-            for s, loads in offgrid_points(tab.index_1, tab.index_2, n_slews):
+            for s, loads in offgrid_points(tab.index_1, tab.index_2, n_slews, at):
                 per_slew.setdefault(s, set()).update(loads)
     return {pr: [(s, sorted(ls)) for s, ls in sorted(d.items())] for pr, d in out.items()}
 
@@ -527,10 +542,11 @@ def offgrid_compare(ours: list[Cell], direct: dict) -> tuple[list[dict], list[di
 
 
 def offgrid_check(kit: Kit, dir_: Path, pvt: str = "tt_025C_1v80", cells: list[str] | None = None,
-                  n_jobs=None, cache=None, n_slews: int = OFFGRID_SLEWS) -> tuple[list[dict], list[dict]]:
+                  n_jobs=None, cache=None, n_slews: int = OFFGRID_SLEWS,
+                  at: float = OFFGRID_AT) -> tuple[list[dict], list[dict]]:
     ours = our_cells(dir_, pvt, cells)
     direct = offgrid_direct(kit, [c.name for c in ours], pvt, n_jobs, cache, n_slews,
-                            points={c.name: table_points(c, n_slews) for c in ours})
+                            points={c.name: table_points(c, n_slews, at) for c in ours})
     return offgrid_compare(ours, direct)
 
 
@@ -748,8 +764,9 @@ def report_md(kit: Kit, pvt: str, dir_: Path, res: dict, og: tuple | None, name:
         nfail = sum(not r["pass"] for r in orows)
         L += ["", "## Off-grid check (interpolated table vs direct ngspice)", "",
               f"Per default arc, on each written table's own grid (superset grids differ per table): "
-              f"{OFFGRID_SLEWS} input slews (geometric midpoints between adjacent grid slews: the first, a "
-              "middle and the last gap) x every geometric load midpoint, "
+              f"{OFFGRID_SLEWS} input slews (inside the first, a middle and the last slew interval) x one load "
+              f"inside every load interval, each at {OFFGRID_AT:.3g} of its interval on a log scale (never a point "
+              "the superset grids simulated: those are the intervals' midpoints, halves, quarters, ...), "
               f"{len(opts) // max(1, len(orows))} points per table on average, simulated directly with the same "
               "decks (ttw.char.comb.timing_jobs with points; worst over the arc's vectors) and compared "
               "with the written table interpolated as OpenSTA does (Table::findValue: bilinear in the grid "
