@@ -118,7 +118,7 @@ def sample(tmp_path_factory, kit):
             os.environ.pop("TTW_OUT", None)
         else:
             os.environ["TTW_OUT"] = old
-    return kitres, og_rows, og_points
+    return kitres, og_rows, og_points, out
 
 
 def _key(r):
@@ -126,13 +126,13 @@ def _key(r):
 
 
 def test_kit_arcs_all_matched(sample):
-    kitres, _, _ = sample
+    kitres, *_ = sample
     assert not kitres["missing"] and not kitres["unmatched"]
     assert {r["cell"] for r in kitres["rows"]} == set(CELLS)
 
 
 def test_kit_median_per_table(sample, gate):
-    kitres, _, _ = sample
+    kitres, *_ = sample
     judged = [r for r in kitres["rows"] if r["pass"] is not None]
     assert len(judged) == 14
     over = [r for r in judged if r["median_rel_err"] > C.KIT_BAR]
@@ -145,19 +145,19 @@ def test_kit_median_per_table(sample, gate):
 
 
 def test_pincaps_compared(sample):
-    kitres, _, _ = sample
+    kitres, *_ = sample
     caps = [r for r in kitres["pincaps"] if r["rel_err"] is not None]
     assert {(r["cell"], r["pin"]) for r in caps} == {(CELLS[0], "A"), (CELLS[1], "A"), (CELLS[1], "TE_B")}
 
 
 def test_offgrid_points_per_arc(sample):
-    _, rows, points = sample
+    _, rows, points, _ = sample
     assert all(r["n_points"] >= 10 for r in rows)
     assert len(rows) == 14
 
 
 def test_offgrid_worst(sample, gate):
-    _, rows, _ = sample
+    _, rows, *_ = sample
     over = [r for r in rows if abs(r["worst_rel_err"]) > C.OFFGRID_BAR]
     gate("off-grid worst |err| (sample)",
          f"{len(rows) - len(over)}/{len(rows)} ok, max {100 * max(abs(r['worst_rel_err']) for r in rows):.1f} %",
@@ -169,10 +169,35 @@ def test_offgrid_worst(sample, gate):
 
 def test_offgrid_worst_known_misses(sample):
     """unmet.toml offgrid-clkinv8: the row's tables against the 5 % off-grid bar."""
-    _, rows, _ = sample
+    _, rows, *_ = sample
     for r in rows:
         if _key(r) in KNOWN_OFFGRID_MISSES:
             assert abs(r["worst_rel_err"]) <= C.OFFGRID_BAR, (_key(r), r["worst_rel_err"])
+
+
+def test_superset_grid_levels(sample, kit):
+    """Issue 19: every written table holds every point of the kit's grid (the kit comparison stays point for
+    point), and clkinv_8's, whose kit cells miss by more than 4 % at their level-1 midpoints, hold points of
+    the second level (ttw.char.supergrid.Refiner), each a simulated point (the file has no other kind)."""
+    from ttw.char import supergrid as G
+    *_, out = sample
+    deep = 0
+    for cell in C.our_cells(out, PVT_NAME):
+        kc = C.kit_cell(kit, PVT_NAME, cell.name)
+        kgrid = {t: tab.grid() for a in kc.arcs for t, tab in a.tables.items() if not tab.scalar}
+        for a in cell.arcs:
+            for t, tab in a.tables.items():
+                if tab.scalar:
+                    continue
+                k1, k2 = next(g for tt, g in kgrid.items() if tt == t or ("fall" in tt) == ("fall" in t))
+                i1, i2 = tab.grid()
+                for k, ours in ((k1, i1), (k2, i2)):
+                    assert all(any(math.isclose(x, y, rel_tol=1e-6) for y in ours) for x in k), (cell.name, t)
+                if cell.name == CELLS[0]:      # levels of the written slews (8 digits)
+                    lv = G.levels(k1)
+                    deep += any(min((k for y, k in lv.items() if math.isclose(x, y, rel_tol=1e-5)), default=0) >= 2
+                                for x in i1)
+    assert deep > 0
 
 
 def test_points_path_reproduces_grid(sample, kit):

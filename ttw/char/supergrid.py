@@ -42,7 +42,7 @@ import numpy as np
 TOL = 0.01
 #: the deepest level of midpoints (level 1: the kit intervals' midpoints; level k splits a kit interval
 #: into 2**k)
-MAX_LEVEL = 2
+MAX_LEVEL = 3
 #: a bilinear table's error falls with the square of the interval: halving a cell that missed by e leaves
 #: halves expected to miss by ~e / 4. They are checked (their midpoints simulated) only when that is still
 #: above TOL, i.e. where the cell missed by more than SHRINK x TOL
@@ -152,6 +152,28 @@ def _gm(a: float, b: float) -> float:
     return midpoints([a, b])[0]
 
 
+def _insertion(xs, ys, v, tol: float) -> tuple[bool, bool]:
+    """(row, column): what one cell (its corners and midpoint checks, xs x ys) takes in. Nothing when
+    every check is within tol; else the midpoint column alone or the midpoint row alone when that
+    brings every check within tol (the one with the smaller miss first: a whole row or column costs
+    decks at every point of the table), else both."""
+    def miss(r, c):
+        return _rel_err(_bilinear(xs, ys, v, r, c), v).max()
+    full_r, full_c = list(range(len(xs))), list(range(len(ys)))
+    ends_r, ends_c = [0, len(xs) - 1], [0, len(ys) - 1]
+    if miss(ends_r, ends_c) <= tol:
+        return False, False
+    opts = []
+    if len(ys) == 3:
+        opts.append((miss(ends_r, full_c), (False, True)))
+    if len(xs) == 3:
+        opts.append((miss(full_r, ends_c), (True, False)))
+    for m, what in sorted(opts, key=lambda o: o[0]):
+        if m <= tol:
+            return what
+    return len(xs) == 3, len(ys) == 3
+
+
 class Refiner:
     """The grid of one table, refined level by level (levels 2, 3, ...: see the module's docstring).
 
@@ -160,8 +182,8 @@ class Refiner:
     it needs (every point of its grid R x C: an inserted row or column is simulated at every point of
     the table; and the midpoint checks of the cells it still has to check), the caller simulates the
     ones it lacks, and `step(get)` reads them: each cell under check whose bilinear value misses one of
-    its checks by more than `tol` takes in the midpoint row and / or column it needs (`select` on the
-    cell's 3 x 3 points) and its parts are checked at the next level; a cell within `tol` is done.
+    its checks by more than `tol` takes in the midpoint row or column it needs, or both (`_insertion`
+    on the cell's 3 x 3 points) and its parts are checked at the next level; a cell within `tol` is done.
     Only cells inside a cell that missed at the level before are checked (at level 2: inside the kit
     cells whose level-1 midpoints missed). A midpoint beyond level `deepest` is not simulated: such a
     cell is counted in `capped`."""
@@ -223,13 +245,13 @@ class Refiner:
                 continue
             xs = [r0, qs, r1] if qs is not None else [r0, r1]
             ys = [c0, qc, c1] if qc is not None else [c0, c1]
-            v = [[get(s, c) for c in ys] for s in xs]
-            kr, kc = select(xs, ys, v, self.tol, [r0, r1], [c0, c1])
-            if len(kr) > 2:
+            v = np.asarray([[get(s, c) for c in ys] for s in xs], float)
+            row, col = _insertion(xs, ys, v, self.tol)
+            if row:
                 rows.add(qs)
-            if len(kc) > 2:
+            if col:
                 cols.add(qc)
-            e = _rel_err(_bilinear(xs, ys, v, [0, len(xs) - 1], [0, len(ys) - 1]), np.asarray(v, float)).max()
+            e = _rel_err(_bilinear(xs, ys, v, [0, len(xs) - 1], [0, len(ys) - 1]), v).max()
             if e > SHRINK * self.tol:      # its halves are expected to miss too: check them
                 regions.append(cell)
         self.R = sorted(set(self.R) | rows)
