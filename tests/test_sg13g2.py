@@ -93,15 +93,17 @@ def test_cell_against_shipped_typ(ihp, inv_lib, gate):
 
 
 def test_offgrid_inv_1(ihp, inv_lib, gate):
-    """Between the kit's grid points: OpenSTA's bilinear value of our inv_1 tables against direct ngspice
-    at points inside the grid cells (ttw.check.compare.offgrid_check), bar 5 % worst per table. Unmet today
-    (unmet.toml: offgrid-sg13g2): the kit's first load gap 0.001 -> 0.187 pF is too wide."""
+    """Between the grid points: OpenSTA's bilinear value of our inv_1 tables against direct ngspice at
+    points inside the written grid's cells (ttw.check.compare.offgrid_check, a third into each interval),
+    bar 5 % worst per table (issue 19). The kit's first load interval (0.001 -> 0.023 pF here) is too wide
+    for a bilinear table (-18.3 % on the kit grid, -7.0 % with one level of midpoints); the superset grid's
+    further levels (ttw.char.supergrid.Refiner) split it where it still misses."""
     out, _ = inv_lib
     rows, _ = C.offgrid_check(ihp, out, TYP, [CELL], n_jobs=2)
     assert len(rows) == 4 and all(r["n_points"] >= 10 for r in rows)
     worst = max(rows, key=lambda r: abs(r["worst_rel_err"]))
     gate("sg13g2 inv_1 off-grid worst |err|", f"{100 * worst['worst_rel_err']:+.1f} % ({worst['table']})",
-         f"<= {C.OFFGRID_BAR:.0%}", abs(worst["worst_rel_err"]) <= C.OFFGRID_BAR, unmet="offgrid-sg13g2")
+         f"<= {C.OFFGRID_BAR:.0%}", abs(worst["worst_rel_err"]) <= C.OFFGRID_BAR)
     assert abs(worst["worst_rel_err"]) <= C.OFFGRID_BAR, {r["table"]: round(100 * r["worst_rel_err"], 2) for r in rows}
 
 

@@ -35,8 +35,9 @@ def add_arguments(p) -> None:
     p.add_argument("--pdk-root", default=None, help="PDK_ROOT (default $PDK_ROOT or /opt/pdk)")
     p.add_argument("--grid", choices=("superset", "kit"), default="superset",
                    help="superset (default): every table keeps the kit's index points plus the interval "
-                        "midpoints a bilinear table needs to be within 1 %% of ngspice between its points "
-                        "(ttw.char.supergrid; ~3.4x the decks); kit: the kit's grid only")
+                        "midpoints (up to three levels deep, only where a cell still misses) a bilinear table "
+                        "needs to be within 1 %% of ngspice between its points (ttw.char.supergrid); kit: the "
+                        "kit's grid only")
     p.add_argument("--netlist", choices=("kit", "extracted"), default="kit",
                    help="kit netlists (plain), or Magic-extracted from the layout with device geometry "
                         "and parasitic capacitance, LVS-checked against the kit netlist (ttw.char.extract)")

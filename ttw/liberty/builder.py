@@ -6,7 +6,8 @@ conditional arc (when / sdf_cond) per vector when there are several (combination
 three-state arc's vectors give its rise and fall halves). Pins: inputs with the measured capacitances;
 outputs with the derived function / three_state and max_capacitance = the largest load of their grids.
 Leakage: cell_leakage_power and one LeakageState per input state. Superset grids (the plan's
-kit_grids set): each table keeps the kit's points plus the midpoints ttw.char.supergrid selects.
+kit_grids set): each table keeps the kit's points plus the midpoints ttw.char.supergrid selects, on its own
+grid (CellResult.superset, every point simulated: ttw.char.comb.refine_grids).
 Internal power (when characterised, ttw.char.power): per (pin, related_pin) one when-less group holding
 the MEAN over its sensitising vectors (each vector's energy per output toggle, equally likely): OpenSTA
 (power/Power.cc findOutputInternalPower) applies a when-less group to every toggle of the output through
