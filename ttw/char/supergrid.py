@@ -22,16 +22,20 @@ mean: the kit's axes are geometric) of two neighbours of level <= k is level k +
    table (a new slew at every load, a new load at every slew of it): no value is ever interpolated into
    a table.
 
-Cap: MAX_LEVEL = 2 levels of midpoints (a kit interval is split at most into 4). Why, measured on
-sky130 clkinv_8 at tt (reports/accuracy_tt.md): with 2 levels every table of clkinv_8 and nor3_2 is within
-1.7 % off-grid except the near-zero delays (clkinv_8 A->Y and nor3_2 C->Y cell_fall at the largest slews,
-where the output starts to fall before the input's 50 % crossing); 4 levels grew clkinv_8's cell_fall to
-28 x 43 points, its six rounds of decks cost 4.6x the arc's level-1 ngspice time (460 s vs 100 s) and
-left it at +46 % on a -0.35 ps value: there the 30 ps max step of the timing decks reproduces a delay to ~0.16 ps (the same
-points at a 2 ps step), which is 40 % of the value, so no grid makes the relative error small. A cell
-that would need a midpoint beyond the cap is counted (`Refiner.capped`, one warning line per cell); the
-off-grid check (ttw.check.compare, at a third into each interval: never a point simulated here) measures
-every table between its points.
+Cap: MAX_LEVEL = 3 levels of midpoints (a kit interval is split at most into 8). Why, measured
+(reports/accuracy_tt.md, reports/sg13g2.md): with three levels every table of the seven sky130 cells at
+tt and of the sg13g2 sample at typ is within 2.3 % off-grid except two near-zero delays (sky130 clkinv_8
+A->Y and nor3_2 C->Y cell_fall at the largest slews, where the output starts to fall before the input's
+50 % crossing). There the timing decks' 30 ps max step reproduces a delay to a few tenths of a ps only
+(the grid cell around the worst point re-simulated at a 2 ps step: nor3_2's corners move by 0.34-0.41 ps,
+while the 2 ps corners interpolate the 2 ps point within 1.1 %), so a finer grid cannot bring those
+relative errors under 5 %: four levels (a first version that also took in whole rows where a column
+would do) grew clkinv_8's cell_fall to 28 x 43 points for 4.6x the arc's level-1 ngspice time and read
++46 % on -0.35 ps. The three levels cost the seven sky130 cells at tt 352 decks more than level 1
+(+29 % ngspice time in the same run); the largest table is 23 x 33. A cell that would need a midpoint
+beyond the cap is counted (`Refiner.capped`, one warning line per cell); the off-grid check
+(ttw.check.compare, at a third into each interval: never a point simulated here) measures every table
+between its points.
 """
 from __future__ import annotations
 

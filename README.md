@@ -203,10 +203,24 @@ one list of unmet figures.
   whatever the PVT's VDD (measured: 1.2-5.2 % median from a 1.65 V start, 25-37 % from VDD at the 1.2 V
   PVTs); the bench keeps the physical start at VDD.
 - Index grids (`ttw cell --grid superset`, the default): every table keeps the kit's points plus the
-  interval midpoints a bilinear table needs to be within 1 % of ngspice at every midpoint
-  (`ttw/char/supergrid.py`; one level of midpoints at most: ~3.4x the decks). Written as per-table
-  index_1 / index_2 with templates `ttw_delay_<rows>x<cols>`; the kit comparison stays point for point on
-  the kit's own points. `--grid kit` writes the kit's grid only (the corner x VDD matrix uses it).
+  points a bilinear table needs to be within 1 % of ngspice between them (`ttw/char/supergrid.py`). Level
+  1: every kit interval's midpoint is simulated (the fine grid, (2n-1) x (2m-1) points in the kit grid's
+  decks) and each table keeps the rows / columns whose points it misses. Levels 2 and 3
+  (`supergrid.Refiner`, `comb.refine_grids`): only the cells still expected to miss are checked at their
+  own centre and edge midpoints (inside a cell that missed by more than 4 %: a bilinear error falls with
+  the square of the interval), and a cell that misses takes in its midpoint row or column (both only when
+  one alone does not do); an inserted row or column is simulated at every point of the table (a Liberty
+  row is whole: no value is interpolated). Cap: three levels (a kit interval split into 8 at most);
+  measured: four levels on clkinv_8 cost 4.6x its level-1 ngspice time and still missed the near-zero
+  delays, which the decks' 30 ps step reproduces to a few tenths of a ps only. Cost on the seven sky130
+  cells at tt: 352 more decks than one level (627), +29 % ngspice time and +23 % wall in the same cold
+  run (1037 s at -j 3; reports/accuracy_tt.md). Off-grid: 112/114 sky130 tables within 5 % (every one but
+  the two near-zero cell_fall tables of clkinv_8 and nor3_2, unmet row `offgrid-clkinv8`, within 1.6 %);
+  the sg13g2 sample at typ 98/98, worst -2.23 % (reports/sg13g2.md). Written as per-table index_1 /
+  index_2 with templates `ttw_delay_<rows>x<cols>` (largest 23 x 33); the kit comparison stays point for
+  point on the kit's own points. The off-grid check samples a third into each written interval (log
+  scale), never a simulated point. `--grid kit` writes the kit's grid only (the corner x VDD matrix uses
+  it).
 - Starting state of the timing decks: the related pin rises first, from the DC operating point (input
   low, side inputs held, outputs settled: `.tran` starts from DC), at 0.1 ns; it falls after a hold of
   3 x ramp + 4 ns + 60 ns/pF x the largest load (x (VDD_nominal / VDD)^4 below the nominal supply), with

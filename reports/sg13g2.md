@@ -1,6 +1,6 @@
 # IHP sg13g2 as a second kit (issue #12)
 
-> Measured in the previous release (2026-12-15 sessions): the kit's 7x7 grids, the former three_state_disable rule (10 % VDD move through a 10 kOhm pull, 5 ps step) and module paths before the package layout (`ttw/matrix.py` is now `ttw/flows/matrix.py`, `ttw/fo4.py` `ttw/char/fo4.py`). Not re-run this session; current figures for the seven cells at tt: reports/accuracy_tt.md, the disable rule: reports/tristate_disable.md.
+> Measured in the previous release (2026-12-15 sessions): the kit's 7x7 grids, the former three_state_disable rule (10 % VDD move through a 10 kOhm pull, 5 ps step) and module paths before the package layout (`ttw/matrix.py` is now `ttw/flows/matrix.py`, `ttw/fo4.py` `ttw/char/fo4.py`). Not re-run this session; current figures for the seven cells at tt: reports/accuracy_tt.md, the disable rule: reports/tristate_disable.md. The off-grid section is re-measured on the superset grids of issue 19 (2026-12-16).
 
 One command characterises the sample: `make sg13g2` (= `ttw sample --kit ihp-sg13g2 --out out/sg13g2 -j 3`,
 39 min wall on this machine at -j 3, shared with two other helpers). It runs eight cells plus the lv and hv
@@ -16,7 +16,7 @@ corners). Faults: `ttw fault NAME BASE OUT --kit sg13g2 [--cells ...]`, then `tt
 | tables | `out/sg13g2/lib/<pvt>/*.lib`, ngspice-45 on the kit's plain netlist `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` | shipped `libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_<pvt>.lib` (index grids, thresholds 50 % / 20-80 %, slew derate 1: header facts of that file) |
 | models | PSP 103.6 via OSDI; sections `mos_tt` / `mos_ff` / `mos_ss` / `mos_sf` / `mos_fs` of `cornerMOSlv.lib` and `cornerMOShv.lib`, in one per-corner fast file | - |
 | PVT -> corner | typ -> mos_tt, fast -> mos_ff, slow -> mos_ss; temperature and VDD from the PVT name | same PVT |
-| off-grid | direct ngspice at grid midpoints (3 slews x 6 loads per table) | our table, interpolated as OpenSTA does |
+| off-grid | direct ngspice inside the written grid's cells (3 slews x every load interval, a third into each; superset grids since issue 19) | our table, interpolated as OpenSTA does |
 | FO4 | ngspice chain of ttw_inv_lv / ttw_inv_hv (50 % -> 50 %) | OpenSTA on our Liberty of the same inverter |
 | devices | playback of the fitted model in ngspice | the kit's PSP curves (the "BSIM" columns of `ttw device` are PSP here) |
 
@@ -73,27 +73,153 @@ Misses, measured and not tuned away:
 - Input pin capacitance (no bar): ours/kit - 1 median +16.7 % at typ_1p20V_25C (range -3.7 .. +27.7 %, 21
   pins), +12.9 .. +18.4 % at the other PVTs; sky130: -16.4 % (range -42 .. -5 %).
 
-## Off-grid (typ_1p20V_25C)
+## Off-grid (typ_1p20V_25C), superset grids (issue 19)
 
-| kit | tables within 5 % | worst | median \|err\| |
-|---|---|---|---|
-| **sky130** tt_025C_1v80 | 100/114 | -43.6 % (nor3_2 C->Y cell_fall, an 8.8 ps value) | - |
-| sg13g2 typ_1p20V_25C | **36/98** | -26.9 % (inv_8 A->Y cell_rise @ 1.78 ns / 0.0137 pF: table 75.5 ps, direct 103.3 ps) | 0.27 % (1764 points) |
+Measured 2026-12-16 on this branch: `ttw cell --kit sg13g2 --pvt typ_1p20V_25C --no-power -j 2` (superset
+grids: the kit's points, every kit interval's midpoint, and up to two more levels of midpoints where a
+cell still misses, ttw.char.supergrid), then `ttw compare-kit ... --kit sg13g2 --offgrid -j 2`. The check
+samples, per table, 3 input slews (inside the first, a middle and the last slew interval of the written
+table) x one load inside every load interval, a third into each interval on a log scale: never a point the
+grid refinement simulated. 40-136 points per table (8356 in all), every arc, the first slew and load
+intervals included.
 
-The worst points lie at the first load midpoint (the kit's first load gap is wide: 0.001 -> 0.187 pF
-for inv_8, 0.001 -> 0.023 pF for the x1 cells), mostly with the table below the direct value (delay against
-load is curved at the smallest loads, and the grid does not sample it); a few transitions at the smallest
-slew are above it (nor3_2 fall_transition +11 %). Median over all points 0.27 %; by slew midpoint the worst
-is 18.5 % (0.042 ns), 22.5 % (0.24 ns), 26.9 % (1.78 ns).
+| grid | tables within 5 % | within 2 % | worst | median \|err\| (all points) |
+|---|---|---|---|---|
+| kit 7x7 (previous release, at the midpoints) | 36/98 | - | -26.9 % (inv_8 A->Y cell_rise @ 1.78 ns / 0.0137 pF) | 0.27 % |
+| one level of midpoints (inv_1 only, tests/test_sg13g2.py) | - | - | -7.0 % (inv_1 cell_rise) | - |
+| **superset, three levels** | **98/98** | **95/98** | **-2.23 %** (a22oi_1 A2->Y rise_transition @ 1.995 ns / 0.01384 pF: 395.2 / 404.2 ps) | 0.19 % (per-table medians: median 0.19 %) |
 
-Decomposition (`ttw compare-kit out/sg13g2 --kit sg13g2 --cells sg13g2_inv_8 sg13g2_nor3_2 --offgrid
---decompose -j 3`, 6.4 min): the 15 failing tables of inv_8 and nor3_2, grid and off-grid points re-run with
-a 2 ps max step instead of 30 ps: **15 of 15 still fail** with the same worst error (inv_8 cell_rise -26.90 %
--> -26.78 %; step error at most 0.89 %). The off-grid misses are the bilinear-interpolation error of the
-kit's grid for these cells, not simulation noise; the same finding as sky130's clkinv_8 (-32 %), on a
-grid that is coarser here (7 slews up to 2.5 ns; sky130's end at 1.5 ns).
+Above 2 %: a22oi_1 A2->Y rise_transition -2.23 %, a22oi_1 A1->Y rise_transition +2.20 %, nor3_2 A->Y
+rise_transition -2.20 %. The kit's first load interval (0.001 -> 0.187 pF for inv_8, x187) is now split
+where it missed: inv_8 cell_rise holds loads 0.001, 0.0037, 0.0137, 0.0506, ... (up to 18 x 17 points per
+table; the largest sg13g2 table is o21ai_1's 20 x 17). inv_1 (tests/test_sg13g2.py::test_offgrid_inv_1):
+within 5 % at every table, so the unmet row `offgrid-sg13g2` is removed and the test is an ordinary one.
+
+Cost (typ_1p20V_25C, eight cells, no power decks, -j 2, the level-1 decks from the cache): the level-1
+batch 135 decks (1937 s ngspice when run cold); refinement rounds 209 + 204 + 75 decks, 311 + 264 + 67 s
+ngspice (+33 %); wall of the three rounds 184 + 143 + 38 s at -j 2 (round 2 in a first run, rounds 3-4 in a
+second on its cached results: the decks of a round depend only on the results before it). Two cells (inv_8, ebufn_2) have cells at the
+level cap (three levels) that still missed 1 % at their last check; the off-grid check above measures them.
+OpenSTA and Yosys read the eight files with no warning.
 
 ![typ_1p20V_25C off-grid](sg13g2_typ_offgrid.png)
+
+Per table (default arcs; worst and median |error| over the table's points):
+
+| cell | arc | type | table | worst | at slew ns / load pF | table / direct ps | median \|err\| | bar |
+|---|---|---|---|---|---|---|---|---|
+| a21o_1 | A1->X | combinational | cell_rise | -0.84 % | 0.4112 / 0.00286 | 203.40 / 205.14 | 0.20 % | pass |
+| a21o_1 | A1->X | combinational | cell_fall | -0.96 % | 0.03221 / 0.00286 | 101.53 / 102.51 | 0.36 % | pass |
+| a21o_1 | A1->X | combinational | rise_transition | +1.07 % | 0.5133 / 0.01384 | 75.12 / 74.32 | 0.16 % | pass |
+| a21o_1 | A1->X | combinational | fall_transition | -1.06 % | 1.995 / 0.006291 | 80.38 / 81.24 | 0.15 % | pass |
+| a21o_1 | A2->X | combinational | cell_rise | -1.56 % | 1.995 / 0.01384 | 444.36 / 451.41 | 0.39 % | pass |
+| a21o_1 | A2->X | combinational | cell_fall | -1.05 % | 0.03221 / 0.00286 | 111.90 / 113.09 | 0.41 % | pass |
+| a21o_1 | A2->X | combinational | rise_transition | +0.96 % | 0.5133 / 0.01384 | 74.40 / 73.70 | 0.16 % | pass |
+| a21o_1 | A2->X | combinational | fall_transition | -0.96 % | 1.995 / 0.006291 | 75.62 / 76.35 | 0.16 % | pass |
+| a21o_1 | B1->X | combinational | cell_rise | -0.95 % | 1.995 / 0.01799 | 383.52 / 387.18 | 0.33 % | pass |
+| a21o_1 | B1->X | combinational | cell_fall | -0.80 % | 0.368 / 0.00286 | 197.07 / 198.65 | 0.26 % | pass |
+| a21o_1 | B1->X | combinational | rise_transition | -0.98 % | 0.368 / 0.0013 | 35.07 / 35.42 | 0.19 % | pass |
+| a21o_1 | B1->X | combinational | fall_transition | -1.34 % | 0.02448 / 0.0013 | 22.32 / 22.62 | 0.16 % | pass |
+| a22oi_1 | A1->Y | combinational | cell_rise | -1.35 % | 1.995 / 0.01384 | 466.27 / 472.65 | 0.23 % | pass |
+| a22oi_1 | A1->Y | combinational | cell_fall | -1.13 % | 0.368 / 0.01384 | 232.32 / 234.97 | 0.06 % | pass |
+| a22oi_1 | A1->Y | combinational | rise_transition | +2.20 % | 0.2663 / 0.01384 | 163.69 / 160.16 | 0.15 % | pass |
+| a22oi_1 | A1->Y | combinational | fall_transition | +1.09 % | 0.2663 / 0.01384 | 142.33 / 140.79 | 0.09 % | pass |
+| a22oi_1 | A2->Y | combinational | cell_rise | -1.17 % | 1.995 / 0.01384 | 493.88 / 499.74 | 0.35 % | pass |
+| a22oi_1 | A2->Y | combinational | cell_fall | -1.11 % | 1.995 / 0.01384 | 501.20 / 506.82 | 0.33 % | pass |
+| a22oi_1 | A2->Y | combinational | rise_transition | -2.23 % | 1.995 / 0.01384 | 395.23 / 404.24 | 0.15 % | pass |
+| a22oi_1 | A2->Y | combinational | fall_transition | -0.85 % | 1.995 / 0.01384 | 375.57 / 378.78 | 0.15 % | pass |
+| a22oi_1 | B1->Y | combinational | cell_rise | -1.24 % | 1.995 / 0.01799 | 578.17 / 585.45 | 0.07 % | pass |
+| a22oi_1 | B1->Y | combinational | cell_fall | -0.98 % | 1.995 / 0.04619 | 758.47 / 765.98 | 0.19 % | pass |
+| a22oi_1 | B1->Y | combinational | rise_transition | -1.28 % | 1.995 / 0.01799 | 501.94 / 508.43 | 0.14 % | pass |
+| a22oi_1 | B1->Y | combinational | fall_transition | +0.91 % | 0.1935 / 0.01384 | 113.07 / 112.05 | 0.17 % | pass |
+| a22oi_1 | B2->Y | combinational | cell_rise | -1.08 % | 1.995 / 0.07683 | 1148.21 / 1160.71 | 0.02 % | pass |
+| a22oi_1 | B2->Y | combinational | cell_fall | -1.09 % | 1.995 / 0.07683 | 1013.74 / 1024.92 | 0.05 % | pass |
+| a22oi_1 | B2->Y | combinational | rise_transition | +1.23 % | 0.2663 / 0.01799 | 199.02 / 196.60 | 0.23 % | pass |
+| a22oi_1 | B2->Y | combinational | fall_transition | +1.30 % | 0.1935 / 0.01384 | 119.01 / 117.48 | 0.14 % | pass |
+| ebufn_2 | A->Z | combinational | cell_rise | -0.97 % | 1.995 / 0.009816 | 364.77 / 368.33 | 0.16 % | pass |
+| ebufn_2 | A->Z | combinational | cell_fall | -0.89 % | 1.995 / 0.01564 | 344.22 / 347.29 | 0.16 % | pass |
+| ebufn_2 | A->Z | combinational | rise_transition | +0.94 % | 1.995 / 0.03973 | 193.08 / 191.29 | 0.05 % | pass |
+| ebufn_2 | A->Z | combinational | fall_transition | -0.78 % | 0.4112 / 0.006624 | 42.68 / 43.02 | 0.07 % | pass |
+| ebufn_2 | TE_B->Z | three_state_enable | cell_rise | -1.52 % | 0.7175 / 0.01147 | 162.65 / 165.15 | 0.28 % | pass |
+| ebufn_2 | TE_B->Z | three_state_enable | cell_fall | -1.01 % | 2.237 / 0.01394 | 260.28 / 262.94 | 0.10 % | pass |
+| ebufn_2 | TE_B->Z | three_state_enable | rise_transition | -0.97 % | 2.237 / 0.006624 | 222.01 / 224.19 | 0.16 % | pass |
+| ebufn_2 | TE_B->Z | three_state_enable | fall_transition | +1.09 % | 1.995 / 0.03222 | 115.64 / 114.40 | 0.05 % | pass |
+| ebufn_2 | TE_B->Z | three_state_disable | cell_rise | -0.52 % | 0.1066 / 0.01564 | 79.28 / 79.70 | 0.29 % | pass |
+| ebufn_2 | TE_B->Z | three_state_disable | cell_fall | +0.52 % | 0.2663 / 0.2398 | 61.27 / 60.96 | 0.13 % | pass |
+| inv_8 | A->Y | combinational | cell_rise | -1.91 % | 0.01992 / 0.005721 | 16.81 / 17.14 | 0.32 % | pass |
+| inv_8 | A->Y | combinational | cell_fall | -1.52 % | 1.995 / 0.121 | 368.40 / 374.10 | 0.16 % | pass |
+| inv_8 | A->Y | combinational | rise_transition | -1.54 % | 0.01992 / 0.001547 | 7.66 / 7.78 | 0.25 % | pass |
+| inv_8 | A->Y | combinational | fall_transition | +1.67 % | 0.02134 / 0.008847 | 8.12 / 7.98 | 0.41 % | pass |
+| mux2_1 | A0->X | combinational | cell_rise | -0.89 % | 0.5133 / 0.00286 | 211.89 / 213.79 | 0.23 % | pass |
+| mux2_1 | A0->X | combinational | cell_fall | -0.80 % | 0.5133 / 0.00286 | 242.47 / 244.43 | 0.27 % | pass |
+| mux2_1 | A0->X | combinational | rise_transition | +1.45 % | 0.5133 / 0.01384 | 81.41 / 80.24 | 0.24 % | pass |
+| mux2_1 | A0->X | combinational | fall_transition | -1.39 % | 1.995 / 0.00286 | 91.67 / 92.96 | 0.25 % | pass |
+| mux2_1 | A1->X | combinational | cell_rise | -0.89 % | 0.5133 / 0.00286 | 211.81 / 213.70 | 0.23 % | pass |
+| mux2_1 | A1->X | combinational | cell_fall | -0.80 % | 0.5133 / 0.00286 | 242.53 / 244.48 | 0.29 % | pass |
+| mux2_1 | A1->X | combinational | rise_transition | +1.45 % | 0.5133 / 0.01384 | 81.41 / 80.25 | 0.24 % | pass |
+| mux2_1 | A1->X | combinational | fall_transition | -1.33 % | 0.5133 / 0.00286 | 52.09 / 52.79 | 0.30 % | pass |
+| mux2_1 | S->X | combinational | cell_rise | -1.07 % | 0.03221 / 0.00286 | 91.13 / 92.12 | 0.28 % | pass |
+| mux2_1 | S->X | combinational | cell_fall | -1.04 % | 0.2152 / 0.001691 | 169.71 / 171.49 | 0.39 % | pass |
+| mux2_1 | S->X | combinational | rise_transition | -0.88 % | 1.995 / 0.006291 | 76.68 / 77.36 | 0.19 % | pass |
+| mux2_1 | S->X | combinational | fall_transition | -0.76 % | 1.995 / 0.006291 | 74.55 / 75.13 | 0.16 % | pass |
+| mux2_1 | S->X | combinational | cell_rise | -1.11 % | 0.4112 / 0.008181 | 228.95 / 231.53 | 0.30 % | pass |
+| mux2_1 | S->X | combinational | cell_fall | -1.43 % | 0.4112 / 0.01384 | 273.14 / 277.10 | 0.34 % | pass |
+| mux2_1 | S->X | combinational | rise_transition | +1.69 % | 2.237 / 0.01384 | 70.45 / 69.27 | 0.16 % | pass |
+| mux2_1 | S->X | combinational | fall_transition | -1.17 % | 0.4112 / 0.00286 | 28.84 / 29.18 | 0.10 % | pass |
+| nor3_2 | A->Y | combinational | cell_rise | -1.67 % | 0.1935 / 0.003604 | 114.39 / 116.33 | 0.20 % | pass |
+| nor3_2 | A->Y | combinational | cell_fall | -1.12 % | 1.995 / 0.2561 | 1079.95 / 1092.19 | 0.10 % | pass |
+| nor3_2 | A->Y | combinational | rise_transition | -2.20 % | 1.995 / 0.021 | 357.57 / 365.62 | 0.18 % | pass |
+| nor3_2 | A->Y | combinational | fall_transition | +1.04 % | 0.4112 / 0.09238 | 194.22 / 192.23 | 0.31 % | pass |
+| nor3_2 | B->Y | combinational | cell_rise | -1.75 % | 0.143 / 0.003604 | 101.34 / 103.14 | 0.16 % | pass |
+| nor3_2 | B->Y | combinational | cell_fall | -1.17 % | 1.995 / 0.1822 | 917.77 / 928.59 | 0.06 % | pass |
+| nor3_2 | B->Y | combinational | rise_transition | +1.45 % | 0.143 / 0.003604 | 66.44 / 65.49 | 0.13 % | pass |
+| nor3_2 | B->Y | combinational | fall_transition | +1.09 % | 0.368 / 0.09238 | 182.45 / 180.49 | 0.19 % | pass |
+| nor3_2 | C->Y | combinational | cell_rise | -0.98 % | 1.995 / 0.1537 | 1352.83 / 1366.23 | 0.03 % | pass |
+| nor3_2 | C->Y | combinational | cell_fall | -1.36 % | 1.995 / 0.003604 | 135.34 / 137.20 | 0.06 % | pass |
+| nor3_2 | C->Y | combinational | rise_transition | -0.80 % | 0.143 / 0.003604 | 72.74 / 73.33 | 0.10 % | pass |
+| nor3_2 | C->Y | combinational | fall_transition | +1.11 % | 0.368 / 0.1094 | 198.41 / 196.23 | 0.24 % | pass |
+| o21ai_1 | A1->Y | combinational | cell_rise | -1.17 % | 1.995 / 0.01799 | 584.43 / 591.33 | 0.37 % | pass |
+| o21ai_1 | A1->Y | combinational | cell_fall | -0.98 % | 1.995 / 0.04619 | 719.27 / 726.37 | 0.21 % | pass |
+| o21ai_1 | A1->Y | combinational | rise_transition | +1.28 % | 0.2663 / 0.01384 | 186.61 / 184.26 | 0.17 % | pass |
+| o21ai_1 | A1->Y | combinational | fall_transition | -1.10 % | 1.995 / 0.01799 | 378.72 / 382.93 | 0.16 % | pass |
+| o21ai_1 | A2->Y | combinational | cell_rise | -1.22 % | 1.995 / 0.01799 | 644.35 / 652.28 | 0.05 % | pass |
+| o21ai_1 | A2->Y | combinational | cell_fall | -1.11 % | 1.995 / 0.00286 | 184.62 / 186.68 | 0.27 % | pass |
+| o21ai_1 | A2->Y | combinational | rise_transition | -0.89 % | 0.368 / 0.00286 | 122.89 / 123.99 | 0.28 % | pass |
+| o21ai_1 | A2->Y | combinational | fall_transition | -1.10 % | 1.995 / 0.01799 | 373.60 / 377.77 | 0.21 % | pass |
+| o21ai_1 | B1->Y | combinational | cell_rise | -1.15 % | 1.995 / 0.128 | 1247.39 / 1261.91 | 0.03 % | pass |
+| o21ai_1 | B1->Y | combinational | cell_fall | -1.09 % | 1.995 / 0.09109 | 1074.58 / 1086.37 | 0.05 % | pass |
+| o21ai_1 | B1->Y | combinational | rise_transition | -1.07 % | 0.01992 / 0.002508 | 32.65 / 33.00 | 0.25 % | pass |
+| o21ai_1 | B1->Y | combinational | fall_transition | +0.96 % | 0.2663 / 0.01799 | 146.14 / 144.76 | 0.13 % | pass |
+| xor2_1 | A->X | combinational | cell_rise | -0.95 % | 1.995 / 0.008181 | 422.24 / 426.29 | 0.15 % | pass |
+| xor2_1 | A->X | combinational | cell_fall | -1.21 % | 0.2663 / 0.00286 | 159.67 / 161.62 | 0.39 % | pass |
+| xor2_1 | A->X | combinational | rise_transition | +1.25 % | 1.995 / 0.01799 | 180.83 / 178.60 | 0.13 % | pass |
+| xor2_1 | A->X | combinational | fall_transition | -0.72 % | 1.995 / 0.008181 | 85.84 / 86.46 | 0.12 % | pass |
+| xor2_1 | A->X | combinational | cell_rise | -0.97 % | 0.4112 / 0.00286 | 156.06 / 157.60 | 0.36 % | pass |
+| xor2_1 | A->X | combinational | cell_fall | -1.40 % | 1.995 / 0.01799 | 516.33 / 523.66 | 0.41 % | pass |
+| xor2_1 | A->X | combinational | rise_transition | +1.50 % | 0.2663 / 0.01384 | 158.42 / 156.08 | 0.20 % | pass |
+| xor2_1 | A->X | combinational | fall_transition | -1.15 % | 1.995 / 0.01799 | 374.67 / 379.01 | 0.29 % | pass |
+| xor2_1 | B->X | combinational | cell_rise | -1.19 % | 1.995 / 0.01213 | 399.10 / 403.93 | 0.15 % | pass |
+| xor2_1 | B->X | combinational | cell_fall | -0.75 % | 1.995 / 0.01799 | 369.70 / 372.51 | 0.23 % | pass |
+| xor2_1 | B->X | combinational | rise_transition | +1.24 % | 1.995 / 0.01799 | 186.27 / 183.99 | 0.05 % | pass |
+| xor2_1 | B->X | combinational | fall_transition | -0.74 % | 0.4112 / 0.001691 | 36.07 / 36.34 | 0.14 % | pass |
+| xor2_1 | B->X | combinational | cell_rise | -1.19 % | 0.368 / 0.00286 | 131.92 / 133.51 | 0.36 % | pass |
+| xor2_1 | B->X | combinational | cell_fall | -1.04 % | 1.995 / 0.128 | 1314.72 / 1328.51 | 0.23 % | pass |
+| xor2_1 | B->X | combinational | rise_transition | +1.15 % | 0.1935 / 0.01799 | 172.76 / 170.79 | 0.23 % | pass |
+| xor2_1 | B->X | combinational | fall_transition | +1.02 % | 0.03221 / 0.0013 | 31.34 / 31.03 | 0.22 % | pass |
+
+Worst per cell:
+
+| cell | worst off-grid error | where |
+|---|---|---|
+| a21o_1 | -1.56 % | A2->X combinational cell_rise @ 1.995 ns / 0.01384 pF |
+| a22oi_1 | -2.23 % | A2->Y combinational rise_transition @ 1.995 ns / 0.01384 pF |
+| ebufn_2 | -1.52 % | TE_B->Z three_state_enable cell_rise @ 0.7175 ns / 0.01147 pF |
+| inv_8 | -1.91 % | A->Y combinational cell_rise @ 0.01992 ns / 0.005721 pF |
+| mux2_1 | +1.69 % | S->X combinational rise_transition @ 2.237 ns / 0.01384 pF |
+| nor3_2 | -2.20 % | A->Y combinational rise_transition @ 1.995 ns / 0.021 pF |
+| o21ai_1 | +1.28 % | A1->Y combinational rise_transition @ 0.2663 ns / 0.01384 pF |
+| xor2_1 | +1.50 % | A->X combinational rise_transition @ 0.2663 ns / 0.01384 pF |
+
 
 ## OpenSTA and Yosys
 
