@@ -44,7 +44,8 @@ FAULTS = {
     "unit": "fault 5: time_unit 1ns -> 1ps in one cell's Liberty, values not rescaled (Liberty edit)",
     "sense": "fault 6: timing_sense flipped (positive <-> negative_unate) on one arc (Liberty edit)",
     "length": "fault 7: one transistor's L doubled in one cell's netlist (--cell, --inst); re-run",
-    "sens-delay": "sensitivity: one arc's cell_rise scaled by --scale (default 1.01) (Liberty edit)",
+    "sens-delay": "sensitivity: one arc's cell_rise scaled by --scale (default 1.01) (Liberty edit; --arc "
+                  "RELATED_PIN and --table cell_fall etc. choose the arc and table)",
     "power-x2": "one output internal_power group's rise_power table x2 (Liberty edit; --scale sets the "
                 "factor, default 2)",
     "shift-setup": "a sequential cell's setup rise_constraint table scaled by --scale (default 1.01; e.g. "
@@ -382,13 +383,16 @@ def scale_power(out: Path, scale: float = 2.0, cell: str | None = None, table: s
 
 
 def scale_arc(out: Path, scale: float, cell: str | None = None, table: str = "cell_rise",
-              timing_prefix: str | None = None) -> dict:
-    """The first arc with `table` (and a timing_type starting with timing_prefix) scaled by `scale`."""
+              timing_prefix: str | None = None, related_pin: str | None = None) -> dict:
+    """The first arc with `table` (and a timing_type starting with timing_prefix, and related_pin if given)
+    scaled by `scale`."""
     for f in _lib_files(out, cell):
         def edit(cells):
             for c in cells:
                 for a in c.arcs:
                     if timing_prefix and not (a.timing_type or "").startswith(timing_prefix):
+                        continue
+                    if related_pin and a.related_pin != related_pin:
                         continue
                     t = a.tables.get(table)
                     if t is not None and not t.scalar:
@@ -398,7 +402,8 @@ def scale_arc(out: Path, scale: float, cell: str | None = None, table: str = "ce
         info = _rewrite(f, edit)
         if info:
             return {"arcs": [info], "cells": [info["cell"]]}
-    raise TTWError(f"no arc with a {table} table" + (f" and a {timing_prefix}* timing_type" if timing_prefix else ""))
+    raise TTWError(f"no arc with a {table} table" + (f" and a {timing_prefix}* timing_type" if timing_prefix else "")
+                   + (f" related to pin {related_pin}" if related_pin else "") + (f" in {cell}" if cell else ""))
 
 
 _EDGE = {"rising": "falling", "falling": "rising"}
@@ -524,9 +529,10 @@ def _tt_cells(contents: dict) -> list[str]:
 
 def make_fault(name: str, baseline, out, cell: str | None = None, inst: str | None = None,
                n_jobs=None, fresh_cache: bool = False, scale: float | None = None, shift_mv: float = 5.0,
-               kit: Kit | None = None, cache=None) -> dict:
+               kit: Kit | None = None, cache=None, related_pin: str | None = None,
+               table: str | None = None) -> dict:
     """Make the candidate OUT from BASELINE with fault `name`; returns (and writes OUT/fault.json)
-    what was planted and where."""
+    what was planted and where. sens-delay: related_pin / table choose the arc and its table."""
     name = ALIASES.get(name, name)
     if name not in FAULTS:
         raise TTWError(f"unknown fault {name}; known: {' '.join(FAULTS)}")
@@ -538,7 +544,8 @@ def make_fault(name: str, baseline, out, cell: str | None = None, inst: str | No
     out = final.with_name(f".{final.name}.partial")
     shutil.rmtree(out, ignore_errors=True)
     try:
-        info = _make_fault(name, base, out, cell, inst, n_jobs, fresh_cache, scale, shift_mv, kit, cache, t0)
+        info = _make_fault(name, base, out, cell, inst, n_jobs, fresh_cache, scale, shift_mv, kit, cache, t0,
+                           related_pin, table)
     except BaseException:
         shutil.rmtree(out, ignore_errors=True)
         raise
@@ -549,7 +556,7 @@ def make_fault(name: str, baseline, out, cell: str | None = None, inst: str | No
 
 
 def _make_fault(name, base: Path, out: Path, cell, inst, n_jobs, fresh_cache, scale, shift_mv, kit, cache,
-                t0) -> dict:
+                t0, related_pin=None, table=None) -> dict:
     kit = kit or Kit.sky130()
     contents = baseline_contents(base)
     fb = _base_fp(base)
@@ -602,7 +609,8 @@ def _make_fault(name, base: Path, out: Path, cell, inst, n_jobs, fresh_cache, sc
             elif name == "unit":
                 info.update(unit_off(out, cell or all_cells[0]))
             elif name == "sens-delay":
-                info.update(scale_arc(out, 1.01 if scale is None else scale, cell))
+                info.update(scale_arc(out, 1.01 if scale is None else scale, cell, table or "cell_rise",
+                                      related_pin=related_pin))
             elif name == "power-x2":
                 info.update(scale_power(out, 2.0 if scale is None else scale, cell))
             elif name == "shift-setup":
@@ -630,6 +638,10 @@ def add_arguments(p) -> None:
     p.add_argument("--inst", default=None, help="fault 'length': transistor instance (default the first)")
     p.add_argument("--scale", type=float, default=None, help="sens-delay, shift-setup: factor (default 1.01); "
                    "power-x2: factor (default 2)")
+    p.add_argument("--arc", default=None, metavar="RELATED_PIN",
+                   help="sens-delay: the arc related to this input pin (default the cell's first arc)")
+    p.add_argument("--table", default=None, choices=("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+                   help="sens-delay: the table scaled (default cell_rise)")
     p.add_argument("--shift-mv", type=float, default=5.0, help="sens-vt0, kit-vth: delvto shift in mV (default 5)")
     p.add_argument("--cells", nargs="+", default=None, metavar="CELL",
                    help="make BASELINE first (Liberty + cell fingerprints) if it does not exist")
@@ -648,6 +660,6 @@ def run(args) -> int:
         print(f"baseline {args.baseline} made in {time.time() - t0:.0f} s", file=sys.stderr)
     info = make_fault(args.name, args.baseline, args.out, cell=args.cell, inst=args.inst, n_jobs=args.jobs,
                       fresh_cache=args.fresh_cache, scale=args.scale, shift_mv=args.shift_mv,
-                      kit=Kit.open(args.kit))
+                      kit=Kit.open(args.kit), related_pin=args.arc, table=args.table)
     print(json.dumps(info, indent=1, default=str))
     return 0
