@@ -77,8 +77,39 @@ def _dist(xs) -> dict:
             "p95": _q(xs, 0.95), "max": max(xs), "mean": statistics.fmean(xs)}
 
 
+def kit_errors(csv_path: Path) -> dict:
+    """{(cell, pin, related_pin, table): (signed median, median |err|)} of a `ttw compare-kit` CSV (default
+    arcs: its rows)."""
+    import csv
+    out = {}
+    with open(csv_path) as fh:
+        for r in csv.DictReader(fh):
+            try:
+                out[(r["cell"], r["pin"], r["related_pin"], r["table"])] = (
+                    float(r["median_signed_rel_err"]), float(r["median_rel_err"]), r["timing_type"])
+            except (KeyError, ValueError):
+                continue
+    if not out:
+        raise TTWError(f"{csv_path}: no rows of a ttw compare-kit CSV")
+    return out
+
+
+def _kit_error(errs: dict, stage: dict):
+    """The compare-kit figures of the table a path stage used (cell_rise / cell_fall of its arc)."""
+    if not stage.get("edge"):
+        return None
+    table = f"cell_{stage['edge']}"
+    if "->" in stage["arc"]:
+        rel, pin = stage["arc"].split("->")
+        return errs.get((stage["cell"], pin, rel, table))
+    pin = stage["arc"].rsplit("/", 1)[-1]          # the launching flop: its clock-to-output arc
+    hits = [v for (c, p, r, t), v in errs.items() if c == stage["cell"] and p == pin and t == table
+            and v[2] in ("rising_edge", "falling_edge")]
+    return hits[0] if len(hits) == 1 else None
+
+
 def compare(ours: Path, kit_lib: Path, out: Path, verilog: Path, top: str, clock: str, period: float,
-            dont_use, driver: str, candidate: Path | None = None) -> dict:
+            dont_use, driver: str, candidate: Path | None = None, kit_error_csv: Path | None = None) -> dict:
     out.mkdir(parents=True, exist_ok=True)
     for f in (ours, kit_lib, verilog) + ((candidate,) if candidate else ()):
         if not Path(f).exists():
@@ -119,6 +150,12 @@ def compare(ours: Path, kit_lib: Path, out: Path, verilog: Path, top: str, clock
     if [x["arc"] for x in sa] != [y["arc"] for y in sb]:
         raise TTWError("the kit's timing of A's worst path went through other pins")
     res["path"] = [dict(x, kit=y["delay"]) for x, y in zip(sa, sb)]
+    if kit_error_csv:
+        errs = kit_errors(kit_error_csv)
+        res["kit_error_csv"] = str(kit_error_csv)
+        for st in res["path"]:
+            e = _kit_error(errs, st)
+            st["table_signed_median"] = e[0] if e else None
     res["path_kit_slack"], res["path_kit_arrival"] = b["through"]["slack"], b["through"]["arrival"]
     by_cell: dict = {}
     for s in res["path"]:
@@ -214,13 +251,16 @@ def report(res: dict) -> str:
     L += ["## A's worst path, stage by stage, with ours and with the kit's Liberty", "",
           f"Same netlist, same path (forced through the same pins on the same edges); slack A {r['A']['setup']['slack']:.4f} ns, "
           f"with the kit's {res['path_kit_slack']:.4f} ns.", "",
-          "| stage | cell | arc | output edge | ours (ps) | kit (ps) | ours - kit (ps) | ours / kit - 1 |",
-          "|---|---|---|---|---|---|---|---|"]
+          "| stage | cell | arc | output edge | ours (ps) | kit (ps) | ours - kit (ps) | ours / kit - 1 | "
+          "that table vs the kit's, signed median (compare-kit) |",
+          "|---|---|---|---|---|---|---|---|---|"]
     for s in res["path"]:
         rel = f"{100 * (s['delay'] / s['kit'] - 1):+.1f} %" if s["kit"] else "-"
+        ke = s.get("table_signed_median")
+        ke = f"{100 * ke:+.1f} %" if ke is not None else "-"
         L.append(f"| {s['inst']} | {_short(s['cell'])} | {s['arc']} | {s['edge'] or '-'} | {1e3 * s['delay']:.1f} | "
                  f"{1e3 * s['kit']:.1f} | "
-                 f"{1e3 * (s['delay'] - s['kit']):+.1f} | {rel} |")
+                 f"{1e3 * (s['delay'] - s['kit']):+.1f} | {rel} | {ke} |")
     L += ["", "By cell along that path:", "", "| cell | stages | ours (ps) | kit (ps) | ours - kit (ps) |",
           "|---|---|---|---|---|"]
     for c, v in sorted(res["path_by_cell"].items(), key=lambda kv: -abs(kv[1]["ours"] - kv[1]["kit"])):
@@ -262,6 +302,9 @@ def main(argv=None) -> int:
                          + "; ".join(f"{k}: {' '.join(v['dont_use'])}" for k, v in KIT_DEFAULTS.items()) + ")")
     ap.add_argument("--driver", default=None, help="cell driving ABC's inputs (default per kit: "
                     + "; ".join(f"{k}: {v['driver']}" for k, v in KIT_DEFAULTS.items()) + ")")
+    ap.add_argument("--kit-error", type=Path, default=None, metavar="CSV",
+                    help="a `ttw compare-kit` CSV of our cells: the worst-path table gets each stage's table's "
+                         "signed median error against the kit's (the per-cell error that explains the stage)")
     ap.add_argument("--out", type=Path, default=None, help="output folder (default out/design/<kit>/<top>)")
     a = ap.parse_args(argv)
     kit = Kit.open(a.kit)
@@ -270,7 +313,8 @@ def main(argv=None) -> int:
     out = a.out or Path("out/design") / kit.name / a.top
     t0 = time.time()
     res = compare(a.ours, kit_lib, out, a.verilog, a.top, a.clock, a.period,
-                  dflt["dont_use"] if a.dont_use is None else a.dont_use, a.driver or dflt["driver"], a.candidate)
+                  dflt["dont_use"] if a.dont_use is None else a.dont_use, a.driver or dflt["driver"], a.candidate,
+                  a.kit_error)
     r = res["runs"]
     for k in r:
         print(f"{k} ({LABELS[k]}): worst setup slack {r[k]['setup']['slack']:.4f} ns, min period "
