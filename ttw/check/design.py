@@ -6,7 +6,10 @@ one or another Liberty (issue 23, "our library in real designs"; the command is 
 - sta_slacks(liberties, verilog, top, clock, period_ns, through=None): ttw/check/sta_slacks.tcl, returns
   the worst setup / hold paths, the points of the worst setup path, every endpoint's setup slack, the
   report_power totals and (with `through`) the same path timed again.
-- areas(liberty): {cell: area} read from the Liberty text (the kit's 12 MB file is not parsed whole).
+- sta_routed(liberties, verilog, top, sdc, spef): an ORFS run's routed design timed with other Liberty
+  files (ttw/check/sta_routed.tcl): the same layout and parasitics, another library.
+- areas(liberty), pin_caps(liberty): {cell: area}, {(cell, input pin): capacitance} read from the Liberty
+  text (the kit's 12 MB file is not parsed whole).
 
 Any tool warning or error fails (ABC's two notes that say nothing of the mapping aside).
 """
@@ -128,6 +131,28 @@ def sta_slacks(liberties, verilog, top: str, clock: str, period_ns: float, slew_
     return out
 
 
+def sta_routed(liberties, verilog, top: str, sdc, spef, timeout: float = 900) -> dict:
+    """A routed design (ORFS's 6_final.v / .sdc / .spef) timed with the given Liberty file(s)
+    (sta_routed.tcl): {"setup": {slack, start, end, tns}, "hold": {slack}, "power": {...}, "log"}. Any tool
+    warning or error fails."""
+    libs = [liberties] if isinstance(liberties, (str, os.PathLike)) else list(liberties)
+    files = [str(Path(p).resolve()) for p in libs]
+    v, c, s = (str(Path(p).resolve()) for p in (verilog, sdc, spef))
+    rc, log = _run([_tool("sta"), "-no_init", "-no_splash", "-exit", str(HERE / "sta_routed.tcl")],
+                   {"TTW_LIBERTY_FILES": ":".join(files), "TTW_VERILOG": v, "TTW_TOP": top, "TTW_SDC": c,
+                    "TTW_SPEF": s}, timeout)
+    what = f"OpenSTA timing the routed {v} with {', '.join(files)}"
+    _check(log, files + [v, c, s], what)
+    m = re.search(r"^ttw_setup (\S+) (\S+) (\S+) (\S+)$", log, re.M)
+    h = re.search(r"^ttw_hold (\S+)$", log, re.M)
+    p = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", log, re.M)
+    if not (m and h and p):
+        raise TTWError(f"{what}: no setup / hold / power line")
+    return {"setup": dict(slack=float(m.group(1)), start=m.group(2), end=m.group(3), tns=float(m.group(4))),
+            "hold": dict(slack=float(h.group(1))),
+            "power": dict(zip(("internal", "switching", "leakage", "total"), map(float, p.groups()))), "log": log}
+
+
 def areas(liberty) -> dict:
     """{cell name: area} of a Liberty file, from its text (the first `area` of each cell group)."""
     text = Path(liberty).read_text()
@@ -137,6 +162,25 @@ def areas(liberty) -> dict:
         m = re.search(r"^\s*area\s*:\s*([-+0-9.eE]+)\s*;", body, re.M)
         if m:
             out[name] = float(m.group(1))
+    return out
+
+
+def pin_caps(liberty, cells=None) -> dict:
+    """{(cell, pin): capacitance} of the input pins of a Liberty file (of `cells` only, if given), from its
+    text: each pin group's own `capacitance` attribute."""
+    text = Path(liberty).read_text()
+    out = {}
+    parts = re.split(r"^\s*cell\s*\(\s*\"?([\w$]+)\"?\s*\)\s*\{", text, flags=re.M)
+    for name, body in zip(parts[1::2], parts[2::2]):
+        if cells is not None and name not in cells:
+            continue
+        for m in re.finditer(r"\bpin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{(.*?)\}", body, re.S):
+            attrs = m.group(2)
+            if not re.search(r"direction\s*:\s*\"?input\"?\s*;", attrs):
+                continue
+            c = re.search(r"^\s*capacitance\s*:\s*([-+0-9.eE]+)\s*;", attrs, re.M)
+            if c:
+                out[(name, m.group(1))] = float(c.group(1))
     return out
 
 

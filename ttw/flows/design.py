@@ -164,6 +164,11 @@ def compare(ours: Path, kit_lib: Path, out: Path, verilog: Path, top: str, clock
         e["ours"] += s["delay"]
         e["kit"] += s["kit"]
     res["path_by_cell"] = by_cell
+    # the input pin capacitances of the path's cells, ours against the kit's (the loads every stage sees)
+    pc_o, pc_k = D.pin_caps(ours, set(by_cell)), D.pin_caps(kit_lib, set(by_cell))
+    for c, e in by_cell.items():
+        r_ = [pc_o[k] / pc_k[k] - 1 for k in pc_o if k[0] == c and k in pc_k and pc_k[k] > 0]
+        e["pin_cap_median"] = statistics.median(r_) if r_ else None
     if d:
         sd = _stages(d["through"]["points"])
         res["candidate_path"] = [dict(x, cand=y["delay"]) for x, y in zip(sa, sd)]
@@ -261,11 +266,14 @@ def report(res: dict) -> str:
         L.append(f"| {s['inst']} | {_short(s['cell'])} | {s['arc']} | {s['edge'] or '-'} | {1e3 * s['delay']:.1f} | "
                  f"{1e3 * s['kit']:.1f} | "
                  f"{1e3 * (s['delay'] - s['kit']):+.1f} | {rel} | {ke} |")
-    L += ["", "By cell along that path:", "", "| cell | stages | ours (ps) | kit (ps) | ours - kit (ps) |",
-          "|---|---|---|---|---|"]
+    L += ["", "By cell along that path (each stage's load is the input pins it drives: their capacitance is "
+          "ours or the kit's too):", "",
+          "| cell | stages | ours (ps) | kit (ps) | ours - kit (ps) | input pin capacitance, ours / kit - 1 (median of pins) |",
+          "|---|---|---|---|---|---|"]
     for c, v in sorted(res["path_by_cell"].items(), key=lambda kv: -abs(kv[1]["ours"] - kv[1]["kit"])):
+        pc = v.get("pin_cap_median")
         L.append(f"| {_short(c)} | {v['n']} | {1e3 * v['ours']:.1f} | {1e3 * v['kit']:.1f} | "
-                 f"{1e3 * (v['ours'] - v['kit']):+.1f} |")
+                 f"{1e3 * (v['ours'] - v['kit']):+.1f} | {f'{100 * pc:+.1f} %' if pc is not None else '-'} |")
     if "D" in r:
         L += ["", "## Candidate (D) against ours (A), same netlist", "",
               f"Worst setup slack {r['A']['setup']['slack']:.4f} -> {r['D']['setup']['slack']:.4f} ns "

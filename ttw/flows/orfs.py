@@ -42,6 +42,7 @@ import time
 from pathlib import Path
 from string import Template
 
+from ..check import design as D
 from ..errors import TTWError
 from ..kit import Kit
 
@@ -141,8 +142,9 @@ def tie_stub(platform: str, lib: Path, run: Path) -> Path | None:
 
 
 def run_flow(platform: str, design: str, lib: Path, run: Path, cores: int = 2, variables: dict | None = None,
-             period: float | None = None, timeout: float = 3600, stub: bool = True) -> dict:
-    """One ORFS run to `finish`; returns its metrics. A failure is a TTWError naming the log."""
+             period: float | None = None, timeout: float = 3600, stub: bool = True, reuse: bool = False) -> dict:
+    """One ORFS run to `finish`; returns its metrics. A failure is a TTWError naming the log. With reuse, a
+    run folder holding a finished run of the same command is read instead."""
     run = run.resolve()
     run.mkdir(parents=True, exist_ok=True)
     cfg = design_config(platform, design, run, period)
@@ -155,6 +157,12 @@ def run_flow(platform: str, design: str, lib: Path, run: Path, cores: int = 2, v
     args += [f"{k}={v}" for k, v in (variables or {}).items()]
     args.append("finish")
     log = run / "make.log"
+    done = run / "logs" / platform / design / "base" / "6_report.json"
+    if reuse and done.exists() and log.exists() and log.read_text().startswith("$ " + " ".join(args) + "\n"):
+        m = metrics(run, platform, design, cfg)
+        m.update(wall_s=float((run / "ttw_wall_s.txt").read_text()), command=" ".join(args),
+                 tie_stub=str(st) if st else None, libs=[str(x) for x in libs], reused=True)
+        return m
     env = dict(os.environ, TMPDIR="/tmp", FLOW_HOME=str(flow_home()))
     t0 = time.time()
     with open(log, "w") as fh:
@@ -166,6 +174,7 @@ def run_flow(platform: str, design: str, lib: Path, run: Path, cores: int = 2, v
         except subprocess.TimeoutExpired:
             raise TTWError(f"ORFS {platform}/{design} on {lib}: timed out after {timeout:.0f} s ({log})") from None
     wall = time.time() - t0
+    (run / "ttw_wall_s.txt").write_text(f"{wall:.1f}\n")
     if r.returncode != 0:
         text = log.read_text(errors="replace")
         first = next((ln.strip() for ln in text.splitlines() if re.search(r"\bERROR\b|\[ERROR|Error:", ln)),
@@ -175,6 +184,7 @@ def run_flow(platform: str, design: str, lib: Path, run: Path, cores: int = 2, v
     m["wall_s"] = wall
     m["command"] = " ".join(args)
     m["tie_stub"] = str(st) if st else None
+    m["libs"] = [str(x) for x in libs]
     return m
 
 
@@ -194,13 +204,34 @@ def metrics(run: Path, platform: str, design: str, cfg: Path) -> dict:
     out["period_ns"] = float(m.group(1)) if m else None
     out["period_met"] = (out["finish__timing__setup__ws"] is not None and out["finish__timing__setup__ws"] >= 0)
     warns = {}
+    missing_cells: set = set()
     for f in sorted(logs.glob("*.log")):
         for ln in f.read_text(errors="replace").splitlines():
             if re.match(r"\[?WARNING", ln):
                 key = re.sub(r"\s+", " ", ln.strip())[:160]
+                m = re.match(r"\[WARNING STA-0122\] cell '([^']+)' not found", key)
+                if m:       # a DONT_USE_CELLS name the Liberty does not hold: one line, the cells listed
+                    missing_cells.add(m.group(1))
+                    key = "[WARNING STA-0122] cell '<a DONT_USE_CELLS name>' not found."
                 warns[key] = warns.get(key, 0) + 1
     out["warnings"] = warns
+    out["dont_use_not_found"] = sorted(missing_cells)
     out["run"] = str(run)
+    return out
+
+
+def cross_time(platform: str, design: str, runs: dict) -> dict:
+    """Each run's routed design timed by OpenSTA with each library it links with: our layout with ours and
+    with the kit's, the kit's layout with the kit's (it holds cells ours lacks). Same layout and parasitics,
+    another library. {"<layout> layout, <lib> Liberty": sta_routed(...)}."""
+    out = {}
+    top = OWN_DESIGNS[design]["top"] if design in OWN_DESIGNS else design
+    for lay, lib_k in (("ours", "ours"), ("ours", "kit"), ("kit", "kit")):
+        if lay not in runs or lib_k not in runs:
+            continue
+        res = Path(runs[lay]["run"]) / "results" / platform / design / "base"
+        out[f"{lay} layout, {lib_k} Liberty"] = D.sta_routed(runs[lib_k]["libs"], res / "6_final.v", top,
+                                                            res / "6_final.sdc", res / "6_final.spef")
     return out
 
 
@@ -212,7 +243,7 @@ def _fmt(v) -> str:
     return str(v)
 
 
-def report(platform: str, design: str, runs: dict, libs: dict, variables: dict) -> str:
+def report(platform: str, design: str, runs: dict, libs: dict, variables: dict, cross: dict | None = None) -> str:
     L = [f"# ORFS {design} on {platform}: our Liberty against the kit's", "",
          "Same flow, same design config and variables, only LIB_FILES differs:", ""]
     for k, p in libs.items():
@@ -229,8 +260,20 @@ def report(platform: str, design: str, runs: dict, libs: dict, variables: dict) 
         if r.get("tie_stub"):
             L += ["", f"The {k} run was given, beside its Liberty, the tie-cell stub `{r['tie_stub']}` (logic only: "
                   "output pins, constant functions, LEF area; no timing or power): the Liberty has no tie cell."]
+    if cross:
+        L += ["", "The routed designs timed again by OpenSTA (ttw/check/sta_routed.tcl: 6_final.v, .sdc, .spef, "
+              "propagated clock), each with the libraries it links with: the same layout and parasitics, another "
+              "library (the kit's layout holds cells ours lacks):", "",
+              "| | worst setup slack (ns) | setup TNS (ns) | worst hold slack (ns) | total power (W) | worst path |",
+              "|---|---|---|---|---|---|"]
+        for k, x in cross.items():
+            L.append(f"| {k} | {x['setup']['slack']:.4f} | {x['setup']['tns']:.3f} | {x['hold']['slack']:.4f} | "
+                     f"{x['power']['total']:.4g} | {x['setup']['start']} -> {x['setup']['end']} |")
+    kit_w = set(runs["kit"].get("warnings", {})) if "kit" in runs else set()
     for k, r in runs.items():
-        w = r.get("warnings", {})
+        w = {t: n for t, n in r.get("warnings", {}).items() if k == "kit" or t not in kit_w}
+        if k != "kit" and kit_w:
+            k = f"{k} (those the kit run has not)"
         if w:
             L += ["", f"Warnings of the {k} run (distinct, count):", ""]
             L += [f"- {n} x `{t}`" for t, n in sorted(w.items(), key=lambda kv: -kv[1])[:15]]
@@ -246,6 +289,8 @@ def main(argv=None) -> int:
     ap.add_argument("--kit-lib", type=Path, default=None, help="the kit's Liberty (default the kit's shipped "
                     "file of the platform's PVT: sky130hd tt_025C_1v80, ihp-sg13g2 typ_1p20V_25C)")
     ap.add_argument("--only", choices=("ours", "kit"), default=None, help="run only one of the two")
+    ap.add_argument("--reuse", action="store_true", help="a run folder that already holds a finished run "
+                    "(its 6_report.json) is read, not run again")
     ap.add_argument("--period", type=float, default=None, help="clock period (ns) of dpath32")
     ap.add_argument("--var", action="append", default=[], metavar="NAME=VALUE",
                     help="an ORFS variable for both runs (repeatable)")
@@ -265,19 +310,25 @@ def main(argv=None) -> int:
         run = a.out / f"{a.platform}_{a.design}_{k}"
         print(f"ORFS {a.platform} {a.design} with {k} ({lib}) in {run} ...", flush=True)
         runs[k] = run_flow(a.platform, a.design, Path(lib), run, a.cores, variables, a.period,
-                           stub=not a.no_tie_stub)
+                           stub=not a.no_tie_stub, reuse=a.reuse)
         r = runs[k]
         print(f"  {k}: ws {_fmt(r['finish__timing__setup__ws'])} ns, cells "
               f"{_fmt(r['finish__design__instance__count__stdcell'])}, area "
               f"{_fmt(r['finish__design__instance__area__stdcell'])}, power {_fmt(r['finish__power__total'])} W, "
               f"{r['wall_s']:.0f} s", flush=True)
+    cross = cross_time(a.platform, a.design, runs) if len(runs) == 2 else None
+    if cross:
+        for k, x in cross.items():
+            print(f"  {k}: ws {x['setup']['slack']:.4f} ns, tns {x['setup']['tns']:.3f}, power "
+                  f"{x['power']['total']:.4g} W")
     name = f"orfs_{a.platform}_{a.design}" + (f"_{a.only}" if a.only else "")
     a.out.mkdir(parents=True, exist_ok=True)
     (a.out / f"{name}.json").write_text(json.dumps(
         {"libs": {k: str(v) for k, v in libs.items()}, "variables": variables,
-         "runs": {k: {kk: vv for kk, vv in r.items() if kk != "all"} for k, r in runs.items()}}, indent=1))
+         "runs": {k: {kk: vv for kk, vv in r.items() if kk != "all"} for k, r in runs.items()},
+         "cross": {k: {kk: vv for kk, vv in x.items() if kk != "log"} for k, x in (cross or {}).items()}}, indent=1))
     (a.out / f"{name}.md").write_text(report(a.platform, a.design, runs, {k: str(v) for k, v in libs.items()},
-                                             variables))
+                                             variables, cross))
     print(f"report {a.out / (name + '.md')}")
     return 0
 
