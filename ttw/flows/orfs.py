@@ -18,16 +18,18 @@ and the area of the cell's LEF SIZE; no timing, no power, no value from any ship
 says so (`--no-tie-stub` runs without it, and shows the failure).
 Design: `gcd` (ORFS's own design config of the platform) or `dpath32` (tests/cases/dpath32.v, a config
 and SDC written into the run folder, period --period). Flow variables for both runs alike: --var
-NAME=VALUE (repeatable), e.g. SKIP_REPAIR_TIE_FANOUT=1 when the library has no tie cell (the floorplan
-step looks up TIEHI/TIELO_CELL_AND_PORT in the Liberty).
+NAME=VALUE (repeatable).
 
 Compared (from the final report, 6_report.json, and the run's logs): worst setup / hold slack, TNS, the
 clock period and whether it is met, standard-cell count and area, utilisation, power (internal, switching,
-leakage, total), wire length, elapsed time. Writes OUT/orfs_<platform>_<design>.md and .json; a run that
-fails is an error naming its log, with the flow's first error line.
+leakage, total), warnings the kit's run has not, elapsed time. Then each routed design (6_final.v, .sdc,
+.spef) is timed again by OpenSTA with each library it links with (ttw/check/sta_routed.tcl): our layout
+with ours and with the kit's Liberty is the same layout and parasitics under two libraries. Writes
+OUT/orfs_<platform>_<design>[_<tag>].md and .json; a run that fails is an error naming its log, with the
+flow's first error line.
 
-Example:  python3 -m ttw.flows.orfs --platform sky130hd --ours out/ours_hd/ours_tt.lib --design gcd \\
-            --var SKIP_REPAIR_TIE_FANOUT=1 --out out/orfs
+Example:  python3 -m ttw.flows.orfs --platform sky130hd --design gcd --ours out/ours_hd/ours_tt.lib \
+            --out out/orfs
 Not part of the test suite (minutes per run).
 """
 from __future__ import annotations
@@ -289,6 +291,8 @@ def main(argv=None) -> int:
     ap.add_argument("--kit-lib", type=Path, default=None, help="the kit's Liberty (default the kit's shipped "
                     "file of the platform's PVT: sky130hd tt_025C_1v80, ihp-sg13g2 typ_1p20V_25C)")
     ap.add_argument("--only", choices=("ours", "kit"), default=None, help="run only one of the two")
+    ap.add_argument("--tag", default=None, help="a name for this Liberty of ours: its run folder and report "
+                    "are <platform>_<design>_ours_<tag>, orfs_<platform>_<design>_<tag> (the kit's run is shared)")
     ap.add_argument("--reuse", action="store_true", help="a run folder that already holds a finished run "
                     "(its 6_report.json) is read, not run again")
     ap.add_argument("--period", type=float, default=None, help="clock period (ns) of dpath32")
@@ -307,7 +311,7 @@ def main(argv=None) -> int:
         libs = {a.only: libs[a.only]}
     runs = {}
     for k, lib in libs.items():
-        run = a.out / f"{a.platform}_{a.design}_{k}"
+        run = a.out / (f"{a.platform}_{a.design}_{k}" + (f"_{a.tag}" if a.tag and k == "ours" else ""))
         print(f"ORFS {a.platform} {a.design} with {k} ({lib}) in {run} ...", flush=True)
         runs[k] = run_flow(a.platform, a.design, Path(lib), run, a.cores, variables, a.period,
                            stub=not a.no_tie_stub, reuse=a.reuse)
@@ -321,7 +325,7 @@ def main(argv=None) -> int:
         for k, x in cross.items():
             print(f"  {k}: ws {x['setup']['slack']:.4f} ns, tns {x['setup']['tns']:.3f}, power "
                   f"{x['power']['total']:.4g} W")
-    name = f"orfs_{a.platform}_{a.design}" + (f"_{a.only}" if a.only else "")
+    name = f"orfs_{a.platform}_{a.design}" + (f"_{a.tag}" if a.tag else "") + (f"_{a.only}" if a.only else "")
     a.out.mkdir(parents=True, exist_ok=True)
     (a.out / f"{name}.json").write_text(json.dumps(
         {"libs": {k: str(v) for k, v in libs.items()}, "variables": variables,
