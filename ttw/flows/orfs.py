@@ -28,7 +28,7 @@ with ours and with the kit's Liberty is the same layout and parasitics under two
 OUT/orfs_<platform>_<design>[_<tag>].md and .json; a run that fails is an error naming its log, with the
 flow's first error line.
 
-Example:  python3 -m ttw.flows.orfs --platform sky130hd --design gcd --ours out/ours_hd/ours_tt.lib \
+Example:  python3 -m ttw.flows.orfs --platform sky130hd --design gcd --ours out/ours_hd/ours_tt.lib \\
             --out out/orfs
 Not part of the test suite (minutes per run).
 """
