@@ -310,3 +310,19 @@ Sequential cells (`ttw/char/seq.py`, issue 20; figures in reports/seq_tt.md):
 - Register-to-register (`python -m ttw.flows.reg2reg`, `tests/cases/reg2reg.v`): OpenSTA's min period and
   hold slack against ngspice bisection (to 1 ps, the tables' 10 % push-out criterion) on the same extracted
   netlists: -0.2 % and +1.3 % at tt (bar 10 %; reports/reg2reg_tt.md).
+
+## Our library in real designs (issue 23)
+
+- `python -m ttw.flows.design --kit K --ours OURS.lib --period NS` synthesises a design (default
+  `tests/cases/dpath32.v`, a 32-bit datapath, ~3000-4300 cells) with Yosys onto our merged Liberty and onto
+  the kit's, times our netlist with both libraries and the kit's netlist with the kit's (OpenSTA: worst
+  path, every endpoint's slack, the worst path stage by stage on the same edges beside each table's
+  compare-kit error and the pin capacitances), writes report.md, summary.json and a histogram of endpoint
+  slacks. `--candidate CAND.lib` times our netlist with a candidate too (a planted `ttw fault sens-delay
+  --arc P --table cell_fall` shift moves the worst slack; `ttw diff` names the arc).
+- `python -m ttw.flows.orfs --platform sky130hd|ihp-sg13g2 --design gcd|dpath32 --ours OURS.lib` runs
+  OpenROAD-flow-scripts as installed, to routed layout, with LIB_FILES = ours and then the kit's, compares
+  the final reports and re-times each routed layout (SPEF) with both libraries. Tie cells are not
+  characterised yet: where our Liberty lacks the platform's TIEHI/TIELO cell, the run gets a logic-only
+  stub (output pins, constant functions, LEF area) beside our unchanged file. Minutes per run; not in CI.
+- Figures and what our library lacks for a flow: reports/design_tt.md.
