@@ -1,0 +1,234 @@
+# Our library in real designs: Yosys, OpenSTA and the OpenROAD flow (issue 23)
+
+Every table of "ours" is from this project's ngspice-45 runs (`ttw cell --grid kit`, one cell at a time,
+merged by `python -m ttw.liberty merge`); the kit's shipped Liberty of the same PVT is the reference and
+is used only as such (and as the other library a netlist is timed with). Commands:
+
+```sh
+# our library (sky130A hd, tt_025C_1v80), e.g. for each cell C of the set below:
+python3 -m ttw cell --kit sky130A --cells sky130_fd_sc_hd__C --pvt tt_025C_1v80 --grid kit --netlist extracted --out out/ours_hd_ext/cells/C -j 2
+python3 -m ttw.liberty merge out/ours_hd_ext/ours_tt_ext.lib out/ours_hd_ext/all/lib/tt_025C_1v80/*.lib --name ttw_sky130_fd_sc_hd_tt_025C_1v80_ext
+python3 -m ttw compare-kit out/ours_hd_ext/all --out out/ours_hd_ext/compare          # per-table error vs the kit
+# 1. the design, Yosys + OpenSTA, ours against the kit's (tests/cases/dpath32.v)
+python3 -m ttw.flows.design --kit sky130A --ours out/ours_hd_ext/ours_tt_ext.lib --period 8 \
+    --kit-error out/ours_hd_ext/compare/accuracy_tt_025C_1v80.csv --out out/design/hd_ext
+# 2. ORFS gcd to routed layout, LIB_FILES = ours, then the kit's; each layout re-timed with both libraries
+python3 -m ttw.flows.orfs --platform sky130hd --design gcd --ours out/ours_hd_ext/ours_tt_ext.lib --tag ext --out out/orfs
+# 3. the planted regression: maj3_1 C->X cell_fall x 1.05 in a candidate
+python3 -m ttw fault sens-delay out/ours_hd_ext/all out/regress/hdext_maj3 --cell sky130_fd_sc_hd__maj3_1 --arc C --table cell_fall --scale 1.05
+python3 -m ttw.liberty merge out/regress/hdext_maj3_tt.lib out/regress/hdext_maj3/lib/tt_025C_1v80/*.lib --name cand
+python3 -m ttw.flows.design --kit sky130A --ours out/ours_hd_ext/ours_tt_ext.lib --period 8 --candidate out/regress/hdext_maj3_tt.lib
+python3 -m ttw diff out/ours_hd_ext/all out/regress/hdext_maj3
+```
+
+Code: `ttw/flows/design.py`, `ttw/flows/orfs.py` (+ `orfs_constraint.sdc`), `ttw/check/design.py`,
+`ttw/check/yosys_design.tcl`, `ttw/check/abc_design.script`, `ttw/check/sta_slacks.tcl`,
+`ttw/check/sta_routed.tcl`; `ttw fault sens-delay --arc --table`. CI: `tests/test_design.py` (counter4,
+the same comparison and the planted shift, 12-13 s warm). ORFS runs are not in CI.
+
+**What "design" compares.** Yosys (`synth -flatten`, `dfflibmap -liberty`, `abc -liberty` with
+`abc_design.script`: `&nf` to the period, then `buffer`, `upsize`, `dnsize`; inputs driven by buf_1,
+dont_use `*lpflow* *probe*` on sky130) maps the design onto ours and, separately, onto the kit's Liberty.
+OpenSTA (ideal clock, inputs at 0 with 50 ps, outputs required at 0 with 5 fF, no wires) times:
+A = our netlist with ours, B = the same netlist with the kit's Liberty, C = the kit's netlist with the
+kit's. A vs B is the library alone (same cells, same connections); C is what the kit's full cell set
+gives. A's worst path is timed again with the kit's Liberty through the same pins on the same edges, so
+each stage's delay is compared, beside the compare-kit error of the table that stage used.
+
+**What "ORFS" compares.** ORFS as installed, untouched (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=...
+WORK_HOME=<run> LIB_FILES=<Liberty> NUM_CORES=1 finish`, run folders under `out/`), only LIB_FILES
+differs. Then each routed design (6_final.v, .sdc, .spef, propagated clock) is timed again by OpenSTA
+with each library it links with: our layout with ours and with the kit's is the same layout and
+parasitics under two libraries.
+
+## sky130A, sky130_fd_sc_hd, tt_025C_1v80
+
+**Our library** (31-32 cells): inv_1/2/4/8, buf_1/2/4/8, clkbuf_1/2/4/8, clkinv_1/2/4, nand2_1, nand3_1,
+nor2_1, nor3_1, and2_1, or2_1, xor2_1, xnor2_1, a21oi_1, o21ai_1, a22oi_1, mux2_1, maj3_1, ha_1, fa_1
+(plain only), dfxtp_1, dfrtp_1. Two variants: *plain* = combinational cells on the kit's plain netlists,
+flip-flops on Magic-extracted ones (as the README advises); *extracted* = every cell on its extracted,
+LVS-checked netlist. `conb_1` (the tie cell) fails: "no input toggles any output" (`ttw cell` has no tie
+cells). compare-kit, all tables of the library (bar: median |err| <= 25 % per table):
+
+| library | tables pass | median \|err\| (all points) | signed median |
+|---|---|---|---|
+| plain | 295 / 301 | 12.4 % | -10.1 % |
+| extracted | 262 / 265 | 5.9 % | +4.7 % |
+
+### dpath32 (tests/cases/dpath32.v), Yosys + OpenSTA, period 8 ns
+
+A 32-bit datapath written for this: 8 x 32 register file (two read ports), operand registers, ALU (add,
+sub, logic, shifts, slt/sltu, 16 x 16 multiply), result register writing back; async reset on the
+pipeline registers.
+
+| | netlist | Liberty | cells | area (um^2) | worst setup slack (ns) | worst arrival (ns) | min period (ns) | power (mW, default activity) |
+|---|---|---|---|---|---|---|---|---|
+| A plain | ours (plain) | ours plain | 4343 | 28134 | -0.608 | 8.491 | 8.608 | 7.33 |
+| B plain | ours (plain) | kit | 4343 | 28134 | -3.268 | 11.155 | 11.268 | 10.31 |
+| A extracted | ours (extr.) | ours extracted | 4334 | 28102 | **-4.282** | **12.158** | **12.282** | 9.57 |
+| B extracted | ours (extr.) | kit | 4334 | 28102 | **-3.267** | **11.154** | **11.267** | 10.29 |
+| C | kit's | kit | 3242 | 27480 | +0.011 | 7.897 | 7.989 | 6.66 |
+
+(min period = period - worst setup slack, ideal clock. The worst hold slack, -0.233 ns ours / -0.323 ns
+kit, is the removal check of rst_n, an input arriving at the clock edge: our dfrtp_1 removal is 90 ps
+smaller than the kit's.)
+
+Same netlist, per endpoint (479), slack with the kit's Liberty minus with ours: plain median -153 ps
+(ours optimistic; 5-95 % -633 / +54 ps), extracted median **+184 ps** (ours pessimistic; 5-95 % +27 /
++421 ps, largest +1023 ps on the 22-stage maj3 chain). Histograms: `out/design/hd_ext/slacks.png`.
+
+**Why, measured.** A's worst path (dfrtp_1 -> buf_8 -> xnor2 -> o21ai/a21oi -> 22 x maj3_1 C->X -> ...
+-> D) timed with both libraries, the stage delays side by side, per cell:
+
+| cell on the path | stages | plain: ours - kit (ps) | plain: pin cap ours/kit - 1 | extracted: ours - kit (ps) | extracted: that table's compare-kit signed median | extracted: pin cap ours/kit - 1 |
+|---|---|---|---|---|---|---|
+| maj3_1 (C->X fall) | 22 | -2257 (-26 %) | -27.9 % | +822 (+9.5 %) | cell_fall +6.5 % | +15.1 % |
+| a21oi_1 | 7 | -225 | -14.0 % | +71 | +0.2 / +6.1 % | +10.2 % |
+| o21ai_1 | 3 | -52 | -15.2 % | +38 | +5.0 % | +9.8 % |
+| dfrtp_1 (CLK->Q) | 1 | +24 | +8.6 % | +30 | +3.8 % | +8.6 % |
+
+Each stage's delay difference is its table's error (compare-kit, at the kit's points) plus the load it
+drives: the next cells' input pin capacitance, ours or the kit's. Plain netlists have no wiring and no
+diffusion: tables 10-20 % fast and pin caps 12-42 % low, so the path is 24 % fast. Extracted netlists:
+maj3_1's tables are +6.5 % slow and its pin caps +15 %, so each maj3 stage is +9-10 % and the path +9 %.
+The gap A-C (12.16 against 7.90 ns) is not the library's timing: it is the cell set. From our 31 cells
+ABC takes 21 types and builds the multiply / add with a 22-deep maj3 ripple, 4334 cells; from the kit's
+428 it takes 71 types (a222oi, edfxtp, mux2i, xnor3, o2111ai, ...), 3242 cells. B (our netlist on the kit's Liberty) is 11.15 ns:
+the structure alone costs 3.3 ns.
+
+**Planted regression** (extracted library): maj3_1 C->X cell_fall x 1.05 in a candidate. Worst setup
+slack -4.2815 -> -4.7526 ns (**-471.1 ps** = 5 % of the 9421 ps of maj3 C->X fall on the path; 27
+endpoints moved); every moved stage of the path is a maj3_1 C->X stage at +5.00 %. `ttw diff`: exit 1,
+"49 flagged on 1 (arc, table) pairs in 1 cells": **maj3_1 C->X combinational positive_unate cell_fall**,
+median shift +5.000 %, nothing else. (Plain library: -317.1 ps, the same single arc named.)
+
+### gcd through ORFS on sky130hd (clock 1.1 ns, ORFS's own config)
+
+The flow completes with our merged files unchanged, from Verilog to routed, filled GDS, once the tie
+cell is supplied (below).
+
+| | ours plain | ours extracted | kit |
+|---|---|---|---|
+| worst setup slack, ORFS (ns) | -1.079 | -1.750 | -1.531 |
+| setup TNS (ns) | -47.99 | -77.17 | -70.00 |
+| period met (1.1 ns) | no | no | no |
+| worst hold slack (ns) | 0.140 | 0.161 | 0.582 |
+| std cells (taps incl., fill not) / taps / flip-flops | 649 / 75 / 35 | 618 / 75 / 35 | 543 / 72 / 35 |
+| timing-repair buffers / clock buffers | 243 / 5 | 212 / 6 | 197 / 8 |
+| std cell area (um^2) / utilisation | 3920 / 0.67 | 3711 / 0.63 | 5211 / 0.94 |
+| total power (mW) | 5.785 | 6.619 | 8.907 |
+
+The same routed layout under two libraries (OpenSTA, SPEF, propagated clock):
+
+| layout | Liberty | worst setup slack (ns) | TNS (ns) | power (mW) |
+|---|---|---|---|---|
+| ours plain | ours plain | -1.104 | -49.9 | 5.91 |
+| ours plain | kit | -1.614 | -73.4 | 7.00 |
+| ours extracted | ours extracted | -1.762 | -78.5 | 6.73 |
+| ours extracted | kit | -1.559 | -69.3 | 6.45 |
+| kit | kit | -1.670 | -75.2 | 9.12 |
+
+On its own layout, the plain library says the worst path is 0.51 ns shorter than the kit's Liberty says
+(ours optimistic), the extracted one 0.20 ns longer (pessimistic, about +8 % of a 2.66 ns path: the
++9 % of the dpath32 path). Neither library meets 1.1 ns; nor does the kit's. The kit's run ends with
+33-40 % more cell area and 35-54 % more power: its resizer upsizes to buf_4/6/12/16, mux2_4, xnor2_4,
+o21ai_4, ... and repairs hold with clkdlybuf4s50_1 (35): ours offers only _1 of every gate and up to _8 of
+buffers and inverters, so the same flow cannot size up (utilisation 0.63 against 0.94). (ORFS's own final
+figure and OpenSTA's re-timing of the written 6_final.v/.spef differ by 0.01-0.14 ns; the second table
+compares like with like.)
+
+## IHP sg13g2, typ_1p20V_25C
+
+**Our library** (31 cells, every one on the kit's plain netlist: the kit ships no Magic layout, so no
+extraction; "layout not found: .../mag/sg13g2_dfrbp_1.mag"): inv_1/2/4/8, buf_1/2/4/8/16, nand2_1,
+nand2b_1, nand3_1, nand4_1, nor2_1, nor2b_1, nor3_1, nor4_1, and2_1, and3_1, or2_1, or3_1, xor2_1, xnor2_1,
+a21o_1, a21oi_1, o21ai_1, a22oi_1, a221oi_1, mux2_1, dlygate4sd3_1, dfrbpq_1. `sg13g2_tiehi` / `tielo`
+fail ("no inputs or no outputs in its netlist"). compare-kit: **262 / 263 tables** within the bar, median
+|err| **2.1 %** (signed -1.5 %); the miss is dfrbpq_1 RESET_B min_pulse_width (25.6 %).
+
+### dpath32, Yosys + OpenSTA, period 6 ns
+
+| | netlist | Liberty | cells | area (um^2) | worst setup slack (ns) | worst arrival (ns) | min period (ns) | worst hold slack (ns) | power (mW, default activity) |
+|---|---|---|---|---|---|---|---|---|---|
+| A | ours | ours | 4033 | 51709 | 0.614 | 5.240 | **5.386** | 0.023 | 6.20 |
+| B | ours | kit | 4033 | 51709 | 0.494 | 5.374 | **5.506** | 0.038 | 10.01 |
+| C | kit's | kit | 4453 | 55613 | 0.598 | 5.275 | 5.403 | 0.038 | 11.46 |
+
+Our netlist on ours is 2.2 % faster than on the kit's Liberty (min period); per endpoint (479) slack B - A:
+median +20 ps, 5-95 % -85 / +36 ps. A's worst path (dfrbpq_1 -> buf_1 -> nand2 -> xor / xnor ->
+11 x o21ai_1 / 10 x a21oi_1 carry chain -> ... -> D) with the kit's Liberty is 5.369 ns against our
+5.240 (ours 2.4 % short): stage by stage ours is between -10 % and +3 % (the compare-kit signed
+medians of those tables are -1.0 to -4.1 %), while our input pin capacitances are 17-27 % above the
+kit's on most cells of the path (xor2 -1 %, xnor2 +5 %): the kit's sg13g2 pin capacitances are lower than
+our charge measurement throughout, which gives back part of the tables' lead. Here the cell set matters little: ours maps the design with 23 cell
+types and 4033 cells, the kit's with 38 and 4453, and C's period is within 0.3 % of A's.
+Power on the same netlist, 6.20 against 10.01 mW: our dfrbpq_1 carries no internal power (flip-flop
+internal power is characterised for flops without clear / preset only, README) and no leakage
+(sequential leakage: "not yet"); the combinational internal power agrees (below).
+
+### gcd through ORFS on ihp-sg13g2 (clock 2.8 ns, ORFS's own config)
+
+The flow completes with our merged file unchanged (plus the tie stub) and meets the period, as with the
+kit's Liberty.
+
+| | ours | kit |
+|---|---|---|
+| worst setup slack, ORFS (ns) / period met | 0.323 / yes | 0.535 / yes |
+| worst hold slack (ns) | 0.289 | 0.293 |
+| std cells (fill, decap not) / flip-flops | 410 / 35 | 430 / 35 |
+| timing-repair buffers / clock buffers | 56 / 5 | 72 / 9 |
+| std cell area (um^2) / utilisation | 6160 / 0.28 | 5893 / 0.27 |
+| internal / switching / leakage power | 0.582 mW / 0.515 mW / 0.064 uW | 1.324 mW / 0.525 mW / 1.05 uW |
+| total power (mW) | 1.097 | 1.851 |
+
+The same routed layout under two libraries (OpenSTA, SPEF, propagated clock):
+
+| layout | Liberty | worst setup slack (ns) | power (mW): sequential internal / combinational internal / total |
+|---|---|---|---|
+| ours | ours | 0.254 | 0 / 0.467 / 1.138 |
+| ours | kit | 0.129 | 0.739 / 0.475 / 1.897 |
+| kit | kit | 0.497 | - / - / 1.886 |
+
+On its own layout our library finds the worst path (a register to the resp_msg[15] output) 0.125 ns
+shorter than the kit's Liberty does (about -5 % of that path). Power, measured: the combinational
+internal power of the same layout is 0.467 mW with ours and 0.475 with the kit's (-1.6 %); the whole
+difference is the flip-flops' internal power (0 against 0.739 mW, above). Leakage: the kit run's 1.05 uW
+is mostly its decap cells (ORFS fills ihp-sg13g2 with decap_4 / decap_8, which the kit's Liberty gives
+leakage, 1190 x 791 pW + 83 x 396 pW = 0.97 uW); ours has no entry for physical cells and none for the
+flip-flops; the logic's leakage on the same layout is 0.060 uW with ours, 0.065 with the kit's.
+
+## What our library lacks for a flow (both kits)
+
+- **Tie cells.** sky130 `conb_1` ("no input toggles any output"), sg13g2 `sg13g2_tiehi` / `sg13g2_tielo`
+  ("no inputs or no outputs in its netlist"): `ttw cell` has no tie-cell kind. ORFS demands them twice:
+  synthesis maps every constant with `hilomap -hicell/-locell TIEHI/TIELO_CELL_AND_PORT`; a tie cell no
+  Liberty declares has no output pin, so `check -assert` stops the flow ("Wire gcd.$auto$hilomap...
+  is used but has no driver", "Found 1 problems in 'check -assert'"); and the floorplan's
+  `repair_tie_fanout` looks the cell up with `get_lib_cell`. `ttw/flows/orfs.py` therefore gives the run
+  a second, logic-only file, `tie_stub.lib`: the cell, its output pin(s) with function "1" / "0", and the
+  area of its LEF SIZE; no timing, no power, nothing from a shipped Liberty. Our merged file is unchanged.
+- **Physical-only cells** (sky130 tapvpwrvgnd_1, fill_1/2/4/8, decap; sg13g2 fill, decap): nothing
+  demanded a Liberty entry. Tapcell, filler and decap insertion take the LEF masters; the final
+  `write_verilog -remove_cells [find_physical_only_masters]` leaves them out of the netlist STA reads; no
+  warning names them.
+- **The kit's DONT_USE_CELLS** (probe, lpflow; sg13g2 lgcp, sighold, dfrbp_2): OpenSTA warns once per
+  name and step (STA-0122 "cell ... not found", 144 lines in a sky130 run): harmless.
+- **cell_footprint**: our Liberty writes none; ORFS runs its resizer with `-match_cell_footprint`; it
+  still resized (43 up-sizes in the plain gcd run): absent footprints match one another.
+- **Drive strengths and cell variety** (the real gap): only _1 of each gate; the kit's runs use 67 (gcd)
+  to 71 (dpath32) cell types and sizes up to _16. This, not table error, makes our mapped datapath 4334 cells deep where the
+  kit's is 3242, and our gcd layouts 30 % smaller and unable to upsize.
+- **Power of flip-flops with clear / preset** (sky130 dfrtp_1, sg13g2 dfrbpq_1): no internal_power
+  groups; and **no leakage on any flip-flop**. At design level: sg13g2 gcd 0.74 mW of sequential internal
+  power missing (40 % of the kit's total). Physical cells with leakage in the kit's Liberty (sg13g2
+  decap_4 / decap_8) have no entry in ours: ORFS's leakage total differs by them.
+- sg13g2 flip-flops have no extracted netlist (no Magic layout in the kit: "layout not found:
+  .../mag/sg13g2_dfrbp_1.mag"): our sg13g2 flip-flop is on the plain netlist, which the README measures
+  28-38 % fast for sky130 clock-to-Q.
+
+## Not done here
+
+- dpath32 through ORFS (the command takes `--design dpath32 --period NS`): running.
+- The whole library (the lead's run) in place of these 31 cells: the same two commands, `--ours` the
+  merged file per PVT.
+- Tie cells in `ttw cell` (logic level by DC, leakage): would remove the stub.
