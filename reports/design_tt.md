@@ -43,17 +43,21 @@ parasitics under two libraries.
 
 ## sky130A, sky130_fd_sc_hd, tt_025C_1v80
 
-**Our library** (31-32 cells): inv_1/2/4/8, buf_1/2/4/8, clkbuf_1/2/4/8, clkinv_1/2/4, nand2_1, nand3_1,
-nor2_1, nor3_1, and2_1, or2_1, xor2_1, xnor2_1, a21oi_1, o21ai_1, a22oi_1, mux2_1, maj3_1, ha_1, fa_1
-(plain only), dfxtp_1, dfrtp_1. Two variants: *plain* = combinational cells on the kit's plain netlists,
-flip-flops on Magic-extracted ones (as the README advises); *extracted* = every cell on its extracted,
-LVS-checked netlist. `conb_1` (the tie cell) fails: "no input toggles any output" (`ttw cell` has no tie
-cells). compare-kit, all tables of the library (bar: median |err| <= 25 % per table):
+**Our library** (32 cells): inv_1/2/4/8, buf_1/2/4/8, clkbuf_1/2/4/8, clkinv_1/2/4, nand2_1, nand3_1,
+nor2_1, nor3_1, and2_1, or2_1, xor2_1, xnor2_1, a21oi_1, o21ai_1, a22oi_1, mux2_1, maj3_1, ha_1, fa_1,
+dfxtp_1, dfrtp_1. Two variants: *plain* = combinational cells on the kit's plain netlists, flip-flops on
+Magic-extracted ones (as the README advises; `out/ours_hd/ours_tt_v1.lib`); *extracted* = every cell on
+its extracted, LVS-checked netlist (`ours_tt_ext.lib`: 31 cells, fa_1 came later and is in
+`ours_tt_ext32.lib`, used where ORFS's adder mapping asks for it; ABC never maps the two-output fa / ha,
+so the Yosys comparison and gcd, whose config turns the adder map off, are the same either way).
+`conb_1` (the tie cell) fails: "no input toggles any output" (`ttw cell` has no tie cells). compare-kit,
+all tables of the library (bar: median |err| <= 25 % per table):
 
 | library | tables pass | median \|err\| (all points) | signed median |
 |---|---|---|---|
-| plain | 295 / 301 | 12.4 % | -10.1 % |
-| extracted | 262 / 265 | 5.9 % | +4.7 % |
+| plain (32 cells) | 295 / 301 | 12.4 % | -10.1 % |
+| extracted (31 cells) | 262 / 265 | 5.9 % | +4.7 % |
+| extracted + fa_1 (32 cells) | 298 / 301 | 6.4 % | +5.4 % |
 
 ### dpath32 (tests/cases/dpath32.v), Yosys + OpenSTA, period 8 ns
 
@@ -75,7 +79,9 @@ smaller than the kit's.)
 
 Same netlist, per endpoint (479), slack with the kit's Liberty minus with ours: plain median -153 ps
 (ours optimistic; 5-95 % -633 / +54 ps), extracted median **+184 ps** (ours pessimistic; 5-95 % +27 /
-+421 ps, largest +1023 ps on the 22-stage maj3 chain). Histograms: `out/design/hd_ext/slacks.png`.
++421 ps, largest +1023 ps on the 22-stage maj3 chain).
+
+![sky130 hd endpoint slacks, extracted library](design_tt_hd_slacks.png)
 
 **Why, measured.** A's worst path (dfrtp_1 -> buf_8 -> xnor2 -> o21ai/a21oi -> 22 x maj3_1 C->X -> ...
 -> D) timed with both libraries, the stage delays side by side, per cell:
@@ -155,7 +161,7 @@ fail ("no inputs or no outputs in its netlist"). compare-kit: **262 / 263 tables
 | C | kit's | kit | 4453 | 55613 | 0.598 | 5.275 | 5.403 | 0.038 | 11.46 |
 
 Our netlist on ours is 2.2 % faster than on the kit's Liberty (min period); per endpoint (479) slack B - A:
-median +20 ps, 5-95 % -85 / +36 ps. A's worst path (dfrbpq_1 -> buf_1 -> nand2 -> xor / xnor ->
+median +20 ps, 5-95 % -85 / +36 ps (`design_tt_sg13g2_slacks.png`). A's worst path (dfrbpq_1 -> buf_1 -> nand2 -> xor / xnor ->
 11 x o21ai_1 / 10 x a21oi_1 carry chain -> ... -> D) with the kit's Liberty is 5.369 ns against our
 5.240 (ours 2.4 % short): stage by stage ours is between -10 % and +3 % (the compare-kit signed
 medians of those tables are -1.0 to -4.1 %), while our input pin capacitances are 17-27 % above the
@@ -207,6 +213,12 @@ flip-flops; the logic's leakage on the same layout is 0.060 uW with ours, 0.065 
   `repair_tie_fanout` looks the cell up with `get_lib_cell`. `ttw/flows/orfs.py` therefore gives the run
   a second, logic-only file, `tie_stub.lib`: the cell, its output pin(s) with function "1" / "0", and the
   area of its LEF SIZE; no timing, no power, nothing from a shipped Liberty. Our merged file is unchanged.
+- **The cells the platform's mapping files name.** sky130hd maps adders by default (ADDER_MAP_FILE =
+  cells_adders_hd.v: fa_1, ha_1; gcd's config turns it off, dpath32's does not): with fa_1 missing from
+  our extracted library, dpath32's synthesis stopped at `check -assert`, "Found 144 problems" (every
+  `$auto$extract_fa` output "used but has no driver"); fa_1 was then characterised and added. Latches
+  and clock gates go the same way when a design has them: sky130hd dlxtp_1 / dlxtn_1 / dlclkp_1, sg13g2
+  dlhq_1 / dllrq_1 / lgcp_1 (`ttw cell` characterises those kinds; none was in these libraries).
 - **Physical-only cells** (sky130 tapvpwrvgnd_1, fill_1/2/4/8, decap; sg13g2 fill, decap): nothing
   demanded a Liberty entry. Tapcell, filler and decap insertion take the LEF masters; the final
   `write_verilog -remove_cells [find_physical_only_masters]` leaves them out of the netlist STA reads; no
