@@ -33,10 +33,10 @@ _BENIGN = (re.compile(r'^ABC: Warning: The network is combinational \(run "fraig
            re.compile(r'^ABC: Warning: Detected \d+ multi-output cells? \(for example, "[\w$]+"\)\.$'))
 
 
-def _check(log: str, files: list[str], what: str) -> None:
+def _check(log: str, files: list[str], what: str, benign=()) -> None:
     for line in log.splitlines():
         s = line.strip()
-        if any(b.match(s) for b in _BENIGN):
+        if any(b.match(s) for b in _BENIGN + tuple(benign)):
             continue
         if _BAD.search(_strip(line, files)):
             raise TTWError(f"{what}: {s}")
@@ -142,7 +142,11 @@ def sta_routed(liberties, verilog, top: str, sdc, spef, timeout: float = 900) ->
                    {"TTW_LIBERTY_FILES": ":".join(files), "TTW_VERILOG": v, "TTW_TOP": top, "TTW_SDC": c,
                     "TTW_SPEF": s}, timeout)
     what = f"OpenSTA timing the routed {v} with {', '.join(files)}"
-    _check(log, files + [v, c, s], what)
+    # a SPEF connection to an instance the netlist leaves out: ORFS writes 6_final.v without the
+    # physical-only masters, and a cell no Liberty holds is one (e.g. an antenna diode, diode_2, that our
+    # Liberty lacks); its parasitics are read, its pin is not there. Each is listed in the result.
+    spef_nf = re.compile(rf"^Warning \d+: {re.escape(s)} line \d+, (?:net|instance) ([^\s:]+)(?::\S+)? not found\.$")
+    _check(log, files + [v, c], what, benign=(spef_nf,))
     m = re.search(r"^ttw_setup (\S+) (\S+) (\S+) (\S+)$", log, re.M)
     h = re.search(r"^ttw_hold (\S+)$", log, re.M)
     p = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", log, re.M)
@@ -150,6 +154,8 @@ def sta_routed(liberties, verilog, top: str, sdc, spef, timeout: float = 900) ->
         raise TTWError(f"{what}: no setup / hold / power line")
     return {"setup": dict(slack=float(m.group(1)), start=m.group(2), end=m.group(3), tns=float(m.group(4))),
             "hold": dict(slack=float(h.group(1))),
+            "spef_not_in_netlist": sorted({x.group(1) for x in map(spef_nf.match, map(str.strip, log.splitlines()))
+                                           if x}),
             "power": dict(zip(("internal", "switching", "leakage", "total"), map(float, p.groups()))), "log": log}
 
 

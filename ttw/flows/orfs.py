@@ -65,8 +65,13 @@ METRICS = [
     ("finish__timing__hold__ws", "worst hold slack (ns)"),
     ("finish__timing__drv__max_slew", "max slew violations"),
     ("finish__timing__drv__max_cap", "max cap violations"),
-    ("finish__design__instance__count__stdcell", "std cells"),
+    ("finish__design__instance__count__stdcell", "std cells (taps included, fill not)"),
+    ("finish__design__instance__count__class:tap_cell", "of which tap cells"),
+    ("finish__design__instance__count__class:sequential_cell", "flip-flops"),
+    ("finish__design__instance__count__class:timing_repair_buffer", "timing-repair buffers"),
+    ("finish__design__instance__count__class:clock_buffer", "clock buffers"),
     ("finish__design__instance__area__stdcell", "std cell area (um^2)"),
+    ("finish__design__core__area", "core area (um^2)"),
     ("finish__design__instance__utilization", "utilisation"),
     ("finish__power__internal__total", "internal power (W)"),
     ("finish__power__switching__total", "switching power (W)"),
@@ -271,6 +276,10 @@ def report(platform: str, design: str, runs: dict, libs: dict, variables: dict, 
         for k, x in cross.items():
             L.append(f"| {k} | {x['setup']['slack']:.4f} | {x['setup']['tns']:.3f} | {x['hold']['slack']:.4f} | "
                      f"{x['power']['total']:.4g} | {x['setup']['start']} -> {x['setup']['end']} |")
+        for k, x in cross.items():
+            if x.get("spef_not_in_netlist"):
+                L += ["", f"{k}: the SPEF names instances the netlist leaves out (physical-only to the flow: no "
+                      f"Liberty holds them): {', '.join(x['spef_not_in_netlist'])}"]
     kit_w = set(runs["kit"].get("warnings", {})) if "kit" in runs else set()
     for k, r in runs.items():
         w = {t: n for t, n in r.get("warnings", {}).items() if k == "kit" or t not in kit_w}
