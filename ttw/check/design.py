@@ -143,8 +143,8 @@ def sta_routed(liberties, verilog, top: str, sdc, spef, timeout: float = 900) ->
                     "TTW_SPEF": s}, timeout)
     what = f"OpenSTA timing the routed {v} with {', '.join(files)}"
     # a SPEF connection to an instance the netlist leaves out: ORFS writes 6_final.v without the
-    # physical-only masters, and a cell no Liberty holds is one (e.g. an antenna diode, diode_2, that our
-    # Liberty lacks); its parasitics are read, its pin is not there. Each is listed in the result.
+    # physical-only masters (`find_physical_only_masters`: antenna diodes such as sky130 diode_2 among
+    # them, whichever Liberty is read); the net's parasitics are read, that pin is not there. Listed.
     spef_nf = re.compile(rf"^Warning \d+: {re.escape(s)} line \d+, (?:net|instance) ([^\s:]+)(?::\S+)? not found\.$")
     _check(log, files + [v, c], what, benign=(spef_nf,))
     m = re.search(r"^ttw_setup (\S+) (\S+) (\S+) (\S+)$", log, re.M)

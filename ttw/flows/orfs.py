@@ -278,8 +278,8 @@ def report(platform: str, design: str, runs: dict, libs: dict, variables: dict, 
                      f"{x['power']['total']:.4g} | {x['setup']['start']} -> {x['setup']['end']} |")
         for k, x in cross.items():
             if x.get("spef_not_in_netlist"):
-                L += ["", f"{k}: the SPEF names instances the netlist leaves out (physical-only to the flow: no "
-                      f"Liberty holds them): {', '.join(x['spef_not_in_netlist'])}"]
+                L += ["", f"{k}: the SPEF names instances the netlist leaves out (physical-only masters ORFS's "
+                      f"write_verilog drops, e.g. antenna diodes): {', '.join(x['spef_not_in_netlist'])}"]
     kit_w = set(runs["kit"].get("warnings", {})) if "kit" in runs else set()
     for k, r in runs.items():
         w = {t: n for t, n in r.get("warnings", {}).items() if k == "kit" or t not in kit_w}
