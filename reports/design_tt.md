@@ -1,5 +1,33 @@
 # Our library in real designs: Yosys, OpenSTA and the OpenROAD flow (issue 23)
 
+## Verdict
+
+Both kits' gcd and our dpath32 (sky130) go from Verilog to routed, filled layout through ORFS with our
+merged Liberty in place of the kit's, our files unchanged; the one thing the flow needs that our library
+lacks is a tie cell (a logic-only stub is given beside it). Worst slack and minimum period, ours against
+the kit's Liberty:
+
+| kit, design | flow | library of ours | cells ours / kit | area ours / kit (um^2) | ours: worst slack (period) | same netlist / layout, kit's Liberty | kit's own netlist / layout |
+|---|---|---|---|---|---|---|---|
+| sky130 hd, dpath32 | Yosys + OpenSTA | extracted | 4334 / 3242 | 28102 / 27480 | -4.282 ns (12.28) | -3.267 ns (11.27) | +0.011 ns (7.99) |
+| sky130 hd, dpath32 | Yosys + OpenSTA | plain | 4343 / 3242 | 28134 / 27480 | -0.608 ns (8.61) | -3.268 ns (11.27) | +0.011 ns (7.99) |
+| sky130 hd, gcd | ORFS, 1.1 ns | extracted | 618 / 543 | 3711 / 5211 | -1.762 ns | -1.559 ns | -1.670 ns |
+| sky130 hd, gcd | ORFS, 1.1 ns | plain | 649 / 543 | 3920 / 5211 | -1.104 ns | -1.614 ns | -1.670 ns |
+| sky130 hd, dpath32 | ORFS, 10 ns | extracted (+fa_1) | 5591 / 4224 | 34420 / 35410 | +0.133 ns | +1.014 ns | +0.506 ns |
+| sky130 hd, dpath32 | ORFS, 10 ns | plain | 5508 / 4224 | 33920 / 35410 | +2.176 ns | -0.005 ns | +0.506 ns |
+| sg13g2, dpath32 | Yosys + OpenSTA | plain (kit has no layouts) | 4033 / 4453 | 51709 / 55613 | +0.614 ns (5.39) | +0.494 ns (5.51) | +0.598 ns (5.40) |
+| sg13g2, gcd | ORFS, 2.8 ns | plain | 410 / 430 | 6160 / 5893 | +0.254 ns | +0.129 ns | +0.497 ns |
+
+(ORFS rows: slacks as OpenSTA re-times the written 6_final.v / .spef, cells = std cells with taps. The
+Yosys rows: 8 ns sky130 and 6 ns sg13g2 ideal clocks, min period in brackets.) Measured reasons: on
+sky130, plain netlists make our tables 10 % fast and our pin capacitances 12-42 % low (worst path -24 %);
+extracted netlists make maj3_1, the path's cell, +6.5 % slow with +15 % pin capacitance (+9 %); on
+sg13g2 our tables are within 2 % of the kit's (-2 % on the path). The kit's own netlist is faster on
+sky130 because of its cell set (71 cell types, sizes to _16), not its timing. Power differs where our
+library has no data (flip-flops with reset, sequential leakage, physical cells) or an unmet row
+(fa / ha internal power). A 5 % shift of one arc moves the worst slack by exactly 5 % of that arc's
+share of the path, and `ttw diff` names that arc alone.
+
 Every table of "ours" is from this project's ngspice-45 runs (`ttw cell --grid kit`, one cell at a time,
 merged by `python -m ttw.liberty merge`); the kit's shipped Liberty of the same PVT is the reference and
 is used only as such (and as the other library a netlist is timed with). Commands:
@@ -143,6 +171,44 @@ buffers and inverters, so the same flow cannot size up (utilisation 0.63 against
 figure and OpenSTA's re-timing of the written 6_final.v/.spef differ by 0.01-0.14 ns; the second table
 compares like with like.)
 
+### dpath32 through ORFS on sky130hd (clock 10 ns, io 20 %, CORE_UTILIZATION 40, the platform's defaults)
+
+`python3 -m ttw.flows.orfs --platform sky130hd --design dpath32 --period 10 --ours ... [--tag ext32]`.
+The extracted run uses `ours_tt_ext32.lib` (with fa_1: the platform's adder map demands it, above).
+
+| | ours plain | ours extracted | kit |
+|---|---|---|---|
+| worst setup slack, ORFS (ns) / period met | +2.176 / yes | +0.133 / yes | +0.506 / yes |
+| worst hold slack (ns) | 0.359 | 0.376 | 0.348 |
+| std cells (taps incl.) / taps / flip-flops | 5508 / 1040 / 334 | 5591 / 1040 / 334 | 4224 / 1030 / 334 |
+| timing-repair buffers / clock buffers | 254 / 76 | 349 / 97 | 315 / 45 |
+| std cell area (um^2) / utilisation | 33920 / 0.44 | 34420 / 0.44 | 35410 / 0.46 |
+| power: internal / switching / total (mW) | 5.24 / 5.58 / 10.82 | 7.78 / 6.47 / 14.25 | 5.01 / 4.87 / 9.88 |
+
+The same routed layout under two libraries (OpenSTA, SPEF, propagated clock; ORFS's own figures and
+these agree to the ps here):
+
+| layout | Liberty | worst setup slack (ns) | power (mW) |
+|---|---|---|---|
+| ours plain | ours plain | **+2.176** | 10.81 |
+| ours plain | kit | **-0.005** (TNS -0.005) | 11.91 |
+| ours extracted | ours extracted | **+0.133** | 14.25 |
+| ours extracted | kit | **+1.014** | 11.99 |
+| kit | kit | +0.506 | 9.88 |
+
+With the plain library the flow signs off with 2.2 ns to spare a layout the kit's Liberty says misses
+10 ns by 5 ps: ours optimistic by 2.18 ns on a register-to-register path of roughly 9.9 ns (about
+-22 %, as the -24 % of the Yosys comparison). With the extracted library the flow works harder than it needs to (more repair and clock
+buffers) and signs off at +0.13 ns a layout the kit's Liberty gives +1.01 ns: pessimistic by 0.88 ns
+(roughly +10 % of an 8.9 ns path, as the +9 % above). Power, measured per cell type on the extracted layout (report_power per
+instance, summed by cell): ours 14.25 mW against the kit's Liberty's 11.99 mW on the same layout; the
+difference is almost all ha_1 (228 instances: 2.28 mW ours, 0.75 mW kit's) and fa_1 (199: 1.98 / 1.01 mW),
+the adders ORFS maps. Their internal-power tables are the unmet row `power-multi-output` (compare-kit:
+rise_power medians +79 to +100 % on every fa_1 / ha_1 arc); the next largest contributors (clkbuf_8,
+nand2_1, inv_1, mux2_1, nand3_1, buf_1/2) are +6..+13 %, xor2_1 +38 % (30 instances). Antenna diodes: ORFS inserted 1-3 sky130 diode_2 in each layout;
+write_verilog drops them as physical-only (with either Liberty), the SPEF still names them; listed, not
+an error.
+
 ## IHP sg13g2, typ_1p20V_25C
 
 **Our library** (31 cells, every one on the kit's plain netlist: the kit ships no Magic layout, so no
@@ -171,6 +237,11 @@ types and 4033 cells, the kit's with 38 and 4453, and C's period is within 0.3 %
 Power on the same netlist, 6.20 against 10.01 mW: our dfrbpq_1 carries no internal power (flip-flop
 internal power is characterised for flops without clear / preset only, README) and no leakage
 (sequential leakage: "not yet"); the combinational internal power agrees (below).
+
+**Planted regression** (sg13g2): o21ai_1 A1->Y cell_rise x 1.05. Worst setup slack 0.6144 -> 0.5545 ns
+(**-59.9 ps**; 65 endpoints moved). A's worst path gains 56.6 ps, 5.00 % on each of its seven o21ai_1
+A1->Y rising stages and nothing else; a path with more such stages to the same endpoint becomes the
+worst. `ttw diff`: exit 1, 49 points of one table flagged: **sg13g2_o21ai_1 A1->Y cell_rise**, +5 %.
 
 ### gcd through ORFS on ihp-sg13g2 (clock 2.8 ns, ORFS's own config)
 
@@ -240,7 +311,6 @@ flip-flops; the logic's leakage on the same layout is 0.060 uW with ours, 0.065 
 
 ## Not done here
 
-- dpath32 through ORFS (the command takes `--design dpath32 --period NS`): running.
 - The whole library (the lead's run) in place of these 31 cells: the same two commands, `--ours` the
   merged file per PVT.
 - Tie cells in `ttw cell` (logic level by DC, leakage): would remove the stub.
