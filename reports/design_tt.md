@@ -123,7 +123,7 @@ Same netlist, per endpoint (479), slack with the kit's Liberty minus with ours: 
 
 Each stage's delay difference is its table's error (compare-kit, at the kit's points) plus the load it
 drives: the next cells' input pin capacitance, ours or the kit's. Plain netlists have no wiring and no
-diffusion: tables 10-20 % fast and pin caps 12-42 % low, so the path is 24 % fast. Extracted netlists:
+diffusion: tables about 10 % fast (signed median -10.1 %) and pin caps 12-42 % low, so the path is 24 % fast. Extracted netlists:
 maj3_1's tables are +6.5 % slow and its pin caps +15 %, so each maj3 stage is +9-10 % and the path +9 %.
 The gap A-C (12.16 against 7.90 ns) is not the library's timing: it is the cell set. From our 31 cells
 ABC takes 21 types and builds the multiply / add with a 22-deep maj3 ripple, 4334 cells; from the kit's
