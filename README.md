@@ -32,9 +32,9 @@ against this order and on any import circle, imports inside functions included).
 | `ttw/measure/` | ngspice `.measure` results -> values: delays, transitions and the settle check (`timing.py`), logic levels (`levels.py`), capacitance from charge (`charge.py`), gate C(Vgs) from a constant-current or a voltage ramp (`gatecap.py`), supply / ground energies of the power decks (`power.py`), sequential decks: output samples, clock-to-output tables, constraint-search results (`seq.py`) |
 | `ttw/char/` | what is characterised: `comb.py` (function derived by simulation, sensitising vectors, arcs, timing decks, NLDM tables, the batch), `seq.py` (flip-flops and latches: structure by simulation checked against the kit's ff / latch group, clock-to-output, setup / hold / recovery / removal by bisection in one .control loop per deck, min_pulse_width), `tristate.py` (the disable measurement), `static.py` (cells without arcs: physical-only and tie cells), `supergrid.py` (superset index grids), `pincap.py`, `leakage.py` (per state, stacks), `power.py` (internal power: per-arc rise_power / fall_power and input-pin energy, the kit's convention), `device.py` + `fitting.py` (Id-V sweeps, the first document's model, its fit region), `gatecap.py` (gate C(Vgs) by the document's constant-current method, Cinv), `flavours.py` + `fo4.py` (FO4 inverters and chains), `energy.py` (energy per addition), `extract.py` (Magic + netgen LVS; Tcl in `char/tcl/`) |
 | `ttw/liberty/` | the typed model (`model.py`: `Library`, `Cell`, `Pin` (with `clock`), `PgPin`, `TimingArc` (any timing_type, constraint tables, a comment), `Table` with its own grid, `LeakageState`, `InternalPower`, `Sequential` (ff / latch group)), the builder from characterisation results (`builder.py`: superset tables, internal power, worst case over vectors, conditional arcs, pins, leakage), `reader.py` (liberty-parser), `writer.py` (also `write_cells`: one file per cell and PVT; NaN / inf refused naming file, cell, arc, table), `merge.py`; `python -m ttw.liberty merge` |
-| `ttw/check/` | OpenSTA and Yosys runs (`__init__.py`, Tcl beside it; `yosys_synth_seq` maps with `dfflibmap -liberty` + `abc -liberty`, `sta_clocked` times a clocked netlist), the kit comparison (delay, transition, constraint and internal-power tables) and off-grid check (`compare.py`), leakage vs the kit (`leakage.py`), report_power against our tables (`power.py`), end-to-end power of a mapped adder against ngspice (`adder_power.py`: VCD from iverilog + our SDF, or the ngspice run's SAIF), FO4 by STA (`fo4.py`), timed paths with SPEF and SDF (`paths.py`), register-to-register min period and hold against ngspice bisection on the same netlist (`reg2reg.py`, `reg2reg_sta.tcl`) |
+| `ttw/check/` | OpenSTA and Yosys runs (`__init__.py`, Tcl beside it; `yosys_synth_seq` maps with `dfflibmap -liberty` + `abc -liberty`, `sta_clocked` times a clocked netlist), the kit comparison (delay, transition, constraint and internal-power tables) and off-grid check (`compare.py`), leakage vs the kit (`leakage.py`), report_power against our tables (`power.py`), end-to-end power of a mapped adder against ngspice (`adder_power.py`: VCD from iverilog + our SDF, or the ngspice run's SAIF), FO4 by STA (`fo4.py`), timed paths with SPEF and SDF (`paths.py`), register-to-register min period and hold against ngspice bisection on the same netlist (`reg2reg.py`, `reg2reg_sta.tcl`), a design on a Liberty (`design.py`: Yosys `yosys_design.tcl` + `abc_design.script`, OpenSTA `sta_slacks.tcl`: worst paths, every endpoint's slack, a path re-timed on the same edges) |
 | `ttw/watch/` | the regression diff (`diff.py`: timing, constraints, ff / latch groups, pins, leakage, internal power, fingerprints), planted faults (`fault.py`: `kit-vth`, `power-x2`, `shift-setup`, `swap-edge` among them), the one list of unmet figures (`unmet.py`, reads `unmet.toml`) |
-| `ttw/flows/` | the end-to-end commands: `ttw library` (`library.py`: every cell of a kit per PVT, failures isolated and reported, the library-wide report), `ttw cell` (`cell.py`: a structure deck per cell decides combinational -> `char/comb.py` or flip-flop / latch -> `char/seq.py`), the corner x VDD matrix (`matrix.py`, `matrix.toml`), a kit's sample (`sample.py`), `ttw fo4`, `ttw leakage`, plain vs extracted (`python -m ttw.flows.extract`), register-to-register vs SPICE (`python -m ttw.flows.reg2reg`), flip-flop power against the kit (`python -m ttw.flows.seq_power`), sequential cells in bulk (`python -m ttw.flows.seqcells`) |
+| `ttw/flows/` | the end-to-end commands: `ttw library` (`library.py`: every cell of a kit per PVT, failures isolated and reported, the library-wide report), `ttw cell` (`cell.py`: a structure deck per cell decides combinational -> `char/comb.py` or flip-flop / latch -> `char/seq.py`), the corner x VDD matrix (`matrix.py`, `matrix.toml`), a kit's sample (`sample.py`), `ttw fo4`, `ttw leakage`, plain vs extracted (`python -m ttw.flows.extract`), register-to-register vs SPICE (`python -m ttw.flows.reg2reg`), flip-flop power against the kit (`python -m ttw.flows.seq_power`), sequential cells in bulk (`python -m ttw.flows.seqcells`), our library in a design against the kit's (`python -m ttw.flows.design`: Yosys + OpenSTA; `python -m ttw.flows.orfs`: OpenROAD-flow-scripts to routed layout, not in CI) |
 | `ttw/cli.py` | `ttw COMMAND`: each command is a module with `add_arguments(parser)` and `run(args)` |
 
 ### Where does X go
@@ -361,3 +361,19 @@ Sequential cells (`ttw/char/seq.py`, issue 20; figures in reports/seq_tt.md):
 - Register-to-register (`python -m ttw.flows.reg2reg`, `tests/cases/reg2reg.v`): OpenSTA's min period and
   hold slack against ngspice bisection (to 1 ps, the tables' 10 % push-out criterion) on the same extracted
   netlists: -0.2 % and +1.3 % at tt (bar 10 %; reports/reg2reg_tt.md).
+
+## Our library in real designs (issue 23)
+
+- `python -m ttw.flows.design --kit K --ours OURS.lib --period NS` synthesises a design (default
+  `tests/cases/dpath32.v`, a 32-bit datapath, ~3000-4300 cells) with Yosys onto our merged Liberty and onto
+  the kit's, times our netlist with both libraries and the kit's netlist with the kit's (OpenSTA: worst
+  path, every endpoint's slack, the worst path stage by stage on the same edges beside each table's
+  compare-kit error and the pin capacitances), writes report.md, summary.json and a histogram of endpoint
+  slacks. `--candidate CAND.lib` times our netlist with a candidate too (a planted `ttw fault sens-delay
+  --arc P --table cell_fall` shift moves the worst slack; `ttw diff` names the arc).
+- `python -m ttw.flows.orfs --platform sky130hd|ihp-sg13g2 --design gcd|dpath32 --ours OURS.lib` runs
+  OpenROAD-flow-scripts as installed, to routed layout, with LIB_FILES = ours and then the kit's, compares
+  the final reports and re-times each routed layout (SPEF) with both libraries. Tie cells are not
+  characterised yet: where our Liberty lacks the platform's TIEHI/TIELO cell, the run gets a logic-only
+  stub (output pins, constant functions, LEF area) beside our unchanged file. Minutes per run; not in CI.
+- Figures and what our library lacks for a flow: reports/design_tt.md.
