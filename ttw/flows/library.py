@@ -214,6 +214,10 @@ def _structures(kit, pvt, cs, nets, kw):
     return [got[(c, pvt.name)] for c in cs]
 
 
+def _g(x) -> str:
+    return "-" if x is None else f"{x:.4g}"
+
+
 def _short(cell: str) -> str:
     return cell.split("__", 1)[-1]
 
@@ -284,7 +288,7 @@ def summarise(kit: Kit, rows: list, prows: list) -> tuple[list[dict], list[dict]
                                            f"{_ttype(w)}",
                         "worst_point": wp.get("worst_rel_err"),
                         "worst_point_at": f"{_short(wp['cell'])} {wp.get('related_pin')}->{wp.get('pin')} "
-                                          f"{_ttype(wp)} slew {wp.get('worst_at_slew')} load {wp.get('worst_at_load')}"})
+                                          f"{_ttype(wp)} at ({_g(wp.get('worst_at_slew'))}, {_g(wp.get('worst_at_load'))})"})
         return out
     by_type: dict = {}
     by_fam: dict = {}
@@ -366,6 +370,8 @@ def report(kit: Kit, pvt: PVT, args, cells, routes, results, failed, cmp_bad, re
          f"- written but not compared: {len(cmp_bad)}",
          f"- merged: `{stats.get('merged')}`; OpenSTA: {reads.get('sta')}; Yosys: {reads.get('yosys')}", "",
          "## Against the kit, per table type", "",
+         "Worst point at (index_1, index_2): delay tables (input slew ns, load pF); constraint tables (related "
+         "pin slew, constrained pin slew) as the kit's template orders them.", "",
          "| table type | tables | within 25 % | median of medians | worst median (where) | worst point (where) |",
          "|---|---:|---:|---:|---|---|"]
     for t in types:
@@ -373,6 +379,11 @@ def report(kit: Kit, pvt: PVT, args, cells, routes, results, failed, cmp_bad, re
                  f"{_pct(t['worst_median'])} ({t['worst_median_at']}) | {_pct(t['worst_point'])} "
                  f"({t['worst_point_at']}) |")
     tot_in = sum(bool(r["pass"]) for r in judged)
+    seq_cells = {c for c in done if routes.get(c) == "sequential"}
+    js = [r for r in judged if r["cell"] in seq_cells]
+    jc = [r for r in judged if r["cell"] not in seq_cells]
+    L += ["", f"Combinational and three-state cells: {sum(bool(r['pass']) for r in jc)} of {len(jc)} tables within "
+              f"the bar; sequential cells: {sum(bool(r['pass']) for r in js)} of {len(js)}."]
     L += ["", f"All: **{tot_in} of {len(judged)} tables** within the bar "
               f"({_pct(tot_in / len(judged) if judged else float('nan'))}); median of the table medians "
               f"{_pct(float(np.median([r['median_rel_err'] for r in judged])) if judged else float('nan'))}.",
@@ -392,10 +403,13 @@ def report(kit: Kit, pvt: PVT, args, cells, routes, results, failed, cmp_bad, re
                 L.append(f"| {_short(c)} | {why[:300].replace('|', '/')} |")
         L.append("")
     L += ["## Run", "",
-          f"- decks: {stats['run']} run, {stats['cached']} cached, {stats['failed']} failed; wall "
+          f"- this run: decks {stats['run']} run, {stats['cached']} cached, {stats['failed']} failed; wall "
           f"{stats['wall_s']:.0f} s (characterisation {stats['char_s']:.0f} s, Liberty + merge "
           f"{stats['write_s']:.0f} s, reads {stats['read_s']:.0f} s, comparison {stats['cmp_s']:.0f} s); "
-          f"ngspice {stats['ngspice_s']:.0f} s summed; {stats['jobs']} worker(s)",
+          f"ngspice CPU (user + sys) of the decks it ran {stats['cpu_s_run']:.0f} s; {stats['jobs']} worker(s)",
+          f"- the library's cost whichever run made each deck (the cache entries' own CPU times): "
+          f"{stats['decks_all']} deck runs looked up, {stats['cpu_s_all']:.0f} s of ngspice CPU "
+          f"({stats['cpu_s_all'] / 3600:.2f} core-hours; on 8 cores at best {stats['cpu_s_all'] / 8 / 60:.0f} min)",
           f"- command: `{stats['command']}`", ""]
     (folder / "report.md").write_text("\n".join(L))
     summary = {"kit": kit.name, "pvt": pvt.name, "cells_in_kit": len(kit_all), "asked": len(cells),
@@ -447,8 +461,10 @@ def run(args) -> int:
     manifest.reset()
     all_cells = set()
     from ..run.pool import default_jobs
+    from ..run import pool
     for pname in pvts:
         t0 = time.time()
+        h0 = len(pool.HISTORY)
         rec0 = (manifest.RECORD.run, manifest.RECORD.cached, manifest.RECORD.failed, manifest.RECORD.ngspice_s)
         pvt = PVT.parse(pname)
         cells = library_cells(kit, pname, args.cells, args.exclude)
@@ -474,7 +490,10 @@ def run(args) -> int:
         stats = {"run": R.run - rec0[0], "cached": R.cached - rec0[1], "failed": R.failed - rec0[2],
                  "ngspice_s": R.ngspice_s - rec0[3], "wall_s": t4 - t0, "char_s": t1 - t0, "write_s": t2 - t1,
                  "read_s": t3 - t2, "cmp_s": t4 - t3, "jobs": args.jobs or default_jobs(),
-                 "merged": str(merged) if merged else None, "command": "ttw " + " ".join(sys.argv[1:])}
+                 "merged": str(merged) if merged else None, "command": "ttw " + " ".join(sys.argv[1:]),
+                 "decks_all": sum(h.hits + h.runs for h in pool.HISTORY[h0:]),
+                 "cpu_s_run": sum(h.cpu_time for h in pool.HISTORY[h0:]),
+                 "cpu_s_all": sum(h.cpu_all for h in pool.HISTORY[h0:])}
         s = report(kit, pvt, args, cells, routes, results, failed, cmp_bad, reads, rows, prows, stats,
                    out / "library" / pname)
         summaries.append(s)

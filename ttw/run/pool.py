@@ -43,6 +43,7 @@ class PoolStats:
     discarded: int = 0
     analysis_time: float = 0.0
     cpu_time: float = 0.0          # ngspice user + system time of the decks this call ran (not cached ones)
+    cpu_all: float = 0.0           # the same summed over every deck of the call, cached ones as their entry says
     wall: float = 0.0
 
 
@@ -241,6 +242,7 @@ def run_jobs(jobs: list[Job], n_jobs: int | None = None, cache: Cache | None = N
     for k in set(keys):
         if k in results:
             stats.analysis_time += results[k].get("analysis_time", 0.0)
+            stats.cpu_all += results[k].get("cpu_time", 0.0)
     stats.wall = time.time() - t0
     LAST_STATS = stats
     HISTORY.append(stats)
