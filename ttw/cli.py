@@ -88,7 +88,8 @@ def build_parser() -> argparse.ArgumentParser:
             sp.set_defaults(_missing=mod)
             continue
         m.add_arguments(sp)
-        sp.epilog = getattr(m, "EPILOG", None)       # a command's longer explanation, after its options
+        if getattr(m, "EPILOG", None):               # a command's longer explanation, after its options
+            sp.epilog = m.EPILOG
         if name in RUNS_DECKS:
             add_spice_arguments(sp)
         sp.set_defaults(_run=m.run)
