@@ -1341,7 +1341,10 @@ def arc_specs(st: Structure, facts: dict) -> list[ArcSpec]:
         for dp in st.data_pins:
             add(dp, st.clock, f"setup_{e}", None, both)
             add(dp, st.clock, f"hold_{e}", None, both)
-        add(st.clock, st.clock, "min_pulse_width", None, both)
+        # the clock's pulse widths the kit has a grid for (sg13g2 sdfrbp_2 declares only the high one)
+        mpw = tuple(t for t in both if _has_grid(facts, st.clock, st.clock, "min_pulse_width", t))
+        if mpw:
+            add(st.clock, st.clock, "min_pulse_width", None, mpw)
         for which in ("clear", "preset"):
             v = getattr(st, which)
             if not v:
