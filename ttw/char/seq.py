@@ -1368,8 +1368,10 @@ def arc_specs(st: Structure, facts: dict) -> list[ArcSpec]:
             for which, other in (("clear", "preset"), ("preset", "clear")):
                 (pin, level), (rel, rlevel) = getattr(st, which), getattr(st, other)
                 rel_edge = "falling" if rlevel else "rising"           # the related pin's release
-                for k in ("setup", "hold"):
-                    add(pin, rel, f"non_seq_{k}_{rel_edge}", None, ("fall_constraint" if level else "rise_constraint",))
+                for k in ("setup", "hold"):       # where the kit has the grid (sg13g2 sdfbbp_1 has none)
+                    t = "fall_constraint" if level else "rise_constraint"
+                    if _has_grid(facts, pin, rel, f"non_seq_{k}_{rel_edge}", t):
+                        add(pin, rel, f"non_seq_{k}_{rel_edge}", None, (t,))
     else:
         if st.clear and st.preset:
             raise TTWError(f"{facts['cell']}: a latch with both clear and preset is not supported yet (issue 20)")
