@@ -314,3 +314,36 @@ flip-flops; the logic's leakage on the same layout is 0.060 uW with ours, 0.065 
 - The whole library (the lead's run) in place of these 31 cells: the same two commands, `--ours` the
   merged file per PVT.
 - Tie cells in `ttw cell` (logic level by DC, leakage): would remove the stub.
+
+## With the library run's files (issue 22's `ttw library`, no tie stub)
+
+sky130 hd gcd through ORFS with `LIB_FILES` = the merged library of `ttw library --families --no-power`
+(157 cells: every family at its lowest drive >= 1, plain kit netlists, conb_1 ours: **no tie-cell stub**,
+the file unchanged; reports/library.md), against the same flow on the kit's Liberty:
+
+```sh
+python3 -m ttw library --kit sky130A --pvt tt_025C_1v80 --families --no-power --out out/lib_sky_fam
+python3 -m ttw.flows.orfs --platform sky130hd --design gcd --ours out/lib_sky_fam/lib/tt_025C_1v80.lib \
+    --tag fam_u30 --var CORE_UTILIZATION=30 --no-tie-stub --out out/orfs_u30
+```
+
+| | ours | kit |
+|---|---|---|
+| flow | completes to routed layout | completes |
+| worst setup slack, ORFS (ns, period 1.1) | -1.519 | -1.484 |
+| setup TNS (ns) | -49.8 | -68.3 |
+| worst hold slack (ns) | +0.139 | +0.550 |
+| std cells (99 taps) / timing-repair buffers / clock buffers | 656 / 282 / 5 | 546 / 173 / 7 |
+| std cell area (um^2), utilisation | 5582, 0.757 | 4985, 0.676 |
+| our layout re-timed with ours / with the kit's Liberty (ns) | -1.630 / -2.200 | kit layout, kit's: -1.500 |
+
+- At ORFS's own `CORE_UTILIZATION = 40` our run stopped in CTS: `DPL-0036 Detailed placement failed` on 7
+  instances (out/orfs/sky130hd_gcd_ours_fam/make.log). Measured reason: with one drive strength per family
+  the resizer can only buffer (282 repair buffers against the kit's 173), so the cells fill 76 % of the
+  core against the kit's 68 %; at 30 % utilisation (both runs alike) it routes. The whole library (all
+  drives) is the fix, not a flow setting.
+- Our layout timed with the kit's Liberty is 0.57 ns worse than with ours: the plain netlists make our
+  tables fast (reports/library.md: signed medians -19 to -33 % on the cells over the bar); with
+  extracted netlists they land within a few %.
+- Internal power is 0 in ours because this run was `--no-power` (the library run's cost); leakage is
+  there (2.9 nW against the kit's 2.1 nW).
