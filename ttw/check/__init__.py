@@ -92,9 +92,11 @@ def yosys_read(path: str | os.PathLike, timeout: float = 300) -> str:
 _ABC_BENIGN = re.compile(r'^ABC: Warning: The network is combinational \(run "fraig" or "fraig_sweep"\)\.$')
 
 
-def _clean(log: str, files: list[str], what: str) -> None:
+def _clean(log: str, files: list[str], what: str, benign=()) -> None:
+    """Any warning or error line of the log is an error naming `what`; ABC's line above and the `benign`
+    patterns (compiled regexes, matched against the whole stripped line) are the only ones accepted."""
     for line in log.splitlines():
-        if _ABC_BENIGN.match(line.strip()):
+        if _ABC_BENIGN.match(line.strip()) or any(b.match(line.strip()) for b in benign):
             continue
         if _BAD.search(_strip(line, files)):
             raise TTWError(f"{what}: {line.strip()}")

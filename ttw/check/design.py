@@ -21,7 +21,7 @@ import re
 from pathlib import Path
 
 from ..errors import TTWError
-from . import HERE, _BAD, _run, _strip, _tool, _used_cells
+from . import HERE, _clean, _run, _tool, _used_cells
 
 YOSYS_SCRIPT = HERE / "yosys_design.tcl"
 STA_SCRIPT = HERE / "sta_slacks.tcl"
@@ -34,15 +34,8 @@ _BENIGN = (re.compile(r'^ABC: Warning: The network is combinational \(run "fraig
 
 
 def _check(log: str, files: list[str], what: str, benign=()) -> None:
-    for line in log.splitlines():
-        s = line.strip()
-        if any(b.match(s) for b in _BENIGN + tuple(benign)):
-            continue
-        if _BAD.search(_strip(line, files)):
-            raise TTWError(f"{what}: {s}")
-    if not re.search(r"^ttw_done\s*$", log, re.M):
-        tail = log.strip().splitlines()[-1] if log.strip() else "no output"
-        raise TTWError(f"{what}: did not finish: {tail}")
+    """ttw.check._clean with the notes above (and the caller's) accepted."""
+    _clean(log, files, what, _BENIGN[1:] + tuple(benign))
 
 
 def synth(liberty, verilog, top: str, mapped, delay_ps: float, driver: str, load_pf: float = 0.005,
