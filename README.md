@@ -205,7 +205,9 @@ The scheduler has no authentication: keep it on a private network or tunnel its 
 
 ## Reports and benchmark
 
-Short committed reports are in `reports/`: accuracy of the seven sky130 cells against the kit on superset
+Short committed reports are in `reports/`: the whole library against the kits (`library.md`, per run in
+`library/`: cells written / failed with reasons, per table type and family the error, plain against
+extracted on a sample, cost), accuracy of the seven sky130 cells against the kit on superset
 grids (`accuracy_tt.md`), three-state disable rule on both kits (`tristate_disable.md`), pin capacitance by
 netlist and window (`pincap_tt.md`), sequential cells (`seq_tt.md`), the register-to-register path vs SPICE (`reg2reg_tt.md`), internal power (`power_tt.md`), device
 fingerprints with measured gate capacitance (`device_tt.md`), leakage, energy, extracted vs plain, a sample
