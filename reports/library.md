@@ -15,7 +15,8 @@ cell not done with its stage and reason, run cost) beside this file:
 | same, combinational + three-state cells (118) | | | | 1622 | 1512 (93.2 %) | | | |
 | same, sequential cells (33: flops, latches, clock gates, plain netlists) | | | | 725 | 388 (53.5 %) | | | |
 | sky130 hd, tt, Magic-extracted netlists, a sample of cells over the bar | 8 | 7 | 1 | 160 | 150 (93.8 %) | | 0 / 0 | [sky130_tt_extracted_sample.md](library/sky130_tt_extracted_sample.md) |
-| sg13g2, typ_1p20V_25C, every cell | 84 | SG_WRITTEN | SG_FAILED | SG_TABLES | SG_WITHIN | SG_MED | SG_READS | [sg13g2_typ.md](library/sg13g2_typ.md) |
+| sg13g2, typ_1p20V_25C, every cell | 84 | **83** | 1 | 867 | **839 (96.8 %)** | 2.8 % | 0 warnings / 0 warnings | [sg13g2_typ.md](library/sg13g2_typ.md) |
+| same, combinational + three-state (58) / sequential (16: flops with clear / preset, scan, latches with reset, both clock gates) | | | | 526 / 341 | 520 / 319 | | | |
 
 ## Why tables are over the bar: plain against extracted on the same cells (measured)
 
@@ -39,7 +40,8 @@ ones land within a few % in median. The rest, by kind (the unmet rows that measu
 sequential constraint tables of plain netlists (`kit-median-seq-plain`; with extracted netlists the
 setup / hold offset of `kit-median-seq-setup`, `kit-median-dfrtp1-setup`, `kit-median-dlclkp1`), the
 min_pulse_width conventions (`kit-median-seq-mpw`), the three-state disable rule (`disable-rule`:
-einvn_1 / ebufn_1 / einvp_1 here), and sedfxbp_1's extracted DE hold probe, which finds no violating end
+einvn_1 / ebufn_1 / einvp_1 here; sg13g2 ebufn_2 / 4 / 8 1 -> Z, its 3 of 28 misses), sg13g2 lgcp_1's hold and
+high pulse (`kit-median-sg13g2-lgcp1`), and sedfxbp_1's extracted DE hold probe, which finds no violating end
 at x = -0.9 ns (the cell not done in the extracted sample; listed in its report).
 
 ## Cells the bench could not do (each listed in its report with the stage and the reason)
@@ -51,7 +53,6 @@ at x = -0.9 ns (the cell not done in the extracted sample; listed in its report)
 - sg13g2 `antennanp`: the kit's `dantenna` diode card never finishes in ngspice 45 (time step collapse at
   the end of the input ramp; runs at once without its tt, or its soft breakdown, or its rs); it fails after
   the static decks' 120 s limit (ttw/char/static.py).
-- SG_OTHERS
 
 ## Coverage added for the library run (this session)
 
@@ -70,6 +71,7 @@ fails is run again with the fixed hold (a2111oi_0).
   runs made them); at best 36 min on 8 cores. The whole hd library at tt is more (the larger drives have
   more fingers): the target of 15 min on 8 cores cold is **not met**, by a factor of several; the runs here
   shared the 8 cores with two other sessions (load 10-20), so no clean wall time was taken.
-- sg13g2 every cell at typ: SG_COST
+- sg13g2 every cell at typ (84 cells, kit grid, no power): 1098 decks looked up, **31 444 s of ngspice CPU**
+  (8.73 core-hours, PSP through OSDI: each deck costs several times a sky130 one); at best 66 min on 8 cores.
 - Cache and resume: the library runs above were interrupted and restarted several times (code fixes); every
   restart re-used every finished deck (0 lost), as the cache keys promise.
