@@ -347,3 +347,25 @@ python3 -m ttw.flows.orfs --platform sky130hd --design gcd --ours out/lib_sky_fa
   extracted netlists they land within a few %.
 - Internal power is 0 in ours because this run was `--no-power` (the library run's cost); leakage is
   there (2.9 nW against the kit's 2.1 nW).
+
+sg13g2 gcd through ORFS with `LIB_FILES` = the merged library of `ttw library --kit sg13g2 --no-power`
+(83 of 84 cells, every cell of the kit but antennanp; tiehi / tielo ours: no stub; the flow's own settings):
+
+```sh
+python3 -m ttw library --kit ihp-sg13g2 --no-power --out out/lib_sg_typ
+python3 -m ttw.flows.orfs --platform ihp-sg13g2 --design gcd --ours out/lib_sg_typ/lib/typ_1p20V_25C.lib \
+    --tag lib --no-tie-stub --out out/orfs_sg
+```
+
+| | ours | kit |
+|---|---|---|
+| period 2.8 ns met | yes | yes |
+| worst setup slack, ORFS (ns) | +0.377 | +0.535 |
+| worst hold slack (ns) | +0.291 | +0.293 |
+| std cells / repair buffers / clock buffers | 408 / 56 / 5 | 430 / 72 / 9 |
+| std cell area (um^2) | 6178 | 5893 |
+| switching / leakage power | 0.521 mW / 1.027 uW | 0.525 mW / 1.050 uW |
+| our layout re-timed with ours / with the kit's Liberty (ns) | +0.304 / +0.187 | kit layout, kit's: +0.497 |
+
+The leakage now agrees within 2.2 % (the physical-only cells, decap among them, carry measured leakage since
+`ttw.char.static`; the helper's run above had none there). Internal power is 0 in ours: `--no-power`.
