@@ -369,13 +369,12 @@ class Kit:
                             enumerate(head.group(0).split("\n"))) + text[head.end():]
         # a cell built of other kit cells (sky130 macro_sparecell: nand2_2, nor2_2, inv_2, conb_1): their
         # subcircuits follow its own, so the first line stays the cell's and the deck is complete
-        subs = {ln.split()[-1] for ln in text.replace("\n+", " ").splitlines()[1:] if ln[:1] in "Xx"}
-        for dep in sorted(subs & set(self.cell_names()) - {cell}):
+        insts = [ln.split() for ln in text.replace("\n+", " ").splitlines()[1:] if ln[:1] in "Xx"]
+        for dep in sorted({t[-1] for t in insts} & self._cell_set - {cell}):
             text += self.cell_subckt(dep)
         if self.spec.diode_units:
             text = diode_units(text, *self.spec.diode_units)
-        models = {ln.split()[-1] for ln in text.replace("\n+", " ").splitlines() if ln[:1] in "Xx"} | \
-            {t for ln in text.splitlines() if ln[:1] in "Xx" for t in ln.split()}
+        models = {t for ln in text.replace("\n+", " ").splitlines() if ln[:1] in "Xx" for t in ln.split()}
         for f in dict.fromkeys(f for m, f in self.spec.extra_models if m in models):
             text += f".include {_must_exist(self.root / f, 'model file')}\n"
         return text
@@ -385,6 +384,11 @@ class Kit:
 
     def cell_names(self) -> list[str]:
         return re.findall(r"^\.subckt\s+(\S+)", self._netlist_text, re.M | re.I)
+
+    @cached_property
+    def _cell_set(self) -> frozenset:
+        """cell_names() once (cell_subckt looks every instance's master up in it)."""
+        return frozenset(self.cell_names())
 
     def _liberty_name(self, pvt: str) -> str:
         return self.spec.liberty.format(library=self.library, pvt=pvt)
