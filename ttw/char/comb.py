@@ -440,11 +440,12 @@ SETTLE_RETRIES = (2.0, 4.0)   # hold scales tried, in turn, for a vector whose o
 
 def timing_jobs(kit: Kit, pl: CellPlan, th: Thresholds, points=None, stims=None,
                 hold_scale: float = 1.0, tag: str = "_x", disable_slews=None,
-                chunk: int | None = None) -> list[tuple]:
+                chunk: int | None = None, hold: str | None = None) -> list[tuple]:
     """(stim, slew, loads, Job) for every stimulus (or `stims`) and input slew of the grid (or of
     `points`: {(pin, related_pin): [(slew, [loads])]}, decks named with `tag`). disable_slews: with
     points, the slews whose disable deck is run (default every slew of the points); chunk: with points,
-    at most this many slews per ngspice process."""
+    at most this many slews per ngspice process; hold: arc_deck_multi's (default HOLD), "fixed" decks
+    named with _fixedhold."""
     out = []
     for st in (pl.stims if stims is None else stims):
         i1, i2, _ = pl.grids[(st.pin, st.related_pin)]
@@ -465,10 +466,11 @@ def timing_jobs(kit: Kit, pl: CellPlan, th: Thresholds, points=None, stims=None,
             runs = [(loads, slews[k:k + chunk]) for loads, slews in runs for k in range(0, len(slews), chunk)]
         for loads, slews in runs:
             deck = arc_deck_multi(kit, pl.cell, st, slews, loads, pl.pvt, th, pl.subckt,
-                                  tstep_ps=TRISTATE_TSTEP_PS if st.tristate else TSTEP_PS, hold_scale=hold_scale)
+                                  tstep_ps=TRISTATE_TSTEP_PS if st.tristate else TSTEP_PS, hold_scale=hold_scale,
+                                  hold=hold)
             name = f"{pl.pvt.name}__{pl.cell}__{st.tag}__s{slews[0]:.5g}-{slews[-1]:.5g}" + (tag if points else "") \
                 + (f"_n{len(loads)}" if points and chunk else "") \
-                + (f"_hold{hold_scale:g}" if hold_scale != 1.0 else "")
+                + (f"_hold{hold_scale:g}" if hold_scale != 1.0 else "") + ("_fixedhold" if hold == "fixed" else "")
             out.extend((st, s, list(loads), Job(name, deck, j)) for j, s in enumerate(slews))
         if st.tristate and hold_scale == 1.0:
             dl = slews_loads if disable_slews is None else \
@@ -562,21 +564,17 @@ def _fixed_hold_fallback(kit: Kit, work: list, got: list, failed: dict, n_jobs, 
     transient at its start, when the outputs already sit at the level the stop waits for (sky130
     a2111oi_0 D1 vector 0100: every measure of slews 3..7 'out of interval'). A fixed-form failure is an
     error naming its deck."""
-    global HOLD
     k, redo = 0, []
     for w, (pl, th, tj) in enumerate(work):
-        bad = {tj[i][0] for i in range(len(tj)) if k + i in failed}
-        if bad:
-            redo.append((w, pl, th, bad))
+        mine = [i for i in range(len(tj)) if k + i in failed]
+        if mine:
+            redo.append((w, pl, th, {tj[i][0] for i in mine}, failed[k + mine[0]]))
         k += len(tj)
-    old, HOLD = HOLD, "fixed"
-    try:
-        new = {w: timing_jobs(kit, pl, th, stims=sorted(bad, key=lambda st: st.tag)) for w, pl, th, bad in redo}
-    finally:
-        HOLD = old
-    for w, pl, th, bad in redo:
-        _warn(f"{pl.cell} at {pl.pvt.name}: {len(bad)} vector(s) whose settle-stop deck failed "
-              f"({next(failed[i] for i in failed)[:160]}); run again with the fixed hold")
+    new = {w: timing_jobs(kit, pl, th, stims=sorted(bad, key=lambda st: st.tag), hold="fixed")
+           for w, pl, th, bad, _ in redo}
+    for w, pl, th, bad, err in redo:
+        _warn(f"{pl.cell} at {pl.pvt.name}: {len(bad)} vector(s) whose settle-stop deck failed ({err[:160]}); "
+              f"run again with the fixed hold")
     flat = [j for w in new for *_, j in new[w]]
     res = iter(run_jobs(flat, n_jobs=n_jobs, cache=cache, dask=dask, label="timing (fixed hold)"))
     fixed = {w: [next(res) for _ in new[w]] for w in new}
