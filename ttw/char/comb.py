@@ -738,12 +738,13 @@ def _warn(msg: str) -> None:
 def characterise(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache=None, dask=None,
                  netlists: dict | None = None, facts: dict | None = None,
                  points: list[tuple[str, PVT]] | None = None, superset: bool = False,
-                 power: bool = False) -> list[CellResult]:
+                 power: bool = False, plans: list[CellPlan] | None = None) -> list[CellResult]:
     """Characterise cells at PVTs (or the explicit (cell, PVT) `points`); returns what was measured per
     (cell, PVT) (ttw.liberty.builder makes Liberty of it). All decks (timing, pin capacitance, leakage
     and, with power=True, the internal-power decks of ttw.char.power) go to the pool as one batch,
-    longest first."""
-    plans = plan_cells(kit, cells, pvts, n_jobs, cache, dask, netlists, facts, points, superset)
+    longest first. plans: plan_cells' result made already (with the same superset), used as it is."""
+    if plans is None:
+        plans = plan_cells(kit, cells, pvts, n_jobs, cache, dask, netlists, facts, points, superset)
     work, pjobs, pw = [], [], []
     for pl in plans:
         ship = shipped_for(kit, pl.pvt)

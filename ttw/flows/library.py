@@ -172,15 +172,15 @@ def characterise_pvt(kit: Kit, pvt: PVT, cells: list[str], args) -> tuple[list, 
              f"{_short(ch[-1])})")
         # the function stage first (one cheap deck per cell, cached): a cell whose function is not the kit's
         # leaves the chunk before its timing decks, so the timing batch stays whole
+        sup = args.grid == "superset"
         planned, bad = isolated(lambda cs: plan_cells(kit, [], [], netlists=nets, points=[(c, pvt) for c in cs],
-                                                      **kw), ch, lambda c: c, "function")
+                                                      superset=sup, **kw), ch, lambda c: c, "function")
         failed.update({c: f"combinational: {r}" for c, r in bad.items()})
         ch = [c for c in ch if c in planned]
         if not ch:
             continue
-        ok, bad = isolated(lambda cs: characterise(kit, [], [], netlists=nets, points=[(c, pvt) for c in cs],
-                                                   superset=args.grid == "superset", power=not args.no_power,
-                                                   **kw), ch, lambda c: c, "combinational")
+        ok, bad = isolated(lambda cs: characterise(kit, [], [], plans=[planned[c] for c in cs], superset=sup,
+                                                   power=not args.no_power, **kw), ch, lambda c: c, "combinational")
         results += list(ok.values())
         failed.update({c: f"combinational: {r}" for c, r in bad.items()})
     if by["sequential"]:
@@ -198,8 +198,10 @@ def characterise_pvt(kit: Kit, pvt: PVT, cells: list[str], args) -> tuple[list, 
                            "sequential")
         failed.update({c: f"sequential: {r}" for c, r in bad.items()})
         if ok and not args.no_power:
-            pok, pbad = isolated(lambda rs: (seq_power_for(kit, rs, **kw), rs)[1], list(ok.values()),
-                                 lambda r: r.cell, "flip-flop power")
+            def with_power(rs):         # seq_power_for adds .power to the results it can
+                seq_power_for(kit, rs, **kw)
+                return rs
+            pok, pbad = isolated(with_power, list(ok.values()), lambda r: r.cell, "flip-flop power")
             for c, r in pbad.items():
                 failed[c] = f"flip-flop power: {r}"
                 ok.pop(c, None)
@@ -250,8 +252,6 @@ def compare_pvt(kit: Kit, pvt: PVT, out: Path, cells: list[str]) -> tuple[list, 
         except Exception as e:          # noqa: BLE001 - a cell we cannot compare is listed, not dropped
             bad[name] = _reason(e)
             continue
-        for x in r["rows"]:
-            x["missing_arcs"] = len(r["missing"])
         rows += r["rows"]
         prows += [x for x in p["rows"] if x.get("kind") == "output" and x["table"] in ("rise_power", "fall_power")]
         if r["missing"] or r["unmatched"]:
@@ -270,11 +270,16 @@ def _ttype(row: dict) -> str:
     return f"{t} {row['table']}"
 
 
+def _judged(rows: list) -> list[dict]:
+    """The table rows judged against the bar (a pass / fail and a finite median; not the arc-set rows)."""
+    return [r for r in rows if r.get("table") != "(arcs)" and r.get("pass") is not None
+            and np.isfinite(r.get("median_rel_err", float("nan")))]
+
+
 def summarise(kit: Kit, rows: list, prows: list) -> tuple[list[dict], list[dict]]:
     """Per table type and per family: tables, tables judged, within the bar, median of the table
     medians, the worst table median and where, the worst point."""
-    judged = [r for r in rows + prows if r.get("table") != "(arcs)" and r.get("pass") is not None
-              and np.isfinite(r.get("median_rel_err", float("nan")))]
+    judged = _judged(rows + prows)
 
     def agg(group: dict) -> list[dict]:
         out = []
@@ -304,8 +309,7 @@ def plot(path: Path, rows: list, prows: list, title: str) -> None:
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(7, 3.6))
     for rs, lab in ((rows, "timing / constraint tables"), (prows, "internal power tables")):
-        v = [100 * r["median_rel_err"] for r in rs if r.get("pass") is not None
-             and np.isfinite(r.get("median_rel_err", float("nan")))]
+        v = [100 * r["median_rel_err"] for r in _judged(rs)]
         if v:
             ax.hist(np.clip(v, 0, 100), bins=np.arange(0, 102.5, 2.5), alpha=0.6, label=f"{lab} ({len(v)})")
     ax.axvline(100 * C.KIT_BAR, color="k", ls="--", lw=1, label="bar 25 %")
@@ -328,8 +332,7 @@ def report(kit: Kit, pvt: PVT, args, cells, routes, results, failed, cmp_bad, re
     types, fams = summarise(kit, rows, prows)
     done = {r.cell for r in results} - set(failed)
     kit_all = libhdr.cells(kit.shipped_liberty(pvt.name))
-    judged = [r for r in rows + prows if r.get("pass") is not None and r.get("table") != "(arcs)"
-              and np.isfinite(r.get("median_rel_err", float("nan")))]
+    judged = _judged(rows + prows)
     over = sorted([r for r in judged if not r["pass"]], key=lambda r: -r["median_rel_err"])
     with open(folder / "cells.csv", "w", newline="") as fh:
         w = csv.writer(fh)
@@ -465,7 +468,7 @@ def run(args) -> int:
     for pname in pvts:
         t0 = time.time()
         h0 = len(pool.HISTORY)
-        rec0 = (manifest.RECORD.run, manifest.RECORD.cached, manifest.RECORD.failed, manifest.RECORD.ngspice_s)
+        rec0 = (manifest.RECORD.run, manifest.RECORD.cached, manifest.RECORD.failed)
         pvt = PVT.parse(pname)
         cells = library_cells(kit, pname, args.cells, args.exclude)
         if args.families:
@@ -488,7 +491,7 @@ def run(args) -> int:
         t4 = time.time()
         R = manifest.RECORD
         stats = {"run": R.run - rec0[0], "cached": R.cached - rec0[1], "failed": R.failed - rec0[2],
-                 "ngspice_s": R.ngspice_s - rec0[3], "wall_s": t4 - t0, "char_s": t1 - t0, "write_s": t2 - t1,
+                 "wall_s": t4 - t0, "char_s": t1 - t0, "write_s": t2 - t1,
                  "read_s": t3 - t2, "cmp_s": t4 - t3, "jobs": args.jobs or default_jobs(),
                  "merged": str(merged) if merged else None, "command": "ttw " + " ".join(sys.argv[1:]),
                  "decks_all": sum(h.hits + h.runs for h in pool.HISTORY[h0:]),
