@@ -101,3 +101,21 @@ def test_library_run_isolates_a_failing_cell(kit, tmp_path, monkeypatch, capsys)
     text = (folder / "report.md").read_text()
     assert "buf_1" in text and "failed: **1**" in text
     assert (folder / "hist.png").stat().st_size > 1000
+
+
+def test_kit_median_plain_tt_dlygate(kit, gate):
+    """unmet.toml kit-median-plain-tt, measured in CI on dlygate4sd1_1 (one vector: one timing deck) with
+    the kit's plain netlist at tt: the library run's combinational misses (110 of 1622 tables of the sky130
+    families) come from the plain netlists (reports/library.md: 86 / 160 plain against 150 / 160 extracted
+    on seven of those cells)."""
+    from ttw.char.comb import characterise
+    from ttw.check.compare import KIT_BAR, compare_cell, kit_cell
+    from ttw.liberty import build_cell
+    cell = HD + "dlygate4sd1_1"
+    r = characterise(kit, [cell], [TT], n_jobs=2)[0]
+    rows = compare_cell(build_cell(r), kit_cell(kit, TT.name, cell))["rows"]
+    worst = max(rows, key=lambda x: x["median_rel_err"])
+    ok = all(x["median_rel_err"] <= KIT_BAR for x in rows)
+    gate("plain netlist at tt, dlygate4sd1_1 vs kit", f"{worst['table']} {100 * worst['median_rel_err']:.1f} %",
+         "<= 25 %", ok, unmet="kit-median-plain-tt")
+    assert ok, [(x["table"], x["median_rel_err"]) for x in rows]

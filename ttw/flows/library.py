@@ -201,7 +201,7 @@ def characterise_pvt(kit: Kit, pvt: PVT, cells: list[str], args) -> tuple[list, 
             def with_power(rs):         # seq_power_for adds .power to the results it can
                 seq_power_for(kit, rs, **kw)
                 return rs
-            pok, pbad = isolated(with_power, list(ok.values()), lambda r: r.cell, "flip-flop power")
+            _, pbad = isolated(with_power, list(ok.values()), lambda r: r.cell, "flip-flop power")
             for c, r in pbad.items():
                 failed[c] = f"flip-flop power: {r}"
                 ok.pop(c, None)
