@@ -35,7 +35,7 @@ with `--netlist extracted` (Magic + netgen LVS, ttw.char.extract):
 | nor2_1 | 8 / 8, 10.3 %, +0.6 % | 8 / 8, 10.5 %, +10.4 % |
 | **all seven** | **86 / 160** | **150 / 160** |
 
-So most misses are the netlist, not the method: plain tables are fast by 19-33 % (signed), extracted
+So most misses are the netlist, not the method (unmet row `kit-median-plain-tt`, measured in CI on dlygate4sd1_1): plain tables are fast by 19-33 % (signed), extracted
 ones land within a few % in median. The rest, by kind (the unmet rows that measure them in CI):
 sequential constraint tables of plain netlists (`kit-median-seq-plain`; with extracted netlists the
 setup / hold offset of `kit-median-seq-setup`, `kit-median-dfrtp1-setup`, `kit-median-dlclkp1`), the
