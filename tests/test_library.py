@@ -68,6 +68,29 @@ def test_static_kind_from_interface():
                                  "Y": {"direction": "output", "timing": [{}]}}}) is None
 
 
+def test_cell_command_routes_by_the_kit(kit, tmp_path, monkeypatch, capsys):
+    """`ttw cell` sends a cell where the kit's facts send it, as `ttw library` does: tie and physical-only
+    cells to ttw.char.static with no structure deck; a cell the kit declares combinational (einvn_8, whose
+    large three-state output read 0.65 x VDD on the structure deck's 100 k pull and was refused) is not
+    walked either; flip-flops still are."""
+    from ttw.char import seq
+    from ttw.flows import cell as F
+    walked = []
+    real = seq.derive_structures
+    monkeypatch.setattr(seq, "derive_structures",
+                        lambda k, pts, *a, **kw: walked.extend(c for c, _ in pts) or real(k, pts, *a, **kw))
+    rc = main(["cell", "--cells", HD + "conb_1", HD + "decap_4", "--grid", "kit", "--no-power", "-j", "2",
+               "--out", str(tmp_path)])
+    assert rc == 0 and walked == []
+    out = capsys.readouterr().out
+    assert "constant (no arcs)" in out and "physical (no arcs)" in out, out
+    text = (tmp_path / "lib" / TT.name / (HD + "conb_1.lib")).read_text()
+    assert 'function : "1";' in text and 'function : "0";' in text, text[:2000]
+    assert [F._route(kit, TT, HD + c) for c in ("einvn_8", "dfxtp_1", "decap_4")] == \
+        ["combinational", "sequential", "static"]
+    assert F._route(kit, TT, HD + "no_such_cell") is None       # not in the kit's Liberty: the structure deck
+
+
 def test_library_run_isolates_a_failing_cell(kit, tmp_path, monkeypatch, capsys):
     """A cell whose netlist ngspice cannot run (planted: buf_1 names a device model that does not exist)
     is a line of the report naming its deck; the other cells are written, merged, read clean and compared

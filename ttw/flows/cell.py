@@ -1,10 +1,15 @@
 """`ttw cell`: characterise cells at PVTs and write one Liberty file per (cell, PVT).
 
-Every (cell, PVT) first runs the structure deck (ttw.char.seq.derive_structures, one transient): a cell
-whose outputs are functions of the present inputs goes to ttw.char.comb (function, arcs, tables on
-superset grids, pin caps, leakage, internal power of ttw.char.power), a flip-flop or latch to ttw.char.seq (ff / latch group, clock-to-output, setup / hold /
-recovery / removal, min_pulse_width, pin caps). Optionally ttw.char.extract (extracted netlists), then
-ttw.liberty (the builder and writer)."""
+A cell goes where the kit's interface facts send it (ttw.flows.library.route, as `ttw library`): a
+physical-only or constant cell to ttw.char.static, a cell the kit declares combinational to ttw.char.comb
+(function, arcs, tables on superset grids, pin caps, leakage, internal power of ttw.char.power; its
+function is derived by simulation and checked against the kit's), a cell with a state group first to the
+structure deck (ttw.char.seq.derive_structures, one transient) and then to ttw.char.seq (ff / latch group,
+clock-to-output, setup / hold / recovery / removal, min_pulse_width, pin caps). A cell the kit's Liberty
+does not have for the PVT goes by the structure deck alone. Optionally ttw.char.extract (extracted
+netlists), then ttw.liberty (the builder and writer).
+(The structure deck ran for every cell before: on a large three-state output, e.g. sky130 einvn_8, the
+100 k pull to mid-supply is not settled within its 3 ns step, 0.65 x VDD, and the cell was refused.)"""
 from __future__ import annotations
 
 import time
@@ -13,6 +18,8 @@ from pathlib import Path
 from ..char import seq
 from ..char.comb import characterise
 from ..char.power import seq_power_for
+from ..char.static import characterise_static
+from ..errors import TTWError
 from ..kit import Kit, add_kit_argument
 from ..kit.pvt import PVT
 from ..liberty import build_cell, write_cells
@@ -46,6 +53,15 @@ def add_arguments(p) -> None:
                         "timing decks; the kit's own power grids, the kit's switching-power convention)")
 
 
+def _route(kit: Kit, pvt: PVT, cell: str) -> str | None:
+    """static | sequential | combinational by the kit's facts; None: the kit's Liberty has no such cell."""
+    from .library import route
+    try:
+        return route(kit, pvt, cell)
+    except TTWError:
+        return None
+
+
 def run(args) -> int:
     kit = Kit.open(args.kit, args.pdk_root)
     check_writable(Path(args.out) / "lib", "output folder")     # before any simulation
@@ -58,11 +74,21 @@ def run(args) -> int:
         nets = extracted_netlists(kit, args.cells)
     manifest.reset()
     points = [(c, p) for p in pvts for c in args.cells]
-    structs = seq.derive_structures(kit, points, nets, n_jobs=args.jobs, dask=args.dask)
-    comb_pts = [(c, p) for c, p in points if structs[(c, p.name)] is None]
-    seq_pts = [(c, p, structs[(c, p.name)]) for c, p in points if structs[(c, p.name)] is not None]
+    routes = {(c, p.name): _route(kit, p, c) for c, p in points}
+    walk = [(c, p) for c, p in points if routes[(c, p.name)] in ("sequential", None)]
+    structs = seq.derive_structures(kit, walk, nets, n_jobs=args.jobs, dask=args.dask) if walk else {}
+    static_pts = [(c, p) for c, p in points if routes[(c, p.name)] == "static"]
+    comb_pts = [(c, p) for c, p in points if routes[(c, p.name)] == "combinational"
+                or (routes[(c, p.name)] is None and structs[(c, p.name)] is None)]
+    seq_pts = [(c, p, structs[(c, p.name)]) for c, p in walk if structs[(c, p.name)] is not None]
+    for c, p in walk:
+        if routes[(c, p.name)] == "sequential" and structs[(c, p.name)] is None:
+            raise TTWError(f"{c} at {p.name}: the kit declares a state group but the structure deck found "
+                           f"the outputs combinational")
     res = characterise(kit, [], [], n_jobs=args.jobs, dask=args.dask, netlists=nets, points=comb_pts,
                        superset=args.grid == "superset", power=not args.no_power) if comb_pts else []
+    if static_pts:
+        res += characterise_static(kit, static_pts, netlists=nets, n_jobs=args.jobs, dask=args.dask)
     sres = seq.characterise(kit, seq_pts, n_jobs=args.jobs, dask=args.dask, netlists=nets) if seq_pts else []
     if sres and not args.no_power:     # flip-flops' internal power (ttw.char.power.seq_power_for)
         seq_power_for(kit, sres, n_jobs=args.jobs, dask=args.dask)
@@ -75,7 +101,8 @@ def run(args) -> int:
                                    "command": "ttw cell"})
     for r, p in zip(res, paths):
         c = build_cell(r)
-        what = f"{len(r.plan.stims):3d} vectors" if hasattr(r.plan, "stims") else \
+        what = f"{r.kind:>9s} (no arcs)" if not hasattr(r, "plan") else \
+            f"{len(r.plan.stims):3d} vectors" if hasattr(r.plan, "stims") else \
             f"{r.plan.st.kind:>5s} {len(r.probes):3d} constraint points"
         print(f"{r.pvt.name:14s} {r.cell:28s} {what} {len(c.arcs):3d} arcs {len(c.internal_power):3d} "
               f"internal_power -> {p}")
