@@ -413,6 +413,9 @@ def report(kit: Kit, pvt: PVT, args, cells, routes, results, failed, cmp_bad, re
           f"- the library's cost whichever run made each deck (the cache entries' own CPU times): "
           f"{stats['decks_all']} deck runs looked up, {stats['cpu_s_all']:.0f} s of ngspice CPU "
           f"({stats['cpu_s_all'] / 3600:.2f} core-hours; on 8 cores at best {stats['cpu_s_all'] / 8 / 60:.0f} min)",
+          "- the same by stage (pool label: deck runs, ngspice CPU s, share): " + "; ".join(
+              f"{k} {n}, {c:.0f} s, {100 * c / max(stats['cpu_s_all'], 1e-9):.0f} %"
+              for k, (n, c) in sorted(stats.get("cpu_by_stage", {}).items(), key=lambda kv: -kv[1][1])),
           f"- command: `{stats['command']}`", ""]
     (folder / "report.md").write_text("\n".join(L))
     summary = {"kit": kit.name, "pvt": pvt.name, "cells_in_kit": len(kit_all), "asked": len(cells),
@@ -453,6 +456,15 @@ def add_arguments(p) -> None:
                    help="combinational cells per pool batch (default 48): a batch that fails is re-run "
                         "cell by cell from the cache")
     p.add_argument("--no-compare", action="store_true", help="write and read the library only")
+
+
+def _by_stage(history) -> dict:
+    """{pool label: (deck runs looked up, ngspice CPU s whichever run made them)} of these pool calls."""
+    out: dict = {}
+    for h in history:
+        n, c = out.get(h.label, (0, 0.0))
+        out[h.label] = (n + h.hits + h.runs, c + h.cpu_all)
+    return out
 
 
 def run(args) -> int:
@@ -496,7 +508,8 @@ def run(args) -> int:
                  "merged": str(merged) if merged else None, "command": "ttw " + " ".join(sys.argv[1:]),
                  "decks_all": sum(h.hits + h.runs for h in pool.HISTORY[h0:]),
                  "cpu_s_run": sum(h.cpu_time for h in pool.HISTORY[h0:]),
-                 "cpu_s_all": sum(h.cpu_all for h in pool.HISTORY[h0:])}
+                 "cpu_s_all": sum(h.cpu_all for h in pool.HISTORY[h0:]),
+                 "cpu_by_stage": _by_stage(pool.HISTORY[h0:])}
         s = report(kit, pvt, args, cells, routes, results, failed, cmp_bad, reads, rows, prows, stats,
                    out / "library" / pname)
         summaries.append(s)
