@@ -65,7 +65,11 @@ from .pincap import pincap_deck
 TSTEP_PS = 30.0        # max step of the c2q and search decks: the six 0.01 ns dfxtp_1 probes are
                        # bit-identical at 30, 10 and 2 ps; over 186 probes 30 vs 10 ps: 183 within
                        # 1 ps, worst 1.66 ps (prototype measurement, reports/seq_tt.md)
-FUNC_TSTEP_PS = 20.0
+FUNC_TSTEP_PS = 20.0   # print step of the structure deck; its max step is FUNC_TMAX_PS
+FUNC_TMAX_PS = 300.0   # the structure deck reads logic levels only (ttw.measure.seq.samples: 10 / 40-60 / 90 %
+                       # bands), at ngspice's default tolerances: measured against 20 ps and reltol=3e-5 on
+                       # dfrtp_1 (97 samples) and sdfbbn_1 (4610): the same level at every sample, largest
+                       # difference 30 mV; CPU 4.0x / 5.5x less (3.0 -> 0.75 s, 140 -> 25 s)
 TOL_PS = 1.0           # bisection: final bracket <= 1 ps
 LOAD_PF = 0.0017       # Q load of the constraint probes (about one hd input); dfxtp_1 setup rise:
                        # 0.0005 pF moves answers by +0.0..+0.9 ps, 0.01 pF by -2.5..-6.8 ps
@@ -350,7 +354,8 @@ def structure_job(kit: Kit, cell: str, pvt: PVT, th: Thresholds, subckt: str, se
     deck = render("seq_func", cell=cell, inputs=" ".join(ins), corner=pvt.corner, vdd=fnum(pvt.vdd),
                   vmid=fnum(pvt.vdd / 2), temp=fnum(pvt.temp), models=kit.model_line(pvt.corner),
                   subckt=subckt.strip(), sources="\n".join(src), instances="\n".join(inst),
-                  tstep=f"{FUNC_TSTEP_PS:g}p", tstop=f"{fnum(tstop)}n", measures="\n".join(meas))
+                  tstep=f"{FUNC_TSTEP_PS:g}p", tstop=f"{fnum(tstop)}n", tmax=f"{FUNC_TMAX_PS:g}p",
+                  measures="\n".join(meas))
     return Job(f"{pvt.name}__{cell}__structure" + ("" if seed == 1 else f"{seed}"), deck), \
         {"ins": ins, "outs": outs, "events": events}
 

@@ -9,9 +9,9 @@ Vvdd vdd 0 ${vdd}
 Vmid mid 0 ${vmid}
 ${sources}
 ${instances}
-.option reltol=3e-5 trtol=1
+* levels only: ngspice's default tolerances and a ${tmax} max step (ttw.char.seq.FUNC_TMAX_PS)
 .control
-tran ${tstep} ${tstop}
+tran ${tstep} ${tstop} 0 ${tmax}
 ${measures}
 .endc
 .end
