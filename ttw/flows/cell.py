@@ -18,6 +18,7 @@ from pathlib import Path
 from ..char import seq
 from ..char.comb import characterise
 from ..char.power import seq_power_for
+from ..char.seqleak import seq_leakage
 from ..char.static import characterise_static
 from ..errors import TTWError
 from ..kit import Kit, add_kit_argument
@@ -90,6 +91,8 @@ def run(args) -> int:
     if static_pts:
         res += characterise_static(kit, static_pts, netlists=nets, n_jobs=args.jobs, dask=args.dask)
     sres = seq.characterise(kit, seq_pts, n_jobs=args.jobs, dask=args.dask, netlists=nets) if seq_pts else []
+    if sres:                           # flip-flops' and latches' leakage per state (ttw.char.seqleak)
+        seq_leakage(kit, sres, netlists=nets, n_jobs=args.jobs, dask=args.dask)
     if sres and not args.no_power:     # flip-flops' internal power (ttw.char.power.seq_power_for)
         seq_power_for(kit, sres, n_jobs=args.jobs, dask=args.dask)
     res += sres

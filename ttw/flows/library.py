@@ -33,6 +33,7 @@ from __future__ import annotations
 
 import csv
 import fnmatch
+import itertools
 import json
 import math
 import re
@@ -46,6 +47,7 @@ import numpy as np
 from ..char import seq
 from ..char.comb import characterise, plan_cells
 from ..char.power import seq_power_for
+from ..char.seqleak import seq_leakage
 from ..char.static import characterise_static, static_kind
 from ..check import compare as C
 from ..check import sta_read, yosys_read
@@ -197,6 +199,14 @@ def characterise_pvt(kit: Kit, pvt: PVT, cells: list[str], args) -> tuple[list, 
         ok, bad = isolated(lambda it: seq.characterise(kit, it, netlists=nets, **kw), items, lambda i: i[0],
                            "sequential")
         failed.update({c: f"sequential: {r}" for c, r in bad.items()})
+        if ok:
+            def with_leakage(rs):       # seq_leakage adds .leakage (input vector x Q) to the results it can
+                seq_leakage(kit, rs, netlists=nets, **kw)
+                return rs
+            _, lbad = isolated(with_leakage, list(ok.values()), lambda r: r.cell, "flip-flop leakage")
+            for c, r in lbad.items():
+                failed[c] = f"flip-flop leakage: {r}"
+                ok.pop(c, None)
         if ok and not args.no_power:
             def with_power(rs):         # seq_power_for adds .power to the results it can
                 seq_power_for(kit, rs, **kw)
@@ -398,6 +408,7 @@ def report(kit: Kit, pvt: PVT, args, cells, routes, results, failed, cmp_bad, re
                  f"{_pct(f['worst_median'])} ({f['worst_median_at']}) |")
     L += ["", f"{len(fams)} families in families.csv; {len(over)} tables over the bar in tables.csv "
               f"(column pass).", ""]
+    L += leakage_section(kit, pvt, results, done, routes, folder)
     if failed or cmp_bad:
         L += ["## Cells not done", "", "| cell | stage: reason |", "|---|---|"]
         for c in cells:
@@ -456,6 +467,93 @@ def add_arguments(p) -> None:
                    help="combinational cells per pool batch (default 48): a batch that fails is re-run "
                         "cell by cell from the cache")
     p.add_argument("--no-compare", action="store_true", help="write and read the library only")
+
+
+def _same_state(a: str, b: str, pair: tuple | None) -> bool:
+    """Two `when` strings equal as functions; pair (Q, Q_N): only where Q_N = !Q (the kits write a flop's
+    state with Q alone (sky130) or with Q and Q_N (sg13g2); ours names Q)."""
+    from ..char.power import same_when
+    from ..kit.logic import eval_function
+    if pair is None:
+        return same_when(a, b)
+    names = sorted(set(re.findall(r"[A-Za-z_]\w*", a + " " + b)) | set(pair))
+    for v in itertools.product((0, 1), repeat=len(names)):
+        env = dict(zip(names, v))
+        if env[pair[1]] != 1 - env[pair[0]]:
+            continue
+        if bool(eval_function(a, env)) != bool(eval_function(b, env)):
+            return False
+    return True
+
+
+def leakage_vs_kit(kit: Kit, pvt: PVT, results: list, done: set) -> tuple[list[dict], list[str]]:
+    """Per written cell: our leakage against the kit's (nW), state by state (`when` equal as functions,
+    ttw.char.power.same_when) and cell_leakage_power. Returns (rows, cells written without leakage)."""
+    from ..kit.units import power_scale
+    ship = kit.shipped_liberty(pvt.name)
+    ps = power_scale(libhdr.header(ship).get("leakage_power_unit") or "1nW")
+    rows, none = [], []
+    for r in results:
+        if r.cell not in done:
+            continue
+        lk = getattr(r, "leakage", None)
+        if not lk or not lk.get("states"):
+            none.append(r.cell)
+            continue
+        ref = libhdr.reference_leakage(ship, r.cell) or {}
+        ratios = []
+        st = getattr(getattr(r, "plan", None), "st", None)
+        pair = (st.out, st.out_n) if st is not None and st.out_n else None
+        for s in lk["states"]:
+            m = [k for k in ref.get("states") or [] if _same_state(k["when"], s["when"], pair)]
+            kv = sum(m[0]["power"].values()) * ps if m else None
+            if kv:
+                ratios.append(sum(s["power"].values()) / kv)
+        kc = ref.get("cell_leakage_power")
+        rows.append({"cell": r.cell, "states": len(lk["states"]), "kit_states": len(ref.get("states") or []),
+                     "matched": len(ratios), "median_ratio": float(np.median(ratios)) if ratios else float("nan"),
+                     "min_ratio": min(ratios) if ratios else float("nan"),
+                     "max_ratio": max(ratios) if ratios else float("nan"),
+                     "ours_nW": lk["cell_leakage_power"], "kit_nW": kc * ps if kc is not None else float("nan")})
+    return rows, none
+
+
+def leakage_section(kit: Kit, pvt: PVT, results: list, done: set, routes: dict, folder: Path) -> list[str]:
+    """The report's leakage part (and leakage.csv): per route the cells with per-state leakage, the
+    per-state ratio ours / kit, and the cells written without leakage groups."""
+    rows, none = leakage_vs_kit(kit, pvt, results, done)
+    cols = ("cell", "states", "kit_states", "matched", "median_ratio", "min_ratio", "max_ratio", "ours_nW", "kit_nW")
+    with open(folder / "leakage.csv", "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(("route",) + cols)
+        for r in rows:
+            w.writerow([routes.get(r["cell"], "")] + [r[k] for k in cols])
+    L = ["## Leakage against the kit", "",
+         "Per state (input vector; flip-flops and latches: input vector and Q, ttw.char.seqleak) the ratio "
+         "ours / kit, the kit's `when` matched as a function; cell_leakage_power is the mean over the states "
+         "on both sides. A factor, not a percentage: the kit's states differ from ours by the pfets' GIDL "
+         "(reports/leakage.md).", "",
+         "| route | cells | states (the kit's matched) | median of the cells' median ratios | cells within x2 | "
+         "cell_leakage_power ours / kit: median (min .. max) |", "|---|---:|---:|---:|---:|---|"]
+    for route in STAGES:
+        rr = [r for r in rows if routes.get(r["cell"]) == route]
+        if not rr:
+            continue
+        rs = [r for r in rr if r["matched"]]
+        med = [r["median_ratio"] for r in rs]
+        cl = [r["ours_nW"] / r["kit_nW"] for r in rr if r["kit_nW"] and r["kit_nW"] > 0]
+        L.append(f"| {route} | {len(rr)} | {sum(r['states'] for r in rr)} ({sum(r['matched'] for r in rr)}) | "
+                 + (f"{np.median(med):.2f} | {sum(0.5 <= m <= 2 for m in med)} of {len(med)} | " if med else "- | - | ")
+                 + (f"{np.median(cl):.2f} ({min(cl):.2g} .. {max(cl):.2g})" if cl else "-") + " |")
+    unmatched = [r["cell"] for r in rows if not r["matched"]]
+    L += ["", f"Cells written without leakage groups: {len(none)}"
+          + (f" ({', '.join(_short(c) for c in none[:20])}{' ...' if len(none) > 20 else ''}; a clock gate has "
+             f"no stored state a pin shows: ttw.char.seqleak does not do them)" if none else "")
+          + (f"; cells whose kit entry has no per-state groups (cell_leakage_power only): "
+             f"{', '.join(_short(c) for c in unmatched[:20])}{' ...' if len(unmatched) > 20 else ''}"
+             if unmatched else "")
+          + ". Per cell in leakage.csv.", ""]
+    return L
 
 
 def _by_stage(history) -> dict:

@@ -192,9 +192,12 @@ def build_seq_cell(r: SeqResult) -> Cell:
     pins[st.out] = Pin(st.out, "output", function="IQ", max_capacitance=maxload[st.out])
     if st.out_n:
         pins[st.out_n] = Pin(st.out_n, "output", function="IQN", max_capacitance=maxload[st.out_n])
+    lk = r.leakage or {}      # ttw.char.seqleak: per input vector and Q
     return Cell(pl.cell, area=pl.facts["area"], pg_pins=[PgPin(**pg) for pg in pl.facts["pg_pins"]], pins=pins,
                 arcs=arcs, sequential=[Sequential(st.kind, "IQ", "IQN", **st.expressions())], pvt=pl.pvt.name,
-                internal_power=build_seq_power(getattr(r, "power", None)))
+                internal_power=build_seq_power(getattr(r, "power", None)),
+                cell_leakage_power=lk.get("cell_leakage_power"),
+                leakage=[LeakageState(s["when"], dict(s["power"])) for s in lk.get("states") or []])
 
 
 def build_seq_power(pw) -> list[InternalPower]:

@@ -30,7 +30,7 @@ against this order and on any import circle, imports inside functions included).
 | `ttw/decks/` | SPICE templates (`*.sp`, `${name}` placeholders; `seq_func` / `seq_c2q` / `seq_search` for sequential cells) and `render` / `pwl`: nothing here runs or parses; the rendered deck is what runs and what is hashed |
 | `ttw/run/` | `runner.py` (`ngspice -b`, one thread per process, every failure an error naming the deck), `cache.py` (one JSON file per run, key = deck + ngspice version + every included file's bytes), `pool.py` (joblib `-j N`, or `--dask SCHEDULER`, progress, resume); knows decks as text, nothing of cells |
 | `ttw/measure/` | ngspice `.measure` results -> values: delays, transitions and the settle check (`timing.py`), logic levels (`levels.py`), capacitance from charge (`charge.py`), gate C(Vgs) from a constant-current or a voltage ramp (`gatecap.py`), supply / ground energies of the power decks (`power.py`), sequential decks: output samples, clock-to-output tables, constraint-search results (`seq.py`) |
-| `ttw/char/` | what is characterised: `comb.py` (function derived by simulation, sensitising vectors, arcs, timing decks, NLDM tables, the batch), `seq.py` (flip-flops and latches: structure by simulation checked against the kit's ff / latch group, clock-to-output, setup / hold / recovery / removal by bisection in one .control loop per deck, min_pulse_width), `tristate.py` (the disable measurement), `static.py` (cells without arcs: physical-only and tie cells), `supergrid.py` (superset index grids), `pincap.py`, `leakage.py` (per state, stacks), `power.py` (internal power: per-arc rise_power / fall_power and input-pin energy, the kit's convention), `device.py` + `fitting.py` (Id-V sweeps, the first document's model, its fit region), `gatecap.py` (gate C(Vgs) by the document's constant-current method, Cinv), `flavours.py` + `fo4.py` (FO4 inverters and chains), `energy.py` (energy per addition), `extract.py` (Magic + netgen LVS; Tcl in `char/tcl/`) |
+| `ttw/char/` | what is characterised: `comb.py` (function derived by simulation, sensitising vectors, arcs, timing decks, NLDM tables, the batch), `seq.py` (flip-flops and latches: structure by simulation checked against the kit's ff / latch group, clock-to-output, setup / hold / recovery / removal by bisection in one .control loop per deck, min_pulse_width), `tristate.py` (the disable measurement), `static.py` (cells without arcs: physical-only and tie cells), `supergrid.py` (superset index grids), `pincap.py`, `leakage.py` (per state, stacks), `seqleak.py` (flip-flops and latches: per input vector and Q, each state set by a transient and solved at DC from there), `power.py` (internal power: per-arc rise_power / fall_power and input-pin energy, the kit's convention), `device.py` + `fitting.py` (Id-V sweeps, the first document's model, its fit region), `gatecap.py` (gate C(Vgs) by the document's constant-current method, Cinv), `flavours.py` + `fo4.py` (FO4 inverters and chains), `energy.py` (energy per addition), `extract.py` (Magic + netgen LVS; Tcl in `char/tcl/`) |
 | `ttw/liberty/` | the typed model (`model.py`: `Library`, `Cell`, `Pin` (with `clock`), `PgPin`, `TimingArc` (any timing_type, constraint tables, a comment), `Table` with its own grid, `LeakageState`, `InternalPower`, `Sequential` (ff / latch group)), the builder from characterisation results (`builder.py`: superset tables, internal power, worst case over vectors, conditional arcs, pins, leakage), `reader.py` (liberty-parser), `writer.py` (also `write_cells`: one file per cell and PVT; NaN / inf refused naming file, cell, arc, table), `merge.py`; `python -m ttw.liberty merge` |
 | `ttw/check/` | OpenSTA and Yosys runs (`__init__.py`, Tcl beside it; `yosys_synth_seq` maps with `dfflibmap -liberty` + `abc -liberty`, `sta_clocked` times a clocked netlist), the kit comparison (delay, transition, constraint and internal-power tables) and off-grid check (`compare.py`), leakage vs the kit (`leakage.py`), report_power against our tables (`power.py`), end-to-end power of a mapped adder against ngspice (`adder_power.py`: VCD from iverilog + our SDF, or the ngspice run's SAIF), FO4 by STA (`fo4.py`), timed paths with SPEF and SDF (`paths.py`), register-to-register min period and hold against ngspice bisection on the same netlist (`reg2reg.py`, `reg2reg_sta.tcl`), a design on a Liberty (`design.py`: Yosys `yosys_design.tcl` + `abc_design.script`, OpenSTA `sta_slacks.tcl`: worst paths, every endpoint's slack, a path re-timed on the same edges) |
 | `ttw/watch/` | the regression diff (`diff.py`: timing, constraints, ff / latch groups, pins, leakage, internal power, fingerprints), planted faults (`fault.py`: `kit-vth`, `power-x2`, `shift-setup`, `swap-edge` among them), the one list of unmet figures (`unmet.py`, reads `unmet.toml`) |
