@@ -142,3 +142,17 @@ def test_kit_median_plain_tt_dlygate(kit, gate):
     gate("plain netlist at tt, dlygate4sd1_1 vs kit", f"{worst['table']} {100 * worst['median_rel_err']:.1f} %",
          "<= 25 %", ok, unmet="kit-median-plain-tt")
     assert ok, [(x["table"], x["median_rel_err"]) for x in rows]
+
+
+def test_matrix_config_grows_to_the_library(kit):
+    """The corner x VDD matrix's `cells` may name shell patterns or "@families" (ttw.flows.matrix):
+    the whole combinational library or its family sample without code changes (measured: 119 families
+    of the 345 combinational sky130 hd cells); a pattern that matches nothing is an error naming it."""
+    from ttw.errors import TTWError
+    from ttw.flows.matrix import expand_cells
+    fam = expand_cells(kit, ["@families"])
+    assert len(fam) == 119 and HD + "nor3_1" in fam and all(L.route(kit, TT, c) == "combinational" for c in fam)
+    assert expand_cells(kit, [HD + "nand2_*"]) == [HD + f"nand2_{d}" for d in (1, 2, 4, 8)]
+    assert len(expand_cells(kit, [HD + "*"])) == 345
+    with pytest.raises(TTWError, match="no_such"):
+        expand_cells(kit, [HD + "no_such*"])

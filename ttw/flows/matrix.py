@@ -80,9 +80,30 @@ def load_config(path: Path, kit: Kit) -> dict:
     return cfg
 
 
+def expand_cells(kit: Kit, names: list[str]) -> list[str]:
+    """The config's cells: kit cell names, shell patterns over the kit's combinational cells at its
+    typical PVT (e.g. "sky130_fd_sc_hd__nand*"), or "@families" (one combinational cell per family at
+    its lowest drive >= 1, ttw.flows.library.family_sample: the matrix runs ttw.char.comb only, so
+    flip-flops, latches and cells without arcs are left to `ttw library`)."""
+    import fnmatch
+    from .library import family_sample, library_cells, route
+    if all(n in kit.spec.sample_cells or not any(ch in n for ch in "*?[@") for n in names):
+        return names
+    pvt = PVT.parse(kit.ref_pvt)
+    comb = [c for c in library_cells(kit, kit.ref_pvt) if route(kit, pvt, c) == "combinational"]
+    out: list[str] = []
+    for n in names:
+        got = family_sample(kit, comb) if n == "@families" else \
+            [c for c in comb if fnmatch.fnmatchcase(c, n)] if any(ch in n for ch in "*?[") else [n]
+        if not got:
+            raise TTWError(f"matrix config: cells entry {n!r} matches no combinational cell of {kit.name}")
+        out += [c for c in got if c not in out]
+    return out
+
+
 def build(kit: Kit, cfg: dict, cells=None, flavours=None, corners=None, vdds=None, kit_points=True,
           out=None, jobs=None) -> Matrix:
-    m = Matrix(cells=list(cfg.get("cells", []) if cells is None else cells),
+    m = Matrix(cells=expand_cells(kit, list(cfg.get("cells", []) if cells is None else cells)),
                flavours=list(cfg.get("flavours", []) if flavours is None else flavours),
                corners=list(cfg.get("corners", CORNERS) if corners is None else corners),
                temperature=float(cfg.get("temperature", 25)),

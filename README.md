@@ -34,7 +34,7 @@ against this order and on any import circle, imports inside functions included).
 | `ttw/liberty/` | the typed model (`model.py`: `Library`, `Cell`, `Pin` (with `clock`), `PgPin`, `TimingArc` (any timing_type, constraint tables, a comment), `Table` with its own grid, `LeakageState`, `InternalPower`, `Sequential` (ff / latch group)), the builder from characterisation results (`builder.py`: superset tables, internal power, worst case over vectors, conditional arcs, pins, leakage), `reader.py` (liberty-parser), `writer.py` (also `write_cells`: one file per cell and PVT; NaN / inf refused naming file, cell, arc, table), `merge.py`; `python -m ttw.liberty merge` |
 | `ttw/check/` | OpenSTA and Yosys runs (`__init__.py`, Tcl beside it; `yosys_synth_seq` maps with `dfflibmap -liberty` + `abc -liberty`, `sta_clocked` times a clocked netlist), the kit comparison (delay, transition, constraint and internal-power tables) and off-grid check (`compare.py`), leakage vs the kit (`leakage.py`), report_power against our tables (`power.py`), end-to-end power of a mapped adder against ngspice (`adder_power.py`: VCD from iverilog + our SDF, or the ngspice run's SAIF), FO4 by STA (`fo4.py`), timed paths with SPEF and SDF (`paths.py`), register-to-register min period and hold against ngspice bisection on the same netlist (`reg2reg.py`, `reg2reg_sta.tcl`), a design on a Liberty (`design.py`: Yosys `yosys_design.tcl` + `abc_design.script`, OpenSTA `sta_slacks.tcl`: worst paths, every endpoint's slack, a path re-timed on the same edges) |
 | `ttw/watch/` | the regression diff (`diff.py`: timing, constraints, ff / latch groups, pins, leakage, internal power, fingerprints), planted faults (`fault.py`: `kit-vth`, `power-x2`, `shift-setup`, `swap-edge` among them), the one list of unmet figures (`unmet.py`, reads `unmet.toml`) |
-| `ttw/flows/` | the end-to-end commands: `ttw library` (`library.py`: every cell of a kit per PVT, failures isolated and reported, the library-wide report), `ttw cell` (`cell.py`: routed by the kit's facts as `ttw library`: physical-only / tie -> `char/static.py`, combinational -> `char/comb.py`, a state group -> the structure deck, then `char/seq.py`; a cell the kit's Liberty lacks goes by the structure deck alone), the corner x VDD matrix (`matrix.py`, `matrix.toml`), a kit's sample (`sample.py`), `ttw fo4`, `ttw leakage`, plain vs extracted (`python -m ttw.flows.extract`), register-to-register vs SPICE (`python -m ttw.flows.reg2reg`), flip-flop power against the kit (`python -m ttw.flows.seq_power`), sequential cells in bulk (`python -m ttw.flows.seqcells`), our library in a design against the kit's (`python -m ttw.flows.design`: Yosys + OpenSTA; `python -m ttw.flows.orfs`: OpenROAD-flow-scripts to routed layout, not in CI) |
+| `ttw/flows/` | the end-to-end commands: `ttw library` (`library.py`: every cell of a kit per PVT, failures isolated and reported, the library-wide report), `ttw cell` (`cell.py`: routed by the kit's facts as `ttw library`: physical-only / tie -> `char/static.py`, combinational -> `char/comb.py`, a state group -> the structure deck, then `char/seq.py`; a cell the kit's Liberty lacks goes by the structure deck alone), the corner x VDD matrix (`matrix.py`, `matrix.toml`: cells by name, shell pattern or `@families`), a kit's sample (`sample.py`), `ttw fo4`, `ttw leakage`, plain vs extracted (`python -m ttw.flows.extract`), register-to-register vs SPICE (`python -m ttw.flows.reg2reg`), flip-flop power against the kit (`python -m ttw.flows.seq_power`), sequential cells in bulk (`python -m ttw.flows.seqcells`), our library in a design against the kit's (`python -m ttw.flows.design`: Yosys + OpenSTA; `python -m ttw.flows.orfs`: OpenROAD-flow-scripts to routed layout, not in CI) |
 | `ttw/cli.py` | `ttw COMMAND`: each command is a module with `add_arguments(parser)` and `run(args)` |
 
 ### Where does X go
