@@ -343,10 +343,11 @@ def test_list_into_closed_pipe():
     assert rc == 141, rc
 
 def test_dask_cluster_liberty_byte_identical(tmp_path):
-    """Issue 22: `ttw cell --dask` on a dask.distributed cluster started as the README says (`dask
-    scheduler` + `dask worker`, loopback here) writes the same Liberty bytes as the local pool, each run
-    from its own empty cache (every deck simulated twice). Cold cost: 2 x 5 decks of clkinv_1 on the kit
-    grid (~5 s each side on 2 cores) plus the cluster's start (~5 s)."""
+    """Issue 22: `ttw library --dask` on a dask.distributed cluster started as the README says (`dask
+    scheduler` + `dask worker`, loopback here) writes the same Liberty bytes (each cell's file and the
+    merged library) as the local pool, each run from its own empty cache (every deck simulated twice).
+    Cold cost: clkinv_1 on the kit grid and the tie cell conb_1 (~5 s each side on 2 cores) plus the
+    cluster's start (~5 s)."""
     import os
     import subprocess
     import sys
@@ -370,8 +371,9 @@ def test_dask_cluster_liberty_byte_identical(tmp_path):
         libs = {}
         for how, extra in (("local", ["-j", "2"]), ("dask", ["--dask", address])):
             run_env = dict(env, TTW_CACHE=str(tmp_path / f"cache_{how}"), TTW_OUT=str(tmp_path / f"out_{how}"))
-            out = subprocess.run([sys.executable, "-m", "ttw", "cell", "--cells", "sky130_fd_sc_hd__clkinv_1",
-                                  "--grid", "kit", "--no-power", "--out", str(tmp_path / f"out_{how}"), *extra],
+            out = subprocess.run([sys.executable, "-m", "ttw", "library", "--cells", "sky130_fd_sc_hd__clkinv_1",
+                                  "sky130_fd_sc_hd__conb_1", "--no-power", "--no-compare",
+                                  "--out", str(tmp_path / f"out_{how}"), *extra],
                                  env=run_env, cwd=root, capture_output=True, text=True, timeout=600)
             assert out.returncode == 0, out.stderr[-2000:]
             assert "0 cached" in out.stderr                 # cold: every deck ran on this side

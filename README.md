@@ -146,12 +146,13 @@ the fixed-hold decks, so the first run after it simulates every timing deck agai
 `--dask SCHEDULER` sends every deck of a run through joblib's Dask backend instead of the local pool; the
 parent still looks each deck up in the cache first and each worker writes its result into the cache
 itself. On one machine (what tests/test_foundation.py::test_dask_cluster_liberty_byte_identical does,
-loopback only; the Liberty it writes is byte-identical to the local pool's):
+loopback only, with `ttw library`: each cell's Liberty and the merged library are byte-identical to the
+local pool's):
 
 ```sh
 dask scheduler --host 127.0.0.1 --port 8786 --no-dashboard &
 dask worker tcp://127.0.0.1:8786 --nworkers 4 --nthreads 1 --host 127.0.0.1 --no-dashboard &
-python3 -m ttw cell --cells sky130_fd_sc_hd__nor3_2 --dask tcp://127.0.0.1:8786
+python3 -m ttw library --families --dask tcp://127.0.0.1:8786      # or: ttw cell --cells ... --dask ...
 ```
 
 On several hosts:
