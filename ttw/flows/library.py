@@ -14,7 +14,8 @@ Per PVT:
    - physical-only (no output pin) and constant (tie) cells: ttw.char.static (area and pg_pins as the
      kit's interface; pin capacitance, a tie output's level and leakage measured);
    - a cell the kit declares with an ff / latch / statetable group: the structure deck
-     (ttw.char.seq.derive_structures) and ttw.char.seq, then flip-flop power (ttw.char.power.seq_power_for);
+     (ttw.char.seq.derive_structures) and ttw.char.seq, then leakage per input vector and Q
+     (ttw.char.seqleak; clock gates none, said in the report) and flip-flop power (ttw.char.power.seq_power_for);
    - every other cell (combinational and three-state): ttw.char.comb (function by simulation, arcs,
      tables, pin caps, leakage, internal power), in chunks of --chunk cells, each chunk one pool batch.
    A batch that fails is split in halves down to single cells (every deck that ran is cached, so only
@@ -25,8 +26,9 @@ Per PVT:
    which OpenSTA and Yosys read (any warning is reported).
 4. Every written cell against the kit's tables (ttw.check.compare: delay, transition, constraint and
    internal-power tables, median |ours/kit - 1| per table, bar 25 %), summarised per table type and per
-   family (the cell name without its drive strength), with a histogram; OUT/library/<pvt>/: report.md,
-   tables.csv, families.csv, cells.csv (status per cell), summary.json, hist.png; OUT/manifest.json.
+   family (the cell name without its drive strength), with a histogram; leakage per state and per cell
+   against the kit's (a ratio); the ngspice CPU per stage; OUT/library/<pvt>/: report.md, tables.csv,
+   families.csv, cells.csv (status per cell), leakage.csv, summary.json, hist.png; OUT/manifest.json.
 Nothing here copies a kit table; the kit's files give interface facts and the reference.
 """
 from __future__ import annotations
