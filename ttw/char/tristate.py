@@ -1,28 +1,38 @@
 """Three-state arcs: the disable measurement and the enable deck's starting state.
 
-three_state_disable (one rule for every three-state cell of both kits, issue 19): the output is held by
-an ideal DC source at the rail opposite the level it drove, through a 0 V sense source, with no load
-capacitor and no resistor; the delay runs from the enable pin's input threshold (50 %) until |I(out)|
-falls for the last time through FRACTION (5 %) of its enabled DC value. The drive current going away does
-not depend on the load: measured once per input slew, the value goes to every load column (rows are
-constant, hence non-decreasing in load as the kit's are). cell_rise is 0 -> Z, cell_fall is 1 -> Z.
-Measured against the kits (reports/tristate_disable.md): 27 of 35 disable tables (13 sky130 cells, sg13g2
-ebufn / einvn) within the 25 % median bar; ebufn_4 18.3 % / 14.3 % (the former 10 %-move rule: 33 / 44 %).
-Tried and measured worse: clamps at 0.05 .. 1.0 VDD x fractions 0.01 .. 0.5, a 1 .. 10 kOhm pull with a
-load, the output stage's enable-gate node at 50 / 70 / 90 %, half current.
+three_state_disable (one rule for every three-state cell of both kits, issue 19): the enable pin is driven
+from the ideal linear ramp through a series resistor of DRIVE_OHM (2 kOhm, the same for every cell: an
+element of fixed strength, so a bigger enable pin sees a slower edge); the output is held by an ideal DC
+source at the rail opposite the level it drove, through a 0 V sense source, with no load capacitor and no
+resistor; the delay runs from the ideal source's input threshold (50 %) crossing until |I(out)| falls for
+the last time through FRACTION (8 %) of its enabled DC value. The drive current going away does not depend
+on the load: measured once per input slew, the value goes to every load column (rows are constant, hence
+non-decreasing in load as the kit's are). cell_rise is 0 -> Z, cell_fall is 1 -> Z.
+Measured against the kits (reports/tristate_disable.md; DRIVE_OHM and FRACTION chosen together on those 35
+tables): 29 of 35 disable tables (13 sky130 cells, sg13g2 ebufn / einvn) within the 25 % median bar, median
+of the table medians 12.7 % (the ideal-ramp rule at 5 %: 27 of 35, 22.1 %). The kit's einvp_1/2/4/8 0->Z
+values grow with drive strength (12.9 -> 22.7 ps at 0.01 ns); with the resistor ours do too (14.9 -> 24.3
+ps; the ideal ramp gave 14.3-14.4 ps for all four). Tried and measured worse: a kit buf_1 / inv_1 /
+buf_2 / inv_2 / buf_4 as the enable driver (at most 9 of 35), the delay from the pin's own 50 % crossing
+(no better than 27), 0.25 .. 8 kOhm x fractions 0.01 .. 0.5, clamps at 0.5 / 0.75 VDD with the resistor;
+without it: clamps at 0.05 .. 1.0 VDD x fractions, a 1 .. 10 kOhm pull with a load, the output stage's
+enable-gate node at 50 / 70 / 90 %, half current. The two kits alone want other constants (sg13g2: all 9
+tables with 1 kOhm and 10 %; sky130: 23 of 26 at best), hence the misses of unmet.toml disable-rule.
 
-Enable arcs are timed in the timing decks like combinational ones; a switch pulls the output to the
-opposite rail while the enable pin disables it (DISABLE_PULL_OHM), which sets the level an enable edge
-starts from.
+Enable arcs are timed in the timing decks like combinational ones (an ideal ramp on the enable pin, no
+resistor); a switch pulls the output to the opposite rail while the enable pin disables it
+(DISABLE_PULL_OHM), which sets the level an enable edge starts from.
 """
 from __future__ import annotations
 
 from ..decks import pwl, render
 from ..errors import RunError
 
-FRACTION = 0.05          # |I(out)| falls through this fraction of its enabled value
-RULE_NOTE = ("three_state_disable (ttw): output held at the rail opposite its driven level through a 0 V "
-             "sense source, no load; delay from the enable pin's input threshold until |I(out)| last falls "
+FRACTION = 0.08          # |I(out)| falls through this fraction of its enabled value
+DRIVE_OHM = 2000.0       # the enable pin is driven from the ideal ramp through this series resistor
+RULE_NOTE = ("three_state_disable (ttw): enable pin driven from the ideal input ramp through "
+             f"{DRIVE_OHM / 1e3:g} kOhm; output held at the rail opposite its driven level through a 0 V "
+             "sense source, no load; delay from the ramp's input threshold until |I(out)| last falls "
              f"through {100 * FRACTION:g} % of its enabled value; once per input slew, the same at every load")
 DISABLE_TSTEP_PS = 1.0   # the disable decks' max step
 TAIL_NS = 1.5            # simulated after the end of the enable ramp
@@ -54,7 +64,9 @@ def disable_deck(cell: str, pins: list, subckt: str, models: str, corner: str, v
                  related_pin: str, pin: str, side: tuple, edge: str, before: str, slews_ns, th) -> str:
     """One process, every slew of `slews_ns` (the enable PWL altered between transients): the disable
     edge of the enable pin `related_pin` (`edge`: its disabling edge) with the side inputs held and the
-    output driving `before` ('0' / '1'). Measures ion_s<j> (A) and d_s<j> (s)."""
+    output driving `before` ('0' / '1'). The ramp is the source `Ven` at node `src`; the pin (node `in`)
+    is driven from it through DRIVE_OHM and the delay starts at `src`. Measures ion_s<j> (A) and d_s<j>
+    (s)."""
     conn = {p: ("vdd" if b else "0") for p, b in side}
     conn.update({related_pin: "in", pin: "y"})
     from ..kit.netlist import instance
@@ -70,12 +82,13 @@ def disable_deck(cell: str, pins: list, subckt: str, models: str, corner: str, v
         runs.append(f"meas tran ion_s{j} find i(vs) at={0.9 * T_START_NS:.6g}n")
         runs.append("let iabs = abs(i(vs))")
         runs.append(f"let ithr = {FRACTION:g} * abs(ion_s{j})")
-        runs.append(f"meas tran d_s{j} trig v(in) val={vin:.6g} td={0.5 * T_START_NS:.6g}n {edge}=1 "
+        runs.append(f"meas tran d_s{j} trig v(src) val={vin:.6g} td={0.5 * T_START_NS:.6g}n {edge}=1 "
                     f"targ iabs val=$&ithr td={0.5 * T_START_NS:.6g}n fall=last")
     return render("cell_disable", cell=cell, related_pin=related_pin, edge=edge, pin=pin, before=before,
                   table="rise" if before == "0" else "fall", vector=" ".join(f"{p}={b}" for p, b in side) or "none",
                   clamp=f"{vdd if before == '0' else 0.0:.6g}", vin_pct=f"{100 * vin / vdd:g}",
-                  fraction_pct=f"{100 * FRACTION:g}", slews_ns=" ".join(f"{s:.6g}" for s in slews_ns),
+                  fraction_pct=f"{100 * FRACTION:g}", drive_ohm=f"{DRIVE_OHM:g}",
+                  slews_ns=" ".join(f"{s:.6g}" for s in slews_ns),
                   slew_lo=f"{th.slew_lo * 100:g}", slew_hi=f"{th.slew_hi * 100:g}", derate=f"{th.derate:g}",
                   corner=corner, vdd=vdd, temp=temp, models=models, subckt=subckt.strip(),
                   pwl=pwl(_enable_points(edge, th.ramp(slews_ns[0]), vdd)), instances=inst, runs="\n".join(runs))
