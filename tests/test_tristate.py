@@ -1,13 +1,14 @@
 """three_state_disable (issue 19 part 2): one rule for every three-state cell of both kits.
 
-The rule (ttw.char.tristate): output clamped at the rail opposite its driven level through a 0 V sense
-source; delay from the enable pin's 50 % crossing until |I(out)| last falls through 5 % of its enabled
-value; once per input slew, the same at every load. Here only the disable decks run (one instance, no
-load, 1 ps step), for the 13 sky130 and 6 sg13g2 three-state cells at their typical PVT, on the kit's own
-slews, and each disable table is compared with the kit's (median |ours/kit - 1| over its points; kit
-values under 5 ps are compared in ps and left out of the median, as ttw.check.compare does). Bar: 25 %
-median per table. The tables a single physical rule does not meet are the rows of unmet.toml
-`disable-rule` (items), with the measured reason; every other table is judged.
+The rule (ttw.char.tristate): enable pin driven from the ideal ramp through 2 kOhm; output clamped at the
+rail opposite its driven level through a 0 V sense source; delay from the ramp's 50 % crossing until
+|I(out)| last falls through 8 % of its enabled value; once per input slew, the same at every load. Here
+only the disable decks run (one instance, no load, 1 ps step), for the 13 sky130 and 6 sg13g2 three-state
+cells at their typical PVT, on the kit's own slews, and each disable table is compared with the kit's
+(median |ours/kit - 1| over its points; kit values under 5 ps are compared in ps and left out of the
+median, as ttw.check.compare does). Bar: 25 % median per table. The tables a single physical rule does not
+meet are the rows of unmet.toml `disable-rule` (items), with the measured reason; every other table is
+judged.
 """
 from __future__ import annotations
 
