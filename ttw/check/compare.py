@@ -726,7 +726,8 @@ def report_md(kit: Kit, pvt: str, dir_: Path, res: dict, og: tuple | None, name:
                      f"{sum(r['pass'] for r in rr)}/{len(rr)} |")
     dis = [r for r in res["rows"] if r.get("disable")]
     if dis:
-        L += ["", "### three_state_disable (ttw.char.tristate: output clamped at the opposite rail, "
+        L += ["", "### three_state_disable (ttw.char.tristate: enable pin through "
+              f"{tristate.DRIVE_OHM / 1e3:g} kOhm, output clamped at the opposite rail, "
               f"|I(out)| falls through {100 * tristate.FRACTION:g} % of its enabled value)", "",
               "The kit's disable tables hardly depend on the load, and ours do not at all (measured once per "
               "slew). Median over slews of (value at the largest load - value at the smallest), and the "
