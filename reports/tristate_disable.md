@@ -170,6 +170,19 @@ highest VDD) whatever the PVT's VDD: 1.2-5.2 % median from a 1.65 V start agains
 own tables agree: at 1.2 V its enable fall transition equals its A->Z one (1.6694 vs 1.6695 ns) while the
 delay is 0.86 ns longer, the excess growing linearly with load. The bench keeps the physical start at VDD.
 
+Measured again with this branch's code (ebufn_2, kit grid, the enable-fall vector's seven load instances;
+the pull switch's rail replaced by a 1.65 V source, nothing else changed), median |err| per table:
+
+| PVT | cell_fall from VDD | cell_fall from 1.65 V | fall_transition from VDD / 1.65 V |
+|---|---|---|---|
+| slow_1p08V_125C | 36.6 % (signed median -377.0 ps) | 3.3 % (+3.0 ps) | 3.8 / 3.7 % |
+| typ_1p20V_25C | 31.7 % (-188.3 ps) | 2.2 % (-4.0 ps) | 3.1 / 3.0 % |
+| fast_1p32V_m40C | 25.4 % (-94.2 ps) | 1.8 % (-4.1 ps) | 2.2 / 2.0 % |
+| typ_1p50V_25C | 13.0 % (-40.5 ps) | 1.8 % (-5.1 ps) | 2.5 / 2.5 % |
+
+The start level moves only the delay (the output's 50 % crossing comes later from 1.65 V), never the 20-80 %
+transition, as in the kit's own tables.
+
 With the 2 kOhm enable driver on the timing decks (section above), sg13g2 ebufn_2 / 4 / 8 enable cell_fall at
 typ_1p20V_25C move from 31.7 / 32.3 / 32.5 % (median signed -188 / -203 / -223 ps) to 28.9 / 28.5 / 27.3 %
 (-171 / -182 / -188 ps): the driver explains 18-35 ps of a 170-220 ps shortfall; the 1.65 V start above
