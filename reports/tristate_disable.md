@@ -6,7 +6,8 @@ shipped tables of the same cell at the typical PVT (sky130 `tt_025C_1v80`, 13 hd
 slews; our value is measured once per slew and written to every load column (the kit's rows vary by at
 most 0.1-42.8 ps over the load axis). Error per table: median over its points of |ours/kit - 1|, kit
 values under 5 ps left out of the median (compared in ps), as `ttw compare-kit` does. Bar: 25 % median.
-Reproduce: `python3 -m pytest -q -s tests/test_tristate.py` (prints every table).
+Reproduce: `python3 -m pytest -q -s tests/test_tristate.py` (prints every table); the variants below:
+`bench/tristate_disable/` (its README).
 
 **The rule** (the same constants for every cell of both kits): the enable pin is driven from the ideal
 linear ramp (the table's slew) through a **2 kOhm series resistor**; the output is held by an ideal DC
