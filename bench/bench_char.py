@@ -130,11 +130,11 @@ def hold_pair(kit, cells, pvt, workers):
         cache = Cache(Path(d) / "results")
         plans = C.plan_cells(kit, cells, [pvt], n_jobs=workers, cache=cache)
         th = Thresholds.from_header(libhdr.header(shipped_for(kit, pvt)))
-        forms = {}
+        forms, default = {}, C.HOLD
         for form in ("fixed", "settle"):
             C.HOLD = form
             forms[form] = [(pl, C.timing_jobs(kit, pl, th)) for pl in plans]
-        C.HOLD = "settle"
+        C.HOLD = default
         jobs = [t[3] for form in forms.values() for _, tj in form for t in tj]
         res = iter(run_jobs(jobs, n_jobs=workers, cache=cache, label="hold pair"))
         values, secs = {}, {}
@@ -146,7 +146,7 @@ def hold_pair(kit, cells, pvt, workers):
                 values[(form, pl.cell)] = C._settled_values(kit, pl, th, tj, rl, workers, cache, None)
                 for (_, _, _, j) in tj:
                     decks[j.deck] = j
-            C.HOLD = "settle"
+            C.HOLD = default
             full = run_jobs([Job(j.name, j.deck) for j in decks.values()], n_jobs=1, cache=cache, progress=False)
             secs[form] = sum(r["analysis_time"] for r in full)
         rows = {}

@@ -105,18 +105,32 @@ def test_ebufn_tristate_arcs(sample_libs):
     assert set(en.tables) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
 
 
+#: the DC-start fall edge against the fixed-hold form with its first hold x16 (LONG_HOLD): worst |dc/long - 1|
+#: over every fall-edge delay and transition of the test's three slews. Measured 2026-12-16 (bench/bench_dcstart.py,
+#: reports/dc_start.md): nor3_2 A_Y_00 1.67 % (delay) / 1.78 % (transition) at x16, against 3.77 % / 3.65 % at the
+#: hold of _timing_plan (x1), 0.86 % / 0.90 % at x64: the stack's internal nodes relax towards their DC state for
+#: microseconds after the output has settled, so a longer hold only approaches the DC start.
+LONG_HOLD, LONG_HOLD_BOUND = 16.0, 0.02
+
+
 @pytest.mark.parametrize("cell", ["sky130_fd_sc_hd__nor3_2", "sky130_fd_sc_hd__ebufn_4"])
 def test_multi_slew_deck_bit_identical(kit, plans, cell, tmp_cache):
     """One ngspice process per vector (PWL altered between transients) gives exactly the numbers of one
     process per (vector, slew): every measured delay, transition and settling value, bit for bit. ebufn_4
     covers the three_state switch decks (the switch is driven by the altered source).
-    And the settle-stop form (C.HOLD "settle": the run stops once the outputs have settled after the
-    last edge) gives every delay and transition of the fixed-hold form bit for bit; its last settle
-    check reads the output at the stop, within SETTLE_EPS of the rail."""
-    from ttw.char.comb import TRISTATE_TSTEP_PS, TSTEP_PS, arc_deck, timing_jobs
+    The DC-start form (C.HOLD "dc": each edge a transient of its own from the DC operating point of its
+    initial input state, stopped once the outputs have settled): the rise edge's delays and transitions
+    are the fixed-hold form's bit for bit (the same transient up to the stop); the fall edge, which the
+    fixed form starts after its first hold, lies within LONG_HOLD_BOUND of the fixed form with that hold
+    x LONG_HOLD and closer to it than to the fixed form's own hold (a longer hold approaches the DC start).
+    The stop never cuts a measure: every settle value, read 1 ps before the stop, is within
+    2 x SETTLE_EPS x VDD of its rail, and no deck's log holds ngspice's "breakpoint in the past" note (the
+    stop has level conditions only)."""
+    from ttw.char.comb import TRISTATE_TSTEP_PS, TSTEP_PS, arc_deck, arc_deck_multi, timing_jobs
     from ttw.kit.pvt import Thresholds, shipped_for
     from ttw.run.pool import Job, run_jobs
-    assert C.HOLD == "settle"
+    from ttw.run.runner import deck_dir
+    assert C.HOLD == "dc"
     pl = plans[cell]
     th = Thresholds.from_header(libhdr.header(shipped_for(kit, TT)))
     st = next(s for s in pl.stims if s.tristate) if cell.endswith("ebufn_4") else pl.stims[0]
@@ -130,20 +144,32 @@ def test_multi_slew_deck_bit_identical(kit, plans, cell, tmp_cache):
               for k, s in enumerate(slews)]
     fixed = [Job(f"fixed_{k}", arc_deck(kit, cell, st, s, i2, TT, th, pl.subckt, tstep_ps=step, hold="fixed"))
              for k, s in enumerate(slews)]
-    rm = run_jobs([t[3] for t in multi] + single + fixed, n_jobs=2, cache=tmp_cache)
-    n = nf = 0
-    for a, b, c in zip(rm[:3], rm[3:6], rm[6:]):
-        assert a["meas"].keys() == b["meas"].keys() == c["meas"].keys() and len(a["meas"]) >= 7
+    long = [Job(f"long_{k}", arc_deck_multi(kit, cell, st, [s], i2, TT, th, pl.subckt, tstep_ps=step,
+                                            hold_scale=LONG_HOLD, hold="fixed"), 0) for k, s in enumerate(slews)]
+    rm = run_jobs([t[3] for t in multi] + single + fixed + long, n_jobs=2, cache=tmp_cache)
+    n = nr = 0
+    far = {"short": 0.0, "long": 0.0}
+    for a, b, c, d in zip(rm[:3], rm[3:6], rm[6:9], rm[9:]):
+        assert a["meas"].keys() == b["meas"].keys() and len(a["meas"]) >= 7
+        assert set(a["meas"]) <= set(c["meas"]) and set(a["meas"]) <= set(d["meas"])
         for k in a["meas"]:
             assert a["meas"][k] == b["meas"][k], (cell, st.tag, k)
             n += 1
-            if k.startswith("sf"):     # the settle check after the fall edge: at the stop, settled
-                rail = TT.vdd if c["meas"][k] > TT.vdd / 2 else 0.0
+            if k.startswith("s"):      # the settle checks, at the stops: settled
+                rail = TT.vdd if a["meas"][k] > TT.vdd / 2 else 0.0
                 assert abs(a["meas"][k] - rail) <= 2 * C.SETTLE_EPS * TT.vdd, (cell, st.tag, k)
-            else:
-                assert a["meas"][k] == c["meas"][k], (cell, st.tag, k, "settle vs fixed hold")
-                nf += 1
-    assert n >= 3 * 7 and nf >= 3 * 7
+            elif k[1] == "r":          # the rise edge: the fixed form's transient up to the stop
+                assert a["meas"][k] == c["meas"][k], (cell, st.tag, k, "rise edge, dc vs fixed hold")
+                nr += 1
+            else:                      # the fall edge from DC
+                far["short"] = max(far["short"], abs(a["meas"][k] / c["meas"][k] - 1))
+                far["long"] = max(far["long"], abs(a["meas"][k] / d["meas"][k] - 1))
+    assert n >= 3 * 7 and nr >= (0 if st.tristate else 3 * 7 * 2)
+    assert far["long"] <= LONG_HOLD_BOUND, (cell, st.tag, far)
+    assert far["long"] <= far["short"], (cell, st.tag, far)
+    logs = [deck_dir() / f"{t[3].name}.log" for t in multi[:1]] + [deck_dir() / f"{j.name}.log" for j in single]
+    for p in logs:
+        assert "breakpoint in the past" not in p.read_text(), p
 
 
 def test_unsettled_vector_is_run_again_with_a_longer_hold(kit, tmp_cache, monkeypatch, capsys):
@@ -189,17 +215,41 @@ def test_function_not_the_kits_is_an_error(kit, tmp_cache):
     assert C.plan_cells(kit, [cell], [TT], n_jobs=1, cache=tmp_cache)[0].functions["Y"]["function"] == "(!A)"
 
 
-def test_settle_stop_failure_falls_back_to_the_fixed_hold(kit, capsys):
-    """ngspice drops the time part of a `stop when time gt T` issued while the previous transient's time
-    is past T, and the level part alone can stop the next transient at once (a2111oi_0's D1 vector 0100:
-    every measure of its later slews 'out of interval'). That vector's deck is run again in the fixed-hold
-    form (bit-identical values where both run) and the cell is characterised; every table of the cell is
-    then within the kit bar (measured 2026-12-16: largest table median 19.6 %, D1->Y cell_fall)."""
+def test_settle_stop_failure_falls_back_to_the_fixed_hold(kit, capsys, monkeypatch):
+    """The settle-stop form (C.HOLD "settle", kept for studies): ngspice drops the time part of a
+    `stop when time gt T` issued while the previous transient's time is past T, and the level part alone
+    can stop the next transient at once (a2111oi_0's D1 vector 0100: every measure of its later slews 'out
+    of interval'). That vector's deck is run again in the fixed-hold form (bit-identical values where both
+    run) and the cell is characterised; every table of the cell is then within the kit bar (measured
+    2026-12-16: largest table median 19.6 %, D1->Y cell_fall)."""
     from ttw.check.compare import KIT_BAR, compare_cell, kit_cell
+    monkeypatch.setattr(C, "HOLD", "settle")
     cell = "sky130_fd_sc_hd__a2111oi_0"
     r = characterise(kit, [cell], [TT], n_jobs=2)[0]
     err = capsys.readouterr().err
     assert "run again with the fixed hold" in err and "D1_Y_0100" in err, err[-2000:]
+    rows = compare_cell(build_cell(r), kit_cell(kit, TT.name, cell))["rows"]
+    assert len(rows) == 20 and all(x["median_rel_err"] <= KIT_BAR for x in rows), \
+        [(x["related_pin"], x["table"], x["median_rel_err"]) for x in rows]
+
+
+def test_dc_start_has_no_stop_time_quirk(kit, capsys, tmp_cache):
+    """The DC-start form (the default) on the cell whose settle-stop deck met the quirk above: its stops
+    have level conditions only (the input's ramp over, the outputs settled), so no deck's log holds the
+    "breakpoint in the past" note, nothing falls back to the fixed hold, and every table of the cell is
+    within the kit bar."""
+    from ttw.check.compare import KIT_BAR, compare_cell, kit_cell
+    from ttw.run.runner import deck_dir
+    assert C.HOLD == "dc"
+    cell = "sky130_fd_sc_hd__a2111oi_0"
+    r = characterise(kit, [cell], [TT], n_jobs=2, cache=tmp_cache)[0]
+    err = capsys.readouterr().err
+    assert "fixed hold" not in err, err[-2000:]
+    logs = sorted(deck_dir().glob(f"*{cell}__*_Y_*.log"))
+    assert len(logs) == len(r.plan.stims), [p.name for p in logs]
+    for p in logs:
+        text = p.read_text()
+        assert "breakpoint in the past" not in text and "pause requested" in text, p
     rows = compare_cell(build_cell(r), kit_cell(kit, TT.name, cell))["rows"]
     assert len(rows) == 20 and all(x["median_rel_err"] <= KIT_BAR for x in rows), \
         [(x["related_pin"], x["table"], x["median_rel_err"]) for x in rows]

@@ -4,8 +4,10 @@ Stages (small pure functions between them):
   netlist_io        -> which pins are inputs / outputs (from the transistor connections)
   function_deck     -> DC operating point over all input vectors -> truth table (0 / 1 / Z)
   derive_arcs       -> per input -> output pair: sensitising side vectors, timing_sense, timing_type
-  arc_decks         -> one deck per arc vector: one transient per input slew (PWL altered in between,
-                       one ngspice process), one instance per output load
+  arc_decks         -> one deck per arc vector, all its input slews in one ngspice process (PWL altered
+                       between transients), one instance per output load; each edge of the related pin
+                       is a transient of its own from the DC operating point of its initial input state,
+                       stopped once the outputs have settled (HOLD "dc")
   assemble          -> cell_rise / cell_fall / rise_transition / fall_transition tables
   pincap_deck       -> (ttw.char.pincap) capacitance, rise_capacitance, fall_capacitance by charge integration
   leakage_deck      -> (ttw.char.leakage) leakage power per input state, DC operating point
@@ -191,13 +193,20 @@ def _timing_plan(slew_ns: float, loads_pf, th: Thresholds, vdd: float = 1.8, hol
     return ramp, t1, t2, t2 + ramp + hold
 
 
-#: ends each hold of the timing decks (HOLD = "settle"): every output within this fraction of VDD of the
-#: level it is heading for. Measured on the seven sky130 cells at tt (bench/bench_char.py --hold):
-#: see bench/README.md for the tables' difference against the fixed hold at this value.
+#: ends each transient of the timing decks (HOLD "dc", and the last hold of "settle"): every output within
+#: this fraction of VDD of the level it is heading for. Measured on the seven sky130 cells at tt
+#: (bench/bench_char.py --hold): see bench/README.md for the tables' difference against the fixed hold.
 SETTLE_EPS = 1e-3
-#: "settle": each hold ends once the outputs have settled (ngspice `stop when` in the .control loop),
-#: capped at the fixed hold of _timing_plan; "fixed": the fixed hold (the form before issue 22)
-HOLD = "settle"
+#: The starting state of the timing decks (issues 19, 22).
+#: "dc" (default): each edge starts from the DC operating point of its initial input state, in a transient
+#:   of its own stopped once the input's ramp is over and the outputs have settled (_dc_runs); the rise
+#:   edge's values are the other forms' bit for bit, the fall edge starts from DC instead of after the
+#:   fixed first hold (reports/dc_start.md: the seven sky130 cells at tt, sg13g2 inv_1 / nand2_1 at typ).
+#: "settle": one transient per slew, the rise edge from DC, the fall edge after the fixed hold of
+#:   _timing_plan, the run stopped once the outputs have settled after it (_settle_runs; issue 22's first form).
+#: "fixed": the same transient to its whole second hold (the form before issue 22).
+#: "settle" and "fixed" are kept for studies (bench/bench_dcstart.py, bench/bench_char.py item 6).
+HOLD = "dc"
 
 
 def _edge_targets(st: Stim, vdd: float) -> list[float]:
@@ -214,10 +223,12 @@ def _edge_targets(st: Stim, vdd: float) -> list[float]:
 
 def _arc_parts(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT, th: Thresholds,
                subckt: str, suffix: str = "", hold_scale: float = 1.0,
-               tend_at: str | None = None) -> tuple[dict, list[tuple], float, list[str]]:
+               tend_at: str | None = None, dc: bool = False) -> tuple[dict, list[tuple], float, list[str]]:
     """Pieces of a timing deck for one input slew: (netlist fields, PWL points, tstop ns, measures).
     tend_at: where the fall edge's settle check reads the output, as a control-language value (the
-    settle-stop form: `$tend`, the stop time), instead of the fixed plan's tstop - 10 ps."""
+    settle-stop form: `$tend`, the stop time), instead of the fixed plan's tstop - 10 ps.
+    dc: the measures of the DC-start form (_dc_runs): each edge in a transient of its own that starts
+    at time 0, so every measure counts from td=0 and both settle checks read the output at `$tend`."""
     pins = subckt.splitlines()[0].split()[2:]
     vdd = pvt.vdd
     ramp, t1, t2, tstop = _timing_plan(slew_ns, loads_pf, th, pvt.vdd, hold_scale, kit.spec.vdd_nominal)
@@ -233,9 +244,9 @@ def _arc_parts(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT
         if st.tristate:
             inst.append(tristate.pull_switch(k, st.v0, st.v1))
         for edge, ttype, _, rf in edges(st):
-            td = f"{0.0 if edge == 'rise' else (t2 - 0.01):.6g}n"
+            td = f"{0.0 if edge == 'rise' or dc else (t2 - 0.01):.6g}n"
             tend = f"{(t2 - 0.01) if edge == 'rise' else (tstop - 0.01):.6g}n"
-            if tend_at is not None and edge == "fall":
+            if tend_at is not None and (edge == "fall" or dc):
                 tend = tend_at
             vin = (th.in_rise if edge == "rise" else th.in_fall) * vdd
             tag = f"{edge[0]}{k}{suffix}"
@@ -259,7 +270,8 @@ def _arc_parts(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT
 
 def _settle_runs(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT, th: Thresholds,
                  subckt: str, suffix: str, hold_scale: float, tstep_ps: float) -> tuple[dict, list[str], list[tuple]]:
-    """The .control lines of one input slew whose last hold ends when the outputs have settled.
+    """The .control lines of one input slew whose last hold ends when the outputs have settled (HOLD
+    "settle", a study form since the DC-start form "dc" is the default).
 
     The transient is the fixed plan's (same PWL, same tstop, so the same breakpoints and first step):
     the related pin rises, is held for the fixed hold, falls; ngspice then stops (`stop when`) as soon as
@@ -289,13 +301,62 @@ def _settle_runs(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: P
     return f, runs + meas, pts
 
 
+def _dc_runs(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT, th: Thresholds,
+             subckt: str, suffix: str, hold_scale: float, tstep_ps: float) -> tuple[dict, list[tuple]]:
+    """The DC-start form of one input slew (HOLD "dc", issues 19 and 22): each edge of the related pin
+    is a transient of its own that starts from the DC operating point of its initial input state (rise:
+    related pin low, fall: related pin high; side inputs held; `.tran` solves the operating point at
+    time 0), ramps at t1 = 0.1 ns and stops (`stop when`) once the input's ramp is over (the input within
+    SETTLE_EPS x VDD of its level) and every output is within SETTLE_EPS x VDD of the level it heads
+    for, at the latest at t1 + ramp + the fixed hold of _timing_plan (x hold_scale). Every condition is
+    a level, none a time: ngspice drops the time part of a `stop when time gt T` issued while the
+    previous transient's time is past T ("would set breakpoint in the past"), which every transient
+    after the first here would be. The settle check stays (the s measures, 5 % of VDD, 1 ps before the
+    stop): an output that never settles runs to the cap and fails it (retry with the hold x2, x4, then
+    the SettleError naming the deck). An edge without timing measures (a three-state disable edge: its
+    own deck, disable_jobs) has no transient. Returns (netlist fields, [(PWL points, .control lines)]
+    per transient)."""
+    vdd = pvt.vdd
+    f, _, _, meas = _arc_parts(kit, cell, st, slew_ns, loads_pf, pvt, th, subckt, suffix=suffix,
+                               hold_scale=hold_scale, tend_at="$tend", dc=True)
+    ramp, t1, tcap, _ = _timing_plan(slew_ns, loads_pf, th, vdd, hold_scale, kit.spec.vdd_nominal)
+    eps = SETTLE_EPS * vdd
+    out = []
+    for edge, target in zip(("rise", "fall"), _edge_targets(st, vdd)):
+        mine = [m for m in meas if m.split()[2][1] == edge[0]]    # d|t|s + r|f + load + suffix
+        if not mine:
+            continue
+        v0, v1 = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+        pts = [(0, v0), (t1 * 1e-9, v0), ((t1 + ramp) * 1e-9, v1)]
+        cond = [f"when v(in) {'gt' if edge == 'rise' else 'lt'} {(vdd - eps) if edge == 'rise' else eps:.6g}"]
+        cond += [f"when v(y{k}) {'gt' if target > vdd / 2 else 'lt'} "
+                 f"{(target - eps) if target > vdd / 2 else (target + eps):.6g}" for k in range(len(loads_pf))]
+        lines = [f"* input slew {slew_ns:.6g} ns, {edge} edge from the DC operating point (related pin "
+                 f"{'low' if edge == 'rise' else 'high'}): ramp {ramp:.6g} ns over the full swing; the run stops "
+                 f"once the ramp is over and every output is within {SETTLE_EPS:g} x VDD of its level (at most "
+                 f"{tcap:.6g} ns)",
+                 "delete all",
+                 "stop " + " ".join(cond),
+                 f"tran {tstep_ps:g}p {tcap:.6g}n",
+                 "rusage trantime",
+                 "let tend = time[length(time) - 1] - 1e-12",     # printed to 6 digits: not past the end
+                 'set tend = "$&tend"']
+        # a stop condition met at the cap's own last point leaves ngspice's pause request pending (the run
+        # ends before it tests it) and the NEXT transient then pauses at its first point (measured: sky130
+        # a2111oi_0 A2 vector 1000, slew 3's rise run one point long, its measures 'out of interval'); a
+        # run that reached its cap is followed by a 2 ps throw-away transient that takes the request
+        dummy = [f"if tend gt {(tcap - 0.005) * 1e-9:.6g}", "delete all", "tran 1p 2p", "end"]
+        out.append((pts, lines + mine + dummy))
+    return f, out
+
+
 def arc_deck(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT, th: Thresholds,
              subckt: str | None = None, tstep_ps: float = 30.0, hold: str | None = None) -> str:
     """One input slew in one ngspice process (the form of the naive benchmark and of the step studies;
-    hold "fixed": one `.tran`, "settle": arc_deck_multi's control loop for this one slew)."""
+    hold "fixed": one `.tran`, "settle" / "dc": arc_deck_multi's control loop for this one slew)."""
     subckt = subckt or kit.cell_subckt(cell)
-    if (hold or HOLD) == "settle":
-        return arc_deck_multi(kit, cell, st, [slew_ns], loads_pf, pvt, th, subckt, tstep_ps, hold="settle")
+    if (hold or HOLD) in ("settle", "dc"):
+        return arc_deck_multi(kit, cell, st, [slew_ns], loads_pf, pvt, th, subckt, tstep_ps, hold=hold or HOLD)
     f, pts, tstop, meas = _arc_parts(kit, cell, st, slew_ns, loads_pf, pvt, th, subckt)
     ramp = th.ramp(slew_ns)
     return render("cell_arc", slew_ns=f"{slew_ns:.6g}", ramp_ns=f"{ramp:.6g}", pwl=pwl(pts),
@@ -310,11 +371,21 @@ def arc_deck_multi(kit: Kit, cell: str, st: Stim, slews_ns, loads_pf, pvt: PVT, 
     only the input source's PWL is altered. Measures of slew j end in `_s<j>` (pool.split_part).
     Measured bit-identical to one arc_deck per slew (tests/test_cell.py) and ~1.5x less wall time:
     ngspice start-up and model load (0.23 s) are paid once per vector instead of once per slew.
-    hold: "settle" (default HOLD) ends each hold when the outputs have settled (_settle_runs); "fixed"
-    holds for the whole _timing_plan hold."""
+    hold (default HOLD): "dc" each edge a transient of its own from the DC operating point of its initial
+    input state, stopped once settled (_dc_runs); "settle" rise and fall in one transient, the last hold
+    ended when the outputs have settled (_settle_runs); "fixed" both holds of the whole _timing_plan hold."""
     subckt = subckt or kit.cell_subckt(cell)
     runs, first, pts0 = [], None, None
     for j, s in enumerate(slews_ns):
+        if (hold or HOLD) == "dc":
+            f, parts = _dc_runs(kit, cell, st, s, loads_pf, pvt, th, subckt, f"_s{j}", hold_scale, tstep_ps)
+            for pts, lines in parts:
+                if first is None:
+                    first, pts0 = f, pts
+                else:
+                    runs.append("alter @vin[pwl] = [ " + pwl(pts)[4:-1] + " ]")
+                runs.extend(lines)
+            continue
         if (hold or HOLD) == "settle":
             f, lines, pts = _settle_runs(kit, cell, st, s, loads_pf, pvt, th, subckt, f"_s{j}", hold_scale,
                                          tstep_ps)
@@ -435,6 +506,8 @@ TSTEP_PS = 30.0           # max time step of the timing decks (accuracy note in 
 TRISTATE_TSTEP_PS = TSTEP_PS   # three-state timing decks too: see ttw.char.tristate
 
 
+#: deck-name suffix of a timing deck whose hold form is given explicitly (timing_jobs hold=)
+FORM_TAG = {"fixed": "_fixedhold", "settle": "_settlestop", "dc": "_dcstart"}
 SETTLE_RETRIES = (2.0, 4.0)   # hold scales tried, in turn, for a vector whose output did not settle
 
 
@@ -444,8 +517,9 @@ def timing_jobs(kit: Kit, pl: CellPlan, th: Thresholds, points=None, stims=None,
     """(stim, slew, loads, Job) for every stimulus (or `stims`) and input slew of the grid (or of
     `points`: {(pin, related_pin): [(slew, [loads])]}, decks named with `tag`). disable_slews: with
     points, the slews whose disable deck is run (default every slew of the points); chunk: with points,
-    at most this many slews per ngspice process; hold: arc_deck_multi's (default HOLD), "fixed" decks
-    named with _fixedhold."""
+    at most this many slews per ngspice process; hold: arc_deck_multi's (default HOLD), a form given
+    here names its decks with FORM_TAG (the fixed-hold fallback's and the studies' decks do not overwrite
+    the default form's deck files)."""
     out = []
     for st in (pl.stims if stims is None else stims):
         i1, i2, _ = pl.grids[(st.pin, st.related_pin)]
@@ -470,7 +544,7 @@ def timing_jobs(kit: Kit, pl: CellPlan, th: Thresholds, points=None, stims=None,
                                   hold=hold)
             name = f"{pl.pvt.name}__{pl.cell}__{st.tag}__s{slews[0]:.5g}-{slews[-1]:.5g}" + (tag if points else "") \
                 + (f"_n{len(loads)}" if points and chunk else "") \
-                + (f"_hold{hold_scale:g}" if hold_scale != 1.0 else "") + ("_fixedhold" if hold == "fixed" else "")
+                + (f"_hold{hold_scale:g}" if hold_scale != 1.0 else "") + (FORM_TAG[hold] if hold else "")
             out.extend((st, s, list(loads), Job(name, deck, j)) for j, s in enumerate(slews))
         if st.tristate and hold_scale == 1.0:
             dl = slews_loads if disable_slews is None else \
@@ -758,6 +832,8 @@ def characterise(kit: Kit, cells: list[str], pvts: list[PVT], n_jobs=None, cache
         + [j for pp in pw if pp for j in _power.jobs_of(pp)]
     got, failed = run_jobs(jobs, n_jobs=n_jobs, cache=cache, dask=dask, label="timing", partial=True)
     n_timing = sum(len(tj) for _, _, tj in work)
+    # the settle form's stop-time quirk only (_fixed_hold_fallback); the DC-start form's stop has no time
+    # condition, so a failed deck of it is an error naming the deck like any other
     if failed and HOLD == "settle" and all(i < n_timing for i in failed):
         got = _fixed_hold_fallback(kit, work, got, failed, n_jobs, cache, dask)
     elif failed:

@@ -897,9 +897,10 @@ def _jobs_with_step(kit: Kit, pl, th, points: dict, tstep_ps: float, tag: str) -
     for st in pl.stims:
         for s, loads in points[(st.pin, st.related_pin)]:
             deck = arc_deck(kit, pl.cell, st, s, loads, pl.pvt, th, pl.subckt, tstep_ps=tstep_ps)
-            # part 0: the settle-stop deck names its measures as slew 0 of a several-slew deck
+            # part 0: the DC-start and settle-stop decks name their measures as slew 0 of a several-slew
+            # deck (arc_deck_multi); the fixed form's single deck names them plainly
             out.append((st, s, list(loads), Job(f"{pl.pvt.name}__{pl.cell}__{st.tag}__s{s:.5g}_{tag}", deck,
-                                                0 if _comb.HOLD == "settle" else None)))
+                                                None if _comb.HOLD == "fixed" else 0)))
     return out
 
 

@@ -1,6 +1,9 @@
 * ttw: NLDM arc ${cell} ${related_pin} -> ${pin} (${kind}), side inputs ${vector}
-* input slews ${slews_ns} ns (${slew_lo}-${slew_hi} % of VDD, derate ${derate}), one transient each: a
-* linear ramp over the full swing lasting slew*derate/((hi-lo)/100); one instance per output load.
+* input slews ${slews_ns} ns (${slew_lo}-${slew_hi} % of VDD, derate ${derate}): a linear ramp over the
+* full swing lasting slew*derate/((hi-lo)/100); one instance per output load. Starting state (ttw.char.comb
+* HOLD "dc"): each edge of the related pin is a transient of its own from the DC operating point of its
+* initial input state, stopped once the outputs have settled (HOLD "settle" / "fixed", kept for studies:
+* one transient per slew, the rise edge from DC, the fall edge after a fixed hold).
 * corner ${corner}, VDD ${vdd} V, ${temp} C
 ${models}
 .temp ${temp}
