@@ -138,8 +138,8 @@ it and re-run. Failed runs are never stored. Generated decks and ngspice logs go
 include order. The same kit bytes at another `PDK_ROOT`, or the cache moved to another folder, hit
 (`tests/test_foundation.py::test_cache_key_is_path_free` runs 0 decks on a copied kit and a moved cache);
 one changed byte in any included file misses. Dask workers that mount the kit elsewhere share results.
-A change of a deck's text is a new key: the settle-stop timing decks (issue 22) do not hit the entries of
-the fixed-hold decks, so the first run after it simulates every timing deck again.
+A change of a deck's text is a new key: the DC-start timing decks (issues 19, 22) do not hit the entries
+of the settle-stop or fixed-hold decks, so the first run after it simulates every timing deck again.
 
 ## Several machines: dask.distributed
 
@@ -252,26 +252,30 @@ one list of unmet figures.
   point on the kit's own points. The off-grid check samples a third into each written interval (log
   scale), never a simulated point. `--grid kit` writes the kit's grid only (the corner x VDD matrix uses
   it).
-- Starting state of the timing decks: the related pin rises first, from the DC operating point (input
-  low, side inputs held, outputs settled: `.tran` starts from DC), at 0.1 ns; it falls after a hold of
-  3 x ramp + 4 ns + 60 ns/pF x the largest load (x (VDD_nominal / VDD)^4 below the nominal supply), with
-  the output's settling checked at the end of each hold (an unsettled output is re-run with the hold x2,
-  x4, else an error naming the deck). So every rise-edge table starts from DC and every fall-edge table
-  from a settled prior opposite edge; the nor3_2 3 % difference between the two starts found by a held-out
-  check is not re-measured here (noted as open).
-  The last hold ends when the outputs have settled (issue 22; `ttw/char/comb.py` `_settle_runs`): an
-  ngspice `stop when` in the `.control` loop stops the transient as soon as the fall edge's ramp is over
-  and every output is within `SETTLE_EPS` = 1e-3 x VDD of its level, at the latest at the fixed hold's
-  end; the settle check reads the output 1 ps before the stop. Nothing before the stop changes (same PWL,
-  tstop, breakpoints), so every delay and transition is bit-identical to the fixed-hold form (measured on
-  the seven sky130 cells at tt, nor3_2 + clkinv_8 at ss_n40C_1v28, sg13g2 nor2_1 + ebufn_2 at
-  typ_1p20V_25C, every value of every table; tests/test_cell.py checks nor3_2 and ebufn_4), for 1.5x less
-  ngspice time at tt, 2.3x at ss_n40C_1v28 (bench item 6, bench/README.md). The first hold stays fixed: ending it once
-  the outputs had settled to 1e-4 VDD moved nor3_2 cell_rise by up to 3.2 % (the stack's internal nodes
-  are still moving), which is the same open question as the 3 % above. `comb.HOLD = "fixed"` gives the
-  former decks. The power decks (`cell_power_multi.sp`) keep their fixed windows.
+- Starting state of the timing decks (issues 19, 22; `ttw/char/comb.py` `_dc_runs`, `HOLD = "dc"`): each
+  edge starts from the DC operating point of its initial input state. Per input slew the rise edge (related
+  pin low, side inputs held, `.tran` from DC, ramp at 0.1 ns) and the fall edge (related pin high, the same)
+  are two transients of one ngspice process, each stopped by an ngspice `stop when` as soon as the input's
+  ramp is over and every output is within `SETTLE_EPS` = 1e-3 x VDD of its level, at the latest after
+  3 x ramp + 4 ns + 60 ns/pF x the largest load (x (VDD_nominal / VDD)^4 below the nominal supply); the
+  settle check reads the output 1 ps before the stop (an unsettled output is re-run with that cap x2, x4,
+  else an error naming the deck). The stop has level conditions only: a `stop when time gt T` issued while
+  the previous transient's time is past T loses its time part in ngspice 45 ("breakpoint in the past",
+  which every multi-slew deck of the former settle-stop form logged). Against that form (the fall edge
+  after the fixed first hold from the rise edge): every rise-edge value bit-identical, fall-edge
+  values moved by up to 4.3 % (mux2i_1 A0->Y rise_transition +4.3 %, nor3_2 A->Y cell_rise +3.8 % and
+  rise_transition -4.2 %; the 3-stack's internal nodes keep relaxing for microseconds: a first hold x4 /
+  x16 / x64 leaves 2.5 / 1.7 / 0.9 % of nor3_2's delay change to the DC start), kit agreement unchanged (sky130
+  seven cells at tt 114/114 tables within 25 %, median of the table medians 12.70 -> 12.63 %; sg13g2
+  inv_1 / nand2_1 at typ 12/12, 4.26 -> 4.24 %) for 1.71-1.81x less ngspice CPU on the seven cells
+  (1.79-1.91x on the sg13g2 pair; reports/dc_start.md). A run that reaches its cap is followed by a 2 ps
+  throw-away transient: a stop condition met at the cap's last point leaves ngspice's pause request
+  pending, and the next transient would pause at its first point (sky130 a2111oi_0).
+  `comb.HOLD = "settle"` (one transient per slew, the last hold stopped once settled; a failed deck falls
+  back to the fixed hold) and `"fixed"` (the form before issue 22) are kept for studies. The power decks
+  (`cell_power_multi.sp`) keep their fixed windows.
 - One timing deck per (cell, arc vector, PVT): the seven loads are seven instances, the seven input
-  slews are seven transients in one ngspice process (`alter` of the input PWL between them), so the
+  slews are fourteen transients (two edges each) in one ngspice process (`alter` of the input PWL between them), so the
   process start-up and model load are paid once per vector. Measured bit-identical to one process per
   slew (tests/test_cell.py::test_multi_slew_deck_bit_identical). Max time step 30 ps for every timing
   deck (three-state cells too since the disable end point has its own 1 ps deck: measured in
