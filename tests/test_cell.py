@@ -216,12 +216,12 @@ def test_function_not_the_kits_is_an_error(kit, tmp_cache):
 
 
 def test_settle_stop_failure_falls_back_to_the_fixed_hold(kit, capsys, monkeypatch):
-    """The settle-stop form (C.HOLD "settle", kept for studies): ngspice drops the time part of a
-    `stop when time gt T` issued while the previous transient's time is past T, and the level part alone
-    can stop the next transient at once (a2111oi_0's D1 vector 0100: every measure of its later slews 'out
-    of interval'). That vector's deck is run again in the fixed-hold form (bit-identical values where both
-    run) and the cell is characterised; every table of the cell is then within the kit bar (measured
-    2026-12-16: largest table median 19.6 %, D1->Y cell_fall)."""
+    """The settle-stop form (C.HOLD "settle", kept for studies): a stop condition met at a transient's
+    last point leaves ngspice's pause request pending and the next transient stops at its first point
+    (a2111oi_0's D1 vector 0100: every measure of its later slews 'out of interval'; the dropped time part
+    of a `stop when time gt T` issued past T is logged beside it). That vector's deck is run again in the
+    fixed-hold form (bit-identical values where both run) and the cell is characterised; every table of
+    the cell is then within the kit bar (measured 2026-12-16: largest table median 19.6 %, D1->Y cell_fall)."""
     from ttw.check.compare import KIT_BAR, compare_cell, kit_cell
     monkeypatch.setattr(C, "HOLD", "settle")
     cell = "sky130_fd_sc_hd__a2111oi_0"

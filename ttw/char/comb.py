@@ -632,12 +632,15 @@ def _settled_values(kit: Kit, pl: CellPlan, th: Thresholds, tj, res_list, n_jobs
 def _fixed_hold_fallback(kit: Kit, work: list, got: list, failed: dict, n_jobs, cache, dask) -> list:
     """Timing decks of the settle form that failed are run again in the fixed-hold form (HOLD "fixed",
     every transient to its whole hold; measured bit-identical in every delay and transition where both
-    run, bench/README.md), vector by vector; `work`'s entries are replaced in place. Why: ngspice ignores
-    the time part of a `stop when time gt T ...` issued while the previous transient's time is past T
-    ("would set breakpoint in the past, ignored!"), and the level part alone can then stop the next
-    transient at its start, when the outputs already sit at the level the stop waits for (sky130
-    a2111oi_0 D1 vector 0100: every measure of slews 3..7 'out of interval'). A fixed-form failure is an
-    error naming its deck."""
+    run, bench/README.md), vector by vector; `work`'s entries are replaced in place. Why: a stop condition
+    met at a transient's last point (its tstop) leaves ngspice's pause request pending, and the next
+    transient pauses at its first point (sky130 a2111oi_0 D1 vector 0100, its log read 2026-12-16: slew 1
+    runs to its tstop with "condition met" and no pause, slew 2 stops one point long, every later measure
+    'out of interval'). ngspice also ignores the time part of a `stop when time gt T ...` issued while the
+    previous transient's time is past T ("would set breakpoint in the past, ignored!"; every multi-slew
+    deck of this form logs it), which lets the level part alone meet the condition early. The DC-start
+    form (_dc_runs) has no time condition and takes the pending request with a throw-away transient. A
+    fixed-form failure is an error naming its deck."""
     k, redo = 0, []
     for w, (pl, th, tj) in enumerate(work):
         mine = [i for i in range(len(tj)) if k + i in failed]

@@ -270,7 +270,8 @@ one list of unmet figures.
   inv_1 / nand2_1 at typ 12/12, 4.26 -> 4.24 %) for 1.71-1.81x less ngspice CPU on the seven cells
   (1.79-1.91x on the sg13g2 pair; reports/dc_start.md). A run that reaches its cap is followed by a 2 ps
   throw-away transient: a stop condition met at the cap's last point leaves ngspice's pause request
-  pending, and the next transient would pause at its first point (sky130 a2111oi_0).
+  pending, and the next transient would pause at its first point (sky130 a2111oi_0; the same failed the
+  settle-stop form's a2111oi_0 D1 vector).
   `comb.HOLD = "settle"` (one transient per slew, the last hold stopped once settled; a failed deck falls
   back to the fixed hold) and `"fixed"` (the form before issue 22) are kept for studies. The power decks
   (`cell_power_multi.sp`) keep their fixed windows.

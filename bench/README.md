@@ -35,9 +35,9 @@ Since the follow-up of issues 19 / 22 the default is the DC-start form (`HOLD = 
 transient from the DC operating point of its initial input state, stopped once settled); its study is
 `bench/bench_dcstart.py` and reports/dc_start.md. The settle-stop form below is kept as `HOLD = "settle"`
 (item 6 compares it with the fixed hold); every one of its several-slew decks logs ngspice's "breakpoint in
-the past" note (the time part of its stop dropped from the second slew on; measured on the seven cells'
-60 decks at tt, 2026-12-16), which left its values bit-identical there but is what `_fixed_hold_fallback`
-catches where it does not.
+the past" note (a later slew's stop loses its time part; the seven cells' 60 decks at tt, 2026-12-16),
+which left its values bit-identical there; `_fixed_hold_fallback` catches the decks that fail (a2111oi_0:
+a stop met at a transient's last point leaves the pause pending for the next one, reports/dc_start.md).
 
 Each slew's transient in a timing deck (`ttw/char/comb.py` `_settle_runs`) is the fixed plan's (same PWL,
 same tstop, hence the same breakpoints and first step) with an ngspice `stop when time gt <end of the fall

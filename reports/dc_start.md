@@ -48,8 +48,9 @@ A second ngspice 45 quirk, found by the a2111oi_0 test: a stop condition met at 
 leaves the pause request pending (the run ends before testing it), and the next transient pauses at its
 first point (A2 vector 1000: slew 3's rise run one point long, its measures "out of interval", an error
 naming the deck, never a value). The new decks follow a run that reached its cap with `tran 1p 2p`, which
-takes the request. Whether this, rather than the dropped time part, is what failed the old form's
-a2111oi_0 D1 vector was not checked.
+takes the request. It is also what failed the old form's a2111oi_0 D1 vector 0100 (its log: slew 1 runs
+to its tstop with "condition met" and no pause, slew 2 is one point long), which `_fixed_hold_fallback`
+had put down to the dropped time part; its docstring now names both.
 
 ## (b) Every table, new against old
 
