@@ -86,15 +86,19 @@ Every cell of the kit's shipped Liberty for the PVT that its netlist has (sky130
 kit ships no Liberty for sky130's fill / tap cells, nor do we), routed by the kit's interface facts and then
 derived by simulation and checked against the kit's declaration: cells with arcs and no state go to
 `ttw/char/comb.py` (three-state included), cells with an ff / latch / statetable group to the structure
-deck and `ttw/char/seq.py`, cells without arcs to `ttw/char/static.py` (physical-only: decap, diode,
+deck and `ttw/char/seq.py` (then their leakage per input vector and Q, `ttw/char/seqleak.py`: each state
+set by a transient and solved at DC from every node's value; clock gates have none, said in the report),
+cells without arcs to `ttw/char/static.py` (physical-only: decap, diode,
 bleeder, antenna, fill, bus holder: the kit's area, pg_pins and pins, with pin capacitance and leakage
 measured; tie cells: each output's level at the DC operating point, written as its function). A batch that
 fails is split in halves down to single cells (the decks that ran are cached, so only the failing cell's
 decks run again): **a cell the bench cannot do is a line of the report with its stage and reason, never
 silently dropped**, and the exit status is 1. Output: `OUT/lib/<pvt>/<cell>.lib`, the merged
 `OUT/lib/<pvt>.lib` (read by OpenSTA and Yosys), `OUT/library/<pvt>/report.md` (cells written / failed,
-per table type and per family the median and worst |err| against the kit, the run's decks and wall time),
-`tables.csv`, `families.csv`, `cells.csv`, `summary.json`, `hist.png`, and `OUT/manifest.json`.
+per table type and per family the median and worst |err| against the kit, leakage per state against the
+kit's, the run's decks, wall time and ngspice CPU per stage), `tables.csv`, `families.csv`, `cells.csv`,
+`leakage.csv`, `summary.json`, `hist.png`, and `OUT/manifest.json`. `python3 bench/bench_library.py
+OUT/library/<pvt>/summary.json` prints a run's cost: CPU, the floor on N cores, wall / floor, per stage.
 Defaults: the kit's grids (`--grid superset` for tables right between their points) and plain netlists
 (`--netlist extracted`, sky130 only, for Magic-extracted ones). Kit facts the run relies on, measured:
 sky130's lpflow supplies KAPWR, LOWLVPWR and VPWRIN are at the PVT's VDD in every shipped voltage_map, so
