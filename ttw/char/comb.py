@@ -377,23 +377,19 @@ def arc_deck_multi(kit: Kit, cell: str, st: Stim, slews_ns, loads_pf, pvt: PVT, 
     subckt = subckt or kit.cell_subckt(cell)
     runs, first, pts0 = [], None, None
     for j, s in enumerate(slews_ns):
-        if (hold or HOLD) == "dc":
-            f, parts = _dc_runs(kit, cell, st, s, loads_pf, pvt, th, subckt, f"_s{j}", hold_scale, tstep_ps)
+        if (hold or HOLD) in ("dc", "settle"):
+            if (hold or HOLD) == "dc":
+                f, parts = _dc_runs(kit, cell, st, s, loads_pf, pvt, th, subckt, f"_s{j}", hold_scale, tstep_ps)
+            else:
+                f, lines, pts = _settle_runs(kit, cell, st, s, loads_pf, pvt, th, subckt, f"_s{j}", hold_scale,
+                                             tstep_ps)
+                parts = [(pts, lines)]
             for pts, lines in parts:
                 if first is None:
                     first, pts0 = f, pts
                 else:
                     runs.append("alter @vin[pwl] = [ " + pwl(pts)[4:-1] + " ]")
                 runs.extend(lines)
-            continue
-        if (hold or HOLD) == "settle":
-            f, lines, pts = _settle_runs(kit, cell, st, s, loads_pf, pvt, th, subckt, f"_s{j}", hold_scale,
-                                         tstep_ps)
-            if first is None:
-                first, pts0 = f, pts
-            else:
-                runs.append("alter @vin[pwl] = [ " + pwl(pts)[4:-1] + " ]")
-            runs.extend(lines)
             continue
         f, pts, tstop, meas = _arc_parts(kit, cell, st, s, loads_pf, pvt, th, subckt, suffix=f"_s{j}",
                                          hold_scale=hold_scale)
