@@ -74,6 +74,14 @@ def search_values(meas: dict, probes: list[tuple[str, str, float]], degrade: flo
             raise RunError(f"{deck}: probe {i} ({name}): results {', '.join(miss)} not reported")
         r = {"name": name, "d_ref": meas[f"sref_{i}"] * 1e9, "x": meas[f"sx_{i}"],
              "x_fail": meas[f"sxf_{i}"], "d_final": meas[f"sdf_{i}"] * 1e9}
+        if meas[f"sfail_{i}"] != 0 and name.startswith("mpw_") and x_fail == 0:
+            # a pulse width probe whose zero-width pulse (a triangle to 50 % VDD over the whole ramp) already
+            # passes: the width needed is below any pulse this slew can make; raw 0, written as the full
+            # ramp (the floor every min_pulse_width table carries). Seen: sky130 dfxtp_1 CLK high at
+            # 1.5 ns at ff_n40C_1v95
+            out.append({**r, "x": 0.0, "x_fail": 0.0, "bracket_ps": 0.0, "pushout": float("nan"),
+                        "note": "the zero-width pulse passes"})
+            continue
         if meas[f"sfail_{i}"] != 0:
             raise RunError(f"{deck}: probe {i} ({name}): the violating end x = {x_fail:g} ns passes: no bracket")
         if mode == "stay":
