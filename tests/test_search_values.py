@@ -21,3 +21,12 @@ def test_other_probe_passing_at_its_violating_end_is_an_error():
         search_values(_meas(0, 1), [("setup_rise_c0.01_d0.01_D_v0", "delay", -1.0)], 0.1, "deck.sp")
     ok = search_values(_meas(0, 0), [("setup_rise_c0.01_d0.01_D_v0", "delay", -1.0)], 0.1, "deck.sp")
     assert ok[0]["x"] == 0.001 and abs(ok[0]["pushout"] - (3.1 / 3.0 - 1)) < 1e-9
+
+
+def test_lenient_asks_for_the_probe_again():
+    """In a characterisation run a probe whose violating end passes is run once more on a longer
+    timeline (ttw.char.seq._stretched; seen: sky130 dfxtp_1 hold fall at a 5 ns data slew, ss_n40C_1v28,
+    where the stretched probe gives -3.237 ns just past the first bracket's end -3.0 ns); only that second
+    run's failure is an error."""
+    got = search_values(_meas(0, 1), [("hold_fall_c0.01_d5", "delay", -3.0)], 0.1, "deck.sp", lenient=True)
+    assert got == [{"name": "hold_fall_c0.01_d5", "again": True}]

@@ -1563,6 +1563,33 @@ def _decks(kit: Kit, cell: str, pvt: PVT, pl: SeqPlan, st: Structure, th: Thresh
     return pl, th, c2q, search, sides, pj
 
 
+STRETCH_AGAIN = 2.0    # a probe whose violating end passed runs once more on a timeline this much longer
+
+
+def _stretched(kit: Kit, pl: SeqPlan, th: Thresholds, keys: list, ramp: float, n_jobs, cache, dask) -> list[dict]:
+    """The probes (by key) whose violating end passed, built again on a timeline STRETCH_AGAIN x longer
+    (every time and bracket of the stimulus scales with it, so the violating end moves out as far) and run
+    in decks of their own (`searchwide<n>`); a violating end that still passes is an error naming the deck.
+    Measured: sky130 dfxtp_1 at ss_n40C_1v28, hold fall at a 5 ns data slew (an 8.3 ns ramp): with the
+    data's 50 % crossing 3 ns before the clock edge the flop still captured the old value."""
+    from ..run.runner import deck_dir
+    with timeline(ramp * STRETCH_AGAIN):
+        probes = [p for p in probes_of(pl, th) if p.key in set(keys)]
+        nd = math.ceil(len(probes) / PROBES_PER_DECK)
+        decks = [(ch, Job(f"{pl.pvt.name}__{pl.cell}__searchwide{n + 1}",
+                          search_deck(kit, pl.cell, pl.pvt, th, pl.subckt, pl.st.out, ch, pl.degrade,
+                                      f"again on a {STRETCH_AGAIN:g}x timeline, part {n + 1}/{nd}")))
+                 for n, ch in enumerate(probes[k::nd] for k in range(nd))]
+    res = run_jobs([j for _, j in decks], n_jobs=n_jobs, cache=cache, dask=dask,
+                   label="sequential (stretched)")
+    out = []
+    for (ch, job), r in zip(decks, res):
+        vals = search_values(r["meas"], [(p.name, p.mode, p.x_fail) for p in ch], pl.degrade,
+                             str(deck_dir() / f"{job.name}.sp"))
+        out += [{**v, "key": p.key, "mode": p.mode, "deck": job.name} for p, v in zip(ch, vals)]
+    return out
+
+
 def characterise(kit: Kit, items: list[tuple[str, PVT, Structure]], n_jobs=None, cache=None, dask=None,
                  netlists: dict | None = None, only: set | None = None) -> list[SeqResult]:
     """Characterise sequential (cell, PVT, structure) points: all decks to the pool as one batch.
@@ -1570,7 +1597,7 @@ def characterise(kit: Kit, items: list[tuple[str, PVT, Structure]], n_jobs=None,
     focused check; ttw cell never passes it)."""
     import time
     t0 = time.time()
-    work, jobs = [], []
+    work, jobs, ramps = [], [], {}
     for cell, pvt, st in items:
         sub = (netlists or {}).get(cell) or kit.cell_subckt(cell)
         pl = plan(kit, cell, pvt, st, sub)
@@ -1585,6 +1612,7 @@ def characterise(kit: Kit, items: list[tuple[str, PVT, Structure]], n_jobs=None,
                  for x in list(i1) + (list(i2) if t.endswith("_constraint") else [])]
         with timeline(th.ramp(max(slews))):
             work.append(_decks(kit, cell, pvt, pl, st, th, sub))
+        ramps[cell, pvt.name] = th.ramp(max(slews))
         jobs += [j for *_, j in work[-1][2]] + [j for _, j in work[-1][3]] + [work[-1][5]]
     res = iter(run_jobs(jobs, n_jobs=n_jobs, cache=cache, dask=dask, label="sequential"))
     from ..run.runner import deck_dir
@@ -1605,13 +1633,18 @@ def characterise(kit: Kit, items: list[tuple[str, PVT, Structure]], n_jobs=None,
                     if t not in tables.get((a.pin, a.related_pin, a.timing_type), {})]
             if lack:
                 raise TTWError(f"{pl.cell}: {a.related_pin} -> {a.pin} {a.timing_type}: no deck measures {lack}")
-        records = []
+        records, again = [], []
         for ch, job in search:
             r = next(res)
             vals = search_values(r["meas"], [(p.name, p.mode, p.x_fail) for p in ch], pl.degrade,
-                                 str(deck_dir() / f"{job.name}.sp"))
+                                 str(deck_dir() / f"{job.name}.sp"), lenient=True)
             for p, v in zip(ch, vals):
-                records.append({**v, "key": p.key, "mode": p.mode, "deck": job.name})
+                if v.get("again"):
+                    again.append(p.key)
+                else:
+                    records.append({**v, "key": p.key, "mode": p.mode, "deck": job.name})
+        if again:
+            records += _stretched(kit, pl, th, again, ramps[pl.cell, pl.pvt.name], n_jobs, cache, dask)
         caps = pin_caps(next(res), sides, vdd)
         raw_mpw: dict = {}
         by_key: dict = {}     # the largest over the sensitising vectors (the most restrictive)

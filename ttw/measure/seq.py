@@ -61,11 +61,14 @@ def c2q_tables(meas: dict, nslews: int, nloads: int, qdirs: list[str], vdd: floa
     return out
 
 
-def search_values(meas: dict, probes: list[tuple[str, str, float]], degrade: float, deck: str) -> list[dict]:
+def search_values(meas: dict, probes: list[tuple[str, str, float]], degrade: float, deck: str,
+                  lenient: bool = False) -> list[dict]:
     """probes: (name, mode 'delay' | 'pass' | 'stay', x_fail ns) per probe in deck order ('pass': a
     delay probe without the final-value check). Per probe: x (the
     passing end of the final bracket, ns), x_fail, bracket_ps, d_ref / d_final (ns; 1.0 = "held" for a
-    stay probe) and pushout (d_final / d_ref - 1, delay probes)."""
+    stay probe) and pushout (d_final / d_ref - 1, delay probes). lenient: a probe whose violating end
+    passes is {"name", "again": True} (ttw.char.seq runs it once more on a longer timeline) instead of an
+    error."""
     out = []
     for i, (name, mode, x_fail) in enumerate(probes):
         keys = [f"sref_{i}", f"sfail_{i}", f"sx_{i}", f"sxf_{i}", f"sdf_{i}"]
@@ -81,6 +84,9 @@ def search_values(meas: dict, probes: list[tuple[str, str, float]], degrade: flo
             # 1.5 ns at ff_n40C_1v95
             out.append({**r, "x": 0.0, "x_fail": 0.0, "bracket_ps": 0.0, "pushout": float("nan"),
                         "note": "the zero-width pulse passes"})
+            continue
+        if meas[f"sfail_{i}"] != 0 and lenient:
+            out.append({"name": name, "again": True})
             continue
         if meas[f"sfail_{i}"] != 0:
             raise RunError(f"{deck}: probe {i} ({name}): the violating end x = {x_fail:g} ns passes: no bracket")
