@@ -1,22 +1,43 @@
-# The whole library against the kits (issue 22): sky130 hd every family at tt, sg13g2 every cell at typ
+# The whole library against the kits (issue 22): sky130 hd every cell at tt, every family, every PVT on a sample; sg13g2 every cell at typ and a sample at every PVT
 
 `ttw library` (ttw/flows/library.py; README "The whole library") characterises a kit's cells from the kit's
 netlists, writes one Liberty per cell and one merged library per PVT, reads it in OpenSTA and Yosys,
 and compares every table with the kit's shipped Liberty of the same PVT, point for point on the kit's
-grid (median |ours/kit - 1| per table, bar 25 %; ttw.check.compare). Every number is from this
-project's ngspice-45 runs; the shipped Liberty gives interface facts (area, pins, pg_pins, declared
-functions / ff / latch / statetable groups to check ours against) and is the reference. Kit grids, no
-internal power (`--no-power`) in these runs. Full per-run reports (per table type, per family, every
-cell not done with its stage and reason, run cost) beside this file:
+grid (median |ours/kit - 1| per table, bar 25 %; ttw.check.compare), and leakage state by state. Every
+number is from this project's ngspice-45 runs; the shipped Liberty gives interface facts (area, pins,
+pg_pins, declared functions / ff / latch / statetable groups to check ours against) and is the reference.
+Kit grids, plain netlists, no internal power (`--no-power`) in these runs. Full per-run reports (per table
+type, per family, leakage, every cell not done with its stage and reason, run cost per stage) beside this file:
 
 | kit, PVT | cells asked | written | failed | tables judged | within 25 % | median of table medians | OpenSTA / Yosys | report |
 |---|---|---|---|---|---|---|---|---|
-| sky130 hd, tt_025C_1v80, `--families` (one cell per family: 158 of 428) | 158 | **157** | 1 | 2347 | **1900 (81.0 %)** | 15.9 % | 0 warnings / 0 warnings | [sky130_tt_families.md](library/sky130_tt_families.md) |
-| same, combinational + three-state cells (118) | | | | 1622 | 1512 (93.2 %) | | | |
-| same, sequential cells (33: flops, latches, clock gates, plain netlists) | | | | 725 | 388 (53.5 %) | | | |
-| sky130 hd, tt, Magic-extracted netlists, a sample of cells over the bar | 8 | 7 | 1 | 160 | 150 (93.8 %) | | 0 / 0 | [sky130_tt_extracted_sample.md](library/sky130_tt_extracted_sample.md) |
-| sg13g2, typ_1p20V_25C, every cell | 84 | **83** | 1 | 867 | **839 (96.8 %)** | 2.8 % | 0 warnings / 0 warnings | [sg13g2_typ.md](library/sg13g2_typ.md) |
-| same, combinational + three-state (58) / sequential (16: flops with clear / preset, scan, latches with reset, both clock gates) | | | | 526 / 341 | 520 / 319 | | | |
+| **sky130 hd, tt_025C_1v80, every cell** (2026-12-17, the code of 10ba33d) | 428 | **427** | 1 | 6116 | **5050 (82.6 %)** | 16.3 % | 0 warnings / 0 warnings | [sky130_tt_all.md](library/sky130_tt_all.md) |
+| same, combinational + three-state (344) / sequential (63 flops, latches, clock gates) | | | | 4662 / 1454 | 4268 (91.5 %) / 782 (53.8 %) | | | |
+| sky130 hd, tt, `--families` (one cell per family: 158 of 428; c62da72's code) | 158 | 157 | 1 | 2347 | 1902 (81.0 %) | 15.9 % | 0 / 0 | [sky130_tt_families.md](library/sky130_tt_families.md) |
+| sky130 hd, tt, Magic-extracted netlists, a sample of cells over the bar (session 6) | 8 | 7 | 1 | 160 | 150 (93.8 %) | | 0 / 0 | [sky130_tt_extracted_sample.md](library/sky130_tt_extracted_sample.md) |
+| sky130 hd, **all 16 shipped PVTs**, a 9-cell sample (6 combinational / three-state, dfxtp_1, conb_1, decap_3) | 9 x 16 | see the report | | | | | 0 / 0 at every PVT | [sky130_pvts.md](library/sky130_pvts.md) |
+| sg13g2, typ_1p20V_25C, every cell (session 6's code: settle-form timing decks, the former disable rule) | 84 | **83** | 1 | 867 | **839 (96.8 %)** | 2.8 % | 0 warnings / 0 warnings | [sg13g2_typ.md](library/sg13g2_typ.md) |
+| same, combinational + three-state (58) / sequential (16) | | | | 526 / 341 | 520 / 319 | | | |
+| sg13g2, **all 6 shipped PVTs**, a 7-cell sample (inv_1, nand2_1, a21oi_1, ebufn_2, the latch dlhq_1, tiehi, decap_4) | 7 x 6 | 42 | 0 | 47 per PVT | 45-46 per PVT | 2.3-3.2 % | 0 / 0 at every PVT | [sg13g2_pvts.md](library/sg13g2_pvts.md) |
+
+The whole-library run: the larger drives add 270 cells to the families and 3769 tables; 3148 of them within
+the bar (83.5 %), about the families' share. Per table type, every cell (sky130_tt_all.md): cell_rise
+1077 / 1177 (median of medians 15.5 %), cell_fall 1054 / 1177 (16.2 %), rise_transition 1095 / 1177,
+fall_transition 1087 / 1177; the constraint and clock-to-output tables of the plain-netlist flops as in the
+family run (setup_rising rise 11 / 107, hold_rising rise 1 / 107: the rows `kit-median-seq-plain` and the
+setup offset rows); three_state_disable 23 / 26 (cell_fall 11 / 13, cell_rise 12 / 13; the row
+`disable-rule`).
+
+## Leakage against the kit (sky130 tt, every cell)
+
+Per state (combinational: every input vector; flip-flops and latches: every input vector and Q, each state
+set by a transient and solved at DC from there, ttw.char.seqleak), the ratio ours / kit with the kit's `when`
+matched as a function (a factor: the states differ from the kit's by the pfets' GIDL, reports/leakage.md):
+combinational 344 cells, 4524 states all matched, median of the cells' median ratios 1.35, 255 cells within
+x2; sequential 63 cells, 1660 states all matched, 1.64, 55 within x2 (cell_leakage_power ours / kit 0.97-2.4);
+the six clock gates (dlclkp, sdlclkp) have no leakage groups (no stored state a pin shows; said in the
+report). sg13g2 at every PVT of its sample: 0.96-0.99 (reports/library/sg13g2_pvts.md); the latch dlhq_1 and
+the flop dfrbp_1 at typ every state 0.92-0.95 (tests/test_seqleak.py).
 
 ## Why tables are over the bar: plain against extracted on the same cells (measured)
 
@@ -49,12 +70,15 @@ at x = -0.9 ns (the cell not done in the extracted sample; listed in its report)
 - sky130 `lpflow_lsbuf_lh_isowell_4`: its output reads mid-supply at both input levels in the kit's
   netlist (our function 0 / three_state 1 against the kit's A): the isolated-well level shifter's pull-down
   ends at node a_424_82#, which the plain netlist reaches only through A-gated devices; not simulatable as
-  shipped (left alone).
+  shipped. The layout says where it should end: Magic's extraction of the cell's layout puts those four
+  pull-down nfets and the A-gated ones on VGND (a_424_82# does not exist there), and netgen LVS of the layout
+  against the kit netlist fails (3 bad nets, 2 bad devices), so `--netlist extracted` refuses it too
+  (measured 2026-12-16; the kit's netlist, not the bench, is at fault).
 - sg13g2 `antennanp`: the kit's `dantenna` diode card never finishes in ngspice 45 (time step collapse at
   the end of the input ramp; runs at once without its tt, or its soft breakdown, or its rs); it fails after
   the static decks' 120 s limit (ttw/char/static.py).
 
-## Coverage added for the library run (this session)
+## Coverage added for the library run (session 6; session 7 below)
 
 Cells without arcs (physical-only: decap, diode, bleeder, fill, antenna, bus holder; tie cells: conb,
 macro_sparecell, tiehi / tielo), the lpflow supplies (KAPWR, LOWLVPWR, VPWRIN at VDD as every shipped
@@ -64,14 +88,34 @@ walk where the first leaves a combination unseen, a data pin that only looked fo
 tables (release, pulse widths, non_seq) only where it has the grid; a timing deck whose settle-stop run
 fails is run again with the fixed hold (a2111oi_0).
 
-## Cost and speed (issue 22's targets; bench/results.txt)
+## Added in session 7
 
-- sky130 families at tt (158 cells, kit grid, no power): 2397 decks looked up, **17 110 s of ngspice
-  CPU** (4.75 core-hours, from the cache entries' own CPU times, whichever of the interrupted and resumed
-  runs made them); at best 36 min on 8 cores. The whole hd library at tt is more (the larger drives have
-  more fingers): the target of 15 min on 8 cores cold is **not met**, by a factor of several; the runs here
-  shared the 8 cores with two other sessions (load 10-20), so no clean wall time was taken.
-- sg13g2 every cell at typ (84 cells, kit grid, no power): 1098 decks looked up, **31 444 s of ngspice CPU**
-  (8.73 core-hours, PSP through OSDI: each deck costs several times a sky130 one); at best 66 min on 8 cores.
-- Cache and resume: the library runs above were interrupted and restarted several times (code fixes); every
-  restart re-used every finished deck (0 lost), as the cache keys promise.
+- flip-flop and latch leakage per state (above); `ttw cell` routed by the kit's facts as the library run
+  (einvn_8 was refused by the structure deck; tie and physical-only cells now go to ttw.char.static);
+- a min_pulse_width probe whose zero-width pulse already passes is the table's floor (sky130 dfxtp_1 CLK
+  high at 1.5 ns, ff_n40C_1v95, had failed the cell);
+- a probe whose violating end passes is run again on a 2x timeline (dfxtp_1 hold fall at a 5 ns data
+  slew, ss_n40C_1v28: -3.237 ns, just past the first bracket's -3.0 ns, had failed the cell);
+- timing decks from the DC operating point of each edge's initial input state (reports/dc_start.md) and the
+  2 kOhm / 8 % disable rule (reports/tristate_disable.md);
+- the matrix config takes shell patterns and `@families`; `ttw library --dask` byte-identical to the local
+  pool (test).
+
+## Cost and speed (issue 22's targets; bench/results.txt, bench/bench_library.py)
+
+- **sky130 hd, every cell at tt** (428 cells, kit grid, no power), the ngspice CPU of every deck from the
+  cache entries' own times: **43 248 s = 12.0 core-hours** with this session's decks (sequential searches
+  29 184 s = 67.5 %, combinational timing 12 006 s = 27.8 %, flip-flop leakage 1 114 s, structure 663 s);
+  the same library with the timing decks of the start of the session (settle form): 52 283 s (timing
+  22 153 s). Floor on 8 cores: **90 min**; the target of 15 min cold is **not met** (6x). That first
+  whole-library run took 2 h 09 min wall for the 35 401 s of decks it ran itself (the families' were
+  cached): 7 workers, wall / floor 1.53, the machine shared with the PVT samples and a helper.
+- sky130 families at tt: 17 886 s cold at the start of the session (wall 55.5 min on 8 workers, shared after
+  its first quarter; wall / floor 1.49), 15 668 s with this session's decks (structure decks 2 000 -> 289 s,
+  timing 4 924 -> 2 870 s; plus 523 s of the new leakage).
+- What is left of the cost is the sequential searches: 15 transients per constraint point (reference,
+  violating end, 12 bisection rounds from a 3.5 ns bracket to 1 ps, final check), each paying for its clock
+  and data edges; a longer max step saves 6-7 % there (bench/results.txt).
+- sg13g2 every cell at typ (session 6): 31 444 s (8.7 core-hours); the PVT sample above 278-386 s per PVT.
+- Cache and resume: every run above re-used every finished deck of the runs before it (the refresh of the
+  whole library after the DC-start merge ran only the new timing decks and the leakage decks: 3 400 of 8 972).

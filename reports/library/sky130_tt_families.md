@@ -8,7 +8,7 @@ Compared: our Liberty (`ttw library`, kit netlists, kit grid, no internal power)
 - written: **157** (118 combinational / three-state, 33 sequential, 6 physical-only or constant)
 - failed: **1** (each with its reason below)
 - written but not compared: 0
-- merged: `out/lib_sky_fam/lib/tt_025C_1v80.lib`; OpenSTA: read with zero warnings; Yosys: read with zero warnings
+- merged: `OUT/lib/tt_025C_1v80.lib`; OpenSTA: read with zero warnings; Yosys: read with zero warnings
 
 ## Against the kit, per table type
 
@@ -16,8 +16,8 @@ Worst point at (index_1, index_2): delay tables (input slew ns, load pF); constr
 
 | table type | tables | within 25 % | median of medians | worst median (where) | worst point (where) |
 |---|---:|---:|---:|---|---|
-| cell_fall | 416 | 357 | 15.7 % | 41.1 % (mux4_1 S0->X cell_fall) | -834.8 % (nor2_1 B->Y cell_fall at (1.5, 0.0005)) |
-| cell_rise | 416 | 386 | 14.5 % | 36.3 % (fah_1 A->COUT cell_rise) | -58.2 % (dlygate4sd1_1 A->X cell_rise at (1.5, 0.0005)) |
+| cell_fall | 416 | 357 | 15.6 % | 41.1 % (mux4_1 S0->X cell_fall) | -834.8 % (nor2_1 B->Y cell_fall at (1.5, 0.0005)) |
+| cell_rise | 416 | 386 | 14.4 % | 36.3 % (fah_1 A->COUT cell_rise) | -58.2 % (dlygate4sd1_1 A->X cell_rise at (1.5, 0.0005)) |
 | clear cell_fall | 20 | 15 | 19.2 % | 26.5 % (dfbbn_1 SET_B->Q_N clear cell_fall) | -48.4 % (sdfsbp_1 SET_B->Q_N clear cell_fall at (0.01, 0.0005)) |
 | clear cell_rise | 8 | 8 | 15.1 % | 19.3 % (sdfbbp_1 SET_B->Q_N clear cell_rise) | -33.0 % (sdfbbp_1 SET_B->Q_N clear cell_rise at (0.01, 0.0005)) |
 | clear fall_transition | 20 | 16 | 15.9 % | 30.9 % (dfbbp_1 SET_B->Q_N clear fall_transition) | 78.1 % (sdfsbp_1 SET_B->Q_N clear fall_transition at (1.5, 0.001334)) |
@@ -43,7 +43,7 @@ Worst point at (index_1, index_2): delay tables (input slew ns, load pF); constr
 | recovery_rising rise_constraint | 14 | 0 | 74.4 % | 99.9 % (sdfbbp_1 CLK->SET_B recovery_rising rise_constraint) | -3094.7 % (sdfrbp_1 CLK->RESET_B recovery_rising rise_constraint at (1.5, 1.5)) |
 | removal_falling rise_constraint | 8 | 5 | 23.3 % | 28.3 % (sdfbbn_1 CLK_N->RESET_B removal_falling rise_constraint) | 122.0 % (sdfbbn_1 CLK_N->SET_B removal_falling rise_constraint at (0.01, 0.5)) |
 | removal_rising rise_constraint | 14 | 0 | 49.6 % | 77.9 % (sdfbbp_1 CLK->RESET_B removal_rising rise_constraint) | -541.6 % (sdfbbp_1 CLK->SET_B removal_rising rise_constraint at (0.01, 1.5)) |
-| rise_transition | 416 | 412 | 11.1 % | 37.6 % (lpflow_isobufsrckapwr_16 A->X rise_transition) | 126.5 % (fahcon_1 B->COUT_N rise_transition at (1.5, 0.0005)) |
+| rise_transition | 416 | 412 | 11.2 % | 37.6 % (lpflow_isobufsrckapwr_16 A->X rise_transition) | 126.5 % (fahcon_1 B->COUT_N rise_transition at (1.5, 0.0005)) |
 | rising_edge cell_fall | 35 | 2 | 34.7 % | 45.2 % (sedfxbp_1 CLK->Q_N rising_edge cell_fall) | -53.9 % (sedfxbp_1 CLK->Q_N rising_edge cell_fall at (1.5, 0.0005)) |
 | rising_edge cell_rise | 35 | 2 | 30.5 % | 40.7 % (sedfxbp_1 CLK->Q rising_edge cell_rise) | -56.0 % (sedfxbp_1 CLK->Q rising_edge cell_rise at (1.5, 0.0005)) |
 | rising_edge fall_transition | 35 | 31 | 18.0 % | 30.0 % (dfsbp_1 CLK->Q_N rising_edge fall_transition) | -45.6 % (sedfxbp_1 CLK->Q_N rising_edge fall_transition at (0.6507, 0.0005)) |
@@ -52,16 +52,16 @@ Worst point at (index_1, index_2): delay tables (input slew ns, load pF); constr
 | setup_falling rise_constraint | 13 | 2 | 36.7 % | 64.4 % (sdfrtn_1 CLK_N->SCE setup_falling rise_constraint) | 1225.1 % (sdfbbn_1 CLK_N->SCE setup_falling rise_constraint at (1.5, 0.01)) |
 | setup_rising fall_constraint | 47 | 37 | 20.5 % | 28.5 % (dfstp_1 CLK->D setup_rising fall_constraint) | 680.6 % (sdfxbp_1 CLK->SCE setup_rising fall_constraint at (1.5, 0.01)) |
 | setup_rising rise_constraint | 47 | 6 | 31.4 % | 58.1 % (dfsbp_1 CLK->D setup_rising rise_constraint) | 1161.5 % (sdfxbp_1 CLK->D setup_rising rise_constraint at (1.5, 0.01)) |
-| three_state_disable cell_fall | 3 | 1 | 69.1 % | 94.9 % (einvn_1 TE_B->Z three_state_disable cell_fall) | -316.9 % (ebufn_1 TE_B->Z three_state_disable cell_fall at (0.6507, 0.0165)) |
-| three_state_disable cell_rise | 3 | 2 | 23.4 % | 48.5 % (einvp_1 TE->Z three_state_disable cell_rise) | 198.4 % (einvp_1 TE->Z three_state_disable cell_rise at (1.5, 0.002426)) |
-| three_state_enable cell_fall | 3 | 3 | 10.5 % | 11.5 % (ebufn_1 TE_B->Z three_state_enable cell_fall) | 323.6 % (einvp_1 TE->Z three_state_enable cell_fall at (1.5, 0.003083)) |
-| three_state_enable cell_rise | 3 | 3 | 8.5 % | 8.7 % (ebufn_1 TE_B->Z three_state_enable cell_rise) | -52.5 % (einvp_1 TE->Z three_state_enable cell_rise at (1.5, 0.002426)) |
-| three_state_enable fall_transition | 3 | 3 | 10.6 % | 14.4 % (einvn_1 TE_B->Z three_state_enable fall_transition) | 42.4 % (einvp_1 TE->Z three_state_enable fall_transition at (0.01, 0.002426)) |
-| three_state_enable rise_transition | 3 | 3 | 16.0 % | 23.2 % (einvp_1 TE->Z three_state_enable rise_transition) | 50.9 % (einvp_1 TE->Z three_state_enable rise_transition at (0.01, 0.002426)) |
+| three_state_disable cell_fall | 3 | 2 | 18.8 % | 34.7 % (ebufn_1 TE_B->Z three_state_disable cell_fall) | 202.8 % (ebufn_1 TE_B->Z three_state_disable cell_fall at (0.6507, 0.0165)) |
+| three_state_disable cell_rise | 3 | 3 | 23.7 % | 23.9 % (einvn_1 TE_B->Z three_state_disable cell_rise) | -86.5 % (einvn_1 TE_B->Z three_state_disable cell_rise at (1.5, 0.07616)) |
+| three_state_enable cell_fall | 3 | 3 | 9.9 % | 10.9 % (ebufn_1 TE_B->Z three_state_enable cell_fall) | 323.6 % (einvp_1 TE->Z three_state_enable cell_fall at (1.5, 0.003083)) |
+| three_state_enable cell_rise | 3 | 3 | 8.5 % | 9.2 % (ebufn_1 TE_B->Z three_state_enable cell_rise) | -52.5 % (einvp_1 TE->Z three_state_enable cell_rise at (1.5, 0.002426)) |
+| three_state_enable fall_transition | 3 | 3 | 10.6 % | 14.2 % (einvn_1 TE_B->Z three_state_enable fall_transition) | 42.4 % (einvp_1 TE->Z three_state_enable fall_transition at (0.01, 0.002426)) |
+| three_state_enable rise_transition | 3 | 3 | 15.3 % | 23.2 % (einvp_1 TE->Z three_state_enable rise_transition) | 50.9 % (einvp_1 TE->Z three_state_enable rise_transition at (0.01, 0.002426)) |
 
-Combinational and three-state cells: 1512 of 1622 tables within the bar; sequential cells: 388 of 725.
+Combinational and three-state cells: 1514 of 1622 tables within the bar; sequential cells: 388 of 725.
 
-All: **1900 of 2347 tables** within the bar (81.0 %); median of the table medians 15.9 %.
+All: **1902 of 2347 tables** within the bar (81.0 %); median of the table medians 15.9 %.
 
 ![histogram](sky130_tt_families.png)
 
@@ -71,7 +71,6 @@ All: **1900 of 2347 tables** within the bar (81.0 %); median of the table median
 |---|---:|---:|---:|---|
 | sdfbbp | 44 | 25 | 23.8 % | 99.9 % (sdfbbp_1 CLK->SET_B recovery_rising rise_constraint) |
 | dfbbp | 36 | 20 | 22.5 % | 99.4 % (dfbbp_1 CLK->SET_B recovery_rising rise_constraint) |
-| einvn | 10 | 9 | 14.6 % | 94.9 % (einvn_1 TE_B->Z three_state_disable cell_fall) |
 | sdfrbp | 29 | 13 | 27.3 % | 88.5 % (sdfrbp_1 CLK->RESET_B recovery_rising rise_constraint) |
 | sdfrtp | 23 | 9 | 30.3 % | 84.1 % (sdfrtp_1 CLK->RESET_B recovery_rising rise_constraint) |
 | sedfxtp | 22 | 5 | 29.9 % | 83.2 % (sedfxtp_1 CLK->CLK min_pulse_width rise_constraint) |
@@ -84,8 +83,21 @@ All: **1900 of 2347 tables** within the bar (81.0 %); median of the table median
 | dfrtp | 15 | 5 | 34.8 % | 78.3 % (dfrtp_1 CLK->RESET_B recovery_rising rise_constraint) |
 | dfrtn | 15 | 7 | 25.0 % | 72.1 % (dfrtn_1 CLK_N->CLK_N min_pulse_width rise_constraint) |
 | dlrtn | 20 | 15 | 18.3 % | 70.5 % (dlrtn_1 GATE_N->RESET_B recovery_rising rise_constraint) |
+| dfsbp | 21 | 8 | 30.0 % | 68.0 % (dfsbp_1 CLK->D hold_rising rise_constraint) |
 
-151 families in families.csv; 447 tables over the bar in tables.csv (column pass).
+151 families in families.csv; 445 tables over the bar in tables.csv (column pass).
+
+## Leakage against the kit
+
+Per state (input vector; flip-flops and latches: input vector and Q, ttw.char.seqleak) the ratio ours / kit, the kit's `when` matched as a function; cell_leakage_power is the mean over the states on both sides. A factor, not a percentage: the kit's states differ from ours by the pfets' GIDL (reports/leakage.md).
+
+| route | cells | states (the kit's matched) | median of the cells' median ratios | cells within x2 | cell_leakage_power ours / kit: median (min .. max) |
+|---|---:|---:|---:|---:|---|
+| static | 6 | 8 (4) | 0.97 | 1 of 2 | 0.10 (-1.9e-05 .. 0.93) |
+| sequential | 31 | 810 (810) | 1.47 | 31 of 31 | 1.43 (0.97 .. 1.8) |
+| combinational | 118 | 1542 (1542) | 1.24 | 86 of 118 | 1.36 (0.28 .. 3.9) |
+
+Cells written without leakage groups: 2 (dlclkp_1, sdlclkp_1; a clock gate has no stored state a pin shows: ttw.char.seqleak does not do them); cells whose kit entry has no per-state groups (cell_leakage_power only): conb_1, decap_3, lpflow_decapkapwr_3, macro_sparecell. Per cell in leakage.csv.
 
 ## Cells not done
 
@@ -95,6 +107,7 @@ All: **1900 of 2347 tables** within the bar (81.0 %); median of the table median
 
 ## Run
 
-- this run: decks 0 run, 2397 cached, 0 failed; wall 45 s (characterisation 34 s, Liberty + merge 6 s, reads 0 s, comparison 5 s); ngspice CPU (user + sys) of the decks it ran 0 s; 2 worker(s)
-- the library's cost whichever run made each deck (the cache entries' own CPU times): 2397 deck runs looked up, 17110 s of ngspice CPU (4.75 core-hours; on 8 cores at best 36 min)
-- command: `ttw library --kit sky130A --pvt tt_025C_1v80 --families --no-power -j 2 --out out/lib_sky_fam`
+- this run: decks 2483 run, 1416 cached, 0 failed; wall 1920 s (characterisation 1897 s, Liberty + merge 13 s, reads 1 s, comparison 10 s); ngspice CPU (user + sys) of the decks it ran 3221 s; 3 worker(s)
+- the library's cost whichever run made each deck (the cache entries' own CPU times): 3899 deck runs looked up, 15668 s of ngspice CPU (4.35 core-hours; on 8 cores at best 33 min)
+- the same by stage (pool label: deck runs, ngspice CPU s, share): sequential 826, 11879 s, 76 %; timing 1192, 2870 s, 18 %; leakage set (seq) 810, 267 s, 2 %; leakage (seq) 810, 256 s, 2 %; structure 33, 166 s, 1 %; structure (2nd walk) 4, 123 s, 1 %; function 214, 106 s, 1 %; static 10, 2 s, 0 %
+- command: `ttw library --families --pvt tt_025C_1v80 --no-power -j 3 --out OUT`
