@@ -1,5 +1,7 @@
 # Extracted vs plain kit netlists against the shipped tt tables (issue #9)
 
+> Made before 2026-12-17: the timing decks' settle form (now each edge starts from its DC operating point, reports/dc_start.md: falling-edge tables move by at most 1.83 % per table median) and an earlier three_state_disable rule (now the enable pin through 2 kOhm, 8 %, reports/tristate_disable.md). Not re-run.
+
 PVT tt_025C_1v80; the same pipeline (`ttw.cell.characterise`), grids and thresholds for both; only
 the netlist differs. *plain* = `kit.cell_subckt(cell)` (no diffusion geometry, no wiring);
 *extracted* = Magic extraction of the kit layout (`ttw/tcl/extract.tcl`): device ad/as/pd/ps and

@@ -1,5 +1,7 @@
 # IHP sg13g2 as a second kit (issue #12)
 
+> Made before 2026-12-17: the timing decks' settle form (now each edge starts from its DC operating point, reports/dc_start.md: falling-edge tables move by at most 1.83 % per table median) and an earlier three_state_disable rule (now the enable pin through 2 kOhm, 8 %, reports/tristate_disable.md). Not re-run.
+
 > Measured in the previous release (2026-12-15 sessions): the kit's 7x7 grids, the former three_state_disable rule (10 % VDD move through a 10 kOhm pull, 5 ps step) and module paths before the package layout (`ttw/matrix.py` is now `ttw/flows/matrix.py`, `ttw/fo4.py` `ttw/char/fo4.py`). Not re-run this session; current figures for the seven cells at tt: reports/accuracy_tt.md, the disable rule: reports/tristate_disable.md. The off-grid section is re-measured on the superset grids of issue 19 (2026-12-16).
 
 One command characterises the sample: `make sg13g2` (= `ttw sample --kit ihp-sg13g2 --out out/sg13g2 -j 3`,
