@@ -14,6 +14,8 @@ type, per family, leakage, every cell not done with its stage and reason, run co
 | **sky130 hd, tt_025C_1v80, every cell** (2026-12-17, the code of 10ba33d) | 428 | **427** | 1 | 6116 | **5050 (82.6 %)** | 16.3 % | 0 warnings / 0 warnings | [sky130_tt_all.md](library/sky130_tt_all.md) |
 | same, combinational + three-state (344) / sequential (63 flops, latches, clock gates) | | | | 4662 / 1454 | 4268 (91.5 %) / 782 (53.8 %) | | | |
 | sky130 hd, tt, `--families` (one cell per family: 158 of 428; c62da72's code) | 158 | 157 | 1 | 2347 | 1902 (81.0 %) | 15.9 % | 0 / 0 | [sky130_tt_families.md](library/sky130_tt_families.md) |
+| sky130 hd, tt, `--families` **with internal power** (d0e16fc's code) | 158 | 157 | 1 | 3107 | 2349 (75.6 %) | | 0 / 0 | [sky130_tt_families_power.md](library/sky130_tt_families_power.md) |
+| same, internal_power rise_power / fall_power tables (plain netlists) | | | | 380 / 380 | 313 (16.3 %) / 134 (33.6 %) median of medians | | | |
 | sky130 hd, tt, Magic-extracted netlists, a sample of cells over the bar (session 6) | 8 | 7 | 1 | 160 | 150 (93.8 %) | | 0 / 0 | [sky130_tt_extracted_sample.md](library/sky130_tt_extracted_sample.md) |
 | sky130 hd, **all 16 shipped PVTs**, a 9-cell sample (6 combinational / three-state, dfxtp_1, conb_1, decap_3) | 9 x 16 | see the report | | | | | 0 / 0 at every PVT | [sky130_pvts.md](library/sky130_pvts.md) |
 | sg13g2, typ_1p20V_25C, every cell (session 6's code: settle-form timing decks, the former disable rule) | 84 | **83** | 1 | 867 | **839 (96.8 %)** | 2.8 % | 0 warnings / 0 warnings | [sg13g2_typ.md](library/sg13g2_typ.md) |
@@ -116,6 +118,10 @@ fails is run again with the fixed hold (a2111oi_0).
 - What is left of the cost is the sequential searches: 15 transients per constraint point (reference,
   violating end, 12 bisection rounds from a 3.5 ns bracket to 1 ps, final check), each paying for its clock
   and data edges; a longer max step saves 6-7 % there (bench/results.txt).
+- Internal power in the library run (families at tt): the power decks cost 8 674 s of ngspice CPU, 3.0x the
+  families' timing decks (fixed windows, one instance per load with its own supplies); fall_power is the
+  weak table type with plain netlists (134 / 380 within; session 6's extracted single-output sample met the
+  bar on 41 / 44, rows `power-when-less-mean`, `power-multi-output`); not re-measured extracted here.
 - sg13g2 every cell at typ (session 6): 31 444 s (8.7 core-hours); the PVT sample above 278-386 s per PVT.
 - Cache and resume: every run above re-used every finished deck of the runs before it (the refresh of the
   whole library after the DC-start merge ran only the new timing decks and the leakage decks: 3 400 of 8 972).
