@@ -3,7 +3,7 @@ cell can hold, each set by a transient and solved at DC from there, against the 
 import pytest
 
 from ttw.char import seq, seqleak
-from ttw.flows.library import _same_state
+from ttw.char.power import same_when
 from ttw.kit import Kit, libhdr
 from ttw.kit.pvt import PVT
 from ttw.kit.units import power_scale
@@ -24,7 +24,7 @@ def _measure(kit, cells):
         pair = (st.out, st.out_n) if st.out_n else None
         ratios = []
         for k in ref["states"]:
-            m = [s for s in lk["states"] if _same_state(k["when"], s["when"], pair)]
+            m = [s for s in lk["states"] if same_when(k["when"], s["when"], pair)]
             assert len(m) == 1, (c, k["when"], [s["when"] for s in lk["states"]])
             ratios.append(sum(m[0]["power"].values()) / (sum(k["power"].values()) * ps))
         rows[c] = (lk, ref["cell_leakage_power"] * ps, ratios)

@@ -69,10 +69,13 @@ def when_of(ins: list[str], vec) -> str:
 
 
 def leakage_deck(kit: Kit, cell: str, pvt: PVT, subckt: str | None = None,
-                 ins: list | None = None) -> tuple[str, list, list, list]:
+                 ins: list | None = None, vecs: list | None = None, nodeset: dict | None = None,
+                 reads: tuple = ()) -> tuple[str, list, list, list]:
     """(deck, inputs, input vectors, pg pins) of the per-state leakage deck of one cell. ins: the pins
     driven per state where the transistor connections cannot tell them (ttw.char.static); default the
-    inputs of netlist_io."""
+    inputs of netlist_io. vecs: these input vectors only (default all 2^n); nodeset: {node: V} as
+    `.nodeset` lines (a storage loop's state, ttw.char.seqleak); reads: control lines after the last
+    `wrdata`. The instance is X0; an output pin P is the open node nc_P."""
     subckt = subckt or kit.cell_subckt(cell)
     pins = subckt.splitlines()[0].split()[2:]
     if ins is None:
@@ -84,7 +87,7 @@ def leakage_deck(kit: Kit, cell: str, pvt: PVT, subckt: str | None = None,
     primary = primary_pin(kit)
     if primary not in pgs:
         raise TTWError(f"{cell}: no {primary} pin (pins {' '.join(pins)}): leakage groups need it")
-    vecs = list(itertools.product((0, 1), repeat=len(ins)))
+    vecs = list(itertools.product((0, 1), repeat=len(ins))) if vecs is None else list(vecs)
     # one instance, every pin on its own source, inputs too: a gate-tunnelling current (sg13g2's PSP cards
     # carry one, ~0.14 nA into sg13g2_inv_8's input at typ) leaves through VSS and must be counted.
     # One operating point per input state (the inputs `alter`ed between them), not one instance per state
@@ -101,6 +104,8 @@ def leakage_deck(kit: Kit, cell: str, pvt: PVT, subckt: str | None = None,
     for v in vecs:
         steps += [f"alter vin_{p.lower()} dc = {pvt.vdd if b else 0}" for p, b in zip(ins, v)]
         steps += ["op", f"wrdata leak.dat {probes}"]
+    inst += [f".nodeset v({n})={v:.6g}" for n, v in (nodeset or {}).items()]
+    steps += list(reads)
     deck = render("cell_leak", cell=cell, corner=pvt.corner, vdd=pvt.vdd, temp=pvt.temp,
                   models=kit.model_line(pvt.corner), subckt=subckt.strip(),
                   instances="\n".join(inst), steps="\n".join(steps))

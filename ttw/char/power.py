@@ -313,14 +313,17 @@ def kit_output_group(groups: list[dict], pin: str, related: str, when: str | Non
     return (same or plain or cand or [None])[0]
 
 
-def same_when(a: str | None, b: str | None) -> bool:
-    """Two `when` strings (any Liberty syntax the logic evaluator reads) equal as functions."""
+def same_when(a: str | None, b: str | None, pair: tuple | None = None) -> bool:
+    """Two `when` strings (any Liberty syntax the logic evaluator reads) equal as functions. pair
+    (Q, Q_N): compared only where Q_N = !Q (a flop's state written with Q alone or with both)."""
     if a is None or b is None:
         return a is None and b is None
     import re
-    names = sorted(set(re.findall(r"[A-Za-z_]\w*", a + " " + b)))
+    names = sorted(set(re.findall(r"[A-Za-z_]\w*", a + " " + b)) | set(pair or ()))
     for v in itertools.product((0, 1), repeat=len(names)):
         env = dict(zip(names, v))
+        if pair and env[pair[1]] != 1 - env[pair[0]]:
+            continue
         if bool(eval_function(a, env)) != bool(eval_function(b, env)):
             return False
     return True

@@ -1551,16 +1551,30 @@ def _decks(kit: Kit, cell: str, pvt: PVT, pl: SeqPlan, st: Structure, th: Thresh
         deck = c2q_deck(kit, cell, pvt, th, sub, a.pin, stim, i1, i2, a.timing_type)
         tag = ("" if a.pin == st.out else f"_{a.pin}") + rtag
         c2q.append((a, stim, Job(f"{pvt.name}__{cell}__c2q_{a.related_pin}_{a.timing_type}{tag}", deck)))
-    probes = probes_of(pl, th)
-    nd = math.ceil(len(probes) / PROBES_PER_DECK)
-    chunks = [probes[k::nd] for k in range(nd)] if probes else []     # nd decks of near-equal size
-    search = []
-    for n, ch in enumerate(chunks):
-        deck = search_deck(kit, cell, pvt, th, sub, st.out, ch, pl.degrade,
-                           f"part {n + 1}/{len(chunks)}: {ch[0].name} .. {ch[-1].name}")
-        search.append((ch, Job(f"{pvt.name}__{cell}__search{n + 1}", deck)))
+    search = _search_jobs(kit, pl, th, probes_of(pl, th), "search",
+                          lambda n, nd, ch: f"part {n + 1}/{nd}: {ch[0].name} .. {ch[-1].name}")
     sides, pj = pincap_job(kit, pl, th)
     return pl, th, c2q, search, sides, pj
+
+
+def _search_jobs(kit: Kit, pl: SeqPlan, th: Thresholds, probes: list[Probe], stem: str, title) -> list[tuple]:
+    """[(probes, Job)]: the probes in ceil(n / PROBES_PER_DECK) decks of near-equal size (every nd-th
+    probe), named <pvt>__<cell>__<stem><n>, title(n, nd, probes) in each deck's header; rendered under
+    the timeline in force."""
+    nd = math.ceil(len(probes) / PROBES_PER_DECK)
+    chunks = [probes[k::nd] for k in range(nd)] if probes else []
+    return [(ch, Job(f"{pl.pvt.name}__{pl.cell}__{stem}{n + 1}",
+                     search_deck(kit, pl.cell, pl.pvt, th, pl.subckt, pl.st.out, ch, pl.degrade,
+                                 title(n, len(chunks), ch))))
+            for n, ch in enumerate(chunks)]
+
+
+def _search_records(pl: SeqPlan, ch: list, job: Job, r: dict, lenient: bool = False) -> list[dict]:
+    """One search deck's result per probe (ttw.measure.seq.search_values) with its key, mode and deck."""
+    from ..run.runner import deck_dir
+    vals = search_values(r["meas"], [(p.name, p.mode, p.x_fail) for p in ch], pl.degrade,
+                         str(deck_dir() / f"{job.name}.sp"), lenient=lenient)
+    return [{**v, "key": p.key, "mode": p.mode, "deck": job.name} for p, v in zip(ch, vals)]
 
 
 STRETCH_AGAIN = 2.0    # a probe whose violating end passed runs once more on a timeline this much longer
@@ -1572,22 +1586,12 @@ def _stretched(kit: Kit, pl: SeqPlan, th: Thresholds, keys: list, ramp: float, n
     in decks of their own (`searchwide<n>`); a violating end that still passes is an error naming the deck.
     Measured: sky130 dfxtp_1 at ss_n40C_1v28, hold fall at a 5 ns data slew (an 8.3 ns ramp): with the
     data's 50 % crossing 3 ns before the clock edge the flop still captured the old value."""
-    from ..run.runner import deck_dir
     with timeline(ramp * STRETCH_AGAIN):
-        probes = [p for p in probes_of(pl, th) if p.key in set(keys)]
-        nd = math.ceil(len(probes) / PROBES_PER_DECK)
-        decks = [(ch, Job(f"{pl.pvt.name}__{pl.cell}__searchwide{n + 1}",
-                          search_deck(kit, pl.cell, pl.pvt, th, pl.subckt, pl.st.out, ch, pl.degrade,
-                                      f"again on a {STRETCH_AGAIN:g}x timeline, part {n + 1}/{nd}")))
-                 for n, ch in enumerate(probes[k::nd] for k in range(nd))]
+        decks = _search_jobs(kit, pl, th, [p for p in probes_of(pl, th) if p.key in set(keys)], "searchwide",
+                             lambda n, nd, ch: f"again on a {STRETCH_AGAIN:g}x timeline, part {n + 1}/{nd}")
     res = run_jobs([j for _, j in decks], n_jobs=n_jobs, cache=cache, dask=dask,
                    label="sequential (stretched)")
-    out = []
-    for (ch, job), r in zip(decks, res):
-        vals = search_values(r["meas"], [(p.name, p.mode, p.x_fail) for p in ch], pl.degrade,
-                             str(deck_dir() / f"{job.name}.sp"))
-        out += [{**v, "key": p.key, "mode": p.mode, "deck": job.name} for p, v in zip(ch, vals)]
-    return out
+    return [rec for (ch, job), r in zip(decks, res) for rec in _search_records(pl, ch, job, r)]
 
 
 def characterise(kit: Kit, items: list[tuple[str, PVT, Structure]], n_jobs=None, cache=None, dask=None,
@@ -1610,9 +1614,9 @@ def characterise(kit: Kit, items: list[tuple[str, PVT, Structure]], n_jobs=None,
         th = Thresholds.from_header(libhdr.header(shipped_for(kit, pvt)))
         slews = [x for a in pl.arcs for t, (i1, i2, _) in a.tables.items()
                  for x in list(i1) + (list(i2) if t.endswith("_constraint") else [])]
-        with timeline(th.ramp(max(slews))):
-            work.append(_decks(kit, cell, pvt, pl, st, th, sub))
         ramps[cell, pvt.name] = th.ramp(max(slews))
+        with timeline(ramps[cell, pvt.name]):
+            work.append(_decks(kit, cell, pvt, pl, st, th, sub))
         jobs += [j for *_, j in work[-1][2]] + [j for _, j in work[-1][3]] + [work[-1][5]]
     res = iter(run_jobs(jobs, n_jobs=n_jobs, cache=cache, dask=dask, label="sequential"))
     from ..run.runner import deck_dir
@@ -1635,14 +1639,11 @@ def characterise(kit: Kit, items: list[tuple[str, PVT, Structure]], n_jobs=None,
                 raise TTWError(f"{pl.cell}: {a.related_pin} -> {a.pin} {a.timing_type}: no deck measures {lack}")
         records, again = [], []
         for ch, job in search:
-            r = next(res)
-            vals = search_values(r["meas"], [(p.name, p.mode, p.x_fail) for p in ch], pl.degrade,
-                                 str(deck_dir() / f"{job.name}.sp"), lenient=True)
-            for p, v in zip(ch, vals):
-                if v.get("again"):
-                    again.append(p.key)
+            for rec in _search_records(pl, ch, job, next(res), lenient=True):
+                if rec.get("again"):
+                    again.append(rec["key"])
                 else:
-                    records.append({**v, "key": p.key, "mode": p.mode, "deck": job.name})
+                    records.append(rec)
         if again:
             records += _stretched(kit, pl, th, again, ramps[pl.cell, pl.pvt.name], n_jobs, cache, dask)
         caps = pin_caps(next(res), sides, vdd)

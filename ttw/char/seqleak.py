@@ -23,12 +23,11 @@ own a pin shows: not done here (their Liberty has no leakage groups; the library
 from __future__ import annotations
 
 import itertools
-import re
 
-from ..decks import render
+from ..decks import pwl, render
 from ..errors import RunError, TTWError
 from ..kit import Kit
-from ..kit.netlist import POWER, instance, netlist_io
+from ..kit.netlist import instance, netlist_io
 from ..kit.pvt import PVT
 from ..run.pool import Job, run_jobs
 from .leakage import RULE, leakage_deck, leakage_model, when_of
@@ -80,8 +79,9 @@ def internal_nets(subckt: str) -> list[str]:
     return sorted(n for n in nets if n not in ports and n not in ("0",))
 
 
-def _pwl(points: list[tuple[float, float]]) -> str:
-    return "pwl(" + " ".join(f"{t * 1e-9:.6g} {v:.6g}" for t, v in points) + ")"
+def _is_q(v_frac: float | None, q: int) -> bool:
+    """Whether a level (x VDD) reads as Q = q (the structure deck's 10 / 90 % bands)."""
+    return v_frac is not None and (v_frac > 0.9 if q else v_frac < 0.1)
 
 
 def set_deck(kit: Kit, cell: str, pvt: PVT, subckt: str, st, ins: list[str], outs: list[str], vec: tuple,
@@ -134,7 +134,8 @@ def set_deck(kit: Kit, cell: str, pvt: PVT, subckt: str, st, ins: list[str], out
     deck = render("seq_leak_set", cell=cell, when=_when(ins, vec, st, q), q=str(q), story="; ".join(story),
                   corner=pvt.corner, vdd=f"{vdd:.6g}", temp=f"{pvt.temp:g}", models=kit.model_line(pvt.corner),
                   subckt=subckt.strip(),
-                  sources="\n".join(f"V_{p} n_{p.lower()} 0 {_pwl(w)}" for p, w in waves.items()),
+                  sources="\n".join(f"V_{p} n_{p.lower()} 0 {pwl([(t * 1e-9, v) for t, v in w])}"
+                                     for p, w in waves.items()),
                   instance=instance(cell, pins, conn, "0"), tstop=f"{tstop:g}n", tmax=f"{TMAX_PS:g}p",
                   reads="\n".join(reads))
     return deck, names
@@ -146,26 +147,15 @@ def _when(ins, vec, st, q) -> str:
 
 def dc_deck(kit: Kit, cell: str, pvt: PVT, subckt: str, ins: list[str], vec: tuple, nodeset: dict,
             outs: list[str]) -> tuple[str, tuple]:
-    """Deck B of one state: the combinational leakage deck for this one vector, every node `.nodeset`.
-    The leakage deck names its instance X0 and leaves outputs open (nc_0_<pin>)."""
-    deck, ins2, _vecs, pgs, primary = leakage_deck(kit, cell, pvt, subckt, ins)
-    lines = deck.splitlines()
-    # keep the alter / op / wrdata steps of this one vector only
-    steps = [f"alter vin_{p.lower()} dc = {pvt.vdd if b else 0}" for p, b in zip(ins, vec)]
-    probes = next(x for x in lines if x.startswith("wrdata leak.dat"))
+    """Deck B of one state: the combinational leakage deck (ttw.char.leakage.leakage_deck) for this one
+    vector, every node `.nodeset` at its deck-A value, and the outputs read after the operating point."""
     by_out = {f"y_{o.lower()}": f"nc_{o}" for o in outs}       # the leakage deck's open outputs
-    ns = [f".nodeset v({by_out.get(n, n)})={v:.6g}" for n, v in nodeset.items()]
-    outs_read = [f"let q{k} = v(nc_{o})" for k, o in enumerate(outs)]
-    body = []
-    for x in lines:
-        if x.startswith("alter vin_") or x == "op" or x.startswith("wrdata leak.dat"):
-            continue
-        if x == ".endc":
-            body += steps + ["op", probes] + outs_read + [f'echo "vq_{k} = $&q{k}"' for k in range(len(outs))]
-        if x.startswith(".option"):
-            body += ns
-        body.append(x)
-    return "\n".join(body) + "\n", (ins2, [vec], pgs, primary)
+    reads = [f"let q{k} = v(nc_{o})" for k, o in enumerate(outs)] + \
+        [f'echo "vq_{k} = $&q{k}"' for k in range(len(outs))]
+    deck, ins2, vecs, pgs, primary = leakage_deck(kit, cell, pvt, subckt, ins, vecs=[vec],
+                                                  nodeset={by_out.get(n, n): v for n, v in nodeset.items()},
+                                                  reads=reads)
+    return deck, (ins2, vecs, pgs, primary)
 
 
 def measure(kit: Kit, items: list[tuple], n_jobs=None, cache=None, dask=None) -> dict:
@@ -192,7 +182,7 @@ def measure(kit: Kit, items: list[tuple], n_jobs=None, cache=None, dask=None) ->
         if miss:
             raise RunError(f"{ja.name}: node values {miss[:4]} not reported")
         oq = vals[f"y_{st.out.lower()}"] / pvt.vdd
-        if not ((q and oq > 0.9) or (not q and oq < 0.1)):
+        if not _is_q(oq, q):
             raise RunError(f"{ja.name}: Q reads {oq:.2f} x VDD at the end of the set deck, the state has Q = {q}")
         deck, meta = dc_deck(kit, cell, pvt, sub, ins, vec, vals, outs)
         jobs_b.append(Job(ja.name.replace("__leakset_", "__leakdc_"), deck))
@@ -201,7 +191,7 @@ def measure(kit: Kit, items: list[tuple], n_jobs=None, cache=None, dask=None) ->
     per: dict = {}
     for (cell, pvt, st, sub, ins, outs, vec, q, names, ja), jb, rb, meta in zip(plan, jobs_b, res_b, metas):
         oq = rb["meas"].get(f"vq_{outs.index(st.out)}")
-        if oq is None or not ((q and oq / pvt.vdd > 0.9) or (not q and oq / pvt.vdd < 0.1)):
+        if not _is_q(None if oq is None else oq / pvt.vdd, q):
             raise RunError(f"{jb.name}: the DC operating point's Q is {oq} V, not the state's Q = {q} set by "
                            f"{ja.name}")
         s = leakage_model(rb, meta, pvt.vdd, jb.name)["states"][0]
@@ -215,12 +205,11 @@ def measure(kit: Kit, items: list[tuple], n_jobs=None, cache=None, dask=None) ->
     return out
 
 
-def seq_leakage(kit: Kit, results: list, netlists: dict | None = None, n_jobs=None, cache=None,
-                dask=None) -> dict:
-    """Attach `leakage` to every sequential result (ttw.char.seq.SeqResult) but clock gates; returns
-    {cell: reason} of those not done."""
-    got = measure(kit, [(r.cell, r.pvt, r.plan.st, (netlists or {}).get(r.cell) or r.plan.subckt)
-                        for r in results], n_jobs=n_jobs, cache=cache, dask=dask)
+def seq_leakage(kit: Kit, results: list, n_jobs=None, cache=None, dask=None) -> dict:
+    """Attach `leakage` to every sequential result (ttw.char.seq.SeqResult) but clock gates, on the
+    netlist it was characterised with (plan.subckt); returns {cell: reason} of those not done."""
+    got = measure(kit, [(r.cell, r.pvt, r.plan.st, r.plan.subckt) for r in results], n_jobs=n_jobs,
+                  cache=cache, dask=dask)
     skipped = {}
     for r in results:
         v = got.get((r.cell, r.pvt.name))

@@ -92,7 +92,7 @@ def run(args) -> int:
         res += characterise_static(kit, static_pts, netlists=nets, n_jobs=args.jobs, dask=args.dask)
     sres = seq.characterise(kit, seq_pts, n_jobs=args.jobs, dask=args.dask, netlists=nets) if seq_pts else []
     if sres:                           # flip-flops' and latches' leakage per state (ttw.char.seqleak)
-        seq_leakage(kit, sres, netlists=nets, n_jobs=args.jobs, dask=args.dask)
+        seq_leakage(kit, sres, n_jobs=args.jobs, dask=args.dask)
     if sres and not args.no_power:     # flip-flops' internal power (ttw.char.power.seq_power_for)
         seq_power_for(kit, sres, n_jobs=args.jobs, dask=args.dask)
     res += sres

@@ -35,7 +35,6 @@ from __future__ import annotations
 
 import csv
 import fnmatch
-import itertools
 import json
 import math
 import re
@@ -203,7 +202,7 @@ def characterise_pvt(kit: Kit, pvt: PVT, cells: list[str], args) -> tuple[list, 
         failed.update({c: f"sequential: {r}" for c, r in bad.items()})
         if ok:
             def with_leakage(rs):       # seq_leakage adds .leakage (input vector x Q) to the results it can
-                seq_leakage(kit, rs, netlists=nets, **kw)
+                seq_leakage(kit, rs, **kw)
                 return rs
             _, lbad = isolated(with_leakage, list(ok.values()), lambda r: r.cell, "flip-flop leakage")
             for c, r in lbad.items():
@@ -471,26 +470,10 @@ def add_arguments(p) -> None:
     p.add_argument("--no-compare", action="store_true", help="write and read the library only")
 
 
-def _same_state(a: str, b: str, pair: tuple | None) -> bool:
-    """Two `when` strings equal as functions; pair (Q, Q_N): only where Q_N = !Q (the kits write a flop's
-    state with Q alone (sky130) or with Q and Q_N (sg13g2); ours names Q)."""
-    from ..char.power import same_when
-    from ..kit.logic import eval_function
-    if pair is None:
-        return same_when(a, b)
-    names = sorted(set(re.findall(r"[A-Za-z_]\w*", a + " " + b)) | set(pair))
-    for v in itertools.product((0, 1), repeat=len(names)):
-        env = dict(zip(names, v))
-        if env[pair[1]] != 1 - env[pair[0]]:
-            continue
-        if bool(eval_function(a, env)) != bool(eval_function(b, env)):
-            return False
-    return True
-
-
 def leakage_vs_kit(kit: Kit, pvt: PVT, results: list, done: set) -> tuple[list[dict], list[str]]:
     """Per written cell: our leakage against the kit's (nW), state by state (`when` equal as functions,
     ttw.char.power.same_when) and cell_leakage_power. Returns (rows, cells written without leakage)."""
+    from ..char.power import same_when
     from ..kit.units import power_scale
     ship = kit.shipped_liberty(pvt.name)
     ps = power_scale(libhdr.header(ship).get("leakage_power_unit") or "1nW")
@@ -507,7 +490,7 @@ def leakage_vs_kit(kit: Kit, pvt: PVT, results: list, done: set) -> tuple[list[d
         st = getattr(getattr(r, "plan", None), "st", None)
         pair = (st.out, st.out_n) if st is not None and st.out_n else None
         for s in lk["states"]:
-            m = [k for k in ref.get("states") or [] if _same_state(k["when"], s["when"], pair)]
+            m = [k for k in ref.get("states") or [] if same_when(k["when"], s["when"], pair)]
             kv = sum(m[0]["power"].values()) * ps if m else None
             if kv:
                 ratios.append(sum(s["power"].values()) / kv)

@@ -87,7 +87,7 @@ def expand_cells(kit: Kit, names: list[str]) -> list[str]:
     flip-flops, latches and cells without arcs are left to `ttw library`)."""
     import fnmatch
     from .library import family_sample, library_cells, route
-    if all(n in kit.spec.sample_cells or not any(ch in n for ch in "*?[@") for n in names):
+    if not any(ch in n for n in names for ch in "*?[@"):
         return names
     pvt = PVT.parse(kit.ref_pvt)
     comb = [c for c in library_cells(kit, kit.ref_pvt) if route(kit, pvt, c) == "combinational"]
