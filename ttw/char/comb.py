@@ -268,6 +268,12 @@ def _arc_parts(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT
     return fields, pts, tstop, meas
 
 
+def _settle_conds(target: float, eps: float, vdd: float, n: int) -> list[str]:
+    """`stop when` conditions: every output y0 .. y<n-1> within eps of the level it heads for."""
+    hi = target > vdd / 2
+    return [f"when v(y{k}) {'gt' if hi else 'lt'} {(target - eps) if hi else (target + eps):.6g}" for k in range(n)]
+
+
 def _settle_runs(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT, th: Thresholds,
                  subckt: str, suffix: str, hold_scale: float, tstep_ps: float) -> tuple[dict, list[str], list[tuple]]:
     """The .control lines of one input slew whose last hold ends when the outputs have settled (HOLD
@@ -288,8 +294,7 @@ def _settle_runs(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: P
     ramp, t1, t2, _ = _timing_plan(slew_ns, loads_pf, th, pvt.vdd, hold_scale, kit.spec.vdd_nominal)
     eps = SETTLE_EPS * vdd
     target = _edge_targets(st, vdd)[1]
-    when = " ".join(f"when v(y{k}) {'gt' if target > vdd / 2 else 'lt'} "
-                    f"{(target - eps) if target > vdd / 2 else (target + eps):.6g}" for k in range(len(loads_pf)))
+    when = " ".join(_settle_conds(target, eps, vdd, len(loads_pf)))
     runs = [f"* input slew {slew_ns:.6g} ns: ramp {ramp:.6g} ns over the full swing; the run stops once every "
             f"output is within {SETTLE_EPS:g} x VDD of its level after the fall edge (at most the fixed hold)",
             "delete all",
@@ -329,8 +334,7 @@ def _dc_runs(kit: Kit, cell: str, st: Stim, slew_ns: float, loads_pf, pvt: PVT, 
         v0, v1 = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
         pts = [(0, v0), (t1 * 1e-9, v0), ((t1 + ramp) * 1e-9, v1)]
         cond = [f"when v(in) {'gt' if edge == 'rise' else 'lt'} {(vdd - eps) if edge == 'rise' else eps:.6g}"]
-        cond += [f"when v(y{k}) {'gt' if target > vdd / 2 else 'lt'} "
-                 f"{(target - eps) if target > vdd / 2 else (target + eps):.6g}" for k in range(len(loads_pf))]
+        cond += _settle_conds(target, eps, vdd, len(loads_pf))
         lines = [f"* input slew {slew_ns:.6g} ns, {edge} edge from the DC operating point (related pin "
                  f"{'low' if edge == 'rise' else 'high'}): ramp {ramp:.6g} ns over the full swing; the run stops "
                  f"once the ramp is over and every output is within {SETTLE_EPS:g} x VDD of its level (at most "
