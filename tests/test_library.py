@@ -144,6 +144,25 @@ def test_kit_median_plain_tt_dlygate(kit, gate):
     assert ok, [(x["table"], x["median_rel_err"]) for x in rows]
 
 
+def test_power_plain_library_buf1(kit, gate):
+    """unmet.toml power-plain-library, measured in CI on buf_1 (one vector) with the kit's plain netlist
+    at tt: the library run's output power tables, judged as `ttw library` judges them (ttw.check.compare
+    .compare_power, output-switching rise_power / fall_power, bar 25 % median per table)."""
+    from ttw.char.comb import characterise
+    from ttw.check.compare import KIT_BAR, compare_power, kit_cell
+    from ttw.liberty import build_cell
+    cell = HD + "buf_1"
+    r = characterise(kit, [cell], [TT], n_jobs=2, power=True)[0]
+    rows = [x for x in compare_power(build_cell(r), kit_cell(kit, TT.name, cell))["rows"]
+            if x.get("kind") == "output" and x["table"] in ("rise_power", "fall_power")]
+    assert {x["table"] for x in rows} == {"rise_power", "fall_power"}
+    worst = max(rows, key=lambda x: x["median_rel_err"])
+    ok = all(x["median_rel_err"] <= KIT_BAR for x in rows)
+    gate("plain netlist at tt, buf_1 output power vs kit", f"{worst['table']} {100 * worst['median_rel_err']:.1f} %",
+         "<= 25 %", ok, unmet="power-plain-library")
+    assert ok, [(x["table"], x["median_rel_err"]) for x in rows]
+
+
 def test_matrix_config_grows_to_the_library(kit):
     """The corner x VDD matrix's `cells` may name shell patterns or "@families" (ttw.flows.matrix):
     the whole combinational library or its family sample without code changes (measured: 119 families
