@@ -121,7 +121,8 @@ fails is run again with the fixed hold (a2111oi_0).
 - Internal power in the library run (families at tt): the power decks cost 8 674 s of ngspice CPU, 3.0x the
   families' timing decks (fixed windows, one instance per load with its own supplies); fall_power is the
   weak table type with plain netlists (134 / 380 within; session 6's extracted single-output sample met the
-  bar on 41 / 44, rows `power-when-less-mean`, `power-multi-output`); not re-measured extracted here.
+  bar on 41 / 44, rows `power-when-less-mean`, `power-multi-output`); not re-measured extracted here (row
+  `power-plain-library`, measured in CI on buf_1).
 - sg13g2 every cell at typ (session 6): 31 444 s (8.7 core-hours); the PVT sample above 278-386 s per PVT.
 - Cache and resume: every run above re-used every finished deck of the runs before it (the refresh of the
   whole library after the DC-start merge ran only the new timing decks and the leakage decks: 3 400 of 8 972).
