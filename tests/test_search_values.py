@@ -30,3 +30,14 @@ def test_lenient_asks_for_the_probe_again():
     run's failure is an error."""
     got = search_values(_meas(0, 1), [("hold_fall_c0.01_d5", "delay", -3.0)], 0.1, "deck.sp", lenient=True)
     assert got == [{"name": "hold_fall_c0.01_d5", "again": True}]
+
+
+def test_search_must_close_its_bracket():
+    """The regula-falsi search (ttw.char.seq._search_control) is capped at 2 x the bisection's rounds + 2;
+    a probe it leaves with a bracket wider than TOL_PS is an error naming the deck, never a value."""
+    m = {**_meas(0, 0), "sw_0": 1.7, "sn_0": 30}
+    with pytest.raises(RunError, match=r"deck.sp: probe 0 .*bracket of 1.7 ps > 1 ps"):
+        search_values(m, [("setup_rise_c0.01_d0.01_D_v0", "delay", -1.0)], 0.1, "deck.sp", tol_ps=1.0)
+    m["sw_0"] = 0.95
+    ok = search_values(m, [("setup_rise_c0.01_d0.01_D_v0", "delay", -1.0)], 0.1, "deck.sp", tol_ps=1.0)
+    assert ok[0]["bracket_ps"] == 0.95 and ok[0]["transients"] == 30

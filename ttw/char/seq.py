@@ -14,13 +14,16 @@ Stages (issue 20, first landing step; method and measured figures in reports/seq
                     a latch's D -> Q: one instance per load, one transient per related-pin slew (the
                     related pin's PWL altered between them), on the kit's own del grid of the arc.
   search decks      (ttw/decks/seq_search.sp) setup / hold / recovery / removal / min_pulse_width: every
-                    table point ("probe") bisects its own variable x (a data or asynchronous edge time,
-                    or a pulse width) inside one ngspice .control loop: a transient at the generous end
-                    (reference delay d_ref), one at the violating end (must fail), ceil(log2(bracket /
-                    1 ps)) rounds (12 for the 3.0-3.5 ns brackets: final bracket <= 0.86 ps), a final
-                    transient at the answer (delay re-measured): 15 transients per point. The probes of a
-                    deck run one after the other in one process and one instance (`alter` of the PWLs
-                    and the load between them); PROBES_PER_DECK per deck.
+                    table point ("probe") searches its own variable x (a data or asynchronous edge time,
+                    or a pulse width) inside one ngspice .control loop, within a bracket of 3.0-3.5 ns:
+                    a transient at the generous end (reference delay d_ref), a first point predicted from
+                    the table's neighbours already measured in the deck (`predictors`), steps of growing
+                    size away from it until the other side is met, then safeguarded regula falsi on the
+                    pass margin down to a bracket <= TOL_PS (1 ps) whose two ends were simulated
+                    (`_search_control`; the bisection of issue 20, 15 transients a point, is kept as
+                    SEARCH = "bisect"). The probes of one table run one after the other in one process
+                    and one instance (`alter` of the PWLs and the load between them), in table order;
+                    small tables share a deck (PROBES_PER_DECK).
                     Criterion: the kit's `violation_delay_degrade_pct` (10 on every sky130 hd group): pass
                     <=> Q has crossed 50 % at t_ref + (1 + 0.10) d_ref and still holds the new value at
                     the final check (12.5 ns); "stay" probes (removal, a latch's hold): Q never goes
@@ -65,15 +68,26 @@ from .pincap import pincap_deck
 TSTEP_PS = 30.0        # max step of the c2q and search decks: the six 0.01 ns dfxtp_1 probes are
                        # bit-identical at 30, 10 and 2 ps; over 186 probes 30 vs 10 ps: 183 within
                        # 1 ps, worst 1.66 ps (prototype measurement, reports/seq_tt.md)
+SEARCH_TSTEP_PS = TSTEP_PS   # max step of the search decks
 FUNC_TSTEP_PS = 20.0   # print step of the structure deck; its max step is FUNC_TMAX_PS
 FUNC_TMAX_PS = 300.0   # the structure deck reads logic levels only (ttw.measure.seq.samples: 10 / 40-60 / 90 %
                        # bands), at ngspice's default tolerances: measured against 20 ps and reltol=3e-5 on
                        # dfrtp_1 (97 samples) and sdfbbn_1 (4610): the same level at every sample, largest
                        # difference 30 mV; CPU 4.0x / 5.5x less (3.0 -> 0.75 s, 140 -> 25 s)
-TOL_PS = 1.0           # bisection: final bracket <= 1 ps
+TOL_PS = 1.0           # search: final bracket <= 1 ps
+SEARCH = "secant"      # constraint search: "secant" (safeguarded regula falsi on the pass margin, issue 22) or
+                       # "bisect" (the form before it, kept for studies); both: the passing end of a final
+                       # bracket <= TOL_PS whose two ends were simulated
+SECANT_NUDGE = 0.4     # x TOL_PS: how far a regula-falsi point is moved towards the end not updated last
+PAR_STEP_PS = 8.0      # first step away from a predicted first point (ttw.char.seq.predictors): 'par'
+NEAR_STEP_PS = 64.0    # 'near' (128: the same count on dfxtp_1 + dfrtp_1)
+VEC_STEP_PS = 16.0     # 'vec'
+COLD_STEP_PS = 64.0    # a table's first point (from the probe's x_guess: 0, the clock edge; pulse widths
+MPW_GUESS_NS = 0.1     # 0.1 ns: sky130 hd raw widths 0.08-0.26 ns at tt)
 LOAD_PF = 0.0017       # Q load of the constraint probes (about one hd input); dfxtp_1 setup rise:
                        # 0.0005 pF moves answers by +0.0..+0.9 ps, 0.01 pF by -2.5..-6.8 ps
-PROBES_PER_DECK = 7    # probes run one after the other in one ngspice process
+PROBES_PER_DECK = 9    # probes run one after the other in one ngspice process: one table each (a sky130
+                       # 3x3), small tables together up to this count (a larger table is one deck)
 PERIOD = 8.0           # ns, clock period of the c2q decks
 T_INIT = 1.5           # ns: first clock edge (captures the initial state); inactive again at T_INIT + 3
 T_CLK2 = 9.0           # ns: the measured clock edge of a probe
@@ -391,8 +405,11 @@ def infer(levels: list, events, ins: list[str]) -> dict:
     flip-flop (clock c, data d, edge e): outside forcing, Q changes only at c -> e and then equals d;
     latch (enable c, data d, level L): Q == d whenever c == L, Q holds otherwise.
     Returns {"forcing": [(pin, level, q)], "candidates": [dict]}."""
-    if levels and levels[0] == "Z":     # the DC state of a storage loop may sit at mid-supply
-        levels = [None] + list(levels[1:])
+    # the DC state of a storage loop may sit at mid-supply, and a simulated loop stays there until an input
+    # change forces it: every sample before the first logic level is unknown (sky130 dlxtp_1 at
+    # ss_n40C_1v28: Q at 0.4997 VDD for the walk's first three samples, GATE closed)
+    k0 = next((k for k, x in enumerate(levels) if x in ("0", "1")), len(levels))
+    levels = [None] * k0 + list(levels[k0:])
     if "Z" in levels:
         raise RunError("output goes to high impedance in a cell with state: not supported")
     q = [None if x is None else int(x) for x in levels]
@@ -915,6 +932,7 @@ class Probe:
     mode: str = "delay"
     tref_kx: float = 0.0
     stay_from: float = 0.0
+    x_guess: float = 0.0        # the search's first point for a table's first probe (clamped into the bracket)
 
     def __post_init__(self):
         if self.tend is None:
@@ -1018,7 +1036,8 @@ def mpw_probe(st: Structure, vdd: float, th: Thresholds, cs: float, high: bool) 
     # push-out (it falls again with the pulse, so no final-value check)
     mode = "pass" if st.kind == "icg" and active_pulse else "delay"
     return Probe(f"mpw_{st.clock}_{'high' if high else 'low'}_c{cs:g}", fixed, st.clock, pts, _t(3.0), 0.0, ta,
-                 "rise", (st.clock, st.clock, "min_pulse_width", table, cs, None, 0), clip=r, mode=mode)
+                 "rise", (st.clock, st.clock, "min_pulse_width", table, cs, None, 0), clip=r, mode=mode,
+                 x_guess=MPW_GUESS_NS)
 
 
 def async_mpw_probe(st: Structure, which: str, vdd: float, th: Thresholds, rs: float) -> Probe:
@@ -1037,7 +1056,7 @@ def async_mpw_probe(st: Structure, which: str, vdd: float, th: Thresholds, rs: f
              **st.others_held(pin, vdd)}
     table = "rise_constraint" if level else "fall_constraint"
     return Probe(f"mpw_{pin}_c{rs:g}", fixed, pin, pts, _t(3.0), 0.0, ta, "fall" if qv else "rise",
-                 (pin, pin, "min_pulse_width", table, rs, None, 0), clip=r)
+                 (pin, pin, "min_pulse_width", table, rs, None, 0), clip=r, x_guess=MPW_GUESS_NS)
 
 
 def recovery_probe(st: Structure, which: str, vdd: float, th: Thresholds, cs: float, rs: float, kind: str,
@@ -1186,7 +1205,7 @@ def search_deck(kit: Kit, cell: str, pvt: PVT, th: Thresholds, subckt: str, out:
     inst = [instance(cell, pins, conn, "0"), f"Cq q 0 {fnum(p0.load_pf)}p"]
     tstop = max(p.tend for p in probes) + 0.05
     half = fnum(th.out_rise * vdd)
-    tran = f"tran {TSTEP_PS:g}p {fnum(tstop * 1e-9)}"
+    tran = f"tran {SEARCH_TSTEP_PS:g}p {fnum(tstop * 1e-9)}"
 
     def set_x(i, p, xv):
         L = [f"let u{i} = {xv} + ({fnum(p.clip)} - {xv}) * ({xv} gt {fnum(p.clip)})"]
@@ -1226,36 +1245,229 @@ def search_deck(kit: Kit, cell: str, pvt: PVT, th: Thresholds, subckt: str, out:
     def ref_lines(i, p):     # before the transient, in const
         return [f"let tr{i} = ({fnum(p.tref)} + {fnum(p.tref_kx)} * x{i}) * 1e-9", f"let td{i} = tr{i} - 0.2e-9"]
 
+    def margin_lines(i, p):
+        """m{i}: the signed margin of the pass criterion in volts (> 0 <=> pass, exactly the decision of
+        ok_lines): the distance of v(Q) from 50 % on the side it must be, the smaller of the two checks of a
+        delay probe; continuous in x, so the root of m is what the search interpolates."""
+        if p.mode == "stay":
+            ext, sg = ("min", 1) if p.qdir == "rise" else ("max", -1)
+            L = [f"meas tran qa{i} {ext} v(q) from={fnum(p.stay_from * 1e-9)} to={fnum(p.tend * 1e-9)}",
+                 f"let m{i} = {sg} * (qa{i} - {half})"]
+        else:
+            sg = 1 if p.qdir == "rise" else -1
+            L = [f"meas tran qa{i} find v(q) at=$&tt{i}", f"let m{i} = {sg} * (qa{i} - {half})"]
+            if p.mode != "pass":
+                L += [f"meas tran qe{i} find v(q) at={fnum(p.tend * 1e-9)}", f"let me{i} = {sg} * (qe{i} - {half})",
+                      f"let m{i} = m{i} - (m{i} - me{i}) * (m{i} gt me{i})"]
+        return L + [f"set m{i} = \"$&m{i}\""]
+
     drop = ["setplot const", "destroy all"]
     C = ["save v(q)"]
+    preds = predictors(probes)
     for i, p in enumerate(probes):
         C.append(f"* ======== probe {i}: {p.name}")
         C += [f"alter @v_{pin.lower()}[pwl] = [ {_vec(pts)} ]" for pin, pts in sorted(p.fixed.items())]
         C += [f"alter cq = {fnum(p.load_pf * 1e-12)}", f"let xp{i} = {fnum(p.x_pass)}", f"let xf{i} = {fnum(p.x_fail)}"]
-        C.append("* reference at the generous end: d_ref")
-        C += [f"let x{i} = xp{i}"] + set_x(i, p, f"x{i}") + ref_lines(i, p) + [tran] + delay_lines(i, p, "dr")
-        C += drop + [f"let dr{i} = $dr{i}", f"echo \"sref_{i} = $&dr{i}\""]
-        C.append("* the violating end must fail")
-        C += [f"let x{i} = xf{i}"] + set_x(i, p, f"x{i}") + tt_line(i, p) + [tran] + ok_lines(i, p)
-        C += drop + [f"echo \"sfail_{i} = $ok{i}\""]
-        nr = n_rounds(p)
-        C += [f"* bisection: {nr} rounds", "let k = 0", f"while k lt {nr}"]
-        B = [f"let x{i} = (xp{i} + xf{i}) / 2"] + set_x(i, p, f"x{i}") + tt_line(i, p) + [tran] + ok_lines(i, p)
-        B += drop + [f"echo \"ttw round $&k probe {i} x $&x{i} ok $ok{i}\"",
-                     f"if $ok{i} gt 0", f"  let xp{i} = x{i}", "else", f"  let xf{i} = x{i}", "end", "let k = k + 1"]
-        C += ["  " + b for b in B] + ["end"]
-        C.append("* final check at the passing end, delay re-measured")
-        C += [f"let x{i} = xp{i}"] + set_x(i, p, f"x{i}") + ref_lines(i, p) + tt_line(i, p) + [tran] \
-            + delay_lines(i, p, "dfin")
-        C += drop + [f"echo \"sx_{i} = $&xp{i}\"", f"echo \"sxf_{i} = $&xf{i}\"", f"echo \"sdf_{i} = $dfin{i}\""]
+        if SEARCH == "bisect":
+            C += _bisect_control(i, p, set_x, ref_lines, tt_line, ok_lines, delay_lines, drop, tran)
+        else:
+            C += _search_control(i, p, preds[i], set_x, ref_lines, tt_line, margin_lines, delay_lines, drop, tran,
+                                  degrade, half)
     names = "\n".join(f"*   {i}: {p.name}  x in [{p.x_fail:g}, {p.x_pass:g}] ns, {n_rounds(p)} rounds, "
                       f"load {p.load_pf:g} pF" for i, p in enumerate(probes))
     nr = {n_rounds(p) for p in probes}
     return render("seq_search", cell=cell, title=title, corner=pvt.corner, vdd=fnum(vdd), temp=fnum(pvt.temp),
                   degrade=f"{degrade:g}", tol=f"{TOL_PS:g}", vout_pct=f"{th.out_rise * 100:g}",
-                  rounds_text=f"{'/'.join(str(n) for n in sorted(nr))} rounds", tstep=f"{TSTEP_PS:g}p",
+                  method=(f"{'/'.join(str(n) for n in sorted(nr))} rounds of bisection on x (final bracket <= "
+                          f"{TOL_PS:g} ps), a final transient at the passing end (delay re-measured)"
+                          if SEARCH == "bisect" else
+                          f"then safeguarded regula falsi on the pass margin (at most {'/'.join(str(2 * n + 2) for n in sorted(nr))} "
+                          f"rounds, final bracket <= {TOL_PS:g} ps; the delay at the answer from the transient that "
+                          f"made it the passing end)"), tstep=f"{SEARCH_TSTEP_PS:g}p",
                   probes=names, models=kit.model_line(pvt.corner), subckt=subckt.strip(),
                   sources="\n".join(src), instances="\n".join(inst), control="\n".join(C))
+
+
+def _bisect_control(i, p, set_x, ref_lines, tt_line, ok_lines, delay_lines, drop, tran) -> list[str]:
+    """The search before issue 22's speed step (SEARCH = "bisect", kept for studies): a reference at the
+    generous end, the violating end, n_rounds of bisection, a final transient at the passing end."""
+    C = ["* reference at the generous end: d_ref"]
+    C += [f"let x{i} = xp{i}"] + set_x(i, p, f"x{i}") + ref_lines(i, p) + [tran] + delay_lines(i, p, "dr")
+    C += drop + [f"let dr{i} = $dr{i}", f"echo \"sref_{i} = $&dr{i}\""]
+    C.append("* the violating end must fail")
+    C += [f"let x{i} = xf{i}"] + set_x(i, p, f"x{i}") + tt_line(i, p) + [tran] + ok_lines(i, p)
+    C += drop + [f"echo \"sfail_{i} = $ok{i}\""]
+    nr = n_rounds(p)
+    C += [f"* bisection: {nr} rounds", "let k = 0", f"while k lt {nr}"]
+    B = [f"let x{i} = (xp{i} + xf{i}) / 2"] + set_x(i, p, f"x{i}") + tt_line(i, p) + [tran] + ok_lines(i, p)
+    B += drop + [f"echo \"ttw round $&k probe {i} x $&x{i} ok $ok{i}\"",
+                 f"if $ok{i} gt 0", f"  let xp{i} = x{i}", "else", f"  let xf{i} = x{i}", "end", "let k = k + 1"]
+    C += ["  " + b for b in B] + ["end"]
+    C.append("* final check at the passing end, delay re-measured")
+    C += [f"let x{i} = xp{i}"] + set_x(i, p, f"x{i}") + ref_lines(i, p) + tt_line(i, p) + [tran] \
+        + delay_lines(i, p, "dfin")
+    C += drop + [f"echo \"sx_{i} = $&xp{i}\"", f"echo \"sxf_{i} = $&xf{i}\"", f"echo \"sdf_{i} = $dfin{i}\"",
+                 f"echo \"sn_{i} = {nr + 3}\""]
+    return C
+
+
+def _series(p: Probe) -> tuple:
+    """The table a probe belongs to: (pin, related_pin, timing_type, table, sensitising vector)."""
+    return p.key[:4] + p.key[6:7]
+
+
+def predictors(probes: list[Probe]) -> list[tuple[str, tuple, float]]:
+    """Per probe of one deck: (kind, earlier probe indices, first step ps) for the search's first point.
+    'par': x[a] + x[b] - x[c], the table's neighbours in both directions (the answer one row up moved
+    by this row's step); 'vec': the same table point under the first sensitising vector (a pin of a
+    several-pin next_state is measured under each); 'near': x[a], the previous point of the row (or of
+    the column at a row's start); 'cold': the probe's own x_guess. Measured on the six-cell sample
+    (bisection at 10 ps, 525 probes, sky130 tt): |prediction - answer| median 3.4 ps (p90 22 ps) for
+    'par', 5.8 ps (p90 62 ps) for 'vec', 59-115 ps for 'near' (the first steps: PAR_STEP_PS, VEC_STEP_PS,
+    NEAR_STEP_PS)."""
+    pos: dict = {}
+    for i, p in enumerate(probes):
+        pos.setdefault(_series(p), {})[p.key[4:6]] = i
+    out = []
+    for i, p in enumerate(probes):
+        pts = pos[_series(p)]
+        cs = sorted({c for c, _ in pts})
+        ds = sorted({d for _, d in pts if d is not None})
+        c, d = p.key[4:6]
+        ci = cs.index(c)
+        di = ds.index(d) if d is not None else 0
+        at = (lambda a, b: pts.get((cs[a], ds[b] if d is not None else None)))
+        ref = [at(ci, di - 1) if di else None, at(ci - 1, di) if ci else None,
+               at(ci - 1, di - 1) if ci and di else None]
+        ok = [r is not None and r < i for r in ref]
+        v0 = pos.get(p.key[:4] + (0,), {}).get(p.key[4:6]) if p.key[6] else None
+        if all(ok):
+            out.append(("par", tuple(ref), PAR_STEP_PS))
+        elif v0 is not None and v0 < i:
+            out.append(("vec", (v0,), VEC_STEP_PS))
+        elif ok[0]:
+            out.append(("near", (ref[0],), NEAR_STEP_PS))
+        elif ok[1]:
+            out.append(("near", (ref[1],), NEAR_STEP_PS))
+        else:
+            out.append(("cold", (), COLD_STEP_PS))
+    return out
+
+
+def _search_control(i, p, pred, set_x, ref_lines, tt_line, margin_lines, delay_lines, drop, tran, degrade: float,
+                    half: str) -> list[str]:
+    """The constraint search (SEARCH = "secant"): the same bracket, the same decision per transient and the
+    same answer rule as the bisection (the passing end of a final bracket <= TOL_PS whose two ends were
+    simulated), fewer transients.
+      1. a reference at the generous end: d_ref (the criterion's base) and its margin m (volts, > 0 <=>
+         pass: search_deck's margin_lines, the decision of the bisection's ok_lines);
+      2. a first point predicted from the answers of the table's neighbours already measured in this deck
+         (`predictors`), or the probe's x_guess for a table's first point; then steps of growing size
+         (the first PAR / NEAR / COLD_STEP_PS, doubled each time) away from it until the other side is
+         met. Towards the violating end the last step is the violating end itself (which must fail: if it
+         passes, sfail = 1 and ttw.char.seq runs the probe again on a longer timeline, as before); towards
+         the generous end the bracket closes on the reference's own transient;
+      3. safeguarded regula falsi inside that bracket: the root of the straight line through the two
+         ends' margins (Illinois: the margin of an end kept twice in a row is halved), moved SECANT_NUDGE x
+         TOL_PS towards the end not updated last and kept that far inside; a bisection whenever the bracket
+         is not half of what it was two rounds before; until the bracket is <= TOL_PS. (Measured on dfxtp_1
+         and dfrtp_1: bisecting instead while the violating end's margin is saturated, Q not having moved,
+         cost 6 % more transients.)
+    The delay at the answer is the one measured in the transient that made it the passing end (the
+    bisection's final transient re-ran that same deck state)."""
+    tol = TOL_PS * 1e-3
+    nudge = SECANT_NUDGE * tol
+    kmax = 2 * n_rounds(p) + 2
+    sg = 1.0 if p.x_pass > p.x_fail else -1.0            # the generous direction of x
+    kind, refs, step = pred
+    step = _t(step)      # a stretched timeline (slower slews) stretches the first step with it
+    lo, hi = min(p.x_pass, p.x_fail) + tol, max(p.x_pass, p.x_fail) - tol
+    if kind == "par":
+        g = f"xp{refs[0]} + xp{refs[1]} - xp{refs[2]}"
+    elif kind in ("near", "vec"):
+        g = f"xp{refs[0]}"
+    else:
+        g = fnum(p.x_guess)
+
+    def evaluate(x: str) -> list[str]:
+        """One transient at x = the vector `x`: m{i}, dq{i} (the delay where it passes) back in const."""
+        L = [f"let x{i} = {x}"] + set_x(i, p, f"x{i}") + ref_lines(i, p) + tt_line(i, p) + [tran] \
+            + margin_lines(i, p)
+        if p.mode == "stay":
+            L += [f"let dq{i} = 1e-9", f"set dq{i} = \"$&dq{i}\""]
+        else:
+            L += [f"if m{i} gt 0", f"  meas tran tq{i} when v(q)={half} {p.qdir}=1 td=$&td{i}",
+                  f"  let dq{i} = tq{i} - tr{i}", "else", f"  let dq{i} = 0", "end", f"set dq{i} = \"$&dq{i}\""]
+        return L + drop + [f"let m{i} = $m{i}", f"let nt{i} = nt{i} + 1"]
+
+    def passed() -> list[str]:
+        return [f"let xp{i} = x{i}", f"let mp{i} = m{i}", f"let dfin{i} = $dq{i}"]
+
+    def failed() -> list[str]:
+        return [f"let xf{i} = x{i}", f"let mf{i} = m{i} - (m{i} + 1e-6) * (m{i} gt -1e-6)"]
+
+    C = ["* reference at the generous end: d_ref and its margin", f"let nt{i} = 1"]
+    C += [f"let x{i} = xp{i}"] + set_x(i, p, f"x{i}") + ref_lines(i, p) + [tran] + delay_lines(i, p, "dr")
+    if p.mode != "stay":
+        C += [f"let tt{i} = tr{i} + {fnum(1 + degrade)} * dq{i}"]
+    C += margin_lines(i, p)
+    C += drop + [f"let dr{i} = $dr{i}", f"echo \"sref_{i} = $&dr{i}\"", f"let dfin{i} = dr{i}",
+                 f"let mp{i} = $m{i}", f"echo \"smp_{i} = $&mp{i}\"",
+                 f"let mp{i} = mp{i} + (1e-3 - mp{i}) * (mp{i} lt 1e-3)", f"let okf{i} = 0"]
+    C.append(f"* first point ({kind}{' from probes ' + ', '.join(map(str, refs)) if refs else ''}), kept "
+             f"{fnum(tol)} ns inside the bracket")
+    C += [f"let g{i} = {g}", f"let g{i} = g{i} + ({fnum(lo)} - g{i}) * (g{i} lt {fnum(lo)})",
+          f"let g{i} = g{i} + ({fnum(hi)} - g{i}) * (g{i} gt {fnum(hi)})"]
+    C += evaluate(f"g{i}")
+    C += [f"let dd{i} = {fnum(step * 1e-3)}", f"let sd{i} = {fnum(-sg)} * (m{i} gt 0) + {fnum(sg)} * (m{i} le 0)",
+          f"if m{i} gt 0"] + ["  " + l for l in passed()] + ["else"] + ["  " + l for l in failed()] + ["end"]
+    C += [f"* steps of {step:g} ps, doubled, away from the first point until the other side is met",
+          "let k = 0", f"while k lt 40",
+          f"  let xn{i} = x{i} + sd{i} * dd{i}",
+          # towards the generous end: past it, the bracket closes on the reference
+          f"  if (sd{i} eq {fnum(sg)}) * ((xn{i} - {fnum(p.x_pass)}) * {fnum(sg)} ge 0)",
+          f"    let xf{i} = x{i}", f"    let mf{i} = m{i} - (m{i} + 1e-6) * (m{i} gt -1e-6)",
+          f"    let xp{i} = {fnum(p.x_pass)}", "    break", "  end",
+          # towards the violating end: never past it
+          f"  let xn{i} = xn{i} + ({fnum(p.x_fail)} - xn{i}) * ((xn{i} - {fnum(p.x_fail)}) * {fnum(sg)} lt 0)"]
+    B = evaluate(f"xn{i}")
+    B += [f"echo \"ttw step $&k probe {i} x $&x{i} m $&m{i} d $dq{i}\"",
+          f"if sd{i} eq {fnum(sg)}",
+          f"  if m{i} gt 0"] + ["    " + l for l in passed()] + ["    break", "  end"] + \
+         ["  " + l for l in failed()] + \
+         ["else",
+          f"  if m{i} le 0"] + ["    " + l for l in failed()] + ["    break", "  end"] + \
+         ["  " + l for l in passed()] + \
+         [f"  if abs(x{i} - {fnum(p.x_fail)}) lt 1e-9", f"    let okf{i} = 1", "    break", "  end",
+          "end", f"let dd{i} = 2 * dd{i}", "let k = k + 1"]
+    C += ["  " + b for b in B] + ["end", f"echo \"sfail_{i} = $&okf{i}\""]
+    C += [f"* safeguarded regula falsi: at most {kmax} rounds to a bracket <= {TOL_PS:g} ps",
+          f"let w1{i} = 1e9", f"let w2{i} = 1e9", f"let last{i} = 0",
+          f"let k = {kmax} * okf{i}", f"while k lt {kmax}"]
+    B = [f"let w{i} = abs(xp{i} - xf{i})",
+         f"if w{i} le {fnum(tol)}", "  break", "end",
+         f"let lam{i} = mf{i} / (mf{i} - mp{i})",
+         f"let c{i} = xf{i} + lam{i} * (xp{i} - xf{i})",
+         f"let xs{i} = xp{i} + (xf{i} - xp{i}) * (last{i} gt 0)",
+         f"let c{i} = c{i} + {fnum(nudge)} * (2 * (xs{i} gt c{i}) - 1) * (last{i} ne 0)",
+         f"let lo{i} = xf{i} + (xp{i} - xf{i}) * (xp{i} lt xf{i}) + {fnum(nudge)}",
+         f"let hi{i} = xp{i} + (xf{i} - xp{i}) * (xp{i} lt xf{i}) - {fnum(nudge)}",
+         f"let c{i} = c{i} + (lo{i} - c{i}) * (c{i} lt lo{i})",
+         f"let c{i} = c{i} + (hi{i} - c{i}) * (c{i} gt hi{i})",
+         f"let bis{i} = w{i} gt 0.5 * w2{i}",
+         f"let c{i} = c{i} + ((xp{i} + xf{i}) / 2 - c{i}) * bis{i}",
+         f"let w2{i} = w1{i}", f"let w1{i} = w{i}"]
+    B += evaluate(f"c{i}")
+    B += [f"echo \"ttw round $&k probe {i} x $&x{i} m $&m{i} bis $&bis{i} d $dq{i}\"",
+          f"if m{i} gt 0"] + ["  " + l for l in passed()] + \
+         [f"  let mf{i} = mf{i} / (1 + (last{i} gt 0))", f"  let last{i} = 1",
+          "else"] + ["  " + l for l in failed()] + \
+         [f"  let mp{i} = mp{i} / (1 + (last{i} lt 0))", f"  let last{i} = -1",
+          "end", "let k = k + 1"]
+    C += ["  " + b for b in B] + ["end"]
+    C += [f"let sw{i} = abs(xp{i} - xf{i}) * 1e3", f"echo \"sx_{i} = $&xp{i}\"", f"echo \"sxf_{i} = $&xf{i}\"",
+          f"echo \"sdf_{i} = $&dfin{i}\"", f"echo \"sn_{i} = $&nt{i}\"", f"echo \"sw_{i} = $&sw{i}\""]
+    return C
 
 
 # ------------------------------------------------------------------------------------------ the plan
@@ -1558,11 +1770,20 @@ def _decks(kit: Kit, cell: str, pvt: PVT, pl: SeqPlan, st: Structure, th: Thresh
 
 
 def _search_jobs(kit: Kit, pl: SeqPlan, th: Thresholds, probes: list[Probe], stem: str, title) -> list[tuple]:
-    """[(probes, Job)]: the probes in ceil(n / PROBES_PER_DECK) decks of near-equal size (every nd-th
-    probe), named <pvt>__<cell>__<stem><n>, title(n, nd, probes) in each deck's header; rendered under
-    the timeline in force."""
-    nd = math.ceil(len(probes) / PROBES_PER_DECK)
-    chunks = [probes[k::nd] for k in range(nd)] if probes else []
+    """[(probes, Job)]: the probes of each table (under every sensitising vector) together in one deck, in
+    table order, so that each point's search starts from its neighbours' answers (`predictors`); small tables
+    (pulse widths) share a deck up to PROBES_PER_DECK probes. Named <pvt>__<cell>__<stem><n>, title(n,
+    nd, probes) in each deck's header; rendered under the timeline in force."""
+    groups: dict = {}
+    for p in probes:            # a table under all its sensitising vectors together ('vec' predictions)
+        groups.setdefault(p.key[:4], []).append(p)
+    chunks: list[list[Probe]] = []
+    for g in groups.values():
+        g = sorted(g, key=lambda p: p.key[6])        # the first vector's points first (stable: table order)
+        if chunks and len(chunks[-1]) + len(g) <= PROBES_PER_DECK:
+            chunks[-1] += g
+        else:
+            chunks.append(g)
     return [(ch, Job(f"{pl.pvt.name}__{pl.cell}__{stem}{n + 1}",
                      search_deck(kit, pl.cell, pl.pvt, th, pl.subckt, pl.st.out, ch, pl.degrade,
                                  title(n, len(chunks), ch))))
@@ -1573,7 +1794,7 @@ def _search_records(pl: SeqPlan, ch: list, job: Job, r: dict, lenient: bool = Fa
     """One search deck's result per probe (ttw.measure.seq.search_values) with its key, mode and deck."""
     from ..run.runner import deck_dir
     vals = search_values(r["meas"], [(p.name, p.mode, p.x_fail) for p in ch], pl.degrade,
-                         str(deck_dir() / f"{job.name}.sp"), lenient=lenient)
+                         str(deck_dir() / f"{job.name}.sp"), lenient=lenient, tol_ps=TOL_PS)
     return [{**v, "key": p.key, "mode": p.mode, "deck": job.name} for p, v in zip(ch, vals)]
 
 

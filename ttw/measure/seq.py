@@ -62,13 +62,14 @@ def c2q_tables(meas: dict, nslews: int, nloads: int, qdirs: list[str], vdd: floa
 
 
 def search_values(meas: dict, probes: list[tuple[str, str, float]], degrade: float, deck: str,
-                  lenient: bool = False) -> list[dict]:
+                  lenient: bool = False, tol_ps: float = 1.0) -> list[dict]:
     """probes: (name, mode 'delay' | 'pass' | 'stay', x_fail ns) per probe in deck order ('pass': a
     delay probe without the final-value check). Per probe: x (the
     passing end of the final bracket, ns), x_fail, bracket_ps, d_ref / d_final (ns; 1.0 = "held" for a
     stay probe) and pushout (d_final / d_ref - 1, delay probes). lenient: a probe whose violating end
     passes is {"name", "again": True} (ttw.char.seq runs it once more on a longer timeline) instead of an
-    error."""
+    error. A search that reports its final bracket (sw_i, ps) must have closed it to tol_ps; its
+    transient count (sn_i) is kept as "transients"."""
     out = []
     for i, (name, mode, x_fail) in enumerate(probes):
         keys = [f"sref_{i}", f"sfail_{i}", f"sx_{i}", f"sxf_{i}", f"sdf_{i}"]
@@ -102,5 +103,12 @@ def search_values(meas: dict, probes: list[tuple[str, str, float]], degrade: flo
                 raise RunError(f"{deck}: probe {i} ({name}): the answer pushes the delay out by "
                                f"{100 * r['pushout']:.1f} % > {100 * degrade:g} %")
         r["bracket_ps"] = abs(r["x"] - r["x_fail"]) * 1e3
+        if f"sw_{i}" in meas:     # the search's own final bracket, at full precision (ps)
+            r["bracket_ps"] = meas[f"sw_{i}"]
+            if r["bracket_ps"] > tol_ps:
+                raise RunError(f"{deck}: probe {i} ({name}): the search stopped with a bracket of "
+                               f"{r['bracket_ps']:.3g} ps > {tol_ps:g} ps")
+        if f"sn_{i}" in meas:
+            r["transients"] = int(meas[f"sn_{i}"])
         out.append(r)
     return out

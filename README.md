@@ -30,7 +30,7 @@ against this order and on any import circle, imports inside functions included).
 | `ttw/decks/` | SPICE templates (`*.sp`, `${name}` placeholders; `seq_func` / `seq_c2q` / `seq_search` for sequential cells) and `render` / `pwl`: nothing here runs or parses; the rendered deck is what runs and what is hashed |
 | `ttw/run/` | `runner.py` (`ngspice -b`, one thread per process, every failure an error naming the deck), `cache.py` (one JSON file per run, key = deck + ngspice version + every included file's bytes), `pool.py` (joblib `-j N`, or `--dask SCHEDULER`, progress, resume); knows decks as text, nothing of cells |
 | `ttw/measure/` | ngspice `.measure` results -> values: delays, transitions and the settle check (`timing.py`), logic levels (`levels.py`), capacitance from charge (`charge.py`), gate C(Vgs) from a constant-current or a voltage ramp (`gatecap.py`), supply / ground energies of the power decks (`power.py`), sequential decks: output samples, clock-to-output tables, constraint-search results (`seq.py`) |
-| `ttw/char/` | what is characterised: `comb.py` (function derived by simulation, sensitising vectors, arcs, timing decks, NLDM tables, the batch), `seq.py` (flip-flops and latches: structure by simulation checked against the kit's ff / latch group, clock-to-output, setup / hold / recovery / removal by bisection in one .control loop per deck, min_pulse_width), `tristate.py` (the disable measurement), `static.py` (cells without arcs: physical-only and tie cells), `supergrid.py` (superset index grids), `pincap.py`, `leakage.py` (per state, stacks), `seqleak.py` (flip-flops and latches: per input vector and Q, each state set by a transient and solved at DC from there), `power.py` (internal power: per-arc rise_power / fall_power and input-pin energy, the kit's convention), `device.py` + `fitting.py` (Id-V sweeps, the first document's model, its fit region), `gatecap.py` (gate C(Vgs) by the document's constant-current method, Cinv), `flavours.py` + `fo4.py` (FO4 inverters and chains), `energy.py` (energy per addition), `extract.py` (Magic + netgen LVS; Tcl in `char/tcl/`) |
+| `ttw/char/` | what is characterised: `comb.py` (function derived by simulation, sensitising vectors, arcs, timing decks, NLDM tables, the batch), `seq.py` (flip-flops and latches: structure by simulation checked against the kit's ff / latch group, clock-to-output, setup / hold / recovery / removal / min_pulse_width by a search in one .control loop per table: predicted first point, doubling steps, regula falsi), `tristate.py` (the disable measurement), `static.py` (cells without arcs: physical-only and tie cells), `supergrid.py` (superset index grids), `pincap.py`, `leakage.py` (per state, stacks), `seqleak.py` (flip-flops and latches: per input vector and Q, each state set by a transient and solved at DC from there), `power.py` (internal power: per-arc rise_power / fall_power and input-pin energy, the kit's convention), `device.py` + `fitting.py` (Id-V sweeps, the first document's model, its fit region), `gatecap.py` (gate C(Vgs) by the document's constant-current method, Cinv), `flavours.py` + `fo4.py` (FO4 inverters and chains), `energy.py` (energy per addition), `extract.py` (Magic + netgen LVS; Tcl in `char/tcl/`) |
 | `ttw/liberty/` | the typed model (`model.py`: `Library`, `Cell`, `Pin` (with `clock`), `PgPin`, `TimingArc` (any timing_type, constraint tables, a comment), `Table` with its own grid, `LeakageState`, `InternalPower`, `Sequential` (ff / latch group)), the builder from characterisation results (`builder.py`: superset tables, internal power, worst case over vectors, conditional arcs, pins, leakage), `reader.py` (liberty-parser), `writer.py` (also `write_cells`: one file per cell and PVT; NaN / inf refused naming file, cell, arc, table), `merge.py`; `python -m ttw.liberty merge` |
 | `ttw/check/` | OpenSTA and Yosys runs (`__init__.py`, Tcl beside it; `yosys_synth_seq` maps with `dfflibmap -liberty` + `abc -liberty`, `sta_clocked` times a clocked netlist), the kit comparison (delay, transition, constraint and internal-power tables) and off-grid check (`compare.py`), leakage vs the kit (`leakage.py`), report_power against our tables (`power.py`), end-to-end power of a mapped adder against ngspice (`adder_power.py`: VCD from iverilog + our SDF, or the ngspice run's SAIF), FO4 by STA (`fo4.py`), timed paths with SPEF and SDF (`paths.py`), register-to-register min period and hold against ngspice bisection on the same netlist (`reg2reg.py`, `reg2reg_sta.tcl`), a design on a Liberty (`design.py`: Yosys `yosys_design.tcl` + `abc_design.script`, OpenSTA `sta_slacks.tcl`: worst paths, every endpoint's slack, a path re-timed on the same edges) |
 | `ttw/watch/` | the regression diff (`diff.py`: timing, constraints, ff / latch groups, pins, leakage, internal power, fingerprints), planted faults (`fault.py`: `kit-vth`, `power-x2`, `shift-setup`, `swap-edge` among them), the one list of unmet figures (`unmet.py`, reads `unmet.toml`) |
@@ -337,11 +337,27 @@ Sequential cells (`ttw/char/seq.py`, issue 20; figures in reports/seq_tt.md):
   equivalent (every input vector) to the kit's declared group, never copied.
 - Clock-to-Q (and clear -> Q, a latch's D -> Q) on the kit's del grid: one instance per load, one
   transient per clock slew (`alter`), as the combinational decks.
-- Setup / hold / recovery / removal / min_pulse_width on the kit's grids by bisection to <= 1 ps inside
-  one ngspice `.control` loop (15 transients per point, 7 points per process); criterion the kit's
-  `violation_delay_degrade_pct` (10): the clock-to-Q delay pushed out by at most 10 % against its value
-  with a generous margin, and Q still holding the value at the end; removal and a latch's hold: Q must
-  not move. Probe load 0.0017 pF.
+- Setup / hold / recovery / removal / min_pulse_width on the kit's grids, each point searched to a final
+  bracket <= 1 ps (both ends simulated; the answer is its passing end) inside one ngspice `.control` loop;
+  criterion the kit's `violation_delay_degrade_pct` (10): the clock-to-Q delay pushed out by at most 10 %
+  against its value with a generous margin, and Q still holding the value at the end; removal and a
+  latch's hold: Q must not move. Probe load 0.0017 pF. The search (issue 22, `ttw.char.seq._search_control`):
+  a transient at the generous end (the reference delay), a first point predicted from the answers of the
+  table's neighbours already measured (one deck holds a table under all its sensitising vectors, in table
+  order: `predictors`), steps doubling away from it until the other side is met (towards the violating
+  end, at last the violating end itself, which must fail), then regula falsi on the pass margin (v(Q)'s
+  distance from 50 % at the deadline, the same pass / fail decision), bisecting whenever the bracket did
+  not halve in two rounds. Against the bisection it replaced (15 transients a point, kept as
+  `SEARCH = "bisect"`), on dfxtp_1, dfrtp_1, dlxtp_1, dlclkp_1, sdfxtp_1, dfbbp_1 at tt (525 points):
+  8.0 transients a point, 1.87x fewer, 1.86x less ngspice CPU; every answer within 0.81 ps of the
+  bisection's (the bound is 1 ps: both are within 1 ps of the same boundary). At ss_n40C_1v28 (dfxtp_1,
+  dfrtp_1, dlxtp_1, 144 points): 1.56x fewer transients, 140 of 141 answers within 1.48 ps; the one
+  other, dlxtp_1 setup rise at a 5 ns GATE / 2.5 ns D slew, has a pass margin that crosses zero three
+  times (the push-out stays within ~1 % of the 10 % over 1.5 ns of D arrival): the bisection took the
+  crossing at -0.255 ns, the new search the one at 2.121 ns, the conservative one (every later arrival
+  passes). bench/bench_search.py prints these figures. A 300 ps max step (instead of 30 ps) would save
+  another 1.6x at tt with answers within 3.6 ps of a 10 ps-step reference there, but at ss_n40C_1v28 it
+  moved answers by up to 21.8 ps (median 2.8 ps): not taken.
 - min_pulse_width: the raw width between the 50 % crossings is measured; the Liberty carries
   max(raw, slew/0.6), the full ramp of the pulse's edges, because that is the kit's convention (its 0.5
   and 1.5 ns columns are exactly 0.8333 and 2.5 ns); the raw values are in a comment of the timing group,

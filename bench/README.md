@@ -100,6 +100,27 @@ files byte for byte (equal). The existing `test_dask_backend_matches_local_pool`
 LocalCluster. Several hosts: README "Several machines: dask.distributed" (same ngspice and ttw, kit at
 the same path, TTW_CACHE and TTW_OUT on a shared filesystem at the same path, one thread per worker).
 
+### 5. The constraint search (session 8)
+
+`python3 bench/bench_search.py [--pvt P] [--cells ...] [--forms bisect:10,bisect:30,secant:30]` runs every
+constraint and pulse-width point of a cell sample (default dfxtp_1, dfrtp_1, dlxtp_1, dlclkp_1, sdfxtp_1,
+dfbbp_1, plain netlists) under each search form (SEARCH:max step ps) and prints decks, probes, ngspice
+CPU, transients, and each form's answers against the first form's. The bisection at 10 ps is the
+reference for the step size; at 30 ps it is the form the new search replaced. Figures (bench/results.txt,
+2026-12-17, 8 cores, this session's other runs on 2 of them):
+
+| form (sky130 tt, 525 points) | transients a point | ngspice CPU | answers vs bisection at 30 ps | vs bisection at 10 ps |
+|---|---|---|---|---|
+| bisection, 30 ps (before) | 15.0 | 759 s | - | worst 1.71 ps, 2 over 1 ps |
+| **search (predicted start, doubling steps, regula falsi), 30 ps** | **8.0** | **408 s (1.86x less)** | **worst 0.81 ps** | worst 1.51 ps, 11 over 1 ps |
+| bisection, 300 ps | 15.0 | 482 s | - | worst 3.42 ps, 18 over 1 ps |
+| search, 300 ps (not taken) | 8.4 | 271 s | - | worst 3.57 ps, 41 over 1 ps |
+
+At ss_n40C_1v28 (dfxtp_1, dfrtp_1, dlxtp_1, 144 points, the timeline stretched 3.3x for the 5 ns slews):
+search 10.9 transients a point against 17.0 (1.56x fewer, 1.53x less CPU), 140 of 141 answers within
+1.48 ps of the bisection's (one pass margin with three zero crossings, README); a 300 ps step there moved
+answers by a median 2.75 ps and up to 21.8 ps against the 10 ps reference: the search decks keep 30 ps.
+
 ## Earlier results (before issue 22; the machine idle except as noted in results.txt)
 
 | measure | value | target |
