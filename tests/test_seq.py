@@ -77,6 +77,18 @@ def test_structure_by_simulation(kit, gate):
     gate("seq structure = kit ff/latch", "dfxtp dfrtp dlxtp", "equivalent", True)
 
 
+def test_structure_latch_resting_mid_supply(kit):
+    """A storage loop solved at DC may rest at mid-supply, and a simulated loop stays there until an input
+    change forces it: dlxtp_1 at ss_n40C_1v28 read Q = 0.4997 VDD for the walk's first three samples (GATE
+    closed), which was refused as high impedance. Those samples are an unknown state; the latch is found."""
+    ss = PVT.parse("ss_n40C_1v28")
+    got = seq.derive_structures(kit, [(DLX, ss)], n_jobs=1)
+    assert got[(DLX, ss.name)] == seq.Structure("latch", "GATE", "rising", "D", "Q")
+    # a Z after the output has reached a logic level is still refused (a cell with state never floats)
+    with pytest.raises(RunError, match="high impedance"):
+        seq.infer(["Z", "0", "Z"], [(1.0, "D", 1, 1), (2.0, "D", 0, 0)], ["D"])
+
+
 def test_check_declared_catches_a_wrong_structure(kit):
     facts = libhdr.cell_facts(kit.shipped_liberty(TT.name), DFR)
     ins = ["CLK", "D", "RESET_B"]
