@@ -175,3 +175,22 @@ def test_matrix_config_grows_to_the_library(kit):
     assert len(expand_cells(kit, [HD + "*"])) == 345
     with pytest.raises(TTWError, match="no_such"):
         expand_cells(kit, [HD + "no_such*"])
+
+
+def test_when_key_matches_same_when(kit):
+    """The library report matches our leakage states to the kit's by when_key (a dict look-up) instead of
+    same_when pair by pair (its report stage took 174 s of a 3313 s whole-library run at tt): on the kit's
+    own states of dfbbp_1 (Q and Q_N) and of a21oi_1, and on our spellings of them, the key is equal
+    exactly where same_when holds."""
+    import itertools
+    import re
+    from ttw.char.power import same_when, when_key
+    ship = kit.shipped_liberty(TT.name)
+    for cell, pair in ((HD + "dfbbp_1", ("Q", "Q_N")), (HD + "a21oi_1", None)):
+        whens = [s["when"] for s in libhdr.reference_leakage(ship, cell)["states"]]
+        whens += ["!(" + w + ")" for w in whens[:4]] + [w.replace("&", " & ") for w in whens[:4]]
+        names = sorted({n for w in whens for n in re.findall(r"[A-Za-z_]\w*", w)} | set(pair or ()))
+        keys = [when_key(w, names, pair) for w in whens]
+        assert len(whens) >= 12
+        for (a, ka), (b, kb) in itertools.combinations(zip(whens, keys), 2):
+            assert (ka == kb) == same_when(a, b, pair), (cell, a, b)

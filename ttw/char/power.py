@@ -329,6 +329,23 @@ def same_when(a: str | None, b: str | None, pair: tuple | None = None) -> bool:
     return True
 
 
+def when_key(a: str | None, names: list[str], pair: tuple | None = None) -> tuple | None:
+    """A `when` string as a hashable function of `names` (its value at every assignment, those with
+    Q_N = !Q only when pair = (Q, Q_N) is given): two `when`s whose names are all in `names` have equal keys
+    exactly when same_when(a, b, pair) holds. None for no `when`. Matching many states by key is linear
+    where same_when pair by pair is quadratic (the library report's leakage against the kit: 6184 states,
+    a few seconds instead of minutes)."""
+    if a is None:
+        return None
+    out = []
+    for v in itertools.product((0, 1), repeat=len(names)):
+        env = dict(zip(names, v))
+        if pair and env[pair[1]] != 1 - env[pair[0]]:
+            continue
+        out.append(bool(eval_function(a, env)))
+    return tuple(out)
+
+
 @dataclass
 class PowerPlan:
     """The power decks of one CellPlan: per timing vector the grid, per input pin its held vectors."""

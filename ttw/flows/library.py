@@ -473,7 +473,7 @@ def add_arguments(p) -> None:
 def leakage_vs_kit(kit: Kit, pvt: PVT, results: list, done: set) -> tuple[list[dict], list[str]]:
     """Per written cell: our leakage against the kit's (nW), state by state (`when` equal as functions,
     ttw.char.power.same_when) and cell_leakage_power. Returns (rows, cells written without leakage)."""
-    from ..char.power import same_when
+    from ..char.power import when_key
     from ..kit.units import power_scale
     ship = kit.shipped_liberty(pvt.name)
     ps = power_scale(libhdr.header(ship).get("leakage_power_unit") or "1nW")
@@ -489,9 +489,17 @@ def leakage_vs_kit(kit: Kit, pvt: PVT, results: list, done: set) -> tuple[list[d
         ratios = []
         st = getattr(getattr(r, "plan", None), "st", None)
         pair = (st.out, st.out_n) if st is not None and st.out_n else None
+        kst = ref.get("states") or []
+        # each `when` as its function of every name either side uses: a dict look-up per state, the same
+        # matches as same_when pair by pair (ttw.char.power.when_key)
+        names = sorted({n for x in kst + lk["states"] if x["when"] for n in re.findall(r"[A-Za-z_]\w*", x["when"])}
+                       | set(pair or ()))
+        by_key: dict = {}
+        for k in kst:
+            by_key.setdefault(when_key(k["when"], names, pair), k)
         for s in lk["states"]:
-            m = [k for k in ref.get("states") or [] if same_when(k["when"], s["when"], pair)]
-            kv = sum(m[0]["power"].values()) * ps if m else None
+            k = by_key.get(when_key(s["when"], names, pair))
+            kv = sum(k["power"].values()) * ps if k else None
             if kv:
                 ratios.append(sum(s["power"].values()) / kv)
         kc = ref.get("cell_leakage_power")
