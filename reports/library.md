@@ -11,8 +11,9 @@ type, per family, leakage, every cell not done with its stage and reason, run co
 
 | kit, PVT | cells asked | written | failed | tables judged | within 25 % | median of table medians | OpenSTA / Yosys | report |
 |---|---|---|---|---|---|---|---|---|
-| **sky130 hd, tt_025C_1v80, every cell** (2026-12-17, the code of 10ba33d) | 428 | **427** | 1 | 6116 | **5050 (82.6 %)** | 16.3 % | 0 warnings / 0 warnings | [sky130_tt_all.md](library/sky130_tt_all.md) |
-| same, combinational + three-state (344) / sequential (63 flops, latches, clock gates) | | | | 4662 / 1454 | 4268 (91.5 %) / 782 (53.8 %) | | | |
+| **sky130 hd, tt_025C_1v80, every cell** (2026-12-17, session 8, the code of 20a2784: the new constraint search; cold) | 428 | **427** | 1 | 6116 | **5051 (82.6 %)** | 16.2 % | 0 warnings / 0 warnings | [sky130_tt_all.md](library/sky130_tt_all.md) |
+| same, combinational + three-state (344) / sequential (63 flops, latches, clock gates) | | | | 4662 / 1454 | 4268 (91.5 %) / 783 (53.9 %) | | | |
+| (session 7, the code of 10ba33d: the bisection; its report replaced by the line above) | 428 | 427 | 1 | 6116 | 5050 | 16.3 % | 0 / 0 | |
 | sky130 hd, tt, `--families` (one cell per family: 158 of 428; c62da72's code) | 158 | 157 | 1 | 2347 | 1902 (81.0 %) | 15.9 % | 0 / 0 | [sky130_tt_families.md](library/sky130_tt_families.md) |
 | sky130 hd, tt, `--families` **with internal power** (d0e16fc's code) | 158 | 157 | 1 | 3107 | 2349 (75.6 %) | | 0 / 0 | [sky130_tt_families_power.md](library/sky130_tt_families_power.md) |
 | same, internal_power rise_power / fall_power tables (plain netlists) | | | | 380 / 380 | 313 (16.3 %) / 134 (33.6 %) median of medians | | | |
@@ -105,19 +106,29 @@ fails is run again with the fixed hold (a2111oi_0).
 
 ## Cost and speed (issue 22's targets; bench/results.txt, bench/bench_library.py)
 
-- **sky130 hd, every cell at tt** (428 cells, kit grid, no power), the ngspice CPU of every deck from the
-  cache entries' own times: **43 248 s = 12.0 core-hours** with this session's decks (sequential searches
+- **sky130 hd, every cell at tt, session 8** (428 cells, kit grid, no power, cold, 8 workers, the machine
+  otherwise idle): **wall 55.2 min** (3313 s for the PVT; 58 min 8 s for the whole process, of which the
+  report stage took 174 s, fixed since: when_key), **25 195 s of ngspice CPU = 7.0 core-hours**, floor on 8
+  cores 52.5 min, **wall / floor 1.05**. By stage: sequential (clock-to-output, searches, pin capacitance)
+  14 406 s = 57 %, combinational timing 9 026 s = 36 %, flip-flop leakage 933 s, structure 532 s, function
+  295 s. Against session 7's 43 248 s: 1.72x less CPU, the sequential stage 2.03x (the search 1.86x on a
+  sample, bench/bench_search.py; the rest is the machine: session 7's run shared its cores with load 10-20).
+  The target of 15 min cold is **not met (3.7x)**.
+- sky130 hd, every cell at tt, session 7: **43 248 s = 12.0 core-hours** (sequential searches
   29 184 s = 67.5 %, combinational timing 12 006 s = 27.8 %, flip-flop leakage 1 114 s, structure 663 s);
-  the same library with the timing decks of the start of the session (settle form): 52 283 s (timing
-  22 153 s). Floor on 8 cores: **90 min**; the target of 15 min cold is **not met** (6x). That first
-  whole-library run took 2 h 09 min wall for the 35 401 s of decks it ran itself (the families' were
-  cached): 7 workers, wall / floor 1.53, the machine shared with the PVT samples and a helper.
+  the same library with the timing decks of the start of that session (settle form): 52 283 s (timing
+  22 153 s). Its first whole-library run took 2 h 09 min wall for the 35 401 s of decks it ran itself (the
+  families' were cached): 7 workers, wall / floor 1.53, the machine shared with the PVT samples and a helper.
 - sky130 families at tt: 17 886 s cold at the start of the session (wall 55.5 min on 8 workers, shared after
   its first quarter; wall / floor 1.49), 15 668 s with this session's decks (structure decks 2 000 -> 289 s,
   timing 4 924 -> 2 870 s; plus 523 s of the new leakage).
-- What is left of the cost is the sequential searches: 15 transients per constraint point (reference,
-  violating end, 12 bisection rounds from a 3.5 ns bracket to 1 ps, final check), each paying for its clock
-  and data edges; a longer max step saves 6-7 % there (bench/results.txt).
+- The sequential searches were 15 transients per constraint point (reference, violating end, 12 bisection
+  rounds from a 3.5 ns bracket to 1 ps, final check). Since session 8 a point starts from its table
+  neighbours' answers and ends by regula falsi: 8.0 transients a point on six cells at tt (README,
+  bench/bench_search.py). What is left: the sequential stage is still 57 % of the CPU (the first point of
+  each table and the table's edges, predicted from one neighbour only, take 9-10 transients; the interior
+  points 6); a 300 ps max step would save 1.6x more at tt but moved ss answers by up to 21.8 ps (not
+  taken); combinational timing is 36 %.
 - Internal power in the library run (families at tt): the power decks cost 8 674 s of ngspice CPU, 3.0x the
   families' timing decks (fixed windows, one instance per load with its own supplies); fall_power is the
   weak table type with plain netlists (134 / 380 within; session 6's extracted single-output sample met the
