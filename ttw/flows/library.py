@@ -497,7 +497,7 @@ def leakage_vs_kit(kit: Kit, pvt: PVT, results: list, done: set) -> tuple[list[d
         by_key: dict = {}
         for k in kst:
             by_key.setdefault(when_key(k["when"], names, pair), k)
-        for s in lk["states"]:
+        for s in lk["states"] if kst else []:    # (a kit with no states matches none: nothing to evaluate)
             k = by_key.get(when_key(s["when"], names, pair))
             kv = sum(k["power"].values()) * ps if k else None
             if kv:
