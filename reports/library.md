@@ -104,6 +104,19 @@ fails is run again with the fixed hold (a2111oi_0).
 - the matrix config takes shell patterns and `@families`; `ttw library --dask` byte-identical to the local
   pool (test).
 
+## What CI keeps of the library (the sample, within its 60-minute budget)
+
+The whole-library runs above are not in CI (55 min on 8 cores for sky130 at tt). `make test` runs, cold, on 2
+cores (session 8: 233 passed, 16 xfailed in 18 min 55 s): the routes of every cell of both kits at their
+typical PVT (interface facts only, tests/test_library.py); `ttw library` on inv_1, buf_1 (a planted netlist
+fault: the failure is a report line naming its deck), conb_1 and decap_3 (written, merged, OpenSTA / Yosys
+zero warnings, inv_1 within the bar); the same command on clkinv_1 and conb_1 through a dask.distributed
+cluster on loopback, byte-identical to the local pool (tests/test_foundation.py); five static cells; the
+constraint search against the bisection on dfxtp_1 (tests/test_search.py); the sequential cells of
+tests/test_seq.py and tests/test_seq_cells.py (dfxtp_1, dfrtp_1, dlxtp_1, dlclkp_1, the second-step flops,
+sg13g2 dfrbp_1 / dlhq_1 / lgcp_1), the leakage per state (tests/test_seqleak.py); and the library's unmet rows
+on one cell each (dlygate4sd1_1, buf_1 power).
+
 ## Cost and speed (issue 22's targets; bench/results.txt, bench/bench_library.py)
 
 - **sky130 hd, every cell at tt, session 8** (428 cells, kit grid, no power, cold, 8 workers, the machine
