@@ -217,7 +217,7 @@ grids (`accuracy_tt.md`), three-state disable rule on both kits (`tristate_disab
 netlist and window (`pincap_tt.md`), sequential cells (`seq_tt.md`), the register-to-register path vs SPICE (`reg2reg_tt.md`), internal power (`power_tt.md`), device
 fingerprints with measured gate capacitance (`device_tt.md`), leakage, energy, extracted vs plain, a sample
 diff, and the previous release's matrix / sg13g2 / FO4 reports. A small Liberty sample is in `samples/`.
-`python3 bench/bench_char.py` prints the speed ratios (see `bench/README.md`). The test run ends with a
+`python3 bench/bench_char.py` prints the speed ratios, `python3 bench/bench_search.py` the constraint search's transients, CPU and answers under several forms, `python3 bench/bench_library.py` a library run's cost (see `bench/README.md`). The test run ends with a
 "landing gate summary" table (each check, its figure, its bar, pass / FAIL / FAIL (unmet: id)), then the
 one list of unmet figures.
 
