@@ -89,6 +89,28 @@ def test_structure_latch_resting_mid_supply(kit):
         seq.infer(["Z", "0", "Z"], [(1.0, "D", 1, 1), (2.0, "D", 0, 0)], ["D"])
 
 
+def test_structure_deck_failure_runs_the_precise_form(kit, monkeypatch):
+    """A structure deck that fails at ngspice's default tolerances is run again in the precise form (reltol
+    3e-5, 20 ps max step; seen: sg13g2 sdfrbpq_1's second walk at fast_1p32V_m40C, timestep too small at
+    4.9 us, which the precise form runs). Planted here: the default-form deck of dfxtp_1 includes a model
+    file that does not exist."""
+    from dataclasses import replace
+
+    from ttw.run.runner import deck_dir
+    real = seq.structure_job
+
+    def planted(kit_, cell, pvt, th, subckt, seed=1, precise=False):
+        job, meta = real(kit_, cell, pvt, th, subckt, seed=seed, precise=precise)
+        if not precise:
+            job = replace(job, deck=job.deck.replace(".include ", ".include /nonexistent/ttw_planted_", 1))
+        return job, meta
+    monkeypatch.setattr(seq, "structure_job", planted)
+    got = seq.derive_structures(kit, [(DFF, TT)], n_jobs=1)
+    assert got[(DFF, TT.name)] == seq.Structure("ff", "CLK", "rising", "D", "Q")
+    text = (deck_dir() / f"{TT.name}__{DFF}__structure_precise.sp").read_text()
+    assert ".option reltol=3e-5" in text and "0 20p" in text
+
+
 def test_check_declared_catches_a_wrong_structure(kit):
     facts = libhdr.cell_facts(kit.shipped_liberty(TT.name), DFR)
     ins = ["CLK", "D", "RESET_B"]

@@ -346,9 +346,11 @@ def walk_events(ins: list[str], vdd: float, th: Thresholds, repeat: int = 2, see
     return events, waves, t
 
 
-def structure_job(kit: Kit, cell: str, pvt: PVT, th: Thresholds, subckt: str, seed: int = 1) -> tuple[Job, dict]:
+def structure_job(kit: Kit, cell: str, pvt: PVT, th: Thresholds, subckt: str, seed: int = 1,
+                  precise: bool = False) -> tuple[Job, dict]:
     """The structure deck of one (cell, PVT) and what `classify` needs besides its result. seed > 1: a
-    second walk (another seed, twice the random changes)."""
+    second walk (another seed, twice the random changes). precise: the form before issue 22's speed-up
+    (reltol 3e-5, max step FUNC_TSTEP_PS), run where the default-tolerance deck fails (derive_structures)."""
     ins, outs = netlist_io(subckt)
     if not ins or not outs:
         raise KitError(f"{cell}: no inputs or no outputs in its netlist")
@@ -368,10 +370,27 @@ def structure_job(kit: Kit, cell: str, pvt: PVT, th: Thresholds, subckt: str, se
     deck = render("seq_func", cell=cell, inputs=" ".join(ins), corner=pvt.corner, vdd=fnum(pvt.vdd),
                   vmid=fnum(pvt.vdd / 2), temp=fnum(pvt.temp), models=kit.model_line(pvt.corner),
                   subckt=subckt.strip(), sources="\n".join(src), instances="\n".join(inst),
-                  tstep=f"{FUNC_TSTEP_PS:g}p", tstop=f"{fnum(tstop)}n", tmax=f"{FUNC_TMAX_PS:g}p",
-                  measures="\n".join(meas))
-    return Job(f"{pvt.name}__{cell}__structure" + ("" if seed == 1 else f"{seed}"), deck), \
-        {"ins": ins, "outs": outs, "events": events}
+                  tstep=f"{FUNC_TSTEP_PS:g}p", tstop=f"{fnum(tstop)}n",
+                  tmax=f"{FUNC_TSTEP_PS if precise else FUNC_TMAX_PS:g}p", measures="\n".join(meas))
+    if precise:
+        deck = deck.replace("\n.control\n", "\n.option reltol=3e-5\n.control\n", 1)
+    return Job(f"{pvt.name}__{cell}__structure" + ("" if seed == 1 else f"{seed}") + ("_precise" if precise else ""),
+               deck), {"ins": ins, "outs": outs, "events": events}
+
+
+def _structure_runs(kit: Kit, specs: list[tuple], n_jobs, cache, dask, label: str) -> list[tuple[dict, dict, Job]]:
+    """Run structure decks ((cell, pvt, th, subckt, seed) each); [(result, meta, job)] in order. A deck that
+    fails at ngspice's default tolerances (seen: sg13g2 sdfrbpq_1's second walk at fast_1p32V_m40C,
+    "timestep too small" at 4.9 us) runs again in the precise form; only its failure is an error."""
+    made = [structure_job(kit, c, p, th, sub, seed=sd) for c, p, th, sub, sd in specs]
+    res, failed = run_jobs([j for j, _ in made], n_jobs=n_jobs, cache=cache, dask=dask, label=label,
+                           partial=True)
+    if failed:
+        again = [structure_job(kit, *specs[i][:4], seed=specs[i][4], precise=True) for i in sorted(failed)]
+        res2 = run_jobs([j for j, _ in again], n_jobs=n_jobs, cache=cache, dask=dask, label=label + " (precise)")
+        for i, (j, m), r in zip(sorted(failed), again, res2):
+            made[i], res[i] = (j, m), r
+    return [(r, m, j) for r, (j, m) in zip(res, made)]
 
 
 def _rows(levels: list, events, ins) -> list[dict]:
@@ -627,17 +646,14 @@ def _negations(cand: dict) -> int:
 def derive_structures(kit: Kit, points: list[tuple[str, PVT]], netlists: dict | None = None, n_jobs=None,
                       cache=None, dask=None) -> dict:
     """{(cell, PVT name): Structure or None (combinational)} by one structure deck per point."""
-    jobs, metas = [], []
+    specs = []
     for cell, pvt in points:
         th = Thresholds.from_header(libhdr.header(shipped_for(kit, pvt)))
-        sub = (netlists or {}).get(cell) or kit.cell_subckt(cell)
-        j, m = structure_job(kit, cell, pvt, th, sub)
-        jobs.append(j)
-        metas.append(m)
-    res = run_jobs(jobs, n_jobs=n_jobs, cache=cache, dask=dask, label="structure")
+        specs.append((cell, pvt, th, (netlists or {}).get(cell) or kit.cell_subckt(cell), 1))
+    runs = _structure_runs(kit, specs, n_jobs, cache, dask, "structure")
     from ..run.runner import deck_dir
     out, again = {}, []
-    for (cell, pvt), r, m, j in zip(points, res, metas, jobs):
+    for (cell, pvt), (r, m, j) in zip(points, runs):
         try:
             out[(cell, pvt.name)] = classify(cell, r, m, pvt.vdd, str(deck_dir() / f"{j.name}.sp"))
         except TTWError as e:
@@ -647,13 +663,12 @@ def derive_structures(kit: Kit, points: list[tuple[str, PVT]], netlists: dict | 
     if again:
         # the walk left a (pins, state) combination unseen (sky130 sdfrtp_1: 14 of the 16 of D, SCD, SCE and
         # the state at the clock edge): a second walk (seed 2, twice the random changes), read together
-        jobs2 = []
+        specs2 = []
         for cell, pvt, _, _, _ in again:
             th = Thresholds.from_header(libhdr.header(shipped_for(kit, pvt)))
-            sub = (netlists or {}).get(cell) or kit.cell_subckt(cell)
-            jobs2.append(structure_job(kit, cell, pvt, th, sub, seed=2))
-        res2 = run_jobs([j for j, _ in jobs2], n_jobs=n_jobs, cache=cache, dask=dask, label="structure (2nd walk)")
-        for (cell, pvt, r, m, j), (j2, m2), r2 in zip(again, jobs2, res2):
+            specs2.append((cell, pvt, th, (netlists or {}).get(cell) or kit.cell_subckt(cell), 2))
+        runs2 = _structure_runs(kit, specs2, n_jobs, cache, dask, "structure (2nd walk)")
+        for (cell, pvt, r, m, j), (r2, m2, j2) in zip(again, runs2):
             out[(cell, pvt.name)] = classify(cell, r, m, pvt.vdd, f"{deck_dir() / j.name}.sp + {j2.name}.sp",
                                              more=((r2, m2),))
     return out
