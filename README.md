@@ -334,7 +334,11 @@ Sequential cells (`ttw/char/seq.py`, issue 20; figures in reports/seq_tt.md):
 - Structure by simulation (one transient: every single-input change from every state, twice, plus a
   seeded random walk): clock pin and edge, data pin, asynchronous clear / preset and their level; written
   as `ff ("IQ", "IQN")` / `latch ("IQ", "IQN")`, `clock : true`, `function : "IQ"`, and required to be
-  equivalent (every input vector) to the kit's declared group, never copied.
+  equivalent (every input vector) to the kit's declared group, never copied. The deck reads logic levels
+  only, at ngspice's default tolerances and a 300 ps max step; one that fails so runs again at reltol 3e-5
+  and 20 ps (sg13g2 sdfrbpq_1's second walk at fast_1p32V_m40C: timestep too small, then 227 s and the
+  kit's structure). Samples at mid-supply before the walk first drives the output to a level are an
+  unknown state (a storage loop resting at its DC midpoint: dlxtp_1 at ss_n40C_1v28), not high impedance.
 - Clock-to-Q (and clear -> Q, a latch's D -> Q) on the kit's del grid: one instance per load, one
   transient per clock slew (`alter`), as the combinational decks.
 - Setup / hold / recovery / removal / min_pulse_width on the kit's grids, each point searched to a final
