@@ -1,4 +1,4 @@
-# The whole library against the kits (issue 22): sky130 hd every cell at tt, every family, every PVT on a sample; sg13g2 every cell at typ and a sample at every PVT
+# The whole library against the kits (issue 22): sky130 hd every cell at tt, every family, every PVT on a sample; sg13g2 every cell at several PVTs and a sample at every PVT
 
 `ttw library` (ttw/flows/library.py; README "The whole library") characterises a kit's cells from the kit's
 netlists, writes one Liberty per cell and one merged library per PVT, reads it in OpenSTA and Yosys,
@@ -19,7 +19,8 @@ type, per family, leakage, every cell not done with its stage and reason, run co
 | same, internal_power rise_power / fall_power tables (plain netlists) | | | | 380 / 380 | 313 (16.3 %) / 134 (33.6 %) median of medians | | | |
 | sky130 hd, tt, Magic-extracted netlists, a sample of cells over the bar (session 6) | 8 | 7 | 1 | 160 | 150 (93.8 %) | | 0 / 0 | [sky130_tt_extracted_sample.md](library/sky130_tt_extracted_sample.md) |
 | sky130 hd, **all 16 shipped PVTs**, a 9-cell sample (6 combinational / three-state, dfxtp_1, conb_1, decap_3) | 9 x 16 | see the report | | | | | 0 / 0 at every PVT | [sky130_pvts.md](library/sky130_pvts.md) |
-| sg13g2, typ_1p20V_25C, every cell (session 6's code: settle-form timing decks, the former disable rule) | 84 | **83** | 1 | 867 | **839 (96.8 %)** | 2.8 % | 0 warnings / 0 warnings | [sg13g2_typ.md](library/sg13g2_typ.md) |
+| sg13g2, typ_1p20V_25C, every cell (session 8's code, cold; session 6's gave the same counts) | 84 | **83** | 1 | 867 | **839 (96.8 %)** | 2.8 % | 0 warnings / 0 warnings | [sg13g2_typ.md](library/sg13g2_typ.md) |
+| sg13g2, **every cell at each PVT run in session 8** (see its table: typ, fast and slow corners) | 84 per PVT | 82-83 | 1-2 | 844-867 | 822-839 | 2.4-2.9 % | 0 / 0 at each | [sg13g2_all_pvts.md](library/sg13g2_all_pvts.md) |
 | same, combinational + three-state (58) / sequential (16) | | | | 526 / 341 | 520 / 319 | | | |
 | sg13g2, **all 6 shipped PVTs**, a 7-cell sample (inv_1, nand2_1, a21oi_1, ebufn_2, the latch dlhq_1, tiehi, decap_4) | 7 x 6 | 42 | 0 | 47 per PVT | 45-46 per PVT | 2.3-3.2 % | 0 / 0 at every PVT | [sg13g2_pvts.md](library/sg13g2_pvts.md) |
 
@@ -147,6 +148,8 @@ on one cell each (dlygate4sd1_1, buf_1 power).
   weak table type with plain netlists (134 / 380 within; session 6's extracted single-output sample met the
   bar on 41 / 44, rows `power-when-less-mean`, `power-multi-output`); not re-measured extracted here (row
   `power-plain-library`, measured in CI on buf_1).
-- sg13g2 every cell at typ (session 6): 31 444 s (8.7 core-hours); the PVT sample above 278-386 s per PVT.
+- sg13g2 every cell at typ: 12 979 s (3.6 core-hours) in session 8, 31.2 min wall on 8 workers (session 6: 31 444 s);
+  the other PVTs 11 300-12 500 s each (reports/library/sg13g2_all_pvts.md); the searches are 85-88 % of it
+  (PSP transients cost 0.43-0.52 s each). The PVT sample above 278-386 s per PVT.
 - Cache and resume: every run above re-used every finished deck of the runs before it (the refresh of the
   whole library after the DC-start merge ran only the new timing decks and the leakage decks: 3 400 of 8 972).
