@@ -11,13 +11,13 @@ retry from 1a23367 on the re-runs and on the PVTs after it). Every number from t
 | PVT | cells written / asked | failed | tables within 25 % / judged | median of medians | combinational + three-state within / judged | sequential within / judged | OpenSTA / Yosys | ngspice CPU s (every deck) | wall min | report |
 |---|---|---|---|---|---|---|---|---|---|---|
 | typ_1p20V_25C | 83 / 84 | 1 (antennanp) | **839 / 867** | 2.8 % | 520 / 526 | 319 / 341 | 0 warnings / 0 warnings | 12979 | 31.2 | [sg13g2_typ.md](sg13g2_typ.md) |
-| typ_1p50V_25C | not run (session time) | | | | | | | | | |
+| typ_1p50V_25C | 83 / 84 | 1 (antennanp) | **844 / 867** | 2.5 % | 523 / 526 | 321 / 341 | 0 warnings / 0 warnings | 13097 | 34.1 | [sg13g2_typ_1p50V_25C.md](sg13g2_typ_1p50V_25C.md) |
 | fast_1p32V_m40C | 83 / 84 | 1 (antennanp) | **839 / 867** | 2.9 % | 520 / 526 | 319 / 341 | 0 warnings / 0 warnings | 12486 | 14.4 | [sg13g2_fast_1p32V_m40C.md](sg13g2_fast_1p32V_m40C.md) |
 | fast_1p65V_m40C | not run (session time) | | | | | | | | | |
-| slow_1p08V_125C | 82 / 84 | 2 (antennanp, sdfrbpq_2) | **822 / 844** | 2.4 % | 520 / 526 | 302 / 318 | 0 warnings / 0 warnings | 11348 | 27.5 | [sg13g2_slow_1p08V_125C.md](sg13g2_slow_1p08V_125C.md) |
+| slow_1p08V_125C | 83 / 84 | 1 (antennanp) | **844 / 867** | 2.4 % | 520 / 526 | 324 / 341 | 0 warnings / 0 warnings | 12277 | 20.2 | [sg13g2_slow_1p08V_125C.md](sg13g2_slow_1p08V_125C.md) |
 | slow_1p35V_125C | not run (session time) | | | | | | | | | |
 
-3 of the 6 PVTs in this session. Cost: 11 300-13 000 s of ngspice CPU per PVT (3.1-3.6 core-hours), 25-31
+4 of the 6 PVTs in this session. Cost: 11 300-13 000 s of ngspice CPU per PVT (3.1-3.6 core-hours), 25-31
 min of wall on 8 workers cold; the sequential searches are 85-88 % of it (a PSP transient costs 0.43-0.52 s, a
 sky130 one 0.15 s). The re-runs' wall is mostly cache look-ups and is not a cold figure (fast_1p32V_m40C cold:
 25.4 min; slow_1p08V_125C cold: 27.5 min).
