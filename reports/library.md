@@ -149,7 +149,7 @@ on one cell each (dlygate4sd1_1, buf_1 power).
   bar on 41 / 44, rows `power-when-less-mean`, `power-multi-output`); not re-measured extracted here (row
   `power-plain-library`, measured in CI on buf_1).
 - sg13g2 every cell at typ: 12 979 s (3.6 core-hours) in session 8, 31.2 min wall on 8 workers (session 6: 31 444 s);
-  the other PVTs 11 300-12 500 s each (reports/library/sg13g2_all_pvts.md); the searches are 85-88 % of it
+  the other PVTs 11 300-12 500 s each (reports/library/sg13g2_all_pvts.md); the sequential stage is 85-89 % of it
   (PSP transients cost 0.43-0.52 s each). The PVT sample above 278-386 s per PVT.
 - Cache and resume: every run above re-used every finished deck of the runs before it (the refresh of the
   whole library after the DC-start merge ran only the new timing decks and the leakage decks: 3 400 of 8 972).

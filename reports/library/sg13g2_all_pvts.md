@@ -17,10 +17,12 @@ retry from 1a23367 on the re-runs and on the PVTs after it). Every number from t
 | slow_1p08V_125C | 83 / 84 | 1 (antennanp) | **844 / 867** | 2.4 % | 520 / 526 | 324 / 341 | 0 warnings / 0 warnings | 12277 | 20.2 | [sg13g2_slow_1p08V_125C.md](sg13g2_slow_1p08V_125C.md) |
 | slow_1p35V_125C | not run (session time) | | | | | | | | | |
 
-4 of the 6 PVTs in this session. Cost: 11 300-13 000 s of ngspice CPU per PVT (3.1-3.6 core-hours), 25-31
-min of wall on 8 workers cold; the sequential searches are 85-88 % of it (a PSP transient costs 0.43-0.52 s, a
-sky130 one 0.15 s). The re-runs' wall is mostly cache look-ups and is not a cold figure (fast_1p32V_m40C cold:
-25.4 min; slow_1p08V_125C cold: 27.5 min).
+4 of the 6 PVTs in this session (fast_1p65V_m40C, slow_1p35V_125C not run: session time).
+Cost: 12277-13097 s of ngspice CPU per PVT (3.4-3.6 core-hours);
+wall on 8 workers cold 25.4-31.2 min (typ_1p50V_25C 34.1 min beside the two re-runs on 2 more processes); the
+sequential stage is 85-89 % of the CPU (a PSP transient costs 0.43-0.52 s, a sky130 one 0.15 s). The
+re-runs' wall is mostly cache look-ups and is not a cold figure (fast_1p32V_m40C cold: 25.4 min;
+slow_1p08V_125C cold: 27.5 min).
 
 Cells not done:
 - `sg13g2_antennanp` at every PVT: the kit's `dantenna` diode card stalls ngspice 45 (120 s limit of the static
