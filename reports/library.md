@@ -20,7 +20,7 @@ type, per family, leakage, every cell not done with its stage and reason, run co
 | sky130 hd, tt, Magic-extracted netlists, a sample of cells over the bar (session 6) | 8 | 7 | 1 | 160 | 150 (93.8 %) | | 0 / 0 | [sky130_tt_extracted_sample.md](library/sky130_tt_extracted_sample.md) |
 | sky130 hd, **all 16 shipped PVTs**, a 9-cell sample (6 combinational / three-state, dfxtp_1, conb_1, decap_3) | 9 x 16 | see the report | | | | | 0 / 0 at every PVT | [sky130_pvts.md](library/sky130_pvts.md) |
 | sg13g2, typ_1p20V_25C, every cell (session 8's code, cold; session 6's gave the same counts) | 84 | **83** | 1 | 867 | **839 (96.8 %)** | 2.8 % | 0 warnings / 0 warnings | [sg13g2_typ.md](library/sg13g2_typ.md) |
-| sg13g2, **every cell at each PVT run in session 8** (see its table: typ, fast and slow corners) | 84 per PVT | 82-83 | 1-2 | 844-867 | 822-839 | 2.4-2.9 % | 0 / 0 at each | [sg13g2_all_pvts.md](library/sg13g2_all_pvts.md) |
+| sg13g2, **every cell at 5 of the 6 shipped PVTs** (session 8; slow_1p35V_125C not run) | 84 per PVT | **83 at each** | 1 (antennanp) | 867 per PVT | **839-844** | 2.4-2.9 % | 0 / 0 at each | [sg13g2_all_pvts.md](library/sg13g2_all_pvts.md) |
 | same, combinational + three-state (58) / sequential (16) | | | | 526 / 341 | 520 / 319 | | | |
 | sg13g2, **all 6 shipped PVTs**, a 7-cell sample (inv_1, nand2_1, a21oi_1, ebufn_2, the latch dlhq_1, tiehi, decap_4) | 7 x 6 | 42 | 0 | 47 per PVT | 45-46 per PVT | 2.3-3.2 % | 0 / 0 at every PVT | [sg13g2_pvts.md](library/sg13g2_pvts.md) |
 
@@ -149,7 +149,7 @@ on one cell each (dlygate4sd1_1, buf_1 power).
   bar on 41 / 44, rows `power-when-less-mean`, `power-multi-output`); not re-measured extracted here (row
   `power-plain-library`, measured in CI on buf_1).
 - sg13g2 every cell at typ: 12 979 s (3.6 core-hours) in session 8, 31.2 min wall on 8 workers (session 6: 31 444 s);
-  the other PVTs 11 300-12 500 s each (reports/library/sg13g2_all_pvts.md); the sequential stage is 85-89 % of it
+  the other PVTs 12 277-13 097 s each (reports/library/sg13g2_all_pvts.md); the sequential stage is 85-89 % of it
   (PSP transients cost 0.43-0.52 s each). The PVT sample above 278-386 s per PVT.
 - Cache and resume: every run above re-used every finished deck of the runs before it (the refresh of the
   whole library after the DC-start merge ran only the new timing decks and the leakage decks: 3 400 of 8 972).

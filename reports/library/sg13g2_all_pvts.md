@@ -13,11 +13,11 @@ retry from 1a23367 on the re-runs and on the PVTs after it). Every number from t
 | typ_1p20V_25C | 83 / 84 | 1 (antennanp) | **839 / 867** | 2.8 % | 520 / 526 | 319 / 341 | 0 warnings / 0 warnings | 12979 | 31.2 | [sg13g2_typ.md](sg13g2_typ.md) |
 | typ_1p50V_25C | 83 / 84 | 1 (antennanp) | **844 / 867** | 2.5 % | 523 / 526 | 321 / 341 | 0 warnings / 0 warnings | 13097 | 34.1 | [sg13g2_typ_1p50V_25C.md](sg13g2_typ_1p50V_25C.md) |
 | fast_1p32V_m40C | 83 / 84 | 1 (antennanp) | **839 / 867** | 2.9 % | 520 / 526 | 319 / 341 | 0 warnings / 0 warnings | 12486 | 14.4 | [sg13g2_fast_1p32V_m40C.md](sg13g2_fast_1p32V_m40C.md) |
-| fast_1p65V_m40C | not run (session time) | | | | | | | | | |
+| fast_1p65V_m40C | 83 / 84 | 1 (antennanp) | **844 / 867** | 2.8 % | 523 / 526 | 321 / 341 | 0 warnings / 0 warnings | 12878 | 27.9 | [sg13g2_fast_1p65V_m40C.md](sg13g2_fast_1p65V_m40C.md) |
 | slow_1p08V_125C | 83 / 84 | 1 (antennanp) | **844 / 867** | 2.4 % | 520 / 526 | 324 / 341 | 0 warnings / 0 warnings | 12277 | 20.2 | [sg13g2_slow_1p08V_125C.md](sg13g2_slow_1p08V_125C.md) |
 | slow_1p35V_125C | not run (session time) | | | | | | | | | |
 
-4 of the 6 PVTs in this session (fast_1p65V_m40C, slow_1p35V_125C not run: session time).
+5 of the 6 PVTs in this session (slow_1p35V_125C not run: session time).
 Cost: 12277-13097 s of ngspice CPU per PVT (3.4-3.6 core-hours);
 wall on 8 workers cold 25.4-31.2 min (typ_1p50V_25C 34.1 min beside the two re-runs on 2 more processes); the
 sequential stage is 85-89 % of the CPU (a PSP transient costs 0.43-0.52 s, a sky130 one 0.15 s). The
