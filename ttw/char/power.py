@@ -43,6 +43,7 @@ Every energy in pJ (V x pF; Liberty's internal power unit is voltage_unit^2 x ca
 from __future__ import annotations
 
 import itertools
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -318,15 +319,13 @@ def same_when(a: str | None, b: str | None, pair: tuple | None = None) -> bool:
     (Q, Q_N): compared only where Q_N = !Q (a flop's state written with Q alone or with both)."""
     if a is None or b is None:
         return a is None and b is None
-    import re
-    names = sorted(set(re.findall(r"[A-Za-z_]\w*", a + " " + b)) | set(pair or ()))
-    for v in itertools.product((0, 1), repeat=len(names)):
-        env = dict(zip(names, v))
-        if pair and env[pair[1]] != 1 - env[pair[0]]:
-            continue
-        if bool(eval_function(a, env)) != bool(eval_function(b, env)):
-            return False
-    return True
+    names = when_names([a, b], pair)
+    return when_key(a, names, pair) == when_key(b, names, pair)
+
+
+def when_names(whens, pair: tuple | None = None) -> list[str]:
+    """Every pin name the `when` strings use (None skipped), and the pair's (same_when, when_key)."""
+    return sorted({n for w in whens if w for n in re.findall(r"[A-Za-z_]\w*", w)} | set(pair or ()))
 
 
 def when_key(a: str | None, names: list[str], pair: tuple | None = None) -> tuple | None:

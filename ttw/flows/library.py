@@ -472,8 +472,8 @@ def add_arguments(p) -> None:
 
 def leakage_vs_kit(kit: Kit, pvt: PVT, results: list, done: set) -> tuple[list[dict], list[str]]:
     """Per written cell: our leakage against the kit's (nW), state by state (`when` equal as functions,
-    ttw.char.power.same_when) and cell_leakage_power. Returns (rows, cells written without leakage)."""
-    from ..char.power import when_key
+    ttw.char.power.when_key) and cell_leakage_power. Returns (rows, cells written without leakage)."""
+    from ..char.power import when_key, when_names
     from ..kit.units import power_scale
     ship = kit.shipped_liberty(pvt.name)
     ps = power_scale(libhdr.header(ship).get("leakage_power_unit") or "1nW")
@@ -492,8 +492,7 @@ def leakage_vs_kit(kit: Kit, pvt: PVT, results: list, done: set) -> tuple[list[d
         kst = ref.get("states") or []
         # each `when` as its function of every name either side uses: a dict look-up per state, the same
         # matches as same_when pair by pair (ttw.char.power.when_key)
-        names = sorted({n for x in kst + lk["states"] if x["when"] for n in re.findall(r"[A-Za-z_]\w*", x["when"])}
-                       | set(pair or ()))
+        names = when_names([x["when"] for x in kst + lk["states"]], pair)
         by_key: dict = {}
         for k in kst:
             by_key.setdefault(when_key(k["when"], names, pair), k)
