@@ -1293,12 +1293,15 @@ def search_deck(kit: Kit, cell: str, pvt: PVT, th: Thresholds, subckt: str, out:
     nr = {n_rounds(p) for p in probes}
     return render("seq_search", cell=cell, title=title, corner=pvt.corner, vdd=fnum(vdd), temp=fnum(pvt.temp),
                   degrade=f"{degrade:g}", tol=f"{TOL_PS:g}", vout_pct=f"{th.out_rise * 100:g}",
-                  method=(f"{'/'.join(str(n) for n in sorted(nr))} rounds of bisection on x (final bracket <= "
-                          f"{TOL_PS:g} ps), a final transient at the passing end (delay re-measured)"
-                          if SEARCH == "bisect" else
-                          f"then safeguarded regula falsi on the pass margin (at most {'/'.join(str(2 * n + 2) for n in sorted(nr))} "
-                          f"rounds, final bracket <= {TOL_PS:g} ps; the delay at the answer from the transient that "
-                          f"made it the passing end)"), tstep=f"{SEARCH_TSTEP_PS:g}p",
+                  method=(f"one at the violating end (must fail), {'/'.join(str(n) for n in sorted(nr))} rounds of "
+                          f"bisection on x (final bracket <= {TOL_PS:g} ps), a final transient at the passing end (delay "
+                          f"re-measured)" if SEARCH == "bisect" else
+                          f"one at a first point predicted from the table's neighbours measured above (or the probe's "
+                          f"guess), steps doubling away from it until the other side is met (towards the violating "
+                          f"end at last the violating end itself, which must fail), then safeguarded regula falsi on "
+                          f"the pass margin (at most {'/'.join(str(2 * n + 2) for n in sorted(nr))} rounds, final "
+                          f"bracket <= {TOL_PS:g} ps; the delay at the answer from the transient that made it the "
+                          f"passing end)"), tstep=f"{SEARCH_TSTEP_PS:g}p",
                   probes=names, models=kit.model_line(pvt.corner), subckt=subckt.strip(),
                   sources="\n".join(src), instances="\n".join(inst), control="\n".join(C))
 
@@ -1378,7 +1381,7 @@ def _search_control(i, p, pred, set_x, ref_lines, tt_line, margin_lines, delay_l
          pass: search_deck's margin_lines, the decision of the bisection's ok_lines);
       2. a first point predicted from the answers of the table's neighbours already measured in this deck
          (`predictors`), or the probe's x_guess for a table's first point; then steps of growing size
-         (the first PAR / NEAR / COLD_STEP_PS, doubled each time) away from it until the other side is
+         (the first PAR / VEC / NEAR / COLD_STEP_PS, doubled each time) away from it until the other side is
          met. Towards the violating end the last step is the violating end itself (which must fail: if it
          passes, sfail = 1 and ttw.char.seq runs the probe again on a longer timeline, as before); towards
          the generous end the bracket closes on the reference's own transient;
@@ -1440,9 +1443,8 @@ def _search_control(i, p, pred, set_x, ref_lines, tt_line, margin_lines, delay_l
           "let k = 0", f"while k lt 40",
           f"  let xn{i} = x{i} + sd{i} * dd{i}",
           # towards the generous end: past it, the bracket closes on the reference
-          f"  if (sd{i} eq {fnum(sg)}) * ((xn{i} - {fnum(p.x_pass)}) * {fnum(sg)} ge 0)",
-          f"    let xf{i} = x{i}", f"    let mf{i} = m{i} - (m{i} + 1e-6) * (m{i} gt -1e-6)",
-          f"    let xp{i} = {fnum(p.x_pass)}", "    break", "  end",
+          f"  if (sd{i} eq {fnum(sg)}) * ((xn{i} - {fnum(p.x_pass)}) * {fnum(sg)} ge 0)"] + \
+        ["    " + l for l in failed()] + [f"    let xp{i} = {fnum(p.x_pass)}", "    break", "  end",
           # towards the violating end: never past it
           f"  let xn{i} = xn{i} + ({fnum(p.x_fail)} - xn{i}) * ((xn{i} - {fnum(p.x_fail)}) * {fnum(sg)} lt 0)"]
     B = evaluate(f"xn{i}")
