@@ -95,20 +95,22 @@ def test_structure_deck_failure_runs_the_precise_form(kit, monkeypatch):
     4.9 us, which the precise form runs). Planted here: the default-form deck of dfxtp_1 includes a model
     file that does not exist."""
     from dataclasses import replace
-
-    from ttw.run.runner import deck_dir
     real = seq.structure_job
+    precise_jobs = []
 
     def planted(kit_, cell, pvt, th, subckt, seed=1, precise=False):
         job, meta = real(kit_, cell, pvt, th, subckt, seed=seed, precise=precise)
-        if not precise:
+        if precise:
+            precise_jobs.append(job)
+        else:
             job = replace(job, deck=job.deck.replace(".include ", ".include /nonexistent/ttw_planted_", 1))
         return job, meta
     monkeypatch.setattr(seq, "structure_job", planted)
     got = seq.derive_structures(kit, [(DFF, TT)], n_jobs=1)
+    # the planted deck cannot run (a failed run is never cached), so the structure is the precise deck's
     assert got[(DFF, TT.name)] == seq.Structure("ff", "CLK", "rising", "D", "Q")
-    text = (deck_dir() / f"{TT.name}__{DFF}__structure_precise.sp").read_text()
-    assert ".option reltol=3e-5" in text and "0 20p" in text
+    assert [j.name for j in precise_jobs] == [f"{TT.name}__{DFF}__structure_precise"]
+    assert ".option reltol=3e-5" in precise_jobs[0].deck and "0 20p" in precise_jobs[0].deck
 
 
 def test_check_declared_catches_a_wrong_structure(kit):
