@@ -41,3 +41,13 @@ def test_search_must_close_its_bracket():
     m["sw_0"] = 0.95
     ok = search_values(m, [("setup_rise_c0.01_d0.01_D_v0", "delay", -1.0)], 0.1, "deck.sp", tol_ps=1.0)
     assert ok[0]["bracket_ps"] == 0.95 and ok[0]["transients"] == 30
+
+
+def test_search_failing_at_its_generous_end_is_an_error():
+    """The new search measures the pass margin of its reference transient (smp_i): a generous end that
+    fails gives no bracket and is an error naming the deck, not a passing end assumed."""
+    m = {**_meas(0, 0), "smp_0": -0.4, "sw_0": 0.5, "sn_0": 8}
+    with pytest.raises(RunError, match=r"deck.sp: probe 0 .*generous end fails"):
+        search_values(m, [("setup_rise_c0.01_d0.01_D_v0", "delay", -1.0)], 0.1, "deck.sp", tol_ps=1.0)
+    m["smp_0"] = 0.61
+    assert search_values(m, [("setup_rise_c0.01_d0.01_D_v0", "delay", -1.0)], 0.1, "deck.sp")[0]["x"] == 0.001

@@ -1431,6 +1431,8 @@ def _search_control(i, p, pred, set_x, ref_lines, tt_line, margin_lines, delay_l
     C += margin_lines(i, p)
     C += drop + [f"let dr{i} = $dr{i}", f"echo \"sref_{i} = $&dr{i}\"", f"let dfin{i} = dr{i}",
                  f"let mp{i} = $m{i}", f"echo \"smp_{i} = $&mp{i}\"",
+                 # a floor for the interpolation only: a generous end that fails (mp <= 0) is an error
+                 # in ttw.measure.seq.search_values
                  f"let mp{i} = mp{i} + (1e-3 - mp{i}) * (mp{i} lt 1e-3)", f"let okf{i} = 0"]
     C.append(f"* first point ({kind}{' from probes ' + ', '.join(map(str, refs)) if refs else ''}), kept "
              f"{fnum(tol)} ns inside the bracket")

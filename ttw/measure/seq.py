@@ -68,8 +68,9 @@ def search_values(meas: dict, probes: list[tuple[str, str, float]], degrade: flo
     passing end of the final bracket, ns), x_fail, bracket_ps, d_ref / d_final (ns; 1.0 = "held" for a
     stay probe) and pushout (d_final / d_ref - 1, delay probes). lenient: a probe whose violating end
     passes is {"name", "again": True} (ttw.char.seq runs it once more on a longer timeline) instead of an
-    error. A search that reports its final bracket (sw_i, ps) must have closed it to tol_ps; its
-    transient count (sn_i) is kept as "transients"."""
+    error. A search that reports the pass margin at its generous end (smp_i, V) must pass there, and one
+    that reports its final bracket (sw_i, ps) must have closed it to tol_ps; its transient count (sn_i) is
+    kept as "transients"."""
     out = []
     for i, (name, mode, x_fail) in enumerate(probes):
         keys = [f"sref_{i}", f"sfail_{i}", f"sx_{i}", f"sxf_{i}", f"sdf_{i}"]
@@ -86,6 +87,11 @@ def search_values(meas: dict, probes: list[tuple[str, str, float]], degrade: flo
             out.append({**r, "x": 0.0, "x_fail": 0.0, "bracket_ps": 0.0, "pushout": float("nan"),
                         "note": "the zero-width pulse passes"})
             continue
+        if f"smp_{i}" in meas and not meas[f"smp_{i}"] > 0:
+            # the search reads the pass margin at the generous end too (smp_i, V): failing there, the bracket
+            # has no passing end (never seen: 26 598 probes of sky130 tt and five sg13g2 PVTs, all > 1 mV)
+            raise RunError(f"{deck}: probe {i} ({name}): the generous end fails (pass margin "
+                           f"{meas[f'smp_{i}']:.3g} V): no bracket")
         if meas[f"sfail_{i}"] != 0 and lenient:
             out.append({"name": name, "again": True})
             continue
